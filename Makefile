@@ -1,0 +1,71 @@
+# sopquint make targets
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/sopquint.toml
+CORNER ?= tt
+MODE ?= x5
+BLOCK ?=
+
+CORNERS := tt ss ff
+MODES := x5 fallback
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+BLOCK_BENCHES := $(sort $(patsubst benches/%_tb.spice,%,$(wildcard benches/*_tb.spice)))
+
+# xschem needs a writable .xschem folder in HOME
+XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+.PHONY: all netlist headers loop bench check test rtl budget layout datasheet pdk-check clean
+
+all: netlist headers
+
+pdk-check:
+	@if [ -z "$(PDK_ROOT)" ] || [ ! -d "$(PDK_ROOT)/sky130A" ]; then \
+	  echo "error: PDK_ROOT must name the folder that holds sky130A (now '$(PDK_ROOT)')"; exit 2; fi
+
+netlist: pdk-check $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch) | pdk-check
+	@mkdir -p build/netlist "$(XSCHEM_HOME)/.xschem"
+	HOME="$(XSCHEM_HOME)" xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist -N $*.spice \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+headers: pdk-check
+	@$(PYTHON) scripts/model_header.py build/hdr $(CORNERS)
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "error: unknown CORNER '$(CORNER)'; allowed: $(CORNERS)"; exit 2;; esac
+
+check-mode:
+	@case " $(MODES) " in *" $(MODE) "*) ;; \
+	  *) echo "error: unknown MODE '$(MODE)'; allowed: $(MODES)"; exit 2;; esac
+
+loop: pdk-check check-corner check-mode netlist
+	@$(PYTHON) scripts/run_loop.py --config $(CONFIG) --corner $(CORNER) --mode $(MODE)
+
+check-block:
+	@case " $(BLOCK_BENCHES) loop_x5 loop_fb " in *" $(BLOCK) "*) ;; \
+	  *) echo "error: unknown BLOCK '$(BLOCK)'; allowed: $(BLOCK_BENCHES) loop_x5 loop_fb"; exit 2;; esac
+
+bench: pdk-check check-corner check-block netlist headers
+	@if [ "$(BLOCK)" = loop_x5 ] || [ "$(BLOCK)" = loop_fb ]; then \
+	  signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER); \
+	else \
+	  $(PYTHON) scripts/run_block.py $(BLOCK) $(CORNER); fi
+
+check:
+	$(PYTHON) -m pytest -q tests
+
+test: netlist headers check
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+rtl budget layout datasheet:
+	@echo "error: 'make $@' is not built yet; signoff/pending lists it"; exit 2
+
+clean:
+	rm -rf build

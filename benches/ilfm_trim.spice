@@ -1,0 +1,90 @@
+ilfm trim bench: tank resonance at each trim code, no injection
+.include build/hdr/tt.spice
+.include build/netlist/ilfm.spice
+.include spice/coils.spice
+.option method=trap
+
+* supply and bias
+vsup vdd 0 {vdd}
+ibias vdd nbias 10u
+xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+ven en 0 {vdd}
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+
+* inputs parked at the buffer common mode
+vinp inp_src 0 dc 1.5 ac 0
+vinn inn_src 0 dc 1.5
+rsrc_p inp_src inp 100
+rsrc_n inn_src inn 100
+
+xilfm inp inn tankp tankn trim0 trim1 trim2 en nbias vdd 0 ilfm
+xcoil tankp tankn vdd 0 coil_ilo
+
+* peak detector and output buffer inputs
+cload_p tankp 0 50f
+cload_n tankn 0 50f
+
+itest tankn tankp dc 0 ac 1
+
+.control
+set num_threads=1
+
+* Results kept across analyses live in the const plot.
+setplot const
+let gm_ilo = 0
+let fhigh = 0
+let flow = 0
+let vhigh = 0
+setplot
+
+op
+let vhigh = v(vdd)
+let idd_ma = -1000*i(vsup) - 0.01
+let gm_ilo = @m.xilfm.xm5.msky130_fd_pr__nfet_01v8[gm]
+let v_ilo_tail = v(xilfm.ilo_tail)
+let v_pg_tail = v(xilfm.pg_tail)
+print idd_ma v_ilo_tail v_pg_tail
+
+* The peak impedance is 1/(gloss - gm/2), which gives the loop gain gm/(2 gloss).
+foreach code 0 1 2 3 4 5 6 7
+  alter vtrim0 dc = vhigh*($code % 2)
+  alter vtrim1 dc = vhigh*(floor($code/2) % 2)
+  alter vtrim2 dc = vhigh*floor($code/4)
+  ac lin 1001 3e9 5e9
+  let z = mag(v(tankp)-v(tankn))
+  meas ac fpeak max_at z
+  meas ac zmax max z
+  let fghz = fpeak/1e9
+  let gain = gm_ilo/2/(1/zmax + gm_ilo/2)
+  echo "f_code$code = $&fghz"
+  echo "loop_gain_code$code = $&gain"
+  if $code = 0
+    let fhigh = fpeak
+  end
+  if $code = 7
+    let flow = fpeak
+  end
+end
+* span_ok applies at tt, target_ok (3.90 to 4.10 GHz inside the span) at every corner
+let span_ok = (flow <= 3.68e9) & (fhigh >= 4.35e9)
+let target_ok = (flow <= 3.9e9) & (fhigh >= 4.1e9)
+print span_ok target_ok
+
+* input capacitance at the crossing point
+alter vtrim0 dc = 0
+alter vtrim1 dc = 0
+alter vtrim2 dc = 0
+alter vinp ac = 1
+ac lin 1 800e6 800e6
+let cin_ff = -1e15*imag(i(vinp))/(2*pi*800e6)
+print cin_ff
+
+* off current
+alter ven dc = 0
+op
+let idd_off_ua = -1e6*i(vsup) - 10
+print idd_off_ua
+.endc
+.end

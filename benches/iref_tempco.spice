@@ -1,0 +1,52 @@
+iref tempco, pump reference and constant-gm unit times R1 at 27 and 125 C
+.include build/hdr/tt.spice
+.include build/netlist/iref.spice
+
+xiref vdd nbias icp vdd 0 iref
+vsup vdd 0 {vdd}
+
+* unit mirror and pump diode
+vmir drain_bias 0 0.9
+xunit drain_bias nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 mult=1 m=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+vicp icp_meter icp 0
+xpump icp_meter icp_meter vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 mult=1 m=1
++ ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
+
+* R1 drawn as in the loop filter, four 4.5 kohm units
+vr1 r1_top 0 1
+xr1a r1_top r1_a 0 sky130_fd_pr__res_high_po_1p41 L=18.3 mult=1 m=1
+xr1b r1_a r1_b 0 sky130_fd_pr__res_high_po_1p41 L=18.3 mult=1 m=1
+xr1c r1_b r1_c 0 sky130_fd_pr__res_high_po_1p41 L=18.3 mult=1 m=1
+xr1d r1_c 0 0 sky130_fd_pr__res_high_po_1p41 L=18.3 mult=1 m=1
+
+.control
+set num_threads=1
+
+set temp=27
+op
+let r1_27 = -1/i(vr1)
+let icp_r1_27 = i(vicp)*r1_27
+let gm_r1_27 = -i(vmir)*r1_27
+set icp_r1_27 = "$&icp_r1_27"
+set gm_r1_27 = "$&gm_r1_27"
+echo "r1_ohm_27 = $&r1_27"
+echo "icp_ua_27 = $&i(vicp)"
+
+set temp=125
+op
+let r1_125 = -1/i(vr1)
+let icp_r1_125 = i(vicp)*r1_125
+let gm_r1_125 = -i(vmir)*r1_125
+echo "r1_ohm_125 = $&r1_125"
+
+let icp_r1_change_pct = ($&icp_r1_125/$icp_r1_27 - 1)*100
+let gm_r1_change_pct = ($&gm_r1_125/$gm_r1_27 - 1)*100
+echo "icp_r1_27 = $icp_r1_27"
+echo "icp_r1_125 = $&icp_r1_125"
+echo "icp_r1_change_pct = $&icp_r1_change_pct"
+echo "gm_r1_27 = $gm_r1_27"
+echo "gm_r1_125 = $&gm_r1_125"
+echo "gm_r1_change_pct = $&gm_r1_change_pct"
+.endc
+.end

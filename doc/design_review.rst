@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan was reviewed twice before the circuits were drawn. Each finding below was worked
+from the plan's numbers and holds a failing case, a fix and the test or run that covers it.
+Where that test is not built yet the table says so, and ``signoff/pending`` holds the part.
+No limit of the specification was eased for any fix.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Band search at tt with vctrl held at 0.85 V and bands at 799 and 808 MHz. One fb count
+       in 128 reference cycles is 6.25 MHz at the oscillator, so the 799 MHz band can read 127
+       and be rejected. Lock then needs vctrl near 0.18 V at 12 MHz/V, below the pump's
+       compliance.
+     - fatal
+     - The search counts at 400 MHz resolution (1.56 MHz a count), measures the neighbour of
+       the result and keeps the nearer, and the vwin comparator (0.45 and 1.25 V) steps the
+       band towards the centre after acquisition, at most twice. The counter runs on d200 in
+       its own domain (second review, case 3).
+     - vwin is built (``xschem/vwin.sch``, ``benches/vwin_tb.spice``). The logic case "band
+       search one band off" and ``model.lock_us`` are not built yet (pending: ``logic``,
+       ``model``).
+   * - R2
+     - A locked loop with a 4 to 5 % pump mismatch sits 12 to 15 ps off, and the step
+       response's slow tail adds about -8 %, so a ±10 % window about zero reads unlocked.
+     - serious
+     - The transistor run starts in lock, takes the static offset over ten cycles, then
+       steps the reference by 500 ps. ``held`` is judged about that offset with a ±20 %
+       window over the last ten cycles, and ``lock_wide`` must stay low.
+     - ``loop_x5`` and ``loop_fb`` print ``transistor_offset_ps``, ``transistor_count_ok``,
+       ``transistor_sign_ok``, ``transistor_held``, ``settling_settled`` and ``locked``.
+   * - R3
+     - Settling to 2 % takes 144 to 200 reference cycles, 50 to 70 minutes a corner on
+       transistors.
+     - serious
+     - Two runs. The settling run has the transistor pfd, cp and lpf with a behavioural
+       oscillator and divider fitted at the corner (300 cycles after the step). The
+       transistor run shows the count and the sign of the correction.
+     - Rows ``lock_tt``, ``lock_corners`` and ``lock_fallback``. Each run's CPU time is
+       printed in the bench log.
+   * - R4
+     - ss at 125 °C with Kvco of 34 MHz/V. A pump current mirrored from the constant-gm
+       cell rises to 348 to 393 µA, the loop crosses at 3.7 to 3.9 MHz and peaks by 1.42 to
+       1.72 dB.
+     - serious
+     - The pump reference is a fraction of vdd across a res_high_po resistor drawn like R1,
+       so Icp·R1 does not move with temperature. A 2-bit icp setting a band keeps Icp·Kvco
+       steady. The model includes the detector's half-period delay.
+     - ``benches/iref_tempco.spice`` (Icp·R1 from 27 to 125 °C at tt, against the
+       constant-gm leg). ``model.peaking_db`` is not built yet (pending: ``model``).
+   * - R5
+     - The bench table adds up to 246 to 270 CPU-minutes before the drawn core's own
+       configuration.
+     - serious
+     - Short benches (ilfm in four transients a frequency, spur in 1.5 minutes) and one short
+       row for the drawn core.
+     - CI's own run time, printed per bench by signoff.
+   * - R6
+     - With ±4 % on the ILO tank, an 820 MHz input at ss or 780 MHz at ff puts the target on
+       the last trim code, and an integer centre of a two-code run rounds inwards, losing
+       2.3 to 7.3 dB of the fifth harmonic.
+     - serious
+     - The trim span is widened to 3.68 to 4.35 GHz at tt, and a run of pk_hi that reaches
+       code 0 or 7 takes the end code.
+     - ``benches/ilfm_trim.spice`` (the eight codes at tt). The logic case and the ilfm bench
+       at every corner are not built yet (pending: ``logic``, ``sopquint:spec:out_swing``).
+   * - R7
+     - x5 mode, locked, and the reference stops. Every lock rule is clocked by the
+       reference, so lock stays asserted while the oscillator drifts about 9 MHz low.
+     - serious
+     - A watchdog clocked by fb clears lock and gates clk_out after 8 fb cycles with no
+       reference edge.
+     - The logic case "stopped reference" is not built yet (pending: ``logic``).
+   * - R8
+     - A current-switched pump draws Icp all the time, 0.45 mA with its bias rather than
+       0.2 mA.
+     - minor
+     - The power budget is 28.2 mW in x5 mode and 20.6 mW in fallback.
+     - ``loop_x5.power_mw`` (row ``power_x5``).
+   * - R9
+     - Small slips in the jitter and selectivity sums (reference term 0.19 ps at 34 MHz/V,
+       fallback total 0.93 ps, ILO selectivity 19.1 and 17.4 dB).
+     - minor
+     - The plan's figures were corrected.
+     - ``model.jitter_x5_ps`` and ``model.jitter_fb_ps`` are not built yet (pending:
+       ``model``, ``budget``).
+
+Second review
+-------------
+
+These cases came from a second reading of the plan and the specification, with nothing
+simulated. Each held for the plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The top level reverses trim[2:0], or outbuf selects the 800 MHz input in x5 mode. The
+       multiplier is outside the feedback path, so every lock figure still passes with no
+       4 GHz output.
+     - serious
+     - ``transistor_count_ok`` also needs 400 ±1 clk_out cycles over the last ten reference
+       cycles in x5 mode (80 ±1 in fallback) and a swing of at least 400 mVppd.
+     - ``benches/loop.py``, checked in ``loop_x5`` and ``loop_fb``.
+   * - S2
+     - A calibration fault in x5 mode gates clk_out. The rules then disagree on whether
+       fallback mode, which needs no multiplier, delivers its clock, and on a return to x5
+       the multiplier stays off during the new trim search.
+     - serious
+     - cal_fault gates clk_out in x5 mode only. It is cleared, and the ILFM enabled, at the
+       start of each trim search.
+     - The logic and its case (fault, then fallback, then x5) are not built yet (pending:
+       ``logic``).
+   * - S3
+     - The 128-cycle window opens and closes on reference edges while fb edges sit on them,
+       so a locked loop can read 508 or 516 counts of 400 MHz, and the loss limit of 2 drops
+       lock.
+     - serious
+     - The counter is clocked by d200, with the window synchronised into that domain, and
+       the sampled low bits are dropped. The loss limit is two whole fb cycles (four d200
+       counts).
+     - Not built yet (pending: ``logic``).
+   * - S4
+     - ff with low capacitance and a 780 MHz input. The two lowest trim codes pass the 70 %
+       threshold because the peak is large, the run reaches code 0, and the end code is
+       taken 4 dB off the peak. The ilfm bench picks its code another way, so it cannot see
+       this.
+     - serious
+     - The peak detector has two more thresholds, 100 and 140 % of the typical amplitude
+       (thr[2:0]), searched first. The ilfm bench must choose its code by the logic's rule.
+     - The thresholds are in ``xschem/pkdet.sch`` (``benches/pkdet_tb.spice``). The trim
+       search and the ilfm bench are not built yet (pending: ``logic``,
+       ``sopquint:spec:hrr4``).

@@ -1,0 +1,121 @@
+Design failures
+===============
+
+Each entry is a design or bench failure met while the blocks were drawn and the loop was
+closed, with its cause and the fix. Figures name the deck that showed them and are from the
+schematic.
+
+Oscillator and buffer
+---------------------
+
+Pair output conductance ate the tank
+   With L=0.15 the cross-coupled pair had 2.1 mS of gds a device, which took the tank from
+   284 to 200 Ω and left a loop gain of 2.2 at ss. The pair went to L=0.25, W=800 with a 6 %
+   smaller tail resistor, which gives 3.24 on the ss preset band (``vco_gain.spice``).
+
+Buffer mirror did not match the 10 µA unit
+   A tail of 5 µm fingers gave 2.33 mA from a W=1 diode, because narrow devices have a higher
+   threshold. The tail is now 210 devices of W=1 L=0.5 (2.0 mA).
+
+Buffer tail out of headroom
+   With the input gates biased at 1.1 V the tail drain sat at 0.11 V at ss and the tail gave
+   1.48 mA. The gate bias went to 1.3 V and the pair to W=30, so the drain is 0.26 V at ss.
+
+Start-up kick from the initial condition
+   A 50 mV differential ``.ic`` on the tank forces a DC current of 16.7 mA through the coil's
+   series loss, because the coil is a short at DC. Every deck now kicks the tank by 1 mV.
+
+Divider
+-------
+
+Slow bias settling at ss
+   The enable device that passes nbias into the divider (nfet_01v8 W=0.42, source near
+   0.84 V) was barely on, so the fb period crept for 100 ns after enable. It is now an
+   nfet_01v8_lvt W=1, and the local bias tracks within 1 mV by 60 ns.
+
+Clock pair in deep triode at ss
+   With W=2 lvt data and hold pairs the CML latch stopped dividing at 0.6 Vppd at ss, because
+   those pairs needed about 1 V of Vgs and left the clock pair no Vds. The data and hold pairs
+   went to W=4 and the clock pairs to W=6.
+
+Detector and pump
+-----------------
+
+Reset pulse too wide
+   A long-L NOR followed by two inverters gave a 550 ps reset at tt. The NOR now drives the
+   flip-flop reset gates directly, with W=4 L=0.15 series PMOS (216 to 227 ps at tt).
+
+UP/DN mismatch with plain mirrors
+   Simple mirrors gave about 6 % mismatch at vctrl 0.4 and 1.3 V from the NMOS output
+   resistance. A replica branch with an amplifier that steers the sink gates brings it to
+   0.56 to 1.4 % at every corner (``cp_match_tb.spice``).
+
+Lock window spread
+   At 25 kΩ the window flagged a 0.5 ns early-fb case at ff, because the RC product spans 0.65
+   to 1.21 ns from ff to ss. The resistor is 34 kΩ, so 0.5 ns never flags and 2 ns always
+   does (``pfd_lock_tb.spice``). The threshold is 1.3 ns at tt, not centred on 1 ns.
+
+Static charge offset (open)
+   At zero phase error the pump delivers +8.8 fC a cycle at tt, set by the shape of the real
+   UP and UPB edges at the steering pair. Resizing the DN drivers made it worse, so it stands
+   as a static phase offset. The settling run measures −27.7 ps at tt (fb leading).
+
+Reference and filter
+--------------------
+
+nbias settled in 1.25 µs
+   The beta multiplier's core diode carried the whole nbias load, about 1000 µm of gates. The
+   core now has its own diode, nbias is a copy on a separate diode with a 30 µA boost that a
+   detector cuts off near the final level, and settling is 334 ns at tt (``iref_tb.spice``).
+
+Floating boost node above vdd
+   With en low the boost PMOS coupled its floating drain to 2.4 V. A PMOS clamps it to vdd
+   while en is low.
+
+Hold too slow through R1
+   With one switch, C1 charged through R1 (about 1 µs). A second switch precharges C1 straight
+   from vmid, and ss settles in 175 ns (``lpf_tb.spice``).
+
+Window comparator drew 22 µA when off
+   nbias stays alive when vwin is disabled, and pulling its output low opened a path to vss.
+   The output and the first-stage node are now pulled up instead (0.67 nA off at tt).
+
+Multiplier
+----------
+
+Weak fifth harmonic
+   With the pre-generator pair at W=20 the tank carried only 23 mVpp at 4 GHz, because a
+   1.2 Vppd sine switches a narrow pair slowly. At W=100 it carries 193 mVpp
+   (``ilfm_tb.spice``, tt, 800 MHz).
+
+ILO tail in triode, and loop gain falling at high trim codes
+   At W=6 the ILO pair left its tail drain at 0.18 V, so it went to W=18. Switches of 20, 40
+   and 80 µm loaded the tank down to 139 Ω at code 7, so they were doubled.
+
+Tank moving with the corner
+   The resonance moved −5 % at ss and +5.5 % at ff, more than the MIM alone, because device
+   capacitance moves too. The tt span was set to 3.63 to 4.39 GHz.
+
+Closed loop
+-----------
+
+The loop was first closed on behavioural blocks (``benches/loop_behav.spice``), then with the
+transistor pfd, cp, iref and lpf around a fitted oscillator (the settling run), then with every
+block on transistors (the transistor run).
+
+Ground left floating
+   The first transistor run tied the top level's vss port to a node named vss rather than to
+   ground, so nothing was biased. The instance now ties vss to node 0.
+
+Detector started with DN asserted
+   The operating point left the TSPC flip-flops in a state with DN high, so the pump pulled
+   vctrl from 0.84 to 0.12 V before the first reference edge and the settling run spent its
+   first 50 cycles recovering. Both runs now start the flip-flops cleared with ``.ic`` on
+   their outputs.
+
+fb edges differ between decks
+   The divider has no reset, and its power-up state follows the operating point of the deck
+   it sits in. The fit deck's first fb edge came at 5.9 ns, the whole deck's at 2.3 ns, so a
+   reference aligned to the fit deck left DN on for 3.5 ns and vctrl fell to 0.1 V. The bench
+   now runs the whole deck for 30 ns with the reference input tied to fb (the pump idle),
+   takes the first two fb edges from it, and starts the reference on them.

@@ -1,0 +1,177 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {CML output buffer, ILO or oscillator input selected by mode} -400 -300 0 0 0.4 0.4 {}
+T {mode decode} -40 -120 0 0 0.3 0.3 {}
+T {logic only, minimum size} 40 240 0 0 0.2 0.2 {}
+T {tail gate switches} 1600 -120 0 0 0.3 0.3 {}
+T {passes a DC bias only} 1640 40 0 0 0.2 0.2 {}
+T {holds the unused tail off} 2040 40 0 0 0.2 0.2 {}
+T {shared loads and input pairs} -40 520 0 0 0.3 0.3 {}
+T {300 ohm, pole near 4 GHz} 40 640 0 0 0.2 0.2 {}
+T {widest under 30 fF tank load} 440 640 0 0 0.2 0.2 {}
+T {300 units of 10 uA, 3 mA} 640 840 0 0 0.2 0.2 {}
+T {5 um fingers, model bin safe at ff} 1040 640 0 0 0.2 0.2 {}
+T {300 units of 10 uA, 3 mA} 1240 840 0 0 0.2 0.2 {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=ilop}
+C {ipin.sym} -400 40 0 0 {name=p2 lab=ilon}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=oscp}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=oscn}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=mode}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=en}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=nbias}
+C {opin.sym} -300 280 0 0 {name=p8 lab=outp}
+C {opin.sym} -300 320 0 0 {name=p9 lab=outn}
+C {iopin.sym} -300 360 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -300 400 0 0 {name=p11 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=en_b}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l5 lab=en_b}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=en}
+C {lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 180 0 0 0 {name=l10 lab=mode}
+C {lab_pin.sym} 220 30 0 0 {name=l11 lab=mode_b}
+C {lab_pin.sym} 220 0 0 0 {name=l12 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 170 0 0 {name=l13 lab=mode_b}
+C {lab_pin.sym} 180 200 0 0 {name=l14 lab=mode}
+C {lab_pin.sym} 220 230 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 220 200 0 0 {name=l16 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 380 0 0 0 {name=l18 lab=mode}
+C {lab_pin.sym} 420 30 0 0 {name=l19 lab=x5_mid}
+C {lab_pin.sym} 420 0 0 0 {name=l20 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=l21 lab=x5_mid}
+C {lab_pin.sym} 380 200 0 0 {name=l22 lab=en_b}
+C {lab_pin.sym} 420 230 0 0 {name=l23 lab=sel_x5}
+C {lab_pin.sym} 420 200 0 0 {name=l24 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M7 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l25 lab=sel_x5}
+C {lab_pin.sym} 580 0 0 0 {name=l26 lab=mode}
+C {lab_pin.sym} 620 30 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 620 0 0 0 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M8 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 170 0 0 {name=l29 lab=sel_x5}
+C {lab_pin.sym} 580 200 0 0 {name=l30 lab=en_b}
+C {lab_pin.sym} 620 230 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 620 200 0 0 {name=l32 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 780 0 0 0 {name=l34 lab=sel_x5}
+C {lab_pin.sym} 820 30 0 0 {name=l35 lab=sel_x5_b}
+C {lab_pin.sym} 820 0 0 0 {name=l36 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 170 0 0 {name=l37 lab=sel_x5_b}
+C {lab_pin.sym} 780 200 0 0 {name=l38 lab=sel_x5}
+C {lab_pin.sym} 820 230 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 820 200 0 0 {name=l40 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 980 0 0 0 {name=l42 lab=mode_b}
+C {lab_pin.sym} 1020 30 0 0 {name=l43 lab=fb_mid}
+C {lab_pin.sym} 1020 0 0 0 {name=l44 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 200 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 0 {name=l45 lab=fb_mid}
+C {lab_pin.sym} 980 200 0 0 {name=l46 lab=en_b}
+C {lab_pin.sym} 1020 230 0 0 {name=l47 lab=sel_fb}
+C {lab_pin.sym} 1020 200 0 0 {name=l48 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M13 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l49 lab=sel_fb}
+C {lab_pin.sym} 1180 0 0 0 {name=l50 lab=mode_b}
+C {lab_pin.sym} 1220 30 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 1220 0 0 0 {name=l52 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M14 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 0 {name=l53 lab=sel_fb}
+C {lab_pin.sym} 1180 200 0 0 {name=l54 lab=en_b}
+C {lab_pin.sym} 1220 230 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 1220 200 0 0 {name=l56 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 1380 0 0 0 {name=l58 lab=sel_fb}
+C {lab_pin.sym} 1420 30 0 0 {name=l59 lab=sel_fb_b}
+C {lab_pin.sym} 1420 0 0 0 {name=l60 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M16 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 0 {name=l61 lab=sel_fb_b}
+C {lab_pin.sym} 1380 200 0 0 {name=l62 lab=sel_fb}
+C {lab_pin.sym} 1420 230 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 1420 200 0 0 {name=l64 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 0 {name=l65 lab=nbias}
+C {lab_pin.sym} 1580 0 0 0 {name=l66 lab=sel_x5}
+C {lab_pin.sym} 1620 30 0 0 {name=l67 lab=gate_x5}
+C {lab_pin.sym} 1620 0 0 0 {name=l68 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 170 0 0 {name=l69 lab=nbias}
+C {lab_pin.sym} 1580 200 0 0 {name=l70 lab=sel_x5_b}
+C {lab_pin.sym} 1620 230 0 0 {name=l71 lab=gate_x5}
+C {lab_pin.sym} 1620 200 0 0 {name=l72 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l73 lab=gate_x5}
+C {lab_pin.sym} 1980 0 0 0 {name=l74 lab=sel_x5_b}
+C {lab_pin.sym} 2020 30 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 2020 0 0 0 {name=l76 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l77 lab=nbias}
+C {lab_pin.sym} 1780 0 0 0 {name=l78 lab=sel_fb}
+C {lab_pin.sym} 1820 30 0 0 {name=l79 lab=gate_fb}
+C {lab_pin.sym} 1820 0 0 0 {name=l80 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 170 0 0 {name=l81 lab=nbias}
+C {lab_pin.sym} 1780 200 0 0 {name=l82 lab=sel_fb_b}
+C {lab_pin.sym} 1820 230 0 0 {name=l83 lab=gate_fb}
+C {lab_pin.sym} 1820 200 0 0 {name=l84 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 0 {name=l85 lab=gate_fb}
+C {lab_pin.sym} 2180 0 0 0 {name=l86 lab=sel_fb_b}
+C {lab_pin.sym} 2220 30 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 2220 0 0 0 {name=l88 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M23 L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 570 0 0 {name=l89 lab=outn}
+C {lab_pin.sym} 380 600 0 0 {name=l90 lab=ilop}
+C {lab_pin.sym} 420 630 0 0 {name=l91 lab=src_x5}
+C {lab_pin.sym} 420 600 0 0 {name=l92 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M24 L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 570 0 0 {name=l93 lab=outp}
+C {lab_pin.sym} 580 600 0 0 {name=l94 lab=ilon}
+C {lab_pin.sym} 620 630 0 0 {name=l95 lab=src_x5}
+C {lab_pin.sym} 620 600 0 0 {name=l96 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M25 L=0.5 W=10 nf=10 mult=30 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 770 0 0 {name=l97 lab=src_x5}
+C {lab_pin.sym} 580 800 0 0 {name=l98 lab=gate_x5}
+C {lab_pin.sym} 620 830 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 620 800 0 0 {name=l100 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=M26 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 570 0 0 {name=l101 lab=outn}
+C {lab_pin.sym} 980 600 0 0 {name=l102 lab=oscp}
+C {lab_pin.sym} 1020 630 0 0 {name=l103 lab=src_fb}
+C {lab_pin.sym} 1020 600 0 0 {name=l104 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M27 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l105 lab=outp}
+C {lab_pin.sym} 1180 600 0 0 {name=l106 lab=oscn}
+C {lab_pin.sym} 1220 630 0 0 {name=l107 lab=src_fb}
+C {lab_pin.sym} 1220 600 0 0 {name=l108 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M28 L=0.5 W=10 nf=10 mult=30 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 0 {name=l109 lab=src_fb}
+C {lab_pin.sym} 1180 800 0 0 {name=l110 lab=gate_fb}
+C {lab_pin.sym} 1220 830 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 1220 800 0 0 {name=l112 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 600 0 0 {name=R1 L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 570 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 0 630 0 0 {name=l114 lab=outp}
+C {lab_pin.sym} -20 600 0 0 {name=l115 lab=vss}
+C {sky130_fd_pr/res_high_po_5p73.sym} 200 600 0 0 {name=R2 L=4.0 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 200 570 0 0 {name=l116 lab=vdd}
+C {lab_pin.sym} 200 630 0 0 {name=l117 lab=outn}
+C {lab_pin.sym} 180 600 0 0 {name=l118 lab=vss}

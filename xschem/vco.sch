@@ -1,0 +1,209 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {800 MHz LC oscillator core, varactors and band bank} -400 -320 0 0 0.3 0.3 {}
+T {gm for loop gain 3 at ss, L=0.25 for low gds} -60 60 0 0 0.2 0.2 {}
+T {4.4 mA in oscillation at tt} 420 -60 0 0 0.2 0.2 {}
+T {40 mV drop at 4 mA} 640 40 0 0 0.2 0.2 {}
+T {sets top band near 880 MHz} 820 40 0 0 0.2 0.2 {}
+T {3x varactor Cmax, limits its swing} -60 460 0 0 0.2 0.2 {}
+T {Kvco about 20 MHz/V} 380 460 0 0 0.2 0.2 {}
+T {10 kohm, settles in 50 ns} 780 460 0 0 0.2 0.2 {}
+T {gate bias near 1.1 V} 1180 460 0 0 0.2 0.2 {}
+T {decouples varactor bias} 1780 460 0 0 0.2 0.2 {}
+T {0.32 pF LSB, about 9 MHz a code} -60 860 0 0 0.2 0.2 {}
+T {29 ohm, Q about 40 at 800 MHz} 380 860 0 0 0.2 0.2 {}
+T {parks off switch at vdd} 580 860 0 0 0.2 0.2 {}
+T {small inverter, drives resistors only} 980 860 0 0 0.2 0.2 {}
+T {no divider current when off} 1580 460 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -200 0 0 {name=p1 lab=outp}
+C {iopin.sym} -400 -170 0 0 {name=p2 lab=outn}
+C {ipin.sym} -400 -140 0 0 {name=p3 lab=vtune}
+C {ipin.sym} -400 -110 0 0 {name=p4 lab=band0}
+C {ipin.sym} -400 -80 0 0 {name=p5 lab=band1}
+C {ipin.sym} -400 -50 0 0 {name=p6 lab=band2}
+C {ipin.sym} -400 -20 0 0 {name=p7 lab=band3}
+C {ipin.sym} -400 10 0 0 {name=p8 lab=en}
+C {iopin.sym} -400 40 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 70 0 0 {name=p10 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.25 W=800 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=outp}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=outn}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=source}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2 L=0.25 W=800 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=outn}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=outp}
+C {lab_pin.sym} 220 30 0 0 {name=l7 lab=source}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R1 W=5.73 L=3.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=source}
+C {lab_pin.sym} 400 30 0 0 {name=l10 lab=tail}
+C {lab_pin.sym} 380 0 0 0 {name=l11 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=80 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l12 lab=tail}
+C {lab_pin.sym} 580 0 0 0 {name=l13 lab=en}
+C {lab_pin.sym} 620 30 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 620 0 0 0 {name=l15 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C1 model=cap_mim_m3_1 W=45.4 L=45.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l16 lab=outp}
+C {lab_pin.sym} 800 30 0 0 {name=l17 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=C2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 370 0 0 {name=l18 lab=outp}
+C {lab_pin.sym} 0 430 0 0 {name=l19 lab=varp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 400 0 0 {name=C3 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 370 0 0 {name=l20 lab=outn}
+C {lab_pin.sym} 200 430 0 0 {name=l21 lab=varn}
+C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=M4 L=0.5 W=5 nf=1 mult=70 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 370 0 0 {name=l22 lab=vtune}
+C {lab_pin.sym} 380 400 0 0 {name=l23 lab=varp}
+C {lab_pin.sym} 420 430 0 0 {name=l24 lab=vtune}
+C {lab_pin.sym} 420 400 0 0 {name=l25 lab=vtune}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=M5 L=0.5 W=5 nf=1 mult=70 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 370 0 0 {name=l26 lab=vtune}
+C {lab_pin.sym} 580 400 0 0 {name=l27 lab=varn}
+C {lab_pin.sym} 620 430 0 0 {name=l28 lab=vtune}
+C {lab_pin.sym} 620 400 0 0 {name=l29 lab=vtune}
+C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=R2 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 370 0 0 {name=l30 lab=vbias}
+C {lab_pin.sym} 800 430 0 0 {name=l31 lab=varp}
+C {lab_pin.sym} 780 400 0 0 {name=l32 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 400 0 0 {name=R3 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 370 0 0 {name=l33 lab=vbias}
+C {lab_pin.sym} 1000 430 0 0 {name=l34 lab=varn}
+C {lab_pin.sym} 980 400 0 0 {name=l35 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=R4 W=0.35 L=36 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 370 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 1200 430 0 0 {name=l37 lab=vbias}
+C {lab_pin.sym} 1180 400 0 0 {name=l38 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=R5 W=0.35 L=57 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 370 0 0 {name=l39 lab=vbias}
+C {lab_pin.sym} 1400 430 0 0 {name=l40 lab=divider}
+C {lab_pin.sym} 1380 400 0 0 {name=l41 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 0 {name=l42 lab=divider}
+C {lab_pin.sym} 1580 400 0 0 {name=l43 lab=en}
+C {lab_pin.sym} 1620 430 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 1620 400 0 0 {name=l45 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 400 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 370 0 0 {name=l46 lab=vbias}
+C {lab_pin.sym} 1800 430 0 0 {name=l47 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C5 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 770 0 0 {name=l48 lab=outp}
+C {lab_pin.sym} 0 830 0 0 {name=l49 lab=bankp0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=C6 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 770 0 0 {name=l50 lab=outn}
+C {lab_pin.sym} 200 830 0 0 {name=l51 lab=bankn0}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=M7 L=0.15 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 770 0 0 {name=l52 lab=bankp0}
+C {lab_pin.sym} 380 800 0 0 {name=l53 lab=band0}
+C {lab_pin.sym} 420 830 0 0 {name=l54 lab=bankn0}
+C {lab_pin.sym} 420 800 0 0 {name=l55 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=R6 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 770 0 0 {name=l56 lab=nband0}
+C {lab_pin.sym} 600 830 0 0 {name=l57 lab=bankp0}
+C {lab_pin.sym} 580 800 0 0 {name=l58 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 800 0 0 {name=R7 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 770 0 0 {name=l59 lab=nband0}
+C {lab_pin.sym} 800 830 0 0 {name=l60 lab=bankn0}
+C {lab_pin.sym} 780 800 0 0 {name=l61 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 770 0 0 {name=l62 lab=vdd}
+C {lab_pin.sym} 980 800 0 0 {name=l63 lab=band0}
+C {lab_pin.sym} 1020 830 0 0 {name=l64 lab=nband0}
+C {lab_pin.sym} 1020 800 0 0 {name=l65 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M9 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 0 {name=l66 lab=nband0}
+C {lab_pin.sym} 1180 800 0 0 {name=l67 lab=band0}
+C {lab_pin.sym} 1220 830 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 1220 800 0 0 {name=l69 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=C7 model=cap_mim_m3_1 W=12.5 L=12.5 MF=2 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l70 lab=outp}
+C {lab_pin.sym} 0 1230 0 0 {name=l71 lab=bankp1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=C8 model=cap_mim_m3_1 W=12.5 L=12.5 MF=2 spiceprefix=X}
+C {lab_pin.sym} 200 1170 0 0 {name=l72 lab=outn}
+C {lab_pin.sym} 200 1230 0 0 {name=l73 lab=bankn1}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=M10 L=0.15 W=32 nf=8 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=l74 lab=bankp1}
+C {lab_pin.sym} 380 1200 0 0 {name=l75 lab=band1}
+C {lab_pin.sym} 420 1230 0 0 {name=l76 lab=bankn1}
+C {lab_pin.sym} 420 1200 0 0 {name=l77 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=R8 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1170 0 0 {name=l78 lab=nband1}
+C {lab_pin.sym} 600 1230 0 0 {name=l79 lab=bankp1}
+C {lab_pin.sym} 580 1200 0 0 {name=l80 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 1200 0 0 {name=R9 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1170 0 0 {name=l81 lab=nband1}
+C {lab_pin.sym} 800 1230 0 0 {name=l82 lab=bankn1}
+C {lab_pin.sym} 780 1200 0 0 {name=l83 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1170 0 0 {name=l84 lab=vdd}
+C {lab_pin.sym} 980 1200 0 0 {name=l85 lab=band1}
+C {lab_pin.sym} 1020 1230 0 0 {name=l86 lab=nband1}
+C {lab_pin.sym} 1020 1200 0 0 {name=l87 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M12 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l88 lab=nband1}
+C {lab_pin.sym} 1180 1200 0 0 {name=l89 lab=band1}
+C {lab_pin.sym} 1220 1230 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 1220 1200 0 0 {name=l91 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=C9 model=cap_mim_m3_1 W=12.5 L=12.5 MF=4 spiceprefix=X}
+C {lab_pin.sym} 0 1570 0 0 {name=l92 lab=outp}
+C {lab_pin.sym} 0 1630 0 0 {name=l93 lab=bankp2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1600 0 0 {name=C10 model=cap_mim_m3_1 W=12.5 L=12.5 MF=4 spiceprefix=X}
+C {lab_pin.sym} 200 1570 0 0 {name=l94 lab=outn}
+C {lab_pin.sym} 200 1630 0 0 {name=l95 lab=bankn2}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=M13 L=0.15 W=32 nf=8 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l96 lab=bankp2}
+C {lab_pin.sym} 380 1600 0 0 {name=l97 lab=band2}
+C {lab_pin.sym} 420 1630 0 0 {name=l98 lab=bankn2}
+C {lab_pin.sym} 420 1600 0 0 {name=l99 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 1600 0 0 {name=R10 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1570 0 0 {name=l100 lab=nband2}
+C {lab_pin.sym} 600 1630 0 0 {name=l101 lab=bankp2}
+C {lab_pin.sym} 580 1600 0 0 {name=l102 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 1600 0 0 {name=R11 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1570 0 0 {name=l103 lab=nband2}
+C {lab_pin.sym} 800 1630 0 0 {name=l104 lab=bankn2}
+C {lab_pin.sym} 780 1600 0 0 {name=l105 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1600 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1570 0 0 {name=l106 lab=vdd}
+C {lab_pin.sym} 980 1600 0 0 {name=l107 lab=band2}
+C {lab_pin.sym} 1020 1630 0 0 {name=l108 lab=nband2}
+C {lab_pin.sym} 1020 1600 0 0 {name=l109 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1600 0 0 {name=M15 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 0 {name=l110 lab=nband2}
+C {lab_pin.sym} 1180 1600 0 0 {name=l111 lab=band2}
+C {lab_pin.sym} 1220 1630 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 1220 1600 0 0 {name=l113 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=C11 model=cap_mim_m3_1 W=12.5 L=12.5 MF=8 spiceprefix=X}
+C {lab_pin.sym} 0 1970 0 0 {name=l114 lab=outp}
+C {lab_pin.sym} 0 2030 0 0 {name=l115 lab=bankp3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2000 0 0 {name=C12 model=cap_mim_m3_1 W=12.5 L=12.5 MF=8 spiceprefix=X}
+C {lab_pin.sym} 200 1970 0 0 {name=l116 lab=outn}
+C {lab_pin.sym} 200 2030 0 0 {name=l117 lab=bankn3}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2000 0 0 {name=M16 L=0.15 W=32 nf=8 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1970 0 0 {name=l118 lab=bankp3}
+C {lab_pin.sym} 380 2000 0 0 {name=l119 lab=band3}
+C {lab_pin.sym} 420 2030 0 0 {name=l120 lab=bankn3}
+C {lab_pin.sym} 420 2000 0 0 {name=l121 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 2000 0 0 {name=R12 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1970 0 0 {name=l122 lab=nband3}
+C {lab_pin.sym} 600 2030 0 0 {name=l123 lab=bankp3}
+C {lab_pin.sym} 580 2000 0 0 {name=l124 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 2000 0 0 {name=R13 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1970 0 0 {name=l125 lab=nband3}
+C {lab_pin.sym} 800 2030 0 0 {name=l126 lab=bankn3}
+C {lab_pin.sym} 780 2000 0 0 {name=l127 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2000 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1970 0 0 {name=l128 lab=vdd}
+C {lab_pin.sym} 980 2000 0 0 {name=l129 lab=band3}
+C {lab_pin.sym} 1020 2030 0 0 {name=l130 lab=nband3}
+C {lab_pin.sym} 1020 2000 0 0 {name=l131 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2000 0 0 {name=M18 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1970 0 0 {name=l132 lab=nband3}
+C {lab_pin.sym} 1180 2000 0 0 {name=l133 lab=band3}
+C {lab_pin.sym} 1220 2030 0 0 {name=l134 lab=vss}
+C {lab_pin.sym} 1220 2000 0 0 {name=l135 lab=vss}

@@ -1,0 +1,109 @@
+# sopquint
+
+sopquint is a 4.0 GHz clock generator for the PHY of a wide stacked-memory interface, built at
+transistor level on the open SKY130 PDK at 1.8 V ±5 % from −40 to 125 °C. A charge-pump PLL locks
+an 800 MHz NMOS LC oscillator to a 100 MHz reference through a fixed divide-by-8. An
+injection-locked frequency multiplier (ILFM) with no free-running output takes the oscillator's
+fifth harmonic to 3.90–4.10 GHz, so no divider runs above 800 MHz. In fallback mode the multiplier
+is powered down and the 800 MHz clock is delivered for a lower speed grade. The architecture
+follows *A Phase-Locked Loop With Injection-Locked Frequency Multiplier in 0.18-µm CMOS for V-Band
+Applications* (Wu, Chen and Lo, IEEE Transactions on Microwave Theory and Techniques, 2009),
+Section II.
+
+```
+ref_clk ─► PFD ─► CP ─► LPF ─vctrl─► VCO (800 MHz) ─► oscbuf ─┬─► DIV8 (CML ÷2, CMOS ÷2, ÷2) ─fb─► PFD
+            │              └─► vwin    ▲ band[3:0]             ├─► ILFM (pre-generator ─► ILO tank, 4 GHz) ─┬─► outbuf ─► clk_out
+            └─ lock window             │                       │        ▲ trim[2:0]                       └─► pkdet ─► pk_hi
+                       control logic (not built yet) ◄─ pk_hi, fb, d200, lock_wide, vlow, vhigh
+                                                               └─► outbuf (fallback input, 800 MHz)
+```
+
+## Results
+
+Every figure below comes from a run at the corner named, on the schematic (no block is drawn
+yet), and names the run that made it. Rows that are not met or not built yet stand in
+`signoff/pending` and are printed by CI.
+
+| row | limit | figure | run | source |
+|---|---|---|---|---|
+| lock_tt | locked = 1 | not met: transistor_count_ok = 0 (400 clk_out cycles, swing 286 mVppd) | loop_x5 at tt, transistor run | schematic |
+| power_x5 | ≤ 36 mW | 26.6 mW | loop_x5 at tt, transistor run | schematic |
+| every other row | | not built yet, see `signoff/pending` | | |
+
+The tt figures above are from one run of `benches/loop.py x5` at tt during development: offset
+−35.2 ps, sign and hold met (tail 15.3 % of the step), settling run settled (0.92 %, offset
+−27.7 ps).
+
+## Blocks
+
+Leaf cells are xschem schematics in `xschem/`, netlisted by `make netlist`. The levels above them
+are hand-written SPICE in `spice/`: `osc_core` (oscillator, its coil, buffer and divider),
+`mult_core` (ILFM, its coil and the peak detector) and `sopquint_analog`, the whole analog IP with
+the logic's nets as ports. Coils are pi models with Q = 10 in `spice/coils.spice`, outside every
+cell.
+
+| cell | what it is |
+|---|---|
+| iref | constant-gm reference (10 µA units on nbias) and the pump reference, a fraction of vdd across a resistor drawn like R1 |
+| pfd | TSPC phase-frequency detector with a slow NOR reset and a pulse-width lock window (lock_wide) |
+| cp, cp_ota | current-steered pump with dummy switches, 150–375 µA in four steps, replica and dump amplifiers |
+| lpf | third-order passive filter (R1 18 kΩ, C1 56 pF, C2 0.3 pF, R3 2 kΩ, C3 0.2 pF) with a hold switch to 0.85 V |
+| vwin | window comparator on vctrl at 0.45 and 1.25 V |
+| vco | NMOS cross-coupled LC oscillator, resistor tail, AC-coupled pfet_01v8 varactors, 4-bit MIM bank |
+| oscbuf | CML buffer into the divider, the ILFM and the output buffer's fallback input |
+| div8 | CML ÷2 with poly loads, CML-to-CMOS converter, two static CMOS ÷2 (d200 and fb) |
+| ilfm | hard-switched pre-generator pair, cross-coupled ILO below unity loop gain, 3-bit trim bank, even-harmonic resistor |
+| pkdet | peak detector on the ILO tank and a clocked comparator against six thresholds (thr[2:0]) |
+| outbuf | CML output stage with the ILO input (x5 mode) and the oscillator input (fallback), selected by mode |
+
+## Closed-loop benches
+
+`loop_x5` and `loop_fb` are one script, `benches/loop.py`, in two modes. At the corner it first
+fits the oscillator (two short transistor runs of `osc_core` with its real loads, at vtune 0.15 V
+either side of the preset), then runs two lock runs.
+
+- The settling run has the transistor pfd, cp, lpf and iref with a behavioural oscillator and
+  divider fitted at that corner. It runs 60 reference cycles to reach its resting phase, then
+  delays the reference by 500 ps and runs 300 more. `settling_settled` is 1 when the last 20
+  cycles stay within ±2 % of the step about the offset taken over the ten cycles before the step.
+- The transistor run has the whole analog IP on transistors, started in lock from the preset
+  codes and voltages, 10 reference cycles, then the same 500 ps step and 40 cycles.
+  `transistor_count_ok` needs one fb edge in every reference cycle and, over the last ten
+  cycles, 400 ±1 clk_out cycles in x5 mode (80 ±1 in fallback) with at least 400 mVppd.
+  `transistor_sign_ok` needs the error to fall to half the step within 10 cycles, and
+  `transistor_held` needs the last ten cycles within ±20 % of the step about the offset, with
+  lock_wide low.
+
+`locked` is 1 when all four hold. `power_mw` is the supply power of the transistor run over its
+last ten cycles.
+
+## Using it
+
+Two commands set up a fresh machine. The first runs the main job, the second the tests:
+
+```
+make loop CORNER=tt MODE=x5
+bash .ci/run
+```
+
+`bash .ci/run` installs what it needs and runs `make test`, which builds every netlist from
+source, runs the unit tests and then `signoff run` on every configuration in `signoff/`.
+
+| target | what it does |
+|---|---|
+| `make netlist` | netlists every xschem cell into `build/netlist/` |
+| `make loop CORNER=tt MODE=x5` | the closed-loop bench at one corner (tt, ss, ff) in x5 or fallback mode, with progress, a summary and a plot of the lock transient in `build/` |
+| `make bench BLOCK=vco CORNER=ss` | a block testbench (`benches/BLOCK_tb.spice`) at one corner, or `loop_x5` and `loop_fb` through signoff |
+| `make check` | the unit tests of the measurement code |
+| `make test` | netlists, unit tests and the whole sign-off |
+| `make rtl`, `budget`, `layout`, `datasheet` | not built yet, listed in `signoff/pending` |
+
+`PDK_ROOT` must name the folder that holds `sky130A`.
+
+## Sign-off
+
+The project needs `signoff`, which is installed on the machine and judges what the project has
+built against the locked specification table `signoff/sopquint.limits.toml`. Its last line is the
+verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list, `signoff/pending`, which CI prints. The project writes no check of its own for what
+signoff judges.
