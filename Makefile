@@ -12,6 +12,7 @@ MODES := x5 fallback
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 BLOCK_BENCHES := $(sort $(patsubst benches/%_tb.spice,%,$(wildcard benches/*_tb.spice)))
+SIGNOFF_BENCHES := loop_x5 loop_fb iref_tempco ilfm_trim
 
 # xschem needs a writable .xschem folder in HOME
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
@@ -48,11 +49,11 @@ loop: pdk-check check-corner check-mode netlist
 	@$(PYTHON) scripts/run_loop.py --config $(CONFIG) --corner $(CORNER) --mode $(MODE)
 
 check-block:
-	@case " $(BLOCK_BENCHES) loop_x5 loop_fb " in *" $(BLOCK) "*) ;; \
-	  *) echo "error: unknown BLOCK '$(BLOCK)'; allowed: $(BLOCK_BENCHES) loop_x5 loop_fb"; exit 2;; esac
+	@case " $(BLOCK_BENCHES) $(SIGNOFF_BENCHES) " in *" $(BLOCK) "*) ;; \
+	  *) echo "error: unknown BLOCK '$(BLOCK)'; allowed: $(BLOCK_BENCHES) $(SIGNOFF_BENCHES)"; exit 2;; esac
 
 bench: pdk-check check-corner check-block netlist headers
-	@if [ "$(BLOCK)" = loop_x5 ] || [ "$(BLOCK)" = loop_fb ]; then \
+	@if [ -n "$(filter $(BLOCK),$(SIGNOFF_BENCHES))" ]; then \
 	  signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER); \
 	else \
 	  $(PYTHON) scripts/run_block.py $(BLOCK) $(CORNER); fi

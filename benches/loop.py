@@ -141,11 +141,28 @@ def write_deck(env, name, body):
 CONTROL = """.option method=trap reltol=1e-4
 .control
 set num_threads=1
+{stops}
 tran {tstep} {tstop} 0 {tmax}
+{resumes}
 set wr_singlescale
 set wr_vecnames
 wrdata {table} {vectors}
 .endc"""
+
+PROGRESS_STEP = 25e-9
+
+
+def control(table, tstop, tmax, vectors, tstep="2p"):
+    """The .control block, with a breakpoint every 25 ns that logs the simulated time.
+
+    ngspice buffers its own output, so each breakpoint appends to a file of its own.
+    """
+    progress = table.replace(".txt", ".progress")
+    marks = [PROGRESS_STEP * k for k in range(1, int(tstop / PROGRESS_STEP) + 1) if PROGRESS_STEP * k < tstop]
+    stops = "\n".join(f"stop when time = {mark:.4e}" for mark in marks)
+    resume = f"let now = time[length(time)-1]\necho progress $&now >> {progress}\nresume"
+    return CONTROL.format(stops=stops, resumes="\n".join([resume] * len(marks)), tstep=tstep,
+                          tstop=f"{tstop:.4e}", tmax=tmax, table=table, vectors=vectors)
 
 
 def fit_deck(env, preset, mode, vtune, tstop):
@@ -165,8 +182,7 @@ cl_p outp 0 {CLK_LOAD}
 cl_n outn 0 {CLK_LOAD}
 {code_sources(env, codes)}
 .ic v(xosc.tankp)={env['vdd'] + 0.0005:.4f} v(xosc.tankn)={env['vdd'] - 0.0005:.4f}
-{CONTROL.format(tstep='2p', tstop=f'{tstop:.3e}', tmax='5p' if not fallback else '10p', table=table,
-                vectors='v(xosc.tankp) v(xosc.tankn) v(fb)')}"""
+{control(table, tstop, '10p' if fallback else '5p', 'v(xosc.tankp) v(xosc.tankn) v(fb)')}"""
     return write_deck(env, f"fit_{vtune:.4f}", body), table
 
 
@@ -220,8 +236,7 @@ bfb fbs 0 v = {vdd / 2}*(1+tanh(35*sin(2*pi*({FREF:.6e}*(time-{first:.6e}) + v(p
 rfb fbs fb 100
 .ic v(vctrl)={fit['v800']:.5f} v(vtune)={fit['v800']:.5f} v(phase)=0
 + v(xpfd.yu)=0 v(xpfd.yd)=0 v(xpfd.slave)={vdd}
-{CONTROL.format(tstep='5p', tstop=f'{stop:.4e}', tmax='50p', table=table,
-                vectors='v(ref) v(fb) v(vctrl) v(lock_wide)')}"""
+{control(table, stop, '50p', 'v(ref) v(fb) v(vctrl) v(lock_wide)', tstep='5p')}"""
     return write_deck(env, "settling", body), table
 
 
@@ -244,8 +259,8 @@ cl_n clk_out_n 0 {CLK_LOAD}
 .ic v(xtop.vctrl)={fit['v800']:.5f} v(xtop.vtune)={fit['v800']:.5f}
 + v(xtop.xosc.tankp)={vdd + 0.0005:.4f} v(xtop.xosc.tankn)={vdd - 0.0005:.4f}
 + v(xtop.xpfd.yu)=0 v(xtop.xpfd.yd)=0 v(xtop.xpfd.slave)={vdd}
-{CONTROL.format(tstep='2p', tstop=f'{stop:.4e}', tmax='5p', table=table,
-                vectors='v(ref_clk) v(fb) v(xtop.vctrl) v(lock_wide) v(clk_out_p) v(clk_out_n) i(vsup)')}"""
+{control(table, stop, '5p' if mode == 'x5' else '10p',
+          'v(ref_clk) v(fb) v(xtop.vctrl) v(lock_wide) v(clk_out_p) v(clk_out_n) i(vsup)')}"""
     return write_deck(env, name, body), table
 
 
@@ -315,7 +330,7 @@ def analyse_settling(env, table):
     return {"settled": ok, "offset_ps": figures["offset_ps"],
             "tail_pct": float(abs(figures["relative"][-20:]).max() * 100) if figures["count_ok"] else math.nan,
             "relative": figures["relative"].tolist(),
-            "vctrl": [float(x) for x in loopmeas.sample_at(t, data["v(vctrl)"], ref)]}
+            "vctrl": [float(x) for x in loopmeas.sample_at(t, data["v(vctrl)"], ref[SETTLE_BEFORE - CYCLES_BEFORE:])]}
 
 
 def main():

@@ -97,7 +97,7 @@ echo "current_ua = $&cur"
 alter @vamp0[pwl] = [ 0 0.95 100n 0.95 100.05n 0.1 200n 0.1 200.05n 0.95 260n 0.95 ]
 tran 5p 260n 0 5p
 rusage trantime
-let det = v(x0.pk) - v(x0.rep)
+let det = v(x0.vth) - v(x0.rep)
 meas tran low_final avg det from=190n to=200n
 meas tran high_final avg det from=250n to=260n
 let band = 1m

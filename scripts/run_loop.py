@@ -5,7 +5,6 @@ import argparse
 import glob
 import json
 import os
-import re
 import subprocess
 import sys
 import time
@@ -14,13 +13,12 @@ BENCHES = {"x5": "loop_x5", "fallback": "loop_fb"}
 
 
 def progress(folder):
-    """Simulated time of the newest ngspice log in the run folder."""
-    logs = sorted(glob.glob(os.path.join(folder, "*.log")), key=os.path.getmtime)
-    if not logs:
+    """Simulated time of the run in progress, from the newest progress file."""
+    files = sorted(glob.glob(os.path.join(folder, "*.progress")), key=os.path.getmtime)
+    if not files:
         return None
-    text = open(logs[-1], errors="replace").read()[-4000:]
-    values = re.findall(r"Reference value\s*:\s*([-+0-9.eE]+)", text)
-    return os.path.basename(logs[-1])[:-4], float(values[-1]) if values else 0.0
+    lines = open(files[-1]).read().split()
+    return os.path.basename(files[-1])[:-9], float(lines[-1]) if lines else 0.0
 
 
 def plot(data, path):
@@ -36,6 +34,8 @@ def plot(data, path):
         axes[0].plot(list(cycles), [value * step for value in relative], style, markersize=3,
                      label=f"{run} run")
         axes[1].plot(list(cycles), data[run]["vctrl"], style, markersize=3, label=f"{run} run")
+    for axis in axes:
+        axis.set_xlim(-10, 120)
     axes[0].set_ylabel("fb - ref - offset (ps)")
     axes[0].axhline(0, color="grey", linewidth=0.5)
     axes[0].legend()
@@ -72,13 +72,35 @@ def main():
     output = process.stdout.read()
     print(output)
     result = os.path.join(folder, "lock.json")
-    if process.returncode != 0 or not os.path.exists(result):
+    if not os.path.exists(result):
         sys.exit(f"error: the loop bench did not finish; see {folder}")
     with open(result) as handle:
         data = json.load(handle)
+    summary(data)
     path = f"build/loop_{args.corner}_{args.mode}.png"
     plot(data, path)
     print(f"lock plot: {path}")
+
+
+def summary(data):
+    transistor, settling, fit = data["transistor"], data["settling"], data["fit"]
+    rows = [
+        ("oscillator fit", "Kvco", f"{fit['kvco'] / 1e6:.2f} MHz/V, 800 MHz at {fit['v800']:.4f} V"),
+        ("transistor run", "static offset", f"{transistor['offset_ps']:.1f} ps"),
+        ("transistor run", "count_ok", f"{int(transistor['count_ok'])} ({transistor['out_cycles']} of "
+                                        f"{transistor['out_wanted']} output cycles, "
+                                        f"{transistor['swing_mvppd']:.0f} mVppd)"),
+        ("transistor run", "sign_ok", str(int(transistor["sign_ok"]))),
+        ("transistor run", "held", f"{int(transistor['held'])} (tail {transistor['tail_pct']:.1f} % of the step)"),
+        ("transistor run", "power", f"{transistor['power_mw']:.2f} mW"),
+        ("settling run", "static offset", f"{settling['offset_ps']:.1f} ps"),
+        ("settling run", "settled", f"{int(settling['settled'])} (tail {settling['tail_pct']:.2f} % of the step)"),
+    ]
+    locked = transistor["count_ok"] and transistor["sign_ok"] and transistor["held"] and settling["settled"]
+    print(f"{data['mode']} mode at {data['corner']}, schematic")
+    for run, name, value in rows:
+        print(f"  {run:15} {name:14} {value}")
+    print(f"  {'both runs':15} {'locked':14} {int(locked)}")
 
 
 if __name__ == "__main__":
