@@ -241,14 +241,10 @@ rfb fbs fb 100
 
 
 def transistor_deck(env, preset, mode, fit, edges, name, stop):
-    """The whole analog IP. With no edges the reference input follows fb, so the
-    pump stays idle and the run shows where this deck's own fb edges fall."""
+    """The whole analog IP, driven by a reference with the given rising edges."""
     vdd = env["vdd"]
     table = os.path.join(env["dir"], f"{name}.txt")
-    if edges is None:
-        reference = "rref fb ref_clk 50"
-    else:
-        reference = f"vref refs 0 pwl({reference_pwl(vdd, edges)})\nrref refs ref_clk 50"
+    reference = f"vref refs 0 pwl({reference_pwl(vdd, edges)})\nrref refs ref_clk 50"
     body = f"""{includes(env)}
 vsup vdd 0 {vdd}
 {top_instance()}
@@ -264,27 +260,45 @@ cl_n clk_out_n 0 {CLK_LOAD}
     return write_deck(env, name, body), table
 
 
-def align(env, preset, mode, fit, minutes):
-    """fb edges of the whole deck from its own start, with the pump idle."""
-    deck, table = transistor_deck(env, preset, mode, fit, None, "align", 30e-9)
-    cpu = run_ngspice(deck, deck.replace(".spice", ".log"), minutes)
-    data = loopmeas.read_table(table)
-    edges = loopmeas.rising_edges(data["time"], data["v(fb)"], env["vdd"] / 2, env["vdd"] / 10)
-    if edges.size < 2:
-        raise BenchError(f"{edges.size} fb edges in the alignment run, 2 needed")
-    return [float(edge) for edge in edges[:2]], cpu
+def align(env, preset, mode, fit, shift, minutes, runs=5):
+    """Reference edges that meet the first fb edges of the whole deck, each late by shift.
+
+    The divider has no reset, so its first edges depend on the operating point,
+    which only this deck reproduces, and the first of them can come early or in
+    quick succession. Each run puts a reference edge on every fb edge found so
+    far and finds the next one, until an fb period is within 2 % of the
+    reference period. Setting shift to minus the static offset starts the loop
+    at its resting phase.
+    """
+    found = []
+    cpu = 0.0
+    for count in range(1, runs + 1):
+        stop = (found[-1] if found else 0.0) + 2 * PERIOD
+        edges = [edge + shift for edge in found] + [stop + PERIOD]
+        deck, table = transistor_deck(env, preset, mode, fit, edges, f"align{count}", stop)
+        cpu += run_ngspice(deck, deck.replace(".spice", ".log"), minutes)
+        data = loopmeas.read_table(table)
+        fb = loopmeas.rising_edges(data["time"], data["v(fb)"], env["vdd"] / 2, env["vdd"] / 10)
+        fb = fb[fb > (found[-1] + 0.2e-9 if found else 0.0)]
+        if fb.size == 0:
+            raise BenchError(f"no fb edge in alignment run {count}")
+        found.append(float(fb[0]))
+        if len(found) >= 2 and abs(found[-1] - found[-2] - PERIOD) < 0.02 * PERIOD:
+            return [edge + shift for edge in found], cpu
+    raise BenchError(f"fb did not settle to the reference period in {runs} alignment runs: "
+                     + ", ".join(f"{edge * 1e9:.3f}" for edge in found) + " ns")
 
 
-def analyse_transistor(env, table, mode):
+def analyse_transistor(env, table, mode, lead):
     vdd = env["vdd"]
     data = loopmeas.read_table(table)
     t = data["time"]
     ref = loopmeas.rising_edges(t, data["v(ref_clk)"], vdd / 2, vdd / 10)
     fb = loopmeas.rising_edges(t, data["v(fb)"], vdd / 2, vdd / 10)
-    expected = 1 + CYCLES_BEFORE + CYCLES_AFTER
+    expected = lead + CYCLES_BEFORE + CYCLES_AFTER
     if ref.size < expected:
         raise BenchError(f"transistor run: {ref.size} reference edges, {expected} expected")
-    ref = ref[1:expected]
+    ref = ref[lead:expected]
     errors = loopmeas.phase_errors(ref, fb, PERIOD)
     figures = loopmeas.lock_figures(errors, CYCLES_BEFORE, STEP)
     last = (ref[-10], ref[-10] + 10 * PERIOD)
@@ -349,14 +363,14 @@ def main():
         cpu_settle = run_ngspice(deck, deck.replace(".spice", ".log"), args.minutes)
         settle = analyse_settling(env, table)
 
-        lead, cpu_align = align(env, preset, args.mode, fit, args.minutes)
-        # The first reference edge meets the first fb edge, whose period is still
-        # set by the divider's start-up; the clock proper starts on the second.
-        edges = reference_edges(lead[1], CYCLES_BEFORE, CYCLES_AFTER, STEP, lead=lead[:1])
+        lead, cpu_align = align(env, preset, args.mode, fit, -settle["offset_ps"] * 1e-12, args.minutes)
+        # The clock proper starts on the last aligned edge, once fb runs at the
+        # reference period; the edges before it follow the divider's start-up.
+        edges = reference_edges(lead[-1], CYCLES_BEFORE, CYCLES_AFTER, STEP, lead=lead[:-1])
         deck, table = transistor_deck(env, preset, args.mode, fit, edges, "transistor",
                                       edges[-1] + PERIOD / 2)
         cpu_tr = cpu_align + run_ngspice(deck, deck.replace(".spice", ".log"), args.minutes)
-        tr = analyse_transistor(env, table, args.mode)
+        tr = analyse_transistor(env, table, args.mode, len(lead) - 1)
     except (BenchError, loopmeas.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

@@ -96,6 +96,42 @@ Tank moving with the corner
    The resonance moved −5 % at ss and +5.5 % at ff, more than the MIM alone, because device
    capacitance moves too. The tt span was set to 3.63 to 4.39 GHz.
 
+Peak detector and output buffer
+-------------------------------
+
+Comparator kickback moved the thresholds
+   The threshold node had 0.2 pF against 1 pF on the replica node, so the StrongARM's
+   kickback hit them unequally and the thresholds sat 70 to 105 mVpp high. Both nodes now
+   carry equal capacitance.
+
+Latch loading gave hysteresis
+   A NAND latch on the comparator outputs loaded them unequally with its state, which gave
+   about 7 mV of hysteresis, and code 0 never switched. Each output now drives an inverter,
+   and the latch is a NOR.
+
+Output buffer too weak for the multiplier
+   One CML stage with 300 Ω loads gives 494 mVppd at 4 GHz from a 600 mVpp tank, but the
+   multiplier's fifth harmonic is about 190 mVpp at tt, and the first closed loop at tt gave
+   only 259 to 286 mVppd at clk_out (``loop_x5``, transistor run). One 1.2 mA pre-amplifier
+   was not enough at ss, because each stage is held to about gm/(ωC) at 4 GHz. The ILO input
+   now has two 0.6 mA pre-amplifier stages (``outbuf_pre``) ahead of an lvt output pair on a
+   2 mA tail, which gives 537 mVppd from 120 mVpp at ss (``outbuf_tb.spice``).
+
+Output tail in triode at ss
+   Regular-threshold output pairs needed 1.0 to 1.1 V of Vgs at 125 °C and left the x5 tail
+   drain at 0.04 to 0.30 V. The output pairs are nfet_01v8_lvt.
+
+Peak detector blind at the real amplitude
+   The detector was sized for a 600 mVpp tank. At the real 200 mVpp its followers gave about
+   1 mV for the lowest threshold, below the comparator's kickback offset. A CML pre-amplifier
+   (gain 2.46 at 4 GHz) now drives the followers, and the replica takes the pre-amplifier's
+   common mode. The thresholds are within 2 % at tt (``pkdet_tb.spice``) but move against the
+   amplitude over the corners (open, listed in ``signoff/pending``).
+
+Narrow fingers stopped ngspice at ff
+   The oscillator input pair with 2 and 3 µm fingers at L=0.15 stopped the run with "u0 is not
+   positive". The pair uses 5 µm fingers.
+
 Closed loop
 -----------
 

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {CML output buffer, ILO or oscillator input selected by mode} -400 -300 0 0 0.4 0.4 {}
+T {two pre-amplifiers ahead of the ILO pair} -400 -240 0 0 0.3 0.3 {}
 T {mode decode} -40 -120 0 0 0.3 0.3 {}
 T {logic only, minimum size} 40 240 0 0 0.2 0.2 {}
 T {tail gate switches} 1600 -120 0 0 0.3 0.3 {}
@@ -12,10 +13,10 @@ T {passes a DC bias only} 1640 40 0 0 0.2 0.2 {}
 T {holds the unused tail off} 2040 40 0 0 0.2 0.2 {}
 T {shared loads and input pairs} -40 520 0 0 0.3 0.3 {}
 T {300 ohm, pole near 4 GHz} 40 640 0 0 0.2 0.2 {}
-T {widest under 30 fF tank load} 440 640 0 0 0.2 0.2 {}
-T {300 units of 10 uA, 3 mA} 640 840 0 0 0.2 0.2 {}
-T {5 um fingers, model bin safe at ff} 1040 640 0 0 0.2 0.2 {}
-T {300 units of 10 uA, 3 mA} 1240 840 0 0 0.2 0.2 {}
+T {lvt W=36, gm and tail headroom} 440 640 0 0 0.2 0.2 {}
+T {200 units of 10 uA, 2 mA} 640 840 0 0 0.2 0.2 {}
+T {lvt, 5 um fingers, tail headroom} 1040 640 0 0 0.2 0.2 {}
+T {200 units of 10 uA, 2 mA} 1240 840 0 0 0.2 0.2 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=ilop}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=ilon}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=oscp}
@@ -137,32 +138,32 @@ C {lab_pin.sym} 2220 -30 0 0 {name=l85 lab=gate_fb}
 C {lab_pin.sym} 2180 0 0 0 {name=l86 lab=sel_fb_b}
 C {lab_pin.sym} 2220 30 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 2220 0 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M23 L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M23 L=0.15 W=36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l89 lab=outn}
-C {lab_pin.sym} 380 600 0 0 {name=l90 lab=ilop}
+C {lab_pin.sym} 380 600 0 0 {name=l90 lab=pre2_p}
 C {lab_pin.sym} 420 630 0 0 {name=l91 lab=src_x5}
 C {lab_pin.sym} 420 600 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M24 L=0.15 W=9 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=M24 L=0.15 W=36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l93 lab=outp}
-C {lab_pin.sym} 580 600 0 0 {name=l94 lab=ilon}
+C {lab_pin.sym} 580 600 0 0 {name=l94 lab=pre2_n}
 C {lab_pin.sym} 620 630 0 0 {name=l95 lab=src_x5}
 C {lab_pin.sym} 620 600 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M25 L=0.5 W=10 nf=10 mult=30 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M25 L=0.5 W=10 nf=10 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l97 lab=src_x5}
 C {lab_pin.sym} 580 800 0 0 {name=l98 lab=gate_x5}
 C {lab_pin.sym} 620 830 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=M26 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=M26 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l101 lab=outn}
 C {lab_pin.sym} 980 600 0 0 {name=l102 lab=oscp}
 C {lab_pin.sym} 1020 630 0 0 {name=l103 lab=src_fb}
 C {lab_pin.sym} 1020 600 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M27 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=M27 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l105 lab=outp}
 C {lab_pin.sym} 1180 600 0 0 {name=l106 lab=oscn}
 C {lab_pin.sym} 1220 630 0 0 {name=l107 lab=src_fb}
 C {lab_pin.sym} 1220 600 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M28 L=0.5 W=10 nf=10 mult=30 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M28 L=0.5 W=10 nf=10 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l109 lab=src_fb}
 C {lab_pin.sym} 1180 800 0 0 {name=l110 lab=gate_fb}
 C {lab_pin.sym} 1220 830 0 0 {name=l111 lab=vss}
@@ -175,3 +176,33 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 200 600 0 0 {name=R2 L=4.0 model=res_high_
 C {lab_pin.sym} 200 570 0 0 {name=l116 lab=vdd}
 C {lab_pin.sym} 200 630 0 0 {name=l117 lab=outn}
 C {lab_pin.sym} 180 600 0 0 {name=l118 lab=vss}
+T {pre-amplifiers} -40 920 0 0 0.3 0.3 {}
+T {wire load} 1040 1080 0 0 0.2 0.2 {}
+C {xschem/outbuf_pre.sym} 200 1000 0 0 {name=x1}
+C {lab_pin.sym} 140 960 0 0 {name=l119 lab=ilop}
+C {lab_pin.sym} 140 980 0 0 {name=l120 lab=ilon}
+C {lab_pin.sym} 260 960 0 0 {name=l121 lab=pre1_p}
+C {lab_pin.sym} 260 980 0 0 {name=l122 lab=pre1_n}
+C {lab_pin.sym} 140 1040 0 0 {name=l123 lab=gate_x5}
+C {lab_pin.sym} 260 1020 0 0 {name=l124 lab=vdd}
+C {lab_pin.sym} 260 1040 0 0 {name=l125 lab=vss}
+C {xschem/outbuf_pre.sym} 600 1000 0 0 {name=x2}
+C {lab_pin.sym} 540 960 0 0 {name=l126 lab=pre1_p}
+C {lab_pin.sym} 540 980 0 0 {name=l127 lab=pre1_n}
+C {lab_pin.sym} 660 960 0 0 {name=l128 lab=pre2_p}
+C {lab_pin.sym} 660 980 0 0 {name=l129 lab=pre2_n}
+C {lab_pin.sym} 540 1040 0 0 {name=l130 lab=gate_x5}
+C {lab_pin.sym} 660 1020 0 0 {name=l131 lab=vdd}
+C {lab_pin.sym} 660 1040 0 0 {name=l132 lab=vss}
+C {capa.sym} 1000 1000 0 0 {name=C1 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1000 970 0 0 {name=l133 lab=pre1_p}
+C {lab_pin.sym} 1000 1030 0 0 {name=l134 lab=vss}
+C {capa.sym} 1100 1000 0 0 {name=C2 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1100 970 0 0 {name=l135 lab=pre1_n}
+C {lab_pin.sym} 1100 1030 0 0 {name=l136 lab=vss}
+C {capa.sym} 1200 1000 0 0 {name=C3 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1200 970 0 0 {name=l137 lab=pre2_p}
+C {lab_pin.sym} 1200 1030 0 0 {name=l138 lab=vss}
+C {capa.sym} 1300 1000 0 0 {name=C4 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1300 970 0 0 {name=l139 lab=pre2_n}
+C {lab_pin.sym} 1300 1030 0 0 {name=l140 lab=vss}

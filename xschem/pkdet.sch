@@ -5,19 +5,19 @@ V {}
 S {}
 E {}
 T {Peak detector with a clocked threshold comparator on the ILO tank} -400 -300 0 0 0.4 0.4 {}
-T {The taps assume a typical tank swing of 600 mVppd, which follows the ILFM's typical swing. Retune R1 to R6 if that swing changes.} -400 -260 0 0 0.25 0.25 {}
+T {The taps are set for a typical tank swing of 200 mVppd. They were interpolated on the measured tt flip points, so redo R1 to R6 if the pre-amp or the detector changes.} -400 -260 0 0 0.25 0.25 {}
 T {enable and tail gate} -40 -120 0 0 0.3 0.3 {}
 T {small, logic only} 40 40 0 0 0.2 0.2 {}
 T {off-state pulldown only} 440 40 0 0 0.2 0.2 {}
 T {detector and replica} 560 -120 0 0 0.3 0.3 {}
-T {wide, weak inversion for gain} 640 40 0 0 0.2 0.2 {}
+T {weak inversion, light pre-amp load} 640 40 0 0 0.2 0.2 {}
 T {replica matches detector pair} 1040 40 0 0 0.2 0.2 {}
 T {1 pF, about 1 mV ripple} 640 200 0 0 0.2 0.2 {}
 T {10 uA unit from nbias} 1440 40 0 0 0.2 0.2 {}
 T {threshold ladder} 560 320 0 0 0.3 0.3 {}
-T {tap at 25 % of typical} 620 440 0 0 0.2 0.2 {}
-T {taps from tt detector curve} 1020 440 0 0 0.2 0.2 {}
-T {tap at 140 % of typical} 1620 440 0 0 0.2 0.2 {}
+T {tap at 25 % of 200 mVppd} 620 440 0 0 0.2 0.2 {}
+T {taps fitted to tt flips, wide for low contact share} 1020 440 0 0 0.2 0.2 {}
+T {tap at 140 % of 200 mVppd} 1620 440 0 0 0.2 0.2 {}
 T {10 uA unit from nbias} 1840 440 0 0 0.2 0.2 {}
 T {threshold select} -40 520 0 0 0.3 0.3 {}
 T {wide enough to settle vth in 60 ns} 620 880 0 0 0.2 0.2 {}
@@ -63,24 +63,24 @@ C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=ngate}
 C {lab_pin.sym} 380 0 0 0 {name=l18 lab=en_b}
 C {lab_pin.sym} 420 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l22 lab=inp}
+C {lab_pin.sym} 580 0 0 0 {name=l22 lab=amp_p}
 C {lab_pin.sym} 620 30 0 0 {name=l23 lab=pk}
 C {lab_pin.sym} 620 0 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M7 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M7 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 780 0 0 0 {name=l26 lab=inn}
+C {lab_pin.sym} 780 0 0 0 {name=l26 lab=amp_n}
 C {lab_pin.sym} 820 30 0 0 {name=l27 lab=pk}
 C {lab_pin.sym} 820 0 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 980 0 0 0 {name=l30 lab=vdd}
+C {lab_pin.sym} 980 0 0 0 {name=l30 lab=amp_cm}
 C {lab_pin.sym} 1020 30 0 0 {name=l31 lab=rep}
 C {lab_pin.sym} 1020 0 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=amp_cm}
 C {lab_pin.sym} 1220 30 0 0 {name=l35 lab=rep}
 C {lab_pin.sym} 1220 0 0 0 {name=l36 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
@@ -94,27 +94,27 @@ C {lab_pin.sym} 1420 -30 0 0 {name=l41 lab=rep}
 C {lab_pin.sym} 1380 0 0 0 {name=l42 lab=ngate}
 C {lab_pin.sym} 1420 30 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1420 0 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 600 400 0 0 {name=R1 L=1.32 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 600 400 0 0 {name=R1 L=2.29 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 370 0 0 {name=l45 lab=pk}
 C {lab_pin.sym} 600 430 0 0 {name=l46 lab=tap0}
 C {lab_pin.sym} 580 400 0 0 {name=l47 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 800 400 0 0 {name=R2 L=1.41 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 800 400 0 0 {name=R2 L=3.23 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 370 0 0 {name=l48 lab=tap0}
 C {lab_pin.sym} 800 430 0 0 {name=l49 lab=tap1}
 C {lab_pin.sym} 780 400 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1000 400 0 0 {name=R3 L=2.31 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1000 400 0 0 {name=R3 L=4.88 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 370 0 0 {name=l51 lab=tap1}
 C {lab_pin.sym} 1000 430 0 0 {name=l52 lab=tap2}
 C {lab_pin.sym} 980 400 0 0 {name=l53 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1200 400 0 0 {name=R4 L=3.06 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 400 0 0 {name=R4 L=6.12 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l54 lab=tap2}
 C {lab_pin.sym} 1200 430 0 0 {name=l55 lab=tap3}
 C {lab_pin.sym} 1180 400 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1400 400 0 0 {name=R5 L=8.45 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1400 400 0 0 {name=R5 L=15.27 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l57 lab=tap3}
 C {lab_pin.sym} 1400 430 0 0 {name=l58 lab=tap4}
 C {lab_pin.sym} 1380 400 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1600 400 0 0 {name=R6 L=13.13 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1600 400 0 0 {name=R6 L=20.54 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 370 0 0 {name=l60 lab=tap4}
 C {lab_pin.sym} 1600 430 0 0 {name=l61 lab=tap5}
 C {lab_pin.sym} 1580 400 0 0 {name=l62 lab=vss}
@@ -432,3 +432,42 @@ C {lab_pin.sym} 1980 1600 0 0 {name=l342 lab=outp}
 C {lab_pin.sym} 2020 1630 0 0 {name=l343 lab=vss}
 C {lab_pin.sym} 2020 1600 0 0 {name=l344 lab=vss}
 T {Buffer both comparator outputs before the latch. Driving the latch directly loads the two outputs unequally by its state and gave about 7 mV of hysteresis.} 1760 1680 0 0 0.2 0.2 {}
+T {pre-amp} 2160 -120 0 0 0.3 0.3 {}
+T {about 7 fF on the tank a side} 2160 40 0 0 0.2 0.2 {}
+T {120 uA, 12 units from nbias} 2240 240 0 0 0.2 0.2 {}
+T {gain 2.4 at 4 GHz, cap limited} 2560 40 0 0 0.2 0.2 {}
+T {56k, light load on the outputs} 2960 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M73 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 0 {name=l345 lab=amp_n}
+C {lab_pin.sym} 2180 0 0 0 {name=l346 lab=inp}
+C {lab_pin.sym} 2220 30 0 0 {name=l347 lab=amp_tail}
+C {lab_pin.sym} 2220 0 0 0 {name=l348 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M74 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l349 lab=amp_p}
+C {lab_pin.sym} 2380 0 0 0 {name=l350 lab=inn}
+C {lab_pin.sym} 2420 30 0 0 {name=l351 lab=amp_tail}
+C {lab_pin.sym} 2420 0 0 0 {name=l352 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=M75 L=0.5 W=1 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 170 0 0 {name=l353 lab=amp_tail}
+C {lab_pin.sym} 2280 200 0 0 {name=l354 lab=ngate}
+C {lab_pin.sym} 2320 230 0 0 {name=l355 lab=vss}
+C {lab_pin.sym} 2320 200 0 0 {name=l356 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2600 0 0 0 {name=R7 L=10 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2600 -30 0 0 {name=l357 lab=vdd}
+C {lab_pin.sym} 2600 30 0 0 {name=l358 lab=amp_p}
+C {lab_pin.sym} 2580 0 0 0 {name=l359 lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2800 0 0 0 {name=R8 L=10 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 -30 0 0 {name=l360 lab=vdd}
+C {lab_pin.sym} 2800 30 0 0 {name=l361 lab=amp_n}
+C {lab_pin.sym} 2780 0 0 0 {name=l362 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 0 0 0 {name=R9 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 -30 0 0 {name=l363 lab=amp_p}
+C {lab_pin.sym} 3000 30 0 0 {name=l364 lab=amp_cm}
+C {lab_pin.sym} 2980 0 0 0 {name=l365 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3200 0 0 0 {name=R10 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3200 -30 0 0 {name=l366 lab=amp_n}
+C {lab_pin.sym} 3200 30 0 0 {name=l367 lab=amp_cm}
+C {lab_pin.sym} 3180 0 0 0 {name=l368 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 0 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3400 -30 0 0 {name=l369 lab=amp_cm}
+C {lab_pin.sym} 3400 30 0 0 {name=l370 lab=vss}
