@@ -18,9 +18,12 @@ SIGNOFF_BENCHES := loop_x5 loop_fb iref_tempco ilfm_trim
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist headers loop bench check test rtl budget layout datasheet pdk-check clean
+.PHONY: all deps netlist headers loop bench check test rtl budget layout datasheet pdk-check clean
 
 all: netlist headers
+
+deps:
+	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 pdk-check:
 	@if [ -z "$(PDK_ROOT)" ] || [ ! -d "$(PDK_ROOT)/sky130A" ]; then \
@@ -45,7 +48,7 @@ check-mode:
 	@case " $(MODES) " in *" $(MODE) "*) ;; \
 	  *) echo "error: unknown MODE '$(MODE)'; allowed: $(MODES)"; exit 2;; esac
 
-loop: pdk-check check-corner check-mode netlist
+loop: deps pdk-check check-corner check-mode netlist
 	@$(PYTHON) scripts/run_loop.py --config $(CONFIG) --corner $(CORNER) --mode $(MODE)
 
 check-block:
@@ -58,7 +61,7 @@ bench: pdk-check check-corner check-block netlist headers
 	else \
 	  $(PYTHON) scripts/run_block.py $(BLOCK) $(CORNER); fi
 
-check:
+check: deps
 	$(PYTHON) -m pytest -q tests
 
 test: netlist headers check

@@ -35,15 +35,17 @@ def read_table(path):
 def rising_edges(time, signal, level, hysteresis=0.0):
     """Times where signal crosses level upwards, interpolated linearly.
 
-    A crossing counts only after the signal has been below level - hysteresis,
-    so ringing on a slow edge is not counted twice.
+    After a crossing, the next one counts only once the signal has been below
+    level - hysteresis, so ringing on a slow edge is not counted twice. A signal
+    that starts anywhere below level is armed, since a circuit reading it sees
+    its first rise as an edge.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or time.size < 2:
         raise MeasureError("edge search needs two equal vectors")
     edges = []
-    armed = signal[0] < level - hysteresis
+    armed = signal[0] < level
     for index in range(1, time.size):
         if not armed:
             armed = signal[index] < level - hysteresis

@@ -149,3 +149,11 @@ def test_read_table_garbled(tmp_path, text):
 def test_read_table_missing(tmp_path):
     with pytest.raises(loopmeas.MeasureError):
         loopmeas.read_table(tmp_path / "absent.txt")
+
+
+def test_rising_edge_from_a_middle_start():
+    # a divider output that powers up at mid-rail and rises is an edge to the detector
+    t = np.linspace(0, 10e-9, 10001)
+    signal = np.where(t < 0.5e-9, 0.86, 1.89)
+    found = loopmeas.rising_edges(t, signal, 0.945, 0.19)
+    assert found.size == 1 and abs(found[0] - 0.5e-9) < 2e-12
