@@ -18,6 +18,7 @@ PERIOD = 1 / FREF
 NDIV = 8
 STEP = 500e-12
 CYCLES_BEFORE = 10
+PREAMBLE = 20
 CYCLES_AFTER = 40
 SETTLE_BEFORE = 60
 SETTLE_AFTER = 300
@@ -289,16 +290,16 @@ def align(env, preset, mode, fit, shift, minutes, runs=5):
                      + ", ".join(f"{edge * 1e9:.3f}" for edge in found) + " ns")
 
 
-def analyse_transistor(env, table, mode, lead):
+def analyse_transistor(env, table, mode, skip):
     vdd = env["vdd"]
     data = loopmeas.read_table(table)
     t = data["time"]
     ref = loopmeas.rising_edges(t, data["v(ref_clk)"], vdd / 2, vdd / 10)
     fb = loopmeas.rising_edges(t, data["v(fb)"], vdd / 2, vdd / 10)
-    expected = lead + CYCLES_BEFORE + CYCLES_AFTER
+    expected = skip + CYCLES_BEFORE + CYCLES_AFTER
     if ref.size < expected:
         raise BenchError(f"transistor run: {ref.size} reference edges, {expected} expected")
-    ref = ref[lead:expected]
+    ref = ref[skip:expected]
     errors = loopmeas.phase_errors(ref, fb, PERIOD)
     figures = loopmeas.lock_figures(errors, CYCLES_BEFORE, STEP)
     last = (ref[-10], ref[-10] + 10 * PERIOD)
@@ -366,11 +367,13 @@ def main():
         lead, cpu_align = align(env, preset, args.mode, fit, -settle["offset_ps"] * 1e-12, args.minutes)
         # The clock proper starts on the last aligned edge, once fb runs at the
         # reference period; the edges before it follow the divider's start-up.
-        edges = reference_edges(lead[-1], CYCLES_BEFORE, CYCLES_AFTER, STEP, lead=lead[:-1])
+        # The first PREAMBLE cycles let the oscillator's amplitude and the loop
+        # settle from the start-up and are not counted.
+        edges = reference_edges(lead[-1], PREAMBLE + CYCLES_BEFORE, CYCLES_AFTER, STEP, lead=lead[:-1])
         deck, table = transistor_deck(env, preset, args.mode, fit, edges, "transistor",
                                       edges[-1] + PERIOD / 2)
         cpu_tr = cpu_align + run_ngspice(deck, deck.replace(".spice", ".log"), args.minutes)
-        tr = analyse_transistor(env, table, args.mode, len(lead) - 1)
+        tr = analyse_transistor(env, table, args.mode, len(lead) - 1 + PREAMBLE)
     except (BenchError, loopmeas.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

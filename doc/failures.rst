@@ -155,3 +155,14 @@ fb edges differ between decks
    reference aligned to the fit deck left DN on for 3.5 ns and vctrl fell to 0.1 V. The bench
    now runs the whole deck for 30 ns with the reference input tied to fb (the pump idle),
    takes the first two fb edges from it, and starts the reference on them.
+
+Varactor bias pole inside the loop bandwidth
+   The varactor gates are AC-coupled to the tank (4 pF) and biased through 10 kΩ, so a step
+   on vtune reaches the varactor only partly at first and in full after about 55 ns. That
+   pole and zero near 3 MHz sat on the loop's crossover. The settling run, whose oscillator
+   follows vtune at once, settled cleanly, but the transistor run overshot and left 17 to 21 %
+   of the step after 40 cycles (``loop_x5`` and ``loop_fb``, tt and ff), which missed the
+   ±20 % hold window at ff. The bias resistors went to 2.5 kΩ, which moves the pole to about
+   11 MHz and costs 2 % of the start-up loop gain at ss (3.14 on the preset band,
+   ``vco_gain.spice``).
+

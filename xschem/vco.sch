@@ -11,7 +11,7 @@ T {40 mV drop at 4 mA} 640 40 0 0 0.2 0.2 {}
 T {sets top band near 880 MHz} 820 40 0 0 0.2 0.2 {}
 T {3x varactor Cmax, limits its swing} -60 460 0 0 0.2 0.2 {}
 T {Kvco about 20 MHz/V} 380 460 0 0 0.2 0.2 {}
-T {10 kohm, settles in 50 ns} 780 460 0 0 0.2 0.2 {}
+T {2.5 kohm, keeps the tuning pole near 11 MHz} 780 460 0 0 0.2 0.2 {}
 T {gate bias near 1.1 V} 1180 460 0 0 0.2 0.2 {}
 T {decouples varactor bias} 1780 460 0 0 0.2 0.2 {}
 T {0.32 pF LSB, about 9 MHz a code} -60 860 0 0 0.2 0.2 {}
@@ -67,11 +67,11 @@ C {lab_pin.sym} 620 370 0 0 {name=l26 lab=vtune}
 C {lab_pin.sym} 580 400 0 0 {name=l27 lab=varn}
 C {lab_pin.sym} 620 430 0 0 {name=l28 lab=vtune}
 C {lab_pin.sym} 620 400 0 0 {name=l29 lab=vtune}
-C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=R2 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 400 0 0 {name=R2 W=0.35 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 370 0 0 {name=l30 lab=vbias}
 C {lab_pin.sym} 800 430 0 0 {name=l31 lab=varp}
 C {lab_pin.sym} 780 400 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 400 0 0 {name=R3 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 400 0 0 {name=R3 W=0.35 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 370 0 0 {name=l33 lab=vbias}
 C {lab_pin.sym} 1000 430 0 0 {name=l34 lab=varn}
 C {lab_pin.sym} 980 400 0 0 {name=l35 lab=vss}

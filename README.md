@@ -20,24 +20,51 @@ ref_clk ─► PFD ─► CP ─► LPF ─vctrl─► VCO (800 MHz) ─► oscb
 
 ## Results
 
-Every figure below comes from a run at the corner named, on the schematic (no block is drawn
-yet), and names the run that made it. Rows that are not met or not built yet stand in
-`signoff/pending` and are printed by CI.
+Every figure below comes from the schematic (no block is drawn yet) and names the run that
+made it. The loop figures are from `benches/loop.py` (benches `loop_x5` and `loop_fb`), run once
+at each corner with the circuits as committed. Rows that are not met or not built yet stand in
+`signoff/pending`, which CI prints, and SIGNOFF OPEN is the verdict until they are done.
 
-| row | limit | figure | run | source |
-|---|---|---|---|---|
-| lock_tt | locked = 1 | not met: transistor_count_ok = 0 (400 clk_out cycles, swing 286 mVppd) | loop_x5 at tt, transistor run | schematic |
-| power_x5 | ≤ 36 mW | 26.6 mW | loop_x5 at tt, transistor run | schematic |
-| every other row | | not built yet, see `signoff/pending` | | |
+| row | limit | figure | run |
+|---|---|---|---|
+| lock_tt | locked = 1 at tt | 1 | loop_x5 at tt, transistor and settling runs |
+| lock_corners | locked = 1 at every corner | 1 at tt, ss and ff | loop_x5, both runs |
+| lock_fallback | locked = 1 at every corner | 1 at tt, ss and ff | loop_fb, both runs |
+| power_x5 | at most 36 mW at tt | 27.4 mW | loop_x5 at tt, transistor run |
+| fallback_swing | at least 400 mVppd | 1176 to 1488 mVppd | loop_fb, transistor run |
+| power_fallback (reported) | | 17.3 mW at tt | loop_fb at tt, transistor run |
+| icp_r1_tempco (own row, R4) | within ±10 % | 0.62 % (29 % for the constant-gm leg) | iref_tempco at tt |
+| trim_span_high, trim_span_low (own rows, R6) | 4.35 and 3.68 GHz | 4.386 and 3.630 GHz | ilfm_trim at tt |
+| model_agreement | at most 20 % | not met: no model yet | |
+| every other row | | not built yet, see `signoff/pending` | |
 
-The tt figures above are from one run of `benches/loop.py x5` at tt during development: offset
-−35.2 ps, sign and hold met (tail 15.3 % of the step), settling run settled (0.92 %, offset
-−27.7 ps).
+The lock runs in detail, one line a run of each bench:
+
+| corner | mode | locked | transistor offset (ps) | transistor tail (% of step) | settling offset (ps) | settling tail (% of step) | clk_out cycles in 10 ref cycles | clk_out swing (mVppd) | power (mW) | Kvco (MHz/V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | x5 | 1 | 2.9 | 7.7 | -27.1 | 0.78 | 400 | 1154 | 27.4 | 28.6 |
+| ss | x5 | 1 | 15.7 | 15.8 | -20.3 | 0.80 | 400 | 1108 | 24.1 | 25.4 |
+| ff | x5 | 1 | 10.3 | 7.2 | -33.8 | 0.65 | 400 | 1125 | 32.0 | 21.1 |
+| tt | fallback | 1 | 2.0 | 7.8 | -27.4 | 0.81 | 80 | 1366 | 17.3 | 28.6 |
+| ss | fallback | 1 | 13.3 | 16.0 | -20.5 | 0.81 | 80 | 1488 | 14.4 | 25.4 |
+| ff | fallback | 1 | 9.5 | 7.2 | -34.1 | 0.65 | 80 | 1176 | 21.3 | 21.1 |
+
+The offsets of the two runs differ because the settling run's fb comes from a behavioural
+divider, whose edge has neither the real divider's delay nor its shape. The tail is the
+largest error over the last ten cycles of a run, about that run's own offset. Against the
+hold window of ±20 %, ss has the least room, about 4 points. The ss loop rings more than the others (its pump
+current is lowest, because the pump reference follows vdd).
+
+![lock transient at tt](doc/img/lock_tt_x5.png)
+
+The plot is written by `make loop CORNER=tt MODE=x5` (`scripts/run_loop.py`), here from the
+tt run of `loop_x5` in the table above. Random jitter and phase noise are not estimated yet.
 
 ## Blocks
 
-Leaf cells are xschem schematics in `xschem/`, netlisted by `make netlist`. The levels above them
-are hand-written SPICE in `spice/`: `osc_core` (oscillator, its coil, buffer and divider),
+Leaf cells are xschem schematics in `xschem/`, netlisted by `make netlist`, with junction areas
+on every device. The levels above them are hand-written SPICE in `spice/`, with estimated wire
+loads on the nets between blocks (the cells have none of their own yet): `osc_core` (oscillator, its coil, buffer and divider),
 `mult_core` (ILFM, its coil and the peak detector) and `sopquint_analog`, the whole analog IP with
 the logic's nets as ports. Coils are pi models with Q = 10 in `spice/coils.spice`, outside every
 cell.
@@ -54,7 +81,7 @@ cell.
 | div8 | CML ÷2 with poly loads, CML-to-CMOS converter, two static CMOS ÷2 (d200 and fb) |
 | ilfm | hard-switched pre-generator pair, cross-coupled ILO below unity loop gain, 3-bit trim bank, even-harmonic resistor |
 | pkdet | peak detector on the ILO tank and a clocked comparator against six thresholds (thr[2:0]) |
-| outbuf | CML output stage with the ILO input (x5 mode) and the oscillator input (fallback), selected by mode |
+| outbuf, outbuf_pre | CML output stage with the ILO input (x5 mode, through two pre-amplifier stages) and the oscillator input (fallback), selected by mode |
 
 ## Closed-loop benches
 
@@ -66,8 +93,11 @@ either side of the preset), then runs two lock runs.
   divider fitted at that corner. It runs 60 reference cycles to reach its resting phase, then
   delays the reference by 500 ps and runs 300 more. `settling_settled` is 1 when the last 20
   cycles stay within ±2 % of the step about the offset taken over the ten cycles before the step.
-- The transistor run has the whole analog IP on transistors, started in lock from the preset
-  codes and voltages, 10 reference cycles, then the same 500 ps step and 40 cycles.
+- The transistor run has the whole analog IP on transistors, started from the preset codes and
+  voltages with the reference edges placed on the first fb edges of the same deck (the divider
+  has no reset, so the bench finds them with short runs of that deck). It runs 20 cycles of
+  start-up, which are not counted, then 10 cycles in lock whose mean error is the static
+  offset, then the same 500 ps step and 40 cycles.
   `transistor_count_ok` needs one fb edge in every reference cycle and, over the last ten
   cycles, 400 ±1 clk_out cycles in x5 mode (80 ±1 in fallback) with at least 400 mVppd.
   `transistor_sign_ok` needs the error to fall to half the step within 10 cycles, and
