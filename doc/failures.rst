@@ -58,7 +58,7 @@ Lock window spread
 Static charge offset (open)
    At zero phase error the pump delivers +8.8 fC a cycle at tt, set by the shape of the real
    UP and UPB edges at the steering pair. Resizing the DN drivers made it worse, so it stands
-   as a static phase offset. The settling run measures −27.7 ps at tt (fb leading).
+   as a static phase offset. The settling run measures about −27 ps at tt (fb leading).
 
 Reference and filter
 --------------------
@@ -146,15 +146,24 @@ Ground left floating
 Detector started with DN asserted
    The operating point left the TSPC flip-flops in a state with DN high, so the pump pulled
    vctrl from 0.84 to 0.12 V before the first reference edge and the settling run spent its
-   first 50 cycles recovering. Both runs now start the flip-flops cleared with ``.ic`` on
-   their outputs.
+   first 50 cycles recovering. Both runs now set both flip-flop outputs with ``.ic``, so the
+   NOR reset fires at once and clears them within about 200 ps.
 
 fb edges differ between decks
    The divider has no reset, and its power-up state follows the operating point of the deck
    it sits in. The fit deck's first fb edge came at 5.9 ns, the whole deck's at 2.3 ns, so a
-   reference aligned to the fit deck left DN on for 3.5 ns and vctrl fell to 0.1 V. The bench
-   now runs the whole deck for 30 ns with the reference input tied to fb (the pump idle),
-   takes the first two fb edges from it, and starts the reference on them.
+   reference aligned to the fit deck left DN on for 3.5 ns and vctrl fell to 0.1 V. A first
+   fix ran the whole deck with the reference input tied to fb, but that changed the operating
+   point too, and the edges moved again. The bench now finds the edges with short runs of the
+   very deck it will run, each with a reference edge on every fb edge found so far, until an
+   fb period is within 2 % of the reference period.
+
+fb powered up at mid-rail
+   At ff the divider's output sat at 0.86 V in the operating point and rose at 0.4 ns. The
+   detector took that as an edge, but the bench's edge search, which waited for the signal
+   to fall below its hysteresis band first, did not, so DN stayed on until the first
+   reference edge and vctrl fell from 0.95 to 0.09 V. The search now counts a first rise from
+   anywhere below the crossing level (``test_rising_edge_from_a_middle_start``).
 
 Varactor bias pole inside the loop bandwidth
    The varactor gates are AC-coupled to the tank (4 pF) and biased through 10 kΩ, so a step
@@ -165,4 +174,12 @@ Varactor bias pole inside the loop bandwidth
    ±20 % hold window at ff. The bias resistors went to 2.5 kΩ, which moves the pole to about
    11 MHz and costs 2 % of the start-up loop gain at ss (3.14 on the preset band,
    ``vco_gain.spice``).
+
+Start-up inside the offset window
+   With the varactor pole fixed, the tails were still 17 to 18 % at tt and ff, against 1 % in
+   the settling runs. The error drifted by about 25 ps over the ten cycles that give the
+   static offset, while the oscillator's amplitude and bias settled after start-up, so the
+   offset itself was off. The transistor run now begins with 20 reference cycles that are
+   not counted, and the tails are 7 to 8 % at tt and ff and 15 % at ss (``loop_x5`` and
+   ``loop_fb``, transistor runs).
 

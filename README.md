@@ -21,8 +21,9 @@ ref_clk ─► PFD ─► CP ─► LPF ─vctrl─► VCO (800 MHz) ─► oscb
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet) and names the run that
-made it. The loop figures are from `benches/loop.py` (benches `loop_x5` and `loop_fb`), run once
-at each corner with the circuits as committed. Rows that are not met or not built yet stand in
+made it. All of them are from one `signoff run signoff/sopquint.toml` of this design, run by
+`.ci/run` on a clean clone (35.6 minutes on 8 cores, 98 CPU-minutes, verdict SIGNOFF OPEN).
+The loop figures are from `benches/loop.py` (benches `loop_x5` and `loop_fb`). Rows that are not met or not built yet stand in
 `signoff/pending`, which CI prints, and SIGNOFF OPEN is the verdict until they are done.
 
 | row | limit | figure | run |
@@ -30,9 +31,9 @@ at each corner with the circuits as committed. Rows that are not met or not buil
 | lock_tt | locked = 1 at tt | 1 | loop_x5 at tt, transistor and settling runs |
 | lock_corners | locked = 1 at every corner | 1 at tt, ss and ff | loop_x5, both runs |
 | lock_fallback | locked = 1 at every corner | 1 at tt, ss and ff | loop_fb, both runs |
-| power_x5 | at most 36 mW at tt | 27.4 mW | loop_x5 at tt, transistor run |
-| fallback_swing | at least 400 mVppd | 1176 to 1488 mVppd | loop_fb, transistor run |
-| power_fallback (reported) | | 17.3 mW at tt | loop_fb at tt, transistor run |
+| power_x5 | at most 36 mW at tt | 25.4 mW | loop_x5 at tt, transistor run |
+| fallback_swing | at least 400 mVppd | 974 to 1415 mVppd | loop_fb, transistor run |
+| power_fallback (reported) | | 16.7 mW at tt | loop_fb at tt, transistor run |
 | icp_r1_tempco (own row, R4) | within ±10 % | 0.62 % (29 % for the constant-gm leg) | iref_tempco at tt |
 | trim_span_high, trim_span_low (own rows, R6) | 4.35 and 3.68 GHz | 4.386 and 3.630 GHz | ilfm_trim at tt |
 | model_agreement | at most 20 % | not met: no model yet | |
@@ -42,23 +43,23 @@ The lock runs in detail, one line a run of each bench:
 
 | corner | mode | locked | transistor offset (ps) | transistor tail (% of step) | settling offset (ps) | settling tail (% of step) | clk_out cycles in 10 ref cycles | clk_out swing (mVppd) | power (mW) | Kvco (MHz/V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | x5 | 1 | 2.9 | 7.7 | -27.1 | 0.78 | 400 | 1154 | 27.4 | 28.6 |
-| ss | x5 | 1 | 15.7 | 15.8 | -20.3 | 0.80 | 400 | 1108 | 24.1 | 25.4 |
-| ff | x5 | 1 | 10.3 | 7.2 | -33.8 | 0.65 | 400 | 1125 | 32.0 | 21.1 |
-| tt | fallback | 1 | 2.0 | 7.8 | -27.4 | 0.81 | 80 | 1366 | 17.3 | 28.6 |
-| ss | fallback | 1 | 13.3 | 16.0 | -20.5 | 0.81 | 80 | 1488 | 14.4 | 25.4 |
-| ff | fallback | 1 | 9.5 | 7.2 | -34.1 | 0.65 | 80 | 1176 | 21.3 | 21.1 |
+| tt | x5 | 1 | 1.8 | 7.5 | -27.5 | 0.81 | 400 | 970 | 25.4 | 28.8 |
+| ss | x5 | 1 | 18.6 | 15.1 | -20.3 | 0.86 | 400 | 1013 | 22.7 | 24.8 |
+| ff | x5 | 1 | 15.5 | 7.3 | -32.6 | 0.57 | 400 | 891 | 29.3 | 21.3 |
+| tt | fallback | 1 | 1.4 | 7.5 | -27.6 | 0.80 | 80 | 1201 | 16.7 | 28.8 |
+| ss | fallback | 1 | 16.1 | 15.2 | -20.5 | 0.85 | 80 | 1415 | 14.0 | 24.8 |
+| ff | fallback | 1 | 14.6 | 7.3 | -32.8 | 0.58 | 80 | 974 | 20.4 | 21.3 |
 
 The offsets of the two runs differ because the settling run's fb comes from a behavioural
 divider, whose edge has neither the real divider's delay nor its shape. The tail is the
 largest error over the last ten cycles of a run, about that run's own offset. Against the
-hold window of ±20 %, ss has the least room, about 4 points. The ss loop rings more than the others (its pump
+hold window of ±20 %, ss has the least room, about 5 points. The ss loop rings more than the others (its pump
 current is lowest, because the pump reference follows vdd).
 
 ![lock transient at tt](doc/img/lock_tt_x5.png)
 
-The plot is written by `make loop CORNER=tt MODE=x5` (`scripts/run_loop.py`), here from the
-tt run of `loop_x5` in the table above. Random jitter and phase noise are not estimated yet.
+The plot is written by `make loop CORNER=tt MODE=x5` (`scripts/run_loop.py`); the one here was
+drawn by the same plot function from the tt run of `loop_x5` in the table above. Random jitter and phase noise are not estimated yet.
 
 ## Blocks
 
