@@ -125,24 +125,24 @@ def count_cycles(time, signal, start, stop, level=0.0, hysteresis=0.0):
     return int(np.count_nonzero((edges >= start) & (edges < stop)))
 
 
-def peak_to_peak(time, signal, start, stop):
+def window(time, signal, start, stop, least):
+    """The samples of signal from start to stop, at least the given number."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
-    window = (time >= start) & (time <= stop)
-    if np.count_nonzero(window) < 4:
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < least:
         raise MeasureError(f"too few samples between {start} and {stop}")
-    return float(signal[window].max() - signal[window].min())
+    return time[inside], signal[inside]
+
+
+def peak_to_peak(time, signal, start, stop):
+    _, v = window(time, signal, start, stop, 4)
+    return float(v.max() - v.min())
 
 
 def mean_over(time, signal, start, stop):
     """Time average of signal between start and stop (trapezoids)."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    window = (time >= start) & (time <= stop)
-    if np.count_nonzero(window) < 2:
-        raise MeasureError(f"too few samples between {start} and {stop}")
-    t = time[window]
-    v = signal[window]
+    t, v = window(time, signal, start, stop, 2)
     area = np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2
     return float(area / (t[-1] - t[0]))
 

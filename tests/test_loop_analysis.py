@@ -6,7 +6,6 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import loop  # noqa: E402
-import loopmeas  # noqa: E402
 
 VDD = 1.8
 LEAD = 1
