@@ -381,7 +381,7 @@ def main():
     locked = tr["count_ok"] and tr["sign_ok"] and tr["held"] and settle["settled"]
     with open(os.path.join(env["dir"], "lock.json"), "w") as handle:
         json.dump({"corner": env["corner"], "mode": args.mode, "fit": fit, "settling": settle,
-                   "transistor": tr, "step_ps": STEP * 1e12}, handle)
+                   "transistor": tr, "step_ps": STEP * 1e12, "locked": locked}, handle)
 
     print(f"transistor run: {tr['out_cycles']} output cycles in the last ten reference cycles "
           f"({tr['out_wanted']} wanted), lock_wide {'fired' if tr['lock_wide'] else 'quiet'}, "

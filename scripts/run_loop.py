@@ -96,11 +96,10 @@ def summary(data):
         ("settling run", "static offset", f"{settling['offset_ps']:.1f} ps"),
         ("settling run", "settled", f"{int(settling['settled'])} (tail {settling['tail_pct']:.2f} % of the step)"),
     ]
-    locked = transistor["count_ok"] and transistor["sign_ok"] and transistor["held"] and settling["settled"]
     print(f"{data['mode']} mode at {data['corner']}, schematic")
     for run, name, value in rows:
         print(f"  {run:15} {name:14} {value}")
-    print(f"  {'both runs':15} {'locked':14} {int(locked)}")
+    print(f"  {'both runs':15} {'locked':14} {int(data['locked'])}")
 
 
 if __name__ == "__main__":
