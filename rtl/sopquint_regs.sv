@@ -1,0 +1,106 @@
+// Register block and icp table, written and read in the reference domain
+
+module sopquint_regs (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [3:0]  reg_addr,
+  input  logic [7:0]  reg_wdata,
+  input  logic        reg_we,
+  output logic [7:0]  reg_rdata,
+
+  output logic [1:0]  mode_field,
+  output logic        auto_recal,
+  output logic        recal,
+  output logic [47:0] icp_table,
+
+  input  logic        lock,
+  input  logic        cal_fault,
+  input  logic        ref_lost,
+  input  logic        active_mode,
+  input  logic        drift_set,
+  input  logic        lock_lost_set,
+  input  logic [3:0]  state,
+  input  logic [1:0]  vwin_steps,
+  input  logic [3:0]  band,
+  input  logic [2:0]  trim,
+  input  logic [2:0]  thr,
+  input  logic [9:0]  count
+);
+
+  localparam logic [3:0] ADDR_CONTROL = 4'h0;
+  localparam logic [3:0] ADDR_STATUS = 4'h1;
+  localparam logic [3:0] ADDR_STATE = 4'h2;
+  localparam logic [3:0] ADDR_BAND = 4'h3;
+  localparam logic [3:0] ADDR_TRIM = 4'h4;
+  localparam logic [3:0] ADDR_COUNT_LOW = 4'h5;
+  localparam logic [3:0] ADDR_COUNT_HIGH = 4'h6;
+
+  localparam logic [2:0] ICP_RESET = 3'd4;
+
+  logic drift;
+  logic mode_refused;
+  logic lock_lost;
+  logic write_control;
+  logic write_status;
+
+  assign write_control = reg_we && (reg_addr == ADDR_CONTROL);
+  assign write_status = reg_we && (reg_addr == ADDR_STATUS);
+
+  // control and sticky status
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      mode_field <= 2'd0;
+      auto_recal <= 1'b1;
+      recal <= 1'b0;
+      drift <= 1'b0;
+      mode_refused <= 1'b0;
+      lock_lost <= 1'b0;
+    end else begin
+      recal <= write_control && reg_wdata[3];
+      if (write_control) begin
+        mode_field <= reg_wdata[1:0];
+        auto_recal <= reg_wdata[2];
+      end
+
+      // Codes 2 (tripler) and 3 read back but never reach the sequencer.
+      if (write_control && reg_wdata[1]) mode_refused <= 1'b1;
+      else if (write_status && reg_wdata[3]) mode_refused <= 1'b0;
+
+      if (drift_set) drift <= 1'b1;
+      else if (write_status && reg_wdata[2]) drift <= 1'b0;
+
+      if (lock_lost_set) lock_lost <= 1'b1;
+      else if (write_status && reg_wdata[5]) lock_lost <= 1'b0;
+    end
+  end
+
+  // icp table, two bands an address from 0x8
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      icp_table <= {16{ICP_RESET}};
+    end else if (reg_we && reg_addr[3]) begin
+      icp_table[6 * reg_addr[2:0] +: 3] <= reg_wdata[2:0];
+      icp_table[6 * reg_addr[2:0] + 3 +: 3] <= reg_wdata[6:4];
+    end
+  end
+
+  // read data
+  always_comb begin
+    reg_rdata = '0;
+    if (reg_addr[3]) begin
+      reg_rdata = {1'b0, icp_table[6 * reg_addr[2:0] + 3 +: 3], 1'b0, icp_table[6 * reg_addr[2:0] +: 3]};
+    end else begin
+      case (reg_addr)
+        ADDR_CONTROL: reg_rdata = {5'd0, auto_recal, mode_field};
+        ADDR_STATUS: reg_rdata = {1'b0, active_mode, lock_lost, ref_lost, mode_refused, drift, cal_fault, lock};
+        ADDR_STATE: reg_rdata = {2'd0, vwin_steps, state};
+        ADDR_BAND: reg_rdata = {4'd0, band};
+        ADDR_TRIM: reg_rdata = {1'b0, thr, 1'b0, trim};
+        ADDR_COUNT_LOW: reg_rdata = count[7:0];
+        ADDR_COUNT_HIGH: reg_rdata = {6'd0, count[9:8]};
+        default: reg_rdata = '0;
+      endcase
+    end
+  end
+
+endmodule
