@@ -18,7 +18,7 @@ SIGNOFF_BENCHES := loop_x5 loop_fb iref_tempco ilfm_trim
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all deps netlist headers loop bench check test rtl budget layout datasheet pdk-check clean
+.PHONY: all deps netlist headers loop bench check test rtl rtl-synth budget layout datasheet pdk-check clean
 
 all: netlist headers
 
@@ -68,7 +68,15 @@ test: netlist headers check
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-rtl budget layout datasheet:
+rtl:
+	$(PYTHON) tb/run_rtl.py
+
+rtl-synth:
+	@mkdir -p build/synth
+	cd build/synth && TMPDIR=/tmp yosys -q -l synth.log -p "read_slang $(addprefix ../../,$(wildcard rtl/*.sv)) --top sopquint_logic; \
+	  synth -top sopquint_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH*; stat"
+
+budget layout datasheet:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it"; exit 2
 
 clean:

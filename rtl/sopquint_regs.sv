@@ -43,6 +43,9 @@ module sopquint_regs (
   logic write_control;
   logic write_status;
 
+  logic [2:0] icp_index;
+
+  assign icp_index = reg_addr[2:0];
   assign write_control = reg_we && (reg_addr == ADDR_CONTROL);
   assign write_status = reg_we && (reg_addr == ADDR_STATUS);
 
@@ -79,28 +82,34 @@ module sopquint_regs (
     if (!rst_n) begin
       icp_table <= {16{ICP_RESET}};
     end else if (reg_we && reg_addr[3]) begin
-      icp_table[6 * reg_addr[2:0] +: 3] <= reg_wdata[2:0];
-      icp_table[6 * reg_addr[2:0] + 3 +: 3] <= reg_wdata[6:4];
+      icp_table[6 * icp_index +: 6] <= {reg_wdata[6:4], reg_wdata[2:0]};
     end
   end
 
   // read data
+  logic [5:0] icp_pair;
+  logic [1:0] count_high;
+  logic [7:0] count_low;
+
+  assign icp_pair = icp_table[6 * icp_index +: 6];
+  assign count_high = count[9:8];
+  assign count_low = count[7:0];
+
+  logic [7:0] status_rdata;
+
   always_comb begin
-    reg_rdata = '0;
-    if (reg_addr[3]) begin
-      reg_rdata = {1'b0, icp_table[6 * reg_addr[2:0] + 3 +: 3], 1'b0, icp_table[6 * reg_addr[2:0] +: 3]};
-    end else begin
-      case (reg_addr)
-        ADDR_CONTROL: reg_rdata = {5'd0, auto_recal, mode_field};
-        ADDR_STATUS: reg_rdata = {1'b0, active_mode, lock_lost, ref_lost, mode_refused, drift, cal_fault, lock};
-        ADDR_STATE: reg_rdata = {2'd0, vwin_steps, state};
-        ADDR_BAND: reg_rdata = {4'd0, band};
-        ADDR_TRIM: reg_rdata = {1'b0, thr, 1'b0, trim};
-        ADDR_COUNT_LOW: reg_rdata = count[7:0];
-        ADDR_COUNT_HIGH: reg_rdata = {6'd0, count[9:8]};
-        default: reg_rdata = '0;
-      endcase
-    end
+    case (reg_addr)
+      ADDR_CONTROL: status_rdata = {5'd0, auto_recal, mode_field};
+      ADDR_STATUS: status_rdata = {1'b0, active_mode, lock_lost, ref_lost, mode_refused, drift, cal_fault, lock};
+      ADDR_STATE: status_rdata = {2'd0, vwin_steps, state};
+      ADDR_BAND: status_rdata = {4'd0, band};
+      ADDR_TRIM: status_rdata = {1'b0, thr, 1'b0, trim};
+      ADDR_COUNT_LOW: status_rdata = count_low;
+      ADDR_COUNT_HIGH: status_rdata = {6'd0, count_high};
+      default: status_rdata = '0;
+    endcase
   end
+
+  assign reg_rdata = reg_addr[3] ? {1'b0, icp_pair[5:3], 1'b0, icp_pair[2:0]} : status_rdata;
 
 endmodule

@@ -255,7 +255,7 @@ module sopquint_sequencer (
                 monitor_restart <= 1'b1;
               end
             end else if (!ref_ok) begin
-              state <= auto_recal ? BAND_START : LOCK_WAIT;
+              if (auto_recal) state <= BAND_START;
               timer <= '0;
               monitor_restart <= 1'b1;
             end else if (clean_cycles >= 7'(LOCK_CLEAN)) begin
@@ -290,7 +290,8 @@ module sopquint_sequencer (
               lock_lost_set <= 1'b1;
               timer <= '0;
               monitor_restart <= 1'b1;
-              state <= auto_recal ? BAND_START : LOCK_WAIT;
+              state <= LOCK_WAIT;
+              if (auto_recal) state <= BAND_START;
             end else if (vlow || vhigh) begin
               drift_set <= 1'b1;
               if (auto_recal) begin
