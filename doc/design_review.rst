@@ -28,9 +28,10 @@ First review
        the result and keeps the nearer, and the vwin comparator (0.45 and 1.25 V) steps the
        band towards the centre after acquisition, at most twice. The counter runs on d200 in
        its own domain (second review, case 3).
-     - vwin is built (``xschem/vwin.sch``, ``benches/vwin_tb.spice``). The logic case "band
-       search one band off" and ``model.lock_us`` are not built yet (pending: ``logic``,
-       ``model``).
+     - vwin is built (``xschem/vwin.sch``, ``benches/vwin_tb.spice``). The ``make rtl`` case
+       band_off holds the oscillator one band step fast during the search, and vwin steps back
+       to the right band (block models, Icarus and Verilator). ``model.lock_us`` is not built
+       yet (pending: ``model``).
    * - R2
      - A locked loop with a 4 to 5 % pump mismatch sits 12 to 15 ps off, and the step
        response's slow tail adds about -8 %, so a ±10 % window about zero reads unlocked.
@@ -73,15 +74,17 @@ First review
      - serious
      - The trim span is widened to 3.68 to 4.35 GHz at tt, and a run of pk_hi that reaches
        code 0 or 7 takes the end code.
-     - ``benches/ilfm_trim.spice`` (the eight codes at tt). The logic case and the ilfm bench
-       at every corner are not built yet (pending: ``logic``, ``sopquint:spec:out_swing``).
+     - ``benches/ilfm_trim.spice`` (the eight codes at tt). The ``make rtl`` case end_code takes
+       code 7 from a run of pk_hi that reaches it. The ilfm bench at every corner is not built
+       yet (pending: ``sopquint:spec:out_swing``).
    * - R7
      - x5 mode, locked, and the reference stops. Every lock rule is clocked by the
        reference, so lock stays asserted while the oscillator drifts about 9 MHz low.
      - serious
      - A watchdog clocked by fb clears lock and gates clk_out after 8 fb cycles with no
        reference edge.
-     - The logic case "stopped reference" is not built yet (pending: ``logic``).
+     - The ``make rtl`` case stopped_reference: lock and clk_out drop within 12 fb cycles of the
+       last reference edge, and the loop relocks when the reference returns.
    * - R8
      - A current-switched pump draws Icp all the time, 0.45 mA with its bias rather than
        0.2 mA.
@@ -126,8 +129,8 @@ simulated. Each held for the plan as written.
      - serious
      - cal_fault gates clk_out in x5 mode only. It is cleared, and the ILFM enabled, at the
        start of each trim search.
-     - The logic and its case (fault, then fallback, then x5) are not built yet (pending:
-       ``logic``).
+     - The ``make rtl`` case fault_fallback_x5: fallback locks with cal_fault set, and the
+       return to x5 clears it with the ILFM on at the start of the trim search.
    * - S3
      - The 128-cycle window opens and closes on reference edges while fb edges sit on them,
        so a locked loop can read 508 or 516 counts of 400 MHz, and the loss limit of 2 drops
@@ -136,7 +139,8 @@ simulated. Each held for the plan as written.
      - The counter is clocked by d200, with the window synchronised into that domain, and
        the sampled low bits are dropped. The loss limit is two whole fb cycles (four d200
        counts).
-     - Not built yet (pending: ``logic``).
+     - The ``make rtl`` case edge_windows: with no offset or divider delay the windows open and
+       close on fb edges, the locked counts stay within 255 to 257, and lock holds.
    * - S4
      - ff with low capacitance and a 780 MHz input. The two lowest trim codes pass the 70 %
        threshold because the peak is large, the run reaches code 0, and the end code is
@@ -146,5 +150,6 @@ simulated. Each held for the plan as written.
      - The peak detector has two more thresholds, 100 and 140 % of the typical amplitude
        (thr[2:0]), searched first. The ilfm bench must choose its code by the logic's rule.
      - The thresholds are in ``xschem/pkdet.sch`` (``benches/pkdet_tb.spice``). The trim
-       search and the ilfm bench are not built yet (pending: ``logic``,
-       ``sopquint:spec:hrr4``).
+       search starts at thr 5, and the ``make rtl`` case end_code (fast corner, large tank)
+       passes codes 6 and 7 at 140 % and takes code 7. The ilfm bench is not built yet
+       (pending: ``sopquint:spec:hrr4``).

@@ -183,3 +183,32 @@ Start-up inside the offset window
    not counted, and the tails are 7 to 8 % at tt and ff and 15 % at ss (``loop_x5`` and
    ``loop_fb``, transistor runs).
 
+
+Control logic and block models
+------------------------------
+
+Band counts pulled towards lock during the hold
+   The first filter model added the pump current to vctrl before the hold forced it back to
+   vmid, so the charge still reached vtune through R3. With the detector pumping through the
+   whole band search, band 4 (834 MHz at vmid) counted 264 instead of 267 and the search kept
+   band 7 for an 800 MHz target. The hold switch now takes the pump current, and the counts
+   match the band table (``make rtl``, case x5_lock, Icarus).
+
+vctrl at the rail when the hold was released
+   The pump's compliance was taken only when UP or DN changed, so a long DN pulse at release
+   drove vctrl to 0 V in one 1 ns step. The filter now applies the compliance at every step and
+   steps at most 25 ps while the pump drives and the hold is off. vctrl now bottoms out near
+   0.12 V, where the pump's sink runs out of headroom.
+
+Trim search at the wrong code in Verilator only
+   Verilator rounds ``$realtime`` to the time unit (1 ns) when it appears inside an
+   expression, so the ILFM model measured a 780 MHz oscillator as 800 or 727 MHz and the
+   end_code case took code 6. The filter's time steps and the detector's pulse widths were
+   rounded the same way. Every model and the testbench now read ``$realtime`` into a variable
+   before using it, and both simulators take code 7.
+
+Register writes lost just after reset
+   The register block is reset through the reference domain's reset synchroniser, so it
+   leaves reset two reference cycles after rst_n rises. A write to the mode field on the
+   first cycle was lost and fallback_lock ran the trim search. The testbench now waits three
+   cycles, and the README gives the delay.

@@ -84,11 +84,13 @@ module sopquint_filter_model (
   endtask
 
   task automatic advance();
+    real now;
     real span;
     int pieces;
     bit pumping;
-    span = ($realtime - t_last) * 1e-9;
-    t_last = $realtime;
+    now = $realtime;
+    span = (now - t_last) * 1e-9;
+    t_last = now;
     if (!ready || span <= 0.0) return;
     pumping = !hold && (up_applied > 0.0 || dn_applied > 0.0);
     pieces = $rtoi(span / (pumping ? PUMP_STEP_MAX_S : STEP_MAX_S)) + 1;

@@ -22,6 +22,7 @@ module sopquint_ilfm_model (
   real f_tank;
   real detune;
   int  edges;
+  real now;
 
   initial begin
     amp_v = 0.0;
@@ -38,8 +39,9 @@ module sopquint_ilfm_model (
     edges = edges + 1;
     if (edges == 8) begin
       edges = 0;
-      period = ($realtime * 1e-9 - last_rise) / 8.0;
-      last_rise = $realtime * 1e-9;
+      now = $realtime;
+      period = (now * 1e-9 - last_rise) / 8.0;
+      last_rise = now * 1e-9;
       if (period > 0.0 && period < 10e-9) begin
         f_inj = 5.0 / period;
         f_tank = trim_f_hz[trim];

@@ -52,6 +52,8 @@ module sopquint_model (
   real  ref_period;
   real  ref_last;
   int   off_cycles;
+  real  now;
+  real  fb_now;
   logic [19:0] codes;
 
   assign running = en_bias && en_vco;
@@ -149,8 +151,9 @@ module sopquint_model (
   end
 
   always @(posedge ref_clk) begin
-    if (ref_last >= 0.0) ref_period = $realtime * 1e-9 - ref_last;
-    ref_last = $realtime * 1e-9;
+    now = $realtime;
+    if (ref_last >= 0.0) ref_period = now * 1e-9 - ref_last;
+    ref_last = now * 1e-9;
     if (lock && ref_period > 0.0) begin
       real error;
       error = f_osc_hz * ref_period / 8.0 - 1.0;
@@ -163,7 +166,8 @@ module sopquint_model (
   end
 
   always @(posedge fb) begin
-    if (lock && ref_last >= 0.0 && ($realtime * 1e-9 - ref_last) > REF_STOP_GRACE_S)
+    fb_now = $realtime;
+    if (lock && ref_last >= 0.0 && (fb_now * 1e-9 - ref_last) > REF_STOP_GRACE_S)
       fail("lock asserted with the reference stopped");
   end
 

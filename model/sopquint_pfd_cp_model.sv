@@ -17,6 +17,7 @@ module sopquint_pfd_cp_model (
   real up_time;
   real dn_time;
   real first;
+  real reset_time;
 
   initial begin
     up = 1'b0;
@@ -50,7 +51,8 @@ module sopquint_pfd_cp_model (
     if (up && dn) begin
       #(pfd_reset_s * 1e9);
       first = (up_time < dn_time) ? up_time : dn_time;
-      lock_wide = ($realtime - first) * 1e-9 > lock_window_s;
+      reset_time = $realtime;
+      lock_wide = (reset_time - first) * 1e-9 > lock_window_s;
       up = 1'b0;
       dn = 1'b0;
     end

@@ -15,6 +15,7 @@ module sopquint_pkdet_model (
   localparam real SETTLE_S = 60e-9;
 
   real thr_time;
+  real now;
 
   initial begin
     pk_hi = 1'b0;
@@ -25,7 +26,10 @@ module sopquint_pkdet_model (
 
   always @(posedge clk) begin
     if (!en) pk_hi <= 1'b0;
-    else if (($realtime - thr_time) * 1e-9 >= SETTLE_S) pk_hi <= (amp_v >= pk_thr_v[thr]);
+    else begin
+      now = $realtime;
+      if ((now - thr_time) * 1e-9 >= SETTLE_S) pk_hi <= (amp_v >= pk_thr_v[thr]);
+    end
   end
 
 endmodule

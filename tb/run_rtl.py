@@ -83,8 +83,9 @@ def main():
             verdict = "pass" if figures["failures"] == 0 and figures["unknowns"] == 0 else "FAIL"
             lock = f", lock after {figures['lock_us']:.2f} us" if "lock_us" in figures else ""
             print(f"case {case} in {tool}: {verdict}{lock}")
+            # The word error would read to signoff as a failed run, not as a counted failure.
             for line in errors[:10]:
-                print(f"  {line}")
+                print(f"  failed check: {line.split(':', 1)[1].strip()}")
             progress(f"{tool} {case}")
 
     both = sum(1 for tools in completed.values() if tools == {"icarus", "verilator"})

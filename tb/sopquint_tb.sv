@@ -167,12 +167,12 @@ module sopquint_tb;
       if (!ref_running) begin
         ref_clk = 1'b0;
         wait (ref_running);
-        if (ref_first_ns < $realtime) ref_first_ns = $realtime + 0.5e9 / fref;
+        if (ref_first_ns < now_ns()) ref_first_ns = now_ns() + 0.5e9 / fref;
         ref_index = 0;
       end
       next = ref_first_ns + ref_index * 1e9 / fref;
       if (ref_shift_index >= 0 && ref_index >= ref_shift_index) next = next + ref_shift_ns;
-      if (next > $realtime) #(next - $realtime);
+      if (next > now_ns()) #(next - now_ns());
       if (ref_running) begin
         ref_clk = 1'b1;
         ref_index = ref_index + 1;
@@ -192,6 +192,20 @@ module sopquint_tb;
                $realtime, dut.state_code, band, trim, thr, dut.count, vctrl, model.vvar, f_osc_hz * 1e-6);
     last_state = dut.state_code;
   end
+
+  always @(trim or thr) begin
+    if (verbose && en_ilfm)
+      $display("%0.1f ns: trim %0d thr %0d, before the change pk_hi %b amplitude %0.4f V output %0.4f GHz",
+               $realtime, trim, thr, pk_hi, model.ilfm_amp_v, model.ilfm_hz * 1e-9);
+  end
+
+  // Inside an expression $realtime is rounded to the time unit by Verilator, so it is read into
+  // a variable first.
+  function automatic real now_ns();
+    real now;
+    now = $realtime;
+    return now;
+  endfunction
 
   // checks and register access
 
@@ -224,8 +238,8 @@ module sopquint_tb;
 
   task automatic wait_lock(input real limit_us, output bit locked);
     real limit;
-    limit = $realtime + limit_us * 1e3;
-    while (!lock && $realtime < limit) #(10.0);
+    limit = now_ns() + limit_us * 1e3;
+    while (!lock && now_ns() < limit) #(10.0);
     locked = lock;
   endtask
 
@@ -233,8 +247,8 @@ module sopquint_tb;
   task automatic hold_lock(input real span_us);
     real limit;
     logic [7:0] status;
-    limit = $realtime + span_us * 1e3;
-    while (lock && $realtime < limit) #(10.0);
+    limit = now_ns() + span_us * 1e3;
+    while (lock && now_ns() < limit) #(10.0);
     check(lock, "lock dropped while holding");
     reg_read(STATUS, status);
     check(!status[5], "lost-lock flag set while holding");
@@ -265,7 +279,7 @@ module sopquint_tb;
     repeat (4) @(posedge ref_clk);
     @(negedge ref_clk);
     rst_n = 1'b1;
-    release_time = $realtime;
+    release_time = now_ns();
 
     // the register block leaves reset two reference cycles after rst_n
     repeat (3) @(posedge ref_clk);
@@ -278,7 +292,7 @@ module sopquint_tb;
     wait_lock(LOCK_LIMIT_US, locked);
     check(locked, {label, ": no lock"});
     if (locked) begin
-      lock_us = ($realtime - release_time) * 1e-3;
+      lock_us = (now_ns() - release_time) * 1e-3;
       $display("%s lock after %0.2f us, band %0d trim %0d thr %0d", label, lock_us, band, trim, thr);
     end
     check_output(fallback, label);
@@ -328,9 +342,9 @@ module sopquint_tb;
     real limit;
     injection = 0.05;
     start(1'b0);
-    limit = $realtime + LOCK_LIMIT_US * 1e3;
-    while (!cal_fault && !lock && $realtime < limit) #(10.0);
-    $display("calibration fault after %0.2f us", ($realtime - release_time) * 1e-3);
+    limit = now_ns() + LOCK_LIMIT_US * 1e3;
+    while (!cal_fault && !lock && now_ns() < limit) #(10.0);
+    $display("calibration fault after %0.2f us", (now_ns() - release_time) * 1e-3);
     run_us(1.0);
     check(!lock, "lock with no valid trim peak");
     check(cal_fault, "cal_fault not set");
@@ -397,13 +411,13 @@ module sopquint_tb;
     lock_from_reset(1'b0, "x5");
     @(negedge ref_clk);
     ref_running = 1'b0;
-    stop_time = $realtime;
+    stop_time = now_ns();
     // eight fb cycles, the two-flop synchroniser and the last reference cycle
-    while (lock && $realtime < stop_time + 200.0) #(1.0);
+    while (lock && now_ns() < stop_time + 200.0) #(1.0);
     check(!lock, "lock held with the reference stopped");
     check(!en_out, "clk_out not gated with the reference stopped");
-    check($realtime - stop_time <= 1e9 / fref * 12.0, "watchdog slower than 12 fb cycles");
-    $display("stopped reference: lock low %0.1f ns after the last reference edge", $realtime - stop_time);
+    check(now_ns() - stop_time <= 1e9 / fref * 12.0, "watchdog slower than 12 fb cycles");
+    $display("stopped reference: lock low %0.1f ns after the last reference edge", now_ns() - stop_time);
     run_us(1.0);
     check(!lock && !en_out, "lock returned without a reference");
     ref_running = 1'b1;

@@ -14,7 +14,7 @@ Section II.
 ref_clk ─► PFD ─► CP ─► LPF ─vctrl─► VCO (800 MHz) ─► oscbuf ─┬─► DIV8 (CML ÷2, CMOS ÷2, ÷2) ─fb─► PFD
             │              └─► vwin    ▲ band[3:0]             ├─► ILFM (pre-generator ─► ILO tank, 4 GHz) ─┬─► outbuf ─► clk_out
             └─ lock window             │                       │        ▲ trim[2:0]                       └─► pkdet ─► pk_hi
-                       control logic (not built yet) ◄─ pk_hi, fb, d200, lock_wide, vlow, vhigh
+                       control logic (rtl/)          ◄─ pk_hi, fb, d200, lock_wide, vlow, vhigh
                                                                └─► outbuf (fallback input, 800 MHz)
 ```
 
@@ -108,6 +108,144 @@ either side of the preset), then runs two lock runs.
 `locked` is 1 when all four hold. `power_mw` is the supply power of the transistor run over its
 last ten cycles.
 
+## Control logic
+
+The control logic is synthesisable SystemVerilog in `rtl/`, one module a file, with
+`sopquint_logic` as its top. It runs on ref_clk, except for the band counter (d200) and the
+reference watchdog (fb). `make rtl-synth` reads it into yosys with `read_slang` and synthesises
+it, and fails on any latch.
+
+After reset release the logic enables the bias for 100 reference cycles. It then enables the
+oscillator, holds vctrl at vmid and runs a binary search on band[3:0]. Higher band codes are
+slower, so a trial code whose count is above 256 keeps its bit. Each step settles for 20 cycles
+and counts d200 edges over a 128-cycle window, so an oscillator at exactly eight times the
+reference reads 256 (one count is 3.125 MHz at the oscillator with a 100 MHz reference). A fifth
+window measures the neighbour of the result, and the code whose count is nearer 256 is kept.
+
+The loop is then released for 200 cycles. If vwin reports vctrl below 0.45 V (vlow) the band
+steps one code slower, and above 1.25 V (vhigh) one code faster, at most twice. After 32 clean
+lock-window cycles, x5 mode runs the trim search. Lock is asserted and clk_out ungated after 64
+clean cycles. A run of 2048 cycles without enough clean cycles restarts the band search.
+
+The trim search tries the thresholds from the highest (thr 5, 140 %) down to thr 0 (25 %). For
+each one it sweeps trim from 0 to 7, 20 cycles a code, and samples pk_hi at the end of each
+dwell. The first threshold that any code passes ends the search. The centre of the longest run of
+passing codes is taken (rounded down), or the end code when that run reaches code 0 or 7. When no
+code passes thr 0, cal_fault is set and the ILFM is turned off. cal_fault gates clk_out in x5 mode
+only, and it is cleared, with the ILFM on, at the start of every trim search.
+
+While locked, the logic drops lock on any of these:
+
+- lock_wide in 4 of the last 16 reference cycles;
+- a 128-cycle count more than 4 d200 counts (two whole fb cycles) away from 256, or no count at
+  all;
+- the watchdog, after 8 fb cycles with no reference edge.
+
+Loss of lock gates clk_out and sets lock_lost. With auto_recal set the logic restarts from the
+band search, and without it waits for 64 clean cycles again. vlow or vhigh while locked sets the
+drift flag, and with auto_recal set it also restarts the calibration.
+
+For example, with the typical planning parameters (`tests/cases/model_params_typical.txt`) the
+model locks in 15.6 µs in x5 mode, at band 8, trim 3 and thr 3 (70 %), and in 11.4 µs in fallback
+mode. These are model figures from `make rtl`, cases x5_lock and fallback_lock.
+
+### Registers
+
+The register block leaves reset two reference cycles after rst_n rises. Unused bits read 0.
+
+| address | bits | field | reset | access |
+|---|---|---|---|---|
+| 0x0 | 1:0 | mode (codes below) | 0 | rw |
+| 0x0 | 2 | auto_recal | 1 | rw |
+| 0x0 | 3 | recal, restarts from the band search | 0 | write 1, reads 0 |
+| 0x1 | 0 | lock | 0 | ro |
+| 0x1 | 1 | cal_fault | 0 | ro |
+| 0x1 | 2 | drift | 0 | w1c |
+| 0x1 | 3 | mode_refused | 0 | w1c |
+| 0x1 | 4 | ref_lost, live from the watchdog | 0 | ro |
+| 0x1 | 5 | lock_lost | 0 | w1c |
+| 0x1 | 6 | active mode (1 is fallback) | 0 | ro |
+| 0x2 | 3:0 | sequencer state | 0 | ro |
+| 0x2 | 5:4 | vwin band steps in the last acquisition | 0 | ro |
+| 0x3 | 3:0 | band | 8 | ro |
+| 0x4 | 2:0 | trim | 0 | ro |
+| 0x4 | 6:4 | thr | 5 | ro |
+| 0x5 | 7:0 | last count, bits 7:0 | 0 | ro |
+| 0x6 | 1:0 | last count, bits 9:8 | 0 | ro |
+| 0x8 to 0xF | 2:0 | icp code of band 2·(address − 8) | 4 | rw |
+| 0x8 to 0xF | 6:4 | icp code of band 2·(address − 8) + 1 | 4 | rw |
+
+The icp output is the table entry of the current band. The table must be written from the tuning
+bench's gain before the band search, because every entry resets to code 4.
+
+| mode code | mode |
+|---|---|
+| 0 | x5, 3.90 to 4.10 GHz from the ILFM |
+| 1 | fallback, the 800 MHz clock with the ILFM off |
+| 2 | tripler for the 2.4 GHz grade, not built: reads back, is refused and sets mode_refused |
+| 3 | reserved, refused in the same way |
+
+A refused code leaves the active mode as it was. A valid mode change while locked or in a
+calibration fault gates clk_out, switches the mode, runs the trim search in x5 mode and ungates
+after 64 clean cycles. The sequencer states are 0 bias, 1 band start, 2 band settle, 3 band count,
+4 acquisition, 5 acquisition run, 6 trim, 7 lock wait, 8 locked and 9 calibration fault.
+
+### Clock domains
+
+| domain | clock | contents |
+|---|---|---|
+| reference | ref_clk | sequencer, trim search, lock monitor, registers and icp table, count window timing |
+| d200 | d200 | band counter |
+| fb | fb | reference watchdog |
+
+The band counter sits in the d200 domain so that a window opening or closing on an fb edge moves
+the count by one at most, and no low bit is ever sampled. The watchdog sits in the fb domain
+because every rule in the reference domain stops with the reference.
+
+| crossing | from, to | synchroniser |
+|---|---|---|
+| count window | reference, d200 | two flops |
+| counter active | d200, reference | two flops; the count is read only after active falls |
+| count value | d200, reference | none, the value is static while it is read under that handshake |
+| ref_toggle | reference, fb | two flops and a change detector |
+| ref_lost | fb, reference | asynchronous set, released by two flops; it also gates lock and en_out directly |
+| lock_wide, pk_hi, vlow, vhigh | analog, reference | two flops |
+| rst_n | input, every domain | asynchronous assertion, release through two flops of that domain |
+
+### Block models and testbench
+
+`model/` holds real-number SystemVerilog models of the detector and pump, the filter with the vtune
+load and the varactor network, the oscillator, the divider, the ILFM, the peak detector, vwin and
+the output buffer, with assertions on the codes and on lock. They read a parameter file of
+`name value` lines in SI units (`model/params.py` lists the names). A missing, unknown or garbled
+name stops the run. `model/run_model.py` runs them around the logic in Icarus:
+
+```
+python3 model/run_model.py --params FILE --mode x5 --fref 97.5e6 --workdir DIR
+python3 model/run_model.py --params FILE --mode x5 --step-ps 500 --band 8 --icp 4 --csv OUT --workdir DIR
+```
+
+The first prints `lock_us` and exits non-zero when the model does not lock or an assertion fails.
+The second starts in lock with fixed codes, delays the reference by 500 ps after 10 cycles and
+writes fb minus reference for each of 50 cycles.
+
+`make rtl` (`tb/run_rtl.py`) runs the testbench `tb/sopquint_tb.sv`, which closes the logic's loops
+around the models, in Icarus and in Verilator, and then a reset test in Icarus. It prints
+`failures`, `unknowns` and `cases` for signoff's bench `rtl`.
+
+| case | parameters | what it shows |
+|---|---|---|
+| x5_lock | typical | lock, band and trim next to the peak, tripler code refused |
+| fallback_lock | typical | lock with no trim search and the ILFM off |
+| cal_fault | typical, injection cut to 5 % | cal_fault set, clk_out gated, no lock |
+| fault_fallback_x5 | same | fallback locks with cal_fault set, the return to x5 clears it at the trim search |
+| loss_relock | typical | a 45 MHz oscillator jump drops lock, sets lock_lost, and the band search relocks |
+| band_off | every band at 12 MHz/V | the oscillator runs one band step fast while held, vwin steps back to the right band |
+| stopped_reference | typical | lock and clk_out drop within 12 fb cycles, relock when the reference returns |
+| edge_windows | no offset, mismatch or divider delay | count windows open and close on fb edges, counts stay 255 to 257 |
+| end_code | fast corner, large tank, 97.5 MHz | the run of pk_hi reaches code 7 and code 7 is taken |
+| reset | typical | every output and register known from reset on (Icarus) |
+
 ## Using it
 
 Two commands set up a fresh machine. The first runs the main job, the second the tests:
@@ -127,7 +265,9 @@ source, runs the unit tests and then `signoff run` on every configuration in `si
 | `make bench BLOCK=vco CORNER=ss` | a block testbench (`benches/BLOCK_tb.spice`) at one corner, or `loop_x5` and `loop_fb` through signoff |
 | `make check` | the unit tests of the measurement code |
 | `make test` | netlists, unit tests and the whole sign-off |
-| `make rtl`, `budget`, `layout`, `datasheet` | not built yet, listed in `signoff/pending` |
+| `make rtl` | the control logic's testbench in Icarus and Verilator and the reset test (about 2 CPU-minutes) |
+| `make rtl-synth` | the control logic through yosys, failing on a latch |
+| `make budget`, `layout`, `datasheet` | not built yet, listed in `signoff/pending` |
 
 `PDK_ROOT` must name the folder that holds `sky130A`.
 
