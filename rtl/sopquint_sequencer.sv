@@ -54,6 +54,7 @@ module sopquint_sequencer (
   localparam int VWIN_STEPS = 2;
   localparam logic [9:0] TARGET = 10'd256;
   localparam logic [9:0] COUNT_LIMIT = 10'd4;
+  localparam int VWIN_PERSIST = 16;
 
   typedef enum logic [3:0] {
     BIAS        = 4'd0,
@@ -84,6 +85,10 @@ module sopquint_sequencer (
   logic       loss;
   logic       fast;
   logic [3:0] next;
+  logic [4:0] low_cycles;
+  logic [4:0] high_cycles;
+  logic       low_held;
+  logic       high_held;
 
   function automatic logic [9:0] distance(input logic [9:0] value);
     distance = (value > TARGET) ? value - TARGET : TARGET - value;
@@ -95,9 +100,24 @@ module sopquint_sequencer (
   assign count_error = distance(count);
   assign candidate_error = distance(kept ? count_kept : count_rejected);
   assign neighbour_error = count_error;
+  assign low_held = (low_cycles == 5'(VWIN_PERSIST));
+  assign high_held = (high_cycles == 5'(VWIN_PERSIST));
   assign fast = count_valid && count > TARGET;
   assign next = fast ? band : result;
   assign loss = !ref_ok || wide_loss || (count_done && (!count_valid || count_error > COUNT_LIMIT));
+
+  // vwin flags count only when they persist, so a pump pulse on vctrl is never read as drift
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      low_cycles <= '0;
+      high_cycles <= '0;
+    end else begin
+      if (!vlow || hold) low_cycles <= '0;
+      else if (!low_held) low_cycles <= low_cycles + 5'd1;
+      if (!vhigh || hold) high_cycles <= '0;
+      else if (!high_held) high_cycles <= high_cycles + 5'd1;
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -197,10 +217,10 @@ module sopquint_sequencer (
           ACQUIRE: begin
             if (timer == 11'(ACQUIRE_CYCLES - 1)) begin
               timer <= '0;
-              if ((vlow || vhigh) && vwin_steps != 2'(VWIN_STEPS)) begin
+              if ((low_held || high_held) && vwin_steps != 2'(VWIN_STEPS)) begin
                 vwin_steps <= vwin_steps + 2'd1;
-                if (vlow && band != 4'd15) band <= band + 4'd1;
-                if (vhigh && band != 4'd0) band <= band - 4'd1;
+                if (low_held && band != 4'd15) band <= band + 4'd1;
+                if (high_held && band != 4'd0) band <= band - 4'd1;
               end else begin
                 monitor_restart <= 1'b1;
                 state <= ACQUIRE_RUN;
@@ -292,7 +312,7 @@ module sopquint_sequencer (
               monitor_restart <= 1'b1;
               state <= LOCK_WAIT;
               if (auto_recal) state <= BAND_START;
-            end else if (vlow || vhigh) begin
+            end else if (low_held || high_held) begin
               drift_set <= 1'b1;
               if (auto_recal) begin
                 lock <= 1'b0;

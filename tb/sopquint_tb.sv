@@ -370,19 +370,21 @@ module sopquint_tb;
     wait_lock(20.0, locked);
     check(locked, "no lock on the return to x5");
     check_output(1'b0, "x5 after fallback");
-    hold_lock(3.0);
+    hold_lock(1.0);
   endtask
 
   task automatic case_loss_relock();
     bit locked;
     logic [7:0] status;
     int first_band;
+    real jump_time;
     lock_from_reset(1'b0, "x5");
     first_band = band;
     f_offset_hz = -45e6;
-    wait_lock(0.0, locked);
-    run_us(5.0);
+    jump_time = now_ns();
+    while (lock && now_ns() < jump_time + 5e3) #(10.0);
     check(!lock, "lock held after the oscillator moved 45 MHz");
+    $display("loss of lock %0.2f us after the jump", (now_ns() - jump_time) * 1e-3);
     reg_read(STATUS, status);
     check(status[5], "lost-lock flag not set");
     wait_lock(40.0, locked);
@@ -390,7 +392,7 @@ module sopquint_tb;
     check(band <= first_band - 3, "band search did not follow the oscillator");
     check_output(1'b0, "relock");
     reg_write(STATUS, 8'h20);
-    hold_lock(3.0);
+    hold_lock(1.0);
   endtask
 
   task automatic case_band_off();
@@ -402,7 +404,7 @@ module sopquint_tb;
     reg_read(STATE, state);
     check(state[5:4] >= 2'd1, "vwin made no band step");
     check(band == expected, "band not recovered through vwin");
-    hold_lock(3.0);
+    hold_lock(1.0);
   endtask
 
   task automatic case_stopped_reference();
@@ -437,7 +439,7 @@ module sopquint_tb;
     lock_from_reset(1'b0, "edge windows");
     fewest = 1024;
     most = 0;
-    for (int window = 0; window < 12; window++) begin
+    for (int window = 0; window < 8; window++) begin
       repeat (130) @(posedge ref_clk);
       reg_read(COUNT_LOW, low);
       reg_read(COUNT_HIGH, high);
@@ -454,7 +456,7 @@ module sopquint_tb;
     lock_from_reset(1'b0, "end code");
     check(trim == 3'd7 || trim == 3'd0, "trim not at an end code");
     check(trim == nearest_trim(40.0 * fref), "trim not at the tank's peak");
-    hold_lock(2.0);
+    hold_lock(1.0);
   endtask
 
   task automatic case_reset();

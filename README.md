@@ -123,7 +123,9 @@ reference reads 256 (one count is 3.125 MHz at the oscillator with a 100 MHz ref
 window measures the neighbour of the result, and the code whose count is nearer 256 is kept.
 
 The loop is then released for 200 cycles. If vwin reports vctrl below 0.45 V (vlow) the band
-steps one code slower, and above 1.25 V (vhigh) one code faster, at most twice. After 32 clean
+steps one code slower, and above 1.25 V (vhigh) one code faster, at most twice. A vwin flag
+counts only after 16 consecutive reference cycles, so a pump pulse on vctrl is never taken for
+a band or drift error. After 32 clean
 lock-window cycles, x5 mode runs the trim search. Lock is asserted and clk_out ungated after 64
 clean cycles. A run of 2048 cycles without enough clean cycles restarts the band search.
 
@@ -142,7 +144,7 @@ While locked, the logic drops lock on any of these:
 - the watchdog, after 8 fb cycles with no reference edge.
 
 Loss of lock gates clk_out and sets lock_lost. With auto_recal set the logic restarts from the
-band search, and without it waits for 64 clean cycles again. vlow or vhigh while locked sets the
+band search, and without it waits for 64 clean cycles again. A vwin flag while locked sets the
 drift flag, and with auto_recal set it also restarts the calibration.
 
 For example, with the typical planning parameters (`tests/cases/model_params_typical.txt`) the
@@ -246,6 +248,11 @@ around the models, in Icarus and in Verilator, and then a reset test in Icarus. 
 | end_code | fast corner, large tank, 97.5 MHz | the run of pk_hi reaches code 7 and code 7 is taken |
 | reset | typical | every output and register known from reset on (Icarus) |
 
+The last `make rtl` here passed every case in both simulators (`failures = 0`, `unknowns = 0`,
+`cases = 9`, block models with the planning parameters) in about 105 CPU-seconds, of which the
+Verilator build takes about 55. With the `watchdog_on_reference` fault patch applied to a copy,
+the same bench reported 210 failures, all in stopped_reference.
+
 ## Using it
 
 Two commands set up a fresh machine. The first runs the main job, the second the tests:
@@ -265,7 +272,7 @@ source, runs the unit tests and then `signoff run` on every configuration in `si
 | `make bench BLOCK=vco CORNER=ss` | a block testbench (`benches/BLOCK_tb.spice`) at one corner, or `loop_x5` and `loop_fb` through signoff |
 | `make check` | the unit tests of the measurement code |
 | `make test` | netlists, unit tests and the whole sign-off |
-| `make rtl` | the control logic's testbench in Icarus and Verilator and the reset test (about 2 CPU-minutes) |
+| `make rtl` | the control logic's testbench in Icarus and Verilator and the reset test |
 | `make rtl-synth` | the control logic through yosys, failing on a latch |
 | `make budget`, `layout`, `datasheet` | not built yet, listed in `signoff/pending` |
 
