@@ -249,9 +249,10 @@ around the models, in Icarus and in Verilator, and then a reset test in Icarus. 
 | reset | typical | every output and register known from reset on (Icarus) |
 
 The last `make rtl` here passed every case in both simulators (`failures = 0`, `unknowns = 0`,
-`cases = 9`, block models with the planning parameters) in about 105 CPU-seconds, of which the
-Verilator build takes about 55. With the `watchdog_on_reference` fault patch applied to a copy,
-the same bench reported 210 failures, all in stopped_reference.
+`cases = 9`, block models with the planning parameters). On this shared 8-core machine it took
+105 to 116 CPU-seconds, of which the Verilator build took 55 to 62 and the Icarus runs about 44.
+With the `watchdog_on_reference` fault patch applied to a copy, the same bench reported 210
+failures, all in stopped_reference.
 
 ## Using it
 
