@@ -27,6 +27,25 @@ CASES = [
 RESET_CASE = ("reset", "typical")
 
 
+def tally(results, reset_case=RESET_CASE[0]):
+    """Figures of the bench from (simulator, case, figures) of every run.
+
+    Failures add up over every run. Unknowns come from the reset test alone. A case counts once
+    it has run in both simulators.
+    """
+    failures = 0
+    unknowns = 0
+    simulators = {}
+    for simulator, case, figures in results:
+        failures += int(figures["failures"])
+        if case == reset_case:
+            unknowns += int(figures["unknowns"])
+        else:
+            simulators.setdefault(case, set()).add(simulator)
+    cases = sum(1 for seen in simulators.values() if seen == {"icarus", "verilator"})
+    return failures, unknowns, cases
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workdir", help="build and run folder (default $SIGNOFF_DIR or build/rtl)")
@@ -48,20 +67,25 @@ def main():
             param_files[name] = target.name
 
     started = time.monotonic()
-    failures = 0
-    unknowns = 0
-    completed = {}
+    results = []
     runs = [("icarus", case) for case in cases] + [("icarus", RESET_CASE)]
     runs += [("verilator", case) for case in cases]
-    total = len(runs) + 2
-    done = 0
 
-    def progress(what):
-        nonlocal done
+    # rough cost of each step in seconds, for the time left
+    costs = {"icarus build": 1, "verilator build": 55, "icarus": 5, "verilator": 1}
+    total_cost = costs["icarus build"] + costs["verilator build"]
+    total_cost += sum(costs[simulator] for simulator, _ in runs)
+    steps = len(runs) + 2
+    done = 0
+    done_cost = 0
+
+    def progress(what, kind):
+        nonlocal done, done_cost
         done += 1
+        done_cost += costs[kind]
         spent = time.monotonic() - started
-        left = spent / done * (total - done)
-        print(f"rtl: {done} of {total} steps done ({what}), {spent:.0f} s spent, about {left:.0f} s left",
+        left = spent / done_cost * (total_cost - done_cost)
+        print(f"rtl: {done} of {steps} steps done ({what}), {spent:.0f} s spent, about {left:.0f} s left",
               file=sys.stderr, flush=True)
 
     commands = {}
@@ -72,23 +96,19 @@ def main():
             if tool not in commands:
                 build = simulate.build_icarus if tool == "icarus" else simulate.build_verilator
                 commands[tool] = build(workdir)
-                progress(f"{tool} build")
+                progress(f"{tool} build", f"{tool} build")
             figures, errors = simulate.simulate(commands[tool], workdir, case, param_files[param],
                                                 f"{tool}_{case}.log")
-            failures += int(figures["failures"])
-            if case == RESET_CASE[0]:
-                unknowns += int(figures["unknowns"])
-            else:
-                completed.setdefault(case, set()).add(tool)
+            results.append((tool, case, figures))
             verdict = "pass" if figures["failures"] == 0 and figures["unknowns"] == 0 else "FAIL"
             lock = f", lock after {figures['lock_us']:.2f} us" if "lock_us" in figures else ""
             print(f"case {case} in {tool}: {verdict}{lock}")
             # The word error would read to signoff as a failed run, not as a counted failure.
             for line in errors[:10]:
                 print(f"  failed check: {line.split(':', 1)[1].strip()}")
-            progress(f"{tool} {case}")
+            progress(f"{tool} {case}", tool)
 
-    both = sum(1 for tools in completed.values() if tools == {"icarus", "verilator"})
+    failures, unknowns, both = tally(results)
     print(f"failures = {failures}")
     print(f"unknowns = {unknowns}")
     print(f"cases = {both}")

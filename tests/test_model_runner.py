@@ -130,3 +130,28 @@ def test_summary_without_failure_count_fails():
         simulate.summary("case x5_lock\nunknowns = 0\n")
     with pytest.raises(simulate.SimError, match="case"):
         simulate.summary("unknowns = 0\nfailures = 0\n")
+
+
+sys.path.insert(0, str(ROOT / "tb"))
+import run_rtl  # noqa: E402
+
+
+def figures(failures=0, unknowns=0):
+    return {"failures": failures, "unknowns": unknowns}
+
+
+def test_tally_counts_a_case_only_in_both_simulators():
+    results = [("icarus", "x5_lock", figures()), ("verilator", "x5_lock", figures()),
+               ("icarus", "band_off", figures()), ("icarus", "reset", figures())]
+    assert run_rtl.tally(results) == (0, 0, 1)
+
+
+def test_tally_sums_failures_and_takes_unknowns_from_the_reset_test():
+    results = [("icarus", "x5_lock", figures(2, 5)), ("verilator", "x5_lock", figures(3)),
+               ("icarus", "reset", figures(1, 4))]
+    assert run_rtl.tally(results) == (6, 4, 1)
+    assert run_rtl.tally(list(reversed(results))) == (6, 4, 1)
+
+
+def test_tally_of_nothing_is_no_case():
+    assert run_rtl.tally([]) == (0, 0, 0)
