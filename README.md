@@ -116,18 +116,18 @@ reference watchdog (fb). `make rtl-synth` reads it into yosys with `read_slang` 
 it, and fails on any latch.
 
 After reset release the logic enables the bias for 100 reference cycles. It then enables the
-oscillator, holds vctrl at vmid and runs a binary search on band[3:0]. Higher band codes are
-slower, so a trial code whose count is above 256 keeps its bit. Each step settles for 20 cycles
-and counts d200 edges over a 128-cycle window, so an oscillator at exactly eight times the
-reference reads 256 (one count is 3.125 MHz at the oscillator with a 100 MHz reference). A fifth
-window measures the neighbour of the result, and the code whose count is nearer 256 is kept.
+oscillator, holds vctrl at vmid and runs a binary search on band[3:0]. Each step settles for 20
+cycles and counts d200 edges over a 128-cycle window, so an oscillator at exactly eight times the
+reference reads 256 (one count is 3.125 MHz at the oscillator with a 100 MHz reference). Higher
+band codes are slower, so a trial code whose count is above 256 keeps its bit. A fifth window
+measures the neighbour of the result, and the code whose count is nearer 256 is kept.
 
 The loop is then released for 200 cycles. If vwin reports vctrl below 0.45 V (vlow) the band
 steps one code slower, and above 1.25 V (vhigh) one code faster, at most twice. A vwin flag
 counts only after 16 consecutive reference cycles, so a pump pulse on vctrl is never taken for
-a band or drift error. After 32 clean
-lock-window cycles, x5 mode runs the trim search. Lock is asserted and clk_out ungated after 64
-clean cycles. A run of 2048 cycles without enough clean cycles restarts the band search.
+a band or drift error. After 32 clean lock-window cycles, x5 mode runs the trim search. Lock is
+asserted and clk_out ungated after 64 clean cycles. A run of 2048 cycles without enough clean
+cycles restarts the band search.
 
 The trim search tries the thresholds from the highest (thr 5, 140 %) down to thr 0 (25 %). For
 each one it sweeps trim from 0 to 7, 20 cycles a code, and samples pk_hi at the end of each
@@ -149,7 +149,9 @@ drift flag, and with auto_recal set it also restarts the calibration.
 
 For example, with the typical planning parameters (`tests/cases/model_params_typical.txt`) the
 model locks in 15.6 µs in x5 mode, at band 8, trim 3 and thr 3 (70 %), and in 11.4 µs in fallback
-mode. These are model figures from `make rtl`, cases x5_lock and fallback_lock.
+mode. These are model figures from `make rtl`, cases x5_lock and fallback_lock. Note that code 4
+(3.967 GHz) lies nearest the 4.0 GHz target there, but codes 3 and 4 both pass 70 % and the
+centre of a two-code run rounds down, which costs about 1 dB of tank amplitude in the model.
 
 ### Registers
 
