@@ -420,3 +420,45 @@ C {lab_pin.sym} 2220 1070 0 0 {name=l163d lab=fb}
 C {lab_pin.sym} 2180 1100 0 0 {name=l163g lab=fbb}
 C {lab_pin.sym} 2220 1130 0 0 {name=l163s lab=vss}
 C {lab_pin.sym} 2220 1100 0 0 {name=l163b lab=vss}
+T {wire loads} 3000 -720 0 0 0.3 0.3 {}
+T {Wire loads are estimates at 0.1 fF/um of route, lvs_ignore so that extraction replaces them.} 3000 -680 0 0 0.2 0.2 {}
+C {capa.sym} 3000 -600 0 0 {name=CW1 m=1 value=4f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3000 -630 0 0 {name=lw1a lab=ap}
+C {lab_pin.sym} 3000 -570 0 0 {name=lw1b lab=vss}
+T {master output to slave, 40 um} 3020 -560 0 0 0.15 0.15 {}
+C {capa.sym} 3300 -600 0 0 {name=CW2 m=1 value=4f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3300 -630 0 0 {name=lw2a lab=an}
+C {lab_pin.sym} 3300 -570 0 0 {name=lw2b lab=vss}
+T {master output to slave, 40 um} 3320 -560 0 0 0.15 0.15 {}
+C {capa.sym} 3600 -600 0 0 {name=CW3 m=1 value=4f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3600 -630 0 0 {name=lw3a lab=bp}
+C {lab_pin.sym} 3600 -570 0 0 {name=lw3b lab=vss}
+T {slave output to master, 40 um} 3620 -560 0 0 0.15 0.15 {}
+C {capa.sym} 3900 -600 0 0 {name=CW4 m=1 value=4f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3900 -630 0 0 {name=lw4a lab=bn}
+C {lab_pin.sym} 3900 -570 0 0 {name=lw4b lab=vss}
+T {slave output to master, 40 um} 3920 -560 0 0 0.15 0.15 {}
+C {capa.sym} 4200 -600 0 0 {name=CW5 m=1 value=1.5f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 4200 -630 0 0 {name=lw5a lab=sa}
+C {lab_pin.sym} 4200 -570 0 0 {name=lw5b lab=vss}
+T {local, 15 um} 4220 -560 0 0 0.15 0.15 {}
+C {capa.sym} 4500 -600 0 0 {name=CW6 m=1 value=1.5f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 4500 -630 0 0 {name=lw6a lab=ha}
+C {lab_pin.sym} 4500 -570 0 0 {name=lw6b lab=vss}
+T {local, 15 um} 4520 -560 0 0 0.15 0.15 {}
+C {capa.sym} 3000 -400 0 0 {name=CW7 m=1 value=1.5f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3000 -430 0 0 {name=lw7a lab=sb}
+C {lab_pin.sym} 3000 -370 0 0 {name=lw7b lab=vss}
+T {local, 15 um} 3020 -360 0 0 0.15 0.15 {}
+C {capa.sym} 3300 -400 0 0 {name=CW8 m=1 value=1.5f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3300 -430 0 0 {name=lw8a lab=hb}
+C {lab_pin.sym} 3300 -370 0 0 {name=lw8b lab=vss}
+T {local, 15 um} 3320 -360 0 0 0.15 0.15 {}
+C {capa.sym} 3600 -400 0 0 {name=CW9 m=1 value=1.5f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3600 -430 0 0 {name=lw9a lab=ta}
+C {lab_pin.sym} 3600 -370 0 0 {name=lw9b lab=vss}
+T {local, 15 um} 3620 -360 0 0 0.15 0.15 {}
+C {capa.sym} 3900 -400 0 0 {name=CW10 m=1 value=1.5f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3900 -430 0 0 {name=lw10a lab=tb}
+C {lab_pin.sym} 3900 -370 0 0 {name=lw10b lab=vss}
+T {local, 15 um} 3920 -360 0 0 0.15 0.15 {}

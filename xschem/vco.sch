@@ -10,15 +10,16 @@ T {4.4 mA in oscillation at tt} 420 -60 0 0 0.2 0.2 {}
 T {40 mV drop at 4 mA} 640 40 0 0 0.2 0.2 {}
 T {sets top band near 880 MHz} 820 40 0 0 0.2 0.2 {}
 T {3x varactor Cmax, limits its swing} -60 460 0 0 0.2 0.2 {}
-T {Kvco about 20 MHz/V} 380 460 0 0 0.2 0.2 {}
-T {2.5 kohm, keeps the tuning pole near 11 MHz} 780 460 0 0 0.2 0.2 {}
-T {gate bias near 1.1 V} 1180 460 0 0 0.2 0.2 {}
-T {decouples varactor bias} 1780 460 0 0 0.2 0.2 {}
+T {Kvco 21 to 29 MHz/V at tt} 380 460 0 0 0.2 0.2 {}
+T {3.45 kohm with end contacts, pole near 11 MHz} 780 460 0 0 0.2 0.2 {}
+T {gate bias 0.61 vdd, 5 uA} 1180 460 0 0 0.2 0.2 {}
+T {20 pF, with the divider a 65 kHz pole} 1780 460 0 0 0.2 0.2 {}
 T {0.32 pF LSB, about 9 MHz a code} -60 860 0 0 0.2 0.2 {}
 T {29 ohm, Q about 40 at 800 MHz} 380 860 0 0 0.2 0.2 {}
 T {parks off switch at vdd} 580 860 0 0 0.2 0.2 {}
 T {small inverter, drives resistors only} 980 860 0 0 0.2 0.2 {}
-T {no divider current when off} 1580 460 0 0 0.2 0.2 {}
+T {bits 1 to 3 scale switch and caps together, so every bit keeps Q near 40} 380 1160 0 0 0.2 0.2 {}
+T {The divider is not switched by en, because its 65 kHz pole needs about 15 us to settle and band search starts 1 us after enable.} 1580 460 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=outp}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=outn}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=vtune}
@@ -75,20 +76,15 @@ C {sky130_fd_pr/res_high_po.sym} 1000 400 0 0 {name=R3 W=0.35 L=2.5 model=res_hi
 C {lab_pin.sym} 1000 370 0 0 {name=l33 lab=vbias}
 C {lab_pin.sym} 1000 430 0 0 {name=l34 lab=varn}
 C {lab_pin.sym} 980 400 0 0 {name=l35 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=R4 W=0.35 L=36 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=R4 W=0.35 L=141 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l36 lab=vdd}
 C {lab_pin.sym} 1200 430 0 0 {name=l37 lab=vbias}
 C {lab_pin.sym} 1180 400 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=R5 W=0.35 L=57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 400 0 0 {name=R5 W=0.35 L=223 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 370 0 0 {name=l39 lab=vbias}
-C {lab_pin.sym} 1400 430 0 0 {name=l40 lab=divider}
+C {lab_pin.sym} 1400 430 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 1380 400 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 0 {name=l42 lab=divider}
-C {lab_pin.sym} 1580 400 0 0 {name=l43 lab=en}
-C {lab_pin.sym} 1620 430 0 0 {name=l44 lab=vss}
-C {lab_pin.sym} 1620 400 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 400 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 400 0 0 {name=C4 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 370 0 0 {name=l46 lab=vbias}
 C {lab_pin.sym} 1800 430 0 0 {name=l47 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C5 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
@@ -207,3 +203,65 @@ C {lab_pin.sym} 1220 1970 0 0 {name=l132 lab=nband3}
 C {lab_pin.sym} 1180 2000 0 0 {name=l133 lab=band3}
 C {lab_pin.sym} 1220 2030 0 0 {name=l134 lab=vss}
 C {lab_pin.sym} 1220 2000 0 0 {name=l135 lab=vss}
+T {wire loads} 2200 280 0 0 0.3 0.3 {}
+T {Wire loads are estimates at 0.1 fF/um of route, lvs_ignore so that extraction replaces them.} 2200 320 0 0 0.2 0.2 {}
+C {capa.sym} 2200 400 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2200 370 0 0 {name=lw1a lab=outp}
+C {lab_pin.sym} 2200 430 0 0 {name=lw1b lab=vss}
+T {tank bus, 200 um} 2220 440 0 0 0.15 0.15 {}
+C {capa.sym} 2500 400 0 0 {name=CW2 m=1 value=20f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2500 370 0 0 {name=lw2a lab=outn}
+C {lab_pin.sym} 2500 430 0 0 {name=lw2b lab=vss}
+T {tank bus, 200 um} 2520 440 0 0 0.15 0.15 {}
+C {capa.sym} 2800 400 0 0 {name=CW3 m=1 value=6f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2800 370 0 0 {name=lw3a lab=varp}
+C {lab_pin.sym} 2800 430 0 0 {name=lw3b lab=vss}
+T {C2 to varactors, 60 um} 2820 440 0 0 0.15 0.15 {}
+C {capa.sym} 3100 400 0 0 {name=CW4 m=1 value=6f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3100 370 0 0 {name=lw4a lab=varn}
+C {lab_pin.sym} 3100 430 0 0 {name=lw4b lab=vss}
+T {C3 to varactors, 60 um} 3120 440 0 0 0.15 0.15 {}
+C {capa.sym} 3400 400 0 0 {name=CW5 m=1 value=6f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3400 370 0 0 {name=lw5a lab=vtune}
+C {lab_pin.sym} 3400 430 0 0 {name=lw5b lab=vss}
+T {varactor spine, 60 um} 3420 440 0 0 0.15 0.15 {}
+C {capa.sym} 3700 400 0 0 {name=CW6 m=1 value=10f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3700 370 0 0 {name=lw6a lab=source}
+C {lab_pin.sym} 3700 430 0 0 {name=lw6b lab=vss}
+T {pair source strap, 100 um} 3720 440 0 0 0.15 0.15 {}
+C {capa.sym} 2200 600 0 0 {name=CW7 m=1 value=3f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2200 570 0 0 {name=lw7a lab=bankp0}
+C {lab_pin.sym} 2200 630 0 0 {name=lw7b lab=vss}
+T {cap to switch, 30 um} 2220 640 0 0 0.15 0.15 {}
+C {capa.sym} 2500 600 0 0 {name=CW8 m=1 value=3f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2500 570 0 0 {name=lw8a lab=bankn0}
+C {lab_pin.sym} 2500 630 0 0 {name=lw8b lab=vss}
+T {cap to switch, 30 um} 2520 640 0 0 0.15 0.15 {}
+C {capa.sym} 2800 600 0 0 {name=CW9 m=1 value=3f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2800 570 0 0 {name=lw9a lab=bankp1}
+C {lab_pin.sym} 2800 630 0 0 {name=lw9b lab=vss}
+T {cap to switch, 30 um} 2820 640 0 0 0.15 0.15 {}
+C {capa.sym} 3100 600 0 0 {name=CW10 m=1 value=3f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3100 570 0 0 {name=lw10a lab=bankn1}
+C {lab_pin.sym} 3100 630 0 0 {name=lw10b lab=vss}
+T {cap to switch, 30 um} 3120 640 0 0 0.15 0.15 {}
+C {capa.sym} 3400 600 0 0 {name=CW11 m=1 value=4f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3400 570 0 0 {name=lw11a lab=bankp2}
+C {lab_pin.sym} 3400 630 0 0 {name=lw11b lab=vss}
+T {cap to switch, 40 um} 3420 640 0 0 0.15 0.15 {}
+C {capa.sym} 3700 600 0 0 {name=CW12 m=1 value=4f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3700 570 0 0 {name=lw12a lab=bankn2}
+C {lab_pin.sym} 3700 630 0 0 {name=lw12b lab=vss}
+T {cap to switch, 40 um} 3720 640 0 0 0.15 0.15 {}
+C {capa.sym} 2200 800 0 0 {name=CW13 m=1 value=6f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2200 770 0 0 {name=lw13a lab=bankp3}
+C {lab_pin.sym} 2200 830 0 0 {name=lw13b lab=vss}
+T {cap to switch, 60 um} 2220 840 0 0 0.15 0.15 {}
+C {capa.sym} 2500 800 0 0 {name=CW14 m=1 value=6f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2500 770 0 0 {name=lw14a lab=bankn3}
+C {lab_pin.sym} 2500 830 0 0 {name=lw14b lab=vss}
+T {cap to switch, 60 um} 2520 840 0 0 0.15 0.15 {}
+C {capa.sym} 2800 800 0 0 {name=CW15 m=1 value=5f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2800 770 0 0 {name=lw15a lab=vbias}
+C {lab_pin.sym} 2800 830 0 0 {name=lw15b lab=vss}
+T {divider to R2 and R3, 50 um} 2820 840 0 0 0.15 0.15 {}
