@@ -1,4 +1,4 @@
-iref tempco, pump reference and constant-gm unit times R1 at 27 and 125 C
+iref tempco, pump reference and constant-gm unit times R1 at -40, 27 and 125 C
 .include build/hdr/tt.spice
 .include build/netlist/iref.spice
 
@@ -33,20 +33,37 @@ set gm_r1_27 = "$&gm_r1_27"
 echo "r1_ohm_27 = $&r1_27"
 echo "icp_ua_27 = $&i(vicp)"
 
+set temp=-40
+op
+let r1_cold = -1/i(vr1)
+let icp_r1_cold = i(vicp)*r1_cold
+let gm_r1_cold = -i(vmir)*r1_cold
+set icp_r1_cold = "$&icp_r1_cold"
+set gm_r1_cold = "$&gm_r1_cold"
+echo "r1_ohm_m40 = $&r1_cold"
+
 set temp=125
 op
-let r1_125 = -1/i(vr1)
-let icp_r1_125 = i(vicp)*r1_125
-let gm_r1_125 = -i(vmir)*r1_125
-echo "r1_ohm_125 = $&r1_125"
+let r1_hot = -1/i(vr1)
+let icp_r1_hot = i(vicp)*r1_hot
+let gm_r1_hot = -i(vmir)*r1_hot
+echo "r1_ohm_125 = $&r1_hot"
 
-let icp_r1_change_pct = ($&icp_r1_125/$icp_r1_27 - 1)*100
-let gm_r1_change_pct = ($&gm_r1_125/$gm_r1_27 - 1)*100
+* change against 27 C at each end, and the end that moves most
+let icp_cold_pct = ($icp_r1_cold/$icp_r1_27 - 1)*100
+let icp_hot_pct = ($&icp_r1_hot/$icp_r1_27 - 1)*100
+let gm_cold_pct = ($gm_r1_cold/$gm_r1_27 - 1)*100
+let gm_hot_pct = ($&gm_r1_hot/$gm_r1_27 - 1)*100
+let icp_worst = (abs(icp_cold_pct) gt abs(icp_hot_pct))*icp_cold_pct + (abs(icp_cold_pct) le abs(icp_hot_pct))*icp_hot_pct
+let gm_worst = (abs(gm_cold_pct) gt abs(gm_hot_pct))*gm_cold_pct + (abs(gm_cold_pct) le abs(gm_hot_pct))*gm_hot_pct
 echo "icp_r1_27 = $icp_r1_27"
-echo "icp_r1_125 = $&icp_r1_125"
-echo "icp_r1_change_pct = $&icp_r1_change_pct"
-echo "gm_r1_27 = $gm_r1_27"
-echo "gm_r1_125 = $&gm_r1_125"
-echo "gm_r1_change_pct = $&gm_r1_change_pct"
+echo "icp_r1_m40 = $icp_r1_cold"
+echo "icp_r1_125 = $&icp_r1_hot"
+echo "icp_r1_change_m40_pct = $&icp_cold_pct"
+echo "icp_r1_change_125_pct = $&icp_hot_pct"
+echo "icp_r1_change_pct = $&icp_worst"
+echo "gm_r1_change_m40_pct = $&gm_cold_pct"
+echo "gm_r1_change_125_pct = $&gm_hot_pct"
+echo "gm_r1_change_pct = $&gm_worst"
 .endc
 .end
