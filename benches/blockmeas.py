@@ -97,9 +97,15 @@ def _window(time, signal, start, stop):
     return t, v
 
 
-def harmonic(time, signal, freq, start, stop):
-    """Peak amplitude of the component at freq over the window (trapezoids on the run's own steps)."""
+def harmonic(time, signal, freq, start, stop, detrend=False):
+    """Peak amplitude of the component at freq over the window (trapezoids on the run's own steps).
+
+    With detrend, a straight line through the window is taken off first, so
+    that a slow drift does not leak into the component.
+    """
     t, v = _window(time, signal, start, stop)
+    if detrend:
+        v = v - np.polyval(np.polyfit(t - start, v, 1), t - start)
     phase = 2 * np.pi * freq * t
     span = stop - start
     real = np.trapezoid(v * np.cos(phase), t) * 2 / span
@@ -107,12 +113,12 @@ def harmonic(time, signal, freq, start, stop):
     return float(math.hypot(real, imag))
 
 
-def harmonics(time, signal, fundamental, orders, start, cycles):
+def harmonics(time, signal, fundamental, orders, start, cycles, detrend=False):
     """Amplitudes of the given orders over a whole number of fundamental cycles from start."""
     if cycles < 1 or int(cycles) != cycles:
         raise MeasureError("the window must hold a whole number of cycles")
     stop = start + cycles / fundamental
-    return {order: harmonic(time, signal, order * fundamental, start, stop) for order in orders}
+    return {order: harmonic(time, signal, order * fundamental, start, stop, detrend) for order in orders}
 
 
 def half_swing(time, signal, start, stop):
@@ -196,5 +202,5 @@ def spur_dbc(time, vtune, fref, kvco, start, cycles):
     """
     if not kvco > 0:
         raise MeasureError(f"oscillator gain {kvco} Hz/V")
-    amplitude = harmonics(time, vtune, fref, [1], start, cycles)[1]
+    amplitude = harmonics(time, vtune, fref, [1], start, cycles, detrend=True)[1]
     return db(kvco * amplitude / (2 * fref)), amplitude

@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""Reference spur bench: transistor pfd, cp and lpf around the oscillator's measured gain."""
+
+import json
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import blockmeas  # noqa: E402
+import blockrun  # noqa: E402
+import loopmeas  # noqa: E402
+
+FREF = 100e6
+PERIOD = 1 / FREF
+NDIV = 8
+FOSC = NDIV * FREF
+BANDS = 16
+VTUNE_MID = 0.85
+VTUNE_STEP = 0.15
+OSC_STOP = 18e-9
+OSC_WINDOW = (10e-9, 18e-9)
+KICK = 0.2
+CYCLES = 50
+WINDOW = 20
+REF_RISE = 100e-12
+REF_FIRST = 5e-9
+
+# Pump setting, one code for every corner; the number of bits is read from the pump's ports.
+ICP_CODE = 1
+
+
+def icp_bits(env):
+    text = open(env["netlist"], errors="replace").read()
+    ports = re.search(r"(?im)^\.subckt\s+cp\s+(.*)$", text)
+    if not ports:
+        raise blockrun.BenchError(f"{env['netlist']} has no .subckt cp")
+    bits = sorted(int(name[3:]) for name in ports.group(1).split() if re.fullmatch(r"icp\d+", name))
+    if not bits or bits != list(range(len(bits))):
+        raise blockrun.BenchError(f"pump code ports are not icp0 to icpN: {ports.group(1)}")
+    if ICP_CODE >= 1 << len(bits):
+        raise blockrun.BenchError(f"icp code {ICP_CODE} does not fit {len(bits)} bits")
+    return len(bits)
+
+
+# oscillator gain and vtune load at the corner
+
+def osc_circuit(env):
+    vdd = env["vdd"]
+    bands = "\n".join(blockrun.logic_level(env, f"band{bit}", 0) for bit in range(4))
+    return f"""{blockrun.includes(env)}
+vsup vdd 0 {vdd}
+{blockrun.logic_level(env, 'en', 1)}
+xiref en nbias icp vdd 0 iref
+rsink icp vdd 60k
+vtune vt 0 {VTUNE_MID} ac 1
+rtune vt vtune 1m
+{bands}
+xosc vtune band0 band1 band2 band3 en nbias oscp oscn fb d200 vdd 0 osc_core
+.ic v(xosc.tankp)={vdd + KICK:.4f} v(xosc.tankn)={vdd - KICK:.4f}"""
+
+
+def set_band(env, band):
+    return [f"alter vlg_band{bit} dc = {env['vdd'] * ((band >> bit) & 1):.4f}" for bit in range(4)]
+
+
+def osc_runs(env, name, points, nodesets, load=None):
+    lines = [".option method=trap reltol=1e-3", ".control", "set num_threads=1", "set wr_singlescale",
+             "set wr_vecnames"]
+    for band, vtune in points:
+        lines += set_band(env, band) + [f"alter vtune dc = {vtune:.4f}", f"tran 5p {OSC_STOP:.3e} 0 25p",
+                                        f"wrdata {name}_{band}_{round(vtune * 1000)}.dat v(xosc.tankp) v(xosc.tankn)",
+                                        "destroy all"]
+    if load is not None:
+        # admittance of vtune at the reference frequency, oscillator at rest
+        lines += set_band(env, load[0]) + [f"alter vtune dc = {load[1]:.4f}", f"ac lin 1 {FREF:.3e} {FREF:.3e}",
+                                           "let yr = real(-i(vtune))", "let yi = imag(-i(vtune))",
+                                           f"wrdata {name}_load.dat yr yi", "destroy all"]
+    body = f"{osc_circuit(env)}\n{nodesets}\n" + "\n".join(lines + [".endc"])
+    return blockrun.write_deck(env, name, body, "spur bench, oscillator at the corner")
+
+
+def osc_frequency(env, name, band, vtune):
+    data = loopmeas.read_table(os.path.join(env["dir"], f"{name}_{band}_{round(vtune * 1000)}.dat"))
+    tank = data["v(xosc.tankp)"] - data["v(xosc.tankn)"]
+    return blockmeas.frequency(data["time"], tank, *OSC_WINDOW)
+
+
+def series_load(path):
+    """Series R and C that match an admittance read at the reference frequency."""
+    data = loopmeas.read_table(path)
+    admittance = complex(data["yr"][0], data["yi"][0])
+    if admittance.imag <= 0:
+        raise blockmeas.MeasureError(f"vtune load {admittance} S is not capacitive")
+    impedance = 1 / admittance
+    return max(impedance.real, 1.0), -1 / (2 * math.pi * FREF * impedance.imag)
+
+
+def oscillator(env, nodesets):
+    """Band for 800 MHz, its gain there and the vtune load, all at the corner."""
+    blockrun.run_ngspice(osc_runs(env, "bands", [(0, VTUNE_MID), (BANDS - 1, VTUNE_MID)], nodesets), 10)
+    f_first = osc_frequency(env, "bands", 0, VTUNE_MID)
+    f_last = osc_frequency(env, "bands", BANDS - 1, VTUNE_MID)
+    if f_first == f_last:
+        raise blockrun.BenchError("the band code does not move the oscillator")
+    band = int(round((FOSC - f_first) / (f_last - f_first) * (BANDS - 1)))
+    band = min(max(band, 0), BANDS - 1)
+
+    points = [(band, VTUNE_MID - VTUNE_STEP), (band, VTUNE_MID + VTUNE_STEP)]
+    blockrun.run_ngspice(osc_runs(env, "gain", points, nodesets, load=(band, VTUNE_MID)), 10)
+    (v1, f1), (v2, f2) = [(vtune, osc_frequency(env, "gain", band, vtune)) for _, vtune in points]
+    kvco = (f2 - f1) / (v2 - v1)
+    if not kvco > 0:
+        raise blockrun.BenchError(f"oscillator gain {kvco / 1e6:.2f} MHz/V at band {band}")
+    v800 = v1 + (FOSC - f1) / kvco
+    if not 0.3 <= v800 <= 1.4:
+        raise blockrun.BenchError(f"800 MHz needs vtune {v800:.3f} V at band {band}")
+    resistance, capacitance = series_load(os.path.join(env["dir"], "gain_load.dat"))
+    return {"band": band, "kvco": kvco, "v800": v800, "load_r": resistance, "load_c": capacitance}
+
+
+# closed loop
+
+def reference_pwl(vdd, cycles):
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles + 1):
+        rise = REF_FIRST + cycle * PERIOD - REF_RISE / 2
+        fall = rise + PERIOD / 2
+        points += [(rise, 0.0), (rise + REF_RISE, vdd), (fall, vdd), (fall + REF_RISE, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
+def loop_deck(env, osc, bits):
+    vdd = env["vdd"]
+    codes = "\n".join(blockrun.logic_level(env, f"icp{bit}", (ICP_CODE >> bit) & 1) for bit in range(bits))
+    icp_ports = " ".join(f"icp{bit}" for bit in range(bits))
+    stop = REF_FIRST + CYCLES * PERIOD
+    body = f"""{blockrun.includes(env)}
+vsup vdd 0 {vdd}
+{blockrun.logic_level(env, 'en', 1)}
+{blockrun.logic_level(env, 'hold', 0)}
+{codes}
+xiref en nbias icp vdd 0 iref
+xpfd ref fb up upb dn dnb lock_wide vdd 0 pfd
+xcp up upb dn dnb icp {icp_ports} vctrl vdd 0 cp
+xlpf vctrl vtune hold vdd 0 lpf
+cw_vctrl vctrl 0 15f
+cw_vtune vtune 0 10f
+cw_up up 0 3f
+cw_upb upb 0 3f
+cw_dn dn 0 3f
+cw_dnb dnb 0 3f
+cw_fb fb 0 10f
+vref refs 0 pwl({reference_pwl(vdd, CYCLES)})
+rref refs ref 50
+
+* oscillator at its measured gain and vtune load, and the divider
+rvar vtune var {osc['load_r']:.4e}
+cvar var 0 {osc['load_c']:.4e}
+bphase 0 phase i = ({osc['kvco']:.6e}*(v(vtune)-{osc['v800']:.6f}))/{NDIV}
+cphase phase 0 1
+rphase phase 0 1e15
+bfb fbs 0 v = {vdd / 2}*(1+tanh(35*sin(2*pi*({FREF:.6e}*(time-{REF_FIRST:.6e}) + v(phase)))))
+rfb fbs fb 100
+.ic v(vctrl)={osc['v800']:.5f} v(vtune)={osc['v800']:.5f} v(var)={osc['v800']:.5f} v(phase)=0
++ v(xpfd.yu)=0 v(xpfd.yd)=0 v(xpfd.slave)={vdd}
+.option method=trap reltol=1e-3
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop:.4e} 0 200p
+wrdata loop.dat v(vtune) v(ref) v(fb)
+.endc"""
+    return blockrun.write_deck(env, "loop", body, "spur bench, pfd, cp and lpf in a loop")
+
+
+def main():
+    try:
+        env = blockrun.environment()
+        bits = icp_bits(env)
+        nodesets = blockrun.nodesets(env, "osc", osc_circuit(env))
+        osc = oscillator(env, nodesets)
+        blockrun.run_ngspice(loop_deck(env, osc, bits), 10)
+        data = loopmeas.read_table(os.path.join(env["dir"], "loop.dat"))
+        start = REF_FIRST + (CYCLES - WINDOW) * PERIOD - REF_RISE
+        spur, amplitude = blockmeas.spur_dbc(data["time"], data["v(vtune)"], FREF, osc["kvco"], start, WINDOW)
+        ref = loopmeas.rising_edges(data["time"], data["v(ref)"], env["vdd"] / 2, env["vdd"] / 10)
+        fb = loopmeas.rising_edges(data["time"], data["v(fb)"], env["vdd"] / 2, env["vdd"] / 10)
+        errors = loopmeas.phase_errors(ref[-WINDOW:], fb, PERIOD)
+        if not np.all(np.isfinite(errors)):
+            raise blockrun.BenchError("the loop lost a feedback edge in the measuring window")
+    except (blockrun.BenchError, blockmeas.MeasureError, loopmeas.MeasureError) as error:
+        print(f"spur bench failed: {error}", file=sys.stderr)
+        return 1
+
+    with open(os.path.join(env["dir"], "spur.json"), "w") as handle:
+        json.dump({"corner": env["corner"], "seed": env["seed"], "icp_code": ICP_CODE, **osc,
+                   "ripple_uv": amplitude * 1e6, "offset_ps": float(np.mean(errors)) * 1e12}, handle)
+    print(f"band {osc['band']}, vtune load {osc['load_c'] * 1e12:.2f} pF behind {osc['load_r'] / 1e3:.2f} kohm, "
+          f"icp code {ICP_CODE}, schematic, seed {env['seed']}, {blockrun.spent['cpu']:.0f} CPU-s")
+    print(f"kvco_mhz_per_v = {osc['kvco'] / 1e6:.3f}")
+    print(f"ripple_uv = {amplitude * 1e6:.3f}")
+    print(f"offset_ps = {float(np.mean(errors)) * 1e12:.2f}")
+    print(f"spur_dbc = {spur:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
