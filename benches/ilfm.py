@@ -25,9 +25,12 @@ IDLE_SPAN = 1e-9
 EDGE = 20e-12
 OUT_LOAD = "100f"
 SCAN = (3.0e9, 5.0e9, 401)
+SEARCHED = 4
 
 # Detector thresholds as tank differential peak-to-peak in mV, thr code 0 to 5
-# (25 to 140 % of the typical 200 mVpp).
+# (25 to 140 % of the typical 200 mVpp). The detector needs about 20 ns to
+# settle on a code, more than the bench can spend, so pk_hi is the locked tank
+# swing against this ladder rather than the comparator's output.
 LADDER_MVPP = (50, 80, 110, 140, 200, 280)
 
 
@@ -137,14 +140,38 @@ def impedance(scan, freq):
 
 # locked transients and idle decay
 
-def locked_runs(env, runs):
+def locked_runs(env, runs, cycles=WINDOW_CYCLES, tmax="5p"):
     """Lines of one transient a (name, input, code), each started from rest."""
     lines = []
     for name, fin, code in runs:
-        stop = SETTLE + WINDOW_CYCLES / fin
-        lines += set_code(env, code) + [f"alter vfreq dc = {fin / 1e9:.5f}", f"tran 2p {stop:.4e} 0 5p",
+        stop = SETTLE + cycles / fin
+        lines += set_code(env, code) + [f"alter vfreq dc = {fin / 1e9:.5f}", f"tran 2p {stop:.4e} 0 {tmax}",
                                           f"wrdata {name}.dat v(tankp) v(tankn) v(outp) v(outn)", "destroy all"]
     return lines
+
+
+def candidates(scans, fin, count=SEARCHED):
+    """The codes around the one whose tank gives the fifth the most gain."""
+    gains = [impedance(scan, MULTIPLE * fin) for scan in scans]
+    low = high = int(np.argmax(gains))
+    while high - low + 1 < count:
+        below = gains[low - 1] if low > 0 else -1.0
+        above = gains[high + 1] if high < CODES - 1 else -1.0
+        if below < 0 and above < 0:
+            break
+        if above >= below:
+            high += 1
+        else:
+            low -= 1
+    return list(range(low, high + 1))
+
+
+def tank_swing(path, fin):
+    """Tank differential peak-to-peak over the last input cycle of a locked run, in mV."""
+    data = loopmeas.read_table(path)
+    t = data["time"]
+    tank = data["v(tankp)"] - data["v(tankn)"]
+    return 2000 * blockmeas.half_swing(t, tank, t[-1] - 1 / fin, t[-1])
 
 
 def analyse_locked(path, fin):
@@ -200,17 +227,24 @@ def analyse_idle(path, plan):
     return [1000 * blockmeas.half_swing(t, tank, step["measure"], step["measure"] + IDLE_SPAN) for step in plan]
 
 
-def estimated_flags(swing_best, best, scans, fin):
-    """pk_hi of every code at every threshold, from the locked swing at the best code.
+def estimated_flags(measured, scans, fin):
+    """pk_hi of every code at every threshold.
 
-    The detector needs about 20 ns to settle on each code and the tank about
-    10 ns after a code change, more than the bench can spend on eight codes.
-    So only the best code gets a transient, the other codes' swings are scaled
-    by their tank impedance at the fifth, and pk_hi is that swing against the
-    detector's nominal ladder.
+    measured maps the codes that had a locked transient to their tank swing.
+    Every other code takes the swing of the nearest measured code, scaled by
+    the ratio of their tank impedances at the fifth. pk_hi is the swing
+    against the detector's nominal ladder.
     """
-    reference = impedance(scans[best], MULTIPLE * fin)
-    swings = [swing_best * impedance(scan, MULTIPLE * fin) / reference for scan in scans]
+    if not measured:
+        raise blockmeas.MeasureError("no code has a measured swing")
+    swings = []
+    for code in range(CODES):
+        if code in measured:
+            swings.append(measured[code])
+            continue
+        near = min(measured, key=lambda known: abs(known - code))
+        ratio = impedance(scans[code], MULTIPLE * fin) / impedance(scans[near], MULTIPLE * fin)
+        swings.append(measured[near] * ratio)
     return swings, {threshold: [swing > level for swing in swings] for threshold, level in enumerate(LADDER_MVPP)}
 
 
@@ -221,43 +255,40 @@ def main():
         blockrun.run_ngspice(scan_deck(env, nodesets), 10)
         scans = read_scan(env)
 
-        # first guess: the code whose tank gives the input's fifth the most gain
-        best = {fin: max(range(CODES), key=lambda code: impedance(scans[code], MULTIPLE * fin)) for fin in INPUTS}
+        # locked swing of the codes nearest each input's fifth, and the idle run
+        searched = {fin: candidates(scans, fin) for fin in INPUTS}
+        runs = [(f"swing_{fin / 1e6:.0f}_{code}", fin, code) for fin in INPUTS for code in searched[fin]]
         injection = [min(INPUTS, key=lambda fin: abs(MULTIPLE * fin - scan["resonance"])) for scan in scans]
         plan, stop = idle_plan(injection)
         body = circuit(env, static_trims(env, 0), "dc 1", "dc 0.8")
-        lines = HEAD + locked_runs(env, [(f"best_{fin / 1e6:.0f}", fin, best[fin]) for fin in INPUTS]) + [".endc"]
-        deck = blockrun.write_deck(env, "locked", f"{body}\n{nodesets}\n" + "\n".join(lines),
-                                   "multiplier bench, locked at the best code of each input")
-        # the quiet tail of each decay takes long steps, so tmax is looser here
-        idle_lines = HEAD + ["tran 2p {:.4e} 0 20p".format(stop),
-                             "wrdata idle.dat v(tankp) v(tankn) v(outp) v(outn)", ".endc"]
+        lines = HEAD + locked_runs(env, runs, cycles=1, tmax="10p") + [".endc"]
+        deck = blockrun.write_deck(env, "search", f"{body}\n{nodesets}\n" + "\n".join(lines),
+                                   "multiplier bench, locked swing of the trim search")
+        # the quiet tail of each decay may take long steps, so tmax is looser here
+        idle_lines = HEAD + [f"tran 2p {stop:.4e} 0 40p", "wrdata idle.dat v(tankp) v(tankn) v(outp) v(outn)", ".endc"]
         idle_deck = blockrun.write_deck(env, "idle", f"{idle_circuit(env, plan)}\n{nodesets}\n" + "\n".join(idle_lines),
                                         "multiplier bench, idle decay on every trim code")
-        blockrun.run_ngspice(deck, 20, expected=len(INPUTS), pattern="best_*.dat", label="inputs")
-        blockrun.run_ngspice(idle_deck, 20)
+        blockrun.run_ngspice(deck, 20, expected=len(runs), pattern="swing_*.dat", label="search runs")
 
-        results = {}
-        again = []
+        chosen = {}
         for fin in INPUTS:
-            locked = analyse_locked(os.path.join(env["dir"], f"best_{fin / 1e6:.0f}.dat"), fin)
-            swings, flags = estimated_flags(locked["swing_tank_mvpp"], best[fin], scans, fin)
+            measured = {code: tank_swing(os.path.join(env["dir"], f"swing_{fin / 1e6:.0f}_{code}.dat"), fin)
+                        for code in searched[fin]}
+            swings, flags = estimated_flags(measured, scans, fin)
             choice = blockmeas.choose_trim(flags)
             if choice is None:
                 raise blockrun.BenchError(f"no trim code passes the lowest threshold at {fin / 1e6:.0f} MHz "
                                           "(calibration fault)")
-            threshold, trim = choice
-            results[fin] = {"best": best[fin], "threshold": threshold, "trim": trim,
-                            "swings_mvpp": swings, **locked}
-            if trim != best[fin]:
-                again.append((f"trim_{fin / 1e6:.0f}", fin, trim))
-        if again:
-            lines = HEAD + locked_runs(env, again) + [".endc"]
-            deck = blockrun.write_deck(env, "chosen", f"{body}\n{nodesets}\n" + "\n".join(lines),
-                                       "multiplier bench, locked at the chosen code")
-            blockrun.run_ngspice(deck, 20)
-            for name, fin, trim in again:
-                results[fin].update(analyse_locked(os.path.join(env["dir"], f"{name}.dat"), fin))
+            chosen[fin] = {"searched": searched[fin], "threshold": choice[0], "trim": choice[1],
+                           "swings_mvpp": swings}
+
+        lines = HEAD + locked_runs(env, [(f"trim_{fin / 1e6:.0f}", fin, chosen[fin]["trim"]) for fin in INPUTS])
+        deck = blockrun.write_deck(env, "chosen", f"{body}\n{nodesets}\n" + "\n".join(lines + [".endc"]),
+                                   "multiplier bench, locked at the chosen code")
+        blockrun.run_ngspice(deck, 20, expected=len(INPUTS), pattern="trim_*.dat", label="inputs")
+        blockrun.run_ngspice(idle_deck, 20)
+        results = {fin: {**chosen[fin], **analyse_locked(os.path.join(env["dir"], f"trim_{fin / 1e6:.0f}.dat"), fin)}
+                   for fin in INPUTS}
         idle = analyse_idle(os.path.join(env["dir"], "idle.dat"), plan)
     except (blockrun.BenchError, blockmeas.MeasureError, loopmeas.MeasureError) as error:
         print(f"ilfm bench failed: {error}", file=sys.stderr)
