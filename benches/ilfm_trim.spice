@@ -48,23 +48,40 @@ let v_pg_tail = v(xilfm.pg_tail)
 print idd_ma v_ilo_tail v_pg_tail
 
 * The peak impedance is 1/(gloss - gm/2), which gives the loop gain gm/(2 gloss).
+* A peak on a sweep end means the tank lies outside the sweep, and a failed
+* meas would keep the last code's value, so both leave the code's figures
+* unprinted and its row fails.
 foreach code 0 1 2 3 4 5 6 7
   alter vtrim0 dc = vhigh*($code % 2)
   alter vtrim1 dc = vhigh*(floor($code/2) % 2)
   alter vtrim2 dc = vhigh*floor($code/4)
   ac lin 1001 3e9 5e9
   let z = mag(v(tankp)-v(tankn))
+  let fpeak = 0
+  let zmax = 0
   meas ac fpeak max_at z
   meas ac zmax max z
-  let fghz = fpeak/1e9
-  let gain = gm_ilo/2/(1/zmax + gm_ilo/2)
-  echo "f_code$code = $&fghz"
-  echo "loop_gain_code$code = $&gain"
-  if $code = 0
-    let fhigh = fpeak
+  let fstart = real(frequency[0])
+  let fstop = real(frequency[length(frequency)-1])
+  let inside = 0
+  if fpeak > fstart
+    if fpeak < fstop
+      let inside = 1
+    end
   end
-  if $code = 7
-    let flow = fpeak
+  if inside
+    let fghz = fpeak/1e9
+    let gain = gm_ilo/2/(1/zmax + gm_ilo/2)
+    echo "f_code$code = $&fghz"
+    echo "loop_gain_code$code = $&gain"
+    if $code = 0
+      let fhigh = fpeak
+    end
+    if $code = 7
+      let flow = fpeak
+    end
+  else
+    echo "trim code $code: no tank peak inside the sweep (meas gave $&fpeak Hz)"
   end
 end
 * span_ok applies at tt, target_ok (3.90 to 4.10 GHz inside the span) at every corner
