@@ -13,6 +13,8 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 BLOCK_BENCHES := $(sort $(patsubst benches/%_tb.spice,%,$(wildcard benches/*_tb.spice)))
 SIGNOFF_BENCHES := loop_x5 loop_fb iref_tempco ilfm_trim
+BLOCK_SIGNOFF := tuning ilfm spur
+SAMPLES ?=
 
 # xschem needs a writable .xschem folder in HOME
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
@@ -52,11 +54,14 @@ loop: deps pdk-check check-corner check-mode netlist
 	@$(PYTHON) scripts/run_loop.py --config $(CONFIG) --corner $(CORNER) --mode $(MODE)
 
 check-block:
-	@case " $(BLOCK_BENCHES) $(SIGNOFF_BENCHES) " in *" $(BLOCK) "*) ;; \
-	  *) echo "error: unknown BLOCK '$(BLOCK)'; allowed: $(BLOCK_BENCHES) $(SIGNOFF_BENCHES)"; exit 2;; esac
+	@case " $(BLOCK_BENCHES) $(SIGNOFF_BENCHES) $(BLOCK_SIGNOFF) " in *" $(BLOCK) "*) ;; \
+	  *) echo "error: unknown BLOCK '$(BLOCK)'; allowed: $(BLOCK_BENCHES) $(SIGNOFF_BENCHES) $(BLOCK_SIGNOFF)"; exit 2;; esac
 
 bench: pdk-check check-corner check-block netlist headers
-	@if [ -n "$(filter $(BLOCK),$(SIGNOFF_BENCHES))" ]; then \
+	@if [ -n "$(filter $(BLOCK),$(BLOCK_SIGNOFF))" ]; then \
+	  $(PYTHON) scripts/run_bench.py --config $(CONFIG) --bench $(BLOCK) --corner $(CORNER) \
+	    $(if $(SAMPLES),--samples $(SAMPLES)); \
+	elif [ -n "$(filter $(BLOCK),$(SIGNOFF_BENCHES))" ]; then \
 	  signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER); \
 	else \
 	  $(PYTHON) scripts/run_block.py $(BLOCK) $(CORNER); fi

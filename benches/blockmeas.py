@@ -140,7 +140,10 @@ def rejection(amplitudes, wanted, others):
     missing = [order for order in [wanted, *others] if order not in amplitudes]
     if missing:
         raise MeasureError(f"no amplitude for order {missing}")
-    return db(amplitudes[wanted] / max(amplitudes[order] for order in others))
+    largest = max(amplitudes[order] for order in others)
+    if not largest > 0:
+        raise MeasureError(f"no level to compare with order {wanted}")
+    return db(amplitudes[wanted] / largest)
 
 
 def period_spread(time, signal, start, stop):

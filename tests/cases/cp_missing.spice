@@ -1,0 +1,3 @@
+* no pump
+.subckt lpf vctrl vtune hold vdd vss
+.ends lpf

@@ -1,0 +1,178 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import blockmeas  # noqa: E402
+import blockrun  # noqa: E402
+import ilfm  # noqa: E402
+import spur  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def environment(tmp_path, **changes):
+    values = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "h.spice",
+              "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_SEED": "3"}
+    values.update(changes)
+    return {name: value for name, value in values.items() if value is not None}
+
+
+# environment and ngspice runs
+
+def test_environment_reads_every_variable(tmp_path, monkeypatch):
+    for name, value in environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    env = blockrun.environment()
+    assert env["vdd"] == 1.8 and env["seed"] == 3 and env["dir"] == str(tmp_path)
+
+
+@pytest.mark.parametrize("name", blockrun.NAMES)
+def test_environment_refuses_a_missing_variable(tmp_path, monkeypatch, name):
+    for key, value in environment(tmp_path, **{name: None}).items():
+        monkeypatch.setenv(key, value)
+    monkeypatch.delenv(name, raising=False)
+    with pytest.raises(blockrun.BenchError):
+        blockrun.environment()
+
+
+def test_environment_refuses_a_garbled_supply(tmp_path, monkeypatch):
+    for key, value in environment(tmp_path, SIGNOFF_VDD="1.8V").items():
+        monkeypatch.setenv(key, value)
+    with pytest.raises(blockrun.BenchError):
+        blockrun.environment()
+
+
+def test_run_ngspice_passes_a_good_deck(tmp_path):
+    deck = tmp_path / "good.spice"
+    deck.write_text("* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    assert blockrun.run_ngspice(str(deck), 1) >= 0
+
+
+@pytest.mark.parametrize("body", [
+    "v1 a 0 1\nr1 a 0 1k\nx1 a 0 nosuchcell\n",
+    "v1 a 0 pwl(0 0 2n 1 1n 0)\nr1 a 0 1k\n",
+])
+def test_run_ngspice_fails_a_broken_deck(tmp_path, body):
+    deck = tmp_path / "bad.spice"
+    deck.write_text(f"* bad\n{body}.control\ntran 0.1n 3n\n.endc\n.end\n")
+    with pytest.raises(blockrun.BenchError):
+        blockrun.run_ngspice(str(deck), 1)
+
+
+def test_check_log_fails_on_a_nonzero_exit(tmp_path):
+    log = tmp_path / "x.log"
+    log.write_text("all fine\n")
+    with pytest.raises(blockrun.BenchError):
+        blockrun.check_log("x.spice", str(log), 1)
+
+
+# multiplier bench helpers
+
+def scans_with_peaks(peaks, q=5.0):
+    """Tank impedances of parallel RLC shape, one peak a code."""
+    freq = np.linspace(3e9, 5e9, 401)
+    scans = []
+    for peak in peaks:
+        z = 250 / np.sqrt(1 + (q * (freq / peak - peak / freq)) ** 2)
+        scans.append({"freq": freq, "z": z, "resonance": peak})
+    return scans
+
+
+PEAKS = [4.35e9, 4.22e9, 4.09e9, 3.98e9, 3.87e9, 3.775e9, 3.685e9, 3.6e9]
+
+
+@pytest.mark.parametrize("fin, codes", [(800e6, [1, 2, 3, 4]), (870e6, [0, 1, 2, 3]), (720e6, [4, 5, 6, 7])])
+def test_candidates_around_the_best_code(fin, codes):
+    assert ilfm.candidates(scans_with_peaks(PEAKS), fin) == codes
+
+
+def test_flags_from_measured_and_scaled_swings():
+    scans = scans_with_peaks(PEAKS)
+    measured = {2: 300.0, 3: 320.0}
+    swings, flags = ilfm.estimated_flags(measured, scans, 800e6)
+    assert swings[2] == 300.0 and swings[3] == 320.0
+    ratio = ilfm.impedance(scans[7], 4e9) / ilfm.impedance(scans[3], 4e9)
+    assert swings[7] == pytest.approx(320.0 * ratio)
+    assert flags[5] == [swing > 280 for swing in swings]
+    assert blockmeas.choose_trim(flags) == (5, 3)
+
+
+def test_flags_need_a_measured_code():
+    with pytest.raises(blockmeas.MeasureError):
+        ilfm.estimated_flags({}, scans_with_peaks(PEAKS), 800e6)
+
+
+def write_scan(folder, code, freq, z):
+    with open(os.path.join(folder, f"scan_{code}.dat"), "w") as handle:
+        handle.write("frequency z\n")
+        for f, value in zip(freq, z):
+            handle.write(f"{f:.6e} {value:.6e}\n")
+
+
+@pytest.mark.parametrize("end", [None, 0, 7])
+def test_scan_refuses_a_peak_on_the_sweep_end(tmp_path, end):
+    scans = scans_with_peaks(PEAKS if end is None else
+                             [5.2e9] + PEAKS[1:] if end == 0 else PEAKS[:7] + [2.8e9])
+    for code, scan in enumerate(scans):
+        write_scan(str(tmp_path), code, scan["freq"], scan["z"])
+    env = {"dir": str(tmp_path)}
+    if end is None:
+        found = ilfm.read_scan(env)
+        assert [scan["resonance"] for scan in found] == pytest.approx(PEAKS, abs=5e6)
+    else:
+        with pytest.raises(blockrun.BenchError):
+            ilfm.read_scan(env)
+
+
+def test_scan_refuses_a_garbled_file(tmp_path):
+    for code, scan in enumerate(scans_with_peaks(PEAKS)):
+        write_scan(str(tmp_path), code, scan["freq"], scan["z"])
+    with open(tmp_path / "scan_4.dat", "a") as handle:
+        handle.write("4.1e9 overflow\n")
+    with pytest.raises(Exception):
+        ilfm.read_scan({"dir": str(tmp_path)})
+
+
+def test_idle_plan_stops_on_whole_input_cycles():
+    plan, stop = ilfm.idle_plan([780e6, 800e6, 820e6, 800e6, 800e6, 780e6, 780e6, 820e6])
+    for step in plan:
+        assert step["start"] * step["fin"] == pytest.approx(round(step["start"] * step["fin"]), abs=1e-6)
+        assert (step["stop"] - step["start"]) * step["fin"] == pytest.approx(
+            round((step["stop"] - step["start"]) * step["fin"]), abs=1e-6)
+        assert step["measure"] == pytest.approx(step["stop"] + 20e-9)
+    assert all(later["start"] > earlier["measure"] + ilfm.IDLE_SPAN for earlier, later in zip(plan, plan[1:]))
+    assert stop > plan[-1]["measure"] + ilfm.IDLE_SPAN
+
+
+# spur bench helpers
+
+def test_series_load_of_a_known_network(tmp_path):
+    r, c = 3.45e3, 4.05e-12
+    y = 1 / (r + 1 / (2j * math.pi * 100e6 * c))
+    path = tmp_path / "load.dat"
+    path.write_text(f"frequency yr yi\n1.0e8 {y.real:.9e} {y.imag:.9e}\n")
+    resistance, capacitance = spur.series_load(str(path))
+    assert resistance == pytest.approx(r, rel=1e-6)
+    assert capacitance == pytest.approx(c, rel=1e-6)
+
+
+def test_series_load_refuses_an_inductive_reading(tmp_path):
+    path = tmp_path / "load.dat"
+    path.write_text("frequency yr yi\n1.0e8 1e-4 -2e-3\n")
+    with pytest.raises(blockmeas.MeasureError):
+        spur.series_load(str(path))
+
+
+@pytest.mark.parametrize("case, bits", [("cp_two_bits.spice", 2), ("cp_three_bits.spice", 3),
+                                        ("cp_missing.spice", None), ("cp_gap.spice", None)])
+def test_pump_code_width_from_the_netlist(case, bits):
+    env = {"netlist": os.path.join(CASES, case)}
+    if bits is None:
+        with pytest.raises(blockrun.BenchError):
+            spur.icp_bits(env)
+    else:
+        assert spur.icp_bits(env) == bits
