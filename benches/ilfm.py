@@ -300,6 +300,7 @@ def main():
                    "inputs": {f"{fin / 1e6:.0f}": result for fin, result in results.items()}}, handle)
 
     print("tank resonance (GHz) by code: " + ", ".join(f"{scan['resonance'] / 1e9:.3f}" for scan in scans))
+    steps = [(earlier["resonance"] - later["resonance"]) / 1e6 for earlier, later in zip(scans, scans[1:])]
     print("| input (MHz) | threshold | trim | hrr4 (dB) | hrr6 (dB) | swing (mVppd) | clk_hrr (dB) | period error (ps) |")
     print("|---|---|---|---|---|---|---|---|")
     for fin, result in results.items():
@@ -317,6 +318,7 @@ def main():
     print(f"idle_mv = {max(idle):.3f}")
     print(f"clk_hrr_db = {worst['clk_hrr_db']:.2f}")
     print(f"period_error_ps = {max(result['period_error_ps'] for result in results.values()):.2f}")
+    print(f"trim_step_mhz = {min(steps):.1f}")
     return 0
 
 

@@ -183,3 +183,43 @@ Start-up inside the offset window
    not counted, and the tails are 7 to 8 % at tt and ff and 15 % at ss (``loop_x5`` and
    ``loop_fb``, transistor runs).
 
+
+Block benches
+-------------
+
+Trim codes stepped faster than the tank settles
+   The first multiplier bench held each trim code for 5 ns in one transient and read the tank
+   over the last two input cycles. The swings came out erratic (71 to 151 mVpp with no
+   resonance shape at tt, 780 MHz), because after a code change the ILO rings at its own
+   frequency and, with a loop gain of 0.6 to 0.9, that ring decays over about 10 ns. Every
+   searched code now gets its own transient from rest, which settles in 6 ns because the
+   injection builds the tank from zero.
+
+Reversed trim bits passed every multiplier row
+   With ``tests/faults/trim_reversed.patch`` applied, the ilfm bench still found the right
+   tank at every input (trim codes 1, 6 and 2 in place of 3, 3 and 2 at tt), since the search
+   visits the codes by their measured swing and the rows only judge the code it picks. The
+   rule of the logic takes runs of adjacent codes, so the tank must fall with every code
+   step. The bench now prints the smallest step of the tank resonance from its AC scan
+   (``trim_step_mhz``) for the row ``trim_order``, which the fault fails.
+
+Trim search on an end code at ff (open)
+   At ff the ILO loop gain is close to unity on the high codes (design-review finding L2).
+   Started from rest, some codes ring up to 1.1 to 1.7 Vpp within 6 ns (codes 5 to 7 at
+   780 MHz, code 3 at 800 MHz), the run above the 280 mVpp threshold reaches code 0 or 7, and
+   the rule takes that end code.
+   At 800 MHz that is code 0 (4.59 GHz tank), which gives 16.3 dB of fourth and −3.9 dB of
+   sixth harmonic rejection and 260 mVppd at the output (``ilfm`` at ff, seed 0). The repair
+   is the ILO bias that holds the loop gain at 0.8 at ff.
+
+Odd harmonics at clk_out (open)
+   The output buffer passes the 800 MHz and 2.4 GHz lines of the injection. At tt the worst
+   lower harmonic at clk_out is 22.0 dB below the fifth at 800 MHz input and 15.2 dB at
+   780 MHz, where the chosen tank sits 80 MHz above the fifth, and the 4 GHz period spreads by
+   14.5 and 32.5 ps (``ilfm`` at tt, seed 0). The row ``clk_hrr`` asks for 30 dB.
+
+Operating points of the oscillator decks
+   Every transient of the tuning bench started with an operating point that needed gmin and
+   source stepping, about 6000 iterations at ff, which cost a third of the bench. The block
+   benches now solve one operating point first and give it to every later one as
+   ``.nodeset`` lines, which converge in about 20 iterations.
