@@ -235,3 +235,11 @@ def test_spur_refuses_a_short_run():
     t = uneven_time(200e-9, 20000)
     with pytest.raises(blockmeas.MeasureError):
         blockmeas.spur_dbc(t, ripple(t, 1e-3), FREF, 25e6, 100e-9, 20)
+
+
+def test_tuning_overlap_is_a_share_of_the_narrower_band():
+    wide = [(v, 850e6 + 20e6 * (v - 0.85)) for v in VTUNES]
+    narrow = [(v, 838e6 + 10e6 * (v - 0.85)) for v in VTUNES]
+    for curves in ({0: wide, 1: narrow}, {0: narrow, 1: wide}):
+        figures = blockmeas.tuning_figures(curves)
+        assert figures["overlap_min_pct"] == pytest.approx(100 * (842.5 - 841) / 9, abs=1e-6)
