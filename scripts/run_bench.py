@@ -34,7 +34,7 @@ def plot_tuning(result, path):
     axis.set_xlabel("vtune (V)")
     axis.set_ylabel("five times the oscillator (GHz)")
     axis.set_title(f"oscillator bands at {data['corner']} (schematic, tuning bench)")
-    axis.legend(loc="upper right", fontsize=8)
+    axis.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=70)
 
