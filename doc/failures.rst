@@ -223,3 +223,9 @@ Operating points of the oscillator decks
    source stepping, about 6000 iterations at ff, which cost a third of the bench. The block
    benches now solve one operating point first and give it to every later one as
    ``.nodeset`` lines, which converge in about 20 iterations.
+
+Even runs round toward the higher tank (open)
+   When two codes pass the highest threshold, the centre of the run is taken as the lower
+   code, which has the higher tank. At 780 MHz input (3.90 GHz) that gave code 3 (4.00 GHz)
+   beside code 4 (3.895 GHz) in one tt sample, and 388.5 mVppd at the output (``ilfm`` at tt,
+   sample 6). The rule of the logic decides this case, and the row ``out_swing`` stays open.

@@ -108,6 +108,87 @@ either side of the preset), then runs two lock runs.
 `locked` is 1 when all four hold. `power_mw` is the supply power of the transistor run over its
 last ten cycles.
 
+## Block benches
+
+Three command benches of the sign-off configuration measure the blocks at tt, ss and ff. They
+share `benches/blockrun.py` (environment, decks, ngspice runs) and `benches/blockmeas.py`
+(the measurements, tested in `tests/test_blockmeas.py` and `tests/test_blockbenches.py`).
+Each bench first solves one operating point and hands it to its later decks as `.nodeset`
+lines, because the oscillator's operating point otherwise needs gmin and source stepping at
+every transient.
+
+- `tuning` (`benches/tuning.py`) runs `osc_core` (oscillator, coil, oscbuf and div8) with the
+  real iref, all 16 bands at vtune 0.4, 0.85 and 1.3 V, one 25 ns transient a point in one
+  ngspice run. The frequency is taken from the tank over 14 to 25 ns. It prints
+  `fout_min_ghz` and `fout_max_ghz` (five times the oscillator), `overlap_min_pct` (adjacent
+  codes, as a share of the narrower band) and writes each band's gain to `bands.md` in its
+  run folder. Against a 60 ns run the short window reads the low end of band 0 about 0.5 MHz
+  high at ss, which makes the overlap a little smaller, not larger.
+- `ilfm` (`benches/ilfm.py`) drives oscbuf from a sine of 0.8 V differential peak through
+  100 Ω a side, with `mult_core` (ILFM, coil, peak detector and their trim wiring) and outbuf
+  into 100 fF a side, and the sample's mismatch. An AC scan gives every trim code's tank
+  resonance. For each input (780, 800 and 820 MHz) the four codes nearest the fifth get a
+  6 ns transient from rest, the other codes take the swing of the nearest measured code
+  scaled by the tank impedance, and the logic's rule picks the code: the highest threshold
+  that any code passes, then the centre of its longest run, or the end code when that run
+  reaches code 0 or 7. The thresholds are the detector's nominal ladder (50 to 280 mVpp of
+  tank swing), because the detector needs about 20 ns to settle on each code. The chosen code
+  then gets a transient whose last two input cycles give the figures. A last transient
+  injects every code for 2.5 ns at the input nearest its resonance, stops the input on a zero
+  crossing and reads the tank 20 ns later.
+- `spur` (`benches/spur.py`) measures the oscillator at the corner first: bands 0 and 15 at
+  0.85 V pick the band that reaches 800 MHz, two runs of that band at 0.7 and 1.0 V give the
+  gain, and an AC run gives the vtune load at 100 MHz as a series R and C. The transistor pfd,
+  cp (code `ICP_CODE`, its width read from the pump's ports), lpf and iref then run 50
+  reference cycles around that gain, and the 100 MHz component of vtune over the last 20
+  cycles gives the sideband 20·log10(Kvco·Vm/(2·fref)).
+
+| figure | bench | meaning |
+|---|---|---|
+| `fout_min_ghz`, `fout_max_ghz`, `overlap_min_pct` | tuning | rows `range_low`, `range_high`, `band_overlap` |
+| `hrr4_db`, `hrr6_db` | ilfm | fifth over fourth and sixth at the ILO tank, worst input |
+| `swing_mvppd` | ilfm | twice the fifth-harmonic amplitude at the outbuf output, worst input |
+| `idle_mv` | ilfm | half the tank's differential peak-to-peak 20 ns after the input stops, worst code |
+| `clk_hrr_db` | ilfm | fifth over the largest of the first four harmonics at clk_out, worst input (row `clk_hrr`, at least 30 dB) |
+| `period_error_ps` | ilfm | peak-to-peak spread of the 4 GHz periods at clk_out over two input cycles (reported) |
+| `trim_step_mhz` | ilfm | smallest fall of the tank resonance from one code to the next (row `trim_order`, at least 10 MHz) |
+| `spur_dbc` | spur | 100 MHz sideband at the 800 MHz oscillator, row `ref_spur` |
+
+`make bench BLOCK=tuning CORNER=tt` (or `ilfm`, `spur`) runs one of them through `signoff sim`
+and prints signoff's own table. `SAMPLES=0` leaves the mismatch samples out. The tuning bench
+also draws `doc/img/tuning_CORNER.png`.
+
+The fault `trim_reversed` (the trim bits wired in reverse order in `mult_core`) is caught by
+`trim_order`, one run of the ilfm bench at tt: the tank then moves by −535 MHz on the worst
+code step. The multiplier rows alone do not catch it, because the search still finds a good
+tank among the reordered codes.
+
+### Block bench results
+
+Every figure below is from one `signoff sim signoff/sopquint.toml tuning spur ilfm -j 2` of
+this design on the schematic, with 8 mismatch samples a corner where the row has samples
+(worst sample shown). The machine was loaded to 8 to 11 of its 8 cores during that run.
+
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| range_low | at most 3.90 GHz | 3.624 | 3.436 | 3.824 | tuning |
+| range_high | at least 4.10 GHz | 4.402 | 4.224 | 4.526 | tuning |
+| band_overlap | at least 30 % | 48.97 | 34.40 | 49.61 | tuning |
+| Kvco over the bands (reported) | | 16.3 to 24.3 MHz/V | 13.3 to 20.9 MHz/V | 15.7 to 22.3 MHz/V | tuning |
+| hrr4 | at least 20 dB | 29.3 | 39.7 | 0.1 (not met) | ilfm |
+| hrr6 | at least 20 dB | 25.8 | 38.9 | −21.5 (not met) | ilfm |
+| out_swing | at least 400 mVppd | 388.5 (not met) | 389.6 (not met) | 60.9 (not met) | ilfm |
+| no_free_run | at most 5 mV | 0.007 | 0.001 | 11.7 (not met) | ilfm |
+| clk_hrr (own row, L10) | at least 30 dB | 12.7 (not met) | 10.2 (not met) | −0.9 (not met) | ilfm |
+| clk_period_error (reported) | | 48.4 ps | 63.6 ps | 62.8 ps | ilfm |
+| trim_order (own row) | at least 10 MHz | 85 (no mismatch) | | | ilfm at tt |
+| ref_spur | at most −42 dBc | −91.7 | −87.6 | −91.3 | spur |
+
+At ff the ILO's loop gain is close to unity, so the multiplier rows fail there until its bias
+is repaired (design-review finding L2). The odd harmonics at clk_out (finding L10) fail
+`clk_hrr` at every corner. The tuning curves at tt are in `doc/img/tuning_tt.png`, drawn by
+the plot of `make bench BLOCK=tuning` from the tt run of the table above.
+
 ## Using it
 
 Two commands set up a fresh machine. The first runs the main job, the second the tests:
@@ -125,6 +206,7 @@ source, runs the unit tests and then `signoff run` on every configuration in `si
 | `make netlist` | netlists every xschem cell into `build/netlist/` |
 | `make loop CORNER=tt MODE=x5` | the closed-loop bench at one corner (tt, ss, ff) in x5 or fallback mode, with progress, a summary and a plot of the lock transient in `build/` |
 | `make bench BLOCK=vco CORNER=ss` | a block testbench (`benches/BLOCK_tb.spice`) at one corner, or `loop_x5` and `loop_fb` through signoff |
+| `make bench BLOCK=tuning CORNER=ss` | `tuning`, `ilfm` or `spur` through signoff at one corner, with signoff's table (and the tuning plot) |
 | `make check` | the unit tests of the measurement code |
 | `make test` | netlists, unit tests and the whole sign-off |
 | `make rtl`, `budget`, `layout`, `datasheet` | not built yet, listed in `signoff/pending` |
