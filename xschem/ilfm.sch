@@ -13,10 +13,10 @@ T {passes nbias, Ron negligible} -560 -50 0 0 0.2 0.2 {}
 T {holds tails off when en low} -560 50 0 0 0.2 0.2 {}
 T {wide for sharp switching, 52 fF gate} -400 40 0 0 0.2 0.2 {}
 T {2.3 mA, 200 x 10 uA units} -160 170 0 0 0.2 0.2 {}
-T {loop gain 0.6 at tt, 4 GHz} 280 40 0 0 0.2 0.2 {}
-T {even-harmonic resistor, 150 ohm} 230 120 0 0 0.2 0.2 {}
-T {1.8 mA, 160 x 10 uA units} 240 270 0 0 0.2 0.2 {}
-T {sets 4.39 GHz at code 0} 470 0 0 0 0.2 0.2 {}
+T {L=0.25 so gm rises with the tail current} 280 40 0 0 0.2 0.2 {}
+T {even-harmonic resistor, 125 ohm, shorter for tail headroom at ss} 230 120 0 0 0.2 0.2 {}
+T {0.66 mA at code 0, 66 units} 240 270 0 0 0.2 0.2 {}
+T {sets 4.4 GHz at code 0 at tt} 470 0 0 0 0.2 0.2 {}
 T {LSB step 90 to 135 MHz} 620 -150 0 0 0.2 0.2 {}
 T {Ron small against coil loss} 620 40 0 0 0.2 0.2 {}
 T {weak, biases bank nodes} 770 260 0 0 0.2 0.2 {}
@@ -66,26 +66,26 @@ C {lab_pin.sym} -180 120 0 0 {name=l25 lab=pg_tail}
 C {lab_pin.sym} -220 150 0 0 {name=l26 lab=bias}
 C {lab_pin.sym} -180 180 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} -180 150 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M5 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M5 L=0.25 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l29 lab=tankp}
 C {lab_pin.sym} 80 0 0 0 {name=l30 lab=tankn}
 C {lab_pin.sym} 120 30 0 0 {name=l31 lab=ilo_source}
 C {lab_pin.sym} 120 0 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=M6 L=0.15 W=18 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=M6 L=0.25 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 0 {name=l33 lab=tankn}
 C {lab_pin.sym} 230 0 0 0 {name=l34 lab=tankp}
 C {lab_pin.sym} 270 30 0 0 {name=l35 lab=ilo_source}
 C {lab_pin.sym} 270 0 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/res_high_po_5p73.sym} 200 130 0 0 {name=R1 L=1.4 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_5p73.sym} 200 130 0 0 {name=R1 L=0.93 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 100 0 0 {name=l37 lab=ilo_source}
 C {lab_pin.sym} 200 160 0 0 {name=l38 lab=ilo_tail}
 C {lab_pin.sym} 180 130 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=M7 L=0.5 W=20 nf=20 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=M7 L=0.5 W=11 nf=11 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 220 0 0 {name=l40 lab=ilo_tail}
 C {lab_pin.sym} 180 250 0 0 {name=l41 lab=bias}
 C {lab_pin.sym} 220 280 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 220 250 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 0 0 0 {name=C1 model=cap_mim_m3_1 W=23.87 L=23.87 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 0 0 0 {name=C1 model=cap_mim_m3_1 W=23.2 L=23.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 450 -30 0 0 {name=l44 lab=tankp}
 C {lab_pin.sym} 450 30 0 0 {name=l45 lab=tankn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -100 0 0 {name=C10 model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
@@ -181,3 +181,122 @@ C {lab_pin.sym} 1370 170 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 1330 200 0 0 {name=l115 lab=trim2}
 C {lab_pin.sym} 1370 230 0 0 {name=l116 lab=bank_n2}
 C {lab_pin.sym} 1370 200 0 0 {name=l117 lab=vdd}
+T {tail code table} 60 380 0 0 0.3 0.3 {}
+T {The tail steps with the trim code because the coil's Rp falls at the low end of the span. 8, 16 and 32 units hold the loop gain within 2 % over the eight codes at ff.} 60 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 500 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 470 0 0 {name=l118 lab=trim_b0}
+C {lab_pin.sym} 80 500 0 0 {name=l119 lab=trim0}
+C {lab_pin.sym} 120 530 0 0 {name=l120 lab=vdd}
+C {lab_pin.sym} 120 500 0 0 {name=l121 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=M31 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 570 0 0 {name=l122 lab=trim_b0}
+C {lab_pin.sym} 80 600 0 0 {name=l123 lab=trim0}
+C {lab_pin.sym} 120 630 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 120 600 0 0 {name=l125 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 250 500 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 470 0 0 {name=l126 lab=tail_gate0}
+C {lab_pin.sym} 230 500 0 0 {name=l127 lab=trim0}
+C {lab_pin.sym} 270 530 0 0 {name=l128 lab=bias}
+C {lab_pin.sym} 270 500 0 0 {name=l129 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 250 600 0 0 {name=M33 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 570 0 0 {name=l130 lab=tail_gate0}
+C {lab_pin.sym} 230 600 0 0 {name=l131 lab=trim_b0}
+C {lab_pin.sym} 270 630 0 0 {name=l132 lab=vss}
+C {lab_pin.sym} 270 600 0 0 {name=l133 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 550 0 0 {name=M42 L=0.5 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 520 0 0 {name=l134 lab=ilo_tail}
+C {lab_pin.sym} 380 550 0 0 {name=l135 lab=tail_gate0}
+C {lab_pin.sym} 420 580 0 0 {name=l136 lab=vss}
+C {lab_pin.sym} 420 550 0 0 {name=l137 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 470 0 0 {name=l138 lab=trim_b1}
+C {lab_pin.sym} 480 500 0 0 {name=l139 lab=trim1}
+C {lab_pin.sym} 520 530 0 0 {name=l140 lab=vdd}
+C {lab_pin.sym} 520 500 0 0 {name=l141 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=M35 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 570 0 0 {name=l142 lab=trim_b1}
+C {lab_pin.sym} 480 600 0 0 {name=l143 lab=trim1}
+C {lab_pin.sym} 520 630 0 0 {name=l144 lab=vss}
+C {lab_pin.sym} 520 600 0 0 {name=l145 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 650 500 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 670 470 0 0 {name=l146 lab=tail_gate1}
+C {lab_pin.sym} 630 500 0 0 {name=l147 lab=trim1}
+C {lab_pin.sym} 670 530 0 0 {name=l148 lab=bias}
+C {lab_pin.sym} 670 500 0 0 {name=l149 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 650 600 0 0 {name=M37 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 670 570 0 0 {name=l150 lab=tail_gate1}
+C {lab_pin.sym} 630 600 0 0 {name=l151 lab=trim_b1}
+C {lab_pin.sym} 670 630 0 0 {name=l152 lab=vss}
+C {lab_pin.sym} 670 600 0 0 {name=l153 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 550 0 0 {name=M43 L=0.5 W=16 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 520 0 0 {name=l154 lab=ilo_tail}
+C {lab_pin.sym} 780 550 0 0 {name=l155 lab=tail_gate1}
+C {lab_pin.sym} 820 580 0 0 {name=l156 lab=vss}
+C {lab_pin.sym} 820 550 0 0 {name=l157 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=M38 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 470 0 0 {name=l158 lab=trim_b2}
+C {lab_pin.sym} 880 500 0 0 {name=l159 lab=trim2}
+C {lab_pin.sym} 920 530 0 0 {name=l160 lab=vdd}
+C {lab_pin.sym} 920 500 0 0 {name=l161 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M39 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 570 0 0 {name=l162 lab=trim_b2}
+C {lab_pin.sym} 880 600 0 0 {name=l163 lab=trim2}
+C {lab_pin.sym} 920 630 0 0 {name=l164 lab=vss}
+C {lab_pin.sym} 920 600 0 0 {name=l165 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 500 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1070 470 0 0 {name=l166 lab=tail_gate2}
+C {lab_pin.sym} 1030 500 0 0 {name=l167 lab=trim2}
+C {lab_pin.sym} 1070 530 0 0 {name=l168 lab=bias}
+C {lab_pin.sym} 1070 500 0 0 {name=l169 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 600 0 0 {name=M41 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1070 570 0 0 {name=l170 lab=tail_gate2}
+C {lab_pin.sym} 1030 600 0 0 {name=l171 lab=trim_b2}
+C {lab_pin.sym} 1070 630 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 1070 600 0 0 {name=l173 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 550 0 0 {name=M44 L=0.5 W=32 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 520 0 0 {name=l174 lab=ilo_tail}
+C {lab_pin.sym} 1180 550 0 0 {name=l175 lab=tail_gate2}
+C {lab_pin.sym} 1220 580 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 1220 550 0 0 {name=l177 lab=vss}
+T {passes bias when the bit is set} 200 650 0 0 0.2 0.2 {}
+T {same unit as M7} 350 650 0 0 0.2 0.2 {}
+T {wire loads} 60 720 0 0 0.3 0.3 {}
+T {Tank nets run about 150 um on wide top metal to the pairs, the bank and C1.} 60 750 0 0 0.2 0.2 {}
+C {capa.sym} 100 820 0 0 {name=C20 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 100 790 0 0 {name=l178 lab=tankp}
+C {lab_pin.sym} 100 850 0 0 {name=l179 lab=vss}
+C {capa.sym} 200 820 0 0 {name=C21 m=1 value=20f lvs_ignore=open}
+C {lab_pin.sym} 200 790 0 0 {name=l180 lab=tankn}
+C {lab_pin.sym} 200 850 0 0 {name=l181 lab=vss}
+T {bank nodes, 20 um each} 300 880 0 0 0.2 0.2 {}
+C {capa.sym} 300 820 0 0 {name=C22 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 300 790 0 0 {name=l182 lab=bank_p0}
+C {lab_pin.sym} 300 850 0 0 {name=l183 lab=vss}
+C {capa.sym} 400 820 0 0 {name=C23 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 400 790 0 0 {name=l184 lab=bank_n0}
+C {lab_pin.sym} 400 850 0 0 {name=l185 lab=vss}
+C {capa.sym} 500 820 0 0 {name=C24 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 500 790 0 0 {name=l186 lab=bank_p1}
+C {lab_pin.sym} 500 850 0 0 {name=l187 lab=vss}
+C {capa.sym} 600 820 0 0 {name=C25 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 600 790 0 0 {name=l188 lab=bank_n1}
+C {lab_pin.sym} 600 850 0 0 {name=l189 lab=vss}
+C {capa.sym} 700 820 0 0 {name=C26 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 700 790 0 0 {name=l190 lab=bank_p2}
+C {lab_pin.sym} 700 850 0 0 {name=l191 lab=vss}
+C {capa.sym} 800 820 0 0 {name=C27 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 800 790 0 0 {name=l192 lab=bank_n2}
+C {lab_pin.sym} 800 850 0 0 {name=l193 lab=vss}
+T {tail and source nodes} 900 880 0 0 0.2 0.2 {}
+C {capa.sym} 900 820 0 0 {name=C28 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 900 790 0 0 {name=l194 lab=ilo_source}
+C {lab_pin.sym} 900 850 0 0 {name=l195 lab=vss}
+C {capa.sym} 1000 820 0 0 {name=C29 m=1 value=5f lvs_ignore=open}
+C {lab_pin.sym} 1000 790 0 0 {name=l196 lab=ilo_tail}
+C {lab_pin.sym} 1000 850 0 0 {name=l197 lab=vss}
+C {capa.sym} 1100 820 0 0 {name=C30 m=1 value=8f lvs_ignore=open}
+C {lab_pin.sym} 1100 790 0 0 {name=l198 lab=pg_tail}
+C {lab_pin.sym} 1100 850 0 0 {name=l199 lab=vss}
+C {capa.sym} 1200 820 0 0 {name=C31 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1200 790 0 0 {name=l200 lab=bias}
+C {lab_pin.sym} 1200 850 0 0 {name=l201 lab=vss}
