@@ -178,7 +178,9 @@ vtune vt 0 {vtune:.5f}
 rtune vt vtune 2k
 xosc vtune band0 band1 band2 band3 en_vco nbias oscp oscn fb d200 vdd 0 osc_core
 xmult oscp oscn trim0 trim1 trim2 en_ilfm nbias 0 thr0 thr1 thr2 tankp tankn pk_hi vdd 0 mult_core
-xout tankp tankn oscp oscn mode en_out nbias outp outn vdd 0 outbuf
+xout tankp tankn oscp oscn mode en_out nbias outp outn tune1_p tune1_n tune2_p tune2_n vdd 0 outbuf
+xcoil_pre1 tune1_p tune1_n vdd 0 coil_pre
+xcoil_pre2 tune2_p tune2_n vdd 0 coil_pre
 cl_p outp 0 {CLK_LOAD}
 cl_n outn 0 {CLK_LOAD}
 {code_sources(env, codes)}

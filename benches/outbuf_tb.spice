@@ -1,6 +1,7 @@
 * outbuf testbench: swing in both modes, isolation, current and input load
 .include build/hdr/tt.spice
 .include build/netlist/outbuf.spice
+.include spice/coils.spice
 .option method=trap
 .csparam vsup={vdd}
 
@@ -38,7 +39,9 @@ ra1 tank_p a_ilop 100
 ra2 tank_n a_ilon 100
 ra3 osc_p a_oscp 300
 ra4 osc_n a_oscn 300
-xa a_ilop a_ilon a_oscp a_oscn mode_x5 en nbias a_outp a_outn vdd_x5 0 outbuf
+xa a_ilop a_ilon a_oscp a_oscn mode_x5 en nbias a_outp a_outn a_t1p a_t1n a_t2p a_t2n vdd_x5 0 outbuf
+xca1 a_t1p a_t1n vdd_x5 0 coil_pre
+xca2 a_t2p a_t2n vdd_x5 0 coil_pre
 ca1 a_outp 0 100f
 ca2 a_outn 0 100f
 
@@ -47,7 +50,9 @@ rs1 small_p s_ilop 100
 rs2 small_n s_ilon 100
 rs3 osc_p s_oscp 300
 rs4 osc_n s_oscn 300
-xs s_ilop s_ilon s_oscp s_oscn mode_x5 en nbias s_outp s_outn vdd 0 outbuf
+xs s_ilop s_ilon s_oscp s_oscn mode_x5 en nbias s_outp s_outn s_t1p s_t1n s_t2p s_t2n vdd 0 outbuf
+xcs1 s_t1p s_t1n vdd 0 coil_pre
+xcs2 s_t2p s_t2n vdd 0 coil_pre
 cs1 s_outp 0 100f
 cs2 s_outn 0 100f
 
@@ -57,7 +62,9 @@ rb1 tank_dc b_ilop 100
 rb2 tank_dc b_ilon 100
 rb3 osc_p b_oscp 300
 rb4 osc_n b_oscn 300
-xb b_ilop b_ilon b_oscp b_oscn mode_fb en nbias b_outp b_outn vdd_fb 0 outbuf
+xb b_ilop b_ilon b_oscp b_oscn mode_fb en nbias b_outp b_outn b_t1p b_t1n b_t2p b_t2n vdd_fb 0 outbuf
+xcb1 b_t1p b_t1n vdd_fb 0 coil_pre
+xcb2 b_t2p b_t2n vdd_fb 0 coil_pre
 cb1 b_outp 0 100f
 cb2 b_outn 0 100f
 
@@ -66,7 +73,9 @@ rc1 tank_dc c_ilop 100
 rc2 tank_dc c_ilon 100
 rc3 osc_p c_oscp 300
 rc4 osc_n c_oscn 300
-xc c_ilop c_ilon c_oscp c_oscn mode_x5 en nbias c_outp c_outn vdd 0 outbuf
+xc c_ilop c_ilon c_oscp c_oscn mode_x5 en nbias c_outp c_outn c_t1p c_t1n c_t2p c_t2n vdd 0 outbuf
+xcc1 c_t1p c_t1n vdd 0 coil_pre
+xcc2 c_t2p c_t2n vdd 0 coil_pre
 cc1 c_outp 0 100f
 cc2 c_outn 0 100f
 
@@ -75,7 +84,9 @@ rd1 tank_p d_ilop 100
 rd2 tank_n d_ilon 100
 rd3 osc_dc d_oscp 300
 rd4 osc_dc d_oscn 300
-xd d_ilop d_ilon d_oscp d_oscn mode_fb en nbias d_outp d_outn vdd 0 outbuf
+xd d_ilop d_ilon d_oscp d_oscn mode_fb en nbias d_outp d_outn d_t1p d_t1n d_t2p d_t2n vdd 0 outbuf
+xcd1 d_t1p d_t1n vdd 0 coil_pre
+xcd2 d_t2p d_t2n vdd 0 coil_pre
 cd1 d_outp 0 100f
 cd2 d_outn 0 100f
 
@@ -111,8 +122,8 @@ let out_small = v(s_outp) - v(s_outn)
 let out_fb = v(b_outp) - v(b_outn)
 let leak_osc = v(c_outp) - v(c_outn)
 let leak_ilo = v(d_outp) - v(d_outn)
-let pre1 = v(xa.pre1_p) - v(xa.pre1_n)
-let pre2 = v(xa.pre2_p) - v(xa.pre2_n)
+let pre1 = v(a_t1p) - v(a_t1n)
+let pre2 = v(a_t2p) - v(a_t2n)
 meas tran x5_pp pp out_x5 from=5n to=10n
 meas tran small_pp pp out_small from=5n to=10n
 meas tran fb_pp pp out_fb from=5n to=10n
@@ -138,7 +149,7 @@ echo "isolation_osc_in_x5_db = $&iso_osc"
 echo "isolation_ilo_in_fb_db = $&iso_ilo"
 
 * output pair gate above drain, saturation margin against vth_out_pair_v
-let gate_drain = v(xa.pre2_p) - v(a_outn)
+let gate_drain = v(a_t2p) - v(a_outn)
 meas tran vgd_max max gate_drain from=5n to=10n
 echo "vgd_out_max_v = $&vgd_max"
 

@@ -30,3 +30,18 @@ rsub_p ps vss 200
 cpar_n n ns 15f
 rsub_n ns vss 200
 .ends coil_ilo
+
+* output pre-amplifier load, 9 nH differential, centre-tapped, Q = 10 at 4 GHz
+* Halves of 3 nH with k = 0.5 give 9 nH. Series loss 11.3 ohm a half gives
+* wL/R = 226/22.6 = 10 (Rp about 2.3 kohm differential).
+.subckt coil_pre p n ct vss
+lhalf_p p1 ct 3n
+lhalf_n ct n1 3n
+kpair lhalf_p lhalf_n 0.5
+rser_p p p1 11.3
+rser_n n1 n 11.3
+cpar_p p ps 40f
+rsub_p ps vss 400
+cpar_n n ns 40f
+rsub_n ns vss 400
+.ends coil_pre

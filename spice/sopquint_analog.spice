@@ -17,7 +17,9 @@ xosc vtune band0 band1 band2 band3 en_vco nbias oscp oscn fb d200 vdd vss osc_co
 
 * multiplier and output
 xmult oscp oscn trim0 trim1 trim2 en_ilfm nbias ref_clk thr0 thr1 thr2 tankp tankn pk_hi vdd vss mult_core
-xout tankp tankn oscp oscn mode en_out nbias clk_out_p clk_out_n vdd vss outbuf
+xout tankp tankn oscp oscn mode en_out nbias clk_out_p clk_out_n tune1_p tune1_n tune2_p tune2_n vdd vss outbuf
+xcoil_pre1 tune1_p tune1_n vdd vss coil_pre
+xcoil_pre2 tune2_p tune2_n vdd vss coil_pre
 
 * wire loads between blocks
 cw_vctrl vctrl vss 15f

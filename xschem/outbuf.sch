@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {CML output buffer, ILO or oscillator input selected by mode} -400 -300 0 0 0.4 0.4 {}
-T {two pre-amplifiers ahead of the ILO pair} -400 -240 0 0 0.3 0.3 {}
+T {two tuned pre-amplifiers ahead of the ILO pair} -400 -240 0 0 0.3 0.3 {}
 T {mode decode} -40 -120 0 0 0.3 0.3 {}
 T {logic only, minimum size} 40 240 0 0 0.2 0.2 {}
 T {tail gate switches} 1600 -120 0 0 0.3 0.3 {}
@@ -26,6 +26,10 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=en}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=nbias}
 C {opin.sym} -300 280 0 0 {name=p8 lab=outp}
 C {opin.sym} -300 320 0 0 {name=p9 lab=outn}
+C {iopin.sym} -300 330 0 0 {name=p12 lab=tune1_p}
+C {iopin.sym} -300 340 0 0 {name=p13 lab=tune1_n}
+C {iopin.sym} -300 350 0 0 {name=p14 lab=tune2_p}
+C {iopin.sym} -300 355 0 0 {name=p15 lab=tune2_n}
 C {iopin.sym} -300 360 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -300 400 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -140,12 +144,12 @@ C {lab_pin.sym} 2220 30 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 2220 0 0 0 {name=l88 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=M23 L=0.15 W=36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l89 lab=outn}
-C {lab_pin.sym} 380 600 0 0 {name=l90 lab=pre2_p}
+C {lab_pin.sym} 380 600 0 0 {name=l90 lab=tune2_p}
 C {lab_pin.sym} 420 630 0 0 {name=l91 lab=src_x5}
 C {lab_pin.sym} 420 600 0 0 {name=l92 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 600 0 0 {name=M24 L=0.15 W=36 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l93 lab=outp}
-C {lab_pin.sym} 580 600 0 0 {name=l94 lab=pre2_n}
+C {lab_pin.sym} 580 600 0 0 {name=l94 lab=tune2_n}
 C {lab_pin.sym} 620 630 0 0 {name=l95 lab=src_x5}
 C {lab_pin.sym} 620 600 0 0 {name=l96 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=M25 L=0.5 W=10 nf=10 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -154,12 +158,12 @@ C {lab_pin.sym} 580 800 0 0 {name=l98 lab=gate_x5}
 C {lab_pin.sym} 620 830 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l100 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 600 0 0 {name=M26 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 570 0 0 {name=l101 lab=outn}
+C {lab_pin.sym} 1020 570 0 0 {name=l101 lab=fb_cas_n}
 C {lab_pin.sym} 980 600 0 0 {name=l102 lab=oscp}
 C {lab_pin.sym} 1020 630 0 0 {name=l103 lab=src_fb}
 C {lab_pin.sym} 1020 600 0 0 {name=l104 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=M27 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l105 lab=outp}
+C {lab_pin.sym} 1220 570 0 0 {name=l105 lab=fb_cas_p}
 C {lab_pin.sym} 1180 600 0 0 {name=l106 lab=oscn}
 C {lab_pin.sym} 1220 630 0 0 {name=l107 lab=src_fb}
 C {lab_pin.sym} 1220 600 0 0 {name=l108 lab=vss}
@@ -176,33 +180,76 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 200 600 0 0 {name=R2 L=4.0 model=res_high_
 C {lab_pin.sym} 200 570 0 0 {name=l116 lab=vdd}
 C {lab_pin.sym} 200 630 0 0 {name=l117 lab=outn}
 C {lab_pin.sym} 180 600 0 0 {name=l118 lab=vss}
-T {pre-amplifiers} -40 920 0 0 0.3 0.3 {}
+T {tuned pre-amplifiers} -40 920 0 0 0.3 0.3 {}
 T {wire load} 1040 1080 0 0 0.2 0.2 {}
 C {xschem/outbuf_pre.sym} 200 1000 0 0 {name=x1}
 C {lab_pin.sym} 140 960 0 0 {name=l119 lab=ilop}
 C {lab_pin.sym} 140 980 0 0 {name=l120 lab=ilon}
-C {lab_pin.sym} 260 960 0 0 {name=l121 lab=pre1_p}
-C {lab_pin.sym} 260 980 0 0 {name=l122 lab=pre1_n}
+C {lab_pin.sym} 260 960 0 0 {name=l121 lab=tune1_p}
+C {lab_pin.sym} 260 980 0 0 {name=l122 lab=tune1_n}
 C {lab_pin.sym} 140 1040 0 0 {name=l123 lab=gate_x5}
 C {lab_pin.sym} 260 1020 0 0 {name=l124 lab=vdd}
 C {lab_pin.sym} 260 1040 0 0 {name=l125 lab=vss}
 C {xschem/outbuf_pre.sym} 600 1000 0 0 {name=x2}
-C {lab_pin.sym} 540 960 0 0 {name=l126 lab=pre1_p}
-C {lab_pin.sym} 540 980 0 0 {name=l127 lab=pre1_n}
-C {lab_pin.sym} 660 960 0 0 {name=l128 lab=pre2_p}
-C {lab_pin.sym} 660 980 0 0 {name=l129 lab=pre2_n}
+C {lab_pin.sym} 540 960 0 0 {name=l126 lab=tune1_p}
+C {lab_pin.sym} 540 980 0 0 {name=l127 lab=tune1_n}
+C {lab_pin.sym} 660 960 0 0 {name=l128 lab=tune2_p}
+C {lab_pin.sym} 660 980 0 0 {name=l129 lab=tune2_n}
 C {lab_pin.sym} 540 1040 0 0 {name=l130 lab=gate_x5}
 C {lab_pin.sym} 660 1020 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 660 1040 0 0 {name=l132 lab=vss}
 C {capa.sym} 1000 1000 0 0 {name=C1 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1000 970 0 0 {name=l133 lab=pre1_p}
+C {lab_pin.sym} 1000 970 0 0 {name=l133 lab=tune1_p}
 C {lab_pin.sym} 1000 1030 0 0 {name=l134 lab=vss}
 C {capa.sym} 1100 1000 0 0 {name=C2 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1100 970 0 0 {name=l135 lab=pre1_n}
+C {lab_pin.sym} 1100 970 0 0 {name=l135 lab=tune1_n}
 C {lab_pin.sym} 1100 1030 0 0 {name=l136 lab=vss}
 C {capa.sym} 1200 1000 0 0 {name=C3 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1200 970 0 0 {name=l137 lab=pre2_p}
+C {lab_pin.sym} 1200 970 0 0 {name=l137 lab=tune2_p}
 C {lab_pin.sym} 1200 1030 0 0 {name=l138 lab=vss}
 C {capa.sym} 1300 1000 0 0 {name=C4 m=1 value=2f lvs_ignore=open}
-C {lab_pin.sym} 1300 970 0 0 {name=l139 lab=pre2_n}
+C {lab_pin.sym} 1300 970 0 0 {name=l139 lab=tune2_n}
 C {lab_pin.sym} 1300 1030 0 0 {name=l140 lab=vss}
+T {The output nets run about 60 um from the shared loads to the pins, 10 fF a side.} 1400 1080 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1000 0 0 {name=C5 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1500 970 0 0 {name=l141 lab=outp}
+C {lab_pin.sym} 1500 1030 0 0 {name=l142 lab=vss}
+C {capa.sym} 1600 1000 0 0 {name=C6 m=1 value=10f lvs_ignore=open}
+C {lab_pin.sym} 1600 970 0 0 {name=l143 lab=outn}
+C {lab_pin.sym} 1600 1030 0 0 {name=l144 lab=vss}
+T {tail nodes} 1700 1080 0 0 0.2 0.2 {}
+C {capa.sym} 1700 1000 0 0 {name=C7 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1700 970 0 0 {name=l145 lab=src_x5}
+C {lab_pin.sym} 1700 1030 0 0 {name=l146 lab=vss}
+C {capa.sym} 1800 1000 0 0 {name=C8 m=1 value=3f lvs_ignore=open}
+C {lab_pin.sym} 1800 970 0 0 {name=l147 lab=src_fb}
+C {lab_pin.sym} 1800 1030 0 0 {name=l148 lab=vss}
+T {Each pre-amplifier load is a coil outside the cell (tune1, tune2, centre tap to vdd) with a MIM across it.} -40 1200 0 0 0.2 0.2 {}
+T {They reject the 800 MHz and 2.4 GHz lines that the square-wave injection leaves on the tank.} -40 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1320 0 0 {name=C9 model=cap_mim_m3_1 W=8.45 L=8.45 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 1290 0 0 {name=l149 lab=tune1_p}
+C {lab_pin.sym} 100 1350 0 0 {name=l150 lab=tune1_n}
+T {centres stage 1 at 4 GHz} 60 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1320 0 0 {name=C10 model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 1290 0 0 {name=l151 lab=tune2_p}
+C {lab_pin.sym} 400 1350 0 0 {name=l152 lab=tune2_n}
+T {less, the output pair loads stage 2} 360 1380 0 0 0.2 0.2 {}
+T {fallback cascodes} 1000 300 0 0 0.3 0.3 {}
+T {Off in x5 mode, so the output swing cannot reach oscp and oscn through the fallback pair's gate-drain capacitance. Through oscp and oscn it would drive the pre-generator and raise the ILO loop gain.} 1000 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 450 0 0 {name=M32 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 420 0 0 {name=l153 lab=outn}
+C {lab_pin.sym} 980 450 0 0 {name=l154 lab=sel_fb}
+C {lab_pin.sym} 1020 480 0 0 {name=l155 lab=fb_cas_n}
+C {lab_pin.sym} 1020 450 0 0 {name=l156 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 450 0 0 {name=M33 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 420 0 0 {name=l157 lab=outp}
+C {lab_pin.sym} 1180 450 0 0 {name=l158 lab=sel_fb}
+C {lab_pin.sym} 1220 480 0 0 {name=l159 lab=fb_cas_p}
+C {lab_pin.sym} 1220 450 0 0 {name=l160 lab=vss}
+T {as wide as the pair} 1100 500 0 0 0.2 0.2 {}
+C {capa.sym} 1400 450 0 0 {name=C11 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1400 420 0 0 {name=l161 lab=fb_cas_p}
+C {lab_pin.sym} 1400 480 0 0 {name=l162 lab=vss}
+C {capa.sym} 1500 450 0 0 {name=C12 m=1 value=2f lvs_ignore=open}
+C {lab_pin.sym} 1500 420 0 0 {name=l163 lab=fb_cas_n}
+C {lab_pin.sym} 1500 480 0 0 {name=l164 lab=vss}
