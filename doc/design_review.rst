@@ -148,3 +148,57 @@ simulated. Each held for the plan as written.
      - The thresholds are in ``xschem/pkdet.sch`` (``benches/pkdet_tb.spice``). The trim
        search and the ilfm bench are not built yet (pending: ``logic``,
        ``sopquint:spec:hrr4``).
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was reviewed against its netlists, the tt waveforms, the
+ILO tank scan at ff and the block benches. Each row names the failing case, the fix and the
+run that shows it. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L2
+     - The ILO loop gain is 0.96 at trim code 0 and 0.72 at code 7 at ff, against 0.60 and
+       0.37 at ss. Near unity the ILO free-runs on the codes that the trim search visits
+       first. The pair's gm spreads 1.69 from ss to ff at a flat tail current, and the
+       coil's loss adds 1.48 from code 0 to code 7.
+     - serious
+     - The ILO tail steps with the trim code (66 units plus 8, 16 and 32), the pair is
+       L=0.25 W=40 so that its gm follows the tail, and the tail is set for about 0.77 at
+       ff on every code. The output buffer's idle fallback pair coupled clk_out back onto
+       the pre-generator's inputs and raised the loop gain to about 0.9, so it now has
+       cascodes that are off in x5 mode. The corner spread of about 1.5 is not removed:
+       the kit has no reference that tracks the coil, and a constant-gm bias only moves
+       the spread into the poly resistor (1.44 from ss to ff).
+     - ``benches/ilo_gain_tb.spice`` (loop gain and idle amplitude on all eight codes, real
+       iref, one mismatch sample) at ff and ss: at most 0.77 at ff without mismatch and
+       0.71 with it. ss harmonics and swing in ``benches/clk_hrr_tb.spice``.
+   * - L4
+     - Inside the multiplier cells only the tank's nets between blocks carried wire loads.
+     - serious
+     - Estimated wire loads marked lvs_ignore on the ILO tank (20 fF a side), the trim bank
+       nodes (3 fF), the tail, source and bias nets of ilfm, and the output, tail and
+       pre-amplifier nets of outbuf, each with its basis in a comment.
+     - The ilfm and outbuf schematics; every bench that includes them.
+   * - L9
+     - The ILO's "loop gain 0.6" comment was 0.72 to 0.96 at ff.
+     - minor
+     - The comment now gives the repaired design's figures, and the pair's reason.
+     - ``xschem/ilfm.sch``, figures from ``benches/ilo_gain_tb.spice``.
+   * - L10
+     - At tt in x5 mode the 800 MHz and 2.4 GHz lines stood 22 and 24 dB under the 4 GHz
+       line at clk_out, so the 4 GHz period repeated a 14 ps pattern.
+     - serious
+     - Both output pre-amplifiers have tuned loads (a 9 nH coil outside the cell, a MIM and
+       a 2.35 kΩ resistor for a loaded Q near 5), with their tails at 0.9 mA.
+     - ``benches/clk_hrr_tb.spice`` at tt, ss and ff, worst of 780, 800 and 820 MHz:
+       ``clk_hrr_db`` 46.3, 39.5 and 45.1 dB against at least 30 dB, ``swing_mvppd`` 536
+       mV at ss against at least 400 mV.

@@ -183,3 +183,89 @@ Start-up inside the offset window
    not counted, and the tails are 7 to 8 % at tt and ff and 15 % at ss (``loop_x5`` and
    ``loop_fb``, transistor runs).
 
+
+Multiplier repairs after the first loop
+---------------------------------------
+
+ILO loop gain near unity at ff
+   The tank scan gave a loop gain of 0.96 at trim code 0 and 0.72 at code 7 at ff, against
+   0.60 and 0.37 at ss. The pair's current is flat over the corners (0.88 to 0.90 mA a
+   device with the real iref, because the constant-gm core holds µR², not gm), so the
+   spread is the pair itself: 5.26, 6.35 and 8.89 mS at ss, tt and ff, a ratio of 1.69.
+   A constant-gm bias of the pair would not remove it, because it moves the spread into
+   the resistor (the iref core resistor reads 11.3, 9.44 and 7.88 kΩ at ss, tt and ff, a
+   ratio of 1.44), and the kit has no reference that tracks the coil. The coil's loss adds
+   a slope of 1.48 from code 0 to code 7. The tail now steps with the trim code (66 units
+   plus 8, 16 and 32 switched with trim0 to trim2), the pair went to L=0.25 W=40 so its gm
+   follows the tail, and the tail was set so that ff stays at or below 0.77 on every code
+   with the real output buffer and detector on the tank. The corner spread of about 1.5
+   remains, so ss runs at 0.43 to 0.51 and tt at 0.59 to 0.63 (table below). ss still
+   meets hrr4, hrr6 and out_swing in ``clk_hrr_tb.spice``. C1 went to 23.2 µm to keep code
+   0 at 4.41 GHz at tt, and the even-harmonic resistor to L=0.93 (125 Ω) to hold the tail
+   drain at ss. The loop gain figures of ``ilfm_trim.spice`` take gm at code 0 only, so
+   they now read low on codes 1 to 7, and ``ilo_gain_tb.spice`` is the figure to use.
+
+Odd harmonics at clk_out
+   The square-wave injection leaves the 800 MHz and 2.4 GHz lines only about 20 dB under
+   the fifth on the ILO tank, and the resistive pre-amplifiers passed 800 MHz 6.8 dB and
+   2.4 GHz 3.7 dB better than 4 GHz. At tt the 800 MHz line stood 16.2 dB and the 2.4 GHz
+   line 19.5 dB under the fifth at clk_out (``clk_hrr_tb.spice``, 800 MHz input, before the
+   change). The first loop's transistor run had shown 22 and 24 dB. Both
+   pre-amplifiers now have a tuned load: a 9 nH coil outside the cell (``coil_pre``, on the
+   new outbuf ports tune1 and tune2), a MIM across it and a 2.35 kΩ resistor that holds the
+   loaded Q near 5, so the gain moves only about 2 dB over the corners and the 3.90 to
+   4.10 GHz range. Each tail went from 0.6 to 0.9 mA to make up the gain at ss. Every
+   other harmonic is now at least 39.5 dB under the fifth at clk_out at every corner, and
+   the swing at ss is 536 mVppd (table below). The current of the multiplier, detector and
+   output buffer together is 8.05 mA at tt, close to the 8.2 mA that the old 1.8 mA ILO
+   tail and resistive pre-amplifiers would draw, so the 25.4 mW of the first loop should
+   barely move. ``loop_x5`` has not been rerun on this design.
+
+Output buffer fed back into the pre-generator
+   With the real output buffer on the tank, the ILO loop gain at ff read about 0.90 on
+   every code instead of 0.77 with plain capacitive loads, and the idle amplitude reached 6
+   to 19 mV on four codes (``ilo_gain_tb.spice``, ff). In x5 mode the idle fallback pair
+   still coupled the output swing through its gate-drain capacitance onto oscp and oscn,
+   which also drive the pre-generator, so the pre-generator closed a second loop around the
+   tank. The first output buffer had the same path. The fallback pair now has cascodes that
+   are off in x5 mode, and the loop gain with the real loads is back to 0.74 to 0.77 at ff
+   without mismatch.
+
+The repaired multiplier gives these figures on the schematic. The loop gain comes from
+``ilo_gain_tb.spice`` (real iref, detector and output buffer on the tank; the mismatch
+sample is the header's seed 1, and the columns without mismatch are the same deck with
+mismatch off). The idle amplitude is taken 20 ns after the drive stops. The harmonic
+figures come from ``clk_hrr_tb.spice`` (mismatch off, 15 mV of drive offset), worst of
+780, 800 and 820 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loop gain, no mismatch
+     - Loop gain, mismatch
+     - Idle, mismatch (mV)
+     - clk_out, other harmonics under the fifth (dB)
+     - Swing (mVppd)
+     - Tank hrr4 / hrr6 (dB)
+   * - tt
+     - 0.59 to 0.63
+     - not run
+     - not run
+     - 46.3
+     - 1028
+     - 36.5 / 37.6
+   * - ss
+     - 0.43 to 0.51
+     - 0.41 to 0.48
+     - below 0.001
+     - 39.5
+     - 536
+     - 32.1 / 35.9
+   * - ff
+     - 0.74 to 0.77
+     - 0.67 to 0.71
+     - 0.006
+     - 45.1
+     - 1115
+     - 39.7 / 38.4

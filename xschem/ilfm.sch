@@ -13,7 +13,7 @@ T {passes nbias, Ron negligible} -560 -50 0 0 0.2 0.2 {}
 T {holds tails off when en low} -560 50 0 0 0.2 0.2 {}
 T {wide for sharp switching, 52 fF gate} -400 40 0 0 0.2 0.2 {}
 T {2.3 mA, 200 x 10 uA units} -160 170 0 0 0.2 0.2 {}
-T {L=0.25 so gm rises with the tail current} 280 40 0 0 0.2 0.2 {}
+T {loop gain 0.74 to 0.77 at ff and 0.59 to 0.63 at tt, L=0.25 so gm follows the tail} 280 40 0 0 0.2 0.2 {}
 T {even-harmonic resistor, 125 ohm, shorter for tail headroom at ss} 230 120 0 0 0.2 0.2 {}
 T {0.66 mA at code 0, 66 units} 240 270 0 0 0.2 0.2 {}
 T {sets 4.4 GHz at code 0 at tt} 470 0 0 0 0.2 0.2 {}

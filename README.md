@@ -65,7 +65,7 @@ drawn by the same plot function from the tt run of `loop_x5` in the table above.
 
 Leaf cells are xschem schematics in `xschem/`, netlisted by `make netlist`, with junction areas
 on every device. The levels above them are hand-written SPICE in `spice/`, with estimated wire
-loads on the nets between blocks (the cells have none of their own yet): `osc_core` (oscillator, its coil, buffer and divider),
+loads on the nets between blocks (inside the cells, ilfm and outbuf carry their own, marked lvs_ignore): `osc_core` (oscillator, its coil, buffer and divider),
 `mult_core` (ILFM, its coil and the peak detector) and `sopquint_analog`, the whole analog IP with
 the logic's nets as ports. Coils are pi models with Q = 10 in `spice/coils.spice`, outside every
 cell.
@@ -80,9 +80,9 @@ cell.
 | vco | NMOS cross-coupled LC oscillator, resistor tail, AC-coupled pfet_01v8 varactors, 4-bit MIM bank |
 | oscbuf | CML buffer into the divider, the ILFM and the output buffer's fallback input |
 | div8 | CML ÷2 with poly loads, CML-to-CMOS converter, two static CMOS ÷2 (d200 and fb) |
-| ilfm | hard-switched pre-generator pair, cross-coupled ILO below unity loop gain, 3-bit trim bank, even-harmonic resistor |
+| ilfm | hard-switched pre-generator pair, cross-coupled ILO below unity loop gain with a tail that steps with the trim code, 3-bit trim bank, even-harmonic resistor |
 | pkdet | peak detector on the ILO tank and a clocked comparator against six thresholds (thr[2:0]) |
-| outbuf, outbuf_pre | CML output stage with the ILO input (x5 mode, through two pre-amplifier stages) and the oscillator input (fallback), selected by mode |
+| outbuf, outbuf_pre | CML output stage with the ILO input (x5 mode, through two pre-amplifier stages tuned to 4 GHz, their coils outside the cell on tune1 and tune2) and the oscillator input (fallback), selected by mode |
 
 ## Closed-loop benches
 
