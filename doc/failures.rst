@@ -223,18 +223,27 @@ Odd harmonics at clk_out
 
 Output buffer fed back into the pre-generator
    With the real output buffer on the tank, the ILO loop gain at ff read about 0.90 on
-   every code instead of 0.77 with plain capacitive loads, and the idle amplitude reached 6
-   to 19 mV on four codes (``ilo_gain_tb.spice``, ff). In x5 mode the idle fallback pair
+   every code instead of 0.77 with plain capacitive loads (``ilo_gain_tb.spice``, ff,
+   mismatch off, loop gain only). In x5 mode the idle fallback pair
    still coupled the output swing through its gate-drain capacitance onto oscp and oscn,
    which also drive the pre-generator, so the pre-generator closed a second loop around the
    tank. The first output buffer had the same path. The fallback pair now has cascodes that
    are off in x5 mode, and the loop gain with the real loads is back to 0.74 to 0.77 at ff
    without mismatch.
 
+False operating point after a transient
+   In the first version of ``ilo_gain_tb.spice`` the op of each code followed the previous
+   code's transient, and on four codes at ff it settled with the tank nodes 0.8 to 1.2 V
+   above vdd and one ILO device off, which read as a loop gain near 0.38. The deck now
+   resets the circuit before each code. It also takes the real part of the tank admittance
+   at the peak, so that a tank with negative net conductance reads above 1 instead of
+   aliasing to a low figure.
+
 The repaired multiplier gives these figures on the schematic. The loop gain comes from
-``ilo_gain_tb.spice`` (real iref, detector and output buffer on the tank; the mismatch
-sample is the header's seed 1, and the columns without mismatch are the same deck with
-mismatch off). The idle amplitude is taken 20 ns after the drive stops. The harmonic
+``ilo_gain_tb.spice`` with the real iref, detector and output buffer on the tank. The
+mismatch sample is the header's seed 1, and the column without mismatch is the same deck
+with mismatch off and a short transient (loop gain only). The idle amplitude is taken 20 ns
+after the drive stops. The harmonic
 figures come from ``clk_hrr_tb.spice`` (mismatch off, 15 mV of drive offset), worst of
 780, 800 and 820 MHz.
 
