@@ -89,7 +89,9 @@ vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk clk_src clk 50
 xmult oscp oscn trim0 trim1 trim2 en nbias clk thr0 thr1 thr2 tankp tankn pk_hi vdd 0 mult_core
 cpk pk_hi 0 5f
-xout tankp tankn oscp oscn mode en nbias outp outn vdd 0 outbuf
+xout tankp tankn oscp oscn mode en nbias outp outn tune1_p tune1_n tune2_p tune2_n vdd 0 outbuf
+xcoil_pre1 tune1_p tune1_n vdd 0 coil_pre
+xcoil_pre2 tune2_p tune2_n vdd 0 coil_pre
 cl_p outp 0 {OUT_LOAD}
 cl_n outn 0 {OUT_LOAD}
 itest tankn tankp dc 0 ac 1"""
