@@ -1,0 +1,155 @@
+"""Control logic in a transistor deck, through ngspice's d_cosim and Icarus."""
+
+import math
+import os
+import subprocess
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WRAPPER = os.path.join(ROOT, "tb", "sopquint_cosim.sv")
+TOP = "sopquint_cosim"
+
+# Port order of the wrapper, which d_cosim follows: inputs first, then outputs.
+INPUTS = ("ref_clk", "fb", "d200", "lock_wide", "pk_hi", "vlow", "vhigh")
+CODES = ("band0", "band1", "band2", "band3", "trim0", "trim1", "trim2", "thr0", "thr1", "thr2",
+         "icp0", "icp1", "icp2", "en_bias", "en_vco", "en_ilfm", "en_out", "hold", "mode")
+STATUS = ("lock", "cal_fault")
+OUTPUTS = CODES + STATUS
+
+MODES = ("x5", "fallback")
+LIMITS = {"band": 15, "trim": 7, "thr": 7, "icp": 7}
+
+LOCK_VECTOR = "v(lock)"
+
+# bridges
+INPUT_DELAY = "20p"
+CLOCK_TO_OUTPUT = "300p"
+OUTPUT_EDGE = "100p"
+SOURCE_RESISTANCE = "1k"
+STATUS_LOAD = "10f"
+
+
+class CosimError(Exception):
+    pass
+
+
+def sources():
+    rtl = os.path.join(ROOT, "rtl")
+    files = sorted(os.path.join(rtl, name) for name in os.listdir(rtl) if name.endswith(".sv"))
+    if not files:
+        raise CosimError(f"no SystemVerilog in {rtl}")
+    # The wrapper goes first, so its timescale also covers the logic.
+    return [WRAPPER] + files
+
+
+def check_codes(mode, codes):
+    if mode not in MODES:
+        raise CosimError(f"unknown mode '{mode}'; allowed: {', '.join(MODES)}")
+    values = {}
+    for name, limit in LIMITS.items():
+        if name not in codes:
+            raise CosimError(f"no preset code '{name}'")
+        value = codes[name]
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= limit:
+            raise CosimError(f"preset code {name} = {value!r} is not an integer from 0 to {limit}")
+        values[name] = value
+    return values
+
+
+def build(workdir, name, mode, codes):
+    """Compile the wrapper with the preset codes into workdir/NAME.vvp."""
+    values = check_codes(mode, codes)
+    binary = os.path.join(os.path.abspath(workdir), f"{name}.vvp")
+    parameters = [f"-P{TOP}.{key.upper()}={value}" for key, value in values.items()]
+    parameters.append(f"-P{TOP}.FALLBACK={1 if mode == 'fallback' else 0}")
+    command = ["iverilog", "-g2012", "-s", TOP, "-o", binary] + parameters + sources()
+    log = os.path.join(workdir, f"{name}.iverilog.log")
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise CosimError(f"iverilog did not run: {error}") from error
+    if result.returncode != 0 or not os.path.exists(binary):
+        text = open(log, errors="replace").read().strip().splitlines()
+        raise CosimError(f"iverilog failed: {text[-1] if text else f'exit {result.returncode}'}")
+    return binary
+
+
+def deck_lines(corner, vdd, mode, codes, workdir, icp_bits=3):
+    """Deck lines that put the logic, started locked, between the analog ports of a deck.
+
+    The logic reads ref_clk, fb, d200, lock_wide, pk_hi, vlow and vhigh and drives the nets
+    CODES through 1 kohm, and lock and cal_fault through 1 kohm into a small load. A cp with
+    fewer icp bits than the logic leaves the upper ones undriven.
+    """
+    if not isinstance(vdd, (int, float)) or not 1.0 <= vdd <= 2.5:
+        raise CosimError(f"vdd = {vdd!r} V is out of range")
+    if icp_bits not in (2, 3):
+        raise CosimError(f"icp_bits = {icp_bits!r}; the logic drives 3")
+    binary = build(workdir, f"logic_{corner}_{mode}", mode, codes)
+    driven = [name for name in OUTPUTS if not (name.startswith("icp") and int(name[3:]) >= icp_bits)]
+    digital_in = " ".join(f"lgi_{name}" for name in INPUTS)
+    digital_out = " ".join(f"lgd_{name}" for name in OUTPUTS)
+    threshold = f"{vdd / 2:.4f}"
+
+    lines = [f"* control logic in d_cosim, started locked ({corner}, {mode})",
+             f"alg_in [{' '.join(INPUTS)}] [{digital_in}] lgc_adc",
+             f"alg_logic [{digital_in}] [{digital_out}] lgc_logic",
+             f"alg_out [{' '.join(f'lgd_{name}' for name in driven)}] "
+             f"[{' '.join(f'lg_{name}' for name in driven)}] lgc_dac",
+             f".model lgc_adc adc_bridge(in_low={threshold} in_high={threshold} "
+             f"rise_delay={INPUT_DELAY} fall_delay={INPUT_DELAY})",
+             f'.model lgc_logic d_cosim simulation="ivlng" sim_args=["{binary}"] '
+             f"delay={CLOCK_TO_OUTPUT}",
+             f".model lgc_dac dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={threshold} "
+             f"t_rise={OUTPUT_EDGE} t_fall={OUTPUT_EDGE})"]
+    lines += [f"rlg_{name} lg_{name} {name} {SOURCE_RESISTANCE}" for name in driven]
+    lines += [f"clg_{name} {name} 0 {STATUS_LOAD}" for name in STATUS]
+    return "\n".join(lines)
+
+
+def lock_held(data, start, stop, vdd, vector=LOCK_VECTOR):
+    """True when the lock output stays above vdd/2 at every sample from start to stop.
+
+    data is a table of vectors with "time" (as loopmeas.read_table returns it). The window
+    must lie inside the run and hold at least two samples.
+    """
+    time, lock = lock_vectors(data, vector)
+    if not (math.isfinite(start) and math.isfinite(stop)) or stop <= start:
+        raise CosimError(f"empty lock window {start!r} to {stop!r}")
+    if start < time[0] or stop > time[-1]:
+        raise CosimError(f"lock window {start:.4e} to {stop:.4e} s is outside the run "
+                         f"({time[0]:.4e} to {time[-1]:.4e} s)")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise CosimError(f"fewer than two samples of {vector} in the lock window")
+    return bool(np.all(lock[inside] > vdd / 2))
+
+
+def lock_fall(data, after, vdd, vector=LOCK_VECTOR):
+    """Time at which the lock output first crosses vdd/2 downwards after a time, or None."""
+    time, lock = lock_vectors(data, vector)
+    if not time[0] <= after < time[-1]:
+        raise CosimError(f"{after:.4e} s is outside the run")
+    level = vdd / 2
+    for index in np.flatnonzero(time > after):
+        if index and lock[index - 1] > level >= lock[index]:
+            fraction = (lock[index - 1] - level) / (lock[index - 1] - lock[index])
+            return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
+    return None
+
+
+def lock_vectors(data, vector):
+    for name in ("time", vector):
+        if name not in data:
+            raise CosimError(f"the run wrote no vector {name}")
+    time = np.asarray(data["time"], dtype=float)
+    lock = np.asarray(data[vector], dtype=float)
+    if time.ndim != 1 or time.shape != lock.shape or time.size < 2:
+        raise CosimError(f"{vector} and time are not two equal vectors")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(lock))):
+        raise CosimError(f"{vector} holds non-finite values")
+    if np.any(np.diff(time) <= 0):
+        raise CosimError("time is not increasing")
+    return time, lock
