@@ -19,6 +19,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 .PHONY: all deps netlist headers loop bench check test rtl rtl-synth budget layout datasheet pdk-check clean
+.PHONY: cosim-demo
 
 all: netlist headers
 
@@ -70,6 +71,9 @@ test: netlist headers check
 
 rtl:
 	$(PYTHON) tb/run_rtl.py
+
+cosim-demo: deps pdk-check netlist headers
+	$(PYTHON) benches/cosim_demo.py
 
 rtl-synth:
 	@mkdir -p build/synth

@@ -25,6 +25,7 @@ LOCK_VECTOR = "v(lock)"
 # bridges
 INPUT_DELAY = "20p"
 CLOCK_TO_OUTPUT = "300p"
+INVERTER_DELAY = "1p"
 OUTPUT_EDGE = "100p"
 SOURCE_RESISTANCE = "1k"
 STATUS_LOAD = "10f"
@@ -57,12 +58,27 @@ def check_codes(mode, codes):
     return values
 
 
+def start_levels(mode, codes):
+    """Every output of the logic in its locked state, 0 or 1 by name."""
+    values = check_codes(mode, codes)
+    fallback = mode == "fallback"
+    levels = {}
+    for name, width in (("band", 4), ("trim", 3), ("thr", 3), ("icp", 3)):
+        levels.update({f"{name}{bit}": (values[name] >> bit) & 1 for bit in range(width)})
+    levels.update({"en_bias": 1, "en_vco": 1, "en_ilfm": 0 if fallback else 1, "en_out": 1,
+                   "hold": 0, "mode": 1 if fallback else 0, "lock": 1, "cal_fault": 0})
+    return {name: levels[name] for name in OUTPUTS}
+
+
 def build(workdir, name, mode, codes):
     """Compile the wrapper with the preset codes into workdir/NAME.vvp."""
     values = check_codes(mode, codes)
+    levels = start_levels(mode, codes)
+    inverted = sum(1 << index for index, name in enumerate(OUTPUTS) if levels[name])
     binary = os.path.join(os.path.abspath(workdir), f"{name}.vvp")
     parameters = [f"-P{TOP}.{key.upper()}={value}" for key, value in values.items()]
     parameters.append(f"-P{TOP}.FALLBACK={1 if mode == 'fallback' else 0}")
+    parameters.append(f"-P{TOP}.INVERTED={inverted}")
     command = ["iverilog", "-g2012", "-s", TOP, "-o", binary] + parameters + sources()
     log = os.path.join(workdir, f"{name}.iverilog.log")
     try:
@@ -81,29 +97,33 @@ def deck_lines(corner, vdd, mode, codes, workdir, icp_bits=3):
 
     The logic reads ref_clk, fb, d200, lock_wide, pk_hi, vlow and vhigh and drives the nets
     CODES through 1 kohm, and lock and cal_fault through 1 kohm into a small load. A cp with
-    fewer icp bits than the logic leaves the upper ones undriven.
+    fewer icp bits than the logic leaves the upper ones undriven. Outputs that start high pass
+    an XSPICE inverter (see the wrapper), so the operating point already has the preset codes.
     """
     if not isinstance(vdd, (int, float)) or not 1.0 <= vdd <= 2.5:
         raise CosimError(f"vdd = {vdd!r} V is out of range")
     if icp_bits not in (2, 3):
         raise CosimError(f"icp_bits = {icp_bits!r}; the logic drives 3")
     binary = build(workdir, f"logic_{corner}_{mode}", mode, codes)
+    levels = start_levels(mode, codes)
     driven = [name for name in OUTPUTS if not (name.startswith("icp") and int(name[3:]) >= icp_bits)]
     digital_in = " ".join(f"lgi_{name}" for name in INPUTS)
-    digital_out = " ".join(f"lgd_{name}" for name in OUTPUTS)
+    digital_out = " ".join(f"lgn_{name}" if levels[name] else f"lgd_{name}" for name in OUTPUTS)
     threshold = f"{vdd / 2:.4f}"
 
     lines = [f"* control logic in d_cosim, started locked ({corner}, {mode})",
              f"alg_in [{' '.join(INPUTS)}] [{digital_in}] lgc_adc",
-             f"alg_logic [{digital_in}] [{digital_out}] lgc_logic",
-             f"alg_out [{' '.join(f'lgd_{name}' for name in driven)}] "
-             f"[{' '.join(f'lg_{name}' for name in driven)}] lgc_dac",
-             f".model lgc_adc adc_bridge(in_low={threshold} in_high={threshold} "
-             f"rise_delay={INPUT_DELAY} fall_delay={INPUT_DELAY})",
-             f'.model lgc_logic d_cosim simulation="ivlng" sim_args=["{binary}"] '
-             f"delay={CLOCK_TO_OUTPUT}",
-             f".model lgc_dac dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={threshold} "
-             f"t_rise={OUTPUT_EDGE} t_fall={OUTPUT_EDGE})"]
+             f"alg_logic [{digital_in}] [{digital_out}] lgc_logic"]
+    lines += [f"alg_inv_{name} lgn_{name} lgd_{name} lgc_inv" for name in OUTPUTS if levels[name]]
+    lines += [f"alg_out [{' '.join(f'lgd_{name}' for name in driven)}] "
+              f"[{' '.join(f'lg_{name}' for name in driven)}] lgc_dac",
+              f".model lgc_adc adc_bridge(in_low={threshold} in_high={threshold} "
+              f"rise_delay={INPUT_DELAY} fall_delay={INPUT_DELAY})",
+              f'.model lgc_logic d_cosim simulation="ivlng" sim_args=["{binary}"] '
+              f"delay={CLOCK_TO_OUTPUT}",
+              f".model lgc_inv d_inverter(rise_delay={INVERTER_DELAY} fall_delay={INVERTER_DELAY})",
+              f".model lgc_dac dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={threshold} "
+              f"t_rise={OUTPUT_EDGE} t_fall={OUTPUT_EDGE})"]
     lines += [f"rlg_{name} lg_{name} {name} {SOURCE_RESISTANCE}" for name in driven]
     lines += [f"clg_{name} {name} 0 {STATUS_LOAD}" for name in STATUS]
     return "\n".join(lines)

@@ -212,3 +212,11 @@ Register writes lost just after reset
    leaves reset two reference cycles after rst_n rises. A write to the mode field on the
    first cycle was lost and fallback_lock ran the trim search. The testbench now waits three
    cycles, and the README gives the delay.
+
+Logic outputs low at the operating point
+   In the first co-simulated deck every code and enable read 0 V at the operating point,
+   because d_cosim holds its outputs at 0 until the first time step. The loop started with the
+   bias and divider off, fb stayed high for 20 ns and lock_wide was set from the start. An
+   output that starts high now leaves the wrapper (``tb/sopquint_cosim.sv``) inverted and
+   passes an XSPICE inverter before its bridge, so the operating point has the preset codes
+   and no output moves at the start.

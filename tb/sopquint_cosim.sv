@@ -2,13 +2,19 @@
 
 // Control logic for ngspice d_cosim (Icarus), started locked with preset codes.
 // The ports are scalars because d_cosim maps them by position, inputs first.
+//
+// d_cosim holds every output at 0 until the first time step, so the operating point would see
+// the logic switched off. Each output set in INVERTED (bit 0 is band0, in port order) leaves
+// here inverted, and the deck inverts it back with an XSPICE inverter, so an output that starts
+// high is already high at the operating point and never moves at the start.
 
 module sopquint_cosim #(
   parameter int BAND = 8,
   parameter int TRIM = 3,
   parameter int THR = 0,
   parameter int ICP = 4,
-  parameter bit FALLBACK = 0
+  parameter bit FALLBACK = 0,
+  parameter logic [20:0] INVERTED = '0
 ) (
   input  logic ref_clk,
   input  logic fb,
@@ -47,6 +53,14 @@ module sopquint_cosim #(
   logic [2:0] trim;
   logic [2:0] thr;
   logic [2:0] icp;
+  logic       lock_out;
+  logic       cal_fault_out;
+  logic       en_bias_out;
+  logic       en_vco_out;
+  logic       en_ilfm_out;
+  logic       en_out_out;
+  logic       hold_out;
+  logic       mode_out;
 
   sopquint_logic logic_top (
     .ref_clk(ref_clk),
@@ -55,8 +69,8 @@ module sopquint_cosim #(
     .reg_wdata(8'd0),
     .reg_we(1'b0),
     .reg_rdata(reg_rdata),
-    .lock(lock),
-    .cal_fault(cal_fault),
+    .lock(lock_out),
+    .cal_fault(cal_fault_out),
     .fb(fb),
     .d200(d200),
     .lock_wide(lock_wide),
@@ -67,18 +81,18 @@ module sopquint_cosim #(
     .trim(trim),
     .thr(thr),
     .icp(icp),
-    .en_bias(en_bias),
-    .en_vco(en_vco),
-    .en_ilfm(en_ilfm),
-    .en_out(en_out),
-    .hold(hold),
-    .mode(mode)
+    .en_bias(en_bias_out),
+    .en_vco(en_vco_out),
+    .en_ilfm(en_ilfm_out),
+    .en_out(en_out_out),
+    .hold(hold_out),
+    .mode(mode_out)
   );
 
-  assign {band3, band2, band1, band0} = band;
-  assign {trim2, trim1, trim0} = trim;
-  assign {thr2, thr1, thr0} = thr;
-  assign {icp2, icp1, icp0} = icp;
+  assign {cal_fault, lock, mode, hold, en_out, en_ilfm, en_vco, en_bias, icp2, icp1, icp0,
+          thr2, thr1, thr0, trim2, trim1, trim0, band3, band2, band1, band0} =
+      {cal_fault_out, lock_out, mode_out, hold_out, en_out_out, en_ilfm_out, en_vco_out,
+       en_bias_out, icp, thr, trim, band} ^ INVERTED;
 
   // locked state at time zero
   //

@@ -189,7 +189,8 @@ wrdata {table} {vectors}
     data = loopmeas.read_table(str(table))
     time = data["time"]
     last_edge = 5e-9 + 11 * 10e-9
-    late = (time > 20e-9) & (time < last_edge)
+    # from the operating point on
+    late = time < last_edge
     high = {name: bool(np.all(data[f"v({name})"][late] > VDD / 2)) for name in logic_cosim.OUTPUTS}
     low = {name: bool(np.all(data[f"v({name})"][late] < VDD / 2)) for name in logic_cosim.OUTPUTS}
     expected = dict(zip(["band0", "band1", "band2", "band3"], bits(5, 4)))
