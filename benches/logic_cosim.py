@@ -26,6 +26,7 @@ LOCK_VECTOR = "v(lock)"
 INPUT_DELAY = "20p"
 CLOCK_TO_OUTPUT = "300p"
 INVERTER_DELAY = "1p"
+TRTOL = 7
 OUTPUT_EDGE = "100p"
 SOURCE_RESISTANCE = "1k"
 STATUS_LOAD = "10f"
@@ -126,6 +127,11 @@ def deck_lines(corner, vdd, mode, codes, workdir, icp_bits=3):
               f"t_rise={OUTPUT_EDGE} t_fall={OUTPUT_EDGE})"]
     lines += [f"rlg_{name} lg_{name} {name} {SOURCE_RESISTANCE}" for name in driven]
     lines += [f"clg_{name} {name} 0 {STATUS_LOAD}" for name in STATUS]
+
+    # Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit, which slows
+    # the transistor run and changes its time steps. The bridges and the logic need no tighter
+    # truncation control, so the default is kept. This block runs before the bench's own.
+    lines += [".control", f"set xtrtol={TRTOL}", ".endc"]
     return "\n".join(lines)
 
 

@@ -46,6 +46,8 @@ def test_short_drop_is_seen_first_and_last_in_the_window():
     late = lock_trace([(0, VDD), (80e-9, VDD), (80.1e-9, 0), (80.3e-9, VDD), (100e-9, VDD)])
     for data in (early, late):
         assert not logic_cosim.lock_held(data, 20e-9, 80.5e-9, VDD)
+    assert logic_cosim.lock_held(early, 21e-9, 79e-9, VDD)
+    assert logic_cosim.lock_held(late, 21e-9, 79e-9, VDD)
     assert logic_cosim.lock_fall(early, 0.0, VDD) == pytest.approx(20.05e-9, abs=1e-12)
     assert logic_cosim.lock_fall(late, 0.0, VDD) == pytest.approx(80.05e-9, abs=1e-12)
 
@@ -158,8 +160,10 @@ def reference_pwl(period, cycles):
     return " ".join(points)
 
 
-def test_deck_lines_in_ngspice(tmp_path):
-    lines = logic_cosim.deck_lines("tt", VDD, "fallback", PRESET, str(tmp_path))
+@pytest.mark.parametrize("mode", ["x5", "fallback"])
+def test_deck_lines_in_ngspice(tmp_path, mode):
+    fallback = mode == "fallback"
+    lines = logic_cosim.deck_lines("tt", VDD, mode, PRESET, str(tmp_path))
     table = tmp_path / "cosim.txt"
     vectors = " ".join(f"v({name})" for name in logic_cosim.OUTPUTS)
     deck = tmp_path / "cosim.spice"
@@ -186,6 +190,7 @@ wrdata {table} {vectors}
 """)
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout[-2000:]
+    assert "Override trtol to 7" in result.stdout + result.stderr
     data = loopmeas.read_table(str(table))
     time = data["time"]
     last_edge = 5e-9 + 11 * 10e-9
@@ -197,8 +202,8 @@ wrdata {table} {vectors}
     expected.update(zip(["trim0", "trim1", "trim2"], bits(6, 3)))
     expected.update(zip(["thr0", "thr1", "thr2"], bits(2, 3)))
     expected.update(zip(["icp0", "icp1", "icp2"], bits(3, 3)))
-    expected.update({"en_bias": 1, "en_vco": 1, "en_ilfm": 0, "en_out": 1, "hold": 0, "mode": 1,
-                     "cal_fault": 0})
+    expected.update({"en_bias": 1, "en_vco": 1, "en_ilfm": int(not fallback), "en_out": 1, "hold": 0,
+                     "mode": int(fallback), "cal_fault": 0})
     for name, level in expected.items():
         assert (high if level else low)[name], name
     assert logic_cosim.lock_held(data, 20e-9, last_edge, VDD)
