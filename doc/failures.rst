@@ -351,3 +351,11 @@ figures come from ``clk_hrr_tb.spice`` (mismatch off, 15 mV of drive offset), wo
      - 45.1
      - 1115
      - 39.7 / 38.4
+
+Logic outputs low at the operating point
+   In the first co-simulated deck every code and enable read 0 V at the operating point,
+   because d_cosim holds its outputs at 0 until the first time step. The loop started with the
+   bias and divider off, fb stayed high for 20 ns and lock_wide was set from the start. An
+   output that starts high now leaves the wrapper (``tb/sopquint_cosim.sv``) inverted and
+   passes an XSPICE inverter before its bridge, so the operating point has the preset codes
+   and no output moves at the start.
