@@ -170,6 +170,19 @@ run that shows it. Figures are from the schematic.
      - Severity
      - Fix
      - Covered by
+   * - L1
+     - vtune carries 1.2 to 2.0 pF of varactor, five to seven times C3, which moves the
+       filter's second pole to about 4 MHz. With the 5 ns detector delay that gives 54° and
+       1.05 dB of peaking at tt, 1.43 dB with the varactor bias network, and 43° and 2.7 dB
+       at 34 MHz/V with 300 µA.
+     - serious
+     - Not fixed yet. The first attempt (R1 7.5 kΩ, C1 134 pF, a pump of 411 µA to 1.2 mA in
+       eight steps with wider switches and drivers) held its current and matching from 0.4
+       to 1.3 V on every code, but the settling run at tt rang at ±25 to 30 % of the step for
+       300 cycles on code 1 (527 µA), which the linear model does not explain. The first-cut
+       filter and pump stay in the design until that is understood (see the failure notes).
+     - ``model.peaking_db``, ``model.pm_deg`` and ``model.fc_mhz`` at every corner
+       (pending while not met).
    * - L2
      - The ILO loop gain is 0.96 at trim code 0 and 0.72 at code 7 at ff, against 0.60 and
        0.37 at ss. Near unity the ILO free-runs on the codes that the trim search visits
@@ -186,17 +199,65 @@ run that shows it. Figures are from the schematic.
      - ``benches/ilo_gain_tb.spice`` (loop gain and idle amplitude on all eight codes, real
        iref, one mismatch sample) at ff and ss: at most 0.77 at ff without mismatch and
        0.71 with it. ss harmonics and swing in ``benches/clk_hrr_tb.spice``.
-   * - L4
+   * - L3
+     - The varactor gate bias is 0.61·vdd behind a 9 MHz pole, so supply noise above the
+       loop bandwidth pushes the oscillator by −14.5 MHz/V.
+     - serious
+     - The bias divider is 141 and 223 µm of res_high_po with 20 pF, a pole near 65 kHz, and
+       stays on with the oscillator off so that it has settled before band search.
+     - ``vco_push_tb.spice`` at tt: −4.7 MHz/V 80 ns after a 50 mV supply step.
+   * - L4 (PLL cells)
+     - The cells carry no wire loads of their own, only the nets between blocks do.
+     - serious
+     - Estimated capacitors at 0.1 fF/µm of route, marked lvs_ignore, on the vco tank bus,
+       varactor, bank and tail nodes and the CML latch of div8. The detector and pump have
+       none yet.
+     - Every bench that reads the netlists (``vco_tb.spice``: 789.6 MHz on band 8 at tt,
+       790.5 MHz before). pfd and cp: not done (pending: ``wire_loads_pfd_cp``).
+   * - L4 (multiplier cells)
      - Inside the multiplier cells only the tank's nets between blocks carried wire loads.
      - serious
      - Estimated wire loads marked lvs_ignore on the ILO tank (20 fF a side), the trim bank
        nodes (3 fF), the tail, source and bias nets of ilfm, and the output, tail and
        pre-amplifier nets of outbuf, each with its basis in a comment.
      - The ilfm and outbuf schematics; every bench that includes them.
+   * - L5
+     - The settling run takes its vtune load from a table measured at tt on one band, its
+       oscillator follows vtune at once and its divider has no delay.
+     - serious
+     - Not fixed yet. A first attempt measured the load (1.48 pF), the varactor lag (none
+       resolved) and the divider delay (1.22 ns) at tt inside the bench, together with L7 and
+       L12 (see the failure notes).
+     - ``loop_x5`` and ``loop_fb`` (pending: ``loop_bench_repairs``).
+   * - L6
+     - Eight one-line slips in the loop bench's measurement code left the tests passing.
+     - serious
+     - Not fixed yet in the loop bench. The block benches' measurement code (``tuning``,
+       ``ilfm``, ``spur``) was written with tests that failed on 16 of 17 such slips; the one
+       left changes nothing the bench prints.
+     - ``tests/test_blockmeas.py`` and ``tests/test_blockbenches.py``; the loop bench is
+       pending (``loop_bench_repairs``).
+   * - L7
+     - A reference PWL whose times go backwards is only a warning, and the step is found by
+       edge count. Nothing checks that the run starts in lock.
+     - medium
+     - Not fixed yet (pending: ``loop_bench_repairs``).
+     - ``loop_x5`` and ``loop_fb``.
+   * - L8
+     - ``ilfm_trim.spice`` takes ``max_at`` over 3 to 5 GHz, which returns a sweep end for a
+       tank outside it, and a failed meas keeps the last code's value.
+     - medium
+     - Each code's values are reset, and a peak on a sweep end prints no figure, so the row
+       fails as not measured.
+     - Rows ``trim_span_high`` and ``trim_span_low``. The sweep was narrowed by hand once
+       and both rows failed.
    * - L9
-     - The ILO's "loop gain 0.6" comment was 0.72 to 0.96 at ff.
+     - Size comments that are false: the varactor bias resistors read 3.45 kΩ at tt, not
+       2.5 kΩ, because the end contacts add 0.72 kΩ, Kvco is 21 to 29 MHz/V at tt, not 20,
+       the vco bank switches give no reason, and the ILO's "loop gain 0.6" was 0.72 to 0.96
+       at ff.
      - minor
-     - The comment now gives the repaired design's figures, and the pair's reason.
+     - The vco and ilfm schematics and the failure notes were corrected.
      - ``xschem/ilfm.sch``, figures from ``benches/ilo_gain_tb.spice``.
    * - L10
      - At tt in x5 mode the 800 MHz and 2.4 GHz lines stood 22 and 24 dB under the 4 GHz
@@ -207,3 +268,40 @@ run that shows it. Figures are from the schematic.
      - ``benches/clk_hrr_tb.spice`` at tt, ss and ff, worst of 780, 800 and 820 MHz:
        ``clk_hrr_db`` 46.3, 39.5 and 45.1 dB against at least 30 dB, ``swing_mvppd`` 536
        mV at ss against at least 400 mV.
+   * - L11
+     - vtune carries 92 to 97 mVpp at 1.6 GHz and vctrl 13 to 14 mVpp. A shunt capacitor
+       cannot cure it, because every picofarad on vtune costs loop margin.
+     - medium
+     - Not fixed. The line comes from the varactors' C–V curvature, and the 2f0 charge is
+       set by Kvco and the tank swing. Traps in the tail and across the tank, a centre-tap
+       choke and an LC block between the filter and the varactors were simulated and fall
+       short (see the failure notes).
+     - Own row ``vtune_2f0`` (at most 6 mVpp, ``vtune_ripple_tb.spice``), not met: 92 mVpp at
+       tt (pending: ``sopquint:spec:vtune_2f0``).
+   * - L12
+     - The transistor run steps before it has settled: fb − ref moves from −51 to +2 ps over
+       the first 29 cycles while vctrl still rises, so the static offset is a point on a
+       transient.
+     - serious
+     - Not fixed yet. A first attempt started the run from the settling run's resting state
+       and found a 25 mV kick on vctrl before the first reference edge, because the
+       detector holds UP or DN from the start (see the failure notes).
+     - ``loop_x5`` and ``loop_fb`` (pending: ``loop_bench_repairs``).
+   * - L13
+     - ``make loop CORNER=tt MODE=x5`` ran over 21 minutes with progress that gave no total.
+     - medium
+     - Not fixed yet (pending: ``loop_bench_repairs``). ``make bench`` shows signoff's own
+       table for the ``tuning``, ``ilfm`` and ``spur`` benches.
+     - ``make loop``.
+   * - L14
+     - ``.ci/run`` installed make and rsync only.
+     - medium
+     - It installs with apt every tool it uses that is missing (ngspice, xschem, iverilog,
+       verilator, yosys, make, rsync, patch, git, time), checks for Python 3.11, and prints
+       the CPU time of the whole run.
+     - ``.ci/run`` on a clean clone.
+   * - L15
+     - ``iref_tempco.spice`` swept 27 and 125 °C only, and the range starts at −40 °C.
+     - minor
+     - The deck sweeps −40 °C too and reports the larger change.
+     - Own row ``icp_r1_tempco``: +0.62 % at 125 °C and −0.39 % at −40 °C (tt).

@@ -171,9 +171,10 @@ Varactor bias pole inside the loop bandwidth
    pole and zero near 3 MHz sat on the loop's crossover. The settling run, whose oscillator
    follows vtune at once, settled cleanly, but the transistor run overshot and left 17 to 21 %
    of the step after 40 cycles (``loop_x5`` and ``loop_fb``, tt and ff), which missed the
-   ±20 % hold window at ff. The bias resistors went to 2.5 kΩ, which moves the pole to about
-   11 MHz and costs 2 % of the start-up loop gain at ss (3.14 on the preset band,
-   ``vco_gain.spice``).
+   ±20 % hold window at ff. The bias resistors went to W=0.35 L=2.5, which reads 3.45 kΩ at tt
+   because the end contacts add 0.72 kΩ. With the 4.05 pF coupling capacitor that moves the
+   pole to about 11 MHz, and it costs 2 % of the start-up loop gain at ss (3.14 on the preset
+   band, ``vco_gain.spice``).
 
 Start-up inside the offset window
    With the varactor pole fixed, the tails were still 17 to 18 % at tt and ff, against 1 % in
@@ -257,6 +258,7 @@ Even runs round toward the higher tank (open)
    code, which has the higher tank. At 780 MHz input (3.90 GHz) that gave code 3 (4.00 GHz)
    beside code 4 (3.895 GHz) in one tt sample, and 388.5 mVppd at the output (``ilfm`` at tt,
    sample 6). The rule of the logic decides this case, and the row ``out_swing`` stays open.
+
 Multiplier repairs after the first loop
 ---------------------------------------
 
@@ -352,6 +354,9 @@ figures come from ``clk_hrr_tb.spice`` (mismatch off, 15 mV of drive offset), wo
      - 1115
      - 39.7 / 38.4
 
+Logic in the transistor run
+---------------------------
+
 Logic outputs low at the operating point
    In the first co-simulated deck every code and enable read 0 V at the operating point,
    because d_cosim holds its outputs at 0 until the first time step. The loop started with the
@@ -359,3 +364,95 @@ Logic outputs low at the operating point
    output that starts high now leaves the wrapper (``tb/sopquint_cosim.sv``) inverted and
    passes an XSPICE inverter before its bridge, so the operating point has the preset codes
    and no output moves at the start.
+
+PLL repairs after the first loop
+--------------------------------
+
+Supply pushing through the varactor bias
+   The varactor gates were biased at 0.61·vdd by a divider behind a 9 MHz pole, so supply
+   noise reached the varactors faster than the loop can correct it. A 50 mV step on the
+   oscillator supply moved the frequency by −14.5 MHz/V, read 80 ns after the step
+   (``vco_push_tb.spice``, tt). The divider is now 141 and 223 µm of res_high_po with 20 pF,
+   a pole near 65 kHz, and the same step gives −4.7 MHz/V, which is left from the tank's
+   own junctions. The divider is no longer switched by en, because it needs about 15 µs to
+   settle and band search starts 1 µs after enable, so it draws 5 µA with the oscillator off.
+
+Wire loads inside the oscillator and divider
+   Only the nets between blocks carried wire loads. The vco (tank bus, varactor, bank and tail
+   nodes) and the CML latch of div8 now carry estimated capacitors at 0.1 fF/µm of route,
+   marked lvs_ignore so that a later extraction replaces them. The oscillator moved from
+   790.5 to 789.6 MHz on band 8 (``vco_tb.spice``, tt).
+
+Pump reference checked at the hot end only
+   ``iref_tempco.spice`` swept 27 and 125 °C, but the range starts at −40 °C. It now sweeps
+   −40 °C too and reports the larger change: Icp·R1 moves −0.39 % at −40 °C and +0.62 % at
+   125 °C (tt), against −21 % and +29 % for the constant-gm leg.
+
+2f0 on vtune (open)
+   vtune carries 92 to 97 mVpp at 1.6 GHz and vctrl 13 to 14 mVpp (``vtune_ripple_tb.spice``,
+   tt, band 7). With linear 1.5 pF capacitors in place of the varactors the line drops to
+   7.6 mVpp, so it comes from the varactors' C–V curvature, not from the tank or the tail.
+   The 2f0 charge into the tuning node is half the square of the tank swing times the
+   derivative of the tank capacitance with vtune, and that derivative is what sets Kvco, so no
+   arrangement of the varactors removes it while keeping the tuning gain. At tt (28.6 MHz/V,
+   0.82 V tank peak) this predicts 0.8 mA at 1.6 GHz, which gives the measured 92 mVpp in
+   about 1.7 pF. 6 mVpp would need about 26 pF on vtune, and every picofarad there below
+   2 MHz costs loop margin. These were tried on the same bench and all miss the own row
+   ``vtune_2f0`` (6 mVpp): a 2f0 trap in the tail (88 to 91 mVpp), a 1 or 2 nH choke in the
+   centre tap (108 and 129 mVpp), a common-mode trap across the tank (73 mVpp, and the tank
+   3.7 % low), and a parallel LC between the filter and the varactors (51 to 236 mVpp,
+   because it resonates with the varactors' own capacitance).
+
+Re-solved filter and pump rang in the settling run (open)
+   The first filter (R1 18 kΩ, C1 56 pF, 150 to 375 µA) assumed 1 pF of varactor on vtune and
+   leaves 54° at tt. A re-solved set was drawn and simulated: R1 7.5 kΩ, C1 134 pF, and a pump
+   of 30 µA fingers, 411 µA to 1.2 mA in eight steps on icp[2:0]. With the old switches the
+   UP side fell to 832 µA at vctrl 1.3 V at ss on code 7 (29 % mismatch), so the steering
+   and dump switches and the detector's output drivers went to three times their width,
+   after which the mismatch was at most 2.4 % over 0.4 to 1.3 V on every code
+   (``cp_match_tb.spice``). The wider drivers put UP and UPB 42 ps apart, and the pump's
+   charge rose by 1.9 fC for each picosecond of skew near zero, three times Icp. The settling
+   run at tt (band 7, 28.6 MHz/V) then rang at ±25 % of the step for all 300 cycles on code 1
+   (527 µA). Pre-drivers at twice the width brought the slope to 1.75 times Icp, but the run
+   still rang at ±30 % with a period of about 14 cycles, while on code 0 (411 µA) it settled
+   with a 1.03 % tail and a −50.5 ps offset. A linear model gives 66° at code 1, and 56° with
+   the pump gain at 1.75 times Icp, so the ringing is not a plain lack of margin and its
+   cause is not found. The set also cost +43 fC a cycle of static charge and a reset pulse of
+   314 to 336 ps at tt. The first-cut filter and pump stay in the design, and the margin and
+   peaking rows stay open until the cause is known.
+
+Loop bench repairs, first attempt
+---------------------------------
+
+The loop bench was rebuilt once to measure its settling-run parameters at the corner and to
+start the transistor run from the resting state. That version is not in the design yet,
+because of the case below and its run time, and the findings it gave are kept here.
+
+Settling run fitted with a vtune load from another corner
+   The behavioural oscillator carries 1.74, 1.17 and 1.95 pF on vtune, a table measured only at
+   tt on band 8, and has no divider delay. Stepping vtune by 30 mV in the fit runs and
+   measuring the charge it takes gave 1.69 pF at 0.70 V and 1.28 pF at 1.00 V at tt, a mean of
+   1.48 pF. The divider delay traced from the tank through the buffer, the CML stage, the
+   converter and both CMOS stages is 1.22 ns at tt. No varactor lag was resolved (under
+   0.05 ns), because each varactor is tiny against its 4.05 pF coupling capacitor.
+
+vtune sampled at one tank phase read the wrong step
+   Sampled at each rising tank crossing, vtune rose by 26.2 mV for a 30 mV step, because the
+   shape of its 94 mVpp ripple at 2f0 moves with vtune. Means over whole oscillator cycles
+   give 29.9 mV.
+
+Start-up kick on vctrl (open)
+   Started at the resting offset of the settling run (−27.9 ps at its first cycle against
+   −27.5 ps), the transistor run still sees vctrl climb from 0.851 to 0.878 V before and at
+   the first reference edge, and the loop rings through the ten pre-step cycles (−28 to −55
+   to −21 ps). With bounds of 10 ps on the pre-step spread and 1 mV on the vctrl drift, the
+   run reads locked = 0 at tt (spread 33.8 ps, drift −4.8 mV), although count_ok, sign_ok and
+   held are 1 and the settling run settles (0.81 % of the step). lock_wide is high from 1 ns
+   on in the first alignment run, so the detector holds UP or DN from the start despite the
+   ``.ic`` on its flip-flops, while the pump current is still building up. That run also took
+   57 CPU-minutes at tt on a loaded machine, over its aim of 22.
+
+KLU did not pay
+   With ``.option klu`` the first alignment run at tt was no faster, and the divider's first
+   fb edges moved (5.92 and 16.01 ns against 10.92 ns), because the divider has no reset and
+   its power-up state follows the numerics. The benches keep the default solver.
