@@ -1,0 +1,128 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import loop  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+FC = 2e6
+KVCO = 20e6
+R1 = 10e3
+
+
+def ideal_net(pm_deg=60.0):
+    """A plain R1-C1 filter: every other part too small or too stiff to matter."""
+    wc = 2 * np.pi * FC
+    c1 = math.tan(math.radians(pm_deg)) / (wc * R1)
+    net = {"r1_ohm": R1, "c1_f": c1, "c2_f": 1e-20, "r3_ohm": 1e-3, "c3_f": 1e-20,
+           "cvtune_f": 1e-20, "rvar_ohm": 1e-6, "cvar_f": 1e-20}
+    icp = loop.NDIV * wc / (KVCO * R1 * math.sqrt(1 + 1 / math.tan(math.radians(pm_deg)) ** 2))
+    return net, icp
+
+
+def test_transimpedance_matches_hand_formula():
+    net = {"r1_ohm": 7.5e3, "c1_f": 134e-12, "c2_f": 0.3e-12, "r3_ohm": 2e3, "c3_f": 0.2e-12,
+           "cvtune_f": 1.6e-12, "rvar_ohm": 3.45e3, "cvar_f": 4.05e-12}
+    f = np.array([1e5, 2e6, 9e6, 50e6])
+    s = 2j * np.pi * f
+    z_bias = 1 / (1 / net["rvar_ohm"] + s * net["cvar_f"])
+    z_var = 1 / (s * net["cvtune_f"])
+    z_load = 1 / (s * net["c3_f"] + 1 / (z_var + z_bias))
+    z_ctrl = 1 / (s * net["c2_f"] + 1 / (net["r1_ohm"] + 1 / (s * net["c1_f"])) + 1 / (net["r3_ohm"] + z_load))
+    expected = z_ctrl * z_load / (net["r3_ohm"] + z_load) * z_var / (z_var + z_bias)
+    assert np.allclose(loop.filter_transimpedance(f, net), expected, rtol=1e-9)
+
+
+def test_known_second_order_loop():
+    net, icp = ideal_net(60.0)
+    result = loop.loop_figures(net, icp, KVCO, delay=0.0)
+    assert result["fc_hz"] == pytest.approx(FC, rel=0.005)
+    assert result["pm_deg"] == pytest.approx(60.0, abs=0.2)
+
+    # closed loop of the same loop, written out and sampled finely
+    f = np.logspace(5, 8, 200001)
+    s = 2j * np.pi * f
+    gain = icp * KVCO * (R1 + 1 / (s * net["c1_f"])) / (s * loop.NDIV)
+    peak = 20 * np.log10(np.abs(gain / (1 + gain)).max())
+    assert 0.5 < peak < 3
+    assert result["peaking_db"] == pytest.approx(peak, abs=0.01)
+
+
+def test_detector_delay_costs_margin():
+    net, icp = ideal_net(60.0)
+    result = loop.loop_figures(net, icp, KVCO, delay=5e-9)
+    assert result["pm_deg"] == pytest.approx(60.0 - 360 * FC * 5e-9, abs=0.2)
+    assert result["peaking_db"] > loop.loop_figures(net, icp, KVCO, delay=0.0)["peaking_db"]
+
+
+@pytest.mark.parametrize("kvco", [12e6, 34e6])
+def test_bandwidth_and_margin_follow_gain(kvco):
+    net, icp = ideal_net(60.0)
+    result = loop.loop_figures(net, icp, kvco, delay=0.0)
+    wz = 1 / (R1 * net["c1_f"])
+    # |G| = 1 for the R1-C1 loop: (K*R1/w)^2 * (1 + (wz/w)^2) = 1
+    k = icp * kvco / loop.NDIV
+    w2 = ((k * R1) ** 2 + math.sqrt((k * R1) ** 4 + 4 * (k * R1 * wz) ** 2)) / 2
+    wc = math.sqrt(w2)
+    assert result["fc_hz"] == pytest.approx(wc / (2 * np.pi), rel=0.005)
+    assert result["pm_deg"] == pytest.approx(math.degrees(math.atan(wc / wz)), abs=0.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_in_both_orders(order):
+    cases = [{"peaking_db": 0.4, "fc_hz": 2.4e6, "pm_deg": 66.0, "kvco": 34e6},
+             {"peaking_db": 1.3, "fc_hz": 1.6e6, "pm_deg": 58.0, "kvco": 12e6},
+             {"peaking_db": 0.7, "fc_hz": 2.0e6, "pm_deg": 63.0, "kvco": 20e6}][::order]
+    result = loop.worst(cases)
+    assert result["peaking"]["kvco"] == 12e6
+    assert result["margin"]["kvco"] == 12e6
+    assert result["fc_low"]["kvco"] == 12e6
+    assert result["fc_high"]["kvco"] == 34e6
+
+
+def test_worst_refuses_nan_and_empty():
+    with pytest.raises(loop.ModelError):
+        loop.worst([])
+    with pytest.raises(loop.ModelError):
+        loop.worst([{"peaking_db": math.nan, "fc_hz": 2e6, "pm_deg": 60.0}])
+
+
+def test_icp_table_holds_the_product():
+    table = [400e-6, 720e-6, 1200e-6]
+    assert loop.icp_for(34e6, table, 720e-6 * 20e6) == 400e-6
+    assert loop.icp_for(12e6, table, 720e-6 * 20e6) == 1200e-6
+    assert loop.icp_for(20e6, table[::-1], 720e-6 * 20e6) == 720e-6
+
+
+def test_no_crossing_fails():
+    net, icp = ideal_net(60.0)
+    with pytest.raises(loop.ModelError):
+        loop.loop_figures(net, icp * 1e-9, KVCO)
+
+
+def test_negative_part_fails():
+    net, icp = ideal_net(60.0)
+    net["c1_f"] = -net["c1_f"]
+    with pytest.raises(loop.ModelError):
+        loop.loop_figures(net, icp, KVCO)
+
+
+def test_read_params_good():
+    params = loop.read_params(os.path.join(CASES, "params_good.txt"), loop.FILTER)
+    assert params["r1_ohm"] == 7500
+    assert loop.series(params, "icp_a") == pytest.approx([360e-6, 540e-6, 720e-6, 720e-6])
+
+
+@pytest.mark.parametrize("name", ["params_garbled.txt", "params_missing.txt", "params_twice.txt"])
+def test_read_params_bad(name):
+    with pytest.raises(loop.ModelError):
+        loop.read_params(os.path.join(CASES, name), loop.FILTER)
+
+
+def test_command_fails_on_garbled_file():
+    assert loop.main(["--params", os.path.join(CASES, "params_garbled.txt")]) == 1
+    assert loop.main(["--params", os.path.join(CASES, "no_such_file.txt")]) == 1
