@@ -12,7 +12,7 @@ MODES := x5 fallback
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 BLOCK_BENCHES := $(sort $(patsubst benches/%_tb.spice,%,$(wildcard benches/*_tb.spice)))
-SIGNOFF_BENCHES := loop_x5 loop_fb iref_tempco ilfm_trim
+SIGNOFF_BENCHES := loop_x5 loop_fb iref_tempco ilfm_trim model
 
 # xschem needs a writable .xschem folder in HOME
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
@@ -68,7 +68,15 @@ test: netlist headers check
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-rtl budget layout datasheet:
+# model bench at the corner, then the phase-noise plots of its estimate
+MODEL_RUN = build/signoff/sopquint.sim.model/spec/model/$(CORNER)
+
+budget: deps pdk-check check-corner netlist headers
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(PYTHON) model/budget.py --params $(MODEL_RUN)/params.txt --noise $(MODEL_RUN)/noise.txt \
+	  --plot doc/img --tag $(CORNER) --title "model bench at $(CORNER), schematic"
+
+rtl layout datasheet:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it"; exit 2
 
 clean:

@@ -10,6 +10,8 @@ import numpy as np
 
 NDIV = 8
 FREF = 100e6
+# the icp table holds Icp*Kvco near 720 uA at 20 MHz/V
+ICP_KVCO = 720e-6 * 20e6
 FREQUENCIES = np.logspace(4, 9, 6001)
 
 
@@ -60,8 +62,11 @@ def series(params, stem):
 FILTER = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "cvtune_f", "rvar_ohm", "cvar_f")
 
 
-def filter_transimpedance(freq, net):
-    """Voltage across the varactors for a unit pump current into vctrl.
+NODES = {"vctrl": 0, "c1": 1, "vtune": 2, "gate": 3, "gnd": None}
+
+
+def filter_response(freq, net, into="vctrl", out_of="gnd"):
+    """Voltage across the varactors for a unit current from node out_of into node into.
 
     vctrl carries C2 and the R1-C1 branch, and R3 leads to vtune with C3. The
     varactors (cvtune) sit between vtune and their gate node, which has the bias
@@ -72,20 +77,35 @@ def filter_transimpedance(freq, net):
     for name in FILTER:
         if not net.get(name, 0) > 0:
             raise ModelError(f"{name} must be positive, got {net.get(name)}")
+    if into not in NODES or out_of not in NODES or into == out_of:
+        raise ModelError(f"cannot inject from {out_of} into {into}")
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    y_r1c1 = 1 / (net["r1_ohm"] + 1 / (s * net["c1_f"]))
-    g3 = 1 / net["r3_ohm"]
-    y_var = s * net["cvtune_f"]
-    admittance = np.zeros(s.shape + (3, 3), dtype=complex)
-    admittance[..., 0, 0] = s * net["c2_f"] + y_r1c1 + g3
-    admittance[..., 0, 1] = admittance[..., 1, 0] = -g3
-    admittance[..., 1, 1] = g3 + s * net["c3_f"] + y_var
-    admittance[..., 1, 2] = admittance[..., 2, 1] = -y_var
-    admittance[..., 2, 2] = y_var + 1 / net["rvar_ohm"] + s * net["cvar_f"]
-    current = np.zeros(s.shape + (3,), dtype=complex)
-    current[..., 0] = 1
+    admittance = np.zeros(s.shape + (4, 4), dtype=complex)
+
+    def branch(a, b, y):
+        admittance[..., a, a] += y
+        if b is not None:
+            admittance[..., b, b] += y
+            admittance[..., a, b] -= y
+            admittance[..., b, a] -= y
+
+    branch(0, None, s * net["c2_f"])
+    branch(0, 1, 1 / net["r1_ohm"] + 0 * s)
+    branch(1, None, s * net["c1_f"])
+    branch(0, 2, 1 / net["r3_ohm"] + 0 * s)
+    branch(2, None, s * net["c3_f"])
+    branch(2, 3, s * net["cvtune_f"])
+    branch(3, None, 1 / net["rvar_ohm"] + s * net["cvar_f"])
+    current = np.zeros(s.shape + (4,), dtype=complex)
+    current[..., NODES[into]] += 1
+    if NODES[out_of] is not None:
+        current[..., NODES[out_of]] -= 1
     volts = np.linalg.solve(admittance, current[..., None])[..., 0]
-    return volts[..., 1] - volts[..., 2]
+    return volts[..., 2] - volts[..., 3]
+
+
+def filter_transimpedance(freq, net):
+    return filter_response(freq, net)
 
 
 def open_loop(freq, net, icp, kvco, delay=0.5 / FREF, ndiv=NDIV):
@@ -213,9 +233,8 @@ def main(argv=None):
             net = {name: params[name] for name in FILTER}
             table = series(params, "icp_a")
             kvcos = series(params, "band_kvco_hz_v")
-            product = table[len(table) // 2] * 20e6
             for band, kvco in enumerate(kvcos):
-                icp = icp_for(kvco, table, product)
+                icp = icp_for(kvco, table, ICP_KVCO)
                 case = loop_figures(net, icp, kvco, 0.5 / params["fref_hz"])
                 print(f"band {band}: Kvco {kvco / 1e6:.1f} MHz/V, Icp {icp * 1e6:.0f} uA, "
                       f"{case['peaking_db']:.2f} dB, {case['fc_hz'] / 1e6:.2f} MHz, {case['pm_deg']:.1f} deg")

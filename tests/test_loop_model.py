@@ -6,7 +6,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
-import loop  # noqa: E402
+import budget  # noqa: E402
+
+loop = budget.loop
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 FC = 2e6

@@ -1,0 +1,249 @@
+import importlib.util
+import math
+import os
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+CASES = os.path.join(HERE, "cases")
+_spec = importlib.util.spec_from_file_location("model_bench", os.path.join(HERE, "..", "benches", "model.py"))
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+
+def test_results_parsed():
+    values = bench.parse_results("x\nresult vmid 0.85\nresult gs_low 4.98E-04\n")
+    assert values == {"vmid": 0.85, "gs_low": 4.98e-4}
+
+
+@pytest.mark.parametrize("text", ["result vmid\n", "result vmid abc\n", "result vmid 1\nresult vmid 2\n",
+                                  "result vmid nan\n"])
+def test_garbled_results_fail(text):
+    with pytest.raises(bench.BenchError):
+        bench.parse_results(text)
+
+
+def test_missing_result_fails():
+    with pytest.raises(bench.BenchError):
+        bench.need({"a": 1.0}, ["a", "b"])
+
+
+def test_reports_expand():
+    text = bench.expand_reports("op\nreport gain mag(v(a,b))\nnoise v(a) v1 dec 1 1 10")
+    assert text.splitlines() == ["op", "let report_gain = mag(v(a,b))", "echo result gain $&report_gain",
+                                 "destroy all", "noise v(a) v1 dec 1 1 10"]
+    with pytest.raises(bench.BenchError):
+        bench.expand_reports("report gain")
+
+
+def test_subckt_ports_with_continuation():
+    ports = bench.subckt_ports(os.path.join(CASES, "cp_ports.spice"), "cp")
+    assert [port for port in ports if port.startswith("icp") and port != "icp"] == ["icp0", "icp1", "icp2"]
+    with pytest.raises(bench.BenchError):
+        bench.subckt_ports(os.path.join(CASES, "cp_ports.spice"), "pfd")
+
+
+def test_environment_needs_every_variable(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, "1")
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(bench.BenchError):
+        bench.environment()
+
+
+def admittance(f, r1, c1, c2, r3, c3, short):
+    s = 2j * math.pi * f
+    y = s * c2 + 1 / (r1 + 1 / (s * c1))
+    return y + (1 / r3 if short else 1 / (r3 + 1 / (s * c3)))
+
+
+def test_filter_elements_known_answer():
+    values = (7.5e3, 134e-12, 0.3e-12, 2e3, 0.2e-12)
+    low_s = admittance(1e3, *values, True)
+    low_o = admittance(1e3, *values, False)
+    high_s = admittance(100e6, *values, True)
+    found = bench.filter_elements(low_s.real, low_s.imag, low_o.imag, high_s.real, high_s.imag)
+    for name, value in zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), values):
+        assert found[name] == pytest.approx(value, rel=0.02), name
+
+
+def test_filter_elements_refuse_wrong_sign():
+    with pytest.raises(bench.BenchError):
+        bench.filter_elements(5e-4, -3.5e-7, 3.6e-7, 5.5e-4, 2e-4)
+
+
+def lorentz(f, f0, q, peak):
+    return peak / np.sqrt(1 + (2 * q * (f - f0) / f0) ** 2)
+
+
+def test_peak_and_q_known_answer():
+    f = np.linspace(3e9, 5e9, 2001)
+    found = bench.peak_and_q(f, lorentz(f, 4.1e9, 12.0, 300.0))
+    assert found["f"] == pytest.approx(4.1e9, rel=1e-3)
+    assert found["q"] == pytest.approx(12.0, rel=0.02)
+    assert found["peak"] == pytest.approx(300.0, rel=1e-3)
+
+
+def test_peak_at_sweep_end_fails():
+    f = np.linspace(3e9, 5e9, 2001)
+    with pytest.raises(bench.BenchError):
+        bench.peak_and_q(f, lorentz(f, 5.3e9, 12.0, 300.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ilo_figures_known_answer(order):
+    trims = [4.4e9, 4.25e9, 4.02e9, 3.8e9][::order] + [3.7e9] * 4
+    resonance = {}
+    for code, f in enumerate(trims):
+        resonance[(1, code)] = {"f": f, "q": 20.0, "peak": 400.0}
+        resonance[(0, code)] = {"f": f * 1.01, "q": 10.0, "peak": 200.0}
+    found = bench.ilo_figures(resonance)
+    assert trims[found["code"]] == 4.02e9
+    assert found["gain"] == pytest.approx(0.5)
+    assert found["eta"] == pytest.approx(1.0)
+    assert found["q"] == pytest.approx(10.0)
+
+
+def test_ilo_above_unity_fails():
+    resonance = {(enable, code): {"f": 4e9, "q": 10.0, "peak": 100.0 if enable else 200.0}
+                 for enable in (0, 1) for code in range(8)}
+    with pytest.raises(bench.BenchError):
+        bench.ilo_figures(resonance)
+
+
+def test_lock_window_midpoint():
+    widths = [0.6e-9, 0.8e-9, 1.0e-9, 1.2e-9, 1.4e-9]
+    assert bench.lock_window(widths, [False, False, True, True, True]) == pytest.approx(0.9e-9)
+
+
+@pytest.mark.parametrize("flags", [[False] * 5, [True] * 5, [False, True, False, True, True]])
+def test_lock_window_refuses(flags):
+    with pytest.raises(bench.BenchError):
+        bench.lock_window([0.6e-9, 0.8e-9, 1.0e-9, 1.2e-9, 1.4e-9], flags)
+
+
+def test_band_table_and_choice():
+    low = [760e6, 790e6, 820e6]
+    high = [770e6, 802e6, 828e6]
+    table = bench.band_table(low, high, 0.65, 1.05, 0.85)
+    assert table[1][0] == pytest.approx(796e6)
+    assert table[1][1] == pytest.approx(30e6)
+    assert bench.pick_band(table) == 1
+    assert bench.pick_band(table[::-1]) == 1
+    with pytest.raises(bench.BenchError):
+        bench.band_table([800e6], [790e6], 0.65, 1.05, 0.85)
+
+
+def test_usable_bands():
+    table = [(700e6, 20e6), (781e6, 20e6), (800e6, 20e6), (829e6, 20e6), (900e6, 20e6)]
+    assert bench.usable_bands(table) == [1, 2, 3]
+    with pytest.raises(bench.BenchError):
+        bench.usable_bands([(600e6, 20e6)])
+
+
+def tank_with_kicks(period, kicks, shifts, stop):
+    t = np.arange(0, stop, period / 400)
+    phase = 2 * math.pi * t / period
+    for at, shift in zip(kicks, shifts):
+        phase += np.where(t > at, shift, 0.0)
+    return t, np.sin(phase)
+
+
+def test_sensitivity_known_answer():
+    period = 1.25e-9
+    kicks = bench.kick_times(period, count=8, start=6e-9)
+    truth = [0.02 * math.cos(2 * math.pi * k / 8) + 0.005 for k in range(8)]
+    t, tank = tank_with_kicks(period, kicks, truth, kicks[-1] + 10 * period)
+    phases, shifts = bench.sensitivity(t, tank, kicks, 1e-13, period)
+    # each kick lands a further eighth of a cycle along, moved by the kicks before it
+    expected = [(2 * math.pi * (at / period) + sum(truth[:k])) % (2 * math.pi) for k, at in enumerate(kicks)]
+    order = np.argsort(expected)
+    assert phases == pytest.approx(np.array(expected)[order], abs=0.01)
+    assert shifts * 1e-13 == pytest.approx(np.array(truth)[order], abs=2e-4)
+
+
+def test_oscillator_noise_constant_function():
+    phases = np.linspace(0, 2 * math.pi, 20, endpoint=False)
+    shifts = np.full(20, 2e9)
+    points = [(2 * math.pi * k / 8, 0.0, 0.0) for k in range(8)]
+    white, corner = 1e-22, 300e3
+    density = [(white * (1 + corner / 1e5), white * (1 + corner / 1e7), white)] * 8
+    found = bench.oscillator_noise(phases, shifts, points, density)
+    expected = 2 * 2 * 2e9 ** 2 * white / (8 * math.pi ** 2 * 1e12)
+    assert found["vco_sphi_1mhz"] == pytest.approx(expected, rel=1e-6)
+    assert found["vco_corner_hz"] == pytest.approx(corner * (1 - 0.01), rel=1e-3)
+
+
+def test_oscillator_noise_refuses_zero_density():
+    points = [(2 * math.pi * k / 8, 0.0, 0.0) for k in range(8)]
+    with pytest.raises(bench.BenchError):
+        bench.oscillator_noise(np.linspace(0, 6, 20), np.ones(20), points, [(0.0, 0.0, 0.0)] * 8)
+
+
+def test_edge_sphi_known_answer():
+    # 1 mV rms on a 1 V/ns edge is 1 ps, two edges a cycle at 800 MHz
+    expected = (2 * math.pi * 800e6) ** 2 * 1e-24 / 800e6
+    assert bench.edge_sphi(1e-3, 1e9, 800e6) == pytest.approx(expected)
+
+
+def test_harmonic_known_answer():
+    t = np.linspace(0, 6e-9, 60001)
+    signal = 0.3 * np.sin(2 * math.pi * 4e9 * t + 0.4) + 0.8 * np.sin(2 * math.pi * 800e6 * t)
+    assert bench.harmonic(t, signal, 4e9, 1e-9, 6e-9) == pytest.approx(0.3, rel=0.01)
+    assert bench.harmonic(t, signal, 800e6, 1e-9, 6e-9) == pytest.approx(0.8, rel=0.01)
+
+
+def test_varactor_network_known_answer():
+    f0, step, share, tau = 800e6, 0.8e6, 0.8, 10e-9
+    t = np.arange(0, 100e-9, 2e-12)
+    rise = np.where(t > 25e-9, step * (1 - (1 - share) * np.exp(-(t - 25e-9) / tau)), 0.0)
+    phase = 2 * math.pi * np.cumsum(f0 + rise) * 2e-12
+    found = bench.varactor_network(t, np.sin(phase), 25e-9, 90e-9, 1.5e-12)
+    assert found["fast_share"] == pytest.approx(share, abs=0.03)
+    assert found["cvar_f"] == pytest.approx(1.5e-12 * share / (1 - share), rel=0.2)
+    assert found["rvar_ohm"] * (found["cvar_f"] + 1.5e-12) == pytest.approx(tau, rel=0.35)
+
+
+def test_varactor_network_refuses_falling_step():
+    t = np.arange(0, 100e-9, 2e-12)
+    phase = 2 * math.pi * np.cumsum(800e6 - np.where(t > 25e-9, 0.8e6, 0.0)) * 2e-12
+    with pytest.raises(bench.BenchError):
+        bench.varactor_network(t, np.sin(phase), 25e-9, 90e-9, 1.5e-12)
+
+
+def spur_params():
+    return {"fref_hz": 100e6, "r1_ohm": 7.5e3, "c1_f": 134e-12, "c2_f": 0.3e-12, "r3_ohm": 2e3, "c3_f": 0.2e-12,
+            "cvtune_f": 1.5e-12, "rvar_ohm": 3.45e3, "cvar_f": 4.05e-12}
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_spur_known_answer(sign):
+    params = spur_params()
+    icp, mismatch, reset, kvco = 720e-6, sign * 0.04, 250e-12, 25e6
+    w = 2 * math.pi * 100e6
+    up, dn = icp * (1 + mismatch / 2), icp * (1 - mismatch / 2)
+    t_up = reset * dn / up
+    phasor = (up * (1 - np.exp(-1j * w * t_up)) - dn * (1 - np.exp(-1j * w * reset))) / (1j * w)
+    volts = 2 * 100e6 * abs(phasor) * abs(bench.loop.filter_response(np.array([100e6]), params)[0])
+    expected = 20 * math.log10(kvco * volts / 200e6)
+    at_osc, at_out = bench.spur(params, icp, mismatch, reset, kvco, 100e6)
+    assert at_osc == pytest.approx(expected, abs=0.05)
+    assert at_out - at_osc == pytest.approx(13.98 - 3.01, abs=0.02)
+
+
+def test_lock_times_worst(monkeypatch, tmp_path):
+    runner = os.path.join(CASES, "fake_runner.py")
+    monkeypatch.setenv("FAKE_RUNNER", "normal")
+    found = bench.lock_times("unused", str(tmp_path), runner)
+    assert found == {"x5": pytest.approx(16.5), "fallback": pytest.approx(11.5)}
+    monkeypatch.setenv("FAKE_RUNNER", "reversed")
+    found = bench.lock_times("unused", str(tmp_path), runner)
+    assert found == {"x5": pytest.approx(16.5), "fallback": pytest.approx(11.5)}
+
+
+@pytest.mark.parametrize("how", ["fail", "garbled"])
+def test_lock_times_refuse(monkeypatch, tmp_path, how):
+    monkeypatch.setenv("FAKE_RUNNER", how)
+    with pytest.raises(bench.BenchError):
+        bench.lock_times("unused", str(tmp_path), os.path.join(CASES, "fake_runner.py"))
