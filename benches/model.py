@@ -22,7 +22,7 @@ loop = budget.loop
 FREF = 100e6
 NDIV = 8
 HIERARCHY = ["spice/coils.spice", "spice/osc_core.spice", "spice/mult_core.spice"]
-VTUNE_SPAN = 0.2
+VTUNE_SPAN = 0.15
 START_TIME = 15e-9
 KICKS = 20
 KICK_CYCLES = 10
@@ -267,7 +267,7 @@ iac tankn tankp dc 0 ac 1
         for code in range(8):
             for bit in range(3):
                 control.append(f"alter vlg_trim{bit} dc={level(env, (code >> bit) & 1):.4f}")
-            control.append("ac lin 801 3.0e9 5.0e9")
+            control.append("ac lin 1401 2.5e9 6.0e9")
             control.append(f"wrdata tank_{enable}_{code}.txt v(tankp,tankn)")
     control.append(f"alter vlg_en dc={vdd:.4f}")
     control += ["noise v(tankp,tankn) vinp lin 2 3.99e9 4e9", "setplot noise1",
@@ -280,13 +280,25 @@ iac tankn tankp dc 0 ac 1
     resonance = {}
     for enable in (1, 0):
         for code in range(8):
-            data = loopmeas.read_table(run.path(f"tank_{enable}_{code}.txt"))
-            f = data["frequency"] if "frequency" in data else data["time"]
-            magnitude = np.hypot(data["v(tankp,tankn)"], data.get("v(tankp,tankn)#imag", 0 * f))
-            resonance[(enable, code)] = peak_and_q(f, magnitude)
+            f, response = read_ac(run.path(f"tank_{enable}_{code}.txt"))
+            resonance[(enable, code)] = peak_and_q(f, np.abs(response))
     ilo_noise, fpg_input, out_x5, out_fb = need(values, ["ilo_noise", "fpg_input", "out_x5", "out_fallback"],
                                                 "ilo_ac")
     return resonance, ilo_noise, fpg_input, {"x5": out_x5 ** 2, "fallback": out_fb ** 2}
+
+
+def read_ac(path):
+    """Frequency and one complex vector from a wrdata table, which names the real and the
+    imaginary column alike."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            data = np.array([line.split() for line in handle if line.strip()], dtype=float)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    if header[:1] != ["frequency"] or data.ndim != 2 or data.shape[1] != 3 or data.shape[0] < 3:
+        raise BenchError(f"{path} is not a frequency column and one complex vector")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
 def peak_and_q(freq, magnitude):
@@ -323,8 +335,9 @@ def ilo_figures(resonance):
     if not 0 < gain < 1:
         raise BenchError(f"ILO loop gain {gain:.3f} at trim code {code} is outside 0 to 1")
     q_own = on["q"] * (1 - gain)
+    largest = max(1 - resonance[(0, index)]["peak"] / resonance[(1, index)]["peak"] for index in range(8))
     return {"trims": trims, "code": code, "gain": gain, "q": q_own, "eta": (1 - gain) / gain,
-            "q_on": on["q"], "z_on": on["peak"]}
+            "q_on": on["q"], "z_on": on["peak"], "gain_max": largest}
 
 
 # Pump and detector
@@ -538,26 +551,31 @@ def bands(run, env, load, vmid):
 
     The bank's switch nodes are biased through 37 kohm, about 11 ns with their MIM, so
     a band change inside one run would still be settling. The oscillator follows a vtune
-    step within a cycle, so each run steps vtune once.
+    step within a cycle, so each run visits the low point, the high point and the low
+    point again, and the mean of the two low readings removes the drift of the amplitude
+    still settling after start-up. vtune is driven through 2 kohm like R3.
     """
     low, high = vmid - VTUNE_SPAN, vmid + VTUNE_SPAN
-    step_at, stop = 18e-9, 27e-9
-    source = (f"vtune vtsrc 0 pwl(0 {low:.4f} {step_at:.4e} {low:.4f} {step_at + 50e-12:.4e} {high:.4f})\n"
-              f"rtune vtsrc vtune 100")
+    edges = (12e-9, 17.5e-9, 23.5e-9, 30e-9)
+    points = [(0.0, low), (edges[1], low), (edges[1] + 50e-12, high), (edges[2], high), (edges[2] + 50e-12, low)]
+    source = ("vtune vtsrc 0 pwl(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in points) + ")\n"
+              "rtune vtsrc vtune 2k")
     body = light_oscillator(env, load, source, band_codes(0))
     control = []
     for band in range(16):
         for bit in range(4):
             control.append(f"alter vlg_band{bit} dc={level(env, (band >> bit) & 1):.4f}")
-        control += [f"tran 2p {stop:.4e} 0 10p", f"wrdata band_{band}.txt v(tankp) v(tankn)", "destroy all"]
+        control += [f"tran 2p {edges[3]:.4e} 0 10p", f"wrdata band_{band}.txt v(tankp) v(tankn)", "destroy all"]
     run.run("bands", body, "\n".join(control))
-    points = []
+    found = []
     for band in range(16):
         data = loopmeas.read_table(run.path(f"band_{band}.txt"))
         tank = data["v(tankp)"] - data["v(tankn)"]
-        points.append((loopmeas.frequency(data["time"], tank, 12e-9, step_at),
-                       loopmeas.frequency(data["time"], tank, step_at + 2.5e-9, stop)))
-    return points, low, high
+        first = loopmeas.frequency(data["time"], tank, edges[0], edges[1])
+        middle = loopmeas.frequency(data["time"], tank, edges[1] + 1e-9, edges[2])
+        last = loopmeas.frequency(data["time"], tank, edges[2] + 1e-9, edges[3])
+        found.append(((first + last) / 2, middle))
+    return found, low, high
 
 
 def band_table(low, high, v_low, v_high, vmid):
@@ -917,7 +935,7 @@ def loop_cases(params, table, usable):
     cases = []
     for band in usable:
         kvco = table[band][1]
-        icp = loop.icp_for(kvco, currents, loop.ICP_KVCO)
+        icp = loop.icp_for(kvco, currents, loop.nominal_product(currents))
         case = loop.loop_figures(net, icp, kvco, 0.5 / params["fref_hz"])
         case.update({"band": band, "kvco": kvco, "icp": icp, "code": currents.index(icp)})
         cases.append(case)
@@ -1146,6 +1164,7 @@ def main():
     print(f"spur4g_dbc = {spur_out:.2f}")
     print(f"kvco_mhz_per_v = {preset['kvco'] / 1e6:.3f}")
     print(f"ilo_loop_gain = {ilo['gain']:.4f}")
+    print(f"ilo_loop_gain_max = {ilo['gain_max']:.4f}")
     if lock is not None:
         print(f"lock_x5_us = {lock['x5']:.3f}")
         print(f"lock_fb_us = {lock['fallback']:.3f}")

@@ -183,3 +183,25 @@ Start-up inside the offset window
    not counted, and the tails are 7 to 8 % at tt and ff and 15 % at ss (``loop_x5`` and
    ``loop_fb``, transistor runs).
 
+
+Model bench
+-----------
+
+Band sweep read the wrong bands
+   The first oscillator run stepped the band code every 10 ns in one transient and read
+   bands 0, 2, 4 and 8 at the same 871 MHz at tt. Each bank switch node is biased through a
+   37 kΩ res_high_po against its 0.31 pF MIM, about 11 ns, so the bank had not switched
+   when the frequency was read. The bench now starts every band from its own operating
+   point, and the bands fall monotonically from 871 to 729 MHz at tt. Note that a band step
+   in the circuit takes about 50 ns to settle, which the band search's 20-cycle wait covers.
+
+AC tank response read from the wrong column
+   ngspice's ``wrdata`` names the real and the imaginary column of a complex vector alike,
+   so a table reader keyed by name kept the imaginary part. Its magnitude peaks half a
+   bandwidth off resonance, and the ILO trim table came out 1 to 3 % high. The bench reads
+   AC tables by position (``read_ac``).
+
+Slow start at ss
+   With a 1 mV kick the slowest band at ss still grew at 20 ns and gave only two crossings
+   in a 4 ns window. The light oscillator deck kicks the tank by 10 mV and reads each
+   vtune point over 6 ns.

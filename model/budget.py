@@ -186,7 +186,7 @@ def default_codes(params):
     currents = loop.series(params, "icp_a")
     trims = loop.series(params, "trim_f_hz")
     band = int(np.argmin([abs(f - loop.NDIV * params["fref_hz"]) for f in bands]))
-    icp = loop.icp_for(kvcos[band], currents, loop.ICP_KVCO)
+    icp = loop.icp_for(kvcos[band], currents, loop.nominal_product(currents))
     trim = int(np.argmin([abs(f - MULTIPLY * loop.NDIV * params["fref_hz"]) for f in trims]))
     return band, currents.index(icp), trim
 

@@ -10,8 +10,6 @@ import numpy as np
 
 NDIV = 8
 FREF = 100e6
-# the icp table holds Icp*Kvco near 720 uA at 20 MHz/V
-ICP_KVCO = 720e-6 * 20e6
 FREQUENCIES = np.logspace(4, 9, 6001)
 
 
@@ -166,6 +164,17 @@ def worst(cases):
     }
 
 
+def nominal_product(currents):
+    """Icp*Kvco that the icp table holds: the middle code's current at 20 MHz/V.
+
+    Codes that the pump does not have repeat its last current, so they are dropped first.
+    """
+    distinct = list(dict.fromkeys(currents))
+    if not distinct:
+        raise ModelError("empty icp table")
+    return distinct[len(distinct) // 2] * 20e6
+
+
 def icp_for(kvco, table, product):
     """The table current whose product with kvco is nearest the target, on a log scale."""
     if not table:
@@ -234,7 +243,7 @@ def main(argv=None):
             table = series(params, "icp_a")
             kvcos = series(params, "band_kvco_hz_v")
             for band, kvco in enumerate(kvcos):
-                icp = icp_for(kvco, table, ICP_KVCO)
+                icp = icp_for(kvco, table, nominal_product(table))
                 case = loop_figures(net, icp, kvco, 0.5 / params["fref_hz"])
                 print(f"band {band}: Kvco {kvco / 1e6:.1f} MHz/V, Icp {icp * 1e6:.0f} uA, "
                       f"{case['peaking_db']:.2f} dB, {case['fc_hz'] / 1e6:.2f} MHz, {case['pm_deg']:.1f} deg")

@@ -128,3 +128,11 @@ def test_read_params_bad(name):
 def test_command_fails_on_garbled_file():
     assert loop.main(["--params", os.path.join(CASES, "params_garbled.txt")]) == 1
     assert loop.main(["--params", os.path.join(CASES, "no_such_file.txt")]) == 1
+
+
+def test_nominal_product_skips_repeated_codes():
+    table = [150e-6, 225e-6, 300e-6, 375e-6, 375e-6, 375e-6, 375e-6, 375e-6]
+    assert loop.nominal_product(table) == pytest.approx(300e-6 * 20e6)
+    assert loop.nominal_product([400e-6, 720e-6, 1000e-6]) == pytest.approx(720e-6 * 20e6)
+    with pytest.raises(loop.ModelError):
+        loop.nominal_product([])

@@ -100,6 +100,7 @@ def test_ilo_figures_known_answer(order):
         resonance[(0, code)] = {"f": f * 1.01, "q": 10.0, "peak": 200.0}
     found = bench.ilo_figures(resonance)
     assert trims[found["code"]] == 4.02e9
+    assert found["gain_max"] == pytest.approx(0.5)
     assert found["gain"] == pytest.approx(0.5)
     assert found["eta"] == pytest.approx(1.0)
     assert found["q"] == pytest.approx(10.0)
@@ -247,3 +248,21 @@ def test_lock_times_refuse(monkeypatch, tmp_path, how):
     monkeypatch.setenv("FAKE_RUNNER", how)
     with pytest.raises(bench.BenchError):
         bench.lock_times("unused", str(tmp_path), os.path.join(CASES, "fake_runner.py"))
+
+
+def test_read_ac_complex_columns(tmp_path):
+    path = tmp_path / "tank.txt"
+    path.write_text(" frequency v(a) v(a)\n 1e9 3.0 4.0\n 2e9 0.0 -2.0\n 3e9 1.0 0.0\n")
+    f, response = bench.read_ac(str(path))
+    assert f.tolist() == [1e9, 2e9, 3e9]
+    assert np.abs(response).tolist() == [5.0, 2.0, 1.0]
+
+
+@pytest.mark.parametrize("text", [" frequency v(a)\n 1e9 3.0\n 2e9 1.0\n 3e9 1.0\n",
+                                  " time v(a) v(a)\n 1e9 3.0 4.0\n 2e9 0.0 -2.0\n 3e9 1.0 0.0\n",
+                                  " frequency v(a) v(a)\n 1e9 3.0 x\n 2e9 0.0 -2.0\n 3e9 1.0 0.0\n"])
+def test_read_ac_refuses(tmp_path, text):
+    path = tmp_path / "tank.txt"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.read_ac(str(path))
