@@ -550,14 +550,14 @@ def bands(run, env, load, vmid):
     """Frequency of all 16 bands at two vtune points, a fresh start for each band.
 
     The bank's switch nodes are biased through 37 kohm, about 11 ns with their MIM, so
-    a band change inside one run would still be settling. The oscillator follows a vtune
-    step within a cycle, so each run visits the low point, the high point and the low
-    point again, and the mean of the two low readings removes the drift of the amplitude
-    still settling after start-up. vtune is driven through 2 kohm like R3.
+    a band change inside one run would still be settling. Each run reads the low point
+    once the amplitude has nearly settled, steps vtune, waits 8 ns for the varactor bias
+    to follow (it lags by several ns at ss), and reads the high point. vtune is driven
+    through 2 kohm like R3.
     """
     low, high = vmid - VTUNE_SPAN, vmid + VTUNE_SPAN
-    edges = (12e-9, 17.5e-9, 23.5e-9, 30e-9)
-    points = [(0.0, low), (edges[1], low), (edges[1] + 50e-12, high), (edges[2], high), (edges[2] + 50e-12, low)]
+    edges = (15e-9, 19e-9, 27e-9, 32e-9)
+    points = [(0.0, low), (edges[1], low), (edges[1] + 50e-12, high)]
     source = ("vtune vtsrc 0 pwl(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in points) + ")\n"
               "rtune vtsrc vtune 2k")
     body = light_oscillator(env, load, source, band_codes(0))
@@ -571,10 +571,8 @@ def bands(run, env, load, vmid):
     for band in range(16):
         data = loopmeas.read_table(run.path(f"band_{band}.txt"))
         tank = data["v(tankp)"] - data["v(tankn)"]
-        first = loopmeas.frequency(data["time"], tank, edges[0], edges[1])
-        middle = loopmeas.frequency(data["time"], tank, edges[1] + 1e-9, edges[2])
-        last = loopmeas.frequency(data["time"], tank, edges[2] + 1e-9, edges[3])
-        found.append(((first + last) / 2, middle))
+        found.append((loopmeas.frequency(data["time"], tank, edges[0], edges[1]),
+                      loopmeas.frequency(data["time"], tank, edges[2], edges[3])))
     return found, low, high
 
 
@@ -916,7 +914,7 @@ xpk inp inn 0 thr0 thr1 thr2 en nbias pk_hi vdd 0 pkdet
     for code in range(8):
         for bit in range(3):
             control.append(f"alter vlg_thr{bit} dc={level(env, (code >> bit) & 1):.4f}")
-        control += ["dc vd 0 1.2 0.002", "let margin = v(xpk.vth) - v(xpk.rep)",
+        control += ["dc vd 0 0.3 0.002", "let margin = v(xpk.vth) - v(xpk.rep)",
                     f"meas dc trip{code} when margin=0 cross=1",
                     f"report thr_{code} trip{code}", "destroy all"]
     values = run.run("pkdet", body, "\n".join(control))

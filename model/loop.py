@@ -190,6 +190,9 @@ TODAY = {"r1_ohm": 18e3, "c1_f": 56e-12, "c2_f": 0.3e-12, "r3_ohm": 2e3, "c3_f":
 RESOLVED = {"r1_ohm": 7.5e3, "c1_f": 134e-12, "c2_f": 0.3e-12, "r3_ohm": 2e3, "c3_f": 0.2e-12,
             "rvar_ohm": 3.45e3, "cvar_f": 4.05e-12,
             "icp_table": [720e-6 * 1.16 ** k for k in range(-3, 5)], "icp_nominal": 720e-6}
+# a lower zero for more margin: R1 6.0 kohm and C1 190 pF with 850 uA
+LOWER_ZERO = dict(RESOLVED, r1_ohm=6.0e3, c1_f=190e-12, icp_table=[850e-6 * 1.16 ** k for k in range(-3, 5)],
+                  icp_nominal=850e-6)
 
 
 def spread_cases(design, kvcos=(12e6, 16e6, 20e6, 24e6, 28e6, 34e6), loads=(1.2e-12, 1.6e-12, 2.0e-12),
@@ -236,7 +239,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.study:
-            study({"first schematic": TODAY, "re-solved": RESOLVED})
+            study({"first schematic": TODAY, "re-solved": RESOLVED, "lower zero": LOWER_ZERO})
         if args.params:
             params = read_params(args.params, FILTER + ("fref_hz",))
             net = {name: params[name] for name in FILTER}

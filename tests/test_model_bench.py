@@ -266,3 +266,4 @@ def test_read_ac_refuses(tmp_path, text):
     path.write_text(text)
     with pytest.raises(bench.BenchError):
         bench.read_ac(str(path))
+
