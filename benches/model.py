@@ -236,7 +236,7 @@ vin vctrl 0 0.85
 xwin vctrl vdd nbias vlow vhigh vdd 0 vwin
 cl_low vlow 0 5f
 cl_high vhigh 0 5f"""
-    control = f"""dc vin 0.2 1.5 0.002
+    control = f"""dc vin 0.2 1.5 0.005
 meas dc low when v(vlow)={vdd / 2} fall=1
 meas dc high when v(vhigh)={vdd / 2} rise=1
 report vwin_low low
@@ -556,7 +556,7 @@ def bands(run, env, load, vmid):
     through 2 kohm like R3.
     """
     low, high = vmid - VTUNE_SPAN, vmid + VTUNE_SPAN
-    edges = (15e-9, 19e-9, 27e-9, 32e-9)
+    edges = (13.5e-9, 19e-9, 27e-9, 32e-9)
     points = [(0.0, low), (edges[1], low), (edges[1] + 50e-12, high)]
     source = ("vtune vtsrc 0 pwl(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in points) + ")\n"
               "rtune vtsrc vtune 2k")
@@ -657,7 +657,8 @@ def varactor_network(t, tank, t_step, stop, load):
     shift = np.array(shift)
     x = starts + 1.25e-9 - t_step
     best = None
-    for tau in np.geomspace(0.5e-9, 100e-9, 200):
+    # a lag shorter than the 2.5 ns windows cannot be told from a jump, so it reads as none
+    for tau in np.geomspace(2e-9, 100e-9, 200):
         basis = np.column_stack([np.ones_like(x), -np.exp(-x / tau)])
         coef = np.linalg.lstsq(basis, shift, rcond=None)[0]
         error = float(np.sum((basis @ coef - shift) ** 2))
@@ -914,7 +915,7 @@ xpk inp inn 0 thr0 thr1 thr2 en nbias pk_hi vdd 0 pkdet
     for code in range(8):
         for bit in range(3):
             control.append(f"alter vlg_thr{bit} dc={level(env, (code >> bit) & 1):.4f}")
-        control += ["dc vd 0 0.3 0.002", "let margin = v(xpk.vth) - v(xpk.rep)",
+        control += ["dc vd 0 0.3 0.005", "let margin = v(xpk.vth) - v(xpk.rep)",
                     f"meas dc trip{code} when margin=0 cross=1",
                     f"report thr_{code} trip{code}", "destroy all"]
     values = run.run("pkdet", body, "\n".join(control))

@@ -205,3 +205,11 @@ Slow start at ss
    With a 1 mV kick the slowest band at ss still grew at 20 ns and gave only two crossings
    in a 4 ns window. The light oscillator deck kicks the tank by 10 mV and reads each
    vtune point over 6 ns.
+
+Oscillator gain read during start-up
+   The oscillator's frequency follows its amplitude, which is still growing 12 ns after
+   start-up (780 to 793 MHz between 4 and 12 ns on band 7 at tt). The first band runs read
+   the low vtune point during that rise and gave 30 to 36 MHz/V at tt. The varactor bias also
+   lags a vtune step by several ns at ss, so a reading 2 ns after the step gave 15 to 18 MHz/V
+   there. Each band run now reads the low point from 13.5 ns and the high point 8 ns after the
+   step.

@@ -267,3 +267,51 @@ def test_read_ac_refuses(tmp_path, text):
     with pytest.raises(bench.BenchError):
         bench.read_ac(str(path))
 
+
+
+DETECTOR_ERRORS = [0, 0, -40e-12, 40e-12, 0]
+DETECTOR_WIDTHS = [0.6e-9 + 0.2e-9 * k for k in range(9)]
+
+
+def detector_data(offset, reset, window):
+    """A pump whose net charge is 1 fC per ps of fb lag, zero at the given offset."""
+    period, first, vdd = 10e-9, 5e-9, 1.8
+    plan = DETECTOR_ERRORS + [value for width in DETECTOR_WIDTHS for value in (width, 0.0)]
+    t = np.arange(0, first + len(plan) * period, 5e-12)
+    current = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    wide = np.zeros_like(t)
+    for cycle, error in enumerate(plan):
+        edge = first + cycle * period
+        # fb late means a longer UP pulse: charge into vctrl, which the held source takes
+        charge = -1e-15 * (error - offset) / 1e-12
+        current += np.where((t >= edge) & (t < edge + 1e-9), -charge / 1e-9, 0.0)
+        dn += np.where((t >= edge) & (t < edge + reset), vdd, 0.0)
+        if error >= window:
+            wide += np.where((t >= edge + 2e-9) & (t < edge + period - 1e-9), vdd, 0.0)
+    return {"time": t, "i(vhold)": current, "v(dn)": dn, "v(lock_wide)": wide}
+
+
+def detector_figures(data):
+    return bench.detector_figures(data, 1.8, 5e-9, 10e-9, DETECTOR_ERRORS, DETECTOR_WIDTHS)
+
+
+def test_detector_figures_known_answer():
+    found = detector_figures(detector_data(-15e-12, 230e-12, 1.15e-9))
+    assert found["pfd_offset_s"] == pytest.approx(-15e-12, abs=0.5e-12)
+    assert found["pfd_reset_s"] == pytest.approx(230e-12, abs=10e-12)
+    assert found["lock_window_s"] == pytest.approx(1.1e-9)
+
+
+def test_detector_figures_refuse_reversed_pump():
+    data = detector_data(-15e-12, 230e-12, 1.15e-9)
+    data["i(vhold)"] = -data["i(vhold)"]
+    with pytest.raises(bench.BenchError):
+        detector_figures(data)
+
+
+def test_detector_figures_refuse_missing_reset_pulse():
+    data = detector_data(-15e-12, 230e-12, 1.15e-9)
+    data["v(dn)"] = np.zeros_like(data["time"])
+    with pytest.raises(bench.BenchError):
+        detector_figures(data)

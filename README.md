@@ -127,7 +127,8 @@ source, runs the unit tests and then `signoff run` on every configuration in `si
 | `make bench BLOCK=vco CORNER=ss` | a block testbench (`benches/BLOCK_tb.spice`) at one corner, or `loop_x5` and `loop_fb` through signoff |
 | `make check` | the unit tests of the measurement code |
 | `make test` | netlists, unit tests and the whole sign-off |
-| `make rtl`, `budget`, `layout`, `datasheet` | not built yet, listed in `signoff/pending` |
+| `make budget CORNER=tt` | the model bench at one corner through signoff, then the phase-noise plots of its estimate in `doc/img/` |
+| `make rtl`, `layout`, `datasheet` | not built yet, listed in `signoff/pending` |
 
 `PDK_ROOT` must name the folder that holds `sky130A`.
 
