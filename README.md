@@ -108,6 +108,114 @@ either side of the preset), then runs two lock runs.
 `locked` is 1 when all four hold. `power_mw` is the supply power of the transistor run over its
 last ten cycles.
 
+## Model bench and jitter budget
+
+The model bench (`benches/model.py`, bench `model` of `signoff/sopquint.toml`) measures at its
+corner every parameter that the loop model and the SystemVerilog block models need, writes them
+to `params.txt` in its run folder, and prints the loop's figures and the random-jitter estimate.
+Every measurement is a short run of the schematic through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`. Nothing is shared with the other benches.
+
+| deck | what it measures |
+|---|---|
+| passives | R1, C1, C2, R3 and C3 from the admittance at vctrl at 1 kHz and 100 MHz, with vtune shorted and open, and vmid with hold asserted |
+| vwin | the window comparator's thresholds, from a DC sweep of vctrl |
+| pump | up and down current of every icp code into vctrl held at vmid, and the pump's current noise with both sources on |
+| pfd | static offset (zero net charge between fb 40 ps early and 40 ps late), reset pulse width, and the lock window from pulses of 0.6 to 2.2 ns |
+| loads, bands | the oscillator with oscbuf, the divider and multiplier inputs as their measured capacitance, every band at vmid ± 0.15 V from its own operating point |
+| step | a 25 mV vtune step (the varactor load and the bias network behind it) and a 30 mV supply step (pushing) |
+| divider | osc_core with the idle multiplier and outbuf: divider delay and the edge rates of oscbuf, fb and the fallback output |
+| isf, osc_noise | 20 charge kicks of 1.5 % of the tank's peak charge in one transient, and `.noise` at 8 bias points of the cycle |
+| ilo_ac | ILO resonance and Q of every trim code with the ILO pair on and off, the tank's and the pre-generator's noise, outbuf noise in both modes |
+| ilfm | oscbuf driven by an 800 MHz sine through 100 Ω, the multiplier at the code nearest 4 GHz and outbuf: fifth-harmonic amplitude and output edge rate |
+| pkdet | the tank amplitude at which each thr code trips, from a DC sweep scaled by the pre-amplifier's gain at 4 GHz |
+
+`model/loop.py` holds the linear loop. Its open-loop gain is Icp/2π times the exact impedance
+of the filter with the measured vtune load, 2π·Kvco/s, 1/8 and the detector's half-period delay.
+The varactors sit between vtune and their gate node, which has the bias resistor and the
+coupling capacitor to the tank, and the oscillator follows the voltage across the varactors. The
+bench fits that network to the oscillator's frequency after a vtune step. At tt the oscillator
+moves by 97 % of its final step within 2.5 ns, so the network costs the loop little.
+
+The bench judges every band that can hold 780 to 820 MHz inside vtune 0.4 to 1.3 V, each with
+the icp code that brings Icp·Kvco nearest the middle code's current at 20 MHz/V. It prints the
+largest peaking, the smallest phase margin, and the unity-gain frequency furthest from 2 MHz
+(`fc_mhz`, with `fc_min_mhz` and `fc_max_mhz`). The logic's own icp table replaces that rule once
+it is built.
+
+`model/budget.py` adds up the phase noise by source with the transfers of *Methods for the noise,
+jitter and spur estimates* (section The loop's transfer),
+takes the multiplier's output as 25·S_inj and the pre-generator term below ω_p and the ILO's own
+noise above it, and integrates from 10 kHz to 50 MHz. The random jitter is an estimate. ngspice
+has no periodic noise analysis, so the oscillator's noise comes from the impulse sensitivity
+function and `.noise` at bias points of the cycle, and the buffers' from `.noise` at their
+balanced operating point divided by their edge rate. The following are assumptions and not
+measurements:
+
+- the reference is a 100 MHz crystal with a −150 dBc/Hz floor and −130 dBc/Hz at 10 kHz, falling
+  as 1/f³;
+- the supply carries 30 nV/√Hz of white noise;
+- each of the divider's four stages adds kT/C on 10 fF at the fb edge rate;
+- the oscillator's noise at the preset band stands for every band;
+- the detector thresholds leave out the comparator's offset.
+
+### Results
+
+Figures of the bench `model` from `signoff sim signoff/sopquint.toml model --corner C` on the
+schematic. The loop figures are from the linear model with the measured parameters, and the
+jitter and spur figures are estimates.
+
+| figure | row | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| `peaking_db` | peaking | at most 1.5 dB | 0.75 dB | 0.76 dB | 0.96 dB |
+| `pm_deg` | loop_margin (own) | at least 60° | 58.7° | 56.2° | 60.6° |
+| `fc_mhz` | loop_bandwidth (own) | 1.5 to 2.5 MHz | 1.68 MHz | 1.77 MHz | 1.61 MHz |
+| `jitter_x5_ps` | jitter_x5, estimate | at most 1.5 ps | 0.73 ps | 0.87 ps | 0.43 ps |
+| `jitter_fb_ps` | jitter_fallback, estimate | at most 1.5 ps | 0.73 ps | 0.87 ps | 0.43 ps |
+| `spur4g_dbc` | spur_4g, estimate (reported) |  | -118.7 dBc | -112.4 dBc | -124.9 dBc |
+| `spur800_dbc` | reference spur at 800 MHz, estimate |  | -129.5 dBc | -123.3 dBc | -133.5 dBc |
+| `fc_min_mhz` | smallest bandwidth |  | 1.68 MHz | 1.77 MHz | 1.61 MHz |
+| `kvco_mhz_per_v` | Kvco at the preset band |  | 24.6 MHz/V | 27.7 MHz/V | 12.6 MHz/V |
+| `ilo_loop_gain_max` | largest ILO loop gain over the trim codes |  | 0.73 | 0.60 | 0.97 |
+
+The margin misses the project's own row of 60° at tt and ss with the first filter
+(R1 18 kΩ, C1 56 pF and a 150 to 375 µA pump), as the design review expected (finding L1).
+The pump's own noise sets most of the jitter (0.70 ps of the 0.73 ps at tt). Both sources
+conduct during the reset overlap, and the pump's noise measured there is 54 pA/√Hz at tt. The spur figure holds only the pump's
+mismatch during that overlap. Leakage and charge sharing are left out, so the spur bench's
+figure is the one that counts. No lock time is printed yet, because the model's runner
+`model/run_model.py` is not written (row `lock_time` in `signoff/pending`).
+
+Note that the band gain is the weak point of these runs. Each band is read 8 ns after a vtune
+step in a 32 ns run, and the frequency is still moving then, most at ff. On the preset band the
+bench reads 24.6, 27.7 and 12.6 MHz/V at tt, ss and ff, where the loop bench's 60 ns fit reads
+28.8, 24.8 and 21.3 MHz/V. The loop figures above carry that error, and `signoff/pending` lists
+it (`model_band_gain`). At ff the ILO's loop gain reaches 0.97 on trim codes 0 and 1, the case of
+design-review finding L2.
+
+![phase noise at 4 GHz at tt](doc/img/phase_noise_tt_4g.png)
+![phase noise at 800 MHz at tt](doc/img/phase_noise_tt_800m.png)
+
+The plots are written by `make budget CORNER=tt`. The ones here were drawn by its second step
+(`model/budget.py`) from the tt run in the table, at the preset band 7.
+
+### Loop study
+
+`python3 model/loop.py --study` runs the linear model over Kvco 12 to 34 MHz/V, a vtune load of
+1.2 to 2.0 pF, res ±14 %, cap ±11.5 % and vdd ±5 % (the pump current follows vdd and the inverse
+of the res corner), with an icp table of eight steps of 16 %. The varactor bias network is taken
+as 3.45 kΩ into 4.05 pF. These are model figures, not circuit runs.
+
+| filter | at 20 MHz/V and 1.6 pF | least margin | most peaking | bandwidth |
+|---|---|---|---|---|
+| first schematic: R1 18 kΩ, C1 56 pF, 300 µA | 54.2°, 1.05 dB, 1.84 MHz | 46.8° | 2.04 dB | 1.31 to 2.13 MHz |
+| re-solved: R1 7.5 kΩ, C1 134 pF, 720 µA | 64.8°, 0.58 dB, 2.01 MHz | 58.0° | 0.82 dB | 1.75 to 2.35 MHz |
+| lower zero: R1 6.0 kΩ, C1 190 pF, 850 µA | 67.9°, 0.52 dB, 1.93 MHz | 61.6° | 0.73 dB | 1.69 to 2.25 MHz |
+
+The re-solved filter keeps the peaking under 1.0 dB, but its margin falls to 58° at 34 MHz/V
+with the 2.0 pF load, res high, cap low and vdd high. Lowering the zero to 1/(2π·6.0 kΩ·190 pF) holds 61.6° over the same spread,
+at the cost of 56 pF more MIM (0.028 mm²) and a larger pump table (500 µA to 1.5 mA).
+
 ## Using it
 
 Two commands set up a fresh machine. The first runs the main job, the second the tests:
