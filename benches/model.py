@@ -236,7 +236,7 @@ vin vctrl 0 0.85
 xwin vctrl vdd nbias vlow vhigh vdd 0 vwin
 cl_low vlow 0 5f
 cl_high vhigh 0 5f"""
-    control = f"""dc vin 0.2 1.5 0.005
+    control = f"""dc vin 0.2 1.5 0.01
 meas dc low when v(vlow)={vdd / 2} fall=1
 meas dc high when v(vhigh)={vdd / 2} rise=1
 report vwin_low low
@@ -915,7 +915,7 @@ xpk inp inn 0 thr0 thr1 thr2 en nbias pk_hi vdd 0 pkdet
     for code in range(8):
         for bit in range(3):
             control.append(f"alter vlg_thr{bit} dc={level(env, (code >> bit) & 1):.4f}")
-        control += ["dc vd 0 0.3 0.005", "let margin = v(xpk.vth) - v(xpk.rep)",
+        control += ["dc vd 0 0.3 0.01", "let margin = v(xpk.vth) - v(xpk.rep)",
                     f"meas dc trip{code} when margin=0 cross=1",
                     f"report thr_{code} trip{code}", "destroy all"]
     values = run.run("pkdet", body, "\n".join(control))
