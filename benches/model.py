@@ -45,6 +45,10 @@ class BenchError(Exception):
     pass
 
 
+class NoLock(BenchError):
+    pass
+
+
 def environment():
     names = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -987,6 +991,8 @@ def lock_times(params_path, workdir, runner_path):
             except subprocess.TimeoutExpired as error:
                 raise BenchError(f"model run {mode} at {fref / 1e6:.1f} MHz timed out") from error
             found = re.findall(r"(?m)^lock_us\s*=\s*(\S+)\s*$", result.stdout)
+            if result.returncode != 0 and "did not lock" in result.stderr:
+                raise NoLock(f"the model did not lock in {mode} mode at {fref / 1e6:.1f} MHz")
             if result.returncode != 0 or len(found) != 1:
                 raise BenchError(f"model run {mode} at {fref / 1e6:.1f} MHz failed (exit {result.returncode}): "
                                  + (result.stderr.strip().splitlines() or ["no lock_us"])[-1])
@@ -1144,8 +1150,12 @@ def main():
     runner = os.path.join(ROOT, "model", "run_model.py")
     lock = None
     if os.path.exists(runner):
+        # A model that does not lock is a result, not a broken bench: lock_us is left out,
+        # so the lock_time row fails, and the other rows are still judged.
         try:
             lock = lock_times(params_path, env["dir"], runner)
+        except NoLock as error:
+            print(f"no lock time: {error}", file=sys.stderr)
         except BenchError as error:
             print(f"model bench failed: {error}", file=sys.stderr)
             return 1

@@ -243,11 +243,18 @@ def test_lock_times_worst(monkeypatch, tmp_path):
     assert found == {"x5": pytest.approx(16.5), "fallback": pytest.approx(11.5)}
 
 
+def test_lock_times_tell_no_lock_from_failure(monkeypatch, tmp_path):
+    monkeypatch.setenv("FAKE_RUNNER", "nolock")
+    with pytest.raises(bench.NoLock):
+        bench.lock_times("unused", str(tmp_path), os.path.join(CASES, "fake_runner.py"))
+
+
 @pytest.mark.parametrize("how", ["fail", "garbled"])
 def test_lock_times_refuse(monkeypatch, tmp_path, how):
     monkeypatch.setenv("FAKE_RUNNER", how)
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(bench.BenchError) as caught:
         bench.lock_times("unused", str(tmp_path), os.path.join(CASES, "fake_runner.py"))
+    assert not isinstance(caught.value, bench.NoLock)
 
 
 def test_read_ac_complex_columns(tmp_path):

@@ -15,6 +15,9 @@ how = os.environ.get("FAKE_RUNNER", "good")
 if how == "fail":
     print("assertion failed: band out of range", file=sys.stderr)
     sys.exit(1)
+if how == "nolock" and args.mode == "x5":
+    print("error: the model did not lock in x5 mode", file=sys.stderr)
+    sys.exit(1)
 if how == "garbled":
     print("lock_us = soon")
     sys.exit(0)
