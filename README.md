@@ -184,7 +184,10 @@ The pump's own noise sets most of the jitter (0.70 ps of the 0.73 ps at tt). Bot
 conduct during the reset overlap, and the pump's noise measured there is 54 pA/√Hz at tt. The spur figure holds only the pump's
 mismatch during that overlap. Leakage and charge sharing are left out, so the spur bench's
 figure is the one that counts. No lock time is printed yet, because the model's runner
-`model/run_model.py` is not written (row `lock_time` in `signoff/pending`).
+`model/run_model.py` is not written (row `lock_time` in `signoff/pending`). Once it is there,
+the bench runs it in both modes at 97.5, 100 and 102.5 MHz and prints the worst time of each
+mode and of both. A model that does not lock leaves `lock_us` out, so that row fails while the
+others are still judged, and a runner that fails for any other reason fails the bench.
 
 Note that the band gain is the weak point of these runs. Each band is read 8 ns after a vtune
 step in a 32 ns run, and the frequency is still moving then, most at ff. On the preset band the
