@@ -12,7 +12,7 @@ MODES := x5 fallback
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 BLOCK_BENCHES := $(sort $(patsubst benches/%_tb.spice,%,$(wildcard benches/*_tb.spice)))
-SIGNOFF_BENCHES := loop_x5 loop_fb iref_tempco ilfm_trim
+SIGNOFF_BENCHES := loop_x5 loop_fb iref_tempco ilfm_trim model
 BLOCK_SIGNOFF := tuning ilfm spur
 SAMPLES ?=
 
@@ -85,7 +85,15 @@ rtl-synth:
 	cd build/synth && TMPDIR=/tmp yosys -q -l synth.log -p "read_slang $(addprefix ../../,$(wildcard rtl/*.sv)) --top sopquint_logic; \
 	  synth -top sopquint_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH*; stat"
 
-budget layout datasheet:
+# model bench at the corner, then the phase-noise plots of its estimate
+MODEL_RUN = build/signoff/sopquint.sim.model/spec/model/$(CORNER)
+
+budget: deps pdk-check check-corner netlist headers
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(PYTHON) model/budget.py --params $(MODEL_RUN)/params.txt --noise $(MODEL_RUN)/noise.txt \
+	  --plot doc/img --tag $(CORNER) --title "model bench at $(CORNER), schematic"
+
+layout datasheet:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it"; exit 2
 
 clean:
