@@ -260,7 +260,9 @@ rsink icp vdd 60k
 vinp inp 0 dc {vdd / 2 + 0.45:.3f} ac 1
 vinn inn 0 {vdd / 2 + 0.45:.3f}
 xmult inp inn trim0 trim1 trim2 en nbias 0 0 0 0 tankp tankn pk_hi vdd 0 mult_core
-xout tankp tankn inp inn mode en nbias outp outn vdd 0 outbuf
+xout tankp tankn inp inn mode en nbias outp outn tune1_p tune1_n tune2_p tune2_n vdd 0 outbuf
+xcoil_pre1 tune1_p tune1_n vdd 0 coil_pre
+xcoil_pre2 tune2_p tune2_n vdd 0 coil_pre
 cl_p outp 0 100f
 cl_n outn 0 100f
 iac tankn tankp dc 0 ac 1
@@ -531,7 +533,9 @@ vp oscp 0 dc {vdd - 0.3:.3f} ac 1
 vn oscn 0 dc {vdd - 0.3:.3f}
 xdiv oscp oscn nbias vdd fb d200 vdd 0 div8
 xmult oscp oscn 0 0 0 0 nbias 0 0 0 0 tankp tankn pk_hi vdd 0 mult_core
-xout tankp tankn oscp oscn vdd vdd nbias outp outn vdd 0 outbuf
+xout tankp tankn oscp oscn vdd vdd nbias outp outn tune1_p tune1_n tune2_p tune2_n vdd 0 outbuf
+xcoil_pre1 tune1_p tune1_n vdd 0 coil_pre
+xcoil_pre2 tune2_p tune2_n vdd 0 coil_pre
 cl_fb fb 0 10f
 cl_p outp 0 100f
 cl_n outn 0 100f"""
@@ -831,13 +835,16 @@ vtune vtsrc 0 {vmid:.4f}
 rtune vtsrc vtune 100
 xosc vtune band0 band1 band2 band3 en nbias oscp oscn fb d200 vdd 0 osc_core
 xmult oscp oscn 0 0 0 0 nbias 0 0 0 0 tankp tankn pk_hi vdd 0 mult_core
-xout tankp tankn oscp oscn mode en_out nbias outp outn vdd 0 outbuf
+xout tankp tankn oscp oscn mode en_out nbias outp outn tune1_p tune1_n tune2_p tune2_n vdd 0 outbuf
+xcoil_pre1 tune1_p tune1_n vdd 0 coil_pre
+xcoil_pre2 tune2_p tune2_n vdd 0 coil_pre
 cl_fb fb 0 10f
 cl_p outp 0 100f
 cl_n outn 0 100f
 {code_sources(env, codes)}
 .ic v(xosc.tankp)={vdd + 0.0005:.4f} v(xosc.tankn)={vdd - 0.0005:.4f}"""
-    stop = 27e-9
+    # two fb periods after 18 ns, so the divider's own delay can never push the edge out
+    stop = 38e-9
     control = f"""tran 2p {stop:.4e} 0 10p
 wrdata divider.txt v(xosc.tankp) v(xosc.tankn) v(oscp) v(oscn) v(fb) v(outp) v(outn)"""
     run.run("divider", body, control)
@@ -874,7 +881,9 @@ rsp sp inp 100
 rsn sn inn 100
 xbuf inp inn oscp oscn nbias en vdd 0 oscbuf
 xmult oscp oscn trim0 trim1 trim2 en nbias 0 0 0 0 tankp tankn pk_hi vdd 0 mult_core
-xout tankp tankn oscp oscn mode en nbias outp outn vdd 0 outbuf
+xout tankp tankn oscp oscn mode en nbias outp outn tune1_p tune1_n tune2_p tune2_n vdd 0 outbuf
+xcoil_pre1 tune1_p tune1_n vdd 0 coil_pre
+xcoil_pre2 tune2_p tune2_n vdd 0 coil_pre
 cl_osc oscp 0 60f
 cl_osn oscn 0 60f
 cl_p outp 0 100f
