@@ -255,6 +255,55 @@ The last `make rtl` here passed every case in both simulators (`failures = 0`, `
 105 to 116 CPU-seconds, of which the Verilator build took 55 to 62 and the Icarus runs about 44.
 With the `watchdog_on_reference` fault patch applied to a copy, the same bench reported 210
 failures, all in stopped_reference.
+### Logic in the transistor run
+
+The logic can also run inside an ngspice transistor deck, in Icarus through ngspice's d_cosim.
+The loop benches `loop_x5` and `loop_fb` do not use it yet. Their transistor runs still drive the
+codes from DC sources behind 1 kΩ, so no logic acts in those runs (`logic_in_loop` in
+`signoff/pending`).
+`tb/sopquint_cosim.sv` wraps `sopquint_logic` with one-bit ports and starts it locked. The
+calibration result (band, trim, thr, the icp table, the mode and the enables) is forced from time
+zero, a reset at time zero clears every other flop, and 1 ps later the reset synchronisers are
+released and the forces removed. The product RTL has no switch for this. `benches/logic_cosim.py`
+compiles the wrapper with a corner's preset codes and returns the deck lines.
+
+| path | model | setting |
+|---|---|---|
+| ref_clk, fb, d200, lock_wide, pk_hi, vlow, vhigh into the logic | adc_bridge | threshold vdd/2, 20 ps delay |
+| the logic | d_cosim, Icarus (`ivlng`) | 300 ps from an input edge to an output |
+| codes, enables, hold, mode, lock and cal_fault out of the logic | dac_bridge | 0 V to vdd with 100 ps edges, then 1 kΩ into the port |
+
+lock and cal_fault each drive 10 fF. Two details are easy to trip over. d_cosim holds every
+output low until the first time step, so the operating point would see the logic switched off.
+An output that starts high therefore leaves the wrapper inverted and is inverted back by an
+XSPICE inverter, and the operating point sees the preset codes. Any XSPICE device also makes
+ngspice cut trtol from 7 to 1 for the whole circuit, which slows the transistor run and changes
+its time steps, so the deck lines set it back to 7 (`set xtrtol=7`).
+
+`make cosim-demo` runs `benches/cosim_demo.py` at tt. The whole analog top is on transistors in
+fallback mode, with the logic in d_cosim and a reference through 50 Ω. Two short runs place the
+reference edges on the first fb edges, and then three runs of 15 reference cycles follow: with
+the logic, with the logic and a reference that stops after 3 clock edges, and with the codes from
+DC sources behind 1 kΩ instead of the logic.
+
+The last `make cosim-demo` here gave these figures, all from the schematic.
+
+| figure | value | run |
+|---|---|---|
+| codes at the ports at the end | band 7, icp 1, trim 3, thr 0, en_bias, en_vco, en_out and mode high, en_ilfm and hold low, every one within 25 mV of its rail | with the logic |
+| lock | high from the operating point to the end, cal_fault low | with the logic |
+| lock_wide | high only before the first reference edge (last at 7.7 ns) | with the logic |
+| lock after the reference stops | falls 121.6 ns (12 fb cycles) after the last reference edge, en_out low | reference stopped |
+| phase error, fb against the reference | within 0.001 ps of the run without the logic in every cycle | with the logic, DC codes |
+| time points, 162 ns | 16684 with the logic, 16684 without | with the logic, DC codes |
+| CPU, 162 ns | 333.8 s with the logic, 296.6 s without (+12.6 %) | with the logic, DC codes |
+
+The step count is the same with and without the logic, so the extra CPU time is the bridges' and
+d_cosim's own work. Note that the machine ran at a load average near 10 on 8 cores, and an earlier
+run of the same decks gave 328.1 s against 253.2 s (+30 %), so these CPU figures are only a rough
+guide. The en_vco port sits 24 mV below the rail because its load draws current through the 1 kΩ,
+exactly as with the DC sources.
+
 ## Block benches
 
 Three command benches of the sign-off configuration measure the blocks at tt, ss and ff. They
@@ -336,51 +385,6 @@ is repaired (design-review finding L2). The odd harmonics at clk_out (finding L1
 `clk_hrr` at every corner. The tuning curves at tt are in `doc/img/tuning_tt.png`, drawn by
 the plot of `make bench BLOCK=tuning` from the tt run of the table above.
 
-### Logic in the transistor run
-
-The logic can also run inside an ngspice transistor deck, in Icarus through ngspice's d_cosim.
-`tb/sopquint_cosim.sv` wraps `sopquint_logic` with one-bit ports and starts it locked. The
-calibration result (band, trim, thr, the icp table, the mode and the enables) is forced from time
-zero, a reset at time zero clears every other flop, and 1 ps later the reset synchronisers are
-released and the forces removed. The product RTL has no switch for this. `benches/logic_cosim.py`
-compiles the wrapper with a corner's preset codes and returns the deck lines.
-
-| path | model | setting |
-|---|---|---|
-| ref_clk, fb, d200, lock_wide, pk_hi, vlow, vhigh into the logic | adc_bridge | threshold vdd/2, 20 ps delay |
-| the logic | d_cosim, Icarus (`ivlng`) | 300 ps from an input edge to an output |
-| codes, enables, hold, mode, lock and cal_fault out of the logic | dac_bridge | 0 V to vdd with 100 ps edges, then 1 kΩ into the port |
-
-lock and cal_fault each drive 10 fF. Two details are easy to trip over. d_cosim holds every
-output low until the first time step, so the operating point would see the logic switched off.
-An output that starts high therefore leaves the wrapper inverted and is inverted back by an
-XSPICE inverter, and the operating point sees the preset codes. Any XSPICE device also makes
-ngspice cut trtol from 7 to 1 for the whole circuit, which slows the transistor run and changes
-its time steps, so the deck lines set it back to 7 (`set xtrtol=7`).
-
-`make cosim-demo` runs `benches/cosim_demo.py` at tt. The whole analog top is on transistors in
-fallback mode, with the logic in d_cosim and a reference through 50 Ω. Two short runs place the
-reference edges on the first fb edges, and then three runs of 15 reference cycles follow: with
-the logic, with the logic and a reference that stops after 3 clock edges, and with the codes from
-DC sources behind 1 kΩ instead of the logic.
-
-The last `make cosim-demo` here gave these figures, all from the schematic.
-
-| figure | value | run |
-|---|---|---|
-| codes at the ports at the end | band 7, icp 1, trim 3, thr 0, en_bias, en_vco, en_out and mode high, en_ilfm and hold low, every one within 25 mV of its rail | with the logic |
-| lock | high from the operating point to the end, cal_fault low | with the logic |
-| lock_wide | high only before the first reference edge (last at 7.7 ns) | with the logic |
-| lock after the reference stops | falls 121.6 ns (12 fb cycles) after the last reference edge, en_out low | reference stopped |
-| phase error, fb against the reference | within 0.001 ps of the run without the logic in every cycle | with the logic, DC codes |
-| time points, 162 ns | 16684 with the logic, 16684 without | with the logic, DC codes |
-| CPU, 162 ns | 333.8 s with the logic, 296.6 s without (+12.6 %) | with the logic, DC codes |
-
-The step count is the same with and without the logic, so the extra CPU time is the bridges' and
-d_cosim's own work. Note that the machine ran at a load average near 10 on 8 cores, and an earlier
-run of the same decks gave 328.1 s against 253.2 s (+30 %), so these CPU figures are only a rough
-guide. The en_vco port sits 24 mV below the rail because its load draws current through the 1 kΩ,
-exactly as with the DC sources.
 ## Model bench and jitter budget
 
 The model bench (`benches/model.py`, bench `model` of `signoff/sopquint.toml`) measures at its
@@ -456,10 +460,8 @@ The margin misses the project's own row of 60° at tt and ss with the first filt
 The pump's own noise sets most of the jitter (0.70 ps of the 0.73 ps at tt). Both sources
 conduct during the reset overlap, and the pump's noise measured there is 54 pA/√Hz at tt. The spur figure holds only the pump's
 mismatch during that overlap. Leakage and charge sharing are left out, so the spur bench's
-figure is the one that counts. No lock time is printed yet, because the model's runner
-`model/run_model.py` is not written (row `lock_time` in `signoff/pending`). Once it is there,
-the bench runs it in both modes at 97.5, 100 and 102.5 MHz and prints the worst time of each
-mode and of both. A model that does not lock leaves `lock_us` out, so that row fails while the
+figure is the one that counts. The bench runs the model (`model/run_model.py`) from reset release in both
+modes at 97.5, 100 and 102.5 MHz and prints the worst time of each mode and of both. A model that does not lock leaves `lock_us` out, so that row fails while the
 others are still judged, and a runner that fails for any other reason fails the bench.
 
 Note that the band gain is the weak point of these runs. Each band is read 8 ns after a vtune
