@@ -20,46 +20,60 @@ ref_clk ─► PFD ─► CP ─► LPF ─vctrl─► VCO (800 MHz) ─► oscb
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and names the run that
-made it. All of them are from one `signoff run signoff/sopquint.toml` of this design, run by
-`.ci/run` on a clean clone (35.6 minutes on 8 cores, 98 CPU-minutes, verdict SIGNOFF OPEN).
-The loop figures are from `benches/loop.py` (benches `loop_x5` and `loop_fb`). Rows that are not met or not built yet stand in
-`signoff/pending`, which CI prints, and SIGNOFF OPEN is the verdict until they are done.
+Every figure below comes from the schematic (no block is drawn yet) and from one
+`signoff run signoff/sopquint.toml` of this design, run by `.ci/run` on a clean clone of commit
+89fcbbe, unless a row names another run. Rows that are not met or not built yet stand in
+`signoff/pending`, which CI prints, with their best figure and reason, and SIGNOFF OPEN is the
+verdict until they are done. Random jitter and spur figures of the model bench are estimates.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| lock_tt | locked = 1 at tt | 1 | loop_x5 at tt, transistor and settling runs |
-| lock_corners | locked = 1 at every corner | 1 at tt, ss and ff | loop_x5, both runs |
-| lock_fallback | locked = 1 at every corner | 1 at tt, ss and ff | loop_fb, both runs |
-| power_x5 | at most 36 mW at tt | 25.4 mW | loop_x5 at tt, transistor run |
-| fallback_swing | at least 400 mVppd | 974 to 1415 mVppd | loop_fb, transistor run |
-| power_fallback (reported) | | 16.7 mW at tt | loop_fb at tt, transistor run |
-| icp_r1_tempco (own row, R4) | within ±10 % | 0.62 % (29 % for the constant-gm leg) | iref_tempco at tt |
-| trim_span_high, trim_span_low (own rows, R6) | 4.35 and 3.68 GHz | 4.386 and 3.630 GHz | ilfm_trim at tt |
-| model_agreement | at most 20 % | not met: no model yet | |
-| every other row | | not built yet, see `signoff/pending` | |
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| lock_tt, lock_corners | locked = 1 | X5_LOCK | | | loop_x5, transistor and settling runs |
+| lock_fallback | locked = 1 | FB_LOCK | | | loop_fb, transistor and settling runs |
+| power_x5 | at most 36 mW at tt | POWER_X5 | | | loop_x5, transistor run |
+| fallback_swing | at least 400 mVppd | FB_SWING | | | loop_fb, transistor run |
+| range_low | at most 3.90 GHz | 3.622 | 3.434 | 3.822 | tuning |
+| range_high | at least 4.10 GHz | 4.395 | 4.217 | 4.518 | tuning |
+| band_overlap | at least 30 % | 48.3 | 34.7 | 49.8 | tuning |
+| hrr4 | at least 20 dB | 14.3 (not met) | 36.3 | 11.9 (not met) | ilfm, worst of 8 samples |
+| hrr6 | at least 20 dB | 10.9 (not met) | 35.1 | −3.9 (not met) | ilfm, worst of 8 samples |
+| out_swing | at least 400 mVppd | 114.8 (not met) | 248.8 (not met) | 252.1 (not met) | ilfm, worst of 8 samples |
+| no_free_run | at most 5 mV | 0.001 | 0.001 | 0.011 | ilfm, worst of 8 samples |
+| ref_spur | at most −42 dBc | −91.7 | −87.0 | −91.3 | spur, worst of 8 samples |
+| peaking | at most 1.5 dB | 0.76 | 0.77 | 1.24 | model (linear loop, measured parameters) |
+| jitter_x5, estimate | at most 1.5 ps | 0.75 | 0.88 | 0.41 | model |
+| jitter_fallback, estimate | at most 1.5 ps | 0.75 | 0.88 | 0.41 | model |
+| lock_time | at most 30 µs | 12.7 | 16.0 | 12.7 | model (block models around the logic) |
+| spur_4g, estimate (reported) | | −118.5 dBc | −111.5 dBc | −125.3 dBc | model |
+| model_agreement | at most 20 % | not measured | | | loop_x5 does not run the model's step yet |
+| rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 9 | | | rtl (no corner) |
+| flow rows | | not built | | | |
 
-The lock runs in detail, one line a run of each bench:
+Rows of the project's own:
 
-| corner | mode | locked | transistor offset (ps) | transistor tail (% of step) | settling offset (ps) | settling tail (% of step) | clk_out cycles in 10 ref cycles | clk_out swing (mVppd) | power (mW) | Kvco (MHz/V) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | x5 | 1 | 1.8 | 7.5 | -27.5 | 0.81 | 400 | 970 | 25.4 | 28.8 |
-| ss | x5 | 1 | 18.6 | 15.1 | -20.3 | 0.86 | 400 | 1013 | 22.7 | 24.8 |
-| ff | x5 | 1 | 15.5 | 7.3 | -32.6 | 0.57 | 400 | 891 | 29.3 | 21.3 |
-| tt | fallback | 1 | 1.4 | 7.5 | -27.6 | 0.80 | 80 | 1201 | 16.7 | 28.8 |
-| ss | fallback | 1 | 16.1 | 15.2 | -20.5 | 0.85 | 80 | 1415 | 14.0 | 24.8 |
-| ff | fallback | 1 | 14.6 | 7.3 | -32.8 | 0.58 | 80 | 974 | 20.4 | 21.3 |
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| icp_r1_tempco (R4, L15) | within ±10 % | +0.62 % at 125 °C, −0.39 % at −40 °C | | | iref_tempco |
+| trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.406 and 3.642 GHz | | | ilfm_trim |
+| trim_order (S4) | at least 10 MHz a code | 80 | | | ilfm at tt |
+| loop_margin (L1) | at least 60° | 57.9 (not met) | 56.1 (not met) | 56.8 (not met) | model |
+| loop_bandwidth (L1) | 1.5 to 2.5 MHz | 1.72 | 1.76 | 1.54 | model |
+| clk_hrr (L10) | at least 30 dB | 2.9 (not met) | 36.0 | 9.0 (not met) | ilfm, worst of 8 samples |
+| vtune_2f0 (L11) | at most 6 mVpp | 96.5 (not met) | not measured | 128.3 (not met) | vtune_ripple |
 
-The offsets of the two runs differ because the settling run's fb comes from a behavioural
-divider, whose edge has neither the real divider's delay nor its shape. The tail is the
-largest error over the last ten cycles of a run, about that run's own offset. Against the
-hold window of ±20 %, ss has the least room, about 5 points. The ss loop rings more than the others (its pump
-current is lowest, because the pump reference follows vdd).
+The multiplier rows miss at tt and ff in the ilfm bench because its trim search lands one tank off
+in some samples: the bench scales the codes it does not simulate by the tank impedance at a fixed
+tail, while the ILO tail now steps with the trim code. With the right code the multiplier's own
+decks give at least 32 dB for hrr4 and hrr6 and 46.3, 39.5 and 45.1 dB for clk_hrr at tt, ss and
+ff (`benches/clk_hrr_tb.spice`, one sample). The failure notes and `signoff/pending` say what is
+open and why.
+
+LOOP_DETAIL
 
 ![lock transient at tt](doc/img/lock_tt_x5.png)
 
-The plot is written by `make loop CORNER=tt MODE=x5` (`scripts/run_loop.py`); the one here was
-drawn by the same plot function from the tt run of `loop_x5` in the table above. Random jitter and phase noise are not estimated yet.
+The plot is drawn by the plot function of `scripts/run_loop.py` from the tt run of `loop_x5`
+in the CI run above. `make loop CORNER=tt MODE=x5` draws the same plot into `build/`.
 
 ## Blocks
 
@@ -361,29 +375,12 @@ tank among the reordered codes.
 
 ### Block bench results
 
-Every figure below is from one `signoff sim signoff/sopquint.toml tuning spur ilfm -j 2` of
-this design on the schematic, with 8 mismatch samples a corner where the row has samples
-(worst sample shown). The machine was loaded to 8 to 11 of its 8 cores during that run.
+The figures of these benches are in the results table at the top. The tuning curves at tt are
+in `doc/img/tuning_tt.png`, drawn by the plot of `make bench BLOCK=tuning` from a tt run of the
+tuning bench on the first multiplier (the oscillator has not changed since, apart from its wire
+loads and varactor bias).
 
-| row | limit | tt | ss | ff | bench |
-|---|---|---|---|---|---|
-| range_low | at most 3.90 GHz | 3.624 | 3.436 | 3.824 | tuning |
-| range_high | at least 4.10 GHz | 4.402 | 4.224 | 4.526 | tuning |
-| band_overlap | at least 30 % | 48.97 | 34.40 | 49.61 | tuning |
-| Kvco over the bands (reported) | | 16.3 to 24.3 MHz/V | 13.3 to 20.9 MHz/V | 15.7 to 22.3 MHz/V | tuning |
-| hrr4 | at least 20 dB | 29.3 | 39.7 | 0.1 (not met) | ilfm |
-| hrr6 | at least 20 dB | 25.8 | 38.9 | −21.5 (not met) | ilfm |
-| out_swing | at least 400 mVppd | 388.5 (not met) | 389.6 (not met) | 60.9 (not met) | ilfm |
-| no_free_run | at most 5 mV | 0.007 | 0.001 | 11.7 (not met) | ilfm |
-| clk_hrr (own row, L10) | at least 30 dB | 12.7 (not met) | 10.2 (not met) | −0.9 (not met) | ilfm |
-| clk_period_error (reported) | | 48.4 ps | 63.6 ps | 62.8 ps | ilfm |
-| trim_order (own row) | at least 10 MHz | 85 (no mismatch) | | | ilfm at tt |
-| ref_spur | at most −42 dBc | −91.7 | −87.6 | −91.3 | spur |
-
-At ff the ILO's loop gain is close to unity, so the multiplier rows fail there until its bias
-is repaired (design-review finding L2). The odd harmonics at clk_out (finding L10) fail
-`clk_hrr` at every corner. The tuning curves at tt are in `doc/img/tuning_tt.png`, drawn by
-the plot of `make bench BLOCK=tuning` from the tt run of the table above.
+![tuning curves at tt](doc/img/tuning_tt.png)
 
 ## Model bench and jitter budget
 
@@ -438,26 +435,27 @@ measurements:
 
 ### Results
 
-Figures of the bench `model` from `signoff sim signoff/sopquint.toml model --corner C` on the
-schematic. The loop figures are from the linear model with the measured parameters, and the
-jitter and spur figures are estimates.
+Figures of the bench `model` in the CI run of the results table, on the schematic. The loop
+figures are from the linear model with the measured parameters, and the jitter and spur figures
+are estimates.
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| `peaking_db` | peaking | at most 1.5 dB | 0.75 dB | 0.76 dB | 0.96 dB |
-| `pm_deg` | loop_margin (own) | at least 60° | 58.7° | 56.2° | 60.6° |
-| `fc_mhz` | loop_bandwidth (own) | 1.5 to 2.5 MHz | 1.68 MHz | 1.77 MHz | 1.61 MHz |
-| `jitter_x5_ps` | jitter_x5, estimate | at most 1.5 ps | 0.73 ps | 0.87 ps | 0.43 ps |
-| `jitter_fb_ps` | jitter_fallback, estimate | at most 1.5 ps | 0.73 ps | 0.87 ps | 0.43 ps |
-| `spur4g_dbc` | spur_4g, estimate (reported) |  | -118.7 dBc | -112.4 dBc | -124.9 dBc |
-| `spur800_dbc` | reference spur at 800 MHz, estimate |  | -129.5 dBc | -123.3 dBc | -133.5 dBc |
-| `fc_min_mhz` | smallest bandwidth |  | 1.68 MHz | 1.77 MHz | 1.61 MHz |
-| `kvco_mhz_per_v` | Kvco at the preset band |  | 24.6 MHz/V | 27.7 MHz/V | 12.6 MHz/V |
-| `ilo_loop_gain_max` | largest ILO loop gain over the trim codes |  | 0.73 | 0.60 | 0.97 |
+| `peaking_db` | peaking | at most 1.5 dB | 0.76 dB | 0.77 dB | 1.24 dB |
+| `pm_deg` | loop_margin (own) | at least 60° | 57.9° | 56.1° | 56.8° |
+| `fc_mhz` | loop_bandwidth (own) | 1.5 to 2.5 MHz | 1.72 MHz | 1.76 MHz | 1.54 MHz |
+| `jitter_x5_ps` | jitter_x5, estimate | at most 1.5 ps | 0.75 ps | 0.88 ps | 0.41 ps |
+| `jitter_fb_ps` | jitter_fallback, estimate | at most 1.5 ps | 0.75 ps | 0.88 ps | 0.41 ps |
+| `lock_us` | lock_time | at most 30 µs | 12.7 µs | 16.0 µs | 12.7 µs |
+| `lock_fb_us` | fallback lock time (reported) | | 11.7 µs | 11.7 µs | 11.7 µs |
+| `spur4g_dbc` | spur_4g, estimate (reported) |  | −118.5 dBc | −111.5 dBc | −125.3 dBc |
+| `kvco_mhz_per_v` | Kvco at the preset band |  | 25.2 MHz/V | 27.6 MHz/V | 13.4 MHz/V |
+| `ilo_loop_gain_max` | largest ILO loop gain over the trim codes |  | 0.55 | 0.44 | 0.72 |
 
-The margin misses the project's own row of 60° at tt and ss with the first filter
+The margin misses the project's own row of 60° at every corner with the first filter
 (R1 18 kΩ, C1 56 pF and a 150 to 375 µA pump), as the design review expected (finding L1).
-The pump's own noise sets most of the jitter (0.70 ps of the 0.73 ps at tt). Both sources
+The pump's own noise sets most of the jitter (0.70 ps of 0.73 ps at tt in the model bench's
+first runs, on the first multiplier). Both sources
 conduct during the reset overlap, and the pump's noise measured there is 54 pA/√Hz at tt. The spur figure holds only the pump's
 mismatch during that overlap. Leakage and charge sharing are left out, so the spur bench's
 figure is the one that counts. The bench runs the model (`model/run_model.py`) from reset release in both
@@ -466,16 +464,17 @@ others are still judged, and a runner that fails for any other reason fails the 
 
 Note that the band gain is the weak point of these runs. Each band is read 8 ns after a vtune
 step in a 32 ns run, and the frequency is still moving then, most at ff. On the preset band the
-bench reads 24.6, 27.7 and 12.6 MHz/V at tt, ss and ff, where the loop bench's 60 ns fit reads
-28.8, 24.8 and 21.3 MHz/V. The loop figures above carry that error, and `signoff/pending` lists
-it (`model_band_gain`). At ff the ILO's loop gain reaches 0.97 on trim codes 0 and 1, the case of
-design-review finding L2.
+bench reads 25.2, 27.6 and 13.4 MHz/V at tt, ss and ff, where the loop bench's 60 ns fit reads
+28.6, 24.5 and 20.8 MHz/V. The loop figures above carry that error, and `signoff/pending` lists
+it (`model_band_gain`). With the ILO tail that steps with the trim code (finding L2), the
+largest ILO loop gain the bench reads is 0.72 at ff.
 
 ![phase noise at 4 GHz at tt](doc/img/phase_noise_tt_4g.png)
 ![phase noise at 800 MHz at tt](doc/img/phase_noise_tt_800m.png)
 
 The plots are written by `make budget CORNER=tt`. The ones here were drawn by its second step
-(`model/budget.py`) from the tt run in the table, at the preset band 7.
+(`model/budget.py`) from a tt run of the model bench on the first multiplier, at the preset
+band 7, before the figures in the table.
 
 ### Loop study
 
