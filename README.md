@@ -503,7 +503,9 @@ bash .ci/run
 ```
 
 `bash .ci/run` installs what it needs and runs `make test`, which builds every netlist from
-source, runs the unit tests and then `signoff run` on every configuration in `signoff/`.
+source, runs the unit tests and then `signoff run` on every configuration in `signoff/`, and
+prints the CPU time of the whole run. `make loop CORNER=tt MODE=x5` takes about an hour on this
+8-core machine, most of it in the 725 ns transistor run (CI_LOOP_TIME).
 
 | target | what it does |
 |---|---|
@@ -516,9 +518,8 @@ source, runs the unit tests and then `signoff run` on every configuration in `si
 | `make rtl` | the control logic's testbench in Icarus and Verilator and the reset test |
 | `make rtl-synth` | the control logic through yosys, failing on a latch |
 | `make cosim-demo` | the control logic in d_cosim beside the transistor loop at tt, with and without a reference |
-| `make budget`, `layout`, `datasheet` | not built yet, listed in `signoff/pending` |
 | `make budget CORNER=tt` | the model bench at one corner through signoff, then the phase-noise plots of its estimate in `doc/img/` |
-| `make rtl`, `layout`, `datasheet` | not built yet, listed in `signoff/pending` |
+| `make layout`, `make datasheet` | not built yet, listed in `signoff/pending` |
 
 `PDK_ROOT` must name the folder that holds `sky130A`.
 
