@@ -353,7 +353,9 @@ def analyse_settling(env, table):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["x5", "fallback"])
-    parser.add_argument("--minutes", type=float, default=40)
+    # The x5 transistor run takes about 45 minutes on one core of a loaded 8-core machine,
+    # so each ngspice run may take 90 before the bench gives up on it.
+    parser.add_argument("--minutes", type=float, default=90)
     args = parser.parse_args()
     try:
         env = environment()
