@@ -28,10 +28,11 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lock_tt, lock_corners | locked = 1 | X5_LOCK | | | loop_x5, transistor and settling runs |
-| lock_fallback | locked = 1 | FB_LOCK | | | loop_fb, transistor and settling runs |
-| power_x5 | at most 36 mW at tt | POWER_X5 | | | loop_x5, transistor run |
-| fallback_swing | at least 400 mVppd | FB_SWING | | | loop_fb, transistor run |
+| lock_tt, lock_corners | locked = 1 | not measured (see below) | 1 | not measured (see below) | loop_x5, transistor and settling runs |
+| lock_fallback | locked = 1 | 1 | 1 | 1 | loop_fb, transistor and settling runs |
+| power_x5 | at most 36 mW at tt | not measured (see below) | 22.4 (reported) | | loop_x5, transistor run |
+| fallback_swing | at least 400 mVppd | 1156 | 1354 | 945 | loop_fb, transistor run |
+| power_fallback (reported) | | 16.6 mW | 13.9 mW | 20.4 mW | loop_fb, transistor run |
 | range_low | at most 3.90 GHz | 3.622 | 3.434 | 3.822 | tuning |
 | range_high | at least 4.10 GHz | 4.395 | 4.217 | 4.518 | tuning |
 | band_overlap | at least 30 % | 48.3 | 34.7 | 49.8 | tuning |
@@ -68,11 +69,28 @@ decks give at least 32 dB for hrr4 and hrr6 and 46.3, 39.5 and 45.1 dB for clk_h
 ff (`benches/clk_hrr_tb.spice`, one sample). The failure notes and `signoff/pending` say what is
 open and why.
 
-LOOP_DETAIL
+The lock runs in detail, one line a run of each bench in the same CI run:
 
-![lock transient at tt](doc/img/lock_tt_x5.png)
+| corner | mode | locked | transistor offset (ps) | transistor tail (% of step) | settling offset (ps) | settling tail (% of step) | clk_out cycles in 10 ref cycles | clk_out swing (mVppd) | power (mW) | Kvco (MHz/V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss | x5 | 1 | −1.0 | 18.9 | −21.7 | 0.86 | 399 | 757 | 22.4 | 24.5 |
+| tt | fallback | 1 | −6.0 | 3.3 | −28.1 | 0.76 | 80 | 1156 | 16.6 | 28.5 |
+| ss | fallback | 1 | −3.0 | 19.1 | −21.7 | 0.88 | 80 | 1354 | 13.9 | 24.5 |
+| ff | fallback | 1 | 0.1 | 4.8 | −34.2 | 0.66 | 80 | 945 | 20.4 | 20.8 |
 
-The plot is drawn by the plot function of `scripts/run_loop.py` from the tt run of `loop_x5`
+In that run the x5 transistor runs at tt and ff stopped at about 700 of their 725 ns, because
+the bench gave each ngspice run 40 minutes and those runs take a little longer on this machine
+with the other five loop runs and one more beside them. Each run may now take 90 minutes, and
+those two figures come from the next CI run.
+The last run that measured them, on the first multiplier and oscillator, gave locked = 1 at tt
+and ff with tails of 7.5 and 7.3 % and 25.4 mW at tt. Note that ss has little room against the
+±20 % hold window in both modes (18.9 and 19.1 %). Its loop rings with a period of about 28
+reference cycles, which the model bench's phase margin of 56° at ss agrees with, and the
+re-solved filter of finding L1 is the repair.
+
+![lock transient at tt in fallback mode](doc/img/lock_tt_fallback.png)
+
+The plot is drawn by the plot function of `scripts/run_loop.py` from the tt run of `loop_fb`
 in the CI run above. `make loop CORNER=tt MODE=x5` draws the same plot into `build/`.
 
 ## Blocks
@@ -505,7 +523,7 @@ bash .ci/run
 `bash .ci/run` installs what it needs and runs `make test`, which builds every netlist from
 source, runs the unit tests and then `signoff run` on every configuration in `signoff/`, and
 prints the CPU time of the whole run. `make loop CORNER=tt MODE=x5` takes about an hour on this
-8-core machine, most of it in the 725 ns transistor run (CI_LOOP_TIME).
+8-core machine, most of it in the 725 ns transistor run (about 40 minutes in the CI run of the results table).
 
 | target | what it does |
 |---|---|
