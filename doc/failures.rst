@@ -485,3 +485,22 @@ Oscillator gain read during start-up
    lags a vtune step by several ns at ss, so a reading 2 ns after the step gave 15 to 18 MHz/V
    there. Each band run now reads the low point from 13.5 ns and the high point 8 ns after the
    step.
+
+Sign-off runs
+-------------
+
+x5 transistor runs cut at 40 minutes
+   In the CI run of commit 89fcbbe the x5 transistor runs at tt and ff stopped at about 700 of
+   their 725 ns, because the loop bench gave each ngspice run 40 minutes, and with six loop
+   runs side by side the x5 run takes a little more than that. The bench now allows 90 minutes
+   a run and 120 minutes a bench.
+
+Idle amplitude read as a unit slip
+   signoff took ``idle_mv`` = 0.011 as a figure printed without its prefix, because a
+   well-damped ILO leaves only microvolts 20 ns after the input stops. The ilfm bench now lists
+   it under ``as_printed``.
+
+Filter fault judged on the old netlist
+   The fault ``c1_decade_small`` patches ``xschem/lpf.sch``, but its first run simulated the
+   netlist built before the patch and the peaking stayed at 0.76 dB at tt. The fault now
+   rebuilds the netlists (``make netlist``) before its run.
