@@ -156,6 +156,33 @@ def period_spread(time, signal, start, stop):
     return float(periods.max() - periods.min()), float(periods.mean())
 
 
+def window_swings(time, signal, windows):
+    """Peak-to-peak value in each (start, stop) window, in mV for a signal in V."""
+    if not windows:
+        raise MeasureError("no window given")
+    return [2000 * half_swing(time, signal, start, stop) for start, stop in windows]
+
+
+def pass_flags(swings, ladder):
+    """pk_hi of every code at every threshold code: the swing above that threshold's level."""
+    if not swings or not ladder:
+        raise MeasureError("no swing or no threshold")
+    if not all(math.isfinite(swing) and swing >= 0 for swing in swings):
+        raise MeasureError(f"a swing is missing or negative: {swings}")
+    return {threshold: [swing > level for swing in swings] for threshold, level in enumerate(ladder)}
+
+
+def ilo_loop_gain(gm, peak_ohm):
+    """Small-signal loop gain of a cross-coupled pair from its gm and the tank's peak impedance.
+
+    The pair adds -gm/2 across the tank, so the peak impedance with the pair
+    running is 1/(gloss - gm/2), and the loop gain is gm/2 over gloss.
+    """
+    if not gm > 0 or not peak_ohm > 0:
+        raise MeasureError(f"gm {gm} S and peak impedance {peak_ohm} ohm give no loop gain")
+    return (gm / 2) / (1 / peak_ohm + gm / 2)
+
+
 def longest_run(flags):
     """First and last index of the longest run of true flags, the lower one on a tie."""
     best = None

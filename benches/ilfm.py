@@ -17,15 +17,24 @@ INPUTS = (780e6, 800e6, 820e6)
 CODES = 8
 MULTIPLE = 5
 AMPLITUDE = 0.4
-SETTLE = 6e-9
-WINDOW_CYCLES = 2
-INJECT = 2.5e-9
-IDLE_AFTER = 20e-9
-IDLE_SPAN = 1e-9
 EDGE = 20e-12
 OUT_LOAD = "100f"
 SCAN = (3.0e9, 5.0e9, 401)
-SEARCHED = 4
+
+# trim search, every code from rest through the three inputs
+SEARCH_CYCLES = (5, 4, 4)
+SEARCH_TMAX = "10p"
+
+# chosen code, from rest
+SETTLE = 6e-9
+WINDOW_CYCLES = 2
+LOCKED_TMAX = "5p"
+
+# idle decay
+INJECT = 2.5e-9
+IDLE_AFTER = 20e-9
+IDLE_SPAN = 1e-9
+IDLE_TMAX = "40p"
 
 # Detector thresholds as tank differential peak-to-peak in mV, thr code 0 to 5
 # (25 to 140 % of the typical 200 mVpp). The detector needs about 20 ns to
@@ -54,9 +63,14 @@ def code_pwl(env, bit, codes, starts):
     return pwl(points)
 
 
-def circuit(env, trims, gate, fghz):
-    """The bench circuit; trims, gate and fghz (input frequency in GHz) are source values."""
+def circuit(env, trims, gate, fghz, phase=None):
+    """The bench circuit; trims, gate and fghz (input frequency in GHz) are source values.
+
+    phase, when given, is the drive's phase in cycles as an expression of time,
+    in place of fghz times time.
+    """
     vdd = env["vdd"]
+    phase = phase or "1e9*v(fghz)*time"
     trim_lines = "\n".join(f"vlg_trim{bit} lg_trim{bit} 0 {trims[bit]}\nrlg_trim{bit} lg_trim{bit} trim{bit} 1k"
                            for bit in range(3))
     thr_lines = "\n".join(blockrun.logic_level(env, f"thr{bit}", 0) for bit in range(3))
@@ -70,8 +84,8 @@ rsink icp vdd 60k
 * oscillator tank stand-in through 100 ohm a side
 vgate gate 0 {gate}
 vfreq fghz 0 {fghz}
-bsrc_p src_p 0 v = {vdd} + {AMPLITUDE}*sin(2*pi*1e9*v(fghz)*time)*v(gate)
-bsrc_n src_n 0 v = {vdd} - {AMPLITUDE}*sin(2*pi*1e9*v(fghz)*time)*v(gate)
+bsrc_p src_p 0 v = {vdd} + {AMPLITUDE}*sin(2*pi*({phase}))*v(gate)
+bsrc_n src_n 0 v = {vdd} - {AMPLITUDE}*sin(2*pi*({phase}))*v(gate)
 rsrc_p src_p tankp_osc 100
 rsrc_n src_n tankn_osc 100
 xbuf tankp_osc tankn_osc oscp oscn nbias en vdd 0 oscbuf
@@ -94,7 +108,8 @@ xcoil_pre1 tune1_p tune1_n vdd 0 coil_pre
 xcoil_pre2 tune2_p tune2_n vdd 0 coil_pre
 cl_p outp 0 {OUT_LOAD}
 cl_n outn 0 {OUT_LOAD}
-itest tankn tankp dc 0 ac 1"""
+itest tankn tankp dc 0 ac 1
+.save v(tankp) v(tankn) v(outp) v(outn)"""
 
 
 def static_trims(env, code):
@@ -107,19 +122,48 @@ def set_code(env, code):
 
 HEAD = [".option method=trap reltol=1e-3", ".control", "set num_threads=1", "set wr_singlescale",
         "set wr_vecnames"]
+GM = "@m.xmult.xilfm.xm{}.msky130_fd_pr__nfet_01v8[gm]"
 
 
-# tank scan
+# tank scan and trim search
 
-def scan_deck(env, nodesets):
+def search_plan():
+    """Start and end of each input's stretch in a search run."""
+    plan = []
+    now = 0.0
+    for fin, cycles in zip(INPUTS, SEARCH_CYCLES):
+        plan.append({"fin": fin, "start": now, "end": now + cycles / fin})
+        now += cycles / fin
+    return plan
+
+
+def search_phase(plan):
+    """Drive phase in cycles that steps through the inputs without a jump."""
+    terms = [f"{step['fin']:.6e}*max(min(time,{step['end']:.6e})-{step['start']:.6e},0)" for step in plan]
+    return "+".join(terms)
+
+
+def search_deck(env, nodesets):
+    """One session: tank impedance and ILO gm on every code, then one run a code from rest.
+
+    In each run the drive steps from 780 to 800 to 820 MHz with a continuous
+    phase, so the code keeps its bank and tail, and every run follows a reset.
+    """
     lines = list(HEAD)
     for code in range(CODES):
         lines += set_code(env, code)
-        lines += [f"ac lin {SCAN[2]} {SCAN[0]:.4e} {SCAN[1]:.4e}", "let z = mag(v(tankp)-v(tankn))",
+        lines += ["op", f"let gm_a = {GM.format(5)}", f"let gm_b = {GM.format(6)}",
+                  f'echo "ilo_gm {code} $&gm_a $&gm_b"',
+                  f"ac lin {SCAN[2]} {SCAN[0]:.4e} {SCAN[1]:.4e}", "let z = mag(v(tankp)-v(tankn))",
                   f"wrdata scan_{code}.dat z", "destroy all"]
-    body = circuit(env, static_trims(env, 0), "dc 0", "dc 0.8")
-    return blockrun.write_deck(env, "scan", f"{body}\n{nodesets}\n" + "\n".join(lines + [".endc"]),
-                               "multiplier bench, tank impedance on every trim code")
+    plan = search_plan()
+    for code in range(CODES):
+        lines += ["reset"] + set_code(env, code) + [
+            f"tran 2p {plan[-1]['end']:.4e} 0 {SEARCH_TMAX}", f"wrdata search_{code}.dat v(tankp) v(tankn)",
+            "destroy all"]
+    body = circuit(env, static_trims(env, 0), "dc 1", "dc 0.8", search_phase(plan))
+    return blockrun.write_deck(env, "search", f"{body}\n{nodesets}\n" + "\n".join(lines + [".endc"]),
+                               "multiplier bench, tank scan and trim search")
 
 
 def read_scan(env):
@@ -132,48 +176,62 @@ def read_scan(env):
         if peak in (0, freq.size - 1):
             raise blockrun.BenchError(f"trim code {code}: the tank peak lies at the scan end "
                                       f"{freq[peak] / 1e9:.2f} GHz")
-        scans.append({"freq": freq, "z": z, "resonance": float(freq[peak])})
+        scans.append({"freq": freq, "z": z, "resonance": float(freq[peak]), "peak_ohm": float(z[peak])})
     return scans
 
 
-def impedance(scan, freq):
-    return float(np.interp(freq, scan["freq"], scan["z"]))
+def read_gm(log_text, codes=CODES):
+    """gm of the two ILO transistors on every code, from the search log."""
+    found = {}
+    for line in log_text.splitlines():
+        words = line.split()
+        if not words or words[0] != "ilo_gm":
+            continue
+        if len(words) != 4:
+            raise blockmeas.MeasureError(f"unreadable line: {line.strip()}")
+        try:
+            code, first, second = int(words[1]), float(words[2]), float(words[3])
+        except ValueError as error:
+            raise blockmeas.MeasureError(f"unreadable line: {line.strip()}") from error
+        if not (math.isfinite(first) and math.isfinite(second) and first > 0 and second > 0):
+            raise blockmeas.MeasureError(f"trim code {code}: gm {first}, {second} S")
+        if code in found:
+            raise blockmeas.MeasureError(f"trim code {code} has two gm lines")
+        found[code] = (first, second)
+    if sorted(found) != list(range(codes)):
+        raise blockmeas.MeasureError(f"gm found for codes {sorted(found)}, {codes} expected")
+    return [found[code] for code in range(codes)]
 
 
-# locked transients and idle decay
-
-def locked_runs(env, runs, cycles=WINDOW_CYCLES, tmax="5p"):
-    """Lines of one transient a (name, input, code), each started from rest."""
-    lines = []
-    for name, fin, code in runs:
-        stop = SETTLE + cycles / fin
-        lines += set_code(env, code) + [f"alter vfreq dc = {fin / 1e9:.5f}", f"tran 2p {stop:.4e} 0 {tmax}",
-                                          f"wrdata {name}.dat v(tankp) v(tankn) v(outp) v(outn)", "destroy all"]
-    return lines
-
-
-def candidates(scans, fin, count=SEARCHED):
-    """The codes around the one whose tank gives the fifth the most gain."""
-    gains = [impedance(scan, MULTIPLE * fin) for scan in scans]
-    low = high = int(np.argmax(gains))
-    while high - low + 1 < count:
-        below = gains[low - 1] if low > 0 else -1.0
-        above = gains[high + 1] if high < CODES - 1 else -1.0
-        if below < 0 and above < 0:
-            break
-        if above >= below:
-            high += 1
-        else:
-            low -= 1
-    return list(range(low, high + 1))
-
-
-def tank_swing(path, fin):
-    """Tank differential peak-to-peak over the last input cycle of a locked run, in mV."""
+def search_swings(path, plan):
+    """Tank peak-to-peak in mV over the last cycle of each input in a search run."""
     data = loopmeas.read_table(path)
     t = data["time"]
     tank = data["v(tankp)"] - data["v(tankn)"]
-    return 2000 * blockmeas.half_swing(t, tank, t[-1] - 1 / fin, t[-1])
+    windows = []
+    for step in plan:
+        end = step["end"]
+        # the run's last point may fall a rounding short of its stop time
+        if 0 < end - t[-1] < 1e-12:
+            end = float(t[-1])
+        windows.append((end - 1 / step["fin"], end))
+    return blockmeas.window_swings(t, tank, windows)
+
+
+# chosen code and idle decay
+
+def locked_runs(env, runs, cycles=WINDOW_CYCLES, tmax=LOCKED_TMAX):
+    """Lines of one transient a (name, input, code), each started from rest.
+
+    Each transient follows a reset. A second tran in one session without it
+    started from a corrupted state and showed a tank swinging 1 Vpp.
+    """
+    lines = []
+    for name, fin, code in runs:
+        stop = SETTLE + cycles / fin
+        lines += ["reset"] + set_code(env, code) + [f"alter vfreq dc = {fin / 1e9:.5f}", f"tran 2p {stop:.4e} 0 {tmax}",
+                                          f"wrdata {name}.dat v(tankp) v(tankn) v(outp) v(outn)", "destroy all"]
+    return lines
 
 
 def analyse_locked(path, fin):
@@ -229,89 +287,76 @@ def analyse_idle(path, plan):
     return [1000 * blockmeas.half_swing(t, tank, step["measure"], step["measure"] + IDLE_SPAN) for step in plan]
 
 
-def estimated_flags(measured, scans, fin):
-    """pk_hi of every code at every threshold.
-
-    measured maps the codes that had a locked transient to their tank swing.
-    Every other code takes the swing of the nearest measured code, scaled by
-    the ratio of their tank impedances at the fifth. pk_hi is the swing
-    against the detector's nominal ladder.
-    """
-    if not measured:
-        raise blockmeas.MeasureError("no code has a measured swing")
-    swings = []
-    for code in range(CODES):
-        if code in measured:
-            swings.append(measured[code])
-            continue
-        near = min(measured, key=lambda known: abs(known - code))
-        ratio = impedance(scans[code], MULTIPLE * fin) / impedance(scans[near], MULTIPLE * fin)
-        swings.append(measured[near] * ratio)
-    return swings, {threshold: [swing > level for swing in swings] for threshold, level in enumerate(LADDER_MVPP)}
-
-
 def main():
     try:
         env = blockrun.environment()
         nodesets = blockrun.nodesets(env, "ilfm", circuit(env, static_trims(env, 0), "dc 0", "dc 0.8"))
-        blockrun.run_ngspice(scan_deck(env, nodesets), 10)
+
+        # tank scan and the search on every code
+        deck = search_deck(env, nodesets)
+        cpu = {"search": blockrun.run_ngspice(deck, 20, expected=CODES, pattern="search_*.dat", label="codes")}
         scans = read_scan(env)
+        gms = read_gm(open(deck.replace(".spice", ".log"), errors="replace").read())
+        gains = [blockmeas.ilo_loop_gain(sum(pair) / 2, scan["peak_ohm"]) for pair, scan in zip(gms, scans)]
 
-        # locked swing of the codes nearest each input's fifth, and the idle run
-        searched = {fin: candidates(scans, fin) for fin in INPUTS}
-        runs = [(f"swing_{fin / 1e6:.0f}_{code}", fin, code) for fin in INPUTS for code in searched[fin]]
-        injection = [min(INPUTS, key=lambda fin: abs(MULTIPLE * fin - scan["resonance"])) for scan in scans]
-        plan, stop = idle_plan(injection)
-        body = circuit(env, static_trims(env, 0), "dc 1", "dc 0.8")
-        lines = HEAD + locked_runs(env, runs, cycles=1, tmax="10p") + [".endc"]
-        deck = blockrun.write_deck(env, "search", f"{body}\n{nodesets}\n" + "\n".join(lines),
-                                   "multiplier bench, locked swing of the trim search")
-        # the quiet tail of each decay may take long steps, so tmax is looser here
-        idle_lines = HEAD + [f"tran 2p {stop:.4e} 0 40p", "wrdata idle.dat v(tankp) v(tankn) v(outp) v(outn)", ".endc"]
-        idle_deck = blockrun.write_deck(env, "idle", f"{idle_circuit(env, plan)}\n{nodesets}\n" + "\n".join(idle_lines),
-                                        "multiplier bench, idle decay on every trim code")
-        blockrun.run_ngspice(deck, 20, expected=len(runs), pattern="swing_*.dat", label="search runs")
-
+        stretches = search_plan()
+        by_code = [search_swings(os.path.join(env["dir"], f"search_{code}.dat"), stretches)
+                   for code in range(CODES)]
         chosen = {}
-        for fin in INPUTS:
-            measured = {code: tank_swing(os.path.join(env["dir"], f"swing_{fin / 1e6:.0f}_{code}.dat"), fin)
-                        for code in searched[fin]}
-            swings, flags = estimated_flags(measured, scans, fin)
-            choice = blockmeas.choose_trim(flags)
+        for index, fin in enumerate(INPUTS):
+            swings = [by_code[code][index] for code in range(CODES)]
+            choice = blockmeas.choose_trim(blockmeas.pass_flags(swings, LADDER_MVPP))
             if choice is None:
                 raise blockrun.BenchError(f"no trim code passes the lowest threshold at {fin / 1e6:.0f} MHz "
                                           "(calibration fault)")
-            chosen[fin] = {"searched": searched[fin], "threshold": choice[0], "trim": choice[1],
-                           "swings_mvpp": swings}
+            chosen[fin] = {"threshold": choice[0], "trim": choice[1], "swings_mvpp": swings}
 
+        # chosen code at each input, then the idle decay on every code
+        body = circuit(env, static_trims(env, 0), "dc 1", "dc 0.8")
         lines = HEAD + locked_runs(env, [(f"trim_{fin / 1e6:.0f}", fin, chosen[fin]["trim"]) for fin in INPUTS])
         deck = blockrun.write_deck(env, "chosen", f"{body}\n{nodesets}\n" + "\n".join(lines + [".endc"]),
                                    "multiplier bench, locked at the chosen code")
-        blockrun.run_ngspice(deck, 20, expected=len(INPUTS), pattern="trim_*.dat", label="inputs")
-        blockrun.run_ngspice(idle_deck, 20)
+        cpu["chosen"] = blockrun.run_ngspice(deck, 20, expected=len(INPUTS), pattern="trim_*.dat", label="inputs")
+
+        injection = [min(INPUTS, key=lambda fin: abs(MULTIPLE * fin - scan["resonance"])) for scan in scans]
+        plan, idle_stop = idle_plan(injection)
+        # the quiet tail of each decay may take long steps, so tmax is looser here
+        idle_lines = HEAD + [f"tran 2p {idle_stop:.4e} 0 {IDLE_TMAX}", "wrdata idle.dat v(tankp) v(tankn)", ".endc"]
+        idle_deck = blockrun.write_deck(env, "idle", f"{idle_circuit(env, plan)}\n{nodesets}\n" + "\n".join(idle_lines),
+                                        "multiplier bench, idle decay on every trim code")
+        cpu["idle"] = blockrun.run_ngspice(idle_deck, 20)
+
         results = {fin: {**chosen[fin], **analyse_locked(os.path.join(env["dir"], f"trim_{fin / 1e6:.0f}.dat"), fin)}
                    for fin in INPUTS}
         idle = analyse_idle(os.path.join(env["dir"], "idle.dat"), plan)
-    except (blockrun.BenchError, blockmeas.MeasureError, loopmeas.MeasureError) as error:
+    except (blockrun.BenchError, blockmeas.MeasureError, loopmeas.MeasureError, OSError) as error:
         print(f"ilfm bench failed: {error}", file=sys.stderr)
         return 1
 
     with open(os.path.join(env["dir"], "ilfm.json"), "w") as handle:
-        json.dump({"corner": env["corner"], "seed": env["seed"], "idle_mv": idle,
+        json.dump({"corner": env["corner"], "seed": env["seed"], "idle_mv": idle, "loop_gain": gains,
                    "resonance_ghz": [scan["resonance"] / 1e9 for scan in scans],
                    "inputs": {f"{fin / 1e6:.0f}": result for fin, result in results.items()}}, handle)
 
-    print("tank resonance (GHz) by code: " + ", ".join(f"{scan['resonance'] / 1e9:.3f}" for scan in scans))
-    steps = [(earlier["resonance"] - later["resonance"]) / 1e6 for earlier, later in zip(scans, scans[1:])]
+    print("| code | tank resonance (GHz) | ILO loop gain | idle after 20 ns (mV) | "
+          + " | ".join(f"swing at {fin / 1e6:.0f} MHz (mVpp)" for fin in INPUTS) + " |")
+    print("|---|---|---|---|" + "---|" * len(INPUTS))
+    for code in range(CODES):
+        print(f"| {code} | {scans[code]['resonance'] / 1e9:.3f} | {gains[code]:.3f} | {idle[code]:.4f} | "
+              + " | ".join(f"{results[fin]['swings_mvpp'][code]:.0f}" for fin in INPUTS) + " |")
+    print()
     print("| input (MHz) | threshold | trim | hrr4 (dB) | hrr6 (dB) | swing (mVppd) | clk_hrr (dB) | period error (ps) |")
     print("|---|---|---|---|---|---|---|---|")
     for fin, result in results.items():
         print(f"| {fin / 1e6:.0f} | {result['threshold']} | {result['trim']} | {result['hrr4_db']:.1f} | "
               f"{result['hrr6_db']:.1f} | {result['swing_mvppd']:.0f} | {result['clk_hrr_db']:.1f} | "
               f"{result['period_error_ps']:.1f} |")
-    print("idle after 20 ns (mV) by code: " + ", ".join(f"{value:.3f}" for value in idle))
-    print(f"schematic, seed {env['seed']}, {blockrun.spent['cpu']:.0f} CPU-s")
+    print(f"largest ILO small-signal loop gain {max(gains):.3f} (code {int(np.argmax(gains))}), "
+          f"largest idle amplitude {max(idle):.4f} mV (code {int(np.argmax(idle))})")
+    print(f"schematic, seed {env['seed']}, {blockrun.spent['cpu']:.0f} CPU-s ("
+          + ", ".join(f"{name} {value:.0f}" for name, value in cpu.items()) + ")")
 
+    steps = [(earlier["resonance"] - later["resonance"]) / 1e6 for earlier, later in zip(scans, scans[1:])]
     worst = {key: min(result[key] for result in results.values())
              for key in ("hrr4_db", "hrr6_db", "swing_mvppd", "clk_hrr_db")}
     print(f"hrr4_db = {worst['hrr4_db']:.2f}")

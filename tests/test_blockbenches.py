@@ -78,32 +78,91 @@ def scans_with_peaks(peaks, q=5.0):
     scans = []
     for peak in peaks:
         z = 250 / np.sqrt(1 + (q * (freq / peak - peak / freq)) ** 2)
-        scans.append({"freq": freq, "z": z, "resonance": peak})
+        scans.append({"freq": freq, "z": z, "resonance": peak, "peak_ohm": 250.0})
     return scans
 
 
 PEAKS = [4.35e9, 4.22e9, 4.09e9, 3.98e9, 3.87e9, 3.775e9, 3.685e9, 3.6e9]
 
 
-@pytest.mark.parametrize("fin, codes", [(800e6, [1, 2, 3, 4]), (870e6, [0, 1, 2, 3]), (720e6, [4, 5, 6, 7])])
-def test_candidates_around_the_best_code(fin, codes):
-    assert ilfm.candidates(scans_with_peaks(PEAKS), fin) == codes
+def search_tank(swings_mvpp, seed=2):
+    """A search run: the tank follows each input's fifth and settles toward that input's swing."""
+    plan = ilfm.search_plan()
+    stop = plan[-1]["end"]
+    t = np.sort(np.random.default_rng(seed).uniform(0, stop, 12000))
+    t = np.concatenate([[0.0], t, [stop]])
+    tank = np.zeros_like(t)
+    level = 0.0
+    for step, swing in zip(plan, swings_mvpp):
+        inside = (t >= step["start"]) & (t <= step["end"])
+        since = t[inside] - step["start"]
+        amplitude = (swing + (level - swing) * np.exp(-since / 0.8e-9)) / 2000
+        tank[inside] = amplitude * np.sin(2 * np.pi * 5 * step["fin"] * t[inside] + 0.3)
+        level = swing
+    return t, tank
 
 
-def test_flags_from_measured_and_scaled_swings():
-    scans = scans_with_peaks(PEAKS)
-    measured = {2: 300.0, 3: 320.0}
-    swings, flags = ilfm.estimated_flags(measured, scans, 800e6)
-    assert swings[2] == 300.0 and swings[3] == 320.0
-    ratio = ilfm.impedance(scans[7], 4e9) / ilfm.impedance(scans[3], 4e9)
-    assert swings[7] == pytest.approx(320.0 * ratio)
-    assert flags[5] == [swing > 280 for swing in swings]
-    assert blockmeas.choose_trim(flags) == (5, 3)
+def write_tank(path, t, tank):
+    with open(path, "w") as handle:
+        handle.write("time v(tankp) v(tankn)\n")
+        for time, value in zip(t, tank):
+            handle.write(f"{time:.9e} {value / 2 + 1.5:.6e} {-value / 2 + 1.5:.6e}\n")
 
 
-def test_flags_need_a_measured_code():
+@pytest.mark.parametrize("swings", [[120.0, 310.0, 180.0], [310.0, 180.0, 120.0]])
+def test_search_reads_the_last_cycle_of_each_input(tmp_path, swings):
+    t, tank = search_tank(swings)
+    write_tank(tmp_path / "search.dat", t, tank)
+    assert ilfm.search_swings(str(tmp_path / "search.dat"), ilfm.search_plan()) == pytest.approx(swings, rel=0.02)
+
+
+@pytest.mark.parametrize("swings, trim", [([60.0, 95.0, 150.0, 230.0, 215.0, 120.0, 70.0, 40.0], 3),
+                                          ([40.0, 70.0, 120.0, 150.0, 215.0, 230.0, 205.0, 60.0], 5)])
+def test_search_swings_give_the_logic_code(tmp_path, swings, trim):
+    measured = []
+    for code, swing in enumerate(swings):
+        t, tank = search_tank([50.0, swing, 50.0], seed=code)
+        write_tank(tmp_path / f"search_{code}.dat", t, tank)
+        measured.append(ilfm.search_swings(str(tmp_path / f"search_{code}.dat"), ilfm.search_plan())[1])
+    assert blockmeas.choose_trim(blockmeas.pass_flags(measured, ilfm.LADDER_MVPP)) == (4, trim)
+
+
+def test_search_refuses_a_short_run(tmp_path):
+    t, tank = search_tank([120.0, 310.0, 180.0])
+    keep = t < ilfm.search_plan()[-1]["end"] - 0.5e-9
+    write_tank(tmp_path / "search.dat", t[keep], tank[keep])
     with pytest.raises(blockmeas.MeasureError):
-        ilfm.estimated_flags({}, scans_with_peaks(PEAKS), 800e6)
+        ilfm.search_swings(str(tmp_path / "search.dat"), ilfm.search_plan())
+
+
+def test_search_plan_and_phase_follow_the_inputs():
+    plan = ilfm.search_plan()
+    assert [step["fin"] for step in plan] == list(ilfm.INPUTS)
+    assert plan[0]["start"] == 0
+    for step, cycles in zip(plan, ilfm.SEARCH_CYCLES):
+        assert (step["end"] - step["start"]) * step["fin"] == pytest.approx(cycles)
+    assert all(later["start"] == earlier["end"] for earlier, later in zip(plan, plan[1:]))
+    phase = ilfm.search_phase(plan)
+    for when in (0.5 * plan[0]["end"], plan[1]["end"], plan[2]["end"] + 1e-9):
+        expected = sum(step["fin"] * max(min(when, step["end"]) - step["start"], 0) for step in plan)
+        value = eval(phase.replace("time", repr(when)), {"max": max, "min": min})
+        assert value == pytest.approx(expected)
+    assert eval(phase.replace("time", repr(plan[1]["end"])), {"max": max, "min": min}) == pytest.approx(
+        sum(ilfm.SEARCH_CYCLES[:2]))
+
+
+def test_gm_lines_of_every_code():
+    text = open(os.path.join(CASES, "ilfm_gm_good.log")).read()
+    gms = ilfm.read_gm(text)
+    assert len(gms) == 8
+    assert gms[0] == (6.412e-3, 6.398e-3)
+    assert gms[7] == (7.120e-3, 7.108e-3)
+
+
+@pytest.mark.parametrize("case", ["ilfm_gm_missing.log", "ilfm_gm_garbled.log", "ilfm_gm_twice.log"])
+def test_gm_lines_refuse_a_bad_log(case):
+    with pytest.raises(blockmeas.MeasureError):
+        ilfm.read_gm(open(os.path.join(CASES, case)).read())
 
 
 def write_scan(folder, code, freq, z):

@@ -145,6 +145,53 @@ def test_half_swing_and_window():
     assert blockmeas.half_swing(t, wave, 5e-9, 6e-9) == pytest.approx(0.25, rel=1e-3)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_swings_keep_their_order(order):
+    t = uneven_time(10e-9, 40000)
+    amplitude = np.where(t < 5e-9, 0.05, 0.12)
+    wave = 0.9 + amplitude * np.sin(2 * np.pi * 4e9 * t)
+    windows = [(3e-9, 4e-9), (8e-9, 9e-9)][::order]
+    swings = blockmeas.window_swings(t, wave, windows)
+    assert swings == pytest.approx([100.0, 240.0][::order], rel=2e-3)
+
+
+def test_window_swings_refuse_no_window_or_a_window_outside():
+    t = uneven_time(10e-9, 2000)
+    wave = np.sin(2 * np.pi * 4e9 * t)
+    with pytest.raises(blockmeas.MeasureError):
+        blockmeas.window_swings(t, wave, [])
+    with pytest.raises(blockmeas.MeasureError):
+        blockmeas.window_swings(t, wave, [(9.5e-9, 10.5e-9)])
+
+
+def test_pass_flags_against_the_ladder():
+    flags = blockmeas.pass_flags([49.0, 50.0, 81.0, 300.0], (50, 80, 110, 140, 200, 280))
+    assert flags[0] == [False, False, True, True]
+    assert flags[1] == [False, False, True, True]
+    assert flags[2] == [False, False, False, True]
+    assert flags[5] == [False, False, False, True]
+    assert sorted(flags) == [0, 1, 2, 3, 4, 5]
+
+
+@pytest.mark.parametrize("swings", [[], [100.0, math.nan], [100.0, -5.0]])
+def test_pass_flags_refuse_a_bad_swing(swings):
+    with pytest.raises(blockmeas.MeasureError):
+        blockmeas.pass_flags(swings, (50, 80))
+
+
+def test_ilo_loop_gain_known_values():
+    # gm/2 of 4 mS against 1 mS left at the peak: gloss is 5 mS
+    assert blockmeas.ilo_loop_gain(8e-3, 1000.0) == pytest.approx(0.8)
+    assert blockmeas.ilo_loop_gain(4e-3, 1000.0) == pytest.approx(2 / 3)
+    assert blockmeas.ilo_loop_gain(8e-3, 250.0) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("gm, peak", [(0.0, 1000.0), (8e-3, 0.0), (math.nan, 1000.0), (-8e-3, 1000.0)])
+def test_ilo_loop_gain_refuses_bad_input(gm, peak):
+    with pytest.raises(blockmeas.MeasureError):
+        blockmeas.ilo_loop_gain(gm, peak)
+
+
 def test_period_spread_of_a_repeating_pattern():
     # rising crossings alternate 240 and 260 ps apart, falling ones every 250 ps
     rises = np.cumsum(np.tile([240e-12, 260e-12], 20))
