@@ -232,7 +232,7 @@ Reversed trim bits passed every multiplier row
    step. The bench now prints the smallest step of the tank resonance from its AC scan
    (``trim_step_mhz``) for the row ``trim_order``, which the fault fails.
 
-Trim search on an end code at ff (open)
+Trim search on an end code at ff
    At ff the ILO loop gain is close to unity on the high codes (design-review finding L2).
    Started from rest, some codes ring up to 1.1 to 1.7 Vpp within 6 ns (codes 5 to 7 at
    780 MHz, code 3 at 800 MHz), the run above the 280 mVpp threshold reaches code 0 or 7, and
@@ -240,6 +240,8 @@ Trim search on an end code at ff (open)
    At 800 MHz that is code 0 (4.59 GHz tank), which gives 16.3 dB of fourth and −3.9 dB of
    sixth harmonic rejection and 260 mVppd at the output (``ilfm`` at ff, seed 0). The repair
    is the ILO bias that holds the loop gain at 0.8 at ff.
+   With a reset before each transient (below) the ff samples take code 5 or 6 at 800 MHz and
+   meet every multiplier row.
 
 Odd harmonics at clk_out (open)
    The output buffer passes the 800 MHz and 2.4 GHz lines of the injection. At tt the worst
@@ -257,7 +259,31 @@ Even runs round toward the higher tank (open)
    When two codes pass the highest threshold, the centre of the run is taken as the lower
    code, which has the higher tank. At 780 MHz input (3.90 GHz) that gave code 3 (4.00 GHz)
    beside code 4 (3.895 GHz) in one tt sample, and 388.5 mVppd at the output (``ilfm`` at tt,
-   sample 6). The rule of the logic decides this case, and the row ``out_swing`` stays open.
+   sample 6). The rule of the logic decides this case. Since the reset below, ``out_swing`` is
+   met in every sample at every corner.
+
+Second transient of a session started from a wrong state
+   The bench ran several transients in one ngspice session, each after ``destroy all``.
+   Every transient after the first started from an operating point with the tank at 1.91 V,
+   above the supply, and the ILO tail at 0.81 V in place of 0.71 V. The tank then swung 0.7 to
+   1.1 Vpp and gave 14 to 16 dB of fourth harmonic rejection (tt, seed 0, code 3 at 800 and
+   820 MHz), while the same run placed first in its session settled at 321 mVpp with 46 dB.
+   The trim search ran its codes the same way, all in one session. Each transient now
+   follows a ``reset``, which costs about 1.2 s. The note on the ff end code above was written
+   from runs with several transients in each session, and its swings of 1.1 to 1.7 Vpp look
+   like this fault. The tuning bench and the model bench's band runs also run several
+   transients in a session and were not checked for it.
+
+Stepped trim codes did not reach the locked swing
+   One transient that stepped the codes with the input running, 8 to 12 ns a code, still read
+   62 mVpp on code 4 at 780 MHz at tt, the code nearest the fifth. The same code started from
+   rest settles at 318 mVpp within five input cycles. The cause was not traced. The logic holds
+   each code for 20 reference cycles, so the bench must read a settled swing, and it now starts
+   every code from rest. The drive steps from 780 to 800 to 820 MHz within one run a code,
+   5, 4 and 4 input cycles with a continuous phase, which saves two resets a code. Against a
+   separate run from rest for each input, those swings are within 6 % on the codes near the
+   fifth (tt, seed 0: 315 against 329 mVpp on code 3 at 800 MHz, 318 against 338 mVpp on code
+   2 at 820 MHz), and the search picks the same codes.
 
 Multiplier repairs after the first loop
 ---------------------------------------

@@ -36,10 +36,10 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 | range_low | at most 3.90 GHz | 3.622 | 3.434 | 3.822 | tuning |
 | range_high | at least 4.10 GHz | 4.395 | 4.217 | 4.518 | tuning |
 | band_overlap | at least 30 % | 48.3 | 34.7 | 49.8 | tuning |
-| hrr4 | at least 20 dB | 14.3 (not met) | 36.3 | 11.9 (not met) | ilfm, worst of 8 samples |
-| hrr6 | at least 20 dB | 10.9 (not met) | 35.1 | −3.9 (not met) | ilfm, worst of 8 samples |
-| out_swing | at least 400 mVppd | 114.8 (not met) | 248.8 (not met) | 252.1 (not met) | ilfm, worst of 8 samples |
-| no_free_run | at most 5 mV | 0.001 | 0.001 | 0.011 | ilfm, worst of 8 samples |
+| hrr4 | at least 20 dB | 39.4 | 37.7 | 39.3 | ilfm, worst of 8 samples |
+| hrr6 | at least 20 dB | 39.3 | 37.5 | 40.4 | ilfm, worst of 8 samples |
+| out_swing | at least 400 mVppd | 606.6 | 429.7 | 587.8 | ilfm, worst of 8 samples |
+| no_free_run | at most 5 mV | 0.001 | 0.001 | 0.011 | ilfm, worst of 8 samples, worst of 8 codes |
 | ref_spur | at most −42 dBc | −91.7 | −87.0 | −91.3 | spur, worst of 8 samples |
 | peaking | at most 1.5 dB | 0.76 | 0.77 | 1.24 | model (linear loop, measured parameters) |
 | jitter_x5, estimate | at most 1.5 ps | 0.75 | 0.88 | 0.41 | model |
@@ -59,15 +59,14 @@ Rows of the project's own:
 | trim_order (S4) | at least 10 MHz a code | 80 | | | ilfm at tt |
 | loop_margin (L1) | at least 60° | 57.9 (not met) | 56.1 (not met) | 56.8 (not met) | model |
 | loop_bandwidth (L1) | 1.5 to 2.5 MHz | 1.72 | 1.76 | 1.54 | model |
-| clk_hrr (L10) | at least 30 dB | 2.9 (not met) | 36.0 | 9.0 (not met) | ilfm, worst of 8 samples |
+| clk_hrr (L10) | at least 30 dB | 47.1 | 39.9 | 42.2 | ilfm, worst of 8 samples |
 | vtune_2f0 (L11) | at most 6 mVpp | 96.5 (not met) | not measured | 128.3 (not met) | vtune_ripple |
 
-The multiplier rows miss at tt and ff in the ilfm bench because its trim search lands one tank off
-in some samples: the bench scales the codes it does not simulate by the tank impedance at a fixed
-tail, while the ILO tail now steps with the trim code. With the right code the multiplier's own
-decks give at least 32 dB for hrr4 and hrr6 and 46.3, 39.5 and 45.1 dB for clk_hrr at tt, ss and
-ff (`benches/clk_hrr_tb.spice`, one sample). The failure notes and `signoff/pending` say what is
-open and why.
+The ilfm figures come from `signoff sim` runs of commit a1c5fc3 on the schematic, 8 mismatch
+samples a corner. The trim search picks codes 4, 3 and 2 for 780, 800 and 820 MHz in every tt
+sample, 2, 1 and 0 at ss (code 1 at 820 MHz in one sample), and 7, 5 and 4 at ff (7, 6 and 5 in
+one sample). The ILO's small-signal loop gain is at most 0.58, 0.48 and 0.72 over every code and
+sample at tt, ss and ff. The failure notes and `signoff/pending` say what is open and why.
 
 The lock runs in detail, one line a run of each bench in the same CI run:
 
@@ -355,15 +354,18 @@ every transient.
 - `ilfm` (`benches/ilfm.py`) drives oscbuf from a sine of 0.8 V differential peak through
   100 Ω a side, with `mult_core` (ILFM, coil, peak detector and their trim wiring) and outbuf
   into 100 fF a side, and the sample's mismatch. An AC scan gives every trim code's tank
-  resonance. For each input (780, 800 and 820 MHz) the four codes nearest the fifth get a
-  6 ns transient from rest, the other codes take the swing of the nearest measured code
-  scaled by the tank impedance, and the logic's rule picks the code: the highest threshold
-  that any code passes, then the centre of its longest run, or the end code when that run
-  reaches code 0 or 7. The thresholds are the detector's nominal ladder (50 to 280 mVpp of
-  tank swing), because the detector needs about 20 ns to settle on each code. The chosen code
-  then gets a transient whose last two input cycles give the figures. A last transient
-  injects every code for 2.5 ns at the input nearest its resonance, stops the input on a zero
-  crossing and reads the tank 20 ns later.
+  resonance and, with the gm of the ILO pair at that code's operating point, its small-signal
+  loop gain. Every code then gets a transient from rest in which the drive steps from 780 to
+  800 to 820 MHz (5, 4 and 4 input cycles, continuous phase), and the tank's peak-to-peak
+  over the last cycle of each input is that code's swing. The logic's rule picks the code
+  for each input: the highest threshold that any code passes, then the centre of its longest
+  run, or the end code when that run reaches code 0 or 7. The thresholds are the detector's
+  nominal ladder (50 to 280 mVpp of tank swing), because the detector needs about 20 ns to
+  settle on each code. The chosen code then gets a transient from rest whose last two input
+  cycles give the figures. A last transient injects every code for 2.5 ns at the input
+  nearest its resonance, stops the input on a zero crossing and reads the tank 20 ns later.
+  Every transient follows a `reset` (see the failure notes). The log gives the swing, loop
+  gain and idle amplitude of every code.
 - `spur` (`benches/spur.py`) measures the oscillator at the corner first: bands 0 and 15 at
   0.85 V pick the band that reaches 800 MHz, two runs of that band at 0.7 and 1.0 V give the
   gain, and an AC run gives the vtune load at 100 MHz as a series R and C. The transistor pfd,
