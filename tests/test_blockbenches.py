@@ -182,6 +182,7 @@ def test_scan_refuses_a_peak_on_the_sweep_end(tmp_path, end):
     if end is None:
         found = ilfm.read_scan(env)
         assert [scan["resonance"] for scan in found] == pytest.approx(PEAKS, abs=5e6)
+        assert [scan["peak_ohm"] for scan in found] == pytest.approx([250.0] * 8, rel=1e-3)
     else:
         with pytest.raises(blockrun.BenchError):
             ilfm.read_scan(env)
