@@ -223,14 +223,16 @@ def search_swings(path, plan):
 def locked_runs(env, runs, cycles=WINDOW_CYCLES, tmax=LOCKED_TMAX):
     """Lines of one transient a (name, input, code), each started from rest.
 
-    Each transient follows a reset. A second tran in one session without it
-    started from a corrupted state and showed a tank swinging 1 Vpp.
+    Each transient follows a reset. Without it, a second transient in one
+    session starts from a wrong operating point (tank above the supply), and
+    its tank swings about 1 Vpp.
     """
     lines = []
     for name, fin, code in runs:
         stop = SETTLE + cycles / fin
-        lines += ["reset"] + set_code(env, code) + [f"alter vfreq dc = {fin / 1e9:.5f}", f"tran 2p {stop:.4e} 0 {tmax}",
-                                          f"wrdata {name}.dat v(tankp) v(tankn) v(outp) v(outn)", "destroy all"]
+        lines += ["reset"] + set_code(env, code) + [
+            f"alter vfreq dc = {fin / 1e9:.5f}", f"tran 2p {stop:.4e} 0 {tmax}",
+            f"wrdata {name}.dat v(tankp) v(tankn) v(outp) v(outn)", "destroy all"]
     return lines
 
 
