@@ -33,6 +33,10 @@ REFERENCES = (97.5e6, 100e6, 102.5e6)
 LOCK_RANGE = (780e6, 820e6)
 TRIM_TARGET = 4.0e9
 
+# band reads after the start-up, and the largest move between their halves on a usable band
+BAND_WINDOW = (18e-9, 25e-9)
+BAND_DRIFT = 0.4e6
+
 # Stated assumptions of the estimate, not measurements: a 100 MHz crystal
 # reference, and supply noise of 30 nV/rtHz, white up to the loop bandwidth
 # and beyond, on the 1.8 V rail.
@@ -273,7 +277,7 @@ iac tankn tankp dc 0 ac 1
         for code in range(8):
             for bit in range(3):
                 control.append(f"alter vlg_trim{bit} dc={level(env, (code >> bit) & 1):.4f}")
-            control.append("ac lin 1401 2.5e9 6.0e9")
+            control.append("ac lin 701 2.5e9 6.0e9")
             control.append(f"wrdata tank_{enable}_{code}.txt v(tankp,tankn)")
     control.append(f"alter vlg_en dc={vdd:.4f}")
     control += ["noise v(tankp,tankn) vinp lin 2 3.99e9 4e9", "setplot noise1",
@@ -555,33 +559,57 @@ def band_codes(band, enable=1):
 
 
 def bands(run, env, load, vmid):
-    """Frequency of all 16 bands at two vtune points, a fresh start for each band.
+    """Frequency of all 16 bands at two vtune points, each point from its own start.
 
-    The bank's switch nodes are biased through 37 kohm, about 11 ns with their MIM, so
-    a band change inside one run would still be settling. Each run reads the low point
-    once the amplitude has nearly settled, steps vtune, waits 8 ns for the varactor bias
-    to follow (it lags by several ns at ss), and reads the high point. vtune is driven
-    through 2 kohm like R3.
+    vtune is held from the operating point on, so the varactor gates sit at their
+    settled bias. A step inside the run is followed through the bias network for
+    more than 50 ns, and a read 8 ns after it gave 87 % of the settled gain at tt.
+    vtune is driven through 2 kohm like R3. The 25 ps steps (50 a cycle) read every
+    band about 0.13 % low, the trapezoidal rule's own error, and leave the gain alone.
     """
     low, high = vmid - VTUNE_SPAN, vmid + VTUNE_SPAN
-    edges = (13.5e-9, 19e-9, 27e-9, 32e-9)
-    points = [(0.0, low), (edges[1], low), (edges[1] + 50e-12, high)]
-    source = ("vtune vtsrc 0 pwl(" + " ".join(f"{t:.4e} {v:.4f}" for t, v in points) + ")\n"
-              "rtune vtsrc vtune 2k")
+    source = f"vtune vtsrc 0 {low:.4f}\nrtune vtsrc vtune 2k"
     body = light_oscillator(env, load, source, band_codes(0))
     control = []
     for band in range(16):
         for bit in range(4):
             control.append(f"alter vlg_band{bit} dc={level(env, (band >> bit) & 1):.4f}")
-        control += [f"tran 2p {edges[3]:.4e} 0 10p", f"wrdata band_{band}.txt v(tankp) v(tankn)", "destroy all"]
+        for name, value in (("low", low), ("high", high)):
+            control += [f"alter vtune dc={value:.4f}", f"tran 2p {BAND_WINDOW[1]:.4e} 0 25p",
+                        f"wrdata band_{band}_{name}.txt v(tankp) v(tankn)", "destroy all"]
     run.run("bands", body, "\n".join(control))
-    found = []
+    found, drifts = [], []
     for band in range(16):
-        data = loopmeas.read_table(run.path(f"band_{band}.txt"))
-        tank = data["v(tankp)"] - data["v(tankn)"]
-        found.append((loopmeas.frequency(data["time"], tank, edges[0], edges[1]),
-                      loopmeas.frequency(data["time"], tank, edges[2], edges[3])))
-    return found, low, high
+        pair = []
+        for name in ("low", "high"):
+            data = loopmeas.read_table(run.path(f"band_{band}_{name}.txt"))
+            tank = data["v(tankp)"] - data["v(tankn)"]
+            pair.append(settled_frequency(data["time"], tank, *BAND_WINDOW))
+        found.append(tuple(f for f, _ in pair))
+        drifts.append(max(abs(d) for _, d in pair))
+    return found, drifts, low, high
+
+
+def settled_frequency(t, signal, start, stop):
+    """Mean frequency over the rising crossings in a window, and how far the second
+    half of its periods runs from the first (Hz)."""
+    edges = loopmeas.rising_edges(t, signal, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 5:
+        raise BenchError(f"{edges.size} crossings between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    half = edges.size // 2
+    first = half / (edges[half] - edges[0])
+    second = (edges.size - 1 - half) / (edges[-1] - edges[half])
+    return (edges.size - 1) / (edges[-1] - edges[0]), second - first
+
+
+def check_settled(drifts, usable, limit=BAND_DRIFT):
+    """Refuses a usable band whose frequency still moves in its read window. Bands far
+    from the lock range start more slowly and only feed the band search."""
+    worst = max(usable, key=lambda band: drifts[band])
+    if drifts[worst] > limit:
+        raise BenchError(f"band {worst} still moves by {drifts[worst] / 1e6:.3f} MHz in its read window")
+    return worst
 
 
 def band_table(low, high, v_low, v_high, vmid):
@@ -701,7 +729,7 @@ def isf_run(run, env, load, band, vmid, period, amplitude, node_cap):
     kick = f"ikick 0 tankp pwl({' '.join(points)})"
     body = light_oscillator(env, load, source, band_codes(band), kick)
     stop = times[-1] + KICK_CYCLES * period
-    control = f"""tran 1p {stop:.4e} 0 5p
+    control = f"""tran 1p {stop:.4e} 0 6p
 wrdata isf.txt v(tankp) v(tankn)"""
     run.run("isf", body, control)
     data = loopmeas.read_table(run.path("isf.txt"))
@@ -889,7 +917,7 @@ cl_osn oscn 0 60f
 cl_p outp 0 100f
 cl_n outn 0 100f
 {code_sources(env, codes)}"""
-    control = f"""tran 1p {stop:.4e} 0 3p
+    control = f"""tran 1p {stop:.4e} 0 4p
 wrdata ilfm.txt v(tankp) v(tankn) v(outp) v(outn)"""
     run.run("ilfm", body, control)
     data = loopmeas.read_table(run.path("ilfm.txt"))
@@ -1046,11 +1074,14 @@ def main():
 
         load = buffer_load(run, env)
         vmid = filt["vmid_v"]
-        points, v_low, v_high = bands(run, env, load, vmid)
+        points, drifts, v_low, v_high = bands(run, env, load, vmid)
         progress(5, steps, "bands", started)
         table = band_table([p[0] for p in points], [p[1] for p in points], v_low, v_high, vmid)
         band = pick_band(table)
         usable = usable_bands(table, vmid=vmid)
+        slowest = check_settled(drifts, usable)
+        print(f"bands: largest drift in a usable band's read {drifts[slowest] / 1e6:.3f} MHz (band {slowest})",
+              file=sys.stderr)
 
         network = step_run(run, env, load, band, vmid)
         progress(6, steps, "vtune and supply steps", started)
@@ -1103,7 +1134,7 @@ def main():
     params_path = os.path.join(env["dir"], "params.txt")
     write_params(params_path, params, [
         f"corner {env['corner']}, {vdd} V, {env['temp']} C, schematic",
-        "band figures from two vtune points, 0.2 V either side of vmid",
+        "band figures from two vtune points, 0.15 V either side of vmid, each held from the start",
         "ilo_q is the tank's Q with the ILO pair off; ilo_eta = (1 - G)/G with G the pair's loop gain",
         "div_delay_s is taken modulo one oscillator period"])
 

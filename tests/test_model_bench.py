@@ -136,6 +136,45 @@ def test_band_table_and_choice():
         bench.band_table([800e6], [790e6], 0.65, 1.05, 0.85)
 
 
+def chirp(f0, slope, start=0.0, stop=21e-9, step=2e-12):
+    """Sine whose frequency moves by slope Hz/s, phase drawn from its integral."""
+    t = np.arange(start, stop, step)
+    return t, np.sin(2 * math.pi * (f0 * t + slope * t ** 2 / 2) + 0.3)
+
+
+def test_settled_frequency_known_answer():
+    for f0 in (795e6, 803.5e6):
+        t, tank = chirp(f0, 0.0, stop=25e-9)
+        found, drift = bench.settled_frequency(t, tank, 18e-9, 25e-9)
+        assert found == pytest.approx(f0, rel=1e-5)
+        assert abs(drift) < 1e3
+
+
+@pytest.mark.parametrize("slope", [0.3e6 / 1e-9, -0.3e6 / 1e-9])
+def test_settled_frequency_drift_has_its_sign(slope):
+    # 0.3 MHz a nanosecond puts the two halves of the periods about 0.75 MHz apart
+    t, tank = chirp(800e6, slope, stop=25e-9)
+    found, drift = bench.settled_frequency(t, tank, 18e-9, 25e-9)
+    assert found == pytest.approx(800e6 + slope * 21.5e-9, rel=2e-4)
+    assert drift == pytest.approx(slope * 2.5e-9, rel=0.3)
+
+
+def test_settled_frequency_needs_crossings():
+    t, tank = chirp(800e6, 0.0, stop=20e-9)
+    with pytest.raises(bench.BenchError):
+        bench.settled_frequency(t, tank, 18e-9, 25e-9)
+
+
+def test_check_settled_looks_at_usable_bands_only():
+    drifts = [0.9e6, 0.1e6, 0.2e6, 0.05e6]
+    assert bench.check_settled(drifts, [1, 2, 3]) == 2
+    assert bench.check_settled(drifts[::-1], [0, 1, 2]) == 1
+    with pytest.raises(bench.BenchError):
+        bench.check_settled(drifts, [0, 1])
+    with pytest.raises(bench.BenchError):
+        bench.check_settled(drifts[::-1], [2, 3])
+
+
 def test_usable_bands():
     table = [(700e6, 20e6), (781e6, 20e6), (800e6, 20e6), (829e6, 20e6), (900e6, 20e6)]
     assert bench.usable_bands(table) == [1, 2, 3]
