@@ -24,7 +24,8 @@ VTUNE_STEP = 0.15
 OSC_STOP = 18e-9
 OSC_WINDOW = (10e-9, 18e-9)
 KICK = 0.2
-CYCLES = 50
+# the offset settles within 15 cycles at tt, then the last 20 are read
+CYCLES = 35
 WINDOW = 20
 REF_RISE = 100e-12
 REF_FIRST = 5e-9

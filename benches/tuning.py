@@ -14,8 +14,8 @@ BANDS = range(16)
 VTUNES = (0.4, 0.85, 1.3)
 MULTIPLE = 5
 # The read starts while the tank is still settling. It moves the range and overlap by
-# under 0.1 % against a 14 to 25 ns read, and band 0's gain by several percent, so
-# the loop takes its gains from the model bench, which reads settled bands.
+# under 0.1 % against a 14 to 25 ns read, but band 0's gain by 8 %, so the settled
+# gains for the loop are the model bench's.
 TSTOP = 19e-9
 WINDOW = (11e-9, 19e-9)
 KICK = 0.2
