@@ -486,6 +486,18 @@ Oscillator gain read during start-up
    there. Each band run now reads the low point from 13.5 ns and the high point 8 ns after the
    step.
 
+Oscillator gain read before vtune had settled
+   Each band run stepped vtune and read the high point 8 ns later. On the preset band this
+   gave 25.2 MHz/V at tt against 28.6 MHz/V from the loop bench's oscillator fit. An 80 ns
+   light-oscillator run of band 7 at tt shows why. After a 0.3 V step the frequency is
+   801.9 MHz 9 ns later and 802.8 MHz 57 ns later, while the same point held from the
+   operating point settles at 803.3 MHz within 16 ns. The fast part is the bias network
+   that the step run fits (0.49 kΩ and 13.3 pF, about 7 ns). A slower remainder of about 6 %
+   of the step is not in the model. Each vtune point now has its own run with vtune held from
+   the start, read from 18 to 25 ns, and a usable band whose frequency still moves by more
+   than 0.4 MHz in that window stops the bench. The preset band then reads 28.9, 26.4 and
+   21.9 MHz/V at tt, ss and ff (model bench, schematic).
+
 Sign-off runs
 -------------
 

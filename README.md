@@ -480,11 +480,14 @@ figure is the one that counts. The bench runs the model (`model/run_model.py`) f
 modes at 97.5, 100 and 102.5 MHz and prints the worst time of each mode and of both. A model that does not lock leaves `lock_us` out, so that row fails while the
 others are still judged, and a runner that fails for any other reason fails the bench.
 
-Note that the band gain is the weak point of these runs. Each band is read 8 ns after a vtune
-step in a 32 ns run, and the frequency is still moving then, most at ff. On the preset band the
-bench reads 25.2, 27.6 and 13.4 MHz/V at tt, ss and ff, where the loop bench's 60 ns fit reads
-28.6, 24.5 and 20.8 MHz/V. The loop figures above carry that error, and `signoff/pending` lists
-it (`model_band_gain`). With the ILO tail that steps with the trim code (finding L2), the
+The band gains in this table were read 8 ns after a vtune step, before the frequency had
+settled. The bench now reads each band at two vtune points that are held from the operating
+point (see Design failures, Model bench). In `signoff sim` runs of commit 2955456 (schematic)
+the preset band reads 28.9, 26.4 and 21.9 MHz/V at tt, ss and ff, where the loop bench's 60 ns
+fit reads 28.6, 24.5 and 20.8 MHz/V. The same runs give a margin of 55.1, 56.5 and 54.4°, a
+unity-gain frequency of 2.09, 1.66 and 1.60 MHz and peaking of 0.91, 0.74 and 1.34 dB.
+
+With the ILO tail that steps with the trim code (finding L2), the
 largest ILO loop gain the bench reads is 0.72 at ff.
 
 ![phase noise at 4 GHz at tt](doc/img/phase_noise_tt_4g.png)
