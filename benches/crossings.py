@@ -26,9 +26,9 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def write_headers(names):
-    kit = os.path.join(os.environ.get("PDK_ROOT", ""), model_header.KIT)
     if not os.environ.get("PDK_ROOT"):
         sys.exit("error: PDK_ROOT is not set")
+    kit = os.path.join(os.environ["PDK_ROOT"], model_header.KIT)
     os.makedirs(os.path.join(ROOT, "build", "hdr"), exist_ok=True)
     for name in names:
         corner = dict(CROSSINGS[name], name=name)

@@ -346,12 +346,14 @@ lines, because the oscillator's operating point otherwise needs gmin and source 
 every transient.
 
 - `tuning` (`benches/tuning.py`) runs `osc_core` (oscillator, coil, oscbuf and div8) with the
-  real iref, all 16 bands at vtune 0.4, 0.85 and 1.3 V, one 25 ns transient a point in one
-  ngspice run. The frequency is taken from the tank over 14 to 25 ns. It prints
+  real iref, all 16 bands at vtune 0.4, 0.85 and 1.3 V, one 19 ns transient a point in one
+  ngspice run. The frequency is taken from the tank over 11 to 19 ns. It prints
   `fout_min_ghz` and `fout_max_ghz` (five times the oscillator), `overlap_min_pct` (adjacent
   codes, as a share of the narrower band) and writes each band's gain to `bands.md` in its
-  run folder. Against a 60 ns run the short window reads the low end of band 0 about 0.5 MHz
-  high at ss, which makes the overlap a little smaller, not larger.
+  run folder. Against a 60 ns run an earlier 14 to 25 ns read gave the low end of band 0 about
+  0.5 MHz high at ss, which makes the overlap a little smaller, not larger. Against that read
+  at tt the range moves by under 0.1 % and the overlap by 0.02 points, while band 0's gain
+  reads 26.1 against 24.1 MHz/V, so the settled band gains are the model bench's.
 - `ilfm` (`benches/ilfm.py`) drives oscbuf from a sine of 0.8 V differential peak through
   100 Ω a side, with `mult_core` (ILFM, coil, peak detector and their trim wiring) and outbuf
   into 100 fF a side, and the sample's mismatch. An AC scan gives every trim code's tank
@@ -367,9 +369,10 @@ every transient.
 - `spur` (`benches/spur.py`) measures the oscillator at the corner first: bands 0 and 15 at
   0.85 V pick the band that reaches 800 MHz, two runs of that band at 0.7 and 1.0 V give the
   gain, and an AC run gives the vtune load at 100 MHz as a series R and C. The transistor pfd,
-  cp (code `ICP_CODE`, its width read from the pump's ports), lpf and iref then run 50
+  cp (code `ICP_CODE`, its width read from the pump's ports), lpf and iref then run 35
   reference cycles around that gain, and the 100 MHz component of vtune over the last 20
-  cycles gives the sideband 20·log10(Kvco·Vm/(2·fref)).
+  cycles gives the sideband 20·log10(Kvco·Vm/(2·fref)). The offset settles within about 13
+  cycles at tt.
 
 | figure | bench | meaning |
 |---|---|---|
@@ -390,6 +393,10 @@ The fault `trim_reversed` (the trim bits wired in reverse order in `mult_core`) 
 `trim_order`, one run of the ilfm bench at tt: the tank then moves by −535 MHz on the worst
 code step. The multiplier rows alone do not catch it, because the search still finds a good
 tank among the reordered codes.
+
+Each block's shortest testbench was also run once at the crossings of the specification's
+ranges (slow and cold, fast and hot at low supply, and passives against transistors). The
+figures are in `doc/crossings.rst`.
 
 ### Block bench results
 
