@@ -120,7 +120,7 @@ def set_code(env, code):
     return [f"alter vlg_trim{bit} dc = {env['vdd'] * ((code >> bit) & 1):.4f}" for bit in range(3)]
 
 
-HEAD = [".option method=trap reltol=1e-3", ".control", "set num_threads=1", "set wr_singlescale",
+HEAD = [".option method=trap reltol=1e-3 klu", ".control", "set num_threads=1", "set wr_singlescale",
         "set wr_vecnames"]
 GM = "@m.xmult.xilfm.xm{}.msky130_fd_pr__nfet_01v8[gm]"
 
