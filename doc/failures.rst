@@ -285,6 +285,25 @@ Stepped trim codes did not reach the locked swing
    fifth (tt, seed 0: 315 against 329 mVpp on code 3 at 800 MHz, 318 against 338 mVpp on code
    2 at 820 MHz), and the search picks the same codes.
 
+Coarser steps moved the searched swings
+   To bring the ilfm bench nearer its CPU time we tried 20 ps steps and fewer input cycles in
+   the trim search. On code 3 at tt (nominal, hand-run copies of the bench's search deck) the
+   swings at 780, 800 and 820 MHz read 161, 250 and 249 mVpp at 5 ps, 176, 259 and 230 at the
+   bench's 10 ps, and 237, 263 and 146 at 20 ps. The trapezoidal rule runs a 4 GHz tank slow
+   by about (ωh)²/12, which is 2 % (80 MHz) at 20 ps and 0.5 % at 10 ps. That is close to the
+   spacing of the codes, so the swing of a code next to the fifth moves a lot. Cutting the
+   search from 5, 4 and 4 input cycles to 4, 3 and 3 read 186, 247 and 247 mVpp, against 172,
+   266 and 216 for 8, 6 and 6 cycles. Both changes were dropped, and the search keeps 10 ps
+   and 5, 4 and 4 cycles.
+
+Hand-run decks disagreed with the bench
+   A bench deck run by hand with ``ngspice -b`` gave 313 mVpp of tank swing and 1161 mVppd at
+   the output on the chosen code at 780 MHz (tt, nominal), where the same deck under
+   ``signoff sim`` gave 254 mVpp and 990 mVppd. signoff starts ngspice with its own start-up
+   file, which sets ``ngbehavior=hsa``. A hand run must set ``SPICE_USERINIT_DIR`` to the
+   run's ``spice`` folder under ``build/signoff`` to match. With it, KLU and Sparse 1.3 gave
+   the same figures to every printed digit.
+
 Multiplier repairs after the first loop
 ---------------------------------------
 

@@ -63,7 +63,9 @@ Rows of the project's own:
 | vtune_2f0 (L11) | at most 6 mVpp | 96.5 (not met) | not measured | 128.3 (not met) | vtune_ripple |
 
 The ilfm figures come from `signoff sim` runs of commit a1c5fc3 on the schematic, 8 mismatch
-samples a corner. The trim search picks codes 4, 3 and 2 for 780, 800 and 820 MHz in every tt
+samples a corner. Runs of commit cbefd67, which solves with KLU, gave the same figures at every
+corner and the same codes at ss and ff (its tt codes were not kept). The trim search picks
+codes 4, 3 and 2 for 780, 800 and 820 MHz in every tt
 sample, 2, 1 and 0 at ss (code 1 at 820 MHz in one sample), and 7, 5 and 4 at ff (7, 6 and 5 in
 one sample). The ILO's small-signal loop gain is at most 0.58, 0.48 and 0.72 over every code and
 sample at tt, ss and ff. The failure notes and `signoff/pending` say what is open and why.
@@ -364,8 +366,9 @@ every transient.
   settle on each code. The chosen code then gets a transient from rest whose last two input
   cycles give the figures. A last transient injects every code for 2.5 ns at the input
   nearest its resonance, stops the input on a zero crossing and reads the tank 20 ns later.
-  Every transient follows a `reset` (see the failure notes). The log gives the swing, loop
-  gain and idle amplitude of every code.
+  Every transient follows a `reset` (see the failure notes). The decks use the KLU solver,
+  which gives the same figures as Sparse 1.3. The log gives the swing, loop gain and idle
+  amplitude of every code.
 - `spur` (`benches/spur.py`) measures the oscillator at the corner first: bands 0 and 15 at
   0.85 V pick the band that reaches 800 MHz, two runs of that band at 0.7 and 1.0 V give the
   gain, and an AC run gives the vtune load at 100 MHz as a series R and C. The transistor pfd,
