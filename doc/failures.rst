@@ -126,7 +126,27 @@ Peak detector blind at the real amplitude
    1 mV for the lowest threshold, below the comparator's kickback offset. A CML pre-amplifier
    (gain 2.46 at 4 GHz) now drives the followers, and the replica takes the pre-amplifier's
    common mode. The thresholds are within 2 % at tt (``pkdet_tb.spice``) but move against the
-   amplitude over the corners (open, listed in ``signoff/pending``).
+   amplitude over the corners (next note).
+
+Thresholds moving against the tank amplitude (open)
+   The ladder and replica sinks are mirrored from nbias, which the constant-gm reference holds
+   nearly flat over the corners, while the tank amplitude at the trim code nearest 4 GHz moves
+   to 0.63 of tt at ss and 1.77 at ff (``clk_hrr_tb.spice``, 800 MHz), because the ILO pair's
+   gm follows mobility and the loop gain magnifies it. A bisection of each threshold with the
+   real iref puts the thresholds, as a share of the amplitude over their tt share, at 2.0 to
+   2.3 at ss and 0.42 at ff (codes 0, 2 and 5, schematic). The old ramp of ``pkdet_tb.spice``
+   spanned only 0.7 to 1.4 times the tt value and read +26 to +30 % and −18 to −24 %.
+
+   One attempt took the sinks' gate from 0.45·vdd through a switched res_xhigh_po divider, so
+   the ladder follows mobility and supply: 1.53 to 1.74 at ss and 0.67 to 0.85 at ff, about
+   half the error, but no code within ±10 %. It also left the detector stuck high at ss
+   after a large swing (pk 2.4 mV above the replica 35 ns after 200 mVpp fell to 15 mVpp), and
+   took 26.5 ns to settle down at tt against the 20 reference cycles a code, so it was not
+   adopted. The followers run in weak inversion (31 mV a side at code 0 against nVt of about
+   36 mV), so the low codes are close to square law and grow with temperature. A hand
+   calculation puts the ladder needed at 0.35 of its tt voltage at ss and 2.8 times at ff.
+   Meeting the aim needs a tank amplitude that does not move with mobility, or a detector
+   that sees a swing well above nVt on every code within its 0.2 mA.
 
 Narrow fingers stopped ngspice at ff
    The oscillator input pair with 2 and 3 µm fingers at L=0.15 stopped the run with "u0 is not
