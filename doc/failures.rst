@@ -517,6 +517,20 @@ Start-up kick on vctrl (open)
    ``.ic`` on its flip-flops, while the pump current is still building up. That run also took
    57 CPU-minutes at tt on a loaded machine, over its aim of 22.
 
+Start-up kick traced, and a held start (open)
+   A 15 ns run with no reference edge showed vctrl rising by 15 mV at 3 to 7 ns with UP and
+   DN idle, while the tank amplitude built up: the varactors and their bias network push
+   charge into vtune as the swing grows, and the ``.ic`` on the detector starts both
+   flip-flops active, which adds about 4 mV. A second attempt held vctrl at its resting level
+   through a bench switch for the first 65 ns, set that level and the reference phase from
+   three held runs of the whole deck, and opened the hold 2 ns after the last aligned edge.
+   The kick went (pre-step spread 8.6 ps at tt in x5 mode and 5.6 ps at ss in fallback), and
+   the model's step response agreed with the transistor run to 7.25 % of the step at tt, but
+   vctrl still drifted by −2.76 mV over the ten pre-step cycles at tt (bound 1 mV), so that
+   run read locked = 0, and the bench took 63 CPU-minutes at tt and 52 at ss, more than the
+   bench it would replace. It stays outside the sign-off benches until the drift is found
+   and the transistor run is shortened.
+
 KLU did not pay
    With ``.option klu`` the first alignment run at tt was no faster, and the divider's first
    fb edges moved (5.92 and 16.01 ns against 10.92 ns), because the divider has no reset and
