@@ -31,9 +31,9 @@ REF_RISE = 100e-12
 PROGRESS_STEP = 10e-9
 
 PORTS = ("ref_clk clk_out_p clk_out_n band0 band1 band2 band3 trim0 trim1 trim2 thr0 thr1 thr2 "
-         "icp0 icp1 en_bias en_vco en_ilfm en_out hold mode fb d200 lock_wide pk_hi vlow vhigh vdd 0")
+         "icp0 icp1 icp2 en_bias en_vco en_ilfm en_out hold mode fb d200 lock_wide pk_hi vlow vhigh vdd 0")
 CODE_NETS = ("band0", "band1", "band2", "band3", "trim0", "trim1", "trim2", "thr0", "thr1", "thr2",
-             "icp0", "icp1", "en_bias", "en_vco", "en_ilfm", "en_out", "hold", "mode")
+             "icp0", "icp1", "icp2", "en_bias", "en_vco", "en_ilfm", "en_out", "hold", "mode")
 
 
 class DemoError(Exception):
@@ -53,7 +53,7 @@ def static_codes(mode):
     """The same codes as DC levels behind 1 kohm, for the run without the logic."""
     fallback = mode == "fallback"
     levels = {}
-    for name, width in (("band", 4), ("trim", 3), ("thr", 3), ("icp", 2)):
+    for name, width in (("band", 4), ("trim", 3), ("thr", 3), ("icp", 3)):
         levels.update({f"{name}{bit}": (PRESET[name] >> bit) & 1 for bit in range(width)})
     levels.update({"en_bias": 1, "en_vco": 1, "en_ilfm": 0 if fallback else 1, "en_out": 1, "hold": 0,
                    "mode": 1 if fallback else 0})
@@ -68,7 +68,7 @@ def write_deck(folder, name, edges, stop, cosim):
     table = os.path.join(folder, f"{name}.txt")
     vectors = ["v(ref_clk)", "v(fb)", "v(lock_wide)", "v(xtop.vctrl)"] + [f"v({net})" for net in CODE_NETS]
     if cosim:
-        logic = logic_cosim.deck_lines(CORNER, VDD, MODE, PRESET, folder, icp_bits=2)
+        logic = logic_cosim.deck_lines(CORNER, VDD, MODE, PRESET, folder, icp_bits=3)
         vectors += [logic_cosim.LOCK_VECTOR, "v(cal_fault)"]
     else:
         logic = static_codes(MODE)

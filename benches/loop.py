@@ -29,9 +29,9 @@ CLK_LOAD = "100f"
 # Preset codes a corner, from the tuning bench: the band that puts 800 MHz
 # near the middle of vtune, its pump setting, and the trim code of the ILFM.
 PRESETS = {
-    "tt": {"band": 7, "icp": 1, "trim": 3, "thr": 0, "vguess": 0.85, "vtune_cap": 1.74e-12},
-    "ss": {"band": 3, "icp": 1, "trim": 1, "thr": 0, "vguess": 0.85, "vtune_cap": 1.17e-12},
-    "ff": {"band": 11, "icp": 2, "trim": 5, "thr": 0, "vguess": 0.85, "vtune_cap": 1.95e-12},
+    "tt": {"band": 7, "icp": 2, "trim": 3, "thr": 0, "vguess": 0.85, "vtune_cap": 1.74e-12},
+    "ss": {"band": 3, "icp": 3, "trim": 1, "thr": 0, "vguess": 0.85, "vtune_cap": 1.17e-12},
+    "ff": {"band": 11, "icp": 4, "trim": 5, "thr": 0, "vguess": 0.85, "vtune_cap": 1.95e-12},
 }
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -85,7 +85,7 @@ def logic_codes(preset, mode):
     codes.update(bits(preset["band"], 4, "band"))
     codes.update(bits(preset["trim"], 3, "trim"))
     codes.update(bits(preset["thr"], 3, "thr"))
-    codes.update(bits(preset["icp"], 2, "icp"))
+    codes.update(bits(preset["icp"], 3, "icp"))
     codes.update({"en_bias": 1, "en_vco": 1, "en_ilfm": 0 if fallback else 1, "en_out": 1,
                   "hold": 0, "mode": 1 if fallback else 0})
     return codes
@@ -93,7 +93,7 @@ def logic_codes(preset, mode):
 
 def top_instance():
     ports = ("ref_clk clk_out_p clk_out_n band0 band1 band2 band3 trim0 trim1 trim2 "
-             "thr0 thr1 thr2 icp0 icp1 en_bias en_vco en_ilfm en_out hold mode "
+             "thr0 thr1 thr2 icp0 icp1 icp2 en_bias en_vco en_ilfm en_out hold mode "
              "fb d200 lock_wide pk_hi vlow vhigh vdd 0")
     return f"xtop {ports} sopquint_analog"
 
@@ -222,7 +222,7 @@ def settling_deck(env, preset, fit):
 vsup vdd 0 {vdd}
 xiref en_bias nbias icp vdd 0 iref
 xpfd ref fb up upb dn dnb lock_wide vdd 0 pfd
-xcp up upb dn dnb icp icp0 icp1 vctrl vdd 0 cp
+xcp up upb dn dnb icp icp0 icp1 icp2 vctrl vdd 0 cp
 xlpf vctrl vtune hold vdd 0 lpf
 cw_vctrl vctrl 0 15f
 cw_vtune vtune 0 10f

@@ -1,6 +1,6 @@
 * sopquint loop on behavioural blocks, 500 ps reference step
 
-.param vdd=1.8 icp=300u kvco=20e6 f0=800e6 v0=0.85 nfb=8
+.param vdd=1.8 icp=720u kvco=20e6 f0=800e6 v0=0.85 nfb=8
 .param tstep_ref=100n step=500p
 
 * reference, 50 ohm source, 100 ps edges, delayed by step after 10 cycles
@@ -29,8 +29,8 @@ adna [dn_d] [dn] dac
 bcp 0 vctrl i = {icp}*(v(up)-v(dn))/1.8
 
 * filter
-r1 vctrl n1 18k
-c1 n1 0 56p
+r1 vctrl n1 7.5k
+c1 n1 0 134p
 c2 vctrl 0 0.3p
 r3 vctrl vtune 2k
 c3 vtune 0 1.2p

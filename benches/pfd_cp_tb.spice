@@ -16,14 +16,14 @@ Rfb fbs fb 50
 Xpfd ref fb up upb dn dnb lock_wide vdd 0 pfd
 Clw lock_wide 0 5f
 
-* pump at icp = 10 (300 uA), reference tracks vdd
-Iref icp 0 {25u*vdd/1.8}
-Xcp up upb dn dnb icp 0 vddcp vcp vddcp 0 cp
+* pump at code 2 (540 uA), reference tracks vdd
+Iref icp 0 {30u*vdd/1.8}
+Xcp up upb dn dnb icp 0 vddcp 0 vcp vddcp 0 cp
 Vsense vcp vctrl 0
 
 * loop filter, C3 includes the varactor
-R1 vctrl nz 18k
-C1 nz 0 56p
+R1 vctrl nz 7.5k
+C1 nz 0 134p
 C2 vctrl 0 0.3p
 R3 vctrl vvar 2k
 C3 vvar 0 1.2p

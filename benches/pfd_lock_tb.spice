@@ -29,10 +29,10 @@ Rfb fbs fb 50
 Xpfd ref fb up upb dn dnb lock_wide vdd 0 pfd
 Clw lock_wide 0 5f
 
-Iref icp 0 {25u*vdd/1.8}
-Xcp up upb dn dnb icp 0 vddcp vctrl vddcp 0 cp
-R1 vctrl nz 18k
-C1 nz 0 56p
+Iref icp 0 {30u*vdd/1.8}
+Xcp up upb dn dnb icp 0 vddcp 0 vctrl vddcp 0 cp
+R1 vctrl nz 7.5k
+C1 nz 0 134p
 C2 vctrl 0 0.3p
 R3 vctrl vvar 2k
 C3 vvar 0 1.2p

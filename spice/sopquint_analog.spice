@@ -1,7 +1,7 @@
 * sopquint analog top: every analog block, the logic's nets as ports
 
 .subckt sopquint_analog ref_clk clk_out_p clk_out_n
-+ band0 band1 band2 band3 trim0 trim1 trim2 thr0 thr1 thr2 icp0 icp1
++ band0 band1 band2 band3 trim0 trim1 trim2 thr0 thr1 thr2 icp0 icp1 icp2
 + en_bias en_vco en_ilfm en_out hold mode
 + fb d200 lock_wide pk_hi vlow vhigh vdd vss
 
@@ -10,7 +10,7 @@ xiref en_bias nbias icp vdd vss iref
 
 * phase loop
 xpfd ref_clk fb up upb dn dnb lock_wide vdd vss pfd
-xcp up upb dn dnb icp icp0 icp1 vctrl vdd vss cp
+xcp up upb dn dnb icp icp0 icp1 icp2 vctrl vdd vss cp
 xlpf vctrl vtune hold vdd vss lpf
 xwin vctrl en_vco nbias vlow vhigh vdd vss vwin
 xosc vtune band0 band1 band2 band3 en_vco nbias oscp oscn fb d200 vdd vss osc_core

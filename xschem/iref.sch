@@ -18,7 +18,7 @@ T {2 pF beside 1000 um of gates} 1420 250 0 0 0.2 0.2 {}
 T {amplifier tail 10 uA} 640 -150 0 0 0.2 0.2 {}
 T {PMOS pair for 0.225 V input} 1640 -60 0 0 0.2 0.2 {}
 T {lvt and wide, icp down to 0.4 V} 2040 240 0 0 0.2 0.2 {}
-T {two R1 units, 9 kohm} 2040 600 0 0 0.2 0.2 {}
+T {two R1 units, 7.5 kohm, 30 uA} 2040 600 0 0 0.2 0.2 {}
 T {1 pF dominant pole} 2420 250 0 0 0.2 0.2 {}
 T {eight equal units, 10 uA} 2640 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MPI L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -118,11 +118,11 @@ C {lab_pin.sym} 2020 270 0 0 {name=l74 lab=icp}
 C {lab_pin.sym} 1980 300 0 0 {name=l75 lab=ngate}
 C {lab_pin.sym} 2020 330 0 0 {name=l76 lab=vr}
 C {lab_pin.sym} 2020 300 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2000 500 0 0 {name=RR1 L=18.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 500 0 0 {name=RR1 L=15.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 470 0 0 {name=l78 lab=vr}
 C {lab_pin.sym} 2000 530 0 0 {name=l79 lab=rmid}
 C {lab_pin.sym} 1980 500 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 2000 700 0 0 {name=RR2 L=18.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2000 700 0 0 {name=RR2 L=15.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 670 0 0 {name=l81 lab=rmid}
 C {lab_pin.sym} 2000 730 0 0 {name=l82 lab=vss}
 C {lab_pin.sym} 1980 700 0 0 {name=l83 lab=vss}

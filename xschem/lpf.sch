@@ -4,36 +4,28 @@ K {}
 V {}
 S {}
 E {}
-T {R1, four 4.5 kohm units} -200 -420 0 0 0.3 0.3 {}
+T {R1, two 3.75 kohm units} -200 -420 0 0 0.3 0.3 {}
 T {hold switches} 940 -460 0 0 0.3 0.3 {}
 T {vmid divider, on only in hold} 1380 -660 0 0 0.3 0.3 {}
 T {unit shared with the pump reference} 40 -280 0 0 0.2 0.2 {}
-T {C1 56 pF, 31 plates} 40 520 0 0 0.2 0.2 {}
+T {C1 134 pF, 74 plates, 0.067 mm2} 40 520 0 0 0.2 0.2 {}
 T {C2 0.3 pF} 220 30 0 0 0.2 0.2 {}
 T {R3 2 kohm} 420 30 0 0 0.2 0.2 {}
 T {C3 0.2 pF, varactors add 1 pF} 620 30 0 0 0.2 0.2 {}
 T {vctrl switch, light load} 1040 -60 0 0 0.2 0.2 {}
 T {Precharge C1 through its own switch, so vctrl holds vmid within 200 ns instead of following R1 C1.} 1040 -400 0 0 0.2 0.2 {}
 T {wide, so vmid moves little} 1440 -440 0 0 0.2 0.2 {}
-T {C1 precharge switch, twice as wide} 1240 -60 0 0 0.2 0.2 {}
+T {C1 precharge switch, sized for 134 pF} 1240 -60 0 0 0.2 0.2 {}
 T {280 ohm source, 1.6 mA in hold} 1640 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 -300 0 0 {name=R1A L=18.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -300 0 0 {name=R1A L=15.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=r1a}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 -100 0 0 {name=R1B L=18.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -100 0 0 {name=R1B L=15.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l4 lab=r1a}
-C {lab_pin.sym} 0 -70 0 0 {name=l5 lab=r1b}
+C {lab_pin.sym} 0 -70 0 0 {name=l5 lab=nc1}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 100 0 0 {name=R1C L=18.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 70 0 0 {name=l7 lab=r1b}
-C {lab_pin.sym} 0 130 0 0 {name=l8 lab=r1c}
-C {lab_pin.sym} -20 100 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 300 0 0 {name=R1D L=18.3 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 270 0 0 {name=l10 lab=r1c}
-C {lab_pin.sym} 0 330 0 0 {name=l11 lab=nc1}
-C {lab_pin.sym} -20 300 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=29.85 MF=31 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=29.85 MF=74 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l13 lab=nc1}
 C {lab_pin.sym} 0 530 0 0 {name=l14 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C2 model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
@@ -66,12 +58,12 @@ C {lab_pin.sym} 1020 -330 0 0 {name=l34 lab=vmid}
 C {lab_pin.sym} 980 -300 0 0 {name=l35 lab=holdb}
 C {lab_pin.sym} 1020 -270 0 0 {name=l36 lab=vctrl}
 C {lab_pin.sym} 1020 -300 0 0 {name=l37 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=MT3 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=MT3 L=0.15 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 0 {name=l38 lab=nc1}
 C {lab_pin.sym} 1180 -100 0 0 {name=l39 lab=hold}
 C {lab_pin.sym} 1220 -70 0 0 {name=l40 lab=vmid}
 C {lab_pin.sym} 1220 -100 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MT4 L=0.15 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MT4 L=0.15 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 0 {name=l42 lab=vmid}
 C {lab_pin.sym} 1180 -300 0 0 {name=l43 lab=holdb}
 C {lab_pin.sym} 1220 -270 0 0 {name=l44 lab=nc1}

@@ -95,82 +95,82 @@ C {lab_pin.sym} 1220 -130 0 0 {name=l61 lab=rst}
 C {lab_pin.sym} 1180 -100 0 0 {name=l62 lab=yd}
 C {lab_pin.sym} 1220 -70 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1220 -100 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -600 0 0 {name=MN11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -600 0 0 {name=MN11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -630 0 0 {name=l81 lab=yu}
 C {lab_pin.sym} 1580 -600 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 1620 -570 0 0 {name=l83 lab=tu}
 C {lab_pin.sym} 1620 -600 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -500 0 0 {name=MP11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -500 0 0 {name=MP11 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -530 0 0 {name=l85 lab=yu}
 C {lab_pin.sym} 1580 -500 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 1620 -470 0 0 {name=l87 lab=tu}
 C {lab_pin.sym} 1620 -500 0 0 {name=l88 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=MP12 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=MP12 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -630 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 1980 -600 0 0 {name=l90 lab=tu}
 C {lab_pin.sym} 2020 -570 0 0 {name=l91 lab=up}
 C {lab_pin.sym} 2020 -600 0 0 {name=l92 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -500 0 0 {name=MN12 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -500 0 0 {name=MN12 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -530 0 0 {name=l93 lab=up}
 C {lab_pin.sym} 1980 -500 0 0 {name=l94 lab=tu}
 C {lab_pin.sym} 2020 -470 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 2020 -500 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MP13 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MP13 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -430 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 1780 -400 0 0 {name=l98 lab=yu}
 C {lab_pin.sym} 1820 -370 0 0 {name=l99 lab=nu}
 C {lab_pin.sym} 1820 -400 0 0 {name=l100 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=MN13 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=MN13 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 0 {name=l101 lab=nu}
 C {lab_pin.sym} 1780 -300 0 0 {name=l102 lab=yu}
 C {lab_pin.sym} 1820 -270 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1820 -300 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MP14 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MP14 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -430 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} 1980 -400 0 0 {name=l106 lab=nu}
 C {lab_pin.sym} 2020 -370 0 0 {name=l107 lab=upb}
 C {lab_pin.sym} 2020 -400 0 0 {name=l108 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=MN14 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=MN14 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 0 {name=l109 lab=upb}
 C {lab_pin.sym} 1980 -300 0 0 {name=l110 lab=nu}
 C {lab_pin.sym} 2020 -270 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 2020 -300 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MN15 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MN15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l113 lab=yd}
 C {lab_pin.sym} 1580 0 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 1620 30 0 0 {name=l115 lab=td}
 C {lab_pin.sym} 1620 0 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=MP15 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=MP15 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 70 0 0 {name=l117 lab=yd}
 C {lab_pin.sym} 1580 100 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 1620 130 0 0 {name=l119 lab=td}
 C {lab_pin.sym} 1620 100 0 0 {name=l120 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP16 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP16 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 1980 0 0 0 {name=l122 lab=td}
 C {lab_pin.sym} 2020 30 0 0 {name=l123 lab=dn}
 C {lab_pin.sym} 2020 0 0 0 {name=l124 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MN16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MN16 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 70 0 0 {name=l125 lab=dn}
 C {lab_pin.sym} 1980 100 0 0 {name=l126 lab=td}
 C {lab_pin.sym} 2020 130 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 2020 100 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MP17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MP17 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 1780 200 0 0 {name=l130 lab=yd}
 C {lab_pin.sym} 1820 230 0 0 {name=l131 lab=nd}
 C {lab_pin.sym} 1820 200 0 0 {name=l132 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MN17 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MN17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l133 lab=nd}
 C {lab_pin.sym} 1780 300 0 0 {name=l134 lab=yd}
 C {lab_pin.sym} 1820 330 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 1820 300 0 0 {name=l136 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MP18 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=MP18 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 1980 200 0 0 {name=l138 lab=nd}
 C {lab_pin.sym} 2020 230 0 0 {name=l139 lab=dnb}
 C {lab_pin.sym} 2020 200 0 0 {name=l140 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MN18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MN18 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l141 lab=dnb}
 C {lab_pin.sym} 1980 300 0 0 {name=l142 lab=nd}
 C {lab_pin.sym} 2020 330 0 0 {name=l143 lab=vss}
@@ -351,3 +351,41 @@ C {opin.sym} -400 -400 0 0 {name=p6 lab=dnb}
 C {opin.sym} -400 -360 0 0 {name=p7 lab=lock_wide}
 C {iopin.sym} -400 -320 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=vss}
+T {wire loads} 2600 -120 0 0 0.3 0.3 {}
+T {Wire loads are estimates at 0.1 fF/um of route, lvs_ignore so that extraction replaces them.} 2600 -80 0 0 0.2 0.2 {}
+C {capa.sym} 2600 0 0 0 {name=CW1 m=1 value=2f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2600 -30 0 0 {name=lw1a lab=xu}
+C {lab_pin.sym} 2600 30 0 0 {name=lw1b lab=vss}
+T {local, 20 um} 2620 40 0 0 0.15 0.15 {}
+C {capa.sym} 2900 0 0 0 {name=CW2 m=1 value=3f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2900 -30 0 0 {name=lw2a lab=yu}
+C {lab_pin.sym} 2900 30 0 0 {name=lw2b lab=vss}
+T {to NOR and drivers, 30 um} 2920 40 0 0 0.15 0.15 {}
+C {capa.sym} 3200 0 0 0 {name=CW3 m=1 value=2f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3200 -30 0 0 {name=lw3a lab=xd}
+C {lab_pin.sym} 3200 30 0 0 {name=lw3b lab=vss}
+T {local, 20 um} 3220 40 0 0 0.15 0.15 {}
+C {capa.sym} 3500 0 0 0 {name=CW4 m=1 value=3f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3500 -30 0 0 {name=lw4a lab=yd}
+C {lab_pin.sym} 3500 30 0 0 {name=lw4b lab=vss}
+T {to NOR and drivers, 30 um} 3520 40 0 0 0.15 0.15 {}
+C {capa.sym} 3800 0 0 0 {name=CW5 m=1 value=4f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3800 -30 0 0 {name=lw5a lab=rst}
+C {lab_pin.sym} 3800 30 0 0 {name=lw5b lab=vss}
+T {NOR to four reset gates, 40 um} 3820 40 0 0 0.15 0.15 {}
+C {capa.sym} 4100 0 0 0 {name=CW6 m=1 value=2f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 4100 -30 0 0 {name=lw6a lab=tu}
+C {lab_pin.sym} 4100 30 0 0 {name=lw6b lab=vss}
+T {local, 20 um} 4120 40 0 0 0.15 0.15 {}
+C {capa.sym} 2600 200 0 0 {name=CW7 m=1 value=2f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2600 170 0 0 {name=lw7a lab=nu}
+C {lab_pin.sym} 2600 230 0 0 {name=lw7b lab=vss}
+T {local, 20 um} 2620 240 0 0 0.15 0.15 {}
+C {capa.sym} 2900 200 0 0 {name=CW8 m=1 value=2f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 2900 170 0 0 {name=lw8a lab=td}
+C {lab_pin.sym} 2900 230 0 0 {name=lw8b lab=vss}
+T {local, 20 um} 2920 240 0 0 0.15 0.15 {}
+C {capa.sym} 3200 200 0 0 {name=CW9 m=1 value=2f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3200 170 0 0 {name=lw9a lab=nd}
+C {lab_pin.sym} 3200 230 0 0 {name=lw9b lab=vss}
+T {local, 20 um} 3220 240 0 0 0.15 0.15 {}

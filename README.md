@@ -106,8 +106,8 @@ cell.
 |---|---|
 | iref | constant-gm reference (10 µA units on nbias) and the pump reference, a fraction of vdd across a resistor drawn like R1 |
 | pfd | TSPC phase-frequency detector with a slow NOR reset and a pulse-width lock window (lock_wide) |
-| cp, cp_ota | current-steered pump with dummy switches, 150–375 µA in four steps, replica and dump amplifiers |
-| lpf | third-order passive filter (R1 18 kΩ, C1 56 pF, C2 0.3 pF, R3 2 kΩ, C3 0.2 pF) with a hold switch to 0.85 V |
+| cp, cp_ota | current-steered pump with dummy switches, 360 µA to 1 mA in eight steps of 30 µA fingers, a replica amplifier and four dump followers |
+| lpf | third-order passive filter (R1 7.5 kΩ, C1 134 pF, C2 0.3 pF, R3 2 kΩ, C3 0.2 pF) with a hold switch to 0.85 V |
 | vwin | window comparator on vctrl at 0.45 and 1.25 V |
 | vco | NMOS cross-coupled LC oscillator, resistor tail, AC-coupled pfet_01v8 varactors, 4-bit MIM bank |
 | oscbuf | CML buffer into the divider, the ILFM and the output buffer's fallback input |
