@@ -176,13 +176,14 @@ run that shows it. Figures are from the schematic.
        1.05 dB of peaking at tt, 1.43 dB with the varactor bias network, and 43° and 2.7 dB
        at 34 MHz/V with 300 µA.
      - serious
-     - Not fixed yet. The first attempt (R1 7.5 kΩ, C1 134 pF, a pump of 411 µA to 1.2 mA in
-       eight steps with wider switches and drivers) held its current and matching from 0.4
-       to 1.3 V on every code, but the settling run at tt rang at ±25 to 30 % of the step for
-       300 cycles on code 1 (527 µA), which the linear model does not explain. The first-cut
-       filter and pump stay in the design until that is understood (see the failure notes).
-     - ``model.peaking_db``, ``model.pm_deg`` and ``model.fc_mhz`` at every corner
-       (pending while not met).
+     - R1 7.5 kΩ, C1 134 pF and a pump of 30 µA fingers, 360 µA to 1 mA on icp[2:0], with
+       720 µA on the middle code. The first re-solved set rang in the settling run because
+       its single dump follower slewed after the step. Eight followers and 6 pF now hold
+       dump. The detector's gain near zero skew is still about 1.3 times Icp (open, see the
+       failure notes).
+     - ``model.pm_deg``, ``model.peaking_db`` and ``model.fc_mhz`` at every corner, and the
+       settling run of ``loop_x5`` at tt, with copies of its deck at ss and ff (failure
+       notes, filter and pump attempts).
    * - L2
      - The ILO loop gain is 0.96 at trim code 0 and 0.72 at code 7 at ff, against 0.60 and
        0.37 at ss. Near unity the ILO free-runs on the codes that the trim search visits
@@ -210,10 +211,11 @@ run that shows it. Figures are from the schematic.
      - The cells carry no wire loads of their own, only the nets between blocks do.
      - serious
      - Estimated capacitors at 0.1 fF/µm of route, marked lvs_ignore, on the vco tank bus,
-       varactor, bank and tail nodes and the CML latch of div8. The detector and pump have
-       none yet.
+       varactor, bank and tail nodes, the CML latch of div8, the detector's flip-flop, NOR
+       and driver nodes, and the pump's straps, gate lines, segment gates and dump route.
      - Every bench that reads the netlists (``vco_tb.spice``: 789.6 MHz on band 8 at tt,
-       790.5 MHz before). pfd and cp: not done (pending: ``wire_loads_pfd_cp``).
+       790.5 MHz before). pfd and cp: ``cp_match_tb.spice``, ``pfd_cp_tb.spice`` and the
+       settling run of ``loop_x5``.
    * - L4 (multiplier cells)
      - Inside the multiplier cells only the tank's nets between blocks carried wire loads.
      - serious

@@ -76,6 +76,13 @@ Hold too slow through R1
    With one switch, C1 charged through R1 (about 1 µs). A second switch precharges C1 straight
    from vmid, and ss settles in 175 ns (``lpf_tb.spice``).
 
+Hold precharge slower with 134 pF
+   With C1 at 134 pF the hold settled in 263 ns at tt instead of 112 ns, and C1 was still
+   22 mV off after 200 ns (``lpf_tb.spice``). The C1 precharge switch went to 2.4 times its
+   width, and the hold now settles in 226 to 238 ns with C1 10.7 mV off at 200 ns. The
+   280 Ω vmid divider sets the rest. At 25 MHz/V that is 0.27 MHz at the start of the first
+   band count, and it decays within the window.
+
 Window comparator drew 22 µA when off
    nbias stays alive when vwin is disabled, and pulling its output low opened a path to vss.
    The output and the first-stage node are now pulled up instead (0.67 nA off at tt).
@@ -403,7 +410,7 @@ Pump reference checked at the hot end only
    3.7 % low), and a parallel LC between the filter and the varactors (51 to 236 mVpp,
    because it resonates with the varactors' own capacitance).
 
-Re-solved filter and pump rang in the settling run (open)
+Re-solved filter and pump rang in the settling run
    The first filter (R1 18 kΩ, C1 56 pF, 150 to 375 µA) assumed 1 pF of varactor on vtune and
    leaves 54° at tt. A re-solved set was drawn and simulated: R1 7.5 kΩ, C1 134 pF, and a pump
    of 30 µA fingers, 411 µA to 1.2 mA in eight steps on icp[2:0]. With the old switches the
@@ -420,6 +427,86 @@ Re-solved filter and pump rang in the settling run (open)
    cause is not found. The set also cost +43 fC a cycle of static charge and a reset pulse of
    314 to 336 ps at tt. The first-cut filter and pump stay in the design, and the margin and
    peaking rows stay open until the cause is known.
+
+Dump follower slewed after a large step
+   The ringing above was not a lack of margin. A copy of the settling deck that also wrote the
+   pump's inner nodes (tt, code 1, 527 µA) showed dump swinging from 0.19 to 1.67 V while
+   vctrl settled near 0.88 V. During a phase error one source is steered to dump for the
+   whole error, so the dump follower must carry Icp times the error over the period, about
+   26 µA for a 500 ps error on code 1, and one cp_ota has a tail of about 15 µA. Once dump
+   had run away, the source and sink nodes (an estimated 0.6 pF each with 42 fingers) shared
+   their charge with vctrl at every switch-over across up to 0.8 V, and that kept the loop
+   ringing.
+   Before the step the same run was quiet, because a locked loop leaves little current on
+   dump. With four followers in parallel the same deck settles at tt (dump within 0.53 to
+   0.94 V during the step), but at ss (code 3) dump still ran from 0.21 to 1.49 V and the
+   loop rang at ±45 % for about 100 cycles before it settled. Eight followers and 6 pF on
+   dump (three times the first MIM) keep dump within 0.39 to 0.79 V at ss, and the ringing
+   is gone (copies of the settling deck to 1.3 µs, by hand).
+
+Replica switches sized for the wrong finger count
+   With 30 µA fingers the replica's switches (W=1.5 and 0.5) matched the main switches at
+   about 32 fingers, so the low codes had more drop in the replica than in the pump, and UP/DN
+   mismatch reached 2.41 % at ss on code 0 over 0.4 to 1.3 V (``cp_match_tb.spice``). Sized
+   for code 2 (W=2.7 and 1), the mismatch is at most 0.84 % at ss, 0.40 % at tt and 0.45 % at
+   ff on every code.
+
+Detector gain near zero skew (open)
+   A sweep of the input skew from −100 to +300 ps (tt, code 1 of the 42-finger pump with one
+   dump follower, a throwaway deck like ``pfd_cp_tb.spice`` with the real iref and lpf) gave a
+   charge slope of 0.80 fC/ps near zero, 1.5 times Icp, and 0.64 fC/ps between 100 and 300 ps.
+   Most of it is in the detector. The late pulse narrows by 42 ps as the skew grows from 0 to
+   300 ps while the early pulse follows the skew, so the difference of the pulse widths grows
+   1.36 ps for each picosecond of skew near zero. On the final pump (``pfd_cp_tb.spice`` at
+   tt, code 2, 540 µA) the slope is 0.70 fC/ps within ±20 ps of zero, 1.3 times Icp, the pump
+   delivers +28.7 fC at zero skew, the reset pulses are 314.7 ps (UP) and 335.9 ps (DN),
+   over the 300 ps aim, and UPB lags UP by 21.2 ps. Beyond about 300 ps the slope falls to 0.45 to 0.58 fC/ps, because
+   vctrl swings out of the pump's compliance on 0.3 pF. The loop rests at −54.4 ps at tt (the
+   settling run of ``loop_x5``). The cause in the detector is not found yet. The model bench
+   takes Icp from DC currents, so near lock the transistor loop runs about 1.3 times hotter
+   than the model's figures. With the model bench's tt parameters and the loop bench's
+   28.6 MHz/V on band 7, the linear model gives 67.4° and 2.2 MHz at Icp on code 2, and 63.5°
+   and 2.8 MHz at 1.3 times Icp. The settling runs include the effect, since they use the
+   transistor detector and pump.
+
+Wire loads in the detector and pump
+   The detector's flip-flop, NOR and driver nodes and the pump's source and sink straps, gate
+   lines, segment gates and dump route now carry estimated capacitors at 0.1 fF/µm of route,
+   each with its route length beside it and marked lvs_ignore, as in the vco and div8. They
+   came with the re-solved set and are in every run below.
+
+Filter and pump attempts
+   Each set was run in the model bench (``model``, linear loop with the measured parameters,
+   worst usable band) and in the settling deck of ``loop_x5`` (transistor pfd, cp, iref and
+   lpf around the fitted oscillator, 500 ps step, 300 cycles, run by hand at the preset band
+   and code). Figures are from the schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Set
+        - Model bench, tt / ss / ff
+        - Settling run
+      * - R1 18 kΩ, C1 56 pF, 150 to 375 µA in four steps
+        - 57.9° / 56.1° / 56.8°, 0.76 / 0.77 / 1.24 dB, 1.72 / 1.76 / 1.54 MHz
+        - tt code 1: settled, tail 0.78 %, offset −28.0 ps
+      * - R1 7.5 kΩ, C1 134 pF, 411 µA to 1.26 mA in eight steps, one dump follower
+        - not run
+        - tt code 1 (527 µA): rings at ±30 %, tail 29.6 %, offset −50.3 ps
+      * - R1 7.5 kΩ, C1 134 pF, 360 µA to 1 mA in eight steps, four dump followers
+        - 67.4° / 68.0° / 64.5°, 0.58 / 0.45 / 0.90 dB, 2.21 / 2.10 / 1.76 MHz
+        - tt code 2: settled, tail 0.83 %, offset −53.1 ps. ss code 3: settled, tail 1.07 %,
+          offset −42.8 ps, after ±45 % ringing for about 100 cycles
+      * - as above, eight dump followers and 6 pF on dump
+        - 67.4° / 68.0° / 64.5°, 0.58 / 0.45 / 0.90 dB, 2.21 / 2.10 / 1.76 MHz
+        - tt code 2 (the settling run of ``loop_x5``): settled, tail 0.88 %, offset −54.4 ps.
+          ss code 3: settled, tail 1.03 %, offset −42.9 ps. ff code 4: settled, tail 1.13 %,
+          offset −63.2 ps
+
+   The model bench's figures are the worst usable band at each corner. At ff it reads about
+   13.4 MHz/V on every usable band (see ``model_band_gain`` in the pending list) and puts them
+   all on code 7, the top of the table, while the loop bench's fit reads 20.8 MHz/V and puts
+   band 11 on code 4.
 
 Loop bench repairs, first attempt
 ---------------------------------
