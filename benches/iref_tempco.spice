@@ -13,12 +13,10 @@ vicp icp_meter icp 0
 xpump icp_meter icp_meter vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 mult=1 m=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 
-* R1 drawn as in the loop filter, four 4.5 kohm units
+* R1 drawn as in the loop filter, two 3.75 kohm units
 vr1 r1_top 0 1
-xr1a r1_top r1_a 0 sky130_fd_pr__res_high_po_1p41 L=18.3 mult=1 m=1
-xr1b r1_a r1_b 0 sky130_fd_pr__res_high_po_1p41 L=18.3 mult=1 m=1
-xr1c r1_b r1_c 0 sky130_fd_pr__res_high_po_1p41 L=18.3 mult=1 m=1
-xr1d r1_c 0 0 sky130_fd_pr__res_high_po_1p41 L=18.3 mult=1 m=1
+xr1a r1_top r1_a 0 sky130_fd_pr__res_high_po_1p41 L=15.1 mult=1 m=1
+xr1b r1_a 0 0 sky130_fd_pr__res_high_po_1p41 L=15.1 mult=1 m=1
 
 .control
 set num_threads=1
