@@ -508,6 +508,11 @@ Filter and pump attempts
    all on code 7, the top of the table, while the loop bench's fit reads 20.8 MHz/V and puts
    band 11 on code 4.
 
+   The whole ``loop_x5`` bench at tt on the final set gives locked = 1: the transistor run
+   counts right, corrects with the right sign and holds (offset −29.5 ps, tail 5.5 %), the
+   settling run settles (tail 0.88 %, offset −54.4 ps), and power is 26.4 mW. It took
+   74 CPU-minutes on a loaded machine, 55 of them in the transistor run.
+
 Loop bench repairs, first attempt
 ---------------------------------
 
