@@ -139,10 +139,15 @@ Thresholds moving against the tank amplitude (open)
    The ladder and replica sinks are mirrored from nbias, which the constant-gm reference holds
    nearly flat over the corners, while the tank amplitude at the trim code nearest 4 GHz moves
    to 0.63 of tt at ss and 1.77 at ff (``clk_hrr_tb.spice``, 800 MHz), because the ILO pair's
-   gm follows mobility and the loop gain magnifies it. A bisection of each threshold with the
-   real iref puts the thresholds, as a share of the amplitude over their tt share, at 2.0 to
-   2.3 at ss and 0.42 at ff (codes 0, 2 and 5, schematic). The old ramp of ``pkdet_tb.spice``
-   spanned only 0.7 to 1.4 times the tt value and read +26 to +30 % and −18 to −24 %.
+   gm follows mobility and the loop gain magnifies it. ``pkdet_tb.spice`` now finds each
+   threshold by bisection, one 30 ns transient a step, with nbias from the real iref, because
+   its old ramp spanned only 0.7 to 1.4 times the tt value (it read +26 to +30 % at ss and
+   −18 to −24 % at ff). Run by ``make bench BLOCK=pkdet`` on the schematic, it gives 52, 85,
+   117, 149, 217 and 309 mVpp for codes 0 to 5 at tt, 1.28 to 1.45 times those at ss and 0.73
+   to 0.74 times at ff, so the thresholds as a share of the amplitude stand at 2.0 to 2.3
+   times their tt share at ss and 0.41 to 0.42 at ff. pk_hi falls 36, 39 and 36 ns after the
+   tank drops from 200 to 15 mVpp at tt, ss and ff, well inside the 20 reference cycles that
+   the trim search holds each code.
 
    One attempt took the sinks' gate from 0.45·vdd through a switched res_xhigh_po divider, so
    the ladder follows mobility and supply: 1.53 to 1.74 at ss and 0.67 to 0.85 at ff, about
