@@ -181,9 +181,10 @@ run that shows it. Figures are from the schematic.
        its single dump follower slewed after the step. Eight followers and 6 pF now hold
        dump. The detector's gain near zero skew is still about 1.3 times Icp (open, see the
        failure notes).
-     - ``model.pm_deg``, ``model.peaking_db`` and ``model.fc_mhz`` at every corner, and the
-       settling run of ``loop_x5`` at tt, with copies of its deck at ss and ff (failure
-       notes, filter and pump attempts).
+     - ``model.pm_deg``, ``model.peaking_db`` and ``model.fc_mhz`` at every corner (67.3°,
+       68.2° and 64.2° at tt, ss and ff, peaking at most 0.89 dB, ``signoff sim`` of the
+       model bench on the merged schematic), and the settling run of ``loop_x5`` at tt, with
+       copies of its deck at ss and ff (failure notes, filter and pump attempts).
    * - L2
      - The ILO loop gain is 0.96 at trim code 0 and 0.72 at code 7 at ff, against 0.60 and
        0.37 at ss. Near unity the ILO free-runs on the codes that the trim search visits
@@ -289,8 +290,10 @@ run that shows it. Figures are from the schematic.
        transient.
      - serious
      - Not fixed yet. A first attempt started the run from the settling run's resting state
-       and found a 25 mV kick on vctrl before the first reference edge, because the
-       detector holds UP or DN from the start (see the failure notes).
+       and found a 25 mV kick on vctrl before the first reference edge. A second traced it to
+       the varactor charge while the tank amplitude builds and held vctrl through start-up,
+       which removed the kick but left a drift of −2.76 mV before the step at tt and cost
+       more CPU time than the present bench (see the failure notes).
      - ``loop_x5`` and ``loop_fb`` (pending: ``loop_bench_repairs``).
    * - L13
      - ``make loop CORNER=tt MODE=x5`` ran over 21 minutes with progress that gave no total.
