@@ -336,6 +336,16 @@ Hand-run decks disagreed with the bench
    run's ``spice`` folder under ``build/signoff`` to match. With it, KLU and Sparse 1.3 gave
    the same figures to every printed digit.
 
+Tuning points share one ngspice session (open)
+   The tuning bench runs its 48 points as transients in one session without a reset, the
+   pattern that gave the multiplier bench a wrong operating point. Band 7 at 0.85 V and tt,
+   run alone with signoff's start-up file, reads 797.84 MHz and 1.95 Vpp on the tank from 11
+   to 19 ns, where the bench's 21st transient in its session read 798.19 MHz and 1.68 Vpp
+   (``tuning`` in ``signoff sim`` at tt, schematic). The frequency moves by 0.04 %, far inside
+   the margins of ``range_low``, ``range_high`` and ``band_overlap``, but the amplitude shows
+   that the start differs. The model bench's band runs share a session in the same way and
+   have not been checked.
+
 Multiplier repairs after the first loop
 ---------------------------------------
 

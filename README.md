@@ -22,30 +22,30 @@ ref_clk ─► PFD ─► CP ─► LPF ─vctrl─► VCO (800 MHz) ─► oscb
 
 Every figure below comes from the schematic (no block is drawn yet) and from one
 `signoff run signoff/sopquint.toml` of this design, run by `.ci/run` on a clean clone of commit
-89fcbbe, unless a row names another run. Rows that are not met or not built yet stand in
+0f31851, unless a row names another run. Rows that are not met or not built yet stand in
 `signoff/pending`, which CI prints, with their best figure and reason, and SIGNOFF OPEN is the
 verdict until they are done. Random jitter and spur figures of the model bench are estimates.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| lock_tt, lock_corners | locked = 1 | not measured (see below) | 1 | not measured (see below) | loop_x5, transistor and settling runs |
+| lock_tt, lock_corners | locked = 1 | 1 | 1 | 1 | loop_x5, transistor and settling runs |
 | lock_fallback | locked = 1 | 1 | 1 | 1 | loop_fb, transistor and settling runs |
-| power_x5 | at most 36 mW at tt | not measured (see below) | 22.4 (reported) | | loop_x5, transistor run |
+| power_x5 | at most 36 mW at tt | 26.4 | | | loop_x5, transistor run |
 | fallback_swing | at least 400 mVppd | 1156 | 1354 | 945 | loop_fb, transistor run |
-| power_fallback (reported) | | 16.6 mW | 13.9 mW | 20.4 mW | loop_fb, transistor run |
-| range_low | at most 3.90 GHz | 3.622 | 3.434 | 3.822 | tuning |
-| range_high | at least 4.10 GHz | 4.395 | 4.217 | 4.518 | tuning |
-| band_overlap | at least 30 % | 48.3 | 34.7 | 49.8 | tuning |
+| power_fallback (reported) | | 17.6 mW | 14.8 mW | 21.9 mW | loop_fb, transistor run |
+| range_low | at most 3.90 GHz | 3.621 | 3.435 | 3.822 | tuning |
+| range_high | at least 4.10 GHz | 4.398 | 4.217 | 4.520 | tuning |
+| band_overlap | at least 30 % | 48.3 | 33.4 | 49.7 | tuning |
 | hrr4 | at least 20 dB | 39.4 | 37.7 | 39.3 | ilfm, worst of 8 samples |
 | hrr6 | at least 20 dB | 39.3 | 37.5 | 40.4 | ilfm, worst of 8 samples |
 | out_swing | at least 400 mVppd | 606.6 | 429.7 | 587.8 | ilfm, worst of 8 samples |
 | no_free_run | at most 5 mV | 0.001 | 0.001 | 0.011 | ilfm, worst of 8 samples, worst of 8 codes |
-| ref_spur | at most −42 dBc | −91.7 | −87.0 | −91.3 | spur, worst of 8 samples |
-| peaking | at most 1.5 dB | 0.76 | 0.77 | 1.24 | model (linear loop, measured parameters) |
-| jitter_x5, estimate | at most 1.5 ps | 0.75 | 0.88 | 0.41 | model |
-| jitter_fallback, estimate | at most 1.5 ps | 0.75 | 0.88 | 0.41 | model |
+| ref_spur | at most −42 dBc | −79.8 | −85.6 | −81.0 | spur, worst of 8 samples |
+| peaking | at most 1.5 dB | 0.58 | 0.46 | 0.89 | model (linear loop, measured parameters) |
+| jitter_x5, estimate | at most 1.5 ps | 0.68 | 0.66 | 0.48 | model |
+| jitter_fallback, estimate | at most 1.5 ps | 0.68 | 0.66 | 0.49 | model |
 | lock_time | at most 30 µs | 12.7 | 16.0 | 12.7 | model (block models around the logic) |
-| spur_4g, estimate (reported) | | −118.5 dBc | −111.5 dBc | −125.3 dBc | model |
+| spur_4g, estimate (reported) | | −110.9 dBc | −106.2 dBc | −116.6 dBc | model |
 | model_agreement | at most 20 % | not measured | | | loop_x5 does not run the model's step yet |
 | rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 9 | | | rtl (no corner) |
 | flow rows | | not built | | | |
@@ -54,45 +54,40 @@ Rows of the project's own:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| icp_r1_tempco (R4, L15) | within ±10 % | +0.62 % at 125 °C, −0.39 % at −40 °C | | | iref_tempco |
+| icp_r1_tempco (R4, L15) | within ±10 % | +0.57 % at 125 °C, −0.37 % at −40 °C | | | iref_tempco |
 | trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.406 and 3.642 GHz | | | ilfm_trim |
 | trim_order (S4) | at least 10 MHz a code | 80 | | | ilfm at tt |
-| loop_margin (L1) | at least 60° | 57.9 (not met) | 56.1 (not met) | 56.8 (not met) | model |
-| loop_bandwidth (L1) | 1.5 to 2.5 MHz | 1.72 | 1.76 | 1.54 | model |
+| loop_margin (L1) | at least 60° | 67.3 | 68.2 | 64.2 | model |
+| loop_bandwidth (L1) | 1.5 to 2.5 MHz | 2.22 | 1.85 | 1.81 | model |
 | clk_hrr (L10) | at least 30 dB | 47.1 | 39.9 | 42.2 | ilfm, worst of 8 samples |
-| vtune_2f0 (L11) | at most 6 mVpp | 96.5 (not met) | not measured | 128.3 (not met) | vtune_ripple |
+| vtune_2f0 (L11) | at most 6 mVpp | 92.3 (not met) | not measured | 126.6 (not met) | vtune_ripple |
 
-The ilfm figures come from `signoff sim` runs of commit a1c5fc3 on the schematic, 8 mismatch
-samples a corner. Runs of commit cbefd67, which solves with KLU, gave the same figures at every
-corner and the same codes at ss and ff (its tt codes were not kept). The trim search picks
-codes 4, 3 and 2 for 780, 800 and 820 MHz in every tt
+The trim search of the ilfm bench picks codes 4, 3 and 2 for 780, 800 and 820 MHz in every tt
 sample, 2, 1 and 0 at ss (code 1 at 820 MHz in one sample), and 7, 5 and 4 at ff (7, 6 and 5 in
-one sample). The ILO's small-signal loop gain is at most 0.58, 0.48 and 0.72 over every code and
-sample at tt, ss and ff. The failure notes and `signoff/pending` say what is open and why.
+one sample), in `signoff sim` runs of commit a1c5fc3 with the same figures. The ILO's small-signal
+loop gain is at most 0.58, 0.48 and 0.72 over every code and sample at tt, ss and ff. The
+failure notes and `signoff/pending` say what is open and why.
 
 The lock runs in detail, one line a run of each bench in the same CI run:
 
 | corner | mode | locked | transistor offset (ps) | transistor tail (% of step) | settling offset (ps) | settling tail (% of step) | clk_out cycles in 10 ref cycles | clk_out swing (mVppd) | power (mW) | Kvco (MHz/V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss | x5 | 1 | −1.0 | 18.9 | −21.7 | 0.86 | 399 | 757 | 22.4 | 24.5 |
-| tt | fallback | 1 | −6.0 | 3.3 | −28.1 | 0.76 | 80 | 1156 | 16.6 | 28.5 |
-| ss | fallback | 1 | −3.0 | 19.1 | −21.7 | 0.88 | 80 | 1354 | 13.9 | 24.5 |
-| ff | fallback | 1 | 0.1 | 4.8 | −34.2 | 0.66 | 80 | 945 | 20.4 | 20.8 |
+| tt | x5 | 1 | −29.5 | 5.5 | −54.4 | 0.88 | 400 | 954 | 26.4 | 28.6 |
+| ss | x5 | 1 | −31.0 | 4.7 | −42.9 | 1.01 | 400 | 752 | 23.3 | 24.5 |
+| ff | x5 | 1 | −19.6 | 6.1 | −63.2 | 1.18 | 400 | 855 | 31.1 | 20.8 |
+| tt | fallback | 1 | −29.6 | 5.5 | −54.6 | 0.92 | 80 | 1156 | 17.6 | 28.5 |
+| ss | fallback | 1 | −33.2 | 4.9 | −43.1 | 1.02 | 80 | 1354 | 14.8 | 24.5 |
+| ff | fallback | 1 | −47.3 | 9.8 | −63.4 | 1.16 | 80 | 945 | 21.9 | 20.8 |
 
-In that run the x5 transistor runs at tt and ff stopped at about 700 of their 725 ns, because
-the bench gave each ngspice run 40 minutes and those runs take a little longer on this machine
-with the other five loop runs and one more beside them. Each run may now take 90 minutes, and
-those two figures come from the next CI run.
-The last run that measured them, on the first multiplier and oscillator, gave locked = 1 at tt
-and ff with tails of 7.5 and 7.3 % and 25.4 mW at tt. Note that ss has little room against the
-±20 % hold window in both modes (18.9 and 19.1 %). Its loop rings with a period of about 28
-reference cycles, which the model bench's phase margin of 56° at ss agrees with, and the
-re-solved filter of finding L1 is the repair.
+With the re-solved filter and pump the transistor tails are 5 to 10 % of the step, where the
+first filter left 18.9 and 19.1 % at ss against the ±20 % hold window. The x5 transistor runs
+took 2690 to 2854 CPU-s each on the loaded CI machine, and the whole CI run is far over its
+time (`ci_time` in `signoff/pending`).
 
-![lock transient at tt in fallback mode](doc/img/lock_tt_fallback.png)
+![lock transient at tt in x5 mode](doc/img/lock_tt_x5.png)
 
-The plot is drawn by the plot function of `scripts/run_loop.py` from the tt run of `loop_fb`
-in the CI run above. `make loop CORNER=tt MODE=x5` draws the same plot into `build/`.
+The plot is drawn by the plot function of `scripts/run_loop.py` from `lock.json` of the tt run
+of `loop_x5` in the CI run above. `make loop CORNER=tt MODE=x5` draws the same plot into `build/`.
 
 ## Blocks
 
@@ -471,33 +466,34 @@ are estimates.
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| `peaking_db` | peaking | at most 1.5 dB | 0.76 dB | 0.77 dB | 1.24 dB |
-| `pm_deg` | loop_margin (own) | at least 60° | 57.9° | 56.1° | 56.8° |
-| `fc_mhz` | loop_bandwidth (own) | 1.5 to 2.5 MHz | 1.72 MHz | 1.76 MHz | 1.54 MHz |
-| `jitter_x5_ps` | jitter_x5, estimate | at most 1.5 ps | 0.75 ps | 0.88 ps | 0.41 ps |
-| `jitter_fb_ps` | jitter_fallback, estimate | at most 1.5 ps | 0.75 ps | 0.88 ps | 0.41 ps |
+| `peaking_db` | peaking | at most 1.5 dB | 0.58 dB | 0.46 dB | 0.89 dB |
+| `pm_deg` | loop_margin (own) | at least 60° | 67.3° | 68.2° | 64.2° |
+| `fc_mhz` | loop_bandwidth (own) | 1.5 to 2.5 MHz | 2.22 MHz | 1.85 MHz | 1.81 MHz |
+| `jitter_x5_ps` | jitter_x5, estimate | at most 1.5 ps | 0.68 ps | 0.66 ps | 0.48 ps |
+| `jitter_fb_ps` | jitter_fallback, estimate | at most 1.5 ps | 0.68 ps | 0.66 ps | 0.49 ps |
 | `lock_us` | lock_time | at most 30 µs | 12.7 µs | 16.0 µs | 12.7 µs |
 | `lock_fb_us` | fallback lock time (reported) | | 11.7 µs | 11.7 µs | 11.7 µs |
-| `spur4g_dbc` | spur_4g, estimate (reported) |  | −118.5 dBc | −111.5 dBc | −125.3 dBc |
-| `kvco_mhz_per_v` | Kvco at the preset band |  | 25.2 MHz/V | 27.6 MHz/V | 13.4 MHz/V |
+| `spur4g_dbc` | spur_4g, estimate (reported) |  | −110.9 dBc | −106.2 dBc | −116.6 dBc |
+| `kvco_mhz_per_v` | Kvco at the preset band |  | 28.9 MHz/V | 26.4 MHz/V | 21.9 MHz/V |
 | `ilo_loop_gain_max` | largest ILO loop gain over the trim codes |  | 0.55 | 0.44 | 0.72 |
 
-The margin misses the project's own row of 60° at every corner with the first filter
-(R1 18 kΩ, C1 56 pF and a 150 to 375 µA pump), as the design review expected (finding L1).
-The pump's own noise sets most of the jitter (0.70 ps of 0.73 ps at tt in the model bench's
-first runs, on the first multiplier). Both sources
-conduct during the reset overlap, and the pump's noise measured there is 54 pA/√Hz at tt. The spur figure holds only the pump's
-mismatch during that overlap. Leakage and charge sharing are left out, so the spur bench's
-figure is the one that counts. The bench runs the model (`model/run_model.py`) from reset release in both
-modes at 97.5, 100 and 102.5 MHz and prints the worst time of each mode and of both. A model that does not lock leaves `lock_us` out, so that row fails while the
-others are still judged, and a runner that fails for any other reason fails the bench.
+The margin holds 60° at every corner with the re-solved filter and pump (R1 7.5 kΩ, C1 134 pF
+and a pump of 30 µA fingers, 355 µA to 970 µA on icp[2:0] at tt). The first filter (R1 18 kΩ,
+C1 56 pF, 150 to 375 µA) gave 55.1°, 56.5° and 54.4° with the same settled band gains, as the
+design review expected (finding L1). The bench takes Icp from the pump's DC currents, while the
+detector and pump deliver about 1.3 times Icp a picosecond near zero skew at tt
+(`pump_gain_near_zero` in `signoff/pending`), so the loop near lock runs a little wider and with
+less margin than this table says. The pump's own noise sets most of the jitter. Both sources
+conduct during the reset overlap. The spur figure holds only the pump's mismatch during that
+overlap. Leakage and charge sharing are left out, so the spur bench's figure is the one that
+counts. The bench runs the model (`model/run_model.py`) from reset release in both modes at
+97.5, 100 and 102.5 MHz and prints the worst time of each mode and of both. A model that does
+not lock leaves `lock_us` out, so that row fails while the others are still judged, and a
+runner that fails for any other reason fails the bench.
 
-The band gains in this table were read 8 ns after a vtune step, before the frequency had
-settled. The bench now reads each band at two vtune points that are held from the operating
-point (see Design failures, Model bench). In `signoff sim` runs of commit 2955456 (schematic)
-the preset band reads 28.9, 26.4 and 21.9 MHz/V at tt, ss and ff, where the loop bench's 60 ns
-fit reads 28.6, 24.5 and 20.8 MHz/V. The same runs give a margin of 55.1, 56.5 and 54.4°, a
-unity-gain frequency of 2.09, 1.66 and 1.60 MHz and peaking of 0.91, 0.74 and 1.34 dB.
+The bench reads each band's gain at two vtune points that are held from the operating point
+(see Design failures, Model bench). Read 8 ns after a vtune step, as before, the preset band
+gave 25.2, 27.6 and 13.4 MHz/V at tt, ss and ff, because the frequency had not settled.
 
 With the ILO tail that steps with the trim code (finding L2), the
 largest ILO loop gain the bench reads is 0.72 at ff.
