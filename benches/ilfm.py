@@ -37,9 +37,10 @@ IDLE_SPAN = 1e-9
 IDLE_TMAX = "40p"
 
 # Detector thresholds as tank differential peak-to-peak in mV, thr code 0 to 5
-# (25 to 140 % of the typical 200 mVpp). The detector needs about 20 ns to
-# settle on a code, more than the bench can spend, so pk_hi is the locked tank
-# swing against this ladder rather than the comparator's output.
+# (25 to 140 % of the typical 200 mVpp). pk_hi needs about 36 ns to fall after a
+# large drop (pkdet_tb.spice at tt), more than the bench can spend on a code, so
+# pk_hi is the locked tank swing against this ladder rather than the comparator's
+# output.
 LADDER_MVPP = (50, 80, 110, 140, 200, 280)
 
 

@@ -359,8 +359,10 @@ every transient.
   over the last cycle of each input is that code's swing. The logic's rule picks the code
   for each input: the highest threshold that any code passes, then the centre of its longest
   run, or the end code when that run reaches code 0 or 7. The thresholds are the detector's
-  nominal ladder (50 to 280 mVpp of tank swing), because the detector needs about 20 ns to
-  settle on each code. The chosen code then gets a transient from rest whose last two input
+  nominal ladder (50 to 280 mVpp of tank swing), because pk_hi needs about 36 ns to fall
+  after a large drop (`pkdet_tb.spice` at tt, schematic), more than the bench spends on a code.
+  The bisection of that testbench puts the tt thresholds 4 to 10 % above the nominal ladder
+  (52 to 309 mVpp). The chosen code then gets a transient from rest whose last two input
   cycles give the figures. A last transient injects every code for 2.5 ns at the input
   nearest its resonance, stops the input on a zero crossing and reads the tank 20 ns later.
   Every transient follows a `reset` (see the failure notes). The decks use the KLU solver,
