@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop lock bench: oscillator fit, settling run and transistor run."""
+"""Closed-loop lock bench: oscillator fit, settling run, held runs and the transistor run."""
 
 import argparse
 import json
@@ -8,17 +8,19 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import logic_cosim  # noqa: E402
 import loopmeas  # noqa: E402
+import numpy as np  # noqa: E402
 
 FREF = 100e6
 PERIOD = 1 / FREF
 NDIV = 8
 STEP = 500e-12
 CYCLES_BEFORE = 10
-PREAMBLE = 20
 CYCLES_AFTER = 40
 SETTLE_BEFORE = 60
 SETTLE_AFTER = 300
@@ -26,17 +28,45 @@ REF_RISE = 100e-12
 REF_FIRST = 5e-9
 CLK_LOAD = "100f"
 
+# The whole deck runs at 10 ps steps in both modes. At tt in x5 mode 5 ps took
+# 1.5 times as long for fb edges within 11 ps of each other after 80 ns.
+MAX_STEP = "10p"
+
+# The settling run's steps are set by the detector's and pump's edges. At tt
+# 200 ps between them cut its time points by 37 % against 50 ps, and moved the
+# resting offset by 0.8 ps and the step response by at most 2.7 ps.
+SETTLE_MAX_STEP = "200p"
+
+# oscillator fit: two runs either side of the preset, each stepped by 30 mV
+FIT_SPAN = 0.15
+FIT_WINDOW = (25e-9, 40e-9)
+TUNE_STEP = 0.03
+TUNE_STEP_AT = 40e-9
+FIT_STOP = 60e-9
+
+# start-up hold
+HOLD_STOP = 42e-9
+HOLD_UNTIL = 25e-9
+HOLD_RON = 10
+HELD_RUNS = 3
+PREAMBLE = 10
+PERIOD_TOLERANCE = 2e-4
+
+# locked
+SPREAD_MAX_PS = 10.0
+DRIFT_MAX_MV = 1.0
+
 # Preset codes a corner, from the tuning bench: the band that puts 800 MHz
 # near the middle of vtune, its pump setting, and the trim code of the ILFM.
 PRESETS = {
-    "tt": {"band": 7, "icp": 2, "trim": 3, "thr": 0, "vguess": 0.85, "vtune_cap": 1.74e-12},
-    "ss": {"band": 3, "icp": 3, "trim": 1, "thr": 0, "vguess": 0.85, "vtune_cap": 1.17e-12},
-    "ff": {"band": 11, "icp": 4, "trim": 5, "thr": 0, "vguess": 0.85, "vtune_cap": 1.95e-12},
+    "tt": {"band": 7, "icp": 2, "trim": 3, "thr": 0, "vguess": 0.85},
+    "ss": {"band": 3, "icp": 3, "trim": 1, "thr": 0, "vguess": 0.85},
+    "ff": {"band": 11, "icp": 4, "trim": 5, "thr": 0, "vguess": 0.85},
 }
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-HIERARCHY = ["spice/coils.spice", "spice/osc_core.spice", "spice/mult_core.spice",
-             "spice/sopquint_analog.spice"]
+HIERARCHY = ["spice/coils.spice", "spice/osc_core.spice", "spice/mult_core.spice"]
+TOP = "spice/sopquint_analog.spice"
 
 
 class BenchError(Exception):
@@ -60,9 +90,11 @@ def environment():
     }
 
 
-def includes(env):
+def includes(env, top=True):
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
     lines += [f".include {os.path.join(ROOT, path)}" for path in HIERARCHY]
+    if top:
+        lines.append(f".include {probe_top(env)}")
     return "\n".join(lines)
 
 
@@ -91,11 +123,45 @@ def logic_codes(preset, mode):
     return codes
 
 
+def logic_lines(env, preset, mode):
+    """The control logic in d_cosim, started locked with the preset codes."""
+    codes = {name: preset[name] for name in ("band", "trim", "thr", "icp")}
+    try:
+        return logic_cosim.deck_lines(env["corner"], env["vdd"], mode, codes, env["dir"])
+    except logic_cosim.CosimError as error:
+        raise BenchError(f"logic: {error}") from error
+
+
 def top_instance():
     ports = ("ref_clk clk_out_p clk_out_n band0 band1 band2 band3 trim0 trim1 trim2 "
              "thr0 thr1 thr2 icp0 icp1 icp2 en_bias en_vco en_ilfm en_out hold mode "
-             "fb d200 lock_wide pk_hi vlow vhigh vdd 0")
-    return f"xtop {ports} sopquint_analog"
+             "fb d200 lock_wide pk_hi vlow vhigh vdd 0 vctrl")
+    return f"xtop {ports} sopquint_analog_probe"
+
+
+def probe_top(env):
+    """The analog top with vctrl brought out as one more port, for the start-up hold.
+
+    It is written from spice/sopquint_analog.spice at every run, so the netlist
+    between the blocks stays the product's own.
+    """
+    try:
+        text = open(os.path.join(ROOT, TOP)).read()
+    except OSError as error:
+        raise BenchError(f"cannot read {TOP}: {error}") from error
+    header = re.search(r"(?im)^\.subckt sopquint_analog\b(.*?)\n(?!\+)", text, re.S)
+    if header is None or not re.search(r"(?im)^\.ends sopquint_analog\b", text):
+        raise BenchError(f"{TOP} holds no .subckt sopquint_analog")
+    ports = header.group(1).replace("\n+", " ").split()
+    if "vctrl" in ports or not re.search(r"(?m)^\S+\s.*\bvctrl\b", text):
+        raise BenchError(f"{TOP}: vctrl is a port already, or no device touches it")
+    body = text[header.end():]
+    body = re.sub(r"(?im)^\.ends sopquint_analog\b", ".ends sopquint_analog_probe", body)
+    text = text[:header.start()] + ".subckt sopquint_analog_probe " + " ".join(ports) + " vctrl\n" + body
+    path = os.path.join(env["dir"], "sopquint_analog_probe.spice")
+    with open(path, "w") as handle:
+        handle.write(f"* written by benches/loop.py from {TOP}, vctrl as one more port\n{text}")
+    return path
 
 
 def reference_pwl(vdd, edges):
@@ -105,6 +171,9 @@ def reference_pwl(vdd, edges):
         rise = edge - REF_RISE / 2
         fall = edge + PERIOD / 2 - REF_RISE / 2
         points += [(rise, 0.0), (rise + REF_RISE, vdd), (fall, vdd), (fall + REF_RISE, 0.0)]
+    if any(b <= a for (a, _), (b, _) in zip(points, points[1:])):
+        raise BenchError("reference edges closer than half a period, or one before "
+                         f"{REF_RISE / 2 * 1e12:.0f} ps")
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
@@ -116,20 +185,48 @@ def reference_edges(first, cycles_before, cycles_after, step, lead=()):
     return edges
 
 
-def run_ngspice(deck_path, log_path, timeout_minutes):
-    started = time.time()
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
-                                    timeout=timeout_minutes * 60, cwd=os.path.dirname(deck_path))
-        except subprocess.TimeoutExpired as error:
-            raise BenchError(f"{deck_path}: time-out after {timeout_minutes} minutes") from error
+FATAL = re.compile(r"(?im)^.*(error|could not find|singular matrix|timestep too small|non-increasing pwl).*$")
+
+
+def check_log(deck_path, log_path, returncode):
     text = open(log_path, errors="replace").read()
-    fatal = re.search(r"(?im)^.*(error|could not find|singular matrix|timestep too small).*$", text)
-    if result.returncode != 0 or fatal:
-        line = fatal.group(0) if fatal else f"exit {result.returncode}"
+    fatal = FATAL.search(text)
+    if returncode != 0 or fatal:
+        line = fatal.group(0) if fatal else f"exit {returncode}"
         raise BenchError(f"{os.path.basename(deck_path)} failed: {line.strip()}")
-    return time.time() - started
+
+
+def run_decks(decks, timeout_minutes):
+    """ngspice on every deck at once, a process each; the CPU seconds of each."""
+    running = {}
+    for deck in decks:
+        log = open(deck.replace(".spice", ".log"), "w")
+        process = subprocess.Popen(["ngspice", "-b", deck], stdout=log, stderr=subprocess.STDOUT,
+                                   cwd=os.path.dirname(deck))
+        running[process.pid] = (deck, process, log)
+    started = time.time()
+    cpu = {}
+    try:
+        while running:
+            for pid in list(running):
+                finished, status, usage = os.wait4(pid, os.WNOHANG)
+                if not finished:
+                    continue
+                deck, process, log = running.pop(pid)
+                log.close()
+                process.returncode = os.waitstatus_to_exitcode(status)
+                check_log(deck, log.name, process.returncode)
+                cpu[deck] = usage.ru_utime + usage.ru_stime
+            if time.time() - started > timeout_minutes * 60:
+                raise BenchError(f"time-out after {timeout_minutes} minutes: "
+                                 + ", ".join(os.path.basename(item[0]) for item in running.values()))
+            time.sleep(0.5)
+    finally:
+        for deck, process, log in running.values():
+            process.kill()
+            process.wait()
+            log.close()
+    return [cpu[deck] for deck in decks]
 
 
 def write_deck(env, name, body):
@@ -154,27 +251,32 @@ PROGRESS_STEP = 25e-9
 
 
 def control(table, tstop, tmax, vectors, tstep="2p"):
-    """The .control block, with a breakpoint every 25 ns that logs the simulated time.
+    """The .control block, with a breakpoint every 25 ns that logs the simulated time and the total.
 
     ngspice buffers its own output, so each breakpoint appends to a file of its own.
     """
     progress = table.replace(".txt", ".progress")
     marks = [PROGRESS_STEP * k for k in range(1, int(tstop / PROGRESS_STEP) + 1) if PROGRESS_STEP * k < tstop]
     stops = "\n".join(f"stop when time = {mark:.4e}" for mark in marks)
-    resume = f"let now = time[length(time)-1]\necho progress $&now >> {progress}\nresume"
+    resume = f"let now = time[length(time)-1]\necho progress $&now {tstop:.4e} >> {progress}\nresume"
     return CONTROL.format(stops=stops, resumes="\n".join([resume] * len(marks)), tstep=tstep,
                           tstop=f"{tstop:.4e}", tmax=tmax, table=table, vectors=vectors)
 
 
-def fit_deck(env, preset, mode, vtune, tstop):
+DIVIDER_PROBES = ["v(fb)", "v(xosc.xdiv.s1b)", "v(xosc.xdiv.ck)", "v(xosc.xdiv.ap)", "v(xosc.xdiv.an)",
+                  "v(oscp)", "v(oscn)", "v(xosc.tankp)", "v(xosc.tankn)"]
+
+
+def fit_deck(env, preset, mode, name, vtune):
+    """osc_core with its real loads, vtune driven through 2 kohm and stepped by 30 mV."""
     codes = logic_codes(preset, mode)
-    fallback = mode == "fallback"
-    table = os.path.join(env["dir"], f"fit_{vtune:.4f}.txt")
-    body = f"""{includes(env)}
+    table = os.path.join(env["dir"], f"{name}.txt")
+    after = vtune + TUNE_STEP
+    body = f"""{includes(env, top=False)}
 vsup vdd 0 {env['vdd']}
 xiref en_bias nbias icp vdd 0 iref
 rsink icp vdd 60k
-vtune vt 0 {vtune:.5f}
+vtune vt 0 pwl(0 {vtune:.5f} {TUNE_STEP_AT:.4e} {vtune:.5f} {TUNE_STEP_AT + 0.2e-9:.4e} {after:.5f})
 rtune vt vtune 2k
 xosc vtune band0 band1 band2 band3 en_vco nbias oscp oscn fb d200 vdd 0 osc_core
 xmult oscp oscn trim0 trim1 trim2 en_ilfm nbias 0 thr0 thr1 thr2 tankp tankn pk_hi vdd 0 mult_core
@@ -185,29 +287,75 @@ cl_p outp 0 {CLK_LOAD}
 cl_n outn 0 {CLK_LOAD}
 {code_sources(env, codes)}
 .ic v(xosc.tankp)={env['vdd'] + 0.0005:.4f} v(xosc.tankn)={env['vdd'] - 0.0005:.4f}
-{control(table, tstop, '10p' if fallback else '5p', 'v(xosc.tankp) v(xosc.tankn) v(fb)')}"""
-    return write_deck(env, f"fit_{vtune:.4f}", body), table
+{control(table, FIT_STOP, MAX_STEP, ' '.join(DIVIDER_PROBES + ['v(vtune)', 'i(vtune)']))}"""
+    return write_deck(env, name, body), table
+
+
+def analyse_fit(env, table):
+    """Oscillator frequency before the vtune step, the vtune network after it, and the divider delay."""
+    vdd = env["vdd"]
+    data = loopmeas.read_table(table)
+    t = data["time"]
+    tank = data["v(xosc.tankp)"] - data["v(xosc.tankn)"]
+    frequency = loopmeas.frequency(t, tank, *FIT_WINDOW)
+
+    # charge into vtune and its mean voltage over each oscillator cycle from
+    # just before the step, so the ripple at 2f0 drops out of both
+    cycles = loopmeas.rising_edges(t, tank, 0.0)
+    cycles = cycles[cycles > TUNE_STEP_AT - 2e-9]
+    middle, voltage = loopmeas.cycle_means(t, data["v(vtune)"], cycles)
+    boundary_charge = -loopmeas.cycle_samples(t, data["i(vtune)"], cycles)
+    charge = (boundary_charge[1:] + boundary_charge[:-1]) / 2
+
+    # frequency over a sliding fb cycle, since the divider loads the tank with an 8-cycle pattern
+    area = loopmeas.cycle_samples(t, data["v(vtune)"], cycles)
+    span = cycles[NDIV:] - cycles[:-NDIV]
+    lag, _ = loopmeas.tune_lag((cycles[NDIV:] + cycles[:-NDIV]) / 2, NDIV / span,
+                               (area[NDIV:] - area[:-NDIV]) / span, resolution=2 / frequency)
+    load = loopmeas.tune_load(middle, charge, voltage, lag, resolution=2 / frequency)
+
+    # divider delay, traced back stage by stage from each fb edge
+    inside = (t >= FIT_WINDOW[0]) & (t <= TUNE_STEP_AT)
+    fb = loopmeas.rising_edges(t[inside], data["v(fb)"][inside], vdd / 2, vdd / 10)
+    stages = [loopmeas.crossings(t, data["v(xosc.xdiv.s1b)"], vdd / 2),
+              loopmeas.crossings(t, data["v(xosc.xdiv.ck)"], vdd / 2),
+              loopmeas.crossings(t, data["v(xosc.xdiv.ap)"] - data["v(xosc.xdiv.an)"]),
+              loopmeas.crossings(t, data["v(oscp)"] - data["v(oscn)"]),
+              loopmeas.crossings(t, tank)]
+    delay = loopmeas.chain_delay(fb, stages)
+    return {"frequency": frequency, "delay": delay, "lag": lag, **load}
 
 
 def fit_oscillator(env, preset, mode, minutes):
-    """Oscillator frequency against vtune around the preset, and the first fb edge."""
-    tstop = 60e-9
-    points = []
-    cpu = 0.0
-    for vtune in (preset["vguess"] - 0.15, preset["vguess"] + 0.15):
-        deck, table = fit_deck(env, preset, mode, vtune, tstop)
-        cpu += run_ngspice(deck, deck.replace(".spice", ".log"), minutes)
-        data = loopmeas.read_table(table)
-        tank = data["v(xosc.tankp)"] - data["v(xosc.tankn)"]
-        points.append((vtune, loopmeas.frequency(data["time"], tank, 25e-9, tstop)))
-    (v1, f1), (v2, f2) = points
-    kvco = (f2 - f1) / (v2 - v1)
-    if kvco == 0 or not math.isfinite(kvco):
-        raise BenchError(f"oscillator gain is {kvco} Hz/V")
-    v800 = v1 + (NDIV * FREF - f1) / kvco
+    """Oscillator gain, the vtune for 800 MHz, the vtune network and the divider delay,
+    from two runs either side of the preset, side by side."""
+    sides = [("low", preset["vguess"] - FIT_SPAN), ("high", preset["vguess"] + FIT_SPAN)]
+    decks = [fit_deck(env, preset, mode, f"fit_{side}", vtune) for side, vtune in sides]
+    cpu = sum(run_decks([deck for deck, _ in decks], minutes))
+    runs = [(vtune, analyse_fit(env, table)) for (_, vtune), (_, table) in zip(sides, decks)]
+    try:
+        kvco, v800 = loopmeas.line_through([(vtune, run["frequency"]) for vtune, run in runs], NDIV * FREF)
+    except loopmeas.MeasureError as error:
+        raise BenchError(f"oscillator fit: {error}") from error
     if not 0.3 <= v800 <= 1.4:
         raise BenchError(f"800 MHz needs vtune {v800:.3f} V with band {preset['band']}")
-    return {"kvco": kvco, "v800": v800, "f1": f1, "v1": v1, "f2": f2, "v2": v2, "cpu": cpu}
+
+    def mean(key):
+        return sum(run[key] for _, run in runs) / len(runs)
+
+    # a branch is kept only where both runs resolve it
+    branch = all(run["c_branch"] for _, run in runs)
+    cvar = mean("c_branch") if branch else None
+    lag = mean("lag") if branch else 0.0
+    return {"kvco": kvco, "v800": v800, "points": [(vtune, run["frequency"]) for vtune, run in runs],
+            "cvtune": mean("c_direct"), "cvar": cvar, "rvar": lag / cvar if branch else None, "lag": lag,
+            "div_delay": mean("delay"), "cpu": cpu}
+
+
+def varactor_network(fit):
+    if fit["cvar"] is None:
+        return "rvar vtune var 1"
+    return f"rvar vtune var {fit['rvar']:.4e}\ncvar var 0 {fit['cvar']:.4e}"
 
 
 def settling_deck(env, preset, fit):
@@ -218,7 +366,7 @@ def settling_deck(env, preset, fit):
     table = os.path.join(env["dir"], "settling.txt")
     codes = {key: value for key, value in logic_codes(preset, "x5").items()
              if key.startswith("icp") or key in ("en_bias", "hold")}
-    body = f"""{includes(env)}
+    body = f"""{includes(env, top=False)}
 vsup vdd 0 {vdd}
 xiref en_bias nbias icp vdd 0 iref
 xpfd ref fb up upb dn dnb lock_wide vdd 0 pfd
@@ -230,88 +378,152 @@ cw_vtune vtune 0 10f
 vref refs 0 pwl({reference_pwl(vdd, reference_edges(first, SETTLE_BEFORE, SETTLE_AFTER, STEP))})
 rref refs ref 50
 
-* fitted oscillator and divider: excess phase in fb cycles, varactor load
-cvar vtune 0 {preset['vtune_cap']:.4e}
-bphase 0 phase i = ({fit['kvco']:.6e}*(v(vtune)-{fit['v800']:.6f}))/{NDIV}
+* oscillator and divider fitted at the corner: the vtune load, the varactor
+* network whose far end sets the frequency, and the divider delay as a lag on
+* the excess phase, which is counted in fb cycles
+cvtune vtune 0 {fit['cvtune']:.4e}
+{varactor_network(fit)}
+bphase 0 phase i = ({fit['kvco']:.6e}*(v(var)-{fit['v800']:.6f}))/{NDIV}
 cphase phase 0 1
 rphase phase 0 1e15
-bfb fbs 0 v = {vdd / 2}*(1+tanh(35*sin(2*pi*({FREF:.6e}*(time-{first:.6e}) + v(phase)))))
+rdelay phase phased 1
+cdelay phased 0 {fit['div_delay']:.4e}
+bfb fbs 0 v = {vdd / 2}*(1+tanh(35*sin(2*pi*({FREF:.6e}*(time-{first:.6e}) + v(phased)))))
 rfb fbs fb 100
-.ic v(vctrl)={fit['v800']:.5f} v(vtune)={fit['v800']:.5f} v(phase)=0
+.ic v(vctrl)={fit['v800']:.5f} v(vtune)={fit['v800']:.5f} v(var)={fit['v800']:.5f} v(phase)=0 v(phased)=0
 + v(xpfd.yu)=0 v(xpfd.yd)=0 v(xpfd.slave)={vdd}
-{control(table, stop, '50p', 'v(ref) v(fb) v(vctrl) v(lock_wide)', tstep='5p')}"""
+{control(table, stop, SETTLE_MAX_STEP, 'v(ref) v(fb) v(up) v(dn) v(vctrl) v(xlpf.nc1) v(lock_wide)', tstep='5p')}"""
     return write_deck(env, "settling", body), table
 
 
-def transistor_deck(env, preset, mode, fit, edges, name, stop):
-    """The whole analog IP, driven by a reference with the given rising edges."""
+def transistor_deck(env, preset, mode, level, edges, name, stop, release=None):
+    """The whole analog IP with the logic, vctrl held at level until release (to the end when None).
+
+    The hold is a bench switch on a copy of the top with vctrl as a port. It takes
+    the charge that the varactors push into the filter while the tank amplitude
+    builds up, and the pump's pulses before the reference edges start.
+    """
     vdd = env["vdd"]
     table = os.path.join(env["dir"], f"{name}.txt")
+    hold = "dc 1" if release is None else f"pwl(0 1 {release:.6e} 1 {release + 10e-12:.6e} 0)"
     reference = f"vref refs 0 pwl({reference_pwl(vdd, edges)})\nrref refs ref_clk 50"
     body = f"""{includes(env)}
 vsup vdd 0 {vdd}
 {top_instance()}
 cl_p clk_out_p 0 {CLK_LOAD}
 cl_n clk_out_n 0 {CLK_LOAD}
-{code_sources(env, logic_codes(preset, mode))}
+{logic_lines(env, preset, mode)}
 {reference}
-.ic v(xtop.vctrl)={fit['v800']:.5f} v(xtop.vtune)={fit['v800']:.5f}
+
+* start-up hold
+vhold hold_level 0 {level:.5f}
+shold hold_level vctrl hold_on 0 holdswitch
+vhold_on hold_on 0 {hold}
+.model holdswitch sw vt=0.5 vh=0.1 ron={HOLD_RON} roff=1e13
+
+.ic v(vctrl)={level:.5f} v(xtop.vtune)={level:.5f} v(xtop.xlpf.nc1)={level:.5f}
 + v(xtop.xosc.tankp)={vdd + 0.0005:.4f} v(xtop.xosc.tankn)={vdd - 0.0005:.4f}
 + v(xtop.xpfd.yu)=0 v(xtop.xpfd.yd)=0 v(xtop.xpfd.slave)={vdd}
-{control(table, stop, '5p' if mode == 'x5' else '10p',
-          'v(ref_clk) v(fb) v(xtop.vctrl) v(lock_wide) v(clk_out_p) v(clk_out_n) i(vsup)')}"""
+{control(table, stop, MAX_STEP,
+          'v(ref_clk) v(fb) v(vctrl) v(xtop.xlpf.nc1) v(lock_wide) v(clk_out_p) v(clk_out_n) '
+          'i(vsup) v(lock) v(cal_fault)')}"""
     return write_deck(env, name, body), table
 
 
-def align(env, preset, mode, fit, shift, minutes, runs=5):
-    """Reference edges that meet the first fb edges of the whole deck, each late by shift.
+def held_edges(env, table):
+    """fb edges of a held run, each at least half a period after the one before, and the last period."""
+    data = loopmeas.read_table(table)
+    found = loopmeas.rising_edges(data["time"], data["v(fb)"], env["vdd"] / 2, env["vdd"] / 10)
+    kept = []
+    for edge in found:
+        if not kept or edge - kept[-1] > PERIOD / 2:
+            kept.append(float(edge))
+    if len(kept) < 3:
+        raise BenchError(f"{os.path.basename(table)}: only {len(kept)} fb edges in {HOLD_STOP * 1e9:.0f} ns")
+    return kept, kept[-1] - kept[-2]
 
-    The divider has no reset, so its first edges depend on the operating point,
-    which only this deck reproduces, and the first of them can come early or in
-    quick succession. Each run puts a reference edge on every fb edge found so
-    far and finds the next one, until an fb period is within 2 % of the
-    reference period. Setting shift to minus the static offset starts the loop
-    at its resting phase.
+
+def held_level(env, preset, mode, fit, minutes):
+    """vctrl level at which the whole deck runs fb at the reference period, and its fb edges.
+
+    The fit's deck drives vtune through a resistor, so its 800 MHz level differs
+    from the loop's by tens of mV. A held run of the whole deck at that level
+    gives the fb period once the tank has built up, the fitted gain corrects the
+    level, and the next held run checks it.
     """
-    found = []
+    level = fit["v800"]
     cpu = 0.0
-    for count in range(1, runs + 1):
-        stop = (found[-1] if found else 0.0) + 2 * PERIOD
-        edges = [edge + shift for edge in found] + [stop + PERIOD]
-        deck, table = transistor_deck(env, preset, mode, fit, edges, f"align{count}", stop)
-        cpu += run_ngspice(deck, deck.replace(".spice", ".log"), minutes)
-        data = loopmeas.read_table(table)
-        fb = loopmeas.rising_edges(data["time"], data["v(fb)"], env["vdd"] / 2, env["vdd"] / 10)
-        fb = fb[fb > (found[-1] + 0.2e-9 if found else 0.0)]
-        if fb.size == 0:
-            raise BenchError(f"no fb edge in alignment run {count}")
-        found.append(float(fb[0]))
-        if len(found) >= 2 and abs(found[-1] - found[-2] - PERIOD) < 0.02 * PERIOD:
-            return [edge + shift for edge in found], cpu
-    raise BenchError(f"fb did not settle to the reference period in {runs} alignment runs: "
-                     + ", ".join(f"{edge * 1e9:.3f}" for edge in found) + " ns")
+    for run in range(1, HELD_RUNS + 1):
+        deck, table = transistor_deck(env, preset, mode, level, [HOLD_STOP + PERIOD], f"held{run}", HOLD_STOP)
+        cpu += run_decks([deck], minutes)[0]
+        edges, period = held_edges(env, table)
+        if abs(period - PERIOD) <= PERIOD_TOLERANCE * PERIOD:
+            return level, edges, cpu
+        level += (NDIV * FREF - NDIV / period) / fit["kvco"]
+    raise BenchError(f"held fb period {period * 1e9:.5f} ns is not within {PERIOD_TOLERANCE * 100:.2f} % "
+                     f"of the reference period after {HELD_RUNS} held runs")
 
 
-def analyse_transistor(env, table, mode, skip):
+def start_edges(held):
+    """Reference edges on the held run's fb edges, the index of the edge that opens the hold,
+    and the index of the first counted edge.
+
+    The edges run at the reference period back from the last held fb edge, where
+    the tank has built up, so the reference meets fb at the release.
+    """
+    last = held[-1]
+    first = last - math.floor((last - 3e-9) / PERIOD) * PERIOD
+    release = math.ceil((HOLD_UNTIL - first) / PERIOD)
+    counted = release + PREAMBLE
+    return reference_edges(first, counted + CYCLES_BEFORE, CYCLES_AFTER, STEP), release, counted
+
+
+def analyse_transistor(env, table, mode, edges, first_counted, held):
+    """Lock figures of the transistor run, whose reference has the planned edges."""
     vdd = env["vdd"]
     data = loopmeas.read_table(table)
     t = data["time"]
-    ref = loopmeas.rising_edges(t, data["v(ref_clk)"], vdd / 2, vdd / 10)
+    found = loopmeas.rising_edges(t, data["v(ref_clk)"], vdd / 2, vdd / 10)
+    planned = [edge for edge in edges if edge < t[-1]]
+    try:
+        found = loopmeas.match_edges(found, planned, PERIOD / 4)
+    except loopmeas.MeasureError as error:
+        raise BenchError(f"transistor run: reference {error}") from error
+    ref = found[first_counted:first_counted + CYCLES_BEFORE + CYCLES_AFTER]
+    if ref.size < CYCLES_BEFORE + CYCLES_AFTER:
+        raise BenchError(f"transistor run: {ref.size} counted reference edges, "
+                         f"{CYCLES_BEFORE + CYCLES_AFTER} expected")
     fb = loopmeas.rising_edges(t, data["v(fb)"], vdd / 2, vdd / 10)
-    expected = skip + CYCLES_BEFORE + CYCLES_AFTER
-    if ref.size < expected:
-        raise BenchError(f"transistor run: {ref.size} reference edges, {expected} expected")
-    ref = ref[skip:expected]
+
+    # the divider must start as in the held run, or the reference meets another fb edge
+    early = fb[fb < HOLD_UNTIL]
+    same = [edge for edge in early if min(abs(edge - other) for other in held) < 20e-12]
+    if early.size == 0 or len(same) != early.size:
+        raise BenchError("the divider started in another state than in the held run: fb at "
+                         + ", ".join(f"{edge * 1e9:.3f}" for edge in early) + " ns against "
+                         + ", ".join(f"{edge * 1e9:.3f}" for edge in held) + " ns")
+
     errors = loopmeas.phase_errors(ref, fb, PERIOD)
     figures = loopmeas.lock_figures(errors, CYCLES_BEFORE, STEP)
+    # drift of the integrating capacitor's node, which carries no pump pulse
+    integrator = loopmeas.sample_at(t, data["v(xtop.xlpf.nc1)"], ref[:CYCLES_BEFORE + 1])
+    spread, _ = loopmeas.pre_step(errors[:CYCLES_BEFORE], integrator[:CYCLES_BEFORE])
+    drift = float(integrator[-1] - integrator[0])
     last = (ref[-10], ref[-10] + 10 * PERIOD)
     out = data["v(clk_out_p)"] - data["v(clk_out_n)"]
     cycles = loopmeas.count_cycles(t, out, *last, level=0.0, hysteresis=0.05)
     swing = loopmeas.peak_to_peak(t, out, *last)
     wanted = 10 * NDIV * (5 if mode == "x5" else 1)
     out_ok = abs(cycles - wanted) <= 1 and swing >= 0.4
-    wide = bool(data["v(lock_wide)"][t > ref[1]].max() > vdd / 2)
+    wide = bool(data["v(lock_wide)"][t > ref[0]].max() > vdd / 2)
+    try:
+        lock = logic_cosim.lock_held(data, ref[0], t[-1], vdd)
+        fault = bool(data["v(cal_fault)"][t > ref[0]].max() > vdd / 2)
+    except logic_cosim.CosimError as error:
+        raise BenchError(f"transistor run: {error}") from error
     current = -loopmeas.mean_over(t, data["i(vsup)"], *last)
+    spread_ps = spread * 1e12
+    drift_mv = drift * 1e3
     return {
         "offset_ps": figures["offset_ps"],
         "count_ok": figures["count_ok"] and out_ok,
@@ -322,10 +534,15 @@ def analyse_transistor(env, table, mode, skip):
         "sign_ok": figures["sign_ok"],
         "held": figures["held"] and not wide,
         "lock_wide": wide,
+        "lock_held": lock,
+        "cal_fault": fault,
         "tail_pct": figures["tail_pct"],
+        "spread_ps": spread_ps,
+        "drift_mv": drift_mv,
+        "started_locked": bool(spread_ps <= SPREAD_MAX_PS and abs(drift_mv) <= DRIFT_MAX_MV),
         "power_mw": current * vdd * 1e3,
         "relative": figures["relative"].tolist(),
-        "vctrl": [float(x) for x in loopmeas.sample_at(t, data["v(xtop.vctrl)"], ref)],
+        "vctrl": [float(x) for x in loopmeas.sample_at(t, data["v(xtop.xlpf.nc1)"], ref)],
     }
 
 
@@ -334,27 +551,115 @@ def analyse_settling(env, table):
     data = loopmeas.read_table(table)
     t = data["time"]
     ref = loopmeas.rising_edges(t, data["v(ref)"], vdd / 2, vdd / 10)
-    expected = SETTLE_BEFORE + SETTLE_AFTER
-    if ref.size < expected:
-        raise BenchError(f"settling run: {ref.size} reference edges, {expected} expected")
-    ref = ref[:expected]
+    planned = reference_edges(REF_FIRST, SETTLE_BEFORE, SETTLE_AFTER, STEP)[:SETTLE_BEFORE + SETTLE_AFTER]
+    try:
+        ref = loopmeas.match_edges(ref[ref < planned[-1] + PERIOD / 2], planned, PERIOD / 4)
+    except loopmeas.MeasureError as error:
+        raise BenchError(f"settling run: reference {error}") from error
     fb = loopmeas.rising_edges(t, data["v(fb)"], vdd / 2, vdd / 10)
     errors = loopmeas.phase_errors(ref, fb, PERIOD)
     # the offset is taken over the last ten cycles before the step, once the
     # pump's own offset has pulled the loop to its resting phase
     errors_from = errors[SETTLE_BEFORE - CYCLES_BEFORE:]
     ok, figures = loopmeas.settled(errors_from, CYCLES_BEFORE, STEP)
-    return {"settled": ok, "offset_ps": figures["offset_ps"],
+
+    # reset pulse at rest: the shorter of UP and DN in the last cycles before the step
+    window = (ref[SETTLE_BEFORE - CYCLES_BEFORE] - PERIOD / 2, ref[SETTLE_BEFORE] - PERIOD / 2)
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        pulses = [width for start, width in loopmeas.pulse_widths(t, data[name], vdd / 2)
+                  if window[0] < start < window[1]]
+        if len(pulses) < CYCLES_BEFORE - 1:
+            raise BenchError(f"settling run: {len(pulses)} {name} pulses in the ten cycles before the step")
+        widths.append(float(np.median(pulses)))
+    return {"settled": ok, "offset_ps": figures["offset_ps"], "reset_s": min(widths),
             "tail_pct": float(abs(figures["relative"][-20:]).max() * 100) if figures["count_ok"] else math.nan,
             "relative": figures["relative"].tolist(),
-            "vctrl": [float(x) for x in loopmeas.sample_at(t, data["v(vctrl)"], ref[SETTLE_BEFORE - CYCLES_BEFORE:])]}
+            "vctrl": [float(x) for x in loopmeas.sample_at(t, data["v(xlpf.nc1)"],
+                                                           ref[SETTLE_BEFORE - CYCLES_BEFORE:])]}
+
+
+MODEL = os.path.join(ROOT, "model", "run_model.py")
+
+# The phase step runs with fixed codes and the preset band, so the model's
+# other blocks only need values it accepts. These are written as such and are
+# not measured here.
+IDLE_PARAMETERS = {"lock_window_s": 1e-9, "ilo_q": 10.0, "ilo_eta": 1.0, "pk_amp_v": 1.0,
+                   "vwin_low_v": 0.2, "vwin_high_v": 1.6}
+
+
+def model_parameters(env, preset, fit, level, settle, tr, minutes):
+    """The model's parameters for the phase step, measured at the corner.
+
+    The pump currents and the filter come from the model bench's own decks,
+    the oscillator and divider from the fit runs, the reset pulse from the
+    settling run and the level and offset from the held and transistor runs.
+    """
+    import model as modelbench
+
+    menv = dict(env, temp=float(os.environ.get("SIGNOFF_TEMP", "27")),
+                dir=os.path.join(env["dir"], "parameters"))
+    os.makedirs(menv["dir"], exist_ok=True)
+    run = modelbench.Runner(menv, minutes)
+    before = os.times()
+    try:
+        filt = modelbench.passives(run, menv)
+        currents, _, _ = modelbench.pump_run(run, menv, 3, preset["icp"])
+    except modelbench.BenchError as error:
+        raise BenchError(f"model parameters: {error}") from error
+    values = {"fref_hz": FREF, "vdd_v": env["vdd"], "vmid_v": level}
+    for code, (up, dn) in enumerate(currents):
+        values[f"icp_a_{code}"] = (up + dn) / 2
+    up, dn = currents[preset["icp"]]
+    values["cp_mismatch"] = (up - dn) / ((up + dn) / 2)
+    values["pfd_offset_s"] = tr["offset_ps"] * 1e-12
+    values["pfd_reset_s"] = settle["reset_s"]
+    values.update({name: filt[name] for name in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")})
+    values.update({"cvtune_f": fit["cvtune"],
+                   "rvar_ohm": fit["rvar"] if fit["cvar"] is not None else 1.0,
+                   "cvar_f": fit["cvar"] if fit["cvar"] is not None else 1e-15})
+    for band in range(16):
+        values[f"band_f_hz_{band}"] = NDIV * FREF
+        values[f"band_kvco_hz_v_{band}"] = fit["kvco"]
+    values["div_delay_s"] = fit["div_delay"]
+    for code in range(8):
+        values[f"trim_f_hz_{code}"] = 5 * NDIV * FREF
+        values[f"pk_thr_v_{code}"] = 0.5
+    values.update(IDLE_PARAMETERS)
+    after = os.times()
+    return values, (after.children_user + after.children_system
+                    - before.children_user - before.children_system)
+
+
+def model_step(env, preset, mode, values, minutes):
+    """The model's phase errors for the same 500 ps step, as (cycles, errors)."""
+    params = os.path.join(env["dir"], "model.params")
+    with open(params, "w") as handle:
+        handle.write("# measured by benches/loop.py at this corner; the phase step reads band "
+                     f"{preset['band']} and icp code {preset['icp']} alone\n")
+        for name, value in values.items():
+            note = "  # not read by the phase step" if name in IDLE_PARAMETERS or name.startswith(
+                ("trim_f_hz_", "pk_thr_v_")) else ""
+            handle.write(f"{name} {value:.6e}{note}\n")
+    workdir = os.path.join(env["dir"], "model")
+    os.makedirs(workdir, exist_ok=True)
+    csv = os.path.join(env["dir"], "model_step.csv")
+    command = [sys.executable, MODEL, "--params", params, "--mode", mode, "--step-ps", f"{STEP * 1e12:.0f}",
+               "--band", str(preset["band"]), "--icp", str(preset["icp"]), "--csv", csv, "--workdir", workdir]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"model step: time-out after {minutes} minutes") from error
+    if result.returncode != 0:
+        said = " | ".join(line.strip() for line in result.stderr.splitlines() if line.strip())
+        raise BenchError(f"model step failed (exit {result.returncode}): {said}")
+    return loopmeas.read_step_csv(csv)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["x5", "fallback"])
-    # The x5 transistor run takes about 45 minutes on one core of a loaded 8-core machine,
-    # so each ngspice run may take 90 before the bench gives up on it.
+    # each ngspice run may take this long before the bench gives up on it
     parser.add_argument("--minutes", type=float, default=90)
     args = parser.parse_args()
     try:
@@ -362,45 +667,74 @@ def main():
         preset = PRESETS[env["corner"]]
         fit = fit_oscillator(env, preset, args.mode, args.minutes)
         print(f"fit: kvco {fit['kvco'] / 1e6:.2f} MHz/V, 800 MHz at vtune {fit['v800']:.4f} V "
-              f"(schematic, {fit['cpu']:.0f} s)", flush=True)
+              f"(schematic, {fit['cpu']:.0f} CPU-s)", flush=True)
 
+        # the settling run goes beside the held runs
         deck, table = settling_deck(env, preset, fit)
-        cpu_settle = run_ngspice(deck, deck.replace(".spice", ".log"), args.minutes)
-        settle = analyse_settling(env, table)
+        settling = {}
 
-        lead, cpu_align = align(env, preset, args.mode, fit, -settle["offset_ps"] * 1e-12, args.minutes)
-        # The clock proper starts on the last aligned edge, once fb runs at the
-        # reference period; the edges before it follow the divider's start-up.
-        # The first PREAMBLE cycles let the oscillator's amplitude and the loop
-        # settle from the start-up and are not counted.
-        edges = reference_edges(lead[-1], PREAMBLE + CYCLES_BEFORE, CYCLES_AFTER, STEP, lead=lead[:-1])
-        deck, table = transistor_deck(env, preset, args.mode, fit, edges, "transistor",
-                                      edges[-1] + PERIOD / 2)
-        cpu_tr = cpu_align + run_ngspice(deck, deck.replace(".spice", ".log"), args.minutes)
-        tr = analyse_transistor(env, table, args.mode, len(lead) - 1 + PREAMBLE)
+        def settle_run():
+            try:
+                settling["cpu"] = run_decks([deck], args.minutes)[0]
+            except BenchError as error:
+                settling["error"] = error
+
+        worker = threading.Thread(target=settle_run)
+        worker.start()
+        try:
+            level, held, cpu_held = held_level(env, preset, args.mode, fit, args.minutes)
+        finally:
+            worker.join()
+        if "error" in settling:
+            raise settling["error"]
+        cpu_settle = settling["cpu"]
+        settle = analyse_settling(env, table)
+        print(f"held runs: vctrl {level:.4f} V, fb at "
+              + ", ".join(f"{edge * 1e9:.3f}" for edge in held) + f" ns ({cpu_held:.0f} CPU-s)", flush=True)
+
+        # The reference runs from the first held fb edges, late by minus the settling
+        # run's offset, and the hold opens 2 ns after the first edge past HOLD_UNTIL.
+        # The next PREAMBLE cycles let the loop find the whole deck's own resting
+        # phase and are not counted.
+        edges, release, counted = start_edges(held)
+        edges = [edge - settle["offset_ps"] * 1e-12 for edge in edges]
+        deck, table = transistor_deck(env, preset, args.mode, level, edges, "transistor",
+                                      edges[-1] + PERIOD / 2, release=edges[release] + 2e-9)
+        cpu_tr = run_decks([deck], args.minutes)[0]
+        tr = analyse_transistor(env, table, args.mode, edges, counted, held)
+        values, cpu_parameters = model_parameters(env, preset, fit, level, settle, tr, args.minutes)
+        model = model_step(env, preset, args.mode, values, args.minutes)
+        agreement = loopmeas.step_error_pct(tr["relative"][CYCLES_BEFORE:], model, STEP)
     except (BenchError, loopmeas.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 
-    locked = tr["count_ok"] and tr["sign_ok"] and tr["held"] and settle["settled"]
+    locked = (tr["count_ok"] and tr["sign_ok"] and tr["held"] and tr["started_locked"]
+              and tr["lock_held"] and not tr["cal_fault"] and settle["settled"])
     with open(os.path.join(env["dir"], "lock.json"), "w") as handle:
         json.dump({"corner": env["corner"], "mode": args.mode, "fit": fit, "settling": settle,
-                   "transistor": tr, "step_ps": STEP * 1e12, "locked": locked}, handle)
+                   "level": level, "transistor": tr, "step_ps": STEP * 1e12, "locked": locked,
+                   "model": [float(x) * 1e12 for x in model[1]], "step_error_pct": agreement}, handle)
 
     print(f"transistor run: {tr['out_cycles']} output cycles in the last ten reference cycles "
           f"({tr['out_wanted']} wanted), lock_wide {'fired' if tr['lock_wide'] else 'quiet'}, "
-          f"{cpu_tr:.0f} s")
-    print(f"settling run: {cpu_settle:.0f} s")
+          f"logic lock {'held' if tr['lock_held'] else 'lost'}, {cpu_tr:.0f} CPU-s")
+    print(f"settling run: {cpu_settle:.0f} CPU-s, held runs {cpu_held:.0f} CPU-s, "
+          f"model parameters {cpu_parameters:.0f} CPU-s")
     print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.3f}")
     print(f"transistor_offset_ps = {tr['offset_ps']:.2f}")
     print(f"transistor_count_ok = {int(tr['count_ok'])}")
     print(f"transistor_sign_ok = {int(tr['sign_ok'])}")
     print(f"transistor_held = {int(tr['held'])}")
     print(f"transistor_tail_pct = {tr['tail_pct']:.2f}")
+    print(f"prestep_spread_ps = {tr['spread_ps']:.2f}")
+    print(f"prestep_drift_mv = {tr['drift_mv']:.3f}")
+    print(f"logic_lock_held = {int(tr['lock_held'])}")
     print(f"settling_offset_ps = {settle['offset_ps']:.2f}")
     print(f"settling_tail_pct = {settle['tail_pct']:.2f}")
     print(f"settling_settled = {int(settle['settled'])}")
     print(f"locked = {int(locked)}")
+    print(f"step_error_pct = {agreement:.2f}")
     print(f"swing_mvppd = {tr['swing_mvppd']:.1f}")
     print(f"power_mw = {tr['power_mw']:.2f}")
     return 0

@@ -450,17 +450,6 @@ def trapezoid(values, times):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2)
 
 
-def pulse_widths(time_axis, signal, level_v):
-    rises = loopmeas.rising_edges(time_axis, signal, level_v)
-    falls = loopmeas.rising_edges(time_axis, -np.asarray(signal), -level_v)
-    widths = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if later.size:
-            widths.append((rise, later[0] - rise))
-    return widths
-
-
 def detector_figures(data, vdd, first, period, errors, window):
     t = data["time"]
     current = -data["i(vhold)"]
@@ -477,7 +466,7 @@ def detector_figures(data, vdd, first, period, errors, window):
         raise BenchError(f"pump charge does not fall with fb lag ({early:.3e} C early, {late:.3e} C late)")
     offset = -40e-12 + 80e-12 * early / (early - late)
 
-    resets = [width for start, width in pulse_widths(t, data["v(dn)"], vdd / 2)
+    resets = [width for start, width in loopmeas.pulse_widths(t, data["v(dn)"], vdd / 2)
               if first + 1 * period - 1e-9 < start < first + 2 * period - 1e-9]
     if not resets:
         raise BenchError("pfd run: no DN pulse at zero phase error")

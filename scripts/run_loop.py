@@ -13,12 +13,15 @@ BENCHES = {"x5": "loop_x5", "fallback": "loop_fb"}
 
 
 def progress(folder):
-    """Simulated time of the run in progress, from the newest progress file."""
+    """Run name, simulated time and its total, from the newest progress file."""
     files = sorted(glob.glob(os.path.join(folder, "*.progress")), key=os.path.getmtime)
     if not files:
         return None
-    lines = open(files[-1]).read().split()
-    return os.path.basename(files[-1])[:-9], float(lines[-1]) if lines else 0.0
+    lines = open(files[-1]).read().splitlines()
+    fields = lines[-1].split() if lines else []
+    if len(fields) != 3:
+        return None
+    return os.path.basename(files[-1])[:-9], float(fields[1]), float(fields[2])
 
 
 def plot(data, path):
@@ -34,8 +37,6 @@ def plot(data, path):
         axes[0].plot(list(cycles), [value * step for value in relative], style, markersize=3,
                      label=f"{run} run")
         axes[1].plot(list(cycles), data[run]["vctrl"], style, markersize=3, label=f"{run} run")
-    for axis in axes:
-        axis.set_xlim(-10, 120)
     axes[0].set_ylabel("fb - ref - offset (ps)")
     axes[0].axhline(0, color="grey", linewidth=0.5)
     axes[0].legend()
@@ -61,12 +62,17 @@ def main():
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     last = None
     printed = 0.0
+    seen = {}
     while process.poll() is None:
         time.sleep(2)
         state = progress(folder) if os.path.isdir(folder) else None
         if state and state != last and time.time() - printed >= 20:
-            print(f"  {state[0]}: simulated {state[1] * 1e9:8.1f} ns  ({time.time() - started:.0f} s)",
-                  flush=True)
+            run, now, total = state
+            began = seen.setdefault(run, (time.time(), now))
+            rate = (now - began[1]) / (time.time() - began[0]) if time.time() > began[0] and now > began[1] else 0
+            left = f", about {(total - now) / rate:.0f} s left in this run" if rate > 0 else ""
+            print(f"  {run}: {now * 1e9:6.1f} of {total * 1e9:6.1f} ns simulated{left} "
+                  f"({time.time() - started:.0f} s in all)", flush=True)
             last = state
             printed = time.time()
     output = process.stdout.read()
@@ -76,30 +82,39 @@ def main():
         sys.exit(f"error: the loop bench did not finish; see {folder}")
     with open(result) as handle:
         data = json.load(handle)
-    summary(data)
+    summary(data, folder)
     path = f"build/loop_{args.corner}_{args.mode}.png"
     plot(data, path)
     print(f"lock plot: {path}")
 
 
-def summary(data):
+def summary(data, folder):
+    """The bench's own figures, then signoff's table for the rows."""
     transistor, settling, fit = data["transistor"], data["settling"], data["fit"]
     rows = [
         ("oscillator fit", "Kvco", f"{fit['kvco'] / 1e6:.2f} MHz/V, 800 MHz at {fit['v800']:.4f} V"),
+        ("held runs", "vctrl", f"{data['level']:.4f} V"),
         ("transistor run", "static offset", f"{transistor['offset_ps']:.1f} ps"),
+        ("transistor run", "pre-step", f"spread {transistor['spread_ps']:.1f} ps, "
+                                       f"drift {transistor['drift_mv']:.2f} mV"),
         ("transistor run", "count_ok", f"{int(transistor['count_ok'])} ({transistor['out_cycles']} of "
                                         f"{transistor['out_wanted']} output cycles, "
                                         f"{transistor['swing_mvppd']:.0f} mVppd)"),
         ("transistor run", "sign_ok", str(int(transistor["sign_ok"]))),
         ("transistor run", "held", f"{int(transistor['held'])} (tail {transistor['tail_pct']:.1f} % of the step)"),
+        ("transistor run", "logic lock", "held" if transistor["lock_held"] else "lost"),
         ("transistor run", "power", f"{transistor['power_mw']:.2f} mW"),
         ("settling run", "static offset", f"{settling['offset_ps']:.1f} ps"),
-        ("settling run", "settled", f"{int(settling['settled'])} (tail {settling['tail_pct']:.2f} % of the step)"),
+        ("settling run", "tail", f"{settling['tail_pct']:.2f} % of the step"),
     ]
     print(f"{data['mode']} mode at {data['corner']}, schematic")
     for run, name, value in rows:
         print(f"  {run:15} {name:14} {value}")
-    print(f"  {'both runs':15} {'locked':14} {int(data['locked'])}")
+    table = os.path.join(folder.split("/spec/")[0], "spec", "table.md")
+    if os.path.exists(table):
+        print(open(table).read())
+    else:
+        print(f"signoff wrote no table at {table}")
 
 
 if __name__ == "__main__":

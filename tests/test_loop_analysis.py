@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import loop  # noqa: E402
 
 VDD = 1.8
-LEAD = 1
+HELD = [7.0e-9, 17.0e-9, 27.0e-9, 37.0e-9]
 
 
 def edge_wave(t, edges, high=5e-9, rise=100e-12):
@@ -18,73 +18,117 @@ def edge_wave(t, edges, high=5e-9, rise=100e-12):
     return out
 
 
-def write_run(path, recovery=4.0, sign=1.0, out_freq=4e9, swing=0.9, wide=False, offset=-30e-12):
-    """A transistor-run table whose fb follows the reference step with a known response."""
-    lead = [2e-9]
-    ref = loop.reference_edges(12e-9, loop.CYCLES_BEFORE, loop.CYCLES_AFTER, loop.STEP, lead=lead)
-    cycles = np.arange(len(ref) - LEAD)
+def write_run(path, recovery=4.0, sign=1.0, out_freq=4e9, swing=0.9, wide=False, offset=-30e-12,
+              drift=0.0, bump=None, lock_fall=None):
+    """A transistor-run table whose fb follows the reference step with a known response.
+
+    drift is the integrator's change over the ten cycles before the step, and
+    bump (cycle, seconds) moves one pre-step fb edge.
+    """
+    ref, release, counted = loop.start_edges(HELD)
+    cycles = np.arange(len(ref)) - counted
     step = np.where(cycles >= loop.CYCLES_BEFORE, loop.STEP, 0.0)
     after = np.clip(cycles - loop.CYCLES_BEFORE, 0, None)
     # fb lags the reference step by an error that decays with the given constant
     error = offset - sign * step * np.exp(-after / recovery)
-    fb = lead + list(np.array(ref[LEAD:]) + error)
-    t = np.arange(0, ref[-1] + 5e-9, 5e-12)
+    if bump is not None:
+        error[counted + bump[0]] += bump[1]
+    fb = np.array(ref) + error
+    t = np.arange(0, ref[-1] + 5e-9, 20e-12)
     out = swing / 2 * np.sin(2 * np.pi * out_freq * t)
+    start = ref[counted]
+    integrator = 0.85 + drift * np.clip((t - start) / (loop.CYCLES_BEFORE * loop.PERIOD), 0, None)
+    lock = np.where(t < lock_fall, VDD, 0.0) if lock_fall is not None else VDD + 0 * t
     table = np.column_stack([
-        t, edge_wave(t, ref), edge_wave(t, fb), 0.85 + 0 * t,
+        t, edge_wave(t, ref), edge_wave(t, fb), 0.85 + 0 * t, integrator,
         (VDD if wide else 0.0) * (t > 300e-9), VDD - 0.3 + out / 2, VDD - 0.3 - out / 2, -0.015 + 0 * t,
+        lock, 0 * t,
     ])
-    names = "time v(ref_clk) v(fb) v(xtop.vctrl) v(lock_wide) v(clk_out_p) v(clk_out_n) i(vsup)"
+    names = ("time v(ref_clk) v(fb) v(vctrl) v(xtop.xlpf.nc1) v(lock_wide) v(clk_out_p) v(clk_out_n) "
+             "i(vsup) v(lock) v(cal_fault)")
     np.savetxt(path, table, header=names, comments=" ")
-    return path
+    return path, ref, counted, list(fb[fb < loop.HOLD_UNTIL])
 
 
-@pytest.fixture
-def env():
-    return {"vdd": VDD}
+def analyse(path_and_plan, mode="x5", held=None):
+    path, ref, counted, early = path_and_plan
+    return loop.analyse_transistor({"vdd": VDD}, path, mode, ref, counted, held if held is not None else early)
 
 
-def test_locked_run(tmp_path, env):
-    figures = loop.analyse_transistor(env, write_run(tmp_path / "run.txt"), "x5", LEAD)
+def test_locked_run(tmp_path):
+    figures = analyse(write_run(tmp_path / "run.txt"))
     assert figures["count_ok"] and figures["sign_ok"] and figures["held"]
+    assert figures["started_locked"] and figures["lock_held"] and not figures["cal_fault"]
     assert figures["offset_ps"] == pytest.approx(-30, abs=0.5)
+    assert figures["spread_ps"] == pytest.approx(0, abs=0.1)
+    assert figures["drift_mv"] == pytest.approx(0, abs=0.01)
     assert figures["out_cycles"] == 400
     assert figures["power_mw"] == pytest.approx(27.0, rel=1e-3)
 
 
-def test_fallback_wants_800_mhz(tmp_path, env):
-    path = write_run(tmp_path / "run.txt", out_freq=0.8e9)
-    assert loop.analyse_transistor(env, path, "fallback", LEAD)["count_ok"]
-    assert not loop.analyse_transistor(env, path, "x5", LEAD)["count_ok"]
+def test_fallback_wants_800_mhz(tmp_path):
+    run = write_run(tmp_path / "run.txt", out_freq=0.8e9)
+    assert analyse(run, "fallback")["count_ok"]
+    assert not analyse(run, "x5")["count_ok"]
 
 
-def test_small_swing_fails_count(tmp_path, env):
-    figures = loop.analyse_transistor(env, write_run(tmp_path / "run.txt", swing=0.3), "x5", LEAD)
+def test_small_swing_fails_count(tmp_path):
+    figures = analyse(write_run(tmp_path / "run.txt", swing=0.3))
     assert not figures["count_ok"]
     assert figures["swing_mvppd"] == pytest.approx(300, rel=0.01)
 
 
-def test_wrong_sign_fails(tmp_path, env):
-    figures = loop.analyse_transistor(env, write_run(tmp_path / "run.txt", sign=-1.0), "x5", LEAD)
-    assert not figures["sign_ok"]
+def test_wrong_sign_fails(tmp_path):
+    assert not analyse(write_run(tmp_path / "run.txt", sign=-1.0))["sign_ok"]
 
 
-def test_slow_loop_fails_sign_and_hold(tmp_path, env):
-    figures = loop.analyse_transistor(env, write_run(tmp_path / "run.txt", recovery=40.0), "x5", LEAD)
+def test_slow_loop_fails_sign_and_hold(tmp_path):
+    figures = analyse(write_run(tmp_path / "run.txt", recovery=40.0))
     assert not figures["sign_ok"] and not figures["held"]
 
 
-def test_lock_window_fails_hold(tmp_path, env):
-    figures = loop.analyse_transistor(env, write_run(tmp_path / "run.txt", wide=True), "x5", LEAD)
+def test_lock_window_fails_hold(tmp_path):
+    figures = analyse(write_run(tmp_path / "run.txt", wide=True))
     assert figures["sign_ok"] and not figures["held"]
 
 
-def test_short_run_fails(tmp_path, env):
-    path = write_run(tmp_path / "run.txt")
+@pytest.mark.parametrize("drift", [2e-3, -2e-3])
+def test_drift_before_the_step(tmp_path, drift):
+    figures = analyse(write_run(tmp_path / "run.txt", drift=drift))
+    assert figures["drift_mv"] == pytest.approx(drift * 1e3, rel=0.01)
+    assert not figures["started_locked"]
+
+
+def test_small_drift_is_locked(tmp_path):
+    figures = analyse(write_run(tmp_path / "run.txt", drift=0.5e-3))
+    assert figures["drift_mv"] == pytest.approx(0.5, rel=0.01)
+    assert figures["started_locked"]
+
+
+@pytest.mark.parametrize("cycle", [0, loop.CYCLES_BEFORE - 1])
+def test_spread_first_and_last_pre_step_cycle(tmp_path, cycle):
+    figures = analyse(write_run(tmp_path / "run.txt", bump=(cycle, 15e-12)))
+    assert figures["spread_ps"] == pytest.approx(15, abs=0.2)
+    assert not figures["started_locked"]
+
+
+def test_lock_lost_in_the_run(tmp_path):
+    figures = analyse(write_run(tmp_path / "run.txt", lock_fall=400e-9))
+    assert figures["count_ok"] and not figures["lock_held"]
+
+
+def test_divider_in_another_state_fails(tmp_path):
+    run = write_run(tmp_path / "run.txt")
+    with pytest.raises(loop.BenchError, match="another state"):
+        analyse(run, held=[edge + 1.25e-9 for edge in run[3]])
+
+
+def test_short_run_fails(tmp_path):
+    path, ref, counted, early = write_run(tmp_path / "run.txt")
     data = np.loadtxt(path, skiprows=1)
     np.savetxt(path, data[: len(data) // 2], header=open(path).readline().strip(), comments=" ")
     with pytest.raises(loop.BenchError):
-        loop.analyse_transistor(env, path, "x5", LEAD)
+        analyse((path, ref, counted, early))
 
 
 def test_reference_step_is_late():
@@ -94,3 +138,31 @@ def test_reference_step_is_late():
     assert np.allclose(periods[:9], 10e-9)
     assert periods[9] == pytest.approx(10.5e-9)
     assert np.allclose(periods[10:], 10e-9)
+
+
+def test_start_edges_known():
+    edges, release, counted = loop.start_edges([7.2e-9, 17.2e-9, 27.2e-9, 37.2e-9])
+    assert edges[0] == pytest.approx(7.2e-9)
+    assert edges[release] == pytest.approx(27.2e-9)
+    assert counted == release + loop.PREAMBLE
+    assert len(edges) == counted + loop.CYCLES_BEFORE + loop.CYCLES_AFTER + 1
+    assert edges[counted + loop.CYCLES_BEFORE] - edges[counted + loop.CYCLES_BEFORE - 1] == pytest.approx(
+        loop.PERIOD + loop.STEP)
+
+
+def test_reference_pwl_refuses_close_edges():
+    with pytest.raises(loop.BenchError):
+        loop.reference_pwl(VDD, [10e-9, 14e-9])
+    with pytest.raises(loop.BenchError):
+        loop.reference_pwl(VDD, [20e-12])
+    assert loop.reference_pwl(VDD, [10e-9, 20e-9]).startswith("0.000000e+00 0.0000")
+
+
+def test_held_edges_period_from_the_last_two(tmp_path):
+    t = np.arange(0, 42e-9, 5e-12)
+    fb = [3e-9, 3.4e-9, 13.1e-9, 23.15e-9, 33.16e-9]
+    path = tmp_path / "held.txt"
+    np.savetxt(path, np.column_stack([t, edge_wave(t, fb, high=0.2e-9)]), header="time v(fb)", comments=" ")
+    kept, period = loop.held_edges({"vdd": VDD}, str(path))
+    assert len(kept) == 4
+    assert period == pytest.approx(10.01e-9, abs=2e-12)
