@@ -231,24 +231,33 @@ run that shows it. Figures are from the schematic.
      - The settling run takes its vtune load from a table measured at tt on one band, its
        oscillator follows vtune at once and its divider has no delay.
      - serious
-     - Not fixed yet. A first attempt measured the load (1.48 pF), the varactor lag (none
-       resolved) and the divider delay (1.22 ns) at tt inside the bench, together with L7 and
-       L12 (see the failure notes).
-     - ``loop_x5`` and ``loop_fb`` (pending: ``loop_bench_repairs``).
+     - The bench's two fit runs step vtune by 30 mV and measure the vtune load from the charge
+       that vtune takes (1.35 to 1.78 pF at tt), a lagging branch where one is resolved (none at
+       tt), and the divider delay traced stage by stage (1.23 ns at tt). The settling run and
+       the model's step use them.
+     - ``loop_x5`` and ``loop_fb``; ``tests/test_loopmeas.py`` (load, lag and delay with known
+       answers).
    * - L6
      - Eight one-line slips in the loop bench's measurement code left the tests passing.
      - serious
-     - Not fixed yet in the loop bench. The block benches' measurement code (``tuning``,
-       ``ilfm``, ``spur``) was written with tests that failed on 16 of 17 such slips; the one
-       left changes nothing the bench prints.
-     - ``tests/test_blockmeas.py`` and ``tests/test_blockbenches.py``; the loop bench is
-       pending (``loop_bench_repairs``).
+     - Known-answer tests for the fit (both orders of the two points), the settling window
+       (exactly 20 cycles, exactly 2 % of the step, every cycle), the offset (exactly the ten
+       cycles before the step), a failed ngspice run and a fatal line in its log, every missing
+       environment variable, the hold window (a bad value first and last, either sign), and
+       lock_wide high in the middle of the run as well as at its end. The block benches'
+       measurement code was written with such tests from the start.
+     - ``tests/test_loopmeas.py``, ``tests/test_loop_analysis.py``, ``tests/test_loop_bench.py``,
+       ``tests/test_blockmeas.py`` and ``tests/test_blockbenches.py``. The eight slips were not
+       applied one by one again.
    * - L7
      - A reference PWL whose times go backwards is only a warning, and the step is found by
        edge count. Nothing checks that the run starts in lock.
      - medium
-     - Not fixed yet (pending: ``loop_bench_repairs``).
-     - ``loop_x5`` and ``loop_fb``.
+     - The bench refuses reference edges closer than half a period or earlier than 50 ps,
+       treats ngspice's non-increasing PWL warning as fatal, and matches every counted
+       reference edge to its planned time. The spread of the ten pre-step errors and the drift
+       of C1's node over them are printed and bounded in ``locked`` (10 ps and 1 mV).
+     - ``loop_x5`` and ``loop_fb``; ``tests/test_loop_analysis.py``.
    * - L8
      - ``ilfm_trim.spice`` takes ``max_at`` over 3 to 5 GHz, which returns a sweep end for a
        tank outside it, and a failed meas keeps the last code's value.
@@ -289,17 +298,20 @@ run that shows it. Figures are from the schematic.
        the first 29 cycles while vctrl still rises, so the static offset is a point on a
        transient.
      - serious
-     - Not fixed yet. A first attempt started the run from the settling run's resting state
-       and found a 25 mV kick on vctrl before the first reference edge. A second traced it to
-       the varactor charge while the tank amplitude builds and held vctrl through start-up,
-       which removed the kick but left a drift of −2.76 mV before the step at tt and cost
-       more CPU time than the present bench (see the failure notes).
-     - ``loop_x5`` and ``loop_fb`` (pending: ``loop_bench_repairs``).
+     - The run starts held at the whole deck's own 800 MHz level (two held runs), with the
+       reference on the held fb edges at the settling run's offset, and ten uncounted cycles
+       after the release. At tt in x5 mode the pre-step spread was 4.6 ps and the drift
+       −0.40 mV (``signoff sim`` of commit 77b0e2b). The first two attempts are in the failure
+       notes.
+     - ``loop_x5`` and ``loop_fb`` (``prestep_spread_ps``, ``prestep_drift_mv``).
    * - L13
      - ``make loop CORNER=tt MODE=x5`` ran over 21 minutes with progress that gave no total.
      - medium
-     - Not fixed yet (pending: ``loop_bench_repairs``). ``make bench`` shows signoff's own
-       table for the ``tuning``, ``ilfm`` and ``spur`` benches.
+     - ``make loop`` prints each run's simulated time against its total with the time left,
+       draws the whole settling run, and shows signoff's table; so does ``make bench``. The
+       fit runs go side by side and the settling run beside the held runs. The bench still
+       takes about 30 minutes at tt on a shared machine, because the transistor run alone is
+       630 ns of the whole IP at about 2 CPU-s a nanosecond (pending: ``ci_time``).
      - ``make loop``.
    * - L14
      - ``.ci/run`` installed make and rsync only.

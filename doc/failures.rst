@@ -638,6 +638,42 @@ Start-up kick traced, and a held start (open)
    bench it would replace. It stays outside the sign-off benches until the drift is found
    and the transistor run is shortened.
 
+Alignment held by the deck's structure alone
+   The transistor run placed its reference on fb edges found by short runs of the same deck.
+   That held only while both decks had the same control block. A copy of the tt transistor deck
+   without its progress breakpoints started the divider in another state (first fb edges at
+   2.78 and 12.26 ns against 7.14 and 17.17 ns), so the reference met fb 4.4 ns late and vctrl
+   fell by 0.6 V. In the sign-off runs the first cycles were far from lock too. Sampled halfway
+   through each cycle, vctrl fell by 31 mV at tt in x5 mode and by 0.9 V at ff in fallback
+   before the preamble brought the loop back, which the 20 cycles of preamble hid. The bench
+   now holds vctrl through a bench switch until the tank has built up, takes the fb edges from
+   a held run of the same deck, and stops when the transistor run's fb edges before the
+   release differ from the held run's by more than 20 ps.
+
+Fit level off in the whole deck
+   The fit runs drive vtune through 2 kΩ from a source, and their 800 MHz level was 7.9 mV low
+   for the whole deck at tt in x5 mode (0.8817 V, and the held run's fb period was 10.0028 ns
+   there). The bench corrects the level from one held run through the fitted gain and checks
+   it with a second (0.8896 V, 9.999 ns).
+
+vctrl carries each pump pulse
+   C2 is 0.3 pF, so a pump pulse of 500 µA for 50 ps lifts vctrl by about 80 mV, and it decays
+   through R1 in about 2 ns. vctrl sampled on the reference edges gave drifts of 1 to 4 mV over
+   the ten pre-step cycles that were mostly the pulse's tail. The drift is now read on C1's node
+   (``xlpf.nc1``), which carries no pulse.
+
+Loop bench run time
+   At tt in x5 mode an 80 ns piece of the transistor run took 174 s with 5 ps steps and 115 s
+   with 10 ps, with fb edges 1.4 ps apart a cycle (the 10 ps run's oscillator is 0.014 %
+   slower, which the loop takes up as 4 mV of vctrl). KLU gave 167 and 121 s, reltol 1e-3 182 s,
+   gear 10 ps and trtol 20 with 20 ps steps no better figures, and 20 ps steps alone took
+   longer than 10 ps (160 s, more rejected steps). Both modes now run at 10 ps. The settling
+   run's steps are set by the detector's and pump's edges: 200 ps between them gave 59141 time
+   points against 94309 at 50 ps, the resting offset 0.8 ps apart and the step response within
+   2.7 ps; 1 ns gave a response with 30 ps of numerical noise. A whole ``loop_x5`` bench at tt
+   then took about 2150 CPU-s on a shared machine at a load of 9 to 10 (fit 149, settling 450,
+   held runs 227, transistor run 1314), against about 3670 in the CI run of commit 0f31851.
+
 KLU did not pay
    With ``.option klu`` the first alignment run at tt was no faster, and the divider's first
    fb edges moved (5.92 and 16.01 ns against 10.92 ns), because the divider has no reset and

@@ -37,10 +37,15 @@ def plot(data, path):
         axes[0].plot(list(cycles), [value * step for value in relative], style, markersize=3,
                      label=f"{run} run")
         axes[1].plot(list(cycles), data[run]["vctrl"], style, markersize=3, label=f"{run} run")
+    if data.get("model"):
+        model = data["model"]
+        offset = sum(model[:10]) / 10
+        axes[0].plot(list(range(-10, len(model) - 10)), [value - offset for value in model], "--",
+                     label=f"model ({data['step_error_pct']:.1f} % of the step apart)")
     axes[0].set_ylabel("fb - ref - offset (ps)")
     axes[0].axhline(0, color="grey", linewidth=0.5)
     axes[0].legend()
-    axes[1].set_ylabel("vctrl (V)")
+    axes[1].set_ylabel("C1 node (V)")
     axes[1].set_xlabel("reference cycle after the 500 ps step")
     axes[0].set_title(f"lock transient, {data['mode']} mode, {data['corner']} (schematic)")
     figure.tight_layout()

@@ -19,7 +19,7 @@ def edge_wave(t, edges, high=5e-9, rise=100e-12):
 
 
 def write_run(path, recovery=4.0, sign=1.0, out_freq=4e9, swing=0.9, wide=False, offset=-30e-12,
-              drift=0.0, bump=None, lock_fall=None):
+              drift=0.0, bump=None, lock_fall=None, wide_pulse=None):
     """A transistor-run table whose fb follows the reference step with a known response.
 
     drift is the integrator's change over the ten cycles before the step, and
@@ -41,13 +41,19 @@ def write_run(path, recovery=4.0, sign=1.0, out_freq=4e9, swing=0.9, wide=False,
     lock = np.where(t < lock_fall, VDD, 0.0) if lock_fall is not None else VDD + 0 * t
     table = np.column_stack([
         t, edge_wave(t, ref), edge_wave(t, fb), 0.85 + 0 * t, integrator,
-        (VDD if wide else 0.0) * (t > 300e-9), VDD - 0.3 + out / 2, VDD - 0.3 - out / 2, -0.015 + 0 * t,
+        wide_wave(t, wide, wide_pulse), VDD - 0.3 + out / 2, VDD - 0.3 - out / 2, -0.015 + 0 * t,
         lock, 0 * t,
     ])
     names = ("time v(ref_clk) v(fb) v(vctrl) v(xtop.xlpf.nc1) v(lock_wide) v(clk_out_p) v(clk_out_n) "
              "i(vsup) v(lock) v(cal_fault)")
     np.savetxt(path, table, header=names, comments=" ")
     return path, ref, counted, list(fb[fb < loop.HOLD_UNTIL])
+
+
+def wide_wave(t, wide, pulse):
+    if pulse is not None:
+        return np.where((t > pulse[0]) & (t < pulse[1]), VDD, 0.0)
+    return (VDD if wide else 0.0) * (t > 300e-9)
 
 
 def analyse(path_and_plan, mode="x5", held=None):
@@ -90,6 +96,12 @@ def test_slow_loop_fails_sign_and_hold(tmp_path):
 def test_lock_window_fails_hold(tmp_path):
     figures = analyse(write_run(tmp_path / "run.txt", wide=True))
     assert figures["sign_ok"] and not figures["held"]
+
+
+@pytest.mark.parametrize("pulse", [(140e-9, 150e-9), (400e-9, 410e-9)])
+def test_lock_window_anywhere_in_the_run_fails_hold(tmp_path, pulse):
+    figures = analyse(write_run(tmp_path / "run.txt", wide_pulse=pulse))
+    assert figures["lock_wide"] and not figures["held"]
 
 
 @pytest.mark.parametrize("drift", [2e-3, -2e-3])

@@ -114,27 +114,60 @@ cell.
 
 ## Closed-loop benches
 
-`loop_x5` and `loop_fb` are one script, `benches/loop.py`, in two modes. At the corner it first
-fits the oscillator (two short transistor runs of `osc_core` with its real loads, at vtune 0.15 V
-either side of the preset), then runs two lock runs.
+`loop_x5` and `loop_fb` are one script, `benches/loop.py`, in two modes. At the corner it runs
+these, each in its own ngspice process, with two at a time where they do not depend on each
+other:
 
-- The settling run has the transistor pfd, cp, lpf and iref with a behavioural oscillator and
-  divider fitted at that corner. It runs 60 reference cycles to reach its resting phase, then
-  delays the reference by 500 ps and runs 300 more. `settling_settled` is 1 when the last 20
-  cycles stay within ±2 % of the step about the offset taken over the ten cycles before the step.
-- The transistor run has the whole analog IP on transistors, started from the preset codes and
-  voltages with the reference edges placed on the first fb edges of the same deck (the divider
-  has no reset, so the bench finds them with short runs of that deck). It runs 20 cycles of
-  start-up, which are not counted, then 10 cycles in lock whose mean error is the static
-  offset, then the same 500 ps step and 40 cycles.
-  `transistor_count_ok` needs one fb edge in every reference cycle and, over the last ten
-  cycles, 400 ±1 clk_out cycles in x5 mode (80 ±1 in fallback) with at least 400 mVppd.
-  `transistor_sign_ok` needs the error to fall to half the step within 10 cycles, and
-  `transistor_held` needs the last ten cycles within ±20 % of the step about the offset, with
-  lock_wide low.
+1. Two fit runs of `osc_core` with its real loads, vtune driven through 2 kΩ at 0.15 V either
+   side of the preset and stepped by 30 mV at 40 ns. They give the oscillator's gain and the vtune
+   for 800 MHz, the charge that vtune takes per volt (the vtune load, with a lagging branch where
+   one can be resolved), and the divider delay, traced from the tank through each stage to fb.
+2. The settling run: transistor pfd, cp, lpf and iref with a behavioural oscillator and divider
+   built from those fitted figures. It runs 60 reference cycles to reach its resting phase, then
+   delays the reference by 500 ps and runs 300 more. `settling_settled` is 1 when the last 20
+   cycles stay within ±2 % of the step about the offset taken over the ten cycles before the
+   step. It also gives the detector's reset pulse at rest.
+3. Held runs, beside the settling run: the whole analog IP with the logic, vctrl held at a level
+   through a bench switch and no reference. The fit's level is some mV off in the whole deck,
+   because the fit drives vtune through a resistor, so the fb period of the first held run
+   corrects it through the fitted gain and the next run checks it (within 0.02 % of the
+   reference period). The last held run gives the fb edges.
+4. The transistor run: the same deck with the reference running on the held fb edges, late by
+   minus the settling run's offset. vctrl is held until 2 ns after the first edge past 25 ns,
+   so the charge that the varactors push into the filter while the tank builds up, and the
+   pump's pulses before the reference is aligned, go into the bench switch. Ten cycles let the
+   loop find the whole deck's own resting phase, then come 10 cycles in lock, whose mean error is
+   the static offset, the 500 ps step and 40 cycles. The fb edges before the release must match
+   the held run's within 20 ps, because the divider has no reset and another start state would
+   put the reference on the wrong edge.
+5. The model's step: the block models (`model/`) take the same 500 ps step with the parameters
+   measured here (the fit, the settling run's reset pulse, the pump's currents and the filter
+   from the model bench's own decks, the held level and the transistor run's offset), and
+   `step_error_pct` is the largest difference between the two responses over the 40 cycles
+   after the step, as a share of the step (row `model_agreement`). The step runs with fixed
+   codes, so the model's ILO, detector and window parameters are written with values it
+   accepts and marked as not read by the step.
 
-`locked` is 1 when all four hold. `power_mw` is the supply power of the transistor run over its
-last ten cycles.
+The transistor run's figures:
+
+| figure | holds when |
+|---|---|
+| `transistor_count_ok` | one fb edge in every counted reference cycle, and over the last ten cycles 400 ±1 clk_out cycles in x5 mode (80 ±1 in fallback) with at least 400 mVppd |
+| `transistor_sign_ok` | the error falls to half the step within 10 cycles |
+| `transistor_held` | the last ten cycles lie within ±20 % of the step about the offset, and lock_wide stays low from the first counted edge |
+| `prestep_spread_ps` | the ten errors before the step lie within 10 ps of each other (2 % of the step) |
+| `prestep_drift_mv` | the node of C1 moves by at most 1 mV over those ten cycles (134 pF × 1 mV over ten cycles is the charge of 25 ps of the tt pump current a cycle, 5 % of the step), so the loop is at rest |
+| `logic_lock_held` | the logic's lock output stays high from the first counted edge to the end, and cal_fault low |
+
+`locked` is 1 when all of these hold and the settling run settles. `power_mw` is the supply
+power of the transistor run over its last ten cycles. The drift is read on C1's node and not on
+vctrl, because C2 is only 0.3 pF, so each pump pulse lifts vctrl by tens of millivolts and it
+decays through R1 over a few nanoseconds.
+
+The logic in the transistor and held runs is `rtl/` in d_cosim (see Logic in the transistor
+run), started locked with the preset codes. Its lock and loss-of-lock detection, the reference
+watchdog and the clk_out gate act during the run, and it drives every code and enable through
+1 kΩ.
 
 ## Control logic
 
@@ -285,10 +318,8 @@ With the `watchdog_on_reference` fault patch applied to a copy, the same bench r
 failures, all in stopped_reference.
 ### Logic in the transistor run
 
-The logic can also run inside an ngspice transistor deck, in Icarus through ngspice's d_cosim.
-The loop benches `loop_x5` and `loop_fb` do not use it yet. Their transistor runs still drive the
-codes from DC sources behind 1 kΩ, so no logic acts in those runs (`logic_in_loop` in
-`signoff/pending`).
+The logic runs inside the transistor decks of `loop_x5` and `loop_fb`, in Icarus through
+ngspice's d_cosim.
 `tb/sopquint_cosim.sv` wraps `sopquint_logic` with one-bit ports and starts it locked. The
 calibration result (band, trim, thr, the icp table, the mode and the enables) is forced from time
 zero, a reset at time zero clears every other flop, and 1 ps later the reset synchronisers are
@@ -535,8 +566,11 @@ bash .ci/run
 
 `bash .ci/run` installs what it needs and runs `make test`, which builds every netlist from
 source, runs the unit tests and then `signoff run` on every configuration in `signoff/`, and
-prints the CPU time of the whole run. `make loop CORNER=tt MODE=x5` takes about an hour on this
-8-core machine, most of it in the 725 ns transistor run (about 40 minutes in the CI run of the results table).
+prints the CPU time of the whole run. `make loop CORNER=tt MODE=x5` took 33 minutes on this
+8-core machine shared with other runs (load near 10), 22 of them in the 633 ns transistor run. It
+prints each run's progress against its total with the time left, the bench's figures, signoff's
+table for the rows, and draws the lock plot. The failure notes (`doc/failures.rst`) and the review
+findings (`doc/design_review.rst`) say why the benches are built as they are.
 
 | target | what it does |
 |---|---|
