@@ -5,7 +5,9 @@ import json
 import math
 import os
 import re
+import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -24,11 +26,20 @@ VTUNE_STEP = 0.15
 OSC_STOP = 18e-9
 OSC_WINDOW = (10e-9, 18e-9)
 KICK = 0.2
-# the offset settles within 15 cycles at tt, then the last 20 are read
-CYCLES = 35
-WINDOW = 20
+# The last 10 cycles are read (10 MHz bins). Ten cycles of settling keep the worst sample within
+# 1 dB of the 35-cycle bench at tt, ss and ff; with eight, one ss sample read 1.4 dB high.
+CYCLES = 20
+WINDOW = 10
 REF_RISE = 100e-12
 REF_FIRST = 5e-9
+# Flat points ahead of every reference edge are breakpoints, so the solver takes short steps
+# where fb rises, 35 to 65 ps ahead of ref at rest. Without them one step of up to 200 ps spans
+# the fb edge, and its timing error reaches the pump as a phase error that changes from cycle
+# to cycle by tens of ps.
+EDGE_LEAD = (200e-12, 100e-12)
+# longest step allowed across an fb edge (10 to 90 %) in the measuring window
+EDGE_STEP = 60e-12
+MAX_STEP = 1e-9
 
 # Pump setting, one code for every corner; the number of bits is read from the pump's ports.
 ICP_CODE = 1
@@ -68,9 +79,70 @@ def set_band(env, band):
     return [f"alter vlg_band{bit} dc = {env['vdd'] * ((band >> bit) & 1):.4f}" for bit in range(4)]
 
 
-def osc_runs(env, name, points, nodesets, load=None):
-    lines = [".option method=trap reltol=1e-3", ".control", "set num_threads=1", "set wr_singlescale",
-             "set wr_vecnames"]
+class Session:
+    """One ngspice process in pipe mode, fed blocks of commands.
+
+    Each block ends by touching a marker file, which tells us that ngspice has
+    finished it. The log is checked after every block, as run_ngspice checks it.
+    """
+
+    def __init__(self, env, name, body, minutes):
+        self.deck = blockrun.write_deck(env, name, body, "spur bench, oscillator at the corner")
+        self.folder = os.path.dirname(self.deck)
+        self.log_path = self.deck.replace(".spice", ".log")
+        self.deadline = time.time() + minutes * 60
+        self.blocks = 0
+        self.cpu_before = os.times()
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck], stdin=subprocess.PIPE, stdout=self.log,
+                                        stderr=subprocess.STDOUT, cwd=self.folder, text=True)
+
+    def run(self, commands):
+        self.blocks += 1
+        name = f"{os.path.basename(self.deck)}.{self.blocks}.done"
+        marker = os.path.join(self.folder, name)
+        if os.path.exists(marker):
+            os.remove(marker)
+        try:
+            self.process.stdin.write("\n".join(commands + [f"shell touch {name}"]) + "\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            self.stop()
+            raise blockrun.BenchError(f"{os.path.basename(self.deck)}: ngspice took no commands ({error})")
+        while not os.path.exists(marker):
+            if self.process.poll() is not None:
+                self.stop()
+                raise blockrun.BenchError(f"{os.path.basename(self.deck)}: ngspice ended in block {self.blocks}")
+            if time.time() > self.deadline:
+                self.stop()
+                raise blockrun.BenchError(f"{os.path.basename(self.deck)}: time-out in block {self.blocks}")
+            time.sleep(0.05)
+        self.log.flush()
+        blockrun.check_log(self.deck, self.log_path, 0)
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+        self.log.close()
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=max(self.deadline - time.time(), 1))
+        except (OSError, subprocess.TimeoutExpired):
+            self.stop()
+            raise blockrun.BenchError(f"{os.path.basename(self.deck)}: ngspice did not quit")
+        self.log.close()
+        after = os.times()
+        blockrun.spent["cpu"] += (after.children_user + after.children_system
+                                  - self.cpu_before.children_user - self.cpu_before.children_system)
+        blockrun.check_log(self.deck, self.log_path, self.process.returncode)
+
+
+def osc_commands(env, name, points, load=None):
+    lines = []
     for band, vtune in points:
         lines += set_band(env, band) + [f"alter vtune dc = {vtune:.4f}", f"tran 5p {OSC_STOP:.3e} 0 25p",
                                         f"wrdata {name}_{band}_{round(vtune * 1000)}.dat v(xosc.tankp) v(xosc.tankn)",
@@ -80,8 +152,7 @@ def osc_runs(env, name, points, nodesets, load=None):
         lines += set_band(env, load[0]) + [f"alter vtune dc = {load[1]:.4f}", f"ac lin 1 {FREF:.3e} {FREF:.3e}",
                                            "let yr = real(-i(vtune))", "let yi = imag(-i(vtune))",
                                            f"wrdata {name}_load.dat yr yi", "destroy all"]
-    body = f"{osc_circuit(env)}\n{nodesets}\n" + "\n".join(lines + [".endc"])
-    return blockrun.write_deck(env, name, body, "spur bench, oscillator at the corner")
+    return lines
 
 
 def osc_frequency(env, name, band, vtune):
@@ -102,16 +173,28 @@ def series_load(path):
 
 def oscillator(env, nodesets):
     """Band for 800 MHz, its gain there and the vtune load, all at the corner."""
-    blockrun.run_ngspice(osc_runs(env, "bands", [(0, VTUNE_MID), (BANDS - 1, VTUNE_MID)], nodesets), 10)
-    f_first = osc_frequency(env, "bands", 0, VTUNE_MID)
-    f_last = osc_frequency(env, "bands", BANDS - 1, VTUNE_MID)
-    if f_first == f_last:
-        raise blockrun.BenchError("the band code does not move the oscillator")
-    band = int(round((FOSC - f_first) / (f_last - f_first) * (BANDS - 1)))
-    band = min(max(band, 0), BANDS - 1)
+    # At ff both gmin methods fail on the kicked operating points of some samples before source
+    # stepping finds them, so the session goes to source stepping at once. It finds the same
+    # solution (gain within 5 ppm) in about 400 iterations in place of 3000.
+    body = "\n".join([osc_circuit(env), nodesets, ".option method=trap reltol=1e-3 gminsteps=0", ".control",
+                      "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ".endc"])
+    session = Session(env, "osc", body, 10)
+    try:
+        session.run(osc_commands(env, "bands", [(0, VTUNE_MID), (BANDS - 1, VTUNE_MID)]))
+        f_first = osc_frequency(env, "bands", 0, VTUNE_MID)
+        f_last = osc_frequency(env, "bands", BANDS - 1, VTUNE_MID)
+        if f_first == f_last:
+            raise blockrun.BenchError("the band code does not move the oscillator")
+        band = int(round((FOSC - f_first) / (f_last - f_first) * (BANDS - 1)))
+        band = min(max(band, 0), BANDS - 1)
 
-    points = [(band, VTUNE_MID - VTUNE_STEP), (band, VTUNE_MID + VTUNE_STEP)]
-    blockrun.run_ngspice(osc_runs(env, "gain", points, nodesets, load=(band, VTUNE_MID)), 10)
+        # The reset gives the first gain run the start of a fresh session, as the band runs had.
+        points = [(band, VTUNE_MID - VTUNE_STEP), (band, VTUNE_MID + VTUNE_STEP)]
+        session.run(["reset"] + osc_commands(env, "gain", points, load=(band, VTUNE_MID)))
+    except BaseException:
+        session.stop()
+        raise
+    session.close()
     (v1, f1), (v2, f2) = [(vtune, osc_frequency(env, "gain", band, vtune)) for _, vtune in points]
     kvco = (f2 - f1) / (v2 - v1)
     if not kvco > 0:
@@ -130,8 +213,41 @@ def reference_pwl(vdd, cycles):
     for cycle in range(cycles + 1):
         rise = REF_FIRST + cycle * PERIOD - REF_RISE / 2
         fall = rise + PERIOD / 2
+        points += [(rise - lead, 0.0) for lead in EDGE_LEAD]
         points += [(rise, 0.0), (rise + REF_RISE, vdd), (fall, vdd), (fall + REF_RISE, 0.0)]
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
+def edge_steps(time, signal, low, high):
+    """Longest time step inside each rising edge, from the last sample below low to the first above high."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 2:
+        raise blockrun.BenchError("edge steps need two equal vectors")
+    steps = []
+    start = None
+    for index in range(time.size):
+        if signal[index] < low:
+            start = index
+        elif signal[index] > high and start is not None:
+            steps.append(float(np.max(np.diff(time[start:index + 1]))))
+            start = None
+    return np.array(steps)
+
+
+def fb_edges_resolved(time, fb, vdd, start):
+    """Checks that the solver stepped through every fb edge of the window in short steps.
+
+    The search starts a quarter period early, so that an fb edge which leads the
+    first reference edge of the window across its start is counted whole.
+    """
+    time = np.asarray(time, dtype=float)
+    inside = time >= start - PERIOD / 4
+    steps = edge_steps(time[inside], np.asarray(fb, dtype=float)[inside], vdd / 10, vdd * 0.9)
+    if steps.size < WINDOW or steps.max() > EDGE_STEP:
+        raise blockrun.BenchError(f"{steps.size} fb edges in the window, longest step across one "
+                                  f"{steps.max(initial=0) * 1e12:.0f} ps (at most {EDGE_STEP * 1e12:.0f})")
+    return steps
 
 
 def loop_deck(env, osc, bits):
@@ -173,7 +289,7 @@ rfb fbs fb 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p {stop:.4e} 0 200p
+tran 5p {stop:.4e} 0 {MAX_STEP:.0e}
 wrdata loop.dat v(vtune) v(ref) v(fb)
 .endc"""
     return blockrun.write_deck(env, "loop", body, "spur bench, pfd, cp and lpf in a loop")
@@ -194,6 +310,7 @@ def main():
         errors = loopmeas.phase_errors(ref[-WINDOW:], fb, PERIOD)
         if not np.all(np.isfinite(errors)):
             raise blockrun.BenchError("the loop lost a feedback edge in the measuring window")
+        fb_edges_resolved(data["time"], data["v(fb)"], env["vdd"], start)
     except (blockrun.BenchError, blockmeas.MeasureError, loopmeas.MeasureError) as error:
         print(f"spur bench failed: {error}", file=sys.stderr)
         return 1

@@ -702,3 +702,54 @@ Filter fault judged on the old netlist
    The fault ``c1_decade_small`` patches ``xschem/lpf.sch``, but its first run simulated the
    netlist built before the patch and the peaking stayed at 0.76 dB at tt. The fault now
    rebuilds the netlists (``make netlist``) before its run.
+
+Spur bench
+----------
+
+fb edge stepped over in the spur loop
+   The fb edge comes from a behavioural source and leads the reference edge by 35 to 65 ps
+   at rest, so no breakpoint fell on it. With a 200 ps maximum step one step spanned most fb
+   edges (120 to 200 ps across the 10 to 90 % rise, sample 1 at tt), and the detector saw an
+   edge whose timing depended on where that step fell. The phase error then jumped between
+   −56 and −101 ps from cycle to cycle, where the same deck with breakpoints settles smoothly
+   to −79 ps. The reference source now holds flat points 100 and 200 ps ahead of each edge.
+   The longest step across an fb edge is then 39 to 48 ps, and the bench stops when one in
+   the window is longer than 60 ps. With breakpoints and a 1 ns maximum step, the 35-cycle
+   bench read −80.35, −84.20 and −82.14 dBc on samples 1, 3 and 6 at tt, against −79.82,
+   −84.66 and −81.63 dBc before.
+
+Device bypass upset the first cycle
+   ``.option bypass=1`` took about a quarter off the loop deck's load time, but in sample 7 at
+   tt the first reference cycle lifted vtune by 100 mV. The loop swung to +114 ps and read
+   −61.5 dBc, where the same deck without bypass reads −82.6 dBc. The loop deck runs without
+   bypass.
+
+Oscillator operating points at ff
+   At ff the kicked operating point of every oscillator transient failed dynamic and true gmin
+   stepping in some samples before source stepping found it, about 3000 iterations each
+   (sample 6). The oscillator session now goes to source stepping at once, which finds the
+   same solution (gain within 5 ppm) in about 400 iterations and halves the iterations of
+   the gain runs in that sample. The loop deck keeps gmin stepping, which is faster there.
+
+Gain runs start from different states (open)
+   The first transient of an ngspice session starts with the coil carrying the current that
+   the 0.4 V kick forces through its series loss, about 130 mA, so the tank starts at 3.3 V
+   differential. A later transient in the same session starts from about 0.4 V and grows.
+   The 0.7 V gain run therefore decays onto its amplitude while the 1.0 V run grows onto it,
+   and both still move at 18 ns. Read from 10 to 18 ns this gives 27.27 MHz/V (tt, sample 1),
+   against 24.75 MHz/V with a reset before each run and 26.95 MHz/V with a 50 mV kick and a
+   reset before each, while the two frequencies approach about 27.0 MHz/V. The bench keeps
+   the order of its earlier decks, with a reset between the band runs and the gain runs,
+   which reproduces 27.2726 MHz/V, so ref_spur stays comparable with earlier runs. The kick
+   is still 0.2 V, where the other decks use 1 mV.
+   The reading depends on the start far more at ss and ff. With a 50 mV kick, a reset before
+   each run and a 6 to 12 ns window, the gain reads 26.6, 24.0 and 19.6 MHz/V at tt, ss and
+   ff (samples 1, 1 and 6), against 27.3, 19.0 and 26.7 MHz/V from the bench, and the vtune
+   for 800 MHz moves by up to 0.11 V. The spur figure follows the gain as 20·log10, so this
+   is an uncertainty of about 2 dB at ss and ff.
+
+Spur read before the loop settled
+   With 8 cycles of settling ahead of the 10 read, sample 8 at ss read −84.23 dBc, against
+   −89.30 dBc over cycles 15 to 35 of a 35-cycle run of the same deck, because its phase error
+   still moved by about 2 ps a cycle. With 10 cycles of settling it reads −87.03 dBc, and
+   sample 1, the worst at ss, reads −85.27 dBc against −85.55 dBc.

@@ -236,3 +236,109 @@ def test_pump_code_width_from_the_netlist(case, bits):
             spur.icp_bits(env)
     else:
         assert spur.icp_bits(env) == bits
+
+
+def pwl_points(text):
+    values = [float(word) for word in text.split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_reference_holds_flat_breakpoints_ahead_of_each_edge():
+    times, volts = pwl_points(spur.reference_pwl(1.8, 3))
+    assert np.all(np.diff(times) > 0)
+    assert times.size == 1 + 4 * (len(spur.EDGE_LEAD) + 4)
+    rises = times[1:][(volts[1:] == 1.8) & (volts[:-1] == 0.0)] - spur.REF_RISE
+    assert rises == pytest.approx(spur.REF_FIRST - spur.REF_RISE / 2 + spur.PERIOD * np.arange(4), abs=1e-15)
+    for rise in rises:
+        ahead = (times > rise - 0.5e-9) & (times < rise + 1e-12)
+        assert np.count_nonzero(ahead) == len(spur.EDGE_LEAD) + 1
+        assert np.all(volts[ahead] == 0.0)
+    assert np.interp(rises[1] + spur.PERIOD / 4, times, volts) == 1.8
+    assert np.interp(rises[1] + 3 * spur.PERIOD / 4, times, volts) == 0.0
+
+
+def stepped_edges(first_step, second_step):
+    """Two rising edges of 90 ps, the first sampled every first_step and the second every second_step."""
+    def edge(at, step):
+        t = np.arange(at - 0.3e-9, at + 0.3e-9, step)
+        return t, 0.9 * (1 + np.tanh((t - at) / 30e-12))
+    t1, v1 = edge(1e-9, first_step)
+    t2, v2 = edge(11e-9, second_step)
+    return np.concatenate([t1, t2]), np.concatenate([v1, v2])
+
+
+@pytest.mark.parametrize("first, second", [(10e-12, 150e-12), (150e-12, 10e-12)])
+def test_edge_steps_find_the_coarse_edge_in_either_place(first, second):
+    t, v = stepped_edges(first, second)
+    steps = spur.edge_steps(t, v, 0.18, 1.62)
+    assert steps.size == 2
+    assert steps == pytest.approx([first, second], rel=1e-6)
+    assert steps.max() == pytest.approx(150e-12, rel=1e-6)
+
+
+def test_edge_steps_refuse_unequal_vectors():
+    with pytest.raises(blockrun.BenchError):
+        spur.edge_steps(np.linspace(0, 1e-9, 10), np.zeros(9), 0.18, 1.62)
+
+
+def window_edges(step, count):
+    t = np.concatenate([np.arange(at - 0.3e-9, at + 0.3e-9, step) for at in 1e-9 + 1e-8 * np.arange(count)])
+    edges = 1e-9 + 1e-8 * np.round((t - 1e-9) / 1e-8)
+    return t, 0.9 * (1 + np.tanh((t - edges) / 30e-12))
+
+
+def test_fb_edges_pass_when_every_edge_is_resolved():
+    t, v = window_edges(20e-12, spur.WINDOW + 1)
+    assert spur.fb_edges_resolved(t, v, 1.8, 0.0).size == spur.WINDOW + 1
+
+
+def test_fb_edges_count_an_edge_across_the_window_start():
+    t, v = window_edges(20e-12, spur.WINDOW)
+    assert spur.fb_edges_resolved(t, v, 1.8, 1e-9 - 10e-12).size == spur.WINDOW
+
+
+@pytest.mark.parametrize("step, count", [(100e-12, 12), (20e-12, 5)])
+def test_fb_edges_fail_when_stepped_over_or_missing(step, count):
+    t, v = window_edges(step, count)
+    with pytest.raises(blockrun.BenchError):
+        spur.fb_edges_resolved(t, v, 1.8, 0.0)
+
+
+def test_spur_over_the_bench_window_with_a_settling_tail():
+    """A 1 mV line at fref on a loop tail that still moves by 5 mV over the window."""
+    t = np.sort(np.concatenate([np.linspace(0, 210e-9, 21001), np.linspace(5e-9, 210e-9, 3001)]))
+    w = 2 * np.pi * spur.FREF
+    vtune = 0.9 + 1e-3 * np.sin(w * t + 0.4) + 0.3e-3 * np.sin(2 * w * t) + 8e-3 * np.exp(-t / 100e-9)
+    start = spur.REF_FIRST + (spur.CYCLES - spur.WINDOW) * spur.PERIOD - spur.REF_RISE
+    level, amplitude = blockmeas.spur_dbc(t, vtune, spur.FREF, 25e6, start, spur.WINDOW)
+    assert amplitude == pytest.approx(1e-3, rel=0.02)
+    assert level == pytest.approx(20 * math.log10(25e6 * 1e-3 / (2 * spur.FREF)), abs=0.2)
+
+
+# spur bench ngspice session
+
+def session(tmp_path):
+    env = {"dir": str(tmp_path)}
+    return spur.Session(env, "pipe", "v1 a 0 1\nr1 a 0 1k\n.control\nset wr_vecnames\n.endc", 1)
+
+
+def test_session_runs_blocks_in_one_process(tmp_path):
+    pipe = session(tmp_path)
+    values = []
+    for volts in (2, 3):
+        pipe.run([f"alter v1 dc = {volts}", "op", f"wrdata out{volts}.dat v(a)"])
+        values.append(float((tmp_path / f"out{volts}.dat").read_text().split()[-1]))
+    pipe.close()
+    assert values == [2.0, 3.0]
+
+
+def test_session_fails_a_block_with_an_error(tmp_path):
+    pipe = session(tmp_path)
+    with pytest.raises(blockrun.BenchError):
+        pipe.run(["op", "wrdata out.dat v(nosuchnode)"])
+
+
+def test_session_fails_when_ngspice_ends_early(tmp_path):
+    pipe = session(tmp_path)
+    with pytest.raises(blockrun.BenchError):
+        pipe.run(["op", "quit"])
