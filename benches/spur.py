@@ -26,8 +26,8 @@ VTUNE_STEP = 0.15
 OSC_STOP = 18e-9
 OSC_WINDOW = (10e-9, 18e-9)
 KICK = 0.2
-# The last 10 cycles are read (10 MHz bins). Ten cycles of settling keep the worst sample within
-# 1 dB of the 35-cycle bench at tt, ss and ff; with eight, one ss sample read 1.4 dB high.
+# The last 10 cycles are read (10 MHz bins). After ten cycles of settling the worst samples read
+# within 1 dB of a 35-cycle run, and after eight one ss sample read 1.4 dB high.
 CYCLES = 20
 WINDOW = 10
 REF_RISE = 100e-12

@@ -368,13 +368,30 @@ every transient.
   Every transient follows a `reset` (see the failure notes). The decks use the KLU solver,
   which gives the same figures as Sparse 1.3. The log gives the swing, loop gain and idle
   amplitude of every code.
-- `spur` (`benches/spur.py`) measures the oscillator at the corner first: bands 0 and 15 at
-  0.85 V pick the band that reaches 800 MHz, two runs of that band at 0.7 and 1.0 V give the
-  gain, and an AC run gives the vtune load at 100 MHz as a series R and C. The transistor pfd,
-  cp (code `ICP_CODE`, its width read from the pump's ports), lpf and iref then run 35
-  reference cycles around that gain, and the 100 MHz component of vtune over the last 20
-  cycles gives the sideband 20·log10(Kvco·Vm/(2·fref)). The offset settles within about 13
-  cycles at tt.
+- `spur` (`benches/spur.py`) measures the oscillator at the corner first, in one ngspice
+  session: bands 0 and 15 at 0.85 V pick the band that reaches 800 MHz, two runs of that band
+  at 0.7 and 1.0 V give the gain, and an AC run gives the vtune load at 100 MHz as a series R
+  and C. The transistor pfd, cp (code `ICP_CODE`, its width read from the pump's ports), lpf
+  and iref then run 20 reference cycles around that gain, and the 100 MHz component of vtune
+  over the last 10 cycles (10 MHz bins) gives the sideband 20·log10(Kvco·Vm/(2·fref)). The
+  reference source has breakpoints 100 and 200 ps ahead of each edge, so the solver crosses
+  every fb edge in steps of about 45 ps, and the bench stops when a step across an fb edge in
+  the window is longer than 60 ps. The table gives runs of `signoff sim signoff/sopquint.toml
+  spur --corner C --samples 8 -j 1` on the schematic, one corner at a time on the shared
+  machine at a load of about 9, beside the 35-cycle bench in the CI run of commit 0f31851.
+
+  | corner | worst `spur_dbc` of 8 samples | 35-cycle bench | ngspice CPU-s a sample |
+  |---|---|---|---|
+  | tt | −80.96 dBc | −79.8 dBc | 22 to 34 |
+  | ss | −85.27 dBc | −85.6 dBc | 21 to 27 |
+  | ff | −81.39 dBc | −81.0 dBc | 24 to 38 |
+
+  The worst tt sample (seed 1) reads −80.35 dBc over 35 cycles once its fb edges are
+  resolved (see the failure notes). At tt a sample now takes 1451 time points and about 6100
+  Newton iterations in the loop deck, against 3262 and 12400 before, and the oscillator runs
+  take about 11300 iterations as before, so we expect about 0.6 of the old CPU time. On
+  this machine the CPU time of the same sample varied by up to 1.5 times between runs at a
+  similar load, for the old bench (41 and 54 CPU-s) as for this one (28 to 42 CPU-s).
 
 | figure | bench | meaning |
 |---|---|---|
