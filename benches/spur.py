@@ -26,14 +26,15 @@ VTUNE_STEP = 0.15
 OSC_STOP = 18e-9
 OSC_WINDOW = (10e-9, 18e-9)
 KICK = 0.2
-# The last 10 cycles are read (10 MHz bins). After ten cycles of settling the worst samples read
-# within 1 dB of a 35-cycle run, and after eight one ss sample read 1.4 dB high.
+# The last 10 cycles are read (10 MHz bins). With ten cycles of settling ahead of them the worst
+# sample of each corner reads within 1 dB of a 35-cycle run, and with eight the ss corner read
+# 1.4 dB high.
 CYCLES = 20
 WINDOW = 10
 REF_RISE = 100e-12
 REF_FIRST = 5e-9
 # Flat points ahead of every reference edge are breakpoints, so the solver takes short steps
-# where fb rises, 35 to 65 ps ahead of ref at rest. Without them one step of up to 200 ps spans
+# where fb rises, 25 to 65 ps ahead of ref at rest. Without them one step of up to 200 ps spans
 # the fb edge, and its timing error reaches the pump as a phase error that changes from cycle
 # to cycle by tens of ps.
 EDGE_LEAD = (200e-12, 100e-12)

@@ -707,16 +707,16 @@ Spur bench
 ----------
 
 fb edge stepped over in the spur loop
-   The fb edge comes from a behavioural source and leads the reference edge by 35 to 65 ps
+   The fb edge comes from a behavioural source and leads the reference edge by 25 to 65 ps
    at rest, so no breakpoint fell on it. With a 200 ps maximum step one step spanned most fb
-   edges (120 to 200 ps across the 10 to 90 % rise, sample 1 at tt), and the detector saw an
-   edge whose timing depended on where that step fell. The phase error then jumped between
-   −56 and −101 ps from cycle to cycle, where the same deck with breakpoints settles smoothly
-   to −79 ps. The reference source now holds flat points 100 and 200 ps ahead of each edge.
-   The longest step across an fb edge is then 39 to 48 ps, and the bench stops when one in
-   the window is longer than 60 ps. With breakpoints and a 1 ns maximum step, the 35-cycle
-   bench read −80.35, −84.20 and −82.14 dBc on samples 1, 3 and 6 at tt, against −79.82,
-   −84.66 and −81.63 dBc before.
+   edges (120 to 200 ps across the 10 to 90 % rise, loop deck of sample 1 at tt), and the
+   detector saw an edge whose timing depended on where that step fell. The phase error then
+   jumped between −56 and −101 ps from cycle to cycle, where the same deck with breakpoints
+   settles smoothly to −79 ps. The reference source now holds flat points 100 and 200 ps
+   ahead of each edge. The longest step across an fb edge is then 44 to 51 ps, and the bench
+   stops when one in the window is longer than 60 ps. With breakpoints (then four, 100 to
+   400 ps ahead) and a 1 ns maximum step, the 35-cycle bench read −80.35, −84.20 and
+   −82.14 dBc on samples 1, 3 and 6 at tt, against −79.82, −84.66 and −81.63 dBc before.
 
 Device bypass upset the first cycle
    ``.option bypass=1`` took about a quarter off the loop deck's load time, but in sample 7 at
@@ -746,10 +746,10 @@ Gain runs start from different states (open)
    each run and a 6 to 12 ns window, the gain reads 26.6, 24.0 and 19.6 MHz/V at tt, ss and
    ff (samples 1, 1 and 6), against 27.3, 19.0 and 26.7 MHz/V from the bench, and the vtune
    for 800 MHz moves by up to 0.11 V. The spur figure follows the gain as 20·log10, so this
-   is an uncertainty of about 2 dB at ss and ff.
+   is an uncertainty of 2 to 3 dB at ss and ff.
 
 Spur read before the loop settled
    With 8 cycles of settling ahead of the 10 read, sample 8 at ss read −84.23 dBc, against
    −89.30 dBc over cycles 15 to 35 of a 35-cycle run of the same deck, because its phase error
-   still moved by about 2 ps a cycle. With 10 cycles of settling it reads −87.03 dBc, and
+   still moved by about 1 ps a cycle. With 10 cycles of settling it reads −87.03 dBc, and
    sample 1, the worst at ss, reads −85.27 dBc against −85.55 dBc.

@@ -375,7 +375,7 @@ every transient.
   and iref then run 20 reference cycles around that gain, and the 100 MHz component of vtune
   over the last 10 cycles (10 MHz bins) gives the sideband 20·log10(Kvco·Vm/(2·fref)). The
   reference source has breakpoints 100 and 200 ps ahead of each edge, so the solver crosses
-  every fb edge in steps of about 45 ps, and the bench stops when a step across an fb edge in
+  every fb edge in steps of 44 to 51 ps, and the bench stops when a step across an fb edge in
   the window is longer than 60 ps. The table gives runs of `signoff sim signoff/sopquint.toml
   spur --corner C --samples 8 -j 1` on the schematic, one corner at a time on the shared
   machine at a load of about 9, beside the 35-cycle bench in the CI run of commit 0f31851.
