@@ -90,14 +90,14 @@ class Runner:
         lines = [f".include {self.env['header']}", f".include {self.env['netlist']}"]
         return "\n".join(lines + [f".include {os.path.join(ROOT, path)}" for path in HIERARCHY])
 
-    def run(self, name, body, control):
+    def run(self, name, body, control, reltol=1e-4):
         """Write and run one deck; returns the values that its 'report NAME EXPR' lines echoed."""
         control = expand_reports(control)
         deck = os.path.join(self.env["dir"], f"{name}.spice")
         log = deck.replace(".spice", ".log")
         with open(deck, "w") as handle:
             handle.write(f"* sopquint model bench, {name}\n{self.includes()}\n{body}\n"
-                         f".option method=trap reltol=1e-4\n.control\nset num_threads=1\n"
+                         f".option method=trap reltol={reltol:g}\n.control\nset num_threads=1\n"
                          f"set wr_singlescale\nset wr_vecnames\n{control}\n.endc\n.end\n")
         wall = time.time()
         try:
@@ -411,10 +411,11 @@ def detector(run, env, icp_bits, nominal_code):
     """Static offset, reset pulse and lock window of the pfd and pump, vctrl held at vmid."""
     vdd = env["vdd"]
     period = 1 / FREF
-    # cycles: settle, offsets for the zero-charge phase, then growing errors for the window
+    # cycles: settle, offsets for the zero-charge phase, then growing errors for the window;
+    # the flag is taken again at every pulse, so the widths need no quiet cycle between them
     errors = [0, 0, -40e-12, 40e-12, 0]
     window = [0.6e-9 + 0.2e-9 * k for k in range(9)]
-    plan = errors + [value for width in window for value in (width, 0.0)]
+    plan = errors + window
     ref_points, fb_points = [(0.0, 0.0)], [(0.0, 0.0)]
     first = 5e-9
     for cycle, error in enumerate(plan):
@@ -438,7 +439,9 @@ xcp up upb dn dnb icp {icp_ports} vctrl vdd 0 cp
 vhold vctrl 0 0.85
 {code_sources(env, bits(nominal_code, icp_bits, "icp"))}
 .ic v(xpfd.yu)=0 v(xpfd.yd)=0"""
-    control = f"""tran 2p {stop:.4e} 0 50p
+    # The lock flag of a pulse near the window follows the step: 200 ps steps flagged
+    # 0.6 ns at ff, where 50 and 100 ps steps did not at tt, ss and ff.
+    control = f"""tran 2p {stop:.4e} 0 100p
 wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(lock_wide) i(vhold)"""
     run.run("pfd", body, control)
     data = loopmeas.read_table(run.path("pfd.txt"))
@@ -465,7 +468,7 @@ def detector_figures(data, vdd, first, period, errors, window):
     t = data["time"]
     current = -data["i(vhold)"]
     charge = []
-    for cycle in range(len(errors) + 2 * len(window)):
+    for cycle in range(len(errors) + len(window)):
         start = first + cycle * period - 1e-9
         stop = start + period
         inside = (t >= start) & (t <= stop)
@@ -485,7 +488,7 @@ def detector_figures(data, vdd, first, period, errors, window):
 
     flagged = []
     for index, width in enumerate(window):
-        cycle = len(errors) + 2 * index
+        cycle = len(errors) + index
         at = first + cycle * period + 0.8 * period
         flagged.append(bool(np.interp(at, t, data["v(lock_wide)"]) > vdd / 2))
     return {"pfd_offset_s": offset, "pfd_reset_s": reset,
@@ -570,11 +573,14 @@ def bands(run, env, load, vmid):
     low, high = vmid - VTUNE_SPAN, vmid + VTUNE_SPAN
     source = f"vtune vtsrc 0 {low:.4f}\nrtune vtsrc vtune 2k"
     body = light_oscillator(env, load, source, band_codes(0))
+    # A transient that follows another in the same session starts from a different state
+    # (band 0 at 0.15 V above vmid read 0.29 MHz high at tt), so each one follows a reset,
+    # which also undoes every alter.
     control = []
     for band in range(16):
-        for bit in range(4):
-            control.append(f"alter vlg_band{bit} dc={level(env, (band >> bit) & 1):.4f}")
         for name, value in (("low", low), ("high", high)):
+            control.append("reset")
+            control += [f"alter vlg_band{bit} dc={level(env, (band >> bit) & 1):.4f}" for bit in range(4)]
             control += [f"alter vtune dc={value:.4f}", f"tran 2p {BAND_WINDOW[1]:.4e} 0 25p",
                         f"wrdata band_{band}_{name}.txt v(tankp) v(tankn)", "destroy all"]
     run.run("bands", body, "\n".join(control))
@@ -870,27 +876,29 @@ cl_fb fb 0 10f
 cl_p outp 0 100f
 cl_n outn 0 100f
 {code_sources(env, codes)}
-.ic v(xosc.tankp)={vdd + 0.0005:.4f} v(xosc.tankn)={vdd - 0.0005:.4f}"""
-    # two fb periods after 18 ns, so the divider's own delay can never push the edge out
-    stop = 38e-9
+.ic v(xosc.tankp)={vdd + 0.005:.4f} v(xosc.tankn)={vdd - 0.005:.4f}"""
+    # The 5 mV kick brings the tank within 5 % of its swing by 14 ns at ss. The run then
+    # holds one fb period after 12 ns and a little more, so the divider's own delay can
+    # never push the edge out. reltol 1e-3 moved no figure of this run by more than 0.3 %.
+    settled, stop = 12e-9, 23e-9
     control = f"""tran 2p {stop:.4e} 0 10p
 wrdata divider.txt v(xosc.tankp) v(xosc.tankn) v(oscp) v(oscn) v(fb) v(outp) v(outn)"""
-    run.run("divider", body, control)
+    run.run("divider", body, control, reltol=1e-3)
     data = loopmeas.read_table(run.path("divider.txt"))
     t = data["time"]
     tank = data["v(xosc.tankp)"] - data["v(xosc.tankn)"]
     crossings = loopmeas.rising_edges(t, tank, 0.0)
     fb = loopmeas.rising_edges(t, data["v(fb)"], vdd / 2, vdd / 10)
-    fb = fb[fb > 18e-9]
+    fb = fb[fb > settled]
     if fb.size < 1:
-        raise BenchError("no fb edge after 18 ns")
-    period = 1 / loopmeas.frequency(t, tank, 18e-9, stop)
+        raise BenchError(f"no fb edge after {settled * 1e9:.0f} ns")
+    period = 1 / loopmeas.frequency(t, tank, settled, stop)
     delays = [edge - crossings[crossings < edge][-1] for edge in fb]
     return {"div_delay_s": float(np.mean(delays)), "period": period,
-            "slew_osc": max_slew(t, data["v(oscp)"] - data["v(oscn)"], 20e-9, stop),
-            "slew_fb": max_slew(t, data["v(fb)"], 18e-9, stop),
-            "slew_out_fb": max_slew(t, data["v(outp)"] - data["v(outn)"], 20e-9, stop),
-            "amp_osc": float(np.max(np.abs(tank[t > 20e-9])))}
+            "slew_osc": max_slew(t, data["v(oscp)"] - data["v(oscn)"], settled + 2e-9, stop),
+            "slew_fb": max_slew(t, data["v(fb)"], settled, stop),
+            "slew_out_fb": max_slew(t, data["v(outp)"] - data["v(outn)"], settled + 2e-9, stop),
+            "amp_osc": float(np.max(np.abs(tank[t > settled + 2e-9])))}
 
 
 def ilfm_run(run, env, amplitude, trim):
@@ -940,8 +948,14 @@ def harmonic(t, signal, freq, start, stop):
 def detector_thresholds(run, env):
     """Tank amplitude at which each thr code trips, from a DC sweep of the differential input
     scaled by the pre-amplifier's gain at 4 GHz over its gain at 1 MHz. The comparator's own
-    offset is left out."""
+    offset is left out.
+
+    The mux passes a ladder tap to vth with no DC current, so one sweep gives every tap's
+    trip point, and an operating point at each code tells which tap it selects. Every point
+    of these sweeps needs gmin stepping, so one sweep in place of eight saves most of the run.
+    """
     vdd = env["vdd"]
+    taps = ladder_taps(env["netlist"])
     body = f"""vsup vdd 0 {vdd}
 xiref vdd nbias icp vdd 0 iref
 rsink icp vdd 60k
@@ -956,14 +970,46 @@ xpk inp inn 0 thr0 thr1 thr2 en nbias pk_hi vdd 0 pkdet
     for code in range(8):
         for bit in range(3):
             control.append(f"alter vlg_thr{bit} dc={level(env, (code >> bit) & 1):.4f}")
-        control += ["dc vd 0 0.3 0.01", "let margin = v(xpk.vth) - v(xpk.rep)",
-                    f"meas dc trip{code} when margin=0 cross=1",
-                    f"report thr_{code} trip{code}", "destroy all"]
+        control += ["op", f"report vth_{code} v(xpk.vth)"]
+        control += [f"report tap{tap}_{code} v(xpk.tap{tap})" for tap in range(taps)]
+    control += ["destroy all", "dc vd 0 0.3 0.01"]
+    for tap in range(taps):
+        control += [f"let margin{tap} = v(xpk.tap{tap}) - v(xpk.rep)",
+                    f"meas dc trip{tap} when margin{tap}=0 cross=1", f"report trip_{tap} trip{tap}"]
     values = run.run("pkdet", body, "\n".join(control))
     gain_low, gain_high = need(values, ["gain_low", "gain_high"], "pkdet")
-    trips = need(values, [f"thr_{code}" for code in range(8)], "pkdet")
     scale = gain_low / gain_high
-    return [trip * scale for trip in trips]
+    return [trip * scale for trip in tap_thresholds(values, taps)]
+
+
+def ladder_taps(netlist):
+    """Number of ladder taps (tap0, tap1, ...) inside the pkdet subcircuit."""
+    try:
+        text = open(netlist).read()
+    except OSError as error:
+        raise BenchError(f"cannot read {netlist}: {error}") from error
+    match = re.search(r"(?ims)^\.subckt\s+pkdet\s.*?^\.ends", text)
+    if not match:
+        raise BenchError(f"{netlist} has no .subckt pkdet")
+    found = {int(index) for index in re.findall(r"\btap(\d+)\b", match.group(0))}
+    if not found or found != set(range(len(found))):
+        raise BenchError(f"pkdet ladder taps are not tap0 to tapN: {sorted(found)}")
+    return len(found)
+
+
+def tap_thresholds(values, taps, codes=8, tolerance=1e-3):
+    """Trip point of each thr code: the tap whose voltage equals vth at that code, within
+    1 mV and nearer than every other tap by more than that."""
+    trips = need(values, [f"trip_{tap}" for tap in range(taps)], "pkdet")
+    found = []
+    for code in range(codes):
+        vth, *levels = need(values, [f"vth_{code}"] + [f"tap{tap}_{code}" for tap in range(taps)], "pkdet")
+        distance = np.abs(np.array(levels) - vth)
+        order = np.argsort(distance)
+        if distance[order[0]] > tolerance or (taps > 1 and distance[order[1]] < 2 * tolerance):
+            raise BenchError(f"thr code {code}: vth {vth:.4f} V matches no single ladder tap")
+        found.append(trips[int(order[0])])
+    return found
 
 
 # Loop figures, spur and the parameter file

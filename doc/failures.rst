@@ -303,8 +303,9 @@ Second transient of a session started from a wrong state
    The trim search ran its codes the same way, all in one session. Each transient now
    follows a ``reset``, which costs about 1.2 s. The note on the ff end code above was written
    from runs with several transients in each session, and its swings of 1.1 to 1.7 Vpp look
-   like this fault. The tuning bench and the model bench's band runs also run several
-   transients in a session and were not checked for it.
+   like this fault. The tuning bench also runs several transients in a session and was not
+   checked for it. The model bench's band runs did the same (see Model bench, band runs
+   shared one session).
 
 Stepped trim codes did not reach the locked swing
    One transient that stepped the codes with the input running, 8 to 12 ns a code, still read
@@ -343,8 +344,8 @@ Tuning points share one ngspice session (open)
    to 19 ns, where the bench's 21st transient in its session read 798.19 MHz and 1.68 Vpp
    (``tuning`` in ``signoff sim`` at tt, schematic). The frequency moves by 0.04 %, far inside
    the margins of ``range_low``, ``range_high`` and ``band_overlap``, but the amplitude shows
-   that the start differs. The model bench's band runs share a session in the same way and
-   have not been checked.
+   that the start differs. The model bench's band runs now reset before each run (see Model
+   bench).
 
 Multiplier repairs after the first loop
 ---------------------------------------
@@ -683,6 +684,41 @@ Oscillator gain read before vtune had settled
    the start, read from 18 to 25 ns, and a usable band whose frequency still moves by more
    than 0.4 MHz in that window stops the bench. The preset band then reads 28.9, 26.4 and
    21.9 MHz/V at tt, ss and ff (model bench, schematic).
+
+Band runs shared one session
+   The 32 band runs ran as transients in one ngspice session, the pattern that gave the
+   multiplier bench a wrong start. At tt (hand runs of the bench's deck with signoff's
+   start-up file) the first run of the session, band 0 at the low vtune point, matched a run
+   alone to every digit, but the second, band 0 at the high point, read 873.44 MHz against
+   873.15 MHz alone. Band 7 read 28.91 MHz/V in the session and 28.73 MHz/V alone, band 15
+   24.79 against 24.66 MHz/V. With a ``reset`` before each run the session matches the runs
+   alone to every digit, and the largest drift in a usable band's read fell from 0.17 to
+   0.14 MHz at tt (``model`` in ``signoff sim``). Each band run now follows a reset, and the
+   deck takes about as long as before. Note that a reset also undoes every ``alter``, so the
+   band code is set again after it.
+
+Larger start kick stopped the oscillator
+   To shorten the band runs we tried a start kick of 25 and 50 mV in place of 5 mV on each
+   tank node. At ss band 15 then gave only four crossings between 18 and 25 ns. The ``.ic``
+   also sets the coil's current through its series loss, so the kick is about ten times larger
+   than it looks. The 5 mV kick stays.
+
+Detector sweeps spent their time in gmin stepping
+   Under signoff's start-up file (``ngbehavior=hsa``) every point of a DC sweep of the peak
+   detector started dynamic gmin stepping, about 300 iterations a point, and the eight
+   sweeps took 60 CPU-s at ff. The mux passes its tap to vth with no DC current, so the bench
+   now sweeps once, reads every ladder tap, and takes the tap of each thr code from an
+   operating point. The thresholds are the same to every printed digit at ff (6.6 against
+   45 CPU-s for the deck run by hand).
+
+Lock flag followed the time step
+   With the detector run's maximum step raised from 50 to 200 or 500 ps, the 0.6 ns pulse set
+   the lock flag at ff, which it does not at 50 or 100 ps, and at 500 ps the lock window read
+   outside its sweep. At 100 ps the flags match those at 50 ps at tt, ss and ff, and the
+   offset moves by at most 0.9 %, so the run now takes 100 ps steps. The window pulses also
+   follow each other without a quiet cycle between them, because the flag is taken again at
+   every pulse. At ff and 50 ps that gave the same offset, reset pulse and window to five
+   digits as the run with quiet cycles.
 
 Sign-off runs
 -------------

@@ -422,14 +422,14 @@ Every measurement is a short run of the schematic through `$SIGNOFF_HEADER` and
 | passives | R1, C1, C2, R3 and C3 from the admittance at vctrl at 1 kHz and 100 MHz, with vtune shorted and open, and vmid with hold asserted |
 | vwin | the window comparator's thresholds, from a DC sweep of vctrl |
 | pump | up and down current of every icp code into vctrl held at vmid, and the pump's current noise with both sources on |
-| pfd | static offset (zero net charge between fb 40 ps early and 40 ps late), reset pulse width, and the lock window from pulses of 0.6 to 2.2 ns |
-| loads, bands | the oscillator with oscbuf, the divider and multiplier inputs as their measured capacitance, every band at vmid ± 0.15 V from its own operating point |
+| pfd | static offset (zero net charge between fb 40 ps early and 40 ps late), reset pulse width, and the lock window from pulses of 0.6 to 2.2 ns in consecutive cycles |
+| loads, bands | the oscillator with oscbuf, the divider and multiplier inputs as their measured capacitance, every band at vmid ± 0.15 V from its own operating point, each run after a `reset` |
 | step | a 25 mV vtune step (the varactor load and the bias network behind it) and a 30 mV supply step (pushing) |
 | divider | osc_core with the idle multiplier and outbuf: divider delay and the edge rates of oscbuf, fb and the fallback output |
 | isf, osc_noise | 20 charge kicks of 1.5 % of the tank's peak charge in one transient, and `.noise` at 8 bias points of the cycle |
 | ilo_ac | ILO resonance and Q of every trim code with the ILO pair on and off, the tank's and the pre-generator's noise, outbuf noise in both modes |
 | ilfm | oscbuf driven by an 800 MHz sine through 100 Ω, the multiplier at the code nearest 4 GHz and outbuf: fifth-harmonic amplitude and output edge rate |
-| pkdet | the tank amplitude at which each thr code trips, from a DC sweep scaled by the pre-amplifier's gain at 4 GHz |
+| pkdet | the tank amplitude at which each thr code trips, from one DC sweep of every ladder tap scaled by the pre-amplifier's gain at 4 GHz, and the tap that each code selects from an operating point |
 
 `model/loop.py` holds the linear loop. Its open-loop gain is Icp/2π times the exact impedance
 of the filter with the measured vtune load, 2π·Kvco/s, 1/8 and the detector's half-period delay.
