@@ -658,13 +658,20 @@ wrdata step.txt v(tankp) v(tankn) i(vtune)"""
     t = data["time"]
     tank = data["v(tankp)"] - data["v(tankn)"]
     before = loopmeas.frequency(t, tank, t_step - 10e-9, t_step)
-    after = loopmeas.frequency(t, tank, t_supply + 10e-9, t_supply + 30e-9)
     period = 1 / before
     times, charge = cycle_charge(t, -data["i(vtune)"], t_step, t_supply - 1e-9, period)
     base = np.interp(t_step - period, times, charge)
     fast_charge = (np.interp(t_step + 2 * period, times, charge) - base) / 0.025
     network = varactor_network(t, tank, t_step, t_supply - 1e-9, fast_charge)
-    return network | {"pushing_hz_v": (after - before) / 0.03}
+    return network | {"pushing_hz_v": supply_pushing(t, tank, t_supply, 0.03)}
+
+
+def supply_pushing(t, tank, t_supply, step):
+    """Frequency change per volt of a supply step, against the 15 ns just before it, so that
+    the earlier vtune step is not counted."""
+    before = loopmeas.frequency(t, tank, t_supply - 15e-9, t_supply)
+    after = loopmeas.frequency(t, tank, t_supply + 10e-9, t_supply + 30e-9)
+    return (after - before) / step
 
 
 def cycle_charge(t, current, start, stop, period):

@@ -720,6 +720,13 @@ Lock flag followed the time step
    every pulse. At ff and 50 ps that gave the same offset, reset pulse and window to five
    digits as the run with quiet cycles.
 
+Pushing read across the vtune step
+   The step run steps vtune by 25 mV at 25 ns and the supply by 30 mV at 75 ns. The pushing
+   was taken against the frequency before the vtune step, so it held the vtune step too. It
+   read 17.6, 25.5 and -17.1 MHz/V at tt, ss and ff, where the supply step alone gives -6.1,
+   -2.3 and -22.2 MHz/V in the same runs. The bench now reads it against the 15 ns just before
+   the supply step.
+
 Sign-off runs
 -------------
 

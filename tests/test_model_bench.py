@@ -432,3 +432,18 @@ def test_tap_thresholds_need_every_trip():
     with pytest.raises(bench.BenchError):
         bench.tap_thresholds(values, 3, codes=4)
 
+
+@pytest.mark.parametrize("pushing", [-6e6, 20e6])
+def test_supply_pushing_leaves_out_the_vtune_step(pushing):
+    f0, dt = 800e6, 2e-12
+    t = np.arange(0, 110e-9, dt)
+    vtune_shift = np.where(t > 25e-9, 0.7e6, 0.0)
+    supply_shift = np.where(t > 75e-9, pushing * 0.03, 0.0)
+    tank = np.sin(2 * math.pi * np.cumsum(f0 + vtune_shift + supply_shift) * dt)
+    assert bench.supply_pushing(t, tank, 75e-9, 0.03) == pytest.approx(pushing, abs=0.3e6)
+
+
+def test_supply_pushing_needs_crossings():
+    t = np.arange(0, 110e-9, 2e-12)
+    with pytest.raises(bench.loopmeas.MeasureError):
+        bench.supply_pushing(t, np.ones_like(t), 75e-9, 0.03)

@@ -424,7 +424,7 @@ Every measurement is a short run of the schematic through `$SIGNOFF_HEADER` and
 | pump | up and down current of every icp code into vctrl held at vmid, and the pump's current noise with both sources on |
 | pfd | static offset (zero net charge between fb 40 ps early and 40 ps late), reset pulse width, and the lock window from pulses of 0.6 to 2.2 ns in consecutive cycles |
 | loads, bands | the oscillator with oscbuf, the divider and multiplier inputs as their measured capacitance, every band at vmid ± 0.15 V from its own operating point, each run after a `reset` |
-| step | a 25 mV vtune step (the varactor load and the bias network behind it) and a 30 mV supply step (pushing) |
+| step | a 25 mV vtune step (the varactor load and the bias network behind it) and a 30 mV supply step 50 ns later (pushing, against the frequency just before it) |
 | divider | osc_core with the idle multiplier and outbuf: divider delay and the edge rates of oscbuf, fb and the fallback output |
 | isf, osc_noise | 20 charge kicks of 1.5 % of the tank's peak charge in one transient, and `.noise` at 8 bias points of the cycle |
 | ilo_ac | ILO resonance and Q of every trim code with the ILO pair on and off, the tank's and the pre-generator's noise, outbuf noise in both modes |
