@@ -701,7 +701,9 @@ Larger start kick stopped the oscillator
    To shorten the band runs we tried a start kick of 25 and 50 mV in place of 5 mV on each
    tank node. At ss band 15 then gave only four crossings between 18 and 25 ns. The ``.ic``
    also sets the coil's current through its series loss, so the kick is about ten times larger
-   than it looks. The 5 mV kick stays.
+   than it looks. A 2 pC current pulse across the tank in place of the larger ``.ic`` did the
+   same, with four crossings between 10 and 17 ns. The 5 mV kick and the read from 18 to 25 ns
+   stay.
 
 Detector sweeps spent their time in gmin stepping
    Under signoff's start-up file (``ngbehavior=hsa``) every point of a DC sweep of the peak
