@@ -726,8 +726,9 @@ Pushing read across the vtune step
    The step run steps vtune by 25 mV at 25 ns and the supply by 30 mV at 75 ns. The pushing
    was taken against the frequency before the vtune step, so it held the vtune step too. It
    read 17.6, 25.5 and -17.1 MHz/V at tt, ss and ff, where the supply step alone gives -6.1,
-   -2.3 and -22.2 MHz/V in the same runs. The bench now reads it against the 15 ns just before
-   the supply step.
+   -2.3 and -22.2 MHz/V in the same runs. The pushing testbench gives -4.7 MHz/V at tt (see
+   supply pushing through the varactor bias). The bench now reads it against the 15 ns just
+   before the supply step.
 
 Sign-off runs
 -------------
