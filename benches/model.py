@@ -958,8 +958,9 @@ def detector_thresholds(run, env):
     offset is left out.
 
     The mux passes a ladder tap to vth with no DC current, so one sweep gives every tap's
-    trip point, and an operating point at each code tells which tap it selects. Every point
-    of these sweeps needs gmin stepping, so one sweep in place of eight saves most of the run.
+    trip point, and an operating point at each code tells which tap it selects. Under
+    signoff's start-up file every point of the sweep goes through gmin stepping, so one
+    sweep in place of eight saves most of the run.
     """
     vdd = env["vdd"]
     taps = ladder_taps(env["netlist"])
@@ -1005,8 +1006,8 @@ def ladder_taps(netlist):
 
 
 def tap_thresholds(values, taps, codes=8, tolerance=1e-3):
-    """Trip point of each thr code: the tap whose voltage equals vth at that code, within
-    1 mV and nearer than every other tap by more than that."""
+    """Trip point of each thr code: the tap whose voltage equals vth at that code within
+    1 mV, with every other tap at least 2 mV away."""
     trips = need(values, [f"trip_{tap}" for tap in range(taps)], "pkdet")
     found = []
     for code in range(codes):
