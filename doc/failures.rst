@@ -693,9 +693,9 @@ Band runs shared one session
    873.15 MHz alone. Band 7 read 28.91 MHz/V in the session and 28.73 MHz/V alone, band 15
    24.79 against 24.66 MHz/V. With a ``reset`` before each run the session matches the runs
    alone to every digit, and the largest drift in a usable band's read fell from 0.17 to
-   0.14 MHz at tt (``model`` in ``signoff sim``). Each band run now follows a reset, and the
-   deck takes about as long as before. Note that a reset also undoes every ``alter``, so the
-   band code is set again after it.
+   0.14 MHz at tt (``model`` in ``signoff sim``). Each band run now follows a reset, which
+   adds about a quarter to the deck (44 against 36 CPU-s at tt, run back to back). Note that
+   a reset also undoes every ``alter``, so the band code is set again after it.
 
 Larger start kick stopped the oscillator
    To shorten the band runs we tried a start kick of 25 and 50 mV in place of 5 mV on each

@@ -500,20 +500,21 @@ gave 25.2, 27.6 and 13.4 MHz/V at tt, ss and ff, because the frequency had not s
 With the ILO tail that steps with the trim code (finding L2), the
 largest ILO loop gain the bench reads is 0.72 at ff.
 
-The bench's CPU time depends on the load of the shared machine. Run back to back at ff under a
-load of about 9, the bench took 244 CPU-s against 362 CPU-s before its decks were cut, and at
-tt, ss and ff it took 190, 207 and 233 CPU-s (`model` in `signoff sim`, schematic). The 180
+The bench's CPU time depends on the load of the shared machine. Run back to back with the bench
+as it was before its decks were cut, at a load of 8 to 9, it took 214 against 287 CPU-s at tt,
+208 against 309 at ss and 244 against 362 at ff (`model` in `signoff sim`, schematic). The 180
 CPU-s aimed at is not met (`block_bench_cpu` in `signoff/pending`). About 40 CPU-s go into the
 impulse-sensitivity run, whose 20 kicks at 6 ps steps (200 a cycle) take 45,700 time points,
-about 30 CPU-s into the 32 band runs of 25 ns, and about 20 CPU-s into the model's six lock
-runs. The peak detector is swept once for every ladder tap, because each point of its DC sweep
-goes through gmin stepping. The detector's window pulses follow each other at 100 ps steps,
-and the divider run starts from a 5 mV kick and stops at 23 ns. The figures moved by at most
-1 % (0.005 dB of peaking, 0.1° of margin and 0.4 dB of the spur estimates), apart from those
-that follow two repairs: Kvco
-of the preset band moved by up to 0.6 % when the band runs gained their reset, and the jitter
-estimates by -1.7 %, -2.7 % and +1.9 % at tt, ss and ff when the supply pushing was read apart
-from the vtune step (see Design failures, Model bench).
+30 to 45 CPU-s into the 32 band runs of 25 ns with a reset before each, and about 20 CPU-s into
+the model's six lock runs. The peak detector is swept once for every ladder tap, because each
+point of its DC sweep goes through gmin stepping. The detector's window pulses follow each
+other at 100 ps steps, and the divider run starts from a 5 mV kick and stops at 23 ns.
+
+The figures moved by at most 1 % (0.005 dB of peaking, 0.1° of margin and 0.4 dB of the spur
+estimates), apart from those that follow two repairs. Kvco of the preset band moved by up to
+0.6 % when the band runs gained their reset, and the jitter estimates moved by -1.7 %, -2.7 %
+and +1.9 % at tt, ss and ff when the supply pushing was read apart from the vtune step (see
+Design failures, Model bench).
 
 ![phase noise at 4 GHz at tt](doc/img/phase_noise_tt_4g.png)
 ![phase noise at 800 MHz at tt](doc/img/phase_noise_tt_800m.png)
