@@ -470,14 +470,14 @@ Every measurement is a short run of the schematic through `$SIGNOFF_HEADER` and
 | passives | R1, C1, C2, R3 and C3 from the admittance at vctrl at 1 kHz and 100 MHz, with vtune shorted and open, and vmid with hold asserted |
 | vwin | the window comparator's thresholds, from a DC sweep of vctrl |
 | pump | up and down current of every icp code into vctrl held at vmid, and the pump's current noise with both sources on |
-| pfd | static offset (zero net charge between fb 40 ps early and 40 ps late), reset pulse width, and the lock window from pulses of 0.6 to 2.2 ns |
-| loads, bands | the oscillator with oscbuf, the divider and multiplier inputs as their measured capacitance, every band at vmid ± 0.15 V from its own operating point |
-| step | a 25 mV vtune step (the varactor load and the bias network behind it) and a 30 mV supply step (pushing) |
+| pfd | static offset (zero net charge between fb 40 ps early and 40 ps late), reset pulse width, and the lock window from pulses of 0.6 to 2.2 ns in consecutive cycles |
+| loads, bands | the oscillator with oscbuf, the divider and multiplier inputs as their measured capacitance, every band at vmid ± 0.15 V from its own operating point, each run after a `reset` |
+| step | a 25 mV vtune step (the varactor load and the bias network behind it) and a 30 mV supply step 50 ns later (pushing, against the frequency just before it) |
 | divider | osc_core with the idle multiplier and outbuf: divider delay and the edge rates of oscbuf, fb and the fallback output |
 | isf, osc_noise | 20 charge kicks of 1.5 % of the tank's peak charge in one transient, and `.noise` at 8 bias points of the cycle |
 | ilo_ac | ILO resonance and Q of every trim code with the ILO pair on and off, the tank's and the pre-generator's noise, outbuf noise in both modes |
 | ilfm | oscbuf driven by an 800 MHz sine through 100 Ω, the multiplier at the code nearest 4 GHz and outbuf: fifth-harmonic amplitude and output edge rate |
-| pkdet | the tank amplitude at which each thr code trips, from a DC sweep scaled by the pre-amplifier's gain at 4 GHz |
+| pkdet | the tank amplitude at which each thr code trips, from one DC sweep of every ladder tap scaled by the pre-amplifier's gain at 4 GHz, and the tap that each code selects from an operating point |
 
 `model/loop.py` holds the linear loop. Its open-loop gain is Icp/2π times the exact impedance
 of the filter with the measured vtune load, 2π·Kvco/s, 1/8 and the detector's half-period delay.
@@ -547,6 +547,22 @@ gave 25.2, 27.6 and 13.4 MHz/V at tt, ss and ff, because the frequency had not s
 
 With the ILO tail that steps with the trim code (finding L2), the
 largest ILO loop gain the bench reads is 0.72 at ff.
+
+The bench's CPU time depends on the load of the shared machine. Run back to back with the bench
+as it was before its decks were cut, at a load of 8 to 9, it took 214 against 287 CPU-s at tt,
+208 against 309 at ss and 244 against 362 at ff (`model` in `signoff sim`, schematic). The 180
+CPU-s aimed at is not met (`block_bench_cpu` in `signoff/pending`). About 40 CPU-s go into the
+impulse-sensitivity run, whose 20 kicks at 6 ps steps (200 a cycle) take 45,700 time points,
+30 to 45 CPU-s into the 32 band runs of 25 ns with a reset before each, and about 20 CPU-s into
+the model's six lock runs. The peak detector is swept once for every ladder tap, because each
+point of its DC sweep goes through gmin stepping. The detector's window pulses follow each
+other at 100 ps steps, and the divider run starts from a 5 mV kick and stops at 23 ns.
+
+The figures moved by at most 1 % (0.005 dB of peaking, 0.1° of margin and 0.4 dB of the spur
+estimates), apart from those that follow two repairs. Kvco of the preset band moved by up to
+0.6 % when the band runs gained their reset, and the jitter estimates moved by -1.7 %, -2.7 %
+and +1.9 % at tt, ss and ff when the supply pushing was read apart from the vtune step (see
+Design failures, Model bench).
 
 ![phase noise at 4 GHz at tt](doc/img/phase_noise_tt_4g.png)
 ![phase noise at 800 MHz at tt](doc/img/phase_noise_tt_800m.png)
