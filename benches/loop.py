@@ -37,20 +37,23 @@ MAX_STEP = "10p"
 # resting offset by 0.8 ps and the step response by at most 2.7 ps.
 SETTLE_MAX_STEP = "200p"
 
-# oscillator fit: two runs either side of the preset, each stepped by 30 mV
-FIT_SPAN = 0.15
+# Oscillator fit: two runs either side of the preset level, each stepped by 30 mV.
+# The gain is read over 0.1 V, because the varactors' curve is far from straight: at
+# ss the slope near 0.71 V is a third above its mean from 0.70 to 1.00 V.
+FIT_SPAN = 0.05
 FIT_WINDOW = (25e-9, 40e-9)
 TUNE_STEP = 0.03
 TUNE_STEP_AT = 40e-9
 FIT_STOP = 60e-9
 
 # start-up hold
-HOLD_STOP = 42e-9
+HOLD_STOP = 52e-9
 HOLD_UNTIL = 25e-9
 HOLD_RON = 10
 HELD_RUNS = 3
 PREAMBLE = 10
-PERIOD_TOLERANCE = 2e-4
+# A level 0.0135 % off in frequency at ff still left 1.3 mV of drift on C1 before the step.
+PERIOD_TOLERANCE = 3e-5
 
 # locked
 SPREAD_MAX_PS = 10.0
@@ -58,10 +61,11 @@ DRIFT_MAX_MV = 1.0
 
 # Preset codes a corner, from the tuning bench: the band that puts 800 MHz
 # near the middle of vtune, its pump setting, and the trim code of the ILFM.
+# vguess is near the level at which the held runs found 800 MHz.
 PRESETS = {
-    "tt": {"band": 7, "icp": 2, "trim": 3, "thr": 0, "vguess": 0.85},
-    "ss": {"band": 3, "icp": 3, "trim": 1, "thr": 0, "vguess": 0.85},
-    "ff": {"band": 11, "icp": 4, "trim": 5, "thr": 0, "vguess": 0.85},
+    "tt": {"band": 7, "icp": 2, "trim": 3, "thr": 0, "vguess": 0.89},
+    "ss": {"band": 3, "icp": 3, "trim": 1, "thr": 0, "vguess": 0.71},
+    "ff": {"band": 11, "icp": 4, "trim": 5, "thr": 0, "vguess": 0.94},
 }
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -431,16 +435,30 @@ vhold_on hold_on 0 {hold}
 
 
 def held_edges(env, table):
-    """fb edges of a held run, each at least half a period after the one before, and the last period."""
+    """fb edges of a held run, each at least half a period after the one before, and the mean
+    period of the last two cycles, once the tank has built up."""
     data = loopmeas.read_table(table)
     found = loopmeas.rising_edges(data["time"], data["v(fb)"], env["vdd"] / 2, env["vdd"] / 10)
     kept = []
     for edge in found:
         if not kept or edge - kept[-1] > PERIOD / 2:
             kept.append(float(edge))
-    if len(kept) < 3:
+    if len(kept) < 4:
         raise BenchError(f"{os.path.basename(table)}: only {len(kept)} fb edges in {HOLD_STOP * 1e9:.0f} ns")
-    return kept, kept[-1] - kept[-2]
+    return kept, (kept[-1] - kept[-3]) / 2
+
+
+def next_level(points, gain):
+    """The level for 800 MHz from the held runs' (level, frequency) points so far, and the gain used.
+
+    The fitted gain serves for the first step, the whole deck's own secant after that.
+    """
+    if len(points) >= 2 and points[-1][0] != points[-2][0]:
+        gain = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+    if not gain > 0:
+        raise BenchError(f"held runs: the oscillator's gain reads {gain / 1e6:.2f} MHz/V")
+    level, frequency = points[-1]
+    return level + (NDIV * FREF - frequency) / gain, gain
 
 
 def held_level(env, preset, mode, fit, minutes):
@@ -452,14 +470,17 @@ def held_level(env, preset, mode, fit, minutes):
     level, and the next held run checks it.
     """
     level = fit["v800"]
+    gain = fit["kvco"]
     cpu = 0.0
+    points = []
     for run in range(1, HELD_RUNS + 1):
         deck, table = transistor_deck(env, preset, mode, level, [HOLD_STOP + PERIOD], f"held{run}", HOLD_STOP)
         cpu += run_decks([deck], minutes)[0]
         edges, period = held_edges(env, table)
         if abs(period - PERIOD) <= PERIOD_TOLERANCE * PERIOD:
             return level, edges, cpu
-        level += (NDIV * FREF - NDIV / period) / fit["kvco"]
+        points.append((level, NDIV / period))
+        level, gain = next_level(points, gain)
     raise BenchError(f"held fb period {period * 1e9:.5f} ns is not within {PERIOD_TOLERANCE * 100:.2f} % "
                      f"of the reference period after {HELD_RUNS} held runs")
 

@@ -663,6 +663,21 @@ vctrl carries each pump pulse
    the ten pre-step cycles that were mostly the pulse's tail. The drift is now read on C1's node
    (``xlpf.nc1``), which carries no pulse.
 
+Model step against a straight-line oscillator gain
+   The first runs of the model's step gave ``step_error_pct`` 12.6 % at tt and 17.7 % at ss in
+   x5 mode, with the transistor run slower than the model at tt and faster at ss (it overshot
+   to +40 ps where the model had not reached zero). The fit had read the gain as a straight
+   line from 0.70 to 1.00 V, but the held runs' two levels gave the slope at the loop's own
+   level: 32.6 MHz/V at ss against the fitted 24.5, and 25.4 against 20.9 at ff. The fit runs
+   now sit 0.05 V either side of the level where the held runs found 800 MHz at each corner.
+
+Level tolerance left a drift before the step
+   With the held level within 0.02 % of the reference period, ``loop_x5`` at ff read a drift
+   of −1.29 mV on C1's node over the ten pre-step cycles, so ``locked`` was 0 although every
+   other figure held (the level was 0.0135 % off, about 4 mV). The held runs now read the
+   period over the last two of five fb cycles, correct the level with the whole deck's own
+   secant after the first run, and stop at 0.003 %.
+
 Loop bench run time
    At tt in x5 mode an 80 ns piece of the transistor run took 174 s with 5 ps steps and 115 s
    with 10 ps, with fb edges 1.4 ps apart a cycle (the 10 ps run's oscillator is 0.014 %

@@ -170,11 +170,28 @@ def test_reference_pwl_refuses_close_edges():
     assert loop.reference_pwl(VDD, [10e-9, 20e-9]).startswith("0.000000e+00 0.0000")
 
 
-def test_held_edges_period_from_the_last_two(tmp_path):
-    t = np.arange(0, 42e-9, 5e-12)
-    fb = [3e-9, 3.4e-9, 13.1e-9, 23.15e-9, 33.16e-9]
+def test_held_edges_period_from_the_last_two_cycles(tmp_path):
+    t = np.arange(0, 52e-9, 5e-12)
+    fb = [3e-9, 3.4e-9, 13.1e-9, 23.15e-9, 33.16e-9, 43.18e-9]
     path = tmp_path / "held.txt"
     np.savetxt(path, np.column_stack([t, edge_wave(t, fb, high=0.2e-9)]), header="time v(fb)", comments=" ")
     kept, period = loop.held_edges({"vdd": VDD}, str(path))
-    assert len(kept) == 4
-    assert period == pytest.approx(10.01e-9, abs=2e-12)
+    assert len(kept) == 5
+    assert period == pytest.approx(10.015e-9, abs=2e-12)
+
+
+def test_next_level_uses_the_fitted_gain_first():
+    level, gain = loop.next_level([(0.80, 799.5e6)], 25e6)
+    assert gain == 25e6
+    assert level == pytest.approx(0.82)
+
+
+def test_next_level_uses_the_secant_of_two_runs():
+    level, gain = loop.next_level([(0.80, 799.5e6), (0.82, 800.1e6)], 25e6)
+    assert gain == pytest.approx(30e6)
+    assert level == pytest.approx(0.82 - 0.1e6 / 30e6)
+
+
+def test_next_level_refuses_a_falling_gain():
+    with pytest.raises(loop.BenchError):
+        loop.next_level([(0.80, 800.1e6), (0.82, 799.5e6)], 25e6)

@@ -118,8 +118,8 @@ cell.
 these, each in its own ngspice process, with two at a time where they do not depend on each
 other:
 
-1. Two fit runs of `osc_core` with its real loads, vtune driven through 2 kΩ at 0.15 V either
-   side of the preset and stepped by 30 mV at 40 ns. They give the oscillator's gain and the vtune
+1. Two fit runs of `osc_core` with its real loads, vtune driven through 2 kΩ at 0.05 V either
+   side of the preset level and stepped by 30 mV at 40 ns. They give the oscillator's gain and the vtune
    for 800 MHz, the charge that vtune takes per volt (the vtune load, with a lagging branch where
    one can be resolved), and the divider delay, traced from the tank through each stage to fb.
 2. The settling run: transistor pfd, cp, lpf and iref with a behavioural oscillator and divider
@@ -130,8 +130,9 @@ other:
 3. Held runs, beside the settling run: the whole analog IP with the logic, vctrl held at a level
    through a bench switch and no reference. The fit's level is some mV off in the whole deck,
    because the fit drives vtune through a resistor, so the fb period of the first held run
-   corrects it through the fitted gain and the next run checks it (within 0.02 % of the
-   reference period). The last held run gives the fb edges.
+   (the mean of its last two cycles of five) corrects it through the fitted gain, and a second
+   or third run corrects it again through the secant of the runs so far, until the period is
+   within 0.003 % of the reference period. The last held run gives the fb edges.
 4. The transistor run: the same deck with the reference running on the held fb edges, late by
    minus the settling run's offset. vctrl is held until 2 ns after the first edge past 25 ns,
    so the charge that the varactors push into the filter while the tank builds up, and the
