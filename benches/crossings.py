@@ -7,10 +7,12 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import model_header  # noqa: E402
+from run_block import start_file  # noqa: E402
 
 CROSSINGS = {
     "slow_cold": {"process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
@@ -19,8 +21,11 @@ CROSSINGS = {
     "ss_rc_low": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
 }
 
-# pfd, cp, lpf and pkdet are left out while they are redesigned
-BLOCKS = ["iref", "vwin", "vco", "div8", "outbuf", "clk_hrr", "ilo_gain"]
+BLOCKS = ["iref", "vwin", "vco", "div8", "outbuf", "clk_hrr", "ilo_gain",
+          "pfd_cp", "cp_match", "pfd_lock", "lpf", "pkdet"]
+
+# command benches of the sign-off configuration
+COMMANDS = ["tuning"]
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -51,17 +56,57 @@ def figures_of(stdout, log_text, returncode):
     return figures, returncode != 0 or not figures or log_text is None or bool(broken)
 
 
-def start_file(folder):
-    """ngspice start-up file with the kit's compatibility mode, as the sign-off runs use it."""
+def corner_of(name, root=ROOT):
+    if name in CROSSINGS:
+        return dict(CROSSINGS[name], name=name)
+    with open(os.path.join(root, model_header.LIMITS), "rb") as handle:
+        corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    return corners[name]
+
+
+def command_environment(bench, name, folder, root=ROOT):
+    """The variables signoff gives a command bench, for one crossing or corner.
+
+    The header is the one written for that crossing, and the netlist file includes
+    the cells that the bench lists in the sign-off configuration.
+    """
+    config = os.path.join(root, "signoff", "sopquint.toml")
+    with open(config, "rb") as handle:
+        benches = {entry["name"]: entry for entry in tomllib.load(handle).get("bench", [])}
+    if bench not in benches or "command" not in benches[bench] or "cell" not in benches[bench]:
+        raise ValueError(f"{bench} is not a command bench with cells in {config}")
+    cells = benches[bench]["cell"]
+    cells = [cells] if isinstance(cells, str) else cells
+    paths = [os.path.join(root, "build", "netlist", f"{cell}.spice") for cell in cells]
+    header = os.path.join(root, "build", "hdr", f"{name}.spice")
+    missing = [path for path in paths + [header] if not os.path.exists(path)]
+    if missing:
+        raise ValueError("missing " + ", ".join(missing))
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    return dict(os.environ, SPICE_USERINIT_DIR=folder)
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        handle.write(f"* cells of bench {bench}\n" + "".join(f".include {path}\n" for path in paths))
+    corner = corner_of(name, root)
+    env = start_file(os.path.join(folder, "init"))
+    env.update(SIGNOFF_CORNER=name, SIGNOFF_PROCESS=corner["process"], SIGNOFF_VDD=str(corner["vdd"]),
+               SIGNOFF_TEMP=str(corner["temp"]), SIGNOFF_SEED="1", SIGNOFF_HEADER=header,
+               SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder)
+    return benches[bench]["command"], env
 
 
-def run(block, corner, env):
+def run(block, corner, out):
+    if block in COMMANDS:
+        folder = os.path.abspath(os.path.join(out, block, corner))
+        try:
+            command, env = command_environment(block, corner, folder)
+        except ValueError as error:
+            return figures_of("", f"error: {error}", 1)
+        result = subprocess.run(command, shell=True, cwd=ROOT, capture_output=True, text=True, env=env)
+        with open(os.path.join(folder, "command.log"), "w") as handle:
+            handle.write(result.stdout + result.stderr)
+        return figures_of(result.stdout, result.stderr, result.returncode)
     result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "run_block.py"), block, corner],
-                            cwd=ROOT, capture_output=True, text=True, env=env)
+                            cwd=ROOT, capture_output=True, text=True)
     log = os.path.join(ROOT, "build", "bench", block, corner, "ngspice.log")
     text = open(log, errors="replace").read() if os.path.exists(log) else None
     return figures_of(result.stdout, text, result.returncode)
@@ -69,7 +114,7 @@ def run(block, corner, env):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--blocks", nargs="+", default=BLOCKS)
+    parser.add_argument("--blocks", nargs="+", default=BLOCKS + COMMANDS)
     parser.add_argument("--corners", nargs="+", default=["tt", *CROSSINGS])
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "crossings"))
     args = parser.parse_args()
@@ -80,7 +125,7 @@ def main():
     if any(name in ("tt", "ss", "ff") for name in args.corners):
         subprocess.run(["make", "-s", "headers"], cwd=ROOT, check=True)
 
-    env = start_file(os.path.join(args.out, "init"))
+    os.makedirs(args.out, exist_ok=True)
     total = len(args.blocks) * len(args.corners)
     started = time.time()
     failures = 0
@@ -92,7 +137,7 @@ def main():
             handle.write("|---" * (len(args.corners) + 1) + "|\n")
             results = {}
             for corner in args.corners:
-                results[corner] = run(block, corner, env)
+                results[corner] = run(block, corner, args.out)
                 done += 1
                 spent = time.time() - started
                 print(f"[{done}/{total}] {block} at {corner}{' FAILED' if results[corner][1] else ''}, "

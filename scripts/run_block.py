@@ -6,6 +6,21 @@ import re
 import subprocess
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def start_file(folder):
+    """ngspice start-up file as the sign-off runs write it, and the environment that reads it.
+
+    Without ngbehavior=hsa the kit's models read a little differently, so hand runs
+    must use this file to match signoff's figures.
+    """
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                     f"set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(folder))
+
 
 def main():
     block, corner = sys.argv[1], sys.argv[2]
@@ -23,9 +38,10 @@ def main():
     deck = f"{folder}/{block}_tb.spice"
     with open(deck, "w") as handle:
         handle.write(text)
+    env = start_file(os.path.join(folder, "init"))
     print(f"running {source} at {corner}; log in {folder}/ngspice.log", flush=True)
     with open(f"{folder}/ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(["ngspice", "-b", deck], stdout=log, stderr=subprocess.STDOUT, env=env)
     figures = [line.strip() for line in open(f"{folder}/ngspice.log", errors="replace")
                if re.match(r"^\s*\w+\s*=\s*[-+0-9.eE]+\s*$", line)]
     print("\n".join(figures) if figures else "no figures printed")

@@ -1,4 +1,5 @@
 import os
+import shutil
 import sys
 
 import pytest
@@ -28,3 +29,61 @@ def test_figures_known_answer():
 def test_broken_runs_fail(stdout, log, code):
     _, failed = crossings.figures_of(stdout, log, code)
     assert failed
+
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import run_block  # noqa: E402
+
+CASE = os.path.join(os.path.dirname(__file__), "cases", "crossings")
+
+
+def project(tmp_path, cells=("iref", "vco"), headers=("fast_hot_low", "ff")):
+    shutil.copytree(CASE, tmp_path / "root")
+    root = tmp_path / "root"
+    (root / "build" / "netlist").mkdir(parents=True)
+    (root / "build" / "hdr").mkdir(parents=True)
+    for cell in cells:
+        (root / "build" / "netlist" / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+    for name in headers:
+        (root / "build" / "hdr" / f"{name}.spice").write_text(f"* {name}\n")
+    return str(root)
+
+
+def test_start_file_is_signoffs(tmp_path):
+    env = run_block.start_file(str(tmp_path / "init"))
+    lines = (tmp_path / "init" / ".spiceinit").read_text().splitlines()
+    assert env["SPICE_USERINIT_DIR"] == str(tmp_path / "init")
+    assert "set ngbehavior=hsa" in lines
+    assert "set num_threads=1" in lines
+    assert crossings.start_file is run_block.start_file
+
+
+@pytest.mark.parametrize("name, process, vdd, temp", [
+    ("fast_hot_low", "ff", "1.71", "125"),
+    ("ff", "ff", "1.89", "-40"),
+])
+def test_command_environment_known_answer(tmp_path, name, process, vdd, temp):
+    root = project(tmp_path)
+    folder = str(tmp_path / "run")
+    command, env = crossings.command_environment("tuning", name, folder, root)
+    assert command == "python3 benches/tuning.py"
+    assert (env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"]) == (name, process)
+    assert (env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"]) == (vdd, temp)
+    assert env["SIGNOFF_HEADER"] == os.path.join(root, "build", "hdr", f"{name}.spice")
+    assert env["SIGNOFF_DIR"] == folder
+    includes = open(env["SIGNOFF_NETLIST"]).read().split(".include ")[1:]
+    assert [path.strip() for path in includes] == [os.path.join(root, "build", "netlist", f"{cell}.spice")
+                                                   for cell in ("iref", "vco")]
+    assert "ngbehavior=hsa" in open(os.path.join(env["SPICE_USERINIT_DIR"], ".spiceinit")).read()
+
+
+@pytest.mark.parametrize("bench, name, cells, headers", [
+    ("tuning", "fast_hot_low", ("iref",), ("fast_hot_low",)),
+    ("tuning", "slow_cold", ("iref", "vco"), ("fast_hot_low",)),
+    ("vtune_ripple", "fast_hot_low", ("iref", "vco"), ("fast_hot_low",)),
+    ("spur", "fast_hot_low", ("iref", "vco"), ("fast_hot_low",)),
+])
+def test_command_environment_missing_input(tmp_path, bench, name, cells, headers):
+    root = project(tmp_path, cells, headers)
+    with pytest.raises(ValueError):
+        crossings.command_environment(bench, name, str(tmp_path / "run"), root)
