@@ -36,15 +36,26 @@ once at four crossings. They are not CI corners, and nothing here gates a releas
      - low
 
 ``python3 benches/crossings.py`` writes the model header of each crossing the way
-``make headers`` writes the corners, runs ``scripts/run_block.py`` on each testbench with the
-kit's ngspice compatibility mode (``ngbehavior=hsa``, as the sign-off runs use it), and
+``make headers`` writes the corners, runs ``scripts/run_block.py`` on each testbench, and
 collects every figure into one table per block under ``build/crossings/``. A run fails on a
 non-zero exit, an ngspice error, a failed measure or no figures at all. Every figure below is
-from the schematic with its wire-load estimates, from one run of the named deck.
+from the schematic with its wire-load estimates, from one run of the named deck. The tt
+column is a run of the same script at tt unless a table says otherwise.
 
-The detector, pump, filter and peak detector (``pfd_cp_tb``, ``pfd_lock_tb``, ``cp_match_tb``,
-``lpf_tb`` and ``pkdet_tb``) were left out, because those blocks are being redesigned. They
-need the same runs once the new circuits land.
+``scripts/run_block.py`` (also behind ``make bench BLOCK=<deck>``) gives ngspice the same
+start-up file as ``signoff sim``, which sets the kit's compatibility mode
+(``ngbehavior=hsa``). Without it a hand run reads a little differently. For example
+``vtune_ripple_tb.spice`` at tt gives 92.33 mVpp of 2f0 on vtune and 799.35 MHz both through
+``run_block.py`` and through ``signoff sim``, to every printed digit, and 96.20 mVpp and
+799.54 MHz without the start-up file.
+
+The tuning bench is a command bench, so it has no deck to copy. For a crossing, the script
+sets the variables that signoff gives a command bench (``SIGNOFF_CORNER``, ``_PROCESS``,
+``_VDD``, ``_TEMP``, ``_SEED``, ``_DIR``), points ``SIGNOFF_HEADER`` at the crossing's header
+and ``SIGNOFF_NETLIST`` at a file that includes the netlists of the cells that the bench lists
+in ``signoff/sopquint.toml``, and runs the bench's own command with the same start-up file.
+Run this way at tt, the bench gives 3.6212 and 4.3984 GHz and 48.26 % overlap, the figures of
+the CI run of commit 0f31851 to every printed digit.
 
 Results
 -------
@@ -82,7 +93,7 @@ Oscillator and buffer (``vco_tb.spice``)
    The oscillator starts within 15 ns at every crossing. The deck runs one band at one DC
    vtune, so its frequency only shows the shift of the whole band table. The tank swing is
    smallest at slow_cold (0.56 V peak), where the cold slow pair still has loop gain to spare.
-   The tuning bench was not run at the crossings, so range and overlap are not measured there.
+   The tuning bench below gives the range and overlap at the crossings.
 
    ===============  =====  =========  ============  ==========  =========
    figure           tt     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
@@ -167,12 +178,92 @@ ILO loop gain (``ilo_gain_tb.spice``)
    code 7 (GHz)      -             -             -             3.45          3.88          3.46          3.87
    ================  ============  ============  ============  ============  ============  ============  ============
 
+Tuning (``benches/tuning.py``)
+   The tuning bench runs all 16 bands at vtune 0.4, 0.85 and 1.3 V with the oscillator's real
+   loads, run as described above. Every crossing holds ``range_low``, ``range_high`` and
+   ``band_overlap``. The band table moves with the cap corner as in ``vco_tb.spice``, so the
+   margin sits at the top of the range where the caps are high (4.227 GHz at ff_rc_high) and at
+   the bottom where they are low (3.824 GHz at ss_rc_low). The smallest overlap is 39.9 % at
+   slow_cold, more than the 33.4 % of the ss corner in the CI run of commit 0f31851. The bench
+   took 76 to 120 CPU-s a crossing.
+
+   ======================  ======  =========  ============  ==========  =========
+   figure                  tt      slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
+   ======================  ======  =========  ============  ==========  =========
+   fout_min_ghz            3.6212  3.4368     3.8214        3.4397      3.8239
+   fout_max_ghz            4.3984  4.2341     4.5334        4.2272      4.5469
+   overlap_min_pct         48.26   39.89      41.45         40.22       45.32
+   Kvco, least (MHz/V)     16.25   14.52      14.70         13.75       15.70
+   Kvco, greatest (MHz/V)  26.06   23.67      21.27         23.10       22.43
+   ======================  ======  =========  ============  ==========  =========
+
+Pump current and match (``cp_match_tb.spice``)
+   The deck holds UP on in one pump and DN on in another for every code and sweeps vctrl from
+   0.4 to 1.3 V. Its reference current is a source of 30 µA·vdd/1.8 V in the deck, which
+   stands in for the reference's pump leg, so Icp here follows the supply but not the resistor
+   corner. UP and DN stay matched within 0.86 % at every crossing, and the current moves by at
+   most 3.2 % over the compliance range (code 7, fast_hot_low). Code 2 falls by 6.2 % at
+   slow_cold, of which 5 % is the deck's reference at 1.71 V.
+
+   ==========================  ====  =========  ============  ==========  =========
+   figure                      tt    slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
+   ==========================  ====  =========  ============  ==========  =========
+   Icp, code 0 (µA)            355   333        339           372         338
+   Icp, code 2 (µA)            531   498        506           557         505
+   Icp, code 7 (µA)            970   909        922           1019        922
+   UP/DN mismatch, worst (%)   0.40  0.68       0.58          0.44        0.86
+   Icp span 0.4–1.3 V, code 7  1.6   1.7        3.2           1.3         3.1
+   idle supply (µA)            867   794        838           911         824
+   ==========================  ====  =========  ============  ==========  =========
+
+   The mismatch is the worst of the eight codes over the sweep, and the span is the change of
+   the code 7 current over the sweep as a share of its value at 0.85 V.
+
+Lock window (``pfd_lock_tb.spice``)
+   The deck runs three cycles each of fb late by 0.5 ns and 2 ns, then early by the same, and
+   reads lock_wide late in every cycle. The pattern is right at every crossing, so the window
+   flags the 2 ns pulses and passes the 0.5 ns ones in both directions.
+
+   ======================  ============  ============  ============  ============  ============
+   figure                  tt            slow_cold     fast_hot_low  ff_rc_high    ss_rc_low
+   ======================  ============  ============  ============  ============  ============
+   lock_wide, cycles 0–11  000111000111  000111000111  000111000111  000111000111  000111000111
+   UP width, 2 ns (ns)     2.33          2.46          2.29          2.26          2.38
+   ======================  ============  ============  ============  ============  ============
+
+Loop filter (``lpf_tb.spice``)
+   The elements follow the passive corner (C1 +12 and −12 %, R1 +10 to +12 % and −9 to −10 %
+   against tt). Two figures stand out. At fast_hot_low the filter drives 137 nA into vctrl at
+   0.4 V and 99 nA at 1.3 V with hold low, against 17 pA at tt (a negative leak in the table
+   is current out of the filter). The loop cancels it with a static offset of
+   137 nA / 506 µA × 10 ns = 2.7 ps at code 2, so we do not count it as a miss. At slow_cold
+   the hold from the top of the range takes 633 ns to come within 5 mV of vmid, and C1 is
+   still 27.6 mV off 200 ns after an empty start, when the first band count begins. At
+   25 MHz/V that is 0.69 MHz, under a quarter of one count (3.125 MHz), and it decays within
+   the window. vmid moves from 0.798 to 0.893 V, well inside the window comparator's
+   thresholds.
+
+   =======================  ======  =========  ============  ==========  =========
+   figure                   tt      slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
+   =======================  ======  =========  ============  ==========  =========
+   C1 (pF)                  133.9   150.3      118.5         150.3       118.5
+   C2 (pF)                  0.320   0.361      0.281         0.358       0.283
+   C3 (pF)                  0.201   0.228      0.176         0.228       0.175
+   R1 (kΩ)                  7.51    8.25       6.83          8.38        6.73
+   R3 (kΩ)                  2.01    2.21       1.82          2.24        1.79
+   leak at 0.4 V (nA)       −0.017  −0.002     −137          −0.003      −4.6
+   leak at 1.3 V (nA)       −0.007  0.002      −98.8         0.001       −3.7
+   supply, hold off (nA)    0.05    0.02       124           0.02        9.9
+   vmid (V)                 0.850   0.798      0.816         0.893       0.807
+   hold supply (µA)         1606    1382       1648          1582        1614
+   settling, empty (ns)     226     301        187           253         202
+   settling, full (ns)      238     633        178           248         210
+   C1 error at 200 ns (mV)  −10.7   −27.6      −4.4          −15.8       −7.2
+   =======================  ======  =========  ============  ==========  =========
+
 What was not run
 ----------------
 
-The tuning bench did not run at the crossings, so ``range_low``, ``range_high`` and
-``band_overlap`` are measured at tt, ss and ff only. ``vco_tb.spice`` shows the band table
-moving by −5 % at slow_cold and ff_rc_high and +5 % at fast_hot_low and ss_rc_low against tt,
-about as far as the ss and ff corners move it. The detector, pump, filter and peak detector
-testbenches were not run, as said above. No block stopped working and no figure that a row
-holds was missed at a crossing, so no crossing has become a row of its own.
+The detector and pump charge testbench (``pfd_cp_tb.spice``) and the peak detector testbench
+(``pkdet_tb.spice``) are still to be run at the crossings. No block stopped working and no
+figure that a row holds was missed at a crossing, so no crossing has become a row of its own.

@@ -396,9 +396,9 @@ The fault `trim_reversed` (the trim bits wired in reverse order in `mult_core`) 
 code step. The multiplier rows alone do not catch it, because the search still finds a good
 tank among the reordered codes.
 
-Each block's shortest testbench was also run once at the crossings of the specification's
-ranges (slow and cold, fast and hot at low supply, and passives against transistors). The
-figures are in `doc/crossings.rst`.
+Each block's shortest testbench and the tuning bench were also run once at the crossings of
+the specification's ranges (slow and cold, fast and hot at low supply, and passives against
+transistors). The figures are in `doc/crossings.rst`.
 
 ### Block bench results
 
@@ -542,7 +542,7 @@ prints the CPU time of the whole run. `make loop CORNER=tt MODE=x5` takes about 
 |---|---|
 | `make netlist` | netlists every xschem cell into `build/netlist/` |
 | `make loop CORNER=tt MODE=x5` | the closed-loop bench at one corner (tt, ss, ff) in x5 or fallback mode, with progress, a summary and a plot of the lock transient in `build/` |
-| `make bench BLOCK=vco CORNER=ss` | a block testbench (`benches/BLOCK_tb.spice`) at one corner, or `loop_x5` and `loop_fb` through signoff |
+| `make bench BLOCK=vco CORNER=ss` | a block testbench (`benches/BLOCK_tb.spice`) at one corner with signoff's ngspice start-up file, or `loop_x5` and `loop_fb` through signoff |
 | `make bench BLOCK=tuning CORNER=ss` | `tuning`, `ilfm` or `spur` through signoff at one corner, with signoff's table (and the tuning plot) |
 | `make check` | the unit tests of the measurement code |
 | `make test` | netlists, unit tests and the whole sign-off |
