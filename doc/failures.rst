@@ -334,7 +334,9 @@ Hand-run decks disagreed with the bench
    ``signoff sim`` gave 254 mVpp and 990 mVppd. signoff starts ngspice with its own start-up
    file, which sets ``ngbehavior=hsa``. A hand run must set ``SPICE_USERINIT_DIR`` to the
    run's ``spice`` folder under ``build/signoff`` to match. With it, KLU and Sparse 1.3 gave
-   the same figures to every printed digit.
+   the same figures to every printed digit. ``make bench BLOCK=<deck>`` now writes the same
+   start-up file, and ``vtune_ripple_tb.spice`` at tt gives 92.33 mVpp on vtune through it and
+   through ``signoff sim`` alike, against 96.20 mVpp without it.
 
 Tuning points share one ngspice session (open)
    The tuning bench runs its 48 points as transients in one session without a reset, the
