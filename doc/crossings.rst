@@ -219,6 +219,42 @@ Pump current and match (``cp_match_tb.spice``)
    The mismatch is the worst of the eight codes over the sweep, and the span is the change of
    the code 7 current over the sweep as a share of its value at 0.85 V.
 
+Detector and pump (``pfd_cp_tb.spice``)
+   The deck drives ref and fb through 50 Ω with 100 ps edges into the detector and the pump at
+   code 2, whose reference is the deck's 30 µA·vdd/1.8 V source, and loads the pump with the
+   filter and 1.2 pF for the varactors. It shifts fb against ref by 0 to 1600 ps each way and
+   integrates the pump's charge over one cycle. At every crossing that ran, the charge has the
+   right sign on both sides and there is no dead zone (the slope within ±20 ps stays as steep
+   as at tt). The reset pulse follows the slow NOR's RC and the transistors, and reaches
+   470 ps at slow_cold against 315 ps at tt and the plan's 150 to 300 ps. That costs only
+   0.16 ns of the 10 ns phase range. The lock window moves from about 1 ns at tt to 1.2 to
+   1.4 ns at slow_cold and 0.6 to 0.8 ns at fast_hot_low, and ``pfd_lock_tb.spice`` above shows
+   that it still passes 0.5 ns and flags 2 ns at every crossing. The charge at zero skew and
+   the slope near zero stay close to tt, so the pending item ``pump_gain_near_zero`` reads the
+   same at the crossings.
+
+   ============================  =====  =========  ============  ==========  =========
+   figure                        tt     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
+   ============================  =====  =========  ============  ==========  =========
+   reset pulse, UP (ps)          315    470        277           not run     not run
+   reset pulse, DN (ps)          336    468        319           not run     not run
+   UPB lag behind UP (ps)        21.2   34.5       13.0          not run     not run
+   charge at zero skew (fC)      +28.7  +22.6      +26.2         not run     not run
+   slope within ±20 ps (fC/ps)   0.69   0.68       0.65          not run     not run
+   slope within ±300 ps (fC/ps)  0.54   0.56       0.52          not run     not run
+   skew of zero charge (ps)      −45    −35        −42           not run     not run
+   lock_wide from, UP (ps)       1000   1400       800           not run     not run
+   lock_wide from, DN (ps)       1000   1400       800           not run     not run
+   pfd supply (µA)               73     67         82            not run     not run
+   cp supply (µA)                863    787        832           not run     not run
+   ============================  =====  =========  ============  ==========  =========
+
+
+   The slope is the charge at +20 ps less the charge at −20 ps over 40 ps (and the same for
+   ±300 ps). The skew of zero charge is interpolated between sweep points, and a negative skew
+   is fb early. lock_wide reads high from the named shift of the sweep on, and reads low at the
+   shift before it.
+
 Lock window (``pfd_lock_tb.spice``)
    The deck runs three cycles each of fb late by 0.5 ns and 2 ns, then early by the same, and
    reads lock_wide late in every cycle. The pattern is right at every crossing, so the window
