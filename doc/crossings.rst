@@ -297,9 +297,44 @@ Loop filter (``lpf_tb.spice``)
    C1 error at 200 ns (mV)  −10.7   −27.6      −4.4          −15.8       −7.2
    =======================  ======  =========  ============  ==========  =========
 
+Peak detector (``pkdet_tb.spice``)
+   The deck bisects the threshold of every code at once, with nbias from the real reference
+   and a 4 GHz tank through 100 Ω a side, and steps code 0's tank from 200 to 15 mVpp and back
+   for the settling times. The tt figures equal those of the failure notes (Thresholds moving
+   against the tank amplitude) to the millivolt. At fast_hot_low the thresholds sit at 1.35 to
+   1.43 times tt, about as at the ss corner, and pk_hi settles faster than at tt. The tank
+   amplitude was not measured at the crossings here, so the share of the amplitude is not
+   given. The pending item ``pkdet_tracking`` covers the threshold spread.
+
+   At slow_cold the detector stopped working. Every code sat at an end of the bisection (codes
+   0, 1, 3, 4 and 5 high at 0.3 times their typical amplitude, code 2 low at 3.1 times), and
+   pk_hi on code 0 did not fall after the step down, so the run failed its settling measures.
+   These figures are bisection limits, not thresholds. The failure notes (Peak detector stuck
+   at slow_cold) give what is known, and ``pkdet_crossings`` in ``signoff/pending`` lists it.
+
+   =====================  ====  ============  ============  ==========  =========
+   figure                 tt    slow_cold     fast_hot_low  ff_rc_high  ss_rc_low
+   =====================  ====  ============  ============  ==========  =========
+   code 0 (mVpp)          52    15            70            not run     not run
+   code 1 (mVpp)          85    27            117           not run     not run
+   code 2 (mVpp)          117   340           164           not run     not run
+   code 3 (mVpp)          149   42            212           not run     not run
+   code 4 (mVpp)          217   61            303           not run     not run
+   code 5 (mVpp)          309   85            425           not run     not run
+   over tt, codes 0 to 5  1.00  none          1.35 to 1.43  not run     not run
+   pk_hi fall (ns)        36.4  no edge       26.7          not run     not run
+   pk_hi rise (ns)        6.1   no edge       6.4           not run     not run
+   supply (µA)            147   97            211           not run     not run
+   off supply (nA)        −216  −165          444           not run     not run
+   tank load (fF)         6.93  6.69          7.08          not run     not run
+   =====================  ====  ============  ============  ==========  =========
+
 What was not run
 ----------------
 
-The detector and pump charge testbench (``pfd_cp_tb.spice``) and the peak detector testbench
-(``pkdet_tb.spice``) are still to be run at the crossings. No block stopped working and no
-figure that a row holds was missed at a crossing, so no crossing has become a row of its own.
+``pfd_cp_tb.spice`` and ``pkdet_tb.spice`` take 13 to 15 minutes a run on a shared machine,
+and were not run at ff_rc_high and ss_rc_low. Both cells hold a res_high_po and a
+cap_mim_m3_1 (the detector's slow reset, the pump's compensation and the detector's ladder),
+so those crossings still need a run. Apart from the peak detector at slow_cold, no block
+stopped working and no figure that a row holds was missed at a crossing that ran, so no
+crossing has become a row of its own.

@@ -160,6 +160,16 @@ Thresholds moving against the tank amplitude (open)
    Meeting the aim needs a tank amplitude that does not move with mobility, or a detector
    that sees a swing well above nVt on every code within its 0.2 mA.
 
+Peak detector stuck at slow_cold (open)
+   At the slow_cold crossing (ss, 1.71 V, −40 °C, res and cap high) ``pkdet_tb.spice`` found no
+   threshold. Codes 0, 1, 3, 4 and 5 read pk_hi high at 0.3 times their typical amplitude, the
+   bottom of the bisection, and code 2 read low at 3.1 times, the top. pk_hi on code 0 never
+   fell after the tank dropped from 200 to 15 mVpp, so both settling measures failed. The
+   detector draws 97 µA there against 147 µA at tt. Each instance seems to hold one state
+   whatever its input, which points at the clocked comparator not resolving or not resetting
+   at the cold slow corner, but the cause has not been traced. The circuit was not changed
+   here, and the crossing stands in ``signoff/pending`` (``pkdet_crossings``).
+
 Narrow fingers stopped ngspice at ff
    The oscillator input pair with 2 and 3 µm fingers at L=0.15 stopped the run with "u0 is not
    positive". The pair uses 5 µm fingers.

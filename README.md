@@ -398,7 +398,8 @@ tank among the reordered codes.
 
 Each block's shortest testbench and the tuning bench were also run once at the crossings of
 the specification's ranges (slow and cold, fast and hot at low supply, and passives against
-transistors). The figures are in `doc/crossings.rst`.
+transistors). The figures are in `doc/crossings.rst`. The peak detector stops working at the
+slow and cold crossing, which stands in `signoff/pending` as `pkdet_crossings`.
 
 ### Block bench results
 
