@@ -228,7 +228,7 @@ Detector and pump (``pfd_cp_tb.spice``)
    as at tt). The reset pulse follows the slow NOR's RC and the transistors, and reaches
    470 ps at slow_cold against 315 ps at tt and the plan's 150 to 300 ps. That costs only
    0.16 ns of the 10 ns phase range. The lock window moves from about 1 ns at tt to 1.2 to
-   1.4 ns at slow_cold and 0.6 to 0.8 ns at fast_hot_low, and ``pfd_lock_tb.spice`` above shows
+   1.4 ns at slow_cold, 1.0 to 1.2 ns at ff_rc_high and 0.6 to 0.8 ns at fast_hot_low, and ``pfd_lock_tb.spice`` above shows
    that it still passes 0.5 ns and flags 2 ns at every crossing. The charge at zero skew and
    the slope near zero stay close to tt, so the pending item ``pump_gain_near_zero`` reads the
    same at the crossings.
@@ -236,17 +236,17 @@ Detector and pump (``pfd_cp_tb.spice``)
    ============================  =====  =========  ============  ==========  =========
    figure                        tt     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
    ============================  =====  =========  ============  ==========  =========
-   reset pulse, UP (ps)          315    470        277           not run     not run
-   reset pulse, DN (ps)          336    468        319           not run     not run
-   UPB lag behind UP (ps)        21.2   34.5       13.0          not run     not run
-   charge at zero skew (fC)      +28.7  +22.6      +26.2         not run     not run
-   slope within ±20 ps (fC/ps)   0.69   0.68       0.65          not run     not run
-   slope within ±300 ps (fC/ps)  0.54   0.56       0.52          not run     not run
-   skew of zero charge (ps)      −45    −35        −42           not run     not run
-   lock_wide from, UP (ps)       1000   1400       800           not run     not run
-   lock_wide from, DN (ps)       1000   1400       800           not run     not run
-   pfd supply (µA)               73     67         82            not run     not run
-   cp supply (µA)                863    787        832           not run     not run
+   reset pulse, UP (ps)          315    470        277           249         not run
+   reset pulse, DN (ps)          336    468        319           275         not run
+   UPB lag behind UP (ps)        21.2   34.5       13.0          15.5        not run
+   charge at zero skew (fC)      +28.7  +22.6      +26.2         +31.1       not run
+   slope within ±20 ps (fC/ps)   0.69   0.68       0.65          0.67        not run
+   slope within ±300 ps (fC/ps)  0.54   0.56       0.52          0.53        not run
+   skew of zero charge (ps)      −45    −35        −42           −53         not run
+   lock_wide from, UP (ps)       1000   1400       800           1200        not run
+   lock_wide from, DN (ps)       1000   1400       800           1200        not run
+   pfd supply (µA)               73     67         82            76          not run
+   cp supply (µA)                863    787        832           907         not run
    ============================  =====  =========  ============  ==========  =========
 
 
@@ -332,9 +332,9 @@ Peak detector (``pkdet_tb.spice``)
 What was not run
 ----------------
 
-``pfd_cp_tb.spice`` and ``pkdet_tb.spice`` take 13 to 15 minutes a run on a shared machine,
-and were not run at ff_rc_high and ss_rc_low. Both cells hold a res_high_po and a
-cap_mim_m3_1 (the detector's slow reset, the pump's compensation and the detector's ladder),
-so those crossings still need a run. Apart from the peak detector at slow_cold, no block
+``pfd_cp_tb.spice`` and ``pkdet_tb.spice`` take 13 to 15 minutes a run on a shared machine.
+The first was not run at ss_rc_low and the second at ff_rc_high and ss_rc_low. Both cells
+hold a res_high_po and a cap_mim_m3_1 (the detector's slow reset, the pump's compensation and
+the peak detector's ladder), so those crossings still need a run. Apart from the peak detector at slow_cold, no block
 stopped working and no figure that a row holds was missed at a crossing that ran, so no
 crossing has become a row of its own.
