@@ -228,8 +228,9 @@ Detector and pump (``pfd_cp_tb.spice``)
    as at tt). The reset pulse follows the slow NOR's RC and the transistors, and reaches
    470 ps at slow_cold against 315 ps at tt and the plan's 150 to 300 ps. That costs only
    0.16 ns of the 10 ns phase range. The lock window moves from about 1 ns at tt to 1.2 to
-   1.4 ns at slow_cold, 1.0 to 1.2 ns at ff_rc_high and 0.6 to 0.8 ns at fast_hot_low, and ``pfd_lock_tb.spice`` above shows
-   that it still passes 0.5 ns and flags 2 ns at every crossing. The charge at zero skew and
+   1.4 ns at slow_cold, 1.0 to 1.2 ns at ff_rc_high and 0.6 to 0.8 ns at fast_hot_low, and
+   ``pfd_lock_tb.spice`` below shows that it still passes 0.5 ns and flags 2 ns at every
+   crossing. The charge at zero skew and
    the slope near zero stay close to tt, so the pending item ``pump_gain_near_zero`` reads the
    same at the crossings.
 
