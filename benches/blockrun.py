@@ -98,8 +98,9 @@ def run_ngspice(deck_path, timeout_minutes, expected=0, pattern="*.txt", label="
                       file=sys.stderr, flush=True)
                 shown = time.time()
     cpu_after = os.times()
-    cpu = (cpu_after.children_user + cpu_after.children_system
-           - cpu_before.children_user - cpu_before.children_system)
+    # each difference on its own, so equal readings give exactly zero
+    cpu = ((cpu_after.children_user - cpu_before.children_user)
+           + (cpu_after.children_system - cpu_before.children_system))
     spent["cpu"] += cpu
     check_log(deck_path, log_path, process.returncode)
     return cpu

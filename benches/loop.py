@@ -648,8 +648,8 @@ def model_parameters(env, preset, fit, level, settle, tr, minutes):
         values[f"pk_thr_v_{code}"] = 0.5
     values.update(IDLE_PARAMETERS)
     after = os.times()
-    return values, (after.children_user + after.children_system
-                    - before.children_user - before.children_system)
+    return values, ((after.children_user - before.children_user)
+                    + (after.children_system - before.children_system))
 
 
 def model_step(env, preset, mode, values, minutes):
