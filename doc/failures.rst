@@ -688,7 +688,10 @@ Level tolerance left a drift before the step
    of −1.29 mV on C1's node over the ten pre-step cycles, so ``locked`` was 0 although every
    other figure held (the level was 0.0135 % off, about 4 mV). The held runs now read the
    period over the last two of five fb cycles, correct the level with the whole deck's own
-   secant after the first run, and stop at 0.003 %.
+   secant after the first run, and stop at 0.003 %. With that, the drift at ff read −0.98 mV in
+   x5 mode and −0.88 mV in fallback (``signoff sim`` runs of commit 818c5dd), inside the bound
+   by little, and negative at every corner (−0.38 mV at tt, −0.26 mV at ss in x5 mode). Its
+   cause is not traced further.
 
 Loop bench run time
    At tt in x5 mode an 80 ns piece of the transistor run took 174 s with 5 ps steps and 115 s
@@ -801,6 +804,12 @@ x5 transistor runs cut at 40 minutes
    their 725 ns, because the loop bench gave each ngspice run 40 minutes, and with six loop
    runs side by side the x5 run takes a little more than that. The bench now allows 90 minutes
    a run and 120 minutes a bench.
+
+A run's CPU time read below zero
+   ``make check`` failed once in a CI run, because ``blockrun.run_ngspice`` returned
+   −6.9e-18 s for a deck that ran in less than the clock's tick: it summed the user and
+   system times before and after and took the difference of the sums, which rounding can put
+   below zero. Each difference is taken on its own now (in the loop bench too).
 
 Idle amplitude read as a unit slip
    signoff took ``idle_mv`` = 0.011 as a figure printed without its prefix, because a

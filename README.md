@@ -22,7 +22,7 @@ ref_clk ─► PFD ─► CP ─► LPF ─vctrl─► VCO (800 MHz) ─► oscb
 
 Every figure below comes from the schematic (no block is drawn yet) and from one
 `signoff run signoff/sopquint.toml` of this design, run by `.ci/run` on a clean clone of commit
-0f31851, unless a row names another run. Rows that are not met or not built yet stand in
+24c651e, unless a row names another run. Rows that are not met or not built yet stand in
 `signoff/pending`, which CI prints, with their best figure and reason, and SIGNOFF OPEN is the
 verdict until they are done. Random jitter and spur figures of the model bench are estimates.
 
@@ -40,13 +40,13 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 | hrr6 | at least 20 dB | 39.3 | 37.5 | 40.4 | ilfm, worst of 8 samples |
 | out_swing | at least 400 mVppd | 606.6 | 429.7 | 587.8 | ilfm, worst of 8 samples |
 | no_free_run | at most 5 mV | 0.001 | 0.001 | 0.011 | ilfm, worst of 8 samples, worst of 8 codes |
-| ref_spur | at most −42 dBc | −79.8 | −85.6 | −81.0 | spur, worst of 8 samples |
+| ref_spur | at most −42 dBc | −81.0 | −85.3 | −81.4 | spur, worst of 8 samples |
 | peaking | at most 1.5 dB | 0.58 | 0.46 | 0.89 | model (linear loop, measured parameters) |
-| jitter_x5, estimate | at most 1.5 ps | 0.68 | 0.66 | 0.48 | model |
-| jitter_fallback, estimate | at most 1.5 ps | 0.68 | 0.66 | 0.49 | model |
+| jitter_x5, estimate | at most 1.5 ps | 0.66 | 0.64 | 0.49 | model |
+| jitter_fallback, estimate | at most 1.5 ps | 0.66 | 0.64 | 0.49 | model |
 | lock_time | at most 30 µs | 12.7 | 16.0 | 12.7 | model (block models around the logic) |
-| spur_4g, estimate (reported) | | −110.9 dBc | −106.2 dBc | −116.6 dBc | model |
-| model_agreement | at most 20 % | not measured | | | loop_x5 does not run the model's step yet |
+| spur_4g, estimate (reported) | | −110.9 dBc | −105.8 dBc | −116.6 dBc | model |
+| model_agreement | at most 20 % | 14.1 | 7.6 | 20.4 (not met) | loop_x5, transistor run against the model's own step |
 | rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 9 | | | rtl (no corner) |
 | flow rows | | not built | | | |
 
@@ -57,8 +57,8 @@ Rows of the project's own:
 | icp_r1_tempco (R4, L15) | within ±10 % | +0.57 % at 125 °C, −0.37 % at −40 °C | | | iref_tempco |
 | trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.406 and 3.642 GHz | | | ilfm_trim |
 | trim_order (S4) | at least 10 MHz a code | 80 | | | ilfm at tt |
-| loop_margin (L1) | at least 60° | 67.3 | 68.2 | 64.2 | model |
-| loop_bandwidth (L1) | 1.5 to 2.5 MHz | 2.22 | 1.85 | 1.81 | model |
+| loop_margin (L1) | at least 60° | 67.2 | 68.2 | 64.1 | model |
+| loop_bandwidth (L1) | 1.5 to 2.5 MHz | 2.24 | 1.84 | 1.82 | model |
 | clk_hrr (L10) | at least 30 dB | 47.1 | 39.9 | 42.2 | ilfm, worst of 8 samples |
 | vtune_2f0 (L11) | at most 6 mVpp | 92.3 (not met) | not measured | 126.6 (not met) | vtune_ripple |
 
@@ -70,24 +70,25 @@ failure notes and `signoff/pending` say what is open and why.
 
 The lock runs in detail, one line a run of each bench in the same CI run:
 
-| corner | mode | locked | transistor offset (ps) | transistor tail (% of step) | settling offset (ps) | settling tail (% of step) | clk_out cycles in 10 ref cycles | clk_out swing (mVppd) | power (mW) | Kvco (MHz/V) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | x5 | 1 | −29.5 | 5.5 | −54.4 | 0.88 | 400 | 954 | 26.4 | 28.6 |
-| ss | x5 | 1 | −31.0 | 4.7 | −42.9 | 1.01 | 400 | 752 | 23.3 | 24.5 |
-| ff | x5 | 1 | −19.6 | 6.1 | −63.2 | 1.18 | 400 | 855 | 31.1 | 20.8 |
-| tt | fallback | 1 | −29.6 | 5.5 | −54.6 | 0.92 | 80 | 1156 | 17.6 | 28.5 |
-| ss | fallback | 1 | −33.2 | 4.9 | −43.1 | 1.02 | 80 | 1354 | 14.8 | 24.5 |
-| ff | fallback | 1 | −47.3 | 9.8 | −63.4 | 1.16 | 80 | 945 | 21.9 | 20.8 |
+| corner | mode | locked | transistor offset (ps) | pre-step spread (ps) | C1 drift (mV) | transistor tail (% of step) | settling offset (ps) | settling tail (% of step) | model step error (%) | logic lock | clk_out swing (mVppd) | power (mW) | Kvco (MHz/V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | x5 | 1 | −49.7 | 4.3 | −0.38 | 7.3 | −54.7 | 0.90 | 14.1 | held | 960 | 26.4 | 29.6 |
+| ss | x5 | 1 | −40.5 | 1.5 | −0.26 | 4.9 | −42.2 | 0.64 | 7.6 | held | 767 | 23.3 | 32.5 |
+| ff | x5 | 1 | −63.3 | 3.9 | −0.98 | 10.9 | −63.1 | 0.93 | 20.4 | held | 859 | 31.1 | 23.5 |
+| tt | fallback | 1 | −49.9 | 4.9 | −0.40 | 7.5 | −55.1 | 0.93 | 13.9 | held | 1156 | 17.6 | 29.6 |
+| ss | fallback | 1 | −37.4 | 1.5 | −0.15 | 4.8 | −42.4 | 0.61 | 7.7 | held | 1354 | 14.8 | 32.5 |
+| ff | fallback | 1 | −61.6 | 4.4 | −0.88 | 10.8 | −63.1 | 0.83 | 20.4 | held | 945 | 21.9 | 23.5 |
 
-With the re-solved filter and pump the transistor tails are 5 to 10 % of the step, where the
-first filter left 18.9 and 19.1 % at ss against the ±20 % hold window. The x5 transistor runs
-took 2690 to 2854 CPU-s each on the loaded CI machine, and the whole CI run is far over its
-time (`ci_time` in `signoff/pending`).
+Every run starts in lock (pre-step spread at most 4.9 ps, drift on C1's node at most 0.98 mV),
+the logic's lock output stays high in each, and the transistor tails are 4.8 to 10.9 % of the
+step. The model's step agrees within 20 % at tt and ss but not at ff (`model_agreement` in
+`signoff/pending`). The loop benches took 55 to 70 CPU-minutes each on the loaded CI machine,
+most of it in the 633 ns transistor run (`ci_time` in `signoff/pending`).
 
 ![lock transient at tt in x5 mode](doc/img/lock_tt_x5.png)
 
 The plot is drawn by the plot function of `scripts/run_loop.py` from `lock.json` of the tt run
-of `loop_x5` in the CI run above. `make loop CORNER=tt MODE=x5` draws the same plot into `build/`.
+of `loop_x5` in the CI run above, with the model's response to the same step. `make loop CORNER=tt MODE=x5` draws the same plot into `build/`.
 
 ## Blocks
 
@@ -632,7 +633,7 @@ pending list, `signoff/pending`, which CI prints. The project writes no check of
 signoff judges.
 
 Three `[[fault]]` entries in `signoff/sopquint.toml` each apply a patch to a copy of the design
-and must make a row fail. In the CI run of commit 0f31851 all three were caught.
+and must make a row fail. In the CI run of commit 24c651e all three were caught.
 
 | fault | slip | caught by |
 |---|---|---|
