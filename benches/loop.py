@@ -14,6 +14,7 @@ import time
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import logic_cosim  # noqa: E402
 import loopmeas  # noqa: E402
+from blockrun import BenchError, check_log  # noqa: E402
 import numpy as np  # noqa: E402
 
 FREF = 100e6
@@ -71,10 +72,6 @@ PRESETS = {
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HIERARCHY = ["spice/coils.spice", "spice/osc_core.spice", "spice/mult_core.spice"]
 TOP = "spice/sopquint_analog.spice"
-
-
-class BenchError(Exception):
-    pass
 
 
 def environment():
@@ -187,17 +184,6 @@ def reference_edges(first, cycles_before, cycles_after, step, lead=()):
     for cycle in range(cycles_before + cycles_after + 1):
         edges.append(first + cycle * PERIOD + (step if cycle >= cycles_before else 0.0))
     return edges
-
-
-FATAL = re.compile(r"(?im)^.*(error|could not find|singular matrix|timestep too small|non-increasing pwl).*$")
-
-
-def check_log(deck_path, log_path, returncode):
-    text = open(log_path, errors="replace").read()
-    fatal = FATAL.search(text)
-    if returncode != 0 or fatal:
-        line = fatal.group(0) if fatal else f"exit {returncode}"
-        raise BenchError(f"{os.path.basename(deck_path)} failed: {line.strip()}")
 
 
 def run_decks(decks, timeout_minutes):
@@ -465,9 +451,9 @@ def held_level(env, preset, mode, fit, minutes):
     """vctrl level at which the whole deck runs fb at the reference period, and its fb edges.
 
     The fit's deck drives vtune through a resistor, so its 800 MHz level differs
-    from the loop's by tens of mV. A held run of the whole deck at that level
-    gives the fb period once the tank has built up, the fitted gain corrects the
-    level, and the next held run checks it.
+    from the loop's by some mV. A held run of the whole deck at that level gives
+    the fb period once the tank has built up, and each later run corrects the
+    level again (next_level) until the period is within PERIOD_TOLERANCE.
     """
     level = fit["v800"]
     gain = fit["kvco"]
@@ -603,8 +589,8 @@ def analyse_settling(env, table):
 MODEL = os.path.join(ROOT, "model", "run_model.py")
 
 # The phase step runs with fixed codes and the preset band, so the model's
-# other blocks only need values it accepts. These are written as such and are
-# not measured here.
+# other blocks only need values it accepts, and none of them acts on fb. These
+# are written as such and are not measured here.
 IDLE_PARAMETERS = {"lock_window_s": 1e-9, "ilo_q": 10.0, "ilo_eta": 1.0, "pk_amp_v": 1.0,
                    "vwin_low_v": 0.2, "vwin_high_v": 1.6}
 
@@ -618,8 +604,11 @@ def model_parameters(env, preset, fit, level, settle, tr, minutes):
     """
     import model as modelbench
 
-    menv = dict(env, temp=float(os.environ.get("SIGNOFF_TEMP", "27")),
-                dir=os.path.join(env["dir"], "parameters"))
+    try:
+        menv = modelbench.environment()
+    except modelbench.BenchError as error:
+        raise BenchError(f"model parameters: {error}") from error
+    menv["dir"] = os.path.join(env["dir"], "parameters")
     os.makedirs(menv["dir"], exist_ok=True)
     run = modelbench.Runner(menv, minutes)
     before = os.times()
@@ -659,8 +648,11 @@ def model_step(env, preset, mode, values, minutes):
         handle.write("# measured by benches/loop.py at this corner; the phase step reads band "
                      f"{preset['band']} and icp code {preset['icp']} alone\n")
         for name, value in values.items():
-            note = "  # not read by the phase step" if name in IDLE_PARAMETERS or name.startswith(
-                ("trim_f_hz_", "pk_thr_v_")) else ""
+            note = ""
+            if name in IDLE_PARAMETERS or name.startswith("pk_thr_v_"):
+                note = "  # not read by the phase step"
+            elif name.startswith("trim_f_hz_"):
+                note = "  # picks only the multiplier's trim code in the phase step"
             handle.write(f"{name} {value:.6e}{note}\n")
     workdir = os.path.join(env["dir"], "model")
     os.makedirs(workdir, exist_ok=True)

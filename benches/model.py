@@ -68,12 +68,16 @@ def environment():
             "dir": os.environ["SIGNOFF_DIR"]}
 
 
-def subckt_ports(netlist, name):
-    """Port names of a subcircuit in the netlist, continuation lines included."""
+def netlist_text(netlist):
     try:
-        text = open(netlist).read()
+        return open(netlist).read()
     except OSError as error:
         raise BenchError(f"cannot read {netlist}: {error}") from error
+
+
+def subckt_ports(netlist, name):
+    """Port names of a subcircuit in the netlist, continuation lines included."""
+    text = netlist_text(netlist)
     match = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*(?:\n\+.*)*)", text)
     if not match:
         raise BenchError(f"{netlist} has no .subckt {name}")
@@ -981,10 +985,7 @@ xpk inp inn 0 thr0 thr1 thr2 en nbias pk_hi vdd 0 pkdet
 
 def ladder_taps(netlist):
     """Number of ladder taps (tap0, tap1, ...) inside the pkdet subcircuit."""
-    try:
-        text = open(netlist).read()
-    except OSError as error:
-        raise BenchError(f"cannot read {netlist}: {error}") from error
+    text = netlist_text(netlist)
     match = re.search(r"(?ims)^\.subckt\s+pkdet\s.*?^\.ends", text)
     if not match:
         raise BenchError(f"{netlist} has no .subckt pkdet")

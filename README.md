@@ -148,7 +148,8 @@ other:
    `step_error_pct` is the largest difference between the two responses over the 40 cycles
    after the step, as a share of the step (row `model_agreement`). The step runs with fixed
    codes, so the model's ILO, detector and window parameters are written with values it
-   accepts and marked as not read by the step.
+   accepts and marked in the parameter file. None of those blocks acts on fb in the step, and
+   of them only the trim table is read, to pick the multiplier's trim code.
 
 The transistor run's figures:
 
