@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blockmeas  # noqa: E402
 import blockrun  # noqa: E402
+import icp_table  # noqa: E402
 import loopmeas  # noqa: E402
 
 FREF = 100e6
@@ -26,11 +27,19 @@ VTUNE_STEP = 0.15
 OSC_STOP = 18e-9
 OSC_WINDOW = (10e-9, 18e-9)
 KICK = 0.2
-# The last 10 cycles are read (10 MHz bins). With ten cycles of settling ahead of them the worst
-# sample of each corner reads within 1 dB of a 35-cycle run, and with eight the ss corner read
-# 1.4 dB high.
-CYCLES = 20
+# The loop starts near its resting state: the phase at START_OFFSET and C1 held at the vtune for
+# 800 MHz through a bench switch for the first cycles. The pump's own start-up then pulls the
+# phase by about 20 ps for a few cycles, and that charge goes into the switch and not into C1.
+# After the release the loop runs free for a few cycles, and the last 10 are read (10 MHz bins).
+# From a zero-phase start without the switch, C1 took 1.2 to 1.9 mV too much, which it loses
+# over some hundreds of cycles, and with a bandwidth near 2 MHz the phase needs about 40 cycles
+# to come within 1 ps of rest.
+START_OFFSET = -60e-12
+CLAMP_CYCLES = 10
+FREE_CYCLES = 3
 WINDOW = 10
+CYCLES = CLAMP_CYCLES + FREE_CYCLES + WINDOW
+CLAMP_RON = 10
 REF_RISE = 100e-12
 REF_FIRST = 5e-9
 # Flat points ahead of every reference edge are breakpoints, so the solver takes short steps
@@ -41,12 +50,14 @@ EDGE_LEAD = (200e-12, 100e-12)
 # longest step allowed across an fb edge (10 to 90 %) in the measuring window
 EDGE_STEP = 60e-12
 MAX_STEP = 1e-9
+# The pump's net charge near rest is a few fC a cycle, below ngspice's default charge tolerance
+# of 10 fC. With that default the resting phase wandered by 5 ps over some ten cycles and moved by
+# up to 10 ps with the run's length alone. 0.1 fC took a third more time than 1 fC, and the two
+# rested within 1.5 ps of each other.
+CHARGE_TOLERANCE = 1e-15
 
-# Pump setting, one code for every corner; the number of bits is read from the pump's ports.
-ICP_CODE = 1
 
-
-def icp_bits(env):
+def icp_bits(env, code):
     text = open(env["netlist"], errors="replace").read()
     ports = re.search(r"(?im)^\.subckt\s+cp\s+(.*)$", text)
     if not ports:
@@ -54,8 +65,8 @@ def icp_bits(env):
     bits = sorted(int(name[3:]) for name in ports.group(1).split() if re.fullmatch(r"icp\d+", name))
     if not bits or bits != list(range(len(bits))):
         raise blockrun.BenchError(f"pump code ports are not icp0 to icpN: {ports.group(1)}")
-    if ICP_CODE >= 1 << len(bits):
-        raise blockrun.BenchError(f"icp code {ICP_CODE} does not fit {len(bits)} bits")
+    if not 0 <= code < 1 << len(bits):
+        raise blockrun.BenchError(f"icp code {code} does not fit {len(bits)} bits")
     return len(bits)
 
 
@@ -251,11 +262,17 @@ def fb_edges_resolved(time, fb, vdd, start):
     return steps
 
 
-def loop_deck(env, osc, bits):
+def release_time():
+    """A quarter period after the last held reference edge, when ref and fb are high and the pump is idle."""
+    return REF_FIRST + (CLAMP_CYCLES - 1) * PERIOD + PERIOD / 4
+
+
+def loop_deck(env, osc, bits, code):
     vdd = env["vdd"]
-    codes = "\n".join(blockrun.logic_level(env, f"icp{bit}", (ICP_CODE >> bit) & 1) for bit in range(bits))
+    codes = "\n".join(blockrun.logic_level(env, f"icp{bit}", (code >> bit) & 1) for bit in range(bits))
     icp_ports = " ".join(f"icp{bit}" for bit in range(bits))
     stop = REF_FIRST + CYCLES * PERIOD
+    release = release_time()
     body = f"""{blockrun.includes(env)}
 vsup vdd 0 {vdd}
 {blockrun.logic_level(env, 'en', 1)}
@@ -283,26 +300,46 @@ cphase phase 0 1
 rphase phase 0 1e15
 bfb fbs 0 v = {vdd / 2}*(1+tanh(35*sin(2*pi*({FREF:.6e}*(time-{REF_FIRST:.6e}) + v(phase)))))
 rfb fbs fb 100
-.ic v(vctrl)={osc['v800']:.5f} v(vtune)={osc['v800']:.5f} v(var)={osc['v800']:.5f} v(phase)=0
-+ v(xpfd.yu)=0 v(xpfd.yd)=0 v(xpfd.slave)={vdd}
-.option method=trap reltol=1e-3
+
+* C1 held at its resting level until the release
+vclamp clamp_level 0 {osc['v800']:.6f}
+sclamp clamp_level xlpf.nc1 clamp_on 0 clampswitch
+vclamp_on clamp_on 0 pwl(0 1 {release:.6e} 1 {release + 10e-12:.6e} 0)
+.model clampswitch sw vt=0.5 vh=0.1 ron={CLAMP_RON} roff=1e13
+
+.ic v(vctrl)={osc['v800']:.5f} v(vtune)={osc['v800']:.5f} v(var)={osc['v800']:.5f}
++ v(phase)={-START_OFFSET * FREF:.6f} v(xlpf.nc1)={osc['v800']:.5f} v(xpfd.yu)=0 v(xpfd.yd)=0 v(xpfd.slave)={vdd}
+.option method=trap reltol=1e-3 chgtol={CHARGE_TOLERANCE:.0e}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 5p {stop:.4e} 0 {MAX_STEP:.0e}
-wrdata loop.dat v(vtune) v(ref) v(fb)
+wrdata loop.dat v(vtune) v(ref) v(fb) v(xlpf.nc1)
 .endc"""
     return blockrun.write_deck(env, "loop", body, "spur bench, pfd, cp and lpf in a loop")
+
+
+def rest_drift(errors, c1):
+    """Phase error and C1 drift across the window: the end-to-end rise of a line fitted
+    through the errors, and the last minus the first C1 sample."""
+    errors = np.asarray(errors, dtype=float)
+    c1 = np.asarray(c1, dtype=float)
+    if errors.size < 3 or errors.shape != c1.shape or not np.all(np.isfinite(errors)) \
+            or not np.all(np.isfinite(c1)):
+        raise blockrun.BenchError(f"rest drift needs three or more finite cycles, {errors.size} and {c1.size} given")
+    slope = np.polyfit(np.arange(errors.size), errors, 1)[0]
+    return float(slope * (errors.size - 1)), float(c1[-1] - c1[0])
 
 
 def main():
     try:
         env = blockrun.environment()
-        bits = icp_bits(env)
         nodesets = blockrun.nodesets(env, "osc", osc_circuit(env))
         osc = oscillator(env, nodesets)
-        blockrun.run_ngspice(loop_deck(env, osc, bits), 10)
+        code = icp_table.code(osc["band"])
+        bits = icp_bits(env, code)
+        blockrun.run_ngspice(loop_deck(env, osc, bits, code), 10)
         data = loopmeas.read_table(os.path.join(env["dir"], "loop.dat"))
         start = REF_FIRST + (CYCLES - WINDOW) * PERIOD - REF_RISE
         spur, amplitude = blockmeas.spur_dbc(data["time"], data["v(vtune)"], FREF, osc["kvco"], start, WINDOW)
@@ -311,19 +348,25 @@ def main():
         errors = loopmeas.phase_errors(ref[-WINDOW:], fb, PERIOD)
         if not np.all(np.isfinite(errors)):
             raise blockrun.BenchError("the loop lost a feedback edge in the measuring window")
+        c1 = loopmeas.sample_at(data["time"], data["v(xlpf.nc1)"], ref[-WINDOW:])
+        phase_drift, c1_drift = rest_drift(errors, c1)
         fb_edges_resolved(data["time"], data["v(fb)"], env["vdd"], start)
-    except (blockrun.BenchError, blockmeas.MeasureError, loopmeas.MeasureError) as error:
+    except (blockrun.BenchError, blockmeas.MeasureError, loopmeas.MeasureError, icp_table.TableError) as error:
         print(f"spur bench failed: {error}", file=sys.stderr)
         return 1
 
+    offset = float(np.mean(errors))
     with open(os.path.join(env["dir"], "spur.json"), "w") as handle:
-        json.dump({"corner": env["corner"], "seed": env["seed"], "icp_code": ICP_CODE, **osc,
-                   "ripple_uv": amplitude * 1e6, "offset_ps": float(np.mean(errors)) * 1e12}, handle)
+        json.dump({"corner": env["corner"], "seed": env["seed"], "icp_code": code, **osc,
+                   "ripple_uv": amplitude * 1e6, "offset_ps": offset * 1e12,
+                   "errors_ps": [float(x) * 1e12 for x in errors], "c1_mv": [float(x) * 1e3 for x in c1]}, handle)
     print(f"band {osc['band']}, vtune load {osc['load_c'] * 1e12:.2f} pF behind {osc['load_r'] / 1e3:.2f} kohm, "
-          f"icp code {ICP_CODE}, schematic, seed {env['seed']}, {blockrun.spent['cpu']:.0f} CPU-s")
+          f"icp code {code}, schematic, seed {env['seed']}, {blockrun.spent['cpu']:.0f} CPU-s")
     print(f"kvco_mhz_per_v = {osc['kvco'] / 1e6:.3f}")
     print(f"ripple_uv = {amplitude * 1e6:.3f}")
-    print(f"offset_ps = {float(np.mean(errors)) * 1e12:.2f}")
+    print(f"offset_ps = {offset * 1e12:.2f}")
+    print(f"phase_drift_ps = {phase_drift * 1e12:.2f}")
+    print(f"c1_drift_mv = {c1_drift * 1e3:.3f}")
     print(f"spur_dbc = {spur:.2f}")
     return 0
 

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import blockmeas  # noqa: E402
 import blockrun  # noqa: E402
+import icp_table  # noqa: E402
 import ilfm  # noqa: E402
 import spur  # noqa: E402
 
@@ -233,9 +234,49 @@ def test_pump_code_width_from_the_netlist(case, bits):
     env = {"netlist": os.path.join(CASES, case)}
     if bits is None:
         with pytest.raises(blockrun.BenchError):
-            spur.icp_bits(env)
+            spur.icp_bits(env, 1)
     else:
-        assert spur.icp_bits(env) == bits
+        assert spur.icp_bits(env, 1) == bits
+
+
+@pytest.mark.parametrize("case, code", [("cp_two_bits.spice", 4), ("cp_three_bits.spice", 8),
+                                        ("cp_three_bits.spice", -1)])
+def test_pump_code_that_does_not_fit_fails(case, code):
+    with pytest.raises(blockrun.BenchError):
+        spur.icp_bits({"netlist": os.path.join(CASES, case)}, code)
+
+
+def test_pump_code_is_the_tables_for_the_band(tmp_path):
+    regs = tmp_path / "regs.sv"
+    regs.write_text("  localparam logic [2:0] ICP_RESET = 3'd6;\n")
+    assert icp_table.code(7, str(regs)) == 6
+    with pytest.raises(icp_table.TableError):
+        icp_table.code(16, str(regs))
+
+
+def test_rest_drift_of_a_known_ramp():
+    errors = -60.0 + 0.5 * np.arange(10) + 0.3 * np.isin(np.arange(10), [0, 9])
+    c1 = 0.9 + 0.01 * np.arange(10)
+    phase, c1_drift = spur.rest_drift(errors, c1)
+    assert phase == pytest.approx(4.5, abs=1e-9)
+    assert c1_drift == pytest.approx(0.09, abs=1e-9)
+    phase, c1_drift = spur.rest_drift(errors[::-1], c1[::-1])
+    assert phase == pytest.approx(-4.5, abs=1e-9)
+    assert c1_drift == pytest.approx(-0.09, abs=1e-9)
+
+
+@pytest.mark.parametrize("errors, c1", [([1.0, 2.0], [0.9, 0.9]), ([1.0, np.nan, 2.0], [0.9, 0.9, 0.9]),
+                                        ([1.0, 2.0, 3.0], [0.9, 0.9])])
+def test_rest_drift_refuses_short_or_garbled_input(errors, c1):
+    with pytest.raises(blockrun.BenchError):
+        spur.rest_drift(errors, c1)
+
+
+def test_loop_starts_at_rest_and_releases_c1_when_the_pump_is_idle():
+    release = spur.release_time()
+    last_held = spur.REF_FIRST + (spur.CLAMP_CYCLES - 1) * spur.PERIOD
+    assert last_held + 1e-9 < release < last_held + spur.PERIOD / 2 - 1e-9
+    assert spur.CYCLES - spur.WINDOW - spur.CLAMP_CYCLES >= 2
 
 
 def pwl_points(text):
@@ -306,7 +347,7 @@ def test_fb_edges_fail_when_stepped_over_or_missing(step, count):
 
 def test_spur_over_the_bench_window_with_a_settling_tail():
     """A 1 mV line at fref on a loop tail that still moves by 5 mV over the window."""
-    t = np.sort(np.concatenate([np.linspace(0, 210e-9, 21001), np.linspace(5e-9, 210e-9, 3001)]))
+    t = np.sort(np.concatenate([np.linspace(0, 260e-9, 26001), np.linspace(5e-9, 260e-9, 3001)]))
     w = 2 * np.pi * spur.FREF
     vtune = 0.9 + 1e-3 * np.sin(w * t + 0.4) + 0.3e-3 * np.sin(2 * w * t) + 8e-3 * np.exp(-t / 100e-9)
     start = spur.REF_FIRST + (spur.CYCLES - spur.WINDOW) * spur.PERIOD - spur.REF_RISE
