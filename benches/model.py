@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.append(os.path.join(ROOT, "benches"))
 import budget  # noqa: E402
 import loopmeas  # noqa: E402
+import spur4g  # noqa: E402
 
 loop = budget.loop
 
@@ -1214,9 +1215,10 @@ def main():
             results.append(result)
         worst_x5, worst_fb = budget.worst_case(results)
         preset = next(case for case in cases if case["band"] == band) if band in usable else cases[0]
-        spur_osc, spur_out = spur(params, preset["icp"], params["cp_mismatch"], params["pfd_reset_s"],
-                                  preset["kvco"], worst_x5["corner_hz"])
-    except (loop.ModelError, budget.BudgetError) as error:
+        spur_osc, _ = spur(params, preset["icp"], params["cp_mismatch"], params["pfd_reset_s"],
+                           preset["kvco"], worst_x5["corner_hz"])
+        spur_out = spur4g.output_spur(env, spur_osc, ilo["code"])
+    except (loop.ModelError, budget.BudgetError, spur4g.TransferError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 

@@ -51,9 +51,10 @@ EDGE_LEAD = (200e-12, 100e-12)
 EDGE_STEP = 60e-12
 MAX_STEP = 1e-9
 # The pump's net charge near rest is a few fC a cycle, below ngspice's default charge tolerance
-# of 10 fC. With that default the resting phase wandered by 5 ps over some ten cycles and moved by
-# up to 10 ps with the run's length alone. 0.1 fC took a third more time than 1 fC, and the two
-# rested within 1.5 ps of each other.
+# of 10 fC. With that tolerance the phase jumped by 2 ps in single cycles and moved by 3 ps
+# peak to peak over the read window (tt, sample 1), where with 1 fC it moves by 0.5 ps and rests
+# within 0.6 ps of a run at reltol 1e-4.
+RELTOL = 1e-3
 CHARGE_TOLERANCE = 1e-15
 
 
@@ -309,7 +310,7 @@ vclamp_on clamp_on 0 pwl(0 1 {release:.6e} 1 {release + 10e-12:.6e} 0)
 
 .ic v(vctrl)={osc['v800']:.5f} v(vtune)={osc['v800']:.5f} v(var)={osc['v800']:.5f}
 + v(phase)={-START_OFFSET * FREF:.6f} v(xlpf.nc1)={osc['v800']:.5f} v(xpfd.yu)=0 v(xpfd.yd)=0 v(xpfd.slave)={vdd}
-.option method=trap reltol=1e-3 chgtol={CHARGE_TOLERANCE:.0e}
+.option method=trap reltol={RELTOL:g} chgtol={CHARGE_TOLERANCE:.0e}
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,0 +1,98 @@
+"""Phase transfer of the multiplier from 800 MHz to clk_out, for the reference spur at 4 GHz."""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import blockmeas  # noqa: E402
+import blockrun  # noqa: E402
+import ilfm  # noqa: E402
+import loopmeas  # noqa: E402
+
+FIN = 800e6
+MULTIPLE = 5
+# Two tones of phase modulation on the drive, at the reference and its second harmonic. Each
+# sideband of a small PM is beta/2 of the carrier, -52 dBc at the input and about -38 dBc at
+# clk_out, far above the transient's floor and small enough to stay linear.
+OFFSETS = (100e6, 200e6)
+BETA = 0.005
+# The ILO follows the drive within a few ns, and 10 ns is one period of the 100 MHz tone, so
+# every line sits on a bin.
+SETTLE = 6e-9
+SPAN = 10e-9
+TMAX = "5p"
+
+
+class TransferError(Exception):
+    pass
+
+
+def drive_phase(beta=BETA, offsets=OFFSETS):
+    """The drive's phase in cycles as an ngspice expression of time."""
+    terms = " + ".join(f"{beta / (2 * math.pi):.6e}*sin(2*pi*{offset:.6e}*time)" for offset in offsets)
+    return f"{FIN:.6e}*time + {terms}"
+
+
+def sidebands(time, signal, carrier, offset, start, stop):
+    """Carrier amplitude and the lower and upper sideband amplitudes at carrier -+ offset."""
+    lines = [blockmeas.harmonic(time, signal, carrier + sign * offset, start, stop) for sign in (0, -1, 1)]
+    if not lines[0] > 0:
+        raise TransferError(f"no carrier at {carrier / 1e9:.3f} GHz")
+    return tuple(lines)
+
+
+def transfer_db(time, signal, carrier, offset, beta, start, stop):
+    """Output sidebands over the input's, in dB, for a drive with phase index beta at offset.
+
+    The mean of the two sidebands is taken, so a little AM beside the PM cancels to first
+    order. Twenty times log10 of the multiple is the transfer of an ideal multiplier.
+    """
+    if not 0 < beta < 0.2:
+        raise TransferError(f"phase index {beta} is not a small positive number")
+    level, lower, upper = sidebands(time, signal, carrier, offset, start, stop)
+    out = (lower + upper) / 2 / level
+    if not out > 0:
+        raise TransferError(f"no sideband at {offset / 1e6:.0f} MHz from {carrier / 1e9:.3f} GHz")
+    return 20 * math.log10(out / (beta / 2))
+
+
+def deck(env, trim):
+    trims = [env["vdd"] * ((trim >> bit) & 1) for bit in range(3)]
+    body = ilfm.circuit(env, trims, 1, FIN / 1e9, phase=drive_phase())
+    control = f"""
+.option method=trap reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p {SETTLE + SPAN:.4e} 0 {TMAX}
+wrdata spur4g.dat v(outp) v(outn)
+.endc"""
+    return blockrun.write_deck(env, "spur4g", body + control, "multiplier phase transfer, PM drive")
+
+
+def measure(env, trim, minutes=20):
+    """Transfer in dB from the 800 MHz drive to clk_out at each offset, and the run's CPU seconds."""
+    if not 0 <= trim < 8:
+        raise TransferError(f"trim code {trim}")
+    cpu = blockrun.run_ngspice(deck(env, trim), minutes)
+    data = loopmeas.read_table(os.path.join(env["dir"], "spur4g.dat"))
+    out = data["v(outp)"] - data["v(outn)"]
+    carrier = MULTIPLE * FIN
+    figures = {offset: transfer_db(data["time"], out, carrier, offset, BETA, SETTLE, SETTLE + SPAN)
+               for offset in OFFSETS}
+    return figures, cpu
+
+
+def spur_at_output(spur_dbc, transfer):
+    return spur_dbc + transfer
+
+
+def output_spur(env, spur_dbc, trim):
+    """The 800 MHz reference spur at clk_out, through the transfer measured at the trim code."""
+    try:
+        figures, _ = measure(env, trim)
+    except (blockrun.BenchError, blockmeas.MeasureError, loopmeas.MeasureError) as error:
+        raise TransferError(f"multiplier phase transfer: {error}") from error
+    return spur_at_output(spur_dbc, figures[OFFSETS[0]])

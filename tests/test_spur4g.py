@@ -1,0 +1,88 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import spur4g  # noqa: E402
+
+CARRIER = 4e9
+START, STOP = 6e-9, 16e-9
+
+
+def pm_output(gain, offset=100e6, beta=spur4g.BETA, lag=0.7, am=0.0, step=1e-12):
+    """A 4 GHz line whose phase follows the drive's PM at offset times gain, with a little AM."""
+    t = np.arange(0, STOP + 1e-9, step)
+    phase = gain * beta * np.sin(2 * math.pi * offset * t - lag)
+    return t, 0.3 * (1 + am * np.cos(2 * math.pi * offset * t)) * np.sin(2 * math.pi * CARRIER * t + phase)
+
+
+@pytest.mark.parametrize("gain", [5.0, 4.0, 2.5])
+def test_transfer_of_a_known_multiplier(gain):
+    t, out = pm_output(gain)
+    transfer = spur4g.transfer_db(t, out, CARRIER, 100e6, spur4g.BETA, START, STOP)
+    assert transfer == pytest.approx(20 * math.log10(gain), abs=0.02)
+
+
+def test_transfer_at_the_second_tone_leaves_the_first_out():
+    t, first = pm_output(5.0)
+    _, second = pm_output(2.0, offset=200e6)
+    both = first + second - 0.3 * np.sin(2 * math.pi * CARRIER * t)
+    assert spur4g.transfer_db(t, both, CARRIER, 200e6, spur4g.BETA, START, STOP) == pytest.approx(
+        20 * math.log10(2.0), abs=0.05)
+    assert spur4g.transfer_db(t, both, CARRIER, 100e6, spur4g.BETA, START, STOP) == pytest.approx(
+        20 * math.log10(5.0), abs=0.05)
+
+
+def test_am_beside_the_pm_cancels_in_the_mean_of_the_sidebands():
+    """AM in line with the PM lifts one sideband by a fifth and lowers the other."""
+    t, out = pm_output(5.0, am=spur4g.BETA, lag=0.0)
+    level, lower, upper = spur4g.sidebands(t, out, CARRIER, 100e6, START, STOP)
+    assert max(lower, upper) / min(lower, upper) == pytest.approx(1.5, abs=0.02)
+    assert spur4g.transfer_db(t, out, CARRIER, 100e6, spur4g.BETA, START, STOP) == pytest.approx(
+        20 * math.log10(5.0), abs=0.05)
+
+
+def test_transfer_scales_with_the_stated_index():
+    t, out = pm_output(5.0)
+    high = spur4g.transfer_db(t, out, CARRIER, 100e6, spur4g.BETA / 2, START, STOP)
+    assert high == pytest.approx(20 * math.log10(10.0), abs=0.02)
+
+
+@pytest.mark.parametrize("beta", [0.0, -0.005, 0.5])
+def test_transfer_refuses_a_large_or_missing_index(beta):
+    t, out = pm_output(5.0)
+    with pytest.raises(spur4g.TransferError):
+        spur4g.transfer_db(t, out, CARRIER, 100e6, beta, START, STOP)
+
+
+def test_transfer_fails_without_a_carrier():
+    t = np.arange(0, STOP + 1e-9, 1e-12)
+    with pytest.raises(spur4g.TransferError):
+        spur4g.transfer_db(t, np.zeros_like(t), CARRIER, 100e6, spur4g.BETA, START, STOP)
+
+
+def test_transfer_fails_when_the_run_is_short():
+    t, out = pm_output(5.0)
+    inside = t < 12e-9
+    with pytest.raises(spur4g.blockmeas.MeasureError):
+        spur4g.transfer_db(t[inside], out[inside], CARRIER, 100e6, spur4g.BETA, START, STOP)
+
+
+def test_drive_phase_holds_both_tones_at_the_index():
+    text = spur4g.drive_phase(0.01, (100e6, 200e6))
+    assert text.startswith("8.000000e+08*time")
+    assert text.count(f"{0.01 / (2 * math.pi):.6e}*sin(2*pi*") == 2
+    assert "1.000000e+08*time" in text and "2.000000e+08*time" in text
+
+
+def test_spur_at_output_adds_the_transfer():
+    assert spur4g.spur_at_output(-78.0, 12.0) == pytest.approx(-66.0, abs=1e-9)
+    assert spur4g.spur_at_output(-78.0, -3.0) == pytest.approx(-81.0, abs=1e-9)
+
+
+def test_measure_refuses_a_trim_code_out_of_range(tmp_path):
+    with pytest.raises(spur4g.TransferError):
+        spur4g.measure({"dir": str(tmp_path), "vdd": 1.8}, 8)
