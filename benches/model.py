@@ -1217,7 +1217,7 @@ def main():
         preset = next(case for case in cases if case["band"] == band) if band in usable else cases[0]
         spur_osc, _ = spur(params, preset["icp"], params["cp_mismatch"], params["pfd_reset_s"],
                            preset["kvco"], worst_x5["corner_hz"])
-        spur_out = spur4g.output_spur(env, spur_osc, ilo["code"])
+        spur_out = spur4g.output_spur(env, ilo["code"])["spur4g_dbc"]
     except (loop.ModelError, budget.BudgetError, spur4g.TransferError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

@@ -333,42 +333,50 @@ def rest_drift(errors, c1):
     return float(slope * (errors.size - 1)), float(c1[-1] - c1[0])
 
 
+def loop_spur(env):
+    """The oscillator at the corner, then the loop at rest: the spur and the figures around it."""
+    nodesets = blockrun.nodesets(env, "osc", osc_circuit(env))
+    osc = oscillator(env, nodesets)
+    code = icp_table.code(osc["band"])
+    bits = icp_bits(env, code)
+    blockrun.run_ngspice(loop_deck(env, osc, bits, code), 10)
+    data = loopmeas.read_table(os.path.join(env["dir"], "loop.dat"))
+    start = REF_FIRST + (CYCLES - WINDOW) * PERIOD - REF_RISE
+    spur, amplitude = blockmeas.spur_dbc(data["time"], data["v(vtune)"], FREF, osc["kvco"], start, WINDOW)
+    ref = loopmeas.rising_edges(data["time"], data["v(ref)"], env["vdd"] / 2, env["vdd"] / 10)
+    fb = loopmeas.rising_edges(data["time"], data["v(fb)"], env["vdd"] / 2, env["vdd"] / 10)
+    errors = loopmeas.phase_errors(ref[-WINDOW:], fb, PERIOD)
+    if not np.all(np.isfinite(errors)):
+        raise blockrun.BenchError("the loop lost a feedback edge in the measuring window")
+    c1 = loopmeas.sample_at(data["time"], data["v(xlpf.nc1)"], ref[-WINDOW:])
+    phase_drift, c1_drift = rest_drift(errors, c1)
+    fb_edges_resolved(data["time"], data["v(fb)"], env["vdd"], start)
+    return {"osc": osc, "code": code, "spur_dbc": spur, "ripple": amplitude, "errors": errors, "c1": c1,
+            "phase_drift": phase_drift, "c1_drift": c1_drift}
+
+
 def main():
     try:
         env = blockrun.environment()
-        nodesets = blockrun.nodesets(env, "osc", osc_circuit(env))
-        osc = oscillator(env, nodesets)
-        code = icp_table.code(osc["band"])
-        bits = icp_bits(env, code)
-        blockrun.run_ngspice(loop_deck(env, osc, bits, code), 10)
-        data = loopmeas.read_table(os.path.join(env["dir"], "loop.dat"))
-        start = REF_FIRST + (CYCLES - WINDOW) * PERIOD - REF_RISE
-        spur, amplitude = blockmeas.spur_dbc(data["time"], data["v(vtune)"], FREF, osc["kvco"], start, WINDOW)
-        ref = loopmeas.rising_edges(data["time"], data["v(ref)"], env["vdd"] / 2, env["vdd"] / 10)
-        fb = loopmeas.rising_edges(data["time"], data["v(fb)"], env["vdd"] / 2, env["vdd"] / 10)
-        errors = loopmeas.phase_errors(ref[-WINDOW:], fb, PERIOD)
-        if not np.all(np.isfinite(errors)):
-            raise blockrun.BenchError("the loop lost a feedback edge in the measuring window")
-        c1 = loopmeas.sample_at(data["time"], data["v(xlpf.nc1)"], ref[-WINDOW:])
-        phase_drift, c1_drift = rest_drift(errors, c1)
-        fb_edges_resolved(data["time"], data["v(fb)"], env["vdd"], start)
+        result = loop_spur(env)
     except (blockrun.BenchError, blockmeas.MeasureError, loopmeas.MeasureError, icp_table.TableError) as error:
         print(f"spur bench failed: {error}", file=sys.stderr)
         return 1
 
+    osc, code, errors, c1 = result["osc"], result["code"], result["errors"], result["c1"]
     offset = float(np.mean(errors))
     with open(os.path.join(env["dir"], "spur.json"), "w") as handle:
         json.dump({"corner": env["corner"], "seed": env["seed"], "icp_code": code, **osc,
-                   "ripple_uv": amplitude * 1e6, "offset_ps": offset * 1e12,
+                   "ripple_uv": result["ripple"] * 1e6, "offset_ps": offset * 1e12,
                    "errors_ps": [float(x) * 1e12 for x in errors], "c1_mv": [float(x) * 1e3 for x in c1]}, handle)
     print(f"band {osc['band']}, vtune load {osc['load_c'] * 1e12:.2f} pF behind {osc['load_r'] / 1e3:.2f} kohm, "
           f"icp code {code}, schematic, seed {env['seed']}, {blockrun.spent['cpu']:.0f} CPU-s")
     print(f"kvco_mhz_per_v = {osc['kvco'] / 1e6:.3f}")
-    print(f"ripple_uv = {amplitude * 1e6:.3f}")
+    print(f"ripple_uv = {result['ripple'] * 1e6:.3f}")
     print(f"offset_ps = {offset * 1e12:.2f}")
-    print(f"phase_drift_ps = {phase_drift * 1e12:.2f}")
-    print(f"c1_drift_mv = {c1_drift * 1e3:.3f}")
-    print(f"spur_dbc = {spur:.2f}")
+    print(f"phase_drift_ps = {result['phase_drift'] * 1e12:.2f}")
+    print(f"c1_drift_mv = {result['c1_drift'] * 1e3:.3f}")
+    print(f"spur_dbc = {result['spur_dbc']:.2f}")
     return 0
 
 

@@ -7,8 +7,10 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blockmeas  # noqa: E402
 import blockrun  # noqa: E402
+import icp_table  # noqa: E402
 import ilfm  # noqa: E402
 import loopmeas  # noqa: E402
+import spur  # noqa: E402
 
 FIN = 800e6
 MULTIPLE = 5
@@ -89,10 +91,20 @@ def spur_at_output(spur_dbc, transfer):
     return spur_dbc + transfer
 
 
-def output_spur(env, spur_dbc, trim):
-    """The 800 MHz reference spur at clk_out, through the transfer measured at the trim code."""
+def output_spur(env, trim):
+    """The transistor loop's reference spur carried to clk_out through the transfer measured at
+    the trim code, with the loop's own 800 MHz figure and the transfer beside it.
+
+    The spur bench's oscillator runs and loop run in a folder of their own, as that bench runs them.
+    """
+    folder = os.path.join(env["dir"], "spur4g")
+    os.makedirs(folder, exist_ok=True)
+    here = dict(env, dir=folder)
     try:
-        figures, _ = measure(env, trim)
-    except (blockrun.BenchError, blockmeas.MeasureError, loopmeas.MeasureError) as error:
-        raise TransferError(f"multiplier phase transfer: {error}") from error
-    return spur_at_output(spur_dbc, figures[OFFSETS[0]])
+        loop = spur.loop_spur(here)
+        figures, _ = measure(here, trim)
+    except (blockrun.BenchError, blockmeas.MeasureError, loopmeas.MeasureError, icp_table.TableError) as error:
+        raise TransferError(f"4 GHz spur: {error}") from error
+    transfer = figures[OFFSETS[0]]
+    return {"spur4g_dbc": spur_at_output(loop["spur_dbc"], transfer), "spur800_dbc": loop["spur_dbc"],
+            "transfer_db": transfer, "transfer_2f_db": figures[OFFSETS[1]]}

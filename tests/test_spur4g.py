@@ -86,3 +86,10 @@ def test_spur_at_output_adds_the_transfer():
 def test_measure_refuses_a_trim_code_out_of_range(tmp_path):
     with pytest.raises(spur4g.TransferError):
         spur4g.measure({"dir": str(tmp_path), "vdd": 1.8}, 8)
+
+
+def test_output_spur_fails_when_a_deck_cannot_run(tmp_path):
+    env = {"dir": str(tmp_path), "vdd": 1.8, "header": str(tmp_path / "none.spice"),
+           "netlist": str(tmp_path / "none.spice"), "corner": "tt"}
+    with pytest.raises(spur4g.TransferError):
+        spur4g.output_spur(env, 3)
