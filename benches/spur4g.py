@@ -4,6 +4,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blockmeas  # noqa: E402
 import blockrun  # noqa: E402
@@ -100,11 +102,45 @@ def output_spur(env, trim):
     folder = os.path.join(env["dir"], "spur4g")
     os.makedirs(folder, exist_ok=True)
     here = dict(env, dir=folder)
+    before = blockrun.spent["cpu"]
     try:
         loop = spur.loop_spur(here)
         figures, _ = measure(here, trim)
     except (blockrun.BenchError, blockmeas.MeasureError, loopmeas.MeasureError, icp_table.TableError) as error:
         raise TransferError(f"4 GHz spur: {error}") from error
     transfer = figures[OFFSETS[0]]
-    return {"spur4g_dbc": spur_at_output(loop["spur_dbc"], transfer), "spur800_dbc": loop["spur_dbc"],
-            "transfer_db": transfer, "transfer_2f_db": figures[OFFSETS[1]]}
+    result = {"spur4g_dbc": spur_at_output(loop["spur_dbc"], transfer), "spur800_dbc": loop["spur_dbc"],
+              "transfer_db": transfer, "transfer_2f_db": figures[OFFSETS[1]],
+              "cpu": blockrun.spent["cpu"] - before}
+    print(f"4 GHz spur: loop {loop['spur_dbc']:.2f} dBc at 800 MHz (icp code {loop['code']}), transfer "
+          f"{transfer:.2f} dB at 100 MHz and {figures[OFFSETS[1]]:.2f} dB at 200 MHz, {result['cpu']:.0f} CPU-s",
+          file=sys.stderr)
+    return result
+
+
+def window_lines(time, signal, carrier, offsets, start, stop, step=1e-12):
+    """Lines at carrier -+ each offset over the carrier, in dB, through a Blackman-Harris window.
+
+    The window keeps a carrier that is off its bin from leaking into lines five or more bins
+    away, which a rectangular window does not for a free-running carrier.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or not np.all(np.isfinite(signal)):
+        raise TransferError("time and signal differ in length or hold non-finite values")
+    if start < time[0] or stop > time[-1] or stop - start < 64 * step:
+        raise TransferError(f"window {start:.3e} to {stop:.3e} s lies outside the run or is too short")
+    uniform = np.arange(start, stop, step)
+    values = np.interp(uniform, time, signal)
+    index = np.arange(uniform.size) / (uniform.size - 1)
+    window = (0.35875 - 0.48829 * np.cos(2 * np.pi * index) + 0.14128 * np.cos(4 * np.pi * index)
+              - 0.01168 * np.cos(6 * np.pi * index))
+
+    def level(freq):
+        return abs(np.sum(values * window * np.exp(-2j * np.pi * freq * uniform))) * 2 / np.sum(window)
+
+    reference = level(carrier)
+    if not reference > 0:
+        raise TransferError(f"no carrier at {carrier / 1e9:.4f} GHz")
+    return {offset: (20 * math.log10(max(level(carrier - offset), 1e-300) / reference),
+                     20 * math.log10(max(level(carrier + offset), 1e-300) / reference)) for offset in offsets}

@@ -93,3 +93,21 @@ def test_output_spur_fails_when_a_deck_cannot_run(tmp_path):
            "netlist": str(tmp_path / "none.spice"), "corner": "tt"}
     with pytest.raises(spur4g.TransferError):
         spur4g.output_spur(env, 3)
+
+
+def test_window_lines_of_an_off_bin_carrier():
+    """Lines at -60 and -80 dBc beside a carrier 3 MHz off its bin in an 80 ns window."""
+    t = np.arange(0, 111e-9, 1e-12)
+    carrier = 4.003e9
+    out = (np.sin(2 * math.pi * carrier * t) + 1e-3 * np.sin(2 * math.pi * (carrier - 100e6) * t)
+           + 1e-4 * np.sin(2 * math.pi * (carrier + 200e6) * t))
+    lines = spur4g.window_lines(t, out, carrier, [100e6, 200e6], 30e-9, 110e-9)
+    assert lines[100e6][0] == pytest.approx(-60.0, abs=0.1)
+    assert lines[200e6][1] == pytest.approx(-80.0, abs=0.1)
+    assert lines[100e6][1] < -110 and lines[200e6][0] < -110
+
+
+def test_window_lines_refuse_a_window_outside_the_run():
+    t = np.arange(0, 50e-9, 1e-12)
+    with pytest.raises(spur4g.TransferError):
+        spur4g.window_lines(t, np.sin(2 * math.pi * 4e9 * t), 4e9, [100e6], 30e-9, 110e-9)
