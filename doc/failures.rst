@@ -875,30 +875,30 @@ Spur read before the loop settled
 Spur read from a zero-phase start
    The loop deck started with the phase error at zero and every filter node at the vtune for
    800 MHz, while the loop rests 40 to 77 ps early. In 300-cycle runs of that deck (tt, ss and
-   ff, sample 1, icp code 4, outside signoff) the approach put 1.2 to 1.9 mV too much on C1,
-   which was still 0.1 to 0.25 mV high at the end, so the ten cycles read belonged to a loop
+   ff, sample 1, icp code 4, outside signoff) the approach put 1.2 to 2.1 mV too much on C1,
+   which was still 0.05 to 0.25 mV high at the end, so the ten cycles read belonged to a loop
    that was still moving. The bench also ran icp code 1 at every corner, where the logic's
    table gives code 4 after reset. The deck now takes the code that the table gives the band
-   it runs, starts with the phase 60 ps early and holds C1 at the 800 MHz level through a bench
-   switch for the first 10 cycles. The switch takes the charge of the pump's own start-up, which
-   swings the phase 8 to 20 ps further out in the first two to five cycles. The loop then runs free
-   for 3 cycles before the 10 that are read. Over those 10 cycles the phase error moved by at
-   most 2.2 ps and C1 by at most 0.053 mV in the runs of the spur bench's results, and a
-   60-cycle run of the ff sample 2 deck rested within 1 ps of the read window, with the spur
-   within 0.6 dB of it. Starting at zero with C1 held only cut the charge on C1 to about
-   0.15 mV, because with a bandwidth near 2 MHz the phase still needs some 40 cycles to come
-   within 1 ps of rest.
+   it runs, starts with the phase 60 ps early and holds C1 at the 800 MHz level through a
+   bench switch for the first 10 cycles. The switch takes the charge of the pump's own
+   start-up, which swings the phase 8 to 20 ps further out in the first two to five cycles.
+   The loop then runs free for 3 cycles before the 10 that are read. Over those 10 cycles the
+   phase error moved by at most 2.2 ps and C1 by at most 0.053 mV in the runs of the spur
+   bench's results, and a 60-cycle run of the ff sample 2 deck rested within 1 ps of the read
+   window, with the spur within 0.6 dB of it. From a zero-phase start with C1 held, C1 still
+   took 0.15 mV after the release and the phase needed about 30 cycles to come within 1 ps of
+   rest (tt, outside signoff), because the loop's bandwidth is near 2 MHz.
 
 Phase jumps at the default charge tolerance
    The pump's net charge near rest is a few fC a cycle, below ngspice's default charge
-   tolerance of 10 fC. At that default the spur loop's phase error jumped by 2 ps in single
-   cycles and moved by 3 ps peak to peak over the read window (tt, sample 1). The loop deck runs
-   at 1 fC, where the window moves by 0.5 ps and the phase rests within 0.6 ps of a run at
+   tolerance of 10 fC. At that default the spur loop's phase error jumped by 1.8 ps in one
+   cycle and moved by 3.2 ps peak to peak over the read window (tt, sample 1). The loop deck
+   runs at 1 fC, where the window moves by 0.5 ps and the phase rests within 0.6 ps of a run at
    reltol 1e-4.
 
 Loop deck outside signoff rests elsewhere
-   The same loop deck rested at −64.5 ps when ngspice ran it without signoff's start-up file,
-   and at −72.6 ps with it (tt, sample 1, reltol 1e-4 in both). The file sets
-   ``ngbehavior=hsa``, and the two runs part in the first reference cycle. Decks of the benches
-   that are rerun by hand must be run with that file beside them, or their figures do not
-   compare with the bench's.
+   The same loop deck, at reltol 1e-4, ended its 23 cycles at −64.6 ps when ngspice ran it
+   without signoff's start-up file and at −72.5 ps with it (tt, sample 1). The file sets
+   ``ngbehavior=hsa``, and the two runs part in the first reference cycle. Decks that are rerun
+   by hand need that file beside them, as ``scripts/run_block.py`` writes it for the block
+   testbenches, or their figures do not compare with the bench's.

@@ -40,12 +40,12 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 | hrr6 | at least 20 dB | 39.3 | 37.5 | 40.4 | ilfm, worst of 8 samples |
 | out_swing | at least 400 mVppd | 606.6 | 429.7 | 587.8 | ilfm, worst of 8 samples |
 | no_free_run | at most 5 mV | 0.001 | 0.001 | 0.011 | ilfm, worst of 8 samples, worst of 8 codes |
-| ref_spur | at most −42 dBc | −81.0 | −85.3 | −81.4 | spur, worst of 8 samples |
+| ref_spur | at most −42 dBc | −76.7 | −80.0 | −77.1 | spur, worst of 8 samples at tt and of 2 at ss and ff (`signoff sim` runs of commits 3513574 and 2556b1b) |
 | peaking | at most 1.5 dB | 0.58 | 0.46 | 0.89 | model (linear loop, measured parameters) |
 | jitter_x5, estimate | at most 1.5 ps | 0.66 | 0.64 | 0.49 | model |
 | jitter_fallback, estimate | at most 1.5 ps | 0.66 | 0.64 | 0.49 | model |
 | lock_time | at most 30 µs | 12.7 | 16.0 | 12.7 | model (block models around the logic) |
-| spur_4g, estimate (reported) | | −110.9 dBc | −105.8 dBc | −116.6 dBc | model |
+| spur_4g (reported) | | −67.1 dBc | not rerun | not rerun | model, the spur bench's loop through the multiplier's measured transfer (`signoff sim` run of commit 7e4c401) |
 | model_agreement | at most 20 % | 14.1 | 7.6 | 20.4 (not met) | loop_x5, transistor run against the model's own step |
 | rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 9 | | | rtl (no corner) |
 | flow rows | | not built | | | |
@@ -405,27 +405,43 @@ every transient.
 - `spur` (`benches/spur.py`) measures the oscillator at the corner first, in one ngspice
   session: bands 0 and 15 at 0.85 V pick the band that reaches 800 MHz, two runs of that band
   at 0.7 and 1.0 V give the gain, and an AC run gives the vtune load at 100 MHz as a series R
-  and C. The transistor pfd, cp (code `ICP_CODE`, its width read from the pump's ports), lpf
-  and iref then run 20 reference cycles around that gain, and the 100 MHz component of vtune
-  over the last 10 cycles (10 MHz bins) gives the sideband 20·log10(Kvco·Vm/(2·fref)). The
-  reference source has breakpoints 100 and 200 ps ahead of each edge, so the solver crosses
-  every fb edge in steps of 44 to 51 ps, and the bench stops when a step across an fb edge in
-  the window is longer than 60 ps. The table gives runs of `signoff sim signoff/sopquint.toml
-  spur --corner C --samples 8 -j 1` on the schematic, one corner at a time on the shared
-  machine at a load of about 9, beside the 35-cycle bench in the CI run of commit 0f31851.
+  and C. The transistor pfd, cp, lpf and iref then run 23 reference cycles around that gain,
+  with the pump code that the logic's icp table gives that band (`icp_table.code`, code 4
+  after reset), its width read from the pump's ports. The loop starts near rest, with the
+  phase 60 ps early and C1 held at the vtune for 800 MHz through a bench switch for 10 cycles,
+  so the charge of the pump's own start-up goes into the switch and not into C1. After 3 free
+  cycles, the 100 MHz component of vtune over the last 10 cycles (10 MHz bins) gives the
+  sideband 20·log10(Kvco·Vm/(2·fref)). The bench prints how far the phase error (a straight
+  line through the 10 errors, `phase_drift_ps`) and C1 (`c1_drift_mv`) move over those
+  cycles, to show that the loop is at rest. The deck runs at a charge tolerance of 1 fC. The
+  reference source has breakpoints 100 and 200 ps ahead of each edge, and the bench stops when
+  a step across an fb edge in the window is longer than 60 ps. The table gives runs of
+  `signoff sim signoff/sopquint.toml spur --corner C` on the schematic, one corner at a time
+  on the shared machine at a load of 5 to 8.
 
-  | corner | worst `spur_dbc` of 8 samples | 35-cycle bench | ngspice CPU-s a sample |
-  |---|---|---|---|
-  | tt | −80.96 dBc | −79.8 dBc | 22 to 34 |
-  | ss | −85.27 dBc | −85.6 dBc | 21 to 27 |
-  | ff | −81.39 dBc | −81.0 dBc | 24 to 38 |
+  | corner | samples | worst `spur_dbc` | resting offset | phase drift | C1 drift | CPU-s a sample |
+  |---|---|---|---|---|---|---|
+  | tt | 8 | −76.66 dBc | −41.5 to −73.2 ps | −0.86 to 2.06 ps | −0.030 to 0.025 mV | 15 to 26 |
+  | ss | 2 | −79.98 dBc | −50.4 to −67.5 ps | −1.51 to −0.57 ps | 0.018 to 0.053 mV | 26 |
+  | ff | 2 | −77.07 dBc | −61.8 to −77.1 ps | −0.23 to 2.23 ps | −0.048 to 0.017 mV | 31 to 39 |
 
-  The worst tt sample (seed 1) reads −80.35 dBc over 35 cycles once its fb edges are
-  resolved (see the failure notes). At tt a sample now takes 1451 time points and about 6100
-  Newton iterations in the loop deck, against 3262 and 12400 before, and the oscillator runs
-  take about 11300 iterations as before, so we expect about 0.6 of the old CPU time. On
-  this machine the CPU time of the same sample varied by up to 1.5 times between runs at a
-  similar load, for the old bench (41 and 54 CPU-s) as for this one (28 to 42 CPU-s).
+  The tt run is of commit 3513574, the ss and ff runs of commit 2556b1b, with the same loop
+  deck. The spur stands 2 to 5 dB above the zero-phase bench of the CI run of commit 24c651e
+  (−81.0, −85.3 and −81.4 dBc), mostly because that bench ran icp code 1. A 60-cycle run of
+  the ff sample 2 deck rests within 1 ps of its read window, and its spur within 0.6 dB (see
+  the failure notes, spur read from a zero-phase start).
+
+  The model bench's `spur4g_dbc` runs this bench's oscillator and loop at its corner, in a
+  folder of its own, and adds the multiplier's phase transfer (`benches/spur4g.py`). That
+  deck drives oscbuf as the ilfm bench does, at 800 MHz with 0.005 rad of phase modulation
+  at 100 and 200 MHz, and compares the sidebands at clk_out over 10 ns after 6 ns with the
+  input's. An ideal ×5 gives 13.98 dB. At tt (trim code 3, no mismatch) the transfer is
+  11.67 dB at 100 MHz and 5.90 dB at 200 MHz, and the loop's −78.76 dBc becomes −67.09 dBc at
+  4 GHz, beside the −62 to −65 dBc at ±100 MHz of the x5 transistor loop runs (design review,
+  Review of the logic, model and corners). The pump-mismatch formula of the model
+  (`spur800_dbc`, −121.95 dBc at tt) leaves out the resting offset and charge injection and is
+  no longer carried to 4 GHz. The 4 GHz spur adds a spur bench sample (15 to 26 CPU-s at tt)
+  and the transfer deck (13 CPU-s at tt) to the model bench.
 
 | figure | bench | meaning |
 |---|---|---|
@@ -527,7 +543,7 @@ are estimates.
 | `jitter_fb_ps` | jitter_fallback, estimate | at most 1.5 ps | 0.68 ps | 0.66 ps | 0.49 ps |
 | `lock_us` | lock_time | at most 30 µs | 12.7 µs | 16.0 µs | 12.7 µs |
 | `lock_fb_us` | fallback lock time (reported) | | 11.7 µs | 11.7 µs | 11.7 µs |
-| `spur4g_dbc` | spur_4g, estimate (reported) |  | −110.9 dBc | −106.2 dBc | −116.6 dBc |
+| `spur4g_dbc` | spur_4g (reported) |  | −67.1 dBc (run of commit 7e4c401) | not rerun | not rerun |
 | `kvco_mhz_per_v` | Kvco at the preset band |  | 28.9 MHz/V | 26.4 MHz/V | 21.9 MHz/V |
 | `ilo_loop_gain_max` | largest ILO loop gain over the trim codes |  | 0.55 | 0.44 | 0.72 |
 
@@ -538,9 +554,9 @@ design review expected (finding L1). The bench takes Icp from the pump's DC curr
 detector and pump deliver about 1.3 times Icp a picosecond near zero skew at tt
 (`pump_gain_near_zero` in `signoff/pending`), so the loop near lock runs a little wider and with
 less margin than this table says. The pump's own noise sets most of the jitter. Both sources
-conduct during the reset overlap. The spur figure holds only the pump's mismatch during that
-overlap. Leakage and charge sharing are left out, so the spur bench's figure is the one that
-counts. The bench runs the model (`model/run_model.py`) from reset release in both modes at
+conduct during the reset overlap. The 800 MHz spur figure (`spur800_dbc`) holds only the pump's
+mismatch during that overlap, and the 4 GHz figure comes from the spur bench's loop (see the
+spur bench above). The bench runs the model (`model/run_model.py`) from reset release in both modes at
 97.5, 100 and 102.5 MHz and prints the worst time of each mode and of both. A model that does
 not lock leaves `lock_us` out, so that row fails while the others are still judged, and a
 runner that fails for any other reason fails the bench.
