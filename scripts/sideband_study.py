@@ -20,11 +20,13 @@ STOP = 110e-9
 WINDOW = (30e-9, 110e-9)
 # pump runs at a fixed skew near its resting offset, fb 60 ps ahead of the reference
 SKEW = 60e-12
-# Each case leaves out one aggressor: the detector's clock, then also the pump.
+# Each case leaves out one aggressor: the detector's clock, then also the pump. The last gives
+# the detector its own copy of the reference, so the pump's load on the clock net drops out.
 CASES = {
-    "detector_and_pump": {"clock": True, "pump": True},
-    "detector": {"clock": True, "pump": False},
-    "neither": {"clock": False, "pump": False},
+    "detector_and_pump": {"clock": True, "pump": True, "own_clock": False},
+    "detector": {"clock": True, "pump": False, "own_clock": False},
+    "neither": {"clock": False, "pump": False, "own_clock": False},
+    "pump_on_own_clock": {"clock": True, "pump": True, "own_clock": True},
 }
 PRESET = {"band": 7, "trim": 3, "icp": 4}
 
@@ -45,7 +47,7 @@ def deck(corner, vdd, vtune, case, folder):
         codes += [level(f"icp{bit}", (PRESET["icp"] >> bit) & 1, vdd) for bit in range(3)] + [level("hold", 0, vdd)]
         pump = f"""
 * pump at a fixed skew into its own filter, vtune of the oscillator held apart
-xpfd clk fbp up upb dn dnb lock_wide vdd 0 pfd
+xpfd {'ref' if case['own_clock'] else 'clk'} fbp up upb dn dnb lock_wide vdd 0 pfd
 xcp up upb dn dnb icp icp0 icp1 icp2 vctrl vdd 0 cp
 xlpf vctrl vtune_lpf hold vdd 0 lpf
 cvar vtune_lpf 0 1.5p
@@ -56,6 +58,7 @@ cw_dn dn 0 3f
 cw_dnb dnb 0 3f
 vfbp fbp_src 0 pulse(0 {vdd} {5e-9 - SKEW:.4e} 100p 100p 4.9n 10n)
 rfbp fbp_src fbp 50
+{f"vref ref_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n){chr(10)}rref ref_src ref 50" if case['own_clock'] else ''}
 .ic v(vctrl)={vtune} v(vtune_lpf)={vtune} v(xlpf.nc1)={vtune} v(xpfd.yu)=0 v(xpfd.yd)=0 v(xpfd.slave)={vdd}"""
     body = f"""* sideband study, {corner}
 .include {os.path.join(ROOT, 'build/hdr', corner + '.spice')}
@@ -116,16 +119,18 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.8)
     # vtune for 800 MHz on band 7 at tt, from the spur bench's oscillator fit
     parser.add_argument("--vtune", type=float, default=0.9378)
+    parser.add_argument("--cases", nargs="*", default=list(CASES), choices=list(CASES))
     args = parser.parse_args()
     if not os.path.exists(os.path.join(ROOT, "build/hdr", args.corner + ".spice")):
         sys.exit("error: run make netlist headers first")
     started = time.time()
-    for index, (name, case) in enumerate(CASES.items()):
+    for index, name in enumerate(args.cases):
+        case = CASES[name]
         folder = os.path.join(ROOT, "build/sideband", args.corner, name)
         os.makedirs(folder, exist_ok=True)
         path = deck(args.corner, args.vdd, args.vtune, case, folder)
-        left = "" if index == 0 else f", about {(time.time() - started) / index * (len(CASES) - index):.0f} s left"
-        print(f"run {index + 1} of {len(CASES)}: {name}{left}", flush=True)
+        left = "" if index == 0 else f", about {(time.time() - started) / index * (len(args.cases) - index):.0f} s left"
+        print(f"run {index + 1} of {len(args.cases)}: {name}{left}", flush=True)
         env = run_block.start_file(os.path.join(folder, "init"))
         with open(os.path.join(folder, "ngspice.log"), "w") as log:
             result = subprocess.run(["ngspice", "-b", path], stdout=log, stderr=subprocess.STDOUT, env=env,

@@ -427,9 +427,10 @@ every transient.
 
   The tt run is of commit 3513574, the ss and ff runs of commit 2556b1b, with the same loop
   deck. The spur stands 2 to 5 dB above the zero-phase bench of the CI run of commit 24c651e
-  (−81.0, −85.3 and −81.4 dBc), mostly because that bench ran icp code 1. A 60-cycle run of
-  the ff sample 2 deck rests within 1 ps of its read window, and its spur within 0.6 dB (see
-  the failure notes, spur read from a zero-phase start).
+  (−81.0, −85.3 and −81.4 dBc), which ran icp code 1, a smaller pump current, and read a loop
+  that had not come to rest. A 60-cycle run of the ff sample 2 deck rests within 1 ps of its
+  read window, and its spur within 0.6 dB (see the failure notes, spur read from a zero-phase
+  start).
 
   The model bench's `spur4g_dbc` runs this bench's oscillator and loop at its corner, in a
   folder of its own, and adds the multiplier's phase transfer (`benches/spur4g.py`). That
