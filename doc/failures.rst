@@ -902,3 +902,32 @@ Loop deck outside signoff rests elsewhere
    ``ngbehavior=hsa``, and the two runs part in the first reference cycle. Decks that are rerun
    by hand need that file beside them, as ``scripts/run_block.py`` writes it for the block
    testbenches, or their figures do not compare with the bench's.
+
+200 MHz line at clk_out (open)
+   The x5 loop runs carry ±200 MHz sidebands at clk_out about as high as the ±100 MHz ones.
+   The pump's ripple does not explain them. In the spur bench the 200 MHz sideband at 800 MHz
+   stands 8.8 to 8.9 dB below the 100 MHz one in all eight tt samples (−85.5 against
+   −76.7 dBc in sample 1), and the multiplier passes 200 MHz 6 dB less than 100 MHz (5.90
+   against 11.67 dB at tt), so the ripple gives about −80 dBc at ±200 MHz.
+   ``scripts/sideband_study.py`` holds vtune at the 800 MHz level and runs the oscillator,
+   divider, multiplier, detector and output buffer with one aggressor left out at a time (tt,
+   no mismatch, clk_out read over 80 ns through a Blackman-Harris window, runs of commits
+   3513574 and 10726fd):
+
+   =========================================================  ================  ================
+   case                                                       ±100 MHz (dBc)    ±200 MHz (dBc)
+   =========================================================  ================  ================
+   detector clocked, pump at a 60 ps skew                     −105.3, −107.4    −76.9, −76.0
+   detector clocked                                           −105.4, −107.7    −83.6, −82.1
+   neither                                                    −146.8, −137.1    −147.5, −146.1
+   detector clocked, pump with the pfd on its own reference   −105.3, −107.5    −76.9, −76.0
+   =========================================================  ================  ================
+
+   The divider adds nothing that can be measured. The detector's comparator, clocked on
+   ref_clk, kicks the ILO tank on both clock edges and makes the 200 MHz line. The pump
+   running beside it raises that line by 6 to 7 dB through the iref they share, and its load on
+   the clock net plays no part. With the ripple this gives −72 to −75 dBc at ±200 MHz, still
+   7 to 16 dB below the loop runs, so part of the line comes from something these decks leave
+   out (the logic, the window comparator or the closed loop's own vtune). The fix lies in the
+   detector and the logic, for example clocking the detector only during the trim search, and
+   is not drawn.

@@ -45,7 +45,7 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 | jitter_x5, estimate | at most 1.5 ps | 0.66 | 0.64 | 0.49 | model |
 | jitter_fallback, estimate | at most 1.5 ps | 0.66 | 0.64 | 0.49 | model |
 | lock_time | at most 30 µs | 12.7 | 16.0 | 12.7 | model (block models around the logic) |
-| spur_4g (reported) | | −67.1 dBc | not rerun | not rerun | model, the spur bench's loop through the multiplier's measured transfer (`signoff sim` run of commit 7e4c401) |
+| spur_4g (reported) | | −67.1 dBc | −68.8 dBc | −64.3 dBc | model, the spur bench's loop through the multiplier's measured transfer (`signoff sim` runs of commits 7e4c401 at tt and 10726fd at ss and ff) |
 | model_agreement | at most 20 % | 14.1 | 7.6 | 20.4 (not met) | loop_x5, transistor run against the model's own step |
 | rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 9 | | | rtl (no corner) |
 | flow rows | | not built | | | |
@@ -436,13 +436,23 @@ every transient.
   folder of its own, and adds the multiplier's phase transfer (`benches/spur4g.py`). That
   deck drives oscbuf as the ilfm bench does, at 800 MHz with 0.005 rad of phase modulation
   at 100 and 200 MHz, and compares the sidebands at clk_out over 10 ns after 6 ns with the
-  input's. An ideal ×5 gives 13.98 dB. At tt (trim code 3, no mismatch) the transfer is
-  11.67 dB at 100 MHz and 5.90 dB at 200 MHz, and the loop's −78.76 dBc becomes −67.09 dBc at
-  4 GHz, beside the −62 to −65 dBc at ±100 MHz of the x5 transistor loop runs (design review,
-  Review of the logic, model and corners). The pump-mismatch formula of the model
-  (`spur800_dbc`, −121.95 dBc at tt) leaves out the resting offset and charge injection and is
-  no longer carried to 4 GHz. The 4 GHz spur adds a spur bench sample (15 to 26 CPU-s at tt)
-  and the transfer deck (13 CPU-s at tt) to the model bench.
+  input's. An ideal ×5 gives 13.98 dB. The model bench runs it at its corner without
+  mismatch, at the trim code it picks (`signoff sim` runs of commits 7e4c401 at tt and 10726fd
+  at ss and ff):
+
+  | corner | loop spur at 800 MHz | transfer at 100 MHz | transfer at 200 MHz | `spur4g_dbc` | CPU-s |
+  |---|---|---|---|---|---|
+  | tt | −78.76 dBc | 11.67 dB | 5.90 dB | −67.09 dBc | not printed |
+  | ss | −82.43 dBc | 13.64 dB | 8.36 dB | −68.79 dBc | 34 |
+  | ff | −77.86 dBc | 13.58 dB | 11.14 dB | −64.27 dBc | 41 |
+
+  These stand beside the −62 to −65 dBc at ±100 MHz of the x5 transistor loop runs (design
+  review, Review of the logic, model and corners). The pump-mismatch formula of the model
+  (`spur800_dbc`, −117.8 to −124.8 dBc) leaves out the resting offset and charge injection and
+  is no longer carried to 4 GHz. The ±200 MHz line at clk_out comes mostly from the peak
+  detector's clock and not from the pump's ripple. `python3 scripts/sideband_study.py` (about
+  20 CPU-minutes at tt) shows it with vtune held, and the failure notes (200 MHz line at
+  clk_out) give its figures.
 
 | figure | bench | meaning |
 |---|---|---|
@@ -544,7 +554,7 @@ are estimates.
 | `jitter_fb_ps` | jitter_fallback, estimate | at most 1.5 ps | 0.68 ps | 0.66 ps | 0.49 ps |
 | `lock_us` | lock_time | at most 30 µs | 12.7 µs | 16.0 µs | 12.7 µs |
 | `lock_fb_us` | fallback lock time (reported) | | 11.7 µs | 11.7 µs | 11.7 µs |
-| `spur4g_dbc` | spur_4g (reported) |  | −67.1 dBc (run of commit 7e4c401) | not rerun | not rerun |
+| `spur4g_dbc` | spur_4g (reported) |  | −67.1 dBc, run of 7e4c401 | −68.8 dBc, run of 10726fd | −64.3 dBc, run of 10726fd |
 | `kvco_mhz_per_v` | Kvco at the preset band |  | 28.9 MHz/V | 26.4 MHz/V | 21.9 MHz/V |
 | `ilo_loop_gain_max` | largest ILO loop gain over the trim codes |  | 0.55 | 0.44 | 0.72 |
 
