@@ -451,7 +451,7 @@ every transient.
   (`spur800_dbc`, −117.8 to −124.8 dBc) leaves out the resting offset and charge injection and
   is no longer carried to 4 GHz. The ±200 MHz line at clk_out comes mostly from the peak
   detector's clock and not from the pump's ripple. `python3 scripts/sideband_study.py` (about
-  20 CPU-minutes at tt) shows it with vtune held, and the failure notes (200 MHz line at
+  16 CPU-minutes at tt) shows it with vtune held, and the failure notes (200 MHz line at
   clk_out) give its figures.
 
 | figure | bench | meaning |
