@@ -29,7 +29,7 @@ GRID = np.logspace(3, 9, 2401)
 MULTIPLY = 5
 
 NOISE = ("ref_floor_dbc", "ref_10k_dbc", "cp_white_a2hz", "cp_corner_hz", "cp_on_s",
-         "div_sphi", "oscbuf_sphi", "fpg_sphi", "ilo_sphi", "outbuf_x5_sphi", "outbuf_fb_sphi",
+         "div_sphi", "oscbuf_sphi", "ilo_sphi", "outbuf_x5_sphi", "outbuf_fb_sphi",
          "vco_sphi_1mhz", "vco_corner_hz", "vdd_noise_v2hz", "pushing_hz_v", "temp_c")
 PARAMS = loop.FILTER + ("fref_hz", "ilo_q", "ilo_eta")
 
@@ -54,13 +54,23 @@ def corner_frequency(resonance_hz, q, eta):
     return resonance_hz / (2 * q) * eta / (1 + eta)
 
 
-def multiplier_output(freq, s_inj, s_fpg, s_ilo, corner_hz):
-    """Output terms of the multiplier: injected, pre-generator and ILO, each with its transfer."""
+def free_running(freq, s_tank, corner_hz):
+    """Free-running phase spectrum that gives a tank's flat added level once locked."""
+    return np.asarray(s_tank, dtype=float) * (corner_hz / np.asarray(freq, dtype=float)) ** 2
+
+
+def multiplier_output(freq, s_inj, s_tank, corner_hz):
+    """Output terms of the multiplier: injected and ILO, each with its transfer.
+
+    The tank's .noise level is taken with the ILO below unity gain, so it holds
+    the pre-generator's devices too and is what a locked ILO adds inside the
+    corner. The high-pass belongs to a free-running spectrum, so we feed it the
+    free-running equivalent and the level passes whole below the corner.
+    """
     ratio = (np.asarray(freq, dtype=float) / corner_hz) ** 2
     return {
         "injected": MULTIPLY ** 2 * np.asarray(s_inj) / (1 + ratio),
-        "pre-generator": np.asarray(s_fpg) / (1 + ratio),
-        "ILO": np.asarray(s_ilo) * ratio / (1 + ratio),
+        "ILO": free_running(freq, s_tank, corner_hz) * ratio / (1 + ratio),
     }
 
 
@@ -88,6 +98,8 @@ def oscillator_sources(freq, params, noise, icp, kvco):
     """Each source's phase spectrum at the 800 MHz oscillator, closed loop."""
     net = {name: params[name] for name in loop.FILTER}
     fref = params["fref_hz"]
+    if not fref > 0:
+        raise BudgetError(f"fref_hz must be positive, got {fref}")
     ndiv = loop.NDIV
     freq = np.asarray(freq, dtype=float)
     gain = loop.open_loop(freq, net, icp, kvco, 0.5 / fref)
@@ -95,6 +107,8 @@ def oscillator_sources(freq, params, noise, icp, kvco):
     high = np.abs(1 / (1 + gain)) ** 2
     duty = noise["cp_on_s"] * fref
     kelvin = noise["temp_c"] + 273.15
+    if not kelvin > 0:
+        raise BudgetError(f"temp_c {noise['temp_c']} is below absolute zero")
 
     pump = (noise["cp_white_a2hz"] * duty + noise["cp_white_a2hz"] * noise["cp_corner_hz"] / freq * duty ** 2)
     resistor = np.zeros_like(freq)
@@ -119,9 +133,8 @@ def budget(params, noise, icp, kvco, trim_hz, freq=GRID):
     osc = oscillator_sources(freq, params, noise, icp, kvco)
     at_osc = sum(osc.values())
     corner = corner_frequency(trim_hz, params["ilo_q"], params["ilo_eta"])
-    ilfm = multiplier_output(freq, 1.0, MULTIPLY ** 2 * noise["fpg_sphi"], noise["ilo_sphi"], corner)
+    ilfm = multiplier_output(freq, 1.0, noise["ilo_sphi"], corner)
     x5 = {name: spectrum * ilfm["injected"] for name, spectrum in osc.items()}
-    x5["pre-generator"] = ilfm["pre-generator"]
     x5["ILO"] = ilfm["ILO"]
     x5["outbuf"] = np.full_like(freq, noise["outbuf_x5_sphi"])
     fallback = dict(osc, outbuf=np.full_like(freq, noise["outbuf_fb_sphi"]))
@@ -154,7 +167,7 @@ def plot(result, folder, tag, title):
     import matplotlib.pyplot as plt
 
     colours = dict(zip(["reference", "divider", "pump", "filter", "oscillator", "supply", "oscbuf",
-                        "pre-generator", "ILO", "outbuf"], plt.cm.tab10.colors))
+                        "ILO", "outbuf"], plt.cm.tab10.colors))
     paths = []
     for mode, carrier, name, key in (("x5", "4 GHz", "4g", "jitter_x5"), ("fallback", "800 MHz", "800m", "jitter_fb")):
         figure, axis = plt.subplots(figsize=(6, 4))
