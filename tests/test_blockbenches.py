@@ -203,7 +203,7 @@ def test_idle_plan_stops_on_whole_input_cycles():
         assert step["start"] * step["fin"] == pytest.approx(round(step["start"] * step["fin"]), abs=1e-6)
         assert (step["stop"] - step["start"]) * step["fin"] == pytest.approx(
             round((step["stop"] - step["start"]) * step["fin"]), abs=1e-6)
-        assert step["measure"] == pytest.approx(step["stop"] + 20e-9)
+        assert step["measure"] == pytest.approx(step["stop"] + 20e-9, rel=1e-6, abs=0)
     assert all(later["start"] > earlier["measure"] + ilfm.IDLE_SPAN for earlier, later in zip(plan, plan[1:]))
     assert stop > plan[-1]["measure"] + ilfm.IDLE_SPAN
 
@@ -217,7 +217,7 @@ def test_series_load_of_a_known_network(tmp_path):
     path.write_text(f"frequency yr yi\n1.0e8 {y.real:.9e} {y.imag:.9e}\n")
     resistance, capacitance = spur.series_load(str(path))
     assert resistance == pytest.approx(r, rel=1e-6)
-    assert capacitance == pytest.approx(c, rel=1e-6)
+    assert capacitance == pytest.approx(c, rel=1e-6, abs=0)
 
 
 def test_series_load_refuses_an_inductive_reading(tmp_path):
@@ -272,8 +272,8 @@ def test_edge_steps_find_the_coarse_edge_in_either_place(first, second):
     t, v = stepped_edges(first, second)
     steps = spur.edge_steps(t, v, 0.18, 1.62)
     assert steps.size == 2
-    assert steps == pytest.approx([first, second], rel=1e-6)
-    assert steps.max() == pytest.approx(150e-12, rel=1e-6)
+    assert steps == pytest.approx([first, second], rel=1e-6, abs=0)
+    assert steps.max() == pytest.approx(150e-12, rel=1e-6, abs=0)
 
 
 def test_edge_steps_refuse_unequal_vectors():

@@ -33,9 +33,9 @@ def uneven_time(stop, count, seed=1):
 def test_tuning_known_range_overlap_and_gain():
     figures = blockmeas.tuning_figures(bands([9e6] * 15))
     assert figures["overlap_min_pct"] == pytest.approx(50.0, abs=1e-6)
-    assert figures["fout_max"] == pytest.approx(5 * (880e6 + 9e6))
-    assert figures["fout_min"] == pytest.approx(5 * (880e6 - 15 * 9e6 - 9e6))
-    assert all(gain == pytest.approx(20e6) for gain in figures["gains"].values())
+    assert figures["fout_max"] == pytest.approx(5 * (880e6 + 9e6), rel=1e-6, abs=0)
+    assert figures["fout_min"] == pytest.approx(5 * (880e6 - 15 * 9e6 - 9e6), rel=1e-6, abs=0)
+    assert all(gain == pytest.approx(20e6, rel=1e-6, abs=0) for gain in figures["gains"].values())
 
 
 @pytest.mark.parametrize("where", [0, 14])
@@ -55,7 +55,7 @@ def test_tuning_gap_is_negative_overlap():
 def test_tuning_falling_gain_keeps_its_sign():
     curves = bands([9e6] * 3, kvco=-20e6)
     figures = blockmeas.tuning_figures(curves)
-    assert figures["gains"][0] == pytest.approx(-20e6)
+    assert figures["gains"][0] == pytest.approx(-20e6, rel=1e-6, abs=0)
     assert figures["overlap_min_pct"] == pytest.approx(50.0, abs=1e-6)
 
 
@@ -79,7 +79,7 @@ def test_tuning_refuses_bad_tables(damage):
 def test_frequency_of_a_known_sine():
     t = uneven_time(30e-9, 20000)
     f = blockmeas.frequency(t, np.sin(2 * np.pi * 790.25e6 * t), 10e-9, 30e-9)
-    assert f == pytest.approx(790.25e6, rel=1e-5)
+    assert f == pytest.approx(790.25e6, rel=1e-5, abs=0)
 
 
 def test_frequency_needs_edges():
@@ -200,8 +200,8 @@ def test_period_spread_of_a_repeating_pattern():
     for rise in rises:
         wave[(t >= rise) & (t < rise + 100e-12)] = 1.0
     spread, mean = blockmeas.period_spread(t, wave, 1e-9, rises[-1])
-    assert spread == pytest.approx(20e-12, abs=0.5e-12)
-    assert mean == pytest.approx(250e-12, abs=1e-12)
+    assert spread * 1e12 == pytest.approx(20, abs=0.5)
+    assert mean * 1e12 == pytest.approx(250, abs=1)
 
 
 def test_period_spread_reads_rising_edges_only():

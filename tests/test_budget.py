@@ -47,14 +47,14 @@ def test_multiplier_corner_is_half_power():
 
 
 def test_corner_frequency_known_answer():
-    assert budget.corner_frequency(4e9, 10, 1.0) == pytest.approx(100e6, abs=0)
-    assert budget.corner_frequency(4e9, 10, 3.0) == pytest.approx(150e6, abs=0)
+    assert budget.corner_frequency(4e9, 10, 1.0) == pytest.approx(100e6, rel=1e-6, abs=0)
+    assert budget.corner_frequency(4e9, 10, 3.0) == pytest.approx(150e6, rel=1e-6, abs=0)
     with pytest.raises(budget.BudgetError):
         budget.corner_frequency(4e9, 0, 1.0)
 
 
 def test_level_conversion():
-    assert budget.dbc_to_sphi(-100) == pytest.approx(2e-10)
+    assert budget.dbc_to_sphi(-100) == pytest.approx(2e-10, rel=1e-9, abs=0)
     assert budget.sphi_to_dbc(2e-10) == pytest.approx(-100)
 
 
@@ -103,7 +103,7 @@ def test_loop_suppresses_oscillator_in_band_and_passes_it_outside():
     sources = budget.oscillator_sources(f, params, noise, 720e-6, 20e6)
     free = noise["vco_sphi_1mhz"] * (1e6 / f) ** 2 * (1 + noise["vco_corner_hz"] / f)
     assert sources["oscillator"][0] < free[0] / 100
-    assert sources["oscillator"][1] == pytest.approx(free[1], rel=0.05)
+    assert sources["oscillator"][1] == pytest.approx(free[1], rel=0.05, abs=0)
 
 
 def test_budget_modes_and_carriers():

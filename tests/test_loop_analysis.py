@@ -147,19 +147,19 @@ def test_reference_step_is_late():
     edges = loop.reference_edges(10e-9, 10, 5, 500e-12, lead=[1e-9])
     periods = np.diff(edges[1:])
     assert edges[0] == 1e-9
-    assert np.allclose(periods[:9], 10e-9)
-    assert periods[9] == pytest.approx(10.5e-9)
-    assert np.allclose(periods[10:], 10e-9)
+    assert np.allclose(periods[:9], 10e-9, rtol=1e-9, atol=0)
+    assert periods[9] == pytest.approx(10.5e-9, rel=1e-6, abs=0)
+    assert np.allclose(periods[10:], 10e-9, rtol=1e-9, atol=0)
 
 
 def test_start_edges_known():
     edges, release, counted = loop.start_edges([7.2e-9, 17.2e-9, 27.2e-9, 37.2e-9])
-    assert edges[0] == pytest.approx(7.2e-9)
-    assert edges[release] == pytest.approx(27.2e-9)
+    assert edges[0] == pytest.approx(7.2e-9, rel=1e-6, abs=0)
+    assert edges[release] == pytest.approx(27.2e-9, rel=1e-6, abs=0)
     assert counted == release + loop.PREAMBLE
     assert len(edges) == counted + loop.CYCLES_BEFORE + loop.CYCLES_AFTER + 1
     assert edges[counted + loop.CYCLES_BEFORE] - edges[counted + loop.CYCLES_BEFORE - 1] == pytest.approx(
-        loop.PERIOD + loop.STEP)
+        loop.PERIOD + loop.STEP, rel=1e-6, abs=0)
 
 
 def test_reference_pwl_refuses_close_edges():
@@ -177,7 +177,7 @@ def test_held_edges_period_from_the_last_two_cycles(tmp_path):
     np.savetxt(path, np.column_stack([t, edge_wave(t, fb, high=0.2e-9)]), header="time v(fb)", comments=" ")
     kept, period = loop.held_edges({"vdd": VDD}, str(path))
     assert len(kept) == 5
-    assert period == pytest.approx(10.015e-9, abs=2e-12)
+    assert period * 1e12 == pytest.approx(10015, abs=2)
 
 
 def test_next_level_uses_the_fitted_gain_first():
@@ -188,7 +188,7 @@ def test_next_level_uses_the_fitted_gain_first():
 
 def test_next_level_uses_the_secant_of_two_runs():
     level, gain = loop.next_level([(0.80, 799.5e6), (0.82, 800.1e6)], 25e6)
-    assert gain == pytest.approx(30e6)
+    assert gain == pytest.approx(30e6, rel=1e-6, abs=0)
     assert level == pytest.approx(0.82 - 0.1e6 / 30e6)
 
 

@@ -42,7 +42,7 @@ def test_transimpedance_matches_hand_formula():
 def test_known_second_order_loop():
     net, icp = ideal_net(60.0)
     result = loop.loop_figures(net, icp, KVCO, delay=0.0)
-    assert result["fc_hz"] == pytest.approx(FC, rel=0.005)
+    assert result["fc_hz"] == pytest.approx(FC, rel=0.005, abs=0)
     assert result["pm_deg"] == pytest.approx(60.0, abs=0.2)
 
     # closed loop of the same loop, written out and sampled finely
@@ -70,7 +70,7 @@ def test_bandwidth_and_margin_follow_gain(kvco):
     k = icp * kvco / loop.NDIV
     w2 = ((k * R1) ** 2 + math.sqrt((k * R1) ** 4 + 4 * (k * R1 * wz) ** 2)) / 2
     wc = math.sqrt(w2)
-    assert result["fc_hz"] == pytest.approx(wc / (2 * np.pi), rel=0.005)
+    assert result["fc_hz"] == pytest.approx(wc / (2 * np.pi), rel=0.005, abs=0)
     assert result["pm_deg"] == pytest.approx(math.degrees(math.atan(wc / wz)), abs=0.2)
 
 

@@ -29,7 +29,7 @@ def transistor_after(decay=4.0, cycles_after=40):
 def test_read_step_csv_known(tmp_path):
     cycles, errors = loopmeas.read_step_csv(write_csv(tmp_path / "m.csv", response()))
     assert cycles[0] == -10 and cycles[-1] == 39
-    assert errors[10] == pytest.approx(-530e-12)
+    assert errors[10] * 1e12 == pytest.approx(-530)
 
 
 def test_step_error_of_matching_responses_is_zero(tmp_path):

@@ -51,9 +51,9 @@ def test_phase_error_sign_and_size():
     ref = 5e-9 + PERIOD * np.arange(20)
     fb = ref + 37e-12
     errors = loopmeas.phase_errors(ref, fb, PERIOD)
-    assert np.allclose(errors, 37e-12)
+    assert np.allclose(errors, 37e-12, rtol=1e-6, atol=0)
     errors = loopmeas.phase_errors(fb, ref, PERIOD)
-    assert np.allclose(errors, -37e-12)
+    assert np.allclose(errors, -37e-12, rtol=1e-6, atol=0)
 
 
 def test_missing_or_extra_fb_edge_marks_count():
@@ -119,7 +119,7 @@ def test_count_and_swing_of_output():
 
 def test_frequency_and_mean():
     t = np.linspace(0, 50e-9, 500001)
-    assert loopmeas.frequency(t, np.sin(2 * np.pi * 812e6 * t), 5e-9, 50e-9) == pytest.approx(812e6, rel=1e-5)
+    assert loopmeas.frequency(t, np.sin(2 * np.pi * 812e6 * t), 5e-9, 50e-9) == pytest.approx(812e6, rel=1e-5, abs=0)
     assert loopmeas.mean_over(t, 2 + np.sin(2 * np.pi * 1e9 * t), 0, 50e-9) == pytest.approx(2.0, rel=1e-4)
 
 
@@ -234,13 +234,13 @@ def test_offset_is_the_mean_of_exactly_the_cycles_before_the_step():
 @pytest.mark.parametrize("points", [[(0.7, 790e6), (1.0, 805e6)], [(1.0, 805e6), (0.7, 790e6)]])
 def test_line_through_known_answer_in_both_orders(points):
     slope, x = loopmeas.line_through(points, 800e6)
-    assert slope == pytest.approx(50e6)
+    assert slope == pytest.approx(50e6, rel=1e-6, abs=0)
     assert x == pytest.approx(0.9)
 
 
 def test_line_through_falling_line():
     slope, x = loopmeas.line_through([(0.7, 810e6), (1.0, 795e6)], 800e6)
-    assert slope == pytest.approx(-50e6)
+    assert slope == pytest.approx(-50e6, rel=1e-6, abs=0)
     assert x == pytest.approx(0.9)
 
 
@@ -255,7 +255,7 @@ def test_line_through_refuses_bad_points(points):
 def test_match_edges_known():
     planned = 5e-9 + PERIOD * np.arange(6)
     found = planned + 3e-12
-    assert np.allclose(loopmeas.match_edges(found, planned, PERIOD / 4), found)
+    assert np.allclose(loopmeas.match_edges(found, planned, PERIOD / 4), found, rtol=1e-12, atol=0)
 
 
 @pytest.mark.parametrize("change", ["lost first", "lost last", "extra", "late"])
@@ -276,10 +276,10 @@ def test_match_edges_refuses_a_lost_or_extra_edge(change):
 
 def test_pre_step_spread_and_drift():
     spread, drift = loopmeas.pre_step([1e-12, 4e-12, -2e-12, 0], [0.80, 0.801, 0.799, 0.803])
-    assert spread == pytest.approx(6e-12)
+    assert spread * 1e12 == pytest.approx(6)
     assert drift == pytest.approx(0.003)
     spread, drift = loopmeas.pre_step([-2e-12, 0, 1e-12, 4e-12], [0.803, 0.80, 0.80, 0.80])
-    assert spread == pytest.approx(6e-12)
+    assert spread * 1e12 == pytest.approx(6)
     assert drift == pytest.approx(-0.003)
     with pytest.raises(loopmeas.MeasureError):
         loopmeas.pre_step([1e-12], [0.8])
@@ -308,15 +308,15 @@ def tune_run(c_direct, c_branch, tau, step=0.03, source=2e3):
 def test_tune_load_without_branch():
     t, charge, v, _ = tune_run(1.7e-12, 0.0, 1e-9)
     load = loopmeas.tune_load(t, charge, v, 0.0, 2.5e-9)
-    assert load["c_direct"] == pytest.approx(1.7e-12, rel=0.01)
+    assert load["c_direct"] == pytest.approx(1.7e-12, rel=0.01, abs=0)
     assert load["c_branch"] is None
 
 
 def test_tune_load_with_branch():
     t, charge, v, _ = tune_run(1.2e-12, 2.0e-12, 14e-9)
     load = loopmeas.tune_load(t, charge, v, 14e-9, 2.5e-9)
-    assert load["c_direct"] == pytest.approx(1.2e-12, rel=0.05)
-    assert load["c_branch"] == pytest.approx(2.0e-12, rel=0.05)
+    assert load["c_direct"] == pytest.approx(1.2e-12, rel=0.05, abs=0)
+    assert load["c_branch"] == pytest.approx(2.0e-12, rel=0.05, abs=0)
 
 
 def test_tune_load_refuses_a_still_node():
@@ -329,15 +329,15 @@ def test_tune_lag_known_answer():
     t, _, v, x = tune_run(1.2e-12, 2.0e-12, 14e-9)
     frequency = 796e6 + 20e6 * x
     lag, gain = loopmeas.tune_lag(t, frequency, v, resolution=2.5e-9)
-    assert lag == pytest.approx(14e-9, rel=0.05)
-    assert gain == pytest.approx(20e6, rel=0.02)
+    assert lag == pytest.approx(14e-9, rel=0.05, abs=0)
+    assert gain == pytest.approx(20e6, rel=0.02, abs=0)
 
 
 def test_tune_lag_none_when_frequency_follows_at_once():
     t, _, v, _ = tune_run(1.7e-12, 0.0, 1e-9)
     lag, gain = loopmeas.tune_lag(t, 796e6 - 20e6 * v, v, resolution=2.5e-9)
     assert lag == 0.0
-    assert gain == pytest.approx(-20e6, rel=0.01)
+    assert gain == pytest.approx(-20e6, rel=0.01, abs=0)
 
 
 # divider delay
@@ -347,7 +347,7 @@ def test_chain_delay_known_answer():
     first = tank[1::2] + 50e-12
     second = first[::2] + 700e-12
     out = second[::4][1:] + 250e-12
-    assert loopmeas.chain_delay(out, [second, first, tank]) == pytest.approx(1000e-12)
+    assert loopmeas.chain_delay(out, [second, first, tank]) == pytest.approx(1000e-12, rel=1e-6, abs=0)
 
 
 def test_chain_delay_needs_every_stage():
@@ -367,8 +367,8 @@ def test_pulse_widths_known():
     pulse = ((t > 2e-9) & (t < 2.3e-9)) | ((t > 6e-9) & (t < 6.05e-9))
     widths = loopmeas.pulse_widths(t, np.where(pulse, 1.8, 0.0), 0.9)
     assert [round(start * 1e9, 2) for start, _ in widths] == [2.0, 6.0]
-    assert widths[0][1] == pytest.approx(0.3e-9, abs=2e-12)
-    assert widths[1][1] == pytest.approx(0.05e-9, abs=2e-12)
+    assert widths[0][1] * 1e12 == pytest.approx(300, abs=2)
+    assert widths[1][1] * 1e12 == pytest.approx(50, abs=2)
 
 
 def test_pulse_widths_open_pulse_is_dropped():

@@ -65,7 +65,7 @@ def test_filter_elements_known_answer():
     high_s = admittance(100e6, *values, True)
     found = bench.filter_elements(low_s.real, low_s.imag, low_o.imag, high_s.real, high_s.imag)
     for name, value in zip(("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f"), values):
-        assert found[name] == pytest.approx(value, rel=0.02), name
+        assert found[name] == pytest.approx(value, rel=0.02, abs=0), name
 
 
 def test_filter_elements_refuse_wrong_sign():
@@ -80,7 +80,7 @@ def lorentz(f, f0, q, peak):
 def test_peak_and_q_known_answer():
     f = np.linspace(3e9, 5e9, 2001)
     found = bench.peak_and_q(f, lorentz(f, 4.1e9, 12.0, 300.0))
-    assert found["f"] == pytest.approx(4.1e9, rel=1e-3)
+    assert found["f"] == pytest.approx(4.1e9, rel=1e-3, abs=0)
     assert found["q"] == pytest.approx(12.0, rel=0.02)
     assert found["peak"] == pytest.approx(300.0, rel=1e-3)
 
@@ -115,7 +115,7 @@ def test_ilo_above_unity_fails():
 
 def test_lock_window_midpoint():
     widths = [0.6e-9, 0.8e-9, 1.0e-9, 1.2e-9, 1.4e-9]
-    assert bench.lock_window(widths, [False, False, True, True, True]) == pytest.approx(0.9e-9)
+    assert bench.lock_window(widths, [False, False, True, True, True]) == pytest.approx(0.9e-9, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("flags", [[False] * 5, [True] * 5, [False, True, False, True, True]])
@@ -128,8 +128,8 @@ def test_band_table_and_choice():
     low = [760e6, 790e6, 820e6]
     high = [770e6, 802e6, 828e6]
     table = bench.band_table(low, high, 0.65, 1.05, 0.85)
-    assert table[1][0] == pytest.approx(796e6)
-    assert table[1][1] == pytest.approx(30e6)
+    assert table[1][0] == pytest.approx(796e6, rel=1e-6, abs=0)
+    assert table[1][1] == pytest.approx(30e6, rel=1e-6, abs=0)
     assert bench.pick_band(table) == 1
     assert bench.pick_band(table[::-1]) == 1
     with pytest.raises(bench.BenchError):
@@ -146,7 +146,7 @@ def test_settled_frequency_known_answer():
     for f0 in (795e6, 803.5e6):
         t, tank = chirp(f0, 0.0, stop=25e-9)
         found, drift = bench.settled_frequency(t, tank, 18e-9, 25e-9)
-        assert found == pytest.approx(f0, rel=1e-5)
+        assert found == pytest.approx(f0, rel=1e-5, abs=0)
         assert abs(drift) < 1e3
 
 
@@ -155,8 +155,8 @@ def test_settled_frequency_drift_has_its_sign(slope):
     # 0.3 MHz a nanosecond puts the two halves of the periods about 0.75 MHz apart
     t, tank = chirp(800e6, slope, stop=25e-9)
     found, drift = bench.settled_frequency(t, tank, 18e-9, 25e-9)
-    assert found == pytest.approx(800e6 + slope * 21.5e-9, rel=2e-4)
-    assert drift == pytest.approx(slope * 2.5e-9, rel=0.3)
+    assert found == pytest.approx(800e6 + slope * 21.5e-9, rel=2e-4, abs=0)
+    assert drift == pytest.approx(slope * 2.5e-9, rel=0.3, abs=0)
 
 
 def test_settled_frequency_needs_crossings():
@@ -211,8 +211,8 @@ def test_oscillator_noise_constant_function():
     density = [(white * (1 + corner / 1e5), white * (1 + corner / 1e7), white)] * 8
     found = bench.oscillator_noise(phases, shifts, points, density)
     expected = 2 * 2 * 2e9 ** 2 * white / (8 * math.pi ** 2 * 1e12)
-    assert found["vco_sphi_1mhz"] == pytest.approx(expected, rel=1e-6)
-    assert found["vco_corner_hz"] == pytest.approx(corner * (1 - 0.01), rel=1e-3)
+    assert found["vco_sphi_1mhz"] == pytest.approx(expected, rel=1e-6, abs=0)
+    assert found["vco_corner_hz"] == pytest.approx(corner * (1 - 0.01), rel=1e-3, abs=0)
 
 
 def test_oscillator_noise_refuses_zero_density():
@@ -224,7 +224,7 @@ def test_oscillator_noise_refuses_zero_density():
 def test_edge_sphi_known_answer():
     # 1 mV rms on a 1 V/ns edge is 1 ps, two edges a cycle at 800 MHz
     expected = (2 * math.pi * 800e6) ** 2 * 1e-24 / 800e6
-    assert bench.edge_sphi(1e-3, 1e9, 800e6) == pytest.approx(expected)
+    assert bench.edge_sphi(1e-3, 1e9, 800e6) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_harmonic_known_answer():
@@ -241,8 +241,8 @@ def test_varactor_network_known_answer():
     phase = 2 * math.pi * np.cumsum(f0 + rise) * 2e-12
     found = bench.varactor_network(t, np.sin(phase), 25e-9, 90e-9, 1.5e-12)
     assert found["fast_share"] == pytest.approx(share, abs=0.03)
-    assert found["cvar_f"] == pytest.approx(1.5e-12 * share / (1 - share), rel=0.2)
-    assert found["rvar_ohm"] * (found["cvar_f"] + 1.5e-12) == pytest.approx(tau, rel=0.35)
+    assert found["cvar_f"] == pytest.approx(1.5e-12 * share / (1 - share), rel=0.2, abs=0)
+    assert found["rvar_ohm"] * (found["cvar_f"] + 1.5e-12) == pytest.approx(tau, rel=0.35, abs=0)
 
 
 def test_varactor_network_refuses_falling_step():
@@ -344,9 +344,9 @@ def detector_figures(data):
 
 def test_detector_figures_known_answer():
     found = detector_figures(detector_data(-15e-12, 230e-12, 1.15e-9))
-    assert found["pfd_offset_s"] == pytest.approx(-15e-12, abs=0.5e-12)
-    assert found["pfd_reset_s"] == pytest.approx(230e-12, abs=10e-12)
-    assert found["lock_window_s"] == pytest.approx(1.1e-9)
+    assert found["pfd_offset_s"] * 1e12 == pytest.approx(-15, abs=0.5)
+    assert found["pfd_reset_s"] * 1e12 == pytest.approx(230, abs=10)
+    assert found["lock_window_s"] == pytest.approx(1.1e-9, rel=1e-6, abs=0)
 
 
 def test_detector_figures_refuse_reversed_pump():
@@ -366,8 +366,8 @@ def test_detector_figures_refuse_missing_reset_pulse():
 def test_detector_figures_window_edge_both_sides():
     narrow = detector_figures(detector_data(-15e-12, 230e-12, 0.7e-9))
     wide = detector_figures(detector_data(-15e-12, 230e-12, 1.5e-9))
-    assert narrow["lock_window_s"] == pytest.approx(0.7e-9)
-    assert wide["lock_window_s"] == pytest.approx(1.5e-9)
+    assert narrow["lock_window_s"] == pytest.approx(0.7e-9, rel=1e-6, abs=0)
+    assert wide["lock_window_s"] == pytest.approx(1.5e-9, rel=1e-6, abs=0)
 
 
 PKDET_CELL = """.subckt other a b

@@ -19,7 +19,7 @@ def typical_text():
 def test_typical_parameters_known_values():
     values = params.read(TYPICAL)
     assert values["fref_hz"] == 100e6
-    assert values["band_f_hz_8"] == pytest.approx(797.96e6)
+    assert values["band_f_hz_8"] == pytest.approx(797.96e6, rel=1e-6, abs=0)
     assert values["icp_a_4"] == pytest.approx(720e-6)
     assert values["pk_thr_v_5"] == pytest.approx(0.28)
     assert len(values) == len(params.names())
