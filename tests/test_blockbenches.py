@@ -342,3 +342,14 @@ def test_session_fails_when_ngspice_ends_early(tmp_path):
     pipe = session(tmp_path)
     with pytest.raises(blockrun.BenchError):
         pipe.run(["op", "quit"])
+
+
+def test_run_ngspice_fails_a_clean_log_with_a_failed_exit(tmp_path, fake_ngspice):
+    deck = tmp_path / "rc.spice"
+    deck.write_text("* rc\nv1 a 0 1\nr1 a 0 1k\n.end\n")
+    fake_ngspice(0)
+    assert blockrun.run_ngspice(str(deck), 1) >= 0
+    assert "stand-in" in (tmp_path / "rc.log").read_text()
+    fake_ngspice(1)
+    with pytest.raises(blockrun.BenchError, match="exit 1"):
+        blockrun.run_ngspice(str(deck), 1)

@@ -73,3 +73,14 @@ def test_two_decks_run_side_by_side(tmp_path):
         decks.append(str(deck))
     cpu = loop.run_decks(decks, 1)
     assert len(cpu) == 2 and all(value >= 0 for value in cpu)
+
+
+def test_clean_log_with_a_failed_exit_raises(tmp_path, fake_ngspice):
+    deck = tmp_path / "rc.spice"
+    deck.write_text("* rc\nv1 a 0 1\nr1 a 0 1k\n.end\n")
+    fake_ngspice(0)
+    assert len(loop.run_decks([str(deck)], 1)) == 1
+    assert "stand-in" in (tmp_path / "rc.log").read_text()
+    fake_ngspice(1)
+    with pytest.raises(loop.BenchError, match="exit 1"):
+        loop.run_decks([str(deck)], 1)

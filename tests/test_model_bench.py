@@ -24,6 +24,16 @@ def test_garbled_results_fail(text):
         bench.parse_results(text)
 
 
+def test_runner_fails_a_clean_log_with_a_failed_exit(tmp_path, fake_ngspice):
+    runner = bench.Runner({"dir": str(tmp_path), "header": "h.spice", "netlist": "n.spice"}, 1)
+    fake_ngspice(0)
+    assert runner.run("rc", "v1 a 0 1\nr1 a 0 1k", "op") == {}
+    assert "stand-in" in (tmp_path / "rc.log").read_text()
+    fake_ngspice(1)
+    with pytest.raises(bench.BenchError, match="exit 1"):
+        runner.run("rc", "v1 a 0 1\nr1 a 0 1k", "op")
+
+
 def test_missing_result_fails():
     with pytest.raises(bench.BenchError):
         bench.need({"a": 1.0}, ["a", "b"])
