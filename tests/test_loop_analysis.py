@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -19,11 +20,11 @@ def edge_wave(t, edges, high=5e-9, rise=100e-12):
 
 
 def write_run(path, recovery=4.0, sign=1.0, out_freq=4e9, swing=0.9, wide=False, offset=-30e-12,
-              drift=0.0, bump=None, lock_fall=None, wide_pulse=None):
+              drift=0.0, bump=None, lock_fall=None, wide_pulse=None, lost=None):
     """A transistor-run table whose fb follows the reference step with a known response.
 
-    drift is the integrator's change over the ten cycles before the step, and
-    bump (cycle, seconds) moves one pre-step fb edge.
+    drift is the integrator's change over the ten cycles before the step, bump
+    (cycle, seconds) moves one pre-step fb edge, and lost drops one counted fb edge.
     """
     ref, release, counted = loop.start_edges(HELD)
     cycles = np.arange(len(ref)) - counted
@@ -34,13 +35,14 @@ def write_run(path, recovery=4.0, sign=1.0, out_freq=4e9, swing=0.9, wide=False,
     if bump is not None:
         error[counted + bump[0]] += bump[1]
     fb = np.array(ref) + error
+    drawn = fb if lost is None else np.delete(fb, counted + lost)
     t = np.arange(0, ref[-1] + 5e-9, 20e-12)
     out = swing / 2 * np.sin(2 * np.pi * out_freq * t)
     start = ref[counted]
     integrator = 0.85 + drift * np.clip((t - start) / (loop.CYCLES_BEFORE * loop.PERIOD), 0, None)
     lock = np.where(t < lock_fall, VDD, 0.0) if lock_fall is not None else VDD + 0 * t
     table = np.column_stack([
-        t, edge_wave(t, ref), edge_wave(t, fb), 0.85 + 0 * t, integrator,
+        t, edge_wave(t, ref), edge_wave(t, drawn), 0.85 + 0 * t, integrator,
         wide_wave(t, wide, wide_pulse), VDD - 0.3 + out / 2, VDD - 0.3 - out / 2, -0.015 + 0 * t,
         lock, 0 * t,
     ])
@@ -122,6 +124,15 @@ def test_spread_first_and_last_pre_step_cycle(tmp_path, cycle):
     figures = analyse(write_run(tmp_path / "run.txt", bump=(cycle, 15e-12)))
     assert figures["spread_ps"] == pytest.approx(15, abs=0.2)
     assert not figures["started_locked"]
+
+
+@pytest.mark.parametrize("cycle", [0, 4, loop.CYCLES_BEFORE - 1])
+def test_lost_edge_before_the_step_is_no_spread(tmp_path, cycle):
+    figures = analyse(write_run(tmp_path / "run.txt", lost=cycle))
+    assert math.isnan(figures["spread_ps"])
+    assert not figures["started_locked"]
+    assert not figures["count_ok"] and not figures["held"] and not figures["sign_ok"]
+    assert figures["offset_ps"] == pytest.approx(-30, abs=0.5)
 
 
 def test_lock_lost_in_the_run(tmp_path):

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -283,6 +284,38 @@ def test_pre_step_spread_and_drift():
     assert drift == pytest.approx(-0.003)
     with pytest.raises(loopmeas.MeasureError):
         loopmeas.pre_step([1e-12], [0.8])
+
+
+@pytest.mark.parametrize("lost", [0, 2, 3])
+def test_pre_step_lost_edge_is_no_spread(lost):
+    errors = [1e-12, 4e-12, -2e-12, 0.0]
+    errors[lost] = np.nan
+    spread, drift = loopmeas.pre_step(errors, [0.80, 0.801, 0.799, 0.803])
+    assert math.isnan(spread)
+    assert drift == pytest.approx(0.003)
+
+
+def test_pre_step_every_edge_lost_is_no_spread():
+    spread, _ = loopmeas.pre_step([np.nan, np.nan, 3e-12], [0.8, 0.8, 0.8])
+    assert math.isnan(spread)
+
+
+@pytest.mark.parametrize("lost", [0, 5, 9])
+def test_lock_figures_lost_edge_before_the_step(lost):
+    errors = loop_errors(12e-12)
+    errors[lost] = np.nan
+    figures = loopmeas.lock_figures(errors, 10, STEP)
+    assert not figures["count_ok"] and not figures["sign_ok"] and not figures["held"]
+    assert math.isnan(figures["tail_pct"])
+    assert figures["offset_ps"] == pytest.approx(12.0)
+
+
+def test_lock_figures_every_edge_before_the_step_lost():
+    errors = loop_errors(12e-12)
+    errors[:10] = np.nan
+    figures = loopmeas.lock_figures(errors, 10, STEP)
+    assert math.isnan(figures["offset_ps"])
+    assert not figures["count_ok"] and not figures["held"]
 
 
 # vtune load and lag
