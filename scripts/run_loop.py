@@ -24,7 +24,19 @@ def progress(folder):
     return os.path.basename(files[-1])[:-9], float(fields[1]), float(fields[2])
 
 
+# every run in lock.json starts this many reference cycles before the step
+CYCLES_BEFORE = 10
+
+
+def cycle_axis(values, name):
+    """Reference cycles of a run's values, 0 being the first cycle after the step."""
+    if len(values) <= CYCLES_BEFORE:
+        raise ValueError(f"{name}: {len(values)} cycles, the step needs more than {CYCLES_BEFORE}")
+    return list(range(-CYCLES_BEFORE, len(values) - CYCLES_BEFORE))
+
+
 def plot(data, path):
+    """The lock plot; returns the figure, already written to path."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -33,23 +45,26 @@ def plot(data, path):
     figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=False)
     for run, style in (("transistor", "o-"), ("settling", "-")):
         relative = data[run]["relative"]
-        cycles = range(-10, len(relative) - 10)
-        axes[0].plot(list(cycles), [value * step for value in relative], style, markersize=3,
-                     label=f"{run} run")
-        axes[1].plot(list(cycles), data[run]["vctrl"], style, markersize=3, label=f"{run} run")
+        cycles = cycle_axis(relative, f"{run} run")
+        if len(data[run]["vctrl"]) != len(relative):
+            raise ValueError(f"{run} run: {len(data[run]['vctrl'])} vctrl samples for {len(relative)} cycles")
+        axes[0].plot(cycles, [value * step for value in relative], style, markersize=3, label=f"{run} run")
+        axes[1].plot(cycles, data[run]["vctrl"], style, markersize=3, label=f"{run} run")
     if data.get("model"):
         model = data["model"]
-        offset = sum(model[:10]) / 10
-        axes[0].plot(list(range(-10, len(model) - 10)), [value - offset for value in model], "--",
+        offset = sum(model[:CYCLES_BEFORE]) / CYCLES_BEFORE
+        axes[0].plot(cycle_axis(model, "model"), [value - offset for value in model], "--",
                      label=f"model ({data['step_error_pct']:.1f} % of the step apart)")
     axes[0].set_ylabel("fb - ref - offset (ps)")
     axes[0].axhline(0, color="grey", linewidth=0.5)
     axes[0].legend()
     axes[1].set_ylabel("C1 node (V)")
-    axes[1].set_xlabel("reference cycle after the 500 ps step")
+    axes[1].set_xlabel(f"reference cycle after the {step:.0f} ps step")
     axes[0].set_title(f"lock transient, {data['mode']} mode, {data['corner']} (schematic)")
     figure.tight_layout()
     figure.savefig(path, dpi=80)
+    plt.close(figure)
+    return figure
 
 
 def main():
