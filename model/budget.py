@@ -198,6 +198,9 @@ def default_codes(params):
     kvcos = loop.series(params, "band_kvco_hz_v")
     currents = loop.series(params, "icp_a")
     trims = loop.series(params, "trim_f_hz")
+    for stem, values in (("band_f_hz", bands), ("band_kvco_hz_v", kvcos), ("icp_a", currents), ("trim_f_hz", trims)):
+        if not all(value > 0 for value in values):
+            raise BudgetError(f"every {stem} must be positive, got {values}")
     band = int(np.argmin([abs(f - loop.NDIV * params["fref_hz"]) for f in bands]))
     icp = loop.icp_for(kvcos[band], currents, loop.nominal_product(currents))
     trim = int(np.argmin([abs(f - MULTIPLY * loop.NDIV * params["fref_hz"]) for f in trims]))

@@ -192,13 +192,16 @@ def test_budget_refuses_a_zero_operating_point(icp, kvco, trim):
         budget.budget(params, noise, icp, kvco, trim)
 
 
-def test_command_fails_on_zero_reference(tmp_path):
-    text = open(os.path.join(CASES, "params_budget.txt")).read().replace("fref_hz 100e6", "fref_hz 0")
+@pytest.mark.parametrize("name, codes", [("fref_hz", True), ("icp_a_0", True), ("band_kvco_hz_v_1", False),
+                                         ("trim_f_hz_0", False), ("band_f_hz_0", False)])
+def test_command_fails_on_a_zero_parameter(tmp_path, name, codes):
+    lines = open(os.path.join(CASES, "params_budget.txt")).read().splitlines()
+    lines = [f"{name} 0" if line.split()[:1] == [name] else line for line in lines]
+    assert f"{name} 0" in lines
     path = tmp_path / "params.txt"
-    path.write_text(text)
-    args = ["--params", str(path), "--noise", os.path.join(CASES, "noise_good.txt"),
-            "--band", "0", "--icp", "0", "--trim", "0"]
-    assert budget.main(args) == 1
+    path.write_text("\n".join(lines) + "\n")
+    args = ["--params", str(path), "--noise", os.path.join(CASES, "noise_good.txt")]
+    assert budget.main(args + (["--band", "0", "--icp", "0", "--trim", "0"] if codes else [])) == 1
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -113,6 +113,55 @@ def test_negative_part_fails():
         loop.loop_figures(net, icp, KVCO)
 
 
+@pytest.mark.parametrize("name", loop.FILTER)
+def test_zero_filter_part_fails(name):
+    net, icp = ideal_net(60.0)
+    net[name] = 0.0
+    with pytest.raises(loop.ModelError, match=name):
+        loop.loop_figures(net, icp, KVCO)
+
+
+@pytest.mark.parametrize("icp_scale, kvco", [(0.0, KVCO), (1.0, 0.0)])
+def test_zero_pump_or_gain_fails(icp_scale, kvco):
+    net, icp = ideal_net(60.0)
+    with pytest.raises(loop.ModelError):
+        loop.loop_figures(net, icp * icp_scale, kvco)
+
+
+@pytest.mark.xfail(strict=True, raises=(ValueError, ZeroDivisionError),
+                   reason="icp_for takes the log of a zero gain, current or product and raises a bare "
+                          "ValueError or ZeroDivisionError instead of a ModelError")
+@pytest.mark.parametrize("kvco, table, product", [(0.0, [400e-6, 720e-6], 720e-6 * 20e6),
+                                                  (20e6, [0.0, 720e-6], 720e-6 * 20e6),
+                                                  (20e6, [400e-6, 720e-6], 0.0)])
+def test_icp_for_refuses_a_zero(kvco, table, product):
+    with pytest.raises(loop.ModelError):
+        loop.icp_for(kvco, table, product)
+
+
+@pytest.mark.xfail(strict=True, reason="nominal_product returns 0 for a table of zero currents")
+def test_nominal_product_refuses_zero_currents():
+    with pytest.raises(loop.ModelError):
+        loop.nominal_product([0.0, 0.0, 0.0])
+
+
+def zero_in(tmp_path, name):
+    text = open(os.path.join(CASES, "params_good.txt")).read()
+    lines = [f"{name} 0" if line.split()[:1] == [name] else line for line in text.splitlines()]
+    assert f"{name} 0" in lines
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+@pytest.mark.xfail(strict=True, raises=(ValueError, ZeroDivisionError),
+                   reason="the loop command divides by fref_hz and takes the log of each band's Kvco "
+                          "without refusing a zero, so it ends in a traceback instead of exit 1")
+@pytest.mark.parametrize("name", ["fref_hz", "band_kvco_hz_v_1"])
+def test_command_refuses_a_zero_parameter(tmp_path, name):
+    assert loop.main(["--params", zero_in(tmp_path, name)]) == 1
+
+
 def test_read_params_good():
     params = loop.read_params(os.path.join(CASES, "params_good.txt"), loop.FILTER)
     assert params["r1_ohm"] == 7500

@@ -54,6 +54,32 @@ def test_non_positive_value_fails():
         params.parse(typical_text().replace("band_kvco_hz_v_3 23.45e6", "band_kvco_hz_v_3 -23.45e6"))
 
 
+ZERO_REFUSED = ["fref_hz", "vdd_v", "vmid_v", "pfd_reset_s", "lock_window_s", "r1_ohm", "c1_f", "c2_f", "r3_ohm",
+                "c3_f", "cvtune_f", "rvar_ohm", "cvar_f", "ilo_q", "ilo_eta", "pk_amp_v", "icp_a_0", "icp_a_7",
+                "band_f_hz_0", "band_f_hz_15", "band_kvco_hz_v_0", "band_kvco_hz_v_15", "trim_f_hz_0",
+                "trim_f_hz_7", "pk_thr_v_0", "pk_thr_v_7"]
+
+
+def with_value(name, value):
+    lines = typical_text().splitlines()
+    hits = [index for index, line in enumerate(lines) if line.split()[:1] == [name]]
+    assert len(hits) == 1, name
+    lines[hits[0]] = f"{name} {value}"
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("name", ZERO_REFUSED)
+def test_zero_value_fails_where_it_divides_or_means_nothing(name):
+    with pytest.raises(params.ParamError, match=f"'{name}' must be positive"):
+        params.parse(with_value(name, "0"))
+    assert params.parse(with_value(name, "1e-30"))[name] == 1e-30
+
+
+@pytest.mark.parametrize("name", ["cp_mismatch", "pfd_offset_s", "div_delay_s"])
+def test_zero_value_kept_where_it_means_an_ideal_part(name):
+    assert params.parse(with_value(name, "0"))[name] == 0.0
+
+
 def test_vwin_order_checked():
     text = typical_text().replace("vwin_low_v 0.45", "vwin_low_v 1.30")
     with pytest.raises(params.ParamError, match="vwin"):
