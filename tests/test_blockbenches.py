@@ -10,6 +10,7 @@ import blockmeas  # noqa: E402
 import blockrun  # noqa: E402
 import ilfm  # noqa: E402
 import spur  # noqa: E402
+import tuning  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -206,6 +207,104 @@ def test_idle_plan_stops_on_whole_input_cycles():
         assert step["measure"] == pytest.approx(step["stop"] + 20e-9, rel=1e-6, abs=0)
     assert all(later["start"] > earlier["measure"] + ilfm.IDLE_SPAN for earlier, later in zip(plan, plan[1:]))
     assert stop > plan[-1]["measure"] + ilfm.IDLE_SPAN
+
+
+def ilfm_main(tmp_path, monkeypatch, capsys, peaks):
+    """The multiplier bench's main on written tank scans, with ngspice and the waveform reads stood in for."""
+    env = {"corner": "tt", "vdd": 1.8, "seed": 1, "header": "h.spice", "netlist": "n.spice", "dir": str(tmp_path)}
+    for code, scan in enumerate(scans_with_peaks(peaks)):
+        write_scan(str(tmp_path), code, scan["freq"], scan["z"])
+    (tmp_path / "search.log").write_text(open(os.path.join(CASES, "ilfm_gm_good.log")).read())
+    figures = {"swing_tank_mvpp": 300.0, "hrr4_db": 30.0, "hrr6_db": 30.0, "swing_mvppd": 500.0,
+               "clk_hrr_db": 40.0, "period_error_ps": 1.0, "period_ps": 250.0}
+    monkeypatch.setattr(ilfm.blockrun, "environment", lambda: env)
+    monkeypatch.setattr(ilfm.blockrun, "nodesets", lambda *args, **kwargs: "")
+    monkeypatch.setattr(ilfm.blockrun, "run_ngspice", lambda *args, **kwargs: 0.0)
+    monkeypatch.setattr(ilfm, "search_swings", lambda path, plan: [150.0] * len(plan))
+    monkeypatch.setattr(ilfm, "analyse_locked", lambda path, fin: dict(figures))
+    monkeypatch.setattr(ilfm, "analyse_idle", lambda path, plan: [0.001] * len(plan))
+    code = ilfm.main()
+    lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line]
+    return code, {name: float(value) for name, value in lines}
+
+
+@pytest.mark.parametrize("falls, smallest", [([60, 130, 130, 110, 110, 95, 90], 60.0),
+                                             ([130, 130, 110, 110, 95, 90, 60], 60.0),
+                                             ([130, 25, 110, 110, 95, 90, 85], 25.0)])
+def test_trim_step_is_the_smallest_fall_wherever_it_lies(tmp_path, monkeypatch, capsys, falls, smallest):
+    peaks = [4.35e9 - 1e6 * sum(falls[:code]) for code in range(8)]
+    code, printed = ilfm_main(tmp_path, monkeypatch, capsys, peaks)
+    assert code == 0
+    assert printed["trim_step_mhz"] == smallest
+
+
+@pytest.mark.parametrize("falls, step", [([-60, -130, -130, -110, -110, -95, -90], -130.0),
+                                         ([130, 130, 110, -20, 95, 90, 85], -20.0)])
+def test_trim_step_is_negative_when_a_code_raises_the_resonance(tmp_path, monkeypatch, capsys, falls, step):
+    peaks = [4.0e9 - 1e6 * sum(falls[:code]) for code in range(8)]
+    code, printed = ilfm_main(tmp_path, monkeypatch, capsys, peaks)
+    assert code == 0
+    assert printed["trim_step_mhz"] == step
+
+
+def test_trim_step_needs_every_scan(tmp_path, monkeypatch, capsys):
+    code, printed = ilfm_main(tmp_path, monkeypatch, capsys, PEAKS[:5])
+    assert code == 1 and "trim_step_mhz" not in printed
+
+
+# tuning bench
+
+def tuning_main(tmp_path, monkeypatch, capsys, kvcos, garble=None):
+    """The tuning bench's main on written tank tables: band n centred 9 MHz below band n-1 at 0.85 V."""
+    env = {"corner": "tt", "vdd": 1.8, "seed": 0, "header": "h.spice", "netlist": "n.spice", "dir": str(tmp_path)}
+    t = np.arange(0, tuning.TSTOP + 1e-12, 10e-12)
+    for band in tuning.BANDS:
+        for vtune in tuning.VTUNES:
+            f = 880e6 - 9e6 * band + kvcos[band] * (vtune - 0.85)
+            tank = 0.3 * np.sin(2 * np.pi * f * t + 0.2)
+            name = tmp_path / f"band{band:02d}_{round(vtune * 1000):04d}mv.txt"
+            np.savetxt(name, np.column_stack([t, 1.2 + tank / 2, 1.2 - tank / 2]),
+                       header="time v(xosc.tankp) v(xosc.tankn)", comments=" ")
+    if garble:
+        with open(tmp_path / garble, "a") as handle:
+            handle.write(" 2e-8 1.2 overflow\n")
+    monkeypatch.setattr(tuning.blockrun, "environment", lambda: env)
+    monkeypatch.setattr(tuning, "deck", lambda env: str(tmp_path / "tuning.spice"))
+    monkeypatch.setattr(tuning.blockrun, "run_ngspice", lambda *args, **kwargs: 0.0)
+    code = tuning.main()
+    out = capsys.readouterr().out
+    lines = [line.split(" = ") for line in out.splitlines() if " = " in line]
+    return code, {name: value for name, value in lines}, out
+
+
+@pytest.mark.parametrize("first, last", [(16e6, 30e6), (30e6, 16e6)])
+def test_tuning_prints_ghz_and_mhz_per_volt(tmp_path, monkeypatch, capsys, first, last):
+    kvcos = [20e6] * 16
+    kvcos[0], kvcos[15] = first, last
+    code, printed, out = tuning_main(tmp_path, monkeypatch, capsys, kvcos)
+    assert code == 0
+    top = 5 * (880e6 + first * 0.45) / 1e9
+    bottom = 5 * (880e6 - 15 * 9e6 - last * 0.45) / 1e9
+    assert float(printed["fout_max_ghz"]) == pytest.approx(top, abs=2e-4)
+    assert float(printed["fout_min_ghz"]) == pytest.approx(bottom, abs=2e-4)
+    assert printed["kvco_min_mhz_per_v"] == "16.00"
+    assert printed["kvco_max_mhz_per_v"] == "30.00"
+    # band 0 in the table, in MHz at each vtune point and its gain in MHz/V
+    row = [line for line in out.splitlines() if line.startswith("| 0 |")][0]
+    cells = [float(cell) for cell in row.strip("|").split("|")[1:]]
+    assert cells == pytest.approx([880 - first * 0.45e-6, 880, 880 + first * 0.45e-6, first / 1e6], abs=0.01)
+
+
+def test_tuning_overlap_in_percent_of_the_narrower_band(tmp_path, monkeypatch, capsys):
+    # 18 MHz wide bands 9 MHz apart share half of each band
+    code, printed, _ = tuning_main(tmp_path, monkeypatch, capsys, [20e6] * 16)
+    assert code == 0
+    assert float(printed["overlap_min_pct"]) == pytest.approx(50.0, abs=0.05)
+
+
+def test_tuning_fails_on_a_garbled_table(tmp_path, monkeypatch, capsys):
+    code, printed, _ = tuning_main(tmp_path, monkeypatch, capsys, [20e6] * 16, garble="band07_0850mv.txt")
+    assert code == 1 and not printed
 
 
 # spur bench helpers
