@@ -325,3 +325,131 @@ run that shows it. Figures are from the schematic.
      - minor
      - The deck sweeps −40 °C too and reports the larger change.
      - Own row ``icp_r1_tempco``: +0.62 % at 125 °C and −0.39 % at −40 °C (tt).
+
+Review of the logic, model and corners
+--------------------------------------
+
+The design was reviewed again once the logic, the model and the corner benches were in. The
+review read every leaf cell and bench, ran a short tt deck of the bias line with the real iref,
+oscbuf, div8, mult_core and outbuf, recalculated the loop from the drawn R and C values, planted
+one-line slips in the measurement code, and started the model from reset at twenty reference
+phases. Its figures come from those schematic decks and from the model. A row marked open is
+not closed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - All tails mirror one 10 µA diode on ``nbias`` with about 2 pF of decoupling. When lock
+       asserts, ``en_out`` puts 190 µm² of gate on that line. At tt ``nbias`` dips from 0.834 to
+       0.724 V for about 60 ns, oscbuf falls from 1.50 to 0.66 Vppd, div8 swallows four cycles
+       and fb arrives 5.03 ns late, so lock drops and the search starts again. ``en_ilfm`` and the
+       trim code disturb the same line. No loop bench runs through these events, because every
+       enable starts high.
+     - serious
+     - Open. Every mirror gate stays on its bias and the current is switched at a drain or a
+       cascode, or each switched block gets its own diode from a 10 µA copy with its own
+       decoupling.
+     - Open. A short bench of every enable, mode and trim change at every corner (fb moves
+       under 20 ps, ``nbias`` under 10 mV), and a transistor loop run in which the logic
+       asserts lock and so turns clk_out on.
+   * - T2
+     - The icp table resets to code 4 on every band and nothing writes it. The model bench
+       judges each band at its best code, the loop benches preset hotter codes and the spur
+       bench runs code 1. With code 4 on every band the margin is 55.1°, 52.4° and 49.8° at 26,
+       30 and 34 MHz/V, with 1.54 dB of peaking at 34 MHz/V.
+     - serious
+     - Open. One table that the part really has (reset values from the tt tuning bench's band
+       gains, or a loop-gain calibration in the logic), used by the model, loop and spur
+       benches alike.
+     - Open. ``loop_margin``, ``loop_bandwidth`` and ``peaking`` judged on that table at every
+       corner.
+   * - T3
+     - The spur bench runs 20 cycles from a zero-phase start, while the loop comes to rest at
+       −40 to −63 ps only after 150 to 200 cycles.
+     - medium
+     - Open. The spur bench starts from the resting state that the settling run finds, at the
+       table's pump code.
+     - Open. ``ref_spur``.
+   * - T4
+     - The budget put the ILO tank's flat ``.noise`` level through (ω/ω_p)²/(1+(ω/ω_p)²), the
+       transfer of a free-running oscillator's phase noise. A tank held below unity gain adds
+       its noise at full level inside ω_p, so the ILO term over 10 kHz to 50 MHz was 4 to 8
+       times low in power. The pre-generator term was the same ``.noise`` output referred to
+       the input, so that output was counted twice.
+     - medium
+     - The budget feeds the transfer the free-running equivalent S·(ω_p/ω)², so the tank's
+       level passes whole below ω_p and falls as (ω_p/ω)² above it. The ``.noise`` output is
+       counted once, as the ILO term.
+     - ``tests/test_budget.py``. A flat tank level passes at full level far below ω_p, is half
+       at ω_p, and gives the known jitter of a 100 MHz Lorentzian over the band, and the
+       13.98 dB test holds. The model bench's jitter figures change at its next run.
+   * - T5
+     - ``pytest.approx`` keeps an absolute tolerance of 1e-12, so tests of values in seconds or
+       farads accepted zero, and others allowed 17 to 83 % where 1 to 5 % was written. Eight
+       of sixteen planted slips survived: a failed ngspice run with a clean log in the loop and
+       model benches, the trim step's sign, the tuning bench's unit, the jitter band, a zero
+       parameter, the lock plot's cycle axis, and a lost edge read as zero spread.
+     - serious
+     - Values in seconds, farads and hertz compare with abs=0 or in ps, and ``np.allclose`` on
+       times has atol=0. Each path named has a known-answer test that also refuses a garbled
+       input. The loop model's ``icp_for`` and its command still take a zero Kvco, current or
+       reference without a clean refusal, so those tests are listed misses (strict xfail).
+     - ``tests/`` (a stand-in ngspice for the three runners, the trim step and tuning units
+       through the benches' main, the band, zero parameters, the plot's axis and lost edges).
+       The new tests of the runners, the trim step, the tuning units, the budget's transfer and
+       band, the plot's axis and the lost edges were each run here against planted slips of
+       their path and failed. Open until the next review's own set of slips.
+   * - T6
+     - Model and transistors are 20.4 % apart at ff, a row of the specification. The detector
+       and pump give 1.3 times Icp near zero skew and less at the 500 ps step, while the model
+       takes the DC current. The pump repair already tried (6 µm flip-flop stacks, larger UPB
+       and DNB inverters, 4 pF on the sink gates) gave 0.95 to 1.06 times Icp and 15.8 % at ff.
+     - serious
+     - Open. That repair is adopted once its loop runs at every corner, or the model takes the
+       charge that the detector and pump measure against skew.
+     - Open. ``model_agreement`` at every corner.
+   * - T7
+     - At ss, 1.71 V and −40 °C with res and cap high, ``pk_hi`` sticks and finds no
+       threshold. Over the main corners the detector's thresholds move against the tank
+       amplitude by 2.0 to 2.3 times at ss and 0.42 times at ff.
+     - serious
+     - Open. A detector whose trim decision does not rest on absolute thresholds that track
+       another bias (each code compared with the one before, with one low absolute floor for
+       the calibration fault), or thresholds drawn from a replica of the tank.
+     - Open. The detector's bench at the crossings and the ilfm bench with the real ``pk_hi``.
+   * - T8
+     - Clean-clone CI runs took 4235 to 5385 s and 476 CPU-minutes, with fourteen ngspice
+       processes on eight cores. Each loop bench runs 633 ns of transistors at 10 ps, while the
+       lock rows ask for ten cycles started in lock, ``model_agreement`` reads the step in
+       ``loop_x5`` only, and the fallback run has no 4 GHz content.
+     - serious
+     - Open. Shorter transistor runs where the rows allow it, no more ngspice processes than
+       cores, and a CPU budget for each bench.
+     - Open. CI's printed CPU time.
+   * - T9
+     - Stale figures. The phase-noise plots predate the re-solved filter and pump, the
+       README's model table comes from another run than it names, four dump followers are
+       written where eight are drawn, and "97 % of its final step within 2.5 ns" leaves out
+       the varactor network's doublet near 61 kHz (82 % at once, 94 % at 57 ns, 99 % at 5 µs),
+       which costs about 1° of margin and 6 to 8 % of bandwidth beside the model's 40 ns fit.
+     - minor
+     - Open. Plots and tables are drawn again from the runs they name, and the text is
+       corrected.
+     - Open. The results tables against the CI run that each names.
+   * - T10
+     - In the x5 transistor loop runs clk_out carries −62 to −65 dBc at ±100 MHz and −59 to
+       −65 dBc at ±200 MHz at tt, ss and ff, and the spur bench's −81 dBc at 800 MHz gives
+       about −67 dBc at 4 GHz. The model reports −105.8 to −116.6 dBc from a pump-mismatch
+       formula that leaves out the resting offset, charge injection and the bias line.
+     - medium
+     - Open. The 4 GHz spur is reported from the transistor spur through the multiplier's
+       measured transfer, and the source that puts the ±200 MHz line as high as the ±100 MHz
+       one is found.
+     - Open. ``spur_4g`` beside the loop runs' own sidebands.

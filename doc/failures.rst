@@ -796,6 +796,18 @@ Pushing read across the vtune step
    supply pushing through the varactor bias). The bench now reads it against the 15 ns just
    before the supply step.
 
+Multiplier noise filtered out of the budget
+   The budget put the ILO tank's flat ``.noise`` level through (ω/ω_p)²/(1+(ω/ω_p)²), which
+   is the transfer of a free-running oscillator's phase noise. The tank is held below unity
+   gain, so its noise is added at full level inside ω_p, and the budget kept only a small part
+   of it. By the budget's own formulas a flat level over 10 kHz to 50 MHz lost a factor of
+   3.7, 7.5 and 12.8 in power for a corner of 50, 75 and 100 MHz. The pre-generator term was
+   the same ``.noise`` output referred to the input, so that output was counted twice. The
+   budget now feeds the transfer the free-running equivalent S·(ω_p/ω)², so the level passes
+   whole below ω_p, and it counts the output once, as the ILO term. The model bench still
+   writes ``fpg_sphi``, which the budget no longer reads, and its jitter figures in the
+   results table predate the fix.
+
 Sign-off runs
 -------------
 
