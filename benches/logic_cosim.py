@@ -22,6 +22,9 @@ LIMITS = {"band": 15, "trim": 7, "thr": 7, "icp": 7}
 
 LOCK_VECTOR = "v(lock)"
 
+# clean lock-window cycles before lock (rtl/sopquint_sequencer.sv)
+LOCK_CLEAN = 64
+
 # bridges
 INPUT_DELAY = "20p"
 CLOCK_TO_OUTPUT = "300p"
@@ -59,27 +62,36 @@ def check_codes(mode, codes):
     return values
 
 
-def start_levels(mode, codes):
-    """Every output of the logic in its locked state, 0 or 1 by name."""
+def check_short(lock_short):
+    if isinstance(lock_short, bool) or not isinstance(lock_short, int) or not 0 <= lock_short <= LOCK_CLEAN:
+        raise CosimError(f"lock_short = {lock_short!r} is not an integer from 0 to {LOCK_CLEAN}")
+    return lock_short
+
+
+def start_levels(mode, codes, lock_short=0):
+    """Every output of the logic at the start, 0 or 1 by name: locked, or waiting for lock
+    with lock and the output enable low when lock_short is above zero."""
     values = check_codes(mode, codes)
+    locked = int(check_short(lock_short) == 0)
     fallback = mode == "fallback"
     levels = {}
     for name, width in (("band", 4), ("trim", 3), ("thr", 3), ("icp", 3)):
         levels.update({f"{name}{bit}": (values[name] >> bit) & 1 for bit in range(width)})
-    levels.update({"en_bias": 1, "en_vco": 1, "en_ilfm": 0 if fallback else 1, "en_out": 1,
-                   "hold": 0, "mode": 1 if fallback else 0, "lock": 1, "cal_fault": 0})
+    levels.update({"en_bias": 1, "en_vco": 1, "en_ilfm": 0 if fallback else 1, "en_out": locked,
+                   "hold": 0, "mode": 1 if fallback else 0, "lock": locked, "cal_fault": 0})
     return {name: levels[name] for name in OUTPUTS}
 
 
-def build(workdir, name, mode, codes):
-    """Compile the wrapper with the preset codes into workdir/NAME.vvp."""
+def build(workdir, name, mode, codes, lock_short=0):
+    """Compile the wrapper with the start codes into workdir/NAME.vvp."""
     values = check_codes(mode, codes)
-    levels = start_levels(mode, codes)
+    levels = start_levels(mode, codes, lock_short)
     inverted = sum(1 << index for index, name in enumerate(OUTPUTS) if levels[name])
     binary = os.path.join(os.path.abspath(workdir), f"{name}.vvp")
     parameters = [f"-P{TOP}.{key.upper()}={value}" for key, value in values.items()]
     parameters.append(f"-P{TOP}.FALLBACK={1 if mode == 'fallback' else 0}")
     parameters.append(f"-P{TOP}.INVERTED={inverted}")
+    parameters.append(f"-P{TOP}.LOCK_SHORT={lock_short}")
     command = ["iverilog", "-g2012", "-s", TOP, "-o", binary] + parameters + sources()
     log = os.path.join(workdir, f"{name}.iverilog.log")
     try:
@@ -93,27 +105,33 @@ def build(workdir, name, mode, codes):
     return binary
 
 
-def deck_lines(corner, vdd, mode, codes, workdir, icp_bits=3):
-    """Deck lines that put the logic, started locked, between the analog ports of a deck.
+def deck_lines(corner, vdd, mode, codes, workdir, icp_bits=3, lock_short=0, reference="ref_clk"):
+    """Deck lines that put the logic between the analog ports of a deck, started locked, or
+    lock_short clean cycles short of lock.
 
-    The logic reads ref_clk, fb, d200, lock_wide, pk_hi, vlow and vhigh and drives the nets
-    CODES through 1 kohm, and lock and cal_fault through 1 kohm into a small load. A cp with
-    fewer icp bits than the logic leaves the upper ones undriven. Outputs that start high pass
-    an XSPICE inverter (see the wrapper), so the operating point already has the preset codes.
+    The logic reads its reference from the net reference, and fb, d200, lock_wide, pk_hi, vlow
+    and vhigh, and drives the nets CODES through 1 kohm, and lock and cal_fault through 1 kohm
+    into a small load. A cp with fewer icp bits than the logic leaves the upper ones undriven.
+    Outputs that start high pass an XSPICE inverter (see the wrapper), so the operating point
+    already has the start codes.
     """
     if not isinstance(vdd, (int, float)) or not 1.0 <= vdd <= 2.5:
         raise CosimError(f"vdd = {vdd!r} V is out of range")
     if icp_bits not in (2, 3):
         raise CosimError(f"icp_bits = {icp_bits!r}; the logic drives 3")
-    binary = build(workdir, f"logic_{corner}_{mode}", mode, codes)
-    levels = start_levels(mode, codes)
+    if not isinstance(reference, str) or not reference or any(c.isspace() for c in reference):
+        raise CosimError(f"reference net {reference!r} is not a net name")
+    binary = build(workdir, f"logic_{corner}_{mode}", mode, codes, lock_short)
+    levels = start_levels(mode, codes, lock_short)
     driven = [name for name in OUTPUTS if not (name.startswith("icp") and int(name[3:]) >= icp_bits)]
     digital_in = " ".join(f"lgi_{name}" for name in INPUTS)
     digital_out = " ".join(f"lgn_{name}" if levels[name] else f"lgd_{name}" for name in OUTPUTS)
     threshold = f"{vdd / 2:.4f}"
+    analog_in = " ".join(reference if name == "ref_clk" else name for name in INPUTS)
+    start = "started locked" if lock_short == 0 else f"{lock_short} clean cycles short of lock"
 
-    lines = [f"* control logic in d_cosim, started locked ({corner}, {mode})",
-             f"alg_in [{' '.join(INPUTS)}] [{digital_in}] lgc_adc",
+    lines = [f"* control logic in d_cosim, {start} ({corner}, {mode})",
+             f"alg_in [{analog_in}] [{digital_in}] lgc_adc",
              f"alg_logic [{digital_in}] [{digital_out}] lgc_logic"]
     lines += [f"alg_inv_{name} lgn_{name} lgd_{name} lgc_inv" for name in OUTPUTS if levels[name]]
     lines += [f"alg_out [{' '.join(f'lgd_{name}' for name in driven)}] "
@@ -155,13 +173,24 @@ def lock_held(data, start, stop, vdd, vector=LOCK_VECTOR):
 
 def lock_fall(data, after, vdd, vector=LOCK_VECTOR):
     """Time at which the lock output first crosses vdd/2 downwards after a time, or None."""
+    return lock_crossing(data, after, vdd, vector, rising=False)
+
+
+def lock_rise(data, after, vdd, vector=LOCK_VECTOR):
+    """Time at which the lock output first crosses vdd/2 upwards after a time, or None."""
+    return lock_crossing(data, after, vdd, vector, rising=True)
+
+
+def lock_crossing(data, after, vdd, vector, rising):
     time, lock = lock_vectors(data, vector)
     if not time[0] <= after < time[-1]:
         raise CosimError(f"{after:.4e} s is outside the run")
     level = vdd / 2
+    sign = 1.0 if rising else -1.0
     for index in np.flatnonzero(time > after):
-        if index and lock[index - 1] > level >= lock[index]:
-            fraction = (lock[index - 1] - level) / (lock[index - 1] - lock[index])
+        before, now = sign * (lock[index - 1] - level), sign * (lock[index] - level)
+        if index and before < 0 <= now:
+            fraction = before / (before - now)
             return float(time[index - 1] + fraction * (time[index] - time[index - 1]))
     return None
 

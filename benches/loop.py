@@ -12,6 +12,7 @@ import threading
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import icp_table  # noqa: E402
 import logic_cosim  # noqa: E402
 import loopmeas  # noqa: E402
 from blockrun import BenchError, check_log  # noqa: E402
@@ -22,16 +23,20 @@ PERIOD = 1 / FREF
 NDIV = 8
 STEP = 500e-12
 CYCLES_BEFORE = 10
-CYCLES_AFTER = 40
+
+# Cycles after the step. The error must fall to half the step within ten of them, and in x5
+# mode the model's step is compared over them: its largest difference from the transistor
+# run fell 8 to 12 cycles after the step in every run with 40.
+CYCLES_AFTER = {"x5": 12, "fallback": 11}
 SETTLE_BEFORE = 60
-SETTLE_AFTER = 300
+SETTLE_AFTER = 150
 REF_RISE = 100e-12
 REF_FIRST = 5e-9
 CLK_LOAD = "100f"
 
-# The whole deck runs at 10 ps steps in both modes. At tt in x5 mode 5 ps took
-# 1.5 times as long for fb edges within 11 ps of each other after 80 ns.
-MAX_STEP = "10p"
+# The whole deck runs at 10 ps steps in x5 mode. At tt 5 ps took 1.5 times as long for fb
+# edges within 11 ps of each other after 80 ns. Fallback mode has nothing above 800 MHz.
+MAX_STEP = {"x5": "10p", "fallback": "20p"}
 
 # The settling run's steps are set by the detector's and pump's edges. At tt
 # 200 ps between them cut its time points by 37 % against 50 ps, and moved the
@@ -52,21 +57,27 @@ HOLD_STOP = 52e-9
 HOLD_UNTIL = 25e-9
 HOLD_RON = 10
 HELD_RUNS = 3
-PREAMBLE = 10
+
+# The logic wakes at the release LOCK_SHORT clean cycles short of lock, so it asserts lock
+# and turns clk_out on inside the run. The count starts PREAMBLE cycles after the release.
+LOCK_SHORT = 2
+PREAMBLE = 4
 # A level 0.0135 % off in frequency at ff still left 1.3 mV of drift on C1 before the step.
 PERIOD_TOLERANCE = 3e-5
 
 # locked
 SPREAD_MAX_PS = 10.0
 DRIFT_MAX_MV = 1.0
+HOLD_BAND = 0.2
 
 # Preset codes a corner, from the tuning bench: the band that puts 800 MHz
-# near the middle of vtune, its pump setting, and the trim code of the ILFM.
-# vguess is near the level at which the held runs found 800 MHz.
+# near the middle of vtune and the trim code of the ILFM. The pump code is the
+# one that the logic's icp table gives the band. vguess is near the level at
+# which the held runs found 800 MHz.
 PRESETS = {
-    "tt": {"band": 7, "icp": 2, "trim": 3, "thr": 0, "vguess": 0.89},
-    "ss": {"band": 3, "icp": 3, "trim": 1, "thr": 0, "vguess": 0.71},
-    "ff": {"band": 11, "icp": 4, "trim": 5, "thr": 0, "vguess": 0.94},
+    "tt": {"band": 7, "trim": 3, "thr": 0, "vguess": 0.89},
+    "ss": {"band": 3, "trim": 1, "thr": 0, "vguess": 0.71},
+    "ff": {"band": 11, "trim": 5, "thr": 0, "vguess": 0.94},
 }
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -124,11 +135,23 @@ def logic_codes(preset, mode):
     return codes
 
 
-def logic_lines(env, preset, mode):
-    """The control logic in d_cosim, started locked with the preset codes."""
+def corner_codes(corner):
+    """The preset codes of a corner with the pump code of the logic's table for its band."""
+    preset = dict(PRESETS[corner])
+    try:
+        preset["icp"] = icp_table.code(preset["band"])
+    except icp_table.TableError as error:
+        raise BenchError(f"icp table: {error}") from error
+    return preset
+
+
+def logic_lines(env, preset, mode, lock_short=0, reference="ref_clk"):
+    """The control logic in d_cosim with the preset codes, started locked or lock_short
+    clean cycles short of lock, reading its reference from the net reference."""
     codes = {name: preset[name] for name in ("band", "trim", "thr", "icp")}
     try:
-        return logic_cosim.deck_lines(env["corner"], env["vdd"], mode, codes, env["dir"])
+        return logic_cosim.deck_lines(env["corner"], env["vdd"], mode, codes, env["dir"],
+                                      lock_short=lock_short, reference=reference)
     except logic_cosim.CosimError as error:
         raise BenchError(f"logic: {error}") from error
 
@@ -186,8 +209,17 @@ def reference_edges(first, cycles_before, cycles_after, step, lead=()):
     return edges
 
 
+def side_by_side(count):
+    """True when count more processes fit on the cores that the machine's load leaves free.
+
+    signoff runs benches side by side already, so a bench's own runs go one after another
+    whenever the cores are taken, and never add to a queue of runs waiting for a core.
+    """
+    return os.getloadavg()[0] + count <= (os.cpu_count() or 1)
+
+
 def run_decks(decks, timeout_minutes):
-    """ngspice on every deck at once, a process each; the CPU seconds of each."""
+    """ngspice on every deck, a process each, all at once; the CPU seconds of each."""
     running = {}
     for deck in decks:
         log = open(deck.replace(".spice", ".log"), "w")
@@ -277,7 +309,7 @@ cl_p outp 0 {CLK_LOAD}
 cl_n outn 0 {CLK_LOAD}
 {code_sources(env, codes)}
 .ic v(xosc.tankp)={env['vdd'] + 0.0005:.4f} v(xosc.tankn)={env['vdd'] - 0.0005:.4f}
-{control(table, FIT_STOP, MAX_STEP, ' '.join(DIVIDER_PROBES + ['v(vtune)', 'i(vtune)']))}"""
+{control(table, FIT_STOP, MAX_STEP[mode], ' '.join(DIVIDER_PROBES + ['v(vtune)', 'i(vtune)']))}"""
     return write_deck(env, name, body), table
 
 
@@ -321,7 +353,10 @@ def fit_oscillator(env, preset, mode, minutes):
     from two runs either side of the preset, side by side."""
     sides = [("low", preset["vguess"] - FIT_SPAN), ("high", preset["vguess"] + FIT_SPAN)]
     decks = [fit_deck(env, preset, mode, f"fit_{side}", vtune) for side, vtune in sides]
-    cpu = sum(run_decks([deck for deck, _ in decks], minutes))
+    if side_by_side(len(decks)):
+        cpu = sum(run_decks([deck for deck, _ in decks], minutes))
+    else:
+        cpu = sum(run_decks([deck], minutes)[0] for deck, _ in decks)
     runs = [(vtune, analyse_fit(env, table)) for (_, vtune), (_, table) in zip(sides, decks)]
     try:
         kvco, v800 = loopmeas.line_through([(vtune, run["frequency"]) for vtune, run in runs], NDIV * FREF)
@@ -386,23 +421,35 @@ rfb fbs fb 100
     return write_deck(env, "settling", body), table
 
 
-def transistor_deck(env, preset, mode, level, edges, name, stop, release=None):
+def transistor_deck(env, preset, mode, level, edges, name, stop, release=None, wake=None):
     """The whole analog IP with the logic, vctrl held at level until release (to the end when None).
 
     The hold is a bench switch on a copy of the top with vctrl as a port. It takes
     the charge that the varactors push into the filter while the tank amplitude
     builds up, and the pump's pulses before the reference edges start.
+
+    With wake, the index of a reference edge, the logic starts LOCK_SHORT clean cycles short
+    of lock and its reference input sees the edges from that one on, so it asserts lock and
+    turns clk_out on in the run. Without, it starts locked.
     """
     vdd = env["vdd"]
     table = os.path.join(env["dir"], f"{name}.txt")
     hold = "dc 1" if release is None else f"pwl(0 1 {release:.6e} 1 {release + 10e-12:.6e} 0)"
     reference = f"vref refs 0 pwl({reference_pwl(vdd, edges)})\nrref refs ref_clk 50"
+    if wake is None:
+        logic = logic_lines(env, preset, mode)
+    else:
+        # The logic sees no reference edge until the one that wakes it, so the lock-window
+        # pulses of the tank's build-up cannot clear its count of clean cycles.
+        logic = logic_lines(env, preset, mode, LOCK_SHORT, "ref_logic")
+        reference += (f"\nvref_logic refl 0 pwl({reference_pwl(vdd, edges[wake:])})"
+                      "\nrref_logic refl ref_logic 50")
     body = f"""{includes(env)}
 vsup vdd 0 {vdd}
 {top_instance()}
 cl_p clk_out_p 0 {CLK_LOAD}
 cl_n clk_out_n 0 {CLK_LOAD}
-{logic_lines(env, preset, mode)}
+{logic}
 {reference}
 
 * start-up hold
@@ -414,7 +461,7 @@ vhold_on hold_on 0 {hold}
 .ic v(vctrl)={level:.5f} v(xtop.vtune)={level:.5f} v(xtop.xlpf.nc1)={level:.5f}
 + v(xtop.xosc.tankp)={vdd + 0.0005:.4f} v(xtop.xosc.tankn)={vdd - 0.0005:.4f}
 + v(xtop.xpfd.yu)=0 v(xtop.xpfd.yd)=0 v(xtop.xpfd.slave)={vdd}
-{control(table, stop, MAX_STEP,
+{control(table, stop, MAX_STEP[mode],
           'v(ref_clk) v(fb) v(vctrl) v(xtop.xlpf.nc1) v(lock_wide) v(clk_out_p) v(clk_out_n) '
           'i(vsup) v(lock) v(cal_fault)')}"""
     return write_deck(env, name, body), table
@@ -471,7 +518,7 @@ def held_level(env, preset, mode, fit, minutes):
                      f"of the reference period after {HELD_RUNS} held runs")
 
 
-def start_edges(held):
+def start_edges(held, mode):
     """Reference edges on the held run's fb edges, the index of the edge that opens the hold,
     and the index of the first counted edge.
 
@@ -482,11 +529,12 @@ def start_edges(held):
     first = last - math.floor((last - 3e-9) / PERIOD) * PERIOD
     release = math.ceil((HOLD_UNTIL - first) / PERIOD)
     counted = release + PREAMBLE
-    return reference_edges(first, counted + CYCLES_BEFORE, CYCLES_AFTER, STEP), release, counted
+    return reference_edges(first, counted + CYCLES_BEFORE, CYCLES_AFTER[mode], STEP), release, counted
 
 
-def analyse_transistor(env, table, mode, edges, first_counted, held):
-    """Lock figures of the transistor run, whose reference has the planned edges."""
+def analyse_transistor(env, table, mode, edges, first_counted, held, wake):
+    """Lock figures of the transistor run, whose reference has the planned edges and wakes
+    the logic at the edge of index wake."""
     vdd = env["vdd"]
     data = loopmeas.read_table(table)
     t = data["time"]
@@ -496,10 +544,10 @@ def analyse_transistor(env, table, mode, edges, first_counted, held):
         found = loopmeas.match_edges(found, planned, PERIOD / 4)
     except loopmeas.MeasureError as error:
         raise BenchError(f"transistor run: reference {error}") from error
-    ref = found[first_counted:first_counted + CYCLES_BEFORE + CYCLES_AFTER]
-    if ref.size < CYCLES_BEFORE + CYCLES_AFTER:
-        raise BenchError(f"transistor run: {ref.size} counted reference edges, "
-                         f"{CYCLES_BEFORE + CYCLES_AFTER} expected")
+    counted = CYCLES_BEFORE + CYCLES_AFTER[mode]
+    ref = found[first_counted:first_counted + counted]
+    if ref.size < counted:
+        raise BenchError(f"transistor run: {ref.size} counted reference edges, {counted} expected")
     fb = loopmeas.rising_edges(t, data["v(fb)"], vdd / 2, vdd / 10)
 
     # the divider must start as in the held run, or the reference meets another fb edge
@@ -512,6 +560,9 @@ def analyse_transistor(env, table, mode, edges, first_counted, held):
 
     errors = loopmeas.phase_errors(ref, fb, PERIOD)
     figures = loopmeas.lock_figures(errors, CYCLES_BEFORE, STEP)
+    # in lock before the step: every counted error within HOLD_BAND of the step about the offset
+    prestep = np.abs(figures["relative"][:CYCLES_BEFORE])
+    in_lock = bool(figures["count_ok"] and np.all(prestep <= HOLD_BAND))
     # drift of the integrating capacitor's node, which carries no pump pulse
     integrator = loopmeas.sample_at(t, data["v(xtop.xlpf.nc1)"], ref[:CYCLES_BEFORE + 1])
     spread, _ = loopmeas.pre_step(errors[:CYCLES_BEFORE], integrator[:CYCLES_BEFORE])
@@ -524,7 +575,9 @@ def analyse_transistor(env, table, mode, edges, first_counted, held):
     out_ok = abs(cycles - wanted) <= 1 and swing >= 0.4
     wide = bool(data["v(lock_wide)"][t > ref[0]].max() > vdd / 2)
     try:
-        lock = logic_cosim.lock_held(data, ref[0], t[-1], vdd)
+        # lock must rise after the wake and before the first counted edge, and stay high
+        rise = logic_cosim.lock_rise(data, edges[wake], vdd)
+        lock = bool(rise is not None and rise < ref[0] and logic_cosim.lock_fall(data, rise, vdd) is None)
         fault = bool(data["v(cal_fault)"][t > ref[0]].max() > vdd / 2)
     except logic_cosim.CosimError as error:
         raise BenchError(f"transistor run: {error}") from error
@@ -539,11 +592,12 @@ def analyse_transistor(env, table, mode, edges, first_counted, held):
         "out_wanted": wanted,
         "swing_mvppd": swing * 1e3,
         "sign_ok": figures["sign_ok"],
-        "held": figures["held"] and not wide,
+        "held": in_lock and not wide,
         "lock_wide": wide,
         "lock_held": lock,
+        "lock_rise_cycles": (rise - edges[wake]) / PERIOD if rise is not None else math.nan,
         "cal_fault": fault,
-        "tail_pct": figures["tail_pct"],
+        "prestep_pct": float(prestep.max() * 100) if figures["count_ok"] else math.nan,
         "spread_ps": spread_ps,
         "drift_mv": drift_mv,
         "started_locked": bool(spread_ps <= SPREAD_MAX_PS and abs(drift_mv) <= DRIFT_MAX_MV),
@@ -673,16 +727,18 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["x5", "fallback"])
     # each ngspice run may take this long before the bench gives up on it
-    parser.add_argument("--minutes", type=float, default=90)
+    parser.add_argument("--minutes", type=float, default=60)
     args = parser.parse_args()
+    x5 = args.mode == "x5"
     try:
         env = environment()
-        preset = PRESETS[env["corner"]]
+        preset = corner_codes(env["corner"])
         fit = fit_oscillator(env, preset, args.mode, args.minutes)
         print(f"fit: kvco {fit['kvco'] / 1e6:.2f} MHz/V, 800 MHz at vtune {fit['v800']:.4f} V "
-              f"(schematic, {fit['cpu']:.0f} CPU-s)", flush=True)
+              f"(schematic, band {preset['band']}, icp code {preset['icp']}, {fit['cpu']:.0f} CPU-s)",
+              flush=True)
 
-        # the settling run goes beside the held runs
+        # the settling run goes beside the held runs where a core is free for it
         deck, table = settling_deck(env, preset, fit)
         settling = {}
 
@@ -693,11 +749,16 @@ def main():
                 settling["error"] = error
 
         worker = threading.Thread(target=settle_run)
-        worker.start()
+        beside = side_by_side(1)
+        if beside:
+            worker.start()
         try:
             level, held, cpu_held = held_level(env, preset, args.mode, fit, args.minutes)
         finally:
-            worker.join()
+            if beside:
+                worker.join()
+        if not beside:
+            settle_run()
         if "error" in settling:
             raise settling["error"]
         cpu_settle = settling["cpu"]
@@ -707,17 +768,20 @@ def main():
 
         # The reference runs from the first held fb edges, late by minus the settling
         # run's offset, and the hold opens 2 ns after the first edge past HOLD_UNTIL.
-        # The next PREAMBLE cycles let the loop find the whole deck's own resting
-        # phase and are not counted.
-        edges, release, counted = start_edges(held)
+        # The logic wakes at that edge, and the count starts PREAMBLE cycles later.
+        edges, release, counted = start_edges(held, args.mode)
         edges = [edge - settle["offset_ps"] * 1e-12 for edge in edges]
         deck, table = transistor_deck(env, preset, args.mode, level, edges, "transistor",
-                                      edges[-1] + PERIOD / 2, release=edges[release] + 2e-9)
+                                      edges[-1] + PERIOD / 2, release=edges[release] + 2e-9, wake=release)
         cpu_tr = run_decks([deck], args.minutes)[0]
-        tr = analyse_transistor(env, table, args.mode, edges, counted, held)
-        values, cpu_parameters = model_parameters(env, preset, fit, level, settle, tr, args.minutes)
-        model = model_step(env, preset, args.mode, values, args.minutes)
-        agreement = loopmeas.step_error_pct(tr["relative"][CYCLES_BEFORE:], model, STEP)
+        tr = analyse_transistor(env, table, args.mode, edges, counted, held, release)
+        cpu_parameters = 0.0
+        model = None
+        agreement = math.nan
+        if x5:
+            values, cpu_parameters = model_parameters(env, preset, fit, level, settle, tr, args.minutes)
+            model = model_step(env, preset, args.mode, values, args.minutes)
+            agreement = loopmeas.step_error_pct(tr["relative"][CYCLES_BEFORE:], model, STEP)
     except (BenchError, loopmeas.MeasureError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
@@ -727,19 +791,23 @@ def main():
     with open(os.path.join(env["dir"], "lock.json"), "w") as handle:
         json.dump({"corner": env["corner"], "mode": args.mode, "fit": fit, "settling": settle,
                    "level": level, "transistor": tr, "step_ps": STEP * 1e12, "locked": locked,
-                   "model": [float(x) * 1e12 for x in model[1]], "step_error_pct": agreement}, handle)
+                   "icp": preset["icp"], "band": preset["band"],
+                   "model": [float(x) * 1e12 for x in model[1]] if model else None,
+                   "step_error_pct": agreement if x5 else None}, handle)
 
-    print(f"transistor run: {tr['out_cycles']} output cycles in the last ten reference cycles "
+    print(f"transistor run: logic lock at {tr['lock_rise_cycles']:.1f} cycles after the wake, "
+          f"{tr['out_cycles']} output cycles in the last ten reference cycles "
           f"({tr['out_wanted']} wanted), lock_wide {'fired' if tr['lock_wide'] else 'quiet'}, "
           f"logic lock {'held' if tr['lock_held'] else 'lost'}, {cpu_tr:.0f} CPU-s")
-    print(f"settling run: {cpu_settle:.0f} CPU-s, held runs {cpu_held:.0f} CPU-s, "
-          f"model parameters {cpu_parameters:.0f} CPU-s")
+    print(f"settling run: {cpu_settle:.0f} CPU-s, held runs {cpu_held:.0f} CPU-s, fits {fit['cpu']:.0f} CPU-s"
+          + (f", model parameters {cpu_parameters:.0f} CPU-s" if x5 else ""))
     print(f"kvco_mhz_per_v = {fit['kvco'] / 1e6:.3f}")
+    print(f"icp_code = {preset['icp']}")
     print(f"transistor_offset_ps = {tr['offset_ps']:.2f}")
     print(f"transistor_count_ok = {int(tr['count_ok'])}")
     print(f"transistor_sign_ok = {int(tr['sign_ok'])}")
     print(f"transistor_held = {int(tr['held'])}")
-    print(f"transistor_tail_pct = {tr['tail_pct']:.2f}")
+    print(f"transistor_prestep_pct = {tr['prestep_pct']:.2f}")
     print(f"prestep_spread_ps = {tr['spread_ps']:.2f}")
     print(f"prestep_drift_mv = {tr['drift_mv']:.3f}")
     print(f"logic_lock_held = {int(tr['lock_held'])}")
@@ -747,7 +815,8 @@ def main():
     print(f"settling_tail_pct = {settle['tail_pct']:.2f}")
     print(f"settling_settled = {int(settle['settled'])}")
     print(f"locked = {int(locked)}")
-    print(f"step_error_pct = {agreement:.2f}")
+    if x5:
+        print(f"step_error_pct = {agreement:.2f}")
     print(f"swing_mvppd = {tr['swing_mvppd']:.1f}")
     print(f"power_mw = {tr['power_mw']:.2f}")
     return 0

@@ -106,8 +106,10 @@ def summary(data, folder):
                                         f"{transistor['out_wanted']} output cycles, "
                                         f"{transistor['swing_mvppd']:.0f} mVppd)"),
         ("transistor run", "sign_ok", str(int(transistor["sign_ok"]))),
-        ("transistor run", "held", f"{int(transistor['held'])} (tail {transistor['tail_pct']:.1f} % of the step)"),
-        ("transistor run", "logic lock", "held" if transistor["lock_held"] else "lost"),
+        ("transistor run", "held", f"{int(transistor['held'])} (pre-step errors within "
+                                    f"{transistor['prestep_pct']:.1f} % of the step)"),
+        ("transistor run", "logic lock", (f"asserted {transistor['lock_rise_cycles']:.1f} cycles after the "
+                                          "wake, held" if transistor["lock_held"] else "not held")),
         ("transistor run", "power", f"{transistor['power_mw']:.2f} mW"),
         ("settling run", "static offset", f"{settling['offset_ps']:.1f} ps"),
         ("settling run", "tail", f"{settling['tail_pct']:.2f} % of the step"),

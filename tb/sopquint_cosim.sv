@@ -1,6 +1,7 @@
 `timescale 1ps / 1ps
 
-// Control logic for ngspice d_cosim (Icarus), started locked with preset codes.
+// Control logic for ngspice d_cosim (Icarus), started locked with preset codes, or waiting for
+// lock LOCK_SHORT clean cycles short of it, with lock and clk_out still off.
 // The ports are scalars because d_cosim maps them by position, inputs first.
 //
 // d_cosim holds every output at 0 until the first time step, so the operating point would see
@@ -14,6 +15,7 @@ module sopquint_cosim #(
   parameter int THR = 0,
   parameter int ICP = 4,
   parameter bit FALLBACK = 0,
+  parameter int LOCK_SHORT = 0,
   parameter logic [20:0] INVERTED = '0
 ) (
   input  logic ref_clk,
@@ -104,18 +106,20 @@ module sopquint_cosim #(
   initial begin
     force logic_top.regs.mode_field = {1'b0, FALLBACK};
     force logic_top.regs.icp_table = {16{3'(ICP)}};
-    force logic_top.sequencer.state = logic_top.sequencer.LOCKED;
+    force logic_top.sequencer.state = LOCK_SHORT ? logic_top.sequencer.LOCK_WAIT
+                                                 : logic_top.sequencer.LOCKED;
     force logic_top.sequencer.band = 4'(BAND);
     force logic_top.sequencer.en_bias = 1'b1;
     force logic_top.sequencer.en_vco = 1'b1;
     force logic_top.sequencer.en_ilfm = !FALLBACK;
     force logic_top.sequencer.hold = 1'b0;
     force logic_top.sequencer.mode = FALLBACK;
-    force logic_top.sequencer.out_enable = 1'b1;
-    force logic_top.sequencer.lock = 1'b1;
+    force logic_top.sequencer.out_enable = LOCK_SHORT == 0;
+    force logic_top.sequencer.lock = LOCK_SHORT == 0;
     force logic_top.trim_search.trim = 3'(TRIM);
     force logic_top.trim_search.thr = 3'(THR);
-    force logic_top.monitor.clean_cycles = 7'h7f;
+    force logic_top.monitor.clean_cycles = LOCK_SHORT ? 7'(logic_top.sequencer.LOCK_CLEAN - LOCK_SHORT)
+                                                      : 7'h7f;
 
     // The zero delay lets every flop reach its event control before the reset edge.
     rst_n = 1'b1;

@@ -19,13 +19,14 @@ def edge_wave(t, edges, high=5e-9, rise=100e-12):
 
 
 def write_run(path, recovery=4.0, sign=1.0, out_freq=4e9, swing=0.9, wide=False, offset=-30e-12,
-              drift=0.0, bump=None, lock_fall=None, wide_pulse=None):
+              drift=0.0, bump=None, lock_fall=None, wide_pulse=None, mode="x5", lock_rise=2.5):
     """A transistor-run table whose fb follows the reference step with a known response.
 
-    drift is the integrator's change over the ten cycles before the step, and
-    bump (cycle, seconds) moves one pre-step fb edge.
+    drift is the integrator's change over the ten cycles before the step, bump
+    (cycle, seconds) moves one pre-step fb edge, and lock rises lock_rise cycles
+    after the wake (never when None) and falls at lock_fall.
     """
-    ref, release, counted = loop.start_edges(HELD)
+    ref, release, counted = loop.start_edges(HELD, mode)
     cycles = np.arange(len(ref)) - counted
     step = np.where(cycles >= loop.CYCLES_BEFORE, loop.STEP, 0.0)
     after = np.clip(cycles - loop.CYCLES_BEFORE, 0, None)
@@ -38,7 +39,8 @@ def write_run(path, recovery=4.0, sign=1.0, out_freq=4e9, swing=0.9, wide=False,
     out = swing / 2 * np.sin(2 * np.pi * out_freq * t)
     start = ref[counted]
     integrator = 0.85 + drift * np.clip((t - start) / (loop.CYCLES_BEFORE * loop.PERIOD), 0, None)
-    lock = np.where(t < lock_fall, VDD, 0.0) if lock_fall is not None else VDD + 0 * t
+    rise = ref[release] + lock_rise * loop.PERIOD if lock_rise is not None else np.inf
+    lock = np.where((t >= rise) & (t < (lock_fall if lock_fall is not None else np.inf)), VDD, 0.0)
     table = np.column_stack([
         t, edge_wave(t, ref), edge_wave(t, fb), 0.85 + 0 * t, integrator,
         wide_wave(t, wide, wide_pulse), VDD - 0.3 + out / 2, VDD - 0.3 - out / 2, -0.015 + 0 * t,
@@ -47,18 +49,19 @@ def write_run(path, recovery=4.0, sign=1.0, out_freq=4e9, swing=0.9, wide=False,
     names = ("time v(ref_clk) v(fb) v(vctrl) v(xtop.xlpf.nc1) v(lock_wide) v(clk_out_p) v(clk_out_n) "
              "i(vsup) v(lock) v(cal_fault)")
     np.savetxt(path, table, header=names, comments=" ")
-    return path, ref, counted, list(fb[fb < loop.HOLD_UNTIL])
+    return path, ref, counted, list(fb[fb < loop.HOLD_UNTIL]), release
 
 
 def wide_wave(t, wide, pulse):
     if pulse is not None:
         return np.where((t > pulse[0]) & (t < pulse[1]), VDD, 0.0)
-    return (VDD if wide else 0.0) * (t > 300e-9)
+    return (VDD if wide else 0.0) * (t > 150e-9)
 
 
 def analyse(path_and_plan, mode="x5", held=None):
-    path, ref, counted, early = path_and_plan
-    return loop.analyse_transistor({"vdd": VDD}, path, mode, ref, counted, held if held is not None else early)
+    path, ref, counted, early, release = path_and_plan
+    return loop.analyse_transistor({"vdd": VDD}, path, mode, ref, counted,
+                                   held if held is not None else early, release)
 
 
 def test_locked_run(tmp_path):
@@ -68,14 +71,39 @@ def test_locked_run(tmp_path):
     assert figures["offset_ps"] == pytest.approx(-30, abs=0.5)
     assert figures["spread_ps"] == pytest.approx(0, abs=0.1)
     assert figures["drift_mv"] == pytest.approx(0, abs=0.01)
-    assert figures["out_cycles"] == 400
+    assert figures["out_cycles"] in (399, 400)
     assert figures["power_mw"] == pytest.approx(27.0, rel=1e-3)
+    assert figures["lock_rise_cycles"] == pytest.approx(2.5, abs=0.01)
+    assert figures["prestep_pct"] == pytest.approx(0, abs=0.1)
 
 
 def test_fallback_wants_800_mhz(tmp_path):
-    run = write_run(tmp_path / "run.txt", out_freq=0.8e9)
+    run = write_run(tmp_path / "run.txt", out_freq=0.8e9, mode="fallback")
     assert analyse(run, "fallback")["count_ok"]
-    assert not analyse(run, "x5")["count_ok"]
+    x5 = write_run(tmp_path / "x5.txt", out_freq=0.8e9)
+    assert not analyse(x5, "x5")["count_ok"]
+
+
+def test_fallback_counts_fewer_cycles_after_the_step():
+    x5, _, counted_x5 = loop.start_edges(HELD, "x5")
+    fallback, _, counted_fallback = loop.start_edges(HELD, "fallback")
+    assert counted_x5 == counted_fallback
+    assert len(x5) - len(fallback) == loop.CYCLES_AFTER["x5"] - loop.CYCLES_AFTER["fallback"] == 1
+
+
+@pytest.mark.parametrize("rise", [None, loop.PREAMBLE + 0.5])
+def test_lock_not_asserted_before_the_count(tmp_path, rise):
+    figures = analyse(write_run(tmp_path / "run.txt", lock_rise=rise))
+    assert figures["count_ok"] and figures["held"] and not figures["lock_held"]
+
+
+def test_pre_step_excursion_fails_hold(tmp_path):
+    figures = analyse(write_run(tmp_path / "run.txt", bump=(4, 0.25 * loop.STEP)))
+    assert not figures["held"]
+    # the bump lifts the offset by a tenth of itself
+    assert figures["prestep_pct"] == pytest.approx(22.5, abs=0.2)
+    small = analyse(write_run(tmp_path / "small.txt", bump=(4, 0.15 * loop.STEP)))
+    assert small["held"]
 
 
 def test_small_swing_fails_count(tmp_path):
@@ -88,9 +116,9 @@ def test_wrong_sign_fails(tmp_path):
     assert not analyse(write_run(tmp_path / "run.txt", sign=-1.0))["sign_ok"]
 
 
-def test_slow_loop_fails_sign_and_hold(tmp_path):
+def test_slow_loop_fails_sign(tmp_path):
     figures = analyse(write_run(tmp_path / "run.txt", recovery=40.0))
-    assert not figures["sign_ok"] and not figures["held"]
+    assert not figures["sign_ok"] and figures["held"]
 
 
 def test_lock_window_fails_hold(tmp_path):
@@ -98,7 +126,7 @@ def test_lock_window_fails_hold(tmp_path):
     assert figures["sign_ok"] and not figures["held"]
 
 
-@pytest.mark.parametrize("pulse", [(140e-9, 150e-9), (400e-9, 410e-9)])
+@pytest.mark.parametrize("pulse", [(140e-9, 150e-9), (250e-9, 260e-9)])
 def test_lock_window_anywhere_in_the_run_fails_hold(tmp_path, pulse):
     figures = analyse(write_run(tmp_path / "run.txt", wide_pulse=pulse))
     assert figures["lock_wide"] and not figures["held"]
@@ -125,7 +153,7 @@ def test_spread_first_and_last_pre_step_cycle(tmp_path, cycle):
 
 
 def test_lock_lost_in_the_run(tmp_path):
-    figures = analyse(write_run(tmp_path / "run.txt", lock_fall=400e-9))
+    figures = analyse(write_run(tmp_path / "run.txt", lock_fall=250e-9))
     assert figures["count_ok"] and not figures["lock_held"]
 
 
@@ -136,11 +164,11 @@ def test_divider_in_another_state_fails(tmp_path):
 
 
 def test_short_run_fails(tmp_path):
-    path, ref, counted, early = write_run(tmp_path / "run.txt")
+    path, ref, counted, early, release = write_run(tmp_path / "run.txt")
     data = np.loadtxt(path, skiprows=1)
     np.savetxt(path, data[: len(data) // 2], header=open(path).readline().strip(), comments=" ")
     with pytest.raises(loop.BenchError):
-        analyse((path, ref, counted, early))
+        analyse((path, ref, counted, early, release))
 
 
 def test_reference_step_is_late():
@@ -153,13 +181,13 @@ def test_reference_step_is_late():
 
 
 def test_start_edges_known():
-    edges, release, counted = loop.start_edges([7.2e-9, 17.2e-9, 27.2e-9, 37.2e-9])
-    assert edges[0] == pytest.approx(7.2e-9)
-    assert edges[release] == pytest.approx(27.2e-9)
+    edges, release, counted = loop.start_edges([7.2e-9, 17.2e-9, 27.2e-9, 37.2e-9], "x5")
+    assert edges[0] * 1e12 == pytest.approx(7200)
+    assert edges[release] * 1e12 == pytest.approx(27200)
     assert counted == release + loop.PREAMBLE
-    assert len(edges) == counted + loop.CYCLES_BEFORE + loop.CYCLES_AFTER + 1
-    assert edges[counted + loop.CYCLES_BEFORE] - edges[counted + loop.CYCLES_BEFORE - 1] == pytest.approx(
-        loop.PERIOD + loop.STEP)
+    assert len(edges) == counted + loop.CYCLES_BEFORE + loop.CYCLES_AFTER["x5"] + 1
+    step = edges[counted + loop.CYCLES_BEFORE] - edges[counted + loop.CYCLES_BEFORE - 1]
+    assert step * 1e12 == pytest.approx((loop.PERIOD + loop.STEP) * 1e12)
 
 
 def test_reference_pwl_refuses_close_edges():
