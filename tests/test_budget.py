@@ -170,11 +170,10 @@ def test_budget_integrates_over_the_band():
         assert result[key] < 0.99 * wider
 
 
-@pytest.mark.parametrize("name, value", [("fref_hz", 0.0), ("ilo_q", 0.0), ("ilo_eta", 0.0), ("r1_ohm", 0.0),
-                                         ("c1_f", 0.0)])
-def test_budget_refuses_a_zero_parameter(name, value):
+@pytest.mark.parametrize("name", ["fref_hz", "ilo_q", "ilo_eta", "r1_ohm", "c1_f"])
+def test_budget_refuses_a_zero_parameter(name):
     params, noise = load()
-    params[name] = value
+    params[name] = 0.0
     with pytest.raises((budget.BudgetError, loop.ModelError)):
         budget.budget(params, noise, 720e-6, 20e6, 4e9)
 
