@@ -29,19 +29,26 @@ CYCLES_BEFORE = 10
 # run fell 8 to 12 cycles after the step in every run with 40.
 CYCLES_AFTER = {"x5": 12, "fallback": 11}
 SETTLE_BEFORE = 60
-SETTLE_AFTER = 150
+SETTLE_AFTER = 200
 REF_RISE = 100e-12
 REF_FIRST = 5e-9
 CLK_LOAD = "100f"
 
-# The whole deck runs at 10 ps steps in x5 mode. At tt 5 ps took 1.5 times as long for fb
-# edges within 11 ps of each other after 80 ns. Fallback mode has nothing above 800 MHz.
-MAX_STEP = {"x5": "10p", "fallback": "20p"}
+# The whole deck runs at 10 ps steps. At tt in x5 mode 5 ps took 1.5 times as long for fb
+# edges within 11 ps of each other after 80 ns. In fallback mode 20 ps gave no fewer time
+# points, because the truncation error holds the steps near 10 ps there too.
+MAX_STEP = "10p"
+
+# Transistor decks solve with KLU at reltol 1e-3. On a held run at tt this took 60 CPU-s
+# against 75 with the default solver at 1e-4, and moved the fb edges by at most 0.9 ps and
+# the period by 0.12 ps.
+OPTIONS = ".option method=trap reltol=1e-3 klu"
 
 # The settling run's steps are set by the detector's and pump's edges. At tt
 # 200 ps between them cut its time points by 37 % against 50 ps, and moved the
 # resting offset by 0.8 ps and the step response by at most 2.7 ps.
 SETTLE_MAX_STEP = "200p"
+SETTLE_OPTIONS = ".option method=trap reltol=1e-4"
 
 # Oscillator fit: two runs either side of the preset level, each stepped by 30 mV.
 # The gain is read over 0.1 V, because the varactors' curve is far from straight: at
@@ -258,7 +265,7 @@ def write_deck(env, name, body):
     return path
 
 
-CONTROL = """.option method=trap reltol=1e-4
+CONTROL = """{options}
 .control
 set num_threads=1
 {stops}
@@ -271,8 +278,15 @@ wrdata {table} {vectors}
 
 PROGRESS_STEP = 25e-9
 
+# CPU cost of a simulated second of each run against the whole deck's, from the runs of
+# loop_x5 at tt on the schematic, for the time left of the whole bench. The model's step and
+# its parameter runs count as that many seconds of the whole deck.
+FIT_COST = 0.4
+SETTLE_COST = 0.036
+MODEL_COST = 40e-9
 
-def control(table, tstop, tmax, vectors, tstep="2p"):
+
+def control(table, tstop, tmax, vectors, tstep="2p", options=OPTIONS):
     """The .control block, with a breakpoint every 25 ns that logs the simulated time and the total.
 
     ngspice buffers its own output, so each breakpoint appends to a file of its own.
@@ -281,7 +295,7 @@ def control(table, tstop, tmax, vectors, tstep="2p"):
     marks = [PROGRESS_STEP * k for k in range(1, int(tstop / PROGRESS_STEP) + 1) if PROGRESS_STEP * k < tstop]
     stops = "\n".join(f"stop when time = {mark:.4e}" for mark in marks)
     resume = f"let now = time[length(time)-1]\necho progress $&now {tstop:.4e} >> {progress}\nresume"
-    return CONTROL.format(stops=stops, resumes="\n".join([resume] * len(marks)), tstep=tstep,
+    return CONTROL.format(options=options, stops=stops, resumes="\n".join([resume] * len(marks)), tstep=tstep,
                           tstop=f"{tstop:.4e}", tmax=tmax, table=table, vectors=vectors)
 
 
@@ -309,7 +323,7 @@ cl_p outp 0 {CLK_LOAD}
 cl_n outn 0 {CLK_LOAD}
 {code_sources(env, codes)}
 .ic v(xosc.tankp)={env['vdd'] + 0.0005:.4f} v(xosc.tankn)={env['vdd'] - 0.0005:.4f}
-{control(table, FIT_STOP, MAX_STEP[mode], ' '.join(DIVIDER_PROBES + ['v(vtune)', 'i(vtune)']))}"""
+{control(table, FIT_STOP, MAX_STEP, ' '.join(DIVIDER_PROBES + ['v(vtune)', 'i(vtune)']))}"""
     return write_deck(env, name, body), table
 
 
@@ -417,7 +431,8 @@ bfb fbs 0 v = {vdd / 2}*(1+tanh(35*sin(2*pi*({FREF:.6e}*(time-{first:.6e}) + v(p
 rfb fbs fb 100
 .ic v(vctrl)={fit['v800']:.5f} v(vtune)={fit['v800']:.5f} v(var)={fit['v800']:.5f} v(phase)=0 v(phased)=0
 + v(xpfd.yu)=0 v(xpfd.yd)=0 v(xpfd.slave)={vdd}
-{control(table, stop, SETTLE_MAX_STEP, 'v(ref) v(fb) v(up) v(dn) v(vctrl) v(xlpf.nc1) v(lock_wide)', tstep='5p')}"""
+{control(table, stop, SETTLE_MAX_STEP, 'v(ref) v(fb) v(up) v(dn) v(vctrl) v(xlpf.nc1) v(lock_wide)', tstep='5p',
+          options=SETTLE_OPTIONS)}"""
     return write_deck(env, "settling", body), table
 
 
@@ -461,7 +476,7 @@ vhold_on hold_on 0 {hold}
 .ic v(vctrl)={level:.5f} v(xtop.vtune)={level:.5f} v(xtop.xlpf.nc1)={level:.5f}
 + v(xtop.xosc.tankp)={vdd + 0.0005:.4f} v(xtop.xosc.tankn)={vdd - 0.0005:.4f}
 + v(xtop.xpfd.yu)=0 v(xtop.xpfd.yd)=0 v(xtop.xpfd.slave)={vdd}
-{control(table, stop, MAX_STEP[mode],
+{control(table, stop, MAX_STEP,
           'v(ref_clk) v(fb) v(vctrl) v(xtop.xlpf.nc1) v(lock_wide) v(clk_out_p) v(clk_out_n) '
           'i(vsup) v(lock) v(cal_fault)')}"""
     return write_deck(env, name, body), table
@@ -723,6 +738,20 @@ def model_step(env, preset, mode, values, minutes):
     return loopmeas.read_step_csv(csv)
 
 
+def write_plan(env, mode):
+    """The runs that the bench expects to make, for make loop's time left: name, simulated
+    seconds and cost against the whole deck. Two held runs are expected."""
+    transistor = HOLD_UNTIL + (PREAMBLE + CYCLES_BEFORE + CYCLES_AFTER[mode] + 2) * PERIOD
+    runs = [("fit_low", FIT_STOP, FIT_COST), ("fit_high", FIT_STOP, FIT_COST),
+            ("held1", HOLD_STOP, 1.0), ("held2", HOLD_STOP, 1.0),
+            ("settling", REF_FIRST + (SETTLE_BEFORE + SETTLE_AFTER) * PERIOD, SETTLE_COST),
+            ("transistor", transistor, 1.0)]
+    if mode == "x5":
+        runs.append(("model", 1.0, MODEL_COST))
+    with open(os.path.join(env["dir"], "plan.json"), "w") as handle:
+        json.dump([{"run": name, "seconds": seconds, "cost": cost} for name, seconds, cost in runs], handle)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["x5", "fallback"])
@@ -733,6 +762,7 @@ def main():
     try:
         env = environment()
         preset = corner_codes(env["corner"])
+        write_plan(env, args.mode)
         fit = fit_oscillator(env, preset, args.mode, args.minutes)
         print(f"fit: kvco {fit['kvco'] / 1e6:.2f} MHz/V, 800 MHz at vtune {fit['v800']:.4f} V "
               f"(schematic, band {preset['band']}, icp code {preset['icp']}, {fit['cpu']:.0f} CPU-s)",

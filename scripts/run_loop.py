@@ -13,26 +13,39 @@ BENCHES = {"x5": "loop_x5", "fallback": "loop_fb"}
 
 
 def progress(folder):
-    """Run name, simulated time and its total, from the newest progress file."""
-    files = sorted(glob.glob(os.path.join(folder, "*.progress")), key=os.path.getmtime)
-    if not files:
+    """Simulated time and total of every run so far, by name, from the progress files."""
+    runs = {}
+    for path in glob.glob(os.path.join(folder, "*.progress")):
+        lines = open(path).read().splitlines()
+        fields = lines[-1].split() if lines else []
+        if len(fields) == 3:
+            runs[os.path.basename(path)[:-9]] = (float(fields[1]), float(fields[2]))
+    return runs
+
+
+def work_done(plan, runs, finished=()):
+    """Work of the plan done and in all, in seconds of the whole deck.
+
+    A run counts in full once its table is written, and a run beyond the plan (a third held
+    run) adds its own work to both.
+    """
+    done = total = 0.0
+    costs = {item["run"]: item["cost"] for item in plan}
+    for item in plan:
+        total += item["seconds"] * item["cost"]
+    for name, (now, whole) in runs.items():
+        cost = costs.get(name, 1.0)
+        if name not in costs:
+            total += whole * cost
+        done += (whole if name in finished else now) * cost
+    return done, total
+
+
+def time_left(plan, runs, finished, elapsed):
+    done, total = work_done(plan, runs, finished)
+    if done <= 0 or elapsed <= 0:
         return None
-    lines = open(files[-1]).read().splitlines()
-    fields = lines[-1].split() if lines else []
-    if len(fields) != 3:
-        return None
-    return os.path.basename(files[-1])[:-9], float(fields[1]), float(fields[2])
-
-
-# every run in lock.json starts this many reference cycles before the step
-CYCLES_BEFORE = 10
-
-
-def cycle_axis(values, name):
-    """Reference cycles of a run's values, 0 being the first cycle after the step."""
-    if len(values) <= CYCLES_BEFORE:
-        raise ValueError(f"{name}: {len(values)} cycles, the step needs more than {CYCLES_BEFORE}")
-    return list(range(-CYCLES_BEFORE, len(values) - CYCLES_BEFORE))
+    return (total - done) * elapsed / done
 
 
 def plot(data, path):
@@ -80,21 +93,26 @@ def main():
     print(" ".join(command), flush=True)
     started = time.time()
     process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    last = None
     printed = 0.0
-    seen = {}
     while process.poll() is None:
         time.sleep(2)
-        state = progress(folder) if os.path.isdir(folder) else None
-        if state and state != last and time.time() - printed >= 20:
-            run, now, total = state
-            began = seen.setdefault(run, (time.time(), now))
-            rate = (now - began[1]) / (time.time() - began[0]) if time.time() > began[0] and now > began[1] else 0
-            left = f", about {(total - now) / rate:.0f} s left in this run" if rate > 0 else ""
-            print(f"  {run}: {now * 1e9:6.1f} of {total * 1e9:6.1f} ns simulated{left} "
-                  f"({time.time() - started:.0f} s in all)", flush=True)
-            last = state
-            printed = time.time()
+        if time.time() - printed < 20 or not os.path.isdir(folder):
+            continue
+        runs = progress(folder)
+        plan_path = os.path.join(folder, "plan.json")
+        if not runs or not os.path.exists(plan_path):
+            continue
+        with open(plan_path) as handle:
+            plan = json.load(handle)
+        finished = [name for name in runs if os.path.exists(os.path.join(folder, f"{name}.txt"))]
+        newest = max(runs, key=lambda name: os.path.getmtime(os.path.join(folder, f"{name}.progress")))
+        now, whole = runs[newest]
+        elapsed = time.time() - started
+        left = time_left(plan, runs, finished, elapsed)
+        estimate = f", about {left / 60:.0f} min left in the whole bench" if left is not None else ""
+        print(f"  {newest}: {now * 1e9:6.1f} of {whole * 1e9:6.1f} ns simulated, "
+              f"{elapsed / 60:.1f} min in all{estimate}", flush=True)
+        printed = time.time()
     output = process.stdout.read()
     print(output)
     result = os.path.join(folder, "lock.json")
