@@ -48,6 +48,17 @@ def time_left(plan, runs, finished, elapsed):
     return (total - done) * elapsed / done
 
 
+# every run in lock.json starts this many reference cycles before the step
+CYCLES_BEFORE = 10
+
+
+def cycle_axis(values, name):
+    """Reference cycles of a run's values, 0 being the first cycle after the step."""
+    if len(values) <= CYCLES_BEFORE:
+        raise ValueError(f"{name}: {len(values)} cycles, the step needs more than {CYCLES_BEFORE}")
+    return list(range(-CYCLES_BEFORE, len(values) - CYCLES_BEFORE))
+
+
 def plot(data, path):
     """The lock plot; returns the figure, already written to path."""
     import matplotlib
