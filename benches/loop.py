@@ -443,22 +443,21 @@ def transistor_deck(env, preset, mode, level, edges, name, stop, release=None, w
     the charge that the varactors push into the filter while the tank amplitude
     builds up, and the pump's pulses before the reference edges start.
 
-    With wake, the index of a reference edge, the logic starts LOCK_SHORT clean cycles short
-    of lock and its reference input sees the edges from that one on, so it asserts lock and
-    turns clk_out on in the run. Without, it starts locked.
+    The logic starts LOCK_SHORT clean cycles short of lock, with clk_out off, and its
+    reference input sees the edges from the one of index wake on, so it asserts lock and
+    turns clk_out on in the run. Without wake it sees no edge and stays as it starts. The
+    held runs start the same way, because the enables at the operating point decide the
+    divider's start state.
     """
     vdd = env["vdd"]
     table = os.path.join(env["dir"], f"{name}.txt")
     hold = "dc 1" if release is None else f"pwl(0 1 {release:.6e} 1 {release + 10e-12:.6e} 0)"
     reference = f"vref refs 0 pwl({reference_pwl(vdd, edges)})\nrref refs ref_clk 50"
-    if wake is None:
-        logic = logic_lines(env, preset, mode)
-    else:
-        # The logic sees no reference edge until the one that wakes it, so the lock-window
-        # pulses of the tank's build-up cannot clear its count of clean cycles.
-        logic = logic_lines(env, preset, mode, LOCK_SHORT, "ref_logic")
-        reference += (f"\nvref_logic refl 0 pwl({reference_pwl(vdd, edges[wake:])})"
-                      "\nrref_logic refl ref_logic 50")
+    # The logic sees no reference edge until the one that wakes it, so the lock-window
+    # pulses of the tank's build-up cannot clear its count of clean cycles.
+    logic = logic_lines(env, preset, mode, LOCK_SHORT, "ref_logic")
+    woken = f"pwl({reference_pwl(vdd, edges[wake:])})" if wake is not None else "dc 0"
+    reference += f"\nvref_logic refl 0 {woken}\nrref_logic refl ref_logic 50"
     body = f"""{includes(env)}
 vsup vdd 0 {vdd}
 {top_instance()}

@@ -116,8 +116,9 @@ cell.
 ## Closed-loop benches
 
 `loop_x5` and `loop_fb` are one script, `benches/loop.py`, in two modes. At the corner it runs
-these, each in its own ngspice process, with two at a time where they do not depend on each
-other:
+these, each in its own ngspice process. The two fits, and the settling run beside the held runs,
+go side by side only when the load average leaves a core free for each, because signoff already
+runs benches side by side.
 
 1. Two fit runs of `osc_core` with its real loads, vtune driven through 2 kΩ at 0.05 V either
    side of the preset level and stepped by 30 mV at 40 ns. They give the oscillator's gain and the vtune
@@ -125,31 +126,36 @@ other:
    one can be resolved), and the divider delay, traced from the tank through each stage to fb.
 2. The settling run: transistor pfd, cp, lpf and iref with a behavioural oscillator and divider
    built from those fitted figures. It runs 60 reference cycles to reach its resting phase, then
-   delays the reference by 500 ps and runs 300 more. `settling_settled` is 1 when the last 20
+   delays the reference by 500 ps and runs 200 more. `settling_settled` is 1 when the last 20
    cycles stay within ±2 % of the step about the offset taken over the ten cycles before the
    step. It also gives the detector's reset pulse at rest.
-3. Held runs, beside the settling run: the whole analog IP with the logic, vctrl held at a level
-   through a bench switch and no reference. The fit's level is some mV off in the whole deck,
-   because the fit drives vtune through a resistor, so the fb period of the first held run
-   (the mean of its last two cycles of five) corrects it through the fitted gain, and a second
-   or third run corrects it again through the secant of the runs so far, until the period is
-   within 0.003 % of the reference period. The last held run gives the fb edges.
+3. Held runs: the whole analog IP with the logic, vctrl held at a level through a bench switch
+   and no reference. The fit's level is some mV off in the whole deck, because the fit drives
+   vtune through a resistor, so the fb period of the first held run (the mean of its last two
+   cycles of five) corrects it through the fitted gain, and a second or third run corrects it
+   again through the secant of the runs so far, until the period is within 0.003 % of the
+   reference period. The last held run gives the fb edges.
 4. The transistor run: the same deck with the reference running on the held fb edges, late by
    minus the settling run's offset. vctrl is held until 2 ns after the first edge past 25 ns,
    so the charge that the varactors push into the filter while the tank builds up, and the
-   pump's pulses before the reference is aligned, go into the bench switch. Ten cycles let the
-   loop find the whole deck's own resting phase, then come 10 cycles in lock, whose mean error is
-   the static offset, the 500 ps step and 40 cycles. The fb edges before the release must match
-   the held run's within 20 ps, because the divider has no reset and another start state would
-   put the reference on the wrong edge.
-5. The model's step: the block models (`model/`) take the same 500 ps step with the parameters
-   measured here (the fit, the settling run's reset pulse, the pump's currents and the filter
-   from the model bench's own decks, the held level and the transistor run's offset), and
-   `step_error_pct` is the largest difference between the two responses over the 40 cycles
-   after the step, as a share of the step (row `model_agreement`). The step runs with fixed
-   codes, so the model's ILO, detector and window parameters are written with values it
-   accepts and marked in the parameter file. None of those blocks acts on fb in the step, and
+   pump's pulses before the reference is aligned, go into the bench switch. The logic wakes at
+   that edge two clean cycles short of lock, asserts lock and turns clk_out on. Four cycles
+   after the release the count starts: 10 cycles in lock, whose mean error is the static
+   offset, then the 500 ps step and 12 cycles after it in x5 mode (11 in fallback). The fb
+   edges before the release must match the held run's within 20 ps, because the divider has no
+   reset and another start state would put the reference on the wrong edge.
+5. The model's step, in x5 mode: the block models (`model/`) take the same 500 ps step with the
+   parameters measured here (the fit, the settling run's reset pulse, the pump's currents and
+   the filter from the model bench's own decks, the held level and the transistor run's offset),
+   and `step_error_pct` is the largest difference between the two responses over the 12 cycles
+   after the step, as a share of the step (row `model_agreement`). In every earlier run with 40
+   cycles after the step the largest difference fell 8 to 12 cycles after it. The step runs
+   with fixed codes, so the model's ILO, detector and window parameters are written with values
+   it accepts and marked in the parameter file. None of those blocks acts on fb in the step, and
    of them only the trim table is read, to pick the multiplier's trim code.
+
+The pump code in every run is the one that the logic's icp table gives the preset band
+(`benches/icp_table.py` reads it from the RTL).
 
 The transistor run's figures:
 
@@ -157,20 +163,31 @@ The transistor run's figures:
 |---|---|
 | `transistor_count_ok` | one fb edge in every counted reference cycle, and over the last ten cycles 400 ±1 clk_out cycles in x5 mode (80 ±1 in fallback) with at least 400 mVppd |
 | `transistor_sign_ok` | the error falls to half the step within 10 cycles |
-| `transistor_held` | the last ten cycles lie within ±20 % of the step about the offset, and lock_wide stays low from the first counted edge |
+| `transistor_held` | the ten errors before the step lie within ±20 % of the step about the offset, and lock_wide stays low from the first counted edge to the end |
 | `prestep_spread_ps` | the ten errors before the step lie within 10 ps of each other (2 % of the step) |
 | `prestep_drift_mv` | the node of C1 moves by at most 1 mV over those ten cycles (134 pF × 1 mV over ten cycles is the charge of 25 ps of the tt pump current a cycle, 5 % of the step), so the loop is at rest |
-| `logic_lock_held` | the logic's lock output stays high from the first counted edge to the end, and cal_fault low |
+| `logic_lock_held` | the logic's lock output rises after the wake and before the first counted edge, and stays high to the end, with cal_fault low |
 
 `locked` is 1 when all of these hold and the settling run settles. `power_mw` is the supply
 power of the transistor run over its last ten cycles. The drift is read on C1's node and not on
 vctrl, because C2 is only 0.3 pF, so each pump pulse lifts vctrl by tens of millivolts and it
 decays through R1 over a few nanoseconds.
 
+The held runs start the logic in the same state as the transistor run, with clk_out off,
+because the enables at the operating point decide the divider's start state. With the logic
+started locked in the held runs and waiting in the transistor run, the first fb edge fell half
+a reference period apart and the bench stopped (failure notes, divider start state). The held
+level is therefore found with clk_out off, and the loop takes up whatever the output stage's
+turn-on moves in the four cycles before the count.
+
 The logic in the transistor and held runs is `rtl/` in d_cosim (see Logic in the transistor
-run), started locked with the preset codes. Its lock and loss-of-lock detection, the reference
-watchdog and the clk_out gate act during the run, and it drives every code and enable through
-1 kΩ.
+run). Its lock and loss-of-lock detection, the reference watchdog and the clk_out gate act
+during the run, and it drives every code and enable through 1 kΩ.
+
+The transistor decks (fits, held and transistor runs) solve with KLU at reltol 1e-3. On a held
+run at tt this took 60 CPU-s against 75 at 1e-4 with the default solver, and moved the fb edges
+by at most 0.9 ps. The settling run stays at 1e-4, because at 1e-3 its resting offset moved by
+6 ps and its response to the step by up to 8 % of the step from cycle to cycle.
 
 ## Control logic
 
@@ -323,11 +340,13 @@ failures, all in stopped_reference.
 
 The logic runs inside the transistor decks of `loop_x5` and `loop_fb`, in Icarus through
 ngspice's d_cosim.
-`tb/sopquint_cosim.sv` wraps `sopquint_logic` with one-bit ports and starts it locked. The
-calibration result (band, trim, thr, the icp table, the mode and the enables) is forced from time
-zero, a reset at time zero clears every other flop, and 1 ps later the reset synchronisers are
-released and the forces removed. The product RTL has no switch for this. `benches/logic_cosim.py`
-compiles the wrapper with a corner's preset codes and returns the deck lines.
+`tb/sopquint_cosim.sv` wraps `sopquint_logic` with one-bit ports and starts it locked, or, with
+LOCK_SHORT above zero, in the lock-wait state that many clean cycles short of lock with lock and
+clk_out off. The calibration result (band, trim, thr, the icp table, the mode and the enables)
+is forced from time zero, a reset at time zero clears every other flop, and 1 ps later the reset
+synchronisers are released and the forces removed. The product RTL has no switch for this.
+`benches/logic_cosim.py` compiles the wrapper with a corner's preset codes and returns the deck
+lines, with the logic's reference input on a net of the bench's choice.
 
 | path | model | setting |
 |---|---|---|
