@@ -883,3 +883,40 @@ Spur read before the loop settled
    −89.30 dBc over cycles 15 to 35 of a 35-cycle run of the same deck, because its phase error
    still moved by about 1 ps a cycle. With 10 cycles of settling it reads −87.03 dBc, and
    sample 1, the worst at ss, reads −85.27 dBc against −85.55 dBc.
+
+Loop bench within CI's time
+---------------------------
+
+The loop benches were cut to what the lock rows read: ten counted cycles in lock, the step, and
+12 cycles after it in x5 mode (11 in fallback), with the logic waking two clean cycles short of
+lock at the release. These are the cases that the cut met, at tt on the schematic.
+
+Divider start state set by the enables
+   With the logic started locked in the held runs (clk_out on) and waiting for lock in the
+   transistor run (clk_out off), the first fb edges fell at 2.75 and 7.14 ns, half a reference
+   period apart, and the bench stopped on its divider check in both modes. The enables at the
+   operating point decide the state that the divider's flip-flops start in, so the held runs
+   now start the logic exactly as the transistor run does, and their level is found with
+   clk_out off.
+
+A larger tank kick does not shorten the hold
+   Started at ±0.3 V instead of ±0.5 mV, the tank of the fit deck overshot to 8.8 Vpp and
+   reached its amplitude no sooner (within 0.005 % of its frequency from 20 ns on either way),
+   so the hold still opens after the first reference edge past 25 ns.
+
+Longer time steps in fallback mode
+   With 20 ps allowed in fallback mode, the held runs took 5058 time points over 52 ns against
+   5483 at 10 ps in x5 mode, and no less CPU, because the truncation error holds the steps near
+   10 ps there too. Both modes run at 10 ps.
+
+Looser tolerance in the settling run
+   At reltol 1e-3 with KLU the settling run took 95 against about 120 CPU-s, but its resting
+   offset moved from −53.5 to −47.4 ps and its response to the step from cycle to cycle by up
+   to 8 % of the step, because its steps reach 200 ps. It stays at 1e-4. The whole-deck runs,
+   at 10 ps, moved their fb edges by at most 0.9 ps at 1e-3 and run there.
+
+Settling tail at 150 cycles
+   With 150 cycles after the step, the settling run's last 20 cycles lay within 1.81 % of the
+   step at tt, against the bound of 2 %. The response overshoots by 4.1 % about 25 cycles after
+   the step and decays slowly through the varactor network's doublet, so the run keeps 200
+   cycles after the step.
