@@ -66,9 +66,11 @@ HOLD_RON = 10
 HELD_RUNS = 3
 
 # The logic wakes at the release LOCK_SHORT clean cycles short of lock, so it asserts lock
-# and turns clk_out on inside the run. The count starts PREAMBLE cycles after the release.
+# and turns clk_out on inside the run. The count starts PREAMBLE cycles after the release:
+# with 4 the errors still crept by 11 to 13 ps over the ten cycles before the step at tt,
+# as the loop left the settling run's resting phase for the whole deck's own.
 LOCK_SHORT = 2
-PREAMBLE = 4
+PREAMBLE = 8
 # A level 0.0135 % off in frequency at ff still left 1.3 mV of drift on C1 before the step.
 PERIOD_TOLERANCE = 3e-5
 
@@ -581,10 +583,12 @@ def analyse_transistor(env, table, mode, edges, first_counted, held, wake):
     integrator = loopmeas.sample_at(t, data["v(xtop.xlpf.nc1)"], ref[:CYCLES_BEFORE + 1])
     spread, _ = loopmeas.pre_step(errors[:CYCLES_BEFORE], integrator[:CYCLES_BEFORE])
     drift = float(integrator[-1] - integrator[0])
-    last = (ref[-10], ref[-10] + 10 * PERIOD)
+    # output count and power in lock, over the ten cycles before the step, since after it the
+    # loop moves the phase by up to two 4 GHz cycles
+    window = (ref[0], ref[0] + CYCLES_BEFORE * PERIOD)
     out = data["v(clk_out_p)"] - data["v(clk_out_n)"]
-    cycles = loopmeas.count_cycles(t, out, *last, level=0.0, hysteresis=0.05)
-    swing = loopmeas.peak_to_peak(t, out, *last)
+    cycles = loopmeas.count_cycles(t, out, *window, level=0.0, hysteresis=0.05)
+    swing = loopmeas.peak_to_peak(t, out, *window)
     wanted = 10 * NDIV * (5 if mode == "x5" else 1)
     out_ok = abs(cycles - wanted) <= 1 and swing >= 0.4
     wide = bool(data["v(lock_wide)"][t > ref[0]].max() > vdd / 2)
@@ -595,7 +599,7 @@ def analyse_transistor(env, table, mode, edges, first_counted, held, wake):
         fault = bool(data["v(cal_fault)"][t > ref[0]].max() > vdd / 2)
     except logic_cosim.CosimError as error:
         raise BenchError(f"transistor run: {error}") from error
-    current = -loopmeas.mean_over(t, data["i(vsup)"], *last)
+    current = -loopmeas.mean_over(t, data["i(vsup)"], *window)
     spread_ps = spread * 1e12
     drift_mv = drift * 1e3
     return {

@@ -139,7 +139,7 @@ runs benches side by side.
    minus the settling run's offset. vctrl is held until 2 ns after the first edge past 25 ns,
    so the charge that the varactors push into the filter while the tank builds up, and the
    pump's pulses before the reference is aligned, go into the bench switch. The logic wakes at
-   that edge two clean cycles short of lock, asserts lock and turns clk_out on. Four cycles
+   that edge two clean cycles short of lock, asserts lock and turns clk_out on. Eight cycles
    after the release the count starts: 10 cycles in lock, whose mean error is the static
    offset, then the 500 ps step and 12 cycles after it in x5 mode (11 in fallback). The fb
    edges before the release must match the held run's within 20 ps, because the divider has no
@@ -161,7 +161,7 @@ The transistor run's figures:
 
 | figure | holds when |
 |---|---|
-| `transistor_count_ok` | one fb edge in every counted reference cycle, and over the last ten cycles 400 ±1 clk_out cycles in x5 mode (80 ±1 in fallback) with at least 400 mVppd |
+| `transistor_count_ok` | one fb edge in every counted reference cycle, and over the ten cycles before the step 400 ±1 clk_out cycles in x5 mode (80 ±1 in fallback) with at least 400 mVppd |
 | `transistor_sign_ok` | the error falls to half the step within 10 cycles |
 | `transistor_held` | the ten errors before the step lie within ±20 % of the step about the offset, and lock_wide stays low from the first counted edge to the end |
 | `prestep_spread_ps` | the ten errors before the step lie within 10 ps of each other (2 % of the step) |
@@ -169,7 +169,8 @@ The transistor run's figures:
 | `logic_lock_held` | the logic's lock output rises after the wake and before the first counted edge, and stays high to the end, with cal_fault low |
 
 `locked` is 1 when all of these hold and the settling run settles. `power_mw` is the supply
-power of the transistor run over its last ten cycles. The drift is read on C1's node and not on
+power of the transistor run over the ten cycles before the step. The output is counted there
+too, because after the step the loop moves the phase by up to two 4 GHz cycles. The drift is read on C1's node and not on
 vctrl, because C2 is only 0.3 pF, so each pump pulse lifts vctrl by tens of millivolts and it
 decays through R1 over a few nanoseconds.
 
@@ -178,7 +179,7 @@ because the enables at the operating point decide the divider's start state. Wit
 started locked in the held runs and waiting in the transistor run, the first fb edge fell half
 a reference period apart and the bench stopped (failure notes, divider start state). The held
 level is therefore found with clk_out off, and the loop takes up whatever the output stage's
-turn-on moves in the four cycles before the count.
+turn-on moves in the eight cycles before the count.
 
 The logic in the transistor and held runs is `rtl/` in d_cosim (see Logic in the transistor
 run). Its lock and loss-of-lock detection, the reference watchdog and the clk_out gate act
