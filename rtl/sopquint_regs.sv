@@ -35,8 +35,6 @@ module sopquint_regs (
   localparam logic [3:0] ADDR_COUNT_LOW = 4'h5;
   localparam logic [3:0] ADDR_COUNT_HIGH = 4'h6;
 
-  localparam logic [2:0] ICP_RESET = 3'd4;
-
   logic drift;
   logic mode_refused;
   logic lock_lost;
@@ -77,10 +75,10 @@ module sopquint_regs (
     end
   end
 
-  // icp table, two bands an address from 0x8
+  // icp table, two bands an address from 0x8, reset from the generated table
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      icp_table <= {16{ICP_RESET}};
+      icp_table <= sopquint_icp_reset::ICP_RESET;
     end else if (reg_we && reg_addr[3]) begin
       icp_table[6 * icp_index +: 6] <= {reg_wdata[6:4], reg_wdata[2:0]};
     end

@@ -26,8 +26,8 @@ def plot_tuning(result, path):
     with open(result) as handle:
         data = json.load(handle)
     figure, axis = plt.subplots(figsize=(6, 4))
-    for band, freqs in sorted(data["curves"].items(), key=lambda item: int(item[0])):
-        axis.plot(data["vtunes"], [5 * f / 1e9 for f in freqs], "o-", markersize=3, linewidth=1,
+    for band, points in sorted(data["curves"].items(), key=lambda item: int(item[0])):
+        axis.plot([v for v, _ in points], [5 * f / 1e9 for _, f in points], "o-", markersize=3, linewidth=1,
                   label=f"band {band}" if int(band) in (0, 15) else None)
     for limit in (3.9, 4.1):
         axis.axhline(limit, color="grey", linewidth=0.8, linestyle="--")

@@ -8,6 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import icp_table  # noqa: E402
 import simulate  # noqa: E402
 
 CASES_DIR = ROOT / "tests" / "cases"
@@ -23,6 +25,7 @@ CASES = [
     ("stopped_reference", "typical"),
     ("edge_windows", "edge_aligned"),
     ("end_code", "ff_end_code"),
+    ("icp_table", "typical"),
 ]
 RESET_CASE = ("reset", "typical")
 
@@ -58,6 +61,9 @@ def main():
         known = ", ".join(name for name, _ in CASES)
         print(f"error: unknown case in {args.only}; known: {known}", file=sys.stderr)
         return 2
+
+    # the table's codes, read from the generated file apart from the logic
+    extra = {"icp_table": ["+icp_codes=" + "".join(str(code) for code in icp_table.reset_codes())]}
 
     param_files = {}
     for _, name in cases + [RESET_CASE]:
@@ -98,7 +104,7 @@ def main():
                 commands[tool] = build(workdir)
                 progress(f"{tool} build", f"{tool} build")
             figures, errors = simulate.simulate(commands[tool], workdir, case, param_files[param],
-                                                f"{tool}_{case}.log")
+                                                f"{tool}_{case}.log", extra.get(case, ()))
             results.append((tool, case, figures))
             verdict = "pass" if figures["failures"] == 0 and figures["unknowns"] == 0 else "FAIL"
             lock = f", lock after {figures['lock_us']:.2f} us" if "lock_us" in figures else ""
@@ -118,6 +124,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (simulate.SimError, simulate.params.ParamError, OSError) as error:
+    except (simulate.SimError, simulate.params.ParamError, icp_table.TableError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -459,6 +459,56 @@ module sopquint_tb;
     hold_lock(1.0);
   endtask
 
+  // The codes come from the generated table through the bench runner, band 0 first.
+  task automatic case_icp_table();
+    string expected_text;
+    int expected [16];
+    logic [7:0] data;
+    logic [3:0] last_band;
+    int seen;
+    real limit;
+    if (!$value$plusargs("icp_codes=%s", expected_text) || expected_text.len() != 16) begin
+      check(0, "+icp_codes missing or not 16 codes");
+      return;
+    end
+    for (int index = 0; index < 16; index++) begin
+      expected[index] = int'(expected_text[index]) - 48;
+      check(expected[index] >= 0 && expected[index] < 8, "+icp_codes holds a code outside 0 to 7");
+    end
+    if (failures != 0) return;
+
+    start(1'b0);
+    for (int address = 0; address < 8; address++) begin
+      reg_read(4'(8 + address), data);
+      check(data[2:0] == 3'(expected[2 * address]), $sformatf("reset icp code of band %0d", 2 * address));
+      check(data[6:4] == 3'(expected[2 * address + 1]), $sformatf("reset icp code of band %0d", 2 * address + 1));
+    end
+
+    // every band that the search tries drives its own code
+    seen = 0;
+    last_band = band;
+    limit = now_ns() + LOCK_LIMIT_US * 1e3;
+    while (!lock && now_ns() < limit) begin
+      @(negedge ref_clk);
+      check(icp == 3'(expected[band]), $sformatf("icp output on band %0d", band));
+      if (band != last_band) seen = seen + 1;
+      last_band = band;
+    end
+    check(lock, "no lock");
+    check(seen >= 3, "the band search tried fewer than three bands");
+    $display("icp table: %0d band changes, icp %0d on band %0d at lock", seen, icp, band);
+
+    // a written entry reaches the pump at once
+    reg_read(4'(8 + band / 2), data);
+    reg_write(4'(8 + band / 2), band[0] ? {1'b0, 3'(~expected[band]), data[3:0]} : {data[7:4], 1'b0, 3'(~expected[band])});
+    @(negedge ref_clk);
+    check(icp == 3'(~expected[band]), "icp output does not follow a written entry");
+    reg_write(4'(8 + band / 2), data);
+    @(negedge ref_clk);
+    check(icp == 3'(expected[band]), "icp output does not return to the table entry");
+    hold_lock(1.0);
+  endtask
+
   task automatic case_reset();
     ref_running = 1'b0;
     #(5.0);
@@ -556,6 +606,7 @@ module sopquint_tb;
     if (errors == 0) begin
       if (case_name == "reset") case_reset();
       else if (case_name == "x5_lock") case_x5_lock();
+      else if (case_name == "icp_table") case_icp_table();
       else if (case_name == "fallback_lock") case_fallback_lock();
       else if (case_name == "lock_x5") lock_from_reset(1'b0, "x5");
       else if (case_name == "lock_fallback") lock_from_reset(1'b1, "fallback");
