@@ -15,6 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.append(os.path.join(ROOT, "benches"))
 import budget  # noqa: E402
+import icp_table  # noqa: E402
 import loopmeas  # noqa: E402
 
 loop = budget.loop
@@ -24,7 +25,7 @@ NDIV = 8
 HIERARCHY = ["spice/coils.spice", "spice/osc_core.spice", "spice/mult_core.spice"]
 VTUNE_SPAN = 0.15
 START_TIME = 15e-9
-KICKS = 20
+KICKS = 16
 KICK_CYCLES = 10
 KICK_WIDTH = 4e-12
 KICK_SHARE = 0.015
@@ -576,7 +577,8 @@ def bands(run, env, load, vmid):
             control += [f"alter vlg_band{bit} dc={level(env, (band >> bit) & 1):.4f}" for bit in range(4)]
             control += [f"alter vtune dc={value:.4f}", f"tran 2p {BAND_WINDOW[1]:.4e} 0 25p",
                         f"wrdata band_{band}_{name}.txt v(tankp) v(tankn)", "destroy all"]
-    run.run("bands", body, "\n".join(control))
+    # reltol 1e-3 cuts the deck by a fifth and moved the preset band's gain by 0.04 % at tt
+    run.run("bands", body, "\n".join(control), reltol=1e-3)
     found, drifts = [], []
     for band in range(16):
         pair = []
@@ -716,6 +718,112 @@ def varactor_network(t, tank, t_step, stop, load):
     return {"cvtune_f": load, "cvar_f": cvar, "rvar_ohm": tau / (cvar + load), "fast_share": ratio}
 
 
+def bias_run(run, env, load, band, vmid):
+    """The network behind the varactors from an AC sweep of vtune with the oscillator off.
+
+    Every element behind the varactors is a resistor or a MIM capacitor, so the
+    operating point gives them as they are in oscillation. The admittance from
+    the gate node to ground is the vtune current over the gate voltage.
+    """
+    source = f"vtune vtune 0 dc {vmid:.4f} ac 1"
+    body = light_oscillator(env, load, source, band_codes(band, enable=0))
+    control = f"""ac dec 10 1e3 1e8
+wrdata bias.txt v(xvco.varp) i(vtune)"""
+    run.run("bias", body, control)
+    try:
+        data = np.loadtxt(run.path("bias.txt"), skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read the bias sweep: {error}") from error
+    if data.shape[1] != 5 or data.shape[0] < 20:
+        raise BenchError("the bias sweep is not a frequency column and two complex vectors")
+    freq = data[:, 0]
+    gate = data[:, 1] + 1j * data[:, 2]
+    current = -(data[:, 3] + 1j * data[:, 4])
+    return fit_bias(freq, current / gate)
+
+
+def bias_admittance(freq, cvar, rvar, rbias, cbias):
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    return s * cvar + 1 / (rvar + 1 / (1 / rbias + s * cbias))
+
+
+def fit_bias(freq, admittance, rounds=40):
+    """cvar, rvar, rbias and cbias of the gate node's admittance to ground.
+
+    The top of the sweep gives cvar and rvar with the bias node shorted by its
+    decoupling and the bottom gives rvar + rbias. cbias starts at the value that
+    puts its corner against rvar at 1 MHz, and a damped Gauss-Newton fit on the
+    logarithms of the four values does the rest.
+    """
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if freq.size < 8 or np.any(np.diff(freq) <= 0) or not np.all(np.isfinite(admittance)):
+        raise BenchError("the bias admittance needs an increasing sweep of finite values")
+    w_top = 2 * math.pi * freq[-1]
+    rvar = 1 / admittance[-1].real if admittance[-1].real > 0 else math.nan
+    cvar = admittance[-1].imag / w_top
+    rbias = (1 / admittance[0]).real - rvar
+    w_mid = 2 * math.pi * 1e6
+    cbias = 1 / (w_mid * rvar) if rvar > 0 else math.nan
+    start = np.array([cvar, rvar, rbias, cbias])
+    if not np.all(np.isfinite(start)) or np.any(start <= 0):
+        raise BenchError(f"the bias admittance gives no starting point: {start}")
+    x = np.log(start)
+
+    def residual(values):
+        ratio = bias_admittance(freq, *np.exp(values)) / admittance - 1
+        return np.concatenate([ratio.real, ratio.imag])
+
+    damping = 1e-3
+    error = residual(x)
+    for _ in range(rounds):
+        jacobian = np.column_stack([(residual(x + step) - error) / 1e-6
+                                    for step in np.eye(4) * 1e-6])
+        normal = jacobian.T @ jacobian
+        move = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -jacobian.T @ error)
+        trial = residual(x + move)
+        if trial @ trial < error @ error:
+            x, error, damping = x + move, trial, damping / 3
+        else:
+            damping *= 10
+    worst = float(np.max(np.abs(error)))
+    if worst > 0.02:
+        raise BenchError(f"the bias network fits the sweep only to {worst * 100:.1f} %")
+    cvar, rvar, rbias, cbias = (float(value) for value in np.exp(x))
+    return {"cvar_f": cvar, "rvar_ohm": rvar, "rbias_ohm": rbias, "cbias_f": cbias, "fit_error": worst}
+
+
+def varactor_load(charge, bias):
+    """The varactors' own capacitance from the charge a vtune step takes at once.
+
+    At first the step charges the varactors in series with the gate node's
+    capacitance, so the charge is that of the two in series.
+    """
+    if not 0 < charge < bias["cvar_f"]:
+        raise BenchError(f"vtune takes {charge:.3e} F at once, against {bias['cvar_f']:.3e} F behind it")
+    return charge * bias["cvar_f"] / (bias["cvar_f"] - charge)
+
+
+def step_shares(net, times=(57e-9, 5e-6)):
+    """Share of a vtune step across the varactors at once and at each of the given times.
+
+    At the step the gate node takes cvtune/(cvtune + cvar) of it, and then the gate
+    and bias nodes relax through rvar and rbias.
+    """
+    c_gate = net["cvtune_f"] + net["cvar_f"]
+    g_var, g_bias = 1 / net["rvar_ohm"], 1 / net["rbias_ohm"]
+    system = np.array([[-g_var / c_gate, g_var / c_gate],
+                       [g_var / net["cbias_f"], -(g_var + g_bias) / net["cbias_f"]]])
+    start = np.array([net["cvtune_f"] / c_gate, 0.0])
+    rates, vectors = np.linalg.eig(system)
+    weights = np.linalg.solve(vectors, start)
+    shares = [1 - start[0]]
+    for at in times:
+        gate = (vectors @ (weights * np.exp(rates * at)))[0]
+        shares.append(float(1 - gate.real))
+    return shares
+
+
 # Impulse sensitivity and device noise of the oscillator
 
 def kick_times(period, count=KICKS, spacing=KICK_CYCLES, start=START_TIME + 5e-9):
@@ -735,7 +843,8 @@ def isf_run(run, env, load, band, vmid, period, amplitude, node_cap):
     kick = f"ikick 0 tankp pwl({' '.join(points)})"
     body = light_oscillator(env, load, source, band_codes(band), kick)
     stop = times[-1] + KICK_CYCLES * period
-    control = f"""tran 1p {stop:.4e} 0 6p
+    # 16 kicks at 8 ps steps in place of 20 at 6 ps moved the oscillator's noise by 1 % at tt
+    control = f"""tran 1p {stop:.4e} 0 8p
 wrdata isf.txt v(tankp) v(tankn)"""
     run.run("isf", body, control)
     data = loopmeas.read_table(run.path("isf.txt"))
@@ -1012,16 +1121,19 @@ def tap_thresholds(values, taps, codes=8, tolerance=1e-3):
 
 # Loop figures, spur and the parameter file
 
-def loop_cases(params, table, usable):
-    """Figures of each usable band at the icp code the table gives it."""
-    net = {name: params[name] for name in loop.FILTER}
+def loop_cases(params, table, usable, codes):
+    """Figures of each usable band at the icp code that the logic's table gives it."""
+    net = loop.network(params)
     currents = loop.series(params, "icp_a")
     cases = []
     for band in usable:
         kvco = table[band][1]
-        icp = loop.icp_for(kvco, currents, loop.nominal_product(currents))
+        code = codes[band]
+        if not 0 <= code < len(currents):
+            raise loop.ModelError(f"band {band} has icp code {code}, outside the pump's {len(currents)} codes")
+        icp = currents[code]
         case = loop.loop_figures(net, icp, kvco, 0.5 / params["fref_hz"])
-        case.update({"band": band, "kvco": kvco, "icp": icp, "code": currents.index(icp)})
+        case.update({"band": band, "kvco": kvco, "icp": icp, "code": code})
         cases.append(case)
     return cases
 
@@ -1041,7 +1153,7 @@ def spur(params, icp, mismatch, reset, kvco, corner_hz):
     current = np.where(t < t_up, up, 0.0) - np.where(t < reset, down, 0.0)
     phasor = np.exp(-2j * math.pi * fref * t)
     fundamental = 2 * fref * abs(trapezoid(current * phasor.real, t) + 1j * trapezoid(current * phasor.imag, t))
-    net = {name: params[name] for name in loop.FILTER}
+    net = loop.network(params)
     volts = fundamental * abs(loop.filter_response(np.array([fref]), net)[0])
     deviation = kvco * volts
     at_osc = 20 * math.log10(deviation / (2 * fref))
@@ -1128,6 +1240,12 @@ def main():
               file=sys.stderr)
 
         network = step_run(run, env, load, band, vmid)
+        bias = bias_run(run, env, load, band, vmid)
+        varactors = dict(bias, cvtune_f=varactor_load(network["cvtune_f"], bias))
+        shares = step_shares(varactors)
+        print(f"varactor network: {shares[0] * 100:.1f} % of a vtune step at once, {shares[1] * 100:.1f} % "
+              f"at 57 ns, {shares[2] * 100:.1f} % at 5 us (the 40 ns step fit: {network['fast_share'] * 100:.1f} % "
+              f"at once of what it reaches); bias sweep fitted to {bias['fit_error'] * 100:.2f} %", file=sys.stderr)
         progress(6, steps, "vtune and supply steps", started)
         osc = divider_run(run, env, band, vmid)
         progress(7, steps, "divider", started)
@@ -1163,7 +1281,7 @@ def main():
     params["cp_mismatch"] = (up - dn) / ((up + dn) / 2)
     params.update({name: pfd[name] for name in ("pfd_offset_s", "pfd_reset_s", "lock_window_s")})
     params.update({name: filt[name] for name in ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f")})
-    params.update({name: network[name] for name in ("cvtune_f", "rvar_ohm", "cvar_f")})
+    params.update({name: varactors[name] for name in ("cvtune_f", "rvar_ohm", "cvar_f")})
     for index, (f, gain) in enumerate(table):
         params[f"band_f_hz_{index}"] = f
     for index, (f, gain) in enumerate(table):
@@ -1175,10 +1293,13 @@ def main():
     for code, value in enumerate(thresholds):
         params[f"pk_thr_v_{code}"] = value
     params.update(window)
+    params.update({name: varactors[name] for name in loop.BIAS})
     params_path = os.path.join(env["dir"], "params.txt")
     write_params(params_path, params, [
         f"corner {env['corner']}, {vdd} V, {env['temp']} C, schematic",
         "band figures from two vtune points, 0.15 V either side of vmid, each held from the start",
+        "rvar_ohm, cvar_f, rbias_ohm and cbias_f from an AC sweep of the varactor bias network; "
+        "the block models leave out rbias_ohm and cbias_f",
         "ilo_q is the tank's Q with the ILO pair off; ilo_eta = (1 - G)/G with G the pair's loop gain",
         "div_delay_s is taken modulo one oscillator period"])
 
@@ -1205,7 +1326,7 @@ def main():
                                      "the reference and supply lines are stated assumptions"])
 
     try:
-        cases = loop_cases(params, table, usable)
+        cases = loop_cases(params, table, usable, icp_table.reset_codes())
         worst = loop.worst(cases)
         results = []
         for case in cases:
@@ -1216,12 +1337,13 @@ def main():
         preset = next(case for case in cases if case["band"] == band) if band in usable else cases[0]
         spur_osc, spur_out = spur(params, preset["icp"], params["cp_mismatch"], params["pfd_reset_s"],
                                   preset["kvco"], worst_x5["corner_hz"])
-    except (loop.ModelError, budget.BudgetError) as error:
+    except (loop.ModelError, budget.BudgetError, icp_table.TableError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
     fc_worst = max((worst["fc_low"], worst["fc_high"]), key=lambda case: abs(math.log(case["fc_hz"] / 2e6)))
-    print(f"corner {env['corner']}: usable bands {usable}, preset band {band}, trim code {ilo['code']}, "
+    print(f"corner {env['corner']}: usable bands {usable}, icp codes from the logic's reset table, preset band {band}, "
+          f"trim code {ilo['code']}, "
           f"ILO loop gain {ilo['gain']:.2f}", file=sys.stderr)
     for case in cases:
         print(f"  band {case['band']:2d}: Kvco {case['kvco'] / 1e6:5.1f} MHz/V, icp code {case['code']}, "

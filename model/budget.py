@@ -86,7 +86,7 @@ def reference_sphi(freq, floor_dbc, at_10k_dbc):
 
 def oscillator_sources(freq, params, noise, icp, kvco):
     """Each source's phase spectrum at the 800 MHz oscillator, closed loop."""
-    net = {name: params[name] for name in loop.FILTER}
+    net = loop.network(params)
     fref = params["fref_hz"]
     ndiv = loop.NDIV
     freq = np.asarray(freq, dtype=float)
@@ -98,8 +98,12 @@ def oscillator_sources(freq, params, noise, icp, kvco):
 
     pump = (noise["cp_white_a2hz"] * duty + noise["cp_white_a2hz"] * noise["cp_corner_hz"] / freq * duty ** 2)
     resistor = np.zeros_like(freq)
-    for name, into, out_of in (("r1_ohm", "c1", "vctrl"), ("r3_ohm", "vtune", "vctrl"),
-                               ("rvar_ohm", "gate", "gnd")):
+    resistors = [("r1_ohm", "c1", "vctrl"), ("r3_ohm", "vtune", "vctrl")]
+    if "rbias_ohm" in net:
+        resistors += [("rvar_ohm", "gate", "bias"), ("rbias_ohm", "bias", "gnd")]
+    else:
+        resistors += [("rvar_ohm", "gate", "gnd")]
+    for name, into, out_of in resistors:
         current = 4 * BOLTZMANN * kelvin / net[name]
         resistor += current * np.abs(loop.filter_response(freq, net, into, out_of)) ** 2
     vco = noise["vco_sphi_1mhz"] * (1e6 / freq) ** 2 * (1 + noise["vco_corner_hz"] / freq)

@@ -58,27 +58,45 @@ def series(params, stem):
 
 
 FILTER = ("r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "cvtune_f", "rvar_ohm", "cvar_f")
+# the varactor bias divider and its decoupling, behind rvar
+BIAS = ("rbias_ohm", "cbias_f")
 
 
-NODES = {"vctrl": 0, "c1": 1, "vtune": 2, "gate": 3, "gnd": None}
+NODES = {"vctrl": 0, "c1": 1, "vtune": 2, "gate": 3, "bias": 4, "gnd": None}
+
+
+def network(params):
+    """The filter's elements from a parameter set, with the bias stage when it is given."""
+    net = {name: params[name] for name in FILTER}
+    given = [name for name in BIAS if name in params]
+    if given and len(given) != len(BIAS):
+        raise ModelError(f"the bias stage needs {' and '.join(BIAS)}, got only {given[0]}")
+    net.update({name: params[name] for name in given})
+    return net
 
 
 def filter_response(freq, net, into="vctrl", out_of="gnd"):
     """Voltage across the varactors for a unit current from node out_of into node into.
 
     vctrl carries C2 and the R1-C1 branch, and R3 leads to vtune with C3. The
-    varactors (cvtune) sit between vtune and their gate node, which has the bias
-    resistor (rvar) and the coupling capacitor to the tank (cvar) to ground. The
-    oscillator follows the voltage across the varactors, so the bias network
-    adds a pole and a zero as well as a load.
+    varactors (cvtune) sit between vtune and their gate node, which has the
+    coupling capacitor to the tank (cvar) to ground and the bias resistor (rvar)
+    to the bias node. That node has the divider (rbias) and its decoupling
+    (cbias) to ground, or is ground when they are not given. The oscillator
+    follows the voltage across the varactors, so the bias network adds poles and
+    zeros as well as a load.
     """
-    for name in FILTER:
+    staged = all(name in net for name in BIAS)
+    for name in FILTER + (BIAS if staged else ()):
         if not net.get(name, 0) > 0:
             raise ModelError(f"{name} must be positive, got {net.get(name)}")
     if into not in NODES or out_of not in NODES or into == out_of:
         raise ModelError(f"cannot inject from {out_of} into {into}")
+    if not staged and "bias" in (into, out_of):
+        raise ModelError("no bias node without rbias_ohm and cbias_f")
+    size = 5 if staged else 4
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    admittance = np.zeros(s.shape + (4, 4), dtype=complex)
+    admittance = np.zeros(s.shape + (size, size), dtype=complex)
 
     def branch(a, b, y):
         admittance[..., a, a] += y
@@ -93,8 +111,11 @@ def filter_response(freq, net, into="vctrl", out_of="gnd"):
     branch(0, 2, 1 / net["r3_ohm"] + 0 * s)
     branch(2, None, s * net["c3_f"])
     branch(2, 3, s * net["cvtune_f"])
-    branch(3, None, 1 / net["rvar_ohm"] + s * net["cvar_f"])
-    current = np.zeros(s.shape + (4,), dtype=complex)
+    branch(3, None, s * net["cvar_f"])
+    branch(3, 4 if staged else None, 1 / net["rvar_ohm"] + 0 * s)
+    if staged:
+        branch(4, None, 1 / net["rbias_ohm"] + s * net["cbias_f"])
+    current = np.zeros(s.shape + (size,), dtype=complex)
     current[..., NODES[into]] += 1
     if NODES[out_of] is not None:
         current[..., NODES[out_of]] -= 1
@@ -242,7 +263,7 @@ def main(argv=None):
             study({"first schematic": TODAY, "re-solved": RESOLVED, "lower zero": LOWER_ZERO})
         if args.params:
             params = read_params(args.params, FILTER + ("fref_hz",))
-            net = {name: params[name] for name in FILTER}
+            net = network(params)
             table = series(params, "icp_a")
             kvcos = series(params, "band_kvco_hz_v")
             for band, kvco in enumerate(kvcos):

@@ -22,9 +22,13 @@ def names():
     return order
 
 
+# The linear loop's bias stage behind the varactors. The SystemVerilog filter does not
+# model it, so these may be given but are not loaded.
+OPTIONAL = ("rbias_ohm", "cbias_f")
+
 POSITIVE = {"fref_hz", "vdd_v", "vmid_v", "pfd_reset_s", "lock_window_s", "r1_ohm", "c1_f",
             "c2_f", "r3_ohm", "c3_f", "cvtune_f", "rvar_ohm", "cvar_f", "ilo_q", "ilo_eta",
-            "pk_amp_v"}
+            "pk_amp_v", *OPTIONAL}
 POSITIVE_ARRAYS = ("icp_a_", "band_f_hz_", "band_kvco_hz_v_", "trim_f_hz_", "pk_thr_v_")
 
 
@@ -34,7 +38,7 @@ class ParamError(Exception):
 
 def parse(text, source="parameters"):
     """Name to value, from `name value` lines. Unknown, repeated, missing or bad names raise."""
-    known = set(names())
+    known = set(names()) | set(OPTIONAL)
     values = {}
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].strip()

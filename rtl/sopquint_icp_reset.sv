@@ -3,22 +3,22 @@ package sopquint_icp_reset;
 
   // band 15 first, with the gain of the tt tuning run in MHz/V that sets each code
   localparam logic [47:0] ICP_RESET = {
-    3'd2,  // band 15, 27.4
-    3'd2,  // band 14, 27.4
-    3'd2,  // band 13, 27.4
-    3'd2,  // band 12, 27.4
-    3'd2,  // band 11, 27.4
-    3'd2,  // band 10, 27.4
+    3'd3,  // band 15, 24.4
+    3'd3,  // band 14, 24.9
+    3'd3,  // band 13, 25.4
+    3'd3,  // band 12, 25.9
+    3'd3,  // band 11, 26.4
+    3'd2,  // band 10, 26.9
     3'd2,  // band  9, 27.4
     3'd2,  // band  8, 28.0
     3'd2,  // band  7, 28.3
     3'd2,  // band  6, 28.7
     3'd2,  // band  5, 28.9
-    3'd1,  // band  4, 30.2
-    3'd1,  // band  3, 30.2
-    3'd1,  // band  2, 30.2
-    3'd1,  // band  1, 30.2
-    3'd1  // band  0, 30.2
+    3'd2,  // band  4, 30.2
+    3'd2,  // band  3, 30.3
+    3'd2,  // band  2, 30.8
+    3'd1,  // band  1, 31.3
+    3'd1  // band  0, 31.7
   };
 
 endpackage

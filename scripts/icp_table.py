@@ -6,14 +6,22 @@ import json
 import os
 import sys
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
-import loop  # noqa: E402
+from budget import load_loop_model  # noqa: E402
+
+loop = load_loop_model()
 
 OUTPUT = os.path.join(ROOT, "rtl", "sopquint_icp_reset.sv")
 BANDS = 16
 # pump fingers of 30 uA on icp[2:0]: 12 + 3, 6 and 12 (the cp schematic)
 FINGERS = [12 + 3 * code for code in range(8)]
+# The pump and the gain together fall by about 30 % at ss and hardly move at ff, so
+# we aim 7 % above the loop's design value. On the design value the least bandwidth
+# at ss is 1.52 MHz.
+HEADROOM = 1.07
 
 
 class TableError(Exception):
@@ -46,20 +54,27 @@ def read_run(path):
 def band_gains(measured):
     """Each band's gain between the middle vtune points, where the band search leaves vtune.
 
-    A band that the run did not measure there takes the gain of the nearest band
-    that it did. Such a band is only used at a corner that moves it into the lock
-    range, and its gain there is close to that of the band it replaces.
+    The run measures there only the bands that reach the lock range at tt. The
+    gain falls steadily with the band code, so every other band takes a straight
+    line fitted to the measured gains against the code. Those bands are used only
+    at a corner that moves them into the lock range.
     """
+    bands = sorted(measured)
+    if len(bands) < 2:
+        raise TableError(f"{len(bands)} measured band, two are needed for the line")
+    slope, intercept = np.polyfit(bands, [measured[band][0] for band in bands], 1)
     table = []
     for band in range(BANDS):
-        nearest = min(measured, key=lambda known: (abs(known - band), known))
-        table.append(measured[nearest][0])
+        gain = measured[band][0] if band in measured else intercept + slope * band
+        if not gain > 0:
+            raise TableError(f"band {band} comes out at {gain / 1e6:.1f} MHz/V")
+        table.append(float(gain))
     return table
 
 
-def codes(gains, fingers=FINGERS):
+def codes(gains, fingers=FINGERS, headroom=HEADROOM):
     currents = [30e-6 * count for count in fingers]
-    product = loop.nominal_product(currents)
+    product = loop.nominal_product(currents) * headroom
     return [currents.index(loop.icp_for(gain, currents, product)) for gain in gains]
 
 

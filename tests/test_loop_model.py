@@ -136,3 +136,42 @@ def test_nominal_product_skips_repeated_codes():
     assert loop.nominal_product([400e-6, 720e-6, 1000e-6]) == pytest.approx(720e-6 * 20e6)
     with pytest.raises(loop.ModelError):
         loop.nominal_product([])
+
+
+def staged_net():
+    return {"r1_ohm": 7.5e3, "c1_f": 134e-12, "c2_f": 0.3e-12, "r3_ohm": 2e3, "c3_f": 0.2e-12,
+            "cvtune_f": 1.8e-12, "rvar_ohm": 1.7e3, "cvar_f": 8.2e-12, "rbias_ohm": 86e3, "cbias_f": 20e-12}
+
+
+def test_bias_stage_matches_hand_formula():
+    net = staged_net()
+    f = np.array([3e4, 6e4, 1e6, 2e6])
+    s = 2j * np.pi * f
+    z_divider = 1 / (1 / net["rbias_ohm"] + s * net["cbias_f"])
+    z_gate = 1 / (s * net["cvar_f"] + 1 / (net["rvar_ohm"] + z_divider))
+    z_var = 1 / (s * net["cvtune_f"])
+    z_load = 1 / (s * net["c3_f"] + 1 / (z_var + z_gate))
+    z_ctrl = 1 / (s * net["c2_f"] + 1 / (net["r1_ohm"] + 1 / (s * net["c1_f"])) + 1 / (net["r3_ohm"] + z_load))
+    expected = z_ctrl * z_load / (net["r3_ohm"] + z_load) * z_var / (z_var + z_gate)
+    assert np.allclose(loop.filter_response(f, net), expected, rtol=1e-9)
+
+
+def test_bias_stage_passes_the_whole_step_only_below_its_doublet():
+    staged = staged_net()
+    plain = {name: value for name, value in staged.items() if name not in loop.BIAS}
+    f = np.array([100.0, 2e6])
+    ratio = np.abs(loop.filter_response(f, staged) / loop.filter_response(f, plain))
+    assert ratio[0] == pytest.approx(1.0, abs=0.002)
+    # at 2 MHz the divider's 20 pF sits in series with rvar: 1.7 kohm + 4.0 kohm behind the gate
+    assert 0.90 < ratio[1] < 0.97
+    assert loop.loop_figures(staged, 540e-6, 28.7e6)["fc_hz"] < loop.loop_figures(plain, 540e-6, 28.7e6)["fc_hz"]
+
+
+def test_network_needs_both_bias_values():
+    net = staged_net()
+    assert set(loop.network(net)) == set(loop.FILTER) | set(loop.BIAS)
+    del net["cbias_f"]
+    with pytest.raises(loop.ModelError):
+        loop.network(net)
+    with pytest.raises(loop.ModelError):
+        loop.filter_response(np.array([1e6]), net, into="bias")

@@ -447,3 +447,70 @@ def test_supply_pushing_needs_crossings():
     t = np.arange(0, 110e-9, 2e-12)
     with pytest.raises(bench.loopmeas.MeasureError):
         bench.supply_pushing(t, np.ones_like(t), 75e-9, 0.03)
+
+
+BIAS = {"cvar_f": 8.2e-12, "rvar_ohm": 1.72e3, "rbias_ohm": 86e3, "cbias_f": 20.1e-12}
+
+
+def bias_admittance(freq):
+    return bench.bias_admittance(freq, BIAS["cvar_f"], BIAS["rvar_ohm"], BIAS["rbias_ohm"], BIAS["cbias_f"])
+
+
+def test_fit_bias_known_answer():
+    freq = np.logspace(3, 8, 51)
+    found = bench.fit_bias(freq, bias_admittance(freq))
+    for name, value in BIAS.items():
+        assert found[name] == pytest.approx(value, rel=0.01)
+    assert found["fit_error"] < 1e-3
+
+
+def test_fit_bias_refuses_a_network_it_cannot_fit():
+    freq = np.logspace(3, 8, 51)
+    # a wavy admittance that no such network gives
+    admittance = 2j * np.pi * freq * 8.2e-12 + 1 / 1.72e3 + 0.3 * np.sin(np.log(freq))
+    with pytest.raises(bench.BenchError):
+        bench.fit_bias(freq, admittance)
+    with pytest.raises(bench.BenchError):
+        bench.fit_bias(freq[::-1], bias_admittance(freq)[::-1])
+
+
+def test_varactor_load_known_answer():
+    # 1.8 pF in series with 8.2 pF takes 1.476 pF of charge per volt
+    assert bench.varactor_load(1.8 * 8.2 / 10.0 * 1e-12, BIAS) * 1e12 == pytest.approx(1.8, rel=1e-9)
+    with pytest.raises(bench.BenchError):
+        bench.varactor_load(9e-12, BIAS)
+    with pytest.raises(bench.BenchError):
+        bench.varactor_load(0.0, BIAS)
+
+
+def test_step_shares_against_a_stepped_solution():
+    net = dict(BIAS, cvtune_f=1.8e-12)
+    shares = bench.step_shares(net, times=(57e-9, 5e-6))
+    assert shares[0] == pytest.approx(8.2 / 10.0, rel=1e-9)
+    # gate and bias nodes stepped by hand in 0.1 ns steps
+    gate, bias_node, dt = 1.8 / 10.0, 0.0, 0.1e-9
+    found = {}
+    for index in range(1, 50001):
+        current = (gate - bias_node) / net["rvar_ohm"]
+        gate -= current * dt / (net["cvtune_f"] + net["cvar_f"])
+        bias_node += (current - bias_node / net["rbias_ohm"]) * dt / net["cbias_f"]
+        if index in (570, 50000):
+            found[index] = 1 - gate
+    assert shares[1] == pytest.approx(found[570], abs=0.002)
+    assert shares[2] == pytest.approx(found[50000], abs=0.002)
+    assert shares[0] < shares[1] < shares[2] < 1
+
+
+def test_loop_cases_take_the_table_code():
+    params = dict(spur_params(), cvtune_f=1.8e-12, **BIAS)
+    params.update({f"icp_a_{code}": (360 + 90 * code) * 1e-6 for code in range(8)})
+    table = [(800e6, 28.7e6)] * 16
+    codes = [2] * 16
+    codes[5] = 6
+    cases = bench.loop_cases(params, table, [5, 6], codes)
+    assert [case["code"] for case in cases] == [6, 2]
+    assert cases[0]["icp"] * 1e6 == pytest.approx(900, rel=1e-9)
+    assert cases[0]["fc_hz"] > cases[1]["fc_hz"]
+    codes[6] = 8
+    with pytest.raises(bench.loop.ModelError):
+        bench.loop_cases(params, table, [5, 6], codes)

@@ -155,3 +155,12 @@ def test_tally_sums_failures_and_takes_unknowns_from_the_reset_test():
 
 def test_tally_of_nothing_is_no_case():
     assert run_rtl.tally([]) == (0, 0, 0)
+
+
+def test_bias_stage_is_optional_and_not_loaded():
+    text = typical_text() + "rbias_ohm 86e3\ncbias_f 20e-12\n"
+    values = params.parse(text)
+    assert values["rbias_ohm"] == 86e3
+    assert "rbias_ohm" not in params.normalised(values)
+    with pytest.raises(params.ParamError, match="positive"):
+        params.parse(typical_text() + "rbias_ohm -86e3\ncbias_f 20e-12\n")
