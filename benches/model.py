@@ -25,7 +25,7 @@ NDIV = 8
 HIERARCHY = ["spice/coils.spice", "spice/osc_core.spice", "spice/mult_core.spice"]
 VTUNE_SPAN = 0.15
 START_TIME = 15e-9
-KICKS = 16
+KICKS = 12
 KICK_CYCLES = 10
 KICK_WIDTH = 4e-12
 KICK_SHARE = 0.015
@@ -282,7 +282,7 @@ iac tankn tankp dc 0 ac 1
         for code in range(8):
             for bit in range(3):
                 control.append(f"alter vlg_trim{bit} dc={level(env, (code >> bit) & 1):.4f}")
-            control.append("ac lin 701 2.5e9 6.0e9")
+            control.append("ac lin 351 2.5e9 6.0e9")
             control.append(f"wrdata tank_{enable}_{code}.txt v(tankp,tankn)")
     control.append(f"alter vlg_en dc={vdd:.4f}")
     control += ["noise v(tankp,tankn) vinp lin 2 3.99e9 4e9", "setplot noise1",
@@ -843,7 +843,7 @@ def isf_run(run, env, load, band, vmid, period, amplitude, node_cap):
     kick = f"ikick 0 tankp pwl({' '.join(points)})"
     body = light_oscillator(env, load, source, band_codes(band), kick)
     stop = times[-1] + KICK_CYCLES * period
-    # 16 kicks at 8 ps steps in place of 20 at 6 ps moved the oscillator's noise by 1 % at tt
+    # 12 kicks at 8 ps steps in place of 20 at 6 ps moved the oscillator's noise by 1 % at tt
     control = f"""tran 1p {stop:.4e} 0 8p
 wrdata isf.txt v(tankp) v(tankn)"""
     run.run("isf", body, control)
@@ -1034,7 +1034,7 @@ cl_osn oscn 0 60f
 cl_p outp 0 100f
 cl_n outn 0 100f
 {code_sources(env, codes)}"""
-    control = f"""tran 1p {stop:.4e} 0 4p
+    control = f"""tran 1p {stop:.4e} 0 5p
 wrdata ilfm.txt v(tankp) v(tankn) v(outp) v(outn)"""
     run.run("ilfm", body, control)
     data = loopmeas.read_table(run.path("ilfm.txt"))

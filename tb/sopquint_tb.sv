@@ -466,6 +466,7 @@ module sopquint_tb;
     logic [7:0] data;
     logic [3:0] last_band;
     int seen;
+    string tried;
     real limit;
     if (!$value$plusargs("icp_codes=%s", expected_text) || expected_text.len() != 16) begin
       check(0, "+icp_codes missing or not 16 codes");
@@ -487,16 +488,20 @@ module sopquint_tb;
     // every band that the search tries drives its own code
     seen = 0;
     last_band = band;
+    tried = $sformatf("%0d", band);
     limit = now_ns() + LOCK_LIMIT_US * 1e3;
     while (!lock && now_ns() < limit) begin
       @(negedge ref_clk);
       check(icp == 3'(expected[band]), $sformatf("icp output on band %0d", band));
-      if (band != last_band) seen = seen + 1;
+      if (band != last_band) begin
+        seen = seen + 1;
+        tried = {tried, $sformatf(" %0d", band)};
+      end
       last_band = band;
     end
     check(lock, "no lock");
     check(seen >= 3, "the band search tried fewer than three bands");
-    $display("icp table: %0d band changes, icp %0d on band %0d at lock", seen, icp, band);
+    $display("icp table: bands %s in turn, icp %0d on band %0d at lock", tried, icp, band);
 
     // a written entry reaches the pump at once
     reg_read(4'(8 + band / 2), data);

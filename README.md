@@ -240,11 +240,18 @@ The register block leaves reset two reference cycles after rst_n rises. Unused b
 | 0x4 | 6:4 | thr | 5 | ro |
 | 0x5 | 7:0 | last count, bits 7:0 | 0 | ro |
 | 0x6 | 1:0 | last count, bits 9:8 | 0 | ro |
-| 0x8 to 0xF | 2:0 | icp code of band 2·(address − 8) | 4 | rw |
-| 0x8 to 0xF | 6:4 | icp code of band 2·(address − 8) + 1 | 4 | rw |
+| 0x8 to 0xF | 2:0 | icp code of band 2·(address − 8) | from the table | rw |
+| 0x8 to 0xF | 6:4 | icp code of band 2·(address − 8) + 1 | from the table | rw |
 
-The icp output is the table entry of the current band. The table must be written from the tuning
-bench's gain before the band search, because every entry resets to code 4.
+The icp output is the table entry of the current band. Each entry resets to its band's code in
+`rtl/sopquint_icp_reset.sv`, which `scripts/icp_table.py` generates from a tt run of the tuning
+bench (`scripts/tuning_tt.json`). The script takes each band's gain between 0.70 and 1.00 V, where
+the band search leaves vtune, and picks the code whose current times that gain lies nearest
+1.07 times the loop's design value (the middle code's current at 20 MHz/V, the rule of
+`model/loop.py`). The extra 7 % is for the slow corner, where the pump and the gain together fall
+by about 30 %. Bands that do not reach 780 to 820 MHz at tt take their gain from a straight line
+through the measured ones. Today's table is code 1 on bands 0 and 1, code 2 on bands 2 to 10 and
+code 3 on bands 11 to 15.
 
 | mode code | mode |
 |---|---|
@@ -312,6 +319,7 @@ around the models, in Icarus and in Verilator, and then a reset test in Icarus. 
 | stopped_reference | typical | lock and clk_out drop within 12 fb cycles, relock when the reference returns |
 | edge_windows | no offset, mismatch or divider delay | count windows open and close on fb edges, counts stay 255 to 257 |
 | end_code | fast corner, large tank, 97.5 MHz | the run of pk_hi reaches code 7 and code 7 is taken |
+| icp_table | typical | every icp entry after reset matches the generated table (read apart from the logic), the icp output matches it on each band the search tries, and a written entry reaches the output |
 | reset | typical | every output and register known from reset on (Icarus) |
 
 The last `make rtl` here passed every case in both simulators (`failures = 0`, `unknowns = 0`,
@@ -376,11 +384,13 @@ lines, because the oscillator's operating point otherwise needs gmin and source 
 every transient.
 
 - `tuning` (`benches/tuning.py`) runs `osc_core` (oscillator, coil, oscbuf and div8) with the
-  real iref, all 16 bands at vtune 0.4, 0.85 and 1.3 V, one 19 ns transient a point in one
-  ngspice run. The frequency is taken from the tank over 11 to 19 ns. It prints
+  real iref, all 16 bands at vtune 0.4 and 1.3 V, one 19 ns transient a point, read from 11 to
+  19 ns. The bands that reach 780 to 820 MHz then run at 0.70 and 1.00 V for 26 ns, read from 18
+  to 26 ns, which gives their gain where the band search leaves vtune. It prints
   `fout_min_ghz` and `fout_max_ghz` (five times the oscillator), `overlap_min_pct` (adjacent
-  codes, as a share of the narrower band) and writes each band's gain to `bands.md` in its
-  run folder. Against a 60 ns run an earlier 14 to 25 ns read gave the low end of band 0 about
+  codes, as a share of the narrower band) and writes both gains of each band to `bands.md` and
+  `tuning.json` in its run folder. The curve is steepest near vmid, so the gain from 0.4 to
+  1.3 V reads about a third below the middle one (band 7 at tt: 20.5 against 28.3 MHz/V). Against a 60 ns run an earlier 14 to 25 ns read gave the low end of band 0 about
   0.5 MHz high at ss, which makes the overlap a little smaller, not larger. Against that read
   at tt the range moves by under 0.1 % and the overlap by 0.02 points, while band 0's gain
   reads 26.1 against 24.1 MHz/V, so the settled band gains are the model bench's.
@@ -476,7 +486,8 @@ Every measurement is a short run of the schematic through `$SIGNOFF_HEADER` and
 | pump | up and down current of every icp code into vctrl held at vmid, and the pump's current noise with both sources on |
 | pfd | static offset (zero net charge between fb 40 ps early and 40 ps late), reset pulse width, and the lock window from pulses of 0.6 to 2.2 ns in consecutive cycles |
 | loads, bands | the oscillator with oscbuf, the divider and multiplier inputs as their measured capacitance, every band at vmid ± 0.15 V from its own operating point, each run after a `reset` |
-| step | a 25 mV vtune step (the varactor load and the bias network behind it) and a 30 mV supply step 50 ns later (pushing, against the frequency just before it) |
+| step | a 25 mV vtune step (the charge the varactors take at once, and a one-stage fit of the first 40 ns as a check) and a 30 mV supply step 50 ns later (pushing, against the frequency just before it) |
+| bias | AC sweep of vtune from 1 kHz to 100 MHz with the oscillator off: the gate node's capacitance and bias resistance, and the vbias divider and its decoupling |
 | divider | osc_core with the idle multiplier and outbuf: divider delay and the edge rates of oscbuf, fb and the fallback output |
 | isf, osc_noise | 20 charge kicks of 1.5 % of the tank's peak charge in one transient, and `.noise` at 8 bias points of the cycle |
 | ilo_ac | ILO resonance and Q of every trim code with the ILO pair on and off, the tank's and the pre-generator's noise, outbuf noise in both modes |
@@ -485,16 +496,19 @@ Every measurement is a short run of the schematic through `$SIGNOFF_HEADER` and
 
 `model/loop.py` holds the linear loop. Its open-loop gain is Icp/2π times the exact impedance
 of the filter with the measured vtune load, 2π·Kvco/s, 1/8 and the detector's half-period delay.
-The varactors sit between vtune and their gate node, which has the bias resistor and the
-coupling capacitor to the tank, and the oscillator follows the voltage across the varactors. The
-bench fits that network to the oscillator's frequency after a vtune step. At tt the oscillator
-moves by 97 % of its final step within 2.5 ns, so the network costs the loop little.
+The varactors sit between vtune and their gate node, which has the coupling capacitor to the
+tank and the bias resistors to vbias, and vbias has its divider and a 20 pF MIM. The oscillator
+follows the voltage across the varactors. The bench takes the network behind the varactors from
+an AC sweep of vtune with the oscillator off (`bias` deck), and the varactors' own capacitance
+from the charge that a 25 mV step takes at once. At tt the varactors then take 82 % of a vtune
+step at once, 94 % at 57 ns and 99 % at 5 µs, a doublet near 61 kHz that costs about 1° of margin
+and 7 % of bandwidth against a one-stage fit to the first 40 ns (see Design failures, Model
+bench). The SystemVerilog filter keeps only the first stage (rvar to ground).
 
 The bench judges every band that can hold 780 to 820 MHz inside vtune 0.4 to 1.3 V, each with
-the icp code that brings Icp·Kvco nearest the middle code's current at 20 MHz/V. It prints the
-largest peaking, the smallest phase margin, and the unity-gain frequency furthest from 2 MHz
-(`fc_mhz`, with `fc_min_mhz` and `fc_max_mhz`). The logic's own icp table replaces that rule once
-it is built.
+the icp code that the logic's reset table gives it (`benches/icp_table.py` reads the generated
+table, see Registers). It prints the largest peaking, the smallest phase margin, and the
+unity-gain frequency furthest from 2 MHz (`fc_mhz`, with `fc_min_mhz` and `fc_max_mhz`).
 
 `model/budget.py` adds up the phase noise by source with the transfers of *Methods for the noise,
 jitter and spur estimates* (section The loop's transfer),
