@@ -323,10 +323,12 @@ around the models, in Icarus and in Verilator, and then a reset test in Icarus. 
 | reset | typical | every output and register known from reset on (Icarus) |
 
 The last `make rtl` here passed every case in both simulators (`failures = 0`, `unknowns = 0`,
-`cases = 9`, block models with the planning parameters). On this shared 8-core machine it took
-105 to 116 CPU-seconds, of which the Verilator build took 55 to 62 and the Icarus runs about 44.
-With the `watchdog_on_reference` fault patch applied to a copy, the same bench reported 210
-failures, all in stopped_reference.
+`cases = 10`, block models with the planning parameters), in 98 CPU-seconds on this shared 8-core
+machine. With the `watchdog_on_reference` fault patch applied to a copy, the bench reported 210
+failures, all in stopped_reference. In icp_table the search tries bands 8, 4, 6 and 7, which all
+hold code 2, so the written entry and the readback of all sixteen entries carry the other codes.
+A copy whose register block reset every entry to code 2 failed that case 7 times (bands 0, 1 and 11
+to 15, Icarus).
 ### Logic in the transistor run
 
 The logic runs inside the transistor decks of `loop_x5` and `loop_fb`, in Icarus through
@@ -566,18 +568,22 @@ gave 25.2, 27.6 and 13.4 MHz/V at tt, ss and ff, because the frequency had not s
 With the ILO tail that steps with the trim code (finding L2), the
 largest ILO loop gain the bench reads is 0.72 at ff.
 
-The bench's CPU time depends on the load of the shared machine. Run back to back with the bench
-as it was before its decks were cut, at a load of 8 to 9, it took 214 against 287 CPU-s at tt,
-208 against 309 at ss and 244 against 362 at ff (`model` in `signoff sim`, schematic). The 180
-CPU-s aimed at is not met (`block_bench_cpu` in `signoff/pending`). About 40 CPU-s go into the
-impulse-sensitivity run, whose 20 kicks at 6 ps steps (200 a cycle) take 45,700 time points,
-30 to 45 CPU-s into the 32 band runs of 25 ns with a reset before each, and about 20 CPU-s into
-the model's six lock runs. The peak detector is swept once for every ladder tap, because each
+The bench's CPU time depends on the load of the shared machine. At a load of about 7 it took
+147, 143 and 133 CPU-s at tt, ss and ff (`model` in `signoff sim`, schematic, with the table
+above), against 214, 208 and 244 at a load of 8 to 9 before the cuts below. The same tt run took
+103 CPU-s at a load of 5 earlier, so these figures are a rough guide. About 30 CPU-s go into the
+32 band runs of 25 ns with a reset before each, now at reltol 1e-3, which moved the preset band's
+gain by 0.04 %. The impulse-sensitivity run takes 16 to 19 CPU-s with 12 kicks at 8 ps steps
+(156 a cycle) in place of 20 kicks at 6 ps, which moved the oscillator's noise at 1 MHz by 1 % at
+tt. The detector run takes 16 to 20, the divider run 15 to 19, the multiplier transient 7 to 13
+at 5 ps steps, and the model's six lock runs about 18. The multiplier's AC sweeps take 351
+points, 10 MHz apart. The peak detector is swept once for every ladder tap, because each
 point of its DC sweep goes through gmin stepping. The detector's window pulses follow each
 other at 100 ps steps, and the divider run starts from a 5 mV kick and stops at 23 ns.
 
-The figures moved by at most 1 % (0.005 dB of peaking, 0.1° of margin and 0.4 dB of the spur
-estimates), apart from those that follow two repairs. Kvco of the preset band moved by up to
+When the decks were first cut (287, 309 and 362 CPU-s before), the figures moved by at most 1 %
+(0.005 dB of peaking, 0.1° of margin and 0.4 dB of the spur estimates), apart from those that
+follow two repairs. Kvco of the preset band moved by up to
 0.6 % when the band runs gained their reset, and the jitter estimates moved by -1.7 %, -2.7 %
 and +1.9 % at tt, ss and ff when the supply pushing was read apart from the vtune step (see
 Design failures, Model bench).
