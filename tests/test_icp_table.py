@@ -24,10 +24,24 @@ def test_reset_codes_band_zero_first():
     assert icp_table.code(8, os.path.join(CASES, "table_good.sv")) == 0
 
 
-@pytest.mark.parametrize("name", ["table_short.sv", "table_wide.sv", "table_none.sv", "missing.sv"])
-def test_reset_codes_refuse(name):
+DAMAGE = {
+    "short": ("3'd6, 3'd7,\n    3'd0  // band 0", "3'd6, 3'd7  // band 1"),
+    "wide": ("3'd5, 3'd4", "3'd9, 3'd4"),
+    "none": ("ICP_RESET", "ICP_OTHER"),
+}
+
+
+@pytest.mark.parametrize("damage", sorted(DAMAGE))
+def test_reset_codes_refuse(tmp_path, damage):
+    text = open(os.path.join(CASES, "table_good.sv")).read()
+    old, new = DAMAGE[damage]
+    assert old in text
+    path = tmp_path / "table.sv"
+    path.write_text(text.replace(old, new))
     with pytest.raises(icp_table.TableError):
-        icp_table.reset_codes(os.path.join(CASES, name))
+        icp_table.reset_codes(str(path))
+    with pytest.raises(icp_table.TableError):
+        icp_table.reset_codes(str(tmp_path / "missing.sv"))
 
 
 @pytest.mark.parametrize("band", [-1, 16])

@@ -31,12 +31,17 @@ def test_transimpedance_matches_hand_formula():
            "cvtune_f": 1.6e-12, "rvar_ohm": 3.45e3, "cvar_f": 4.05e-12}
     f = np.array([1e5, 2e6, 9e6, 50e6])
     s = 2j * np.pi * f
-    z_bias = 1 / (1 / net["rvar_ohm"] + s * net["cvar_f"])
+    z_gate = 1 / (1 / net["rvar_ohm"] + s * net["cvar_f"])
+    assert np.allclose(loop.filter_transimpedance(f, net), hand_response(f, net, z_gate), rtol=1e-9)
+
+
+def hand_response(f, net, z_gate):
+    """Voltage across the varactors for a unit current into vctrl, with z_gate behind them."""
+    s = 2j * np.pi * f
     z_var = 1 / (s * net["cvtune_f"])
-    z_load = 1 / (s * net["c3_f"] + 1 / (z_var + z_bias))
+    z_load = 1 / (s * net["c3_f"] + 1 / (z_var + z_gate))
     z_ctrl = 1 / (s * net["c2_f"] + 1 / (net["r1_ohm"] + 1 / (s * net["c1_f"])) + 1 / (net["r3_ohm"] + z_load))
-    expected = z_ctrl * z_load / (net["r3_ohm"] + z_load) * z_var / (z_var + z_bias)
-    assert np.allclose(loop.filter_transimpedance(f, net), expected, rtol=1e-9)
+    return z_ctrl * z_load / (net["r3_ohm"] + z_load) * z_var / (z_var + z_gate)
 
 
 def test_known_second_order_loop():
@@ -149,11 +154,7 @@ def test_bias_stage_matches_hand_formula():
     s = 2j * np.pi * f
     z_divider = 1 / (1 / net["rbias_ohm"] + s * net["cbias_f"])
     z_gate = 1 / (s * net["cvar_f"] + 1 / (net["rvar_ohm"] + z_divider))
-    z_var = 1 / (s * net["cvtune_f"])
-    z_load = 1 / (s * net["c3_f"] + 1 / (z_var + z_gate))
-    z_ctrl = 1 / (s * net["c2_f"] + 1 / (net["r1_ohm"] + 1 / (s * net["c1_f"])) + 1 / (net["r3_ohm"] + z_load))
-    expected = z_ctrl * z_load / (net["r3_ohm"] + z_load) * z_var / (z_var + z_gate)
-    assert np.allclose(loop.filter_response(f, net), expected, rtol=1e-9)
+    assert np.allclose(loop.filter_response(f, net), hand_response(f, net, z_gate), rtol=1e-9)
 
 
 def test_bias_stage_passes_the_whole_step_only_below_its_doublet():
