@@ -115,9 +115,14 @@ def main():
         near = reaching(curves)
         if not near:
             raise blockmeas.MeasureError("no band reaches 780 to 820 MHz")
+        # The middle gains feed the logic's icp table, which is made from a tt run. At the
+        # other corners the model bench reads every band's gain near vmid.
+        if env["corner"] != "tt":
+            near = []
         middle = [(band, vtune) for band in near for vtune in MIDDLE]
-        run_points(env, "tuning_middle", middle, nodesets, MIDDLE_STOP)
-        measure(env, middle, curves, MIDDLE_WINDOW)
+        if middle:
+            run_points(env, "tuning_middle", middle, nodesets, MIDDLE_STOP)
+            measure(env, middle, curves, MIDDLE_WINDOW)
         figures = blockmeas.tuning_figures(curves, MULTIPLE)
         gains = {band: middle_gain(curves[band]) for band in near}
     except (blockrun.BenchError, blockmeas.MeasureError, loopmeas.MeasureError) as error:
@@ -150,8 +155,9 @@ def main():
     print(f"overlap_min_pct = {figures['overlap_min_pct']:.2f}")
     print(f"kvco_min_mhz_per_v = {min(figures['gains'].values()) / 1e6:.2f}")
     print(f"kvco_max_mhz_per_v = {max(figures['gains'].values()) / 1e6:.2f}")
-    print(f"kvco_mid_min_mhz_per_v = {min(gain for gain, _ in gains.values()) / 1e6:.2f}")
-    print(f"kvco_mid_max_mhz_per_v = {max(gain for gain, _ in gains.values()) / 1e6:.2f}")
+    if gains:
+        print(f"kvco_mid_min_mhz_per_v = {min(gain for gain, _ in gains.values()) / 1e6:.2f}")
+        print(f"kvco_mid_max_mhz_per_v = {max(gain for gain, _ in gains.values()) / 1e6:.2f}")
     return 0
 
 

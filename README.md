@@ -387,8 +387,9 @@ every transient.
 
 - `tuning` (`benches/tuning.py`) runs `osc_core` (oscillator, coil, oscbuf and div8) with the
   real iref, all 16 bands at vtune 0.4 and 1.3 V, one 19 ns transient a point, read from 11 to
-  19 ns. The bands that reach 780 to 820 MHz then run at 0.70 and 1.00 V for 26 ns, read from 18
-  to 26 ns, which gives their gain where the band search leaves vtune. It prints
+  19 ns. At tt the bands that reach 780 to 820 MHz then run at 0.70 and 1.00 V for 26 ns, read
+  from 18 to 26 ns, which gives their gain where the band search leaves vtune, for the icp table
+  (see Registers). At ss and ff the model bench reads those gains instead. It prints
   `fout_min_ghz` and `fout_max_ghz` (five times the oscillator), `overlap_min_pct` (adjacent
   codes, as a share of the narrower band) and writes both gains of each band to `bands.md` and
   `tuning.json` in its run folder. The curve is steepest near vmid, so the gain from 0.4 to
