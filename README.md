@@ -504,9 +504,11 @@ tank and the bias resistors to vbias, and vbias has its divider and a 20 pF MIM.
 follows the voltage across the varactors. The bench takes the network behind the varactors from
 an AC sweep of vtune with the oscillator off (`bias` deck), and the varactors' own capacitance
 from the charge that a 25 mV step takes at once. At tt the varactors then take 82 % of a vtune
-step at once, 94 % at 57 ns and 99 % at 5 µs, a doublet near 61 kHz that costs about 1° of margin
+step at once, 94 % at 57 ns and 99 % at 5 µs (model bench, schematic), a doublet near 61 kHz that costs about 1° of margin
 and 7 % of bandwidth against a one-stage fit to the first 40 ns (see Design failures, Model
-bench). The SystemVerilog filter keeps only the first stage (rvar to ground).
+bench). The SystemVerilog filter keeps only the first stage (rvar to ground), so the parameter
+file may carry `rbias_ohm` and `cbias_f` for the linear loop, and the block models do not load
+them.
 
 The bench judges every band that can hold 780 to 820 MHz inside vtune 0.4 to 1.3 V, each with
 the icp code that the logic's reset table gives it (`benches/icp_table.py` reads the generated
