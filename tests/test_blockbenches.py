@@ -257,9 +257,9 @@ def test_trim_step_needs_every_scan(tmp_path, monkeypatch, capsys):
 def tuning_main(tmp_path, monkeypatch, capsys, kvcos, garble=None):
     """The tuning bench's main on written tank tables: band n centred 9 MHz below band n-1 at 0.85 V."""
     env = {"corner": "tt", "vdd": 1.8, "seed": 0, "header": "h.spice", "netlist": "n.spice", "dir": str(tmp_path)}
-    t = np.arange(0, tuning.TSTOP + 1e-12, 10e-12)
+    t = np.arange(0, tuning.MIDDLE_STOP + 1e-12, 10e-12)
     for band in tuning.BANDS:
-        for vtune in tuning.VTUNES:
+        for vtune in tuning.ENDS + tuning.MIDDLE:
             f = 880e6 - 9e6 * band + kvcos[band] * (vtune - 0.85)
             tank = 0.3 * np.sin(2 * np.pi * f * t + 0.2)
             name = tmp_path / f"band{band:02d}_{round(vtune * 1000):04d}mv.txt"
@@ -269,12 +269,17 @@ def tuning_main(tmp_path, monkeypatch, capsys, kvcos, garble=None):
         with open(tmp_path / garble, "a") as handle:
             handle.write(" 2e-8 1.2 overflow\n")
     monkeypatch.setattr(tuning.blockrun, "environment", lambda: env)
-    monkeypatch.setattr(tuning, "deck", lambda env: str(tmp_path / "tuning.spice"))
-    monkeypatch.setattr(tuning.blockrun, "run_ngspice", lambda *args, **kwargs: 0.0)
+    monkeypatch.setattr(tuning.blockrun, "nodesets", lambda *args, **kwargs: "")
+    monkeypatch.setattr(tuning, "run_points", lambda *args, **kwargs: None)
     code = tuning.main()
     out = capsys.readouterr().out
     lines = [line.split(" = ") for line in out.splitlines() if " = " in line]
     return code, {name: value for name, value in lines}, out
+
+
+def table_row(out, band):
+    row = [line for line in out.splitlines() if line.startswith(f"| {band} |")][0]
+    return [float(cell) if cell.strip() else None for cell in row.strip("|").split("|")[1:]]
 
 
 @pytest.mark.parametrize("first, last", [(16e6, 30e6), (30e6, 16e6)])
@@ -289,10 +294,22 @@ def test_tuning_prints_ghz_and_mhz_per_volt(tmp_path, monkeypatch, capsys, first
     assert float(printed["fout_min_ghz"]) == pytest.approx(bottom, abs=2e-4)
     assert printed["kvco_min_mhz_per_v"] == "16.00"
     assert printed["kvco_max_mhz_per_v"] == "30.00"
-    # band 0 in the table, in MHz at each vtune point and its gain in MHz/V
-    row = [line for line in out.splitlines() if line.startswith("| 0 |")][0]
-    cells = [float(cell) for cell in row.strip("|").split("|")[1:]]
-    assert cells == pytest.approx([880 - first * 0.45e-6, 880, 880 + first * 0.45e-6, first / 1e6], abs=0.01)
+    # band 0 in MHz at each vtune point it ran and its gain in MHz/V; it does not reach the lock range
+    cells = table_row(out, 0)
+    assert cells[:4] == [pytest.approx(880 - first * 0.45e-6, abs=0.01), None, None,
+                         pytest.approx(880 + first * 0.45e-6, abs=0.01)]
+    assert cells[4:] == [pytest.approx(first / 1e6, abs=0.01), None]
+
+
+def test_tuning_middle_gain_on_the_bands_in_the_lock_range(tmp_path, monkeypatch, capsys):
+    # bands 6 to 12 span 780 to 820 MHz between 0.4 and 1.3 V
+    kvcos = [20e6 + 1e6 * band for band in range(16)]
+    code, printed, out = tuning_main(tmp_path, monkeypatch, capsys, kvcos)
+    assert code == 0
+    assert [band for band in range(16) if table_row(out, band)[5] is not None] == list(range(6, 13))
+    assert table_row(out, 6)[5] == pytest.approx(26.0, abs=0.01)
+    assert printed["kvco_mid_min_mhz_per_v"] == "26.00"
+    assert printed["kvco_mid_max_mhz_per_v"] == "32.00"
 
 
 def test_tuning_overlap_in_percent_of_the_narrower_band(tmp_path, monkeypatch, capsys):
@@ -302,8 +319,9 @@ def test_tuning_overlap_in_percent_of_the_narrower_band(tmp_path, monkeypatch, c
     assert float(printed["overlap_min_pct"]) == pytest.approx(50.0, abs=0.05)
 
 
-def test_tuning_fails_on_a_garbled_table(tmp_path, monkeypatch, capsys):
-    code, printed, _ = tuning_main(tmp_path, monkeypatch, capsys, [20e6] * 16, garble="band07_0850mv.txt")
+@pytest.mark.parametrize("garble", ["band07_0400mv.txt", "band07_0700mv.txt"])
+def test_tuning_fails_on_a_garbled_table(tmp_path, monkeypatch, capsys, garble):
+    code, printed, _ = tuning_main(tmp_path, monkeypatch, capsys, [20e6] * 16, garble=garble)
     assert code == 1 and not printed
 
 
