@@ -511,7 +511,7 @@ Every measurement is a short run of the schematic through `$SIGNOFF_HEADER` and
 | step | a 25 mV vtune step (the charge the varactors take at once, and a one-stage fit of the first 40 ns as a check) and a 30 mV supply step 50 ns later (pushing, against the frequency just before it) |
 | bias | AC sweep of vtune from 1 kHz to 100 MHz with the oscillator off: the gate node's capacitance and bias resistance, and the vbias divider and its decoupling |
 | divider | osc_core with the idle multiplier and outbuf: divider delay and the edge rates of oscbuf, fb and the fallback output |
-| isf, osc_noise | 20 charge kicks of 1.5 % of the tank's peak charge in one transient, and `.noise` at 8 bias points of the cycle |
+| isf, osc_noise | 12 charge kicks of 1.5 % of the tank's peak charge in one transient, and `.noise` at 8 bias points of the cycle |
 | ilo_ac | ILO resonance and Q of every trim code with the ILO pair on and off, the tank's and the pre-generator's noise, outbuf noise in both modes |
 | ilfm | oscbuf driven by an 800 MHz sine through 100 Ω, the multiplier at the code nearest 4 GHz and outbuf: fifth-harmonic amplitude and output edge rate |
 | pkdet | the tank amplitude at which each thr code trips, from one DC sweep of every ladder tap scaled by the pre-amplifier's gain at 4 GHz, and the tap that each code selects from an operating point |
@@ -523,9 +523,9 @@ tank and the bias resistors to vbias, and vbias has its divider and a 20 pF MIM.
 follows the voltage across the varactors. The bench takes the network behind the varactors from
 an AC sweep of vtune with the oscillator off (`bias` deck), and the varactors' own capacitance
 from the charge that a 25 mV step takes at once. At tt the varactors then take 82 % of a vtune
-step at once, 94 % at 57 ns and 99 % at 5 µs (model bench, schematic), a doublet near 61 kHz that costs about 1° of margin
-and 7 % of bandwidth against a one-stage fit to the first 40 ns (see Design failures, Model
-bench). The SystemVerilog filter keeps only the first stage (rvar to ground), so the parameter
+step at once, 94 % at 57 ns and 99 % at 5 µs (model bench, schematic), a doublet near 61 kHz
+that costs about 1° of margin and 7 % of bandwidth against a one-stage fit to the first 40 ns
+(see Design failures, Model bench). The SystemVerilog filter keeps only the first stage (rvar to ground), so the parameter
 file may carry `rbias_ohm` and `cbias_f` for the linear loop, and the block models do not load
 them.
 
@@ -591,8 +591,9 @@ With the ILO tail that steps with the trim code (finding L2), the
 largest ILO loop gain the bench reads is 0.72 at ff.
 
 The bench's CPU time depends on the load of the shared machine. At a load of about 7 it took
-147, 143 and 133 CPU-s at tt, ss and ff (`model` in `signoff sim`, schematic, with the table
-above), against 214, 208 and 244 at a load of 8 to 9 before the cuts below. The same tt run took
+124 to 147 CPU-s at tt, 140 to 143 at ss and 133 to 145 at ff in two runs each (`model` in
+`signoff sim`, schematic, with the table above), against 214, 208 and 244 at a load of 8 to 9
+before the cuts below. The same tt run took
 103 CPU-s at a load of 5 earlier, so these figures are a rough guide. About 30 CPU-s go into the
 32 band runs of 25 ns with a reset before each, now at reltol 1e-3, which moved the preset band's
 gain by 0.04 %. The impulse-sensitivity run takes 16 to 19 CPU-s with 12 kicks at 8 ps steps
