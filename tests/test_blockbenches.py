@@ -254,9 +254,9 @@ def test_trim_step_needs_every_scan(tmp_path, monkeypatch, capsys):
 
 # tuning bench
 
-def tuning_main(tmp_path, monkeypatch, capsys, kvcos, garble=None):
+def tuning_main(tmp_path, monkeypatch, capsys, kvcos, garble=None, corner="tt"):
     """The tuning bench's main on written tank tables: band n centred 9 MHz below band n-1 at 0.85 V."""
-    env = {"corner": "tt", "vdd": 1.8, "seed": 0, "header": "h.spice", "netlist": "n.spice", "dir": str(tmp_path)}
+    env = {"corner": corner, "vdd": 1.8, "seed": 0, "header": "h.spice", "netlist": "n.spice", "dir": str(tmp_path)}
     t = np.arange(0, tuning.MIDDLE_STOP + 1e-12, 10e-12)
     for band in tuning.BANDS:
         for vtune in tuning.ENDS + tuning.MIDDLE:
@@ -310,6 +310,12 @@ def test_tuning_middle_gain_on_the_bands_in_the_lock_range(tmp_path, monkeypatch
     assert table_row(out, 6)[5] == pytest.approx(26.0, abs=0.01)
     assert printed["kvco_mid_min_mhz_per_v"] == "26.00"
     assert printed["kvco_mid_max_mhz_per_v"] == "32.00"
+
+
+def test_tuning_middle_points_only_at_tt(tmp_path, monkeypatch, capsys):
+    code, printed, out = tuning_main(tmp_path, monkeypatch, capsys, [20e6] * 16, corner="ss")
+    assert code == 0 and "kvco_mid_min_mhz_per_v" not in printed
+    assert all(table_row(out, band)[1:3] == [None, None] for band in range(16))
 
 
 def test_tuning_overlap_in_percent_of_the_narrower_band(tmp_path, monkeypatch, capsys):
