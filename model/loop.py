@@ -193,6 +193,8 @@ def nominal_product(currents):
     distinct = list(dict.fromkeys(currents))
     if not distinct:
         raise ModelError("empty icp table")
+    if not all(current > 0 for current in distinct):
+        raise ModelError(f"icp table holds a current that is not positive: {distinct}")
     return distinct[len(distinct) // 2] * 20e6
 
 
@@ -200,6 +202,8 @@ def icp_for(kvco, table, product):
     """The table current whose product with kvco is nearest the target, on a log scale."""
     if not table:
         raise ModelError("empty icp table")
+    if not (kvco > 0 and product > 0 and all(icp > 0 for icp in table)):
+        raise ModelError(f"gain {kvco}, target {product} and every current must be positive")
     return min(table, key=lambda icp: abs(math.log(icp * kvco / product)))
 
 
@@ -263,6 +267,8 @@ def main(argv=None):
             study({"first schematic": TODAY, "re-solved": RESOLVED, "lower zero": LOWER_ZERO})
         if args.params:
             params = read_params(args.params, FILTER + ("fref_hz",))
+            if not params["fref_hz"] > 0:
+                raise ModelError(f"fref_hz must be positive, got {params['fref_hz']}")
             net = network(params)
             table = series(params, "icp_a")
             kvcos = series(params, "band_kvco_hz_v")

@@ -133,9 +133,6 @@ def test_zero_pump_or_gain_fails(icp_scale, kvco):
         loop.loop_figures(net, icp * icp_scale, kvco)
 
 
-@pytest.mark.xfail(strict=True, raises=(ValueError, ZeroDivisionError),
-                   reason="icp_for takes the log of a zero gain, current or product and raises a bare "
-                          "ValueError or ZeroDivisionError instead of a ModelError")
 @pytest.mark.parametrize("kvco, table, product", [(0.0, [400e-6, 720e-6], 720e-6 * 20e6),
                                                   (20e6, [0.0, 720e-6], 720e-6 * 20e6),
                                                   (20e6, [400e-6, 720e-6], 0.0)])
@@ -144,7 +141,6 @@ def test_icp_for_refuses_a_zero(kvco, table, product):
         loop.icp_for(kvco, table, product)
 
 
-@pytest.mark.xfail(strict=True, reason="nominal_product returns 0 for a table of zero currents")
 def test_nominal_product_refuses_zero_currents():
     with pytest.raises(loop.ModelError):
         loop.nominal_product([0.0, 0.0, 0.0])
@@ -159,9 +155,6 @@ def zero_in(tmp_path, name):
     return str(path)
 
 
-@pytest.mark.xfail(strict=True, raises=(ValueError, ZeroDivisionError),
-                   reason="the loop command divides by fref_hz and takes the log of each band's Kvco "
-                          "without refusing a zero, so it ends in a traceback instead of exit 1")
 @pytest.mark.parametrize("name", ["fref_hz", "band_kvco_hz_v_1"])
 def test_command_refuses_a_zero_parameter(tmp_path, name):
     assert loop.main(["--params", zero_in(tmp_path, name)]) == 1
