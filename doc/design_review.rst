@@ -399,8 +399,9 @@ not closed yet.
      - serious
      - Values in seconds, farads and hertz compare with abs=0 or in ps, and ``np.allclose`` on
        times has atol=0. Each path named has a known-answer test that also refuses a garbled
-       input. The loop model's ``icp_for`` and its command still take a zero Kvco, current or
-       reference without a clean refusal, so those tests are listed misses (strict xfail).
+       input. The loop model's ``icp_for``, ``nominal_product`` and its command took a zero
+       Kvco, current or reference without a clean refusal, and now refuse it with their own
+       error.
      - ``tests/`` (a stand-in ngspice for the three runners, the trim step and tuning units
        through the benches' main, the band, zero parameters, the plot's axis and lost edges).
        The new tests of the runners, the trim step, the tuning units, the budget's transfer and
