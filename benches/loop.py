@@ -829,7 +829,7 @@ def main():
                    "step_error_pct": agreement if x5 else None}, handle)
 
     print(f"transistor run: logic lock at {tr['lock_rise_cycles']:.1f} cycles after the wake, "
-          f"{tr['out_cycles']} output cycles in the last ten reference cycles "
+          f"{tr['out_cycles']} output cycles in the ten reference cycles before the step "
           f"({tr['out_wanted']} wanted), lock_wide {'fired' if tr['lock_wide'] else 'quiet'}, "
           f"logic lock {'held' if tr['lock_held'] else 'lost'}, {cpu_tr:.0f} CPU-s")
     print(f"settling run: {cpu_settle:.0f} CPU-s, held runs {cpu_held:.0f} CPU-s, fits {fit['cpu']:.0f} CPU-s"
