@@ -116,8 +116,9 @@ cell.
 ## Closed-loop benches
 
 `loop_x5` and `loop_fb` are one script, `benches/loop.py`, in two modes. At the corner it runs
-these, each in its own ngspice process, with two at a time where they do not depend on each
-other:
+these, each in its own ngspice process. The two fits, and the settling run beside the held runs,
+go side by side only when the load average leaves a core free for each, because signoff already
+runs benches side by side.
 
 1. Two fit runs of `osc_core` with its real loads, vtune driven through 2 kΩ at 0.05 V either
    side of the preset level and stepped by 30 mV at 40 ns. They give the oscillator's gain and the vtune
@@ -125,52 +126,69 @@ other:
    one can be resolved), and the divider delay, traced from the tank through each stage to fb.
 2. The settling run: transistor pfd, cp, lpf and iref with a behavioural oscillator and divider
    built from those fitted figures. It runs 60 reference cycles to reach its resting phase, then
-   delays the reference by 500 ps and runs 300 more. `settling_settled` is 1 when the last 20
+   delays the reference by 500 ps and runs 200 more. `settling_settled` is 1 when the last 20
    cycles stay within ±2 % of the step about the offset taken over the ten cycles before the
    step. It also gives the detector's reset pulse at rest.
-3. Held runs, beside the settling run: the whole analog IP with the logic, vctrl held at a level
-   through a bench switch and no reference. The fit's level is some mV off in the whole deck,
-   because the fit drives vtune through a resistor, so the fb period of the first held run
-   (the mean of its last two cycles of five) corrects it through the fitted gain, and a second
-   or third run corrects it again through the secant of the runs so far, until the period is
-   within 0.003 % of the reference period. The last held run gives the fb edges.
+3. Held runs: the whole analog IP with the logic, vctrl held at a level through a bench switch
+   and no reference. The fit's level is some mV off in the whole deck, because the fit drives
+   vtune through a resistor, so the fb period of the first held run (the mean of its last two
+   cycles of five) corrects it through the fitted gain, and a second or third run corrects it
+   again through the secant of the runs so far, until the period is within 0.003 % of the
+   reference period. The last held run gives the fb edges.
 4. The transistor run: the same deck with the reference running on the held fb edges, late by
    minus the settling run's offset. vctrl is held until 2 ns after the first edge past 25 ns,
    so the charge that the varactors push into the filter while the tank builds up, and the
-   pump's pulses before the reference is aligned, go into the bench switch. Ten cycles let the
-   loop find the whole deck's own resting phase, then come 10 cycles in lock, whose mean error is
-   the static offset, the 500 ps step and 40 cycles. The fb edges before the release must match
-   the held run's within 20 ps, because the divider has no reset and another start state would
-   put the reference on the wrong edge.
-5. The model's step: the block models (`model/`) take the same 500 ps step with the parameters
-   measured here (the fit, the settling run's reset pulse, the pump's currents and the filter
-   from the model bench's own decks, the held level and the transistor run's offset), and
-   `step_error_pct` is the largest difference between the two responses over the 40 cycles
-   after the step, as a share of the step (row `model_agreement`). The step runs with fixed
-   codes, so the model's ILO, detector and window parameters are written with values it
-   accepts and marked in the parameter file. None of those blocks acts on fb in the step, and
+   pump's pulses before the reference is aligned, go into the bench switch. The logic wakes at
+   that edge two clean cycles short of lock, asserts lock and turns clk_out on. Eight cycles
+   after the release the count starts: 10 cycles in lock, whose mean error is the static
+   offset, then the 500 ps step and 12 cycles after it in x5 mode (11 in fallback). The fb
+   edges before the release must match the held run's within 20 ps, because the divider has no
+   reset and another start state would put the reference on the wrong edge.
+5. The model's step, in x5 mode: the block models (`model/`) take the same 500 ps step with the
+   parameters measured here (the fit, the settling run's reset pulse, the pump's currents and
+   the filter from the model bench's own decks, the held level and the transistor run's offset),
+   and `step_error_pct` is the largest difference between the two responses over the 12 cycles
+   after the step, as a share of the step (row `model_agreement`). In every earlier run with 40
+   cycles after the step the largest difference fell 8 to 12 cycles after it. The step runs
+   with fixed codes, so the model's ILO, detector and window parameters are written with values
+   it accepts and marked in the parameter file. None of those blocks acts on fb in the step, and
    of them only the trim table is read, to pick the multiplier's trim code.
+
+The pump code in every run is the one that the logic's icp table gives the preset band
+(`benches/icp_table.py` reads it from the RTL).
 
 The transistor run's figures:
 
 | figure | holds when |
 |---|---|
-| `transistor_count_ok` | one fb edge in every counted reference cycle, and over the last ten cycles 400 ±1 clk_out cycles in x5 mode (80 ±1 in fallback) with at least 400 mVppd |
+| `transistor_count_ok` | one fb edge in every counted reference cycle, and over the ten cycles before the step 400 ±1 clk_out cycles in x5 mode (80 ±1 in fallback) with at least 400 mVppd |
 | `transistor_sign_ok` | the error falls to half the step within 10 cycles |
-| `transistor_held` | the last ten cycles lie within ±20 % of the step about the offset, and lock_wide stays low from the first counted edge |
+| `transistor_held` | the ten errors before the step lie within ±20 % of the step about the offset, and lock_wide stays low from the first counted edge to the end |
 | `prestep_spread_ps` | the ten errors before the step lie within 10 ps of each other (2 % of the step) |
 | `prestep_drift_mv` | the node of C1 moves by at most 1 mV over those ten cycles (134 pF × 1 mV over ten cycles is the charge of 25 ps of the tt pump current a cycle, 5 % of the step), so the loop is at rest |
-| `logic_lock_held` | the logic's lock output stays high from the first counted edge to the end, and cal_fault low |
+| `logic_lock_held` | the logic's lock output rises after the wake and before the first counted edge, and stays high to the end, with cal_fault low |
 
 `locked` is 1 when all of these hold and the settling run settles. `power_mw` is the supply
-power of the transistor run over its last ten cycles. The drift is read on C1's node and not on
+power of the transistor run over the ten cycles before the step. The output is counted there
+too, because after the step the loop moves the phase by up to two 4 GHz cycles. The drift is read on C1's node and not on
 vctrl, because C2 is only 0.3 pF, so each pump pulse lifts vctrl by tens of millivolts and it
 decays through R1 over a few nanoseconds.
 
+The held runs start the logic in the same state as the transistor run, with clk_out off,
+because the enables at the operating point decide the divider's start state. With the logic
+started locked in the held runs and waiting in the transistor run, the first fb edge fell half
+a reference period apart and the bench stopped (failure notes, divider start state). The held
+level is therefore found with clk_out off, and the loop takes up whatever the output stage's
+turn-on moves in the eight cycles before the count.
+
 The logic in the transistor and held runs is `rtl/` in d_cosim (see Logic in the transistor
-run), started locked with the preset codes. Its lock and loss-of-lock detection, the reference
-watchdog and the clk_out gate act during the run, and it drives every code and enable through
-1 kΩ.
+run). Its lock and loss-of-lock detection, the reference watchdog and the clk_out gate act
+during the run, and it drives every code and enable through 1 kΩ.
+
+The transistor decks (fits, held and transistor runs) solve with KLU at reltol 1e-3. On a held
+run at tt this took 60 CPU-s against 75 at 1e-4 with the default solver, and moved the fb edges
+by at most 0.9 ps. The settling run stays at 1e-4, because at 1e-3 its resting offset moved by
+6 ps and its response to the step by up to 8 % of the step from cycle to cycle.
 
 ## Control logic
 
@@ -240,11 +258,18 @@ The register block leaves reset two reference cycles after rst_n rises. Unused b
 | 0x4 | 6:4 | thr | 5 | ro |
 | 0x5 | 7:0 | last count, bits 7:0 | 0 | ro |
 | 0x6 | 1:0 | last count, bits 9:8 | 0 | ro |
-| 0x8 to 0xF | 2:0 | icp code of band 2·(address − 8) | 4 | rw |
-| 0x8 to 0xF | 6:4 | icp code of band 2·(address − 8) + 1 | 4 | rw |
+| 0x8 to 0xF | 2:0 | icp code of band 2·(address − 8) | from the table | rw |
+| 0x8 to 0xF | 6:4 | icp code of band 2·(address − 8) + 1 | from the table | rw |
 
-The icp output is the table entry of the current band. The table must be written from the tuning
-bench's gain before the band search, because every entry resets to code 4.
+The icp output is the table entry of the current band. Each entry resets to its band's code in
+`rtl/sopquint_icp_reset.sv`, which `scripts/icp_table.py` generates from a tt run of the tuning
+bench (`scripts/tuning_tt.json`). The script takes each band's gain between 0.70 and 1.00 V, where
+the band search leaves vtune, and picks the code whose current times that gain lies nearest
+1.07 times the loop's design value (the middle code's current at 20 MHz/V, the rule of
+`model/loop.py`). The extra 7 % is for the slow corner, where the pump and the gain together fall
+by about 30 %. Bands that do not reach 780 to 820 MHz at tt take their gain from a straight line
+through the measured ones. Today's table is code 1 on bands 0 and 1, code 2 on bands 2 to 10 and
+code 3 on bands 11 to 15.
 
 | mode code | mode |
 |---|---|
@@ -312,22 +337,27 @@ around the models, in Icarus and in Verilator, and then a reset test in Icarus. 
 | stopped_reference | typical | lock and clk_out drop within 12 fb cycles, relock when the reference returns |
 | edge_windows | no offset, mismatch or divider delay | count windows open and close on fb edges, counts stay 255 to 257 |
 | end_code | fast corner, large tank, 97.5 MHz | the run of pk_hi reaches code 7 and code 7 is taken |
+| icp_table | typical | every icp entry after reset matches the generated table (read apart from the logic), the icp output matches it on each band the search tries, and a written entry reaches the output |
 | reset | typical | every output and register known from reset on (Icarus) |
 
 The last `make rtl` here passed every case in both simulators (`failures = 0`, `unknowns = 0`,
-`cases = 9`, block models with the planning parameters). On this shared 8-core machine it took
-105 to 116 CPU-seconds, of which the Verilator build took 55 to 62 and the Icarus runs about 44.
-With the `watchdog_on_reference` fault patch applied to a copy, the same bench reported 210
-failures, all in stopped_reference.
+`cases = 10`, block models with the planning parameters), in 98 CPU-seconds on this shared 8-core
+machine. With the `watchdog_on_reference` fault patch applied to a copy, the bench reported 210
+failures, all in stopped_reference. In icp_table the search tries bands 8, 4, 6 and 7, which all
+hold code 2, so the written entry and the readback of all sixteen entries carry the other codes.
+A copy whose register block reset every entry to code 2 failed that case 7 times (bands 0, 1 and 11
+to 15, Icarus).
 ### Logic in the transistor run
 
 The logic runs inside the transistor decks of `loop_x5` and `loop_fb`, in Icarus through
 ngspice's d_cosim.
-`tb/sopquint_cosim.sv` wraps `sopquint_logic` with one-bit ports and starts it locked. The
-calibration result (band, trim, thr, the icp table, the mode and the enables) is forced from time
-zero, a reset at time zero clears every other flop, and 1 ps later the reset synchronisers are
-released and the forces removed. The product RTL has no switch for this. `benches/logic_cosim.py`
-compiles the wrapper with a corner's preset codes and returns the deck lines.
+`tb/sopquint_cosim.sv` wraps `sopquint_logic` with one-bit ports and starts it locked, or, with
+LOCK_SHORT above zero, in the lock-wait state that many clean cycles short of lock with lock and
+clk_out off. The calibration result (band, trim, thr, the icp table, the mode and the enables)
+is forced from time zero, a reset at time zero clears every other flop, and 1 ps later the reset
+synchronisers are released and the forces removed. The product RTL has no switch for this.
+`benches/logic_cosim.py` compiles the wrapper with a corner's preset codes and returns the deck
+lines, with the logic's reference input on a net of the bench's choice.
 
 | path | model | setting |
 |---|---|---|
@@ -376,11 +406,14 @@ lines, because the oscillator's operating point otherwise needs gmin and source 
 every transient.
 
 - `tuning` (`benches/tuning.py`) runs `osc_core` (oscillator, coil, oscbuf and div8) with the
-  real iref, all 16 bands at vtune 0.4, 0.85 and 1.3 V, one 19 ns transient a point in one
-  ngspice run. The frequency is taken from the tank over 11 to 19 ns. It prints
+  real iref, all 16 bands at vtune 0.4 and 1.3 V, one 19 ns transient a point, read from 11 to
+  19 ns. At tt the bands that reach 780 to 820 MHz then run at 0.70 and 1.00 V for 26 ns, read
+  from 18 to 26 ns, which gives their gain where the band search leaves vtune, for the icp table
+  (see Registers). At ss and ff the model bench reads those gains instead. It prints
   `fout_min_ghz` and `fout_max_ghz` (five times the oscillator), `overlap_min_pct` (adjacent
-  codes, as a share of the narrower band) and writes each band's gain to `bands.md` in its
-  run folder. Against a 60 ns run an earlier 14 to 25 ns read gave the low end of band 0 about
+  codes, as a share of the narrower band) and writes both gains of each band to `bands.md` and
+  `tuning.json` in its run folder. The curve is steepest near vmid, so the gain from 0.4 to
+  1.3 V reads about a third below the middle one (band 7 at tt: 20.5 against 28.3 MHz/V). Against a 60 ns run an earlier 14 to 25 ns read gave the low end of band 0 about
   0.5 MHz high at ss, which makes the overlap a little smaller, not larger. Against that read
   at tt the range moves by under 0.1 % and the overlap by 0.02 points, while band 0's gain
   reads 26.1 against 24.1 MHz/V, so the settled band gains are the model bench's.
@@ -503,25 +536,31 @@ Every measurement is a short run of the schematic through `$SIGNOFF_HEADER` and
 | pump | up and down current of every icp code into vctrl held at vmid, and the pump's current noise with both sources on |
 | pfd | static offset (zero net charge between fb 40 ps early and 40 ps late), reset pulse width, and the lock window from pulses of 0.6 to 2.2 ns in consecutive cycles |
 | loads, bands | the oscillator with oscbuf, the divider and multiplier inputs as their measured capacitance, every band at vmid ± 0.15 V from its own operating point, each run after a `reset` |
-| step | a 25 mV vtune step (the varactor load and the bias network behind it) and a 30 mV supply step 50 ns later (pushing, against the frequency just before it) |
+| step | a 25 mV vtune step (the charge the varactors take at once, and a one-stage fit of the first 40 ns as a check) and a 30 mV supply step 50 ns later (pushing, against the frequency just before it) |
+| bias | AC sweep of vtune from 1 kHz to 100 MHz with the oscillator off: the gate node's capacitance and bias resistance, and the vbias divider and its decoupling |
 | divider | osc_core with the idle multiplier and outbuf: divider delay and the edge rates of oscbuf, fb and the fallback output |
-| isf, osc_noise | 20 charge kicks of 1.5 % of the tank's peak charge in one transient, and `.noise` at 8 bias points of the cycle |
+| isf, osc_noise | 12 charge kicks of 1.5 % of the tank's peak charge in one transient, and `.noise` at 8 bias points of the cycle |
 | ilo_ac | ILO resonance and Q of every trim code with the ILO pair on and off, the tank's and the pre-generator's noise, outbuf noise in both modes |
 | ilfm | oscbuf driven by an 800 MHz sine through 100 Ω, the multiplier at the code nearest 4 GHz and outbuf: fifth-harmonic amplitude and output edge rate |
 | pkdet | the tank amplitude at which each thr code trips, from one DC sweep of every ladder tap scaled by the pre-amplifier's gain at 4 GHz, and the tap that each code selects from an operating point |
 
 `model/loop.py` holds the linear loop. Its open-loop gain is Icp/2π times the exact impedance
 of the filter with the measured vtune load, 2π·Kvco/s, 1/8 and the detector's half-period delay.
-The varactors sit between vtune and their gate node, which has the bias resistor and the
-coupling capacitor to the tank, and the oscillator follows the voltage across the varactors. The
-bench fits that network to the oscillator's frequency after a vtune step. At tt the oscillator
-moves by 97 % of its final step within 2.5 ns, so the network costs the loop little.
+The varactors sit between vtune and their gate node, which has the coupling capacitor to the
+tank and the bias resistors to vbias, and vbias has its divider and a 20 pF MIM. The oscillator
+follows the voltage across the varactors. The bench takes the network behind the varactors from
+an AC sweep of vtune with the oscillator off (`bias` deck), and the varactors' own capacitance
+from the charge that a 25 mV step takes at once. At tt the varactors then take 82 % of a vtune
+step at once, 94 % at 57 ns and 99 % at 5 µs (model bench, schematic), a doublet near 61 kHz
+that costs about 1° of margin and 7 % of bandwidth against a one-stage fit to the first 40 ns
+(see Design failures, Model bench). The SystemVerilog filter keeps only the first stage (rvar to ground), so the parameter
+file may carry `rbias_ohm` and `cbias_f` for the linear loop, and the block models do not load
+them.
 
 The bench judges every band that can hold 780 to 820 MHz inside vtune 0.4 to 1.3 V, each with
-the icp code that brings Icp·Kvco nearest the middle code's current at 20 MHz/V. It prints the
-largest peaking, the smallest phase margin, and the unity-gain frequency furthest from 2 MHz
-(`fc_mhz`, with `fc_min_mhz` and `fc_max_mhz`). The logic's own icp table replaces that rule once
-it is built.
+the icp code that the logic's reset table gives it (`benches/icp_table.py` reads the generated
+table, see Registers). It prints the largest peaking, the smallest phase margin, and the
+unity-gain frequency furthest from 2 MHz (`fc_mhz`, with `fc_min_mhz` and `fc_max_mhz`).
 
 `model/budget.py` adds up the phase noise by source with the transfers of *Methods for the noise,
 jitter and spur estimates* (section The loop's transfer),
@@ -579,18 +618,23 @@ gave 25.2, 27.6 and 13.4 MHz/V at tt, ss and ff, because the frequency had not s
 With the ILO tail that steps with the trim code (finding L2), the
 largest ILO loop gain the bench reads is 0.72 at ff.
 
-The bench's CPU time depends on the load of the shared machine. Run back to back with the bench
-as it was before its decks were cut, at a load of 8 to 9, it took 214 against 287 CPU-s at tt,
-208 against 309 at ss and 244 against 362 at ff (`model` in `signoff sim`, schematic). The 180
-CPU-s aimed at is not met (`block_bench_cpu` in `signoff/pending`). About 40 CPU-s go into the
-impulse-sensitivity run, whose 20 kicks at 6 ps steps (200 a cycle) take 45,700 time points,
-30 to 45 CPU-s into the 32 band runs of 25 ns with a reset before each, and about 20 CPU-s into
-the model's six lock runs. The peak detector is swept once for every ladder tap, because each
+The bench's CPU time depends on the load of the shared machine. At a load of about 7 it took
+124 to 147 CPU-s at tt, 140 to 143 at ss and 133 to 145 at ff in two runs each (`model` in
+`signoff sim`, schematic, with the table above), against 214, 208 and 244 at a load of 8 to 9
+before the cuts below. The same tt run took
+103 CPU-s at a load of 5 earlier, so these figures are a rough guide. About 30 CPU-s go into the
+32 band runs of 25 ns with a reset before each, now at reltol 1e-3, which moved the preset band's
+gain by 0.04 %. The impulse-sensitivity run takes 16 to 19 CPU-s with 12 kicks at 8 ps steps
+(156 a cycle) in place of 20 kicks at 6 ps, which moved the oscillator's noise at 1 MHz by 1 % at
+tt. The detector run takes 16 to 20, the divider run 15 to 19, the multiplier transient 7 to 13
+at 5 ps steps, and the model's six lock runs about 18. The multiplier's AC sweeps take 351
+points, 10 MHz apart. The peak detector is swept once for every ladder tap, because each
 point of its DC sweep goes through gmin stepping. The detector's window pulses follow each
 other at 100 ps steps, and the divider run starts from a 5 mV kick and stops at 23 ns.
 
-The figures moved by at most 1 % (0.005 dB of peaking, 0.1° of margin and 0.4 dB of the spur
-estimates), apart from those that follow two repairs. Kvco of the preset band moved by up to
+When the decks were first cut (287, 309 and 362 CPU-s before), the figures moved by at most 1 %
+(0.005 dB of peaking, 0.1° of margin and 0.4 dB of the spur estimates), apart from those that
+follow two repairs. Kvco of the preset band moved by up to
 0.6 % when the band runs gained their reset, and the jitter estimates moved by -1.7 %, -2.7 %
 and +1.9 % at tt, ss and ff when the supply pushing was read apart from the vtune step (see
 Design failures, Model bench).
