@@ -33,10 +33,11 @@ KICK = 0.2
 # After the release the loop runs free for a few cycles, and the last 10 are read (10 MHz bins).
 # From a zero-phase start without the switch, C1 took 1.2 to 2.1 mV too much, which it loses
 # over some hundreds of cycles, and with it the phase still needed about 30 cycles to come
-# within 1 ps of rest, because the bandwidth is near 2 MHz.
+# within 1 ps of rest, because the bandwidth is near 2 MHz. With 10 held cycles the phase of
+# the slowest samples at icp code 2 still moved by 1.5 ps a cycle at the release.
 START_OFFSET = -60e-12
-CLAMP_CYCLES = 10
-FREE_CYCLES = 3
+CLAMP_CYCLES = 16
+FREE_CYCLES = 4
 WINDOW = 10
 CYCLES = CLAMP_CYCLES + FREE_CYCLES + WINDOW
 CLAMP_RON = 10
