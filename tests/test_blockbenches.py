@@ -472,7 +472,8 @@ def test_fb_edges_fail_when_stepped_over_or_missing(step, count):
 
 def test_spur_over_the_bench_window_with_a_settling_tail():
     """A 1 mV line at fref on a loop tail that still moves by 5 mV over the window."""
-    t = np.sort(np.concatenate([np.linspace(0, 260e-9, 26001), np.linspace(5e-9, 260e-9, 3001)]))
+    end = spur.REF_FIRST + spur.CYCLES * spur.PERIOD + 5e-9
+    t = np.sort(np.concatenate([np.linspace(0, end, 100001), np.linspace(5e-9, end, 3001)]))
     w = 2 * np.pi * spur.FREF
     vtune = 0.9 + 1e-3 * np.sin(w * t + 0.4) + 0.3e-3 * np.sin(2 * w * t) + 8e-3 * np.exp(-t / 100e-9)
     start = spur.REF_FIRST + (spur.CYCLES - spur.WINDOW) * spur.PERIOD - spur.REF_RISE
