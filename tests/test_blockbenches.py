@@ -475,8 +475,9 @@ def test_spur_over_the_bench_window_with_a_settling_tail():
     end = spur.REF_FIRST + spur.CYCLES * spur.PERIOD + 5e-9
     t = np.sort(np.concatenate([np.linspace(0, end, 100001), np.linspace(5e-9, end, 3001)]))
     w = 2 * np.pi * spur.FREF
-    vtune = 0.9 + 1e-3 * np.sin(w * t + 0.4) + 0.3e-3 * np.sin(2 * w * t) + 8e-3 * np.exp(-t / 100e-9)
     start = spur.REF_FIRST + (spur.CYCLES - spur.WINDOW) * spur.PERIOD - spur.REF_RISE
+    tail = 8e-3 * np.exp(-(t - start) / 100e-9)
+    vtune = 0.9 + 1e-3 * np.sin(w * t + 0.4) + 0.3e-3 * np.sin(2 * w * t) + tail
     level, amplitude = blockmeas.spur_dbc(t, vtune, spur.FREF, 25e6, start, spur.WINDOW)
     assert amplitude == pytest.approx(1e-3, rel=0.02)
     assert level == pytest.approx(20 * math.log10(25e6 * 1e-3 / (2 * spur.FREF)), abs=0.2)
