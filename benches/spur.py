@@ -29,7 +29,7 @@ OSC_WINDOW = (10e-9, 18e-9)
 KICK = 0.2
 # The loop starts near its resting state: the phase at START_OFFSET and C1 held at the vtune for
 # 800 MHz through a bench switch for the first cycles. The pump's own start-up then pulls the
-# phase by 8 to 20 ps for a few cycles, and that charge goes into the switch and not into C1.
+# phase by 6 to 20 ps for a few cycles, and that charge goes into the switch and not into C1.
 # After the release the loop runs free for a few cycles, and the last 10 are read (10 MHz bins).
 # From a zero-phase start without the switch, C1 took 1.2 to 2.1 mV too much, which it loses
 # over some hundreds of cycles, and with it the phase still needed about 30 cycles to come
@@ -44,7 +44,7 @@ CLAMP_RON = 10
 REF_RISE = 100e-12
 REF_FIRST = 5e-9
 # Flat points ahead of every reference edge are breakpoints, so the solver takes short steps
-# where fb rises, 40 to 77 ps ahead of ref at rest. Without them one step of up to 200 ps spans
+# where fb rises, 40 to 78 ps ahead of ref at rest. Without them one step of up to 200 ps spans
 # the fb edge, and its timing error reaches the pump as a phase error that changes from cycle
 # to cycle by tens of ps.
 EDGE_LEAD = (200e-12, 100e-12)

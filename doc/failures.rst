@@ -921,20 +921,23 @@ Spur read before the loop settled
 
 Spur read from a zero-phase start
    The loop deck started with the phase error at zero and every filter node at the vtune for
-   800 MHz, while the loop rests 40 to 77 ps early. In 300-cycle runs of that deck (tt, ss and
+   800 MHz, while the loop rests 43 to 78 ps early. In 300-cycle runs of that deck (tt, ss and
    ff, sample 1, icp code 4, outside signoff) the approach put 1.2 to 2.1 mV too much on C1,
    which was still 0.05 to 0.25 mV high at the end, so the ten cycles read belonged to a loop
    that was still moving. The bench also ran icp code 1 at every corner, where the logic's
-   table gives code 4 after reset. The deck now takes the code that the table gives the band
+   table gives codes 1 to 3 by band. The deck now takes the code that the table gives the band
    it runs, starts with the phase 60 ps early and holds C1 at the 800 MHz level through a
-   bench switch for the first 10 cycles. The switch takes the charge of the pump's own
-   start-up, which swings the phase 8 to 20 ps further out in the first two to five cycles.
-   The loop then runs free for 3 cycles before the 10 that are read. Over those 10 cycles the
-   phase error moved by at most 2.2 ps and C1 by at most 0.053 mV in the runs of the spur
-   bench's results, and a 60-cycle run of the ff sample 2 deck rested within 1 ps of the read
-   window, with the spur within 0.6 dB of it. From a zero-phase start with C1 held, C1 still
-   took 0.15 mV after the release and the phase needed about 30 cycles to come within 1 ps of
-   rest (tt, outside signoff), because the loop's bandwidth is near 2 MHz.
+   bench switch for the first 16 cycles. The switch takes the charge of the pump's own
+   start-up, which swings the phase 6 to 18 ps further out in the first two to six cycles.
+   The loop then runs free for 4 cycles before the 10 that are read. Over those 10 cycles the
+   phase error moved by at most 3.9 ps and C1 by at most 0.082 mV in the runs of the spur
+   bench's results (commit 1389b04). Run on to 70 cycles, the ff sample 2 deck, the one that
+   moved most, kept its phase between −55 and −59 ps and its spur within 0.7 dB of the figure
+   read. With 10 held cycles and 3 free ones, which sufficed at icp code 4, the slowest samples
+   at code 2 still moved by 1.5 ps a cycle at the release. From a zero-phase start with C1
+   held, C1 still took 0.15 mV after the release and the phase needed about 30 cycles to come
+   within 1 ps of rest (tt, code 4, outside signoff), because the loop's bandwidth is near
+   2 MHz.
 
 Phase jumps at the default charge tolerance
    The pump's net charge near rest is a few fC a cycle, below ngspice's default charge
@@ -953,16 +956,17 @@ Loop deck outside signoff rests elsewhere
 200 MHz line at clk_out (open)
    The x5 loop runs carry ±200 MHz sidebands at clk_out about as high as the ±100 MHz ones.
    The pump's ripple does not explain them. In the spur bench the 200 MHz sideband at 800 MHz
-   stands 8.8 to 8.9 dB below the 100 MHz one in all eight tt samples (−85.5 against
-   −76.7 dBc in sample 1), and the multiplier passes 200 MHz 6 dB less than 100 MHz (5.90
-   against 11.67 dB at tt), so the ripple gives about −80 dBc at ±200 MHz.
+   stands 8.8 to 8.9 dB below the 100 MHz one in all eight tt samples, at icp code 4 as at
+   code 2 (−87.7 against −78.9 dBc in sample 1 at code 2), and the multiplier passes 200 MHz
+   6 dB less than 100 MHz (5.90 against 11.67 dB at tt), so the ripple gives about −80 dBc at
+   ±200 MHz at code 4 and −82 dBc at code 2.
    ``scripts/sideband_study.py`` holds vtune at the 800 MHz level and runs the oscillator,
    divider, multiplier, detector and output buffer with one aggressor left out at a time (tt,
    no mismatch, clk_out read over 80 ns through a Blackman-Harris window, runs of commits
    3513574 and 10726fd):
 
    =========================================================  ================  ================
-   case                                                       ±100 MHz (dBc)    ±200 MHz (dBc)
+   case (pump at icp code 4)                                  ±100 MHz (dBc)    ±200 MHz (dBc)
    =========================================================  ================  ================
    detector clocked, pump at a 60 ps skew                     −105.3, −107.4    −76.9, −76.0
    detector clocked                                           −105.4, −107.7    −83.6, −82.1

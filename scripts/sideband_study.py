@@ -28,6 +28,7 @@ CASES = {
     "neither": {"clock": False, "pump": False, "own_clock": False},
     "pump_on_own_clock": {"clock": True, "pump": True, "own_clock": True},
 }
+# icp code 4 is the reset code that every band had when the failure notes' runs were made
 PRESET = {"band": 7, "trim": 3, "icp": 4}
 
 

@@ -40,12 +40,12 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 | hrr6 | at least 20 dB | 39.3 | 37.5 | 40.4 | ilfm, worst of 8 samples |
 | out_swing | at least 400 mVppd | 606.6 | 429.7 | 587.8 | ilfm, worst of 8 samples |
 | no_free_run | at most 5 mV | 0.001 | 0.001 | 0.011 | ilfm, worst of 8 samples, worst of 8 codes |
-| ref_spur | at most −42 dBc | −76.7 | −80.0 | −77.1 | spur, worst of 8 samples at tt and of 2 at ss and ff (`signoff sim` runs of commits 3513574 and 2556b1b) |
+| ref_spur | at most −42 dBc | −78.9 | −83.4 | −78.2 | spur, worst of 8 samples at tt and of 2 at ss and ff (`signoff sim` runs of commit 1389b04) |
 | peaking | at most 1.5 dB | 0.58 | 0.46 | 0.89 | model (linear loop, measured parameters) |
 | jitter_x5, estimate | at most 1.5 ps | 0.66 | 0.64 | 0.49 | model |
 | jitter_fallback, estimate | at most 1.5 ps | 0.66 | 0.64 | 0.49 | model |
 | lock_time | at most 30 µs | 12.7 | 16.0 | 12.7 | model (block models around the logic) |
-| spur_4g (reported) | | −67.1 dBc | −68.8 dBc | −64.3 dBc | model, the spur bench's loop through the multiplier's measured transfer (`signoff sim` runs of commits 7e4c401 at tt and 10726fd at ss and ff) |
+| spur_4g (reported) | | −69.8 dBc | −72.5 dBc | −66.2 dBc | model, the spur bench's loop through the multiplier's measured transfer (`signoff sim` runs of commit 1389b04) |
 | model_agreement | at most 20 % | 14.1 | 7.6 | 20.4 (not met) | loop_x5, transistor run against the model's own step |
 | rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 9 | | | rtl (no corner) |
 | flow rows | | not built | | | |
@@ -438,50 +438,48 @@ every transient.
 - `spur` (`benches/spur.py`) measures the oscillator at the corner first, in one ngspice
   session: bands 0 and 15 at 0.85 V pick the band that reaches 800 MHz, two runs of that band
   at 0.7 and 1.0 V give the gain, and an AC run gives the vtune load at 100 MHz as a series R
-  and C. The transistor pfd, cp, lpf and iref then run 23 reference cycles around that gain,
-  with the pump code that the logic's icp table gives that band (`icp_table.code`, code 4
-  after reset), its width read from the pump's ports. The loop starts near rest, with the
-  phase 60 ps early and C1 held at the vtune for 800 MHz through a bench switch for 10 cycles,
-  so the charge of the pump's own start-up goes into the switch and not into C1. After 3 free
-  cycles, the 100 MHz component of vtune over the last 10 cycles (10 MHz bins) gives the
-  sideband 20·log10(Kvco·Vm/(2·fref)). The bench prints how far the phase error (a straight
-  line through the 10 errors, `phase_drift_ps`) and C1 (`c1_drift_mv`) move over those
-  cycles, to show that the loop is at rest. The deck runs at a charge tolerance of 1 fC. The
-  reference source has breakpoints 100 and 200 ps ahead of each edge, and the bench stops when
-  a step across an fb edge in the window is longer than 60 ps. The table gives runs of
-  `signoff sim signoff/sopquint.toml spur --corner C` on the schematic, one corner at a time
-  on the shared machine at a load of 5 to 8.
+  and C. The transistor pfd, cp, lpf and iref then run 30 reference cycles around that gain,
+  with the pump code that the logic's icp table gives that band (`icp_table.code`, code 2 on
+  bands 2 to 10 and 3 on bands 11 to 15 after reset), its width read from the pump's ports.
+  The loop starts near rest, with the phase 60 ps early and C1 held at the vtune for 800 MHz
+  through a bench switch for 16 cycles, so the charge of the pump's own start-up goes into the
+  switch and not into C1. After 4 free cycles, the 100 MHz component of vtune over the last 10
+  cycles (10 MHz bins) gives the sideband 20·log10(Kvco·Vm/(2·fref)). The bench prints how far
+  the phase error (a straight line through the 10 errors, `phase_drift_ps`) and C1
+  (`c1_drift_mv`) move over those cycles, to show that the loop is at rest. The deck runs at a
+  charge tolerance of 1 fC. The reference source has breakpoints 100 and 200 ps ahead of each
+  edge, and the bench stops when a step across an fb edge in the window is longer than 60 ps.
+  The table gives runs of `signoff sim signoff/sopquint.toml spur --corner C` of commit
+  1389b04 on the schematic, one corner at a time on the shared machine at a load of 5 to 7.
 
-  | corner | samples | worst `spur_dbc` | resting offset | phase drift | C1 drift | CPU-s a sample |
-  |---|---|---|---|---|---|---|
-  | tt | 8 | −76.66 dBc | −41.5 to −73.2 ps | −0.86 to 2.06 ps | −0.030 to 0.025 mV | 15 to 26 |
-  | ss | 2 | −79.98 dBc | −50.4 to −67.5 ps | −1.51 to −0.57 ps | 0.018 to 0.053 mV | 26 |
-  | ff | 2 | −77.07 dBc | −61.8 to −77.1 ps | −0.23 to 2.23 ps | −0.048 to 0.017 mV | 31 to 39 |
+  | corner | samples | icp code | worst `spur_dbc` | resting offset | phase drift | C1 drift | CPU-s a sample |
+  |---|---|---|---|---|---|---|---|
+  | tt | 8 | 2 | −78.90 dBc | −43.0 to −78.0 ps | −0.27 to 1.11 ps | −0.026 to 0.006 mV | 27 to 33 |
+  | ss | 2 | 2 | −83.44 dBc | −48.2 to −70.3 ps | 0.07 to 2.42 ps | −0.070 to 0.000 mV | 25 to 28 |
+  | ff | 2 | 3 | −78.20 dBc | −59.1 to −77.5 ps | −0.04 to 3.86 ps | −0.082 to −0.003 mV | 36 to 38 |
 
-  The tt run is of commit 3513574, the ss and ff runs of commit 2556b1b, with the same loop
-  deck. The spur stands 2 to 5 dB above the zero-phase bench of the CI run of commit 24c651e
-  (−81.0, −85.3 and −81.4 dBc), which ran icp code 1, a smaller pump current, and read a loop
-  that had not come to rest. A 60-cycle run of the ff sample 2 deck rests within 1 ps of its
-  read window, and its spur within 0.6 dB (see the failure notes, spur read from a zero-phase
-  start).
+  The zero-phase bench of the CI run of commit 24c651e read −81.0, −85.3 and −81.4 dBc at
+  icp code 1 from a loop that had not come to rest. Run on to 70 cycles, the ff sample 2 deck
+  keeps its phase between −55 and −59 ps, with up to 4 ps from one 10-cycle window to the
+  next, and its spur within 0.7 dB of the figure read (see the failure notes, spur read from a
+  zero-phase start).
 
   The model bench's `spur4g_dbc` runs this bench's oscillator and loop at its corner, in a
   folder of its own, and adds the multiplier's phase transfer (`benches/spur4g.py`). That
   deck drives oscbuf as the ilfm bench does, at 800 MHz with 0.005 rad of phase modulation
   at 100 and 200 MHz, and compares the sidebands at clk_out over 10 ns after 6 ns with the
   input's. An ideal ×5 gives 13.98 dB. The model bench runs it at its corner without
-  mismatch, at the trim code it picks (`signoff sim` runs of commits 7e4c401 at tt and 10726fd
-  at ss and ff):
+  mismatch, at the trim code it picks (`signoff sim` runs of commit 1389b04):
 
-  | corner | loop spur at 800 MHz | transfer at 100 MHz | transfer at 200 MHz | `spur4g_dbc` | CPU-s |
-  |---|---|---|---|---|---|
-  | tt | −78.76 dBc | 11.67 dB | 5.90 dB | −67.09 dBc | not printed |
-  | ss | −82.43 dBc | 13.64 dB | 8.36 dB | −68.79 dBc | 34 |
-  | ff | −77.86 dBc | 13.58 dB | 11.14 dB | −64.27 dBc | 41 |
+  | corner | icp code | loop spur at 800 MHz | transfer at 100 MHz | transfer at 200 MHz | `spur4g_dbc` | CPU-s |
+  |---|---|---|---|---|---|---|
+  | tt | 2 | −81.51 dBc | 11.67 dB | 5.90 dB | −69.83 dBc | 43 |
+  | ss | 2 | −86.12 dBc | 13.64 dB | 8.36 dB | −72.49 dBc | 39 |
+  | ff | 3 | −79.74 dBc | 13.58 dB | 11.14 dB | −66.16 dBc | 48 |
 
   These stand beside the −62 to −65 dBc at ±100 MHz of the x5 transistor loop runs (design
   review, Review of the logic, model and corners). The pump-mismatch formula of the model
-  (`spur800_dbc`, −117.8 to −124.8 dBc) leaves out the resting offset and charge injection and
+  (`spur800_dbc`, −118.7 to −126.6 dBc) leaves out the resting offset and charge injection and
   is no longer carried to 4 GHz. The ±200 MHz line at clk_out comes mostly from the peak
   detector's clock and not from the pump's ripple. `python3 scripts/sideband_study.py` (about
   16 CPU-minutes at tt) shows it with vtune held, and the failure notes (200 MHz line at
@@ -593,7 +591,7 @@ are estimates.
 | `jitter_fb_ps` | jitter_fallback, estimate | at most 1.5 ps | 0.68 ps | 0.66 ps | 0.49 ps |
 | `lock_us` | lock_time | at most 30 µs | 12.7 µs | 16.0 µs | 12.7 µs |
 | `lock_fb_us` | fallback lock time (reported) | | 11.7 µs | 11.7 µs | 11.7 µs |
-| `spur4g_dbc` | spur_4g (reported) |  | −67.1 dBc, run of 7e4c401 | −68.8 dBc, run of 10726fd | −64.3 dBc, run of 10726fd |
+| `spur4g_dbc` | spur_4g (reported) |  | −69.8 dBc, run of 1389b04 | −72.5 dBc, run of 1389b04 | −66.2 dBc, run of 1389b04 |
 | `kvco_mhz_per_v` | Kvco at the preset band |  | 28.9 MHz/V | 26.4 MHz/V | 21.9 MHz/V |
 | `ilo_loop_gain_max` | largest ILO loop gain over the trim codes |  | 0.55 | 0.44 | 0.72 |
 
