@@ -480,10 +480,11 @@ every transient.
   These stand beside the −62 to −65 dBc at ±100 MHz of the x5 transistor loop runs (design
   review, Review of the logic, model and corners). The pump-mismatch formula of the model
   (`spur800_dbc`, −118.7 to −126.6 dBc) leaves out the resting offset and charge injection and
-  is no longer carried to 4 GHz. The ±200 MHz line at clk_out comes mostly from the peak
-  detector's clock and not from the pump's ripple. `python3 scripts/sideband_study.py` (about
-  16 CPU-minutes at tt) shows it with vtune held, and the failure notes (200 MHz line at
-  clk_out) give its figures.
+  is no longer carried to 4 GHz. With vtune held, the ±200 MHz line at clk_out comes from the
+  peak detector's clock, raised by the pump running beside it, and hardly from the pump's
+  ripple. `python3 scripts/sideband_study.py` (about 16 CPU-minutes at tt) shows it, and the
+  failure notes (200 MHz line at clk_out) give its figures, which still fall 7 to 16 dB short
+  of the x5 loop runs' line.
 
 | figure | bench | meaning |
 |---|---|---|
