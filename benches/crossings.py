@@ -25,7 +25,7 @@ BLOCKS = ["iref", "vwin", "vco", "div8", "outbuf", "clk_hrr", "ilo_gain",
           "pfd_cp", "cp_match", "pfd_lock", "lpf", "pkdet"]
 
 # command benches of the sign-off configuration
-COMMANDS = ["tuning"]
+COMMANDS = ["tuning", "bias_events"]
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 

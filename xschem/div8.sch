@@ -7,8 +7,8 @@ E {}
 T {divide-by-8, CML then static CMOS} -600 -1200 0 0 0.3 0.3 {}
 T {enable and local bias} 0 -1100 0 0 0.2 0.2 {}
 T {minimum size, DC only} 60 -760 0 0 0.2 0.2 {}
-T {lvt, stays on at ss with nb near 0.85 V} 340 -960 0 0 0.2 0.2 {}
 T {filters tail kickback on nb} 640 -940 0 0 0.2 0.2 {}
+T {pulls nb down when off} 340 -740 0 0 0.2 0.2 {}
 T {CML master latch} 0 -640 0 0 0.2 0.2 {}
 T {2.5k, 0.5 V swing at 200 uA} 240 -540 0 0 0.2 0.2 {}
 T {lvt and wide, keeps the clock pair switching} 0 -220 0 0 0.2 0.2 {}
@@ -44,11 +44,6 @@ C {lab_pin.sym} 20 -830 0 0 {name=l2d lab=enb}
 C {lab_pin.sym} -20 -800 0 0 {name=l2g lab=en}
 C {lab_pin.sym} 20 -770 0 0 {name=l2s lab=vss}
 C {lab_pin.sym} 20 -800 0 0 {name=l2b lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -1000 0 0 {name=MN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 -1030 0 0 {name=l3d lab=nbias}
-C {lab_pin.sym} 280 -1000 0 0 {name=l3g lab=en}
-C {lab_pin.sym} 320 -970 0 0 {name=l3s lab=nb}
-C {lab_pin.sym} 320 -1000 0 0 {name=l3b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -800 0 0 {name=MN3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -830 0 0 {name=l4d lab=nb}
 C {lab_pin.sym} 280 -800 0 0 {name=l4g lab=enb}
@@ -462,3 +457,25 @@ C {capa.sym} 3900 -400 0 0 {name=CW10 m=1 value=1.5f footprint=1206 device="wire
 C {lab_pin.sym} 3900 -430 0 0 {name=lw10a lab=tb}
 C {lab_pin.sym} 3900 -370 0 0 {name=lw10b lab=vss}
 T {local, 15 um} 3920 -360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -1000 0 0 {name=MC L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -1030 0 0 {name=l900 lab=pc}
+C {lab_pin.sym} 880 -1000 0 0 {name=l901 lab=nbias}
+C {lab_pin.sym} 920 -970 0 0 {name=l902 lab=vss}
+C {lab_pin.sym} 920 -1000 0 0 {name=l903 lab=vss}
+T {10 uA copy, never switched, so en moves nb and not nbias} 860 -1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -1000 0 0 {name=MCP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -1030 0 0 {name=l904 lab=vdd}
+C {lab_pin.sym} 1080 -1000 0 0 {name=l905 lab=pc}
+C {lab_pin.sym} 1120 -970 0 0 {name=l906 lab=pc}
+C {lab_pin.sym} 1120 -1000 0 0 {name=l907 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -1000 0 0 {name=MCM L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -1030 0 0 {name=l908 lab=vdd}
+C {lab_pin.sym} 1280 -1000 0 0 {name=l909 lab=pc}
+C {lab_pin.sym} 1320 -970 0 0 {name=l910 lab=nb}
+C {lab_pin.sym} 1320 -1000 0 0 {name=l911 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -1000 0 0 {name=MLD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -1030 0 0 {name=l912 lab=nb}
+C {lab_pin.sym} 1480 -1000 0 0 {name=l913 lab=nb}
+C {lab_pin.sym} 1520 -970 0 0 {name=l914 lab=vss}
+C {lab_pin.sym} 1520 -1000 0 0 {name=l915 lab=vss}
+T {local diode, one unit} 1480 -940 0 0 0.2 0.2 {}

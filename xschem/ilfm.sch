@@ -4,13 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {enable, gates the tail bias} -660 -380 0 0 0.3 0.3 {}
+T {enable and local bias line} -660 -380 0 0 0.3 0.3 {}
 T {pre-generator} -340 -120 0 0 0.3 0.3 {}
 T {ILO pair} 80 -120 0 0 0.3 0.3 {}
 T {trim bank, trim2 is the MSB} 560 -320 0 0 0.3 0.3 {}
 T {fast edges on enb} -560 -300 0 0 0.2 0.2 {}
-T {passes nbias, Ron negligible} -560 -50 0 0 0.2 0.2 {}
-T {holds tails off when en low} -560 50 0 0 0.2 0.2 {}
+T {holds bias low when en low, takes the 40 uA} -560 50 0 0 0.2 0.2 {}
 T {wide for sharp switching, 52 fF gate} -400 40 0 0 0.2 0.2 {}
 T {2.3 mA, 200 x 10 uA units} -160 170 0 0 0.2 0.2 {}
 T {loop gain 0.74 to 0.77 at ff and 0.59 to 0.63 at tt, L=0.25 so gm follows the tail} 280 40 0 0 0.2 0.2 {}
@@ -41,11 +40,6 @@ C {lab_pin.sym} -580 -230 0 0 {name=l5 lab=enb}
 C {lab_pin.sym} -620 -200 0 0 {name=l6 lab=en}
 C {lab_pin.sym} -580 -170 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -580 -200 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -50 0 0 {name=M22 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -580 -80 0 0 {name=l9 lab=nbias}
-C {lab_pin.sym} -620 -50 0 0 {name=l10 lab=en}
-C {lab_pin.sym} -580 -20 0 0 {name=l11 lab=bias}
-C {lab_pin.sym} -580 -50 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -600 50 0 0 {name=M23 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 20 0 0 {name=l13 lab=bias}
 C {lab_pin.sym} -620 50 0 0 {name=l14 lab=enb}
@@ -183,83 +177,23 @@ C {lab_pin.sym} 1370 230 0 0 {name=l116 lab=bank_n2}
 C {lab_pin.sym} 1370 200 0 0 {name=l117 lab=vdd}
 T {tail code table} 60 380 0 0 0.3 0.3 {}
 T {The tail steps with the trim code because the coil's Rp falls at the low end of the span. 8, 16 and 32 units hold the loop gain within 2 % over the eight codes at ff.} 60 410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 500 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 470 0 0 {name=l118 lab=trim_b0}
-C {lab_pin.sym} 80 500 0 0 {name=l119 lab=trim0}
-C {lab_pin.sym} 120 530 0 0 {name=l120 lab=vdd}
-C {lab_pin.sym} 120 500 0 0 {name=l121 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=M31 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 570 0 0 {name=l122 lab=trim_b0}
-C {lab_pin.sym} 80 600 0 0 {name=l123 lab=trim0}
-C {lab_pin.sym} 120 630 0 0 {name=l124 lab=vss}
-C {lab_pin.sym} 120 600 0 0 {name=l125 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 250 500 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 270 470 0 0 {name=l126 lab=tail_gate0}
-C {lab_pin.sym} 230 500 0 0 {name=l127 lab=trim0}
-C {lab_pin.sym} 270 530 0 0 {name=l128 lab=bias}
-C {lab_pin.sym} 270 500 0 0 {name=l129 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 250 600 0 0 {name=M33 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 270 570 0 0 {name=l130 lab=tail_gate0}
-C {lab_pin.sym} 230 600 0 0 {name=l131 lab=trim_b0}
-C {lab_pin.sym} 270 630 0 0 {name=l132 lab=vss}
-C {lab_pin.sym} 270 600 0 0 {name=l133 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 550 0 0 {name=M42 L=0.5 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 520 0 0 {name=l134 lab=ilo_tail}
-C {lab_pin.sym} 380 550 0 0 {name=l135 lab=tail_gate0}
+C {lab_pin.sym} 420 520 0 0 {name=l134 lab=unit_d0}
+C {lab_pin.sym} 380 550 0 0 {name=l135 lab=bias}
 C {lab_pin.sym} 420 580 0 0 {name=l136 lab=vss}
 C {lab_pin.sym} 420 550 0 0 {name=l137 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=M34 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 470 0 0 {name=l138 lab=trim_b1}
-C {lab_pin.sym} 480 500 0 0 {name=l139 lab=trim1}
-C {lab_pin.sym} 520 530 0 0 {name=l140 lab=vdd}
-C {lab_pin.sym} 520 500 0 0 {name=l141 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=M35 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 570 0 0 {name=l142 lab=trim_b1}
-C {lab_pin.sym} 480 600 0 0 {name=l143 lab=trim1}
-C {lab_pin.sym} 520 630 0 0 {name=l144 lab=vss}
-C {lab_pin.sym} 520 600 0 0 {name=l145 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 650 500 0 0 {name=M36 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 670 470 0 0 {name=l146 lab=tail_gate1}
-C {lab_pin.sym} 630 500 0 0 {name=l147 lab=trim1}
-C {lab_pin.sym} 670 530 0 0 {name=l148 lab=bias}
-C {lab_pin.sym} 670 500 0 0 {name=l149 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 650 600 0 0 {name=M37 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 670 570 0 0 {name=l150 lab=tail_gate1}
-C {lab_pin.sym} 630 600 0 0 {name=l151 lab=trim_b1}
-C {lab_pin.sym} 670 630 0 0 {name=l152 lab=vss}
-C {lab_pin.sym} 670 600 0 0 {name=l153 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 550 0 0 {name=M43 L=0.5 W=16 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 520 0 0 {name=l154 lab=ilo_tail}
-C {lab_pin.sym} 780 550 0 0 {name=l155 lab=tail_gate1}
+C {lab_pin.sym} 820 520 0 0 {name=l154 lab=unit_d1}
+C {lab_pin.sym} 780 550 0 0 {name=l155 lab=bias}
 C {lab_pin.sym} 820 580 0 0 {name=l156 lab=vss}
 C {lab_pin.sym} 820 550 0 0 {name=l157 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=M38 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 470 0 0 {name=l158 lab=trim_b2}
-C {lab_pin.sym} 880 500 0 0 {name=l159 lab=trim2}
-C {lab_pin.sym} 920 530 0 0 {name=l160 lab=vdd}
-C {lab_pin.sym} 920 500 0 0 {name=l161 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M39 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 570 0 0 {name=l162 lab=trim_b2}
-C {lab_pin.sym} 880 600 0 0 {name=l163 lab=trim2}
-C {lab_pin.sym} 920 630 0 0 {name=l164 lab=vss}
-C {lab_pin.sym} 920 600 0 0 {name=l165 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 500 0 0 {name=M40 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1070 470 0 0 {name=l166 lab=tail_gate2}
-C {lab_pin.sym} 1030 500 0 0 {name=l167 lab=trim2}
-C {lab_pin.sym} 1070 530 0 0 {name=l168 lab=bias}
-C {lab_pin.sym} 1070 500 0 0 {name=l169 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 600 0 0 {name=M41 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1070 570 0 0 {name=l170 lab=tail_gate2}
-C {lab_pin.sym} 1030 600 0 0 {name=l171 lab=trim_b2}
-C {lab_pin.sym} 1070 630 0 0 {name=l172 lab=vss}
-C {lab_pin.sym} 1070 600 0 0 {name=l173 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 550 0 0 {name=M44 L=0.5 W=32 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 520 0 0 {name=l174 lab=ilo_tail}
-C {lab_pin.sym} 1180 550 0 0 {name=l175 lab=tail_gate2}
+C {lab_pin.sym} 1220 520 0 0 {name=l174 lab=unit_d2}
+C {lab_pin.sym} 1180 550 0 0 {name=l175 lab=bias}
 C {lab_pin.sym} 1220 580 0 0 {name=l176 lab=vss}
 C {lab_pin.sym} 1220 550 0 0 {name=l177 lab=vss}
-T {passes bias when the bit is set} 200 650 0 0 0.2 0.2 {}
-T {same unit as M7} 350 650 0 0 0.2 0.2 {}
+T {drain switch, 30 mV at the unit's current} 200 650 0 0 0.2 0.2 {}
+T {same unit as M7, gate always on bias} 350 650 0 0 0.2 0.2 {}
 T {wire loads} 60 720 0 0 0.3 0.3 {}
 T {Tank nets run about 150 um on wide top metal to the pairs, the bank and C1.} 60 750 0 0 0.2 0.2 {}
 C {capa.sym} 100 820 0 0 {name=C20 m=1 value=20f lvs_ignore=open}
@@ -300,3 +234,46 @@ C {lab_pin.sym} 1100 850 0 0 {name=l199 lab=vss}
 C {capa.sym} 1200 820 0 0 {name=C31 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1200 790 0 0 {name=l200 lab=bias}
 C {lab_pin.sym} 1200 850 0 0 {name=l201 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -1000 0 0 {name=MC L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -580 -1030 0 0 {name=l900 lab=pc}
+C {lab_pin.sym} -620 -1000 0 0 {name=l901 lab=nbias}
+C {lab_pin.sym} -580 -970 0 0 {name=l902 lab=vss}
+C {lab_pin.sym} -580 -1000 0 0 {name=l903 lab=vss}
+T {The ILFM's tails sit on their own line, bias, fed from a 10 uA copy that is never switched,} -660 -1140 0 0 0.2 0.2 {}
+T {so en and the trim steps move bias at most and never nbias. The trim units switch at their drains.} -660 -1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -1000 0 0 {name=MCP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -1030 0 0 {name=l904 lab=vdd}
+C {lab_pin.sym} -420 -1000 0 0 {name=l905 lab=pc}
+C {lab_pin.sym} -380 -970 0 0 {name=l906 lab=pc}
+C {lab_pin.sym} -380 -1000 0 0 {name=l907 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -1000 0 0 {name=MCM L=1 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -1030 0 0 {name=l908 lab=vdd}
+C {lab_pin.sym} -220 -1000 0 0 {name=l909 lab=pc}
+C {lab_pin.sym} -180 -970 0 0 {name=l910 lab=bias}
+C {lab_pin.sym} -180 -1000 0 0 {name=l911 lab=vdd}
+T {40 uA charges bias in about 50 ns} -260 -940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=MLD L=0.5 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -1030 0 0 {name=l912 lab=bias}
+C {lab_pin.sym} -20 -1000 0 0 {name=l913 lab=bias}
+C {lab_pin.sym} 20 -970 0 0 {name=l914 lab=vss}
+C {lab_pin.sym} 20 -1000 0 0 {name=l915 lab=vss}
+T {local diode, four units} -20 -940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -1000 0 0 {name=CL model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 -1030 0 0 {name=l916 lab=bias}
+C {lab_pin.sym} 200 -970 0 0 {name=l917 lab=vss}
+T {1 pF against pg_tail kickback} 180 -940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 500 0 0 {name=MS0 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 270 470 0 0 {name=l918 lab=ilo_tail}
+C {lab_pin.sym} 230 500 0 0 {name=l919 lab=trim0}
+C {lab_pin.sym} 270 530 0 0 {name=l920 lab=unit_d0}
+C {lab_pin.sym} 270 500 0 0 {name=l921 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 650 500 0 0 {name=MS1 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 670 470 0 0 {name=l922 lab=ilo_tail}
+C {lab_pin.sym} 630 500 0 0 {name=l923 lab=trim1}
+C {lab_pin.sym} 670 530 0 0 {name=l924 lab=unit_d1}
+C {lab_pin.sym} 670 500 0 0 {name=l925 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 500 0 0 {name=MS2 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1070 470 0 0 {name=l926 lab=ilo_tail}
+C {lab_pin.sym} 1030 500 0 0 {name=l927 lab=trim2}
+C {lab_pin.sym} 1070 530 0 0 {name=l928 lab=unit_d2}
+C {lab_pin.sym} 1070 500 0 0 {name=l929 lab=vss}

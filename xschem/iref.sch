@@ -14,7 +14,7 @@ T {K = 4 against MNC} 240 230 0 0 0.2 0.2 {}
 T {sets 10 uA at tt} 220 420 0 0 0.2 0.2 {}
 T {L = 1 for mirror accuracy} 240 -260 0 0 0.2 0.2 {}
 T {weak pull-up, under 1 uA} 1040 -260 0 0 0.2 0.2 {}
-T {2 pF beside 1000 um of gates} 1420 250 0 0 0.2 0.2 {}
+T {2 pF, nbias feeds only unit copies} 1420 250 0 0 0.2 0.2 {}
 T {amplifier tail 10 uA} 640 -150 0 0 0.2 0.2 {}
 T {PMOS pair for 0.225 V input} 1640 -60 0 0 0.2 0.2 {}
 T {lvt and wide, icp down to 0.4 V} 2040 240 0 0 0.2 0.2 {}

@@ -12,7 +12,7 @@ T {360 ohm, 1.2 Vppd at ff} 380 460 0 0 0.2 0.2 {}
 T {keeps mirror drain above 0.3 V} 780 460 0 0 0.2 0.2 {}
 T {no divider current when off} 1180 60 0 0 0.2 0.2 {}
 T {decouples gate bias} 1380 60 0 0 0.2 0.2 {}
-T {210 units of 10 uA, 2.0 mA after CLM} 980 460 0 0 0.2 0.2 {}
+T {210 units of 10 uA on lb, 2.0 mA after CLM} 980 460 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -170 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -140 0 0 {name=p3 lab=outp}
@@ -76,6 +76,35 @@ C {lab_pin.sym} 820 430 0 0 {name=l39 lab=mirror}
 C {lab_pin.sym} 820 400 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=M5 L=0.5 W=1 nf=1 mult=210 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l41 lab=mirror}
-C {lab_pin.sym} 980 400 0 0 {name=l42 lab=nbias}
+C {lab_pin.sym} 980 400 0 0 {name=l42 lab=lb}
 C {lab_pin.sym} 1020 430 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1020 400 0 0 {name=l44 lab=vss}
+T {local bias line} 0 640 0 0 0.3 0.3 {}
+T {Every gate on lb stays on it and en switches the tail at M4, so no enable moves nbias or lb.} 0 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MC L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l900 lab=pc}
+C {lab_pin.sym} -20 800 0 0 {name=l901 lab=nbias}
+C {lab_pin.sym} 20 830 0 0 {name=l902 lab=vss}
+C {lab_pin.sym} 20 800 0 0 {name=l903 lab=vss}
+T {10 uA copy, never switched} -40 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MCP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 770 0 0 {name=l904 lab=vdd}
+C {lab_pin.sym} 180 800 0 0 {name=l905 lab=pc}
+C {lab_pin.sym} 220 830 0 0 {name=l906 lab=pc}
+C {lab_pin.sym} 220 800 0 0 {name=l907 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MCM L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 770 0 0 {name=l908 lab=vdd}
+C {lab_pin.sym} 380 800 0 0 {name=l909 lab=pc}
+C {lab_pin.sym} 420 830 0 0 {name=l910 lab=lb}
+C {lab_pin.sym} 420 800 0 0 {name=l911 lab=vdd}
+T {L = 1 like the reference's PMOS} 200 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MLD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 770 0 0 {name=l912 lab=lb}
+C {lab_pin.sym} 580 800 0 0 {name=l913 lab=lb}
+C {lab_pin.sym} 620 830 0 0 {name=l914 lab=vss}
+C {lab_pin.sym} 620 800 0 0 {name=l915 lab=vss}
+T {local diode, one unit} 580 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 800 0 0 {name=CL model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 770 0 0 {name=l916 lab=lb}
+C {lab_pin.sym} 800 830 0 0 {name=l917 lab=vss}
+T {1 pF beside 105 um2 of gates} 780 860 0 0 0.2 0.2 {}

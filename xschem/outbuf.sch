@@ -8,9 +8,8 @@ T {CML output buffer, ILO or oscillator input selected by mode} -400 -300 0 0 0.
 T {two tuned pre-amplifiers ahead of the ILO pair} -400 -240 0 0 0.3 0.3 {}
 T {mode decode} -40 -120 0 0 0.3 0.3 {}
 T {logic only, minimum size} 40 240 0 0 0.2 0.2 {}
-T {tail gate switches} 1600 -120 0 0 0.3 0.3 {}
-T {passes a DC bias only} 1640 40 0 0 0.2 0.2 {}
-T {holds the unused tail off} 2040 40 0 0 0.2 0.2 {}
+T {tail bias lines} 1600 -120 0 0 0.3 0.3 {}
+T {holds the unused line low, takes its 40 uA} 2040 40 0 0 0.2 0.2 {}
 T {shared loads and input pairs} -40 520 0 0 0.3 0.3 {}
 T {300 ohm, pole near 4 GHz} 40 640 0 0 0.2 0.2 {}
 T {lvt W=36, gm and tail headroom} 440 640 0 0 0.2 0.2 {}
@@ -112,31 +111,11 @@ C {lab_pin.sym} 1420 170 0 0 {name=l61 lab=sel_fb_b}
 C {lab_pin.sym} 1380 200 0 0 {name=l62 lab=sel_fb}
 C {lab_pin.sym} 1420 230 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1420 200 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l65 lab=nbias}
-C {lab_pin.sym} 1580 0 0 0 {name=l66 lab=sel_x5}
-C {lab_pin.sym} 1620 30 0 0 {name=l67 lab=gate_x5}
-C {lab_pin.sym} 1620 0 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 0 {name=l69 lab=nbias}
-C {lab_pin.sym} 1580 200 0 0 {name=l70 lab=sel_x5_b}
-C {lab_pin.sym} 1620 230 0 0 {name=l71 lab=gate_x5}
-C {lab_pin.sym} 1620 200 0 0 {name=l72 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=l73 lab=gate_x5}
 C {lab_pin.sym} 1980 0 0 0 {name=l74 lab=sel_x5_b}
 C {lab_pin.sym} 2020 30 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l77 lab=nbias}
-C {lab_pin.sym} 1780 0 0 0 {name=l78 lab=sel_fb}
-C {lab_pin.sym} 1820 30 0 0 {name=l79 lab=gate_fb}
-C {lab_pin.sym} 1820 0 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 170 0 0 {name=l81 lab=nbias}
-C {lab_pin.sym} 1780 200 0 0 {name=l82 lab=sel_fb_b}
-C {lab_pin.sym} 1820 230 0 0 {name=l83 lab=gate_fb}
-C {lab_pin.sym} 1820 200 0 0 {name=l84 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 0 {name=l85 lab=gate_fb}
 C {lab_pin.sym} 2180 0 0 0 {name=l86 lab=sel_fb_b}
@@ -253,3 +232,43 @@ C {lab_pin.sym} 1400 480 0 0 {name=l162 lab=vss}
 C {capa.sym} 1500 450 0 0 {name=C12 m=1 value=2f lvs_ignore=open}
 C {lab_pin.sym} 1500 420 0 0 {name=l163 lab=fb_cas_n}
 C {lab_pin.sym} 1500 480 0 0 {name=l164 lab=vss}
+T {Each path has its own line, fed from one 10 uA copy that is never switched, so en and mode} 1600 -240 0 0 0.2 0.2 {}
+T {move gate_x5 or gate_fb and never nbias. A line rises in about 50 ns.} 1600 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=MC L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -430 0 0 {name=l900 lab=pc}
+C {lab_pin.sym} 1580 -400 0 0 {name=l901 lab=nbias}
+C {lab_pin.sym} 1620 -370 0 0 {name=l902 lab=vss}
+C {lab_pin.sym} 1620 -400 0 0 {name=l903 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MCP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -430 0 0 {name=l904 lab=vdd}
+C {lab_pin.sym} 1780 -400 0 0 {name=l905 lab=pc}
+C {lab_pin.sym} 1820 -370 0 0 {name=l906 lab=pc}
+C {lab_pin.sym} 1820 -400 0 0 {name=l907 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MCX L=1 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -430 0 0 {name=l908 lab=vdd}
+C {lab_pin.sym} 1980 -400 0 0 {name=l909 lab=pc}
+C {lab_pin.sym} 2020 -370 0 0 {name=l910 lab=gate_x5}
+C {lab_pin.sym} 2020 -400 0 0 {name=l911 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -400 0 0 {name=MCF L=1 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -430 0 0 {name=l912 lab=vdd}
+C {lab_pin.sym} 2180 -400 0 0 {name=l913 lab=pc}
+C {lab_pin.sym} 2220 -370 0 0 {name=l914 lab=gate_fb}
+C {lab_pin.sym} 2220 -400 0 0 {name=l915 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -400 0 0 {name=MLX L=0.5 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -430 0 0 {name=l916 lab=gate_x5}
+C {lab_pin.sym} 2380 -400 0 0 {name=l917 lab=gate_x5}
+C {lab_pin.sym} 2420 -370 0 0 {name=l918 lab=vss}
+C {lab_pin.sym} 2420 -400 0 0 {name=l919 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -400 0 0 {name=MLF L=0.5 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -430 0 0 {name=l920 lab=gate_fb}
+C {lab_pin.sym} 2580 -400 0 0 {name=l921 lab=gate_fb}
+C {lab_pin.sym} 2620 -370 0 0 {name=l922 lab=vss}
+C {lab_pin.sym} 2620 -400 0 0 {name=l923 lab=vss}
+T {local diodes, four units} 2380 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 -400 0 0 {name=CLX model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -430 0 0 {name=l924 lab=gate_x5}
+C {lab_pin.sym} 2800 -370 0 0 {name=l925 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -400 0 0 {name=CLF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 -430 0 0 {name=l926 lab=gate_fb}
+C {lab_pin.sym} 3000 -370 0 0 {name=l927 lab=vss}
+T {1 pF each} 2780 -340 0 0 0.2 0.2 {}
