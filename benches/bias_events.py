@@ -12,13 +12,16 @@ import blockrun  # noqa: E402
 import loopmeas  # noqa: E402
 from loop import CLK_LOAD, PRESETS  # noqa: E402
 
-# The tank builds up from a small kick by 25 ns at every corner, and the divider's
-# start state has cleared by then, so the reference periods are read from 30 ns.
-KICK = 0.05
-QUIET_FROM = 30e-9
-FIRST_EVENT = 65e-9
+# The tank builds up from a 1 mV kick by 25 ns at every corner, and the divider's
+# start state has cleared by then, so the reference periods are read from 35 ns.
+KICK = 0.001
+QUIET_FROM = 35e-9
+FIRST_EVENT = 70e-9
 EVENT_SPACING = 10e-9
-TAIL = 15e-9
+# The x5 line rises in about 50 ns after the last event, and the supply power is read
+# over the last 10 ns with every block on.
+TAIL = 50e-9
+POWER_SPAN = 10e-9
 EDGE = 100e-12
 MAX_STEP = "10p"
 PROGRESS_STEP = 20e-9
@@ -86,7 +89,7 @@ def deck(env, preset, steps, stop):
     start = {"band": preset["band"], "trim": 0, "thr0": 0, "thr1": 0, "thr2": 0,
              "en_bias": 1, "en_vco": 1, "en_ilfm": 0, "en_out": 0, "mode": 0}
     table = "bias_events.txt"
-    probes = ["v(fb)"] + list(BIAS_NODES.values()) + list(SWITCHED_LINES.values())
+    probes = ["v(fb)", "i(vsup)"] + list(BIAS_NODES.values()) + list(SWITCHED_LINES.values())
     marks = [PROGRESS_STEP * k for k in range(1, int(stop / PROGRESS_STEP) + 1) if PROGRESS_STEP * k < stop]
     stops = "\n".join(f"stop when time = {mark:.4e}" for mark in marks)
     resumes = "\n".join(f"echo {mark:.4e} > bias_events_mark{index:02d}.prog\nresume"
@@ -205,7 +208,8 @@ def measure(env, steps, table):
     means = {name: (*cycle_mean(t, data[probe], CYCLE), lines[name]["level"])
              for name, probe in BIAS_NODES.items()}
     rows = event_table(steps, edges, fb["mean"], means)
-    return fb, lines, settled, rows
+    power = -env["vdd"] * loopmeas.mean_over(t, data["i(vsup)"], t[-1] - POWER_SPAN, t[-1])
+    return fb, lines, settled, rows, power
 
 
 def main():
@@ -222,7 +226,7 @@ def main():
         print(f"bias events at {env['corner']}: band {preset['band']}, vtune {preset['vguess']} V, "
               f"{len(steps)} events, {stop * 1e9:.0f} ns", flush=True)
         blockrun.run_ngspice(path, 20, expected=marks, pattern="bias_events_mark*.prog", label="marks")
-        fb, lines, settled, rows = measure(env, steps, os.path.join(env["dir"], "bias_events.txt"))
+        fb, lines, settled, rows, power = measure(env, steps, os.path.join(env["dir"], "bias_events.txt"))
     except (blockrun.BenchError, loopmeas.MeasureError) as error:
         print(f"bias_events bench failed: {error}", file=sys.stderr)
         return 1
@@ -240,6 +244,7 @@ def main():
               f"largest move {line['move'] * 1e3:+.2f} mV at {line['at'] * 1e9:.2f} ns ({event_near(steps, line['at'])})")
     for name, level in settled.items():
         print(f"{name} (switched, not judged): {level * 1e3:.1f} mV over the last 5 ns")
+    print(f"supply power over the last {POWER_SPAN * 1e9:.0f} ns, x5 mode, every block on: {power * 1e3:.2f} mW")
     worst = max(lines, key=lambda name: abs(lines[name]["move"]))
     print(f"deepest bias move on {worst}")
     print(f"{blockrun.spent['cpu']:.0f} CPU-s")

@@ -107,7 +107,7 @@ def test_logic_waves_switch_every_trim_bit():
     steps = bias_events.events(3)
     text = bias_events.logic_waves(1.8, {"trim": 0, "en_ilfm": 0, "en_out": 0, "mode": 0}, steps)
     waves = {line.split()[0]: line for line in text.split("\n") if line.startswith("vlg_")}
-    # trim2 rises at code 4 (105 ns) and falls at the chosen code 3 (145 ns)
-    assert "1.0500e-07 0.0000 1.0510e-07 1.8000" in waves["vlg_trim2"]
-    assert "1.4500e-07 1.8000 1.4510e-07 0.0000" in waves["vlg_trim2"]
-    assert "6.5000e-08 0.0000 6.5100e-08 1.8000" in waves["vlg_en_ilfm"]
+    # trim2 rises at code 4 (110 ns) and falls at the chosen code 3 (150 ns)
+    assert "1.1000e-07 0.0000 1.1010e-07 1.8000" in waves["vlg_trim2"]
+    assert "1.5000e-07 1.8000 1.5010e-07 0.0000" in waves["vlg_trim2"]
+    assert "7.0000e-08 0.0000 7.0100e-08 1.8000" in waves["vlg_en_ilfm"]

@@ -9,7 +9,7 @@ T {pre-generator} -340 -120 0 0 0.3 0.3 {}
 T {ILO pair} 80 -120 0 0 0.3 0.3 {}
 T {trim bank, trim2 is the MSB} 560 -320 0 0 0.3 0.3 {}
 T {fast edges on enb} -560 -300 0 0 0.2 0.2 {}
-T {holds bias low when en low, takes the 40 uA} -560 50 0 0 0.2 0.2 {}
+T {holds bias low when en low} -560 50 0 0 0.2 0.2 {}
 T {wide for sharp switching, 52 fF gate} -400 40 0 0 0.2 0.2 {}
 T {2.3 mA, 200 x 10 uA units} -160 170 0 0 0.2 0.2 {}
 T {loop gain 0.74 to 0.77 at ff and 0.59 to 0.63 at tt, L=0.25 so gm follows the tail} 280 40 0 0 0.2 0.2 {}
@@ -241,15 +241,15 @@ C {lab_pin.sym} -580 -970 0 0 {name=l902 lab=vss}
 C {lab_pin.sym} -580 -1000 0 0 {name=l903 lab=vss}
 T {The ILFM's tails sit on their own line, bias, fed from a 10 uA copy that is never switched,} -660 -1140 0 0 0.2 0.2 {}
 T {so en and the trim steps move bias at most and never nbias. The trim units switch at their drains.} -660 -1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -1000 0 0 {name=MCP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -1000 0 0 {name=MCP L=1 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -1030 0 0 {name=l904 lab=vdd}
 C {lab_pin.sym} -420 -1000 0 0 {name=l905 lab=pc}
 C {lab_pin.sym} -380 -970 0 0 {name=l906 lab=pc}
 C {lab_pin.sym} -380 -1000 0 0 {name=l907 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -1000 0 0 {name=MCM L=1 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -1000 0 0 {name=MCM L=1 W=24 nf=4 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -1030 0 0 {name=l908 lab=vdd}
 C {lab_pin.sym} -220 -1000 0 0 {name=l909 lab=pc}
-C {lab_pin.sym} -180 -970 0 0 {name=l910 lab=bias}
+C {lab_pin.sym} -180 -970 0 0 {name=l910 lab=pm}
 C {lab_pin.sym} -180 -1000 0 0 {name=l911 lab=vdd}
 T {40 uA charges bias in about 50 ns} -260 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=MLD L=0.5 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -277,3 +277,11 @@ C {lab_pin.sym} 1070 470 0 0 {name=l926 lab=ilo_tail}
 C {lab_pin.sym} 1030 500 0 0 {name=l927 lab=trim2}
 C {lab_pin.sym} 1070 530 0 0 {name=l928 lab=unit_d2}
 C {lab_pin.sym} 1070 500 0 0 {name=l929 lab=vss}
+T {wide, so pc sits near nbias} -440 -940 0 0 0.2 0.2 {}
+T {sized for 320 uA, 30 mV} 1000 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -800 0 0 {name=MSW L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -830 0 0 {name=l954 lab=pm}
+C {lab_pin.sym} -220 -800 0 0 {name=l955 lab=enb}
+C {lab_pin.sym} -180 -770 0 0 {name=l956 lab=bias}
+C {lab_pin.sym} -180 -800 0 0 {name=l957 lab=vdd}
+T {stops the 40 uA when off} -220 -740 0 0 0.2 0.2 {}

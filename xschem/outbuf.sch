@@ -9,7 +9,7 @@ T {two tuned pre-amplifiers ahead of the ILO pair} -400 -240 0 0 0.3 0.3 {}
 T {mode decode} -40 -120 0 0 0.3 0.3 {}
 T {logic only, minimum size} 40 240 0 0 0.2 0.2 {}
 T {tail bias lines} 1600 -120 0 0 0.3 0.3 {}
-T {holds the unused line low, takes its 40 uA} 2040 40 0 0 0.2 0.2 {}
+T {holds the unused line low} 2040 40 0 0 0.2 0.2 {}
 T {shared loads and input pairs} -40 520 0 0 0.3 0.3 {}
 T {300 ohm, pole near 4 GHz} 40 640 0 0 0.2 0.2 {}
 T {lvt W=36, gm and tail headroom} 440 640 0 0 0.2 0.2 {}
@@ -239,20 +239,20 @@ C {lab_pin.sym} 1620 -430 0 0 {name=l900 lab=pc}
 C {lab_pin.sym} 1580 -400 0 0 {name=l901 lab=nbias}
 C {lab_pin.sym} 1620 -370 0 0 {name=l902 lab=vss}
 C {lab_pin.sym} 1620 -400 0 0 {name=l903 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MCP L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MCP L=1 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -430 0 0 {name=l904 lab=vdd}
 C {lab_pin.sym} 1780 -400 0 0 {name=l905 lab=pc}
 C {lab_pin.sym} 1820 -370 0 0 {name=l906 lab=pc}
 C {lab_pin.sym} 1820 -400 0 0 {name=l907 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MCX L=1 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MCX L=1 W=24 nf=4 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -430 0 0 {name=l908 lab=vdd}
 C {lab_pin.sym} 1980 -400 0 0 {name=l909 lab=pc}
-C {lab_pin.sym} 2020 -370 0 0 {name=l910 lab=gate_x5}
+C {lab_pin.sym} 2020 -370 0 0 {name=l910 lab=pmx}
 C {lab_pin.sym} 2020 -400 0 0 {name=l911 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -400 0 0 {name=MCF L=1 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -400 0 0 {name=MCF L=1 W=24 nf=4 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -430 0 0 {name=l912 lab=vdd}
 C {lab_pin.sym} 2180 -400 0 0 {name=l913 lab=pc}
-C {lab_pin.sym} 2220 -370 0 0 {name=l914 lab=gate_fb}
+C {lab_pin.sym} 2220 -370 0 0 {name=l914 lab=pmf}
 C {lab_pin.sym} 2220 -400 0 0 {name=l915 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -400 0 0 {name=MLX L=0.5 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -430 0 0 {name=l916 lab=gate_x5}
@@ -272,3 +272,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -400 0 0 {name=CLF model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 3000 -430 0 0 {name=l926 lab=gate_fb}
 C {lab_pin.sym} 3000 -370 0 0 {name=l927 lab=vss}
 T {1 pF each} 2780 -340 0 0 0.2 0.2 {}
+T {wide, so pc sits near nbias, 40 uA a line} 1800 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MSX L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -230 0 0 {name=l958 lab=pmx}
+C {lab_pin.sym} 1980 -200 0 0 {name=l959 lab=sel_x5_b}
+C {lab_pin.sym} 2020 -170 0 0 {name=l960 lab=gate_x5}
+C {lab_pin.sym} 2020 -200 0 0 {name=l961 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -200 0 0 {name=MSF L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -230 0 0 {name=l962 lab=pmf}
+C {lab_pin.sym} 2180 -200 0 0 {name=l963 lab=sel_fb_b}
+C {lab_pin.sym} 2220 -170 0 0 {name=l964 lab=gate_fb}
+C {lab_pin.sym} 2220 -200 0 0 {name=l965 lab=vdd}
+T {stop the copy of an unused line} 1980 -140 0 0 0.2 0.2 {}
