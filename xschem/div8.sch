@@ -468,7 +468,7 @@ C {lab_pin.sym} 1120 -1030 0 0 {name=l904 lab=vdd}
 C {lab_pin.sym} 1080 -1000 0 0 {name=l905 lab=pc}
 C {lab_pin.sym} 1120 -970 0 0 {name=l906 lab=pc}
 C {lab_pin.sym} 1120 -1000 0 0 {name=l907 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -1000 0 0 {name=MCM L=1 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -1000 0 0 {name=MCM L=1 W=25 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -1030 0 0 {name=l908 lab=vdd}
 C {lab_pin.sym} 1280 -1000 0 0 {name=l909 lab=pc}
 C {lab_pin.sym} 1320 -970 0 0 {name=l910 lab=pm}
@@ -479,7 +479,7 @@ C {lab_pin.sym} 1480 -1000 0 0 {name=l913 lab=nb}
 C {lab_pin.sym} 1520 -970 0 0 {name=l914 lab=vss}
 C {lab_pin.sym} 1520 -1000 0 0 {name=l915 lab=vss}
 T {local diode, one unit} 1480 -940 0 0 0.2 0.2 {}
-T {wide, so pc sits near nbias and the copy is within 1 %} 1100 -940 0 0 0.2 0.2 {}
+T {wide, so pc sits near nbias, 25 against 24 as in oscbuf} 1100 -940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -800 0 0 {name=MSW L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -830 0 0 {name=l950 lab=pm}
 C {lab_pin.sym} 1280 -800 0 0 {name=l951 lab=enb}

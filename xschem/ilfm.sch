@@ -246,7 +246,7 @@ C {lab_pin.sym} -380 -1030 0 0 {name=l904 lab=vdd}
 C {lab_pin.sym} -420 -1000 0 0 {name=l905 lab=pc}
 C {lab_pin.sym} -380 -970 0 0 {name=l906 lab=pc}
 C {lab_pin.sym} -380 -1000 0 0 {name=l907 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -1000 0 0 {name=MCM L=1 W=24 nf=4 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -1000 0 0 {name=MCM L=1 W=25 nf=4 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -1030 0 0 {name=l908 lab=vdd}
 C {lab_pin.sym} -220 -1000 0 0 {name=l909 lab=pc}
 C {lab_pin.sym} -180 -970 0 0 {name=l910 lab=pm}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 1070 470 0 0 {name=l926 lab=ilo_tail}
 C {lab_pin.sym} 1030 500 0 0 {name=l927 lab=trim2}
 C {lab_pin.sym} 1070 530 0 0 {name=l928 lab=unit_d2}
 C {lab_pin.sym} 1070 500 0 0 {name=l929 lab=vss}
-T {wide, so pc sits near nbias} -440 -940 0 0 0.2 0.2 {}
+T {wide, so pc sits near nbias, 25 against 24 as in oscbuf} -440 -940 0 0 0.2 0.2 {}
 T {sized for 320 uA, 30 mV} 1000 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -800 0 0 {name=MSW L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -830 0 0 {name=l954 lab=pm}

@@ -92,12 +92,12 @@ C {lab_pin.sym} 220 770 0 0 {name=l904 lab=vdd}
 C {lab_pin.sym} 180 800 0 0 {name=l905 lab=pc}
 C {lab_pin.sym} 220 830 0 0 {name=l906 lab=pc}
 C {lab_pin.sym} 220 800 0 0 {name=l907 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MCM L=1 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MCM L=1 W=25 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l908 lab=vdd}
 C {lab_pin.sym} 380 800 0 0 {name=l909 lab=pc}
 C {lab_pin.sym} 420 830 0 0 {name=l910 lab=lb}
 C {lab_pin.sym} 420 800 0 0 {name=l911 lab=vdd}
-T {wide, so pc sits near nbias and the copy is within 1 %} 200 860 0 0 0.2 0.2 {}
+T {wide, so pc sits near nbias; 25 against 24 makes up for the lower drain voltages, lb within 3 mV of nbias at tt, ss and ff} 200 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MLD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l912 lab=lb}
 C {lab_pin.sym} 580 800 0 0 {name=l913 lab=lb}

@@ -244,12 +244,12 @@ C {lab_pin.sym} 1820 -430 0 0 {name=l904 lab=vdd}
 C {lab_pin.sym} 1780 -400 0 0 {name=l905 lab=pc}
 C {lab_pin.sym} 1820 -370 0 0 {name=l906 lab=pc}
 C {lab_pin.sym} 1820 -400 0 0 {name=l907 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MCX L=1 W=24 nf=4 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MCX L=1 W=25 nf=4 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -430 0 0 {name=l908 lab=vdd}
 C {lab_pin.sym} 1980 -400 0 0 {name=l909 lab=pc}
 C {lab_pin.sym} 2020 -370 0 0 {name=l910 lab=pmx}
 C {lab_pin.sym} 2020 -400 0 0 {name=l911 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -400 0 0 {name=MCF L=1 W=24 nf=4 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -400 0 0 {name=MCF L=1 W=25 nf=4 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -430 0 0 {name=l912 lab=vdd}
 C {lab_pin.sym} 2180 -400 0 0 {name=l913 lab=pc}
 C {lab_pin.sym} 2220 -370 0 0 {name=l914 lab=pmf}
@@ -272,7 +272,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -400 0 0 {name=CLF model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 3000 -430 0 0 {name=l926 lab=gate_fb}
 C {lab_pin.sym} 3000 -370 0 0 {name=l927 lab=vss}
 T {1 pF each} 2780 -340 0 0 0.2 0.2 {}
-T {wide, so pc sits near nbias, 40 uA a line} 1800 -340 0 0 0.2 0.2 {}
+T {wide, so pc sits near nbias, 25 against 24 as in oscbuf, 40 uA a line} 1800 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -200 0 0 {name=MSX L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 0 {name=l958 lab=pmx}
 C {lab_pin.sym} 1980 -200 0 0 {name=l959 lab=sel_x5_b}
