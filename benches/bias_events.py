@@ -215,15 +215,17 @@ def measure(env, steps, table):
 def main():
     try:
         env = blockrun.environment()
-        if env["corner"] not in PRESETS:
-            raise blockrun.BenchError(f"no preset band for corner {env['corner']}")
-        preset = PRESETS[env["corner"]]
+        # a crossing takes the preset of its process
+        source = env["corner"] if env["corner"] in PRESETS else os.environ.get("SIGNOFF_PROCESS", "")
+        if source not in PRESETS:
+            raise blockrun.BenchError(f"no preset band for corner {env['corner']} or its process")
+        preset = PRESETS[source]
         steps = events(preset["trim"])
         stop = steps[-1][0] + TAIL
         for old in glob.glob(os.path.join(env["dir"], "bias_events_mark*.prog")):
             os.remove(old)
         path, marks = deck(env, preset, steps, stop)
-        print(f"bias events at {env['corner']}: band {preset['band']}, vtune {preset['vguess']} V, "
+        print(f"bias events at {env['corner']}: {source} preset, band {preset['band']}, vtune {preset['vguess']} V, "
               f"{len(steps)} events, {stop * 1e9:.0f} ns", flush=True)
         blockrun.run_ngspice(path, 20, expected=marks, pattern="bias_events_mark*.prog", label="marks")
         fb, lines, settled, rows, power = measure(env, steps, os.path.join(env["dir"], "bias_events.txt"))
@@ -236,6 +238,7 @@ def main():
     for at, name, change, moves in rows:
         cells = " | ".join(f"{moves[line] * 1e3:.2f}" for line in lines)
         print(f"| {name} | {at * 1e9:.0f} | {change * 1e12:+.2f} | {cells} |")
+    print(f"oscillator at {8e-6 / fb['mean']:.1f} MHz before the events")
     print(f"fb period before the events {fb['mean'] * 1e12:.1f} ps (spread {fb['spread'] * 1e12:.2f} ps); "
           f"largest change {fb['change'] * 1e12:+.2f} ps in the period ending at {fb['at'] * 1e9:.2f} ns "
           f"({event_near(steps, fb['at'])})")

@@ -871,3 +871,35 @@ Spur read before the loop settled
    −89.30 dBc over cycles 15 to 35 of a 35-cycle run of the same deck, because its phase error
    still moved by about 1 ps a cycle. With 10 cycles of settling it reads −87.03 dBc, and
    sample 1, the worst at ss, reads −85.27 dBc against −85.55 dBc.
+
+Bias distribution
+-----------------
+
+Enables pulled the shared bias line down
+   Every tail mirrored the one 10 µA diode on nbias, which had 2 pF of decoupling, and the
+   enables passed nbias onto tail gates through pass gates. When en_out rose, 190 µm² of gate
+   (the outbuf x5 tail and both pre-amplifier tails) took its charge from nbias, and en_ilfm
+   and each trim step did the same with the ILFM's tails. In the ``bias_events`` bench at tt
+   (schematic, first run) nbias fell from 835 to 678 mV, the oscbuf tail lost its current and
+   div8 swallowed four oscillator cycles, so one fb period grew by 4959 ps. In the loop this
+   would drop lock as soon as the logic asserts it, and the output would be gated again.
+
+   Now nbias drives only unit copies. Each block has its own line (oscbuf ``lb``, div8 ``nb``,
+   ILFM ``bias``, outbuf ``gate_x5`` and ``gate_fb``), fed by a W=1 L=0.5 copy on nbias that
+   is never switched, a PMOS mirror of 10 or 40 µA, a local diode and its own decoupling. An
+   enable stops the PMOS copy with a series switch and pulls its own line low, so it moves
+   only that line. The oscbuf line stays on, because its enable already switches the tail at
+   its drain. The trim units keep their gates on the ILFM's line and switch at their drains.
+   A switched line rises in about 50 ns, well inside the trim search's first 200 ns dwell.
+   Each block draws 10 µA through its copy when it is off.
+
+   The first copies sat 3 to 5 mV below nbias, because the PMOS diode (W=4, L=1) put the
+   copy's drain at 0.55 V against 0.83 V on the diode. A W=24 diode with W=25 outputs keeps
+   every line within 3 mV of nbias at tt, ss and ff (operating points of the bench's circuit).
+
+Peak detector enable still on nbias (open)
+   The peak detector passes nbias to its tails through a pass gate on en_ilfm, and that moves
+   nbias by 13.4 mV at tt when the ILFM is enabled, so ``bias_dip`` is not met yet. In a hand
+   run of the same deck with the detector's enable held high from the start, nbias moved by
+   0.01 mV and the oscbuf and div8 lines by at most 0.44 mV through every event, and fb by at
+   most 3.0 ps. The detector gets its own local line in its own repair.

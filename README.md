@@ -101,7 +101,7 @@ cell.
 
 | cell | what it is |
 |---|---|
-| iref | constant-gm reference (10 µA units on nbias) and the pump reference, a fraction of vdd across a resistor drawn like R1 |
+| iref | constant-gm reference (10 µA units on nbias) and the pump reference, a fraction of vdd across a resistor drawn like R1. nbias feeds only 10 µA copies, one a block, and each block mirrors its tails from its own local line, so no enable, mode change or trim step moves nbias |
 | pfd | TSPC phase-frequency detector with a slow NOR reset and a pulse-width lock window (lock_wide) |
 | cp, cp_ota | current-steered pump with dummy switches, 360 µA to 1 mA in eight steps of 30 µA fingers, a replica amplifier and four dump followers |
 | lpf | third-order passive filter (R1 7.5 kΩ, C1 134 pF, C2 0.3 pF, R3 2 kΩ, C3 0.2 pF) with a hold switch to 0.85 V |
@@ -368,7 +368,7 @@ exactly as with the DC sources.
 
 ## Block benches
 
-Three command benches of the sign-off configuration measure the blocks at tt, ss and ff. They
+Four command benches of the sign-off configuration measure the blocks at tt, ss and ff. They
 share `benches/blockrun.py` (environment, decks, ngspice runs) and `benches/blockmeas.py`
 (the measurements, tested in `tests/test_blockmeas.py` and `tests/test_blockbenches.py`).
 Each bench first solves one operating point and hands it to its later decks as `.nodeset`
@@ -427,6 +427,16 @@ every transient.
   this machine the CPU time of the same sample varied by up to 1.5 times between runs at a
   similar load, for the old bench (41 and 54 CPU-s) as for this one (28 to 42 CPU-s).
 
+- `bias_events` (`benches/bias_events.py`) runs `osc_core`, `mult_core` and outbuf with its
+  coil_pre loads and 100 fF a side, on the real iref, with the corner's preset band and vtune
+  held at its preset level through 2 kΩ. Once the tank has built up from a 1 mV kick, the
+  logic's outputs change every 10 ns from 70 ns, each from a logic level behind 1 kΩ with a
+  100 ps edge: en_ilfm, the trim search's codes 1 to 7 and its chosen code, en_out, then
+  fallback mode and back to x5. The bench prints a table of the fb period and the bias lines
+  at each event and the supply power over the last 10 ns. The lines of the ILFM and of the
+  output paths start at zero and are switched by the events, so they are printed and not
+  judged. A run takes about 150 CPU-s.
+
 | figure | bench | meaning |
 |---|---|---|
 | `fout_min_ghz`, `fout_max_ghz`, `overlap_min_pct` | tuning | rows `range_low`, `range_high`, `band_overlap` |
@@ -437,6 +447,8 @@ every transient.
 | `period_error_ps` | ilfm | peak-to-peak spread of the 4 GHz periods at clk_out over two input cycles (reported) |
 | `trim_step_mhz` | ilfm | smallest fall of the tank resonance from one code to the next (row `trim_order`, at least 10 MHz) |
 | `spur_dbc` | spur | 100 MHz sideband at the 800 MHz oscillator, row `ref_spur` |
+| `fb_period_change_ps` | bias_events | largest change of an fb period from its mean before the events (row `bias_fb_period`, at most 20 ps) |
+| `bias_dip_mv` | bias_events | largest move of nbias, the oscbuf line or the div8 line, each a mean over one oscillator cycle (row `bias_dip`, at most 10 mV) |
 
 `make bench BLOCK=tuning CORNER=tt` (or `ilfm`, `spur`) runs one of them through `signoff sim`
 and prints signoff's own table. `SAMPLES=0` leaves the mismatch samples out. The tuning bench
