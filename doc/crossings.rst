@@ -330,6 +330,27 @@ Peak detector (``pkdet_tb.spice``)
    tank load (fF)         6.93  6.69          7.08          not run     not run
    =====================  ====  ============  ============  ==========  =========
 
+Bias events (``benches/bias_events.py``)
+   The bias event bench runs through the logic's enables, trim codes and mode changes with the
+   ss preset (band 3, vtune held at 0.71 V), as a command bench like the tuning bench. It ran
+   only at slow_cold, where the oscillator sits at 794.7 MHz. The fb period holds within
+   ``bias_fb_period`` there, with its largest change in the period that holds the first trim
+   step, while the ILFM's tails are still coming up and load oscbuf. nbias moves by 10.15 mV
+   when en_ilfm rises, which is the peak detector's pass gate as at the main corners (failure
+   notes, peak detector enable still on nbias). The output's x5 line reaches 685 mV 50 ns after
+   the last event, against 823 mV at ff, because the reference gives 6.75 µA here. The run
+   took 184 CPU-s. The ss column is the ``signoff sim`` run of the same design.
+
+   ==========================  =====  =========
+   figure                      ss     slow_cold
+   ==========================  =====  =========
+   ``fb_period_change_ps``     6.75   17.38
+   ``bias_dip_mv``             12.59  10.15
+   oscbuf line, largest (mV)   5.78   5.08
+   div8 line, largest (mV)     9.10   7.78
+   supply power, x5 (mW)       20.31  12.32
+   ==========================  =====  =========
+
 What was not run
 ----------------
 
