@@ -251,8 +251,9 @@ def main():
     worst = max(lines, key=lambda name: abs(lines[name]["move"]))
     print(f"deepest bias move on {worst}")
     print(f"{blockrun.spent['cpu']:.0f} CPU-s")
-    print(f"fb_period_change_ps = {abs(fb['change']) * 1e12:.2f}")
-    print(f"bias_dip_mv = {abs(lines[worst]['move']) * 1e3:.2f}")
+    figures = {"fb_period_change_ps": abs(fb["change"]) * 1e12, "bias_dip_mv": abs(lines[worst]["move"]) * 1e3}
+    for key, value in figures.items():
+        print(f"{key} = {value:.2f}")
     return 0
 
 

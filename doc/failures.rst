@@ -901,5 +901,6 @@ Peak detector enable still on nbias (open)
    The peak detector passes nbias to its tails through a pass gate on en_ilfm, and that moves
    nbias by 13.4 mV at tt when the ILFM is enabled, so ``bias_dip`` is not met yet. In a hand
    run of the same deck with the detector's enable held high from the start, nbias moved by
-   0.01 mV and the oscbuf and div8 lines by at most 0.44 mV through every event, and fb by at
-   most 3.0 ps. The detector gets its own local line in its own repair.
+   0.01 mV, the div8 line by 0.16 mV and the oscbuf line by 0.44 mV (its ripple before the
+   events is 0.47 mV) through every event, and no fb period by more than 3.04 ps. The
+   detector gets its own local line in its own repair.
