@@ -890,8 +890,12 @@ Enables pulled the shared bias line down
    enable stops the PMOS copy with a series switch and pulls its own line low, so it moves
    only that line. The oscbuf line stays on, because its enable already switches the tail at
    its drain. The trim units keep their gates on the ILFM's line and switch at their drains.
-   A switched line rises in about 50 ns, well inside the trim search's first 200 ns dwell.
-   Each block draws 10 µA through its copy when it is off.
+   A switched line rises in about 50 ns at tt (80 ns at slow_cold), well inside the trim
+   search's first 200 ns dwell. Each block draws 10 µA through its copy when it is off, and
+   the copies add about 140 µA in x5 mode (0.25 mW). The fb period now moves by at most
+   5.40, 6.75 and 4.36 ps at tt, ss and ff and 17.38 ps at slow_cold, each time in the first
+   trim steps, while the ILFM's tails come up and its pre-generator starts to load oscbuf,
+   and while the detector's dip below still moves the div8 line.
 
    The first copies sat 3 to 5 mV below nbias, because the PMOS diode (W=4, L=1) put the
    copy's drain at 0.55 V against 0.83 V on the diode. A W=24 diode with W=25 outputs keeps

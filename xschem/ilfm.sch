@@ -192,7 +192,7 @@ C {lab_pin.sym} 1220 520 0 0 {name=l174 lab=unit_d2}
 C {lab_pin.sym} 1180 550 0 0 {name=l175 lab=bias}
 C {lab_pin.sym} 1220 580 0 0 {name=l176 lab=vss}
 C {lab_pin.sym} 1220 550 0 0 {name=l177 lab=vss}
-T {drain switch, 30 mV at the unit's current} 200 650 0 0 0.2 0.2 {}
+T {drain switches, width in step with the unit, under 50 mV} 200 650 0 0 0.2 0.2 {}
 T {same unit as M7, gate always on bias} 350 650 0 0 0.2 0.2 {}
 T {wire loads} 60 720 0 0 0.3 0.3 {}
 T {Tank nets run about 150 um on wide top metal to the pairs, the bank and C1.} 60 750 0 0 0.2 0.2 {}
@@ -240,7 +240,7 @@ C {lab_pin.sym} -620 -1000 0 0 {name=l901 lab=nbias}
 C {lab_pin.sym} -580 -970 0 0 {name=l902 lab=vss}
 C {lab_pin.sym} -580 -1000 0 0 {name=l903 lab=vss}
 T {The ILFM's tails sit on their own line, bias, fed from a 10 uA copy that is never switched,} -660 -1140 0 0 0.2 0.2 {}
-T {so en and the trim steps move bias at most and never nbias. The trim units switch at their drains.} -660 -1110 0 0 0.2 0.2 {}
+T {so en moves only bias and never nbias. The trim units keep their gates on bias and switch at their drains.} -660 -1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -1000 0 0 {name=MCP L=1 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -1030 0 0 {name=l904 lab=vdd}
 C {lab_pin.sym} -420 -1000 0 0 {name=l905 lab=pc}
@@ -278,7 +278,6 @@ C {lab_pin.sym} 1030 500 0 0 {name=l927 lab=trim2}
 C {lab_pin.sym} 1070 530 0 0 {name=l928 lab=unit_d2}
 C {lab_pin.sym} 1070 500 0 0 {name=l929 lab=vss}
 T {wide, so pc sits near nbias, 25 against 24 as in oscbuf} -440 -940 0 0 0.2 0.2 {}
-T {sized for 320 uA, 30 mV} 1000 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -800 0 0 {name=MSW L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -830 0 0 {name=l954 lab=pm}
 C {lab_pin.sym} -220 -800 0 0 {name=l955 lab=enb}

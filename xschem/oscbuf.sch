@@ -80,7 +80,7 @@ C {lab_pin.sym} 980 400 0 0 {name=l42 lab=lb}
 C {lab_pin.sym} 1020 430 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1020 400 0 0 {name=l44 lab=vss}
 T {local bias line} 0 640 0 0 0.3 0.3 {}
-T {Every gate on lb stays on it and en switches the tail at M4, so no enable moves nbias or lb.} 0 680 0 0 0.2 0.2 {}
+T {The tail gate stays on lb and en switches the tail at its drain (M4), so en never moves nbias.} 0 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MC L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l900 lab=pc}
 C {lab_pin.sym} -20 800 0 0 {name=l901 lab=nbias}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 420 770 0 0 {name=l908 lab=vdd}
 C {lab_pin.sym} 380 800 0 0 {name=l909 lab=pc}
 C {lab_pin.sym} 420 830 0 0 {name=l910 lab=lb}
 C {lab_pin.sym} 420 800 0 0 {name=l911 lab=vdd}
-T {wide, so pc sits near nbias; 25 against 24 makes up for the lower drain voltages, lb within 3 mV of nbias at tt, ss and ff} 200 860 0 0 0.2 0.2 {}
+T {wide, so pc sits near nbias. 25 against 24 makes up for the lower drain voltages (lb within 3 mV of nbias at tt, ss and ff)} 200 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MLD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l912 lab=lb}
 C {lab_pin.sym} 580 800 0 0 {name=l913 lab=lb}
