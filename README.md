@@ -435,7 +435,7 @@ every transient.
   fallback mode and back to x5. The bench prints a table of the fb period and the bias lines
   at each event and the supply power over the last 10 ns. The lines of the ILFM and of the
   output paths start at zero and are switched by the events, so they are printed and not
-  judged. A run takes about 150 CPU-s.
+  judged. A corner took 173 to 245 CPU-s on the shared machine.
 
 | figure | bench | meaning |
 |---|---|---|
