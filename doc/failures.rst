@@ -1019,3 +1019,40 @@ Settling tail at 150 cycles
    step at tt, against the bound of 2 %. The response overshoots by 4.1 % about 25 cycles after
    the step and decays slowly through the varactor network's doublet, so the run keeps 200
    cycles after the step.
+
+Bias distribution
+-----------------
+
+Enables pulled the shared bias line down
+   Every tail mirrored the one 10 µA diode on nbias, which had 2 pF of decoupling, and the
+   enables passed nbias onto tail gates through pass gates. When en_out rose, 190 µm² of gate
+   (the outbuf x5 tail and both pre-amplifier tails) took its charge from nbias, and en_ilfm
+   and each trim step did the same with the ILFM's tails. In the ``bias_events`` bench at tt
+   (schematic, first run) nbias fell from 835 to 678 mV, the oscbuf tail lost its current and
+   div8 swallowed four oscillator cycles, so one fb period grew by 4959 ps. In the loop this
+   would drop lock as soon as the logic asserts it, and the output would be gated again.
+
+   Now nbias drives only unit copies. Each block has its own line (oscbuf ``lb``, div8 ``nb``,
+   ILFM ``bias``, outbuf ``gate_x5`` and ``gate_fb``), fed by a W=1 L=0.5 copy on nbias that
+   is never switched, a PMOS mirror of 10 or 40 µA, a local diode and its own decoupling. An
+   enable stops the PMOS copy with a series switch and pulls its own line low, so it moves
+   only that line. The oscbuf line stays on, because its enable already switches the tail at
+   its drain. The trim units keep their gates on the ILFM's line and switch at their drains.
+   A switched line rises in about 50 ns at tt (80 ns at slow_cold), well inside the trim
+   search's first 200 ns dwell. Each block draws 10 µA through its copy when it is off, and
+   the copies add about 140 µA in x5 mode (0.25 mW). The fb period now moves by at most
+   5.40, 6.75 and 4.36 ps at tt, ss and ff and 17.38 ps at slow_cold, each time in the first
+   trim steps, while the ILFM's tails come up and its pre-generator starts to load oscbuf,
+   and while the detector's dip below still moves the div8 line.
+
+   The first copies sat 3 to 5 mV below nbias, because the PMOS diode (W=4, L=1) put the
+   copy's drain at 0.55 V against 0.83 V on the diode. A W=24 diode with W=25 outputs keeps
+   every line within 3 mV of nbias at tt, ss and ff (operating points of the bench's circuit).
+
+Peak detector enable still on nbias (open)
+   The peak detector passes nbias to its tails through a pass gate on en_ilfm, and that moves
+   nbias by 13.4 mV at tt when the ILFM is enabled, so ``bias_dip`` is not met yet. In a hand
+   run of the same deck with the detector's enable held high from the start, nbias moved by
+   0.01 mV, the div8 line by 0.16 mV and the oscbuf line by 0.44 mV (its ripple before the
+   events is 0.47 mV) through every event, and no fb period by more than 3.04 ps. The
+   detector gets its own local line in its own repair.
