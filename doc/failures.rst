@@ -930,10 +930,10 @@ Spur read from a zero-phase start
    bench switch for the first 16 cycles. The switch takes the charge of the pump's own
    start-up, which swings the phase 6 to 18 ps further out in the first two to six cycles.
    The loop then runs free for 4 cycles before the 10 that are read. Over those 10 cycles the
-   phase error moved by at most 3.9 ps and C1 by at most 0.082 mV in the runs of the spur
-   bench's results (commit 1389b04). Run on to 70 cycles, the ff sample 2 deck, the one that
-   moved most, kept its phase between −55 and −59 ps and its spur within 0.7 dB of the figure
-   read. With 10 held cycles and 3 free ones, which sufficed at icp code 4, the slowest samples
+   phase error moved by at most 5.1 ps and C1 by at most 0.2 mV in the runs of the spur
+   bench's results (commit c04b3e6), both in ff sample 2. Run on to 70 cycles, that deck
+   (commit 1389b04) kept its phase between −55 and −59 ps, wandering by up to 4 ps from one
+   10-cycle window to the next, and its spur within 0.7 dB of the figure read. With 10 held cycles and 3 free ones, which sufficed at icp code 4, the slowest samples
    at code 2 still moved by 1.5 ps a cycle at the release. From a zero-phase start with C1
    held, C1 still took 0.15 mV after the release and the phase needed about 30 cycles to come
    within 1 ps of rest (tt, code 4, outside signoff), because the loop's bandwidth is near
@@ -957,9 +957,10 @@ Loop deck outside signoff rests elsewhere
    The x5 loop runs carry ±200 MHz sidebands at clk_out about as high as the ±100 MHz ones.
    The pump's ripple does not explain them. In the spur bench the 200 MHz sideband at 800 MHz
    stands 8.8 to 8.9 dB below the 100 MHz one in all eight tt samples, at icp code 4 as at
-   code 2 (−87.7 against −78.9 dBc in sample 1 at code 2), and the multiplier passes 200 MHz
-   6 dB less than 100 MHz (5.90 against 11.67 dB at tt), so the ripple gives about −80 dBc at
-   ±200 MHz at code 4 and −82 dBc at code 2.
+   code 2 (−87.7 against −78.9 dBc in sample 1 at code 2, runs of commits 3513574 and
+   1389b04), and the multiplier passes 200 MHz 6 dB less than 100 MHz (5.90 against 11.67 dB
+   at tt, model bench of commit 1389b04), so the ripple gives about −80 dBc at ±200 MHz at
+   code 4 and −82 dBc at code 2.
    ``scripts/sideband_study.py`` holds vtune at the 800 MHz level and runs the oscillator,
    divider, multiplier, detector and output buffer with one aggressor left out at a time (tt,
    no mismatch, clk_out read over 80 ns through a Blackman-Harris window, runs of commits
@@ -979,9 +980,10 @@ Loop deck outside signoff rests elsewhere
    running beside it raises that line by 6 to 7 dB through the iref they share, and its load on
    the clock net plays no part. With the ripple this gives −72 to −75 dBc at ±200 MHz, still
    7 to 16 dB below the loop runs, so part of the line comes from something these decks leave
-   out (the logic, the window comparator or the closed loop's own vtune). The fix lies in the
-   detector and the logic, for example clocking the detector only during the trim search, and
-   is not drawn.
+   out (the logic, the window comparator or the closed loop's own vtune). These runs predate
+   the local bias copies of commit c04b3e6's design, which may change the pump's share. The
+   fix lies in the detector and the logic, for example clocking the detector only during the
+   trim search, and is not drawn.
 
 Loop bench within CI's time
 ---------------------------

@@ -40,12 +40,12 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 | hrr6 | at least 20 dB | 39.3 | 37.5 | 40.4 | ilfm, worst of 8 samples |
 | out_swing | at least 400 mVppd | 606.6 | 429.7 | 587.8 | ilfm, worst of 8 samples |
 | no_free_run | at most 5 mV | 0.001 | 0.001 | 0.011 | ilfm, worst of 8 samples, worst of 8 codes |
-| ref_spur | at most −42 dBc | −78.9 | −83.4 | −78.2 | spur, worst of 8 samples at tt and of 2 at ss and ff (`signoff sim` runs of commit 1389b04) |
+| ref_spur | at most −42 dBc | −78.8 | −83.5 | −78.2 | spur, worst of 8 samples at tt and of 2 at ss and ff (`signoff sim` runs of commit c04b3e6) |
 | peaking | at most 1.5 dB | 0.58 | 0.46 | 0.89 | model (linear loop, measured parameters) |
 | jitter_x5, estimate | at most 1.5 ps | 0.66 | 0.64 | 0.49 | model |
 | jitter_fallback, estimate | at most 1.5 ps | 0.66 | 0.64 | 0.49 | model |
 | lock_time | at most 30 µs | 12.7 | 16.0 | 12.7 | model (block models around the logic) |
-| spur_4g (reported) | | −69.8 dBc | −72.5 dBc | −66.2 dBc | model, the spur bench's loop through the multiplier's measured transfer (`signoff sim` runs of commit 1389b04) |
+| spur_4g (reported) | | −69.9 dBc | −72.7 dBc | −66.6 dBc | model, the spur bench's loop through the multiplier's measured transfer (`signoff sim` runs of commit c04b3e6) |
 | model_agreement | at most 20 % | 14.1 | 7.6 | 20.4 (not met) | loop_x5, transistor run against the model's own step |
 | rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 9 | | | rtl (no corner) |
 | flow rows | | not built | | | |
@@ -450,32 +450,32 @@ every transient.
   charge tolerance of 1 fC. The reference source has breakpoints 100 and 200 ps ahead of each
   edge, and the bench stops when a step across an fb edge in the window is longer than 60 ps.
   The table gives runs of `signoff sim signoff/sopquint.toml spur --corner C` of commit
-  1389b04 on the schematic, one corner at a time on the shared machine at a load of 5 to 7.
+  c04b3e6 on the schematic, one corner at a time on the shared machine at a load of 6 to 9.
 
   | corner | samples | icp code | worst `spur_dbc` | resting offset | phase drift | C1 drift | CPU-s a sample |
   |---|---|---|---|---|---|---|---|
-  | tt | 8 | 2 | −78.90 dBc | −43.0 to −78.0 ps | −0.27 to 1.11 ps | −0.026 to 0.006 mV | 27 to 33 |
-  | ss | 2 | 2 | −83.44 dBc | −48.2 to −70.3 ps | 0.07 to 2.42 ps | −0.070 to 0.000 mV | 25 to 28 |
-  | ff | 2 | 3 | −78.20 dBc | −59.1 to −77.5 ps | −0.04 to 3.86 ps | −0.082 to −0.003 mV | 36 to 38 |
+  | tt | 8 | 2 | −78.77 dBc | −43.1 to −78.4 ps | 0.06 to 1.58 ps | −0.043 to −0.001 mV | 26 to 31 |
+  | ss | 2 | 2 | −83.45 dBc | −48.1 to −70.0 ps | −0.14 to 2.67 ps | −0.077 to 0.006 mV | 24 to 29 |
+  | ff | 2 | 3 | −78.17 dBc | −57.2 to −77.7 ps | 0.11 to 5.09 ps | −0.197 to −0.004 mV | 34 to 37 |
 
   The zero-phase bench of the CI run of commit 24c651e read −81.0, −85.3 and −81.4 dBc at
-  icp code 1 from a loop that had not come to rest. Run on to 70 cycles, the ff sample 2 deck
-  keeps its phase between −55 and −59 ps, with up to 4 ps from one 10-cycle window to the
-  next, and its spur within 0.7 dB of the figure read (see the failure notes, spur read from a
-  zero-phase start).
+  icp code 1 from a loop that had not come to rest. The ff sample 2 deck, the one that moves
+  most, wanders by up to 4 ps from one 10-cycle window to the next when run on to 70 cycles
+  (commit 1389b04, before the bias copies), and its spur stays within 0.7 dB of the figure
+  read (see the failure notes, spur read from a zero-phase start).
 
   The model bench's `spur4g_dbc` runs this bench's oscillator and loop at its corner, in a
   folder of its own, and adds the multiplier's phase transfer (`benches/spur4g.py`). That
   deck drives oscbuf as the ilfm bench does, at 800 MHz with 0.005 rad of phase modulation
   at 100 and 200 MHz, and compares the sidebands at clk_out over 10 ns after 6 ns with the
   input's. An ideal ×5 gives 13.98 dB. The model bench runs it at its corner without
-  mismatch, at the trim code it picks (`signoff sim` runs of commit 1389b04):
+  mismatch, at the trim code it picks (`signoff sim` runs of commit c04b3e6):
 
   | corner | icp code | loop spur at 800 MHz | transfer at 100 MHz | transfer at 200 MHz | `spur4g_dbc` | CPU-s |
   |---|---|---|---|---|---|---|
-  | tt | 2 | −81.51 dBc | 11.67 dB | 5.90 dB | −69.83 dBc | 43 |
-  | ss | 2 | −86.12 dBc | 13.64 dB | 8.36 dB | −72.49 dBc | 39 |
-  | ff | 3 | −79.74 dBc | 13.58 dB | 11.14 dB | −66.16 dBc | 48 |
+  | tt | 2 | −81.45 dBc | 11.59 dB | 6.09 dB | −69.86 dBc | 32 |
+  | ss | 2 | −86.19 dBc | 13.53 dB | 8.43 dB | −72.66 dBc | 37 |
+  | ff | 3 | −80.00 dBc | 13.41 dB | 11.05 dB | −66.59 dBc | 49 |
 
   These stand beside the −62 to −65 dBc at ±100 MHz of the x5 transistor loop runs (design
   review, Review of the logic, model and corners). The pump-mismatch formula of the model
@@ -604,7 +604,7 @@ are estimates.
 | `jitter_fb_ps` | jitter_fallback, estimate | at most 1.5 ps | 0.68 ps | 0.66 ps | 0.49 ps |
 | `lock_us` | lock_time | at most 30 µs | 12.7 µs | 16.0 µs | 12.7 µs |
 | `lock_fb_us` | fallback lock time (reported) | | 11.7 µs | 11.7 µs | 11.7 µs |
-| `spur4g_dbc` | spur_4g (reported) |  | −69.8 dBc, run of 1389b04 | −72.5 dBc, run of 1389b04 | −66.2 dBc, run of 1389b04 |
+| `spur4g_dbc` | spur_4g (reported) |  | −69.9 dBc, run of c04b3e6 | −72.7 dBc, run of c04b3e6 | −66.6 dBc, run of c04b3e6 |
 | `kvco_mhz_per_v` | Kvco at the preset band |  | 28.9 MHz/V | 26.4 MHz/V | 21.9 MHz/V |
 | `ilo_loop_gain_max` | largest ILO loop gain over the trim codes |  | 0.55 | 0.44 | 0.72 |
 
