@@ -411,7 +411,8 @@ def settling_deck(env, preset, fit):
 vsup vdd 0 {vdd}
 xiref en_bias nbias icp vdd 0 iref
 xpfd ref fb up upb dn dnb lock_wide vdd 0 pfd
-xcp up upb dn dnb icp icp0 icp1 icp2 vctrl vdd 0 cp
+xcp up upb dn dnb icp icp0 icp1 icp2 vcp vdd 0 cp
+vcp_probe vcp vctrl 0
 xlpf vctrl vtune hold vdd 0 lpf
 cw_vctrl vctrl 0 15f
 cw_vtune vtune 0 10f
@@ -433,7 +434,8 @@ bfb fbs 0 v = {vdd / 2}*(1+tanh(35*sin(2*pi*({FREF:.6e}*(time-{first:.6e}) + v(p
 rfb fbs fb 100
 .ic v(vctrl)={fit['v800']:.5f} v(vtune)={fit['v800']:.5f} v(var)={fit['v800']:.5f} v(phase)=0 v(phased)=0
 + v(xpfd.yu)=0 v(xpfd.yd)=0 v(xpfd.slave)={vdd}
-{control(table, stop, SETTLE_MAX_STEP, 'v(ref) v(fb) v(up) v(dn) v(vctrl) v(xlpf.nc1) v(lock_wide)', tstep='5p',
+{control(table, stop, SETTLE_MAX_STEP,
+          'v(ref) v(fb) v(up) v(dn) v(vctrl) v(xlpf.nc1) v(lock_wide) i(vcp_probe)', tstep='5p',
           options=SETTLE_OPTIONS)}"""
     return write_deck(env, "settling", body), table
 
@@ -651,11 +653,40 @@ def analyse_settling(env, table):
         if len(pulses) < CYCLES_BEFORE - 1:
             raise BenchError(f"settling run: {len(pulses)} {name} pulses in the ten cycles before the step")
         widths.append(float(np.median(pulses)))
-    return {"settled": ok, "offset_ps": figures["offset_ps"], "reset_s": min(widths),
+    pump = pump_gain(t, data["i(vcp_probe)"], ref[SETTLE_BEFORE:SETTLE_BEFORE + GAIN_CYCLES],
+                     errors[SETTLE_BEFORE:SETTLE_BEFORE + GAIN_CYCLES] - figures["offset_ps"] * 1e-12)
+    return {"settled": ok, "offset_ps": figures["offset_ps"], "reset_s": min(widths), "pump_gain_a": pump,
             "tail_pct": float(abs(figures["relative"][-20:]).max() * 100) if figures["count_ok"] else math.nan,
             "relative": figures["relative"].tolist(),
             "vctrl": [float(x) for x in loopmeas.sample_at(t, data["v(xlpf.nc1)"],
                                                            ref[SETTLE_BEFORE - CYCLES_BEFORE:])]}
+
+
+# cycles after the step over which the pump's charge is set against the phase error
+GAIN_CYCLES = 12
+
+
+def pump_gain(time, current, edges, errors):
+    """Charge that the detector and pump deliver a second of phase error, in amperes.
+
+    The charge of each reference cycle is taken from half a period before its edge
+    to half a period after, and the gain is the least-squares slope of charge on the
+    error about the resting offset. fb early gives a negative error and takes charge
+    out, so the slope is positive.
+    """
+    edges = np.asarray(edges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if edges.size < 3 or edges.size != errors.size or not np.all(np.isfinite(errors)):
+        raise BenchError("the pump gain needs three or more cycles, each with a finite error")
+    area = loopmeas.cycle_samples(time, current, np.concatenate([edges - PERIOD / 2, [edges[-1] + PERIOD / 2]]))
+    charge = np.diff(area)
+    spread = float(errors @ errors)
+    if spread <= 0:
+        raise BenchError("the pump gain needs a phase error that is not zero")
+    gain = float(charge @ errors) / spread
+    if not gain > 0:
+        raise BenchError(f"the pump delivers {gain * 1e6:.1f} uA a second of error, the wrong sign")
+    return gain
 
 
 MODEL = os.path.join(ROOT, "model", "run_model.py")
@@ -671,8 +702,9 @@ def model_parameters(env, preset, fit, level, settle, tr, minutes):
     """The model's parameters for the phase step, measured at the corner.
 
     The pump currents and the filter come from the model bench's own decks,
-    the oscillator and divider from the fit runs, the reset pulse from the
-    settling run and the level and offset from the held and transistor runs.
+    the oscillator and divider from the fit runs, the reset pulse and the pump's
+    gain at the step's code from the settling run, and the level and offset from
+    the held and transistor runs.
     """
     import model as modelbench
 
@@ -692,6 +724,9 @@ def model_parameters(env, preset, fit, level, settle, tr, minutes):
     values = {"fref_hz": FREF, "vdd_v": env["vdd"], "vmid_v": level}
     for code, (up, dn) in enumerate(currents):
         values[f"icp_a_{code}"] = (up + dn) / 2
+    # The step's own code takes the charge that the detector and pump delivered a second of
+    # error in the settling run's first cycles after the step, not the DC current.
+    values[f"icp_a_{preset['icp']}"] = settle["pump_gain_a"]
     up, dn = currents[preset["icp"]]
     values["cp_mismatch"] = (up - dn) / ((up + dn) / 2)
     values["pfd_offset_s"] = tr["offset_ps"] * 1e-12
@@ -725,6 +760,8 @@ def model_step(env, preset, mode, values, minutes):
                 note = "  # not read by the phase step"
             elif name.startswith("trim_f_hz_"):
                 note = "  # picks only the multiplier's trim code in the phase step"
+            elif name == f"icp_a_{preset['icp']}":
+                note = "  # charge a second of phase error after the step, settling run"
             handle.write(f"{name} {value:.6e}{note}\n")
     workdir = os.path.join(env["dir"], "model")
     os.makedirs(workdir, exist_ok=True)

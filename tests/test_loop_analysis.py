@@ -235,3 +235,35 @@ def test_next_level_uses_the_secant_of_two_runs():
 def test_next_level_refuses_a_falling_gain():
     with pytest.raises(loop.BenchError):
         loop.next_level([(0.80, 800.1e6), (0.82, 799.5e6)], 25e6)
+
+
+def pump_wave(edges, errors, amplitude, step=1e-12):
+    """A pump current whose pulse at each edge lasts the error's magnitude, with its sign."""
+    t = np.arange(edges[0] - loop.PERIOD / 2, edges[-1] + loop.PERIOD / 2 + 2 * step, step)
+    current = np.zeros_like(t)
+    for edge, error in zip(edges, errors):
+        inside = (t >= edge) & (t < edge + abs(error))
+        current[inside] = amplitude * np.sign(error)
+    return t, current
+
+
+@pytest.mark.parametrize("errors", [[-500e-12, -400e-12, -250e-12, -100e-12],
+                                    [100e-12, 250e-12, 400e-12, 500e-12]])
+def test_pump_gain_known(errors):
+    edges = 20e-9 + np.arange(len(errors)) * loop.PERIOD
+    t, current = pump_wave(edges, errors, 600e-6)
+    assert loop.pump_gain(t, current, edges, errors) * 1e6 == pytest.approx(600, rel=0.01)
+
+
+def test_pump_gain_refuses_the_wrong_sign_and_no_error():
+    edges = 20e-9 + np.arange(4) * loop.PERIOD
+    errors = [-500e-12, -400e-12, -250e-12, -100e-12]
+    t, current = pump_wave(edges, errors, -600e-6)
+    with pytest.raises(loop.BenchError, match="wrong sign"):
+        loop.pump_gain(t, current, edges, errors)
+    with pytest.raises(loop.BenchError):
+        loop.pump_gain(t, current, edges, [0.0] * 4)
+    with pytest.raises(loop.BenchError):
+        loop.pump_gain(t, current, edges, errors[:3])
+    with pytest.raises(loop.BenchError):
+        loop.pump_gain(t, current, edges, [np.nan] + errors[1:])

@@ -147,6 +147,10 @@ runs benches side by side.
 5. The model's step, in x5 mode: the block models (`model/`) take the same 500 ps step with the
    parameters measured here (the fit, the settling run's reset pulse, the pump's currents and
    the filter from the model bench's own decks, the held level and the transistor run's offset),
+   except that the step's own pump code takes the charge that the detector and pump delivered
+   a second of phase error over the settling run's first 12 cycles after the step (the
+   least-squares slope of each cycle's charge on its error), because at 500 ps of skew that
+   is well below the DC current (606 µA against 782 µA for code 3 at ff),
    and `step_error_pct` is the largest difference between the two responses over the 12 cycles
    after the step, as a share of the step (row `model_agreement`). In every earlier run with 40
    cycles after the step the largest difference fell 8 to 12 cycles after it. The step runs
