@@ -1,4 +1,4 @@
-* pkdet testbench: thresholds for codes 0 to 5, settling, current and tank load
+* pkdet testbench: floor, margin between codes, settling, current and tank load
 .include build/hdr/tt.spice
 .include build/netlist/iref.spice
 .include build/netlist/pkdet.spice
@@ -12,171 +12,110 @@ ven en 0 {vdd}
 xiref en nbias icp vdd 0 iref
 ricp icp vdd 10k
 
-* clock through 50 ohm
-vclk clk_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
-rclk clk_src clk 50
+* Every instance clears its hold until 30 ns. The tank amplitudes are in V
+* peak-to-peak differential, and each rises slowly where a trip is read.
+.param ref_high=0.2 ref_low=0.1
+* both driven through 1 kohm, as a logic output
+vclear lg_clear 0 pwl(0 {vdd} 30.05n {vdd} 30.25n 0)
+rclear lg_clear clear 1k
+vsample lg_sample 0 pwl(0 0 50.05n 0 50.25n {vdd} 90.05n {vdd} 90.25n 0)
+rsample lg_sample sample 1k
 
-* Tank amplitudes in V peak-to-peak differential, one for each code. The
-* control block searches each code's threshold by bisection, one short
-* transient a step, so the detector has no ramp to lag behind.
-.param nom0=0.050 nom1=0.080 nom2=0.110 nom3=0.140 nom4=0.200 nom5=0.280
-.param amp0=nom0 amp1=nom1 amp2=nom2 amp3=nom3 amp4=nom4 amp5=nom5
+* floor: hold cleared, amplitude from zero
+vlevel_f level_f 0 pwl(0 0 40n 0 340n 0.3)
+* margin: hold loaded at the reference amplitude, then 40 % of it added
+vlevel_h level_h 0 pwl(0 {ref_high} 100n {ref_high} 340n {1.4*ref_high})
+vlevel_l level_l 0 pwl(0 {ref_low} 100n {ref_low} 340n {1.4*ref_low})
+* settling: 300 mVpp held, down to 100 mVpp at 100 ns, up to 400 mVpp at 200 ns
+vlevel_s level_s 0 pwl(0 0.3 100n 0.3 100.5n 0.1 200n 0.1 200.5n 0.4 340n 0.4)
 
-* Code 0 carries the settling check: typical swing until 30 ns, a step down
-* to 15 mVpp, below every corner's lowest threshold, and back to typical at 70 ns.
-.param typ=0.2 low=0.015 settle_run=0
-vlevel0 level0 0 pwl(0 {settle_run ? typ : amp0} 30n {settle_run ? typ : amp0}
-+ 30.5n {settle_run ? low : amp0} 70n {settle_run ? low : amp0}
-+ 70.5n {settle_run ? typ : amp0} 120n {settle_run ? typ : amp0})
-
-* tanks, 100 ohm a side
-.subckt tank p n amp=0.1
-bp tp 0 v = {vdd} + {amp}/4*sin(2*pi*4e9*time)
-bn tn 0 v = {vdd} - {amp}/4*sin(2*pi*4e9*time)
+.subckt tank p n level
+bp tp 0 v = {vdd} + v(level)/4*sin(2*pi*4e9*time)
+bn tn 0 v = {vdd} - v(level)/4*sin(2*pi*4e9*time)
 rp tp p 100
 rn tn n 100
 .ends
 
-* code 0 has its own supply, enable and an AC probe for the tank load
-bp0 tank_p0 0 v = {vdd} + v(level0)/4*sin(2*pi*4e9*time)
-bn0 tank_n0 0 v = {vdd} - v(level0)/4*sin(2*pi*4e9*time)
-vprobe tank_p0 probe_p0 0 ac 1
-rp0 probe_p0 inp0 100
-rn0 tank_n0 inn0 100
-x0 inp0 inn0 clk 0 0 0 en0 nbias hi0 vdd0 0 pkdet
-vsup0 vdd0 0 {vdd}
-ven0 en0 0 {vdd}
+xt_f inp_f inn_f level_f tank
+xf inp_f inn_f 0 clear en nbias hi_f vdd 0 pkdet
+xt_l inp_l inn_l level_l tank
+xl inp_l inn_l sample clear en nbias hi_l vdd 0 pkdet
+xt_s inp_s inn_s level_s tank
+xs inp_s inn_s sample clear en nbias hi_s vdd 0 pkdet
 
-xt1 inp1 inn1 tank amp={amp1}
-xt2 inp2 inn2 tank amp={amp2}
-xt3 inp3 inn3 tank amp={amp3}
-xt4 inp4 inn4 tank amp={amp4}
-xt5 inp5 inn5 tank amp={amp5}
-x1 inp1 inn1 clk vdd 0 0 vdd nbias hi1 vdd 0 pkdet
-x2 inp2 inn2 clk 0 vdd 0 vdd nbias hi2 vdd 0 pkdet
-x3 inp3 inn3 clk vdd vdd 0 vdd nbias hi3 vdd 0 pkdet
-x4 inp4 inn4 clk 0 0 vdd vdd nbias hi4 vdd 0 pkdet
-x5 inp5 inn5 clk vdd 0 vdd vdd nbias hi5 vdd 0 pkdet
+* the high-reference instance has its own supply, enable and an AC probe
+bp_h tank_ph 0 v = {vdd} + v(level_h)/4*sin(2*pi*4e9*time)
+bn_h tank_nh 0 v = {vdd} - v(level_h)/4*sin(2*pi*4e9*time)
+vprobe tank_ph probe_ph 0 ac 1
+rp_h probe_ph inp_h 100
+rn_h tank_nh inn_h 100
+xh inp_h inn_h sample clear en_h nbias hi_h vdd_h 0 pkdet
+vsup_h vdd_h 0 {vdd}
+ven_h en_h 0 {vdd}
 
 * logic input load on every pk_hi
-chi0 hi0 0 5f
-chi1 hi1 0 5f
-chi2 hi2 0 5f
-chi3 hi3 0 5f
-chi4 hi4 0 5f
-chi5 hi5 0 5f
+chi_f hi_f 0 5f
+chi_h hi_h 0 5f
+chi_l hi_l 0 5f
+chi_s hi_s 0 5f
 
 .control
 set num_threads=1
 let half = vsup/2
-setplot const
-let nom = vector(6)
-let nom[0] = 0.050
-let nom[1] = 0.080
-let nom[2] = 0.110
-let nom[3] = 0.140
-let nom[4] = 0.200
-let nom[5] = 0.280
-let lower = 0.3*nom
-let upper = 3.3*nom
-let trial = nom
-let tripped = vector(6)
-let step = 0
-let code = 0
-setplot
 
 * tank load
 ac lin 1 4g 4g
-let cin = abs(imag(i(vprobe)/v(inp0)))/(2*pi*4e9)*1e15
+let cin = abs(imag(i(vprobe)/v(inp_h)))/(2*pi*4e9)*1e15
 echo "cin_tank_ff = $&cin"
 
-* settling on code 0, from the amplitude step to the pk_hi change
-* A coarser step stopped this run at a clock edge just after the step up
-* (timestep too small), so it keeps the 5 ps step of the old ramp run.
-alterparam settle_run = 1
-reset
-tran 5p 120n 0 5p
-let tfall = -1
-let trise = -1
-meas tran tfall when v(hi0)=half fall=1 td=30n
-meas tran trise when v(hi0)=half rise=1 td=70n
-let settle_down = (tfall - 30n)*1e9
-let settle_up = (trise - 70n)*1e9
-let settle = max(settle_down, settle_up)
-echo "settle_down_ns = $&settle_down"
-echo "settle_up_ns = $&settle_up"
-echo "settle_ns = $&settle"
-let edge = 5n + floor((trise - 5n)/10n)*10n
-let clk_q = (trise - edge)*1e9
-echo "clk_to_pk_hi_ns = $&clk_q"
-meas tran isup avg i(vsup0) from=20n to=120n
+tran 8p 340n 0 8p
+
+* floor
+meas tran t_f when v(hi_f)=half rise=1 td=40n
+let floor_mvpp = 1000*0.3*(t_f - 40n)/300n
+echo "floor_mvpp = $&floor_mvpp"
+
+* margin over the held amplitude, in percent
+meas tran t_h when v(hi_h)=half rise=1 td=100n
+let margin_high_pct = 40*(t_h - 100n)/240n
+echo "margin_high_pct = $&margin_high_pct"
+meas tran t_l when v(hi_l)=half rise=1 td=100n
+let margin_low_pct = 40*(t_l - 100n)/240n
+echo "margin_low_pct = $&margin_low_pct"
+meas tran hi_before find v(hi_h) at=99n
+echo "hi_at_hold = $&hi_before"
+
+* the held value against its tap, and its drift until the end
+meas tran hold_a find v(xh.hold) at=95n
+meas tran pk_a find v(xh.pk) at=95n
+meas tran hold_b find v(xh.hold) at=335n
+let hold_error_mv = 1000*(hold_a - pk_a)
+let hold_drift_mv_us = 1000*(hold_b - hold_a)/0.24
+echo "hold_error_mv = $&hold_error_mv"
+echo "hold_drift_mv_us = $&hold_drift_mv_us"
+
+* settling: pk within 2 mV of its value 90 ns after the drop, and pk_hi after the rise
+meas tran pk_low find v(xs.pk) at=190n
+let pk_band = pk_low + 2m
+meas tran t_down when v(xs.pk)=pk_band fall=last from=100n to=190n
+let settle_down_ns = (t_down - 100n)*1e9
+echo "settle_down_ns = $&settle_down_ns"
+meas tran hi_low find v(hi_s) at=195n
+echo "hi_after_drop = $&hi_low"
+meas tran t_up when v(hi_s)=half rise=1 td=200n
+let pass_ns = (t_up - 200n)*1e9
+echo "pass_ns = $&pass_ns"
+
+meas tran isup avg i(vsup_h) from=20n to=340n
 let cur = -1e6*isup
 echo "current_ua = $&cur"
 rusage trantime
 
-* Bisection on the amplitude of every code at once, geometric between 0.3 and
-* 3.3 times the typical share. pk_hi is read after the third clock edge.
-alterparam settle_run = 0
-let step = 0
-while step < 7
-  let trial = sqrt(lower*upper)
-  let a = trial[0]
-  alterparam amp0 = $&a
-  let a = trial[1]
-  alterparam amp1 = $&a
-  let a = trial[2]
-  alterparam amp2 = $&a
-  let a = trial[3]
-  alterparam amp3 = $&a
-  let a = trial[4]
-  alterparam amp4 = $&a
-  let a = trial[5]
-  alterparam amp5 = $&a
-  reset
-  tran 8p 30n 0 8p
-  meas tran final0 find v(hi0) at=29.5n
-  let tripped[0] = final0
-  meas tran final1 find v(hi1) at=29.5n
-  let tripped[1] = final1
-  meas tran final2 find v(hi2) at=29.5n
-  let tripped[2] = final2
-  meas tran final3 find v(hi3) at=29.5n
-  let tripped[3] = final3
-  meas tran final4 find v(hi4) at=29.5n
-  let tripped[4] = final4
-  meas tran final5 find v(hi5) at=29.5n
-  let tripped[5] = final5
-  let code = 0
-  while code < 6
-    if tripped[code] > half
-      let upper[code] = trial[code]
-    else
-      let lower[code] = trial[code]
-    end
-    let code = code + 1
-  end
-  destroy all
-  let step = step + 1
-end
-
-* thresholds and their share of the typical amplitude
-let thr = 1000*sqrt(lower*upper)
-let share = thr/(1000*nom)
-let code = 0
-while code < 6
-  let t = thr[code]
-  let s = share[code]
-  echo "thr_code{$&code}_mvpp = $&t"
-  echo "thr_code{$&code}_over_nominal = $&s"
-  let code = code + 1
-end
-
-* disabled current
-alter ven0 dc 0
-tran 8p 10n 0 8p
-meas tran ioff avg i(vsup0) from=5n to=10n
-let ioff_na = -1e9*ioff
-echo "current_off_na = $&ioff_na"
+* disabled current, the 10 uA copy on nbias included
+alter ven_h dc 0
+op
+let ioff_ua = -1e6*i(vsup_h)
+echo "current_off_ua = $&ioff_ua"
 rusage totaltime
 .endc
 .end
