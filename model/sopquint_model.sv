@@ -135,7 +135,7 @@ module sopquint_model (
     if (loaded) begin
       codes = {band, trim, thr, icp, en_bias, en_vco, en_ilfm, en_out, hold, mode, lock};
       if ((^codes) === 1'bx) fail($sformatf("unknown code or enable at the analog blocks (%b)", codes));
-      if (en_ilfm && thr > 3'd5) fail("thr code above the ladder's six thresholds");
+      if (en_ilfm && (thr[2] || thr[1:0] == 2'b11)) fail("peak detector loaded and cleared at once, or thr[2] set");
       if (mode && en_ilfm) fail("ILFM enabled in fallback mode");
       if (lock && hold) fail("lock asserted with vctrl held");
       if (lock && !en_vco) fail("lock asserted with the oscillator off");

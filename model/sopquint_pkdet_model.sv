@@ -1,5 +1,5 @@
 `timescale 1ns/1fs
-// Peak detector: clocked comparison of the tank amplitude against the thr ladder
+// Peak detector: clocked comparison of the tank amplitude against a held best peak
 
 module sopquint_pkdet_model (
   input  logic       clk,
@@ -11,24 +11,36 @@ module sopquint_pkdet_model (
 
   import sopquint_model_pkg::*;
 
-  // The threshold node takes this long to settle after thr changes.
-  localparam real SETTLE_S = 60e-9;
+  // The local bias comes up this long after en rises, and pk_hi stays low until then.
+  localparam real START_S = 100e-9;
 
-  real thr_time;
+  // pk_thr_v[0] is the floor and pk_thr_v[1] the margin over the held amplitude, both as tank
+  // amplitudes. The other entries are not read.
+  real held_v;
+  real level_v;
+  real en_time;
   real now;
 
   initial begin
     pk_hi = 1'b0;
-    thr_time = 0.0;
+    held_v = 0.0;
+    en_time = 0.0;
   end
 
-  always @(thr) thr_time = $realtime;
+  always @(posedge en) en_time = $realtime;
+
+  // hold: cleared to the floor, or loaded with the current peak
+  always @(thr or amp_v) begin
+    if (thr[1]) held_v = -1.0;
+    else if (thr[0]) held_v = amp_v;
+  end
 
   always @(posedge clk) begin
     if (!en) pk_hi <= 1'b0;
     else begin
       now = $realtime;
-      if ((now - thr_time) * 1e-9 >= SETTLE_S) pk_hi <= (amp_v >= pk_thr_v[thr]);
+      level_v = (held_v < 0.0) ? pk_thr_v[0] : held_v + pk_thr_v[1];
+      pk_hi <= ((now - en_time) * 1e-9 >= START_S) && (amp_v > level_v);
     end
   end
 

@@ -1,8 +1,8 @@
-// ILO trim search. For each detector threshold from the highest (140 %) down the ladder, trim
-// is swept over codes 0 to 7 with a 20-cycle dwell and pk_hi is sampled at the end of each
-// dwell. The first threshold that any code passes ends the search: the centre of the longest run
-// of passing codes is taken, or the end code when that run reaches code 0 or 7. A search in which
-// no code passes the lowest threshold ends with fault.
+// ILO trim search. The search sweeps trim from 0 to 7 and keeps the code whose tank amplitude
+// peaks. The peak detector holds the best peak so far: thr[1] clears the hold to the floor,
+// pk_hi says whether the current code's peak beats the held one by the detector's margin, and
+// after a pass thr[0] loads the current peak into the hold. The last code that passed is the
+// result, and a search in which no code passes the floor ends with fault. thr[2] stays low.
 
 module sopquint_trim_search (
   input  logic       clk,
@@ -15,51 +15,32 @@ module sopquint_trim_search (
   output logic       fault
 );
 
+  // The detector's bias starts with the search, so code 0 dwells longer and keeps the hold
+  // cleared over its first CLEAR_END cycles.
   localparam int DWELL = 20;
-  localparam logic [2:0] THR_HIGHEST = 3'd5;
+  localparam int FIRST_DWELL = 40;
+  localparam int CLEAR_END = 24;
+
+  // pk_hi is read two synchroniser cycles after the comparator has had 11 cycles on the code,
+  // and a pass loads the hold for 3 cycles, released a cycle before the code steps.
+  localparam int READ_BEFORE = 5;
+  localparam int SAMPLE_END_BEFORE = 2;
 
   logic       busy;
-  logic [4:0] dwell;
-  logic [7:0] passed;
-  logic [7:0] passed_now;
-  logic [2:0] run_first;
-  logic [2:0] run_last;
-  logic       run_found;
+  logic [5:0] dwell;
+  logic [5:0] last;
+  logic [2:0] best;
+  logic       found;
 
-  assign passed_now = passed | (8'(pk_hi) << trim);
-
-  // longest run of passing codes
-  always_comb begin
-    logic [3:0] length;
-    logic [3:0] best;
-    logic [2:0] first;
-    length = '0;
-    best = '0;
-    first = '0;
-    run_first = '0;
-    run_last = '0;
-    for (int code = 0; code < 8; code++) begin
-      if (passed_now[code]) begin
-        if (length == 0) first = 3'(code);
-        length = length + 4'd1;
-        if (length > best) begin
-          best = length;
-          run_first = first;
-          run_last = 3'(code);
-        end
-      end else begin
-        length = '0;
-      end
-    end
-    run_found = (best != 0);
-  end
+  assign last = (trim == 3'd0) ? 6'(FIRST_DWELL - 1) : 6'(DWELL - 1);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       trim <= '0;
-      thr <= THR_HIGHEST;
+      thr <= '0;
       dwell <= '0;
-      passed <= '0;
+      best <= '0;
+      found <= 1'b0;
       busy <= 1'b0;
       done <= 1'b0;
       fault <= 1'b0;
@@ -67,33 +48,34 @@ module sopquint_trim_search (
       done <= 1'b0;
       if (start) begin
         trim <= '0;
-        thr <= THR_HIGHEST;
+        thr <= 3'b010;
         dwell <= '0;
-        passed <= '0;
+        best <= '0;
+        found <= 1'b0;
         busy <= 1'b1;
         fault <= 1'b0;
       end else if (busy) begin
-        if (dwell != 5'(DWELL - 1)) begin
-          dwell <= dwell + 5'd1;
-        end else begin
+        dwell <= dwell + 6'd1;
+        if (trim == 3'd0 && dwell == 6'(CLEAR_END - 1)) thr[1] <= 1'b0;
+
+        // read and load
+        if (dwell == last - 6'(READ_BEFORE) && pk_hi) begin
+          best <= trim;
+          found <= 1'b1;
+          thr[0] <= 1'b1;
+        end
+        if (dwell == last - 6'(SAMPLE_END_BEFORE)) thr[0] <= 1'b0;
+
+        // next code, or the result
+        if (dwell == last) begin
           dwell <= '0;
           if (trim != 3'd7) begin
-            passed <= passed_now;
             trim <= trim + 3'd1;
-          end else if (run_found) begin
-            busy <= 1'b0;
-            done <= 1'b1;
-            if (run_first == 3'd0 && run_last != 3'd7) trim <= 3'd0;
-            else if (run_last == 3'd7 && run_first != 3'd0) trim <= 3'd7;
-            else trim <= 3'((4'(run_first) + 4'(run_last)) >> 1);
-          end else if (thr != 3'd0) begin
-            passed <= '0;
-            thr <= thr - 3'd1;
-            trim <= '0;
           end else begin
             busy <= 1'b0;
             done <= 1'b1;
-            fault <= 1'b1;
+            trim <= best;
+            fault <= !found;
           end
         end
       end

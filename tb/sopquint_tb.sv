@@ -313,8 +313,7 @@ module sopquint_tb;
     int expected_trim;
     lock_from_reset(1'b0, "x5");
     expected_trim = nearest_trim(40.0 * fref);
-    check(trim == expected_trim || trim == expected_trim - 1 || trim == expected_trim + 1,
-          "trim code away from the tank's peak");
+    check(trim == expected_trim, "trim code is not the tank's peak");
     check(band == nearest_band(8.0 * fref), "band is not the nearest one");
     check(!cal_fault, "calibration fault");
     hold_lock(2.0);

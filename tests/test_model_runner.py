@@ -21,7 +21,7 @@ def test_typical_parameters_known_values():
     assert values["fref_hz"] == 100e6
     assert values["band_f_hz_8"] == pytest.approx(797.96e6)
     assert values["icp_a_4"] == pytest.approx(720e-6)
-    assert values["pk_thr_v_5"] == pytest.approx(0.28)
+    assert values["pk_thr_v_1"] == pytest.approx(0.015)
     assert len(values) == len(params.names())
 
 
