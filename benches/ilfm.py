@@ -36,12 +36,19 @@ IDLE_AFTER = 20e-9
 IDLE_SPAN = 1e-9
 IDLE_TMAX = "40p"
 
-# Detector thresholds as tank differential peak-to-peak in mV, thr code 0 to 5
-# (25 to 140 % of the typical 200 mVpp). pk_hi needs about 36 ns to fall after a
-# large drop (pkdet_tb.spice at tt), more than the bench can spend on a code, so
-# pk_hi is the locked tank swing against this ladder rather than the comparator's
-# output.
-LADDER_MVPP = (50, 80, 110, 140, 200, 280)
+# Detector search: the transistor detector sees each code's searched swing in turn,
+# one instance an input. The hold is cleared for the lead, and each code's pk_hi
+# is read READ before its end and loads the hold over the SAMPLE window after it.
+# The comparator needs about 25 to 35 ns after a step (pkdet_tb.spice), far less
+# than the logic's 20 reference cycles, so the bench gives a code 60 ns.
+DETECTOR_LEAD = 40e-9
+DETECTOR_DWELL = 60e-9
+DETECTOR_READ = 22e-9
+DETECTOR_SAMPLE = (20e-9, 3e-9)
+DETECTOR_TMAX = "25p"
+# Breakpoints on the step grid stopped a run with a vanishing step, so every edge
+# is moved off it.
+GRID_OFFSET = 3.7e-12
 
 
 def pwl(points):
@@ -219,6 +226,94 @@ def search_swings(path, plan):
     return blockmeas.window_swings(t, tank, windows)
 
 
+# detector search
+
+def detector_plan(codes=CODES):
+    """Start, read time and load window of each code in the detector run."""
+    plan = []
+    for code in range(codes):
+        start = DETECTOR_LEAD + code * DETECTOR_DWELL + GRID_OFFSET
+        end = start + DETECTOR_DWELL
+        plan.append({"code": code, "start": start, "read": end - DETECTOR_READ,
+                     "load": (end - DETECTOR_SAMPLE[0], end - DETECTOR_SAMPLE[1])})
+    return plan, DETECTOR_LEAD + codes * DETECTOR_DWELL
+
+
+def detector_deck(env, swings_by_input):
+    """One detector run: a detector for each input, its tank stand-in stepping through
+    every code's swing at five times the input, with the logic's clear, read and load.
+
+    The bench stands in for the logic with a track-and-hold that takes pk_hi at each
+    read and, when high, loads the hold over the window that follows.
+    """
+    vdd = env["vdd"]
+    plan, stop = detector_plan()
+    edge = 0.2e-9
+    strobe = [(0.0, 0.0)]
+    window = [(0.0, 0.0)]
+    for step in plan:
+        strobe += [(step["read"], 0.0), (step["read"] + 0.1e-9, 1.0), (step["read"] + 1e-9, 1.0),
+                   (step["read"] + 1.1e-9, 0.0)]
+        first, last = step["load"]
+        window += [(first, 0.0), (first + edge, 1.0), (last, 1.0), (last + edge, 0.0)]
+    clear = [(0.0, vdd), (DETECTOR_LEAD - 2 * edge + GRID_OFFSET, vdd), (DETECTOR_LEAD - edge + GRID_OFFSET, 0.0)]
+    lines = [blockrun.includes(env), f"vsup vdd 0 {vdd}", blockrun.logic_level(env, "en", 1),
+             "xiref en nbias icp vdd 0 iref", "rsink icp vdd 60k",
+             f"vclear lg_clear 0 {pwl(clear)}", "rclear lg_clear clear 1k",
+             f"vstrobe strobe 0 {pwl(strobe)}", f"vwindow window 0 {pwl(window)}"]
+    for index, (fin, swings) in enumerate(swings_by_input):
+        level = [(0.0, swings[0] / 1000)]
+        for step in plan[1:]:
+            level += [(step["start"] - edge, swings[step["code"] - 1] / 1000),
+                      (step["start"], swings[step["code"]] / 1000)]
+        sine = f"sin(2*pi*{MULTIPLE * fin:.6e}*time)"
+        lines += [f"vlevel{index} level{index} 0 {pwl(level)}",
+                  f"bp{index} tp{index} 0 v = {vdd} + v(level{index})/4*{sine}",
+                  f"bn{index} tn{index} 0 v = {vdd} - v(level{index})/4*{sine}",
+                  f"rp{index} tp{index} inp{index} 100", f"rn{index} tn{index} inn{index} 100",
+                  f"cmem{index} mem{index} 0 1p", f"rmem{index} mem{index} 0 1g",
+                  f"bmem{index} 0 mem{index} i = v(strobe)*(v(pk_hi{index})-v(mem{index}))*1e-2",
+                  f"bload{index} lg_sample{index} 0 v = v(window)*v(mem{index})",
+                  f"rload{index} lg_sample{index} sample{index} 1k",
+                  f"xpk{index} inp{index} inn{index} sample{index} clear en nbias pk_hi{index} vdd 0 pkdet",
+                  f"cpk{index} pk_hi{index} 0 5f"]
+    memories = " ".join(f"v(mem{index})" for index in range(len(swings_by_input)))
+    control = HEAD + [f"tran 2p {stop:.4e} 0 {DETECTOR_TMAX}", f"wrdata detector.dat {memories}", ".endc"]
+    return blockrun.write_deck(env, "detector", "\n".join(lines + control),
+                               "multiplier bench, detector search on the searched swings")
+
+
+def detector_flags(path, vdd, inputs=len(INPUTS), codes=CODES):
+    """pk_hi of every code at every input, as the logic's read of it."""
+    data = loopmeas.read_table(path)
+    t = data["time"]
+    plan, _ = detector_plan(codes)
+    flags = []
+    for index in range(inputs):
+        name = f"v(mem{index})"
+        if name not in data:
+            raise blockmeas.MeasureError(f"no {name} in the detector run")
+        row = []
+        for step in plan:
+            at = step["load"][0]
+            if at > t[-1]:
+                raise blockmeas.MeasureError(f"the detector run stops at {t[-1] * 1e9:.1f} ns, "
+                                             f"before code {step['code']} is read")
+            value = float(np.interp(at, t, data[name]))
+            if not (math.isfinite(value) and (value < 0.3 * vdd or value > 0.7 * vdd)):
+                raise blockmeas.MeasureError(f"pk_hi of code {step['code']} at input {index} reads "
+                                             f"{value:.3f} V, neither low nor high")
+            row.append(value > 0.5 * vdd)
+        flags.append(row)
+    return flags
+
+
+def kept_code(flags):
+    """The logic's result: the last code that passed, or None for a calibration fault."""
+    passed = [code for code, flag in enumerate(flags) if flag]
+    return passed[-1] if passed else None
+
+
 # chosen code and idle decay
 
 def locked_runs(env, runs, cycles=WINDOW_CYCLES, tmax=LOCKED_TMAX):
@@ -305,14 +400,20 @@ def main():
         stretches = search_plan()
         by_code = [search_swings(os.path.join(env["dir"], f"search_{code}.dat"), stretches)
                    for code in range(CODES)]
+        swings_by_input = [(fin, [by_code[code][index] for code in range(CODES)]) for index, fin in enumerate(INPUTS)]
+
+        # the detector's own search on those swings
+        deck = detector_deck(env, swings_by_input)
+        cpu["detector"] = blockrun.run_ngspice(deck, 20)
+        flags = detector_flags(os.path.join(env["dir"], "detector.dat"), env["vdd"])
         chosen = {}
-        for index, fin in enumerate(INPUTS):
-            swings = [by_code[code][index] for code in range(CODES)]
-            choice = blockmeas.choose_trim(blockmeas.pass_flags(swings, LADDER_MVPP))
-            if choice is None:
-                raise blockrun.BenchError(f"no trim code passes the lowest threshold at {fin / 1e6:.0f} MHz "
+        for (fin, swings), row in zip(swings_by_input, flags):
+            trim = kept_code(row)
+            if trim is None:
+                raise blockrun.BenchError(f"no trim code passes the detector's floor at {fin / 1e6:.0f} MHz "
                                           "(calibration fault)")
-            chosen[fin] = {"threshold": choice[0], "trim": choice[1], "swings_mvpp": swings}
+            chosen[fin] = {"passes": "".join("1" if flag else "0" for flag in row), "trim": trim,
+                           "swings_mvpp": swings}
 
         # chosen code at each input, then the idle decay on every code
         body = circuit(env, static_trims(env, 0), "dc 1", "dc 0.8")
@@ -348,10 +449,10 @@ def main():
         print(f"| {code} | {scans[code]['resonance'] / 1e9:.3f} | {gains[code]:.3f} | {idle[code]:.4f} | "
               + " | ".join(f"{results[fin]['swings_mvpp'][code]:.0f}" for fin in INPUTS) + " |")
     print()
-    print("| input (MHz) | threshold | trim | hrr4 (dB) | hrr6 (dB) | swing (mVppd) | clk_hrr (dB) | period error (ps) |")
+    print("| input (MHz) | pk_hi, codes 0 to 7 | trim | hrr4 (dB) | hrr6 (dB) | swing (mVppd) | clk_hrr (dB) | period error (ps) |")
     print("|---|---|---|---|---|---|---|---|")
     for fin, result in results.items():
-        print(f"| {fin / 1e6:.0f} | {result['threshold']} | {result['trim']} | {result['hrr4_db']:.1f} | "
+        print(f"| {fin / 1e6:.0f} | {result['passes']} | {result['trim']} | {result['hrr4_db']:.1f} | "
               f"{result['hrr6_db']:.1f} | {result['swing_mvppd']:.0f} | {result['clk_hrr_db']:.1f} | "
               f"{result['period_error_ps']:.1f} |")
     print(f"largest ILO small-signal loop gain {max(gains):.3f} (code {int(np.argmax(gains))}), "

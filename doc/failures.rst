@@ -135,7 +135,7 @@ Peak detector blind at the real amplitude
    common mode. The thresholds are within 2 % at tt (``pkdet_tb.spice``) but move against the
    amplitude over the corners (next note).
 
-Thresholds moving against the tank amplitude (open)
+Thresholds moving against the tank amplitude
    The ladder and replica sinks are mirrored from nbias, which the constant-gm reference holds
    nearly flat over the corners, while the tank amplitude at the trim code nearest 4 GHz moves
    to 0.63 of tt at ss and 1.77 at ff (``clk_hrr_tb.spice``, 800 MHz), because the ILO pair's
@@ -158,17 +158,56 @@ Thresholds moving against the tank amplitude (open)
    36 mV), so the low codes are close to square law and grow with temperature. A hand
    calculation puts the ladder needed at 0.35 of its tt voltage at ss and 2.8 times at ff.
    Meeting the aim needs a tank amplitude that does not move with mobility, or a detector
-   that sees a swing well above nVt on every code within its 0.2 mA.
+   that sees a swing well above nVt on every code within its 0.2 mA. A third attempt put the
+   ladder and a replica sink on a bias that tracks mobility. It reached 1.27 to 1.42 at ss and
+   0.82 to 0.97 at ff on codes 0 to 4, but code 5 no longer tripped at ff below 924 mVpp and
+   the detector drew 216 µA at ff. The trim decision no longer rests on these thresholds (Trim
+   decision on a held peak, below).
 
-Peak detector stuck at slow_cold (open)
+Peak detector stuck at slow_cold
    At the slow_cold crossing (ss, 1.71 V, −40 °C, res and cap high) ``pkdet_tb.spice`` found no
    threshold. Codes 0, 1, 3, 4 and 5 read pk_hi high at 0.3 times their typical amplitude, the
    bottom of the bisection, and code 2 read low at 3.1 times, the top. pk_hi on code 0 never
    fell after the tank dropped from 200 to 15 mVpp, so both settling measures failed. The
-   detector draws 97 µA there against 147 µA at tt. Each instance seems to hold one state
-   whatever its input, which points at the clocked comparator not resolving or not resetting
-   at the cold slow corner, but the cause has not been traced. The circuit was not changed
-   here, and the crossing stands in ``signoff/pending`` (``pkdet_crossings``).
+   detector draws 97 µA there against 147 µA at tt. The cause was the comparator's input
+   common mode. The followers put the peak and replica nodes at 0.65 V at slow_cold (0.72 V at
+   tt), and the clocked comparator's nMOS pair does not conduct enough there to resolve in
+   half a clock period. 5 ns after the clock edge its outputs sat at 1.73 and 1.48 V, where at
+   tt they had split to the rails (hand-run transient of the old cell, 200 mVpp). The new
+   comparator has a low-threshold pMOS pair, and ``pkdet_tb.spice`` now runs at slow_cold.
+
+Trim decision on a held peak
+   Any absolute threshold on the detector's output follows the detector's bias, while the tank
+   amplitude follows mobility, and the attempts above to make the ladder follow the tank did
+   not hold. The trim search now compares peaks with each other. The detector keeps the best
+   peak so far on a 2 pF hold, and a static comparator says whether the current peak, less a
+   margin of about 4 mV across a resistor in the follower's sink, lies above the hold. After a
+   pass the logic loads the hold from the peak node. Every comparison goes through the same
+   followers, so their offset and their corner drop out, and only the comparator's own offset
+   adds to the margin (its pair is a 16 µm² pfet_01v8_lvt on a 4 by 2 µm mirror). The floor
+   for the calibration fault is the same margin against the hold cleared to the replica, so it
+   keeps the mismatch between the followers and the replica: the operating points of 12
+   mismatch samples at tt give 6.8 mV σ with the 4 by 0.25 µm followers, against about 11 mV
+   with the old 2 by 0.15 µm ones. We chose this over thresholds drawn from a replica of the
+   tank, because a replica would need its own coil and would still have to match the ILO's
+   loop gain over the corners.
+
+   The comparator is static. A clocked pMOS comparator on the same hold moved the floating
+   hold by about 10 mV with the clock phase through its input devices, and a static pair has
+   no kickback. The hold is 2 pF, so that the swing of the pair's drain moves it by under
+   0.3 mV through the gate-drain capacitance. The output stage trips low on that drain, so a
+   pass arrives within 25 to 35 ns of a step, inside the 11 cycles the logic gives a code
+   before it reads pk_hi. The detector draws its bias from its own 10 µA copy on nbias, which
+   is never switched, through a pMOS mirror that en gates into a local diode with 0.8 pF, so
+   enabling it no longer switches the shared nbias line. The copy draws its 10 µA while the
+   detector is off. The figures at every corner and crossing are in *Crossings* (Peak
+   detector).
+
+Vanishing time step at an edge on the step grid
+   The detector's testbench stopped with "timestep too small" at 90 ns, where the hold's load
+   pulse ends, whatever the solver or gmin. The edge fell on a multiple of the 8 ps maximum
+   step. Moving it 50 ps off the grid let the run finish, and the multiplier bench's detector
+   run moves every edge 3.7 ps off its grid for the same reason.
 
 Narrow fingers stopped ngspice at ff
    The oscillator input pair with 2 and 3 µm fingers at L=0.15 stopped the run with "u0 is not

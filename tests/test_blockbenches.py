@@ -116,15 +116,57 @@ def test_search_reads_the_last_cycle_of_each_input(tmp_path, swings):
     assert ilfm.search_swings(str(tmp_path / "search.dat"), ilfm.search_plan()) == pytest.approx(swings, rel=0.02)
 
 
-@pytest.mark.parametrize("swings, trim", [([60.0, 95.0, 150.0, 230.0, 215.0, 120.0, 70.0, 40.0], 3),
-                                          ([40.0, 70.0, 120.0, 150.0, 215.0, 230.0, 205.0, 60.0], 5)])
-def test_search_swings_give_the_logic_code(tmp_path, swings, trim):
-    measured = []
-    for code, swing in enumerate(swings):
-        t, tank = search_tank([50.0, swing, 50.0], seed=code)
-        write_tank(tmp_path / f"search_{code}.dat", t, tank)
-        measured.append(ilfm.search_swings(str(tmp_path / f"search_{code}.dat"), ilfm.search_plan())[1])
-    assert blockmeas.choose_trim(blockmeas.pass_flags(measured, ilfm.LADDER_MVPP)) == (4, trim)
+@pytest.mark.parametrize("flags, trim", [([1, 1, 1, 0, 0, 1, 0, 0], 5), ([1, 0, 0, 0, 0, 0, 0, 0], 0),
+                                         ([0, 0, 0, 0, 0, 0, 0, 1], 7), ([0, 1, 1, 1, 0, 0, 0, 0], 3)])
+def test_kept_code_is_the_last_pass(flags, trim):
+    assert ilfm.kept_code([bool(flag) for flag in flags]) == trim
+
+
+def test_no_pass_is_a_calibration_fault():
+    assert ilfm.kept_code([False] * 8) is None
+
+
+def write_detector(path, rows, vdd=1.8, stop=None):
+    """A detector run whose memories hold each row's pk_hi from each code's read on."""
+    plan, end = ilfm.detector_plan()
+    t = np.linspace(0, stop or end, 4001)
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(f"v(mem{index})" for index in range(len(rows))) + "\n")
+        for time in t:
+            values = []
+            for row in rows:
+                level = 0.0
+                for step, flag in zip(plan, row):
+                    if time >= step["read"] + 1e-9:
+                        level = vdd * flag
+                values.append(level)
+            handle.write(f"{time:.9e} " + " ".join(f"{value:.6e}" for value in values) + "\n")
+
+
+def test_detector_flags_read_each_code(tmp_path):
+    rows = [[0, 1, 1, 0, 0, 0, 0, 0], [1, 1, 1, 1, 1, 0, 1, 0], [0, 0, 0, 0, 0, 0, 0, 1]]
+    write_detector(tmp_path / "detector.dat", rows)
+    flags = ilfm.detector_flags(str(tmp_path / "detector.dat"), 1.8)
+    assert flags == [[bool(flag) for flag in row] for row in rows]
+    assert [ilfm.kept_code(row) for row in flags] == [2, 6, 7]
+
+
+def test_detector_flags_refuse_a_short_run(tmp_path):
+    write_detector(tmp_path / "detector.dat", [[1] * 8] * 3, stop=300e-9)
+    with pytest.raises(blockmeas.MeasureError, match="stops"):
+        ilfm.detector_flags(str(tmp_path / "detector.dat"), 1.8)
+
+
+def test_detector_flags_refuse_a_missing_input(tmp_path):
+    write_detector(tmp_path / "detector.dat", [[1] * 8] * 2)
+    with pytest.raises(blockmeas.MeasureError, match="mem2"):
+        ilfm.detector_flags(str(tmp_path / "detector.dat"), 1.8)
+
+
+def test_detector_flags_refuse_a_level_between(tmp_path):
+    write_detector(tmp_path / "detector.dat", [[1] * 8] * 3, vdd=0.9)
+    with pytest.raises(blockmeas.MeasureError, match="neither"):
+        ilfm.detector_flags(str(tmp_path / "detector.dat"), 1.8)
 
 
 def test_search_refuses_a_short_run(tmp_path):

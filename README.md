@@ -110,7 +110,7 @@ cell.
 | oscbuf | CML buffer into the divider, the ILFM and the output buffer's fallback input |
 | div8 | CML ÷2 with poly loads, CML-to-CMOS converter, two static CMOS ÷2 (d200 and fb) |
 | ilfm | hard-switched pre-generator pair, cross-coupled ILO below unity loop gain with a tail that steps with the trim code, 3-bit trim bank, even-harmonic resistor |
-| pkdet | peak detector on the ILO tank and a clocked comparator against six thresholds (thr[2:0]) |
+| pkdet | peak detector on the ILO tank with a hold of the best peak so far and a static comparator (pk_hi when the tank's peak beats the held one), biased from its own copy of nbias |
 | outbuf, outbuf_pre | CML output stage with the ILO input (x5 mode, through two pre-amplifier stages tuned to 4 GHz, their coils outside the cell on tune1 and tune2) and the oscillator input (fallback), selected by mode |
 
 ## Closed-loop benches
@@ -193,11 +193,15 @@ a band or drift error. After 32 clean lock-window cycles, x5 mode runs the trim 
 asserted and clk_out ungated after 64 clean cycles. A run of 2048 cycles without enough clean
 cycles restarts the band search.
 
-The trim search tries the thresholds from the highest (thr 5, 140 %) down to thr 0 (25 %). For
-each one it sweeps trim from 0 to 7, 20 cycles a code, and samples pk_hi at the end of each
-dwell. The first threshold that any code passes ends the search. The centre of the longest run of
-passing codes is taken (rounded down), or the end code when that run reaches code 0 or 7. When no
-code passes thr 0, cal_fault is set and the ILFM is turned off. cal_fault gates clk_out in x5 mode
+The trim search keeps the trim code at which the tank amplitude peaks. The detector holds the
+best peak found so far, and pk_hi is high while the current code's peak lies above the held one
+by the detector's margin (about 4 mV of detector output, 6 to 10 % of the tank amplitude near
+200 mVpp at tt). The search clears the hold to the detector's floor (thr[1]) and sweeps trim
+from 0 to 7, 20 cycles a code and 40 on code 0 while the detector's bias starts. It reads pk_hi
+5 cycles before each code ends, and on a pass it keeps that code and loads the current peak into
+the hold (thr[0]) for 3 cycles. The last code that passed is the result. When no code passes the
+floor, cal_fault is set and the ILFM is turned off. No threshold follows a bias here, because
+every decision but the floor compares two peaks through the same detector. cal_fault gates clk_out in x5 mode
 only, and it is cleared, with the ILFM on, at the start of every trim search.
 
 While locked, the logic drops lock on any of these:
@@ -212,10 +216,9 @@ band search, and without it waits for 64 clean cycles again. A vwin flag while l
 drift flag, and with auto_recal set it also restarts the calibration.
 
 For example, with the typical planning parameters (`tests/cases/model_params_typical.txt`) the
-model locks in 15.6 µs in x5 mode, at band 8, trim 3 and thr 3 (70 %), and in 11.4 µs in fallback
-mode. These are model figures from `make rtl`, cases x5_lock and fallback_lock. Note that code 4
-(3.967 GHz) lies nearest the 4.0 GHz target there, but codes 3 and 4 both pass 70 % and the
-centre of a two-code run rounds down, which costs about 1 dB of tank amplitude in the model.
+model locks in 12.6 µs in x5 mode, at band 8 and trim 4 (3.967 GHz, the code nearest the 4.0 GHz
+target), and in 11.4 µs in fallback mode. These are model figures from `make rtl`, cases x5_lock
+and fallback_lock.
 
 ### Registers
 
@@ -237,7 +240,7 @@ The register block leaves reset two reference cycles after rst_n rises. Unused b
 | 0x2 | 5:4 | vwin band steps in the last acquisition | 0 | ro |
 | 0x3 | 3:0 | band | 8 | ro |
 | 0x4 | 2:0 | trim | 0 | ro |
-| 0x4 | 6:4 | thr | 5 | ro |
+| 0x4 | 6:4 | thr, the detector's hold control (bit 4 loads, bit 5 clears, bit 6 is 0) | 0 | ro |
 | 0x5 | 7:0 | last count, bits 7:0 | 0 | ro |
 | 0x6 | 1:0 | last count, bits 9:8 | 0 | ro |
 | 0x8 to 0xF | 2:0 | icp code of band 2·(address − 8) | 4 | rw |
@@ -303,7 +306,7 @@ around the models, in Icarus and in Verilator, and then a reset test in Icarus. 
 
 | case | parameters | what it shows |
 |---|---|---|
-| x5_lock | typical | lock, band and trim next to the peak, tripler code refused |
+| x5_lock | typical | lock, band and the trim code at the tank's peak, tripler code refused |
 | fallback_lock | typical | lock with no trim search and the ILFM off |
 | cal_fault | typical, injection cut to 5 % | cal_fault set, clk_out gated, no lock |
 | fault_fallback_x5 | same | fallback locks with cal_fault set, the return to x5 clears it at the trim search |
@@ -311,7 +314,7 @@ around the models, in Icarus and in Verilator, and then a reset test in Icarus. 
 | band_off | every band at 12 MHz/V | the oscillator runs one band step fast while held, vwin steps back to the right band |
 | stopped_reference | typical | lock and clk_out drop within 12 fb cycles, relock when the reference returns |
 | edge_windows | no offset, mismatch or divider delay | count windows open and close on fb edges, counts stay 255 to 257 |
-| end_code | fast corner, large tank, 97.5 MHz | the run of pk_hi reaches code 7 and code 7 is taken |
+| end_code | fast corner, large tank, 97.5 MHz | the peak lies at code 7 and code 7 is taken |
 | reset | typical | every output and register known from reset on (Icarus) |
 
 The last `make rtl` here passed every case in both simulators (`failures = 0`, `unknowns = 0`,
