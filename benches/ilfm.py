@@ -39,10 +39,11 @@ IDLE_TMAX = "40p"
 # Detector search: the transistor detector sees each code's searched swing in turn,
 # one instance an input. The hold is cleared for the lead, and each code's pk_hi
 # is read READ before its end and loads the hold over the SAMPLE window after it.
-# The comparator needs about 25 to 35 ns after a step (pkdet_tb.spice), far less
-# than the logic's 20 reference cycles, so the bench gives a code 60 ns.
-DETECTOR_LEAD = 40e-9
-DETECTOR_DWELL = 60e-9
+# pk takes up to 30 ns to rise to a new code's peak, and the comparator 25 to
+# 35 ns more, so a code gets 80 ns where the logic gives it 20 reference cycles.
+# 50 ns a code and steps of 40 ps each changed a decision at tt.
+DETECTOR_LEAD = 15e-9
+DETECTOR_DWELL = 80e-9
 DETECTOR_READ = 22e-9
 DETECTOR_SAMPLE = (20e-9, 3e-9)
 DETECTOR_TMAX = "25p"
@@ -229,14 +230,14 @@ def search_swings(path, plan):
 # detector search
 
 def detector_plan(codes=CODES):
-    """Start, read time and load window of each code in the detector run."""
+    """Start, read time and load window of each code in the detector run, and its stop."""
     plan = []
     for code in range(codes):
         start = DETECTOR_LEAD + code * DETECTOR_DWELL + GRID_OFFSET
         end = start + DETECTOR_DWELL
         plan.append({"code": code, "start": start, "read": end - DETECTOR_READ,
                      "load": (end - DETECTOR_SAMPLE[0], end - DETECTOR_SAMPLE[1])})
-    return plan, DETECTOR_LEAD + codes * DETECTOR_DWELL
+    return plan, plan[-1]["read"] + 2e-9
 
 
 def detector_deck(env, swings_by_input):
@@ -295,7 +296,7 @@ def detector_flags(path, vdd, inputs=len(INPUTS), codes=CODES):
             raise blockmeas.MeasureError(f"no {name} in the detector run")
         row = []
         for step in plan:
-            at = step["load"][0]
+            at = step["read"] + 1.5e-9
             if at > t[-1]:
                 raise blockmeas.MeasureError(f"the detector run stops at {t[-1] * 1e9:.1f} ns, "
                                              f"before code {step['code']} is read")
