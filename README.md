@@ -201,8 +201,8 @@ from 0 to 7, 20 cycles a code and 40 on code 0 while the detector's bias starts.
 5 cycles before each code ends, and on a pass it keeps that code and loads the current peak into
 the hold (thr[0]) for 3 cycles. The last code that passed is the result. When no code passes the
 floor, cal_fault is set and the ILFM is turned off. No threshold follows a bias here, because
-every decision but the floor compares two peaks through the same detector. cal_fault gates clk_out in x5 mode
-only, and it is cleared, with the ILFM on, at the start of every trim search.
+every decision but the floor compares two peaks through the same detector. cal_fault gates
+clk_out in x5 mode only, and it is cleared, with the ILFM on, at the start of every trim search.
 
 While locked, the logic drops lock on any of these:
 
@@ -387,24 +387,26 @@ every transient.
   0.5 MHz high at ss, which makes the overlap a little smaller, not larger. Against that read
   at tt the range moves by under 0.1 % and the overlap by 0.02 points, while band 0's gain
   reads 26.1 against 24.1 MHz/V, so the settled band gains are the model bench's.
-- `ilfm` (`benches/ilfm.py`) drives oscbuf from a sine of 0.8 V differential peak through
-  100 Ω a side, with `mult_core` (ILFM, coil, peak detector and their trim wiring) and outbuf
-  into 100 fF a side, and the sample's mismatch. An AC scan gives every trim code's tank
-  resonance and, with the gm of the ILO pair at that code's operating point, its small-signal
-  loop gain. Every code then gets a transient from rest in which the drive steps from 780 to
-  800 to 820 MHz (5, 4 and 4 input cycles, continuous phase), and the tank's peak-to-peak
-  over the last cycle of each input is that code's swing. The logic's rule picks the code
-  for each input: the highest threshold that any code passes, then the centre of its longest
-  run, or the end code when that run reaches code 0 or 7. The thresholds are the detector's
-  nominal ladder (50 to 280 mVpp of tank swing), because pk_hi needs about 36 ns to fall
-  after a large drop (`pkdet_tb.spice` at tt, schematic), more than the bench spends on a code.
-  The bisection of that testbench puts the tt thresholds 4 to 10 % above the nominal ladder
-  (52 to 309 mVpp). The chosen code then gets a transient from rest whose last two input
-  cycles give the figures. A last transient injects every code for 2.5 ns at the input
-  nearest its resonance, stops the input on a zero crossing and reads the tank 20 ns later.
-  Every transient follows a `reset` (see the failure notes). The decks use the KLU solver,
-  which gives the same figures as Sparse 1.3. The log gives the swing, loop gain and idle
-  amplitude of every code.
+- `ilfm` (`benches/ilfm.py`) drives oscbuf from a sine of 0.8 V differential peak through 100 Ω
+  a side, with `mult_core` (ILFM, coil, peak detector and their trim wiring) and outbuf into
+  100 fF a side, and the sample's mismatch. An AC scan gives every trim code's tank resonance and,
+  with the gm of the ILO pair at that code's operating point, its small-signal loop gain. Every
+  code then gets a transient from rest in which the drive steps from 780 to 800 to 820 MHz (5, 4
+  and 4 input cycles, continuous phase), and the tank's peak-to-peak over the last cycle of each
+  input is that code's swing. The transistor detector then makes the search's decisions. One
+  detector for each input, in one run with the bench's own iref, sees a 4 GHz stand-in for the
+  tank that steps through the codes' swings at five times the input, 80 ns a code after a 15 ns
+  lead in which the hold is cleared. The bench stands in for the logic's flops with a
+  track-and-hold that takes pk_hi 22 ns before each code ends and, when it is high, loads the
+  detector's hold over the next 17 ns. The last code whose pk_hi was high is the chosen one, and
+  a run in which none passes fails as a calibration fault. The detector's peak node takes up to
+  30 ns to rise to a new code's peak and the comparator 25 to 35 ns more (`pkdet_tb.spice`), so
+  the bench needs 80 ns a code, where the logic gives it 20 reference cycles. The chosen code
+  then gets a transient from rest whose last two input cycles give the figures. A last transient
+  injects every code for 2.5 ns at the input nearest its resonance, stops the input on a zero
+  crossing and reads the tank 20 ns later. Every transient follows a `reset` (see the failure
+  notes). The decks use the KLU solver, which gives the same figures as Sparse 1.3. The log
+  gives the swing, loop gain and idle amplitude of every code.
 - `spur` (`benches/spur.py`) measures the oscillator at the corner first, in one ngspice
   session: bands 0 and 15 at 0.85 V pick the band that reaches 800 MHz, two runs of that band
   at 0.7 and 1.0 V give the gain, and an AC run gives the vtune load at 100 MHz as a series R
