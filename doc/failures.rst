@@ -378,6 +378,21 @@ Coarser steps moved the searched swings
    266 and 216 for 8, 6 and 6 cycles. Both changes were dropped, and the search keeps 10 ps
    and 5, 4 and 4 cycles.
 
+Detector run in the multiplier bench
+   The bench now replays each code's searched swing into the transistor detector, 8 codes
+   for each of the three inputs, and that run took 40 to 56 CPU-s a sample at tt and ss
+   against 62 to 68 for all the multiplier's own runs. Three cuts were tried on the decks
+   of one tt sample (seed 1), against a run at 110 ns a code. Steps of 40 ps in place of
+   25 ps changed the decision at 800 MHz (code 4 for code 3), because six points a cycle
+   miss the 4 GHz peak by up to 13 %. 50 ns a code after a 15 ns lead changed the decisions
+   at 800 and 820 MHz: pk was still rising 28 ns after a step, and loading the 2 pF hold
+   had pulled pk down by about 6 mV, so the comparator had not answered by the read.
+   40 ns a code after a 40 ns lead agreed, but it read pk_hi 25 ns after the step, inside
+   the comparator's 25 to 35 ns, so it agreed by its timing only. The bench keeps 25 ps
+   steps and 80 ns a code, which agreed with 110 ns, and saves the lead and the tail after
+   the last read. The logic reads pk_hi 130 ns into a code, so the chip is not short of time
+   here.
+
 Hand-run decks disagreed with the bench
    A bench deck run by hand with ``ngspice -b`` gave 313 mVpp of tank swing and 1161 mVppd at
    the output on the chosen code at 780 MHz (tt, nominal), where the same deck under
