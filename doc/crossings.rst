@@ -299,43 +299,47 @@ Loop filter (``lpf_tb.spice``)
    =======================  ======  =========  ============  ==========  =========
 
 Peak detector (``pkdet_tb.spice``)
-   The deck bisects the threshold of every code at once, with nbias from the real reference
-   and a 4 GHz tank through 100 Ω a side, and steps code 0's tank from 200 to 15 mVpp and back
-   for the settling times. The tt figures equal those of the failure notes (Thresholds moving
-   against the tank amplitude) to the millivolt. At fast_hot_low the thresholds sit at 1.35 to
-   1.43 times tt, about as at the ss corner, and pk_hi settles faster than at tt. The tank
-   amplitude was not measured at the crossings here, so the share of the amplitude is not
-   given. The pending item ``pkdet_tracking`` covers the threshold spread.
+   The deck drives four detectors with nbias from the real reference and a 4 GHz tank
+   through 100 Ω a side, all with their hold cleared for the first 30 ns. The floor is the
+   tank swing at which pk_hi rises on a cleared hold while the swing ramps up by 1 mVpp a
+   nanosecond. The margin is the rise over a hold loaded at 200 or 100 mVpp before pk_hi
+   follows, while the swing ramps up by 1.7 % of it every 10 ns, so it includes the
+   comparator's delay. The settling instance holds 300 mVpp, drops to 100 mVpp, where pk_hi
+   must stay low, and then steps to 400 mVpp. Settling down is the time for pk to come within
+   2 mV of its level 90 ns after the drop, and the pass is the time from the step to pk_hi.
+   The detector works at every corner and crossing. The floor stays between 74 and 115 mVpp,
+   and the margin between 8 and 14 % of a 200 mVpp hold, against the 0.41 to 2.3 times spread
+   of the old thresholds. The margin is a share of the amplitude that grows as the amplitude
+   falls, because the followers run in weak inversion. The current follows the reference's
+   nbias (6.75 to 16.2 µA, table above), so it reaches 279 µA at ss_rc_low, and the 10 µA copy
+   on nbias, which is never switched, sets the off current. Every figure is a schematic run of
+   the deck, and the ss and ff columns are runs of the same script at those corners.
 
-   At slow_cold the detector stopped working. Every code sat at an end of the bisection (codes
-   0, 1, 3, 4 and 5 high at 0.3 times their typical amplitude, code 2 low at 3.1 times), and
-   pk_hi on code 0 did not fall after the step down, so the run failed its settling measures.
-   These figures are bisection limits, not thresholds. The failure notes (Peak detector stuck
-   at slow_cold) give what is known, and ``pkdet_crossings`` in ``signoff/pending`` lists it.
+   ====================  =====  =====  =====  =========  ============  ==========  =========
+   figure                tt     ss     ff     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
+   ====================  =====  =====  =====  =========  ============  ==========  =========
+   floor (mVpp)          92.8   115.2  74.4   95.8       107.7         90.3        95.9
+   margin, 200 mVpp (%)  10.3   12.5   8.9    7.6        14.2          7.9         12.1
+   margin, 100 mVpp (%)  27.1   36.9   19.6   24.4       37.5          22.8        30.6
+   hold less pk (mV)     −1.25  −1.44  −1.08  −1.72      −0.70         −1.61       −0.99
+   settling down (ns)    29.0   34.8   24.1   35.5       21.3          36.1        22.5
+   pass (ns)             24.6   29.4   20.8   32.6       18.9          32.0        18.7
+   supply (µA)           177    181    180    113        257           121         279
+   off supply (µA)       9.60   9.86   9.71   6.32       14.13         6.43        15.48
+   tank load (fF)        6.32   6.05   6.66   6.12       6.56          6.26        6.42
+   ====================  =====  =====  =====  =========  ============  ==========  =========
 
-   =====================  ====  ============  ============  ==========  =========
-   figure                 tt    slow_cold     fast_hot_low  ff_rc_high  ss_rc_low
-   =====================  ====  ============  ============  ==========  =========
-   code 0 (mVpp)          52    15            70            not run     not run
-   code 1 (mVpp)          85    27            117           not run     not run
-   code 2 (mVpp)          117   340           164           not run     not run
-   code 3 (mVpp)          149   42            212           not run     not run
-   code 4 (mVpp)          217   61            303           not run     not run
-   code 5 (mVpp)          309   85            425           not run     not run
-   over tt, codes 0 to 5  1.00  none          1.35 to 1.43  not run     not run
-   pk_hi fall (ns)        36.4  no edge       26.7          not run     not run
-   pk_hi rise (ns)        6.1   no edge       6.4           not run     not run
-   supply (µA)            147   97            211           not run     not run
-   off supply (nA)        −216  −165          444           not run     not run
-   tank load (fF)         6.93  6.69          7.08          not run     not run
-   =====================  ====  ============  ============  ==========  =========
+   pk_hi reads low with the hold just loaded and after the drop in every column. The hold
+   sits 0.7 to 1.7 mV under pk 5 ns after its load ends, so the margin the logic sees is that
+   much smaller than the tap's 4 mV, and the hold then moves by 0.2 to 0.5 mV over the next
+   240 ns. The cell as it stood before the repair stopped at slow_cold (failure notes, Peak
+   detector stuck at slow_cold).
 
 What was not run
 ----------------
 
-``pfd_cp_tb.spice`` and ``pkdet_tb.spice`` take 13 to 15 minutes a run on a shared machine.
-The first was not run at ss_rc_low and the second at ff_rc_high and ss_rc_low. Both cells
-hold a res_high_po and a cap_mim_m3_1 (the detector's slow reset, the pump's compensation and
-the peak detector's ladder), so those crossings still need a run. Apart from the peak detector at slow_cold, no block
-stopped working and no figure that a row holds was missed at a crossing that ran, so no
-crossing has become a row of its own.
+``pfd_cp_tb.spice`` takes 13 to 15 minutes a run on a shared machine and was not run at
+ss_rc_low. The cell holds a res_high_po and a cap_mim_m3_1 (the detector's slow reset and the
+pump's compensation), so that crossing still needs a run. No block stopped working and no
+figure that a row holds was missed at a crossing that ran, so no crossing has become a row of
+its own.

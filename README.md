@@ -454,8 +454,9 @@ tank among the reordered codes.
 
 Each block's shortest testbench and the tuning bench were also run once at the crossings of
 the specification's ranges (slow and cold, fast and hot at low supply, and passives against
-transistors). The figures are in `doc/crossings.rst`. The peak detector stops working at the
-slow and cold crossing, which stands in `signoff/pending` as `pkdet_crossings`.
+transistors). The figures are in `doc/crossings.rst`. The peak detector, which
+stopped at the slow and cold crossing before its comparator got a low-threshold pMOS input,
+now works at all four.
 
 ### Block bench results
 
