@@ -299,244 +299,21 @@ Loop filter (``lpf_tb.spice``)
    =======================  ======  =========  ============  ==========  =========
 
 Peak detector (``pkdet_tb.spice``)
-
-
-   ====================  =====  =========  ============  ==========  =========
-   figure                tt     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
-   ====================  =====  =========  ============  ==========  =========
-   low, rising (V)       0.455  0.436      0.371         0.479       0.427
-   high, rising (V)      1.250  1.189      1.189         1.313       1.189
-   low hysteresis (mV)   10.3   9.7        13.4          11.0        9.8
-   high hysteresis (mV)  8.3    8.1        7.8           9.1         7.5
-   supply, window (µA)   22.4   19.3       24.8          23.9        21.4
-   off supply (nA)       0.67   0.03       253           0.13        12.4
-   ====================  =====  =========  ============  ==========  =========
-
-Oscillator and buffer (``vco_tb.spice``)
-   The oscillator starts within 15 ns at every crossing. The deck runs one band at one DC
-   vtune, so its frequency only shows the shift of the whole band table. The tank swing is
-   smallest at slow_cold (0.56 V peak), where the cold slow pair still has loop gain to spare.
-   The tuning bench below gives the range and overlap at the crossings.
-
-   ===============  =====  =========  ============  ==========  =========
-   figure           tt     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
-   ===============  =====  =========  ============  ==========  =========
-   frequency (MHz)  789.4  748.0      830.2         747.6       832.0
-   tank (V peak)    0.81   0.56       0.93          0.69        0.93
-   oscbuf (Vppd)    1.49   1.55       1.33          1.65        1.34
-   supply (mA)      6.36   5.24       6.67          6.15        6.54
-   start-up (ns)    13.9   14.7       13.1          13.3        13.1
-   ===============  =====  =========  ============  ==========  =========
-
-Divider (``div8_tb.spice``)
-   The divider divides by 8 and 4 from a 950 MHz input at every crossing, starts from a cold
-   supply ramp with the right ratio, and keeps fb within 0.1 % of a 50 % duty cycle. Its delay
-   is longest at slow_cold.
-
-   =================  =====  =========  ============  ==========  =========
-   figure             tt     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
-   =================  =====  =========  ============  ==========  =========
-   fb and d200 ratio  8, 4   8, 4       8, 4          8, 4        8, 4
-   fb duty (%)        50.02  50.07      50.05         50.01       50.09
-   fb rise (ps)       72     88         72            60          89
-   delay to fb (ps)   601    865        543           477         767
-   supply (µA)        459    442        475           465         455
-   =================  =====  =========  ============  ==========  =========
-
-Output buffer (``outbuf_tb.spice``)
-   The deck picks its tank swing from the supply alone (120 mVppd below 1.75 V), and it biases
-   the buffer from an ideal 10 µA source instead of the reference. At fast_hot_low it gives
-   370 mVppd from that 120 mVppd input, half of the gain at tt, because the hot, low supply and
-   the low load resistors meet there. That is under the 400 mVppd of ``out_swing``, but the
-   input is the slow corner's, and the reference gives 14.5 µA there rather than 10 µA. With
-   the real tank and reference (``clk_hrr_tb.spice`` below) clk_out swings 596 mVppd at
-   fast_hot_low, so we do not count it as a miss. The off
-   current reads −62 µA at fast_hot_low. The deck's op after disabling takes the supply
-   currents of both rails with the input sources still driving the gates, and we have not
-   traced that current.
-
-   ===================  ====  =========  ============  ==========  =========
-   figure               tt    slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
-   ===================  ====  =========  ============  ==========  =========
-   tank input (mVppd)   190   120        120           370         120
-   x5 swing (mVppd)     940   921        370           1061        492
-   x5 swing, 120 mVppd  774   921        370           907         492
-   fallback (mVppd)     1193  1382       993           1292        1035
-   x5 current (mA)      3.84  3.95       3.66          3.71        3.92
-   ===================  ====  =========  ============  ==========  =========
-
-Multiplier harmonics (``clk_hrr_tb.spice``)
-   The deck drives oscbuf levels (1.2 Vppd with a 15 mV offset) through 100 Ω a side into
-   ``mult_core`` and outbuf, takes the trim code whose tank resonance lies nearest five times
-   the input, and reads the harmonics over 8 input cycles at 780, 800 and 820 MHz. Every
-   crossing holds ``clk_hrr`` (30 dB), the tank's fourth and sixth (20 dB) and 400 mVppd at
-   clk_out. The tt, ss and ff figures are the ones of the design failure notes (Multiplier
-   repairs after the first loop) and were not rerun here.
-
-   ==========================  ====  ====  ====  =========  ============  ==========  =========
-   figure, worst input         tt    ss    ff    slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
-   ==========================  ====  ====  ====  =========  ============  ==========  =========
-   other harmonics at clk_out  46.3  39.5  45.1  43.0       39.2          43.2        40.6
-   swing at clk_out (mVppd)    1028  536   1115  551        596           493         944
-   tank hrr4 (dB)              36.5  32.1  39.7  33.8       34.5          34.2        34.9
-   tank hrr6 (dB)              37.6  35.9  38.4  34.5       38.8          33.6        38.3
-   ==========================  ====  ====  ====  =========  ============  ==========  =========
-
-ILO loop gain (``ilo_gain_tb.spice``)
-   The deck reads the ILO pair's loop gain at the tank peak of every trim code with the real
-   reference, detector and output buffer on the tank, mismatch off, and the tank's idle
-   amplitude 50 ns into a transient from rest. A dash marks a figure that the failure notes do
-   not give. The loop gain stays well below unity at every crossing, so the ILO cannot
-   free-run, and the trim range still spans 3.90 to 4.10 GHz. The
-   gain is lowest where the resistors are high, because the ILO tail follows the resistor
-   corner. At ff_rc_high it is 0.38, lower than at ss, yet the harmonic deck above still gives
-   493 mVppd at clk_out there. The tt, ss and ff figures are those of the design failure notes.
-
-   ================  ============  ============  ============  ============  ============  ============  ============
-   figure            tt            ss            ff            slow_cold     fast_hot_low  ff_rc_high    ss_rc_low
-   ================  ============  ============  ============  ============  ============  ============  ============
-   loop gain, codes  0.59 to 0.63  0.43 to 0.51  0.74 to 0.77  0.40 to 0.42  0.54 to 0.58  0.38 to 0.39  0.58 to 0.65
-   idle, worst (mV)  -             -             -             0.00001       0.00001       0.000002      0.0003
-   code 0 (GHz)      4.41          -             -             4.21          4.67          4.22          4.65
-   code 7 (GHz)      -             -             -             3.45          3.88          3.46          3.87
-   ================  ============  ============  ============  ============  ============  ============  ============
-
-Tuning (``benches/tuning.py``)
-   The tuning bench runs all 16 bands at vtune 0.4, 0.85 and 1.3 V with the oscillator's real
-   loads, run as described above. Every crossing holds ``range_low``, ``range_high`` and
-   ``band_overlap``. The band table moves with the cap corner as in ``vco_tb.spice``, so the
-   margin sits at the top of the range where the caps are high (4.227 GHz at ff_rc_high) and at
-   the bottom where they are low (3.824 GHz at ss_rc_low). The smallest overlap is 39.9 % at
-   slow_cold, more than the 33.4 % of the ss corner in the CI run of commit 0f31851. The bench
-   took 76 to 120 CPU-s a crossing.
-
-   ======================  ======  =========  ============  ==========  =========
-   figure                  tt      slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
-   ======================  ======  =========  ============  ==========  =========
-   fout_min_ghz            3.6212  3.4368     3.8214        3.4397      3.8239
-   fout_max_ghz            4.3984  4.2341     4.5334        4.2272      4.5469
-   overlap_min_pct         48.26   39.89      41.45         40.22       45.32
-   Kvco, least (MHz/V)     16.25   14.52      14.70         13.75       15.70
-   Kvco, greatest (MHz/V)  26.06   23.67      21.27         23.10       22.43
-   ======================  ======  =========  ============  ==========  =========
-
-Pump current and match (``cp_match_tb.spice``)
-   The deck holds UP on in one pump and DN on in another for every code and sweeps vctrl from
-   0.4 to 1.3 V. Its reference current is a source of 30 µA·vdd/1.8 V in the deck, which
-   stands in for the reference's pump leg, so Icp here follows the supply but not the resistor
-   corner. UP and DN stay matched within 0.86 % at every crossing, and the current moves by at
-   most 3.2 % over the compliance range (code 7, fast_hot_low). Code 2 falls by 6.2 % at
-   slow_cold, of which 5 % is the deck's reference at 1.71 V.
-
-   ==========================  ====  =========  ============  ==========  =========
-   figure                      tt    slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
-   ==========================  ====  =========  ============  ==========  =========
-   Icp, code 0 (µA)            355   333        339           372         338
-   Icp, code 2 (µA)            531   498        506           557         505
-   Icp, code 7 (µA)            970   909        922           1019        922
-   UP/DN mismatch, worst (%)   0.40  0.68       0.58          0.44        0.86
-   Icp span 0.4–1.3 V, code 7  1.6   1.7        3.2           1.3         3.1
-   idle supply (µA)            867   794        838           911         824
-   ==========================  ====  =========  ============  ==========  =========
-
-   The mismatch is the worst of the eight codes over the sweep, and the span is the change of
-   the code 7 current over the sweep as a share of its value at 0.85 V.
-
-Detector and pump (``pfd_cp_tb.spice``)
-   The deck drives ref and fb through 50 Ω with 100 ps edges into the detector and the pump at
-   code 2, whose reference is the deck's 30 µA·vdd/1.8 V source, and loads the pump with the
-   filter and 1.2 pF for the varactors. It shifts fb against ref by 0 to 1600 ps each way and
-   integrates the pump's charge over one cycle. At every crossing that ran, the charge has the
-   right sign on both sides and there is no dead zone (the slope within ±20 ps stays as steep
-   as at tt). The reset pulse follows the slow NOR's RC and the transistors, and reaches
-   470 ps at slow_cold against 315 ps at tt and the plan's 150 to 300 ps. That costs only
-   0.16 ns of the 10 ns phase range. The lock window moves from about 1 ns at tt to 1.2 to
-   1.4 ns at slow_cold, 1.0 to 1.2 ns at ff_rc_high and 0.6 to 0.8 ns at fast_hot_low, and
-   ``pfd_lock_tb.spice`` below shows that it still passes 0.5 ns and flags 2 ns at every
-   crossing. The charge at zero skew and
-   the slope near zero stay close to tt, so the pending item ``pump_gain_near_zero`` reads the
-   same at the crossings.
-
-   ============================  =====  =========  ============  ==========  =========
-   figure                        tt     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
-   ============================  =====  =========  ============  ==========  =========
-   reset pulse, UP (ps)          315    470        277           249         not run
-   reset pulse, DN (ps)          336    468        319           275         not run
-   UPB lag behind UP (ps)        21.2   34.5       13.0          15.5        not run
-   charge at zero skew (fC)      +28.7  +22.6      +26.2         +31.1       not run
-   slope within ±20 ps (fC/ps)   0.69   0.68       0.65          0.67        not run
-   slope within ±300 ps (fC/ps)  0.54   0.56       0.52          0.53        not run
-   skew of zero charge (ps)      −45    −35        −42           −53         not run
-   lock_wide from, UP (ps)       1000   1400       800           1200        not run
-   lock_wide from, DN (ps)       1000   1400       800           1200        not run
-   pfd supply (µA)               73     67         82            76          not run
-   cp supply (µA)                863    787        832           907         not run
-   ============================  =====  =========  ============  ==========  =========
-
-
-   The slope is the charge at +20 ps less the charge at −20 ps over 40 ps (and the same for
-   ±300 ps). The skew of zero charge is interpolated between sweep points, and a negative skew
-   is fb early. lock_wide reads high from the named shift of the sweep on, and reads low at the
-   shift before it.
-
-Lock window (``pfd_lock_tb.spice``)
-   The deck runs three cycles each of fb late by 0.5 ns and 2 ns, then early by the same, and
-   reads lock_wide late in every cycle. The pattern is right at every crossing, so the window
-   flags the 2 ns pulses and passes the 0.5 ns ones in both directions.
-
-   ======================  ============  ============  ============  ============  ============
-   figure                  tt            slow_cold     fast_hot_low  ff_rc_high    ss_rc_low
-   ======================  ============  ============  ============  ============  ============
-   lock_wide, cycles 0–11  000111000111  000111000111  000111000111  000111000111  000111000111
-   UP width, 2 ns (ns)     2.33          2.46          2.29          2.26          2.38
-   ======================  ============  ============  ============  ============  ============
-
-Loop filter (``lpf_tb.spice``)
-   The elements follow the passive corner (C1 +12 and −12 %, R1 +10 to +12 % and −9 to −10 %
-   against tt). Two figures stand out. At fast_hot_low the filter drives 137 nA into vctrl at
-   0.4 V and 99 nA at 1.3 V with hold low, against 17 pA at tt (a negative leak in the table
-   is current out of the filter). The loop cancels it with a static offset of
-   137 nA / 506 µA × 10 ns = 2.7 ps at code 2, so we do not count it as a miss. At slow_cold
-   the hold from the top of the range takes 633 ns to come within 5 mV of vmid, and C1 is
-   still 27.6 mV off 200 ns after an empty start, when the first band count begins. At
-   25 MHz/V that is 0.69 MHz, under a quarter of one count (3.125 MHz), and it decays within
-   the window. vmid moves from 0.798 to 0.893 V, well inside the window comparator's
-   thresholds.
-
-   =======================  ======  =========  ============  ==========  =========
-   figure                   tt      slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
-   =======================  ======  =========  ============  ==========  =========
-   C1 (pF)                  133.9   150.3      118.5         150.3       118.5
-   C2 (pF)                  0.320   0.361      0.281         0.358       0.283
-   C3 (pF)                  0.201   0.228      0.176         0.228       0.175
-   R1 (kΩ)                  7.51    8.25       6.83          8.38        6.73
-   R3 (kΩ)                  2.01    2.21       1.82          2.24        1.79
-   leak at 0.4 V (nA)       −0.017  −0.002     −137          −0.003      −4.6
-   leak at 1.3 V (nA)       −0.007  0.002      −98.8         0.001       −3.7
-   supply, hold off (nA)    0.05    0.02       124           0.02        9.9
-   vmid (V)                 0.850   0.798      0.816         0.893       0.807
-   hold supply (µA)         1606    1382       1648          1582        1614
-   settling, empty (ns)     226     301        187           253         202
-   settling, full (ns)      238     633        178           248         210
-   C1 error at 200 ns (mV)  −10.7   −27.6      −4.4          −15.8       −7.2
-   =======================  ======  =========  ============  ==========  =========
-
-Peak detector (``pkdet_tb.spice``)
-   The deck drives four detectors with nbias from the real reference and a 4 GHz tank
-   through 100 Ω a side, all with their hold cleared for the first 30 ns. The floor is the
-   tank swing at which pk_hi rises on a cleared hold while the swing ramps up by 1 mVpp a
-   nanosecond. The margin is the rise over a hold loaded at 200 or 100 mVpp before pk_hi
-   follows, while the swing ramps up by 1.7 % of it every 10 ns, so it includes the
-   comparator's delay. The settling instance holds 300 mVpp, drops to 100 mVpp, where pk_hi
-   must stay low, and then steps to 400 mVpp. Settling down is the time for pk to come within
-   2 mV of its level 90 ns after the drop, and the pass is the time from the step to pk_hi.
-   The detector works at every corner and crossing. The floor stays between 74 and 115 mVpp,
-   and the margin between 8 and 14 % of a 200 mVpp hold, against the 0.41 to 2.3 times spread
-   of the old thresholds. The margin is a share of the amplitude that grows as the amplitude
-   falls, because the followers run in weak inversion. The current follows the reference's
-   nbias (6.75 to 16.2 µA, table above), so it reaches 279 µA at ss_rc_low, and the 10 µA copy
-   on nbias, which is never switched, sets the off current. Every figure is a schematic run of
-   the deck, and the ss and ff columns are runs of the same script at those corners.
+   The deck drives four detectors with nbias from the real reference and a 4 GHz tank through
+   100 Ω a side, all with their hold cleared for the first 30 ns. The floor is the tank swing at
+   which pk_hi rises on a cleared hold while the swing ramps up by 1 mVpp a nanosecond. The
+   margin is the rise over a hold loaded at 200 or 100 mVpp before pk_hi follows, while the
+   swing ramps up by 1.7 % of it every 10 ns. Both include the comparator's delay, which is up
+   to 33 mVpp of the floor and 5 points of the margin. The settling instance holds 300 mVpp,
+   drops to 100 mVpp, where pk_hi must stay low, and then steps to 400 mVpp. Settling down is
+   the time for pk to come within 2 mV of its level 90 ns after the drop, and the pass is the
+   time from the step to pk_hi. The detector works at every corner and crossing. The floor stays
+   between 74 and 115 mVpp, and the margin between 7.6 and 14.2 % of a 200 mVpp hold. The margin
+   is a share of the amplitude that grows as the amplitude falls, because the followers run in
+   weak inversion. The current follows the reference's nbias (6.75 to 16.2 µA, table above), so
+   it reaches 279 µA at ss_rc_low, and the 10 µA copy on nbias, which is never switched, sets
+   the off current. Every figure is a schematic run of the deck, and the ss and ff columns are
+   runs of the same script at those corners.
 
    ====================  =====  =====  =====  =========  ============  ==========  =========
    figure                tt     ss     ff     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
