@@ -245,7 +245,8 @@ def detector_deck(env, swings_by_input):
     every code's swing at five times the input, with the logic's clear, read and load.
 
     The bench stands in for the logic with a track-and-hold that takes pk_hi at each
-    read and, when high, loads the hold over the window that follows.
+    read and, when it lies above half the supply as for the logic's flop, loads the hold
+    over the window that follows.
     """
     vdd = env["vdd"]
     plan, stop = detector_plan()
@@ -274,7 +275,7 @@ def detector_deck(env, swings_by_input):
                   f"rp{index} tp{index} inp{index} 100", f"rn{index} tn{index} inn{index} 100",
                   f"cmem{index} mem{index} 0 1p", f"rmem{index} mem{index} 0 1g",
                   f"bmem{index} 0 mem{index} i = v(strobe)*(v(pk_hi{index})-v(mem{index}))*1e-2",
-                  f"bload{index} lg_sample{index} 0 v = v(window)*v(mem{index})",
+                  f"bload{index} lg_sample{index} 0 v = v(mem{index}) > {vdd / 2:.4f} ? {vdd}*v(window) : 0",
                   f"rload{index} lg_sample{index} sample{index} 1k",
                   f"xpk{index} inp{index} inn{index} sample{index} clear en nbias pk_hi{index} vdd 0 pkdet",
                   f"cpk{index} pk_hi{index} 0 5f"]
@@ -285,7 +286,11 @@ def detector_deck(env, swings_by_input):
 
 
 def detector_flags(path, vdd, inputs=len(INPUTS), codes=CODES):
-    """pk_hi of every code at every input, as the logic's read of it."""
+    """pk_hi of every code at every input, as the logic's flop reads it at half the supply.
+
+    A code whose peak ties with the held one can leave pk_hi between the rails at the read,
+    and the flop then decides either way, as the stand-in's load does.
+    """
     data = loopmeas.read_table(path)
     t = data["time"]
     plan, _ = detector_plan(codes)
@@ -301,9 +306,9 @@ def detector_flags(path, vdd, inputs=len(INPUTS), codes=CODES):
                 raise blockmeas.MeasureError(f"the detector run stops at {t[-1] * 1e9:.1f} ns, "
                                              f"before code {step['code']} is read")
             value = float(np.interp(at, t, data[name]))
-            if not (math.isfinite(value) and (value < 0.3 * vdd or value > 0.7 * vdd)):
+            if not (math.isfinite(value) and -0.1 * vdd < value < 1.1 * vdd):
                 raise blockmeas.MeasureError(f"pk_hi of code {step['code']} at input {index} reads "
-                                             f"{value:.3f} V, neither low nor high")
+                                             f"{value} V, outside the supply")
             row.append(value > 0.5 * vdd)
         flags.append(row)
     return flags

@@ -163,9 +163,15 @@ def test_detector_flags_refuse_a_missing_input(tmp_path):
         ilfm.detector_flags(str(tmp_path / "detector.dat"), 1.8)
 
 
-def test_detector_flags_refuse_a_level_between(tmp_path):
-    write_detector(tmp_path / "detector.dat", [[1] * 8] * 3, vdd=0.9)
-    with pytest.raises(blockmeas.MeasureError, match="neither"):
+@pytest.mark.parametrize("level, high", [(0.95, True), (0.85, False)])
+def test_detector_flags_split_at_half_the_supply(tmp_path, level, high):
+    write_detector(tmp_path / "detector.dat", [[1] * 8] * 3, vdd=level)
+    assert ilfm.detector_flags(str(tmp_path / "detector.dat"), 1.8) == [[high] * 8] * 3
+
+
+def test_detector_flags_refuse_a_level_off_the_supply(tmp_path):
+    write_detector(tmp_path / "detector.dat", [[1] * 8] * 3, vdd=5.0)
+    with pytest.raises(blockmeas.MeasureError, match="outside"):
         ilfm.detector_flags(str(tmp_path / "detector.dat"), 1.8)
 
 

@@ -195,10 +195,11 @@ cycles restarts the band search.
 
 The trim search keeps the trim code at which the tank amplitude peaks. The detector holds the
 best peak found so far, and pk_hi is high while the current code's peak lies above the held one
-by the detector's margin (about 4 mV of detector output, 6 to 10 % of the tank amplitude near
-200 mVpp at tt). The search clears the hold to the detector's floor (thr[1]) and sweeps trim
-from 0 to 7, 20 cycles a code and 40 on code 0 while the detector's bias starts. It reads pk_hi
-5 cycles before each code ends, and on a pass it keeps that code and loads the current peak into
+by the detector's margin, about 4 mV at the detector's peak node, which is 8 to 14 % of a 200
+mVpp tank swing over the corners and crossings and more at lower swings (`pkdet_tb.spice`,
+*Crossings*). The search clears the hold to the detector's floor (thr[1]) and sweeps trim from 0
+to 7, 20 cycles a code and 40 on code 0 while the detector's bias starts. It reads pk_hi 5
+cycles before each code ends, and on a pass it keeps that code and loads the current peak into
 the hold (thr[0]) for 3 cycles. The last code that passed is the result. When no code passes the
 floor, cal_fault is set and the ILFM is turned off. No threshold follows a bias here, because
 every decision but the floor compares two peaks through the same detector. cal_fault gates
@@ -319,7 +320,7 @@ around the models, in Icarus and in Verilator, and then a reset test in Icarus. 
 
 The last `make rtl` here passed every case in both simulators (`failures = 0`, `unknowns = 0`,
 `cases = 9`, block models with the planning parameters). On this shared 8-core machine it took
-105 to 116 CPU-seconds, of which the Verilator build took 55 to 62 and the Icarus runs about 44.
+81 CPU-seconds in 82 s, of which the Verilator build took about 47 s and the Icarus runs about 33 s.
 With the `watchdog_on_reference` fault patch applied to a copy, the same bench reported 210
 failures, all in stopped_reference.
 ### Logic in the transistor run
