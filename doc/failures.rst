@@ -203,6 +203,15 @@ Trim decision on a held peak
    detector is off. The figures at every corner and crossing are in *Crossings* (Peak
    detector).
 
+Detector kept a smaller code in one sample (open)
+   In one tt sample of the multiplier bench (seed 6) the detector's search kept code 3 at
+   820 MHz, whose searched swing is 162 mVpp, over code 2 with 181 mVpp, so pk_hi rose on a
+   code about 11 % below the held one, where the margin should have held it low. Every row
+   still holds in that sample (607.6 mVppd at clk_out, 47.0 dB of clk_hrr), and the other 8
+   tt runs and every ss and ff run kept the peak code. The cause has not been traced. The
+   comparator's offset in that sample, and the bench's 17 ns load of the 2 pF hold, which
+   leaves the hold further under pk than the logic's 30 ns would, are the two candidates.
+
 Vanishing time step at an edge on the step grid
    The detector's testbench stopped with "timestep too small" at 90 ns, where the hold's load
    pulse ends, whatever the solver or gmin. The edge fell on a multiple of the 8 ps maximum

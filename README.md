@@ -36,10 +36,10 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 | range_low | at most 3.90 GHz | 3.621 | 3.435 | 3.822 | tuning |
 | range_high | at least 4.10 GHz | 4.398 | 4.217 | 4.520 | tuning |
 | band_overlap | at least 30 % | 48.3 | 33.4 | 49.7 | tuning |
-| hrr4 | at least 20 dB | 39.4 | 37.7 | 39.3 | ilfm, worst of 8 samples |
-| hrr6 | at least 20 dB | 39.3 | 37.5 | 40.4 | ilfm, worst of 8 samples |
-| out_swing | at least 400 mVppd | 606.6 | 429.7 | 587.8 | ilfm, worst of 8 samples |
-| no_free_run | at most 5 mV | 0.001 | 0.001 | 0.011 | ilfm, worst of 8 samples, worst of 8 codes |
+| hrr4 | at least 20 dB | 39.4 | 40.2 | 40.6 | ilfm, worst of 8 samples at tt and 2 at ss and ff, runs of c7683c7 and 7cdb564 |
+| hrr6 | at least 20 dB | 39.3 | 40.4 | 43.3 | ilfm, worst of 8 samples at tt and 2 at ss and ff, runs of c7683c7 and 7cdb564 |
+| out_swing | at least 400 mVppd | 607.6 | 503.2 | 606.4 | ilfm, worst of 8 samples at tt and 2 at ss and ff, runs of c7683c7 and 7cdb564 |
+| no_free_run | at most 5 mV | 0.001 | 0.001 | 0.005 | ilfm, worst of 8 samples at tt and 2 at ss and ff, runs of c7683c7 and 7cdb564, worst of 8 codes |
 | ref_spur | at most −42 dBc | −81.0 | −85.3 | −81.4 | spur, worst of 8 samples |
 | peaking | at most 1.5 dB | 0.58 | 0.46 | 0.89 | model (linear loop, measured parameters) |
 | jitter_x5, estimate | at most 1.5 ps | 0.66 | 0.64 | 0.49 | model |
@@ -56,17 +56,19 @@ Rows of the project's own:
 |---|---|---|---|---|---|
 | icp_r1_tempco (R4, L15) | within ±10 % | +0.57 % at 125 °C, −0.37 % at −40 °C | | | iref_tempco |
 | trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.406 and 3.642 GHz | | | ilfm_trim |
-| trim_order (S4) | at least 10 MHz a code | 80 | | | ilfm at tt |
+| trim_order (S4) | at least 10 MHz a code | 85 | | | ilfm at tt, run of c7683c7 |
 | loop_margin (L1) | at least 60° | 67.2 | 68.2 | 64.1 | model |
 | loop_bandwidth (L1) | 1.5 to 2.5 MHz | 2.24 | 1.84 | 1.82 | model |
-| clk_hrr (L10) | at least 30 dB | 47.1 | 39.9 | 42.2 | ilfm, worst of 8 samples |
+| clk_hrr (L10) | at least 30 dB | 47.0 | 40.5 | 41.5 | ilfm, worst of 8 samples at tt and 2 at ss and ff, runs of c7683c7 and 7cdb564 |
 | vtune_2f0 (L11) | at most 6 mVpp | 92.3 (not met) | not measured | 126.6 (not met) | vtune_ripple |
 
-The trim search of the ilfm bench picks codes 4, 3 and 2 for 780, 800 and 820 MHz in every tt
-sample, 2, 1 and 0 at ss (code 1 at 820 MHz in one sample), and 7, 5 and 4 at ff (7, 6 and 5 in
-one sample), in `signoff sim` runs of commit a1c5fc3 with the same figures. The ILO's small-signal
-loop gain is at most 0.58, 0.48 and 0.72 over every code and sample at tt, ss and ff. The
-failure notes and `signoff/pending` say what is open and why.
+The ilfm rows come from `signoff sim` runs on the schematic, 8 samples and the nominal run at tt
+with commit c7683c7 and 2 samples and the nominal run at ss and ff with commit 7cdb564, whose
+design is the same. The transistor detector's search keeps codes 4, 3 and 2 for 780, 800 and 820
+MHz in every tt run but one, where it kept code 3 at 820 MHz (162 mVpp of tank swing against 181
+on code 2, sample 6), codes 2, 1 and 1 in every ss run, and 7, 6 and 5 at ff (6, 5 and 5 in one
+sample). The ILO's small-signal loop gain is at most 0.58, 0.47 and 0.70 over every code and run
+at tt, ss and ff. The failure notes and `signoff/pending` say what is open and why.
 
 The lock runs in detail, one line a run of each bench in the same CI run:
 
