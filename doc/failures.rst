@@ -207,8 +207,9 @@ Detector kept a smaller code in one sample (open)
    In one tt sample of the multiplier bench (seed 6) the detector's search kept code 3 at
    820 MHz, whose searched swing is 162 mVpp, over code 2 with 181 mVpp, so pk_hi rose on a
    code about 11 % below the held one, where the margin should have held it low. Every row
-   still holds in that sample (607.6 mVppd at clk_out, 47.0 dB of clk_hrr), and the other 8
-   tt runs and every ss and ff run kept the peak code. The cause has not been traced. The
+   still holds in that sample (607.6 mVppd at clk_out, 47.0 dB of clk_hrr). The other 8 tt
+   runs and every ss run kept the code with the largest swing, and at ff the kept code lies
+   within 4 % of it, where the margin is meant to keep the earlier code. The cause has not been traced. The
    comparator's offset in that sample, and the bench's 17 ns load of the 2 pF hold, which
    leaves the hold further under pk than the logic's 30 ns would, are the two candidates.
 
