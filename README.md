@@ -36,10 +36,10 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 | range_low | at most 3.90 GHz | 3.621 | 3.435 | 3.822 | tuning |
 | range_high | at least 4.10 GHz | 4.398 | 4.217 | 4.520 | tuning |
 | band_overlap | at least 30 % | 48.3 | 33.4 | 49.7 | tuning |
-| hrr4 | at least 20 dB | 39.4 | 37.7 | 39.3 | ilfm, worst of 8 samples |
-| hrr6 | at least 20 dB | 39.3 | 37.5 | 40.4 | ilfm, worst of 8 samples |
-| out_swing | at least 400 mVppd | 606.6 | 429.7 | 587.8 | ilfm, worst of 8 samples |
-| no_free_run | at most 5 mV | 0.001 | 0.001 | 0.011 | ilfm, worst of 8 samples, worst of 8 codes |
+| hrr4 | at least 20 dB | 39.4 | 40.2 | 40.6 | ilfm, worst of 8 samples at tt and 2 at ss and ff, runs of c7683c7 and 7cdb564 |
+| hrr6 | at least 20 dB | 39.3 | 40.4 | 43.3 | ilfm, worst of 8 samples at tt and 2 at ss and ff, runs of c7683c7 and 7cdb564 |
+| out_swing | at least 400 mVppd | 607.6 | 503.2 | 606.4 | ilfm, worst of 8 samples at tt and 2 at ss and ff, runs of c7683c7 and 7cdb564 |
+| no_free_run | at most 5 mV | 0.001 | 0.001 | 0.005 | ilfm, worst of 8 samples at tt and 2 at ss and ff, runs of c7683c7 and 7cdb564, worst of 8 codes |
 | ref_spur | at most −42 dBc | −81.0 | −85.3 | −81.4 | spur, worst of 8 samples |
 | peaking | at most 1.5 dB | 0.58 | 0.46 | 0.89 | model (linear loop, measured parameters) |
 | jitter_x5, estimate | at most 1.5 ps | 0.66 | 0.64 | 0.49 | model |
@@ -56,17 +56,19 @@ Rows of the project's own:
 |---|---|---|---|---|---|
 | icp_r1_tempco (R4, L15) | within ±10 % | +0.57 % at 125 °C, −0.37 % at −40 °C | | | iref_tempco |
 | trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.406 and 3.642 GHz | | | ilfm_trim |
-| trim_order (S4) | at least 10 MHz a code | 80 | | | ilfm at tt |
+| trim_order (S4) | at least 10 MHz a code | 85 | | | ilfm at tt, run of c7683c7 |
 | loop_margin (L1) | at least 60° | 67.2 | 68.2 | 64.1 | model |
 | loop_bandwidth (L1) | 1.5 to 2.5 MHz | 2.24 | 1.84 | 1.82 | model |
-| clk_hrr (L10) | at least 30 dB | 47.1 | 39.9 | 42.2 | ilfm, worst of 8 samples |
+| clk_hrr (L10) | at least 30 dB | 47.0 | 40.5 | 41.5 | ilfm, worst of 8 samples at tt and 2 at ss and ff, runs of c7683c7 and 7cdb564 |
 | vtune_2f0 (L11) | at most 6 mVpp | 92.3 (not met) | not measured | 126.6 (not met) | vtune_ripple |
 
-The trim search of the ilfm bench picks codes 4, 3 and 2 for 780, 800 and 820 MHz in every tt
-sample, 2, 1 and 0 at ss (code 1 at 820 MHz in one sample), and 7, 5 and 4 at ff (7, 6 and 5 in
-one sample), in `signoff sim` runs of commit a1c5fc3 with the same figures. The ILO's small-signal
-loop gain is at most 0.58, 0.48 and 0.72 over every code and sample at tt, ss and ff. The
-failure notes and `signoff/pending` say what is open and why.
+The ilfm rows come from `signoff sim` runs on the schematic, 8 samples and the nominal run at tt
+with commit c7683c7 and 2 samples and the nominal run at ss and ff with commit 7cdb564, whose
+design is the same. The transistor detector's search keeps codes 4, 3 and 2 for 780, 800 and 820
+MHz in every tt run but one, where it kept code 3 at 820 MHz (162 mVpp of tank swing against 181
+on code 2, sample 6), codes 2, 1 and 1 in every ss run, and 7, 6 and 5 at ff (6, 5 and 5 in one
+sample). The ILO's small-signal loop gain is at most 0.58, 0.47 and 0.70 over every code and run
+at tt, ss and ff. The failure notes and `signoff/pending` say what is open and why.
 
 The lock runs in detail, one line a run of each bench in the same CI run:
 
@@ -110,7 +112,7 @@ cell.
 | oscbuf | CML buffer into the divider, the ILFM and the output buffer's fallback input |
 | div8 | CML ÷2 with poly loads, CML-to-CMOS converter, two static CMOS ÷2 (d200 and fb) |
 | ilfm | hard-switched pre-generator pair, cross-coupled ILO below unity loop gain with a tail that steps with the trim code, 3-bit trim bank, even-harmonic resistor |
-| pkdet | peak detector on the ILO tank and a clocked comparator against six thresholds (thr[2:0]) |
+| pkdet | peak detector on the ILO tank with a hold of the best peak so far and a static comparator (pk_hi when the tank's peak beats the held one), biased from its own copy of nbias |
 | outbuf, outbuf_pre | CML output stage with the ILO input (x5 mode, through two pre-amplifier stages tuned to 4 GHz, their coils outside the cell on tune1 and tune2) and the oscillator input (fallback), selected by mode |
 
 ## Closed-loop benches
@@ -215,12 +217,17 @@ a band or drift error. After 32 clean lock-window cycles, x5 mode runs the trim 
 asserted and clk_out ungated after 64 clean cycles. A run of 2048 cycles without enough clean
 cycles restarts the band search.
 
-The trim search tries the thresholds from the highest (thr 5, 140 %) down to thr 0 (25 %). For
-each one it sweeps trim from 0 to 7, 20 cycles a code, and samples pk_hi at the end of each
-dwell. The first threshold that any code passes ends the search. The centre of the longest run of
-passing codes is taken (rounded down), or the end code when that run reaches code 0 or 7. When no
-code passes thr 0, cal_fault is set and the ILFM is turned off. cal_fault gates clk_out in x5 mode
-only, and it is cleared, with the ILFM on, at the start of every trim search.
+The trim search keeps the trim code at which the tank amplitude peaks. The detector holds the
+best peak found so far, and pk_hi is high while the current code's peak lies above the held one
+by the detector's margin, about 4 mV at the detector's peak node, which is 8 to 14 % of a 200
+mVpp tank swing over the corners and crossings and more at lower swings (`pkdet_tb.spice`,
+*Crossings*). The search clears the hold to the detector's floor (thr[1]) and sweeps trim from 0
+to 7, 20 cycles a code and 40 on code 0 while the detector's bias starts. It reads pk_hi 5
+cycles before each code ends, and on a pass it keeps that code and loads the current peak into
+the hold (thr[0]) for 3 cycles. The last code that passed is the result. When no code passes the
+floor, cal_fault is set and the ILFM is turned off. No threshold follows a bias here, because
+every decision but the floor compares two peaks through the same detector. cal_fault gates
+clk_out in x5 mode only, and it is cleared, with the ILFM on, at the start of every trim search.
 
 While locked, the logic drops lock on any of these:
 
@@ -234,10 +241,9 @@ band search, and without it waits for 64 clean cycles again. A vwin flag while l
 drift flag, and with auto_recal set it also restarts the calibration.
 
 For example, with the typical planning parameters (`tests/cases/model_params_typical.txt`) the
-model locks in 15.6 µs in x5 mode, at band 8, trim 3 and thr 3 (70 %), and in 11.4 µs in fallback
-mode. These are model figures from `make rtl`, cases x5_lock and fallback_lock. Note that code 4
-(3.967 GHz) lies nearest the 4.0 GHz target there, but codes 3 and 4 both pass 70 % and the
-centre of a two-code run rounds down, which costs about 1 dB of tank amplitude in the model.
+model locks in 12.6 µs in x5 mode, at band 8 and trim 4 (3.967 GHz, the code nearest the 4.0 GHz
+target), and in 11.4 µs in fallback mode. These are model figures from `make rtl`, cases x5_lock
+and fallback_lock.
 
 ### Registers
 
@@ -259,7 +265,7 @@ The register block leaves reset two reference cycles after rst_n rises. Unused b
 | 0x2 | 5:4 | vwin band steps in the last acquisition | 0 | ro |
 | 0x3 | 3:0 | band | 8 | ro |
 | 0x4 | 2:0 | trim | 0 | ro |
-| 0x4 | 6:4 | thr | 5 | ro |
+| 0x4 | 6:4 | thr, the detector's hold control (bit 4 loads, bit 5 clears, bit 6 is 0) | 0 | ro |
 | 0x5 | 7:0 | last count, bits 7:0 | 0 | ro |
 | 0x6 | 1:0 | last count, bits 9:8 | 0 | ro |
 | 0x8 to 0xF | 2:0 | icp code of band 2·(address − 8) | from the table | rw |
@@ -332,7 +338,7 @@ around the models, in Icarus and in Verilator, and then a reset test in Icarus. 
 
 | case | parameters | what it shows |
 |---|---|---|
-| x5_lock | typical | lock, band and trim next to the peak, tripler code refused |
+| x5_lock | typical | lock, band and the trim code at the tank's peak, tripler code refused |
 | fallback_lock | typical | lock with no trim search and the ILFM off |
 | cal_fault | typical, injection cut to 5 % | cal_fault set, clk_out gated, no lock |
 | fault_fallback_x5 | same | fallback locks with cal_fault set, the return to x5 clears it at the trim search |
@@ -340,7 +346,7 @@ around the models, in Icarus and in Verilator, and then a reset test in Icarus. 
 | band_off | every band at 12 MHz/V | the oscillator runs one band step fast while held, vwin steps back to the right band |
 | stopped_reference | typical | lock and clk_out drop within 12 fb cycles, relock when the reference returns |
 | edge_windows | no offset, mismatch or divider delay | count windows open and close on fb edges, counts stay 255 to 257 |
-| end_code | fast corner, large tank, 97.5 MHz | the run of pk_hi reaches code 7 and code 7 is taken |
+| end_code | fast corner, large tank, 97.5 MHz | the peak lies at code 7 and code 7 is taken |
 | icp_table | typical | every icp entry after reset matches the generated table (read apart from the logic), the icp output matches it on each band the search tries, and a written entry reaches the output |
 | reset | typical | every output and register known from reset on (Icarus) |
 
@@ -421,24 +427,26 @@ every transient.
   0.5 MHz high at ss, which makes the overlap a little smaller, not larger. Against that read
   at tt the range moves by under 0.1 % and the overlap by 0.02 points, while band 0's gain
   reads 26.1 against 24.1 MHz/V, so the settled band gains are the model bench's.
-- `ilfm` (`benches/ilfm.py`) drives oscbuf from a sine of 0.8 V differential peak through
-  100 Ω a side, with `mult_core` (ILFM, coil, peak detector and their trim wiring) and outbuf
-  into 100 fF a side, and the sample's mismatch. An AC scan gives every trim code's tank
-  resonance and, with the gm of the ILO pair at that code's operating point, its small-signal
-  loop gain. Every code then gets a transient from rest in which the drive steps from 780 to
-  800 to 820 MHz (5, 4 and 4 input cycles, continuous phase), and the tank's peak-to-peak
-  over the last cycle of each input is that code's swing. The logic's rule picks the code
-  for each input: the highest threshold that any code passes, then the centre of its longest
-  run, or the end code when that run reaches code 0 or 7. The thresholds are the detector's
-  nominal ladder (50 to 280 mVpp of tank swing), because pk_hi needs about 36 ns to fall
-  after a large drop (`pkdet_tb.spice` at tt, schematic), more than the bench spends on a code.
-  The bisection of that testbench puts the tt thresholds 4 to 10 % above the nominal ladder
-  (52 to 309 mVpp). The chosen code then gets a transient from rest whose last two input
-  cycles give the figures. A last transient injects every code for 2.5 ns at the input
-  nearest its resonance, stops the input on a zero crossing and reads the tank 20 ns later.
-  Every transient follows a `reset` (see the failure notes). The decks use the KLU solver,
-  which gives the same figures as Sparse 1.3. The log gives the swing, loop gain and idle
-  amplitude of every code.
+- `ilfm` (`benches/ilfm.py`) drives oscbuf from a sine of 0.8 V differential peak through 100 Ω
+  a side, with `mult_core` (ILFM, coil, peak detector and their trim wiring) and outbuf into
+  100 fF a side, and the sample's mismatch. An AC scan gives every trim code's tank resonance and,
+  with the gm of the ILO pair at that code's operating point, its small-signal loop gain. Every
+  code then gets a transient from rest in which the drive steps from 780 to 800 to 820 MHz (5, 4
+  and 4 input cycles, continuous phase), and the tank's peak-to-peak over the last cycle of each
+  input is that code's swing. The transistor detector then makes the search's decisions. One
+  detector for each input, in one run with the bench's own iref, sees a 4 GHz stand-in for the
+  tank that steps through the codes' swings at five times the input, 80 ns a code after a 15 ns
+  lead in which the hold is cleared. The bench stands in for the logic's flops with a
+  track-and-hold that takes pk_hi 22 ns before each code ends and, when it is high, loads the
+  detector's hold over the next 17 ns. The last code whose pk_hi was high is the chosen one, and
+  a run in which none passes fails as a calibration fault. The detector's peak node takes up to
+  30 ns to rise to a new code's peak and the comparator 25 to 35 ns more (`pkdet_tb.spice`), so
+  the bench needs 80 ns a code, where the logic gives it 20 reference cycles. The chosen code
+  then gets a transient from rest whose last two input cycles give the figures. A last transient
+  injects every code for 2.5 ns at the input nearest its resonance, stops the input on a zero
+  crossing and reads the tank 20 ns later. Every transient follows a `reset` (see the failure
+  notes). The decks use the KLU solver, which gives the same figures as Sparse 1.3. The log
+  gives the swing, loop gain and idle amplitude of every code.
 - `spur` (`benches/spur.py`) measures the oscillator at the corner first, in one ngspice
   session: bands 0 and 15 at 0.85 V pick the band that reaches 800 MHz, two runs of that band
   at 0.7 and 1.0 V give the gain, and an AC run gives the vtune load at 100 MHz as a series R
@@ -498,8 +506,9 @@ tank among the reordered codes.
 
 Each block's shortest testbench and the tuning bench were also run once at the crossings of
 the specification's ranges (slow and cold, fast and hot at low supply, and passives against
-transistors). The figures are in `doc/crossings.rst`. The peak detector stops working at the
-slow and cold crossing, which stands in `signoff/pending` as `pkdet_crossings`.
+transistors). The figures are in `doc/crossings.rst`. The peak detector, which
+stopped at the slow and cold crossing before its comparator got a low-threshold pMOS input,
+now works at all four.
 
 ### Block bench results
 
