@@ -1054,18 +1054,16 @@ def harmonic(t, signal, freq, start, stop):
     return float(2 * abs(np.mean(values * np.exp(-2j * math.pi * freq * grid))))
 
 
-def detector_thresholds(run, env):
-    """Tank amplitude at which each thr code trips, from a DC sweep of the differential input
-    scaled by the pre-amplifier's gain at 4 GHz over its gain at 1 MHz. The comparator's own
-    offset is left out.
+def detector_thresholds(run, env, amp_v):
+    """Floor and margin of the peak detector as tank amplitudes, for pk_thr_v_0 and pk_thr_v_1,
+    from one DC sweep of the differential input scaled by the pre-amplifier's gain at 4 GHz over
+    its gain at 1 MHz. The comparator's own offset is left out.
 
-    The mux passes a ladder tap to vth with no DC current, so one sweep gives every tap's
-    trip point, and an operating point at each code tells which tap it selects. Under
-    signoff's start-up file every point of the sweep goes through gmin stepping, so one
-    sweep in place of eight saves most of the run.
+    With the hold cleared to the replica, a code passes once the margin tap (cmp) rises to
+    the replica, and that input is the floor. A hold loaded at amp_v sits at the peak node's
+    level there, and the input at which cmp reaches that level, less amp_v, is the margin.
     """
     vdd = env["vdd"]
-    taps = ladder_taps(env["netlist"])
     body = f"""vsup vdd 0 {vdd}
 xiref vdd nbias icp vdd 0 iref
 rsink icp vdd 60k
@@ -1073,50 +1071,25 @@ vcm cm 0 {vdd}
 vd vd 0 dc 0 ac 1
 einp inp cm vd 0 0.5
 einn inn cm vd 0 -0.5
-xpk inp inn 0 thr0 thr1 thr2 en nbias pk_hi vdd 0 pkdet
-{code_sources(env, {"thr0": 0, "thr1": 0, "thr2": 0, "en": 1})}"""
+xpk inp inn sample clear en nbias pk_hi vdd 0 pkdet
+{code_sources(env, {"sample": 0, "clear": 1, "en": 1})}"""
     control = ["ac lin 1 1e6 1e6", "report gain_low mag(v(xpk.amp_p,xpk.amp_n))",
-               "ac lin 1 4e9 4e9", "report gain_high mag(v(xpk.amp_p,xpk.amp_n))"]
-    for code in range(8):
-        for bit in range(3):
-            control.append(f"alter vlg_thr{bit} dc={level(env, (code >> bit) & 1):.4f}")
-        control += ["op", f"report vth_{code} v(xpk.vth)"]
-        control += [f"report tap{tap}_{code} v(xpk.tap{tap})" for tap in range(taps)]
-    control += ["destroy all", "dc vd 0 0.3 0.01"]
-    for tap in range(taps):
-        control += [f"let margin{tap} = v(xpk.tap{tap}) - v(xpk.rep)",
-                    f"meas dc trip{tap} when margin{tap}=0 cross=1", f"report trip_{tap} trip{tap}"]
+               "ac lin 1 4e9 4e9", "report gain_high mag(v(xpk.amp_p,xpk.amp_n))",
+               "destroy all", "dc vd 0 0.3 0.001",
+               "let floor_margin = v(xpk.cmp) - v(xpk.rep)",
+               "meas dc trip_floor when floor_margin=0 cross=1", "report trip_floor trip_floor"]
     values = run.run("pkdet", body, "\n".join(control))
     gain_low, gain_high = need(values, ["gain_low", "gain_high"], "pkdet")
     scale = gain_low / gain_high
-    return [trip * scale for trip in tap_thresholds(values, taps)]
-
-
-def ladder_taps(netlist):
-    """Number of ladder taps (tap0, tap1, ...) inside the pkdet subcircuit."""
-    text = netlist_text(netlist)
-    match = re.search(r"(?ims)^\.subckt\s+pkdet\s.*?^\.ends", text)
-    if not match:
-        raise BenchError(f"{netlist} has no .subckt pkdet")
-    found = {int(index) for index in re.findall(r"\btap(\d+)\b", match.group(0))}
-    if not found or found != set(range(len(found))):
-        raise BenchError(f"pkdet ladder taps are not tap0 to tapN: {sorted(found)}")
-    return len(found)
-
-
-def tap_thresholds(values, taps, codes=8, tolerance=1e-3):
-    """Trip point of each thr code: the tap whose voltage equals vth at that code within
-    1 mV, with every other tap at least 2 mV away."""
-    trips = need(values, [f"trip_{tap}" for tap in range(taps)], "pkdet")
-    found = []
-    for code in range(codes):
-        vth, *levels = need(values, [f"vth_{code}"] + [f"tap{tap}_{code}" for tap in range(taps)], "pkdet")
-        distance = np.abs(np.array(levels) - vth)
-        order = np.argsort(distance)
-        if distance[order[0]] > tolerance or (taps > 1 and distance[order[1]] < 2 * tolerance):
-            raise BenchError(f"thr code {code}: vth {vth:.4f} V matches no single ladder tap")
-        found.append(trips[int(order[0])])
-    return found
+    held = amp_v / scale
+    control += [f"meas dc pk_held find v(xpk.pk) at={held:.6f}", "let over = v(xpk.cmp) - pk_held",
+                "meas dc trip_margin when over=0 cross=1", "report trip_margin trip_margin"]
+    values = run.run("pkdet", body, "\n".join(control))
+    floor, margin = need(values, ["trip_floor", "trip_margin"], "pkdet")
+    figures = [floor * scale, (margin - held) * scale]
+    if not all(value > 0 for value in figures):
+        raise BenchError(f"the detector's floor and margin read {figures[0]:.4f} and {figures[1]:.4f} V")
+    return figures
 
 
 # Loop figures, spur and the parameter file
@@ -1266,7 +1239,7 @@ def main():
         progress(10, steps, "multiplier tank", started)
         ilfm = ilfm_run(run, env, osc["amp_osc"], ilo["code"])
         progress(11, steps, "multiplier transient", started)
-        thresholds = detector_thresholds(run, env)
+        thresholds = detector_thresholds(run, env, ilfm["pk_amp_v"])
         progress(12, steps, "detector thresholds", started)
     except (BenchError, loop.ModelError, loopmeas.MeasureError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
@@ -1290,8 +1263,9 @@ def main():
     for code, f in enumerate(ilo["trims"]):
         params[f"trim_f_hz_{code}"] = f
     params.update({"ilo_q": ilo["q"], "ilo_eta": ilo["eta"], "pk_amp_v": ilfm["pk_amp_v"]})
-    for code, value in enumerate(thresholds):
-        params[f"pk_thr_v_{code}"] = value
+    # the detector model reads the floor (0) and the margin (1); the other entries are not read
+    for code in range(8):
+        params[f"pk_thr_v_{code}"] = thresholds[min(code, 1)]
     params.update(window)
     params.update({name: varactors[name] for name in loop.BIAS})
     params_path = os.path.join(env["dir"], "params.txt")

@@ -269,6 +269,9 @@ def ilfm_main(tmp_path, monkeypatch, capsys, peaks):
     monkeypatch.setattr(ilfm.blockrun, "nodesets", lambda *args, **kwargs: "")
     monkeypatch.setattr(ilfm.blockrun, "run_ngspice", lambda *args, **kwargs: 0.0)
     monkeypatch.setattr(ilfm, "search_swings", lambda path, plan: [150.0] * len(plan))
+    monkeypatch.setattr(ilfm, "detector_deck", lambda env, swings: str(tmp_path / "detector.spice"))
+    monkeypatch.setattr(ilfm, "detector_flags",
+                        lambda path, vdd: [[True, True, True, False, False, False, False, False]] * len(ilfm.INPUTS))
     monkeypatch.setattr(ilfm, "analyse_locked", lambda path, fin: dict(figures))
     monkeypatch.setattr(ilfm, "analyse_idle", lambda path, plan: [0.001] * len(plan))
     code = ilfm.main()

@@ -380,69 +380,6 @@ def test_detector_figures_window_edge_both_sides():
     assert wide["lock_window_s"] == pytest.approx(1.5e-9, rel=1e-6, abs=0)
 
 
-PKDET_CELL = """.subckt other a b
-r1 tap7 b 1k
-.ends
-.subckt pkdet inp inn clk thr0 thr1 thr2 en nbias pk_hi vdd vss
-XR1 tap0 pk vss res
-XR2 tap1 tap0 vss res
-XR3 tap2 tap1 vss res
-XM1 tap2 thr0 vth vss nfet
-.ends
-"""
-
-
-def test_ladder_taps_counts_inside_pkdet_only(tmp_path):
-    path = tmp_path / "cells.spice"
-    path.write_text(PKDET_CELL)
-    assert bench.ladder_taps(str(path)) == 3
-
-
-@pytest.mark.parametrize("text", [PKDET_CELL.replace("tap1", "tapx"), PKDET_CELL.replace(".subckt pkdet", ".subckt pk")])
-def test_ladder_taps_refuse(tmp_path, text):
-    path = tmp_path / "cells.spice"
-    path.write_text(text)
-    with pytest.raises(bench.BenchError):
-        bench.ladder_taps(str(path))
-
-
-def tap_values(selected, trips=(0.01, 0.02, 0.04)):
-    """Ladder taps 100 mV apart, each code's vth on the tap it selects."""
-    levels = [1.2, 1.1, 1.0]
-    values = {f"trip_{tap}": trip for tap, trip in enumerate(trips)}
-    for code, tap in enumerate(selected):
-        values[f"vth_{code}"] = levels[tap] + 2e-5
-        values.update({f"tap{index}_{code}": level for index, level in enumerate(levels)})
-    return values
-
-
-@pytest.mark.parametrize("selected", [[0, 1, 2, 2], [2, 1, 0, 0]])
-def test_tap_thresholds_follow_the_selected_tap(selected):
-    found = bench.tap_thresholds(tap_values(selected), 3, codes=4)
-    assert found == [(0.01, 0.02, 0.04)[tap] for tap in selected]
-
-
-def test_tap_thresholds_refuse_vth_between_taps():
-    values = tap_values([0, 1, 2, 2])
-    values["vth_1"] = 1.05
-    with pytest.raises(bench.BenchError):
-        bench.tap_thresholds(values, 3, codes=4)
-
-
-def test_tap_thresholds_refuse_taps_too_close():
-    values = tap_values([0, 1, 2, 2])
-    values["tap1_2"] = values["tap2_2"] + 5e-4
-    with pytest.raises(bench.BenchError):
-        bench.tap_thresholds(values, 3, codes=4)
-
-
-def test_tap_thresholds_need_every_trip():
-    values = tap_values([0, 1, 2, 2])
-    del values["trip_2"]
-    with pytest.raises(bench.BenchError):
-        bench.tap_thresholds(values, 3, codes=4)
-
-
 @pytest.mark.parametrize("pushing", [-6e6, 20e6])
 def test_supply_pushing_leaves_out_the_vtune_step(pushing):
     f0, dt = 800e6, 2e-12
