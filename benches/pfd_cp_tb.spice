@@ -40,7 +40,7 @@ set vhalf = $&half
 
 * fb late (UP) then fb early (DN), shifted edge in ps
 foreach side up dn
-  foreach shift 0 10 20 50 100 200 300 600 800 1000 1200 1400 1600
+  foreach shift 0 10 20 50 100 200 300 500 600 800 1000 1200 1400 1600
     let delay = 2e-9 + {$shift}*1e-12
     if $side eq up
       alter @vref[pulse] = [ 0 $vsup 2n 100p 100p 4.9n 10n ]

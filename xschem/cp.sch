@@ -17,6 +17,7 @@ T {eight followers hold dump at vctrl} 1500 200 0 0 0.2 0.2 {}
 T {Dump carries Icp for the whole of a phase error. Fewer followers slewed at ss, and dump then shared its charge with vctrl at every switch-over.} 1500 160 0 0 0.15 0.15 {}
 T {2 pF Miller, 8 kohm moves the zero} 1160 680 0 0 0.2 0.2 {}
 T {6 pF holds dump between pulses} 1560 680 0 0 0.2 0.2 {}
+T {4 pF holds the sink gate against the DN edges} 1760 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MP0 L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=icp}
@@ -264,6 +265,9 @@ C {lab_pin.sym} 1400 630 0 0 {name=l151 lab=rep}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=3 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 0 {name=l152 lab=dump}
 C {lab_pin.sym} 1600 630 0 0 {name=l153 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=C3 model=cap_mim_m3_1 W=32 L=32 MF=2 spiceprefix=X}
+C {lab_pin.sym} 1800 570 0 0 {name=l154 lab=vbn}
+C {lab_pin.sym} 1800 630 0 0 {name=l155 lab=vss}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=up}
 C {ipin.sym} -400 -560 0 0 {name=p2 lab=upb}
 C {ipin.sym} -400 -520 0 0 {name=p3 lab=dn}

@@ -5,72 +5,75 @@ V {}
 S {}
 E {}
 T {ref flip-flop} -40 -720 0 0 0.4 0.4 {}
-T {2 um stacks drive NOR, NAND and both paths} -40 -340 0 0 0.2 0.2 {}
+T {6 um stacks: a late edge must pull y fully low before the reset lands,} -40 -340 0 0 0.2 0.2 {}
+T {else the late pulse narrows with skew (1.3 times Icp near zero at 2 um)} -40 -310 0 0 0.2 0.2 {}
+T {3 um reset pulls x down through the larger stack gates} -40 -280 0 0 0.2 0.2 {}
 T {fb flip-flop} -40 -120 0 0 0.4 0.4 {}
 T {NOR drive sets the 150-300 ps reset} 960 -420 0 0 0.2 0.2 {}
 T {pass gate matches one inverter delay} 1560 -720 0 0 0.2 0.2 {}
+T {6/3 first inverters put UPB and DNB within 5 ps of UP and DN} 1760 -460 0 0 0.2 0.2 {}
 T {drivers sized for the pump switch gates} 1960 -720 0 0 0.2 0.2 {}
 T {lock window} 160 560 0 0 0.4 0.4 {}
 T {4 um so the resistor sets the delay} 560 620 0 0 0.2 0.2 {}
 T {window from 34 kohm and 32 fF} 560 580 0 0 0.2 0.2 {}
 T {slow discharge keeps wide valid past the clock edge} 760 900 0 0 0.2 0.2 {}
 T {static flip-flop, clocked as the pulse ends} 1160 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MP1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=MP1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=rst}
 C {lab_pin.sym} 20 -570 0 0 {name=l3 lab=xu1}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MP2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MP2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 0 {name=l5 lab=xu1}
 C {lab_pin.sym} -20 -500 0 0 {name=l6 lab=ref}
 C {lab_pin.sym} 20 -470 0 0 {name=l7 lab=xu}
 C {lab_pin.sym} 20 -500 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MN1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l9 lab=xu}
 C {lab_pin.sym} -20 -400 0 0 {name=l10 lab=rst}
 C {lab_pin.sym} 20 -370 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 -400 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MP3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MP3 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -630 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 180 -600 0 0 {name=l14 lab=xu}
 C {lab_pin.sym} 220 -570 0 0 {name=l15 lab=yu}
 C {lab_pin.sym} 220 -600 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -500 0 0 {name=MN2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -500 0 0 {name=MN2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -530 0 0 {name=l17 lab=yu}
 C {lab_pin.sym} 180 -500 0 0 {name=l18 lab=ref}
 C {lab_pin.sym} 220 -470 0 0 {name=l19 lab=yu1}
 C {lab_pin.sym} 220 -500 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MN3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MN3 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l21 lab=yu1}
 C {lab_pin.sym} 180 -400 0 0 {name=l22 lab=xu}
 C {lab_pin.sym} 220 -370 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 220 -400 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP4 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l26 lab=rst}
 C {lab_pin.sym} 20 30 0 0 {name=l27 lab=xd1}
 C {lab_pin.sym} 20 0 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP5 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l29 lab=xd1}
 C {lab_pin.sym} -20 100 0 0 {name=l30 lab=fb}
 C {lab_pin.sym} 20 130 0 0 {name=l31 lab=xd}
 C {lab_pin.sym} 20 100 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l33 lab=xd}
 C {lab_pin.sym} -20 200 0 0 {name=l34 lab=rst}
 C {lab_pin.sym} 20 230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP6 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l38 lab=xd}
 C {lab_pin.sym} 220 30 0 0 {name=l39 lab=yd}
 C {lab_pin.sym} 220 0 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MN5 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l41 lab=yd}
 C {lab_pin.sym} 180 100 0 0 {name=l42 lab=fb}
 C {lab_pin.sym} 220 130 0 0 {name=l43 lab=yd1}
 C {lab_pin.sym} 220 100 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN6 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN6 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l45 lab=yd1}
 C {lab_pin.sym} 180 200 0 0 {name=l46 lab=xd}
 C {lab_pin.sym} 220 230 0 0 {name=l47 lab=vss}
@@ -115,12 +118,12 @@ C {lab_pin.sym} 2020 -530 0 0 {name=l93 lab=up}
 C {lab_pin.sym} 1980 -500 0 0 {name=l94 lab=tu}
 C {lab_pin.sym} 2020 -470 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 2020 -500 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MP13 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MP13 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -430 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 1780 -400 0 0 {name=l98 lab=yu}
 C {lab_pin.sym} 1820 -370 0 0 {name=l99 lab=nu}
 C {lab_pin.sym} 1820 -400 0 0 {name=l100 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=MN13 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=MN13 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 0 {name=l101 lab=nu}
 C {lab_pin.sym} 1780 -300 0 0 {name=l102 lab=yu}
 C {lab_pin.sym} 1820 -270 0 0 {name=l103 lab=vss}
@@ -155,12 +158,12 @@ C {lab_pin.sym} 2020 70 0 0 {name=l125 lab=dn}
 C {lab_pin.sym} 1980 100 0 0 {name=l126 lab=td}
 C {lab_pin.sym} 2020 130 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 2020 100 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MP17 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=MP17 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 1780 200 0 0 {name=l130 lab=yd}
 C {lab_pin.sym} 1820 230 0 0 {name=l131 lab=nd}
 C {lab_pin.sym} 1820 200 0 0 {name=l132 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MN17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=MN17 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l133 lab=nd}
 C {lab_pin.sym} 1780 300 0 0 {name=l134 lab=yd}
 C {lab_pin.sym} 1820 330 0 0 {name=l135 lab=vss}
