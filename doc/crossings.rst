@@ -223,49 +223,71 @@ Detector and pump (``pfd_cp_tb.spice``)
    The deck drives ref and fb through 50 Ω with 100 ps edges into the detector and the pump at
    code 2, whose reference is the deck's 30 µA·vdd/1.8 V source, and loads the pump with the
    filter and 1.2 pF for the varactors. It shifts fb against ref by 0 to 1600 ps each way and
-   integrates the pump's charge over one cycle. At every crossing that ran, the charge has the
-   right sign on both sides and there is no dead zone (the slope within ±20 ps stays as steep
-   as at tt). The reset pulse follows the slow NOR's RC and the transistors, and reaches
-   470 ps at slow_cold against 315 ps at tt and the plan's 150 to 300 ps. That costs only
-   0.16 ns of the 10 ns phase range. The lock window moves from about 1 ns at tt to 1.2 to
-   1.4 ns at slow_cold, 1.0 to 1.2 ns at ff_rc_high and 0.6 to 0.8 ns at fast_hot_low, and
-   ``pfd_lock_tb.spice`` below shows that it still passes 0.5 ns and flags 2 ns at every
-   crossing. The charge at zero skew and
-   the slope near zero stay close to tt, so the pending item ``pump_gain_near_zero`` reads the
-   same at the crossings.
+   integrates the pump's charge over one cycle. The detector was repaired after the first
+   crossings ran (failure notes, detector gain near zero skew), so the first table is the
+   repaired detector, at tt and at ss_rc_low, and the second is the first detector at the
+   crossings that have not run again.
 
-   ============================  =====  =========  ============  ==========  =========
-   figure                        tt     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
-   ============================  =====  =========  ============  ==========  =========
-   reset pulse, UP (ps)          315    470        277           249         not run
-   reset pulse, DN (ps)          336    468        319           275         not run
-   UPB lag behind UP (ps)        21.2   34.5       13.0          15.5        not run
-   charge at zero skew (fC)      +28.7  +22.6      +26.2         +31.1       not run
-   slope within ±20 ps (fC/ps)   0.69   0.68       0.65          0.67        not run
-   slope within ±300 ps (fC/ps)  0.54   0.56       0.52          0.53        not run
-   skew of zero charge (ps)      −45    −35        −42           −53         not run
-   lock_wide from, UP (ps)       1000   1400       800           1200        not run
-   lock_wide from, DN (ps)       1000   1400       800           1200        not run
-   pfd supply (µA)               73     67         82            76          not run
-   cp supply (µA)                863    787        832           907         not run
-   ============================  =====  =========  ============  ==========  =========
+   At ss_rc_low the charge has the right sign on both sides, there is no dead zone, and the
+   slope within ±20 ps is 1.02 times the pump's DC current at that crossing (505 µA at code 2,
+   ``cp_match_tb.spice``), against 0.99 times at tt. The reset pulse and the UPB lag equal
+   those of the ss corner, because the detector holds no resistor or capacitor of the kit in
+   its reset path. The lock window follows its resistor, so with low resistors it flags from
+   1000 ps as at tt, where the ss corner flags from 1600 ps.
 
+   ============================  ======  =========
+   figure                        tt      ss_rc_low
+   ============================  ======  =========
+   reset pulse, UP (ps)          274.1   332.4
+   reset pulse, DN (ps)          278.0   342.8
+   UPB lag behind UP (ps)        −0.5    −5.9
+   charge at zero skew (fC)      +11.7   +11.3
+   slope within ±20 ps (fC/ps)   0.528   0.514
+   slope within ±500 ps (fC/ps)  0.523   0.509
+   skew of zero charge (ps)      −22     −22
+   lock_wide from, UP (ps)       1000    1000
+   lock_wide from, DN (ps)       1000    1000
+   pfd supply (µA)               89      87
+   cp supply (µA)                866     823
+   ============================  ======  =========
+
+   The first detector:
+
+   ============================  =====  =========  ============  ==========
+   figure                        tt     slow_cold  fast_hot_low  ff_rc_high
+   ============================  =====  =========  ============  ==========
+   reset pulse, UP (ps)          315    470        277           249
+   reset pulse, DN (ps)          336    468        319           275
+   UPB lag behind UP (ps)        21.2   34.5       13.0          15.5
+   charge at zero skew (fC)      +28.7  +22.6      +26.2         +31.1
+   slope within ±20 ps (fC/ps)   0.69   0.68       0.65          0.67
+   slope within ±300 ps (fC/ps)  0.54   0.56       0.52          0.53
+   skew of zero charge (ps)      −45    −35        −42           −53
+   lock_wide from, UP (ps)       1000   1400       800           1200
+   lock_wide from, DN (ps)       1000   1400       800           1200
+   pfd supply (µA)               73     67         82            76
+   cp supply (µA)                863    787        832           907
+   ============================  =====  =========  ============  ==========
 
    The slope is the charge at +20 ps less the charge at −20 ps over 40 ps (and the same for
-   ±300 ps). The skew of zero charge is interpolated between sweep points, and a negative skew
-   is fb early. lock_wide reads high from the named shift of the sweep on, and reads low at the
-   shift before it.
+   ±300 and ±500 ps). The skew of zero charge is interpolated between sweep points, and a
+   negative skew is fb early. lock_wide reads high from the named shift of the sweep on, and
+   reads low at the shift before it. The reset pulse of the first detector reached 470 ps at
+   slow_cold against the plan's 150 to 300 ps, which cost only 0.16 ns of the 10 ns phase
+   range, and its window moved from about 1 ns at tt to 0.6 to 1.4 ns over the crossings.
 
 Lock window (``pfd_lock_tb.spice``)
    The deck runs three cycles each of fb late by 0.5 ns and 2 ns, then early by the same, and
    reads lock_wide late in every cycle. The pattern is right at every crossing, so the window
-   flags the 2 ns pulses and passes the 0.5 ns ones in both directions.
+   flags the 2 ns pulses and passes the 0.5 ns ones in both directions. The tt and ss_rc_low
+   columns are the repaired detector, and the other crossings are the first detector, which
+   gave 2.33 and 2.38 ns at tt and ss_rc_low.
 
    ======================  ============  ============  ============  ============  ============
    figure                  tt            slow_cold     fast_hot_low  ff_rc_high    ss_rc_low
    ======================  ============  ============  ============  ============  ============
    lock_wide, cycles 0–11  000111000111  000111000111  000111000111  000111000111  000111000111
-   UP width, 2 ns (ns)     2.33          2.46          2.29          2.26          2.38
+   UP width, 2 ns (ns)     2.26          2.46          2.29          2.26          2.31
    ======================  ============  ============  ============  ============  ============
 
 Loop filter (``lpf_tb.spice``)
@@ -333,9 +355,10 @@ Peak detector (``pkdet_tb.spice``)
 What was not run
 ----------------
 
-``pfd_cp_tb.spice`` and ``pkdet_tb.spice`` take 13 to 15 minutes a run on a shared machine.
-The first was not run at ss_rc_low and the second at ff_rc_high and ss_rc_low. Both cells
-hold a res_high_po and a cap_mim_m3_1 (the detector's slow reset, the pump's compensation and
-the peak detector's ladder), so those crossings still need a run. Apart from the peak detector at slow_cold, no block
+``pfd_cp_tb.spice`` and ``pkdet_tb.spice`` take 8 to 15 minutes a run on a shared machine.
+The repaired detector has run at tt and ss_rc_low but not at slow_cold, fast_hot_low and
+ff_rc_high, and the peak detector has not run at ff_rc_high and ss_rc_low. Both cells hold a
+res_high_po and a cap_mim_m3_1 (the detector's lock window, the pump's compensation and the
+peak detector's ladder), so those crossings still need a run. Apart from the peak detector at slow_cold, no block
 stopped working and no figure that a row holds was missed at a crossing that ran, so no
 crossing has become a row of its own.

@@ -179,8 +179,8 @@ run that shows it. Figures are from the schematic.
      - R1 7.5 kΩ, C1 134 pF and a pump of 30 µA fingers, 360 µA to 1 mA on icp[2:0], with
        720 µA on the middle code. The first re-solved set rang in the settling run because
        its single dump follower slewed after the step. Eight followers and 6 pF now hold
-       dump. The detector's gain near zero skew is still about 1.3 times Icp (open, see the
-       failure notes).
+       dump. The detector's gain near zero skew was 1.3 times Icp, and after its repair it is
+       0.99 times Icp at tt and ss and 0.90 at ff (failure notes).
      - ``model.pm_deg``, ``model.peaking_db`` and ``model.fc_mhz`` at every corner (67.3°,
        68.2° and 64.2° at tt, ss and ff, peaking at most 0.89 dB, ``signoff sim`` of the
        model bench on the merged schematic), and the settling run of ``loop_x5`` at tt, with

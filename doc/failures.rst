@@ -544,23 +544,158 @@ Replica switches sized for the wrong finger count
    for code 2 (W=2.7 and 1), the mismatch is at most 0.84 % at ss, 0.40 % at tt and 0.45 % at
    ff on every code.
 
-Detector gain near zero skew (open)
+Detector gain near zero skew
    A sweep of the input skew from −100 to +300 ps (tt, code 1 of the 42-finger pump with one
    dump follower, a throwaway deck like ``pfd_cp_tb.spice`` with the real iref and lpf) gave a
-   charge slope of 0.80 fC/ps near zero, 1.5 times Icp, and 0.64 fC/ps between 100 and 300 ps.
-   Most of it is in the detector. The late pulse narrows by 42 ps as the skew grows from 0 to
-   300 ps while the early pulse follows the skew, so the difference of the pulse widths grows
-   1.36 ps for each picosecond of skew near zero. On the final pump (``pfd_cp_tb.spice`` at
-   tt, code 2, 540 µA) the slope is 0.70 fC/ps within ±20 ps of zero, 1.3 times Icp, the pump
-   delivers +28.7 fC at zero skew, the reset pulses are 314.7 ps (UP) and 335.9 ps (DN),
-   over the 300 ps aim, and UPB lags UP by 21.2 ps. Beyond about 300 ps the slope falls to 0.45 to 0.58 fC/ps, because
-   vctrl swings out of the pump's compliance on 0.3 pF. The loop rests at −54.4 ps at tt (the
-   settling run of ``loop_x5``). The cause in the detector is not found yet. The model bench
-   takes Icp from DC currents, so near lock the transistor loop runs about 1.3 times hotter
-   than the model's figures. With the model bench's tt parameters and the loop bench's
-   28.6 MHz/V on band 7, the linear model gives 67.4° and 2.2 MHz at Icp on code 2, and 63.5°
-   and 2.8 MHz at 1.3 times Icp. The settling runs include the effect, since they use the
-   transistor detector and pump.
+   charge slope of 0.80 fC/ps near zero, 1.5 times Icp. On the final pump (``pfd_cp_tb.spice``
+   at tt, code 2, 531 µA) the slope was 0.70 fC/ps within ±20 ps of zero, 1.3 times Icp, the
+   pump delivered +28.7 fC at zero skew, the reset pulses were 314.7 ps (UP) and 335.9 ps (DN),
+   and UPB lagged UP by 21.2 ps. The loop rested at −54.4 ps at tt, and at ff the model's step
+   and the transistor loop's were 20.4 % apart, because the model takes Icp from DC currents.
+
+   Most of the excess was in the detector. The difference of the two pulse widths grew
+   1.4 ps for each picosecond of skew near zero, because the late pulse narrowed by 12 ps over
+   the first 20 ps of skew while the early one followed the skew. The 2 µm stacks pulled yu
+   and yd down slowly against their load (the NOR, the window NAND and both output paths), and
+   the NOR tripped about 116 ps after the inputs when both edges came together, but 104 ps
+   after the late edge at 50 ps of skew, when the early node was already low. The reset came
+   sooner for both flip-flops, but the early one then took 14 ps longer to recover than at
+   zero skew, so only the late pulse lost the time. We did not trace that slower recovery
+   further. Sharper edges on yu and yd take most of it away. The static charge came from
+   UPB's first inverter (4/2 against a 12/6 driver). In the 21 ps between UP and UPB the
+   source was steered nowhere, so it charged its own node and then emptied it into vctrl.
+
+   Each step below was a copy of ``pfd_cp_tb.spice`` with only the shifts 0 and ±20 ps (and
+   ±50 ps for the first three), run by hand at tt. The width slope is the change of the UP
+   less the DN pulse width per picosecond of skew, and the charge slope is per picosecond
+   against 0.531 fC/ps (Icp at code 2).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - Reset, UP / DN (ps)
+        - Width slope
+        - Charge slope (times Icp)
+        - Charge at zero skew (fC)
+      * - first detector
+        - 314.7 / 335.9
+        - 1.37
+        - 1.30
+        - +28.7
+      * - 6 µm NMOS stacks (MN2, MN3, MN5, MN6)
+        - 415.8 / 406.0
+        - 1.19
+        - 1.11
+        - +43.9
+      * - and 6 µm pull-ups on yu and yd, 3 µm reset pull-downs on xu and xd
+        - 219.0 / 226.2
+        - 1.10
+        - 0.99
+        - +18.4
+      * - and 6/3 first inverters for UPB and DNB
+        - 225.5 / 232.3
+        - 1.10
+        - 0.97
+        - +9.4
+      * - and 4 pF on the sink gate (vbn)
+        - 225.5 / 232.3
+        - 1.10
+        - 1.06
+        - +9.0
+      * - and 6 µm PMOS stacks (MP1, MP2, MP4, MP5), adopted
+        - 274.1 / 278.0
+        - 1.04
+        - 0.99
+        - +11.7
+
+   The larger NMOS stacks alone loaded xu and xd, so the 1 µm reset pull-downs took longer and
+   the reset pulse grew to 416 ps. The pull-ups and the 3 µm pull-downs brought it back. With
+   the 6/3 inverters UPB falls within 0.5 ps of UP. An 8/4 inverter gave +3.8 fC at zero skew
+   but put UPB 11 ps ahead of UP, so we kept the edges aligned and left a static offset of
+   about −22 ps to the loop. The 4 pF on vbn raised the pump's charge per picosecond of width
+   difference from 0.89 to 0.96 times Icp, which we read as the sink gate following the DN
+   edges through the sinks' gate-drain capacitance. The PMOS stacks bring the reset back
+   near 275 ps and the width slope to 1.04.
+
+   ``make bench BLOCK=pfd_cp`` on the repaired cells gives the figures below, against the
+   pump's DC current at code 2 from ``cp_match_tb.spice`` at the same corner (531, 505 and
+   557 µA, and 505 µA at ss_rc_low). The slope is taken across ±20 and ±500 ps, and the two
+   500 ps figures are the charge at +500 or −500 ps less that at zero, over 500 ps. UP/DN
+   match stays within 0.40, 0.86 and 0.44 % at tt, ss and ff (``cp_match_tb.spice``), and
+   ``pfd_lock_tb.spice`` flags the 2 ns pulses and passes the 0.5 ns ones at every corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+        - ss_rc_low
+      * - slope within ±20 ps, times Icp
+        - 0.99
+        - 0.99
+        - 0.90
+        - 1.02
+      * - slope within ±500 ps, times Icp
+        - 0.98
+        - 0.97
+        - 0.96
+        - 1.01
+      * - 0 to +500 ps (fb late), times Icp
+        - 0.89
+        - 0.87
+        - 0.89
+        - 0.89
+      * - 0 to −500 ps (fb early), times Icp
+        - 1.07
+        - 1.07
+        - 1.03
+        - 1.12
+      * - charge at zero skew (fC)
+        - +11.7
+        - +11.0
+        - +12.4
+        - +11.3
+      * - skew of zero charge (ps)
+        - −22.3
+        - −21.8
+        - −24.7
+        - −21.9
+      * - reset pulse, UP / DN (ps)
+        - 274 / 278
+        - 332 / 343
+        - 212 / 220
+        - 332 / 343
+      * - lock_wide from (ps)
+        - 1000
+        - 1600
+        - 800
+        - 1000
+      * - pfd and cp supply (µA)
+        - 89, 866
+        - 87, 824
+        - 92, 909
+        - 87, 823
+
+   At ff the detector's width slope is still 1.04, but the pump gives only 0.87 of Icp for
+   each picosecond of width difference, against 0.96 at tt. We have not traced that. The
+   500 ps figures differ by side because vctrl leaves the pump's compliance on 0.3 pF during a
+   long pulse. With fb early (the loop bench's step) the pump gives more than Icp·t.
+
+   ``signoff sim`` of ``loop_x5`` at ff on the repaired cells gives ``step_error_pct``
+   16.25 % against 20.44 % before, locked = 1, a transistor offset of −37.4 ps (−63.3 before),
+   a settling offset of −29.0 ps (−63.1), a transistor tail of 11.1 %, a pre-step spread of
+   1.6 ps, a C1 drift of −0.87 mV and 31.1 mW. The transistor run is still slower than the
+   model, and the largest difference falls 11 cycles after the step. The settling run, with
+   the transistor detector, pump and filter around the fitted oscillator, stays within 2.1 %
+   of the step of the model for eight cycles and then falls behind it, by up to 9.8 % at
+   cycle 13, when the error is 50 to 150 ps. The whole deck falls behind the settling run
+   from the second cycle, by up to 12.3 % at cycle 6. So what is left comes in about equal
+   parts from the oscillator and divider against their fitted behaviour, while the error is
+   large, and from the detector, pump and filter against the model's, as it falls through
+   150 to 50 ps.
 
 Wire loads in the detector and pump
    The detector's flip-flop, NOR and driver nodes and the pump's source and sink straps, gate

@@ -82,7 +82,9 @@ The lock runs in detail, one line a run of each bench in the same CI run:
 Every run starts in lock (pre-step spread at most 4.9 ps, drift on C1's node at most 0.98 mV),
 the logic's lock output stays high in each, and the transistor tails are 4.8 to 10.9 % of the
 step. The model's step agrees within 20 % at tt and ss but not at ff (`model_agreement` in
-`signoff/pending`). The loop benches took 55 to 70 CPU-minutes each on the loaded CI machine,
+`signoff/pending`). After the detector repair (failure notes, detector gain near zero skew), a `signoff sim` run
+of `loop_x5` at ff on commit 8c3a59d gives 16.25 %, locked = 1, a transistor offset of −37.4 ps
+and a transistor tail of 11.1 %. The loop benches took 55 to 70 CPU-minutes each on the loaded CI machine,
 most of it in the 633 ns transistor run (`ci_time` in `signoff/pending`).
 
 ![lock transient at tt in x5 mode](doc/img/lock_tt_x5.png)
@@ -103,7 +105,7 @@ cell.
 |---|---|
 | iref | constant-gm reference (10 µA units on nbias) and the pump reference, a fraction of vdd across a resistor drawn like R1 |
 | pfd | TSPC phase-frequency detector with a slow NOR reset and a pulse-width lock window (lock_wide) |
-| cp, cp_ota | current-steered pump with dummy switches, 360 µA to 1 mA in eight steps of 30 µA fingers, a replica amplifier and four dump followers |
+| cp, cp_ota | current-steered pump with dummy switches, 360 µA to 1 mA in eight steps of 30 µA fingers, a replica amplifier with 4 pF on the sink gate, and eight dump followers |
 | lpf | third-order passive filter (R1 7.5 kΩ, C1 134 pF, C2 0.3 pF, R3 2 kΩ, C3 0.2 pF) with a hold switch to 0.85 V |
 | vwin | window comparator on vctrl at 0.45 and 1.25 V |
 | vco | NMOS cross-coupled LC oscillator, resistor tail, AC-coupled pfet_01v8 varactors, 4-bit MIM bank |
@@ -534,10 +536,12 @@ are estimates.
 The margin holds 60° at every corner with the re-solved filter and pump (R1 7.5 kΩ, C1 134 pF
 and a pump of 30 µA fingers, 355 µA to 970 µA on icp[2:0] at tt). The first filter (R1 18 kΩ,
 C1 56 pF, 150 to 375 µA) gave 55.1°, 56.5° and 54.4° with the same settled band gains, as the
-design review expected (finding L1). The bench takes Icp from the pump's DC currents, while the
-detector and pump deliver about 1.3 times Icp a picosecond near zero skew at tt
-(`pump_gain_near_zero` in `signoff/pending`), so the loop near lock runs a little wider and with
-less margin than this table says. The pump's own noise sets most of the jitter. Both sources
+design review expected (finding L1). The bench takes Icp from the pump's DC currents. The
+detector and pump deliver 0.99 times that a picosecond near zero skew at tt and ss and 0.90 at
+ff (`pfd_cp_tb.spice` at code 2, after the detector repair in the failure notes), so at ff the
+loop near lock runs a little narrower than this table says (`pump_gain_near_zero` in
+`signoff/pending`). The figures in the table were made on the first detector, at 1.3 times
+Icp. The pump's own noise sets most of the jitter. Both sources
 conduct during the reset overlap. The spur figure holds only the pump's mismatch during that
 overlap. Leakage and charge sharing are left out, so the spur bench's figure is the one that
 counts. The bench runs the model (`model/run_model.py`) from reset release in both modes at
