@@ -680,8 +680,14 @@ Detector gain near zero skew
         - 87, 823
 
    At ff the detector's width slope is still 1.04, but the pump gives only 0.87 of Icp for
-   each picosecond of width difference, against 0.96 at tt. We have not traced that. The
-   500 ps figures differ by side because vctrl leaves the pump's compliance on 0.3 pF during a
+   each picosecond of width difference, against 0.96 at tt. With vctrl held (10 nF in place of
+   C2 in a copy of the deck, shifts 0 and ±20 ps) the pump gives 1.00 and 1.03 of Icp a
+   picosecond of width difference at ff and tt, and the detector and pump 1.03 and 1.06 times
+   Icp. So the shortfall comes with the swing of vctrl on C2 during each pulse, which is
+   largest at ff (C2 0.28 pF, 557 µA). We take it to be the switched node of the source or
+   sink following vctrl during the pulse and then emptying into dump, but have not shown
+   that. The model bench reads its detector with vctrl held at 0.85 V, so it sees the held
+   figure and not the one on the filter. The 500 ps figures differ by side because vctrl leaves the pump's compliance on 0.3 pF during a
    long pulse. With fb early (the loop bench's step) the pump gives more than Icp·t.
 
    ``signoff sim`` of ``loop_x5`` at ff on the repaired cells gives ``step_error_pct``
