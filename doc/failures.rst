@@ -551,7 +551,7 @@ Detector gain near zero skew
    at tt, code 2, 531 µA) the slope was 0.70 fC/ps within ±20 ps of zero, 1.3 times Icp, the
    pump delivered +28.7 fC at zero skew, the reset pulses were 314.7 ps (UP) and 335.9 ps (DN),
    and UPB lagged UP by 21.2 ps. The loop rested at −54.4 ps at tt, and at ff the model's step
-   and the transistor loop's were 20.4 % apart, because the model takes Icp from DC currents.
+   and the transistor loop's were 20.4 % apart, with the model taking Icp from DC currents.
 
    Most of the excess was in the detector. The difference of the two pulse widths grew
    1.4 ps for each picosecond of skew near zero, because the late pulse narrowed by 12 ps over
@@ -561,9 +561,10 @@ Detector gain near zero skew
    after the late edge at 50 ps of skew, when the early node was already low. The reset came
    sooner for both flip-flops, but the early one then took 14 ps longer to recover than at
    zero skew, so only the late pulse lost the time. We did not trace that slower recovery
-   further. Sharper edges on yu and yd take most of it away. The static charge came from
-   UPB's first inverter (4/2 against a 12/6 driver). In the 21 ps between UP and UPB the
-   source was steered nowhere, so it charged its own node and then emptied it into vctrl.
+   further. Sharper edges on yu and yd take most of it away. About half of the static charge
+   came from UPB's first inverter (4/2 against a 12/6 driver), which let UPB lag UP by about
+   20 ps. We take it that in that gap the source, steered nowhere, charged its own node and
+   then emptied it into vctrl.
 
    Each step below was a copy of ``pfd_cp_tb.spice`` with only the shifts 0 and ±20 ps (and
    ±50 ps for the first three), run by hand at tt. The width slope is the change of the UP
@@ -623,7 +624,8 @@ Detector gain near zero skew
    557 µA, and 505 µA at ss_rc_low). The slope is taken across ±20 and ±500 ps, and the two
    500 ps figures are the charge at +500 or −500 ps less that at zero, over 500 ps. UP/DN
    match stays within 0.40, 0.86 and 0.44 % at tt, ss and ff (``cp_match_tb.spice``), and
-   ``pfd_lock_tb.spice`` flags the 2 ns pulses and passes the 0.5 ns ones at every corner.
+   ``pfd_lock_tb.spice`` flags the 2 ns pulses and passes the 0.5 ns ones at tt, ss, ff and
+   ss_rc_low.
 
    .. list-table::
       :header-rows: 1
@@ -702,6 +704,13 @@ Detector gain near zero skew
    parts from the oscillator and divider against their fitted behaviour, while the error is
    large, and from the detector, pump and filter against the model's, as it falls through
    150 to 50 ps.
+
+   At ss the same bench gives 9.29 % against 7.61 % before, locked = 1, a transistor offset
+   of −34.6 ps (−40.5 before), a settling offset of −24.2 ps (−42.2), a transistor tail of
+   8.0 % (4.9 %), a pre-step spread of 1.5 ps, a C1 drift of −0.35 mV and 23.4 mW. There the
+   settling and transistor runs overshoot more than the model, to 12.5 and 12.9 % of the step
+   against 6.8 %, and the settling run is up to 12.4 % from the model 21 cycles after the
+   step.
 
 Wire loads in the detector and pump
    The detector's flip-flop, NOR and driver nodes and the pump's source and sink straps, gate

@@ -82,9 +82,9 @@ The lock runs in detail, one line a run of each bench in the same CI run:
 Every run starts in lock (pre-step spread at most 4.9 ps, drift on C1's node at most 0.98 mV),
 the logic's lock output stays high in each, and the transistor tails are 4.8 to 10.9 % of the
 step. The model's step agrees within 20 % at tt and ss but not at ff (`model_agreement` in
-`signoff/pending`). After the detector repair (failure notes, detector gain near zero skew), a `signoff sim` run
-of `loop_x5` at ff on commit 8c3a59d gives 16.25 %, locked = 1, a transistor offset of −37.4 ps
-and a transistor tail of 11.1 %. The loop benches took 55 to 70 CPU-minutes each on the loaded CI machine,
+`signoff/pending`). After the detector repair (failure notes, detector gain near zero skew), `signoff sim` runs
+of `loop_x5` on commit 8c3a59d give 16.25 % at ff and 9.29 % at ss, locked = 1 at both, transistor
+offsets of −37.4 and −34.6 ps and transistor tails of 11.1 and 8.0 %. The loop benches took 55 to 70 CPU-minutes each on the loaded CI machine,
 most of it in the 633 ns transistor run (`ci_time` in `signoff/pending`).
 
 ![lock transient at tt in x5 mode](doc/img/lock_tt_x5.png)
