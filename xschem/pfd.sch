@@ -8,10 +8,11 @@ T {ref flip-flop} -40 -720 0 0 0.4 0.4 {}
 T {6 um stacks: a late edge must pull y fully low before the reset lands,} -40 -340 0 0 0.2 0.2 {}
 T {else the late pulse narrows with skew (1.3 times Icp near zero at 2 um)} -40 -310 0 0 0.2 0.2 {}
 T {3 um reset pulls x down through the larger stack gates} -40 -280 0 0 0.2 0.2 {}
+T {6 um pull-ups end both pulses sharply} -40 -250 0 0 0.2 0.2 {}
 T {fb flip-flop} -40 -120 0 0 0.4 0.4 {}
 T {NOR drive sets the 150-300 ps reset} 960 -420 0 0 0.2 0.2 {}
 T {pass gate matches one inverter delay} 1560 -720 0 0 0.2 0.2 {}
-T {6/3 first inverters put UPB and DNB within 5 ps of UP and DN} 1760 -460 0 0 0.2 0.2 {}
+T {6/3 first inverters put UPB and DNB within 6 ps of UP and DN} 1760 -460 0 0 0.2 0.2 {}
 T {drivers sized for the pump switch gates} 1960 -720 0 0 0.2 0.2 {}
 T {lock window} 160 560 0 0 0.4 0.4 {}
 T {4 um so the resistor sets the delay} 560 620 0 0 0.2 0.2 {}
