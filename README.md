@@ -82,10 +82,11 @@ The lock runs in detail, one line a run of each bench in the same CI run:
 Every run starts in lock (pre-step spread at most 4.9 ps, drift on C1's node at most 0.98 mV),
 the logic's lock output stays high in each, and the transistor tails are 4.8 to 10.9 % of the
 step. The model's step agrees within 20 % at tt and ss but not at ff (`model_agreement` in
-`signoff/pending`). After the detector repair (failure notes, detector gain near zero skew), `signoff sim` runs
-of `loop_x5` on commit 8c3a59d give 16.25 % at ff and 9.29 % at ss, locked = 1 at both, transistor
-offsets of −37.4 and −34.6 ps and transistor tails of 11.1 and 8.0 %. The loop benches took 55 to 70 CPU-minutes each on the loaded CI machine,
-most of it in the 633 ns transistor run (`ci_time` in `signoff/pending`).
+`signoff/pending`). After the detector repair (failure notes, detector gain near zero skew),
+`signoff sim` runs of `loop_x5` on commit 8c3a59d give 16.25 % at ff and 9.29 % at ss, locked = 1
+at both, transistor offsets of −37.4 and −34.6 ps and transistor tails of 11.1 and 8.0 %. The
+loop benches took 55 to 70 CPU-minutes each on the loaded CI machine, most of it in the 633 ns
+transistor run (`ci_time` in `signoff/pending`).
 
 ![lock transient at tt in x5 mode](doc/img/lock_tt_x5.png)
 
@@ -541,8 +542,8 @@ detector and pump deliver 0.99 times that a picosecond near zero skew at tt and 
 ff (`pfd_cp_tb.spice` at code 2, after the detector repair in the failure notes), so at ff the
 loop near lock runs a little narrower than this table says (`pump_gain_near_zero` in
 `signoff/pending`). The figures in the table were made on the first detector, at 1.3 times
-Icp. The pump's own noise sets most of the jitter. Both sources
-conduct during the reset overlap. The spur figure holds only the pump's mismatch during that
+Icp. The pump's own noise sets most of the jitter. Both sources conduct during the reset
+overlap. The spur figure holds only the pump's mismatch during that
 overlap. Leakage and charge sharing are left out, so the spur bench's figure is the one that
 counts. The bench runs the model (`model/run_model.py`) from reset release in both modes at
 97.5, 100 and 102.5 MHz and prints the worst time of each mode and of both. A model that does
