@@ -29,7 +29,7 @@ CYCLES_BEFORE = 10
 # run fell 8 to 12 cycles after the step in every run with 40.
 CYCLES_AFTER = {"x5": 12, "fallback": 11}
 SETTLE_BEFORE = 60
-SETTLE_AFTER = 200
+SETTLE_AFTER = 240
 REF_RISE = 100e-12
 REF_FIRST = 5e-9
 CLK_LOAD = "100f"

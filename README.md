@@ -84,8 +84,11 @@ The lock runs in detail, one line a run of each bench in the same CI run:
 Every run starts in lock (pre-step spread at most 4.9 ps, drift on C1's node at most 0.98 mV),
 the logic's lock output stays high in each, and the transistor tails are 4.8 to 10.9 % of the
 step. The model's step agrees within 20 % at tt and ss but not at ff (`model_agreement` in
-`signoff/pending`). The loop benches took 55 to 70 CPU-minutes each on the loaded CI machine,
-most of it in the 633 ns transistor run (`ci_time` in `signoff/pending`).
+`signoff/pending`). After the detector repair (failure notes, detector gain near zero skew),
+`signoff sim` runs of `loop_x5` on commit 8c3a59d give 16.25 % at ff and 9.29 % at ss, locked = 1
+at both, transistor offsets of −37.4 and −34.6 ps and transistor tails of 11.1 and 8.0 %. The
+loop benches took 55 to 70 CPU-minutes each on the loaded CI machine, most of it in the 633 ns
+transistor run (`ci_time` in `signoff/pending`).
 
 ![lock transient at tt in x5 mode](doc/img/lock_tt_x5.png)
 
@@ -105,7 +108,7 @@ cell.
 |---|---|
 | iref | constant-gm reference (10 µA units on nbias) and the pump reference, a fraction of vdd across a resistor drawn like R1. nbias feeds 10 µA copies, one a block, and each block mirrors its tails from its own local line, so an enable, mode change or trim step moves only its own block's line (the peak detector still switches its tails onto nbias, `signoff/pending`) |
 | pfd | TSPC phase-frequency detector with a slow NOR reset and a pulse-width lock window (lock_wide) |
-| cp, cp_ota | current-steered pump with dummy switches, 360 µA to 1 mA in eight steps of 30 µA fingers, a replica amplifier and eight dump followers |
+| cp, cp_ota | current-steered pump with dummy switches, 360 µA to 1 mA in eight steps of 30 µA fingers, a replica amplifier with 4 pF on the sink gate, and eight dump followers |
 | lpf | third-order passive filter (R1 7.5 kΩ, C1 134 pF, C2 0.3 pF, R3 2 kΩ, C3 0.2 pF) with a hold switch to 0.85 V |
 | vwin | window comparator on vctrl at 0.45 and 1.25 V |
 | vco | NMOS cross-coupled LC oscillator, resistor tail, AC-coupled pfet_01v8 varactors, 4-bit MIM bank |
@@ -128,7 +131,7 @@ runs benches side by side.
    one can be resolved), and the divider delay, traced from the tank through each stage to fb.
 2. The settling run: transistor pfd, cp, lpf and iref with a behavioural oscillator and divider
    built from those fitted figures. It runs 60 reference cycles to reach its resting phase, then
-   delays the reference by 500 ps and runs 200 more. `settling_settled` is 1 when the last 20
+   delays the reference by 500 ps and runs 240 more. `settling_settled` is 1 when the last 20
    cycles stay within ±2 % of the step about the offset taken over the ten cycles before the
    step. It also gives the detector's reset pulse at rest.
 3. Held runs: the whole analog IP with the logic, vctrl held at a level through a bench switch
@@ -624,13 +627,14 @@ are estimates.
 The margin holds 60° at every corner with the re-solved filter and pump (R1 7.5 kΩ, C1 134 pF
 and a pump of 30 µA fingers, 355 µA to 970 µA on icp[2:0] at tt). The first filter (R1 18 kΩ,
 C1 56 pF, 150 to 375 µA) gave 55.1°, 56.5° and 54.4° with the same settled band gains, as the
-design review expected (finding L1). The bench takes Icp from the pump's DC currents, while the
-detector and pump deliver about 1.3 times Icp a picosecond near zero skew at tt
-(`pump_gain_near_zero` in `signoff/pending`), so the loop near lock runs a little wider and with
-less margin than this table says. The pump's own noise sets most of the jitter. Both sources
-conduct during the reset overlap. The 800 MHz spur figure (`spur800_dbc`) holds only the pump's
-mismatch during that overlap, and the 4 GHz figure comes from the spur bench's loop (see the
-spur bench above). The bench runs the model (`model/run_model.py`) from reset release in both modes at
+design review expected (finding L1). The bench takes Icp from the pump's DC currents. The
+detector and pump deliver 0.99 times that a picosecond near zero skew at tt and ss and 0.90 at
+ff (`pfd_cp_tb.spice` at code 2, after the detector repair in the failure notes), so at ff the
+loop near lock runs a little narrower than this table says (`pump_gain_near_zero` in
+`signoff/pending`). The pump's own noise sets most of the jitter. Both sources conduct during
+the reset overlap. The 800 MHz spur figure (`spur800_dbc`) holds only the pump's mismatch during
+that overlap, and the 4 GHz figure comes from the spur bench's loop (see the spur bench above).
+The bench runs the model (`model/run_model.py`) from reset release in both modes at
 97.5, 100 and 102.5 MHz and prints the worst time of each mode and of both. A model that does
 not lock leaves `lock_us` out, so that row fails while the others are still judged, and a
 runner that fails for any other reason fails the bench.
