@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import blockrun  # noqa: E402
 import loopmeas  # noqa: E402
-from loop import CLK_LOAD, PRESETS  # noqa: E402
+from loop import PRESETS, clock_path  # noqa: E402
 
 # The tank builds up from a 1 mV kick by 25 ns at every corner, and the divider's
 # start state has cleared by then, so the reference periods are read from 35 ns.
@@ -101,13 +101,7 @@ rsink icp vdd 60k
 vtune vt 0 {preset['vguess']}
 rtune vt vtune 2k
 cw_vtune vtune 0 10f
-xosc vtune band0 band1 band2 band3 en_vco nbias oscp oscn fb d200 vdd 0 osc_core
-xmult oscp oscn trim0 trim1 trim2 en_ilfm nbias 0 thr0 thr1 thr2 tankp tankn pk_hi vdd 0 mult_core
-xout tankp tankn oscp oscn mode en_out nbias outp outn tune1_p tune1_n tune2_p tune2_n vdd 0 outbuf
-xcoil_pre1 tune1_p tune1_n vdd 0 coil_pre
-xcoil_pre2 tune2_p tune2_n vdd 0 coil_pre
-cl_p outp 0 {CLK_LOAD}
-cl_n outn 0 {CLK_LOAD}
+{clock_path()}
 {logic_waves(vdd, start, steps)}
 .ic v(xosc.tankp)={vdd + KICK / 2:.4f} v(xosc.tankn)={vdd - KICK / 2:.4f}
 

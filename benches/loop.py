@@ -305,6 +305,17 @@ DIVIDER_PROBES = ["v(fb)", "v(xosc.xdiv.s1b)", "v(xosc.xdiv.ck)", "v(xosc.xdiv.a
                   "v(oscp)", "v(oscn)", "v(xosc.tankp)", "v(xosc.tankn)"]
 
 
+def clock_path():
+    """osc_core with its real loads: the multiplier, the output buffer and its tuned coils."""
+    return f"""xosc vtune band0 band1 band2 band3 en_vco nbias oscp oscn fb d200 vdd 0 osc_core
+xmult oscp oscn trim0 trim1 trim2 en_ilfm nbias 0 thr0 thr1 thr2 tankp tankn pk_hi vdd 0 mult_core
+xout tankp tankn oscp oscn mode en_out nbias outp outn tune1_p tune1_n tune2_p tune2_n vdd 0 outbuf
+xcoil_pre1 tune1_p tune1_n vdd 0 coil_pre
+xcoil_pre2 tune2_p tune2_n vdd 0 coil_pre
+cl_p outp 0 {CLK_LOAD}
+cl_n outn 0 {CLK_LOAD}"""
+
+
 def fit_deck(env, preset, mode, name, vtune):
     """osc_core with its real loads, vtune driven through 2 kohm and stepped by 30 mV."""
     codes = logic_codes(preset, mode)
@@ -316,13 +327,7 @@ xiref en_bias nbias icp vdd 0 iref
 rsink icp vdd 60k
 vtune vt 0 pwl(0 {vtune:.5f} {TUNE_STEP_AT:.4e} {vtune:.5f} {TUNE_STEP_AT + 0.2e-9:.4e} {after:.5f})
 rtune vt vtune 2k
-xosc vtune band0 band1 band2 band3 en_vco nbias oscp oscn fb d200 vdd 0 osc_core
-xmult oscp oscn trim0 trim1 trim2 en_ilfm nbias 0 thr0 thr1 thr2 tankp tankn pk_hi vdd 0 mult_core
-xout tankp tankn oscp oscn mode en_out nbias outp outn tune1_p tune1_n tune2_p tune2_n vdd 0 outbuf
-xcoil_pre1 tune1_p tune1_n vdd 0 coil_pre
-xcoil_pre2 tune2_p tune2_n vdd 0 coil_pre
-cl_p outp 0 {CLK_LOAD}
-cl_n outn 0 {CLK_LOAD}
+{clock_path()}
 {code_sources(env, codes)}
 .ic v(xosc.tankp)={env['vdd'] + 0.0005:.4f} v(xosc.tankn)={env['vdd'] - 0.0005:.4f}
 {control(table, FIT_STOP, MAX_STEP, ' '.join(DIVIDER_PROBES + ['v(vtune)', 'i(vtune)']))}"""
