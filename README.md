@@ -22,7 +22,8 @@ ref_clk ─► PFD ─► CP ─► LPF ─vctrl─► VCO (800 MHz) ─► oscb
 
 Every figure below comes from the schematic (no block is drawn yet) and from one
 `signoff run signoff/sopquint.toml` of this design, run by `.ci/run` on a clean clone of commit
-24c651e, unless a row names another run. Rows that are not met or not built yet stand in
+1c75610 with an empty HOME (SIGNOFF OPEN, exit 0, 38.7 minutes and 207.4 CPU-minutes on 8
+cores), unless a row names another run. Rows that are not met or not built yet stand in
 `signoff/pending`, which CI prints, with their best figure and reason, and SIGNOFF OPEN is the
 verdict until they are done. Random jitter and spur figures of the model bench are estimates.
 
@@ -30,65 +31,69 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 |---|---|---|---|---|---|
 | lock_tt, lock_corners | locked = 1 | 1 | 1 | 1 | loop_x5, transistor and settling runs |
 | lock_fallback | locked = 1 | 1 | 1 | 1 | loop_fb, transistor and settling runs |
-| power_x5 | at most 36 mW at tt | 26.4 | | | loop_x5, transistor run |
-| fallback_swing | at least 400 mVppd | 1156 | 1354 | 945 | loop_fb, transistor run |
-| power_fallback (reported) | | 17.6 mW | 14.8 mW | 21.9 mW | loop_fb, transistor run |
-| range_low | at most 3.90 GHz | 3.621 | 3.435 | 3.822 | tuning |
+| power_x5 | at most 36 mW at tt | 26.71 | | | loop_x5, transistor run |
+| fallback_swing | at least 400 mVppd | 1151 | 1359 | 937 | loop_fb, transistor run |
+| power_fallback (reported) | | 17.85 mW | 14.93 mW | 21.98 mW | loop_fb, transistor run |
+| model_agreement | at most 20 % | 6.82 | 8.87 | 11.85 | loop_x5, transistor run against the model's own step |
+| range_low | at most 3.90 GHz | 3.621 | 3.434 | 3.822 | tuning |
 | range_high | at least 4.10 GHz | 4.398 | 4.217 | 4.520 | tuning |
 | band_overlap | at least 30 % | 48.3 | 33.4 | 49.7 | tuning |
-| hrr4 | at least 20 dB | 39.4 | 40.2 | 40.6 | ilfm, worst of 8 samples at tt and 2 at ss and ff, runs of c7683c7 and 7cdb564 |
-| hrr6 | at least 20 dB | 39.3 | 40.4 | 43.3 | ilfm, worst of 8 samples at tt and 2 at ss and ff, runs of c7683c7 and 7cdb564 |
-| out_swing | at least 400 mVppd | 607.6 | 503.2 | 606.4 | ilfm, worst of 8 samples at tt and 2 at ss and ff, runs of c7683c7 and 7cdb564 |
-| no_free_run | at most 5 mV | 0.001 | 0.001 | 0.005 | ilfm, worst of 8 samples at tt and 2 at ss and ff, runs of c7683c7 and 7cdb564, worst of 8 codes |
-| ref_spur | at most −42 dBc | −78.8 | −83.5 | −78.2 | spur, worst of 8 samples at tt and of 2 at ss and ff (`signoff sim` runs of commit c04b3e6) |
-| peaking | at most 1.5 dB | 0.58 | 0.46 | 0.89 | model (linear loop, measured parameters) |
-| jitter_x5, estimate | at most 1.5 ps | 0.66 | 0.64 | 0.49 | model |
-| jitter_fallback, estimate | at most 1.5 ps | 0.66 | 0.64 | 0.49 | model |
-| lock_time | at most 30 µs | 12.7 | 16.0 | 12.7 | model (block models around the logic) |
-| spur_4g (reported) | | −69.9 dBc | −72.7 dBc | −66.6 dBc | model, the spur bench's loop through the multiplier's measured transfer (`signoff sim` runs of commit c04b3e6) |
-| model_agreement | at most 20 % | 14.1 | 7.6 | 20.4 (not met) | loop_x5, transistor run against the model's own step |
-| rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 9 | | | rtl (no corner) |
+| hrr4 | at least 20 dB | 39.1 | 37.8 | 39.9 | ilfm, worst of 8 samples |
+| hrr6 | at least 20 dB | 40.4 | 33.6 | 42.9 | ilfm, worst of 8 samples |
+| out_swing | at least 400 mVppd | 595 | 402.5 | 542 | ilfm, worst of 8 samples |
+| no_free_run | at most 5 mV | 0.001 | 0.001 | 0.013 | ilfm, worst of 8 samples and 8 codes |
+| ref_spur | at most −42 dBc | −86.5 | −87.1 | −86.2 | spur, worst of 8 samples |
+| peaking | at most 1.5 dB | 0.59 | 0.51 | 0.89 | model (linear loop, measured parameters, the icp table's codes) |
+| jitter_x5, estimate | at most 1.5 ps | 0.31 | 0.36 | 0.32 | model |
+| jitter_fallback, estimate | at most 1.5 ps | 0.31 | 0.36 | 0.32 | model |
+| lock_time | at most 30 µs | 12.9 | 12.9 | 12.9 | model (block models around the logic) |
+| spur_4g (reported) | | −77.0 dBc | −75.7 dBc | −74.3 dBc | model, the spur bench's loop through the multiplier's measured transfer |
+| rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 10 | | | rtl (no corner) |
 | flow rows | | not built | | | |
 
 Rows of the project's own:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| icp_r1_tempco (R4, L15) | within ±10 % | +0.57 % at 125 °C, −0.37 % at −40 °C | | | iref_tempco |
+| icp_r1_tempco (R4, L15) | within ±10 % | +0.57 % | | | iref_tempco |
 | trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.406 and 3.642 GHz | | | ilfm_trim |
-| trim_order (S4) | at least 10 MHz a code | 85 | | | ilfm at tt, run of c7683c7 |
-| loop_margin (L1) | at least 60° | 67.2 | 68.2 | 64.1 | model |
-| loop_bandwidth (L1) | 1.5 to 2.5 MHz | 2.24 | 1.84 | 1.82 | model |
-| clk_hrr (L10) | at least 30 dB | 47.0 | 40.5 | 41.5 | ilfm, worst of 8 samples at tt and 2 at ss and ff, runs of c7683c7 and 7cdb564 |
+| trim_order (S4) | at least 10 MHz a code | 85 | | | ilfm at tt |
+| loop_margin (L1) | at least 60° | 65.9 | 68.0 | 67.0 | model, every band that reaches 780 to 820 MHz |
+| loop_bandwidth (L1) | 1.5 to 2.5 MHz | 1.97 to 2.12 | 1.66 to 1.92 | 1.66 to 1.90 | model, every band that reaches 780 to 820 MHz |
+| clk_hrr (L10) | at least 30 dB | 46.7 | 40.5 | 41.3 | ilfm, worst of 8 samples |
 | vtune_2f0 (L11) | at most 6 mVpp | 92.3 (not met) | not measured | 126.6 (not met) | vtune_ripple |
+| bias_fb_period (T1) | at most 20 ps | 3.06 | 4.39 | 2.95 | bias_events |
+| bias_dip (T1) | at most 10 mV | 0.45 | 0.59 | 0.37 | bias_events |
 
-The ilfm rows come from `signoff sim` runs on the schematic, 8 samples and the nominal run at tt
-with commit c7683c7 and 2 samples and the nominal run at ss and ff with commit 7cdb564, whose
-design is the same. The transistor detector's search keeps codes 4, 3 and 2 for 780, 800 and 820
-MHz in every tt run but one, where it kept code 3 at 820 MHz (162 mVpp of tank swing against 181
-on code 2, sample 6), codes 2, 1 and 1 in every ss run, and 7, 6 and 5 at ff (6, 5 and 5 in one
-sample). The ILO's small-signal loop gain is at most 0.58, 0.47 and 0.70 over every code and run
-at tt, ss and ff. The failure notes and `signoff/pending` say what is open and why.
+The lock runs in detail, one line a run of each bench in the same CI run. In every one the logic
+woke at the release two clean cycles short of lock, asserted lock and turned clk_out on 2.0
+cycles later, and held lock to the end with lock_wide quiet.
 
-The lock runs in detail, one line a run of each bench in the same CI run:
-
-| corner | mode | locked | transistor offset (ps) | pre-step spread (ps) | C1 drift (mV) | transistor tail (% of step) | settling offset (ps) | settling tail (% of step) | model step error (%) | logic lock | clk_out swing (mVppd) | power (mW) | Kvco (MHz/V) |
+| corner | mode | locked | icp code | transistor offset (ps) | pre-step spread (ps) | C1 drift (mV) | settling offset (ps) | settling tail (% of step) | pump gain at the step (µA) | model step error (%) | clk_out swing (mVppd) | power (mW) | Kvco (MHz/V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | x5 | 1 | −49.7 | 4.3 | −0.38 | 7.3 | −54.7 | 0.90 | 14.1 | held | 960 | 26.4 | 29.6 |
-| ss | x5 | 1 | −40.5 | 1.5 | −0.26 | 4.9 | −42.2 | 0.64 | 7.6 | held | 767 | 23.3 | 32.5 |
-| ff | x5 | 1 | −63.3 | 3.9 | −0.98 | 10.9 | −63.1 | 0.93 | 20.4 | held | 859 | 31.1 | 23.5 |
-| tt | fallback | 1 | −49.9 | 4.9 | −0.40 | 7.5 | −55.1 | 0.93 | 13.9 | held | 1156 | 17.6 | 29.6 |
-| ss | fallback | 1 | −37.4 | 1.5 | −0.15 | 4.8 | −42.4 | 0.61 | 7.7 | held | 1354 | 14.8 | 32.5 |
-| ff | fallback | 1 | −61.6 | 4.4 | −0.88 | 10.8 | −63.1 | 0.83 | 20.4 | held | 945 | 21.9 | 23.5 |
+| tt | x5 | 1 | 2 | −33.2 | 3.57 | −0.44 | −27.4 | 1.30 | 508 | 6.82 | 965 | 26.71 | 29.6 |
+| ss | x5 | 1 | 2 | −35.8 | 1.49 | −0.35 | −23.8 | 1.36 | 430 | 8.87 | 812 | 23.64 | 32.5 |
+| ff | x5 | 1 | 3 | −36.6 | 2.30 | −0.75 | −29.1 | 1.06 | 662 | 11.85 | 856 | 31.22 | 23.5 |
+| tt | fallback | 1 | 2 | −32.6 | 3.15 | −0.42 | −27.4 | 1.30 | | | 1151 | 17.85 | 29.6 |
+| ss | fallback | 1 | 2 | −31.0 | 1.84 | −0.23 | −23.8 | 1.38 | | | 1359 | 14.93 | 32.5 |
+| ff | fallback | 1 | 3 | −36.4 | 2.57 | −0.74 | −29.1 | 1.06 | | | 937 | 21.98 | 23.5 |
 
-Every run starts in lock (pre-step spread at most 4.9 ps, drift on C1's node at most 0.98 mV),
-the logic's lock output stays high in each, and the transistor tails are 4.8 to 10.9 % of the
-step. The model's step agrees within 20 % at tt and ss but not at ff (`model_agreement` in
-`signoff/pending`). After the detector repair (failure notes, detector gain near zero skew),
-`signoff sim` runs of `loop_x5` on commit 8c3a59d give 16.25 % at ff and 9.29 % at ss, locked = 1
-at both, transistor offsets of −37.4 and −34.6 ps and transistor tails of 11.1 and 8.0 %. The
-loop benches took 55 to 70 CPU-minutes each on the loaded CI machine, most of it in the 633 ns
-transistor run (`ci_time` in `signoff/pending`).
+The CPU time of each bench in the same run, on 8 cores shared by up to eight ngspice processes:
+
+| bench | budget | tt | ss | ff |
+|---|---|---|---|---|
+| loop_x5 | 20 CPU-minutes | 16.8 | 15.6 | 18.6 |
+| loop_fb | 10 CPU-minutes | 16.1 | 16.9 | 18.4 (over, `block_bench_cpu`) |
+| ilfm | 60 CPU-s a sample | 120 to 128 (over) | 111 to 124 (over) | 139 to 149 (over) |
+| spur | 30 CPU-s a sample | 26 to 31 | 26 to 29 | 31 to 36 (over at ff) |
+| model | 180 CPU-s | about 151 | about 159 | about 192 (over) |
+| tuning | 150 CPU-s | 105 | 72 | 108 |
+| bias_events | 300 CPU-s | 194 | 171 | 182 |
+
+A loop bench's time goes into the transistor run (452 to 513 CPU-s for about 330 ns), the
+settling run (278 to 356 CPU-s for 300 reference cycles), the held runs (129 to 239 CPU-s) and
+the fits (58 to 71 CPU-s). The model bench's figure is the sum of its deck times and the 4 GHz
+spur part (36 to 39 CPU-s), read from its log, and leaves out the model's own Icarus runs.
 
 ![lock transient at tt in x5 mode](doc/img/lock_tt_x5.png)
 
@@ -542,9 +547,9 @@ now works at all four.
 ### Block bench results
 
 The figures of these benches are in the results table at the top. The tuning curves at tt are
-in `doc/img/tuning_tt.png`, drawn by the plot of `make bench BLOCK=tuning` from a tt run of the
-tuning bench on the first multiplier (the oscillator has not changed since, apart from its wire
-loads and varactor bias).
+in `doc/img/tuning_tt.png`, drawn by the plot of `make bench BLOCK=tuning` (the function
+`plot_tuning` of `scripts/run_bench.py`) from the tt tuning run of the CI run of the results
+table.
 
 ![tuning curves at tt](doc/img/tuning_tt.png)
 
@@ -591,8 +596,9 @@ unity-gain frequency furthest from 2 MHz (`fc_mhz`, with `fc_min_mhz` and `fc_ma
 
 `model/budget.py` adds up the phase noise by source with the transfers of *Methods for the noise,
 jitter and spur estimates* (section The loop's transfer),
-takes the multiplier's output as 25·S_inj and the pre-generator term below ω_p and the ILO's own
-noise above it, and integrates from 10 kHz to 50 MHz. The random jitter is an estimate. ngspice
+takes the multiplier's output as 25·S_inj plus the ILO tank's own `.noise` level, fed to the
+high-pass transfer as its free-running equivalent S·(ω_p/ω)², so that it passes at full level
+below ω_p and falls as (ω_p/ω)² above it, and integrates from 10 kHz to 50 MHz. The random jitter is an estimate. ngspice
 has no periodic noise analysis, so the oscillator's noise comes from the impulse sensitivity
 function and `.noise` at bias points of the cycle, and the buffers' from `.noise` at their
 balanced operating point divided by their edge rate. The following are assumptions and not
@@ -607,22 +613,26 @@ measurements:
 
 ### Results
 
-Figures of the bench `model` in the CI run of the results table, on the schematic. The loop
-figures are from the linear model with the measured parameters, and the jitter and spur figures
-are estimates.
+Figures of the bench `model` in the CI run of the results table (commit 1c75610), on the
+schematic. The loop figures are from the linear model with the measured parameters and the icp
+table's code on every band that reaches 780 to 820 MHz, and the jitter and spur figures are
+estimates. The jitter estimates are about half those of earlier runs (0.48 to 0.68 ps). Two
+changes came between, and no run was made to separate them: the budget no longer counts the
+multiplier's `.noise` output twice (failure notes, multiplier noise filtered out of the budget),
+and the detector and pump were repaired. The pump term (0.25 ps at tt) is the largest.
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| `peaking_db` | peaking | at most 1.5 dB | 0.58 dB | 0.46 dB | 0.89 dB |
-| `pm_deg` | loop_margin (own) | at least 60° | 67.3° | 68.2° | 64.2° |
-| `fc_mhz` | loop_bandwidth (own) | 1.5 to 2.5 MHz | 2.22 MHz | 1.85 MHz | 1.81 MHz |
-| `jitter_x5_ps` | jitter_x5, estimate | at most 1.5 ps | 0.68 ps | 0.66 ps | 0.48 ps |
-| `jitter_fb_ps` | jitter_fallback, estimate | at most 1.5 ps | 0.68 ps | 0.66 ps | 0.49 ps |
-| `lock_us` | lock_time | at most 30 µs | 12.7 µs | 16.0 µs | 12.7 µs |
+| `peaking_db` | peaking | at most 1.5 dB | 0.59 dB | 0.51 dB | 0.89 dB |
+| `pm_deg` | loop_margin (own) | at least 60° | 65.9° | 68.0° | 67.0° |
+| `fc_mhz` | loop_bandwidth (own) | 1.5 to 2.5 MHz | 2.12 MHz | 1.66 MHz | 1.66 MHz |
+| `jitter_x5_ps` | jitter_x5, estimate | at most 1.5 ps | 0.31 ps | 0.36 ps | 0.32 ps |
+| `jitter_fb_ps` | jitter_fallback, estimate | at most 1.5 ps | 0.31 ps | 0.36 ps | 0.32 ps |
+| `lock_us` | lock_time | at most 30 µs | 12.9 µs | 12.9 µs | 12.9 µs |
 | `lock_fb_us` | fallback lock time (reported) | | 11.7 µs | 11.7 µs | 11.7 µs |
-| `spur4g_dbc` | spur_4g (reported) |  | −69.9 dBc, run of c04b3e6 | −72.7 dBc, run of c04b3e6 | −66.6 dBc, run of c04b3e6 |
-| `kvco_mhz_per_v` | Kvco at the preset band |  | 28.9 MHz/V | 26.4 MHz/V | 21.9 MHz/V |
-| `ilo_loop_gain_max` | largest ILO loop gain over the trim codes |  | 0.55 | 0.44 | 0.72 |
+| `spur4g_dbc` | spur_4g (reported) |  | −77.0 dBc | −75.7 dBc | −74.3 dBc |
+| `kvco_mhz_per_v` | Kvco at the preset band |  | 28.7 MHz/V | 26.3 MHz/V | 21.8 MHz/V |
+| `ilo_loop_gain_max` | largest ILO loop gain over the trim codes |  | 0.56 | 0.45 | 0.72 |
 
 The margin holds 60° at every corner with the re-solved filter and pump (R1 7.5 kΩ, C1 134 pF
 and a pump of 30 µA fingers, 355 µA to 970 µA on icp[2:0] at tt). The first filter (R1 18 kΩ,
@@ -671,8 +681,10 @@ Design failures, Model bench).
 ![phase noise at 800 MHz at tt](doc/img/phase_noise_tt_800m.png)
 
 The plots are written by `make budget CORNER=tt`. The ones here were drawn by its second step
-(`model/budget.py`) from a tt run of the model bench on the first multiplier, at the preset
-band 7, before the figures in the table.
+(`model/budget.py`) from `params.txt` and `noise.txt` of the tt model bench in the CI run of the
+table (commit 1c75610), at the band nearest 800 MHz, where the budget gives 0.306 ps in x5 mode
+against the bench's 0.308 ps at its own band. The tuning plot further up was drawn by the plot of
+`scripts/run_bench.py` from `tuning.json` of the tt tuning run in the same CI run.
 
 ### Loop study
 
