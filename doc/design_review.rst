@@ -353,30 +353,37 @@ not closed yet.
        trim code disturb the same line. No loop bench runs through these events, because every
        enable starts high.
      - serious
-     - Open. Every mirror gate stays on its bias and the current is switched at a drain or a
-       cascode, or each switched block gets its own diode from a 10 µA copy with its own
-       decoupling.
-     - Open. A short bench of every enable, mode and trim change at every corner (fb moves
-       under 20 ps, ``nbias`` under 10 mV), and a transistor loop run in which the logic
-       asserts lock and so turns clk_out on.
+     - nbias feeds only 10 µA copies that are never switched, one a block, and each switched
+       block mirrors its tails from its own local diode with its own decoupling. An enable
+       stops its copy with a series switch, and the ILO trim units switch at their drains.
+       The peak detector has its own copy too.
+     - Rows ``bias_fb_period`` and ``bias_dip`` of the bench ``bias_events`` (every enable,
+       every trim code in the search's order and both mode changes): 3.06, 4.39 and 2.95 ps
+       and 0.45, 0.59 and 0.37 mV at tt, ss and ff in the CI run of commit 1c75610, against
+       4959 ps and 157 mV on the old line. In ``loop_x5`` and ``loop_fb`` the logic wakes two
+       clean cycles short of lock, asserts lock and turns clk_out on inside the transistor
+       run, and holds it through the step at every corner.
    * - T2
      - The icp table resets to code 4 on every band and nothing writes it. The model bench
        judges each band at its best code, the loop benches preset hotter codes and the spur
        bench runs code 1. With code 4 on every band the margin is 55.1°, 52.4° and 49.8° at 26,
        30 and 34 MHz/V, with 1.54 dB of peaking at 34 MHz/V.
      - serious
-     - Open. One table that the part really has (reset values from the tt tuning bench's band
-       gains, or a loop-gain calibration in the logic), used by the model, loop and spur
-       benches alike.
-     - Open. ``loop_margin``, ``loop_bandwidth`` and ``peaking`` judged on that table at every
-       corner.
+     - The icp table resets to codes that ``scripts/icp_table.py`` generates from the tt
+       tuning run's band gains (code 1 on bands 0 and 1, 2 on bands 2 to 10, 3 on bands 11 to
+       15). The model, loop and spur benches take the code that it gives their band.
+     - ``loop_margin``, ``loop_bandwidth`` and ``peaking`` on that table on every band that
+       reaches 780 to 820 MHz: at least 65.9°, 1.66 to 2.12 MHz and at most 0.89 dB at tt, ss
+       and ff (CI run of commit 1c75610). rtl case ``icp_table``.
    * - T3
      - The spur bench runs 20 cycles from a zero-phase start, while the loop comes to rest at
        −40 to −63 ps only after 150 to 200 cycles.
      - medium
-     - Open. The spur bench starts from the resting state that the settling run finds, at the
-       table's pump code.
-     - Open. ``ref_spur``.
+     - The spur bench starts 60 ps early with C1 held at the 800 MHz level for 16 cycles and
+       runs 4 free cycles before the 10 it reads, at the table's code, and prints the phase and
+       C1 drift over the read window to show the loop at rest.
+     - ``ref_spur``: −86.5, −87.1 and −86.2 dBc at tt, ss and ff, 8 samples (CI run of commit
+       1c75610).
    * - T4
      - The budget put the ILO tank's flat ``.noise`` level through (ω/ω_p)²/(1+(ω/ω_p)²), the
        transfer of a free-running oscillator's phase noise. A tank held below unity gain adds
@@ -413,27 +420,35 @@ not closed yet.
        takes the DC current. The pump repair already tried (6 µm flip-flop stacks, larger UPB
        and DNB inverters, 4 pF on the sink gates) gave 0.95 to 1.06 times Icp and 15.8 % at ff.
      - serious
-     - Open. That repair is adopted once its loop runs at every corner, or the model takes the
-       charge that the detector and pump measure against skew.
-     - Open. ``model_agreement`` at every corner.
+     - Both. The repair is adopted (6 µm flip-flop stacks and pull-ups, 3 µm reset pull-downs,
+       6/3 UPB and DNB inverters, 4 pF on the sink gate), and the model's step takes the
+       charge a second of error that the settling run's detector and pump deliver after the
+       step at the step's code.
+     - ``model_agreement``: 6.82, 8.87 and 11.85 % at tt, ss and ff, and every lock row met in
+       both modes (CI run of commit 1c75610).
    * - T7
      - At ss, 1.71 V and −40 °C with res and cap high, ``pk_hi`` sticks and finds no
        threshold. Over the main corners the detector's thresholds move against the tank
        amplitude by 2.0 to 2.3 times at ss and 0.42 times at ff.
      - serious
-     - Open. A detector whose trim decision does not rest on absolute thresholds that track
-       another bias (each code compared with the one before, with one low absolute floor for
-       the calibration fault), or thresholds drawn from a replica of the tank.
-     - Open. The detector's bench at the crossings and the ilfm bench with the real ``pk_hi``.
+     - The detector holds the best peak so far and raises ``pk_hi`` when a code beats it by a
+       margin, with one floor for the calibration fault. Its comparator has a low-threshold
+       pMOS input pair, so it decides at slow_cold.
+     - ``pkdet_tb.spice`` at tt, ss, ff and the four crossings (``doc/crossings.rst``), and
+       the ilfm bench with the transistor detector making the trim decisions (every ilfm row
+       met at tt, ss and ff with 8 samples, CI run of commit 1c75610).
    * - T8
      - Clean-clone CI runs took 4235 to 5385 s and 476 CPU-minutes, with fourteen ngspice
        processes on eight cores. Each loop bench runs 633 ns of transistors at 10 ps, while the
        lock rows ask for ten cycles started in lock, ``model_agreement`` reads the step in
        ``loop_x5`` only, and the fallback run has no 4 GHz content.
      - serious
-     - Open. Shorter transistor runs where the rows allow it, no more ngspice processes than
-       cores, and a CPU budget for each bench.
-     - Open. CI's printed CPU time.
+     - The transistor runs stop 12 cycles after the step in x5 mode and 11 in fallback, the
+       transistor decks solve with KLU at reltol 1e-3, and a bench's inner runs go side by
+       side only when the load leaves cores free.
+     - Partly. CI's printed time: 38.7 minutes and 207.4 CPU-minutes for commit 1c75610,
+       against 86.4 minutes and 476.4 CPU-minutes before. Still over 30 and 180
+       (``ci_time`` and ``block_bench_cpu`` in ``signoff/pending``).
    * - T9
      - Stale figures. The phase-noise plots predate the re-solved filter and pump, the
        README's model table comes from another run than it names, four dump followers are
@@ -441,16 +456,21 @@ not closed yet.
        the varactor network's doublet near 61 kHz (82 % at once, 94 % at 57 ns, 99 % at 5 µs),
        which costs about 1° of margin and 6 to 8 % of bandwidth beside the model's 40 ns fit.
      - minor
-     - Open. Plots and tables are drawn again from the runs they name, and the text is
-       corrected.
-     - Open. The results tables against the CI run that each names.
+     - The README's tables and the lock, tuning and phase-noise plots are drawn from the CI
+       run of commit 1c75610, eight dump followers are named, and the model bench fits the
+       varactor bias network from an AC sweep (82.1 % at once, 94.1 % at 57 ns, 99.1 % at
+       5 µs at tt).
+     - The results tables against the CI run that they name.
    * - T10
      - In the x5 transistor loop runs clk_out carries −62 to −65 dBc at ±100 MHz and −59 to
        −65 dBc at ±200 MHz at tt, ss and ff, and the spur bench's −81 dBc at 800 MHz gives
        about −67 dBc at 4 GHz. The model reports −105.8 to −116.6 dBc from a pump-mismatch
        formula that leaves out the resting offset, charge injection and the bias line.
      - medium
-     - Open. The 4 GHz spur is reported from the transistor spur through the multiplier's
-       measured transfer, and the source that puts the ±200 MHz line as high as the ±100 MHz
-       one is found.
-     - Open. ``spur_4g`` beside the loop runs' own sidebands.
+     - ``spur4g_dbc`` is the spur bench's loop spur at the corner through the multiplier's
+       transfer measured with a phase-modulated drive (``benches/spur4g.py``). With vtune
+       held, the ±200 MHz line comes from the peak detector's comparator clocked on ref_clk,
+       which explains 7 to 16 dB less than the loop runs showed. Not repaired
+       (``sideband_200mhz`` in ``signoff/pending``).
+     - Partly. ``spur_4g``: −77.0, −75.7 and −74.3 dBc at tt, ss and ff (CI run of commit
+       1c75610), against −62 to −65 dBc in the loop runs on the first detector.

@@ -1230,6 +1230,17 @@ Looser tolerance in the settling run
    to 8 % of the step, because its steps reach 200 ps. It stays at 1e-4. The whole-deck runs,
    at 10 ps, moved their fb edges by at most 0.9 ps at 1e-3 and run there.
 
+Model step faster than the transistors at ff
+   On the first detector, with code 3 from the icp table at ff, the model's step ran ahead of
+   the transistor run by 22.3 % of the step 10 cycles after it. The settling run, which has
+   the same behavioural oscillator as the model but the transistor detector and pump, lay
+   about half way between, so the pump delivered less charge than its DC current at the
+   step's errors (606 against 782 µA at ff, code 3). The model's step now takes the
+   least-squares slope of each cycle's charge on its error over the settling run's first 12
+   cycles after the step for the step's code, which gave 11.9 % on the same run. With the
+   detector and pump repaired too, the CI run of commit 1c75610 gave 6.82, 8.87 and 11.85 % at
+   tt, ss and ff.
+
 Settling tail at 150 cycles
    With 150 cycles after the step, the settling run's last 20 cycles lay within 1.81 % of the
    step at tt, against the bound of 2 %. The response overshoots by 4.1 % about 25 cycles after
