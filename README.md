@@ -574,7 +574,7 @@ Every measurement is a short run of the schematic through `$SIGNOFF_HEADER` and
 | isf, osc_noise | 12 charge kicks of 1.5 % of the tank's peak charge in one transient, and `.noise` at 8 bias points of the cycle |
 | ilo_ac | ILO resonance and Q of every trim code with the ILO pair on and off, the tank's and the pre-generator's noise, outbuf noise in both modes |
 | ilfm | oscbuf driven by an 800 MHz sine through 100 Ω, the multiplier at the code nearest 4 GHz and outbuf: fifth-harmonic amplitude and output edge rate |
-| pkdet | the tank amplitude at which each thr code trips, from one DC sweep of every ladder tap scaled by the pre-amplifier's gain at 4 GHz, and the tap that each code selects from an operating point |
+| pkdet | the detector's floor (the tank amplitude that passes a cleared hold) and its margin over a hold loaded at the multiplier's amplitude, from one DC sweep each, scaled by the pre-amplifier's gain at 4 GHz over its gain at 1 MHz |
 
 `model/loop.py` holds the linear loop. Its open-loop gain is Icp/2π times the exact impedance
 of the filter with the measured vtune load, 2π·Kvco/s, 1/8 and the detector's half-period delay.
@@ -666,8 +666,8 @@ gain by 0.04 %. The impulse-sensitivity run takes 16 to 19 CPU-s with 12 kicks a
 (156 a cycle) in place of 20 kicks at 6 ps, which moved the oscillator's noise at 1 MHz by 1 % at
 tt. The detector run takes 16 to 20, the divider run 15 to 19, the multiplier transient 7 to 13
 at 5 ps steps, and the model's six lock runs about 18. The multiplier's AC sweeps take 351
-points, 10 MHz apart. The peak detector is swept once for every ladder tap, because each
-point of its DC sweep goes through gmin stepping. The detector's window pulses follow each
+points, 10 MHz apart. The peak detector's floor and margin come from two DC sweeps, because
+each point goes through gmin stepping. The detector's window pulses follow each
 other at 100 ps steps, and the divider run starts from a 5 mV kick and stops at 23 ns.
 
 When the decks were first cut (287, 309 and 362 CPU-s before), the figures moved by at most 1 %
