@@ -280,12 +280,12 @@ wrdata {table} {vectors}
 
 PROGRESS_STEP = 25e-9
 
-# CPU cost of a simulated second of each run against the whole deck's, from the runs of
-# loop_x5 at tt on the schematic, for the time left of the whole bench. The model's step and
-# its parameter runs count as that many seconds of the whole deck.
+# CPU cost of a simulated second of each run against the whole deck's, from loop_x5 at tt in
+# the CI run of commit 1c75610, for the time left of the whole bench. The model's step and its
+# parameter runs count as that many seconds of the whole deck.
 FIT_COST = 0.4
-SETTLE_COST = 0.036
-MODEL_COST = 40e-9
+SETTLE_COST = 0.075
+MODEL_COST = 10e-9
 
 
 def control(table, tstop, tmax, vectors, tstep="2p", options=OPTIONS):
