@@ -225,8 +225,8 @@ Detector and pump (``pfd_cp_tb.spice``)
    filter and 1.2 pF for the varactors. It shifts fb against ref by 0 to 1600 ps each way and
    integrates the pump's charge over one cycle. The detector was repaired after the first
    crossings ran (failure notes, detector gain near zero skew), so the first table is the
-   repaired detector, at tt and at ss_rc_low, and the second is the first detector at the
-   crossings that have not run again.
+   repaired detector at tt and every crossing, and the second is the first detector, kept for
+   comparison.
 
    At ss_rc_low the charge has the right sign on both sides, there is no dead zone, and the
    slope within ±20 ps is 1.02 times the pump's DC current at that crossing (505 µA at code 2,
@@ -235,21 +235,26 @@ Detector and pump (``pfd_cp_tb.spice``)
    its reset path. The lock window follows its resistor, so with low resistors it flags from
    1000 ps as at tt, where the ss corner flags from 1600 ps.
 
-   ============================  ======  =========
-   figure                        tt      ss_rc_low
-   ============================  ======  =========
-   reset pulse, UP (ps)          274.1   332.4
-   reset pulse, DN (ps)          278.0   342.8
-   UPB lag behind UP (ps)        −0.5    −5.9
-   charge at zero skew (fC)      +11.7   +11.3
-   slope within ±20 ps (fC/ps)   0.528   0.514
-   slope within ±500 ps (fC/ps)  0.523   0.509
-   skew of zero charge (ps)      −22     −22
-   lock_wide from, UP (ps)       1000    1000
-   lock_wide from, DN (ps)       1000    1000
-   pfd supply (µA)               89      87
-   cp supply (µA)                866     823
-   ============================  ======  =========
+   ============================  ======  =========  =========  ============  ==========
+   figure                        tt      ss_rc_low  slow_cold  fast_hot_low  ff_rc_high
+   ============================  ======  =========  =========  ============  ==========
+   reset pulse, UP (ps)          274.1   332.4      376.2      252.8         212.3
+   reset pulse, DN (ps)          278.0   342.8      370.0      267.0         220.4
+   UPB lag behind UP (ps)        −0.5    −5.9       3.6        −5.3          −1.7
+   charge at zero skew (fC)      +11.7   +11.3      +7.5       +12.1         +12.5
+   slope within ±20 ps (fC/ps)   0.528   0.514      0.542      0.465         0.501
+   slope within ±500 ps (fC/ps)  0.523   0.509      0.511      0.484         0.527
+   skew of zero charge (ps)      −22     −22        −14        −26           −25
+   lock_wide from, UP (ps)       1000    1000       1400       800           1200
+   lock_wide from, DN (ps)       1000    1000       1400       800           1200
+   pfd supply (µA)               89      87         82         94            92
+   cp supply (µA)                866     823        791        835           909
+   ============================  ======  =========  =========  ============  ==========
+
+   The slow_cold, fast_hot_low and ff_rc_high columns are from ``benches/crossings.py`` runs of
+   commit 3fd8c49 (one process a crossing). At every crossing the charge has the right sign on
+   both sides and there is no dead zone. The slope at fast_hot_low is the lowest, 0.88 of tt's,
+   where the supply is low and the pump's devices hot.
 
    The first detector:
 
@@ -279,15 +284,15 @@ Detector and pump (``pfd_cp_tb.spice``)
 Lock window (``pfd_lock_tb.spice``)
    The deck runs three cycles each of fb late by 0.5 ns and 2 ns, then early by the same, and
    reads lock_wide late in every cycle. The pattern is right at every crossing, so the window
-   flags the 2 ns pulses and passes the 0.5 ns ones in both directions. The tt and ss_rc_low
-   columns are the repaired detector, and the other crossings are the first detector, which
-   gave 2.33 and 2.38 ns at tt and ss_rc_low.
+   flags the 2 ns pulses and passes the 0.5 ns ones in both directions. Every column is the
+   repaired detector. The first detector gave the same patterns, with 2.26, 2.46, 2.29, 2.26,
+   2.33 and 2.38 ns at tt, slow_cold, fast_hot_low, ff_rc_high, tt and ss_rc_low.
 
    ======================  ============  ============  ============  ============  ============
    figure                  tt            slow_cold     fast_hot_low  ff_rc_high    ss_rc_low
    ======================  ============  ============  ============  ============  ============
    lock_wide, cycles 0–11  000111000111  000111000111  000111000111  000111000111  000111000111
-   UP width, 2 ns (ns)     2.26          2.46          2.29          2.26          2.31
+   UP width, 2 ns (ns)     2.26          2.35          2.23          2.20          2.31
    ======================  ============  ============  ============  ============  ============
 
 Loop filter (``lpf_tb.spice``)
@@ -381,9 +386,7 @@ Bias events (``benches/bias_events.py``)
 What was not run
 ----------------
 
-``pfd_cp_tb.spice`` takes 8 to 15 minutes a run on a shared machine. The repaired detector
-has run at tt and ss_rc_low but not at slow_cold, fast_hot_low and ff_rc_high. The cell holds a
-res_high_po and a cap_mim_m3_1 (the detector's lock window and the pump's compensation), so those
-crossings still need a run. The peak detector has run at all four crossings (table above). No
-block stopped working and no figure that a row holds was missed at a crossing that ran, so no
+``pfd_cp_tb.spice`` takes 8 to 15 minutes a run on a shared machine. Every block testbench
+and the tuning and bias-event benches have run at all four crossings, the detector and pump in
+their repaired form. No block stopped working and no figure that a row holds was missed, so no
 crossing has become a row of its own.

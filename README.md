@@ -714,10 +714,12 @@ bash .ci/run
 
 `bash .ci/run` installs what it needs and runs `make test`, which builds every netlist from
 source, runs the unit tests and then `signoff run` on every configuration in `signoff/`, and
-prints the CPU time of the whole run. `make loop CORNER=tt MODE=x5` took 33 minutes on this
-8-core machine shared with other runs (load near 10), 22 of them in the 633 ns transistor run. It
-prints each run's progress against its total with the time left, the bench's figures, signoff's
-table for the rows, and draws the lock plot. The failure notes (`doc/failures.rst`) and the review
+prints the CPU time of the whole run. `make loop CORNER=tt MODE=x5` took 13.9 minutes and 16.8
+CPU-minutes on this 8-core machine beside three crossing runs (load 4 to 5), about 5 of them in
+the 333 ns transistor run, with the same figures as the CI run. It prints each run's progress
+against its total and the time left in the whole bench, the bench's figures (among them the
+cycle at which the logic asserted lock and turned clk_out on), signoff's table for the rows, and
+draws the lock plot. The failure notes (`doc/failures.rst`) and the review
 findings (`doc/design_review.rst`) say why the benches are built as they are.
 
 | target | what it does |
