@@ -364,29 +364,24 @@ Peak detector (``pkdet_tb.spice``)
 
 Bias events (``benches/bias_events.py``)
    The bias event bench runs through the logic's enables, trim codes and mode changes with the
-   ss preset (band 3, vtune held at 0.71 V), as a command bench like the tuning bench. It ran
-   only at slow_cold, where the oscillator sits at 794.7 MHz. The fb period holds within
-   ``bias_fb_period`` there, with its largest change in the period that holds the first trim
-   step, while the ILFM's tails are still coming up and load oscbuf. nbias moves by 10.15 mV
-   when en_ilfm rises, which is the peak detector's pass gate as at the main corners (failure
-   notes, peak detector enable still on nbias). The output's x5 line reaches 685 mV 50 ns after
-   the last event, against 823 mV at ff, because the reference gives 6.75 µA here. The run
-   took 184 CPU-s. The ss column is the ``signoff sim`` run of the same design.
+   ss preset (band 3, vtune held at 0.71 V), as a command bench like the tuning bench. At
+   slow_cold, on the design with the peak detector on its own bias copy (commit 3fd8c49), the
+   fb period moves by 3.78 ps and the bias lines by 0.53 mV through every event, in 144 s. An
+   earlier run, with the detector's tails still switched onto nbias, gave 17.38 ps and
+   10.15 mV there (failure notes, peak detector enable still on nbias). The ss column is the CI
+   run of commit 1c75610.
 
    ==========================  =====  =========
    figure                      ss     slow_cold
    ==========================  =====  =========
-   ``fb_period_change_ps``     6.75   17.38
-   ``bias_dip_mv``             12.59  10.15
-   oscbuf line, largest (mV)   5.78   5.08
-   div8 line, largest (mV)     9.10   7.78
-   supply power, x5 (mW)       20.31  12.32
+   ``fb_period_change_ps``     4.39   3.78
+   ``bias_dip_mv``             0.59   0.53
    ==========================  =====  =========
 
 What was not run
 ----------------
 
 ``pfd_cp_tb.spice`` takes 8 to 15 minutes a run on a shared machine. Every block testbench
-and the tuning and bias-event benches have run at all four crossings, the detector and pump in
-their repaired form. No block stopped working and no figure that a row holds was missed, so no
-crossing has become a row of its own.
+and the tuning bench have run at all four crossings, the detector and pump in
+their repaired form. The bias-event bench has run at slow_cold only. No block stopped working
+and no figure that a row holds was missed, so no crossing has become a row of its own.
