@@ -747,10 +747,10 @@ pending list, `signoff/pending`, which CI prints. The project writes no check of
 signoff judges.
 
 Three `[[fault]]` entries in `signoff/sopquint.toml` each apply a patch to a copy of the design
-and must make a row fail. In the CI run of commit 24c651e all three were caught.
+and must make a row fail. In the CI run of commit 1c75610 all three were caught.
 
 | fault | slip | caught by |
 |---|---|---|
-| `c1_decade_small` | the loop filter's C1 drawn with 7 of its 74 plates | `peaking`, 4.1 to 7.8 dB over the corners |
-| `trim_reversed` | the trim bits wired to the bank in reverse order | `trim_order`, −555 MHz a code |
+| `c1_decade_small` | the loop filter's C1 drawn with 7 of its 74 plates | `peaking`, 4.5 to 7.3 dB over the corners |
+| `trim_reversed` | the trim bits wired to the bank in reverse order | `trim_order`, −550 MHz a code |
 | `watchdog_on_reference` | the watchdog counting reference edges instead of fb edges | `rtl_failures`, 210 |
