@@ -26,6 +26,8 @@ Every figure below comes from the schematic (no block is drawn yet) and from one
 cores), unless a row names another run. Rows that are not met or not built yet stand in
 `signoff/pending`, which CI prints, with their best figure and reason, and SIGNOFF OPEN is the
 verdict until they are done. Random jitter and spur figures of the model bench are estimates.
+A second clean-clone run, of commit 630e31d, gave every figure of the tables below unchanged,
+in 39.0 minutes and 215.2 CPU-minutes.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
