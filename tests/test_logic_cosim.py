@@ -149,6 +149,52 @@ def test_wrapper_starts_locked_and_drops_lock_without_reference(tmp_path):
     assert 3_080_000 <= fell <= 3_125_000
 
 
+def test_wrapper_short_of_lock_waits_for_the_reference_and_locks_two_cycles_after(tmp_path):
+    binary = tmp_path / "wake.vvp"
+    sources = logic_cosim.sources() + [str(ROOT / "tests" / "cases" / "cosim_wake_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-s", "cosim_wake_tb", "-o", str(binary)] + sources,
+                   check=True, capture_output=True, timeout=120)
+    output = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True,
+                            timeout=120).stdout
+    assert "start lock=0 en_out=0" in output
+    assert "asleep lock=0 en_out=0" in output
+    first, lock, out = (int(value) for value in
+                        re.search(r"woken first=(\d+) lock=(\d+) out=(\d+)", output).groups())
+    # two clean cycles from the first edge, the state change on the next edge
+    assert 2 * 10_000 <= lock - first < 3 * 10_000
+    assert out == lock
+
+
+def test_start_levels_short_of_lock_leave_lock_and_output_off():
+    locked = logic_cosim.start_levels("x5", PRESET)
+    waiting = logic_cosim.start_levels("x5", PRESET, lock_short=2)
+    assert locked["lock"] == locked["en_out"] == 1
+    assert waiting["lock"] == waiting["en_out"] == 0
+    assert {k: v for k, v in waiting.items() if k not in ("lock", "en_out")} == \
+        {k: v for k, v in locked.items() if k not in ("lock", "en_out")}
+    for bad in (-1, logic_cosim.LOCK_CLEAN + 1, True, 2.0):
+        with pytest.raises(logic_cosim.CosimError):
+            logic_cosim.start_levels("x5", PRESET, lock_short=bad)
+
+
+def test_deck_lines_read_the_reference_from_the_named_net(tmp_path):
+    text = logic_cosim.deck_lines("tt", VDD, "x5", PRESET, str(tmp_path), lock_short=2, reference="ref_logic")
+    line = next(line for line in text.splitlines() if line.startswith("alg_in "))
+    assert line.startswith("alg_in [ref_logic fb d200 lock_wide pk_hi vlow vhigh]")
+    assert "2 clean cycles short of lock" in text
+    for bad in ("", "two words", None):
+        with pytest.raises(logic_cosim.CosimError):
+            logic_cosim.deck_lines("tt", VDD, "x5", PRESET, str(tmp_path), reference=bad)
+
+
+def test_lock_rise_after_a_time():
+    data = lock_trace([(0, VDD), (10e-9, VDD), (10.2e-9, 0), (40e-9, 0), (40.2e-9, VDD), (100e-9, VDD)])
+    assert logic_cosim.lock_rise(data, 20e-9, VDD) * 1e12 == pytest.approx(40100, abs=1)
+    assert logic_cosim.lock_fall(data, 0.0, VDD) * 1e12 == pytest.approx(10100, abs=1)
+    assert logic_cosim.lock_rise(data, 50e-9, VDD) is None
+    assert logic_cosim.lock_fall(data, 20e-9, VDD) is None
+
+
 # the deck lines in ngspice, around ideal test sources
 
 def reference_pwl(period, cycles):
