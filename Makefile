@@ -40,6 +40,13 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch) | pdk-check
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
 
+# LVS netlist: the same schematic without the wire-load capacitors marked lvs_ignore
+build/netlist/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sch) | pdk-check
+	@mkdir -p build/netlist/lvs "$(XSCHEM_HOME)/.xschem"
+	HOME="$(XSCHEM_HOME)" xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist/lvs -N $*.spice \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; set lvs_ignore 1' $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
 headers: pdk-check
 	@$(PYTHON) scripts/model_header.py build/hdr $(CORNERS)
 
@@ -93,7 +100,18 @@ budget: deps pdk-check check-corner netlist headers
 	$(PYTHON) model/budget.py --params $(MODEL_RUN)/params.txt --noise $(MODEL_RUN)/noise.txt \
 	  --plot doc/img --tag $(CORNER) --title "model bench at $(CORNER), schematic"
 
-layout datasheet:
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# ILFM core: Magic script, then DRC, LVS and extraction, then the picture
+layout: deps pdk-check build/netlist/lvs/ilfm.spice
+	@rm -rf build/layout; mkdir -p build/layout
+	$(MAGIC) layout/ilfm.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q 'ilfm written' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	signoff run signoff/sopquint_ilfm.toml --only drc,lvs,pex
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/ilfm.gds doc/img/ilfm_layout.png
+
+datasheet:
 	@echo "error: 'make $@' is not built yet; signoff/pending lists it"; exit 2
 
 clean:

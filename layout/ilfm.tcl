@@ -1,0 +1,533 @@
+# ILFM core drawn from the kit's device procedures; run from the project root in batch Magic
+file mkdir build/layout
+cd build/layout
+
+# paint and via helpers, all in um on the 5 nm grid
+
+proc q {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
+    box values [q $xa]um [q $ya]um [q $xb]um [q $yb]um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# cut sizes and metal pads as Magic's rules want them (contact area, then enclosure)
+array set cut {
+    m1 {mcon 0.17 li 0.17 m1 0.29}
+    m2 {via1 0.26 m1 0.32 m2 0.32}
+    m3 {via2 0.28 m2 0.37 m3 0.50}
+    m4 {via3 0.32 m3 0.50 m4 0.50}
+    m5 {via4 1.18 m4 1.18 m5 2.0}
+}
+
+proc via {upper x y {w 0} {h 0}} {
+    global cut
+    foreach {type size lower lsize top tsize} $cut($upper) break
+    set w [expr {max($w, $size)}]; set h [expr {max($h, $size)}]
+    foreach {layer s} [list $lower $lsize $top $tsize $type $size] {
+        set gx [expr {($w + $s - $size) / 2.0}]; set gy [expr {($h + $s - $size) / 2.0}]
+        rect $layer [expr {$x - $gx}] [expr {$y - $gy}] [expr {$x + $gx}] [expr {$y + $gy}]
+    }
+}
+
+proc stack {from to x y {w 0} {h 0}} {
+    set order {li m1 m2 m3 m4 m5}
+    for {set i [expr {[lsearch $order $from] + 1}]} {$i <= [lsearch $order $to]} {incr i} {
+        via [lindex $order $i] $x $y $w $h
+    }
+}
+
+proc label_port {name layer x y} {
+    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    label $name FreeSans 0.3 0 0 0 c $layer
+    port make
+}
+
+proc kit {kind params} {
+    return [dict merge [sky130::${kind}_defaults] $params]
+}
+
+# MOS cell: the kit's device, gate bars across every finger, a tie ring and m2 source and drain
+# buses.  Fingers are contacted at both ends, so their poly heads are merged by the bars to
+# keep poly spacing at 0.15 um gates.  Columns named in tie run in first metal to the ring's
+# rail, which is first metal along one side of the ring.
+
+proc mos {cell kind w l nf args} {
+    set opt [dict merge {top 1 bottom 1 bands {} rail bottom tie {}} $args]
+    load $cell
+    box values 0 0 0 0
+    sky130::${kind}_draw [kit $kind [list w $w l $l nf $nf guard 0 min_allc 0 \
+        topc [dict get $opt top] botc [dict get $opt bottom]]]
+    set he [expr {$l / 2.0}]
+    if {$nf > 1} { set he [expr {max($he, 0.095)}] }
+    set dx [expr {2 * ($he + 0.145)}]
+    set head [expr {max($l / 2.0, 0.165)}]
+    set x1 [expr {($nf - 1) * $dx / 2.0 + $head}]
+    foreach side {top bottom} sign {1 -1} {
+        if {![dict get $opt $side]} continue
+        set yc [expr {$sign * ($w / 2.0 + 0.275)}]
+        rect poly -$x1 [expr {$yc - 0.165}] $x1 [expr {$yc + 0.165}]
+        rect li -$x1 [expr {$yc - 0.085}] $x1 [expr {$yc + 0.085}]
+        rect m1 -$x1 [expr {$yc - $sign * 0.115}] $x1 [expr {$yc + $sign * 0.225}]
+    }
+
+    foreach {parity y1 y2} [dict get $opt bands] {
+        set xa 1e9; set xb -1e9
+        for {set j $parity} {$j <= $nf} {incr j 2} {
+            set x [expr {($j - $nf / 2.0) * $dx}]
+            via m2 $x [expr {($y1 + $y2) / 2.0}] 0.26 [expr {$y2 - $y1}]
+            set xa [expr {min($xa, $x)}]; set xb [expr {max($xb, $x)}]
+        }
+        rect m2 [expr {$xa - 0.16}] [expr {$y1 - 0.03}] [expr {$xb + 0.16}] [expr {$y2 + 0.03}]
+    }
+
+    set gw [expr {$nf * $dx + 0.29 + 1.2}]
+    set gh [expr {$w + 1.7}]
+    set rail [expr {[dict get $opt rail] eq "top" ? $gh / 2.0 : -$gh / 2.0}]
+    foreach parity [dict get $opt tie] {
+        for {set j $parity} {$j <= $nf} {incr j 2} {
+            vwire m1 [expr {($j - $nf / 2.0) * $dx}] 0 $rail 0.23
+        }
+    }
+    ring $kind $gw $gh [dict get $opt rail]
+    load ilfm
+    return [dict create dx $dx w $w nf $nf gate [expr {$w / 2.0 + 0.33}] \
+        gw $gw gh $gh rail $rail]
+}
+
+# column j of a MOS cell placed at (x, y)
+proc col {g x j} {
+    return [expr {$x + ($j - [dict get $g nf] / 2.0) * [dict get $g dx]}]
+}
+
+# tie ring from the kit's guard ring procedure, first metal along one side
+proc ring {kind gw gh side} {
+    set via [expr {$side eq "top" ? "viagt" : "viagb"}]
+    if {[string match *pfet* $kind]} {
+        set p [dict merge $sky130::ruleset [list plus_diff_type nsd plus_contact_type nsc \
+            sub_type nwell guard_sub_type nwell guard_sub_surround 0.18 $via 100]]
+        rect nwell [expr {-$gw / 2.0}] [expr {-$gh / 2.0}] [expr {$gw / 2.0}] [expr {$gh / 2.0}]
+    } else {
+        set p [dict merge $sky130::ruleset [list plus_diff_type psd plus_contact_type psc \
+            sub_type psub $via 100]]
+    }
+    box values 0 0 0 0
+    sky130::guard_ring $gw $gh $p
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [q $x]um [q $y]um
+}
+
+proc bbox {cell} {
+    load $cell
+    select top cell
+    set b [box values]
+    load ilfm
+    return [lmap v $b {expr {$v * 0.005}}]
+}
+
+# Interdigitated pair: two-finger groups sharing a drain, the sources on the group edges.
+# Device A takes its gates from the top bar, device B from the bottom bar.  A shorted
+# dummy group stands at each end so that every active finger sees the same neighbours.
+
+proc group {cell kind w l side} {
+    set top [expr {$side eq "top"}]
+    load $cell
+    box values 0 0 0 0
+    sky130::${kind}_draw [kit $kind [list w $w l $l nf 2 guard 0 min_allc 0 \
+        topc $top botc [expr {!$top}]]]
+    set he [expr {max($l / 2.0, 0.095)}]
+    set dx [expr {2 * ($he + 0.145)}]
+    set x1 [expr {$dx / 2.0 + max($l / 2.0, 0.165)}]
+    set sign [expr {$top ? 1 : -1}]
+    set yc [expr {$sign * ($w / 2.0 + 0.275)}]
+    rect poly -$x1 [expr {$yc - 0.165}] $x1 [expr {$yc + 0.165}]
+    rect li -$x1 [expr {$yc - 0.085}] $x1 [expr {$yc + 0.085}]
+    rect m1 -$x1 [expr {$yc - $sign * 0.115}] $x1 [expr {$yc + $sign * 0.225}]
+    load ilfm
+    return $dx
+}
+
+proc pair {cell kind w l pattern bands} {
+    set n [string length $pattern]
+    group ${cell}_a $kind $w $l top
+    set dx [group ${cell}_b $kind $w $l bottom]
+    group ${cell}_d $kind $w $l top
+    load $cell
+    for {set g 0} {$g < $n} {incr g} {
+        set sub [expr {[string index $pattern $g] eq "A" ? "${cell}_a" : "${cell}_b"}]
+        place $sub [expr {(2 * $g - $n + 1) * $dx}] 0
+    }
+    set head [expr {max($l / 2.0, 0.165)}]
+    set xa [expr {($n - 0.5) * $dx + $head}]
+    foreach sign {1 -1} {
+        set yc [expr {$sign * ($w / 2.0 + 0.275)}]
+        rect m1 -$xa [expr {$yc - $sign * 0.115}] $xa [expr {$yc + $sign * 0.225}]
+    }
+
+    # drains on the group centres, sources on the edges, each in its own m2 band
+    foreach {net y1 y2} $bands {
+        set xs {}
+        for {set g 0} {$g < $n} {incr g} {
+            set x [expr {(2 * $g - $n + 1) * $dx}]
+            switch $net {
+                A { if {[string index $pattern $g] eq "A"} { lappend xs $x } }
+                B { if {[string index $pattern $g] eq "B"} { lappend xs $x } }
+                S { lappend xs [expr {$x - $dx}]; if {$g == $n - 1} { lappend xs [expr {$x + $dx}] } }
+            }
+        }
+        foreach x $xs { via m2 $x [expr {($y1 + $y2) / 2.0}] 0.26 [expr {$y2 - $y1}] }
+        rect m2 [expr {-$n * $dx - 0.16}] [expr {$y1 - 0.03}] [expr {$n * $dx + 0.16}] [expr {$y2 + 0.03}]
+    }
+
+    # dummies: every terminal on the ring's rail
+    set xd [expr {($n + 1) * $dx + 0.56}]
+    set gh [expr {$w + 1.7}]
+    foreach sign {1 -1} {
+        set xc [expr {$sign * $xd}]
+        place ${cell}_d $xc 0
+        foreach j {-1 0 1} { vwire m1 [expr {$xc + $j * $dx}] 0 [expr {-$gh / 2.0}] 0.23 }
+        set xo [expr {$xc + $sign * ($dx + 0.45)}]
+        vwire m1 $xo [expr {-$gh / 2.0}] [expr {$w / 2.0 + 0.33}] 0.23
+        rect m1 $xo [expr {$w / 2.0 + 0.16}] [expr {$xc}] [expr {$w / 2.0 + 0.50}]
+    }
+    set gw [expr {2 * ($xd + $dx + 0.45 + 0.7)}]
+    ring $kind $gw $gh bottom
+    load ilfm
+    return [dict create dx $dx w $w gw $gw gh $gh gate [expr {$w / 2.0 + 0.33}] \
+        half [expr {$n * $dx}]]
+}
+
+# ---------------------------------------------------------------- cells
+
+load ilfm
+
+# differential pairs: tankp drains in the upper band, tankn drains in the lower band, sources between
+set bands3 {A 0.95 2.35 S -0.55 0.55 B -2.35 -0.95}
+set pg [pair ilfm_pg sky130_fd_pr__nfet_01v8 5 0.15 ABBAABBAABBAABBAABBA $bands3]
+set ilo [pair ilfm_ilo sky130_fd_pr__nfet_01v8 5 0.25 ABBAABBA $bands3]
+
+# tails: drains in the upper band, sources on the ring's rail
+set m3 [mos ilfm_m3 sky130_fd_pr__nfet_01v8 10 0.5 20 bottom 0 bands {0 0.3 4.6} tie 1]
+set m7 [mos ilfm_m7 sky130_fd_pr__nfet_01v8 5.5 0.5 12 bottom 0 bands {0 0.3 2.35} tie 1]
+
+# trim bank switches, drains to the left plates and sources to the right plates
+set sw0 [mos ilfm_sw0 sky130_fd_pr__nfet_01v8 2.5 0.15 16 rail top bands {0 0.15 1.1 1 -1.1 -0.15}]
+set sw1 [mos ilfm_sw1 sky130_fd_pr__nfet_01v8 5 0.15 16 rail top bands {0 0.3 2.35 1 -2.35 -0.3}]
+set sw2 [mos ilfm_sw2 sky130_fd_pr__nfet_01v8 10 0.15 16 rail top bands {0 0.3 4.85 1 -4.85 -0.3}]
+
+# plate pulls: one two-finger device for both plates of a bit, sources in the middle
+set pn [mos ilfm_pulln sky130_fd_pr__nfet_01v8 0.42 1 2 bottom 0 tie 1]
+set pp [mos ilfm_pullp sky130_fd_pr__pfet_01v8 0.42 1 2 top 0 rail top tie 1]
+
+# trim tail units: switch above, current unit below
+set ms0 [mos ilfm_ms0 sky130_fd_pr__nfet_01v8 4 0.15 1 bands {0 0.2 1.85 1 -1.85 -0.2}]
+set ms1 [mos ilfm_ms1 sky130_fd_pr__nfet_01v8 4 0.15 2 bands {0 0.2 1.85 1 -1.85 -0.2}]
+set ms2 [mos ilfm_ms2 sky130_fd_pr__nfet_01v8 4 0.15 4 bands {0 0.2 1.85 1 -1.85 -0.2}]
+set mu0 [mos ilfm_mu0 sky130_fd_pr__nfet_01v8 8 0.5 1 bottom 0 bands {0 0.3 3.85} tie 1]
+set mu1 [mos ilfm_mu1 sky130_fd_pr__nfet_01v8 8 0.5 2 bottom 0 bands {0 0.3 3.85} tie 1]
+set mu2 [mos ilfm_mu2 sky130_fd_pr__nfet_01v8 8 0.5 4 bottom 0 bands {0 0.3 3.85} tie 1]
+
+# bias and enable
+set mc [mos ilfm_mc sky130_fd_pr__nfet_01v8 1 0.5 1 bottom 0 bands {0 -0.13 0.13} tie 1]
+set mld [mos ilfm_mld sky130_fd_pr__nfet_01v8 1 0.5 4 bottom 0 bands {0 -0.13 0.13} tie 1]
+set m23 [mos ilfm_m23 sky130_fd_pr__nfet_01v8 1 0.15 1 bottom 0 bands {0 -0.13 0.13} tie 1]
+set m21 [mos ilfm_m21 sky130_fd_pr__nfet_01v8 0.5 0.15 1 bottom 0 bands {0 -0.1 0.1} tie 1]
+set m20 [mos ilfm_m20 sky130_fd_pr__pfet_01v8 1 0.15 1 top 0 rail top bands {0 -0.13 0.13} tie 1]
+set mcp [mos ilfm_mcp sky130_fd_pr__pfet_01v8 6 1 4 top 0 rail top bands {0 -1 1} tie 1]
+set mcm [mos ilfm_mcm sky130_fd_pr__pfet_01v8 12.5 1 8 top 0 rail top bands {0 -1 1} tie 1]
+set msw [mos ilfm_msw sky130_fd_pr__pfet_01v8 4 0.15 1 top 0 rail top bands {0 0.2 1.85 1 -1.85 -0.2}]
+
+# capacitors and the even-harmonic resistor
+foreach {cell size} {ilfm_unit 9.6 ilfm_c1 23.2 ilfm_cl 22} {
+    load $cell
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [kit sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]]
+}
+load ilfm_r1
+box values 0 0 0 0
+sky130::sky130_fd_pr__res_high_po_5p73_draw [kit sky130_fd_pr__res_high_po_5p73 {l 0.93 guard 0}]
+load ilfm
+
+# ---------------------------------------------------------------- floorplan
+# The cell is mirror-symmetric about x = 0: tankp on the left, tankn on the right.
+
+set ybias 9;  set ym3 33;  set ypg 44;  set ym7 54;  set yr1 62;  set yilo 70
+set ybank 82;  set pitch 11.2;  set ycap 172
+set spine 19.25;  set spinew 2.5
+
+# left channel tracks (third metal, vertical), each a port at the lower edge
+array set track {vss -25.0 vdd -26.5 bias -28.0 trim2 -29.0 trim1 -30.0 trim0 -31.0 en -32.0 nbias -33.0}
+set ytop 158
+foreach net {vss vdd} { vwire m3 $track($net) 0 $ytop 1.0 }
+foreach net {bias trim2 trim1 trim0 en nbias} { vwire m3 $track($net) 0 $ytop 0.5 }
+
+# run second metal from (x, y) to a channel track
+proc to_track {net x y {width 0.4}} {
+    global track
+    hwire m2 $y $x $track($net) $width
+    via m3 $track($net) $y
+}
+
+# tank spines on fourth metal, with fifth-metal landings for the coil at the top
+foreach sign {-1 1} {
+    vwire m4 [expr {$sign * $spine}] $ypg [expr {$ycap + 14}] $spinew
+}
+
+# ---------------------------------------------------------------- pre-generator pair and its tail
+place ilfm_pg 0 $ypg
+place ilfm_m3 0 $ym3
+set half [dict get $pg half]
+hwire m2 [expr {$ypg + 1.65}] -$half -$spine 1.4
+stack m2 m4 -$spine [expr {$ypg + 1.65}] 1.0 1.0
+hwire m2 [expr {$ypg - 1.65}] $half $spine 1.4
+stack m2 m4 $spine [expr {$ypg - 1.65}] 1.0 1.0
+foreach {net sign} {inp 1 inn -1} {
+    set y [expr {$ypg + $sign * [dict get $pg gate]}]
+    via m2 -$half $y
+    hwire m2 $y -$half -36 0.4
+    label_port $net m2 -35.8 $y
+}
+via m3 0 $ypg 0.28 0.8
+vwire m3 0 $ypg [expr {$ym3 + 2.45}] 0.6
+via m3 0 [expr {$ym3 + 2.45}] 0.28 0.8
+
+# ---------------------------------------------------------------- injection-locked oscillator
+place ilfm_ilo 0 $yilo
+place ilfm_r1 0 $yr1
+place ilfm_m7 0 $ym7
+set half [dict get $ilo half]
+set gate [dict get $ilo gate]
+hwire m2 [expr {$yilo + 1.65}] -$half -$spine 1.4
+stack m2 m4 -$spine [expr {$yilo + 1.65}] 1.0 1.0
+hwire m2 [expr {$yilo - 1.65}] $half $spine 1.4
+stack m2 m4 $spine [expr {$yilo - 1.65}] 1.0 1.0
+# cross-coupled gates: the top bar (XM5) to tankn, the bottom bar (XM6) to tankp
+via m2 $half [expr {$yilo + $gate}]
+hwire m2 [expr {$yilo + $gate}] $half $spine 0.4
+stack m2 m4 $spine [expr {$yilo + $gate}]
+via m2 -$half [expr {$yilo - $gate}]
+hwire m2 [expr {$yilo - $gate}] -$half -$spine 0.4
+stack m2 m4 -$spine [expr {$yilo - $gate}]
+# source to R1 on the axis, R1 to the tail
+via m3 0 $yilo 0.28 0.8
+vwire m3 0 $yilo [expr {$yr1 + 1.5}] 0.6
+stack m1 m3 0 [expr {$yr1 + 1.5}] 1.0
+stack m1 m3 0 [expr {$yr1 - 1.5}] 1.0
+vwire m3 0 [expr {$yr1 - 1.5}] [expr {$ym7 + 1.3}] 0.6
+via m3 0 [expr {$ym7 + 1.3}] 0.28 0.8
+# tails take bias from the right, where the bias line rises past XCL
+set xbias 21.5
+via m2 [expr {[dict get $m3 gw] / 2.0 - 1.0}] [expr {$ym3 + [dict get $m3 gate]}]
+hwire m2 [expr {$ym3 + [dict get $m3 gate]}] [expr {[dict get $m3 gw] / 2.0 - 1.0}] $xbias 0.4
+via m3 $xbias [expr {$ym3 + [dict get $m3 gate]}]
+via m2 [expr {[dict get $m7 gw] / 2.0 - 1.0}] [expr {$ym7 + [dict get $m7 gate]}]
+hwire m2 [expr {$ym7 + [dict get $m7 gate]}] [expr {[dict get $m7 gw] / 2.0 - 1.0}] $xbias 0.4
+via m3 $xbias [expr {$ym7 + [dict get $m7 gate]}]
+foreach {g y} [list $m3 $ym3 $m7 $ym7] {
+    set yr [expr {$y - [dict get $g gh] / 2.0}]
+    via m2 [expr {-[dict get $g gw] / 2.0 + 1.0}] $yr
+    to_track vss [expr {-[dict get $g gw] / 2.0 + 1.0}] $yr
+}
+
+# ---------------------------------------------------------------- trim tail units
+set yms 62;  set ymu 53.3
+set ytail [expr {$yms + 1.025}]
+foreach k {2 1 0} x {-15.5 -11.2 -7.6} {
+    place ilfm_ms$k $x $yms
+    place ilfm_mu$k $x $ymu
+    set ms [set ms$k]; set mu [set mu$k]
+    # unit_d: switch source band down to the unit's drain band
+    set xs [col $ms $x 1]; set xd [col $mu $x 0]
+    via m3 $xs [expr {$yms - 1.025}]
+    vwire m3 $xs [expr {$yms - 1.025}] [expr {$ymu + 2.0}] 0.5
+    hwire m3 [expr {$ymu + 2.0}] $xs $xd 0.5
+    via m3 $xd [expr {$ymu + 2.0}]
+    # bias on the units' top bars, vss on their rails
+    via m2 $x [expr {$ymu + [dict get $mu gate]}]
+    via m2 $x [expr {$ymu + [dict get $mu rail]}]
+}
+hwire m2 [expr {$ymu + [dict get $mu0 gate]}] -7.6 $track(bias) 0.4
+via m3 $track(bias) [expr {$ymu + [dict get $mu0 gate]}]
+to_track vss -7.6 [expr {$ymu + [dict get $mu0 rail]}]
+hwire m2 $ytail -15.5 -3.5 0.5
+via m3 -3.5 $ytail
+vwire m3 -3.5 $ytail [expr {$ym7 + 1.3}] 0.5
+via m3 -3.5 [expr {$ym7 + 1.3}]
+
+# trim gates: each unit leaves at its own height
+set g2 [expr {$yms + [dict get $ms2 gate]}]
+via m2 [expr {-15.5 - 0.6}] $g2
+rect m1 -15.5 [expr {$g2 - 0.17}] [expr {-15.5 - 0.76}] [expr {$g2 + 0.17}]
+to_track trim2 [expr {-15.5 - 0.6}] $g2
+set g1 [expr {$yms - [dict get $ms1 gate]}]
+via m2 [expr {-11.2 - 0.8}] $g1
+rect m1 -11.2 [expr {$g1 - 0.17}] [expr {-11.2 - 0.96}] [expr {$g1 + 0.17}]
+to_track trim1 [expr {-11.2 - 0.8}] $g1
+set g0 [expr {$yms + [dict get $ms0 gate]}]
+via m2 -7.6 $g0
+vwire m2 -7.6 $g0 65.5 0.3
+to_track trim0 -7.6 65.5
+
+# ---------------------------------------------------------------- trim bank
+# Rows from the top: bit 0 has one unit a side, bit 1 two and bit 2 four.  Every unit has its
+# top plate on the left of its cell, so the left column meets tankp with top plates and the
+# right column meets tankn with bottom plates, as the schematic connects them.
+set xunit 11.73
+set bits {0 1 1 2 2 2 2}
+for {set k 0} {$k < 7} {incr k} {
+    set y [expr {$ybank + (6 - $k) * $pitch}]
+    place ilfm_unit -$xunit $y
+    place ilfm_unit $xunit $y
+    rect m4 [expr {-$spine}] [expr {$y - 4.0}] [expr {-$xunit - 5.335 + 0.3}] [expr {$y + 4.0}]
+    rect m4 [expr {$xunit + 5.23}] [expr {$y - 4.0}] $spine [expr {$y + 4.0}]
+    set b [lindex $bits $k]
+    lappend rows($b) $y
+}
+
+# centre column: switch above, the plate pulls below
+array set ysw {0 152.0 1 138.5 2 112.0}
+array set ypull {0 144.2 1 128.5 2 98.0}
+foreach b {0 1 2} {
+    set g [set sw$b]
+    set top [lindex $rows($b) 0]; set bot [lindex $rows($b) end]
+    rect m4 -6.5 [expr {$bot - 4.94}] -6.02 [expr {$top + 4.94}]
+    rect m4 5.9 [expr {$bot - 4.6}] 6.6 [expr {$top + 4.6}]
+    set y $ysw($b)
+    place ilfm_sw$b 0 $y
+    set band [expr {([dict get $g w] / 2.0 - 0.15) / 2.0 + 0.1}]
+    set yd [expr {$y + $band}]; set ys [expr {$y - $band}]
+    set bh [expr {[dict get $g w] / 2.0 - 0.4}]
+    hwire m2 $yd 0 -5.2 [expr {min($bh, 1.0)}]
+    stack m2 m4 -5.2 $yd
+    rect m4 -6.5 [expr {$yd - 0.25}] -5.2 [expr {$yd + 0.25}]
+    hwire m2 $ys 0 5.2 [expr {min($bh, 1.0)}]
+    stack m2 m4 5.2 $ys
+    rect m4 5.2 [expr {$ys - 0.25}] 6.6 [expr {$ys + 0.25}]
+    # switch ring to vss
+    set yr [expr {$y + [dict get $g gh] / 2.0}]
+    via m2 -3.0 $yr
+    to_track vss -3.0 $yr
+
+    set yn $ypull($b); set yp [expr {$yn + 3.02}]
+    place ilfm_pulln 0 $yn
+    place ilfm_pullp 0 $yp
+    set ym [expr {($yn + $yp) / 2.0}]
+    foreach sign {-1 1} {
+        set x [expr {$sign * 1.29}]
+        via m2 $x $yn
+        via m2 $x $yp
+        vwire m2 $x $yn $yp 0.3
+        hwire m2 $ym $x [expr {$sign * 5.2}] 0.3
+        via m3 [expr {$sign * 5.2}] $ym
+        vwire m3 [expr {$sign * 5.2}] $ym [expr {$sign < 0 ? $yd : $ys}] 0.5
+    }
+    # trim: pull gates and the switch's lower bar joined at x = -2.6
+    set gn [expr {$yn + [dict get $pn gate]}]; set gp [expr {$yp - [dict get $pp gate]}]
+    set gs [expr {$y - [dict get $g gate]}]
+    rect m1 -2.75 [expr {$gn - 0.17}] -1.0 [expr {$gn + 0.17}]
+    rect m1 -2.75 [expr {$gp - 0.17}] -1.0 [expr {$gp + 0.17}]
+    vwire m1 -2.6 $gn $gs 0.3
+    via m2 -2.6 $gn
+    to_track trim$b -2.6 $gn
+    via m2 -1.5 [expr {$yn - [dict get $pn gh] / 2.0}]
+    to_track vss -1.5 [expr {$yn - [dict get $pn gh] / 2.0}]
+    via m2 -1.5 [expr {$yp + [dict get $pp gh] / 2.0}]
+    to_track vdd -1.5 [expr {$yp + [dict get $pp gh] / 2.0}]
+}
+
+# ---------------------------------------------------------------- C1 and the coil landings
+place ilfm_c1 0 $ycap
+rect m4 -$spine [expr {$ycap - 10}] -12.0 [expr {$ycap + 10}]
+rect m4 12.03 [expr {$ycap - 10}] $spine [expr {$ycap + 10}]
+foreach {net sign} {tankp -1 tankn 1} {
+    set x [expr {$sign * $spine}]
+    rect via4 [expr {$x - 0.9}] [expr {$ycap + 11.5}] [expr {$x + 0.9}] [expr {$ycap + 13.5}]
+    rect m5 [expr {$x - 2.0}] [expr {$ycap + 10.5}] [expr {$x + 2.0}] [expr {$ycap + 14.5}]
+    label_port $net m5 $x [expr {$ycap + 12.5}]
+}
+
+# ---------------------------------------------------------------- bias and enable row
+# Pins rise on third metal to second-metal tracks above the row; the ring rails go to vdd or vss.
+array set ytrack {en 17.5 enb 18.5 nbias 19.5 pc 20.5 pm 21.5 bias 22.5 vdd 23.7 vss 25.0}
+set xend 47
+foreach net {en enb nbias pc pm bias} { hwire m2 $ytrack($net) $track(en) $xend 0.4 }
+foreach net {vdd vss} { hwire m2 $ytrack($net) $track(vss) $xend 0.6 }
+foreach net {en nbias bias vdd vss} { via m3 $track($net) $ytrack($net) }
+
+proc rise {net x y from} {
+    global ytrack
+    stack $from m3 $x $y
+    vwire m3 $x $y $ytrack($net) 0.5
+    via m3 $x $ytrack($net)
+}
+
+# cell gate drain source, with source "-" where it is tied to the rail
+set row {
+    ilfm_m21 m21 en enb - vss
+    ilfm_m20 m20 en enb - vdd
+    ilfm_m23 m23 enb bias - vss
+    ilfm_mc mc nbias pc - vss
+    ilfm_mld mld bias bias - vss
+    ilfm_mcp mcp pc pc - vdd
+    ilfm_mcm mcm pc pm - vdd
+    ilfm_msw msw enb bias pm vdd
+}
+set x -21.0
+foreach {cell var gnet dnet snet body} $row {
+    set g [set $var]
+    set gw [dict get $g gw]; set gh [dict get $g gh]; set w [dict get $g w]
+    set xc [expr {$x + 2.3 + $gw / 2.0}]
+    place $cell $xc $ybias
+    set pfet [expr {$body eq "vdd"}]
+    set yg [expr {$ybias + ($pfet ? -1 : 1) * [dict get $g gate]}]
+    set xg [expr {$xc - $gw / 2.0 - 0.8}]
+    rect m1 $xg [expr {$yg - 0.17}] [col $g $xc 0] [expr {$yg + 0.17}]
+    rise $gnet $xg $yg m1
+    set yd [expr {$snet eq "-" ? $ybias : $ybias + 1.0}]
+    set xd [expr {$xc + $gw / 2.0 + 0.8}]
+    hwire m2 $yd [col $g $xc 0] $xd 0.26
+    rise $dnet $xd $yd m2
+    if {$snet ne "-"} {
+        set xs [expr {$xc - $gw / 2.0 - 1.8}]
+        hwire m2 [expr {$ybias - 1.0}] [col $g $xc 1] $xs 0.26
+        rise $snet $xs [expr {$ybias - 1.0}] m2
+    }
+    set yr [expr {$ybias + ($pfet ? 1 : -1) * $gh / 2.0}]
+    rise $body [expr {$xc + 0.4}] $yr m1
+    set x [expr {$xc + $gw / 2.0 + 0.8}]
+}
+
+# XCL on the right, its top plate on the bias line that rises to the tails
+set xcl 34.5;  set ycl 40
+place ilfm_cl $xcl $ycl
+rect m4 $xbias [expr {$ycl - 1.0}] [expr {$xcl - 11.535 + 0.3}] [expr {$ycl + 1.0}]
+stack m3 m4 $xbias $ycl
+vwire m3 $xbias $ytrack(bias) [expr {$ym7 + [dict get $m7 gate]}] 0.5
+via m3 $xbias $ytrack(bias)
+vwire m3 40 [expr {$ycl - 11.2}] $ytrack(vss) 1.0
+via m3 40 $ytrack(vss)
+
+# ports on the channel tracks
+foreach net {vss vdd trim0 trim1 trim2 en nbias} { label_port $net m3 $track($net) 0.5 }
+
+select top cell
+puts "ilfm bbox [box values]"
+writeall force
+gds write ilfm.gds
+puts "ilfm written"
+quit -noprompt
