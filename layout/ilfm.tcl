@@ -59,6 +59,18 @@ proc kit {kind params} {
     return [dict merge [sky130::${kind}_defaults] $params]
 }
 
+# The kit's device in its own cell.  With a gate contact at one end only, the kit centres
+# the whole device, so the diffusion sits 0.155 um off centre; shift puts it back on y = 0.
+proc device {cell kind w l nf top bottom} {
+    load $cell
+    box values 0 0 0 0
+    sky130::${kind}_draw [kit $kind [list w $w l $l nf $nf guard 0 min_allc 0 topc $top botc $bottom]]
+}
+
+proc shift {top bottom} {
+    return [expr {($top - $bottom) * 0.155}]
+}
+
 # MOS cell: the kit's device, gate bars across every finger, a tie ring and m2 source and drain
 # buses.  Fingers are contacted at both ends, so their poly heads are merged by the bars to
 # keep poly spacing at 0.15 um gates.  Columns named in tie run in first metal to the ring's
@@ -66,10 +78,9 @@ proc kit {kind params} {
 
 proc mos {cell kind w l nf args} {
     set opt [dict merge {top 1 bottom 1 bands {} rail bottom tie {}} $args]
+    device ${cell}_dev $kind $w $l $nf [dict get $opt top] [dict get $opt bottom]
     load $cell
-    box values 0 0 0 0
-    sky130::${kind}_draw [kit $kind [list w $w l $l nf $nf guard 0 min_allc 0 \
-        topc [dict get $opt top] botc [dict get $opt bottom]]]
+    place ${cell}_dev 0 [shift [dict get $opt top] [dict get $opt bottom]]
     set he [expr {$l / 2.0}]
     if {$nf > 1} { set he [expr {max($he, 0.095)}] }
     set dx [expr {2 * ($he + 0.145)}]
@@ -146,10 +157,9 @@ proc bbox {cell} {
 
 proc group {cell kind w l side} {
     set top [expr {$side eq "top"}]
+    device ${cell}_dev $kind $w $l 2 $top [expr {!$top}]
     load $cell
-    box values 0 0 0 0
-    sky130::${kind}_draw [kit $kind [list w $w l $l nf 2 guard 0 min_allc 0 \
-        topc $top botc [expr {!$top}]]]
+    place ${cell}_dev 0 [shift $top [expr {!$top}]]
     set he [expr {max($l / 2.0, 0.095)}]
     set dx [expr {2 * ($he + 0.145)}]
     set x1 [expr {$dx / 2.0 + max($l / 2.0, 0.165)}]
@@ -496,7 +506,7 @@ foreach {cell var gnet dnet snet body} $row {
     set pfet [expr {$body eq "vdd"}]
     set yg [expr {$ybias + ($pfet ? -1 : 1) * [dict get $g gate]}]
     set xg [expr {$xc - $gw / 2.0 - 0.8}]
-    rect m1 $xg [expr {$yg - 0.17}] [col $g $xc 0] [expr {$yg + 0.17}]
+    rect m1 $xg [expr {$yg - 0.17}] $xc [expr {$yg + 0.17}]
     rise $gnet $xg $yg m1
     set yd [expr {$snet eq "-" ? $ybias : $ybias + 1.0}]
     set xd [expr {$xc + $gw / 2.0 + 0.8}]
