@@ -475,8 +475,9 @@ foreach {net sign} {tankp -1 tankn 1} {
 # Pins rise on third metal to second-metal tracks above the row; the ring rails go to vdd or vss.
 array set ytrack {en 17.5 enb 18.5 nbias 19.5 pc 20.5 pm 21.5 bias 22.5 vdd 23.7 vss 25.0}
 set xend 47
-foreach net {en enb nbias pc pm bias} { hwire m2 $ytrack($net) $track(en) $xend 0.4 }
-foreach net {vdd vss} { hwire m2 $ytrack($net) $track(vss) $xend 0.6 }
+foreach net {en nbias bias} { hwire m2 $ytrack($net) $track($net) $xend 0.4 }
+foreach net {enb pc pm} { hwire m2 $ytrack($net) -22.0 $xend 0.4 }
+foreach net {vdd vss} { hwire m2 $ytrack($net) $track($net) $xend 0.6 }
 foreach net {en nbias bias vdd vss} { via m3 $track($net) $ytrack($net) }
 
 proc rise {net x y from} {
