@@ -189,6 +189,16 @@ proc pair {cell kind w l pattern bands} {
         rect m1 -$xa [expr {$yc - $sign * 0.115}] $xa [expr {$yc + $sign * 0.225}]
     }
 
+    # neighbouring groups of one device share one head bar, to keep poly and li spacing
+    for {set g 0} {$g < $n - 1} {incr g} {
+        set d [string index $pattern $g]
+        if {$d ne [string index $pattern [expr {$g + 1}]]} continue
+        set yc [expr {($d eq "A" ? 1 : -1) * ($w / 2.0 + 0.275)}]
+        set xg [expr {(2 * $g - $n + 1) * $dx}]
+        rect poly $xg [expr {$yc - 0.165}] [expr {$xg + 2 * $dx}] [expr {$yc + 0.165}]
+        rect li $xg [expr {$yc - 0.085}] [expr {$xg + 2 * $dx}] [expr {$yc + 0.085}]
+    }
+
     # drains on the group centres, sources on the edges, each in its own m2 band
     foreach {net y1 y2} $bands {
         set xs {}
@@ -248,9 +258,9 @@ set pp [mos ilfm_pullp sky130_fd_pr__pfet_01v8 0.42 1 2 top 0 rail top tie 1]
 set ms0 [mos ilfm_ms0 sky130_fd_pr__nfet_01v8 4 0.15 1 bands {0 0.2 1.85 1 -1.85 -0.2}]
 set ms1 [mos ilfm_ms1 sky130_fd_pr__nfet_01v8 4 0.15 2 bands {0 0.2 1.85 1 -1.85 -0.2}]
 set ms2 [mos ilfm_ms2 sky130_fd_pr__nfet_01v8 4 0.15 4 bands {0 0.2 1.85 1 -1.85 -0.2}]
-set mu0 [mos ilfm_mu0 sky130_fd_pr__nfet_01v8 8 0.5 1 bottom 0 bands {0 0.3 3.85} tie 1]
-set mu1 [mos ilfm_mu1 sky130_fd_pr__nfet_01v8 8 0.5 2 bottom 0 bands {0 0.3 3.85} tie 1]
-set mu2 [mos ilfm_mu2 sky130_fd_pr__nfet_01v8 8 0.5 4 bottom 0 bands {0 0.3 3.85} tie 1]
+set mu0 [mos ilfm_mu0 sky130_fd_pr__nfet_01v8 8 0.5 1 bottom 0 bands {0 0.3 3.75} tie 1]
+set mu1 [mos ilfm_mu1 sky130_fd_pr__nfet_01v8 8 0.5 2 bottom 0 bands {0 0.3 3.75} tie 1]
+set mu2 [mos ilfm_mu2 sky130_fd_pr__nfet_01v8 8 0.5 4 bottom 0 bands {0 0.3 3.75} tie 1]
 
 # bias and enable
 set mc [mos ilfm_mc sky130_fd_pr__nfet_01v8 1 0.5 1 bottom 0 bands {0 -0.13 0.13} tie 1]
@@ -341,7 +351,7 @@ stack m1 m3 0 [expr {$yr1 - 1.5}] 1.0
 vwire m3 0 [expr {$yr1 - 1.5}] [expr {$ym7 + 1.3}] 0.6
 via m3 0 [expr {$ym7 + 1.3}] 0.28 0.8
 # tails take bias from the right, where the bias line rises past XCL
-set xbias 21.5
+set xbias 21.0
 via m2 [expr {[dict get $m3 gw] / 2.0 - 1.0}] [expr {$ym3 + [dict get $m3 gate]}]
 hwire m2 [expr {$ym3 + [dict get $m3 gate]}] [expr {[dict get $m3 gw] / 2.0 - 1.0}] $xbias 0.4
 via m3 $xbias [expr {$ym3 + [dict get $m3 gate]}]
@@ -369,11 +379,11 @@ foreach k {2 1 0} x {-15.5 -11.2 -7.6} {
     via m3 $xd [expr {$ymu + 2.0}]
     # bias on the units' top bars, vss on their rails
     via m2 $x [expr {$ymu + [dict get $mu gate]}]
-    via m2 $x [expr {$ymu + [dict get $mu rail]}]
+    via m2 [expr {$x - [dict get $mu gw] / 2.0 + 0.5}] [expr {$ymu + [dict get $mu rail]}]
 }
 hwire m2 [expr {$ymu + [dict get $mu0 gate]}] -7.6 $track(bias) 0.4
 via m3 $track(bias) [expr {$ymu + [dict get $mu0 gate]}]
-to_track vss -7.6 [expr {$ymu + [dict get $mu0 rail]}]
+to_track vss [expr {-7.6 - [dict get $mu0 gw] / 2.0 + 0.5}] [expr {$ymu + [dict get $mu0 rail]}]
 hwire m2 $ytail -15.5 -3.5 0.5
 via m3 -3.5 $ytail
 vwire m3 -3.5 $ytail [expr {$ym7 + 1.3}] 0.5
@@ -409,7 +419,9 @@ for {set k 0} {$k < 7} {incr k} {
     lappend rows($b) $y
 }
 
-# centre column: switch above, the plate pulls below
+# Centre column: switch above, the plate pulls below.  The plate lines rise on third metal at
+# xbank, which on the right stands 1.34 um clear of the right units' MIM edge.
+array set xbank {-1 -5.2 1 4.5}
 array set ysw {0 152.0 1 138.5 2 112.0}
 array set ypull {0 144.2 1 128.5 2 98.0}
 foreach b {0 1 2} {
@@ -422,12 +434,12 @@ foreach b {0 1 2} {
     set band [expr {([dict get $g w] / 2.0 - 0.15) / 2.0 + 0.1}]
     set yd [expr {$y + $band}]; set ys [expr {$y - $band}]
     set bh [expr {[dict get $g w] / 2.0 - 0.4}]
-    hwire m2 $yd 0 -5.2 [expr {min($bh, 1.0)}]
-    stack m2 m4 -5.2 $yd
-    rect m4 -6.5 [expr {$yd - 0.25}] -5.2 [expr {$yd + 0.25}]
-    hwire m2 $ys 0 5.2 [expr {min($bh, 1.0)}]
-    stack m2 m4 5.2 $ys
-    rect m4 5.2 [expr {$ys - 0.25}] 6.6 [expr {$ys + 0.25}]
+    hwire m2 $yd 0 $xbank(-1) [expr {min($bh, 1.0)}]
+    stack m2 m4 $xbank(-1) $yd
+    rect m4 -6.5 [expr {$yd - 0.25}] $xbank(-1) [expr {$yd + 0.25}]
+    hwire m2 $ys 0 $xbank(1) [expr {min($bh, 1.0)}]
+    stack m2 m4 $xbank(1) $ys
+    rect m4 $xbank(1) [expr {$ys - 0.25}] 6.6 [expr {$ys + 0.25}]
     # switch ring to vss
     set yr [expr {$y + [dict get $g gh] / 2.0}]
     via m2 -3.0 $yr
@@ -442,9 +454,9 @@ foreach b {0 1 2} {
         via m2 $x $yn
         via m2 $x $yp
         vwire m2 $x $yn $yp 0.3
-        hwire m2 $ym $x [expr {$sign * 5.2}] 0.3
-        via m3 [expr {$sign * 5.2}] $ym
-        vwire m3 [expr {$sign * 5.2}] $ym [expr {$sign < 0 ? $yd : $ys}] 0.5
+        hwire m2 $ym $x $xbank($sign) 0.3
+        via m3 $xbank($sign) $ym
+        vwire m3 $xbank($sign) $ym [expr {$sign < 0 ? $yd : $ys}] 0.5
     }
     # trim: pull gates and the switch's lower bar joined at x = -2.6
     set gn [expr {$yn + [dict get $pn gate]}]; set gp [expr {$yp - [dict get $pp gate]}]
@@ -519,7 +531,7 @@ foreach {cell var gnet dnet snet body} $row {
         rise $snet $xs [expr {$ybias - 1.0}] m2
     }
     set yr [expr {$ybias + ($pfet ? 1 : -1) * $gh / 2.0}]
-    rise $body [expr {$xc + 0.4}] $yr m1
+    rise $body [expr {$xc - $gw / 2.0 + 0.6}] $yr m1
     set x [expr {$xc + $gw / 2.0 + 0.8}]
 }
 
