@@ -20,7 +20,7 @@ SAMPLES ?=
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all deps netlist headers loop bench check test rtl rtl-synth budget layout datasheet pdk-check clean
+.PHONY: all deps netlist headers loop bench check test rtl rtl-synth budget layout layout-gds datasheet pdk-check clean
 .PHONY: cosim-demo
 
 all: netlist headers
@@ -104,10 +104,12 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # ILFM core: Magic script, then DRC, LVS and extraction, then the picture
-layout: deps pdk-check build/netlist/lvs/ilfm.spice
+layout-gds: pdk-check
 	@rm -rf build/layout; mkdir -p build/layout
-	$(MAGIC) layout/ilfm.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@grep -q 'ilfm written' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(MAGIC) layout/ilfm.tcl > build/magic_ilfm.log 2>&1 || { tail -20 build/magic_ilfm.log; exit 1; }
+	@grep -q 'ilfm written' build/magic_ilfm.log || { tail -20 build/magic_ilfm.log; exit 1; }
+
+layout: layout-gds build/netlist/lvs/ilfm.spice
 	signoff run signoff/sopquint_ilfm.toml --only drc,lvs,pex
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/ilfm.gds doc/img/ilfm_layout.png
 
