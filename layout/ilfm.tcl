@@ -303,6 +303,21 @@ proc to_track {net x y {width 0.4}} {
     via m3 $track($net) $y
 }
 
+# Drain bands of a pair to the spines: tankp leaves left from the upper band, tankn right from
+# the lower one.  The 1.4 um of m2 that 5 um fingers leave room for is doubled by m3 from the
+# last drain column out, where the drain current of a whole side flows.
+proc tank_exit {y half} {
+    global spine
+    foreach sign {-1 1} {
+        set yb [expr {$y - $sign * 1.65}]
+        set xa [expr {$sign * ($half - 0.6)}]
+        hwire m2 $yb [expr {$sign * $half}] [expr {$sign * $spine}] 1.4
+        via m3 $xa $yb 0.28 0.9
+        hwire m3 $yb $xa [expr {$sign * $spine}] 1.4
+        stack m2 m4 [expr {$sign * $spine}] $yb 1.0 1.0
+    }
+}
+
 # tank spines on fourth metal, with fifth-metal landings for the coil at the top
 foreach sign {-1 1} {
     vwire m4 [expr {$sign * $spine}] $ypg [expr {$ycap + 14}] $spinew
@@ -312,15 +327,18 @@ foreach sign {-1 1} {
 place ilfm_pg 0 $ypg
 place ilfm_m3 0 $ym3
 set half [dict get $pg half]
-hwire m2 [expr {$ypg + 1.65}] -$half -$spine 1.4
-stack m2 m4 -$spine [expr {$ypg + 1.65}] 1.0 1.0
-hwire m2 [expr {$ypg - 1.65}] $half $spine 1.4
-stack m2 m4 $spine [expr {$ypg - 1.65}] 1.0 1.0
+tank_exit $ypg $half
 foreach {net sign} {inp 1 inn -1} {
     set y [expr {$ypg + $sign * [dict get $pg gate]}]
     via m2 -$half $y
     hwire m2 $y -$half -36 0.4
     label_port $net m2 -35.8 $y
+}
+# PG ring to vss through the XM3 ring, whose rail is routed
+foreach sign {-1 1} {
+    set x [expr {$sign * 8.4}]
+    vwire m1 $x [expr {$ym3 + [dict get $m3 gh] / 2.0}] [expr {$ypg - [dict get $pg gh] / 2.0}] 0.3
+    via m1 $x [expr {$ym3 + [dict get $m3 gh] / 2.0}]
 }
 via m3 0 $ypg 0.28 0.8
 vwire m3 0 $ypg [expr {$ym3 + 2.45}] 0.6
@@ -332,10 +350,7 @@ place ilfm_r1 0 $yr1
 place ilfm_m7 0 $ym7
 set half [dict get $ilo half]
 set gate [dict get $ilo gate]
-hwire m2 [expr {$yilo + 1.65}] -$half -$spine 1.4
-stack m2 m4 -$spine [expr {$yilo + 1.65}] 1.0 1.0
-hwire m2 [expr {$yilo - 1.65}] $half $spine 1.4
-stack m2 m4 $spine [expr {$yilo - 1.65}] 1.0 1.0
+tank_exit $yilo $half
 # cross-coupled gates: the top bar (XM5) to tankn, the bottom bar (XM6) to tankp
 via m2 $half [expr {$yilo + $gate}]
 hwire m2 [expr {$yilo + $gate}] $half $spine 0.4
@@ -397,8 +412,15 @@ to_track trim2 [expr {-15.5 - 0.6}] $g2
 set g1 [expr {$yms - [dict get $ms1 gate]}]
 via m2 [expr {-11.2 - 0.8}] $g1
 rect m1 -11.2 [expr {$g1 - 0.17}] [expr {-11.2 - 0.96}] [expr {$g1 + 0.17}]
-to_track trim1 [expr {-11.2 - 0.8}] $g1
+to_track trim1 [expr {-11.2 - 0.8}] $g1 0.3
 set g0 [expr {$yms + [dict get $ms0 gate]}]
+# unit rings to vss below the trim1 line; the ILO ring reaches them through ms0's ring
+foreach k {2 1 0} x {-15.5 -11.2 -7.6} {
+    via m2 [expr {$x - [dict get [set ms$k] gw] / 2.0 + 0.45}] [expr {$yms + [dict get $ms0 rail]}]
+}
+to_track vss [expr {-7.6 - [dict get $ms0 gw] / 2.0 + 0.45}] [expr {$yms + [dict get $ms0 rail]}] 0.3
+vwire m1 -6.85 [expr {$yms + [dict get $ms0 gh] / 2.0}] [expr {$yilo - [dict get $ilo gh] / 2.0}] 0.3
+via m1 -6.85 [expr {$yms + [dict get $ms0 gh] / 2.0}]
 via m2 -7.6 $g0
 vwire m2 -7.6 $g0 65.5 0.3
 to_track trim0 -7.6 65.5
