@@ -291,10 +291,10 @@ set ybank 82;  set pitch 11.2;  set ycap 172
 set spine 19.25;  set spinew 2.5
 
 # left channel tracks (third metal, vertical), each a port at the lower edge
-array set track {vss -25.0 vdd -26.5 bias -28.0 trim2 -29.0 trim1 -30.0 trim0 -31.0 en -32.0 nbias -33.0}
-set ytop 158
-foreach net {vss vdd} { vwire m3 $track($net) 0 $ytop 1.0 }
-foreach net {bias trim2 trim1 trim0 en nbias} { vwire m3 $track($net) 0 $ytop 0.5 }
+array set track {vss -22.0 vdd -23.5 trim2 -24.75 trim1 -25.75 trim0 -26.75}
+set ybot 25.5;  set ytop 158;  set xport -28.2
+foreach net {vss vdd} { vwire m3 $track($net) $ybot $ytop 1.0 }
+foreach net {trim2 trim1 trim0} { vwire m3 $track($net) $ybot $ytop 0.5 }
 
 # run second metal from (x, y) to a channel track
 proc to_track {net x y {width 0.4}} {
@@ -331,8 +331,8 @@ tank_exit $ypg $half
 foreach {net sign} {inp 1 inn -1} {
     set y [expr {$ypg + $sign * [dict get $pg gate]}]
     via m2 -$half $y
-    hwire m2 $y -$half -36 0.4
-    label_port $net m2 -35.8 $y
+    hwire m2 $y -$half $xport 0.4
+    label_port $net m2 [expr {$xport + 0.2}] $y
 }
 # PG ring to vss through the XM3 ring, whose rail is routed
 foreach sign {-1 1} {
@@ -396,8 +396,8 @@ foreach k {2 1 0} x {-15.5 -11.2 -7.6} {
     via m2 $x [expr {$ymu + [dict get $mu gate]}]
     via m2 [expr {$x - [dict get $mu gw] / 2.0 + 0.5}] [expr {$ymu + [dict get $mu rail]}]
 }
-hwire m2 [expr {$ymu + [dict get $mu0 gate]}] -7.6 $track(bias) 0.4
-via m3 $track(bias) [expr {$ymu + [dict get $mu0 gate]}]
+hwire m2 [expr {$ymu + [dict get $mu0 gate]}] -15.5 $xbias 0.4
+via m3 $xbias [expr {$ymu + [dict get $mu0 gate]}]
 to_track vss [expr {-7.6 - [dict get $mu0 gw] / 2.0 + 0.5}] [expr {$ymu + [dict get $mu0 rail]}]
 hwire m2 $ytail -15.5 -3.5 0.5
 via m3 -3.5 $ytail
@@ -505,70 +505,78 @@ foreach {net sign} {tankp -1 tankn 1} {
     label_port $net m5 $x [expr {$ycap + 12.5}]
 }
 
-# ---------------------------------------------------------------- bias and enable row
-# Pins rise on third metal to second-metal tracks above the row; the ring rails go to vdd or vss.
-array set ytrack {en 17.5 enb 18.5 nbias 19.5 pc 20.5 pm 21.5 bias 22.5 vdd 23.7 vss 25.0}
-set xend 47
-foreach net {en nbias bias} { hwire m2 $ytrack($net) $track($net) $xend 0.4 }
-foreach net {enb pc pm} { hwire m2 $ytrack($net) -22.0 $xend 0.4 }
-foreach net {vdd vss} { hwire m2 $ytrack($net) $track($net) $xend 0.6 }
-foreach net {en nbias bias vdd vss} { via m3 $track($net) $ytrack($net) }
+# ---------------------------------------------------------------- bias and enable column
+# Right of the tankn spine, above XCL.  Every pin leaves to the right on second metal to a
+# third-metal track; vdd and vss cross to the left channel below the trim bank.
+array set rtrack {en 36.8 enb 37.6 nbias 38.4 pc 39.2 pm 40.0 bias 40.8 vdd 42.0 vss 43.6}
+set xcol 29.0;  set ycross(vdd) 75.2;  set ycross(vss) 76.4
 
-proc rise {net x y from} {
-    global ytrack
-    stack $from m3 $x $y
-    vwire m3 $x $y $ytrack($net) 0.5
-    via m3 $x $ytrack($net)
+proc to_rtrack {net x y} {
+    global rtrack
+    hwire m2 $y $x $rtrack($net) 0.3
+    via m3 $rtrack($net) $y
 }
 
 # cell gate drain source, with source "-" where it is tied to the rail
-set row {
+set column {
     ilfm_m21 m21 en enb - vss
     ilfm_m20 m20 en enb - vdd
     ilfm_m23 m23 enb bias - vss
     ilfm_mc mc nbias pc - vss
     ilfm_mld mld bias bias - vss
+    ilfm_msw msw enb bias pm vdd
     ilfm_mcp mcp pc pc - vdd
     ilfm_mcm mcm pc pm - vdd
-    ilfm_msw msw enb bias pm vdd
 }
-set x -21.0
-foreach {cell var gnet dnet snet body} $row {
+set y 53.6
+set last {}
+foreach {cell var gnet dnet snet body} $column {
     set g [set $var]
-    set gw [dict get $g gw]; set gh [dict get $g gh]; set w [dict get $g w]
-    set xc [expr {$x + 2.3 + $gw / 2.0}]
-    place $cell $xc $ybias
+    set gw [dict get $g gw]; set gh [dict get $g gh]; set nf [dict get $g nf]
     set pfet [expr {$body eq "vdd"}]
-    set yg [expr {$ybias + ($pfet ? -1 : 1) * [dict get $g gate]}]
-    set xg [expr {$xc - $gw / 2.0 - 0.8}]
-    rect m1 $xg [expr {$yg - 0.17}] $xc [expr {$yg + 0.17}]
-    rise $gnet $xg $yg m1
-    set yd [expr {$snet eq "-" ? $ybias : $ybias + 1.0}]
-    set xd [expr {$xc + $gw / 2.0 + 0.8}]
-    hwire m2 $yd [col $g $xc 0] $xd 0.26
-    rise $dnet $xd $yd m2
-    if {$snet ne "-"} {
-        set xs [expr {$xc - $gw / 2.0 - 1.8}]
-        hwire m2 [expr {$ybias - 1.0}] [col $g $xc 1] $xs 0.26
-        rise $snet $xs [expr {$ybias - 1.0}] m2
+    if {$y < $ycross(vss) + 1.0 && $y + $gh + 0.4 > $ycross(vdd) - 1.0} { set y [expr {$ycross(vss) + 1.0}] }
+    set yc [expr {$y + $gh / 2.0 + 0.2}]
+    place $cell $xcol $yc
+    # neighbouring pfets share one well, because separate wells would need 1.27 um apart
+    if {$pfet && [llength $last]} {
+        set half [expr {min($gw, [lindex $last 1]) / 2.0 + 0.265}]
+        rect nwell [expr {$xcol - $half}] [lindex $last 0] [expr {$xcol + $half}] [expr {$yc - $gh / 2.0}]
     }
-    set yr [expr {$ybias + ($pfet ? 1 : -1) * $gh / 2.0}]
-    rise $body [expr {$xc - $gw / 2.0 + 0.6}] $yr m1
-    set x [expr {$xc + $gw / 2.0 + 0.8}]
+    set last [expr {$pfet ? [list [expr {$yc + $gh / 2.0}] $gw] : {}}]
+    set xr [col $g $xcol $nf]
+    set yg [expr {$yc + ($pfet ? -1 : 1) * [dict get $g gate]}]
+    via m2 [col $g $xcol [expr {$nf - 0.5}]] $yg
+    to_rtrack $gnet [col $g $xcol [expr {$nf - 0.5}]] $yg
+    set yd [expr {$snet eq "-" ? $yc : $yc + 1.025}]
+    to_rtrack $dnet [col $g $xcol 0] $yd
+    if {$snet ne "-"} { to_rtrack $snet [col $g $xcol 1] [expr {$yc - 1.025}] }
+    set yr [expr {$yc + ($pfet ? 1 : -1) * $gh / 2.0}]
+    via m2 [expr {$xcol + $gw / 2.0 - 0.6}] $yr
+    to_rtrack $body [expr {$xcol + $gw / 2.0 - 0.6}] $yr
+    set y [expr {$yc + $gh / 2.0 + 0.9}]
+}
+set yend [expr {$y - 0.5}]
+foreach net {en enb nbias pc pm bias} { vwire m3 $rtrack($net) 52.8 $yend 0.5 }
+vwire m3 $rtrack(vdd) 53.0 $yend 0.8
+vwire m3 $rtrack(vss) 50.5 $yend 1.0
+foreach net {vdd vss} {
+    hwire m2 $ycross($net) $track($net) $rtrack($net) 0.6
+    via m3 $track($net) $ycross($net)
+    via m3 $rtrack($net) $ycross($net)
 }
 
-# XCL on the right, its top plate on the bias line that rises to the tails
+# XCL below the column: bottom plate on the vss track, top plate on the bias riser and track
 set xcl 34.5;  set ycl 40
 place ilfm_cl $xcl $ycl
 rect m4 $xbias [expr {$ycl - 1.0}] [expr {$xcl - 11.535 + 0.3}] [expr {$ycl + 1.0}]
 stack m3 m4 $xbias $ycl
-vwire m3 $xbias $ytrack(bias) [expr {$ym7 + [dict get $m7 gate]}] 0.5
-via m3 $xbias $ytrack(bias)
-vwire m3 40 [expr {$ycl - 11.2}] $ytrack(vss) 1.0
-via m3 40 $ytrack(vss)
+vwire m3 $xbias [expr {$ym3 + [dict get $m3 gate]}] [expr {$ymu + [dict get $mu0 gate]}] 0.5
+rect m4 [expr {$rtrack(bias) - 0.5}] [expr {$ycl + 10.0}] [expr {$rtrack(bias) + 0.5}] 53.4
+via m4 $rtrack(bias) 53.1
 
 # ports on the channel tracks
-foreach net {vss vdd trim0 trim1 trim2 en nbias} { label_port $net m3 $track($net) 0.5 }
+foreach net {vss vdd trim0 trim1 trim2} { label_port $net m3 $track($net) [expr {$ybot + 0.3}] }
+foreach net {en nbias} { label_port $net m3 $rtrack($net) [expr {$yend - 0.3}] }
 
 select top cell
 puts "ilfm bbox [box values]"
