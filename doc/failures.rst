@@ -1283,3 +1283,51 @@ Peak detector enable still on nbias (open)
    0.01 mV, the div8 line by 0.16 mV and the oscbuf line by 0.44 mV (its ripple before the
    events is 0.47 mV) through every event, and no fb period by more than 3.04 ps. The
    detector gets its own local line in its own repair.
+
+Multiplier core layout
+----------------------
+
+The counts below are from ``signoff extract`` and ``signoff run signoff/sopquint_ilfm.toml
+--only drc`` on the layout as it stood at each step.
+
+Pre-generator gates shorted to its tail
+   LVS found inp and inn shorted. With a gate contact at one end only, the kit's procedure
+   centres the whole device with its poly head, so the diffusion sat 0.155 µm off the cell
+   centre. The head bars, drawn for a centred device, crossed the ends of the diffusion and made
+   sliver transistors 0.12 to 0.27 µm wide between gates, drains and the tail. Every kit device
+   is now drawn in a cell of its own and placed 0.155 µm back.
+
+Bias devices open
+   LVS found en and nbias each a gate short and vdd short of four pfet bodies. The gate strap of
+   a single-finger device stopped 0.055 µm before its bar, and the bias tracks began at the first
+   channel track, short of the nbias and vdd tracks. The strap now runs to the device centre.
+   The bias devices later moved to a column right of the tank with their own tracks.
+
+Poly and li spacing between pair groups
+   9 poly.2 and 9 li.3 errors in the deck (27 and 18 in Magic) along the pairs' gate ends. Two
+   neighbouring two-finger groups of one device each had a head bar, 0.15 µm from the next. One
+   bar now runs across neighbouring groups of one device.
+
+Plate risers too near the MIM edge
+   61 capm.11 errors in Magic and 7 capm.2b_a in the deck. The right plate risers stood 0.75 µm
+   from the right units' MIM and the bias riser 1.02 µm from XCL, against 1.34 µm in Magic's
+   rules. The kit's MIM cell puts the capacitor 0.73 µm left of the cell centre, so the two sides
+   of the bank have different room. The right risers moved to x = 4.5 and the bias riser to 21.0.
+
+Rail vias beside a tied column
+   10 met1.2 errors in Magic and 2 m1.2 in the deck. A rail via stood 0.12 µm from a source
+   column tied to the same rail. The rail vias now sit near the ring's end.
+
+Wide metal2 beside the bias line
+   3 met2.3b errors in Magic and 1 m2.3ab in the deck. The trim units' drain bands, 3.6 µm tall,
+   stood 0.25 µm from the bias line, and metal2 wider than 3 µm needs 0.28. The bands end 0.1 µm
+   lower.
+
+Separate wells in the bias column
+   nwell.2a and hvi.5 errors between the stacked pfets, 0.9 µm apart where separate wells need
+   1.27. Neighbouring pfets now share one well. A bridge as narrow as the smaller ring left
+   notches at its sides, so it spans the smaller well's full width.
+
+Column tracks over XCL
+   3 capm.11 errors and 1 capm.2b_a. The vdd track started 1.2 µm above XCL's MIM. The tracks
+   start 1.8 µm above it.
