@@ -1329,5 +1329,5 @@ Separate wells in the bias column
    notches at its sides, so it spans the smaller well's full width.
 
 Column tracks over XCL
-   3 capm.11 errors and 1 capm.2b_a. The vdd track started 1.2 µm above XCL's MIM. The tracks
-   start 1.8 µm above it.
+   3 capm.11 errors and 1 capm.2b_a. The vdd track started 1.2 µm above XCL's MIM. Every
+   track now starts at least 1.55 µm above it.

@@ -4,12 +4,12 @@ cd build/layout
 
 # paint and via helpers, all in um on the 5 nm grid
 
-proc q {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+proc ongrid {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
 
 proc rect {layer x1 y1 x2 y2} {
     set xa [expr {min($x1, $x2)}]; set xb [expr {max($x1, $x2)}]
     set ya [expr {min($y1, $y2)}]; set yb [expr {max($y1, $y2)}]
-    box values [q $xa]um [q $ya]um [q $xb]um [q $yb]um
+    box values [ongrid $xa]um [ongrid $ya]um [ongrid $xb]um [ongrid $yb]um
     paint $layer
 }
 
@@ -50,7 +50,7 @@ proc stack {from to x y {w 0} {h 0}} {
 }
 
 proc label_port {name layer x y} {
-    box values [q $x]um [q $y]um [q $x]um [q $y]um
+    box values [ongrid $x]um [ongrid $y]um [ongrid $x]um [ongrid $y]um
     label $name FreeSans 0.3 0 0 0 c $layer
     port make
 }
@@ -140,15 +140,7 @@ proc ring {kind gw gh side} {
 
 proc place {cell x y} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [q $x]um [q $y]um
-}
-
-proc bbox {cell} {
-    load $cell
-    select top cell
-    set b [box values]
-    load ilfm
-    return [lmap v $b {expr {$v * 0.005}}]
+    getcell $cell child 0 0 parent [ongrid $x]um [ongrid $y]um
 }
 
 # Interdigitated pair: two-finger groups sharing a drain, the sources on the group edges.
@@ -232,7 +224,9 @@ proc pair {cell kind w l pattern bands} {
         half [expr {$n * $dx}]]
 }
 
-# ---------------------------------------------------------------- cells
+# cells
+# Finger widths and counts follow the room in each row, not the schematic's nf.  LVS adds up
+# parallel fingers, so only the total width and the length must agree.
 
 load ilfm
 
@@ -245,12 +239,15 @@ set ilo [pair ilfm_ilo sky130_fd_pr__nfet_01v8 5 0.25 ABBAABBA $bands3]
 set m3 [mos ilfm_m3 sky130_fd_pr__nfet_01v8 10 0.5 20 bottom 0 bands {0 0.3 4.6} tie 1]
 set m7 [mos ilfm_m7 sky130_fd_pr__nfet_01v8 5.5 0.5 12 bottom 0 bands {0 0.3 2.35} tie 1]
 
-# trim bank switches, drains to the left plates and sources to the right plates
+# Trim bank switches, drains to the left plates and sources to the right plates.  All three
+# have 16 fingers, so their widths step with the bank rows.  The rail is on top, because the
+# trim line comes up from the pulls to the lower gate bar.
 set sw0 [mos ilfm_sw0 sky130_fd_pr__nfet_01v8 2.5 0.15 16 rail top bands {0 0.15 1.1 1 -1.1 -0.15}]
 set sw1 [mos ilfm_sw1 sky130_fd_pr__nfet_01v8 5 0.15 16 rail top bands {0 0.3 2.35 1 -2.35 -0.3}]
 set sw2 [mos ilfm_sw2 sky130_fd_pr__nfet_01v8 10 0.15 16 rail top bands {0 0.3 4.85 1 -4.85 -0.3}]
 
-# plate pulls: one two-finger device for both plates of a bit, sources in the middle
+# plate pulls: one two-finger device for both plates of a bit, sources in the middle, and the
+# pfet's rail on top so that the two gate bars face each other
 set pn [mos ilfm_pulln sky130_fd_pr__nfet_01v8 0.42 1 2 bottom 0 tie 1]
 set pp [mos ilfm_pullp sky130_fd_pr__pfet_01v8 0.42 1 2 top 0 rail top tie 1]
 
@@ -283,10 +280,11 @@ box values 0 0 0 0
 sky130::sky130_fd_pr__res_high_po_5p73_draw [kit sky130_fd_pr__res_high_po_5p73 {l 0.93 guard 0}]
 load ilfm
 
-# ---------------------------------------------------------------- floorplan
-# The cell is mirror-symmetric about x = 0: tankp on the left, tankn on the right.
+# floorplan
+# The cell is mirror-symmetric about x = 0, tankp on the left and tankn on the right.  The
+# spines are 2.5 um of thick fourth metal, because the tank's Q is set by its series loss.
 
-set ybias 9;  set ym3 33;  set ypg 44;  set ym7 54;  set yr1 62;  set yilo 70
+set ym3 33;  set ypg 44;  set ym7 54;  set yr1 62;  set yilo 70
 set ybank 82;  set pitch 11.2;  set ycap 172
 set spine 19.25;  set spinew 2.5
 
@@ -323,7 +321,7 @@ foreach sign {-1 1} {
     vwire m4 [expr {$sign * $spine}] $ypg [expr {$ycap + 14}] $spinew
 }
 
-# ---------------------------------------------------------------- pre-generator pair and its tail
+# pre-generator pair and its tail
 place ilfm_pg 0 $ypg
 place ilfm_m3 0 $ym3
 set half [dict get $pg half]
@@ -344,7 +342,7 @@ via m3 0 $ypg 0.28 0.8
 vwire m3 0 $ypg [expr {$ym3 + 2.45}] 0.6
 via m3 0 [expr {$ym3 + 2.45}] 0.28 0.8
 
-# ---------------------------------------------------------------- injection-locked oscillator
+# injection-locked oscillator
 place ilfm_ilo 0 $yilo
 place ilfm_r1 0 $yr1
 place ilfm_m7 0 $ym7
@@ -379,7 +377,7 @@ foreach {g y} [list $m3 $ym3 $m7 $ym7] {
     to_track vss [expr {-[dict get $g gw] / 2.0 + 1.0}] $yr
 }
 
-# ---------------------------------------------------------------- trim tail units
+# trim tail units
 set yms 62;  set ymu 53.3
 set ytail [expr {$yms + 1.025}]
 foreach k {2 1 0} x {-15.5 -11.2 -7.6} {
@@ -425,7 +423,7 @@ via m2 -7.6 $g0
 vwire m2 -7.6 $g0 65.5 0.3
 to_track trim0 -7.6 65.5
 
-# ---------------------------------------------------------------- trim bank
+# trim bank
 # Rows from the top: bit 0 has one unit a side, bit 1 two and bit 2 four.  Every unit has its
 # top plate on the left of its cell, so the left column meets tankp with top plates and the
 # right column meets tankn with bottom plates, as the schematic connects them.
@@ -494,7 +492,7 @@ foreach b {0 1 2} {
     to_track vdd -1.5 [expr {$yp + [dict get $pp gh] / 2.0}]
 }
 
-# ---------------------------------------------------------------- C1 and the coil landings
+# C1 and the coil landings
 place ilfm_c1 0 $ycap
 rect m4 -$spine [expr {$ycap - 10}] -12.0 [expr {$ycap + 10}]
 rect m4 12.03 [expr {$ycap - 10}] $spine [expr {$ycap + 10}]
@@ -505,7 +503,7 @@ foreach {net sign} {tankp -1 tankn 1} {
     label_port $net m5 $x [expr {$ycap + 12.5}]
 }
 
-# ---------------------------------------------------------------- bias and enable column
+# bias and enable column
 # Right of the tankn spine, above XCL.  Every pin leaves to the right on second metal to a
 # third-metal track; vdd and vss cross to the left channel below the trim bank.
 array set rtrack {en 36.8 enb 37.6 nbias 38.4 pc 39.2 pm 40.0 bias 40.8 vdd 42.0 vss 43.6}
@@ -543,7 +541,6 @@ foreach {cell var gnet dnet snet body} $column {
         rect nwell [expr {$xcol - $half}] [lindex $last 0] [expr {$xcol + $half}] [expr {$yc - $gh / 2.0}]
     }
     set last [expr {$pfet ? [list [expr {$yc + $gh / 2.0}] $gw] : {}}]
-    set xr [col $g $xcol $nf]
     set yg [expr {$yc + ($pfet ? -1 : 1) * [dict get $g gate]}]
     via m2 [col $g $xcol [expr {$nf - 0.5}]] $yg
     to_rtrack $gnet [col $g $xcol [expr {$nf - 0.5}]] $yg
