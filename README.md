@@ -125,6 +125,47 @@ cell.
 | pkdet | peak detector on the ILO tank with a hold of the best peak so far and a static comparator (pk_hi when the tank's peak beats the held one), biased from its own copy of nbias |
 | outbuf, outbuf_pre | CML output stage with the ILO input (x5 mode, through two pre-amplifier stages tuned to 4 GHz, their coils outside the cell on tune1 and tune2) and the oscillator input (fallback), selected by mode |
 
+### Multiplier core layout
+
+The ILFM core is the one drawn block, because its tank's symmetry sets the even-harmonic
+rejection and its parasitic capacitance moves the trim span. `layout/ilfm.tcl` draws it in
+batch Magic from the kit's own device procedures and places and wires every device itself.
+`make layout` writes `build/layout/ilfm.gds`, runs DRC, LVS and extraction through
+`signoff/sopquint_ilfm.toml` and draws the picture below.
+
+![ILFM core layout](doc/img/ilfm_layout.png)
+
+The cell is mirror-symmetric about its vertical axis. tankp runs on a spine of fourth metal on
+the left and tankn on the right, and each ends in a fifth-metal landing at the top, where the
+coil lands (the coil stays a pi model outside the cell). From the top down we have C1, the trim
+bank, the ILO pair with R1 and its tail, the trim tail units, and the pre-generator pair with
+its tail. The bank's left units meet tankp and its right units meet tankn, with each bit's
+switch and plate pulls between them. Both pairs are interdigitated in two-finger groups
+(ABBA ...), with a shorted dummy group at each end and a substrate ring around them. The bias
+and enable devices and XCL stand right of the tankn spine, and vdd, vss and the trim lines
+reach the port tracks on the left edge.
+
+LVS reads `build/netlist/lvs/ilfm.spice`, which xschem writes with its lvs_ignore switch, so the
+wire-load capacitors C20 to C31 are left out. The simulation netlist keeps them until the
+extracted core replaces the schematic.
+
+| figure | value |
+|---|---|
+| size | 74.8 × 162.2 µm |
+| ilfm.area_um2 | 12 141 |
+| ilfm.wiring_fF | 881.7 |
+| DRC | no error in the kit's KLayout deck or Magic's full rules |
+| LVS | match |
+| tankp to vss | 25.9 fF |
+| tankn to vss | 49.7 fF |
+| tankp to tankn | 55.5 fF |
+
+The figures come from `signoff run signoff/sopquint_ilfm.toml` on commit 4ea3769 and are from
+the extracted layout (capacitance only). Note that tankn carries 24 fF more to vss than tankp.
+The schematic puts the bottom plates of C1, XC11, XC13 and XC15 on tankn and only top plates on
+tankp, and a bottom plate sees the substrate, while the schematic's wire loads (C20 and C21)
+assume 20 fF on each side.
+
 ## Closed-loop benches
 
 `loop_x5` and `loop_fb` are one script, `benches/loop.py`, in two modes. At the corner it runs
@@ -736,7 +777,8 @@ findings (`doc/design_review.rst`) say why the benches are built as they are.
 | `make rtl-synth` | the control logic through yosys, failing on a latch |
 | `make cosim-demo` | the control logic in d_cosim beside the transistor loop at tt, with and without a reference |
 | `make budget CORNER=tt` | the model bench at one corner through signoff, then the phase-noise plots of its estimate in `doc/img/` |
-| `make layout`, `make datasheet` | not built yet, listed in `signoff/pending` |
+| `make layout` | the ILFM core in Magic, then DRC, LVS and extraction through `signoff/sopquint_ilfm.toml` and `doc/img/ilfm_layout.png` |
+| `make datasheet` | not built yet, listed in `signoff/pending` |
 
 `PDK_ROOT` must name the folder that holds `sky130A`.
 
@@ -756,3 +798,8 @@ and must make a row fail. In the CI run of commit 1c75610 all three were caught.
 | `c1_decade_small` | the loop filter's C1 drawn with 7 of its 74 plates | `peaking`, 4.5 to 7.3 dB over the corners |
 | `trim_reversed` | the trim bits wired to the bank in reverse order | `trim_order`, −550 MHz a code |
 | `watchdog_on_reference` | the watchdog counting reference edges instead of fb edges | `rtl_failures`, 210 |
+
+The drawn core has its own fault in `signoff/sopquint_ilfm.toml`. `r1_strapped` draws the ILO
+source line down to R1's lower terminal instead of its upper one, which straps out the
+even-harmonic resistor, and LVS fails on it (`signoff run signoff/sopquint_ilfm.toml` on commit
+4ea3769).
