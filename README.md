@@ -135,7 +135,7 @@ batch Magic from the kit's own device procedures and places and wires every devi
 
 ![ILFM core layout](doc/img/ilfm_layout.png)
 
-The cell is mirror-symmetric about its vertical axis. tankp runs on a spine of fourth metal on
+The cell is mirror-symmetric about its vertical axis. The tankp net runs on a spine of fourth metal on
 the left and tankn on the right, and each ends in a fifth-metal landing at the top, where the
 coil lands (the coil stays a pi model outside the cell). From the top down we have C1, the trim
 bank, the ILO pair with R1 and its tail, the trim tail units, and the pre-generator pair with
