@@ -77,7 +77,7 @@ bench: pdk-check check-corner check-block netlist headers
 check: deps
 	$(PYTHON) -m pytest -q tests
 
-test: netlist headers check
+test: netlist headers check layout-gds build/netlist/lvs/ilfm.spice
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done
 
