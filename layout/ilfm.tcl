@@ -338,9 +338,10 @@ foreach sign {-1 1} {
     vwire m1 $x [expr {$ym3 + [dict get $m3 gh] / 2.0}] [expr {$ypg - [dict get $pg gh] / 2.0}] 0.3
     via m1 $x [expr {$ym3 + [dict get $m3 gh] / 2.0}]
 }
-via m3 0 $ypg 0.28 0.8
-vwire m3 0 $ypg [expr {$ym3 + 2.45}] 0.6
-via m3 0 [expr {$ym3 + 2.45}] 0.28 0.8
+# tail current on cut arrays and 1.5 um of third metal
+via m3 0 $ypg 1.5 0.8
+vwire m3 0 $ypg [expr {$ym3 + 2.45}] 1.5
+via m3 0 [expr {$ym3 + 2.45}] 1.5 3.0
 
 # injection-locked oscillator
 place ilfm_ilo 0 $yilo
@@ -357,12 +358,12 @@ via m2 -$half [expr {$yilo - $gate}]
 hwire m2 [expr {$yilo - $gate}] -$half -$spine 0.4
 stack m2 m4 -$spine [expr {$yilo - $gate}]
 # source to R1 on the axis, R1 to the tail
-via m3 0 $yilo 0.28 0.8
-vwire m3 0 $yilo [expr {$yr1 + 1.5}] 0.6
-stack m1 m3 0 [expr {$yr1 + 1.5}] 1.0
-stack m1 m3 0 [expr {$yr1 - 1.5}] 1.0
-vwire m3 0 [expr {$yr1 - 1.5}] [expr {$ym7 + 1.3}] 0.6
-via m3 0 [expr {$ym7 + 1.3}] 0.28 0.8
+via m3 0 $yilo 1.5 0.8
+vwire m3 0 $yilo [expr {$yr1 + 1.5}] 1.5
+stack m1 m3 0 [expr {$yr1 + 1.5}] 3.0 1.2
+stack m1 m3 0 [expr {$yr1 - 1.5}] 3.0 1.2
+vwire m3 0 [expr {$yr1 - 1.5}] [expr {$ym7 + 1.3}] 1.5
+via m3 0 [expr {$ym7 + 1.3}] 1.5 1.6
 # tails take bias from the right, where the bias line rises past XCL
 set xbias 21.0
 via m2 [expr {[dict get $m3 gw] / 2.0 - 1.0}] [expr {$ym3 + [dict get $m3 gate]}]
