@@ -153,14 +153,14 @@ extracted core replaces the schematic.
 |---|---|
 | size | 74.8 × 162.2 µm |
 | ilfm.area_um2 | 12 141 |
-| ilfm.wiring_fF | 881.7 |
+| ilfm.wiring_fF | 883.2 |
 | DRC | no error in the kit's KLayout deck or Magic's full rules |
 | LVS | match |
 | tankp to vss | 25.9 fF |
 | tankn to vss | 49.7 fF |
 | tankp to tankn | 55.5 fF |
 
-The figures come from `signoff run signoff/sopquint_ilfm.toml` on commit 4ea3769 and are from
+The figures come from `signoff run signoff/sopquint_ilfm.toml` on commit b29078b and are from
 the extracted layout (capacitance only). Note that tankn carries 24 fF more to vss than tankp.
 The schematic puts the bottom plates of C1, XC11, XC13 and XC15 on tankn and only top plates on
 tankp, and a bottom plate sees the substrate, while the schematic's wire loads (C20 and C21)
@@ -802,4 +802,4 @@ and must make a row fail. In the CI run of commit 1c75610 all three were caught.
 The drawn core has its own fault in `signoff/sopquint_ilfm.toml`. `r1_strapped` draws the ILO
 source line down to R1's lower terminal instead of its upper one, which straps out the
 even-harmonic resistor, and LVS fails on it (`signoff run signoff/sopquint_ilfm.toml` on commit
-4ea3769).
+b29078b).
