@@ -24,6 +24,27 @@ class BenchError(Exception):
 spent = {"cpu": 0.0}
 
 
+def side_by_side(count):
+    """True when count more processes fit on the cores that the machine's load leaves free.
+
+    signoff runs benches side by side already, so a bench's own runs go one after another
+    whenever the cores are taken, and never add to a queue of runs waiting for a core.
+    """
+    return os.getloadavg()[0] + count <= (os.cpu_count() or 1)
+
+
+def together(*calls):
+    """The results of the calls, side by side where side_by_side allows it, else in turn.
+    An error of any call is raised once all have ended."""
+    if len(calls) < 2 or not side_by_side(len(calls) - 1):
+        return [call() for call in calls]
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+    return [future.result() for future in futures]
+
+
 def environment():
     missing = [name for name in NAMES if not os.environ.get(name)]
     if missing:
@@ -78,13 +99,16 @@ def run_ngspice(deck_path, timeout_minutes, expected=0, pattern="*.txt", label="
     folder = os.path.dirname(deck_path)
     log_path = deck_path.replace(".spice", ".log")
     started = time.time()
-    cpu_before = os.times()
     before = set(glob.glob(os.path.join(folder, pattern)))
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
                                    cwd=folder)
         shown = started
-        while process.poll() is None:
+        # wait4 gives this child's own usage, which holds when other decks run beside it
+        while True:
+            finished, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if finished:
+                break
             time.sleep(0.5)
             elapsed = time.time() - started
             if elapsed > timeout_minutes * 60:
@@ -97,10 +121,8 @@ def run_ngspice(deck_path, timeout_minutes, expected=0, pattern="*.txt", label="
                 print(f"  {os.path.basename(deck_path)}: {done} of {expected} {label}, {left}",
                       file=sys.stderr, flush=True)
                 shown = time.time()
-    cpu_after = os.times()
-    # each difference on its own, so equal readings give exactly zero
-    cpu = ((cpu_after.children_user - cpu_before.children_user)
-           + (cpu_after.children_system - cpu_before.children_system))
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     spent["cpu"] += cpu
     check_log(deck_path, log_path, process.returncode)
     return cpu

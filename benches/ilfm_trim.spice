@@ -1,7 +1,10 @@
 ilfm trim bench: tank resonance at each trim code, no injection
 .include build/hdr/tt.spice
 .include build/netlist/ilfm.spice
+.include build/netlist/pkdet.spice
+.include build/netlist/outbuf.spice
 .include spice/coils.spice
+.include spice/mult_core.spice
 .option method=trap
 
 * supply and bias
@@ -9,9 +12,14 @@ vsup vdd 0 {vdd}
 ibias vdd nbias 10u
 xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 ven en 0 {vdd}
+vmode mode 0 0
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
 vtrim2 trim2 0 0
+vthr0 thr0 0 0
+vthr1 thr1 0 0
+vthr2 thr2 0 0
+vclk clk 0 0
 
 * inputs parked at the buffer common mode
 vinp inp_src 0 dc 1.5 ac 0
@@ -19,12 +27,14 @@ vinn inn_src 0 dc 1.5
 rsrc_p inp_src inp 100
 rsrc_n inn_src inn 100
 
-xilfm inp inn tankp tankn trim0 trim1 trim2 en nbias vdd 0 ilfm
-xcoil tankp tankn vdd 0 coil_ilo
-
-* peak detector and output buffer inputs
-cload_p tankp 0 50f
-cload_n tankn 0 50f
+* the core as the IP wires it: trim bits, coil, peak detector and output buffer on the tank
+xmult inp inn trim0 trim1 trim2 en nbias clk thr0 thr1 thr2 tankp tankn pk_hi vdd 0 mult_core
+vpark park 0 1.5
+xout tankp tankn park park mode en nbias outp outn tune1_p tune1_n tune2_p tune2_n vdd 0 outbuf
+xcoil_pre1 tune1_p tune1_n vdd 0 coil_pre
+xcoil_pre2 tune2_p tune2_n vdd 0 coil_pre
+cl_p outp 0 100f
+cl_n outn 0 100f
 
 itest tankn tankp dc 0 ac 1
 
@@ -37,14 +47,17 @@ let gm_ilo = 0
 let fhigh = 0
 let flow = 0
 let vhigh = 0
+let fprev = 0
+let fall_min = 1e12
+let missing = 0
 setplot
 
 op
 let vhigh = v(vdd)
 let idd_ma = -1000*i(vsup) - 0.01
-let gm_ilo = @m.xilfm.xm5.msky130_fd_pr__nfet_01v8[gm]
-let v_ilo_tail = v(xilfm.ilo_tail)
-let v_pg_tail = v(xilfm.pg_tail)
+let gm_ilo = @m.xmult.xilfm.xm5.msky130_fd_pr__nfet_01v8[gm]
+let v_ilo_tail = v(xmult.xilfm.ilo_tail)
+let v_pg_tail = v(xmult.xilfm.pg_tail)
 print idd_ma v_ilo_tail v_pg_tail
 
 * The peak impedance is 1/(gloss - gm/2), which gives the loop gain gm/(2 gloss).
@@ -80,9 +93,23 @@ foreach code 0 1 2 3 4 5 6 7
     if $code = 7
       let flow = fpeak
     end
+    if $code > 0
+      let fall = fprev - fpeak
+      if fall < fall_min
+        let fall_min = fall
+      end
+    end
+    let fprev = fpeak
   else
     echo "trim code $code: no tank peak inside the sweep (meas gave $&fpeak Hz)"
+    let missing = 1
   end
+end
+
+* The search takes runs of adjacent codes, so each code must sit below the one before.
+if missing = 0
+  let trim_step = fall_min/1e6
+  echo "trim_step_mhz = $&trim_step"
 end
 * span_ok applies at tt, target_ok (3.90 to 4.10 GHz inside the span) at every corner
 let span_ok = (flow <= 3.68e9) & (fhigh >= 4.35e9)

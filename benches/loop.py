@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import icp_table  # noqa: E402
 import logic_cosim  # noqa: E402
 import loopmeas  # noqa: E402
-from blockrun import BenchError, check_log  # noqa: E402
+from blockrun import BenchError, check_log, side_by_side  # noqa: E402
 import numpy as np  # noqa: E402
 
 FREF = 100e6
@@ -216,15 +216,6 @@ def reference_edges(first, cycles_before, cycles_after, step, lead=()):
     for cycle in range(cycles_before + cycles_after + 1):
         edges.append(first + cycle * PERIOD + (step if cycle >= cycles_before else 0.0))
     return edges
-
-
-def side_by_side(count):
-    """True when count more processes fit on the cores that the machine's load leaves free.
-
-    signoff runs benches side by side already, so a bench's own runs go one after another
-    whenever the cores are taken, and never add to a queue of runs waiting for a core.
-    """
-    return os.getloadavg()[0] + count <= (os.cpu_count() or 1)
 
 
 def run_decks(decks, timeout_minutes):

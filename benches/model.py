@@ -14,6 +14,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "model"))
 sys.path.append(os.path.join(ROOT, "benches"))
+import blockrun  # noqa: E402
 import budget  # noqa: E402
 import icp_table  # noqa: E402
 import loopmeas  # noqa: E402
@@ -106,18 +107,26 @@ class Runner:
                          f".option method=trap reltol={reltol:g}\n.control\nset num_threads=1\n"
                          f"set wr_singlescale\nset wr_vecnames\n{control}\n.endc\n.end\n")
         wall = time.time()
-        try:
-            result = subprocess.run(["ngspice", "-b", deck], stdout=open(log, "w"), stderr=subprocess.STDOUT,
-                                    timeout=self.minutes * 60, cwd=self.env["dir"])
-        except subprocess.TimeoutExpired as error:
-            raise BenchError(f"{name}: time-out after {self.minutes} minutes") from error
-        usage = os.times()
-        self.cpu[name] = usage.children_user + usage.children_system - sum(self.cpu.values())
+        # Decks may run side by side, so each child's own usage is read from wait4.
+        with open(log, "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", deck], stdout=stream, stderr=subprocess.STDOUT,
+                                       cwd=self.env["dir"])
+            while True:
+                finished, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if finished:
+                    break
+                if time.time() - wall > self.minutes * 60:
+                    process.kill()
+                    process.wait()
+                    raise BenchError(f"{name}: time-out after {self.minutes} minutes")
+                time.sleep(0.1)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
         text = open(log, errors="replace").read()
         fatal = re.search(r"(?im)^.*(error|could not find|singular matrix|timestep too small|"
                           r"non-increasing pwl).*$", text)
-        if result.returncode != 0 or fatal:
-            line = fatal.group(0) if fatal else f"exit {result.returncode}"
+        if process.returncode != 0 or fatal:
+            line = fatal.group(0) if fatal else f"exit {process.returncode}"
             raise BenchError(f"{name} failed: {line.strip()}")
         print(f"{name}: {time.time() - wall:.0f} s", file=sys.stderr, flush=True)
         return parse_results(text, name)
@@ -1195,17 +1204,24 @@ def main():
         nominal = 2 ** icp_bits // 2
 
         filt = passives(run, env)
-        progress(1, steps, "filter", started)
-        window = window_comparator(run, env)
-        currents, cp_white, cp_corner = pump_run(run, env, icp_bits, nominal)
-        progress(2, steps, "pump", started)
-        pfd = detector(run, env, icp_bits, nominal)
-        progress(3, steps, "detector", started)
-
-        load = buffer_load(run, env)
         vmid = filt["vmid_v"]
-        points, drifts, v_low, v_high = bands(run, env, load, vmid)
-        progress(5, steps, "bands", started)
+        progress(1, steps, "filter", started)
+
+        # The decks go side by side, in four stages, where cores are free.
+        def band_sweep():
+            load = buffer_load(run, env)
+            return (load, *bands(run, env, load, vmid))
+
+        window, (currents, cp_white, cp_corner), pfd, swept, small_signal = blockrun.together(
+            lambda: window_comparator(run, env),
+            lambda: pump_run(run, env, icp_bits, nominal),
+            lambda: detector(run, env, icp_bits, nominal),
+            band_sweep,
+            lambda: multiplier_small_signal(run, env))
+        load, points, drifts, v_low, v_high = swept
+        resonance, ilo_noise, fpg_input, out_noise = small_signal
+        ilo = ilo_figures(resonance)
+        progress(5, steps, "pump, detector, bands and multiplier tank", started)
         table = band_table([p[0] for p in points], [p[1] for p in points], v_low, v_high, vmid)
         band = pick_band(table)
         usable = usable_bands(table, vmid=vmid)
@@ -1213,36 +1229,35 @@ def main():
         print(f"bands: largest drift in a usable band's read {drifts[slowest] / 1e6:.3f} MHz (band {slowest})",
               file=sys.stderr)
 
-        network = step_run(run, env, load, band, vmid)
-        bias = bias_run(run, env, load, band, vmid)
+        network, bias, osc, spur_out = blockrun.together(
+            lambda: step_run(run, env, load, band, vmid),
+            lambda: bias_run(run, env, load, band, vmid),
+            lambda: divider_run(run, env, band, vmid),
+            lambda: spur4g.output_spur(env, ilo["code"])["spur4g_dbc"])
         varactors = dict(bias, cvtune_f=varactor_load(network["cvtune_f"], bias))
         shares = step_shares(varactors)
         print(f"varactor network: {shares[0] * 100:.1f} % of a vtune step at once, {shares[1] * 100:.1f} % "
               f"at 57 ns, {shares[2] * 100:.1f} % at 5 us (the 40 ns step fit: {network['fast_share'] * 100:.1f} % "
               f"at once of what it reaches); bias sweep fitted to {bias['fit_error'] * 100:.2f} %", file=sys.stderr)
-        progress(6, steps, "vtune and supply steps", started)
-        osc = divider_run(run, env, band, vmid)
-        progress(7, steps, "divider", started)
+        progress(8, steps, "vtune and supply steps, divider, 4 GHz spur", started)
+
         # the differential tank is 6 nH (spice/coils.spice); each node carries twice
         # the differential capacitance
         node_cap = 2 / ((2 * math.pi / osc["period"]) ** 2 * 6e-9)
-        data, kicks, charge = isf_run(run, env, load, band, vmid, osc["period"], osc["amp_osc"], node_cap)
+        (data, kicks, charge), ilfm = blockrun.together(
+            lambda: isf_run(run, env, load, band, vmid, osc["period"], osc["amp_osc"], node_cap),
+            lambda: ilfm_run(run, env, osc["amp_osc"], ilo["code"]))
         phases, shifts = sensitivity(data["time"], data["v(tankp)"] - data["v(tankn)"], kicks, charge,
                                      osc["period"])
-        progress(8, steps, "impulse sensitivity", started)
         points = noise_points(data, osc["period"], kicks[0])
-        density, oscbuf_total = noise_run(run, env, load, band, vmid, points)
-        vco = oscillator_noise(phases, shifts, points, density)
-        progress(9, steps, "oscillator noise", started)
+        progress(10, steps, "impulse sensitivity, multiplier transient", started)
 
-        resonance, ilo_noise, fpg_input, out_noise = multiplier_small_signal(run, env)
-        ilo = ilo_figures(resonance)
-        progress(10, steps, "multiplier tank", started)
-        ilfm = ilfm_run(run, env, osc["amp_osc"], ilo["code"])
-        progress(11, steps, "multiplier transient", started)
-        thresholds = detector_thresholds(run, env, ilfm["pk_amp_v"])
-        progress(12, steps, "detector thresholds", started)
-    except (BenchError, loop.ModelError, loopmeas.MeasureError) as error:
+        (density, oscbuf_total), thresholds = blockrun.together(
+            lambda: noise_run(run, env, load, band, vmid, points),
+            lambda: detector_thresholds(run, env, ilfm["pk_amp_v"]))
+        vco = oscillator_noise(phases, shifts, points, density)
+        progress(12, steps, "oscillator noise, detector thresholds", started)
+    except (BenchError, loop.ModelError, loopmeas.MeasureError, spur4g.TransferError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -1312,7 +1327,6 @@ def main():
         preset = next(case for case in cases if case["band"] == band) if band in usable else cases[0]
         spur_osc, _ = spur(params, preset["icp"], params["cp_mismatch"], params["pfd_reset_s"],
                            preset["kvco"], worst_x5["corner_hz"])
-        spur_out = spur4g.output_spur(env, ilo["code"])["spur4g_dbc"]
     except (loop.ModelError, budget.BudgetError, icp_table.TableError, spur4g.TransferError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

@@ -106,7 +106,6 @@ class Session:
         self.log_path = self.deck.replace(".spice", ".log")
         self.deadline = time.time() + minutes * 60
         self.blocks = 0
-        self.cpu_before = os.times()
         self.log = open(self.log_path, "w")
         self.process = subprocess.Popen(["ngspice", "-p", self.deck], stdin=subprocess.PIPE, stdout=self.log,
                                         stderr=subprocess.STDOUT, cwd=self.folder, text=True)
@@ -144,14 +143,21 @@ class Session:
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.close()
-            self.process.wait(timeout=max(self.deadline - time.time(), 1))
-        except (OSError, subprocess.TimeoutExpired):
-            self.stop()
-            raise blockrun.BenchError(f"{os.path.basename(self.deck)}: ngspice did not quit")
+        except OSError:
+            pass
+        # wait4 gives this child's own usage, which holds when other decks run beside it
+        quit_by = max(self.deadline, time.time() + 1)
+        while True:
+            finished, status, usage = os.wait4(self.process.pid, os.WNOHANG)
+            if finished:
+                break
+            if time.time() > quit_by:
+                self.stop()
+                raise blockrun.BenchError(f"{os.path.basename(self.deck)}: ngspice did not quit")
+            time.sleep(0.05)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
         self.log.close()
-        after = os.times()
-        blockrun.spent["cpu"] += (after.children_user + after.children_system
-                                  - self.cpu_before.children_user - self.cpu_before.children_system)
+        blockrun.spent["cpu"] += usage.ru_utime + usage.ru_stime
         blockrun.check_log(self.deck, self.log_path, self.process.returncode)
 
 

@@ -58,8 +58,8 @@ Rows of the project's own:
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | icp_r1_tempco (R4, L15) | within ±10 % | +0.57 % | | | iref_tempco |
-| trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.406 and 3.642 GHz | | | ilfm_trim |
-| trim_order (S4) | at least 10 MHz a code | 85 | | | ilfm at tt |
+| trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.418 and 3.646 GHz | | | ilfm_trim |
+| trim_order (S4) | at least 10 MHz a code | 84 | | | ilfm_trim |
 | loop_margin (L1) | at least 60° | 65.9 | 68.0 | 67.0 | model, every band that reaches 780 to 820 MHz |
 | loop_bandwidth (L1) | 1.5 to 2.5 MHz | 1.97 to 2.12 | 1.66 to 1.92 | 1.66 to 1.90 | model, every band that reaches 780 to 820 MHz |
 | clk_hrr (L10) | at least 30 dB | 46.7 | 40.5 | 41.3 | ilfm, worst of 8 samples |
@@ -526,7 +526,7 @@ every transient.
 | `idle_mv` | ilfm | half the tank's differential peak-to-peak 20 ns after the input stops, worst code |
 | `clk_hrr_db` | ilfm | fifth over the largest of the first four harmonics at clk_out, worst input (row `clk_hrr`, at least 30 dB) |
 | `period_error_ps` | ilfm | peak-to-peak spread of the 4 GHz periods at clk_out over two input cycles (reported) |
-| `trim_step_mhz` | ilfm | smallest fall of the tank resonance from one code to the next (row `trim_order`, at least 10 MHz) |
+| `trim_step_mhz` | ilfm_trim | smallest fall of the tank resonance from one code to the next (row `trim_order`, at least 10 MHz); the ilfm bench prints the same figure from its own scans |
 | `spur_dbc` | spur | 100 MHz sideband at the 800 MHz oscillator, row `ref_spur` |
 | `fb_period_change_ps` | bias_events | largest change of an fb period from its mean before the events (row `bias_fb_period`, at most 20 ps) |
 | `bias_dip_mv` | bias_events | largest move of nbias, the oscbuf line or the div8 line, each a mean over one oscillator cycle (row `bias_dip`, at most 10 mV) |
@@ -536,8 +536,9 @@ and prints signoff's own table. `SAMPLES=0` leaves the mismatch samples out. The
 also draws `doc/img/tuning_CORNER.png`.
 
 The fault `trim_reversed` (the trim bits wired in reverse order in `mult_core`) is caught by
-`trim_order`, one run of the ilfm bench at tt: the tank then moves by −535 MHz on the worst
-code step. The multiplier rows alone do not catch it, because the search still finds a good
+`trim_order`, read from the trim deck, which takes the tank through `mult_core` with the peak
+detector and output buffer on it as the top level wires them: the tank then moves by −548 MHz on
+the worst code step (`signoff sim` of the patched copy at tt, schematic). The multiplier rows alone do not catch it, because the search still finds a good
 tank among the reordered codes.
 
 Each block's shortest testbench and the tuning bench were also run once at the crossings of
@@ -754,5 +755,5 @@ and must make a row fail. In the CI run of commit 1c75610 all three were caught.
 | fault | slip | caught by |
 |---|---|---|
 | `c1_decade_small` | the loop filter's C1 drawn with 7 of its 74 plates | `peaking`, 4.5 to 7.3 dB over the corners |
-| `trim_reversed` | the trim bits wired to the bank in reverse order | `trim_order`, −550 MHz a code |
+| `trim_reversed` | the trim bits wired to the bank in reverse order | `trim_order`, −550 MHz a code (now read from the trim deck, −548 MHz) |
 | `watchdog_on_reference` | the watchdog counting reference edges instead of fb edges | `rtl_failures`, 210 |
