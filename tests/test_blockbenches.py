@@ -572,3 +572,40 @@ def test_run_ngspice_fails_a_clean_log_with_a_failed_exit(tmp_path, fake_ngspice
     fake_ngspice(1)
     with pytest.raises(blockrun.BenchError, match="exit 1"):
         blockrun.run_ngspice(str(deck), 1)
+
+
+# decks side by side
+
+def test_together_keeps_the_order_of_the_calls(monkeypatch):
+    for free in (True, False):
+        monkeypatch.setattr(blockrun, "side_by_side", lambda count, free=free: free)
+        assert blockrun.together(lambda: 1, lambda: 2, lambda: 3) == [1, 2, 3]
+
+
+def test_together_runs_in_turn_when_the_cores_are_taken(monkeypatch):
+    monkeypatch.setattr(blockrun, "side_by_side", lambda count: False)
+    order = []
+    blockrun.together(lambda: order.append("a"), lambda: order.append("b"))
+    assert order == ["a", "b"]
+
+
+def test_together_raises_the_error_of_a_call(monkeypatch):
+    def broken():
+        raise blockrun.BenchError("deck failed")
+    for free in (True, False):
+        monkeypatch.setattr(blockrun, "side_by_side", lambda count, free=free: free)
+        with pytest.raises(blockrun.BenchError, match="deck failed"):
+            blockrun.together(lambda: 1, broken)
+
+
+def test_cpu_of_two_decks_side_by_side_is_each_ones_own(tmp_path, monkeypatch):
+    monkeypatch.setattr(blockrun, "side_by_side", lambda count: True)
+    decks = []
+    for name, points in (("short", 10), ("long", 200000)):
+        deck = tmp_path / name / f"{name}.spice"
+        deck.parent.mkdir()
+        deck.write_text(f"{name}\nv1 a 0 sin(0 1 1meg)\nr1 a 0 1k\n.control\nset num_threads=1\n"
+                        f"tran 1n {points}n\n.endc\n.end\n")
+        decks.append(str(deck))
+    short, long = blockrun.together(*(lambda deck=deck: blockrun.run_ngspice(deck, 2) for deck in decks))
+    assert 0 <= short < long
