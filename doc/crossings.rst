@@ -363,25 +363,27 @@ Peak detector (``pkdet_tb.spice``)
    detector stuck at slow_cold).
 
 Bias events (``benches/bias_events.py``)
-   The bias event bench runs through the logic's enables, trim codes and mode changes with the
-   ss preset (band 3, vtune held at 0.71 V), as a command bench like the tuning bench. At
-   slow_cold, on the design with the peak detector on its own bias copy (commit 3fd8c49), the
-   fb period moves by 3.78 ps and the bias lines by 0.53 mV through every event, in 144 s. An
-   earlier run, with the detector's tails still switched onto nbias, gave 17.38 ps and
-   10.15 mV there (failure notes, peak detector enable still on nbias). The ss column is the CI
-   run of commit 1c75610.
+   The bias event bench runs through the logic's enables, trim codes and mode changes as a
+   command bench like the tuning bench, with the preset of the crossing's process (ss: band 3,
+   vtune held at 0.71 V; ff for fast_hot_low and ff_rc_high). At slow_cold, on the design with
+   the peak detector on its own bias copy (commit 3fd8c49), the fb period moves by 3.78 ps and
+   the bias lines by 0.53 mV through every event, in 144 s. An earlier run, with the detector's
+   tails still switched onto nbias, gave 17.38 ps and 10.15 mV there (failure notes, peak
+   detector enable still on nbias). The other three crossings ran on the design of commit
+   61e6d65, one after another (151, 133 and 169 CPU-s). The ss column is the CI run of commit
+   1c75610. Every crossing stays far inside the project's 20 ps and 10 mV.
 
-   ==========================  =====  =========
-   figure                      ss     slow_cold
-   ==========================  =====  =========
-   ``fb_period_change_ps``     4.39   3.78
-   ``bias_dip_mv``             0.59   0.53
-   ==========================  =====  =========
+   ==========================  =====  =========  ============  ==========  =========
+   figure                      ss     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
+   ==========================  =====  =========  ============  ==========  =========
+   ``fb_period_change_ps``     4.39   3.78       2.22          3.72        2.97
+   ``bias_dip_mv``             0.59   0.53       0.36          0.63        1.22
+   ==========================  =====  =========  ============  ==========  =========
 
 What was not run
 ----------------
 
 ``pfd_cp_tb.spice`` takes 8 to 15 minutes a run on a shared machine. Every block testbench
 and the tuning bench have run at all four crossings, the detector and pump in
-their repaired form. The bias-event bench has run at slow_cold only. No block stopped working
+their repaired form, and so has the bias-event bench. No block stopped working
 and no figure that a row holds was missed, so no crossing has become a row of its own.
