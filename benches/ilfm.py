@@ -4,6 +4,7 @@
 import json
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -131,7 +132,33 @@ def set_code(env, code):
 
 HEAD = [".option method=trap reltol=1e-3 klu", ".control", "set num_threads=1", "set wr_singlescale",
         "set wr_vecnames"]
-GM = "@m.xmult.xilfm.xm{}.msky130_fd_pr__nfet_01v8[gm]"
+GM = "@m.xmult.xilfm.{}.msky130_fd_pr__nfet_01v8[gm]"
+
+
+def ilo_pair(netlist_path, cell="ilfm"):
+    """Instance names of the ILO pair's transistors in the cell's netlist, each side's fingers
+    apart: gate on one tank node and drain or source on the other.
+
+    The pair is found by its nets, so an extracted core with renumbered devices reads too.
+    """
+    with open(netlist_path, errors="replace") as handle:
+        text = handle.read().replace("\n+", " ")
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", text)
+    if not body:
+        raise blockrun.BenchError(f"{netlist_path} has no .subckt {cell}")
+    sides = {"tankp": [], "tankn": []}
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if len(words) < 6 or words[0][0].lower() not in "xm" or "nfet" not in words[5].lower():
+            continue
+        # an extraction may give a finger's drain and source either way round
+        gate, diffusions = words[2].lower(), {words[1].lower(), words[3].lower()}
+        other = {"tankp": "tankn", "tankn": "tankp"}.get(gate)
+        if other in diffusions and gate not in diffusions:
+            sides[other].append(words[0].lower())
+    if not sides["tankp"] or not sides["tankn"]:
+        raise blockrun.BenchError(f"{netlist_path}: no cross-coupled pair on tankp and tankn in {cell}")
+    return sides["tankp"], sides["tankn"]
 
 
 # tank scan and trim search
@@ -159,9 +186,11 @@ def search_deck(env, nodesets):
     phase, so the code keeps its bank and tail, and every run follows a reset.
     """
     lines = list(HEAD)
+    pair = ilo_pair(env["netlist"])
     for code in range(CODES):
         lines += set_code(env, code)
-        lines += ["op", f"let gm_a = {GM.format(5)}", f"let gm_b = {GM.format(6)}",
+        lines += ["op", f"let gm_a = {' + '.join(GM.format(name) for name in pair[0])}",
+                  f"let gm_b = {' + '.join(GM.format(name) for name in pair[1])}",
                   f'echo "ilo_gm {code} $&gm_a $&gm_b"',
                   f"ac lin {SCAN[2]} {SCAN[0]:.4e} {SCAN[1]:.4e}", "let z = mag(v(tankp)-v(tankn))",
                   f"wrdata scan_{code}.dat z", "destroy all"]

@@ -12,6 +12,7 @@ vsup vdd 0 {vdd}
 ibias vdd nbias 10u
 xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 ven en 0 {vdd}
+ven_out en_out 0 {vdd}
 vmode mode 0 0
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0
@@ -30,7 +31,7 @@ rsrc_n inn_src inn 100
 * the core as the IP wires it: trim bits, coil, peak detector and output buffer on the tank
 xmult inp inn trim0 trim1 trim2 en nbias clk thr0 thr1 thr2 tankp tankn pk_hi vdd 0 mult_core
 vpark park 0 1.5
-xout tankp tankn park park mode en nbias outp outn tune1_p tune1_n tune2_p tune2_n vdd 0 outbuf
+xout tankp tankn park park mode en_out nbias outp outn tune1_p tune1_n tune2_p tune2_n vdd 0 outbuf
 xcoil_pre1 tune1_p tune1_n vdd 0 coil_pre
 xcoil_pre2 tune2_p tune2_n vdd 0 coil_pre
 cl_p outp 0 100f
@@ -43,7 +44,6 @@ set num_threads=1
 
 * Results kept across analyses live in the const plot.
 setplot const
-let gm_ilo = 0
 let fhigh = 0
 let flow = 0
 let vhigh = 0
@@ -55,15 +55,13 @@ setplot
 op
 let vhigh = v(vdd)
 let idd_ma = -1000*i(vsup) - 0.01
-let gm_ilo = @m.xmult.xilfm.xm5.msky130_fd_pr__nfet_01v8[gm]
 let v_ilo_tail = v(xmult.xilfm.ilo_tail)
 let v_pg_tail = v(xmult.xilfm.pg_tail)
 print idd_ma v_ilo_tail v_pg_tail
 
-* The peak impedance is 1/(gloss - gm/2), which gives the loop gain gm/(2 gloss).
-* A peak on a sweep end means the tank lies outside the sweep, and a failed
-* meas would keep the last code's value, so both leave the code's figures
-* unprinted and its row fails.
+* A peak on a sweep end means the tank lies outside the sweep, and a failed meas would keep
+* the last code's value, so both leave the code's figures unprinted and its row fails. The
+* ILO pair's loop gain is the ilfm bench's.
 foreach code 0 1 2 3 4 5 6 7
   alter vtrim0 dc = vhigh*($code % 2)
   alter vtrim1 dc = vhigh*(floor($code/2) % 2)
@@ -84,9 +82,7 @@ foreach code 0 1 2 3 4 5 6 7
   end
   if inside
     let fghz = fpeak/1e9
-    let gain = gm_ilo/2/(1/zmax + gm_ilo/2)
     echo "f_code$code = $&fghz"
-    echo "loop_gain_code$code = $&gain"
     if $code = 0
       let fhigh = fpeak
     end
@@ -125,8 +121,9 @@ ac lin 1 800e6 800e6
 let cin_ff = -1e15*imag(i(vinp))/(2*pi*800e6)
 print cin_ff
 
-* off current
+* off current, the output buffer off too
 alter ven dc = 0
+alter ven_out dc = 0
 op
 let idd_off_ua = -1e6*i(vsup) - 10
 print idd_off_ua

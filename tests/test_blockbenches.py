@@ -215,6 +215,27 @@ def test_gm_lines_refuse_a_bad_log(case):
         ilfm.read_gm(open(os.path.join(CASES, case)).read())
 
 
+def test_ilo_pair_of_the_schematic_and_of_an_extracted_core(tmp_path):
+    schematic = tmp_path / "ilfm.spice"
+    schematic.write_text(".subckt ilfm inp inn tankp tankn vss\n"
+                         "XM1 tankp inp pg_tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20\n"
+                         "XM5 tankp tankn ilo_source vss sky130_fd_pr__nfet_01v8 L=0.25 W=40 nf=8\n"
+                         "+ m=1\n"
+                         "XM6 tankn tankp ilo_source vss sky130_fd_pr__nfet_01v8 L=0.25 W=40 nf=8\n.ends\n")
+    assert ilfm.ilo_pair(str(schematic)) == (["xm5"], ["xm6"])
+    # X2 is drawn with drain and source the other way round, and X0 is the pre-generator
+    assert ilfm.ilo_pair(os.path.join(CASES, "ilfm_extracted_pair.spice")) == (["x1", "x2"], ["x3", "x4"])
+
+
+@pytest.mark.parametrize("text", [".subckt ilfm tankp tankn\nX1 tankp tankn s 0 sky130_fd_pr__nfet_01v8\n.ends\n",
+                                  ".subckt other tankp tankn\n.ends\n", ""])
+def test_ilo_pair_fails_without_both_sides(tmp_path, text):
+    netlist = tmp_path / "ilfm.spice"
+    netlist.write_text(text)
+    with pytest.raises(blockrun.BenchError):
+        ilfm.ilo_pair(str(netlist))
+
+
 def write_scan(folder, code, freq, z):
     with open(os.path.join(folder, f"scan_{code}.dat"), "w") as handle:
         handle.write("frequency z\n")
@@ -268,6 +289,7 @@ def ilfm_main(tmp_path, monkeypatch, capsys, peaks):
                "clk_hrr_db": 40.0, "period_error_ps": 1.0, "period_ps": 250.0}
     monkeypatch.setattr(ilfm.blockrun, "environment", lambda: env)
     monkeypatch.setattr(ilfm.blockrun, "nodesets", lambda *args, **kwargs: "")
+    monkeypatch.setattr(ilfm, "ilo_pair", lambda path: (["xm5"], ["xm6"]))
     monkeypatch.setattr(ilfm.blockrun, "run_ngspice", lambda *args, **kwargs: 0.0)
     monkeypatch.setattr(ilfm, "search_swings", lambda path, plan: [150.0] * len(plan))
     monkeypatch.setattr(ilfm, "detector_deck", lambda env, swings: str(tmp_path / "detector.spice"))
