@@ -90,7 +90,7 @@ def main():
     print("| trim | fourth (mV) | fifth (mV) | sixth (mV) | fourth below fifth (dB) | sixth below fifth (dB) |")
     print("|---|---|---|---|---|---|")
     print("\n".join(table))
-    print(f"core from {os.path.relpath(env["core"], blockrun.ROOT)}, "
+    print(f"core from {os.path.relpath(env['core'], blockrun.ROOT)}, "
           f"seed {env['seed']}, {cpu:.0f} CPU-s")
     print(f"trim_code = {result['trim_code']}")
     print(f"fifth_mv = {result['fifth_mv']:.2f}")
