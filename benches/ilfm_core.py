@@ -92,9 +92,8 @@ def main():
     print("\n".join(table))
     print(f"core from {os.path.relpath(env['core'], blockrun.ROOT)}, "
           f"seed {env['seed']}, {cpu:.0f} CPU-s")
-    print(f"trim_code = {result['trim_code']}")
-    print(f"fifth_mv = {result['fifth_mv']:.2f}")
-    print(f"hrr_db = {result['hrr_db']:.2f}")
+    for name, value in result.items():
+        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 
