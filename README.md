@@ -102,6 +102,29 @@ spur part (36 to 39 CPU-s), read from its log, and leaves out the model's own Ic
 The plot is drawn by the plot function of `scripts/run_loop.py` from `lock.json` of the tt run
 of `loop_x5` in the CI run above, with the model's response to the same step. `make loop CORNER=tt MODE=x5` draws the same plot into `build/`.
 
+### Drawn multiplier core
+
+`signoff/sopquint_ilfm.toml` judges the multiplier core (cell `ilfm`) as drawn, against its own
+row hrr_core, the fifth harmonic over the larger of the fourth and sixth at the ILO tank. Until
+the layout is in, signoff hands the bench the schematic, and the row stands in `signoff/pending`.
+The bench `ilfm_core` (`benches/ilfm_core.py`) takes the core from the netlist that signoff
+hands it and the bias reference, oscillator buffer, peak detector and output buffer from their
+schematic netlists, in the multiplier bench's circuit. An 800 MHz tank stand-in of 0.4 V a side
+drives the oscillator buffer through 100 Ω, and the core's tank sits on its coil with the
+detector and the output buffer's ILO input on it. One ngspice run takes every trim code from
+rest for 8.5 ns, and we keep the code of largest fifth harmonic over the last two input cycles.
+
+These figures come from the schematic, with no mismatch, in one
+`signoff run signoff/sopquint_ilfm.toml --only spec -j 1` of commit bad1e53. The fourth
+harmonic is the larger one at every corner. The same corners run one at a time with
+`signoff sim` gave the same figures in 28, 33 and 39 CPU-s.
+
+| corner | trim code kept | fifth at the tank (mV) | hrr_core (dB) | CPU-s |
+|---|---|---|---|---|
+| tt | 3 | 115.0 | 45.98 | 35 |
+| ss | 1 | 88.1 | 45.01 | 34 |
+| ff | 6 | 154.9 | 42.47 | 35 |
+
 ## Blocks
 
 Leaf cells are xschem schematics in `xschem/`, netlisted by `make netlist`, with junction areas
