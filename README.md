@@ -125,6 +125,12 @@ harmonic is the larger one at every corner. The same corners run one at a time w
 | ss | 1 | 88.1 | 45.01 | 34 |
 | ff | 6 | 154.9 | 42.47 | 35 |
 
+The bench keeps the multiplier bench's settling time of 6 ns, and by then the fourth and sixth
+still carry some of the start. At ff, a copy of the bench whose runs took three more input
+cycles kept code 6 and gave 47.77 dB in 51 CPU-s (`signoff sim`, schematic), because the
+fourth at code 6 fell from 1.17 to 0.62 mV over those cycles. The figures above are therefore
+low by up to about 5 dB.
+
 ## Blocks
 
 Leaf cells are xschem schematics in `xschem/`, netlisted by `make netlist`, with junction areas
