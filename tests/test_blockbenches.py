@@ -215,6 +215,27 @@ def test_gm_lines_refuse_a_bad_log(case):
         ilfm.read_gm(open(os.path.join(CASES, case)).read())
 
 
+def test_ilo_pair_of_the_schematic_and_of_an_extracted_core(tmp_path):
+    schematic = tmp_path / "ilfm.spice"
+    schematic.write_text(".subckt ilfm inp inn tankp tankn vss\n"
+                         "XM1 tankp inp pg_tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=20\n"
+                         "XM5 tankp tankn ilo_source vss sky130_fd_pr__nfet_01v8 L=0.25 W=40 nf=8\n"
+                         "+ m=1\n"
+                         "XM6 tankn tankp ilo_source vss sky130_fd_pr__nfet_01v8 L=0.25 W=40 nf=8\n.ends\n")
+    assert ilfm.ilo_pair(str(schematic)) == (["xm5"], ["xm6"])
+    # X2 is drawn with drain and source the other way round, and X0 is the pre-generator
+    assert ilfm.ilo_pair(os.path.join(CASES, "ilfm_extracted_pair.spice")) == (["x1", "x2"], ["x3", "x4"])
+
+
+@pytest.mark.parametrize("text", [".subckt ilfm tankp tankn\nX1 tankp tankn s 0 sky130_fd_pr__nfet_01v8\n.ends\n",
+                                  ".subckt other tankp tankn\n.ends\n", ""])
+def test_ilo_pair_fails_without_both_sides(tmp_path, text):
+    netlist = tmp_path / "ilfm.spice"
+    netlist.write_text(text)
+    with pytest.raises(blockrun.BenchError):
+        ilfm.ilo_pair(str(netlist))
+
+
 def write_scan(folder, code, freq, z):
     with open(os.path.join(folder, f"scan_{code}.dat"), "w") as handle:
         handle.write("frequency z\n")
@@ -268,6 +289,7 @@ def ilfm_main(tmp_path, monkeypatch, capsys, peaks):
                "clk_hrr_db": 40.0, "period_error_ps": 1.0, "period_ps": 250.0}
     monkeypatch.setattr(ilfm.blockrun, "environment", lambda: env)
     monkeypatch.setattr(ilfm.blockrun, "nodesets", lambda *args, **kwargs: "")
+    monkeypatch.setattr(ilfm, "ilo_pair", lambda path: (["xm5"], ["xm6"]))
     monkeypatch.setattr(ilfm.blockrun, "run_ngspice", lambda *args, **kwargs: 0.0)
     monkeypatch.setattr(ilfm, "search_swings", lambda path, plan: [150.0] * len(plan))
     monkeypatch.setattr(ilfm, "detector_deck", lambda env, swings: str(tmp_path / "detector.spice"))
@@ -572,3 +594,40 @@ def test_run_ngspice_fails_a_clean_log_with_a_failed_exit(tmp_path, fake_ngspice
     fake_ngspice(1)
     with pytest.raises(blockrun.BenchError, match="exit 1"):
         blockrun.run_ngspice(str(deck), 1)
+
+
+# decks side by side
+
+def test_together_keeps_the_order_of_the_calls(monkeypatch):
+    for free in (True, False):
+        monkeypatch.setattr(blockrun, "side_by_side", lambda count, free=free: free)
+        assert blockrun.together(lambda: 1, lambda: 2, lambda: 3) == [1, 2, 3]
+
+
+def test_together_runs_in_turn_when_the_cores_are_taken(monkeypatch):
+    monkeypatch.setattr(blockrun, "side_by_side", lambda count: False)
+    order = []
+    blockrun.together(lambda: order.append("a"), lambda: order.append("b"))
+    assert order == ["a", "b"]
+
+
+def test_together_raises_the_error_of_a_call(monkeypatch):
+    def broken():
+        raise blockrun.BenchError("deck failed")
+    for free in (True, False):
+        monkeypatch.setattr(blockrun, "side_by_side", lambda count, free=free: free)
+        with pytest.raises(blockrun.BenchError, match="deck failed"):
+            blockrun.together(lambda: 1, broken)
+
+
+def test_cpu_of_two_decks_side_by_side_is_each_ones_own(tmp_path, monkeypatch):
+    monkeypatch.setattr(blockrun, "side_by_side", lambda count: True)
+    decks = []
+    for name, points in (("short", 10), ("long", 200000)):
+        deck = tmp_path / name / f"{name}.spice"
+        deck.parent.mkdir()
+        deck.write_text(f"{name}\nv1 a 0 sin(0 1 1meg)\nr1 a 0 1k\n.control\nset num_threads=1\n"
+                        f"tran 1n {points}n\n.endc\n.end\n")
+        decks.append(str(deck))
+    short, long = blockrun.together(*(lambda deck=deck: blockrun.run_ngspice(deck, 2) for deck in decks))
+    assert 0 <= short < long

@@ -58,8 +58,8 @@ Rows of the project's own:
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | icp_r1_tempco (R4, L15) | within ±10 % | +0.57 % | | | iref_tempco |
-| trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.406 and 3.642 GHz | | | ilfm_trim |
-| trim_order (S4) | at least 10 MHz a code | 85 | | | ilfm at tt |
+| trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.418 and 3.646 GHz | | | ilfm_trim |
+| trim_order (S4) | at least 10 MHz a code | 84 | | | ilfm_trim |
 | loop_margin (L1) | at least 60° | 65.9 | 68.0 | 67.0 | model, every band that reaches 780 to 820 MHz |
 | loop_bandwidth (L1) | 1.5 to 2.5 MHz | 1.97 to 2.12 | 1.66 to 1.92 | 1.66 to 1.90 | model, every band that reaches 780 to 820 MHz |
 | clk_hrr (L10) | at least 30 dB | 46.7 | 40.5 | 41.3 | ilfm, worst of 8 samples |
@@ -101,6 +101,35 @@ spur part (36 to 39 CPU-s), read from its log, and leaves out the model's own Ic
 
 The plot is drawn by the plot function of `scripts/run_loop.py` from `lock.json` of the tt run
 of `loop_x5` in the CI run above, with the model's response to the same step. `make loop CORNER=tt MODE=x5` draws the same plot into `build/`.
+
+### Drawn multiplier core
+
+`signoff/sopquint_ilfm.toml` judges the multiplier core (cell `ilfm`) as drawn, against its own
+row hrr_core, the fifth harmonic over the larger of the fourth and sixth at the ILO tank. Until
+the layout is in, signoff hands the bench the schematic, and the row stands in `signoff/pending`.
+The bench `ilfm_core` (`benches/ilfm_core.py`) takes the core from the netlist that signoff
+hands it and the bias reference, oscillator buffer, peak detector and output buffer from their
+schematic netlists, in the multiplier bench's circuit. An 800 MHz tank stand-in of 0.4 V a side
+drives the oscillator buffer through 100 Ω, and the core's tank sits on its coil with the
+detector and the output buffer's ILO input on it. One ngspice run takes every trim code from
+rest for 8.5 ns, and we keep the code of largest fifth harmonic over the last two input cycles.
+
+These figures come from the schematic, with no mismatch, in one
+`signoff run signoff/sopquint_ilfm.toml --only spec -j 1` of commit bad1e53. The fourth
+harmonic is the larger one at every corner. The same corners run one at a time with
+`signoff sim` gave the same figures in 28, 33 and 39 CPU-s.
+
+| corner | trim code kept | fifth at the tank (mV) | hrr_core (dB) | CPU-s |
+|---|---|---|---|---|
+| tt | 3 | 115.0 | 45.98 | 35 |
+| ss | 1 | 88.1 | 45.01 | 34 |
+| ff | 6 | 154.9 | 42.47 | 35 |
+
+The bench keeps the multiplier bench's settling time of 6 ns, and by then the fourth and sixth
+still carry some of the start. At ff, a copy of the bench whose runs took three more input
+cycles kept code 6 and gave 47.77 dB in 51 CPU-s (`signoff sim`, schematic), because the
+fourth at code 6 fell from 1.17 to 0.62 mV over those cycles. The figures above are therefore
+low by up to about 5 dB.
 
 ## Blocks
 
@@ -567,7 +596,7 @@ every transient.
 | `idle_mv` | ilfm | half the tank's differential peak-to-peak 20 ns after the input stops, worst code |
 | `clk_hrr_db` | ilfm | fifth over the largest of the first four harmonics at clk_out, worst input (row `clk_hrr`, at least 30 dB) |
 | `period_error_ps` | ilfm | peak-to-peak spread of the 4 GHz periods at clk_out over two input cycles (reported) |
-| `trim_step_mhz` | ilfm | smallest fall of the tank resonance from one code to the next (row `trim_order`, at least 10 MHz) |
+| `trim_step_mhz` | ilfm_trim | smallest fall of the tank resonance from one code to the next (row `trim_order`, at least 10 MHz); the ilfm bench prints the same figure from its own scans |
 | `spur_dbc` | spur | 100 MHz sideband at the 800 MHz oscillator, row `ref_spur` |
 | `fb_period_change_ps` | bias_events | largest change of an fb period from its mean before the events (row `bias_fb_period`, at most 20 ps) |
 | `bias_dip_mv` | bias_events | largest move of nbias, the oscbuf line or the div8 line, each a mean over one oscillator cycle (row `bias_dip`, at most 10 mV) |
@@ -577,8 +606,9 @@ and prints signoff's own table. `SAMPLES=0` leaves the mismatch samples out. The
 also draws `doc/img/tuning_CORNER.png`.
 
 The fault `trim_reversed` (the trim bits wired in reverse order in `mult_core`) is caught by
-`trim_order`, one run of the ilfm bench at tt: the tank then moves by −535 MHz on the worst
-code step. The multiplier rows alone do not catch it, because the search still finds a good
+`trim_order`, read from the trim deck, which takes the tank through `mult_core` with the peak
+detector and output buffer on it as the top level wires them: the tank then moves by −548 MHz on
+the worst code step (`signoff sim` of the patched copy at tt, schematic). The multiplier rows alone do not catch it, because the search still finds a good
 tank among the reordered codes.
 
 Each block's shortest testbench and the tuning bench were also run once at the crossings of
@@ -796,7 +826,7 @@ and must make a row fail. In the CI run of commit 1c75610 all three were caught.
 | fault | slip | caught by |
 |---|---|---|
 | `c1_decade_small` | the loop filter's C1 drawn with 7 of its 74 plates | `peaking`, 4.5 to 7.3 dB over the corners |
-| `trim_reversed` | the trim bits wired to the bank in reverse order | `trim_order`, −550 MHz a code |
+| `trim_reversed` | the trim bits wired to the bank in reverse order | `trim_order`, −550 MHz a code (now read from the trim deck, −548 MHz) |
 | `watchdog_on_reference` | the watchdog counting reference edges instead of fb edges | `rtl_failures`, 210 |
 
 The drawn core has its own fault in `signoff/sopquint_ilfm.toml`. `r1_strapped` draws the ILO
