@@ -61,61 +61,99 @@ proc kit {kind params} {
 
 # The kit's device in its own cell.  With a gate contact at one end only, the kit centres
 # the whole device, so the diffusion sits 0.155 um off centre; shift puts it back on y = 0.
-proc device {cell kind w l nf top bottom} {
+# Rows of one device share their gate contacts between them.
+proc device {cell kind w l nf top bottom {rows 1}} {
     load $cell
     box values 0 0 0 0
-    sky130::${kind}_draw [kit $kind [list w $w l $l nf $nf guard 0 min_allc 0 topc $top botc $bottom]]
+    sky130::${kind}_draw [kit $kind [list w $w l $l nf $nf m $rows poverlap [expr {$rows > 1}] \
+        guard 0 min_allc 0 topc $top botc $bottom]]
 }
 
 proc shift {top bottom} {
     return [expr {($top - $bottom) * 0.155}]
 }
 
-# MOS cell: the kit's device, gate bars across every finger, a tie ring and m2 source and drain
-# buses.  Fingers are contacted at both ends, so their poly heads are merged by the bars to
-# keep poly spacing at 0.15 um gates.  Columns named in tie run in first metal to the ring's
-# rail, which is first metal along one side of the ring.
+# MOS cell: the kit's device in one or more rows, gate bars across every finger, a tie ring
+# and m2 source and drain bands.  Fingers are contacted at both ends, so their poly heads are
+# merged by the bars to keep poly spacing at 0.15 um gates.  A band's rows are joined by a
+# third-metal line at the x given in joins; tied bands reach the ring's rail, which is first
+# metal along one side of the ring, through that line, or in first metal on a single row.
 
 proc mos {cell kind w l nf args} {
-    set opt [dict merge {top 1 bottom 1 bands {} rail bottom tie {}} $args]
-    device ${cell}_dev $kind $w $l $nf [dict get $opt top] [dict get $opt bottom]
+    set opt [dict merge {top 1 bottom 1 bands {} rail bottom tie {} rows 1 joins {} joinwidth 0.5} $args]
+    set rows [dict get $opt rows]
+    if {$rows > 1} { dict set opt top 1; dict set opt bottom 1 }
+    set top [dict get $opt top]; set bottom [dict get $opt bottom]
+    set joins [dict get $opt joins]
+    device ${cell}_dev $kind $w $l $nf $top $bottom $rows
     load $cell
-    place ${cell}_dev 0 [shift [dict get $opt top] [dict get $opt bottom]]
+    place ${cell}_dev 0 [shift $top $bottom]
     set he [expr {$l / 2.0}]
     if {$nf > 1} { set he [expr {max($he, 0.095)}] }
     set dx [expr {2 * ($he + 0.145)}]
+    # the kit puts a pfet's gate contacts further from the diffusion
+    set contact [expr {[string match *pfet* $kind] ? 0.32 : 0.275}]
+    set dy [expr {$w + 2 * $contact}]
     set head [expr {max($l / 2.0, 0.165)}]
     set x1 [expr {($nf - 1) * $dx / 2.0 + $head}]
-    foreach side {top bottom} sign {1 -1} {
-        if {![dict get $opt $side]} continue
-        set yc [expr {$sign * ($w / 2.0 + 0.275)}]
+    set xg [expr {-$nf * $dx / 2.0 - 0.45}]
+    set x0 [expr {$rows > 1 ? $xg - 0.15 : -$x1}]
+    for {set c 0} {$c <= $rows} {incr c} {
+        if {($c == 0 && !$bottom) || ($c == $rows && !$top)} continue
+        set yc [expr {($c - $rows / 2.0) * $dy}]
         rect poly -$x1 [expr {$yc - 0.165}] $x1 [expr {$yc + 0.165}]
         rect li -$x1 [expr {$yc - 0.085}] $x1 [expr {$yc + 0.085}]
-        rect m1 -$x1 [expr {$yc - $sign * 0.115}] $x1 [expr {$yc + $sign * 0.225}]
+        rect m1 $x0 [expr {$yc - ($c == 0 ? 0.225 : 0.115)}] $x1 [expr {$yc + ($c == $rows ? 0.225 : 0.115)}]
     }
+    if {$rows > 1} { vwire m1 $xg [expr {-$rows * $dy / 2.0}] [expr {$rows * $dy / 2.0}] 0.3 }
 
-    foreach {parity y1 y2} [dict get $opt bands] {
-        set xa 1e9; set xb -1e9
-        for {set j $parity} {$j <= $nf} {incr j 2} {
-            set x [expr {($j - $nf / 2.0) * $dx}]
-            via m2 $x [expr {($y1 + $y2) / 2.0}] 0.26 [expr {$y2 - $y1}]
-            set xa [expr {min($xa, $x)}]; set xb [expr {max($xb, $x)}]
-        }
-        rect m2 [expr {$xa - 0.16}] [expr {$y1 - 0.03}] [expr {$xb + 0.16}] [expr {$y2 + 0.03}]
-    }
-
-    set gw [expr {$nf * $dx + 0.29 + 1.2}]
-    set gh [expr {$w + 1.7}]
+    set gh [expr {($rows - 1) * $dy + $w + 1.7}]
     set rail [expr {[dict get $opt rail] eq "top" ? $gh / 2.0 : -$gh / 2.0}]
+    set half [expr {$nf * $dx / 2.0 + 0.745}]
+    if {$rows > 1} { set half [expr {max($half, -$xg + 0.65)}] }
+    set pins {}
+    foreach {parity y1 y2} [dict get $opt bands] {
+        set xs {}
+        for {set j $parity} {$j <= $nf} {incr j 2} { lappend xs [expr {($j - $nf / 2.0) * $dx}] }
+        set xa [expr {[lindex $xs 0] - 0.16}]; set xb [expr {[lindex $xs end] + 0.16}]
+        set joined [dict exists $joins $parity]
+        if {$joined} {
+            set jx [dict get $joins $parity]
+            set xa [expr {min($xa, $jx - 0.25)}]; set xb [expr {max($xb, $jx + 0.25)}]
+            set half [expr {max($half, abs($jx) + [dict get $opt joinwidth] / 2.0 + 0.5)}]
+        }
+        set yb [expr {($y1 + $y2) / 2.0}]
+        for {set k 0} {$k < $rows} {incr k} {
+            set yk [expr {($k - ($rows - 1) / 2.0) * $dy + $yb}]
+            foreach x $xs { via m2 $x $yk 0.26 [expr {$y2 - $y1}] }
+            rect m2 $xa [expr {$yk - $yb + $y1 - 0.03}] $xb [expr {$yk - $yb + $y2 + 0.03}]
+            if {$joined} { via m3 $jx $yk [expr {[dict get $opt joinwidth] - 0.3}] }
+        }
+        set ytop [expr {($rows - 1) / 2.0 * $dy + $yb}]
+        if {$joined} {
+            set ends [list [expr {-($rows - 1) / 2.0 * $dy + $yb}] $ytop]
+            if {$parity in [dict get $opt tie]} {
+                lappend ends $rail
+                stack m1 m3 $jx $rail
+            }
+            vwire m3 $jx [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] [dict get $opt joinwidth]
+            dict set pins $parity [list $jx $ytop]
+        } else {
+            dict set pins $parity [list [lindex $xs 0] $ytop]
+        }
+    }
+
     foreach parity [dict get $opt tie] {
+        if {[dict exists $joins $parity]} continue
         for {set j $parity} {$j <= $nf} {incr j 2} {
             vwire m1 [expr {($j - $nf / 2.0) * $dx}] 0 $rail 0.23
         }
     }
+    set gw [expr {2 * $half}]
     ring $kind $gw $gh [dict get $opt rail]
     load ilfm
-    return [dict create dx $dx w $w nf $nf gate [expr {$w / 2.0 + 0.33}] \
-        gw $gw gh $gh rail $rail]
+    return [dict create dx $dx dy $dy w $w nf $nf rows $rows gw $gw gh $gh rail $rail \
+        gate [expr {$rows * $dy / 2.0 + 0.055}] bar $x1 pins $pins contact $contact]
 }
 
 # column j of a MOS cell placed at (x, y)
@@ -235,16 +273,22 @@ set bands3 {A 0.95 2.35 S -0.55 0.55 B -2.35 -0.95}
 set pg [pair ilfm_pg sky130_fd_pr__nfet_01v8 5 0.15 ABBAABBAABBAABBAABBA $bands3]
 set ilo [pair ilfm_ilo sky130_fd_pr__nfet_01v8 5 0.25 ABBAABBA $bands3]
 
-# tails: drains in the upper band, sources on the ring's rail
-set m3 [mos ilfm_m3 sky130_fd_pr__nfet_01v8 10 0.5 20 bottom 0 bands {0 0.3 4.6} tie 1]
-set m7 [mos ilfm_m7 sky130_fd_pr__nfet_01v8 5.5 0.5 12 bottom 0 bands {0 0.3 2.35} tie 1]
+# Tails and trim units keep the schematic's 1 um fingers in rows, because they mirror the
+# W=1 diode XMLD and narrow fingers have a higher threshold.  Drains join on the axis or
+# under their switch, sources join on the right and go to the rail.
+set rowbands {0 0.1 0.45 1 -0.45 -0.1}
+set m3 [mos ilfm_m3 sky130_fd_pr__nfet_01v8 1 0.5 20 rows 10 bands $rowbands joins {0 0 1 8.9} tie 1 \
+    joinwidth 1.5]
+set m7 [mos ilfm_m7 sky130_fd_pr__nfet_01v8 1 0.5 11 rows 6 bands $rowbands joins {0 0 1 5.35} tie 1 \
+    joinwidth 1.5]
 
-# Trim bank switches, drains to the left plates and sources to the right plates.  All three
-# have 16 fingers, so their widths step with the bank rows.  The rail is on top, because the
-# trim line comes up from the pulls to the lower gate bar.
-set sw0 [mos ilfm_sw0 sky130_fd_pr__nfet_01v8 2.5 0.15 16 rail top bands {0 0.15 1.1 1 -1.1 -0.15}]
+# Trim bank switches with the schematic's 5 um fingers, drains to the left plates and sources
+# to the right plates; the largest in two rows joined at the plate risers.  The rail is on
+# top, because the trim line comes up from the pulls to the lower gate bar.
+set sw0 [mos ilfm_sw0 sky130_fd_pr__nfet_01v8 5 0.15 8 rail top bands {0 0.3 2.35 1 -2.35 -0.3}]
 set sw1 [mos ilfm_sw1 sky130_fd_pr__nfet_01v8 5 0.15 16 rail top bands {0 0.3 2.35 1 -2.35 -0.3}]
-set sw2 [mos ilfm_sw2 sky130_fd_pr__nfet_01v8 10 0.15 16 rail top bands {0 0.3 4.85 1 -4.85 -0.3}]
+set sw2 [mos ilfm_sw2 sky130_fd_pr__nfet_01v8 5 0.15 16 rows 2 rail top bands {0 0.3 2.35 1 -2.35 -0.3} \
+    joins {0 -5.2 1 4.5}]
 
 # plate pulls: one two-finger device for both plates of a bit, sources in the middle, and the
 # pfet's rail on top so that the two gate bars face each other
@@ -255,9 +299,10 @@ set pp [mos ilfm_pullp sky130_fd_pr__pfet_01v8 0.42 1 2 top 0 rail top tie 1]
 set ms0 [mos ilfm_ms0 sky130_fd_pr__nfet_01v8 4 0.15 1 bands {0 0.2 1.85 1 -1.85 -0.2}]
 set ms1 [mos ilfm_ms1 sky130_fd_pr__nfet_01v8 4 0.15 2 bands {0 0.2 1.85 1 -1.85 -0.2}]
 set ms2 [mos ilfm_ms2 sky130_fd_pr__nfet_01v8 4 0.15 4 bands {0 0.2 1.85 1 -1.85 -0.2}]
-set mu0 [mos ilfm_mu0 sky130_fd_pr__nfet_01v8 8 0.5 1 bottom 0 bands {0 0.3 3.75} tie 1]
-set mu1 [mos ilfm_mu1 sky130_fd_pr__nfet_01v8 8 0.5 2 bottom 0 bands {0 0.3 3.75} tie 1]
-set mu2 [mos ilfm_mu2 sky130_fd_pr__nfet_01v8 8 0.5 4 bottom 0 bands {0 0.3 3.75} tie 1]
+foreach k {0 1 2} count {1 2 4} link {0.22 0 -0.48} {
+    set mu$k [mos ilfm_mu$k sky130_fd_pr__nfet_01v8 1 0.5 8 rows $count bands $rowbands \
+        joins [list 0 $link 1 4.1] tie 1]
+}
 
 # bias and enable
 set mc [mos ilfm_mc sky130_fd_pr__nfet_01v8 1 0.5 1 bottom 0 bands {0 -0.13 0.13} tie 1]
@@ -266,7 +311,8 @@ set m23 [mos ilfm_m23 sky130_fd_pr__nfet_01v8 1 0.15 1 bottom 0 bands {0 -0.13 0
 set m21 [mos ilfm_m21 sky130_fd_pr__nfet_01v8 0.5 0.15 1 bottom 0 bands {0 -0.1 0.1} tie 1]
 set m20 [mos ilfm_m20 sky130_fd_pr__pfet_01v8 1 0.15 1 top 0 rail top bands {0 -0.13 0.13} tie 1]
 set mcp [mos ilfm_mcp sky130_fd_pr__pfet_01v8 6 1 4 top 0 rail top bands {0 -1 1} tie 1]
-set mcm [mos ilfm_mcm sky130_fd_pr__pfet_01v8 12.5 1 8 top 0 rail top bands {0 -1 1} tie 1]
+set mcm [mos ilfm_mcm sky130_fd_pr__pfet_01v8 6.25 1 8 rows 2 rail top bands {0 0.3 2.8 1 -2.8 -0.3} \
+    joins {0 6.2 1 -6.2} tie 1]
 set msw [mos ilfm_msw sky130_fd_pr__pfet_01v8 4 0.15 1 top 0 rail top bands {0 0.2 1.85 1 -1.85 -0.2}]
 
 # capacitors and the even-harmonic resistor
@@ -284,13 +330,25 @@ load ilfm
 # The cell is mirror-symmetric about x = 0, tankp on the left and tankn on the right.  The
 # spines are 2.5 um of thick fourth metal, because the tank's Q is set by its series loss.
 
-set ym3 33;  set ypg 44;  set ym7 54;  set yr1 62;  set yilo 70
-set ybank 82;  set pitch 11.2;  set ycap 172
+# heights from the bottom up: XM3, the PG pair, the trim tail units (tops of their gate bars
+# level at yunit) with their switches, XM7, R1, the ILO pair, then the bank and C1
+proc half_height {g} { return [expr {[dict get $g gh] / 2.0}] }
+set ym3 [expr {27.0 + [half_height $m3]}]
+set ypg [expr {$ym3 + [half_height $m3] + 1.9 + [half_height $pg]}]
+set yunit [expr {$ypg + [half_height $pg] + 1.0 + [dict get $mu2 gate] - 0.055 + [half_height $mu2]}]
+set yms [expr {$yunit + 0.575 + 0.7 + [half_height $ms2]}]
+set ym7 [expr {$yms + [half_height $ms2] + 1.0 + [half_height $m7]}]
+set yr1 [expr {$ym7 + [half_height $m7] + 1.0 + 2.55}]
+set yilo [expr {$yr1 + 2.55 + 1.2 + [half_height $ilo]}]
+set ycross(vdd) [expr {$yilo + [half_height $ilo] + 0.8}]
+set ycross(vss) [expr {$ycross(vdd) + 1.2}]
+set ybank [expr {$yilo + [half_height $ilo] + 3.0 + 5.0}];  set pitch 11.2
+set ycap [expr {$ybank + 90.0}]
 set spine 19.25;  set spinew 2.5
 
 # left channel tracks (third metal, vertical), each a port at the lower edge
 array set track {vss -22.0 vdd -23.5 trim2 -24.75 trim1 -25.75 trim0 -26.75}
-set ybot 25.5;  set ytop 158;  set xport -28.2
+set ybot 25.5;  set ytop [expr {$ybank + 76.0}];  set xport -28.2
 foreach net {vss vdd} { vwire m3 $track($net) $ybot $ytop 1.0 }
 foreach net {trim2 trim1 trim0} { vwire m3 $track($net) $ybot $ytop 0.5 }
 
@@ -332,16 +390,16 @@ foreach {net sign} {inp 1 inn -1} {
     hwire m2 $y -$half $xport 0.4
     label_port $net m2 [expr {$xport + 0.2}] $y
 }
-# PG ring to vss through the XM3 ring, whose rail is routed
+# PG ring to vss through the XM3 ring, whose rail is routed, clear of the PG's dummies
 foreach sign {-1 1} {
-    set x [expr {$sign * 8.4}]
-    vwire m1 $x [expr {$ym3 + [dict get $m3 gh] / 2.0}] [expr {$ypg - [dict get $pg gh] / 2.0}] 0.3
-    via m1 $x [expr {$ym3 + [dict get $m3 gh] / 2.0}]
+    set x [expr {$sign * 9.3}]
+    vwire m1 $x [expr {$ym3 + [half_height $m3]}] [expr {$ypg - [half_height $pg]}] 0.3
+    via m1 $x [expr {$ym3 + [half_height $m3]}]
 }
-# tail current on cut arrays and 1.5 um of third metal
+# tail current on cut arrays and 1.5 um of third metal, down to XM3's drain join on the axis
+set ytopdrain [expr {$ym3 + [lindex [dict get [dict get $m3 pins] 0] 1]}]
 via m3 0 $ypg 1.5 0.8
-vwire m3 0 $ypg [expr {$ym3 + 2.45}] 1.5
-via m3 0 [expr {$ym3 + 2.45}] 1.5 3.0
+vwire m3 0 $ypg $ytopdrain 1.5
 
 # injection-locked oscillator
 place ilfm_ilo 0 $yilo
@@ -357,72 +415,76 @@ stack m2 m4 $spine [expr {$yilo + $gate}]
 via m2 -$half [expr {$yilo - $gate}]
 hwire m2 [expr {$yilo - $gate}] -$half -$spine 0.4
 stack m2 m4 -$spine [expr {$yilo - $gate}]
-# source to R1 on the axis, R1 to the tail
+# source to R1 on the axis, R1 to the tail's drain join
+set ytail7 [expr {$ym7 + [lindex [dict get [dict get $m7 pins] 0] 1]}]
 via m3 0 $yilo 1.5 0.8
 vwire m3 0 $yilo [expr {$yr1 + 1.5}] 1.5
 stack m1 m3 0 [expr {$yr1 + 1.5}] 3.0 1.2
 stack m1 m3 0 [expr {$yr1 - 1.5}] 3.0 1.2
-vwire m3 0 [expr {$yr1 - 1.5}] [expr {$ym7 + 1.3}] 1.5
-via m3 0 [expr {$ym7 + 1.3}] 1.5 1.6
+vwire m3 0 [expr {$yr1 - 1.5}] $ytail7 1.5
+
 # tails take bias from the right, where the bias line rises past XCL
 set xbias 21.0
-via m2 [expr {[dict get $m3 gw] / 2.0 - 1.0}] [expr {$ym3 + [dict get $m3 gate]}]
-hwire m2 [expr {$ym3 + [dict get $m3 gate]}] [expr {[dict get $m3 gw] / 2.0 - 1.0}] $xbias 0.4
-via m3 $xbias [expr {$ym3 + [dict get $m3 gate]}]
-via m2 [expr {[dict get $m7 gw] / 2.0 - 1.0}] [expr {$ym7 + [dict get $m7 gate]}]
-hwire m2 [expr {$ym7 + [dict get $m7 gate]}] [expr {[dict get $m7 gw] / 2.0 - 1.0}] $xbias 0.4
-via m3 $xbias [expr {$ym7 + [dict get $m7 gate]}]
 foreach {g y} [list $m3 $ym3 $m7 $ym7] {
-    set yr [expr {$y - [dict get $g gh] / 2.0}]
+    set yg [expr {$y + [dict get $g gate]}]
+    via m2 [expr {[dict get $g bar] - 0.2}] $yg
+    hwire m2 $yg [expr {[dict get $g bar] - 0.2}] $xbias 0.4
+    via m3 $xbias $yg
+    set yr [expr {$y - [half_height $g]}]
     via m2 [expr {-[dict get $g gw] / 2.0 + 1.0}] $yr
     to_track vss [expr {-[dict get $g gw] / 2.0 + 1.0}] $yr
 }
 
-# trim tail units
-set yms 62;  set ymu 53.3
-set ytail [expr {$yms + 1.025}]
-foreach k {2 1 0} x {-15.5 -11.2 -7.6} {
-    place ilfm_ms$k $x $yms
-    place ilfm_mu$k $x $ymu
+# trim tail units: the switch above its unit, their drains joined by the link line
+set xunits {-10.4 0 10.4}
+foreach k {0 1 2} x $xunits {
     set ms [set ms$k]; set mu [set mu$k]
-    # unit_d: switch source band down to the unit's drain band
-    set xs [col $ms $x 1]; set xd [col $mu $x 0]
+    set yu [expr {$yunit - [dict get $mu gate] + 0.055}]
+    place ilfm_ms$k $x $yms
+    place ilfm_mu$k $x $yu
+    set xs [col $ms $x 1]
     via m3 $xs [expr {$yms - 1.025}]
-    vwire m3 $xs [expr {$yms - 1.025}] [expr {$ymu + 2.0}] 0.5
-    hwire m3 [expr {$ymu + 2.0}] $xs $xd 0.5
-    via m3 $xd [expr {$ymu + 2.0}]
-    # bias on the units' top bars, vss on their rails
-    via m2 $x [expr {$ymu + [dict get $mu gate]}]
-    via m2 [expr {$x - [dict get $mu gw] / 2.0 + 0.5}] [expr {$ymu + [dict get $mu rail]}]
+    vwire m3 $xs [expr {$yms - 1.025}] [expr {$yu + [lindex [dict get [dict get $mu pins] 0] 1]}] 0.5
+    via m2 [expr {$x - [dict get $mu bar] + 0.2}] [expr {$yunit + 0.055}]
+    set yr [expr {$yu - [half_height $mu]}]
+    via m2 [expr {$x - [dict get $mu gw] / 2.0 + 0.5}] $yr
+    to_track vss [expr {$x - [dict get $mu gw] / 2.0 + 0.5}] $yr
 }
-hwire m2 [expr {$ymu + [dict get $mu0 gate]}] -15.5 $xbias 0.4
-via m3 $xbias [expr {$ymu + [dict get $mu0 gate]}]
-to_track vss [expr {-7.6 - [dict get $mu0 gw] / 2.0 + 0.5}] [expr {$ymu + [dict get $mu0 rail]}]
-hwire m2 $ytail -15.5 -3.5 0.5
-via m3 -3.5 $ytail
-vwire m3 -3.5 $ytail [expr {$ym7 + 1.3}] 0.5
-via m3 -3.5 [expr {$ym7 + 1.3}]
+# one bias line across the unit gate bars, on to the riser
+hwire m2 [expr {$yunit + 0.055}] [expr {-10.4 - [dict get $mu0 bar] + 0.2}] $xbias 0.4
+via m3 $xbias [expr {$yunit + 0.055}]
 
-# trim gates: each unit leaves at its own height
-set g2 [expr {$yms + [dict get $ms2 gate]}]
-via m2 [expr {-15.5 - 0.6}] $g2
-rect m1 -15.5 [expr {$g2 - 0.17}] [expr {-15.5 - 0.76}] [expr {$g2 + 0.17}]
-to_track trim2 [expr {-15.5 - 0.6}] $g2
-set g1 [expr {$yms - [dict get $ms1 gate]}]
-via m2 [expr {-11.2 - 0.8}] $g1
-rect m1 -11.2 [expr {$g1 - 0.17}] [expr {-11.2 - 0.96}] [expr {$g1 + 0.17}]
-to_track trim1 [expr {-11.2 - 0.8}] $g1 0.3
+# ilo_tail: switch drains to XM7's lowest drain row
+set ytail [expr {$yms + 1.025}]
+set yrow7 [expr {$ym7 - ([dict get $m7 rows] - 1) / 2.0 * [dict get $m7 dy] + 0.275}]
+hwire m2 $ytail -10.4 10.4 0.5
+via m3 -3.5 $ytail
+vwire m3 -3.5 $ytail $yrow7 0.5
+via m3 -3.5 $yrow7
+
+# trim gates: each switch leaves at its own height
 set g0 [expr {$yms + [dict get $ms0 gate]}]
-# unit rings to vss below the trim1 line; the ILO ring reaches them through ms0's ring
-foreach k {2 1 0} x {-15.5 -11.2 -7.6} {
-    via m2 [expr {$x - [dict get [set ms$k] gw] / 2.0 + 0.45}] [expr {$yms + [dict get $ms0 rail]}]
+via m2 [expr {-10.4 - 0.6}] $g0
+rect m1 -10.4 [expr {$g0 - 0.17}] [expr {-10.4 - 0.76}] [expr {$g0 + 0.17}]
+to_track trim0 [expr {-10.4 - 0.6}] $g0
+set g1 [expr {$yms - [dict get $ms1 gate]}]
+via m2 -0.8 $g1
+rect m1 0 [expr {$g1 - 0.17}] -0.96 [expr {$g1 + 0.17}]
+to_track trim1 -0.8 $g1 0.3
+set g2 [expr {$yms + [dict get $ms2 gate]}]
+set yabove [expr {$yms + [half_height $ms2] + 0.45}]
+via m2 10.4 $g2
+vwire m2 10.4 $g2 $yabove 0.3
+to_track trim2 10.4 $yabove 0.3
+# switch rings to vss below the trim1 line; the ILO ring reaches them through XM7's ring
+foreach k {0 1 2} x $xunits {
+    via m2 [expr {$x - [dict get [set ms$k] gw] / 2.0 + 0.45}] [expr {$yms - [half_height $ms0]}]
 }
-to_track vss [expr {-7.6 - [dict get $ms0 gw] / 2.0 + 0.45}] [expr {$yms + [dict get $ms0 rail]}] 0.3
-vwire m1 -6.85 [expr {$yms + [dict get $ms0 gh] / 2.0}] [expr {$yilo - [dict get $ilo gh] / 2.0}] 0.3
-via m1 -6.85 [expr {$yms + [dict get $ms0 gh] / 2.0}]
-via m2 -7.6 $g0
-vwire m2 -7.6 $g0 65.5 0.3
-to_track trim0 -7.6 65.5
+to_track vss [expr {10.4 - [dict get $ms2 gw] / 2.0 + 0.45}] [expr {$yms - [half_height $ms0]}] 0.3
+# XM7's ring up to the ILO ring, clear of R1 and of the ILO's dummies
+set x 4.2
+vwire m1 $x [expr {$ym7 + [half_height $m7]}] [expr {$yilo - [half_height $ilo]}] 0.3
+via m1 $x [expr {$ym7 + [half_height $m7]}]
 
 # trim bank
 # Rows from the top: bit 0 has one unit a side, bit 1 two and bit 2 four.  Every unit has its
@@ -443,8 +505,8 @@ for {set k 0} {$k < 7} {incr k} {
 # Centre column: switch above, the plate pulls below.  The plate lines rise on third metal at
 # xbank, which on the right stands 1.34 um clear of the right units' MIM edge.
 array set xbank {-1 -5.2 1 4.5}
-array set ysw {0 152.0 1 138.5 2 112.0}
-array set ypull {0 144.2 1 128.5 2 98.0}
+array set ysw [list 0 [expr {$ybank + 71.0}] 1 [expr {$ybank + 56.5}] 2 [expr {$ybank + 30.0}]]
+array set ypull [list 0 [expr {$ybank + 62.2}] 1 [expr {$ybank + 46.5}] 2 [expr {$ybank + 16.0}]]
 foreach b {0 1 2} {
     set g [set sw$b]
     set top [lindex $rows($b) 0]; set bot [lindex $rows($b) end]
@@ -452,8 +514,8 @@ foreach b {0 1 2} {
     rect m4 5.9 [expr {$bot - 4.6}] 6.6 [expr {$top + 4.6}]
     set y $ysw($b)
     place ilfm_sw$b 0 $y
-    set band [expr {([dict get $g w] / 2.0 - 0.15) / 2.0 + 0.1}]
-    set yd [expr {$y + $band}]; set ys [expr {$y - $band}]
+    set yd [expr {$y + [lindex [dict get [dict get $g pins] 0] 1]}]
+    set ys [expr {$y + [lindex [dict get [dict get $g pins] 1] 1]}]
     set bh [expr {[dict get $g w] / 2.0 - 0.4}]
     hwire m2 $yd 0 $xbank(-1) [expr {min($bh, 1.0)}]
     stack m2 m4 $xbank(-1) $yd
@@ -485,6 +547,7 @@ foreach b {0 1 2} {
     rect m1 -2.75 [expr {$gn - 0.17}] -1.0 [expr {$gn + 0.17}]
     rect m1 -2.75 [expr {$gp - 0.17}] -1.0 [expr {$gp + 0.17}]
     vwire m1 -2.6 $gn $gs 0.3
+    rect m1 -2.75 [expr {$gs - 0.17}] 0 [expr {$gs + 0.17}]
     via m2 -2.6 $gn
     to_track trim$b -2.6 $gn
     via m2 -1.5 [expr {$yn - [dict get $pn gh] / 2.0}]
@@ -508,7 +571,7 @@ foreach {net sign} {tankp -1 tankn 1} {
 # Right of the tankn spine, above XCL.  Every pin leaves to the right on second metal to a
 # third-metal track; vdd and vss cross to the left channel below the trim bank.
 array set rtrack {en 36.8 enb 37.6 nbias 38.4 pc 39.2 pm 40.0 bias 40.8 vdd 42.0 vss 43.6}
-set xcol 29.0;  set ycross(vdd) 75.2;  set ycross(vss) 76.4
+set xcol 29.0
 
 proc to_rtrack {net x y} {
     global rtrack
@@ -545,9 +608,11 @@ foreach {cell var gnet dnet snet body} $column {
     set yg [expr {$yc + ($pfet ? -1 : 1) * [dict get $g gate]}]
     via m2 [col $g $xcol [expr {$nf - 0.5}]] $yg
     to_rtrack $gnet [col $g $xcol [expr {$nf - 0.5}]] $yg
-    set yd [expr {$snet eq "-" ? $yc : $yc + 1.025}]
-    to_rtrack $dnet [col $g $xcol 0] $yd
-    if {$snet ne "-"} { to_rtrack $snet [col $g $xcol 1] [expr {$yc - 1.025}] }
+    foreach parity {0 1} net [list $dnet $snet] {
+        if {$net eq "-"} continue
+        lassign [dict get [dict get $g pins] $parity] px py
+        to_rtrack $net [expr {$xcol + $px}] [expr {$yc + $py}]
+    }
     set yr [expr {$yc + ($pfet ? 1 : -1) * $gh / 2.0}]
     via m2 [expr {$xcol + $gw / 2.0 - 0.6}] $yr
     to_rtrack $body [expr {$xcol + $gw / 2.0 - 0.6}] $yr
@@ -568,7 +633,7 @@ set xcl 34.5;  set ycl 40
 place ilfm_cl $xcl $ycl
 rect m4 $xbias [expr {$ycl - 1.0}] [expr {$xcl - 11.535 + 0.3}] [expr {$ycl + 1.0}]
 stack m3 m4 $xbias $ycl
-vwire m3 $xbias [expr {$ym3 + [dict get $m3 gate]}] [expr {$ymu + [dict get $mu0 gate]}] 0.5
+vwire m3 $xbias $ycl [expr {$ym7 + [dict get $m7 gate]}] 0.5
 rect m4 [expr {$rtrack(bias) - 0.5}] [expr {$ycl + 10.0}] [expr {$rtrack(bias) + 0.5}] 53.4
 via m4 $rtrack(bias) 53.1
 
