@@ -1331,3 +1331,31 @@ Separate wells in the bias column
 Column tracks over XCL
    3 capm.11 errors and 1 capm.2b_a. The vdd track started 1.2 µm above XCL's MIM. Every
    track now starts at least 1.55 µm above it.
+
+Mirror outputs drawn with wide fingers
+   The first layout drew XM3, XM7 and the trim units with 5 to 10 µm fingers. LVS compares
+   summed widths and passed, but ``ilfm_trim`` at tt on the extracted core drew 7.20 mA against
+   6.71 mA on the schematic, because the schematic's 1 µm fingers have the higher threshold of
+   the W=1 diode XMLD that they mirror. These devices are now rows of 1 µm fingers, the switches
+   and XMCM keep the schematic's finger widths too, and the extracted core draws 6.74 mA.
+
+Rows of fingers
+   Drawing rows brought its own errors. The vdd and vss crossing lines kept a stale height and
+   ran through XM7's bands, which shorted vdd to vss. The two-row switch of bit 2 had its drain
+   strap at a single-row height and shorted its drain to its source. The kit places a pfet's gate
+   contacts 0.32 µm from the diffusion, not 0.275 as for an nfet, so the two-row XMCM had 64
+   li.3, 71 met1.2 and 14 poly.4 errors at its shared contact row. A wide via on the drain join
+   overlapped the join's own cuts (4 via2.1a_b), and two ring straps stood 0.095 µm from a dummy
+   column (3 m1.2). The heights now follow the drawn cells, the pins come from each cell, the
+   contact offset follows the device type, the join carries its own wide cuts and the straps
+   moved clear of the dummies.
+
+Trim span low on the extracted core (open)
+   ``ilfm_trim`` at tt on the extracted core puts code 0 at 4.192 GHz and code 7 at 3.536 GHz,
+   against 4.442 and 3.656 GHz on the schematic without its wire loads. The row trim_span_high
+   asks for 4.35 GHz at code 0 and will fail once the loop simulates the drawn core, while 3.90
+   to 4.10 GHz stays inside the span (target_ok). The extraction puts 55.5 fF between tankp and
+   tankn, of which 47.8 fF is what Magic reports between C1's plates when the kit's MIM cell is
+   extracted alone (0.09 fF/µm² of fourth over third metal under the top plate, which the MIM
+   model may already hold), and 27.9 and 50.4 fF from tankp and tankn to vss, where the
+   schematic assumes 20 fF a side. The fix belongs to the schematic, for example a smaller C1.

@@ -180,20 +180,28 @@ extracted core replaces the schematic.
 
 | figure | value |
 |---|---|
-| size | 74.8 × 162.2 µm |
-| ilfm.area_um2 | 12 141 |
-| ilfm.wiring_fF | 883.2 |
+| size | 74.8 × 180.7 µm |
+| ilfm.area_um2 | 13 522 |
+| ilfm.wiring_fF | 1077.6 |
 | DRC | no error in the kit's KLayout deck or Magic's full rules |
 | LVS | match |
-| tankp to vss | 25.9 fF |
-| tankn to vss | 49.7 fF |
+| hrr_core at tt, ss, ff | 43.42, 45.92, 45.88 dB (trim codes 2, 0, 4) |
+| tankp to vss | 27.9 fF |
+| tankn to vss | 50.4 fF |
 | tankp to tankn | 55.5 fF |
 
-The figures come from `signoff run signoff/sopquint_ilfm.toml` on commit b29078b and are from
-the extracted layout (capacitance only). Note that tankn carries 24 fF more to vss than tankp.
-The schematic puts the bottom plates of C1, XC11, XC13 and XC15 on tankn and only top plates on
-tankp, and a bottom plate sees the substrate, while the schematic's wire loads (C20 and C21)
-assume 20 fF on each side.
+The figures come from `signoff run signoff/sopquint_ilfm.toml` on commit a41af81 (SIGNOFF PASS)
+and are from the extracted layout, capacitance only. The mirror tails (XM3, XM7, XM42 to XM44)
+keep the schematic's 1 µm fingers in rows, because they copy the W=1 diode XMLD, so Magic
+extracts every finger as a device (507 in all) and the ilfm_core bench takes 2.6 to 3.2 minutes
+a corner.
+
+Note that tankn carries 22 fF more to vss than tankp. The schematic puts the bottom plates of C1,
+XC11, XC13 and XC15 on tankn and only top plates on tankp, and a bottom plate sees the
+substrate, while the schematic's wire loads (C20 and C21) assume 20 fF on each side. The
+extracted core also moves the trim span down: `ilfm_trim` at tt puts code 0 at 4.192 GHz
+against 4.442 GHz on the schematic without wire loads, below the 4.35 GHz of trim_span_high
+(failure notes, trim span low on the extracted core).
 
 ## Closed-loop benches
 
@@ -832,4 +840,4 @@ and must make a row fail. In the CI run of commit 1c75610 all three were caught.
 The drawn core has its own fault in `signoff/sopquint_ilfm.toml`. `r1_strapped` draws the ILO
 source line down to R1's lower terminal instead of its upper one, which straps out the
 even-harmonic resistor, and LVS fails on it (`signoff run signoff/sopquint_ilfm.toml` on commit
-b29078b).
+a41af81).
