@@ -1351,11 +1351,12 @@ Rows of fingers
    moved clear of the dummies.
 
 Trim span low on the extracted core (open)
-   ``ilfm_trim`` at tt on the extracted core puts code 0 at 4.192 GHz and code 7 at 3.536 GHz,
-   against 4.442 and 3.656 GHz on the schematic without its wire loads. The row trim_span_high
-   asks for 4.35 GHz at code 0 and will fail once the loop simulates the drawn core, while 3.90
-   to 4.10 GHz stays inside the span (target_ok). The extraction puts 55.5 fF between tankp and
-   tankn, of which 47.8 fF is what Magic reports between C1's plates when the kit's MIM cell is
-   extracted alone (0.09 fF/µm² of fourth over third metal under the top plate, which the MIM
-   model may already hold), and 27.9 and 50.4 fF from tankp and tankn to vss, where the
-   schematic assumes 20 fF a side. The fix belongs to the schematic, for example a smaller C1.
+   ``ilfm_trim`` at tt on the extracted core of commit a41af81 puts code 0 at 4.192 GHz and
+   code 7 at 3.536 GHz, against 4.442 and 3.656 GHz on the schematic without its wire loads.
+   The row trim_span_high asks for 4.35 GHz at code 0 and will fail once the loop simulates the
+   drawn core, while 3.90 to 4.10 GHz stays inside the span (target_ok). The extraction puts
+   55.5 fF between tankp and tankn, of which 47.8 fF is what Magic reports between C1's plates
+   when the kit's MIM cell is extracted alone (0.09 fF/µm² of fourth over third metal under the
+   top plate, which the MIM model may already hold), and 27.9 and 50.4 fF from tankp and tankn
+   to vss, where the schematic assumes 20 fF a side. The fix belongs to the schematic, for
+   example a smaller C1.
