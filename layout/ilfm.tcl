@@ -1,4 +1,4 @@
-# ILFM core drawn from the kit's device procedures; run from the project root in batch Magic
+# ILFM core from the kit's device procedures, run from the project root in batch Magic
 file mkdir build/layout
 cd build/layout
 
@@ -60,7 +60,7 @@ proc kit {kind params} {
 }
 
 # The kit's device in its own cell.  With a gate contact at one end only, the kit centres
-# the whole device, so the diffusion sits 0.155 um off centre; shift puts it back on y = 0.
+# the whole device, so the diffusion sits 0.155 um off centre and shift puts it back on y = 0.
 # Rows of one device share their gate contacts between them.
 proc device {cell kind w l nf top bottom {rows 1}} {
     load $cell
@@ -76,7 +76,7 @@ proc shift {top bottom} {
 # MOS cell: the kit's device in one or more rows, gate bars across every finger, a tie ring
 # and m2 source and drain bands.  Fingers are contacted at both ends, so their poly heads are
 # merged by the bars to keep poly spacing at 0.15 um gates.  A band's rows are joined by a
-# third-metal line at the x given in joins; tied bands reach the ring's rail, which is first
+# third-metal line at the x given in joins.  Tied bands reach the ring's rail, which is first
 # metal along one side of the ring, through that line, or in first metal on a single row.
 
 proc mos {cell kind w l nf args} {
@@ -283,7 +283,7 @@ set m7 [mos ilfm_m7 sky130_fd_pr__nfet_01v8 1 0.5 11 rows 6 bands $rowbands join
     joinwidth 1.5]
 
 # Trim bank switches with the schematic's 5 um fingers, drains to the left plates and sources
-# to the right plates; the largest in two rows joined at the plate risers.  The rail is on
+# to the right plates, the largest in two rows joined at the plate risers.  The rail is on
 # top, because the trim line comes up from the pulls to the lower gate bar.
 set sw0 [mos ilfm_sw0 sky130_fd_pr__nfet_01v8 5 0.15 8 rail top bands {0 0.3 2.35 1 -2.35 -0.3}]
 set sw1 [mos ilfm_sw1 sky130_fd_pr__nfet_01v8 5 0.15 16 rail top bands {0 0.3 2.35 1 -2.35 -0.3}]
@@ -476,7 +476,7 @@ set yabove [expr {$yms + [half_height $ms2] + 0.45}]
 via m2 10.4 $g2
 vwire m2 10.4 $g2 $yabove 0.3
 to_track trim2 10.4 $yabove 0.3
-# switch rings to vss below the trim1 line; the ILO ring reaches them through XM7's ring
+# switch rings to vss below the trim1 line
 foreach k {0 1 2} x $xunits {
     via m2 [expr {$x - [dict get [set ms$k] gw] / 2.0 + 0.45}] [expr {$yms - [half_height $ms0]}]
 }
@@ -569,7 +569,7 @@ foreach {net sign} {tankp -1 tankn 1} {
 
 # bias and enable column
 # Right of the tankn spine, above XCL.  Every pin leaves to the right on second metal to a
-# third-metal track; vdd and vss cross to the left channel below the trim bank.
+# third-metal track, and vdd and vss cross to the left channel below the trim bank.
 array set rtrack {en 36.8 enb 37.6 nbias 38.4 pc 39.2 pm 40.0 bias 40.8 vdd 42.0 vss 43.6}
 set xcol 29.0
 
