@@ -142,7 +142,7 @@ cell.
 
 | cell | what it is |
 |---|---|
-| iref | constant-gm reference (10 µA units on nbias) and the pump reference, a fraction of vdd across a resistor drawn like R1. nbias feeds 10 µA copies, one a block, and each block mirrors its tails from its own local line, so an enable, mode change or trim step moves only its own block's line (the peak detector still switches its tails onto nbias, `signoff/pending`) |
+| iref | constant-gm reference (10 µA units on nbias) and the pump reference, a fraction of vdd across a resistor drawn like R1. nbias feeds 10 µA copies, one a block, and each block mirrors its tails from its own local line, so an enable, mode change or trim step moves only its own block's line |
 | pfd | TSPC phase-frequency detector with a slow NOR reset and a pulse-width lock window (lock_wide) |
 | cp, cp_ota | current-steered pump with dummy switches, 360 µA to 1 mA in eight steps of 30 µA fingers, a replica amplifier with 4 pF on the sink gate, and eight dump followers |
 | lpf | third-order passive filter (R1 7.5 kΩ, C1 134 pF, C2 0.3 pF, R3 2 kΩ, C3 0.2 pF) with a hold switch to 0.85 V |
