@@ -103,11 +103,13 @@ budget: deps pdk-check check-corner netlist headers
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# ILFM core: Magic script, then DRC, LVS and extraction, then the picture
+# ILFM core: Magic script and its own extraction, then DRC, LVS and signoff's extraction, then the picture
 layout-gds: pdk-check
 	@rm -rf build/layout; mkdir -p build/layout
 	$(MAGIC) layout/ilfm.tcl > build/magic_ilfm.log 2>&1 || { tail -20 build/magic_ilfm.log; exit 1; }
 	@grep -q 'ilfm written' build/magic_ilfm.log || { tail -20 build/magic_ilfm.log; exit 1; }
+	$(MAGIC) layout/ilfm_pex.tcl > build/magic_ilfm_pex.log 2>&1 || { tail -20 build/magic_ilfm_pex.log; exit 1; }
+	@grep -q 'ilfm.pex.spice written' build/magic_ilfm_pex.log || { tail -20 build/magic_ilfm_pex.log; exit 1; }
 
 layout: layout-gds build/netlist/lvs/ilfm.spice
 	signoff run signoff/sopquint_ilfm.toml --only drc,lvs,pex
