@@ -103,13 +103,15 @@ budget: deps pdk-check check-corner netlist headers
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# ILFM core: Magic script and its own extraction, then DRC, LVS and signoff's extraction, then the picture
-layout-gds: pdk-check
+# ILFM core: Magic script and our own extraction with the schematic's net names,
+# then DRC, LVS and signoff's extraction, then the picture
+layout-gds: pdk-check build/netlist/lvs/ilfm.spice
 	@rm -rf build/layout; mkdir -p build/layout
 	$(MAGIC) layout/ilfm.tcl > build/magic_ilfm.log 2>&1 || { tail -20 build/magic_ilfm.log; exit 1; }
 	@grep -q 'ilfm written' build/magic_ilfm.log || { tail -20 build/magic_ilfm.log; exit 1; }
 	$(MAGIC) layout/ilfm_pex.tcl > build/magic_ilfm_pex.log 2>&1 || { tail -20 build/magic_ilfm_pex.log; exit 1; }
 	@grep -q 'ilfm.pex.spice written' build/magic_ilfm_pex.log || { tail -20 build/magic_ilfm_pex.log; exit 1; }
+	$(PYTHON) scripts/pex_names.py build/layout/ilfm.pex.spice build/netlist/lvs/ilfm.spice ilfm
 
 layout: layout-gds build/netlist/lvs/ilfm.spice
 	signoff run signoff/sopquint_ilfm.toml --only drc,lvs,pex
