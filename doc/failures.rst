@@ -1350,6 +1350,21 @@ Rows of fingers
    contact offset follows the device type, the join carries its own wide cuts and the straps
    moved clear of the dummies.
 
+Merged fingers with their first finger's junctions
+   Our own extraction first merged parallel fingers with ext2spice's merge option alone. The
+   widths summed right, but a merged device carried its first finger's source and drain areas
+   times M. Bit 0's switch came out with 19.0 µm² against 14.65 µm² over its fingers in
+   signoff's extraction, the pfet mirror with 43.5 against 32.6 µm², and the ILO pair lost
+   1.45 µm² on tankn. ext2spice's ``-d`` now spreads each net's whole area over its devices
+   by width, and every net but vss (whose junctions are shorted) carries the same junction
+   area as in signoff's extraction.
+
+Inner nets with Magic's names
+   The merged netlist named every inner net after a corner of its geometry (a_n893_17320#
+   and so on), while ``ilfm_trim`` prints v(xmult.xilfm.ilo_tail), a net it did not have.
+   ``scripts/pex_names.py`` now matches devices from the ports inward and gives all 16 inner
+   nets the schematic's names. A net it cannot tell apart keeps Magic's name with a warning.
+
 Trim span low on the extracted core (open)
    ``ilfm_trim`` at tt on the extracted core of commit a41af81 puts code 0 at 4.192 GHz and
    code 7 at 3.536 GHz, against 4.442 and 3.656 GHz on the schematic without its wire loads.
@@ -1360,3 +1375,6 @@ Trim span low on the extracted core (open)
    top plate, which the MIM model may already hold), and 27.9 and 50.4 fF from tankp and tankn
    to vss, where the schematic assumes 20 fF a side. The fix belongs to the schematic, for
    example a smaller C1.
+   Our own extraction with merged fingers gives the same span to the last printed digit
+   (``ilfm_trim`` at tt on commit d5a71ef, through a copy of ``signoff/sopquint.toml`` under
+   build with the drawn cell added), so merging the fingers does not move it.

@@ -105,10 +105,10 @@ of `loop_x5` in the CI run above, with the model's response to the same step. `m
 ### Drawn multiplier core
 
 `signoff/sopquint_ilfm.toml` judges the multiplier core (cell `ilfm`) as drawn, against its own
-row hrr_core, the fifth harmonic over the larger of the fourth and sixth at the ILO tank. Until
-the layout is in, signoff hands the bench the schematic, and the row stands in `signoff/pending`.
-The bench `ilfm_core` (`benches/ilfm_core.py`) takes the core from the netlist that signoff
-hands it and the bias reference, oscillator buffer, peak detector and output buffer from their
+row hrr_core, the fifth harmonic over the larger of the fourth and sixth at the ILO tank.
+signoff hands the bench the core as our own extraction gives it (extraction for simulation,
+below). The bench `ilfm_core` (`benches/ilfm_core.py`) takes the core from the netlist that
+signoff hands it and the bias reference, oscillator buffer, peak detector and output buffer from their
 schematic netlists, in the multiplier bench's circuit. An 800 MHz tank stand-in of 0.4 V a side
 drives the oscillator buffer through 100 Ω, and the core's tank sits on its coil with the
 detector and the output buffer's ILO input on it. One ngspice run takes every trim code from
@@ -130,6 +130,21 @@ still carry some of the start. At ff, a copy of the bench whose runs took three 
 cycles kept code 6 and gave 47.77 dB in 51 CPU-s (`signoff sim`, schematic), because the
 fourth at code 6 fell from 1.17 to 0.62 mV over those cycles. The figures above are therefore
 low by up to about 5 dB.
+
+On the extracted core the bench keeps codes 2, 0 and 4 at tt, ss and ff. The table compares
+our own extraction with signoff's, both from the layout of commit 2aebc0d, capacitance only.
+Ours comes from one `signoff run signoff/sopquint_ilfm.toml -j 1` of that commit (SIGNOFF PASS),
+and signoff's from a copy of that configuration without the `extracted` key, run with
+`--only pex,spec -j 1` in the same hour.
+
+| corner | trim code kept | hrr_core, ours (dB) | hrr_core, signoff's (dB) | CPU-s, ours | CPU-s, signoff's |
+|---|---|---|---|---|---|
+| tt | 2 | 43.43 | 43.42 | 41 | 204 |
+| ss | 0 | 45.93 | 45.92 | 32 | 188 |
+| ff | 4 | 45.89 | 45.88 | 29 | 218 |
+
+A whole run of commit d5a71ef, whose netlist differs only in the names of its inner nets,
+gave the same figures in 38, 41 and 42 CPU-s. The CPU time follows the load of the machine.
 
 ## Blocks
 
@@ -192,9 +207,45 @@ extracted core replaces the schematic.
 
 The figures come from `signoff run signoff/sopquint_ilfm.toml` on commit a41af81 (SIGNOFF PASS)
 and are from the extracted layout, capacitance only. The mirror tails (XM3, XM7, XM42 to XM44)
-keep the schematic's 1 µm fingers in rows, because they copy the W=1 diode XMLD, so Magic
-extracts every finger as a device (507 in all) and the ilfm_core bench takes 2.6 to 3.2 minutes
-a corner.
+keep the schematic's 1 µm fingers in rows, because they copy the W=1 diode XMLD.
+
+#### Extraction for simulation
+
+signoff's own extraction gives one device a finger, 507 in all, and the ilfm_core bench took
+188 to 218 CPU-s a corner on it. We therefore extract the core ourselves. `make layout-gds`
+runs `layout/ilfm_pex.tcl` after the drawing script, and it writes
+`build/layout/ilfm.pex.spice` from a flat copy of the cell in batch Magic, in four steps:
+
+1. Magic extracts capacitance only, with coupling, and no wire resistance.
+2. ext2spice merges parallel fingers of equal W and L into one device with M
+   (`merge conservative`). Every finger of a device here has the same width, so
+   `merge aggressive` gave the same netlist.
+3. ext2spice spreads each net's whole junction area and perimeter over its devices by width
+   (`-d`). Without it a merged device carries its first finger's areas times M, which put
+   19.0 µm² of source and drain on bit 0's switch against 14.65 µm² over its fingers.
+4. `scripts/pex_names.py` gives the inner nets the schematic's names (ilo_tail, pg_tail, bias
+   and the rest), by matching devices outward from the ports, so that testbench probes work on
+   either netlist.
+
+The ports come out in the schematic's order. `signoff/sopquint_ilfm.toml` names the file as the
+cell's `extracted` netlist, so signoff matches it against the schematic and checks its
+capacitance against Magic's, and the ilfm_core bench simulates it.
+
+| figure | ours | signoff's |
+|---|---|---|
+| devices | 54 | 507 |
+| wiring capacitance (fF) | 1075.7 | 1077.6 |
+| tankp to tankn (fF) | 55.5 | 55.5 |
+| tankp to vss (fF) | 27.8 | 27.9 |
+| tankn to vss (fF) | 50.2 | 50.3 |
+| junction area on tankp and on tankn (µm²) | 22.30 | 22.30 |
+| ilfm_trim at tt, codes 0 to 7 (GHz) | 4.192 to 3.536 | 4.192 to 3.536 |
+
+Every code of `ilfm_trim` at tt agrees to the last printed digit (4.192, 4.076, 3.966, 3.868,
+3.774, 3.690, 3.610 and 3.536 GHz), and `signoff sim` took 9 s against 43 s of wall time. These runs of commit
+d5a71ef used a copy of `signoff/sopquint.toml` under `build/` with the drawn ilfm cell added,
+with and without our netlist. The schematic with its estimated wire loads gives 4.418 to
+3.646 GHz in the same deck (`signoff sim signoff/sopquint.toml ilfm_trim --corner tt`).
 
 Note that tankn carries 22 fF more to vss than tankp. The schematic puts the bottom plates of C1,
 XC11, XC13 and XC15 on tankn and only top plates on tankp, and a bottom plate sees the
@@ -815,7 +866,7 @@ findings (`doc/design_review.rst`) say why the benches are built as they are.
 | `make rtl-synth` | the control logic through yosys, failing on a latch |
 | `make cosim-demo` | the control logic in d_cosim beside the transistor loop at tt, with and without a reference |
 | `make budget CORNER=tt` | the model bench at one corner through signoff, then the phase-noise plots of its estimate in `doc/img/` |
-| `make layout` | the ILFM core in Magic, then DRC, LVS and extraction through `signoff/sopquint_ilfm.toml` and `doc/img/ilfm_layout.png` |
+| `make layout` | the ILFM core in Magic with our own extraction, then DRC, LVS and signoff's extraction through `signoff/sopquint_ilfm.toml` and `doc/img/ilfm_layout.png` |
 | `make datasheet` | not built yet, listed in `signoff/pending` |
 
 `PDK_ROOT` must name the folder that holds `sky130A`.
