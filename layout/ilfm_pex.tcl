@@ -29,8 +29,8 @@ extract no length
 extract all
 
 # Fingers of equal W and L on the same nets become one device with M.  Magic gives a merged
-# device its first finger's own junction areas, which lost or added up to a third of a bank
-# switch's drain area, so -d spreads each net's whole junction area over its devices by width.
+# device its first finger's junction areas times M, 30 % too much on bit 0's switch, so -d
+# spreads each net's whole junction area over its devices by width.
 ext2spice format ngspice
 ext2spice cthresh 0
 ext2spice merge conservative
