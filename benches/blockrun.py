@@ -62,6 +62,17 @@ def environment():
             "dir": folder}
 
 
+def netlist_source(env):
+    """Which cells of the netlist signoff handed the bench are extracted, for the bench's log."""
+    try:
+        with open(env["netlist"], errors="replace") as handle:
+            head = [line for line in handle.read(4000).splitlines() if line.startswith("*")]
+    except OSError:
+        return "netlist unread"
+    drawn = sorted({line[1:].split(",")[0].strip() for line in head if "extracted" in line})
+    return f"extracted {', '.join(drawn)}, the rest schematic" if drawn else "schematic"
+
+
 def includes(env, hierarchy=HIERARCHY):
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
     lines += [f".include {os.path.join(ROOT, path)}" for path in hierarchy]

@@ -492,7 +492,7 @@ def main():
               f"{result['period_error_ps']:.1f} |")
     print(f"largest ILO small-signal loop gain {max(gains):.3f} (code {int(np.argmax(gains))}), "
           f"largest idle amplitude {max(idle):.4f} mV (code {int(np.argmax(idle))})")
-    print(f"schematic, seed {env['seed']}, {blockrun.spent['cpu']:.0f} CPU-s ("
+    print(f"{blockrun.netlist_source(env)}, seed {env['seed']}, {blockrun.spent['cpu']:.0f} CPU-s ("
           + ", ".join(f"{name} {value:.0f}" for name, value in cpu.items()) + ")")
 
     steps = [(earlier["resonance"] - later["resonance"]) / 1e6 for earlier, later in zip(scans, scans[1:])]

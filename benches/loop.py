@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import icp_table  # noqa: E402
 import logic_cosim  # noqa: E402
 import loopmeas  # noqa: E402
+import blockrun  # noqa: E402
 from blockrun import BenchError, check_log, side_by_side  # noqa: E402
 import numpy as np  # noqa: E402
 
@@ -801,7 +802,7 @@ def main():
         write_plan(env, args.mode)
         fit = fit_oscillator(env, preset, args.mode, args.minutes)
         print(f"fit: kvco {fit['kvco'] / 1e6:.2f} MHz/V, 800 MHz at vtune {fit['v800']:.4f} V "
-              f"(schematic, band {preset['band']}, icp code {preset['icp']}, {fit['cpu']:.0f} CPU-s)",
+              f"({blockrun.netlist_source(env)}, band {preset['band']}, icp code {preset['icp']}, {fit['cpu']:.0f} CPU-s)",
               flush=True)
 
         # the settling run goes beside the held runs where a core is free for it

@@ -631,3 +631,13 @@ def test_cpu_of_two_decks_side_by_side_is_each_ones_own(tmp_path, monkeypatch):
         decks.append(str(deck))
     short, long = blockrun.together(*(lambda deck=deck: blockrun.run_ngspice(deck, 2) for deck in decks))
     assert 0 <= short < long
+
+
+def test_netlist_source_names_the_extracted_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench ilfm\n* ilfm, extracted by the project\n* ilfm\n.subckt ilfm a b\n.ends\n"
+                       "* iref\n.subckt iref a b\n.ends\n")
+    assert blockrun.netlist_source({"netlist": str(netlist)}) == "extracted ilfm, the rest schematic"
+    netlist.write_text("* The cells of bench tuning\n* iref\n.subckt iref a b\n.ends\n")
+    assert blockrun.netlist_source({"netlist": str(netlist)}) == "schematic"
+    assert blockrun.netlist_source({"netlist": str(tmp_path / "none.spice")}) == "netlist unread"
