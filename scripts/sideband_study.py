@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
-"""Sidebands at clk_out with the oscillator's vtune held: which aggressor puts the 200 MHz line there."""
+"""Sidebands at clk_out with vctrl held: which aggressor puts the 200 MHz line there."""
 
 import argparse
-import glob
+import json
 import os
+import re
 import subprocess
 import sys
 import time
+
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -16,87 +19,152 @@ import loopmeas  # noqa: E402
 import run_block  # noqa: E402
 import spur4g  # noqa: E402
 
-STOP = 110e-9
-WINDOW = (30e-9, 110e-9)
-# pump runs at a fixed skew near its resting offset, fb 60 ps ahead of the reference
-SKEW = 60e-12
-# Each case leaves out one aggressor: the detector's clock, then also the pump. The last gives
-# the detector its own copy of the reference, so the pump's load on the clock net drops out.
+NDIV = 8
+STOP = 112e-9
+READ_FROM = 30e-9
+CYCLES = 8
+OFFSETS = (100e6, 200e6, 300e6, 400e6)
+PROGRESS_STEP = 10e-9
+REF_RISE = 100e-12
+CLK_LOAD = "100f"
+# fb leads the reference by 33 ps in the x5 loop run at tt
+SKEW = 33e-12
+PRESETS = {"tt": {"band": 7, "trim": 3, "thr": 0, "icp": 2, "vctrl": 0.8900}}
+
+# Simulator settings: those of the loop bench's transistor run, and a finer pair for a check
+# on the numerical part of a line.
+OPTIONS = {"loop": (".option method=trap reltol=1e-3 klu", "10p"),
+           "fine": (".option method=trap reltol=1e-4", "2p")}
+
+# Each case leaves aggressors out. The pump runs from the divider's fb or from a source with
+# the same edges, and "edges only" puts the reference's edges on a resistor alone, so the
+# simulator's breakpoints are there with nothing driven.
 CASES = {
-    "detector_and_pump": {"clock": True, "pump": True, "own_clock": False},
-    "detector": {"clock": True, "pump": False, "own_clock": False},
-    "neither": {"clock": False, "pump": False, "own_clock": False},
-    "pump_on_own_clock": {"clock": True, "pump": True, "own_clock": True},
+    "pump_still": {"divider": True, "reference": False, "fb_source": False, "edges_only": False},
+    "all": {"divider": True, "reference": True, "fb_source": False, "edges_only": False},
+    "edges_only": {"divider": True, "reference": False, "fb_source": False, "edges_only": True},
+    "divider_off": {"divider": False, "reference": True, "fb_source": True, "edges_only": False},
+    "neither": {"divider": False, "reference": False, "fb_source": False, "edges_only": False},
 }
-# icp code 4 is the reset code that every band had when the failure notes' runs were made
-PRESET = {"band": 7, "trim": 3, "icp": 4}
+CALIBRATION = "pump_still"
+
+
+class StudyError(Exception):
+    pass
+
+
+def substitute(text, old, new, where):
+    found = text.count(old)
+    if found != 1:
+        raise StudyError(f"{where}: '{old}' found {found} times, wanted once")
+    return text.replace(old, new)
+
+
+def study_hierarchy(folder):
+    """The analog top and osc_core as the product has them, with the divider's enable and the
+    pfd's fb input brought out as ports of their own."""
+    osc = open(os.path.join(ROOT, "spice/osc_core.spice")).read()
+    osc = re.sub(r"(?m)^\.subckt osc_core (.*)$", r".subckt study_osc_core \1 en_div", osc)
+    osc = substitute(osc, "xdiv oscp oscn nbias en fb", "xdiv oscp oscn nbias en_div fb", "osc_core")
+    osc = substitute(osc, ".ends osc_core", ".ends study_osc_core", "osc_core")
+
+    top = open(os.path.join(ROOT, "spice/sopquint_analog.spice")).read()
+    header = re.search(r"(?im)^\.subckt sopquint_analog\b(.*?)\n(?!\+)", top, re.S)
+    if header is None:
+        raise StudyError("spice/sopquint_analog.spice holds no .subckt sopquint_analog")
+    ports = header.group(1).replace("\n+", " ").split()
+    body = top[header.end():]
+    body = re.sub(r"(?m)^(xosc .*) vdd vss osc_core$", r"\1 vdd vss en_div study_osc_core", body)
+    body = substitute(body, "xpfd ref_clk fb ", "xpfd ref_clk fb_pfd ", "sopquint_analog")
+    body = substitute(body, ".ends sopquint_analog", ".ends study_top", "sopquint_analog")
+    if "study_osc_core" not in body:
+        raise StudyError("sopquint_analog: no xosc line ending in osc_core")
+    path = os.path.join(folder, "study_top.spice")
+    with open(path, "w") as handle:
+        handle.write("* written by scripts/sideband_study.py from the analog top and osc_core\n")
+        handle.write(osc + "\n.subckt study_top " + " ".join(ports) + " vctrl en_div fb_pfd\n" + body)
+    return ports, path
+
+
+def clock_pwl(vdd, edges, period):
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        rise, fall = edge - REF_RISE / 2, edge + period / 2 - REF_RISE / 2
+        points += [(rise, 0.0), (rise + REF_RISE, vdd), (fall, vdd), (fall + REF_RISE, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
 def level(name, value, vdd):
     return f"vlg_{name} lg_{name} 0 {vdd * value:.4f}\nrlg_{name} lg_{name} {name} 1k"
 
 
-def deck(corner, vdd, vtune, case, folder):
-    codes = [level(f"band{bit}", (PRESET["band"] >> bit) & 1, vdd) for bit in range(4)]
-    codes += [level(f"trim{bit}", (PRESET["trim"] >> bit) & 1, vdd) for bit in range(3)]
-    codes += [level(f"thr{bit}", 0, vdd) for bit in range(3)]
-    codes += [level("en", 1, vdd), level("mode", 0, vdd)]
-    netlists = "\n".join(f".include {path}" for path in sorted(glob.glob(os.path.join(ROOT, "build/netlist/*.spice"))))
-    clock = f"pulse(0 {vdd} 5n 100p 100p 4.9n 10n)" if case["clock"] else "0"
-    pump = ""
-    if case["pump"]:
-        codes += [level(f"icp{bit}", (PRESET["icp"] >> bit) & 1, vdd) for bit in range(3)] + [level("hold", 0, vdd)]
-        pump = f"""
-* pump at a fixed skew into its own filter, vtune of the oscillator held apart
-xpfd {'ref' if case['own_clock'] else 'clk'} fbp up upb dn dnb lock_wide vdd 0 pfd
-xcp up upb dn dnb icp icp0 icp1 icp2 vctrl vdd 0 cp
-xlpf vctrl vtune_lpf hold vdd 0 lpf
-cvar vtune_lpf 0 1.5p
-cw_vctrl vctrl 0 15f
-cw_up up 0 3f
-cw_upb upb 0 3f
-cw_dn dn 0 3f
-cw_dnb dnb 0 3f
-vfbp fbp_src 0 pulse(0 {vdd} {5e-9 - SKEW:.4e} 100p 100p 4.9n 10n)
-rfbp fbp_src fbp 50
-{f"vref ref_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n){chr(10)}rref ref_src ref 50" if case['own_clock'] else ''}
-.ic v(vctrl)={vtune} v(vtune_lpf)={vtune} v(xlpf.nc1)={vtune} v(xpfd.yu)=0 v(xpfd.yd)=0 v(xpfd.slave)={vdd}"""
-    body = f"""* sideband study, {corner}
+def deck(corner, vdd, case, options, folder, timing):
+    preset = PRESETS[corner]
+    ports, top = study_hierarchy(folder)
+    codes = [level(f"band{bit}", (preset["band"] >> bit) & 1, vdd) for bit in range(4)]
+    codes += [level(f"trim{bit}", (preset["trim"] >> bit) & 1, vdd) for bit in range(3)]
+    codes += [level(f"thr{bit}", (preset["thr"] >> bit) & 1, vdd) for bit in range(3)]
+    codes += [level(f"icp{bit}", (preset["icp"] >> bit) & 1, vdd) for bit in range(3)]
+    codes += [level(name, 1, vdd) for name in ("en_bias", "en_vco", "en_ilfm", "en_out")]
+    codes += [level(name, 0, vdd) for name in ("hold", "mode")]
+    codes.append(level("en_div", 1 if case["divider"] else 0, vdd))
+
+    nets = {port: port for port in ports}
+    nets.update({"clk_out_p": "outp", "clk_out_n": "outn", "vss": "0"})
+    clocks = []
+    if case["reference"] or case["edges_only"]:
+        edges = timing["fb"] + SKEW
+        source = f"vref refs 0 {clock_pwl(vdd, edges[edges > REF_RISE], timing['period'])}"
+        if case["edges_only"]:
+            clocks += [source, "rref refs 0 1k", "vref_still ref_clk 0 0"]
+        else:
+            clocks += [source, "rref refs ref_clk 50"]
+    else:
+        clocks.append("vref_still ref_clk 0 0")
+    if case["fb_source"]:
+        edges = timing["fb"]
+        clocks += [f"vfb fbs 0 {clock_pwl(vdd, edges[edges > REF_RISE], timing['period'])}",
+                   "rfb fbs fb_pfd 50"]
+    elif case["reference"]:
+        clocks.append("rfb_pfd fb fb_pfd 1m")
+    else:
+        clocks.append("vfb_still fb_pfd 0 0")
+
+    setting, tmax = OPTIONS[options]
+    stops = [PROGRESS_STEP * k for k in range(1, int(STOP / PROGRESS_STEP) + 1) if PROGRESS_STEP * k < STOP]
+    resume = "let now = time[length(time)-1]\necho progress $&now >> progress.txt\nresume"
+    vectors = ("v(outp) v(outn) v(xtop.xosc.tankp) v(xtop.xosc.tankn) v(xtop.oscp) v(xtop.oscn) "
+               "v(fb) v(ref_clk) v(xtop.nbias)")
+    body = f"""* sideband study, {corner}, {options} settings
 .include {os.path.join(ROOT, 'build/hdr', corner + '.spice')}
-{netlists}
+{chr(10).join(f'.include {os.path.join(ROOT, "build/netlist", name)}' for name in sorted(os.listdir(os.path.join(ROOT, 'build/netlist'))))}
 .include {os.path.join(ROOT, 'spice/coils.spice')}
-.include {os.path.join(ROOT, 'spice/osc_core.spice')}
 .include {os.path.join(ROOT, 'spice/mult_core.spice')}
+.include {top}
 vsup vdd 0 {vdd}
 {chr(10).join(codes)}
-xiref en nbias icp vdd 0 iref
-{'' if case['pump'] else 'rsink icp vdd 60k'}
-cw_nbias nbias 0 40f
-cw_icp icp 0 10f
+xtop {' '.join(nets[port] for port in ports)} vctrl en_div fb_pfd study_top
+cl_p outp 0 {CLK_LOAD}
+cl_n outn 0 {CLK_LOAD}
+clg_lock_wide lock_wide 0 10f
+{chr(10).join(clocks)}
 
-* vtune held at the level for 800 MHz
-vtune vt 0 {vtune}
-rtune vt vtune 2k
-ctune vtune 0 10p
-xosc vtune band0 band1 band2 band3 en nbias oscp oscn fb d200 vdd 0 osc_core
-cw_fb fb 0 10f
-vclk clk_src 0 {clock}
-rclk clk_src clk 50
-xmult oscp oscn trim0 trim1 trim2 en nbias clk thr0 thr1 thr2 tankp tankn pk_hi vdd 0 mult_core
-xout tankp tankn oscp oscn mode en nbias outp outn tune1_p tune1_n tune2_p tune2_n vdd 0 outbuf
-xcoil_pre1 tune1_p tune1_n vdd 0 coil_pre
-xcoil_pre2 tune2_p tune2_n vdd 0 coil_pre
-cl_p outp 0 100f
-cl_n outn 0 100f
-{pump}
-.ic v(xosc.tankp)={vdd + 0.2:.3f} v(xosc.tankn)={vdd - 0.2:.3f} v(vtune)={vtune}
-.option method=trap reltol=1e-4
+* vctrl held, as the loop bench holds it at start-up
+vhold hold_level 0 {preset['vctrl']:.4f}
+rhold hold_level vctrl 10
+
+.ic v(vctrl)={preset['vctrl']:.4f} v(xtop.vtune)={preset['vctrl']:.4f} v(xtop.xlpf.nc1)={preset['vctrl']:.4f}
++ v(xtop.xosc.tankp)={vdd + 0.0005:.4f} v(xtop.xosc.tankn)={vdd - 0.0005:.4f}
++ v(xtop.xpfd.yu)=0 v(xtop.xpfd.yd)=0 v(xtop.xpfd.slave)={vdd}
+{setting}
 .control
 set num_threads=1
+{chr(10).join(f'stop when time = {mark:.4e}' for mark in stops)}
+tran 2p {STOP:.4e} 0 {tmax}
+{chr(10).join([resume] * len(stops))}
 set wr_singlescale
 set wr_vecnames
-tran 2p {STOP:.4e} 0 5p
-wrdata sideband.dat v(outp) v(outn) v(xosc.tankp) v(xosc.tankn)
+wrdata sideband.dat {vectors}
 .endc
 .end
 """
@@ -106,42 +174,125 @@ wrdata sideband.dat v(outp) v(outn) v(xosc.tankp) v(xosc.tankn)
     return path
 
 
-def lines(path):
-    data = loopmeas.read_table(path)
+def run(path, folder, label):
+    """One ngspice run with its progress, and its CPU seconds."""
+    progress = os.path.join(folder, "progress.txt")
+    if os.path.exists(progress):
+        os.remove(progress)
+    env = run_block.start_file(os.path.join(folder, "init"))
+    before = os.times()
+    started = time.time()
+    with open(os.path.join(folder, "ngspice.log"), "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", path], stdout=log, stderr=subprocess.STDOUT, env=env,
+                                   cwd=folder)
+        shown = 0.0
+        while process.poll() is None:
+            time.sleep(5)
+            try:
+                done = float(open(progress).read().split()[-1])
+            except (OSError, IndexError, ValueError):
+                continue
+            if done > shown:
+                shown = done
+                left = (time.time() - started) * (STOP - done) / done
+                print(f"  {label}: {done * 1e9:.0f} of {STOP * 1e9:.0f} ns, about {left:.0f} s left", flush=True)
+    if process.returncode != 0:
+        raise StudyError(f"ngspice exited {process.returncode} on {path}")
+    after = os.times()
+    return after.children_user + after.children_system - before.children_user - before.children_system
+
+
+def fb_timing(data, vdd):
+    """Mean fb period and the fb rising edges of the whole run on that period's grid."""
     t = data["time"]
-    fosc = blockmeas.frequency(t, data["v(xosc.tankp)"] - data["v(xosc.tankn)"], *WINDOW)
+    edges = loopmeas.rising_edges(t, data["v(fb)"], vdd / 2, vdd / 10)
+    late = edges[edges > READ_FROM]
+    if late.size < 4:
+        raise StudyError(f"only {late.size} fb edges after {READ_FROM * 1e9:.0f} ns")
+    index = np.round((late - late[0]) / (late[-1] - late[0]) * (late.size - 1))
+    period, first = np.polyfit(index, late, 1)
+    steps = np.arange(-np.floor(first / period), np.ceil((STOP - first) / period) + 1)
+    return {"period": float(period), "fb": first + steps * period}
+
+
+def measure(data, timing):
+    t = data["time"]
+    fosc = blockmeas.frequency(t, data["v(xtop.xosc.tankp)"] - data["v(xtop.xosc.tankn)"], READ_FROM, STOP - 1e-9)
+    period = timing["period"] if timing else NDIV / fosc
     out = data["v(outp)"] - data["v(outn)"]
-    return fosc, spur4g.window_lines(t, out, 5 * fosc, [100e6, 200e6], *WINDOW)
+    lines = spur4g.reference_sidebands(t, out, OFFSETS, READ_FROM, period, CYCLES)
+    return fosc, lines
+
+
+def folded_periods(data, timing, bins=40):
+    """clk_out's period less its mean, in fs, averaged in bins of the reference period after fb's
+    rising edge."""
+    t = data["time"]
+    edges = blockmeas.crossings(t, data["v(outp)"] - data["v(outn)"])
+    edges = edges[(edges > READ_FROM) & (edges < READ_FROM + CYCLES * timing["period"])]
+    periods = np.diff(edges) - np.mean(np.diff(edges))
+    phase = ((edges[1:] + edges[:-1]) / 2 - timing["fb"][0]) % timing["period"]
+    slot = np.minimum((phase / timing["period"] * bins).astype(int), bins - 1)
+    return [float(np.mean(periods[slot == k]) * 1e15) if np.any(slot == k) else float("nan") for k in range(bins)]
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", choices=list(PRESETS))
     parser.add_argument("--vdd", type=float, default=1.8)
-    # vtune for 800 MHz on band 7 at tt, from the spur bench's oscillator fit
-    parser.add_argument("--vtune", type=float, default=0.9378)
+    parser.add_argument("--options", default="loop", choices=list(OPTIONS))
     parser.add_argument("--cases", nargs="*", default=list(CASES), choices=list(CASES))
     args = parser.parse_args()
     if not os.path.exists(os.path.join(ROOT, "build/hdr", args.corner + ".spice")):
         sys.exit("error: run make netlist headers first")
+    base = os.path.join(ROOT, "build/sideband", args.corner, args.options)
+    calibration = os.path.join(base, CALIBRATION, "timing.json")
+    names = list(args.cases)
+    needs_timing = any(CASES[name]["reference"] or CASES[name]["fb_source"] or CASES[name]["edges_only"]
+                       for name in names)
+    if needs_timing and not os.path.exists(calibration) and CALIBRATION not in names:
+        names.insert(0, CALIBRATION)
+    if CALIBRATION in names:
+        names.remove(CALIBRATION)
+        names.insert(0, CALIBRATION)
     started = time.time()
-    for index, name in enumerate(args.cases):
-        case = CASES[name]
-        folder = os.path.join(ROOT, "build/sideband", args.corner, name)
-        os.makedirs(folder, exist_ok=True)
-        path = deck(args.corner, args.vdd, args.vtune, case, folder)
-        left = "" if index == 0 else f", about {(time.time() - started) / index * (len(args.cases) - index):.0f} s left"
-        print(f"run {index + 1} of {len(args.cases)}: {name}{left}", flush=True)
-        env = run_block.start_file(os.path.join(folder, "init"))
-        with open(os.path.join(folder, "ngspice.log"), "w") as log:
-            result = subprocess.run(["ngspice", "-b", path], stdout=log, stderr=subprocess.STDOUT, env=env,
-                                    cwd=folder)
-        if result.returncode != 0:
-            sys.exit(f"error: ngspice exited {result.returncode} on {path}")
-        fosc, found = lines(os.path.join(folder, "sideband.dat"))
-        print(f"  oscillator {fosc / 1e6:.3f} MHz; clk_out lines " + ", ".join(
-            f"-+{offset / 1e6:.0f} MHz {low:.1f} and {high:.1f} dBc" for offset, (low, high) in found.items()),
-            flush=True)
+    results = {}
+    try:
+        for index, name in enumerate(names):
+            case = CASES[name]
+            folder = os.path.join(base, name)
+            os.makedirs(folder, exist_ok=True)
+            timing = None
+            if name != CALIBRATION:
+                saved = json.load(open(calibration))
+                timing = {"period": saved["period"], "fb": np.array(saved["fb"])}
+            path = deck(args.corner, args.vdd, case, args.options, folder, timing)
+            left = "" if index == 0 else f", about {(time.time() - started) / index * (len(names) - index):.0f} s left"
+            print(f"run {index + 1} of {len(names)}: {name}{left}", flush=True)
+            cpu = run(path, folder, name)
+            data = loopmeas.read_table(os.path.join(folder, "sideband.dat"))
+            if name == CALIBRATION:
+                found = fb_timing(data, args.vdd)
+                with open(calibration, "w") as handle:
+                    json.dump({"period": found["period"], "fb": list(found["fb"])}, handle)
+                timing = found
+            fosc, lines = measure(data, timing)
+            folded = folded_periods(data, timing)
+            results[name] = {"fosc": fosc, "cpu": cpu, "folded_fs": folded,
+                             "lines": {f"{offset / 1e6:.0f}": pair for offset, pair in lines.items()}}
+            print(f"  oscillator {fosc / 1e6:.3f} MHz, {cpu:.0f} CPU-s; clk_out " + ", ".join(
+                f"-+{offset / 1e6:.0f} MHz {low:.1f} and {high:.1f} dBc" for offset, (low, high) in lines.items()),
+                flush=True)
+            shortest = np.argsort(folded)[:3]
+            print("  shortest clk_out periods " + ", ".join(
+                f"{folded[k]:.0f} fs at {(k + 0.5) * timing['period'] / len(folded) * 1e9:.2f} ns" for k in shortest)
+                + " after fb's rising edge", flush=True)
+    except (StudyError, spur4g.TransferError, blockmeas.MeasureError, loopmeas.MeasureError, OSError) as error:
+        sys.exit(f"error: {error}")
+    finally:
+        if results:
+            with open(os.path.join(base, "lines.json"), "a") as handle:
+                handle.write(json.dumps(results) + "\n")
     return 0
 
 

@@ -111,3 +111,68 @@ def test_window_lines_refuse_a_window_outside_the_run():
     t = np.arange(0, 50e-9, 1e-12)
     with pytest.raises(spur4g.TransferError):
         spur4g.window_lines(t, np.sin(2 * math.pi * 4e9 * t), 4e9, [100e6], 30e-9, 110e-9)
+
+
+def drifting_output(lines, drift=25e12, carrier=CARRIER, stop=120e-9, step=1e-12):
+    """A carrier whose frequency moves by drift Hz a second, with lines {offset: dBc} beside it."""
+    t = np.arange(0, stop, step)
+    phase = 2 * math.pi * (carrier * t + 0.5 * drift * t ** 2)
+    out = np.sin(phase)
+    for offset, level in lines.items():
+        out += 10 ** (level / 20) * np.sin(phase + 2 * math.pi * offset * t + 0.3)
+    return t, out
+
+
+def test_reference_sidebands_of_a_drifting_carrier():
+    """The carrier moves by 2 MHz over the window. A rectangular window reads the -72 dBc line
+    9 dB high and finds a line at +100 MHz that is not there."""
+    t, out = drifting_output({-100e6: -72.0, 200e6: -64.0})
+    lines = spur4g.reference_sidebands(t, out, [100e6, 200e6, 300e6], 30e-9, 10e-9, 8)
+    assert lines[100e6][0] == pytest.approx(-72.0, abs=0.2)
+    assert lines[200e6][1] == pytest.approx(-64.0, abs=0.2)
+    assert max(lines[100e6][1], lines[200e6][0], *lines[300e6]) < -110
+
+    carrier = spur4g.blockmeas.frequency(t, out, 30e-9, 110e-9)
+    level = spur4g.blockmeas.harmonic(t, out, carrier, 30e-9, 110e-9)
+    rectangular = [20 * math.log10(spur4g.blockmeas.harmonic(t, out, carrier + sign * 100e6, 30e-9, 110e-9) / level)
+                   for sign in (-1, 1)]
+    assert rectangular[0] > -66 and rectangular[1] > -66
+
+
+def test_reference_sidebands_follow_the_carrier_off_4ghz():
+    t, out = drifting_output({200e6: -64.0, -200e6: -70.0}, drift=0.0, carrier=4.05e9)
+    lines = spur4g.reference_sidebands(t, out, [200e6], 30e-9, 10e-9, 8)
+    assert lines[200e6] == pytest.approx((-70.0, -64.0), abs=0.2)
+
+
+@pytest.mark.parametrize("cycles, period", [(7.5, 10e-9), (0, 10e-9), (8, 0.0), (8, -10e-9)])
+def test_reference_sidebands_want_whole_periods(cycles, period):
+    t, out = drifting_output({200e6: -64.0})
+    with pytest.raises(spur4g.TransferError):
+        spur4g.reference_sidebands(t, out, [200e6], 30e-9, period, cycles)
+
+
+def test_reference_sidebands_refuse_a_window_past_the_run():
+    t, out = drifting_output({200e6: -64.0}, stop=100e-9)
+    with pytest.raises(spur4g.TransferError):
+        spur4g.reference_sidebands(t, out, [200e6], 30e-9, 10e-9, 8)
+
+
+def test_reference_sidebands_refuse_missing_or_garbled_data():
+    t, out = drifting_output({200e6: -64.0})
+    with pytest.raises(spur4g.TransferError):
+        spur4g.reference_sidebands(t, np.zeros_like(t), [200e6], 30e-9, 10e-9, 8)
+    garbled = out.copy()
+    garbled[60000] = np.nan
+    with pytest.raises(spur4g.TransferError):
+        spur4g.reference_sidebands(t, garbled, [200e6], 30e-9, 10e-9, 8)
+    with pytest.raises(spur4g.TransferError):
+        spur4g.reference_sidebands(t[:-1], out, [200e6], 30e-9, 10e-9, 8)
+
+
+def test_reference_sidebands_refuse_an_envelope_still_growing():
+    t, out = drifting_output({200e6: -64.0}, drift=0.0, stop=150e-9)
+    growing = out * (1 - 0.5 * np.exp(-t / 10e-9))
+    with pytest.raises(spur4g.TransferError):
+        spur4g.reference_sidebands(t, growing, [200e6], 5e-9, 10e-9, 8)
+    assert spur4g.reference_sidebands(t, growing, [200e6], 60e-9, 10e-9, 8)[200e6][1] == pytest.approx(-64.0, abs=0.2)
