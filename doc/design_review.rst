@@ -468,9 +468,13 @@ not closed yet.
        formula that leaves out the resting offset, charge injection and the bias line.
      - medium
      - ``spur4g_dbc`` is the spur bench's loop spur at the corner through the multiplier's
-       transfer measured with a phase-modulated drive (``benches/spur4g.py``). With vtune
-       held, the ±200 MHz line comes from the peak detector's comparator clocked on ref_clk,
-       which explains 7 to 16 dB less than the loop runs showed. Not repaired
-       (``sideband_200mhz`` in ``signoff/pending``).
+       transfer measured with a phase-modulated drive (``benches/spur4g.py``). The loop
+       runs' ±200 MHz line is numerical. The reference source's corners are breakpoints, and
+       at the loop bench's 10 ps steps each kicks the ILO tank's phase, on both edges.
+       ``scripts/sideband_study.py`` with vctrl held gives −101.0 dBc at ±200 MHz and
+       −93.7 dBc at ±100 MHz at reltol 1e-4 and 2 ps steps (tt, failure notes, 200 MHz line
+       at clk_out). No circuit change.
      - Partly. ``spur_4g``: −77.0, −75.7 and −74.3 dBc at tt, ss and ff (CI run of commit
-       1c75610), against −62 to −65 dBc in the loop runs on the first detector.
+       1c75610). The loop runs' −62 to −65 dBc were read through a rectangular window at the
+       loop bench's settings, where the carrier leaks and the simulator adds lines. The
+       sideband study covers clk_out's lines at tt only.

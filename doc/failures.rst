@@ -1167,37 +1167,51 @@ Loop deck outside signoff rests elsewhere
    by hand need that file beside them, as ``scripts/run_block.py`` writes it for the block
    testbenches, or their figures do not compare with the bench's.
 
-200 MHz line at clk_out (open)
-   The x5 loop runs carry ±200 MHz sidebands at clk_out about as high as the ±100 MHz ones.
-   The pump's ripple does not explain them. In the spur bench the 200 MHz sideband at 800 MHz
-   stands 8.8 to 8.9 dB below the 100 MHz one in all eight tt samples, at icp code 4 as at
-   code 2 (−87.7 against −78.9 dBc in sample 1 at code 2, runs of commits 3513574 and
-   1389b04), and the multiplier passes 200 MHz 6 dB less than 100 MHz (5.90 against 11.67 dB
-   at tt, model bench of commit 1389b04), so the ripple gives about −80 dBc at ±200 MHz at
-   code 4 and −82 dBc at code 2.
-   ``scripts/sideband_study.py`` holds vtune at the 800 MHz level and runs the oscillator,
-   divider, multiplier, detector and output buffer with one aggressor left out at a time (tt,
-   no mismatch, clk_out read over 80 ns through a Blackman-Harris window, runs of commits
-   3513574 and 10726fd):
+200 MHz line at clk_out
+   The x5 loop run at tt carried ±200 MHz sidebands at clk_out 7 dB above the ±100 MHz ones
+   (−64.4 against −71.5 dBc over the eight reference cycles from 117.2 ns, loop_x5 transistor
+   run of commit 35691b0). Through a rectangular window the carrier, whose phase still
+   drifts there, leaks into both lines and lifts them to about −55 dBc, so clk_out's lines
+   are now read with ``spur4g.reference_sidebands``. It takes a Blackman-Harris window over a
+   whole number of reference periods, reads the carrier from clk_out's own zero crossings
+   and refuses a window in which the swing of one period differs from their mean by more
+   than 2 %. The pump's ripple does not make the 200 MHz line. vctrl carries about 1.5 mV at
+   every harmonic of 100 MHz in the same run, which the filter's last pole, the oscillator's
+   29.6 MHz/V and the multiplier's transfer (11.6 and 6.1 dB at 100 and 200 MHz) carry to
+   about −69 dBc at ±100 MHz and −86 dBc at ±200 MHz.
 
-   =========================================================  ================  ================
-   case (pump at icp code 4)                                  ±100 MHz (dBc)    ±200 MHz (dBc)
-   =========================================================  ================  ================
-   detector clocked, pump at a 60 ps skew                     −105.3, −107.4    −76.9, −76.0
-   detector clocked                                           −105.4, −107.7    −83.6, −82.1
-   neither                                                    −146.8, −137.1    −147.5, −146.1
-   detector clocked, pump with the pfd on its own reference   −105.3, −107.5    −76.9, −76.0
-   =========================================================  ================  ================
+   ``scripts/sideband_study.py`` runs the analog top as the product has it with vctrl held
+   through 10 Ω at the loop's resting 0.890 V (tt preset: band 7, trim 3, icp code 2). The
+   divider's enable and the pfd's fb input are brought out, so that one aggressor at a time
+   can be left out, and the reference follows fb's edges of a first run by 33 ps, as in the
+   loop. clk_out is read over eight reference periods from 30 ns (tt, no mismatch, design of
+   commit 61e6d65). The loop settings are those of the loop bench's transistor run (trap,
+   reltol 1e-3, KLU, 10 ps steps), and the fine ones are reltol 1e-4 with 2 ps steps:
 
-   The divider adds nothing that can be measured. The detector's comparator, clocked on
-   ref_clk, kicks the ILO tank on both clock edges and makes the 200 MHz line. The pump
-   running beside it raises that line by 6 to 7 dB through the iref they share, and its load on
-   the clock net plays no part. With the ripple this gives −72 to −75 dBc at ±200 MHz, still
-   7 to 16 dB below the loop runs, so part of the line comes from something these decks leave
-   out (the logic, the window comparator or the closed loop's own vtune). These runs predate
-   the local bias copies of commit c04b3e6's design, which may change the pump's share. The
-   fix lies in the detector and the logic, for example clocking the detector only during the
-   trim search, and is not drawn.
+   ======================================================  ========  ==============  ==============  ==============  =====
+   case                                                    settings  ±100 MHz (dBc)  ±200 MHz (dBc)  ±400 MHz (dBc)  CPU-s
+   ======================================================  ========  ==============  ==============  ==============  =====
+   pump still (reference and the pfd's fb input low)       loop      −71.6, −71.6    −75.6, −75.8    −79.6, −80.0    148
+   every aggressor                                         loop      −73.1, −74.2    −65.7, −65.9    −68.2, −69.2    158
+   pump still, reference's edges on a resistor alone       loop      −73.1, −74.1    −65.7, −65.9    −68.2, −69.2    155
+   every aggressor, reference without corners              loop      −71.6, −71.7    −75.7, −75.8    −79.5, −80.1    142
+   pump still, reference's edges on a resistor alone       tight     −68.0, −67.7    −62.6, −62.0    −67.7, −67.1    165
+   SHORTSTEPS
+   pump still                                              fine      −116.5, −114.2  −118.9, −118.2  −92.7, −91.1    783
+   every aggressor                                         fine      −96.4, −93.7    −107.6, −101.0  −91.6, −91.1    767
+   ======================================================  ========  ==============  ==============  ==============  =====
+
+   The tight settings are reltol 1e-4 with 10 ps steps. The 200 MHz line is the simulator's
+   and not the circuit's. A reference source that drives only a resistor gives exactly the
+   line of the case with every aggressor, and the same edges from a source without corners
+   (a tanh of a sine) take it away. Every corner of a PWL source is a breakpoint, where
+   ngspice cuts the step and restarts the integration at first order, and the reference has
+   its corners at both edges, so with 10 ps steps the ILO tank's phase takes a kick every
+   5 ns. clk_out's period is 116 and 76 fs short at 0.1 and 5.1 ns after fb's rising edge at
+   the loop settings, and within 4 fs of the oscillator's own pattern at the fine ones. The
+   100 MHz line at the loop settings is numerical too (a 78 fs short period at 2.9 ns after
+   fb's edge, from the divider's edges), and 45 dB lower at the fine settings.
+   FINALPARA
 
 Loop bench within CI's time
 ---------------------------

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sidebands at clk_out with vctrl held: which aggressor puts the 200 MHz line there."""
+"""Lines beside clk_out's carrier with vctrl held and one aggressor left out at a time."""
 
 import argparse
 import json
@@ -34,17 +34,21 @@ PRESETS = {"tt": {"band": 7, "trim": 3, "thr": 0, "icp": 2, "vctrl": 0.8900}}
 # Simulator settings: those of the loop bench's transistor run, and a finer pair for a check
 # on the numerical part of a line.
 OPTIONS = {"loop": (".option method=trap reltol=1e-3 klu", "10p"),
-           "fine": (".option method=trap reltol=1e-4", "2p")}
+           "fine": (".option method=trap reltol=1e-4", "2p"),
+           "tight": (".option method=trap reltol=1e-4 klu", "10p"),
+           "short_steps": (".option method=trap reltol=1e-3 klu", "2p")}
 
-# Each case leaves aggressors out. The pump runs from the divider's fb or from a source with
-# the same edges, and "edges only" puts the reference's edges on a resistor alone, so the
-# simulator's breakpoints are there with nothing driven.
+# Each case leaves aggressors out. The reference is a PWL clock, a clock with no corners (a
+# tanh of a sine, which sets no breakpoint), the PWL clock on a resistor alone (its breakpoints
+# with nothing driven), or still. The pfd's fb input is the divider's fb, a PWL clock with fb's
+# edges, or still.
 CASES = {
-    "pump_still": {"divider": True, "reference": False, "fb_source": False, "edges_only": False},
-    "all": {"divider": True, "reference": True, "fb_source": False, "edges_only": False},
-    "edges_only": {"divider": True, "reference": False, "fb_source": False, "edges_only": True},
-    "divider_off": {"divider": False, "reference": True, "fb_source": True, "edges_only": False},
-    "neither": {"divider": False, "reference": False, "fb_source": False, "edges_only": False},
+    "pump_still": {"divider": True, "reference": "still", "pfd_fb": "still"},
+    "all": {"divider": True, "reference": "pwl", "pfd_fb": "divider"},
+    "edges_only": {"divider": True, "reference": "resistor", "pfd_fb": "still"},
+    "smooth_reference": {"divider": True, "reference": "smooth", "pfd_fb": "divider"},
+    "divider_off": {"divider": False, "reference": "pwl", "pfd_fb": "source"},
+    "neither": {"divider": False, "reference": "still", "pfd_fb": "still"},
 }
 CALIBRATION = "pump_still"
 
@@ -94,6 +98,13 @@ def clock_pwl(vdd, edges, period):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
+def smooth_clock(vdd, first, period):
+    """A clock with rising edges at first + k period and 10 to 90 % edges of REF_RISE, from a
+    tanh of a sine, so ngspice sees no corner."""
+    sharpness = 2 * np.arctanh(0.8) / (2 * np.pi * REF_RISE / period)
+    return (f"v = {vdd / 2:.4f} * (1 + tanh({sharpness:.4f} * sin(2 * pi * (time - {first:.6e}) / {period:.6e})))")
+
+
 def level(name, value, vdd):
     return f"vlg_{name} lg_{name} 0 {vdd * value:.4f}\nrlg_{name} lg_{name} {name} 1k"
 
@@ -112,32 +123,31 @@ def deck(corner, vdd, case, options, folder, timing):
     nets = {port: port for port in ports}
     nets.update({"clk_out_p": "outp", "clk_out_n": "outn", "vss": "0"})
     clocks = []
-    if case["reference"] or case["edges_only"]:
-        edges = timing["fb"] + SKEW
-        source = f"vref refs 0 {clock_pwl(vdd, edges[edges > REF_RISE], timing['period'])}"
-        if case["edges_only"]:
-            clocks += [source, "rref refs 0 1k", "vref_still ref_clk 0 0"]
-        else:
-            clocks += [source, "rref refs ref_clk 50"]
-    else:
+    if case["reference"] == "still":
         clocks.append("vref_still ref_clk 0 0")
-    if case["fb_source"]:
-        edges = timing["fb"]
-        clocks += [f"vfb fbs 0 {clock_pwl(vdd, edges[edges > REF_RISE], timing['period'])}",
-                   "rfb fbs fb_pfd 50"]
-    elif case["reference"]:
-        clocks.append("rfb_pfd fb fb_pfd 1m")
     else:
-        clocks.append("vfb_still fb_pfd 0 0")
+        edges = timing["fb"] + SKEW
+        pwl = f"vref refs 0 {clock_pwl(vdd, edges[edges > REF_RISE], timing['period'])}"
+        smooth = f"bref refs 0 {smooth_clock(vdd, edges[0], timing['period'])}"
+        clocks += {"pwl": [pwl, "rref refs ref_clk 50"],
+                   "smooth": [smooth, "rref refs ref_clk 50"],
+                   "resistor": [pwl, "rref refs 0 1k", "vref_still ref_clk 0 0"]}[case["reference"]]
+    if case["pfd_fb"] == "source":
+        edges = timing["fb"]
+        clocks += [f"vfb fbs 0 {clock_pwl(vdd, edges[edges > REF_RISE], timing['period'])}", "rfb fbs fb_pfd 50"]
+    else:
+        clocks.append({"divider": "rfb_pfd fb fb_pfd 1m", "still": "vfb_still fb_pfd 0 0"}[case["pfd_fb"]])
 
     setting, tmax = OPTIONS[options]
+    cells = sorted(os.listdir(os.path.join(ROOT, "build/netlist")))
+    netlists = "\n".join(f".include {os.path.join(ROOT, 'build/netlist', name)}" for name in cells)
     stops = [PROGRESS_STEP * k for k in range(1, int(STOP / PROGRESS_STEP) + 1) if PROGRESS_STEP * k < STOP]
     resume = "let now = time[length(time)-1]\necho progress $&now >> progress.txt\nresume"
     vectors = ("v(outp) v(outn) v(xtop.xosc.tankp) v(xtop.xosc.tankn) v(xtop.oscp) v(xtop.oscn) "
                "v(fb) v(ref_clk) v(xtop.nbias)")
     body = f"""* sideband study, {corner}, {options} settings
 .include {os.path.join(ROOT, 'build/hdr', corner + '.spice')}
-{chr(10).join(f'.include {os.path.join(ROOT, "build/netlist", name)}' for name in sorted(os.listdir(os.path.join(ROOT, 'build/netlist'))))}
+{netlists}
 .include {os.path.join(ROOT, 'spice/coils.spice')}
 .include {os.path.join(ROOT, 'spice/mult_core.spice')}
 .include {top}
@@ -242,16 +252,22 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--options", default="loop", choices=list(OPTIONS))
     parser.add_argument("--cases", nargs="*", default=list(CASES), choices=list(CASES))
+    parser.add_argument("--timing-from", choices=list(OPTIONS),
+                        help="take fb's edges from the calibration run at other settings")
     args = parser.parse_args()
     if not os.path.exists(os.path.join(ROOT, "build/hdr", args.corner + ".spice")):
         sys.exit("error: run make netlist headers first")
     base = os.path.join(ROOT, "build/sideband", args.corner, args.options)
-    calibration = os.path.join(base, CALIBRATION, "timing.json")
+    calibration = os.path.join(ROOT, "build/sideband", args.corner, args.timing_from or args.options, CALIBRATION,
+                               "timing.json")
     names = list(args.cases)
-    needs_timing = any(CASES[name]["reference"] or CASES[name]["fb_source"] or CASES[name]["edges_only"]
-                       for name in names)
+    needs_timing = any(CASES[name]["reference"] != "still" or CASES[name]["pfd_fb"] == "source" for name in names)
     if needs_timing and not os.path.exists(calibration) and CALIBRATION not in names:
+        if args.timing_from:
+            sys.exit(f"error: no calibration run at the {args.timing_from} settings")
         names.insert(0, CALIBRATION)
+    if args.timing_from and CALIBRATION in names:
+        sys.exit("error: the calibration case runs at its own settings only")
     if CALIBRATION in names:
         names.remove(CALIBRATION)
         names.insert(0, CALIBRATION)
@@ -283,9 +299,12 @@ def main():
             print(f"  oscillator {fosc / 1e6:.3f} MHz, {cpu:.0f} CPU-s; clk_out " + ", ".join(
                 f"-+{offset / 1e6:.0f} MHz {low:.1f} and {high:.1f} dBc" for offset, (low, high) in lines.items()),
                 flush=True)
-            shortest = np.argsort(folded)[:3]
-            print("  shortest clk_out periods " + ", ".join(
-                f"{folded[k]:.0f} fs at {(k + 0.5) * timing['period'] / len(folded) * 1e9:.2f} ns" for k in shortest)
+            # one bin is one 4 GHz cycle; the median of the bins at the same 800 MHz phase is the
+            # oscillator's own pattern
+            extra = np.array(folded) - np.tile([np.median(folded[k::5]) for k in range(5)], len(folded) // 5)
+            shortest = np.argsort(extra)[:2]
+            print("  clk_out periods off the 800 MHz pattern: " + ", ".join(
+                f"{extra[k]:.0f} fs at {(k + 0.5) * timing['period'] / len(folded) * 1e9:.2f} ns" for k in shortest)
                 + " after fb's rising edge", flush=True)
     except (StudyError, spur4g.TransferError, blockmeas.MeasureError, loopmeas.MeasureError, OSError) as error:
         sys.exit(f"error: {error}")

@@ -499,14 +499,20 @@ every transient.
   | ss | 2 | −86.19 dBc | 13.53 dB | 8.43 dB | −72.66 dBc | 37 |
   | ff | 3 | −80.00 dBc | 13.41 dB | 11.05 dB | −66.59 dBc | 49 |
 
-  These stand beside the −62 to −65 dBc at ±100 MHz of the x5 transistor loop runs (design
-  review, Review of the logic, model and corners). The pump-mismatch formula of the model
-  (`spur800_dbc`, −118.7 to −126.6 dBc) leaves out the resting offset and charge injection and
-  is no longer carried to 4 GHz. With vtune held, the ±200 MHz line at clk_out comes from the
-  peak detector's clock, raised by the pump running beside it, and hardly from the pump's
-  ripple. `python3 scripts/sideband_study.py` (about 16 CPU-minutes at tt) shows it, and the
-  failure notes (200 MHz line at clk_out) give its figures, which still fall 7 to 16 dB short
-  of the x5 loop runs' line.
+  The pump-mismatch formula of the model (`spur800_dbc`, −118.7 to −126.6 dBc) leaves out the
+  resting offset and charge injection and is no longer carried to 4 GHz.
+
+  The x5 transistor loop runs' own lines at clk_out do not compare with these. Through a
+  rectangular window they read −62 to −65 dBc at ±100 MHz (design review, Review of the logic,
+  model and corners), because the carrier still drifts there and leaks into them, and at the
+  loop bench's settings (reltol 1e-3, 10 ps steps) the simulator adds lines of its own. Read
+  with `spur4g.reference_sidebands` (a Blackman-Harris window over whole reference periods),
+  the loop_x5 run at tt gives −71.5 dBc at ±100 MHz and −64.4 dBc at ±200 MHz, and the
+  ±200 MHz line comes from the breakpoints at the reference source's corners. With vctrl
+  held, `python3 scripts/sideband_study.py` gives −93.7 dBc at ±100 MHz and −101.0 dBc at
+  ±200 MHz at reltol 1e-4 and 2 ps steps (tt, about 13 CPU-minutes a case, and 2.5 at the loop
+  settings). That leaves the pump's ripple, which `spur4g_dbc` carries, as the source of the
+  ±100 MHz line. The failure notes (200 MHz line at clk_out) give every case.
 
 - `bias_events` (`benches/bias_events.py`) runs `osc_core`, `mult_core` and outbuf with its
   coil_pre loads and 100 fF a side, on the real iref, with the corner's preset band and vtune
