@@ -1185,33 +1185,48 @@ Loop deck outside signoff rests elsewhere
    divider's enable and the pfd's fb input are brought out, so that one aggressor at a time
    can be left out, and the reference follows fb's edges of a first run by 33 ps, as in the
    loop. clk_out is read over eight reference periods from 30 ns (tt, no mismatch, design of
-   commit 61e6d65). The loop settings are those of the loop bench's transistor run (trap,
-   reltol 1e-3, KLU, 10 ps steps), and the fine ones are reltol 1e-4 with 2 ps steps:
+   commit 61e6d65). Every run is trap integration, with KLU except at reltol 1e-4 and 2 ps,
+   and the loop bench's transistor run is the first setting (reltol 1e-3, 10 ps steps):
 
-   ======================================================  ========  ==============  ==============  ==============  =====
-   case                                                    settings  ±100 MHz (dBc)  ±200 MHz (dBc)  ±400 MHz (dBc)  CPU-s
-   ======================================================  ========  ==============  ==============  ==============  =====
-   pump still (reference and the pfd's fb input low)       loop      −71.6, −71.6    −75.6, −75.8    −79.6, −80.0    148
-   every aggressor                                         loop      −73.1, −74.2    −65.7, −65.9    −68.2, −69.2    158
-   pump still, reference's edges on a resistor alone       loop      −73.1, −74.1    −65.7, −65.9    −68.2, −69.2    155
-   every aggressor, reference without corners              loop      −71.6, −71.7    −75.7, −75.8    −79.5, −80.1    142
-   pump still, reference's edges on a resistor alone       tight     −68.0, −67.7    −62.6, −62.0    −67.7, −67.1    165
-   SHORTSTEPS
-   pump still                                              fine      −116.5, −114.2  −118.9, −118.2  −92.7, −91.1    783
-   every aggressor                                         fine      −96.4, −93.7    −107.6, −101.0  −91.6, −91.1    767
-   ======================================================  ========  ==============  ==============  ==============  =====
+   ====================================================  ============  ==============  ==============  ==============  =====
+   case                                                  reltol, step  ±100 MHz (dBc)  ±200 MHz (dBc)  ±400 MHz (dBc)  CPU-s
+   ====================================================  ============  ==============  ==============  ==============  =====
+   pump still (reference and the pfd's fb input low)     1e-3, 10 ps   −71.6, −71.6    −75.6, −75.8    −79.6, −80.0    148
+   every aggressor                                       1e-3, 10 ps   −73.1, −74.2    −65.7, −65.9    −68.2, −69.2    158
+   pump still, reference's edges on a resistor alone     1e-3, 10 ps   −73.1, −74.1    −65.7, −65.9    −68.2, −69.2    155
+   every aggressor, reference without corners            1e-3, 10 ps   −71.6, −71.7    −75.7, −75.8    −79.5, −80.1    142
+   divider off, pump from sources with fb's edges        1e-3, 10 ps   −72.8, −73.8    −60.1, −60.0    −64.6, −64.8    164
+   divider off, pump still                               1e-3, 10 ps   −71.6, −71.6    −75.6, −75.9    −81.4, −82.2    152
+   pump still, reference's edges on a resistor alone     1e-4, 10 ps   −68.0, −67.7    −62.6, −62.0    −67.7, −67.1    165
+   pump still, reference's edges on a resistor alone     1e-3, 2 ps    −96.6, −98.2    −100.0, −96.9   −91.3, −91.6    666
+   pump still                                            1e-4, 2 ps    −116.5, −114.2  −118.9, −118.2  −92.7, −91.1    783
+   every aggressor                                       1e-4, 2 ps    −96.4, −93.7    −107.6, −101.0  −91.6, −91.1    767
+   ====================================================  ============  ==============  ==============  ==============  =====
 
-   The tight settings are reltol 1e-4 with 10 ps steps. The 200 MHz line is the simulator's
-   and not the circuit's. A reference source that drives only a resistor gives exactly the
-   line of the case with every aggressor, and the same edges from a source without corners
-   (a tanh of a sine) take it away. Every corner of a PWL source is a breakpoint, where
-   ngspice cuts the step and restarts the integration at first order, and the reference has
-   its corners at both edges, so with 10 ps steps the ILO tank's phase takes a kick every
-   5 ns. clk_out's period is 116 and 76 fs short at 0.1 and 5.1 ns after fb's rising edge at
-   the loop settings, and within 4 fs of the oscillator's own pattern at the fine ones. The
-   100 MHz line at the loop settings is numerical too (a 78 fs short period at 2.9 ns after
-   fb's edge, from the divider's edges), and 45 dB lower at the fine settings.
-   FINALPARA
+   The 200 MHz line is the simulator's and not the circuit's. A reference source that drives
+   only a resistor gives exactly the line of the case with every aggressor, and the same edges
+   from a source without corners (a tanh of a sine) take it away. With the divider off and
+   the pump run from two PWL sources, twice the corners give a higher line (−60 dBc).
+   ngspice takes every corner of a PWL source as a breakpoint, where it cuts the step and
+   takes the next one at first order. The reference has corners at both edges, so with 10 ps
+   steps clk_out's phase takes a kick every 5 ns. clk_out's period is 116 and 76 fs short at
+   0.1 and 5.1 ns after fb's rising edge with 10 ps steps, and within 4 fs of the
+   oscillator's own pattern with 2 ps steps. The step sets the error and reltol does not.
+   The study's progress stops every 10 ns are breakpoints too. They make the 100 MHz line
+   with 10 ps steps (the same −71.6 dBc with the divider off and the pump still, and a 77 fs
+   short period at each stop), which falls to −114.2 dBc at reltol 1e-4 and 2 ps. The loop
+   bench stops every 25 ns for its progress, which puts lines at multiples of 40 MHz, 200 MHz
+   among them. With 10 ps steps the oscillator also runs 0.14 to 0.16 MHz slower (800.093
+   and 800.109 against 800.248 MHz). fb leads the reference by 17 ps in these runs and not
+   by 33 ps, because the pfd's input loads fb there and not in the calibration run.
+
+   No circuit is changed. With vctrl held and 2 ps steps the ±200 MHz line lies 7 dB or more
+   below the ±100 MHz one, and the pump's ripple through vtune, which these runs leave out,
+   puts the ±100 MHz line near −70 dBc (``spur4g_dbc`` at tt, README). The loop bench reads no
+   sideband, so its transistor run keeps its 10 ps steps. A line at clk_out below about
+   −65 dBc must be read from a run with 2 ps steps and a reference without corners. The
+   logic's bridges, which the loop deck holds and these runs do not, were not tried.
+
 
 Loop bench within CI's time
 ---------------------------

@@ -24,11 +24,14 @@ STOP = 112e-9
 READ_FROM = 30e-9
 CYCLES = 8
 OFFSETS = (100e6, 200e6, 300e6, 400e6)
+# Each progress stop is a breakpoint. With 10 ps steps the stops alone put a 100 MHz line at
+# about -72 dBc on clk_out, and with 2 ps steps about -115 dBc.
 PROGRESS_STEP = 10e-9
 REF_RISE = 100e-12
 CLK_LOAD = "100f"
 # fb leads the reference by 33 ps in the x5 loop run at tt
 SKEW = 33e-12
+SKEW_LIMIT = 200e-12
 PRESETS = {"tt": {"band": 7, "trim": 3, "thr": 0, "icp": 2, "vctrl": 0.8900}}
 
 # Simulator settings: those of the loop bench's transistor run, and a finer pair for a check
@@ -225,6 +228,21 @@ def fb_timing(data, vdd):
     return {"period": float(period), "fb": first + steps * period}
 
 
+def check_skew(data, vdd, case):
+    """fb's lag on the reference once the tank has built up, in ps. The divider's start state
+    follows the operating point, so a run can put fb half a period away from the calibration."""
+    if case["reference"] in ("still", "resistor") or case["pfd_fb"] != "divider":
+        return None
+    t = data["time"]
+    reference = loopmeas.rising_edges(t, data["v(ref_clk)"], vdd / 2, vdd / 10)
+    errors = loopmeas.phase_errors(reference[reference > READ_FROM], loopmeas.rising_edges(
+        t, data["v(fb)"], vdd / 2, vdd / 10), NDIV / 800e6)
+    if errors.size < CYCLES or not np.all(np.abs(errors) < SKEW_LIMIT):
+        raise StudyError(f"fb lags the reference by {np.nanmax(np.abs(errors)) * 1e12:.0f} ps, "
+                         f"more than {SKEW_LIMIT * 1e12:.0f} ps")
+    return float(np.mean(errors) * 1e12)
+
+
 def measure(data, timing):
     t = data["time"]
     fosc = blockmeas.frequency(t, data["v(xtop.xosc.tankp)"] - data["v(xtop.xosc.tankn)"], READ_FROM, STOP - 1e-9)
@@ -292,11 +310,13 @@ def main():
                 with open(calibration, "w") as handle:
                     json.dump({"period": found["period"], "fb": list(found["fb"])}, handle)
                 timing = found
+            skew = check_skew(data, args.vdd, case)
             fosc, lines = measure(data, timing)
             folded = folded_periods(data, timing)
-            results[name] = {"fosc": fosc, "cpu": cpu, "folded_fs": folded,
+            results[name] = {"fosc": fosc, "cpu": cpu, "folded_fs": folded, "skew_ps": skew,
                              "lines": {f"{offset / 1e6:.0f}": pair for offset, pair in lines.items()}}
-            print(f"  oscillator {fosc / 1e6:.3f} MHz, {cpu:.0f} CPU-s; clk_out " + ", ".join(
+            lag = "" if skew is None else f", fb {skew:+.1f} ps from the reference"
+            print(f"  oscillator {fosc / 1e6:.3f} MHz{lag}, {cpu:.0f} CPU-s; clk_out " + ", ".join(
                 f"-+{offset / 1e6:.0f} MHz {low:.1f} and {high:.1f} dBc" for offset, (low, high) in lines.items()),
                 flush=True)
             # one bin is one 4 GHz cycle; the median of the bins at the same 800 MHz phase is the
