@@ -146,14 +146,14 @@ def window_lines(time, signal, carrier, offsets, start, stop, step=1e-12):
                      20 * math.log10(max(level(carrier + offset), 1e-300) / reference)) for offset in offsets}
 
 
-
-def reference_sidebands(time, signal, offsets, start, period, cycles, settled=0.02):
+def reference_sidebands(time, signal, offsets, start, period, cycles, settled=0.04):
     """Lines at -+ each offset from the output's carrier over the carrier, in dB, through a
     Blackman-Harris window over a whole number of reference periods from start.
 
     The carrier is read from the signal's own zero crossings in the window. A rectangular
     window is no use here, because a carrier whose phase still drifts leaks into every line
-    near it. The swing of every period in the window must lie within settled of their mean.
+    near it. A window whose period swings spread by more than settled of their mean is
+    refused, because the envelope still moves there.
     """
     if not (cycles >= 1 and int(cycles) == cycles and period > 0):
         raise TransferError(f"{cycles} cycles of {period!r} s is not a whole number of periods")
@@ -164,6 +164,6 @@ def reference_sidebands(time, signal, offsets, start, period, cycles, settled=0.
         carrier = blockmeas.frequency(time, signal, start, stop)
     except blockmeas.MeasureError as error:
         raise TransferError(f"no settled carrier from {start:.4e} s: {error}") from error
-    if not swings.mean() > 0 or np.ptp(swings) > 2 * settled * swings.mean():
+    if not swings.mean() > 0 or np.ptp(swings) > settled * swings.mean():
         raise TransferError(f"the swing moves from {swings.min():.1f} to {swings.max():.1f} mV over the window")
     return window_lines(time, signal, carrier, offsets, start, stop)

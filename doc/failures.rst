@@ -1173,12 +1173,13 @@ Loop deck outside signoff rests elsewhere
    run of commit 35691b0). Through a rectangular window the carrier, whose phase still
    drifts there, leaks into both lines and lifts them to about −55 dBc, so clk_out's lines
    are now read with ``spur4g.reference_sidebands``. It takes a Blackman-Harris window over a
-   whole number of reference periods, reads the carrier from clk_out's own zero crossings
-   and refuses a window in which the swing of one period differs from their mean by more
-   than 2 %. The pump's ripple does not make the 200 MHz line. vctrl carries about 1.5 mV at
-   every harmonic of 100 MHz in the same run, which the filter's last pole, the oscillator's
-   29.6 MHz/V and the multiplier's transfer (11.6 and 6.1 dB at 100 and 200 MHz) carry to
-   about −69 dBc at ±100 MHz and −86 dBc at ±200 MHz.
+   whole number of reference periods and reads the carrier from clk_out's own zero
+   crossings. A window whose period swings spread by more than 4 % of their mean is refused.
+
+   The pump's ripple does not make the 200 MHz line. vctrl carries about 1.5 mV at every
+   harmonic of 100 MHz in the same run. The filter's last pole, the oscillator's 29.6 MHz/V
+   and the multiplier's transfer (11.6 and 6.1 dB at 100 and 200 MHz) carry that to about
+   −69 dBc at ±100 MHz and −86 dBc at ±200 MHz.
 
    ``scripts/sideband_study.py`` runs the analog top as the product has it with vctrl held
    through 10 Ω at the loop's resting 0.890 V (tt preset: band 7, trim 3, icp code 2). The
