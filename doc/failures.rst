@@ -1216,10 +1216,11 @@ Loop deck outside signoff rests elsewhere
    The study's progress stops every 10 ns are breakpoints too. They make the 100 MHz line
    with 10 ps steps (the same −71.6 dBc with the divider off and the pump still, and a 77 fs
    short period at each stop), which falls to −114.2 dBc at reltol 1e-4 and 2 ps. The loop
-   bench stops every 25 ns for its progress, which puts lines at multiples of 40 MHz, 200 MHz
-   among them. With 10 ps steps the oscillator also runs 0.14 to 0.16 MHz slower (800.093
-   and 800.109 against 800.248 MHz). fb leads the reference by 17 ps in these runs and not
-   by 33 ps, because the pfd's input loads fb there and not in the calibration run.
+   bench stops every 25 ns for its progress, which can put lines at multiples of 40 MHz,
+   200 MHz among them (not run here). With 10 ps steps the oscillator also runs 0.14 to
+   0.16 MHz slower (800.093 and 800.109 against 800.248 MHz). fb leads the reference by 17 ps
+   in these runs and not by 33 ps, because the pfd's input loads fb there and not in the
+   calibration run.
 
    No circuit is changed. With vctrl held and 2 ps steps the ±200 MHz line lies 7 dB or more
    below the ±100 MHz one, and the pump's ripple through vtune, which these runs leave out,
@@ -1227,7 +1228,6 @@ Loop deck outside signoff rests elsewhere
    sideband, so its transistor run keeps its 10 ps steps. A line at clk_out below about
    −65 dBc must be read from a run with 2 ps steps and a reference without corners. The
    logic's bridges, which the loop deck holds and these runs do not, were not tried.
-
 
 Loop bench within CI's time
 ---------------------------

@@ -34,8 +34,8 @@ SKEW = 33e-12
 SKEW_LIMIT = 200e-12
 PRESETS = {"tt": {"band": 7, "trim": 3, "thr": 0, "icp": 2, "vctrl": 0.8900}}
 
-# Simulator settings: those of the loop bench's transistor run, and a finer pair for a check
-# on the numerical part of a line.
+# Simulator settings, the loop bench's transistor run first. A PWL corner is a breakpoint,
+# and with 10 ps steps each one kicks clk_out's phase (failure notes, 200 MHz line at clk_out).
 OPTIONS = {"loop": (".option method=trap reltol=1e-3 klu", "10p"),
            "fine": (".option method=trap reltol=1e-4", "2p"),
            "tight": (".option method=trap reltol=1e-4 klu", "10p"),
