@@ -1167,37 +1167,67 @@ Loop deck outside signoff rests elsewhere
    by hand need that file beside them, as ``scripts/run_block.py`` writes it for the block
    testbenches, or their figures do not compare with the bench's.
 
-200 MHz line at clk_out (open)
-   The x5 loop runs carry ±200 MHz sidebands at clk_out about as high as the ±100 MHz ones.
-   The pump's ripple does not explain them. In the spur bench the 200 MHz sideband at 800 MHz
-   stands 8.8 to 8.9 dB below the 100 MHz one in all eight tt samples, at icp code 4 as at
-   code 2 (−87.7 against −78.9 dBc in sample 1 at code 2, runs of commits 3513574 and
-   1389b04), and the multiplier passes 200 MHz 6 dB less than 100 MHz (5.90 against 11.67 dB
-   at tt, model bench of commit 1389b04), so the ripple gives about −80 dBc at ±200 MHz at
-   code 4 and −82 dBc at code 2.
-   ``scripts/sideband_study.py`` holds vtune at the 800 MHz level and runs the oscillator,
-   divider, multiplier, detector and output buffer with one aggressor left out at a time (tt,
-   no mismatch, clk_out read over 80 ns through a Blackman-Harris window, runs of commits
-   3513574 and 10726fd):
+200 MHz line at clk_out
+   The x5 loop run at tt carried ±200 MHz sidebands at clk_out 7 dB above the ±100 MHz ones
+   (−64.4 against −71.5 dBc over the eight reference cycles from 117.2 ns, loop_x5 transistor
+   run of commit 35691b0). Through a rectangular window the carrier, whose phase still
+   drifts there, leaks into both lines and lifts them to about −55 dBc, so clk_out's lines
+   are now read with ``spur4g.reference_sidebands``. It takes a Blackman-Harris window over a
+   whole number of reference periods and reads the carrier from clk_out's own zero
+   crossings. A window whose period swings spread by more than 4 % of their mean is refused.
 
-   =========================================================  ================  ================
-   case (pump at icp code 4)                                  ±100 MHz (dBc)    ±200 MHz (dBc)
-   =========================================================  ================  ================
-   detector clocked, pump at a 60 ps skew                     −105.3, −107.4    −76.9, −76.0
-   detector clocked                                           −105.4, −107.7    −83.6, −82.1
-   neither                                                    −146.8, −137.1    −147.5, −146.1
-   detector clocked, pump with the pfd on its own reference   −105.3, −107.5    −76.9, −76.0
-   =========================================================  ================  ================
+   The pump's ripple does not make the 200 MHz line. vctrl carries about 1.5 mV at every
+   harmonic of 100 MHz in the same run. The filter's last pole, the oscillator's 29.6 MHz/V
+   and the multiplier's transfer (11.6 and 6.1 dB at 100 and 200 MHz) carry that to about
+   −69 dBc at ±100 MHz and −86 dBc at ±200 MHz.
 
-   The divider adds nothing that can be measured. The detector's comparator, clocked on
-   ref_clk, kicks the ILO tank on both clock edges and makes the 200 MHz line. The pump
-   running beside it raises that line by 6 to 7 dB through the iref they share, and its load on
-   the clock net plays no part. With the ripple this gives −72 to −75 dBc at ±200 MHz, still
-   7 to 16 dB below the loop runs, so part of the line comes from something these decks leave
-   out (the logic, the window comparator or the closed loop's own vtune). These runs predate
-   the local bias copies of commit c04b3e6's design, which may change the pump's share. The
-   fix lies in the detector and the logic, for example clocking the detector only during the
-   trim search, and is not drawn.
+   ``scripts/sideband_study.py`` runs the analog top as the product has it with vctrl held
+   through 10 Ω at the loop's resting 0.890 V (tt preset: band 7, trim 3, icp code 2). The
+   divider's enable and the pfd's fb input are brought out, so that one aggressor at a time
+   can be left out, and the reference follows fb's edges of a first run by 33 ps, as in the
+   loop. clk_out is read over eight reference periods from 30 ns (tt, no mismatch, design of
+   commit 61e6d65). Every run is trap integration, with KLU except at reltol 1e-4 and 2 ps,
+   and the loop bench's transistor run is the first setting (reltol 1e-3, 10 ps steps):
+
+   ====================================================  ============  ==============  ==============  ==============  =====
+   case                                                  reltol, step  ±100 MHz (dBc)  ±200 MHz (dBc)  ±400 MHz (dBc)  CPU-s
+   ====================================================  ============  ==============  ==============  ==============  =====
+   pump still (reference and the pfd's fb input low)     1e-3, 10 ps   −71.6, −71.6    −75.6, −75.8    −79.6, −80.0    148
+   every aggressor                                       1e-3, 10 ps   −73.1, −74.2    −65.7, −65.9    −68.2, −69.2    158
+   pump still, reference's edges on a resistor alone     1e-3, 10 ps   −73.1, −74.1    −65.7, −65.9    −68.2, −69.2    155
+   every aggressor, reference without corners            1e-3, 10 ps   −71.6, −71.7    −75.7, −75.8    −79.5, −80.1    142
+   divider off, pump from sources with fb's edges        1e-3, 10 ps   −72.8, −73.8    −60.1, −60.0    −64.6, −64.8    164
+   divider off, pump still                               1e-3, 10 ps   −71.6, −71.6    −75.6, −75.9    −81.4, −82.2    152
+   pump still, reference's edges on a resistor alone     1e-4, 10 ps   −68.0, −67.7    −62.6, −62.0    −67.7, −67.1    165
+   pump still, reference's edges on a resistor alone     1e-3, 2 ps    −96.6, −98.2    −100.0, −96.9   −91.3, −91.6    666
+   pump still                                            1e-4, 2 ps    −116.5, −114.2  −118.9, −118.2  −92.7, −91.1    783
+   every aggressor                                       1e-4, 2 ps    −96.4, −93.7    −107.6, −101.0  −91.6, −91.1    767
+   ====================================================  ============  ==============  ==============  ==============  =====
+
+   The 200 MHz line is the simulator's and not the circuit's. A reference source that drives
+   only a resistor gives exactly the line of the case with every aggressor, and the same edges
+   from a source without corners (a tanh of a sine) take it away. With the divider off and
+   the pump run from two PWL sources, twice the corners give a higher line (−60 dBc).
+   ngspice takes every corner of a PWL source as a breakpoint, where it cuts the step and
+   takes the next one at first order. The reference has corners at both edges, so with 10 ps
+   steps clk_out's phase takes a kick every 5 ns. clk_out's period is 116 and 76 fs short at
+   0.1 and 5.1 ns after fb's rising edge with 10 ps steps, and within 4 fs of the
+   oscillator's own pattern with 2 ps steps. The step sets the error and reltol does not.
+   The study's progress stops every 10 ns are breakpoints too. They make the 100 MHz line
+   with 10 ps steps (the same −71.6 dBc with the divider off and the pump still, and a 77 fs
+   short period at each stop), which falls to −114.2 dBc at reltol 1e-4 and 2 ps. The loop
+   bench stops every 25 ns for its progress, which can put lines at multiples of 40 MHz,
+   200 MHz among them (not run here). With 10 ps steps the oscillator also runs 0.14 to
+   0.16 MHz slower (800.093 and 800.109 against 800.248 MHz). fb leads the reference by 17 ps
+   in these runs and not by 33 ps, because the pfd's input loads fb there and not in the
+   calibration run.
+
+   No circuit is changed. With vctrl held and 2 ps steps the ±200 MHz line lies 7 dB or more
+   below the ±100 MHz one, and the pump's ripple through vtune, which these runs leave out,
+   puts the ±100 MHz line near −70 dBc (``spur4g_dbc`` at tt, README). The loop bench reads no
+   sideband, so its transistor run keeps its 10 ps steps. A line at clk_out below about
+   −65 dBc must be read from a run with 2 ps steps and a reference without corners. The
+   logic's bridges, which the loop deck holds and these runs do not, were not tried.
 
 Loop bench within CI's time
 ---------------------------
