@@ -40,12 +40,17 @@ IDLE_TMAX = "40p"
 # one instance an input. The hold is cleared for the lead, and each code's pk_hi
 # is read READ before its end and loads the hold over the SAMPLE window after it.
 # pk takes up to 30 ns to rise to a new code's peak, and the comparator 25 to
-# 35 ns more, so a code gets 80 ns where the logic gives it 20 reference cycles.
+# 35 ns more, so a code gets 100 ns where the logic gives it 20 reference cycles.
 # 50 ns a code and steps of 40 ps each changed a decision at tt.
 DETECTOR_LEAD = 15e-9
-DETECTOR_DWELL = 80e-9
-DETECTOR_READ = 22e-9
-DETECTOR_SAMPLE = (20e-9, 3e-9)
+DETECTOR_DWELL = 100e-9
+DETECTOR_READ = 35e-9
+# The load lasts as long as the logic's thr0 pulse. pk recovers slowly under the
+# 2 pF hold, and a 17 ns load left the hold 3.5 mV short, enough to pass a code
+# 10 % below the held one.
+LOAD_CYCLES = 3
+REFERENCE_PERIOD = 10e-9
+DETECTOR_SAMPLE = (3e-9 + LOAD_CYCLES * REFERENCE_PERIOD, 3e-9)
 DETECTOR_TMAX = "25p"
 # Breakpoints on the step grid stopped a run with a vanishing step, so every edge
 # is moved off it.

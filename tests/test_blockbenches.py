@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -143,6 +144,34 @@ def write_detector(path, rows, vdd=1.8, stop=None):
                         level = vdd * flag
                 values.append(level)
             handle.write(f"{time:.9e} " + " ".join(f"{value:.6e}" for value in values) + "\n")
+
+
+def trim_search_cycles(name):
+    text = open(os.path.join(os.path.dirname(__file__), "..", "rtl", "sopquint_trim_search.sv")).read()
+    found = re.findall(rf"localparam int {name} = (\d+);", text)
+    assert len(found) == 1, f"{name} not found once in the trim search"
+    return int(found[0])
+
+
+def test_detector_load_lasts_as_long_as_the_logic_s():
+    cycles = trim_search_cycles("READ_BEFORE") - trim_search_cycles("SAMPLE_END_BEFORE")
+    plan, _ = ilfm.detector_plan()
+    for step, following in zip(plan, plan[1:]):
+        first, last = step["load"]
+        assert (last - first) * 1e9 == pytest.approx(10.0 * cycles, abs=0.01)
+        assert step["read"] < first < last < following["start"]
+
+
+def test_detector_deck_holds_the_load_window_high(tmp_path):
+    env = {"vdd": 1.8, "dir": str(tmp_path), "header": "h.spice", "netlist": "n.spice"}
+    deck = ilfm.detector_deck(env, [(fin, [100.0 + code for code in range(8)]) for fin in ilfm.INPUTS])
+    line = next(line for line in open(deck) if line.startswith("vwindow "))
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")\n").split()]
+    points = list(zip(values[::2], values[1::2]))
+    rises = [t for (t, v), (_, after) in zip(points, points[1:]) if v == 0.0 and after == 1.0]
+    falls = [t for (t, v), (_, after) in zip(points, points[1:]) if v == 1.0 and after == 0.0]
+    assert len(rises) == len(falls) == ilfm.CODES
+    assert [(fall - rise) * 1e9 for rise, fall in zip(rises, falls)] == pytest.approx([30.0] * ilfm.CODES, abs=0.01)
 
 
 def test_detector_flags_read_each_code(tmp_path):
