@@ -221,17 +221,17 @@ C {lab_pin.sym} 1080 800 0 0 {name=l142 lab=bias_c}
 C {lab_pin.sym} 1120 830 0 0 {name=l143 lab=ctail}
 C {lab_pin.sym} 1120 800 0 0 {name=l144 lab=vdd}
 T {20 uA} 1060 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1000 0 0 {name=M29 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1000 0 0 {name=M29 L=2 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 0 {name=l145 lab=ctail}
 C {lab_pin.sym} 980 1000 0 0 {name=l146 lab=cmp}
 C {lab_pin.sym} 1020 1030 0 0 {name=l147 lab=d1}
 C {lab_pin.sym} 1020 1000 0 0 {name=l148 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=M30 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=M30 L=2 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 970 0 0 {name=l149 lab=ctail}
 C {lab_pin.sym} 1180 1000 0 0 {name=l150 lab=hold}
 C {lab_pin.sym} 1220 1030 0 0 {name=l151 lab=d2}
 C {lab_pin.sym} 1220 1000 0 0 {name=l152 lab=vdd}
-T {low threshold for headroom at 1.71 V and -40 C, 16 um2 against offset} 960 1060 0 0 0.2 0.2 {}
+T {low threshold for headroom at 1.71 V and -40 C, 64 um2 for 2.3 mV offset sigma at tt} 960 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=M31 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 0 {name=l153 lab=d1}
 C {lab_pin.sym} 980 1200 0 0 {name=l154 lab=d1}
