@@ -184,7 +184,7 @@ Trim decision on a held peak
    margin of about 4 mV across a resistor in the follower's sink, lies above the hold. After a
    pass the logic loads the hold from the peak node. Every comparison goes through the same
    followers, so their offset and their corner drop out, and only the comparator's own offset
-   adds to the margin (its pair is a 16 µm² pfet_01v8_lvt on a 4 by 2 µm mirror). The floor
+   adds to the margin (its pair is a 64 µm² pfet_01v8_lvt on a 4 by 2 µm mirror). The floor
    for the calibration fault is the same margin against the hold cleared to the replica, so it
    keeps the mismatch between the followers and the replica: the operating points of 12
    mismatch samples at tt give 6.8 mV σ with the 4 by 0.25 µm followers, against about 11 mV
@@ -203,15 +203,48 @@ Trim decision on a held peak
    detector is off. The figures at every corner and crossing are in *Crossings* (Peak
    detector).
 
-Detector kept a smaller code in one sample (open)
+Detector kept a smaller code in one sample
    In one tt sample of the multiplier bench (seed 6) the detector's search kept code 3 at
-   820 MHz, whose searched swing is 162 mVpp, over code 2 with 181 mVpp, so pk_hi rose on a
-   code about 11 % below the held one, where the margin should have held it low. Every row
-   still holds in that sample (607.6 mVppd at clk_out, 47.0 dB of clk_hrr). The other 8 tt
-   runs and every ss run kept the code with the largest swing, and at ff the kept code lies
-   within 4 % of it, where the margin is meant to keep the earlier code. The cause has not been traced. The
-   comparator's offset in that sample, and the bench's 17 ns load of the 2 pF hold, which
-   leaves the hold further under pk than the logic's 30 ns would, are the two candidates.
+   820 MHz over code 2. The run of commit 61e6d65 shows it again, with 163.8 mVpp searched on
+   code 3 and 182.5 mVpp on code 2 (181 and 162 in the run of commit c7683c7), and the sample
+   numbers and seeds are unchanged. Every row still held in that sample. We probed its
+   detector deck by hand, with the same instances, so the same mismatch, and the same pk_hi at
+   every read. At 820 MHz code 2 passed with cmp 9.0 mV over the hold. The 17 ns load then
+   pulled pk down to 781.3 mV and left the hold at 783.9 mV, 3.5 mV under code 2's own peak of
+   787.4 mV, because pk recovers slowly with the 2 pF hold on it. Code 3's peak settled at
+   784.3 mV, 3.1 mV under code 2's, and the 2.9 mV tap put cmp 2.5 mV under the hold. This
+   detector's comparator passes with cmp 2.5 to 3.7 mV under its hold, so pk_hi stayed high
+   and the bench loaded code 3.
+
+   The same deck with the logic's own timing (200 ns a code, pk_hi taken 130 ns into it and a
+   30 ns load) left the hold 2.2 mV under code 2's peak, cmp came to 3.9 mV under it on
+   code 3, and code 2 was kept, with the other two inputs unchanged. The bench's short load
+   decided this sample, so its load now lasts the three reference cycles of the logic's thr[0]
+   pulse, and a code gets 100 ns (``test_detector_load_lasts_as_long_as_the_logic_s``).
+
+   Under the logic's timing code 3 still failed by only 0.2 to 1.4 mV, because the
+   comparator's offset is larger than the margin left. A DC sweep of 96 copies of the
+   comparator with the kit's mismatch (seeds 1 and 6, tt) gave −0.62 mV mean and 3.96 mV σ for
+   the 16 by 1 µm pair. The other two detectors of seed 6 needed cmp 4.6 to 5.6 mV over the
+   hold, and passed 2.7 mV under it. The tap is about 3 mV and a loaded hold sits 1.2 to
+   2.2 mV under pk, so the nominal margin at the comparator is 1 to 2 mV. Near 180 mVpp pk
+   moves by 0.16 mV a mVpp, so 4 mV of offset is about 14 % of the swing. At 780 MHz in the
+   same sample code 3 (129 mVpp) failed to pass over code 2 (84 mVpp), and the search was
+   saved by code 4. The pair is now 32 by 2 µm, which gives −0.37 mV mean and 2.31 mV σ on the
+   same 96 copies. Doubling the mirror as well gave 1.97 mV but a pass 38.8 ns after the step
+   at tt, so it was not kept. The larger pair costs 6.6 ns of pass time and 7.6 mVpp of floor
+   at tt (``pkdet_tb.spice``, table in *Crossings*), and its drain moves the hold by more when
+   pk_hi rises, 4.9 mV/µs over the 240 ns across a pass against 1.4 before. A pass loads the
+   hold anyway, so that drift does not reach a decision. With a normal offset of that σ and
+   1.5 mV of margin, a code 10 % below the held one near 180 mVpp still passes on about 4 % of
+   dies (an estimate), and only an offset-cancelled comparator would remove that.
+
+   With both changes, ``signoff sim`` of the multiplier bench at tt (8 samples and the nominal
+   run, one at a time) kept the code with the largest swing at every input, and seed 6 keeps
+   code 2 (182.5 mVpp) at 820 MHz. Before them the same command kept code 3 there and the
+   largest swing everywhere else. The detector run now takes 59 to 77 CPU-s a sample against
+   48 to 60, and a sample 117 to 144 CPU-s against 106 to 131. The bench has not been run at
+   ss and ff since.
 
 Vanishing time step at an edge on the step grid
    The detector's testbench stopped with "timestep too small" at 90 ns, where the hold's load
@@ -425,7 +458,8 @@ Detector run in the multiplier bench
    the comparator's 25 to 35 ns, so it agreed by its timing only. The bench keeps 25 ps
    steps and 80 ns a code, which agreed with 110 ns, and saves the lead and the tail after
    the last read. The logic reads pk_hi 130 ns into a code, so the chip is not short of time
-   here.
+   here. A code now gets 100 ns, so that the hold gets the logic's 30 ns load (Detector kept a
+   smaller code in one sample).
 
 Hand-run decks disagreed with the bench
    A bench deck run by hand with ``ngspice -b`` gave 313 mVpp of tank swing and 1161 mVppd at

@@ -445,13 +445,13 @@ every transient.
   and 4 input cycles, continuous phase), and the tank's peak-to-peak over the last cycle of each
   input is that code's swing. The transistor detector then makes the search's decisions. One
   detector for each input, in one run with the bench's own iref, sees a 4 GHz stand-in for the
-  tank that steps through the codes' swings at five times the input, 80 ns a code after a 15 ns
+  tank that steps through the codes' swings at five times the input, 100 ns a code after a 15 ns
   lead in which the hold is cleared. The bench stands in for the logic's flops with a
-  track-and-hold that takes pk_hi 22 ns before each code ends and, when it is high, loads the
-  detector's hold over the next 17 ns. The last code whose pk_hi was high is the chosen one, and
-  a run in which none passes fails as a calibration fault. The detector's peak node takes up to
-  30 ns to rise to a new code's peak and the comparator 25 to 35 ns more (`pkdet_tb.spice`), so
-  the bench needs 80 ns a code, where the logic gives it 20 reference cycles. The chosen code
+  track-and-hold that takes pk_hi 35 ns before each code ends and, when it is high, loads the
+  detector's hold over the next 30 ns, as long as the logic's thr[0] pulse. The last code whose
+  pk_hi was high is the chosen one, and a run in which none passes fails as a calibration fault.
+  The detector passes 27 to 37 ns after a step at tt, ss and ff (`pkdet_tb.spice`), so the bench
+  needs 100 ns a code, where the logic gives it 20 reference cycles. The chosen code
   then gets a transient from rest whose last two input cycles give the figures. A last transient
   injects every code for 2.5 ns at the input nearest its resonance, stops the input on a zero
   crossing and reads the tank 20 ns later. Every transient follows a `reset` (see the failure
