@@ -194,9 +194,11 @@ Trim decision on a held peak
 
    The comparator is static. A clocked pMOS comparator on the same hold moved the floating
    hold by about 10 mV with the clock phase through its input devices, and a static pair has
-   no kickback. The hold is 2 pF, so that the swing of the pair's drain moves it by under
-   0.3 mV through the gate-drain capacitance. The output stage trips low on that drain, so a
-   pass arrives within 25 to 35 ns of a step, inside the 11 cycles the logic gives a code
+   no kickback. The hold is 2 pF, so that the swing of the pair's drain moves it little
+   through the gate-drain capacitance. Over the 240 ns ramp of the margin case at tt it rises
+   by 0.34 mV with the first 16 µm² pair and by 1.2 mV with the present 64 µm² one, steadily
+   and not in a step at the pass. The output stage trips low on that drain, so a pass arrives
+   within 27 to 37 ns of a step at tt, ss and ff, inside the 11 cycles the logic gives a code
    before it reads pk_hi. The detector draws its bias from its own 10 µA copy on nbias, which
    is never switched, through a pMOS mirror that en gates into a local diode with 0.8 pF, so
    enabling it no longer switches the shared nbias line. The copy draws its 10 µA while the
@@ -223,21 +225,22 @@ Detector kept a smaller code in one sample
    pulse, and a code gets 100 ns (``test_detector_load_lasts_as_long_as_the_logic_s``).
 
    Under the logic's timing code 3 still failed by only 0.2 to 1.4 mV, because the
-   comparator's offset is larger than the margin left. A DC sweep of 96 copies of the
-   comparator with the kit's mismatch (seeds 1 and 6, tt) gave −0.62 mV mean and 3.96 mV σ for
-   the 16 by 1 µm pair. The other two detectors of seed 6 needed cmp 4.6 to 5.6 mV over the
-   hold, and passed 2.7 mV under it. The tap is about 3 mV and a loaded hold sits 1.2 to
-   2.2 mV under pk, so the nominal margin at the comparator is 1 to 2 mV. Near 180 mVpp pk
-   moves by 0.16 mV a mVpp, so 4 mV of offset is about 14 % of the swing. At 780 MHz in the
-   same sample code 3 (129 mVpp) failed to pass over code 2 (84 mVpp), and the search was
-   saved by code 4. The pair is now 32 by 2 µm, which gives −0.37 mV mean and 2.31 mV σ on the
-   same 96 copies. Doubling the mirror as well gave 1.97 mV but a pass 38.8 ns after the step
-   at tt, so it was not kept. The larger pair costs 6.6 ns of pass time and 7.6 mVpp of floor
-   at tt (``pkdet_tb.spice``, table in *Crossings*), and its drain moves the hold by more when
-   pk_hi rises, 4.9 mV/µs over the 240 ns across a pass against 1.4 before. A pass loads the
-   hold anyway, so that drift does not reach a decision. With a normal offset of that σ and
-   1.5 mV of margin, a code 10 % below the held one near 180 mVpp still passes on about 4 % of
-   dies (an estimate), and only an offset-cancelled comparator would remove that.
+   comparator's offset is larger than the margin left. A hand-run DC sweep of 96 copies of the
+   comparator on an ideal 10 µA bias, with the kit's mismatch (seeds 1 and 6, tt), gave
+   −0.62 mV mean and 3.96 mV σ for the 16 by 1 µm pair. The other two detectors of seed 6
+   needed cmp 4.6 to 5.6 mV over the hold, and passed 2.7 mV under it. In these runs cmp sits
+   about 3 mV under pk and a loaded hold 1.2 to 2.2 mV under it, so the nominal margin at the
+   comparator is 1 to 2 mV. Near 180 mVpp pk moves by 0.16 mV a mVpp, so 4 mV of offset is
+   about 14 % of the swing. At 780 MHz in the same sample code 3 (129 mVpp) failed to pass
+   over code 2 (84 mVpp), and the search was saved by code 4. The pair is now 32 by 2 µm,
+   which gives −0.37 mV mean and 2.31 mV σ on the same 96 copies. Doubling the mirror as well
+   gave 1.97 mV but a pass 38.8 ns after the step at tt, so it was not kept. The larger pair
+   costs 6.6 ns of pass time and 7.6 mVpp of floor at tt (``pkdet_tb.spice``, table in
+   *Crossings*). The hold now drifts up by 4.9 mV/µs while cmp ramps towards it (1.4 before),
+   which holds a pass back rather than helping it, and a loaded hold sits 1.57 mV under pk
+   (1.25 before). With a normal offset of that σ and 1.5 mV of margin, a code 10 % below the
+   held one near 180 mVpp still passes on about 4 % of dies (17 % with the old pair, an
+   estimate), and only an offset-cancelled comparator would remove that.
 
    With both changes, ``signoff sim`` of the multiplier bench at tt (8 samples and the nominal
    run, one at a time) kept the code with the largest swing at every input, and seed 6 keeps
