@@ -24,8 +24,10 @@ rsample lg_sample sample 1k
 * floor: hold cleared, amplitude from zero
 vlevel_f level_f 0 pwl(0 0 40n 0 340n 0.3)
 * margin: hold loaded at the reference amplitude, then 40 % of it added
+* The low instance goes on to 60 % at the same rate, because its margin
+* passed 40 % at fast_hot_low.
 vlevel_h level_h 0 pwl(0 {ref_high} 100n {ref_high} 340n {1.4*ref_high})
-vlevel_l level_l 0 pwl(0 {ref_low} 100n {ref_low} 340n {1.4*ref_low})
+vlevel_l level_l 0 pwl(0 {ref_low} 100n {ref_low} 460n {1.6*ref_low})
 * settling: 300 mVpp held, down to 100 mVpp at 100 ns, up to 400 mVpp at 200 ns
 vlevel_s level_s 0 pwl(0 0.3 100n 0.3 100.5n 0.1 200n 0.1 200.5n 0.4 340n 0.4)
 
@@ -68,7 +70,7 @@ ac lin 1 4g 4g
 let cin = abs(imag(i(vprobe)/v(inp_h)))/(2*pi*4e9)*1e15
 echo "cin_tank_ff = $&cin"
 
-tran 8p 340n 0 8p
+tran 8p 460n 0 8p
 
 * floor
 meas tran t_f when v(hi_f)=half rise=1 td=40n
