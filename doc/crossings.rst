@@ -327,40 +327,45 @@ Loop filter (``lpf_tb.spice``)
 
 Peak detector (``pkdet_tb.spice``)
    The deck drives four detectors with nbias from the real reference and a 4 GHz tank through
-   100 Ω a side, all with their hold cleared for the first 30 ns. The floor is the tank swing at
-   which pk_hi rises on a cleared hold while the swing ramps up by 1 mVpp a nanosecond. The
+   100 Ω a side, all with their hold cleared for the first 30 ns. The floor is the tank swing
+   at which pk_hi rises on a cleared hold while the swing ramps up by 1 mVpp a nanosecond. The
    margin is the rise over a hold loaded at 200 or 100 mVpp before pk_hi follows, while the
    swing ramps up by 1.7 % of it every 10 ns. Both include the comparator's delay, which is up
-   to 33 mVpp of the floor and 5 points of the margin. The settling instance holds 300 mVpp,
+   to 41 mVpp of the floor and 7 points of the margin. The settling instance holds 300 mVpp,
    drops to 100 mVpp, where pk_hi must stay low, and then steps to 400 mVpp. Settling down is
    the time for pk to come within 2 mV of its level 90 ns after the drop, and the pass is the
-   time from the step to pk_hi. The detector works at every corner and crossing. The floor stays
-   between 74 and 115 mVpp, and the margin between 7.6 and 14.2 % of a 200 mVpp hold. The margin
-   is a share of the amplitude that grows as the amplitude falls, because the followers run in
-   weak inversion. The current follows the reference's nbias (6.75 to 16.2 µA, table above), so
-   it reaches 279 µA at ss_rc_low, and the 10 µA copy on nbias, which is never switched, sets
-   the off current. Every figure is a schematic run of the deck, and the ss and ff columns are
-   runs of the same script at those corners.
+   time from the step to pk_hi. The detector works at every corner and crossing. The floor
+   stays between 80 and 124 mVpp, and the margin between 7.1 and 16.1 % of a 200 mVpp hold.
+   The margin is a share of the amplitude that grows as the amplitude falls, because the
+   followers run in weak inversion. The current follows the reference's nbias (6.75 to
+   16.2 µA, table above), so it reaches 278 µA at ss_rc_low, and the 10 µA copy on nbias,
+   which is never switched, sets the off current. Every figure is a schematic run of the deck
+   on the cell with the 64 µm² comparator pair (failure notes, detector kept a smaller code in
+   one sample), the tt, ss and ff columns by ``make bench BLOCK=pkdet`` and the crossings by
+   ``benches/crossings.py``. The first 16 µm² pair gave a floor of 74 to 115 mVpp, a margin of
+   7.6 to 14.2 % and a pass of 18.7 to 32.6 ns. The 100 mVpp margin at fast_hot_low comes from
+   the deck whose low ramp runs on to 60 %, and the other columns from the one that stopped at
+   40 % and 340 ns, which is the same up to there.
 
    ====================  =====  =====  =====  =========  ============  ==========  =========
    figure                tt     ss     ff     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
    ====================  =====  =====  =====  =========  ============  ==========  =========
-   floor (mVpp)          92.8   115.2  74.4   95.8       107.7         90.3        95.9
-   margin, 200 mVpp (%)  10.3   12.5   8.9    7.6        14.2          7.9         12.1
-   margin, 100 mVpp (%)  27.1   36.9   19.6   24.4       37.5          22.8        30.6
-   hold less pk (mV)     −1.25  −1.44  −1.08  −1.72      −0.70         −1.61       −0.99
-   settling down (ns)    29.0   34.8   24.1   35.5       21.3          36.1        22.5
-   pass (ns)             24.6   29.4   20.8   32.6       18.9          32.0        18.7
-   supply (µA)           177    181    180    113        257           121         279
-   off supply (µA)       9.60   9.86   9.71   6.32       14.13         6.43        15.48
+   floor (mVpp)          100.4  124.4  80.3   103.0      116.8         97.2        104.1
+   margin, 200 mVpp (%)  11.1   13.4   9.8    7.1        16.1          7.6         13.7
+   margin, 100 mVpp (%)  28.7   38.1   21.2   23.7       41.3          22.6        34.0
+   hold less pk (mV)     −1.57  −1.69  −1.24  −1.78      −0.74         −1.93       −1.05
+   settling down (ns)    31.9   37.5   26.8   38.4       23.6          38.9        25.3
+   pass (ns)             31.2   36.8   26.9   41.1       24.9          39.7        24.3
+   supply (µA)           176    180    180    114        256           121         278
+   off supply (µA)       9.60   9.86   9.71   6.32       14.13         6.43        15.49
    tank load (fF)        6.32   6.05   6.66   6.12       6.56          6.26        6.42
    ====================  =====  =====  =====  =========  ============  ==========  =========
 
-   pk_hi reads low with the hold just loaded and after the drop in every column. The hold
-   sits 0.7 to 1.7 mV under pk 5 ns after its load ends, so the margin the logic sees is that
-   much smaller than the tap's 4 mV, and the hold then moves by 0.2 to 0.5 mV over the next
-   240 ns. The cell as it stood before the repair stopped at slow_cold (failure notes, Peak
-   detector stuck at slow_cold).
+   pk_hi reads low with the hold just loaded and after the drop in every column. The hold sits
+   0.7 to 1.9 mV under pk 5 ns after its load ends, so the margin the logic sees is that much
+   smaller than the tap's 4 mV, and the hold then moves up by 0.6 to 1.8 mV over the next
+   240 ns while the swing ramps. The cell as it stood before the repair stopped at slow_cold
+   (failure notes, Peak detector stuck at slow_cold).
 
 Bias events (``benches/bias_events.py``)
    The bias event bench runs through the logic's enables, trim codes and mode changes with the
