@@ -229,15 +229,18 @@ cycles restarts the band search.
 
 The trim search keeps the trim code at which the tank amplitude peaks. The detector holds the
 best peak found so far, and pk_hi is high while the current code's peak lies above the held one
-by the detector's margin, about 4 mV at the detector's peak node, which is 8 to 14 % of a 200
-mVpp tank swing over the corners and crossings and more at lower swings (`pkdet_tb.spice`,
-*Crossings*). The search clears the hold to the detector's floor (thr[1]) and sweeps trim from 0
-to 7, 20 cycles a code and 40 on code 0 while the detector's bias starts. It reads pk_hi 5
-cycles before each code ends, and on a pass it keeps that code and loads the current peak into
-the hold (thr[0]) for 3 cycles. The last code that passed is the result. When no code passes the
-floor, cal_fault is set and the ILFM is turned off. No threshold follows a bias here, because
-every decision but the floor compares two peaks through the same detector. cal_fault gates
-clk_out in x5 mode only, and it is cleared, with the ILFM on, at the start of every trim search.
+by the detector's margin, about 4 mV at the detector's peak node, which is 7 to 16 % of a
+200 mVpp tank swing over the corners and crossings and more at lower swings (`pkdet_tb.spice`,
+*Crossings*). The comparator's offset (2.3 mV σ at tt) moves the margin from die to die, and by
+our estimate a code 10 % below the held one near 180 mVpp still passes on about 4 % of dies
+(failure notes, detector kept a smaller code in one sample). The search clears the hold to the
+detector's floor (thr[1]) and sweeps trim from 0 to 7, 20 cycles a code and 40 on code 0 while
+the detector's bias starts. It reads pk_hi 5 cycles before each code ends, and on a pass it
+keeps that code and loads the current peak into the hold (thr[0]) for 3 cycles. The last code
+that passed is the result. When no code passes the floor, cal_fault is set and the ILFM is
+turned off. No threshold follows a bias here, because every decision but the floor compares two
+peaks through the same detector. cal_fault gates clk_out in x5 mode only, and it is cleared,
+with the ILFM on, at the start of every trim search.
 
 While locked, the logic drops lock on any of these:
 
