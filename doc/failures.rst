@@ -246,8 +246,12 @@ Detector kept a smaller code in one sample
    run, one at a time) kept the code with the largest swing at every input, and seed 6 keeps
    code 2 (182.5 mVpp) at 820 MHz. Before them the same command kept code 3 there and the
    largest swing everywhere else. The detector run now takes 59 to 77 CPU-s a sample against
-   48 to 60, and a sample 117 to 144 CPU-s against 106 to 131. The bench has not been run at
-   ss and ff since.
+   48 to 60, and a sample 117 to 144 CPU-s against 106 to 131. At ss every row held
+   (440.1 mVppd at clk_out and 40.1 dB of clk_hrr at worst), and at 820 MHz four of the 8
+   samples kept code 0 where code 1 swings 5.2 to 6.5 % more. That is the margin at work,
+   which keeps the earlier of two codes this close, and the offset decides which way such a
+   pair goes on a die. In the run of commit c7683c7 every ss sample kept the larger one, which
+   we put down to the hold that the 17 ns load left short.
 
 Vanishing time step at an edge on the step grid
    The detector's testbench stopped with "timestep too small" at 90 ns, where the hold's load
