@@ -358,15 +358,18 @@ cycles restarts the band search.
 
 The trim search keeps the trim code at which the tank amplitude peaks. The detector holds the
 best peak found so far, and pk_hi is high while the current code's peak lies above the held one
-by the detector's margin, about 4 mV at the detector's peak node, which is 8 to 14 % of a 200
-mVpp tank swing over the corners and crossings and more at lower swings (`pkdet_tb.spice`,
-*Crossings*). The search clears the hold to the detector's floor (thr[1]) and sweeps trim from 0
-to 7, 20 cycles a code and 40 on code 0 while the detector's bias starts. It reads pk_hi 5
-cycles before each code ends, and on a pass it keeps that code and loads the current peak into
-the hold (thr[0]) for 3 cycles. The last code that passed is the result. When no code passes the
-floor, cal_fault is set and the ILFM is turned off. No threshold follows a bias here, because
-every decision but the floor compares two peaks through the same detector. cal_fault gates
-clk_out in x5 mode only, and it is cleared, with the ILFM on, at the start of every trim search.
+by the detector's margin, about 4 mV at the detector's peak node, which is 7 to 16 % of a
+200 mVpp tank swing over the corners and crossings and more at lower swings (`pkdet_tb.spice`,
+*Crossings*). The comparator's offset (2.3 mV σ at tt) moves the margin from die to die, and by
+our estimate a code 10 % below the held one near 180 mVpp still passes on about 4 % of dies
+(failure notes, detector kept a smaller code in one sample). The search clears the hold to the
+detector's floor (thr[1]) and sweeps trim from 0 to 7, 20 cycles a code and 40 on code 0 while
+the detector's bias starts. It reads pk_hi 5 cycles before each code ends, and on a pass it
+keeps that code and loads the current peak into the hold (thr[0]) for 3 cycles. The last code
+that passed is the result. When no code passes the floor, cal_fault is set and the ILFM is
+turned off. No threshold follows a bias here, because every decision but the floor compares two
+peaks through the same detector. cal_fault gates clk_out in x5 mode only, and it is cleared,
+with the ILFM on, at the start of every trim search.
 
 While locked, the logic drops lock on any of these:
 
@@ -574,13 +577,13 @@ every transient.
   and 4 input cycles, continuous phase), and the tank's peak-to-peak over the last cycle of each
   input is that code's swing. The transistor detector then makes the search's decisions. One
   detector for each input, in one run with the bench's own iref, sees a 4 GHz stand-in for the
-  tank that steps through the codes' swings at five times the input, 80 ns a code after a 15 ns
+  tank that steps through the codes' swings at five times the input, 100 ns a code after a 15 ns
   lead in which the hold is cleared. The bench stands in for the logic's flops with a
-  track-and-hold that takes pk_hi 22 ns before each code ends and, when it is high, loads the
-  detector's hold over the next 17 ns. The last code whose pk_hi was high is the chosen one, and
-  a run in which none passes fails as a calibration fault. The detector's peak node takes up to
-  30 ns to rise to a new code's peak and the comparator 25 to 35 ns more (`pkdet_tb.spice`), so
-  the bench needs 80 ns a code, where the logic gives it 20 reference cycles. The chosen code
+  track-and-hold that takes pk_hi 35 ns before each code ends and, when it is high, loads the
+  detector's hold over the next 30 ns, as long as the logic's thr[0] pulse. The last code whose
+  pk_hi was high is the chosen one, and a run in which none passes fails as a calibration fault.
+  The detector passes 27 to 37 ns after a step at tt, ss and ff (`pkdet_tb.spice`), so the bench
+  needs 100 ns a code, where the logic gives it 20 reference cycles. The chosen code
   then gets a transient from rest whose last two input cycles give the figures. A last transient
   injects every code for 2.5 ns at the input nearest its resonance, stops the input on a zero
   crossing and reads the tank 20 ns later. Every transient follows a `reset` (see the failure
