@@ -1449,3 +1449,19 @@ Trim span low on the extracted core (open)
    Our own extraction with merged fingers gives the same span to the last printed digit
    (``ilfm_trim`` at tt on commit d5a71ef, through a copy of ``signoff/sopquint.toml`` under
    build with the drawn cell added), so merging the fingers does not move it.
+
+The drawn core in the main configuration (open)
+   With the ilfm cell given its layout and our extraction in ``signoff/sopquint.toml``, the
+   ilfm bench of the CI run of commit 006e519 (stopped once that bench had run) failed at ss:
+   sample 7 ended in a calibration fault at 800 MHz, and out_swing read 383.7 and 358.9 mV at
+   samples 1 and 6, where the schematic's worst was 402.5 mV. tt and ff held every ilfm row.
+   The extracted tank sits about 5 % lower (code 0 at 4.192 GHz at tt against 4.418), so at
+   ss the top codes no longer reach 4.1 GHz with the swing they had. As a first attempt we drew
+   C1 at 21.9 µm in place of 23.2 µm, about 120 fF less, in the schematic and the layout
+   script. DRC and LVS stayed clean, ``ilfm_trim`` at tt gave 4.388 and 3.650 GHz for codes 0
+   and 7 (84 MHz smallest step), and the ilfm bench at ss (8 samples, `signoff sim`) no longer
+   faulted. out_swing still missed, 304.8 mV at sample 1: at 800 MHz the detector kept code 0
+   (89 mVpp of tank swing) over code 1 (126 mVpp), and the ILO's loop gain there is 0.37
+   against 0.50 at tt. The smaller C1 would move the schematic's span to about 4.63 and
+   3.76 GHz, outside trim_span_low, so it can only land with the extracted core, and the main
+   configuration keeps the schematic until the detector decides right at ss's small swings.

@@ -316,7 +316,10 @@ set mcm [mos ilfm_mcm sky130_fd_pr__pfet_01v8 6.25 1 8 rows 2 rail top bands {0 
 set msw [mos ilfm_msw sky130_fd_pr__pfet_01v8 4 0.15 1 top 0 rail top bands {0 0.2 1.85 1 -1.85 -0.2}]
 
 # capacitors and the even-harmonic resistor
-foreach {cell size} {ilfm_unit 9.6 ilfm_c1 23.2 ilfm_cl 22} {
+# C1's size is the schematic's; its straps to the spines follow its edges
+set c1_size 23.2
+set c1_half [expr {$c1_size / 2}]
+foreach {cell size} [list ilfm_unit 9.6 ilfm_c1 $c1_size ilfm_cl 22] {
     load $cell
     box values 0 0 0 0
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [kit sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]]
@@ -558,8 +561,8 @@ foreach b {0 1 2} {
 
 # C1 and the coil landings
 place ilfm_c1 0 $ycap
-rect m4 -$spine [expr {$ycap - 10}] -12.0 [expr {$ycap + 10}]
-rect m4 12.03 [expr {$ycap - 10}] $spine [expr {$ycap + 10}]
+rect m4 -$spine [expr {$ycap - 10}] [expr {-$c1_half - 0.4}] [expr {$ycap + 10}]
+rect m4 [expr {$c1_half + 0.43}] [expr {$ycap - 10}] $spine [expr {$ycap + 10}]
 foreach {net sign} {tankp -1 tankn 1} {
     set x [expr {$sign * $spine}]
     rect via4 [expr {$x - 0.9}] [expr {$ycap + 11.5}] [expr {$x + 0.9}] [expr {$ycap + 13.5}]
