@@ -471,9 +471,9 @@ not closed yet.
        transfer measured with a phase-modulated drive (``benches/spur4g.py``). The loop
        runs' ±200 MHz line is numerical. The reference source's corners are breakpoints, and
        at the loop bench's 10 ps steps each kicks the ILO tank's phase, on both edges.
-       ``scripts/sideband_study.py`` with vctrl held gives −101.0 dBc at ±200 MHz and
-       −93.7 dBc at ±100 MHz at reltol 1e-4 and 2 ps steps (tt, failure notes, 200 MHz line
-       at clk_out). No circuit change.
+       ``scripts/sideband_study.py`` with vctrl held, 2 ps steps and a reference without
+       corners gives −119.5 dBc at ±200 MHz and −113.0 dBc at ±100 MHz (tt, failure notes,
+       200 MHz line at clk_out). No circuit change.
      - Partly. ``spur_4g``: −77.0, −75.7 and −74.3 dBc at tt, ss and ff (CI run of commit
        1c75610). The loop runs' −62 to −65 dBc were read through a rectangular window at the
        loop bench's settings, where the carrier leaks and the simulator adds lines. The

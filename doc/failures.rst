@@ -1200,6 +1200,8 @@ Loop deck outside signoff rests elsewhere
    divider off, pump still                               1e-3, 10 ps   −71.6, −71.6    −75.6, −75.9    −81.4, −82.2    152
    pump still, reference's edges on a resistor alone     1e-4, 10 ps   −68.0, −67.7    −62.6, −62.0    −67.7, −67.1    165
    pump still, reference's edges on a resistor alone     1e-3, 2 ps    −96.6, −98.2    −100.0, −96.9   −91.3, −91.6    666
+   pump still                                            1e-3, 2 ps    −116.4, −114.1  −118.8, −118.2  −92.7, −91.1    631
+   every aggressor, reference without corners            1e-3, 2 ps    −118.3, −113.0  −119.5, −123.9  −92.6, −91.0    687
    pump still                                            1e-4, 2 ps    −116.5, −114.2  −118.9, −118.2  −92.7, −91.1    783
    every aggressor                                       1e-4, 2 ps    −96.4, −93.7    −107.6, −101.0  −91.6, −91.1    767
    ====================================================  ============  ==============  ==============  ==============  =====
@@ -1215,19 +1217,22 @@ Loop deck outside signoff rests elsewhere
    oscillator's own pattern with 2 ps steps. The step sets the error and reltol does not.
    The study's progress stops every 10 ns are breakpoints too. They make the 100 MHz line
    with 10 ps steps (the same −71.6 dBc with the divider off and the pump still, and a 77 fs
-   short period at each stop), which falls to −114.2 dBc at reltol 1e-4 and 2 ps. The loop
+   short period at each stop), which falls to −114 dBc with 2 ps steps. The loop
    bench stops every 25 ns for its progress, which can put lines at multiples of 40 MHz,
    200 MHz among them (not run here). With 10 ps steps the oscillator also runs 0.14 to
    0.16 MHz slower (800.093 and 800.109 against 800.248 MHz). fb leads the reference by 17 ps
    in these runs and not by 33 ps, because the pfd's input loads fb there and not in the
    calibration run.
 
-   No circuit is changed. With vctrl held and 2 ps steps the ±200 MHz line lies 7 dB or more
-   below the ±100 MHz one, and the pump's ripple through vtune, which these runs leave out,
-   puts the ±100 MHz line near −70 dBc (``spur4g_dbc`` at tt, README). The loop bench reads no
-   sideband, so its transistor run keeps its 10 ps steps. A line at clk_out below about
-   −65 dBc must be read from a run with 2 ps steps and a reference without corners. The
-   logic's bridges, which the loop deck holds and these runs do not, were not tried.
+   No circuit is changed. With vctrl held, 2 ps steps and a reference without corners, the
+   pump, the divider and the reference together leave −113.0 dBc at ±100 MHz and −119.5 dBc
+   at ±200 MHz, as with the pump still. The corners of a PWL reference still add about 20 dB
+   to both lines at 2 ps (−93.7 and −101.0 dBc). The pump's ripple through vtune, which these
+   runs leave out, sets the ±100 MHz line near −70 dBc (``spur4g_dbc`` at tt, README). The
+   loop bench reads no sideband, so its transistor run keeps its 10 ps steps. A line at
+   clk_out below about −65 dBc must be read from a run with 2 ps steps and a reference
+   without corners. The logic's bridges, which the loop deck holds and these runs do not,
+   set breakpoints of their own and were not tried.
 
 Loop bench within CI's time
 ---------------------------

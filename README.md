@@ -509,9 +509,10 @@ every transient.
   with `spur4g.reference_sidebands` (a Blackman-Harris window over whole reference periods),
   the loop_x5 run at tt gives −71.5 dBc at ±100 MHz and −64.4 dBc at ±200 MHz, and the
   ±200 MHz line comes from the breakpoints at the reference source's corners. With vctrl
-  held, `python3 scripts/sideband_study.py` gives −93.7 dBc at ±100 MHz and −101.0 dBc at
-  ±200 MHz at reltol 1e-4 and 2 ps steps (tt, about 13 CPU-minutes a case, and 2.5 at the loop
-  settings). That leaves the pump's ripple, which `spur4g_dbc` carries, as the source of the
+  held, 2 ps steps and a reference without corners, `python3 scripts/sideband_study.py`
+  gives −113.0 dBc at ±100 MHz and −119.5 dBc at ±200 MHz with the pump, the divider and the
+  reference running (tt, about 11 CPU-minutes a case, and 2.5 with the loop bench's 10 ps
+  steps). That leaves the pump's ripple, which `spur4g_dbc` carries, as the source of the
   ±100 MHz line. The failure notes (200 MHz line at clk_out) give every case.
 
 - `bias_events` (`benches/bias_events.py`) runs `osc_core`, `mult_core` and outbuf with its
