@@ -470,7 +470,7 @@ not closed yet.
      - ``spur4g_dbc`` is the spur bench's loop spur at the corner through the multiplier's
        transfer measured with a phase-modulated drive (``benches/spur4g.py``). The loop
        runs' ±200 MHz line is numerical. The reference source's corners are breakpoints, and
-       at the loop bench's 10 ps steps each kicks the ILO tank's phase, on both edges.
+       at the loop bench's 10 ps steps each kicks clk_out's phase, on both edges.
        ``scripts/sideband_study.py`` with vctrl held, 2 ps steps and a reference without
        corners gives −119.5 dBc at ±200 MHz and −113.0 dBc at ±100 MHz (tt, failure notes,
        200 MHz line at clk_out). No circuit change.

@@ -508,12 +508,14 @@ every transient.
   loop bench's settings (reltol 1e-3, 10 ps steps) the simulator adds lines of its own. Read
   with `spur4g.reference_sidebands` (a Blackman-Harris window over whole reference periods),
   the loop_x5 run at tt gives −71.5 dBc at ±100 MHz and −64.4 dBc at ±200 MHz, and the
-  ±200 MHz line comes from the breakpoints at the reference source's corners. With vctrl
-  held, 2 ps steps and a reference without corners, `python3 scripts/sideband_study.py`
-  gives −113.0 dBc at ±100 MHz and −119.5 dBc at ±200 MHz with the pump, the divider and the
-  reference running (tt, about 11 CPU-minutes a case, and 2.5 with the loop bench's 10 ps
-  steps). That leaves the pump's ripple, which `spur4g_dbc` carries, as the source of the
-  ±100 MHz line. The failure notes (200 MHz line at clk_out) give every case.
+  ±200 MHz line comes from the breakpoints at the reference source's corners. The sideband
+  study holds vctrl and leaves one aggressor out at a time. With 2 ps steps and a reference
+  without corners (`python3 scripts/sideband_study.py --options short_steps --cases
+  smooth_reference`) it gives −113.0 dBc at ±100 MHz and −119.5 dBc at ±200 MHz with the
+  pump, the divider and the reference running (tt, about 11 CPU-minutes a case, and 2.5 with
+  the loop bench's 10 ps steps). That leaves the pump's ripple, which `spur4g_dbc` carries,
+  as the source of the ±100 MHz line. The failure notes (200 MHz line at clk_out) give every
+  case.
 
 - `bias_events` (`benches/bias_events.py`) runs `osc_core`, `mult_core` and outbuf with its
   coil_pre loads and 100 fF a side, on the real iref, with the corner's preset band and vtune
