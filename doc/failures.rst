@@ -251,7 +251,11 @@ Detector kept a smaller code in one sample
    samples kept code 0 where code 1 swings 5.2 to 6.5 % more. That is the margin at work,
    which keeps the earlier of two codes this close, and the offset decides which way such a
    pair goes on a die. In the run of commit c7683c7 every ss sample kept the larger one, which
-   we put down to the hold that the 17 ns load left short.
+   we put down to the hold that the 17 ns load left short. At ff every row held too
+   (541.5 mVppd and 41.3 dB at worst). There the swings of neighbouring codes lie closer, and
+   10 of the 24 searches kept an earlier code within 0.2 to 6.0 % of the largest swing (within
+   4 % in the run of commit c7683c7). A sample takes 127 to 159 CPU-s at ss and 169 to 185 at
+   ff.
 
 Vanishing time step at an edge on the step grid
    The detector's testbench stopped with "timestep too small" at 90 ns, where the hold's load
