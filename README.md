@@ -20,14 +20,14 @@ ref_clk ─► PFD ─► CP ─► LPF ─vctrl─► VCO (800 MHz) ─► oscb
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from one
-`signoff run signoff/sopquint.toml` of this design, run by `.ci/run` on a clean clone of commit
-1c75610 with an empty HOME (SIGNOFF OPEN, exit 0, 38.7 minutes and 207.4 CPU-minutes on 8
-cores), unless a row names another run. Rows that are not met or not built yet stand in
+Every figure below comes from the schematic and from one `signoff run signoff/sopquint.toml`
+of this design, run by `.ci/run` on a clean clone of commit bbb1570 with an empty HOME
+(SIGNOFF OPEN, exit 0; the same run gave SIGNOFF PASS for the drawn core's configuration; 37.2
+minutes and 215.8 CPU-minutes on 8 cores in all), unless a row names another run. The
+multiplier core is drawn, but the main configuration still simulates its schematic (the
+drawn core's section below, and `signoff/pending`). Rows that are not met or not built yet stand in
 `signoff/pending`, which CI prints, with their best figure and reason, and SIGNOFF OPEN is the
 verdict until they are done. Random jitter and spur figures of the model bench are estimates.
-A second clean-clone run, of commit 630e31d, gave every figure of the tables below unchanged,
-in 39.0 minutes and 215.2 CPU-minutes.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -36,13 +36,13 @@ in 39.0 minutes and 215.2 CPU-minutes.
 | power_x5 | at most 36 mW at tt | 26.71 | | | loop_x5, transistor run |
 | fallback_swing | at least 400 mVppd | 1151 | 1359 | 937 | loop_fb, transistor run |
 | power_fallback (reported) | | 17.85 mW | 14.93 mW | 21.98 mW | loop_fb, transistor run |
-| model_agreement | at most 20 % | 6.82 | 8.87 | 11.85 | loop_x5, transistor run against the model's own step |
+| model_agreement | at most 20 % | 6.82 | 8.85 | 11.85 | loop_x5, transistor run against the model's own step |
 | range_low | at most 3.90 GHz | 3.621 | 3.434 | 3.822 | tuning |
 | range_high | at least 4.10 GHz | 4.398 | 4.217 | 4.520 | tuning |
 | band_overlap | at least 30 % | 48.3 | 33.4 | 49.7 | tuning |
-| hrr4 | at least 20 dB | 39.1 | 37.8 | 39.9 | ilfm, worst of 8 samples |
-| hrr6 | at least 20 dB | 40.4 | 33.6 | 42.9 | ilfm, worst of 8 samples |
-| out_swing | at least 400 mVppd | 595 | 402.5 | 542 | ilfm, worst of 8 samples |
+| hrr4 | at least 20 dB | 40.2 | 38.8 | 39.8 | ilfm, worst of 8 samples |
+| hrr6 | at least 20 dB | 40.4 | 38.4 | 42.9 | ilfm, worst of 8 samples |
+| out_swing | at least 400 mVppd | 595 | 440 | 542 | ilfm, worst of 8 samples |
 | no_free_run | at most 5 mV | 0.001 | 0.001 | 0.013 | ilfm, worst of 8 samples and 8 codes |
 | ref_spur | at most −42 dBc | −86.5 | −87.1 | −86.2 | spur, worst of 8 samples |
 | peaking | at most 1.5 dB | 0.59 | 0.51 | 0.89 | model (linear loop, measured parameters, the icp table's codes) |
@@ -62,9 +62,9 @@ Rows of the project's own:
 | trim_order (S4) | at least 10 MHz a code | 84 | | | ilfm_trim |
 | loop_margin (L1) | at least 60° | 65.9 | 68.0 | 67.0 | model, every band that reaches 780 to 820 MHz |
 | loop_bandwidth (L1) | 1.5 to 2.5 MHz | 1.97 to 2.12 | 1.66 to 1.92 | 1.66 to 1.90 | model, every band that reaches 780 to 820 MHz |
-| clk_hrr (L10) | at least 30 dB | 46.7 | 40.5 | 41.3 | ilfm, worst of 8 samples |
+| clk_hrr (L10) | at least 30 dB | 46.7 | 40.1 | 41.3 | ilfm, worst of 8 samples |
 | vtune_2f0 (L11) | at most 6 mVpp | 92.3 (not met) | not measured | 126.6 (not met) | vtune_ripple |
-| bias_fb_period (T1) | at most 20 ps | 3.06 | 4.39 | 2.95 | bias_events |
+| bias_fb_period (T1) | at most 20 ps | 3.06 | 4.39 | 2.90 | bias_events |
 | bias_dip (T1) | at most 10 mV | 0.45 | 0.59 | 0.37 | bias_events |
 
 The lock runs in detail, one line a run of each bench in the same CI run. In every one the logic
@@ -74,7 +74,7 @@ cycles later, and held lock to the end with lock_wide quiet.
 | corner | mode | locked | icp code | transistor offset (ps) | pre-step spread (ps) | C1 drift (mV) | settling offset (ps) | settling tail (% of step) | pump gain at the step (µA) | model step error (%) | clk_out swing (mVppd) | power (mW) | Kvco (MHz/V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | x5 | 1 | 2 | −33.2 | 3.57 | −0.44 | −27.4 | 1.30 | 508 | 6.82 | 965 | 26.71 | 29.6 |
-| ss | x5 | 1 | 2 | −35.8 | 1.49 | −0.35 | −23.8 | 1.36 | 430 | 8.87 | 812 | 23.64 | 32.5 |
+| ss | x5 | 1 | 2 | −35.0 | 1.75 | −0.33 | −23.8 | 1.36 | 430 | 8.85 | 813 | 23.64 | 32.5 |
 | ff | x5 | 1 | 3 | −36.6 | 2.30 | −0.75 | −29.1 | 1.06 | 662 | 11.85 | 856 | 31.22 | 23.5 |
 | tt | fallback | 1 | 2 | −32.6 | 3.15 | −0.42 | −27.4 | 1.30 | | | 1151 | 17.85 | 29.6 |
 | ss | fallback | 1 | 2 | −31.0 | 1.84 | −0.23 | −23.8 | 1.38 | | | 1359 | 14.93 | 32.5 |
@@ -84,17 +84,19 @@ The CPU time of each bench in the same run, on 8 cores shared by up to eight ngs
 
 | bench | budget | tt | ss | ff |
 |---|---|---|---|---|
-| loop_x5 | 20 CPU-minutes | 16.8 | 15.6 | 18.6 |
-| loop_fb | 10 CPU-minutes | 16.1 | 16.9 | 18.4 (over, `block_bench_cpu`) |
-| ilfm | 60 CPU-s a sample | 120 to 128 (over) | 111 to 124 (over) | 139 to 149 (over) |
-| spur | 30 CPU-s a sample | 26 to 31 | 26 to 29 | 31 to 36 (over at ff) |
-| model | 180 CPU-s | about 151 | about 159 | about 192 (over) |
-| tuning | 150 CPU-s | 105 | 72 | 108 |
-| bias_events | 300 CPU-s | 194 | 171 | 182 |
+| loop_x5 | 20 CPU-minutes | 15.6 | 15.0 | 17.4 |
+| loop_fb | 10 CPU-minutes | 15.5 | 16.0 | 17.2 (over, `block_bench_cpu`) |
+| ilfm | 60 CPU-s a sample | 151 to 164 (over) | 140 to 167 (over) | 171 to 203 (over) |
+| spur | 30 CPU-s a sample | 29 to 38 (over) | 24 to 32 (over) | 29 to 36 (over) |
+| model | 180 CPU-s | about 154 | about 152 | about 190 (over) |
+| tuning | 150 CPU-s | 121 | 81 | 112 |
+| bias_events | 300 CPU-s | 162 | 161 | 195 |
 
-A loop bench's time goes into the transistor run (452 to 513 CPU-s for about 330 ns), the
-settling run (278 to 356 CPU-s for 300 reference cycles), the held runs (129 to 239 CPU-s) and
-the fits (58 to 71 CPU-s). The model bench's figure is the sum of its deck times and the 4 GHz
+A loop bench's time goes into the transistor run (427 to 459 CPU-s for about 330 ns), the
+settling run (278 to 349 CPU-s for 300 reference cycles), the held runs (130 to 238 CPU-s) and
+the fits (57 to 69 CPU-s). The ilfm bench's detector run now gives each code 100 ns and the
+hold the logic's 30 ns load, which added about 30 CPU-s a sample (failure notes, smaller code
+kept at seed 6). The model bench's figure is the sum of its deck times and the 4 GHz
 spur part (36 to 39 CPU-s), read from its log, and leaves out the model's own Icarus runs.
 
 ![lock transient at tt in x5 mode](doc/img/lock_tt_x5.png)
@@ -114,16 +116,19 @@ drives the oscillator buffer through 100 Ω, and the core's tank sits on its coi
 detector and the output buffer's ILO input on it. One ngspice run takes every trim code from
 rest for 8.5 ns, and we keep the code of largest fifth harmonic over the last two input cycles.
 
-These figures come from the schematic, with no mismatch, in one
-`signoff run signoff/sopquint_ilfm.toml --only spec -j 1` of commit bad1e53. The fourth
-harmonic is the larger one at every corner. The same corners run one at a time with
-`signoff sim` gave the same figures in 28, 33 and 39 CPU-s.
+In the CI run of commit bbb1570 the drawn core passed DRC, LVS and its row at every corner
+(SIGNOFF PASS), with these figures from our extraction, capacitance only, and no mismatch. The
+fourth harmonic is the larger one at every corner.
 
 | corner | trim code kept | fifth at the tank (mV) | hrr_core (dB) | CPU-s |
 |---|---|---|---|---|
-| tt | 3 | 115.0 | 45.98 | 35 |
-| ss | 1 | 88.1 | 45.01 | 34 |
-| ff | 6 | 154.9 | 42.47 | 35 |
+| tt | 2 | 110.1 | 43.43 | 33 |
+| ss | 0 | 88.9 | 45.93 | 35 |
+| ff | 4 | 176.3 | 45.89 | 35 |
+
+On the schematic (commit bad1e53, `signoff run signoff/sopquint_ilfm.toml --only spec -j 1`)
+the bench kept codes 3, 1 and 6 and gave 45.98, 45.01 and 42.47 dB, because the drawn tank sits
+about 5 % lower.
 
 The bench keeps the multiplier bench's settling time of 6 ns, and by then the fourth and sixth
 still carry some of the start. At ff, a copy of the bench whose runs took three more input
@@ -131,7 +136,7 @@ cycles kept code 6 and gave 47.77 dB in 51 CPU-s (`signoff sim`, schematic), bec
 fourth at code 6 fell from 1.17 to 0.62 mV over those cycles. The figures above are therefore
 low by up to about 5 dB.
 
-On the extracted core the bench keeps codes 2, 0 and 4 at tt, ss and ff. The table compares
+The table compares
 our own extraction with signoff's, both from the layout of commit 2aebc0d, capacitance only.
 Ours comes from one `signoff run signoff/sopquint_ilfm.toml -j 1` of that commit (SIGNOFF PASS),
 and signoff's from a copy of that configuration without the `extracted` key, run with
@@ -145,6 +150,13 @@ and signoff's from a copy of that configuration without the `extracted` key, run
 
 A whole run of commit d5a71ef, whose netlist differs only in the names of its inner nets,
 gave the same figures in 38, 41 and 42 CPU-s. The CPU time follows the load of the machine.
+
+The main configuration does not take the drawn core yet. With it in place, the ilfm bench of a
+CI run of commit 006e519 (stopped after that bench) failed at ss, with a calibration fault at
+one sample and out_swing at 358.9 mV, and a C1 drawn 120 fF smaller put the trim span back at
+4.388 to 3.650 GHz at tt but left out_swing at 304.8 mV at ss (failure notes, the drawn core in
+the main configuration). The loop, model, ilfm and bias-event figures above are therefore all
+from the schematic core.
 
 ## Blocks
 
@@ -892,7 +904,9 @@ pending list, `signoff/pending`, which CI prints. The project writes no check of
 signoff judges.
 
 Three `[[fault]]` entries in `signoff/sopquint.toml` each apply a patch to a copy of the design
-and must make a row fail. In the CI run of commit 1c75610 all three were caught.
+and must make a row fail, and `signoff/sopquint_ilfm.toml` adds the layout fault. In the CI run
+of commit bbb1570 all four were caught (268 s for the first three, each aimed at a short bench,
+against 427 s before).
 
 | fault | slip | caught by |
 |---|---|---|
