@@ -436,7 +436,10 @@ not closed yet.
        pMOS input pair, so it decides at slow_cold.
      - ``pkdet_tb.spice`` at tt, ss, ff and the four crossings (``doc/crossings.rst``), and
        the ilfm bench with the transistor detector making the trim decisions (every ilfm row
-       met at tt, ss and ff with 8 samples, CI run of commit 1c75610).
+       met at tt, ss and ff with 8 samples, CI run of commit bbb1570, out_swing 440 mVppd at
+       worst). The search's wrong pick in one tt sample came from the bench's short load and
+       the comparator's offset; the bench now loads for the logic's 30 ns and the comparator
+       pair is 32 by 2 µm (failure notes, smaller code kept at seed 6).
    * - T8
      - Clean-clone CI runs took 4235 to 5385 s and 476 CPU-minutes, with fourteen ngspice
        processes on eight cores. Each loop bench runs 633 ns of transistors at 10 ps, while the
@@ -446,8 +449,9 @@ not closed yet.
      - The transistor runs stop 12 cycles after the step in x5 mode and 11 in fallback, the
        transistor decks solve with KLU at reltol 1e-3, and a bench's inner runs go side by
        side only when the load leaves cores free.
-     - Partly. CI's printed time: 38.7 minutes and 207.4 CPU-minutes for commit 1c75610,
-       against 86.4 minutes and 476.4 CPU-minutes before. Still over 30 and 180
+     - Partly. CI's printed time: 37.2 minutes and 215.8 CPU-minutes for commit bbb1570
+       (38.7 and 207.4 for commit 1c75610), against 86.4 minutes and 476.4 CPU-minutes before.
+       The faults are aimed at short benches (268 s against 427 s). Still over 30 and 180
        (``ci_time`` and ``block_bench_cpu`` in ``signoff/pending``).
    * - T9
      - Stale figures. The phase-noise plots predate the re-solved filter and pump, the
@@ -474,7 +478,7 @@ not closed yet.
        ``scripts/sideband_study.py`` with vctrl held, 2 ps steps and a reference without
        corners gives −119.5 dBc at ±200 MHz and −113.0 dBc at ±100 MHz (tt, failure notes,
        200 MHz line at clk_out). No circuit change.
-     - Partly. ``spur_4g``: −77.0, −75.7 and −74.3 dBc at tt, ss and ff (CI run of commit
-       1c75610). The loop runs' −62 to −65 dBc were read through a rectangular window at the
+     - Partly. ``spur_4g``: −77.0, −75.7 and −74.3 dBc at tt, ss and ff (CI runs of commits
+       1c75610 and bbb1570). The loop runs' −62 to −65 dBc were read through a rectangular window at the
        loop bench's settings, where the carrier leaks and the simulator adds lines. The
        sideband study covers clk_out's lines at tt only.

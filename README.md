@@ -769,8 +769,8 @@ measurements:
 
 ### Results
 
-Figures of the bench `model` in the CI run of the results table (commit 1c75610), on the
-schematic. The loop figures are from the linear model with the measured parameters and the icp
+Figures of the bench `model` in the CI run of the results table (commit bbb1570, which gave the
+same figures as the run of commit 1c75610), on the schematic. The loop figures are from the linear model with the measured parameters and the icp
 table's code on every band that reaches 780 to 820 MHz, and the jitter and spur figures are
 estimates. The jitter estimates are about half those of earlier runs (0.48 to 0.68 ps). Two
 changes came between, and no run was made to separate them: the budget no longer counts the
@@ -837,8 +837,8 @@ Design failures, Model bench).
 ![phase noise at 800 MHz at tt](doc/img/phase_noise_tt_800m.png)
 
 The plots are written by `make budget CORNER=tt`. The ones here were drawn by its second step
-(`model/budget.py`) from `params.txt` and `noise.txt` of the tt model bench in the CI run of the
-table (commit 1c75610), at the band nearest 800 MHz, where the budget gives 0.306 ps in x5 mode
+(`model/budget.py`) from `params.txt` and `noise.txt` of the tt model bench in the CI run of
+commit 1c75610, whose model figures the run of the table repeated, at the band nearest 800 MHz, where the budget gives 0.306 ps in x5 mode
 against the bench's 0.308 ps at its own band. The tuning plot further up was drawn by the plot of
 `scripts/run_bench.py` from `tuning.json` of the tt tuning run in the same CI run.
 
