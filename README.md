@@ -102,7 +102,7 @@ spur part (36 to 39 CPU-s), read from its log, and leaves out the model's own Ic
 ![lock transient at tt in x5 mode](doc/img/lock_tt_x5.png)
 
 The plot is drawn by the plot function of `scripts/run_loop.py` from `lock.json` of the tt run
-of `loop_x5` in the CI run above, with the model's response to the same step. `make loop CORNER=tt MODE=x5` draws the same plot into `build/`.
+of `loop_x5` in the CI run of commit 1c75610, whose tt figures the run above repeated, with the model's response to the same step. `make loop CORNER=tt MODE=x5` draws the same plot into `build/`.
 
 ### Drawn multiplier core
 
@@ -840,7 +840,7 @@ The plots are written by `make budget CORNER=tt`. The ones here were drawn by it
 (`model/budget.py`) from `params.txt` and `noise.txt` of the tt model bench in the CI run of
 commit 1c75610, whose model figures the run of the table repeated, at the band nearest 800 MHz, where the budget gives 0.306 ps in x5 mode
 against the bench's 0.308 ps at its own band. The tuning plot further up was drawn by the plot of
-`scripts/run_bench.py` from `tuning.json` of the tt tuning run in the same CI run.
+`scripts/run_bench.py` from `tuning.json` of the tt tuning run in that same run of commit 1c75610.
 
 ### Loop study
 
