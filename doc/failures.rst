@@ -1474,3 +1474,8 @@ The drawn core in the main configuration (open)
    against 0.50 at tt. The smaller C1 would move the schematic's span to about 4.63 and
    3.76 GHz, outside trim_span_low, so it can only land with the extracted core, and the main
    configuration keeps the schematic until the detector decides right at ss's small swings.
+   In that sample the schematic's tank swings 107 and 161 mVpp at codes 0 and 1 at 800 MHz
+   (CI run of commit bbb1570), and the drawn core with the smaller C1 89 and 126 mVpp, at an
+   ILO loop gain of 0.37 against 0.39. 126 mVpp is at the detector's floor at ss (124.4 mVpp,
+   ``pkdet_tb.spice`` with the 32 by 2 µm comparator pair), so code 1 never passes. A lower
+   floor, or more ILO swing at ss with the loop gain at ff still well under one, comes next.
