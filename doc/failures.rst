@@ -1479,3 +1479,8 @@ The drawn core in the main configuration (open)
    ILO loop gain of 0.37 against 0.39. 126 mVpp is at the detector's floor at ss (124.4 mVpp,
    ``pkdet_tb.spice`` with the 32 by 2 µm comparator pair), so code 1 never passes. A lower
    floor, or more ILO swing at ss with the loop gain at ff still well under one, comes next.
+   The loop itself takes the drawn core at tt: ``loop_x5`` with the smaller C1 and our
+   extraction (a scratch configuration, ``signoff sim`` at tt) locked, with the logic asserting
+   lock 2.0 cycles after the wake, 400 output cycles in the ten counted, model_agreement
+   6.91 %, power_x5 26.76 mW and 965 mVppd at clk_out, in 954 CPU-s, against 6.82 %,
+   26.71 mW and 965 mVppd on the schematic.
