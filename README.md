@@ -25,7 +25,9 @@ of this design, run by `.ci/run` on a clean clone of commit bbb1570 with an empt
 (SIGNOFF OPEN, exit 0; the same run gave SIGNOFF PASS for the drawn core's configuration; 37.2
 minutes and 215.8 CPU-minutes on 8 cores in all), unless a row names another run. The
 multiplier core is drawn, but the main configuration still simulates its schematic (the
-drawn core's section below, and `signoff/pending`). Rows that are not met or not built yet stand in
+drawn core's section below, and `signoff/pending`). A second clean-clone run, of commit
+d9fe4e5, whose changes since were only in the documents and pending text, gave the same verdicts
+in 38.4 minutes and 209.4 CPU-minutes, with one loop bench of another configuration beside it. Rows that are not met or not built yet stand in
 `signoff/pending`, which CI prints, with their best figure and reason, and SIGNOFF OPEN is the
 verdict until they are done. Random jitter and spur figures of the model bench are estimates.
 
