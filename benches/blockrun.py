@@ -45,6 +45,24 @@ def together(*calls):
     return [future.result() for future in futures]
 
 
+def wait_child(process, deadline, tick=None, poll=0.1):
+    """Wait for a child process and return its own CPU seconds, from wait4, so the figure holds
+    when other decks run beside it; tick() is called while it runs. Past the deadline the child
+    is killed and None returned."""
+    while True:
+        finished, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if finished:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return usage.ru_utime + usage.ru_stime
+        if time.time() > deadline:
+            process.kill()
+            process.wait()
+            return None
+        if tick:
+            tick()
+        time.sleep(poll)
+
+
 def environment():
     missing = [name for name in NAMES if not os.environ.get(name)]
     if missing:
@@ -114,26 +132,20 @@ def run_ngspice(deck_path, timeout_minutes, expected=0, pattern="*.txt", label="
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck_path], stdout=log, stderr=subprocess.STDOUT,
                                    cwd=folder)
-        shown = started
-        # wait4 gives this child's own usage, which holds when other decks run beside it
-        while True:
-            finished, status, usage = os.wait4(process.pid, os.WNOHANG)
-            if finished:
-                break
-            time.sleep(0.5)
-            elapsed = time.time() - started
-            if elapsed > timeout_minutes * 60:
-                process.kill()
-                process.wait()
-                raise BenchError(f"{deck_path}: time-out after {timeout_minutes} minutes")
-            if expected and time.time() - shown >= 15:
+        shown = [started]
+
+        def progress():
+            if expected and time.time() - shown[0] >= 15:
+                elapsed = time.time() - started
                 done = len(set(glob.glob(os.path.join(folder, pattern))) - before)
                 left = f"{elapsed / done * (expected - done):.0f} s left" if done else "time left unknown"
                 print(f"  {os.path.basename(deck_path)}: {done} of {expected} {label}, {left}",
                       file=sys.stderr, flush=True)
-                shown = time.time()
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
+                shown[0] = time.time()
+
+        cpu = wait_child(process, started + timeout_minutes * 60, progress, poll=0.5)
+    if cpu is None:
+        raise BenchError(f"{deck_path}: time-out after {timeout_minutes} minutes")
     spent["cpu"] += cpu
     check_log(deck_path, log_path, process.returncode)
     return cpu

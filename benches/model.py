@@ -107,21 +107,14 @@ class Runner:
                          f".option method=trap reltol={reltol:g}\n.control\nset num_threads=1\n"
                          f"set wr_singlescale\nset wr_vecnames\n{control}\n.endc\n.end\n")
         wall = time.time()
-        # Decks may run side by side, so each child's own usage is read from wait4.
+        # decks may run side by side, so each deck's CPU is its own child's
         with open(log, "w") as stream:
             process = subprocess.Popen(["ngspice", "-b", deck], stdout=stream, stderr=subprocess.STDOUT,
                                        cwd=self.env["dir"])
-            while True:
-                finished, status, usage = os.wait4(process.pid, os.WNOHANG)
-                if finished:
-                    break
-                if time.time() - wall > self.minutes * 60:
-                    process.kill()
-                    process.wait()
-                    raise BenchError(f"{name}: time-out after {self.minutes} minutes")
-                time.sleep(0.1)
-        process.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu[name] = usage.ru_utime + usage.ru_stime
+            cpu = blockrun.wait_child(process, wall + self.minutes * 60)
+        if cpu is None:
+            raise BenchError(f"{name}: time-out after {self.minutes} minutes")
+        self.cpu[name] = cpu
         text = open(log, errors="replace").read()
         fatal = re.search(r"(?im)^.*(error|could not find|singular matrix|timestep too small|"
                           r"non-increasing pwl).*$", text)

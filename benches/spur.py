@@ -145,19 +145,11 @@ class Session:
             self.process.stdin.close()
         except OSError:
             pass
-        # wait4 gives this child's own usage, which holds when other decks run beside it
-        quit_by = max(self.deadline, time.time() + 1)
-        while True:
-            finished, status, usage = os.wait4(self.process.pid, os.WNOHANG)
-            if finished:
-                break
-            if time.time() > quit_by:
-                self.stop()
-                raise blockrun.BenchError(f"{os.path.basename(self.deck)}: ngspice did not quit")
-            time.sleep(0.05)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
+        cpu = blockrun.wait_child(self.process, max(self.deadline, time.time() + 1), poll=0.05)
         self.log.close()
-        blockrun.spent["cpu"] += usage.ru_utime + usage.ru_stime
+        if cpu is None:
+            raise blockrun.BenchError(f"{os.path.basename(self.deck)}: ngspice did not quit")
+        blockrun.spent["cpu"] += cpu
         blockrun.check_log(self.deck, self.log_path, self.process.returncode)
 
 
