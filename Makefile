@@ -77,7 +77,7 @@ bench: pdk-check check-corner check-block netlist headers
 check: deps
 	$(PYTHON) -m pytest -q tests
 
-test: netlist headers check layout-gds build/netlist/lvs/ilfm.spice
+test: netlist headers check layout-gds
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -113,7 +113,7 @@ layout-gds: pdk-check build/netlist/lvs/ilfm.spice
 	@grep -q 'ilfm.pex.spice written' build/magic_ilfm_pex.log || { tail -20 build/magic_ilfm_pex.log; exit 1; }
 	$(PYTHON) scripts/pex_names.py build/layout/ilfm.pex.spice build/netlist/lvs/ilfm.spice ilfm
 
-layout: layout-gds build/netlist/lvs/ilfm.spice
+layout: layout-gds
 	signoff run signoff/sopquint_ilfm.toml --only drc,lvs,pex
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/ilfm.gds doc/img/ilfm_layout.png
 
