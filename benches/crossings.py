@@ -24,8 +24,9 @@ CROSSINGS = {
 BLOCKS = ["iref", "vwin", "vco", "div8", "outbuf", "clk_hrr", "ilo_gain",
           "pfd_cp", "cp_match", "pfd_lock", "lpf", "pkdet"]
 
-# command benches of the sign-off configuration
-COMMANDS = ["tuning", "bias_events"]
+# command benches of the sign-off configurations
+COMMANDS = ["tuning", "bias_events", "ilfm_core"]
+CONFIGS = ["sopquint.toml", "sopquint_ilfm.toml"]
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -68,16 +69,27 @@ def command_environment(bench, name, folder, root=ROOT):
     """The variables signoff gives a command bench, for one crossing or corner.
 
     The header is the one written for that crossing, and the netlist file includes
-    the cells that the bench lists in the sign-off configuration.
+    the cells that the bench lists in its sign-off configuration, each cell's extracted
+    netlist where the configuration gives one.
     """
-    config = os.path.join(root, "signoff", "sopquint.toml")
-    with open(config, "rb") as handle:
-        benches = {entry["name"]: entry for entry in tomllib.load(handle).get("bench", [])}
-    if bench not in benches or "command" not in benches[bench] or "cell" not in benches[bench]:
+    for name_of_config in CONFIGS:
+        config = os.path.join(root, "signoff", name_of_config)
+        if not os.path.exists(config):
+            continue
+        with open(config, "rb") as handle:
+            settings = tomllib.load(handle)
+        benches = {entry["name"]: entry for entry in settings.get("bench", [])}
+        if bench in benches:
+            break
+    else:
+        raise ValueError(f"{bench} is in no configuration of {os.path.join(root, 'signoff')}")
+    if "command" not in benches[bench] or "cell" not in benches[bench]:
         raise ValueError(f"{bench} is not a command bench with cells in {config}")
     cells = benches[bench]["cell"]
     cells = [cells] if isinstance(cells, str) else cells
-    paths = [os.path.join(root, "build", "netlist", f"{cell}.spice") for cell in cells]
+    extracted = {entry["name"]: entry["extracted"] for entry in settings.get("cell", []) if "extracted" in entry}
+    paths = [os.path.join(root, extracted[cell]) if cell in extracted
+             else os.path.join(root, "build", "netlist", f"{cell}.spice") for cell in cells]
     header = os.path.join(root, "build", "hdr", f"{name}.spice")
     missing = [path for path in paths + [header] if not os.path.exists(path)]
     if missing:

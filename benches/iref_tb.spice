@@ -14,9 +14,9 @@ vmir drain_bias 0 0.9
 ven en_drive 0 dc {vdd} pulse(0 {vdd} 100n 50p 50p 1.5u 4u)
 ren en_drive en 100
 
-* nbias load, 1000 um of L=0.5 mirror gates
-xload drain_bias nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 mult=1000 m=1000
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+* nbias load, ten copies of the 4 by 2 um unit
+xload drain_bias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 mult=10 m=10
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
 * pump diode on icp
 vicp icp_meter icp 0
@@ -35,7 +35,7 @@ set num_threads=1
 op
 let vnom = v(vdd)
 set vnom = "$&vnom"
-let nbias_ua = -i(vmir)/1000*1e6
+let nbias_ua = -i(vmir)/10*1e6
 let icp_ua = i(vicp)*1e6
 let supply_ua = -i(vsup)*1e6
 let nbias_v = v(nbias)
@@ -72,7 +72,7 @@ echo "icp_span_pct = $&icp_span_pct"
 
 * start-up and shutdown, settling to 1 %
 tran 1n 2.2u 0 1n
-let unit = -i(vmir)/1000
+let unit = -i(vmir)/10
 meas tran nbias_final find unit at=1.55u
 let unit_bad = (abs(unit/nbias_final - 1) gt 0.01) * (time lt 1.55u)
 let nbias_settle_ns = (vecmax(time*unit_bad) - 100n)*1e9

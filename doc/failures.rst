@@ -1445,7 +1445,7 @@ Inner nets with Magic's names
    ``scripts/pex_names.py`` now matches devices from the ports inward and gives all 16 inner
    nets the schematic's names. A net it cannot tell apart keeps Magic's name with a warning.
 
-Trim span low on the extracted core (open)
+Trim span low on the extracted core
    ``ilfm_trim`` at tt on the extracted core of commit a41af81 puts code 0 at 4.192 GHz and
    code 7 at 3.536 GHz, against 4.442 and 3.656 GHz on the schematic without its wire loads.
    The row trim_span_high asks for 4.35 GHz at code 0 and will fail once the loop simulates the
@@ -1458,8 +1458,20 @@ Trim span low on the extracted core (open)
    Our own extraction with merged fingers gives the same span to the last printed digit
    (``ilfm_trim`` at tt on commit d5a71ef, through a copy of ``signoff/sopquint.toml`` under
    build with the drawn cell added), so merging the fingers does not move it.
+   C1 is now drawn at 21.75 µm in the schematic and the layout script, which puts code 0 at
+   4.386 GHz and code 7 at 3.648 GHz on the extracted core at tt, 36 and 32 MHz inside
+   trim_span_high and trim_span_low (``signoff sim`` of ``ilfm_trim`` in the main
+   configuration). The schematic alone now sits higher and is no longer what the rows judge.
 
-The drawn core in the main configuration (open)
+nbias beside the enable track
+   With the drawn core in the main configuration, ``bias_events`` at tt moved nbias by
+   4.44 mV when en_ilfm rose, against 0.45 mV on the schematic. A probe of the current into
+   each block's nbias pin showed 11.1 fC going into the ILFM and 1.1 fC into the detector,
+   and the extraction put 6.28 fF between nbias and enb, whose third-metal tracks were
+   neighbours in the bias column. nbias now runs between the pc and vdd tracks, the coupling
+   to enb is 0.07 fF, and nbias moves by 0.45, 0.59 and 0.38 mV at tt, ss and ff.
+
+The drawn core in the main configuration
    With the ilfm cell given its layout and our extraction in ``signoff/sopquint.toml``, the
    ilfm bench of the CI run of commit 006e519 (stopped once that bench had run) failed at ss:
    sample 7 ended in a calibration fault at 800 MHz, and out_swing read 383.7 and 358.9 mV at
@@ -1484,3 +1496,24 @@ The drawn core in the main configuration (open)
    lock 2.0 cycles after the wake, 400 output cycles in the ten counted, model_agreement
    6.91 %, power_x5 26.76 mW and 965 mVppd at clk_out, in 954 CPU-s, against 6.82 %,
    26.71 mW and 965 mVppd on the schematic.
+
+   The weak samples came from the reference, not from the core. The ILFM's tails, the
+   pre-generator and the detector all copy nbias, and across the ss samples nbias sat between
+   818 and 872 mV and the ILFM's own line between 813 and 877 mV, with the loop gain following
+   it. In an operating point of the reference alone at ss, twelve seeds gave 8.40 to
+   12.79 µA where the nominal is 10.26 µA. Only 50 to 90 mV falls on RS, and the core pair
+   (MNC against MN2) were 1 by 0.5 µm devices, so their threshold offset moved the current by
+   about 13 % a sigma. As attempt 2, the core pair, the output diode and every copy of nbias
+   (the MC copies in oscbuf, div8, ILFM and outbuf, the detector's M3, the reference's MS6
+   and the window comparator's tails) became 4 by 2 µm units, and the pfet mirror on pbias
+   8 by 2 µm, with RS cut from 39.5 to 36.2 µm for the same 10 µA. The same twelve seeds now
+   give 9.70 to 11.00 µA, and the nominal is 9.97, 10.27 and 10.27 µA at tt, ss and ff
+   (``iref_tb.spice``). nbias sits at 754 mV at tt in place of 835 mV, because the longer
+   unit has a lower threshold. The drawn core's MC was redrawn as one 4 by 2 µm device, and
+   DRC and LVS stayed clean.
+
+   With C1 at 21.9 µm and the new reference, the ilfm bench on the extracted core
+   (``signoff sim``, 8 samples a corner) gives out_swing 521.1 mV at ss (151 to 233 mVpp of
+   tank swing, loop gain 0.36 to 0.47) and 764.7 mV at ff, with the largest loop gain 0.72
+   at ff and no_free_run 0.023 mV. The search now passes its first codes in every sample, so
+   the detector's floor is no longer in the way.

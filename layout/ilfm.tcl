@@ -305,7 +305,7 @@ foreach k {0 1 2} count {1 2 4} link {0.22 0 -0.48} {
 }
 
 # bias and enable
-set mc [mos ilfm_mc sky130_fd_pr__nfet_01v8 1 0.5 1 bottom 0 bands {0 -0.13 0.13} tie 1]
+set mc [mos ilfm_mc sky130_fd_pr__nfet_01v8 4 2 1 bottom 0 bands {0 -1 1} tie 1]
 set mld [mos ilfm_mld sky130_fd_pr__nfet_01v8 1 0.5 4 bottom 0 bands {0 -0.13 0.13} tie 1]
 set m23 [mos ilfm_m23 sky130_fd_pr__nfet_01v8 1 0.15 1 bottom 0 bands {0 -0.13 0.13} tie 1]
 set m21 [mos ilfm_m21 sky130_fd_pr__nfet_01v8 0.5 0.15 1 bottom 0 bands {0 -0.1 0.1} tie 1]
@@ -317,7 +317,7 @@ set msw [mos ilfm_msw sky130_fd_pr__pfet_01v8 4 0.15 1 top 0 rail top bands {0 0
 
 # capacitors and the even-harmonic resistor
 # C1's size is the schematic's; its straps to the spines follow its edges
-set c1_size 23.2
+set c1_size 21.75
 set c1_half [expr {$c1_size / 2}]
 foreach {cell size} [list ilfm_unit 9.6 ilfm_c1 $c1_size ilfm_cl 22] {
     load $cell
@@ -573,7 +573,9 @@ foreach {net sign} {tankp -1 tankn 1} {
 # bias and enable column
 # Right of the tankn spine, above XCL.  Every pin leaves to the right on second metal to a
 # third-metal track, and vdd and vss cross to the left channel below the trim bank.
-array set rtrack {en 36.8 enb 37.6 nbias 38.4 pc 39.2 pm 40.0 bias 40.8 vdd 42.0 vss 43.6}
+# nbias runs between pc and vdd, because 6.3 fF to the enb track beside it kicked nbias by
+# 4.4 mV whenever the multiplier was enabled.
+array set rtrack {en 36.8 enb 37.6 pm 38.4 bias 39.2 pc 40.0 nbias 40.8 vdd 42.0 vss 43.6}
 set xcol 29.0
 
 proc to_rtrack {net x y} {

@@ -87,3 +87,25 @@ def test_command_environment_missing_input(tmp_path, bench, name, cells, headers
     root = project(tmp_path, cells, headers)
     with pytest.raises(ValueError):
         crossings.command_environment(bench, name, str(tmp_path / "run"), root)
+
+
+def test_command_environment_takes_extracted_cell(tmp_path):
+    root = project(tmp_path, cells=("iref", "ilfm"))
+    os.makedirs(os.path.join(root, "build", "layout"))
+    open(os.path.join(root, "build", "layout", "ilfm.pex.spice"), "w").write(".subckt ilfm\n.ends\n")
+    _, env = crossings.command_environment("ilfm", "ff", str(tmp_path / "run"), root)
+    includes = open(env["SIGNOFF_NETLIST"]).read().split(".include ")[1:]
+    assert [path.strip() for path in includes] == [os.path.join(root, "build", "netlist", "iref.spice"),
+                                                   os.path.join(root, "build", "layout", "ilfm.pex.spice")]
+
+
+def test_command_environment_missing_extracted_cell(tmp_path):
+    root = project(tmp_path, cells=("iref", "ilfm"))
+    with pytest.raises(ValueError):
+        crossings.command_environment("ilfm", "ff", str(tmp_path / "run"), root)
+
+
+def test_command_environment_unknown_bench(tmp_path):
+    root = project(tmp_path)
+    with pytest.raises(ValueError):
+        crossings.command_environment("nobench", "ff", str(tmp_path / "run"), root)

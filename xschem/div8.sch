@@ -457,7 +457,7 @@ C {capa.sym} 3900 -400 0 0 {name=CW10 m=1 value=1.5f footprint=1206 device="wire
 C {lab_pin.sym} 3900 -430 0 0 {name=lw10a lab=tb}
 C {lab_pin.sym} 3900 -370 0 0 {name=lw10b lab=vss}
 T {local, 15 um} 3920 -360 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -1000 0 0 {name=MC L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -1000 0 0 {name=MC L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -1030 0 0 {name=l900 lab=pc}
 C {lab_pin.sym} 880 -1000 0 0 {name=l901 lab=nbias}
 C {lab_pin.sym} 920 -970 0 0 {name=l902 lab=vss}

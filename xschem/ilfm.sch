@@ -79,7 +79,7 @@ C {lab_pin.sym} 220 220 0 0 {name=l40 lab=ilo_tail}
 C {lab_pin.sym} 180 250 0 0 {name=l41 lab=bias}
 C {lab_pin.sym} 220 280 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 220 250 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 0 0 0 {name=C1 model=cap_mim_m3_1 W=23.2 L=23.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 0 0 0 {name=C1 model=cap_mim_m3_1 W=21.75 L=21.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 450 -30 0 0 {name=l44 lab=tankp}
 C {lab_pin.sym} 450 30 0 0 {name=l45 lab=tankn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -100 0 0 {name=C10 model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 1100 850 0 0 {name=l199 lab=vss}
 C {capa.sym} 1200 820 0 0 {name=C31 m=1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1200 790 0 0 {name=l200 lab=bias}
 C {lab_pin.sym} 1200 850 0 0 {name=l201 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -600 -1000 0 0 {name=MC L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 -1000 0 0 {name=MC L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -580 -1030 0 0 {name=l900 lab=pc}
 C {lab_pin.sym} -620 -1000 0 0 {name=l901 lab=nbias}
 C {lab_pin.sym} -580 -970 0 0 {name=l902 lab=vss}

@@ -9,10 +9,10 @@ T {constant-gm core} 160 -340 0 0 0.3 0.3 {}
 T {start-up} 560 -340 0 0 0.3 0.3 {}
 T {pump reference} 1560 -340 0 0 0.3 0.3 {}
 T {vdd/8 divider} 2560 -860 0 0 0.3 0.3 {}
-T {output diode, 10 uA unit} 420 230 0 0 0.2 0.2 {}
-T {K = 4 against MNC} 240 230 0 0 0.2 0.2 {}
+T {output diode, the 4 by 2 um unit of every copy} 420 230 0 0 0.2 0.2 {}
+T {K = 4 against MNC, 8 um2 units, because only 50 to 90 mV falls on RS} 240 230 0 0 0.2 0.2 {}
 T {sets 10 uA at tt} 220 420 0 0 0.2 0.2 {}
-T {L = 1 for mirror accuracy} 240 -260 0 0 0.2 0.2 {}
+T {8 by 2 um for mirror accuracy} 240 -260 0 0 0.2 0.2 {}
 T {weak pull-up, under 1 uA} 1040 -260 0 0 0.2 0.2 {}
 T {2 pF, nbias feeds only unit copies} 1420 250 0 0 0.2 0.2 {}
 T {amplifier tail 10 uA} 640 -150 0 0 0.2 0.2 {}
@@ -31,17 +31,17 @@ C {lab_pin.sym} 20 -430 0 0 {name=l5 lab=enb}
 C {lab_pin.sym} -20 -400 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 20 -370 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 -400 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP2 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 220 -170 0 0 {name=l11 lab=pbias}
 C {lab_pin.sym} 220 -200 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MP1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MP1 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 380 -200 0 0 {name=l14 lab=pbias}
 C {lab_pin.sym} 420 -170 0 0 {name=l15 lab=nref}
 C {lab_pin.sym} 420 -200 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPT L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MPT L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 580 -200 0 0 {name=l18 lab=pbias}
 C {lab_pin.sym} 620 -170 0 0 {name=l19 lab=atail}
@@ -56,16 +56,16 @@ C {lab_pin.sym} 1020 -230 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 980 -200 0 0 {name=l26 lab=enb}
 C {lab_pin.sym} 1020 -170 0 0 {name=l27 lab=sx}
 C {lab_pin.sym} 1020 -200 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN2 L=0.5 W=1 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MN2 L=2 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l29 lab=pbias}
 C {lab_pin.sym} 180 200 0 0 {name=l30 lab=nref}
 C {lab_pin.sym} 220 230 0 0 {name=l31 lab=nsrc}
 C {lab_pin.sym} 220 200 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/res_high_po_1p41.sym} 200 400 0 0 {name=RS L=39.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 200 400 0 0 {name=RS L=36.2 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 370 0 0 {name=l33 lab=nsrc}
 C {lab_pin.sym} 200 430 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 180 400 0 0 {name=l35 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MN1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MN1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=l36 lab=nbias}
 C {lab_pin.sym} 380 200 0 0 {name=l37 lab=nbias}
 C {lab_pin.sym} 420 230 0 0 {name=l38 lab=vss}
@@ -175,17 +175,17 @@ T {core diode, kept off the load} 440 830 0 0 0.2 0.2 {}
 T {output copy and fast charge} 1160 -640 0 0 0.3 0.3 {}
 T {30 uA boost until nbias is near} 1440 -150 0 0 0.2 0.2 {}
 T {trips at half the unit current} 1240 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNC L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 0 0 {name=MNC L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l118 lab=nref}
 C {lab_pin.sym} 380 800 0 0 {name=l119 lab=nref}
 C {lab_pin.sym} 420 830 0 0 {name=l120 lab=vss}
 C {lab_pin.sym} 420 800 0 0 {name=l121 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPO L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MPO L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 0 {name=l122 lab=vdd}
 C {lab_pin.sym} 1180 -200 0 0 {name=l123 lab=pbias}
 C {lab_pin.sym} 1220 -170 0 0 {name=l124 lab=nbias}
 C {lab_pin.sym} 1220 -200 0 0 {name=l125 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPK L=1 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPK L=2 W=8 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -230 0 0 {name=l126 lab=vdd}
 C {lab_pin.sym} 1380 -200 0 0 {name=l127 lab=pbias}
 C {lab_pin.sym} 1420 -170 0 0 {name=l128 lab=kb}
@@ -195,12 +195,12 @@ C {lab_pin.sym} 1420 570 0 0 {name=l130 lab=kb}
 C {lab_pin.sym} 1380 600 0 0 {name=l131 lab=det}
 C {lab_pin.sym} 1420 630 0 0 {name=l132 lab=nbias}
 C {lab_pin.sym} 1420 600 0 0 {name=l133 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=MS5 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -500 0 0 {name=MS5 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -530 0 0 {name=l134 lab=vdd}
 C {lab_pin.sym} 1180 -500 0 0 {name=l135 lab=pbias}
 C {lab_pin.sym} 1220 -470 0 0 {name=l136 lab=det}
 C {lab_pin.sym} 1220 -500 0 0 {name=l137 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MS6 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MS6 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l138 lab=det}
 C {lab_pin.sym} 1180 600 0 0 {name=l139 lab=nbias}
 C {lab_pin.sym} 1220 630 0 0 {name=l140 lab=vss}

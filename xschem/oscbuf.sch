@@ -81,7 +81,7 @@ C {lab_pin.sym} 1020 430 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1020 400 0 0 {name=l44 lab=vss}
 T {local bias line} 0 640 0 0 0.3 0.3 {}
 T {The tail gate stays on lb and en switches the tail at its drain (M4), so en never moves nbias.} 0 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MC L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MC L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l900 lab=pc}
 C {lab_pin.sym} -20 800 0 0 {name=l901 lab=nbias}
 C {lab_pin.sym} 20 830 0 0 {name=l902 lab=vss}

@@ -234,7 +234,7 @@ C {lab_pin.sym} 1500 420 0 0 {name=l163 lab=fb_cas_n}
 C {lab_pin.sym} 1500 480 0 0 {name=l164 lab=vss}
 T {Each path has its own line, fed from one 10 uA copy that is never switched, so en and mode} 1600 -240 0 0 0.2 0.2 {}
 T {move gate_x5 or gate_fb and never nbias. A line rises in about 50 ns.} 1600 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=MC L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -400 0 0 {name=MC L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -430 0 0 {name=l900 lab=pc}
 C {lab_pin.sym} 1580 -400 0 0 {name=l901 lab=nbias}
 C {lab_pin.sym} 1620 -370 0 0 {name=l902 lab=vss}

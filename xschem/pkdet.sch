@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 170 0 0 {name=l5 lab=en_b}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M3 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l9 lab=bias_p}
 C {lab_pin.sym} 180 200 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 220 230 0 0 {name=l11 lab=vss}

@@ -135,12 +135,12 @@ C {lab_pin.sym} 2220 170 0 0 {name=l97 lab=lb}
 C {lab_pin.sym} 2180 200 0 0 {name=l98 lab=vlowb}
 C {lab_pin.sym} 2220 230 0 0 {name=l99 lab=lsw}
 C {lab_pin.sym} 2220 200 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MTH L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MTH L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l101 lab=tailh}
 C {lab_pin.sym} 380 500 0 0 {name=l102 lab=nbias}
 C {lab_pin.sym} 420 530 0 0 {name=l103 lab=tsh}
 C {lab_pin.sym} 420 500 0 0 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MSH L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MSH L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 470 0 0 {name=l105 lab=x}
 C {lab_pin.sym} 580 500 0 0 {name=l106 lab=nbias}
 C {lab_pin.sym} 620 530 0 0 {name=l107 lab=tsh}
@@ -150,7 +150,7 @@ C {lab_pin.sym} 420 770 0 0 {name=l109 lab=tsh}
 C {lab_pin.sym} 380 800 0 0 {name=l110 lab=en}
 C {lab_pin.sym} 420 830 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 420 800 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MRL L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MRL L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 0 {name=l113 lab=pbn}
 C {lab_pin.sym} 980 500 0 0 {name=l114 lab=nbias}
 C {lab_pin.sym} 1020 530 0 0 {name=l115 lab=tsl}
