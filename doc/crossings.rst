@@ -62,16 +62,19 @@ Results
 
 Current reference (``iref_tb.spice``)
    The reference works at every crossing. Its currents follow the resistor corner, so the
-   spread is widest where the resistors and the transistors pull apart.
+   spread is widest where the resistors and the transistors pull apart. The table is a run of
+   commit cb8e806, with the 4 by 2 µm units and ten of them on nbias (failure notes, the drawn
+   core in the main configuration). The earlier 1 by 0.5 µm units gave 9.95, 6.75, 14.5, 6.63
+   and 16.2 µA of nbias in the same order.
 
    ===================  ======  =========  ============  ==========  =========
    figure               tt      slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
    ===================  ======  =========  ============  ==========  =========
-   nbias (µA)           9.95    6.75       14.5          6.63        16.2
-   icp (µA)             25.4    21.9       26.8          23.7        27.4
-   icp span 0.4–1.4 V   0.13 %  0.10 %     0.20 %        0.09 %      0.20 %
-   nbias settling (ns)  334     456        286           376         312
-   off supply (nA)      0.04    0.03       1.24          0.04        0.56
+   nbias (µA)           9.95    6.64       15.7          6.60        16.7
+   icp (µA)             30.4    26.2       32.0          28.3        32.7
+   icp span 0.4–1.4 V   0.13 %  0.10 %     0.22 %        0.10 %      0.22 %
+   nbias settling (ns)  282     225        166           211         170
+   off supply (nA)      0.04    0.03       1.69          0.04        0.92
    ===================  ======  =========  ============  ==========  =========
 
 Window comparator (``vwin_tb.spice``)
@@ -385,8 +388,27 @@ Bias events (``benches/bias_events.py``)
    ``bias_dip_mv``             0.59   0.53       0.36          0.63        1.22
    ==========================  =====  =========  ============  ==========  =========
 
+Multiplier core, extracted (``benches/ilfm_core.py``)
+   The core's own bench of ``signoff/sopquint_ilfm.toml`` is the shortest that holds the ILFM,
+   and the crossings script gives it the core's extracted netlist as the configuration names
+   it (``build/layout/ilfm.pex.spice``, our extraction, capacitance only) and the other cells'
+   schematics. The runs are of commit cb8e806, one after another, 24 to 26 s each. The tt, ss
+   and ff column is ``signoff sim`` of the same commit. The fourth harmonic is the larger one
+   everywhere, and every crossing holds hrr_core's 20 dB.
+
+   ====================  =====  =====  =====  =========  ============  ==========  =========
+   figure                tt     ss     ff     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
+   ====================  =====  =====  =====  =========  ============  ==========  =========
+   trim code kept        3      2      6      2          5             2           5
+   fifth at tank (mV)    115.4  78.57  181.7  57.68      181.2         72.94       187.6
+   ``hrr_db``            45.66  43.01  40.67  42.77      44.55         43.67       44.65
+   ====================  =====  =====  =====  =========  ============  ==========  =========
+
 What was not run
 ----------------
+
+The tables above other than the reference and the extracted core were run before the
+reference's units became 4 by 2 µm, on the schematic core.
 
 ``pfd_cp_tb.spice`` takes 8 to 15 minutes a run on a shared machine. Every block testbench
 and the tuning bench have run at all four crossings, the detector and pump in

@@ -1461,7 +1461,10 @@ Trim span low on the extracted core
    C1 is now drawn at 21.75 µm in the schematic and the layout script, which puts code 0 at
    4.386 GHz and code 7 at 3.648 GHz on the extracted core at tt, 36 and 32 MHz inside
    trim_span_high and trim_span_low (``signoff sim`` of ``ilfm_trim`` in the main
-   configuration). The schematic alone now sits higher and is no longer what the rows judge.
+   configuration). The schematic with its wire-load estimates gives 4.636 and 3.764 GHz with
+   the same C1 (``signoff sim`` of a copy of the configuration without the drawn cell), so the
+   extracted tank sits 250 MHz (5.4 %) lower at code 0 and 116 MHz (3.1 %) lower at code 7.
+   The schematic alone would miss trim_span_low, but it is no longer what the rows judge.
 
 nbias beside the enable track
    With the drawn core in the main configuration, ``bias_events`` at tt moved nbias by
@@ -1517,3 +1520,10 @@ The drawn core in the main configuration
    tank swing, loop gain 0.36 to 0.47) and 764.7 mV at ff, with the largest loop gain 0.72
    at ff and no_free_run 0.023 mV. The search now passes its first codes in every sample, so
    the detector's floor is no longer in the way.
+
+   With C1 then set to 21.75 µm (trim span low on the extracted core) and nbias moved away
+   from enb (nbias beside the enable track), commit cb8e806 gave, each by ``signoff sim`` in
+   the main configuration, out_swing 802.0, 553.7 and 772.6 mV at tt, ss and ff, no_free_run
+   0.041 mV at ff, and hrr_core 45.66, 43.01 and 40.67 dB. ``loop_x5`` locked at tt, ss and
+   ff with model_agreement 6.84, 8.85 and 11.91 % and power_x5 26.89, 23.68 and 32.09 mW, and
+   ``loop_fb`` locked at all three with 1162, 1371 and 963 mVppd.

@@ -171,7 +171,7 @@ cell.
 
 | cell | what it is |
 |---|---|
-| iref | constant-gm reference (10 µA units on nbias) and the pump reference, a fraction of vdd across a resistor drawn like R1. nbias feeds 10 µA copies, one a block, and each block mirrors its tails from its own local line, so an enable, mode change or trim step moves only its own block's line |
+| iref | constant-gm reference (10 µA units of 4 by 2 µm on nbias) and the pump reference, a fraction of vdd across a resistor drawn like R1. nbias feeds 10 µA copies, one a block, and each block mirrors its tails from its own local line, so an enable, mode change or trim step moves only its own block's line |
 | pfd | TSPC phase-frequency detector with a slow NOR reset and a pulse-width lock window (lock_wide) |
 | cp, cp_ota | current-steered pump with dummy switches, 360 µA to 1 mA in eight steps of 30 µA fingers, a replica amplifier with 4 pF on the sink gate, and eight dump followers |
 | lpf | third-order passive filter (R1 7.5 kΩ, C1 134 pF, C2 0.3 pF, R3 2 kΩ, C3 0.2 pF) with a hold switch to 0.85 V |
@@ -204,23 +204,26 @@ and enable devices and XCL stand right of the tankn spine, and vdd, vss and the 
 reach the port tracks on the left edge.
 
 LVS reads `build/netlist/lvs/ilfm.spice`, which xschem writes with its lvs_ignore switch, so the
-wire-load capacitors C20 to C31 are left out. The simulation netlist keeps them until the
-extracted core replaces the schematic.
+wire-load capacitors C20 to C31 are left out. They are estimates for the schematic alone. In
+`signoff/sopquint.toml` the ilfm cell has its layout and our extracted netlist, so every bench
+that holds the ILFM (the loop benches, the ilfm, model, ilfm_trim and bias_events benches)
+simulates the extracted core and not these estimates.
 
 | figure | value |
 |---|---|
 | size | 74.8 × 180.7 µm |
 | ilfm.area_um2 | 13 522 |
-| ilfm.wiring_fF | 1077.6 |
+| ilfm.wiring_fF | 1067.3 |
 | DRC | no error in the kit's KLayout deck or Magic's full rules |
 | LVS | match |
-| hrr_core at tt, ss, ff | 43.42, 45.92, 45.88 dB (trim codes 2, 0, 4) |
-| tankp to vss | 27.9 fF |
-| tankn to vss | 50.4 fF |
-| tankp to tankn | 55.5 fF |
+| tankp to vss | 28.0 fF |
+| tankn to vss | 49.4 fF |
+| tankp to tankn | 49.9 fF |
 
-The figures come from `signoff run signoff/sopquint_ilfm.toml` on commit a41af81 (SIGNOFF PASS)
-and are from the extracted layout, capacitance only. The mirror tails (XM3, XM7, XM42 to XM44)
+The size, area, wiring capacitance, DRC and LVS come from `make layout` on commit cb8e806
+(`signoff run signoff/sopquint_ilfm.toml --only drc,lvs,pex`), and the three tank capacitances
+from our extraction of the same layout (`build/layout/ilfm.pex.spice`), capacitance only. C1 is
+drawn at 21.75 µm, which puts the extracted tank's span at 4.386 to 3.648 GHz at tt. The mirror tails (XM3, XM7, XM42 to XM44)
 keep the schematic's 1 µm fingers in rows, because they copy the W=1 diode XMLD.
 
 #### Extraction for simulation
@@ -264,9 +267,12 @@ with and without our netlist. The schematic with its estimated wire loads gives 
 Note that tankn carries 22 fF more to vss than tankp. The schematic puts the bottom plates of C1,
 XC11, XC13 and XC15 on tankn and only top plates on tankp, and a bottom plate sees the
 substrate, while the schematic's wire loads (C20 and C21) assume 20 fF on each side. The
-extracted core also moves the trim span down: `ilfm_trim` at tt puts code 0 at 4.192 GHz
-against 4.442 GHz on the schematic without wire loads, below the 4.35 GHz of trim_span_high
-(failure notes, trim span low on the extracted core).
+extracted core also moved the trim span down: with C1 at 23.2 µm, `ilfm_trim` at tt put code 0
+at 4.192 GHz against 4.442 GHz on the schematic without wire loads, below the 4.35 GHz of
+trim_span_high. C1 is now 21.75 µm, and the extracted core gives 4.386 to 3.648 GHz at tt,
+against 4.636 to 3.764 GHz for the schematic with its wire-load estimates, 5.4 % and 3.1 %
+higher (`signoff sim` of `ilfm_trim` at tt on commit cb8e806, the second through a copy of the
+configuration without the drawn cell; failure notes, trim span low on the extracted core).
 
 ## Closed-loop benches
 
