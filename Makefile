@@ -12,7 +12,7 @@ MODES := x5 fallback
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 BLOCK_BENCHES := $(sort $(patsubst benches/%_tb.spice,%,$(wildcard benches/*_tb.spice)))
-SIGNOFF_BENCHES := loop_x5 loop_fb iref_tempco ilfm_trim model
+SIGNOFF_BENCHES := loop_x5 loop_fb iref_tempco ilfm_trim model area
 BLOCK_SIGNOFF := tuning ilfm spur bias_events
 SAMPLES ?=
 
