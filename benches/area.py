@@ -19,7 +19,8 @@ HIERARCHY = ["spice/sopquint_analog.spice", "spice/osc_core.spice", "spice/mult_
 DRAWN = {"ilfm": "build/layout/ilfm.gds"}
 SCHEMATIC = "build/netlist/{cell}.spice"
 
-# device footprints, um
+# Source or drain beyond each gate, as the kit's symbols give ad and as, and the head at
+# each end of a res_high_po body (its 2 um contact slot and the poly around it), in um
 DIFFUSION = 0.29
 RES_HEAD = 2.16
 
@@ -40,12 +41,14 @@ WHEELER_K1 = 2.33
 WHEELER_K2 = 3.82
 MU0 = 4e-7 * math.pi
 COIL_KEEPOUT = 25.0
+# the kit's typical rm5, ohm a square
 MET5_SHEET = 0.0285
 COIL_SHAPES = {"coil_vco": (4, 49.0, 2.0), "coil_ilo": (3, 11.0, 2.0), "coil_pre": (7, 4.0, 2.0)}
 
 # logic
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 LOGIC_TOP = "sopquint_logic"
+# placement utilisation of a small block with its clock tree, taps and fill
 UTILISATION = 0.5
 
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
@@ -326,7 +329,7 @@ def synthesise(folder):
     if not sources:
         raise AreaError("no rtl/*.sv")
     report = os.path.join(folder, "logic_stat.txt")
-    # lpflow cells are the kit's power-gating cells, which no flow here places
+    # keep out the kit's lpflow cells, which are for power gating and isolation
     script = (f"read_slang {' '.join(sources)} --top {LOGIC_TOP}; synth -top {LOGIC_TOP}; "
               f"dfflibmap -liberty {liberty} -dont_use *lpflow*; "
               f"abc -liberty {liberty} -dont_use *lpflow*; opt_clean; "
@@ -351,13 +354,11 @@ def synthesise(folder):
 # the bench
 
 def analog_rows(netlist):
-    subckts = read_subckts(netlist)
+    hand_written = {}
     for path in HIERARCHY:
-        for name, lines in read_subckts(os.path.join(blockrun.ROOT, path)).items():
-            subckts.setdefault(name, lines)
+        hand_written.update(read_subckts(os.path.join(blockrun.ROOT, path)))
+    subckts = {**hand_written, **read_subckts(netlist)}
     counts = instance_counts(subckts)
-    hand_written = {name for path in HIERARCHY
-                    for name in read_subckts(os.path.join(blockrun.ROOT, path))}
     rows = []
     # blocks in signal order, then the coils
     for cell in sorted(counts, key=lambda name: name.startswith("coil_")):
@@ -404,8 +405,8 @@ def main():
     print("|---|---|---|---|---|")
     for cell, count, area, how in rows:
         print(f"| {cell} | {count:g} | {area:.0f} | {count * area:.0f} | {how} |")
-    print(f"ilfm's schematic through the device estimate: {check:.0f} um2 against {drawn:.0f} drawn "
-          f"(transistors {check_sums['mos']:.0f}, resistors {check_sums['res']:.0f}, "
+    print(f"ilfm's schematic through the device estimate: {check:.0f} um2, and drawn {drawn:.0f}, "
+          f"{drawn / check:.2f} times as much (transistors {check_sums['mos']:.0f}, resistors {check_sums['res']:.0f}, "
           f"MIM {check_sums['mim']:.0f} um2)")
     print(f"netlist {blockrun.netlist_source(env)}, yosys {cpu:.1f} CPU-s")
     for cell, count, area, _ in rows:
