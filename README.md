@@ -52,6 +52,7 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 | jitter_fallback, estimate | at most 1.5 ps | 0.31 | 0.36 | 0.32 | model |
 | lock_time | at most 30 µs | 12.9 | 12.9 | 12.9 | model (block models around the logic) |
 | spur_4g (reported) | | −77.0 dBc | −75.7 dBc | −74.3 dBc | model, the spur bench's loop through the multiplier's measured transfer |
+| area (reported) | | 0.732 mm² | | | area, drawn core, coils and estimates (Area, below) |
 | rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 10 | | | rtl (no corner) |
 | flow rows | | not built | | | |
 
@@ -159,6 +160,64 @@ one sample and out_swing at 358.9 mV, and a C1 drawn 120 fF smaller put the trim
 4.388 to 3.650 GHz at tt but left out_swing at 304.8 mV at ss (failure notes, the drawn core in
 the main configuration). The loop, model, ilfm and bias-event figures above are therefore all
 from the schematic core.
+
+### Area
+
+The area bench (`benches/area.py`) adds up every analog block, the four coils and the logic.
+The figures below come from one `signoff sim signoff/sopquint.toml area --corner tt` of commit
+6a19d06 (9 s and 8.8 CPU-s, of which yosys took 3.3). signoff gave:
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| area estimate of every block, coils included, reported | no limit | 0.732 | mm2 | tt | measured on the schematic (stretch) |
+
+The multiplier core is drawn, and we take the bounding box of `build/layout/ilfm.gds`. Every
+other block is estimated from its schematic netlist. A transistor counts its gate (W × L) and
+0.29 µm of source or drain beside each gate, as the kit's symbols give ad and as. A poly
+resistor counts its body and a 2.16 µm head at each end, and a MIM capacitor W × L × MF. We
+multiply transistors and resistors by 4, because at the 0.42 to 1 µm widths of most switches the
+gate and diffusion are under half of the drawn device, and wiring, taps and guard rings take
+about as much again. MIM capacitors are drawn as they stand and get 1.25 for the plate spacing.
+The nine cp_ota and two outbuf_pre instances are counted through the hierarchy.
+
+Each coil is an octagonal centre-tapped spiral on metal 5 at 2 µm spacing, sized with the modified
+Wheeler expression (K1 = 2.33, K2 = 3.82) of Mohan et al., *Simple accurate expressions for
+planar spiral inductances* (IEEE Journal of Solid-State Circuits, 1999). The inductance is read
+from the coil models, and we take the smallest spiral whose DC resistance at the kit's typical
+28.5 mΩ a square stays within the model's series loss, since a smaller one would not give the
+model's Q. A keep-out of 25 µm is added on every side.
+
+The logic is mapped by yosys onto sky130_fd_sc_hd (tt Liberty, lpflow cells kept out), and its
+cell area is divided by a placement utilisation of 50 %. The OpenROAD flow in `flow/` will give
+the placed area, and this figure does not depend on it.
+
+| block | instances | µm² in all | how it was made |
+|---|---|---|---|
+| iref | 1 | 3 572 | estimate; transistors 259, resistors 180, MIM 1 452 µm² |
+| pfd | 1 | 616 | estimate; transistors 135, resistors 13, MIM 16 µm² |
+| cp | 1 | 14 696 | estimate; transistors 1 739, resistors 15, MIM 6 144 µm² |
+| cp_ota | 9 | 2 412 | estimate; transistors 67 µm² each |
+| lpf | 1 | 84 649 | estimate; transistors 173, resistors 205, MIM 66 510 µm² |
+| vwin | 1 | 891 | estimate; transistors 56, resistors 167 µm² |
+| vco | 1 | 34 773 | estimate; transistors 1 893, resistors 301, MIM 20 799 µm² |
+| oscbuf | 1 | 3 664 | estimate; transistors 354, resistors 91, MIM 1 509 µm² |
+| div8 | 1 | 1 198 | estimate; transistors 200, resistors 53, MIM 149 µm² |
+| ilfm | 1 | 13 522 | drawn, 74.83 × 180.70 µm |
+| pkdet | 1 | 4 611 | estimate; transistors 268, resistors 89, MIM 2 545 µm² |
+| outbuf | 1 | 4 728 | estimate; transistors 746, resistors 95, MIM 1 090 µm² |
+| outbuf_pre | 2 | 1 019 | estimate; transistors 90, resistors 38 µm² each |
+| coil_vco | 1 | 405 594 | 6.00 nH, 4 turns of 49 µm, 587 µm across, 3.0 Ω DC |
+| coil_ilo | 1 | 32 987 | 1.00 nH, 3 turns of 11 µm, 132 µm across, 2.4 Ω DC |
+| coil_pre | 2 | 100 506 | 9.00 nH, 7 turns of 4 µm, 174 µm across, 22.2 Ω DC |
+| logic | 1 | 22 594 | 11 297 µm² of cells at 50 % |
+| total | | 732 033 | 0.732 mm² |
+
+The coils are 74 % of the total, and the oscillator coil alone 55 %, because its model's 3.0 Ω
+at Q = 10 and 800 MHz needs 49 µm turns. The total leaves out the top level's wiring between
+blocks, supply decoupling and pads. The device estimate assumes a packed layout. Our own drawn
+core, laid out for symmetry and short tank wires, is 2.30 times what the same estimate gives
+for its schematic (5 876 µm²). If every estimated block grew by that much, the total would be
+0.936 mm².
 
 ## Blocks
 
@@ -892,6 +951,7 @@ findings (`doc/design_review.rst`) say why the benches are built as they are.
 | `make loop CORNER=tt MODE=x5` | the closed-loop bench at one corner (tt, ss, ff) in x5 or fallback mode, with progress, a summary and a plot of the lock transient in `build/` |
 | `make bench BLOCK=vco CORNER=ss` | a block testbench (`benches/BLOCK_tb.spice`) at one corner with signoff's ngspice start-up file, or `loop_x5` and `loop_fb` through signoff |
 | `make bench BLOCK=tuning CORNER=ss` | `tuning`, `ilfm` or `spur` through signoff at one corner, with signoff's table (and the tuning plot) |
+| `make bench BLOCK=area` | the area bench through signoff at tt, after `make layout-gds` |
 | `make check` | the unit tests of the measurement code |
 | `make test` | netlists, unit tests and the whole sign-off |
 | `make rtl` | the control logic's testbench in Icarus and Verilator and the reset test |
