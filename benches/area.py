@@ -75,14 +75,8 @@ def read_subckts(path):
             text = handle.read()
     except OSError as error:
         raise AreaError(f"cannot read {path}: {error}") from error
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     subckts, current = {}, None
-    for line in lines:
+    for line in re.sub(r"\n\+", " ", text).splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -409,10 +403,11 @@ def main():
           f"{drawn / check:.2f} times as much (transistors {check_sums['mos']:.0f}, resistors {check_sums['res']:.0f}, "
           f"MIM {check_sums['mim']:.0f} um2)")
     print(f"netlist {blockrun.netlist_source(env)}, yosys {cpu:.1f} CPU-s")
-    for cell, count, area, _ in rows:
-        print(f"{cell}_um2 = {count * area:.1f}")
-    print(f"coils_um2 = {sum(count * area for cell, count, area, _ in rows if cell.startswith('coil_')):.1f}")
-    print(f"total_mm2 = {sum(count * area for _, count, area, _ in rows) / 1e6:.4f}")
+    figures = {f"{cell}_um2": count * area for cell, count, area, _ in rows}
+    figures["coils_um2"] = sum(value for name, value in figures.items() if name.startswith("coil_"))
+    figures["total_mm2"] = sum(count * area for _, count, area, _ in rows) / 1e6
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if name.endswith("_mm2") else f"{name} = {value:.1f}")
     return 0
 
 
