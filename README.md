@@ -165,11 +165,12 @@ from the schematic core.
 
 The area bench (`benches/area.py`) adds up every analog block, the four coils and the logic.
 The figures below come from one `signoff sim signoff/sopquint.toml area --corner tt` of commit
-6a19d06 (9 s and 8.8 CPU-s, of which yosys took 3.3). signoff gave:
+f67ce6d (7 s and 6.9 CPU-s, of which yosys took 2.5), with the core's GDS that `make layout-gds`
+wrote from the same tree. signoff gave:
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| area estimate of every block, coils included, reported | no limit | 0.732 | mm2 | tt | measured on the schematic (stretch) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| area estimate of every block, coils included, reported | no limit | 0.732 | mm2 | tt | 0.732 | 0.732 | measured on the schematic (stretch) |
 
 The multiplier core is drawn, and we take the bounding box of `build/layout/ilfm.gds`. Every
 other block is estimated from its schematic netlist. A transistor counts its gate (W × L) and
@@ -193,19 +194,19 @@ the placed area, and this figure does not depend on it.
 
 | block | instances | µm² in all | how it was made |
 |---|---|---|---|
-| iref | 1 | 3 572 | estimate; transistors 259, resistors 180, MIM 1 452 µm² |
-| pfd | 1 | 616 | estimate; transistors 135, resistors 13, MIM 16 µm² |
-| cp | 1 | 14 696 | estimate; transistors 1 739, resistors 15, MIM 6 144 µm² |
-| cp_ota | 9 | 2 412 | estimate; transistors 67 µm² each |
-| lpf | 1 | 84 649 | estimate; transistors 173, resistors 205, MIM 66 510 µm² |
-| vwin | 1 | 891 | estimate; transistors 56, resistors 167 µm² |
-| vco | 1 | 34 773 | estimate; transistors 1 893, resistors 301, MIM 20 799 µm² |
-| oscbuf | 1 | 3 664 | estimate; transistors 354, resistors 91, MIM 1 509 µm² |
-| div8 | 1 | 1 198 | estimate; transistors 200, resistors 53, MIM 149 µm² |
+| iref | 1 | 3 572 | estimate from transistors 259, resistors 180 and MIM 1 452 µm² |
+| pfd | 1 | 616 | estimate from transistors 135, resistors 13 and MIM 16 µm² |
+| cp | 1 | 14 696 | estimate from transistors 1 739, resistors 15 and MIM 6 144 µm² |
+| cp_ota | 9 | 2 412 | estimate from transistors of 67 µm² each |
+| lpf | 1 | 84 649 | estimate from transistors 173, resistors 205 and MIM 66 510 µm² |
+| vwin | 1 | 891 | estimate from transistors 56 and resistors 167 µm² |
+| vco | 1 | 34 773 | estimate from transistors 1 893, resistors 301 and MIM 20 799 µm² |
+| oscbuf | 1 | 3 664 | estimate from transistors 354, resistors 91 and MIM 1 509 µm² |
+| div8 | 1 | 1 198 | estimate from transistors 200, resistors 53 and MIM 149 µm² |
 | ilfm | 1 | 13 522 | drawn, 74.83 × 180.70 µm |
-| pkdet | 1 | 4 611 | estimate; transistors 268, resistors 89, MIM 2 545 µm² |
-| outbuf | 1 | 4 728 | estimate; transistors 746, resistors 95, MIM 1 090 µm² |
-| outbuf_pre | 2 | 1 019 | estimate; transistors 90, resistors 38 µm² each |
+| pkdet | 1 | 4 611 | estimate from transistors 268, resistors 89 and MIM 2 545 µm² |
+| outbuf | 1 | 4 728 | estimate from transistors 746, resistors 95 and MIM 1 090 µm² |
+| outbuf_pre | 2 | 1 019 | estimate from transistors 90 and resistors 38 µm² each |
 | coil_vco | 1 | 405 594 | 6.00 nH, 4 turns of 49 µm, 587 µm across, 3.0 Ω DC |
 | coil_ilo | 1 | 32 987 | 1.00 nH, 3 turns of 11 µm, 132 µm across, 2.4 Ω DC |
 | coil_pre | 2 | 100 506 | 9.00 nH, 7 turns of 4 µm, 174 µm across, 22.2 Ω DC |
@@ -215,7 +216,7 @@ the placed area, and this figure does not depend on it.
 The coils are 74 % of the total, and the oscillator coil alone 55 %, because its model's 3.0 Ω
 at Q = 10 and 800 MHz needs 49 µm turns. The total leaves out the top level's wiring between
 blocks, supply decoupling and pads. The device estimate assumes a packed layout. Our own drawn
-core, laid out for symmetry and short tank wires, is 2.30 times what the same estimate gives
+core, with its interdigitated pairs, dummies and substrate rings, is 2.30 times what the same estimate gives
 for its schematic (5 876 µm²). If every estimated block grew by that much, the total would be
 0.936 mm².
 
