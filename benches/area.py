@@ -139,7 +139,6 @@ def size(name, params, key):
 def device_area(line):
     """(kind, um2) of one kit device line, kind 'mos', 'res' or 'mim'; None for a subcircuit."""
     name, model, params = split_instance(line)
-    bare = model.split("__", 1)[-1] if model.startswith("sky130_fd_pr__") else None
     if MOS.match(model):
         width, length = size(name, params, "w"), size(name, params, "l")
         fingers = size(name, params, "nf") if "nf" in params else 1.0
@@ -154,15 +153,14 @@ def device_area(line):
         width = float(f"{match.group(2)}.{match.group(3)}") if match.group(2) else size(name, params, "w")
         length = size(name, params, "l")
         return "res", multiplier(name, params) * width * (length + 2 * RES_HEAD)
-    if bare is not None:
+    if model.startswith("sky130_fd_pr__"):
         raise AreaError(f"{name}: no area rule for {model}")
     return None
 
 
 def devices(lines):
-    """Summed um2 of the kit devices on a subcircuit's lines, and its subcircuit instances."""
+    """Summed um2 of the kit devices on a subcircuit's lines, by kind."""
     sums = {"mos": 0.0, "res": 0.0, "mim": 0.0}
-    children = []
     for line in lines:
         letter = line[0].lower()
         if letter == "c":
@@ -171,22 +169,20 @@ def devices(lines):
         if letter != "x":
             raise AreaError(f"no area rule for {line.split()[0]}")
         found = device_area(line)
-        if found is None:
-            children.append(child(line))
-        else:
+        if found is not None:
             sums[found[0]] += found[1]
-    return sums, children
-
-
-def child(line):
-    name, model, params = split_instance(line)
-    return model, multiplier(name, params)
+    return sums
 
 
 def children(lines):
     """Subcircuit instances on a subcircuit's lines, with their multipliers."""
-    return [child(line) for line in lines
-            if line[0].lower() == "x" and not split_instance(line)[1].startswith("sky130_fd_pr__")]
+    found = []
+    for line in lines:
+        if line[0].lower() == "x":
+            name, model, params = split_instance(line)
+            if not model.startswith("sky130_fd_pr__"):
+                found.append((model, multiplier(name, params)))
+    return found
 
 
 def estimate(sums):
@@ -366,7 +362,7 @@ def analog_rows(netlist):
             area, width, height = drawn_area(os.path.join(blockrun.ROOT, DRAWN[cell]))
             rows.append((cell, counts[cell], area, f"drawn, bounding box {width:.2f} x {height:.2f} um"))
         elif cell not in hand_written:
-            sums = devices(subckts[cell])[0]
+            sums = devices(subckts[cell])
             how = (f"schematic: transistors {sums['mos']:.0f}, resistors {sums['res']:.0f}, "
                    f"MIM {sums['mim']:.0f} um2")
             rows.append((cell, counts[cell], estimate(sums), how))
@@ -376,7 +372,7 @@ def analog_rows(netlist):
 def calibration(cell="ilfm"):
     """A drawn cell's own schematic through the device estimate, against its drawn box."""
     path = os.path.join(blockrun.ROOT, SCHEMATIC.format(cell=cell))
-    sums = devices(read_subckts(path).get(cell) or [])[0]
+    sums = devices(read_subckts(path).get(cell) or [])
     if not any(sums.values()):
         raise AreaError(f"{path}: no devices of {cell}")
     return estimate(sums), sums

@@ -20,13 +20,15 @@ def leaf_lines(name):
 # device sums
 
 def test_device_sums_of_a_known_leaf():
-    sums, children = area.devices(area.read_subckts(case("devices.spice"))["leaf"])
+    subckts = area.read_subckts(case("devices.spice"))
+    sums = area.devices(subckts["leaf"])
     # 3 x 1 um fingers x (2 x 0.5 + 3 x 0.29), and 4 um x (1 + 2 x 0.29)
     assert sums["mos"] == pytest.approx(5.61 + 6.32)
     # 0.35 x (10 + 2 x 2.16), and 2 x 1.41 x (2 + 2 x 2.16)
     assert sums["res"] == pytest.approx(5.012 + 17.8224)
     assert sums["mim"] == pytest.approx(100.0)
-    assert children == []
+    assert area.children(subckts["leaf"]) == []
+    assert area.children(subckts["pair"]) == [("leaf", 1.0), ("leaf", 2.0)]
 
 
 def test_estimate_applies_the_two_allowances():
