@@ -165,7 +165,7 @@ from the schematic core.
 
 The area bench (`benches/area.py`) adds up every analog block, the four coils and the logic.
 The figures below come from one `signoff sim signoff/sopquint.toml area --corner tt` of commit
-f67ce6d (7 s and 6.9 CPU-s, of which yosys took 2.5), with the core's GDS that `make layout-gds`
+933ff03 (8 s and 7.5 CPU-s, of which yosys took 2.7), with the core's GDS that `make layout-gds`
 wrote from the same tree. signoff gave:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
