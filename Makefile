@@ -117,8 +117,11 @@ layout: layout-gds
 	signoff run signoff/sopquint_ilfm.toml --only drc,lvs,pex
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/ilfm.gds doc/img/ilfm_layout.png
 
-datasheet:
-	@echo "error: 'make $@' is not built yet; signoff/pending lists it"; exit 2
+# datasheet from the sign-off runs in SIGNOFF_RUNS, a clean clone's build/signoff for example
+SIGNOFF_RUNS ?= build/signoff
+
+datasheet: deps
+	$(PYTHON) scripts/datasheet.py --runs $(SIGNOFF_RUNS)
 
 clean:
 	rm -rf build

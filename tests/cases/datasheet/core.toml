@@ -1,0 +1,2 @@
+# small drawn-core configuration for the datasheet tests
+include = "tests/cases/datasheet/core.limits.toml"
