@@ -899,7 +899,7 @@ findings (`doc/design_review.rst`) say why the benches are built as they are.
 | `make cosim-demo` | the control logic in d_cosim beside the transistor loop at tt, with and without a reference |
 | `make budget CORNER=tt` | the model bench at one corner through signoff, then the phase-noise plots of its estimate in `doc/img/` |
 | `make layout` | the ILFM core in Magic with our own extraction, then DRC, LVS and signoff's extraction through `signoff/sopquint_ilfm.toml` and `doc/img/ilfm_layout.png` |
-| `make datasheet` | not built yet, listed in `signoff/pending` |
+| `make datasheet` | `doc/datasheet.md` and its tuning plots from the last sign-off run in `build/signoff`, or in the folder that `SIGNOFF_RUNS` names |
 
 `PDK_ROOT` must name the folder that holds `sky130A`.
 
@@ -926,3 +926,11 @@ The drawn core has its own fault in `signoff/sopquint_ilfm.toml`. `r1_strapped` 
 source line down to R1's lower terminal instead of its upper one, which straps out the
 even-harmonic resistor, and LVS fails on it (`signoff run signoff/sopquint_ilfm.toml` on commit
 a41af81).
+
+`make datasheet` writes `doc/datasheet.md` from the runs that `signoff run` leaves in
+`build/signoff/sopquint` and `build/signoff/sopquint_ilfm` (`report.json`, `spec/table.md` and
+`spec/values.csv`), with the reasons of `signoff/pending` and the README's diagram, ports, control
+logic and registers, and draws the tuning plots of every corner from the same run's tuning bench.
+A missing or garbled input stops it with an error, and the old datasheet stays as it was. To make
+it from a clean clone's CI run, name that run's folder: `make datasheet
+SIGNOFF_RUNS=../clone/build/signoff`.
