@@ -36,14 +36,14 @@ def case(tmp_path):
 
 def test_table_reader_known_answer():
     rows = datasheet.read_table(os.path.join(CASES, "runs", "small", "spec", "table.md"))
-    assert len(rows) == 6
+    assert len(rows) == 7
     assert rows[2] == {
         "row": "unity-gain frequency of the linear loop",
         "limit": "at least 1.5, at most 2.5",
         "worst": "1.655", "unit": "MHz", "where": "ss", "least": "1.655", "greatest": "2.119",
         "status": "met on the schematic",
     }
-    assert rows[4]["status"] == "not measured" and rows[4]["worst"] == ""
+    assert rows[5]["status"] == "not measured" and rows[5]["worst"] == ""
 
 
 def test_values_reader_known_answer():
@@ -138,6 +138,8 @@ def test_datasheet_rows(case):
     assert "| loop_bandwidth |" in text and "| 2.119 | 1.655 | 1.658 | +0.155 | model | model, parameters from the schematic | met |" in text
     assert "| not measured | – | – |  | flow |  | pending |" in text
     assert "- flow_violations (pending): the flow script is not written yet" in text
+    assert "- area (not measured): a stretch row, which gates nothing" in text
+    assert "- ref_spur (not met): not on the pending list, so the run fails on it" in text
     assert "| 80 | – | – | +70 | ilfm_trim | extracted layout | met |" in text
     assert "| area of the drawn core | 13,522 µm² |" in text
     assert "Mode code 2 is reserved" in text

@@ -60,3 +60,11 @@ figure = "flow.violations"
 max = 0
 about = "violations of the routed logic"
 corners = ["tt"]
+
+[[spec]]
+name = "area"
+figure = "area.total_mm2"
+stretch = true
+unit = "mm2"
+about = "area estimate, reported"
+corners = ["tt"]
