@@ -32,6 +32,12 @@ def case(tmp_path):
     return folder, out, images, run
 
 
+def damage(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
 # table reader
 
 def test_table_reader_known_answer():
@@ -53,34 +59,6 @@ def test_values_reader_known_answer():
     assert spur[4]["where"] == "ff sample 1"
     assert spur[4]["value"] == pytest.approx(-40.0, abs=0)
     assert values["trim_order"][0]["netlist"] == "layout"
-
-
-@pytest.mark.parametrize("damage", [
-    ("| Row | Limit | Worst |", "| Row | Bound | Worst |"),
-    ("| met on the schematic |\n| 100", "|\n| 100"),
-])
-def test_garbled_table_fails(tmp_path, damage):
-    text = open(os.path.join(CASES, "runs", "small", "spec", "table.md")).read()
-    assert damage[0] in text
-    path = tmp_path / "table.md"
-    path.write_text(text.replace(damage[0], damage[1], 1))
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_table(str(path))
-
-
-@pytest.mark.parametrize("damage", [
-    ("row,where,value", "row,place,value"),
-    ("4.2164", "4.2164 GHz"),
-    ("ss sample 2,-86.5", "hot sample 2,-86.5"),
-    ("ff,1.658,MHz,schematic", "ff,1.658,MHz"),
-])
-def test_garbled_values_fail(tmp_path, damage):
-    text = open(os.path.join(CASES, "runs", "small", "spec", "values.csv")).read()
-    assert damage[0] in text
-    path = tmp_path / "values.csv"
-    path.write_text(text.replace(damage[0], damage[1], 1))
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_values(str(path))
 
 
 # margins and worst figures
@@ -162,6 +140,12 @@ def test_missing_input_writes_nothing(case, path):
 
 
 @pytest.mark.parametrize("path, old, new", [
+    ("runs/small/spec/table.md", "| Row | Limit | Worst |", "| Row | Bound | Worst |"),
+    ("runs/small/spec/table.md", "| met on the schematic |\n| 100", "|\n| 100"),
+    ("runs/small/spec/values.csv", "row,where,value", "row,place,value"),
+    ("runs/small/spec/values.csv", "4.2164", "4.2164 GHz"),
+    ("runs/small/spec/values.csv", "ss sample 2,-86.5", "hot sample 2,-86.5"),
+    ("runs/small/spec/values.csv", "ff,1.658,MHz,schematic", "ff,1.658,MHz"),
     ("runs/small/spec/table.md", "| at most -42 |", "| at most -40 |"),
     ("runs/small/spec/table.md", "| five times the highest", "| five times the largest"),
     ("runs/small/spec/values.csv", "-87.0", "about -87"),
@@ -172,9 +156,7 @@ def test_missing_input_writes_nothing(case, path):
 def test_garbled_input_keeps_old_datasheet(case, path, old, new):
     folder, out, images, run = case
     out.write_text("old datasheet\n")
-    text = (folder / path).read_text()
-    assert old in text
-    (folder / path).write_text(text.replace(old, new, 1))
+    damage(folder / path, old, new)
     assert run() == 1
     assert out.read_text() == "old datasheet\n"
 
