@@ -395,12 +395,13 @@ def derived_port_tables(analog, logic):
         else:
             groups.append((base, [name]))
     for base, names in groups:
-        if base in ("vdd", "vss"):
+        key = base if len(names) > 1 else names[0]
+        if key in ("vdd", "vss"):
             direction = "supply"
-        elif base in directions:
-            direction = {"output": "input", "input": "output"}[directions[base]]
+        elif key == "ref_clk" or key not in directions:
+            direction = "output" if key.startswith("clk_out") else "input"
         else:
-            direction = "output" if base.startswith("clk_out") else "input"
+            direction = {"output": "input", "input": "output"}[directions[key]]
         label = names[0] if len(names) == 1 else f"{base}[{len(names) - 1}:0]"
         lines.append(f"| {label} | {direction} | {port_note(names[0])} |")
     lines += ["", "The control logic, `sopquint_logic` (`rtl/sopquint_logic.sv`), clocked by ref_clk:", "",

@@ -168,13 +168,17 @@ def test_tripler_takes_next_free_code():
 
 
 def test_ports_from_sources():
-    spice = ".subckt top ref_clk clk_out_p clk_out_n\n+ band0 band1 fb vdd vss\n.ends\n"
+    spice = ".subckt top ref_clk clk_out_p clk_out_n\n+ band0 band1 fb d200 vdd vss\n.ends\n"
     assert datasheet.spice_ports(spice, "top") == ["ref_clk", "clk_out_p", "clk_out_n", "band0", "band1", "fb",
-                                                   "vdd", "vss"]
-    verilog = "module top (\n  input  logic ref_clk,\n  output logic [1:0] band,\n  input logic fb\n);\n"
+                                                   "d200", "vdd", "vss"]
+    verilog = ("module top (\n  input  logic ref_clk,\n  output logic [1:0] band,\n  input logic fb,\n"
+               "  input logic d200\n);\n")
     logic = datasheet.verilog_ports(verilog, "top")
-    assert logic == [("ref_clk", "input", 1), ("band", "output", 2), ("fb", "input", 1)]
+    assert logic == [("ref_clk", "input", 1), ("band", "output", 2), ("fb", "input", 1), ("d200", "input", 1)]
     table = datasheet.derived_port_tables(datasheet.spice_ports(spice, "top"), logic)
+    assert "| ref_clk | input | 100 MHz reference |" in table
+    assert "| clk_out_n | output |" in table
+    assert "| d200 | output |" in table
     assert "| band[1:0] | input | oscillator band code, higher codes are slower |" in table
     assert "| fb | output | divided clock, 100 MHz |" in table
     assert "| vdd | supply | 1.8 V supply |" in table
