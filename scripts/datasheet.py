@@ -123,18 +123,20 @@ def read_config(path):
         raise DatasheetError(f"cannot read configuration {path}: {error.strerror}") from error
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path}: {error}") from error
-    rows, corners = [], []
+    rows, corners, benches = [], [], {}
     includes = data.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
         inner = read_config(os.path.join(ROOT, include))
         rows += inner["rows"]
         corners += inner["corners"]
+        benches.update(inner["benches"])
+    benches.update((bench["name"], bench) for bench in data.get("bench", []))
     for row in data.get("spec", []):
         row = dict(row, own=not path.endswith(".limits.toml"))
         rows.append(row)
     corners += data.get("corner", [])
     name = data.get("name") or os.path.basename(path).removesuffix(".toml")
-    return {"name": name, "rows": rows, "corners": corners, "cells": data.get("cell", [])}
+    return {"name": name, "rows": rows, "corners": corners, "benches": benches}
 
 
 def read_report(path):
@@ -199,7 +201,37 @@ def unit_text(unit):
     return UNITS.get(unit, unit)
 
 
-def source(row, entries, status):
+def run_extracted(folder):
+    """Cells that the run simulated from an extraction: signoff keeps the others as CELL.schematic.spice."""
+    netlists = os.path.join(folder, "netlists")
+    if not os.path.isdir(netlists):
+        return set()
+    return {name.removesuffix(".spice") for name in os.listdir(netlists)
+            if name.endswith(".spice") and not name.endswith(".schematic.spice")}
+
+
+def bench_cells(config, bench, cells):
+    """The cells a bench holds: its cell list, or the instances of its deck and the files it includes."""
+    entry = config["benches"].get(bench, {})
+    listed = entry.get("cell", [])
+    if listed:
+        return set([listed] if isinstance(listed, str) else listed)
+    found, files, seen = set(), [entry["deck"]] if "deck" in entry else [], set()
+    while files:
+        path = files.pop()
+        if path in seen or not os.path.exists(os.path.join(ROOT, path)):
+            continue
+        seen.add(path)
+        for line in read_text(os.path.join(ROOT, path), "deck").splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".include":
+                files.append(words[1].strip("\"'"))
+            elif words and words[0][0] in "xX":
+                found |= cells & {word for word in words[1:] if "=" not in word}
+    return found
+
+
+def source(row, entries, status, extracted=()):
     """Model, schematic or extracted layout, as signoff's status text and netlists give it."""
     netlists = sorted({entry["netlist"] for entry in entries})
     match = re.search(r"on the ([a-z ]+?)(?: \(|$)", status)
@@ -207,6 +239,8 @@ def source(row, entries, status):
     if not words:
         return ""
     words = "extracted layout" if words == "layout" else words
+    if words == "schematic" and extracted:
+        words += f" with the extracted {', '.join(sorted(extracted))}"
     bench = row["figure"].split(".")[0]
     if bench == "model":
         return f"model, parameters from the {words}"
@@ -235,7 +269,7 @@ def row_corners(row):
     return row.get("corners", list(CORNERS))
 
 
-def spec_rows(config, table, values, pending):
+def spec_rows(config, table, values, pending, extracted=frozenset()):
     labels = {}
     for line in table:
         labels[line["row"]] = line
@@ -256,7 +290,8 @@ def spec_rows(config, table, values, pending):
             "row": row,
             "figures": figures,
             "margin": margin(row, overall["value"]) if overall else None,
-            "source": source(row, entries, line["status"]),
+            "source": source(row, entries, line["status"],
+                             bench_cells(config, row["figure"].split(".")[0], extracted) & extracted),
             "status": row_status(row, by_corner, line["status"], reason),
             "reason": reason,
         })
@@ -505,7 +540,7 @@ def core_section(core_report, core_items):
              f"| area of the drawn core | {area:,.0f} µm² |"]
     wiring = figures.get("ilfm.wiring_fF")
     if wiring is not None:
-        lines.append(f"| wiring capacitance (signoff's extraction) | {wiring:.0f} fF |")
+        lines.append(f"| wiring capacitance of the extracted netlist | {wiring:.0f} fF |")
     for name in ("drc", "lvs"):
         if name not in checks:
             raise DatasheetError(f"the drawn core's run has no {name} check")
@@ -521,7 +556,8 @@ def run_identity(runs, config, report_path):
     stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(os.path.getmtime(report_path)))
     commit = subprocess.run(["git", "-C", os.path.abspath(runs), "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True)
-    where = f"a checkout at commit {commit.stdout.strip()}" if commit.returncode == 0 else f"`{runs}`"
+    where = f"the checkout at commit {commit.stdout.strip()} (its HEAD when the datasheet was made)" \
+        if commit.returncode == 0 else f"`{runs}`"
     return f"`signoff run signoff/{config}.toml` in {where}, report written {stamp}"
 
 
@@ -604,7 +640,7 @@ def gather(args):
     table = read_table(os.path.join(folder, "spec", "table.md"))
     values = read_values(os.path.join(folder, "spec", "values.csv"))
     pending = read_pending(args.pending)
-    items = spec_rows(config, table, values, pending)
+    items = spec_rows(config, table, values, pending, run_extracted(folder))
 
     core_config = read_config(args.core_config)
     core_folder = os.path.join(args.runs, core_config["name"])

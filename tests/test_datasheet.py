@@ -184,3 +184,28 @@ def test_ports_from_sources():
     assert "| vdd | supply | 1.8 V supply |" in table
     with pytest.raises(datasheet.DatasheetError):
         datasheet.verilog_ports("module other ();", "top")
+
+
+def test_extracted_cells_of_a_bench(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    for name in ("ilfm.spice", "iref.schematic.spice", "vco.schematic.spice"):
+        (tmp_path / "netlists" / name).write_text("")
+    extracted = datasheet.run_extracted(str(tmp_path))
+    assert extracted == {"ilfm"}
+
+    config = {"benches": {
+        "ilfm": {"name": "ilfm", "cell": ["iref", "ilfm"]},
+        "tuning": {"name": "tuning", "cell": ["iref", "vco"]},
+        "ilfm_trim": {"name": "ilfm_trim", "deck": "tests/cases/datasheet/trim_deck.spice"},
+    }}
+    assert datasheet.bench_cells(config, "ilfm", extracted) == {"iref", "ilfm"}
+    assert datasheet.bench_cells(config, "ilfm_trim", extracted) == {"ilfm"}
+    assert datasheet.bench_cells(config, "ilfm_trim", {"vco"}) == set()
+
+    entries = [{"netlist": "schematic"}]
+    model_row = {"name": "peaking", "figure": "model.peaking_db"}
+    tuning_row = {"name": "range_low", "figure": "tuning.fout_min_ghz"}
+    assert datasheet.source(model_row, entries, "met on the schematic", {"ilfm"}) == \
+        "model, parameters from the schematic with the extracted ilfm"
+    assert datasheet.source(tuning_row, entries, "met on the schematic", set()) == "schematic"
+    assert datasheet.source(tuning_row, [{"netlist": "layout"}], "met", set()) == "extracted layout"
