@@ -574,6 +574,8 @@ def document(parts):
     tripler, reserved = parts["tripler"]
     tripler_text = (f"Mode code {tripler} is reserved for it" if reserved
                     else f"It will take mode code {tripler}, the next free code")
+    refused_text = (f" Writing 0x{tripler | 4:02x} to address 0x0 therefore leaves the active mode as it was, "
+                    "and a write of 0x08 to address 0x1 clears mode_refused.") if reserved and tripler < 4 else ""
     plain = [f"| {key} | {reason} |" for key, reason in parts["pending"] if ":" not in key]
     tuning = "\n".join(f"![tuning curves at {corner}](img/datasheet_tuning_{corner}.png)" for corner in CORNERS)
 
@@ -595,16 +597,21 @@ def document(parts):
         parts["control"],
         "### Registers",
         parts["registers"],
+        "### Programming example",
+        "Fallback mode is selected by writing 0x05 to address 0x0 (mode 1, with auto_recal kept set), "
+        "and x5 mode by writing 0x04. Lock is then read from bit 0 of address 0x1, and bit 6 of the "
+        "same register gives the active mode.",
         "### Planned tripler mode",
         "A tripler mode for a 2.4 GHz grade is planned and not built. "
-        f"{tripler_text}, and the logic refuses the code today and sets mode_refused.",
+        f"{tripler_text}, and the logic refuses the code today and sets mode_refused.{refused_text}",
         "## Electrical characteristics",
         "Each figure is the worst over the row's mismatch samples at that corner, and the margin is the "
         "worst corner's distance from the limit in the row's unit, positive where the row is met. "
         "A dash marks a corner that the row is not judged at. The bench column names the bench whose "
         "figure the row takes, and the run keeps its decks and logs in `spec/BENCH/CORNER`. The from "
         "column says whether the figure comes from the model, the schematic or the extracted layout, "
-        "as signoff reports it. "
+        "as signoff's status text and the run's netlists give it. The typ column holds the two typical "
+        "values that the specification names, for the loop filter. "
         "Random jitter and phase noise are estimates.",
         "### Specification rows",
         rows_table(spec_items),

@@ -186,13 +186,17 @@ calibration fault gates clk_out, switches the mode, runs the trim search in x5 m
 after 64 clean cycles. The sequencer states are 0 bias, 1 band start, 2 band settle, 3 band count,
 4 acquisition, 5 acquisition run, 6 trim, 7 lock wait, 8 locked and 9 calibration fault.
 
+### Programming example
+
+Fallback mode is selected by writing 0x05 to address 0x0 (mode 1, with auto_recal kept set), and x5 mode by writing 0x04. Lock is then read from bit 0 of address 0x1, and bit 6 of the same register gives the active mode.
+
 ### Planned tripler mode
 
-A tripler mode for a 2.4 GHz grade is planned and not built. Mode code 2 is reserved for it, and the logic refuses the code today and sets mode_refused.
+A tripler mode for a 2.4 GHz grade is planned and not built. Mode code 2 is reserved for it, and the logic refuses the code today and sets mode_refused. Writing 0x06 to address 0x0 therefore leaves the active mode as it was, and a write of 0x08 to address 0x1 clears mode_refused.
 
 ## Electrical characteristics
 
-Each figure is the worst over the row's mismatch samples at that corner, and the margin is the worst corner's distance from the limit in the row's unit, positive where the row is met. A dash marks a corner that the row is not judged at. The bench column names the bench whose figure the row takes, and the run keeps its decks and logs in `spec/BENCH/CORNER`. The from column says whether the figure comes from the model, the schematic or the extracted layout, as signoff reports it. Random jitter and phase noise are estimates.
+Each figure is the worst over the row's mismatch samples at that corner, and the margin is the worst corner's distance from the limit in the row's unit, positive where the row is met. A dash marks a corner that the row is not judged at. The bench column names the bench whose figure the row takes, and the run keeps its decks and logs in `spec/BENCH/CORNER`. The from column says whether the figure comes from the model, the schematic or the extracted layout, as signoff's status text and the run's netlists give it. The typ column holds the two typical values that the specification names, for the loop filter. Random jitter and phase noise are estimates.
 
 ### Specification rows
 
