@@ -521,7 +521,8 @@ def corners_table(corners):
     lines = ["| corner | process | vdd (V) | temperature (°C) | resistors and capacitors |", "|---|---|---|---|---|"]
     for corner in corners:
         passives = corner.get("res", "typical")
-        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | {passives} |")
+        cells = [corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}", passives]
+        lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

@@ -113,7 +113,8 @@ def test_datasheet_rows(case):
     assert "| ref_spur | 100 MHz spur at the 800 MHz oscillator; worst of 2 mismatch samples |  |  | −42 | dBc " \
            "| −87 | −86.5 | −40 | −2 | spur | schematic | not met |" in text
     assert "| range_high |" in text and "| +0.1164 | tuning | schematic | met |" in text
-    assert "| loop_bandwidth |" in text and "| 2.119 | 1.655 | 1.658 | +0.155 | model | model, parameters from the schematic | met |" in text
+    assert "| loop_bandwidth |" in text
+    assert "| 2.119 | 1.655 | 1.658 | +0.155 | model | model, parameters from the schematic | met |" in text
     assert "| not measured | – | – |  | flow |  | pending |" in text
     assert "- flow_violations (pending): the flow script is not written yet" in text
     assert "- area (not measured): a stretch row, which gates nothing" in text
