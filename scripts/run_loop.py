@@ -9,6 +9,9 @@ import subprocess
 import sys
 import time
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+from blockrun import netlist_source  # noqa: E402
+
 BENCHES = {"x5": "loop_x5", "fallback": "loop_fb"}
 
 
@@ -59,7 +62,7 @@ def cycle_axis(values, name):
     return list(range(-CYCLES_BEFORE, len(values) - CYCLES_BEFORE))
 
 
-def plot(data, path):
+def plot(data, path, source="schematic"):
     """The lock plot; returns the figure, already written to path."""
     import matplotlib
     matplotlib.use("Agg")
@@ -84,7 +87,7 @@ def plot(data, path):
     axes[0].legend()
     axes[1].set_ylabel("C1 node (V)")
     axes[1].set_xlabel(f"reference cycle after the {step:.0f} ps step")
-    axes[0].set_title(f"lock transient, {data['mode']} mode, {data['corner']} (schematic)")
+    axes[0].set_title(f"lock transient, {data['mode']} mode, {data['corner']} ({source})")
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
@@ -133,7 +136,7 @@ def main():
         data = json.load(handle)
     summary(data, folder)
     path = f"build/loop_{args.corner}_{args.mode}.png"
-    plot(data, path)
+    plot(data, path, netlist_source({"netlist": os.path.join(folder, "cells.spice")}))
     print(f"lock plot: {path}")
 
 

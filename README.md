@@ -20,14 +20,14 @@ ref_clk ─► PFD ─► CP ─► LPF ─vctrl─► VCO (800 MHz) ─► oscb
 
 ## Results
 
-Every figure below comes from the schematic and from one `signoff run signoff/sopquint.toml`
-of this design, run by `.ci/run` on a clean clone of commit bbb1570 with an empty HOME
-(SIGNOFF OPEN, exit 0; the same run gave SIGNOFF PASS for the drawn core's configuration; 37.2
-minutes and 215.8 CPU-minutes on 8 cores in all), unless a row names another run. The
-multiplier core is drawn, but the main configuration still simulates its schematic (the
-drawn core's section below, and `signoff/pending`). A second clean-clone run, of commit
-d9fe4e5, whose changes since were only in the documents and pending text, gave the same verdicts
-in 38.4 minutes and 209.4 CPU-minutes, with one loop bench of another configuration beside it. Rows that are not met or not built yet stand in
+Every figure below comes from one `signoff run signoff/sopquint.toml` of this design, run by
+`.ci/run` on a clean clone of commit 5ad4c59 with an empty HOME (SIGNOFF OPEN, exit 0; the same
+run gave SIGNOFF PASS for the drawn core's configuration; 41.6 minutes and 207.3 CPU-minutes on
+8 cores in all, with three helper tasks beside it), unless a row names another run. The
+multiplier core (cell ilfm) is simulated as drawn, through our extraction, capacitance only, in
+every bench that holds it (loop_x5, loop_fb, ilfm, model, ilfm_trim and bias_events), and every
+other block from its schematic. The ilfm rows, the trim span and the loop rows are therefore
+figures of the extracted core. Rows that are not met or not built yet stand in
 `signoff/pending`, which CI prints, with their best figure and reason, and SIGNOFF OPEN is the
 verdict until they are done. Random jitter and spur figures of the model bench are estimates.
 
@@ -35,24 +35,24 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 |---|---|---|---|---|---|
 | lock_tt, lock_corners | locked = 1 | 1 | 1 | 1 | loop_x5, transistor and settling runs |
 | lock_fallback | locked = 1 | 1 | 1 | 1 | loop_fb, transistor and settling runs |
-| power_x5 | at most 36 mW at tt | 26.71 | | | loop_x5, transistor run |
-| fallback_swing | at least 400 mVppd | 1151 | 1359 | 937 | loop_fb, transistor run |
-| power_fallback (reported) | | 17.85 mW | 14.93 mW | 21.98 mW | loop_fb, transistor run |
-| model_agreement | at most 20 % | 6.82 | 8.85 | 11.85 | loop_x5, transistor run against the model's own step |
+| power_x5 | at most 36 mW at tt | 26.89 | | | loop_x5, transistor run |
+| fallback_swing | at least 400 mVppd | 1162 | 1371 | 963 | loop_fb, transistor run |
+| power_fallback (reported) | | 17.92 mW | 15.03 mW | 22.20 mW | loop_fb, transistor run |
+| model_agreement | at most 20 % | 6.84 | 8.85 | 11.91 | loop_x5, transistor run against the model's own step |
 | range_low | at most 3.90 GHz | 3.621 | 3.434 | 3.822 | tuning |
-| range_high | at least 4.10 GHz | 4.398 | 4.217 | 4.520 | tuning |
-| band_overlap | at least 30 % | 48.3 | 33.4 | 49.7 | tuning |
-| hrr4 | at least 20 dB | 40.2 | 38.8 | 39.8 | ilfm, worst of 8 samples |
-| hrr6 | at least 20 dB | 40.4 | 38.4 | 42.9 | ilfm, worst of 8 samples |
-| out_swing | at least 400 mVppd | 595 | 440 | 542 | ilfm, worst of 8 samples |
-| no_free_run | at most 5 mV | 0.001 | 0.001 | 0.013 | ilfm, worst of 8 samples and 8 codes |
-| ref_spur | at most −42 dBc | −86.5 | −87.1 | −86.2 | spur, worst of 8 samples |
+| range_high | at least 4.10 GHz | 4.398 | 4.216 | 4.520 | tuning |
+| band_overlap | at least 30 % | 48.3 | 33.4 | 49.8 | tuning |
+| hrr4 | at least 20 dB | 38.8 | 36.4 | 38.1 | ilfm, worst of 8 samples |
+| hrr6 | at least 20 dB | 38.3 | 35.1 | 40.4 | ilfm, worst of 8 samples |
+| out_swing | at least 400 mVppd | 802 | 554 | 773 | ilfm, worst of 8 samples |
+| no_free_run | at most 5 mV | 0.001 | 0.002 | 0.041 | ilfm, worst of 8 samples and 8 codes |
+| ref_spur | at most −42 dBc | −86.6 | −87.0 | −86.2 | spur, worst of 8 samples |
 | peaking | at most 1.5 dB | 0.59 | 0.51 | 0.89 | model (linear loop, measured parameters, the icp table's codes) |
 | jitter_x5, estimate | at most 1.5 ps | 0.31 | 0.36 | 0.32 | model |
 | jitter_fallback, estimate | at most 1.5 ps | 0.31 | 0.36 | 0.32 | model |
 | lock_time | at most 30 µs | 12.9 | 12.9 | 12.9 | model (block models around the logic) |
-| spur_4g (reported) | | −77.0 dBc | −75.7 dBc | −74.3 dBc | model, the spur bench's loop through the multiplier's measured transfer |
-| area (reported) | | 0.732 mm² | | | area, drawn core, coils and estimates (Area, below) |
+| spur_4g (reported) | | −74.9 dBc | −76.4 dBc | −72.0 dBc | model, the spur bench's loop through the multiplier's measured transfer |
+| area (reported) | | 0.732 mm² | | | area, drawn core, coils and estimates (Area, below; its own run) |
 | rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 10 | | | rtl (no corner) |
 | flow rows | | not built | | | |
 
@@ -60,15 +60,15 @@ Rows of the project's own:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
-| icp_r1_tempco (R4, L15) | within ±10 % | +0.57 % | | | iref_tempco |
-| trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.418 and 3.646 GHz | | | ilfm_trim |
-| trim_order (S4) | at least 10 MHz a code | 84 | | | ilfm_trim |
+| icp_r1_tempco (R4, L15) | within ±10 % | +0.62 % | | | iref_tempco |
+| trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.386 and 3.648 GHz | | | ilfm_trim |
+| trim_order (S4) | at least 10 MHz a code | 80 | | | ilfm_trim |
 | loop_margin (L1) | at least 60° | 65.9 | 68.0 | 67.0 | model, every band that reaches 780 to 820 MHz |
 | loop_bandwidth (L1) | 1.5 to 2.5 MHz | 1.97 to 2.12 | 1.66 to 1.92 | 1.66 to 1.90 | model, every band that reaches 780 to 820 MHz |
-| clk_hrr (L10) | at least 30 dB | 46.7 | 40.1 | 41.3 | ilfm, worst of 8 samples |
-| vtune_2f0 (L11) | at most 6 mVpp | 92.3 (not met) | not measured | 126.6 (not met) | vtune_ripple |
-| bias_fb_period (T1) | at most 20 ps | 3.06 | 4.39 | 2.90 | bias_events |
-| bias_dip (T1) | at most 10 mV | 0.45 | 0.59 | 0.37 | bias_events |
+| clk_hrr (L10) | at least 30 dB | 46.1 | 39.1 | 39.5 | ilfm, worst of 8 samples |
+| vtune_2f0 (L11) | at most 6 mVpp | 93.4 (not met) | not measured | 123.5 (not met) | vtune_ripple |
+| bias_fb_period (T1) | at most 20 ps | 3.16 | 3.91 | 3.54 | bias_events |
+| bias_dip (T1) | at most 10 mV | 0.45 | 0.59 | 0.38 | bias_events |
 
 The lock runs in detail, one line a run of each bench in the same CI run. In every one the logic
 woke at the release two clean cycles short of lock, asserted lock and turned clk_out on 2.0
@@ -76,36 +76,37 @@ cycles later, and held lock to the end with lock_wide quiet.
 
 | corner | mode | locked | icp code | transistor offset (ps) | pre-step spread (ps) | C1 drift (mV) | settling offset (ps) | settling tail (% of step) | pump gain at the step (µA) | model step error (%) | clk_out swing (mVppd) | power (mW) | Kvco (MHz/V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | x5 | 1 | 2 | −33.2 | 3.57 | −0.44 | −27.4 | 1.30 | 508 | 6.82 | 965 | 26.71 | 29.6 |
-| ss | x5 | 1 | 2 | −35.0 | 1.75 | −0.33 | −23.8 | 1.36 | 430 | 8.85 | 813 | 23.64 | 32.5 |
-| ff | x5 | 1 | 3 | −36.6 | 2.30 | −0.75 | −29.1 | 1.06 | 662 | 11.85 | 856 | 31.22 | 23.5 |
-| tt | fallback | 1 | 2 | −32.6 | 3.15 | −0.42 | −27.4 | 1.30 | | | 1151 | 17.85 | 29.6 |
-| ss | fallback | 1 | 2 | −31.0 | 1.84 | −0.23 | −23.8 | 1.38 | | | 1359 | 14.93 | 32.5 |
-| ff | fallback | 1 | 3 | −36.4 | 2.57 | −0.74 | −29.1 | 1.06 | | | 937 | 21.98 | 23.5 |
+| tt | x5 | 1 | 2 | −33.2 | 3.59 | −0.44 | −27.3 | 1.29 | 508 | 6.84 | 975 | 26.89 | 29.6 |
+| ss | x5 | 1 | 2 | −36.3 | 1.42 | −0.36 | −23.7 | 1.36 | 430 | 8.85 | 762 | 23.68 | 32.5 |
+| ff | x5 | 1 | 3 | −38.1 | 1.51 | −0.82 | −29.1 | 1.06 | 662 | 11.91 | 887 | 32.09 | 23.5 |
+| tt | fallback | 1 | 2 | −32.8 | 3.13 | −0.43 | −27.3 | 1.29 | | | 1162 | 17.92 | 29.6 |
+| ss | fallback | 1 | 2 | −33.9 | 1.22 | −0.31 | −23.8 | 1.35 | | | 1371 | 15.03 | 32.5 |
+| ff | fallback | 1 | 3 | −33.8 | 3.28 | −0.63 | −29.0 | 1.05 | | | 963 | 22.20 | 23.5 |
 
-The CPU time of each bench in the same run, on 8 cores shared by up to eight ngspice processes:
+The CPU time of each bench in the same run, on 8 cores shared by up to eight ngspice processes
+and the helper tasks:
 
 | bench | budget | tt | ss | ff |
 |---|---|---|---|---|
-| loop_x5 | 20 CPU-minutes | 15.6 | 15.0 | 17.4 |
-| loop_fb | 10 CPU-minutes | 15.5 | 16.0 | 17.2 (over, `block_bench_cpu`) |
-| ilfm | 60 CPU-s a sample | 151 to 164 (over) | 140 to 167 (over) | 171 to 203 (over) |
-| spur | 30 CPU-s a sample | 29 to 38 (over) | 24 to 32 (over) | 29 to 36 (over) |
-| model | 180 CPU-s | about 154 | about 152 | about 190 (over) |
-| tuning | 150 CPU-s | 121 | 81 | 112 |
-| bias_events | 300 CPU-s | 162 | 161 | 195 |
+| loop_x5 | 20 CPU-minutes | 16.6 | 16.7 | 18.2 |
+| loop_fb | 10 CPU-minutes | 16.1 (over, `block_bench_cpu`) | 15.2 (over) | 16.3 (over) |
+| ilfm | 60 CPU-s a sample | 122 to 155 (over) | 100 to 119 (over) | 130 to 160 (over) |
+| spur | 30 CPU-s a sample | 29 to 30 | 27 to 31 (over) | 37 to 41 (over) |
+| model | 180 CPU-s | about 168 | about 168 | about 212 (over) |
+| tuning | 150 CPU-s | 114 | 72 | 158 (over) |
+| bias_events | 300 CPU-s | 193 | 181 | 200 |
 
-A loop bench's time goes into the transistor run (427 to 459 CPU-s for about 330 ns), the
-settling run (278 to 349 CPU-s for 300 reference cycles), the held runs (130 to 238 CPU-s) and
-the fits (57 to 69 CPU-s). The ilfm bench's detector run now gives each code 100 ns and the
-hold the logic's 30 ns load, which added about 30 CPU-s a sample (failure notes, smaller code
-kept at seed 6). The model bench's figure is the sum of its deck times and the 4 GHz
-spur part (36 to 39 CPU-s), read from its log, and leaves out the model's own Icarus runs.
+A loop bench's time goes into the transistor run (421 to 483 CPU-s for about 330 ns), the
+settling run (283 to 355 CPU-s for 300 reference cycles), the held runs (133 to 202 CPU-s) and
+the fits (60 to 86 CPU-s). The ilfm bench's detector run gives each code 100 ns and the
+hold the logic's 30 ns load (failure notes, smaller code kept at seed 6). The model bench's
+figure is the sum of its deck times and the 4 GHz spur part (42 to 44 CPU-s), read from its
+log, and leaves out the model's own Icarus runs.
 
 ![lock transient at tt in x5 mode](doc/img/lock_tt_x5.png)
 
 The plot is drawn by the plot function of `scripts/run_loop.py` from `lock.json` of the tt run
-of `loop_x5` in the CI run of commit 1c75610, whose tt figures the run above repeated, with the model's response to the same step. `make loop CORNER=tt MODE=x5` draws the same plot into `build/`.
+of `loop_x5` in the CI run above, with the model's response to the same step. `make loop CORNER=tt MODE=x5` draws the same plot into `build/`.
 
 ### Drawn multiplier core
 
@@ -119,15 +120,15 @@ drives the oscillator buffer through 100 Ω, and the core's tank sits on its coi
 detector and the output buffer's ILO input on it. One ngspice run takes every trim code from
 rest for 8.5 ns, and we keep the code of largest fifth harmonic over the last two input cycles.
 
-In the CI run of commit bbb1570 the drawn core passed DRC, LVS and its row at every corner
+In the CI run of commit 5ad4c59 the drawn core passed DRC, LVS and its row at every corner
 (SIGNOFF PASS), with these figures from our extraction, capacitance only, and no mismatch. The
 fourth harmonic is the larger one at every corner.
 
 | corner | trim code kept | fifth at the tank (mV) | hrr_core (dB) | CPU-s |
 |---|---|---|---|---|
-| tt | 2 | 110.1 | 43.43 | 33 |
-| ss | 0 | 88.9 | 45.93 | 35 |
-| ff | 4 | 176.3 | 45.89 | 35 |
+| tt | 3 | 115.4 | 45.66 | 35 |
+| ss | 2 | 78.6 | 43.01 | 34 |
+| ff | 6 | 181.7 | 40.67 | 37 |
 
 On the schematic (commit bad1e53, `signoff run signoff/sopquint_ilfm.toml --only spec -j 1`)
 the bench kept codes 3, 1 and 6 and gave 45.98, 45.01 and 42.47 dB, because the drawn tank sits
@@ -154,12 +155,15 @@ and signoff's from a copy of that configuration without the `extracted` key, run
 A whole run of commit d5a71ef, whose netlist differs only in the names of its inner nets,
 gave the same figures in 38, 41 and 42 CPU-s. The CPU time follows the load of the machine.
 
-The main configuration does not take the drawn core yet. With it in place, the ilfm bench of a
-CI run of commit 006e519 (stopped after that bench) failed at ss, with a calibration fault at
-one sample and out_swing at 358.9 mV, and a C1 drawn 120 fF smaller put the trim span back at
-4.388 to 3.650 GHz at tt but left out_swing at 304.8 mV at ss (failure notes, the drawn core in
-the main configuration). The loop, model, ilfm and bias-event figures above are therefore all
-from the schematic core.
+The main configuration takes the drawn core. Its first trial there (the ilfm bench of a CI run
+of commit 006e519) failed at ss, with a calibration fault at one sample and out_swing at
+358.9 mV. Two changes fixed it. The reference's units became 4 by 2 µm, because the
+1 by 0.5 µm core pair let the bias of every block spread by about 13 % a sigma across mismatch
+samples, and the weakest ILFM samples sat at the detector's floor. C1 was drawn 21.75 µm, to put
+the extracted tank's span back inside trim_span_high and trim_span_low. The failure notes (the
+drawn core in the main configuration, trim span low on the extracted core, nbias beside the
+enable track) give the steps and figures, and `doc/crossings.rst` has the core at the four
+crossings.
 
 ### Area
 
