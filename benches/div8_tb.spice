@@ -15,8 +15,8 @@ een en 0 vdd 0 {enable}
 * 10 uA bias diode
 ibias vbias nbias 10u
 vbias vbias 0 {vdd}
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 mult=1 m=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 mult=1 m=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
 * oscbuf model, 1.5 V common mode, 1.2 Vppd, 100 ohm a side
 vinp inp_drive 0 pulse(1.2 1.8 2n {edge} {edge} {period/2-edge} {period}) ac 0.5

@@ -13,7 +13,7 @@ ilfm testbench: fifth harmonic, HRR and decay at 780, 800 and 820 MHz
 * supply and bias
 vsup vdd 0 {vdd}
 ibias vdd nbias 10u
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 ven en 0 {vdd}
 vtrim0 trim0 0 0
 vtrim1 trim1 0 0

@@ -7,8 +7,8 @@ vsup vdd 0 {vdd}
 
 * unit mirror and pump diode
 vmir drain_bias 0 0.9
-xunit drain_bias nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 mult=1 m=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xunit drain_bias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 mult=1 m=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 vicp icp_meter icp 0
 xpump icp_meter icp_meter vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5 nf=1 mult=1 m=1
 + ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0

@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 
 * bias
 ibias vdd nbias 10u
-xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ILO tank at the corner swing, a small one and a quiet one
 vtank_p tank_p 0 dc {vdd} sin({vdd} {tank_vppd/4} 4g) ac 1

@@ -28,8 +28,8 @@ cw_vctrl vctrl 0 15f
 cw_vtune vtune 0 10f
 
 iref vdd_buf nbias 10u
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 xvco outp outn vtune band0 band1 band2 band3 en vdd_vco 0 vco
 xcoil outp outn vdd_vco 0 coil_vco

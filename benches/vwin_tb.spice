@@ -10,8 +10,8 @@ ren en_drive en 100
 * nbias from a 10 uA diode
 vbias_supply bias_top 0 {vdd}
 ibias bias_top nbias 10u
-xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 mult=1 m=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 mult=1 m=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 
 * vctrl ramp 0.2 to 1.5 V and back, 100 us each way, through 1 kohm
 vramp ramp 0 dc 0.85 pwl(0 0.2 5u 0.2 105u 1.5 205u 0.2)

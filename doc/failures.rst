@@ -1458,13 +1458,15 @@ Trim span low on the extracted core
    Our own extraction with merged fingers gives the same span to the last printed digit
    (``ilfm_trim`` at tt on commit d5a71ef, through a copy of ``signoff/sopquint.toml`` under
    build with the drawn cell added), so merging the fingers does not move it.
-   C1 is now drawn at 21.75 µm in the schematic and the layout script, which puts code 0 at
-   4.386 GHz and code 7 at 3.648 GHz on the extracted core at tt, 36 and 32 MHz inside
+   C1 is now drawn at 21.85 µm in the schematic and the layout script, which puts code 0 at
+   4.394 GHz and code 7 at 3.654 GHz on the extracted core at tt, 44 and 26 MHz inside
    trim_span_high and trim_span_low (``signoff sim`` of ``ilfm_trim`` in the main
-   configuration). The schematic with its wire-load estimates gives 4.636 and 3.764 GHz with
+   configuration). The schematic with its wire-load estimates gives 4.644 and 3.768 GHz with
    the same C1 (``signoff sim`` of a copy of the configuration without the drawn cell), so the
-   extracted tank sits 250 MHz (5.4 %) lower at code 0 and 116 MHz (3.1 %) lower at code 7.
+   extracted tank sits 250 MHz (5.4 %) lower at code 0 and 114 MHz (3.0 %) lower at code 7.
    The schematic alone would miss trim_span_low, but it is no longer what the rows judge.
+   C1 was 21.75 µm for a while, chosen on a trim deck whose bias diode was still the old unit
+   (stand-in diodes of the old unit, below).
 
 nbias beside the enable track
    With the drawn core in the main configuration, ``bias_events`` at tt moved nbias by
@@ -1527,3 +1529,15 @@ The drawn core in the main configuration
    0.041 mV at ff, and hrr_core 45.66, 43.01 and 40.67 dB. ``loop_x5`` locked at tt, ss and
    ff with model_agreement 6.84, 8.85 and 11.91 % and power_x5 26.89, 23.68 and 32.09 mW, and
    ``loop_fb`` locked at all three with 1162, 1371 and 963 mVppd.
+
+Stand-in diodes of the old unit
+   Twelve block decks (``ilfm_trim.spice``, the oscillator, divider, window, output buffer and
+   ripple decks, ``iref_tempco.spice``) bias their blocks with a 10 µA source into a diode in
+   place of the reference, and that diode stayed a 1 by 0.5 µm device when the copies became
+   4 by 2 µm. Its higher threshold set nbias high, and every copy ran hot. ``ilfm_trim`` at tt
+   gave 4.386 and 3.648 GHz with it and 4.410 and 3.664 GHz with a 4 by 2 µm diode, and the
+   CI run of commit 5ad4c59 carried the first pair. Every stand-in diode is now the 4 by 2 µm
+   unit, and C1 went from 21.75 to 21.85 µm to centre the span again. The benches that take the
+   real reference (the loop, ilfm, spur, model, tuning and bias-event benches) were not
+   affected. With the right diode ``vtune_ripple_tb.spice`` also runs at ss, where its
+   measures had failed, and gives 40.8 mVpp of 2f0 at 764 MHz.

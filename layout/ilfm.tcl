@@ -317,7 +317,7 @@ set msw [mos ilfm_msw sky130_fd_pr__pfet_01v8 4 0.15 1 top 0 rail top bands {0 0
 
 # capacitors and the even-harmonic resistor
 # C1's size is the schematic's; its straps to the spines follow its edges
-set c1_size 21.75
+set c1_size 21.85
 set c1_half [expr {$c1_size / 2}]
 foreach {cell size} [list ilfm_unit 9.6 ilfm_c1 $c1_size ilfm_cl 22] {
     load $cell

@@ -79,7 +79,7 @@ C {lab_pin.sym} 220 220 0 0 {name=l40 lab=ilo_tail}
 C {lab_pin.sym} 180 250 0 0 {name=l41 lab=bias}
 C {lab_pin.sym} 220 280 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 220 250 0 0 {name=l43 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 0 0 0 {name=C1 model=cap_mim_m3_1 W=21.75 L=21.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 0 0 0 {name=C1 model=cap_mim_m3_1 W=21.85 L=21.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 450 -30 0 0 {name=l44 lab=tankp}
 C {lab_pin.sym} 450 30 0 0 {name=l45 lab=tankn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -100 0 0 {name=C10 model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}

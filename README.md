@@ -159,7 +159,7 @@ The main configuration takes the drawn core. Its first trial there (the ilfm ben
 of commit 006e519) failed at ss, with a calibration fault at one sample and out_swing at
 358.9 mV. Two changes fixed it. The reference's units became 4 by 2 µm, because the
 1 by 0.5 µm core pair let the bias of every block spread by about 13 % a sigma across mismatch
-samples, and the weakest ILFM samples sat at the detector's floor. C1 was drawn 21.75 µm, to put
+samples, and the weakest ILFM samples sat at the detector's floor. C1 was drawn 21.85 µm, to put
 the extracted tank's span back inside trim_span_high and trim_span_low. The failure notes (the
 drawn core in the main configuration, trim span low on the extracted core, nbias beside the
 enable track) give the steps and figures, and `doc/crossings.rst` has the core at the four
@@ -287,7 +287,7 @@ simulates the extracted core and not these estimates.
 The size, area, wiring capacitance, DRC and LVS come from `make layout` on commit cb8e806
 (`signoff run signoff/sopquint_ilfm.toml --only drc,lvs,pex`), and the three tank capacitances
 from our extraction of the same layout (`build/layout/ilfm.pex.spice`), capacitance only. C1 is
-drawn at 21.75 µm, which puts the extracted tank's span at 4.386 to 3.648 GHz at tt. The mirror tails (XM3, XM7, XM42 to XM44)
+drawn at 21.85 µm, which puts the extracted tank's span at 4.394 to 3.654 GHz at tt. The mirror tails (XM3, XM7, XM42 to XM44)
 keep the schematic's 1 µm fingers in rows, because they copy the W=1 diode XMLD.
 
 #### Extraction for simulation
@@ -333,10 +333,10 @@ XC11, XC13 and XC15 on tankn and only top plates on tankp, and a bottom plate se
 substrate, while the schematic's wire loads (C20 and C21) assume 20 fF on each side. The
 extracted core also moved the trim span down: with C1 at 23.2 µm, `ilfm_trim` at tt put code 0
 at 4.192 GHz against 4.442 GHz on the schematic without wire loads, below the 4.35 GHz of
-trim_span_high. C1 is now 21.75 µm, and the extracted core gives 4.386 to 3.648 GHz at tt,
-against 4.636 to 3.764 GHz for the schematic with its wire-load estimates, 5.4 % and 3.1 %
-higher (`signoff sim` of `ilfm_trim` at tt on commit cb8e806, the second through a copy of the
-configuration without the drawn cell; failure notes, trim span low on the extracted core).
+trim_span_high. C1 is now 21.85 µm, and the extracted core gives 4.394 to 3.654 GHz at tt,
+against 4.644 to 3.768 GHz for the schematic with its wire-load estimates, 5.4 % and 3.0 %
+higher (`signoff sim` of `ilfm_trim` at tt, the second through a copy of the configuration
+without the drawn cell; failure notes, trim span low on the extracted core).
 
 ## Closed-loop benches
 
