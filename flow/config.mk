@@ -1,0 +1,28 @@
+# sopquint_logic on sky130hd, run by flow/run.py
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
+LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = sopquint_logic
+export DESIGN_NICKNAME = sopquint_logic
+export PLATFORM = sky130hd
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
+export SDC_FILE = $(FLOW_DIR)/constraints.sdc
+
+# without -noabc the platform's abc script turns adders into slow ripple chains
+export SYNTH_ARGS = -noabc
+
+# slow: the kit's lowest supply below 1.71 V at its hottest, fast: its highest supply when cold
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+export CORE_MARGIN = 2
+
+export SETUP_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT = 100
