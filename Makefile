@@ -92,6 +92,11 @@ rtl-synth:
 	cd build/synth && TMPDIR=/tmp yosys -q -l synth.log -p "read_slang $(addprefix ../../,$(wildcard rtl/*.sv)) --top sopquint_logic; \
 	  synth -top sopquint_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH*; stat"
 
+# control logic through the kit's stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+
 # model bench at the corner, then the phase-noise plots of its estimate
 MODEL_RUN = build/signoff/sopquint.sim.model/spec/model/$(CORNER)
 

@@ -14,9 +14,9 @@ export SDC_FILE = $(FLOW_DIR)/constraints.sdc
 # without -noabc the platform's abc script turns adders into slow ripple chains
 export SYNTH_ARGS = -noabc
 
-# slow: the kit's lowest supply below 1.71 V at its hottest, fast: its highest supply when cold
+# The kit has no 1.71 V view, so the slow corner takes 1.60 V. Cold is slower than hot there.
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 40

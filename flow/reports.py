@@ -56,18 +56,22 @@ def drc_count(path):
     return count
 
 
-def layout(log_path, drc_path):
-    """Routing DRC and antenna violations and the areas (um2) from the layout check."""
+def layout(log_path, drc_path, route_drc_path):
+    """Routing DRC and antenna violations and the areas (um2) from the layout check.
+
+    The DRC count is the larger of the check on the filled layout and the router's own last
+    report, so that a check that saw nothing cannot hide the router's markers.
+    """
     text = read(log_path)
     finished(text, log_path)
     # every pin that breaks a ratio lies on a net that does, so the nets are counted
     nets = int(one(r"Found (\d+) net violations", text, log_path, "antenna nets"))
     return {
-        "drc_violations": drc_count(drc_path),
+        "drc_violations": max(drc_count(drc_path), drc_count(route_drc_path)),
         "antenna_violations": nets,
         "die_area_um2": float(one(rf"^die area {NUMBER} um2\s*$", text, log_path, "die area")),
         "core_area_um2": float(one(rf"^core area {NUMBER} um2\s*$", text, log_path, "core area")),
-        "cell_area_um2": float(one(rf"^Design area {NUMBER} u\^2", text, log_path, "cell area")),
+        "cell_area_um2": float(one(rf"^Design area {NUMBER} um?\^2", text, log_path, "cell area")),
     }
 
 
@@ -76,20 +80,19 @@ def combine(layout_figures, corner_figures):
     missing = [corner for corner in CORNERS if corner not in corner_figures]
     if missing:
         raise ReportError(f"no timing of corner {', '.join(missing)}")
-    slow = corner_figures["slow"]
-    fast = corner_figures["fast"]
+    timed = corner_figures.values()
     figures = {
         "violations": (layout_figures["drc_violations"] + layout_figures["antenna_violations"]
-                       + slow["electrical_violations"] + fast["electrical_violations"]),
+                       + sum(corner["electrical_violations"] for corner in timed)),
         "drc_violations": layout_figures["drc_violations"],
         "antenna_violations": layout_figures["antenna_violations"],
-        "setup_slack_ns": min(slow["setup_slack_ns"], fast["setup_slack_ns"]),
-        "hold_slack_ns": min(slow["hold_slack_ns"], fast["hold_slack_ns"]),
+        "setup_slack_ns": min(corner["setup_slack_ns"] for corner in timed),
+        "hold_slack_ns": min(corner["hold_slack_ns"] for corner in timed),
         "area_um2": layout_figures["die_area_um2"],
         "core_area_um2": layout_figures["core_area_um2"],
         "cell_area_um2": layout_figures["cell_area_um2"],
     }
-    for corner in CORNERS:
-        for name in ("setup_slack_ns", "hold_slack_ns"):
-            figures[f"{corner}_{name}"] = corner_figures[corner][name]
+    for name, corner in corner_figures.items():
+        for figure in ("setup_slack_ns", "hold_slack_ns"):
+            figures[f"{name}_{figure}"] = corner[figure]
     return figures

@@ -15,11 +15,16 @@ sys.path.insert(0, ROOT)
 from flow import reports  # noqa: E402
 
 LIB_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+# The flow repairs slow and fast. The hot views are timed as well, because the kit's slow cells
+# are slower cold and its fast cells hold less margin cold, and that could turn with a layout.
 LIBS = {
-    "slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
+    "slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib",
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+    "slow_hot": "sky130_fd_sc_hd__ss_100C_1v60.lib",
+    "fast_hot": "sky130_fd_sc_hd__ff_100C_1v95.lib",
 }
 RESULTS = "results/sky130hd/sopquint_logic/base"
+REPORTS = "reports/sky130hd/sopquint_logic/base"
 
 # stage scripts of a whole run, for the progress line
 STAGES = 24
@@ -96,9 +101,9 @@ def run_check(work, env, check, corner=None):
 
 def figures(work, env):
     layout_log = run_check(work, env, "layout")
-    layout = reports.layout(layout_log, os.path.join(work, "check", "drc.rpt"))
-    corners = {corner: reports.timing(run_check(work, env, "timing", corner))
-               for corner in reports.CORNERS}
+    layout = reports.layout(layout_log, os.path.join(work, "check", "drc.rpt"),
+                            os.path.join(work, REPORTS, "5_route_drc.rpt"))
+    corners = {corner: reports.timing(run_check(work, env, "timing", corner)) for corner in LIBS}
     return reports.combine(layout, corners)
 
 
@@ -107,7 +112,7 @@ def main(argv=None):
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR") or
                         os.path.join(ROOT, "build", "flow"))
     parser.add_argument("--cores", type=int, default=min(os.cpu_count() or 1, 2))
-    parser.add_argument("--minutes", type=float, default=25)
+    parser.add_argument("--minutes", type=float, default=40)
     parser.add_argument("--reports-only", action="store_true",
                         help="read the checks of the last flow run in --work again")
     args = parser.parse_args(argv)

@@ -6,6 +6,7 @@ import pytest
 from flow import reports, run
 
 CASES = Path(__file__).parent / "cases" / "flow"
+CLEAN = str(CASES / "drc_clean.rpt")
 
 
 def case(tmp_path, name, edit=None):
@@ -30,7 +31,7 @@ def test_negative_slack_keeps_its_sign(tmp_path):
 
 
 def test_layout_known_answer():
-    found = reports.layout(str(CASES / "layout.log"), str(CASES / "drc_two.rpt"))
+    found = reports.layout(str(CASES / "layout.log"), str(CASES / "drc_two.rpt"), CLEAN)
     assert found["drc_violations"] == 2
     assert found["antenna_violations"] == 1
     assert found["die_area_um2"] == pytest.approx(22500.0, abs=0)
@@ -38,12 +39,18 @@ def test_layout_known_answer():
     assert found["cell_area_um2"] == pytest.approx(7712.0, abs=0)
 
 
+def test_router_markers_count_when_the_final_check_is_clean():
+    for reports_in_order in ((CLEAN, str(CASES / "drc_two.rpt")), (str(CASES / "drc_two.rpt"), CLEAN)):
+        found = reports.layout(str(CASES / "layout.log"), *reports_in_order)
+        assert found["drc_violations"] == 2
+
+
 def test_clean_drc_report_counts_zero():
     assert reports.drc_count(str(CASES / "drc_clean.rpt")) == 0
 
 
 def combined(slow_name, fast_name):
-    layout = reports.layout(str(CASES / "layout.log"), str(CASES / "drc_two.rpt"))
+    layout = reports.layout(str(CASES / "layout.log"), str(CASES / "drc_two.rpt"), CLEAN)
     corners = {"slow": reports.timing(str(CASES / slow_name)),
                "fast": reports.timing(str(CASES / fast_name))}
     return reports.combine(layout, corners)
@@ -58,6 +65,17 @@ def test_worst_of_both_corners_in_either_order(tmp_path):
     assert swapped["setup_slack_ns"] == pytest.approx(0.1234, abs=0)
     assert swapped["hold_slack_ns"] == pytest.approx(0.042, abs=0)
     assert swapped["slow_setup_slack_ns"] == pytest.approx(3.5, abs=0)
+
+
+def test_worst_may_come_from_a_hot_corner(tmp_path):
+    layout = reports.layout(str(CASES / "layout.log"), str(CASES / "drc_two.rpt"), CLEAN)
+    hot = case(tmp_path, "timing_fast.log", lambda text: text.replace("max 3.5000", "max -0.2500"))
+    corners = {"slow": reports.timing(str(CASES / "timing_slow.log")),
+               "fast": reports.timing(str(CASES / "timing_fast.log")),
+               "slow_hot": reports.timing(hot)}
+    found = reports.combine(layout, corners)
+    assert found["setup_slack_ns"] == pytest.approx(-0.25, abs=0)
+    assert found["slow_hot_setup_slack_ns"] == pytest.approx(-0.25, abs=0)
 
 
 def test_violations_add_up():
@@ -86,7 +104,7 @@ def test_garbled_timing_fails(tmp_path, edit):
 ])
 def test_garbled_layout_fails(tmp_path, edit):
     with pytest.raises(reports.ReportError):
-        reports.layout(case(tmp_path, "layout.log", edit), str(CASES / "drc_clean.rpt"))
+        reports.layout(case(tmp_path, "layout.log", edit), CLEAN, CLEAN)
 
 
 def test_missing_or_garbled_drc_report_fails(tmp_path):
@@ -97,7 +115,7 @@ def test_missing_or_garbled_drc_report_fails(tmp_path):
 
 
 def test_missing_corner_fails():
-    layout = reports.layout(str(CASES / "layout.log"), str(CASES / "drc_two.rpt"))
+    layout = reports.layout(str(CASES / "layout.log"), str(CASES / "drc_two.rpt"), CLEAN)
     with pytest.raises(reports.ReportError):
         reports.combine(layout, {"slow": reports.timing(str(CASES / "timing_slow.log"))})
 
@@ -108,6 +126,9 @@ def fake_checks(tmp_path, monkeypatch, logs):
         monkeypatch.setenv(name, str(tmp_path))
     (tmp_path / "check").mkdir()
     shutil.copy(CASES / "drc_clean.rpt", tmp_path / "check" / "drc.rpt")
+    route_reports = tmp_path / run.REPORTS
+    route_reports.mkdir(parents=True)
+    shutil.copy(CASES / "drc_clean.rpt", route_reports / "5_route_drc.rpt")
 
     def check(work, env, kind, corner=None):
         return case(tmp_path, logs[corner or kind]) if logs.get(corner or kind) else \
@@ -117,7 +138,8 @@ def fake_checks(tmp_path, monkeypatch, logs):
 
 
 def test_bench_prints_figures(tmp_path, monkeypatch, capsys):
-    logs = {"layout": "layout.log", "slow": "timing_slow.log", "fast": "timing_fast.log"}
+    logs = {"layout": "layout.log", "slow": "timing_slow.log", "fast": "timing_fast.log",
+            "slow_hot": "timing_fast.log", "fast_hot": "timing_fast.log"}
     assert fake_checks(tmp_path, monkeypatch, logs) == 0
     out = capsys.readouterr().out
     assert "violations = 4\n" in out
