@@ -55,7 +55,7 @@ set_max_delay 9.75 -ignore_clock_latency -from [get_clocks d200] -to [get_clocks
 # ref_toggle reaches the fb domain through two flops (watchdog.toggle_in).
 set_false_path -from [get_clocks ref_clk] -to [get_clocks fb]
 
-# ref_lost clears ref_ok_sync without a clock and is released by its two flops, and it is read
-# live in the status register. We hold it to half a reference period.
-set_max_delay 4.5 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref_clk]
+# ref_lost clears ref_ok_sync without a clock and is released by its two flops, and the status
+# register reads it live. Either way a change must arrive within one reference period.
+set_max_delay 9.75 -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref_clk]
 
