@@ -1527,3 +1527,30 @@ The drawn core in the main configuration
    0.041 mV at ff, and hrr_core 45.66, 43.01 and 40.67 dB. ``loop_x5`` locked at tt, ss and
    ff with model_agreement 6.84, 8.85 and 11.91 % and power_x5 26.89, 23.68 and 32.09 mW, and
    ``loop_fb`` locked at all three with 1162, 1371 and 963 mVppd.
+
+Logic flow
+----------
+
+Wide-cycle sum missed the slow corner
+   The lock monitor added up all 16 bits of its lock-window history every reference cycle,
+   and the sum ran through a chain of eight full adders into the sequencer's next state. After
+   the clock tree the flow gave −0.82 ns of setup slack on ``sequencer.state_code[0]`` at
+   ss, 100 °C and 1.60 V, and repair left it there. The count is now a register that takes
+   the new bit and drops the one leaving the history, so it holds exactly the old sum in every
+   cycle. ``make rtl`` passed every case after the change (``failures = 0``, ``cases = 10``).
+
+Code outputs held to half a reference period
+   The first constraints gave every code and enable 4.5 ns from its clock edge to the port,
+   and ``icp`` took 4.90 ns at ss through the icp table's two levels of mux4 behind band. The
+   analog blocks sample none of these outputs, so each is now held to one reference period,
+   and ref_lost, which reaches the status register and ref_ok_sync without a clock, likewise.
+
+Slow corner taken hot
+   The slow corner was first ss at 100 °C and 1.60 V. On the routed layout of that run the
+   kit's view at −40 °C and 1.60 V gave −0.414 ns of setup slack and two slew violations,
+   because at 1.60 V these cells are slower cold. The flow now repairs ss at −40 °C, and the
+   bench also times both hot views and takes the worst of all four.
+
+OpenSTA has no -datapath_only
+   ``set_max_delay -datapath_only`` stops the flow at the first reading of the constraints
+   (STA-0563). OpenSTA's form is ``-ignore_clock_latency``.

@@ -5,6 +5,7 @@ import argparse
 import os
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -26,8 +27,11 @@ LIBS = {
 RESULTS = "results/sky130hd/sopquint_logic/base"
 REPORTS = "reports/sky130hd/sopquint_logic/base"
 
-# stage scripts of a whole run, for the progress line
-STAGES = 24
+# Stages of a whole run and the CPU seconds that the longer ones took on one core, for the
+# progress line. Pin access alone takes about 220 s in each routing stage.
+STAGES = 16
+STAGE_SECONDS = {"5_1_grt": 240, "5_2_route": 650}
+OTHER_STAGE_SECONDS = 8
 
 
 class FlowError(Exception):
@@ -55,20 +59,22 @@ def run_flow(work, env, minutes):
                f"DESIGN_CONFIG={os.path.join(HERE, 'config.mk')}"]
     start = time.time()
     stage = 0
+    expected_left = sum(STAGE_SECONDS.values()) + OTHER_STAGE_SECONDS * (STAGES - len(STAGE_SECONDS))
     with open(os.path.join(work, "flow.log"), "w") as log:
         process = subprocess.Popen(command, cwd=work, env=env, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True)
+                                   stderr=subprocess.STDOUT, text=True, start_new_session=True)
         for line in process.stdout:
             log.write(line)
             if line.startswith("Running ") and ", stage " in line:
                 stage += 1
-                elapsed = time.time() - start
-                left = elapsed / stage * max(STAGES - stage, 0)
                 name = line.split(", stage ")[1].strip()
-                print(f"flow: stage {stage} of about {STAGES}, {name}, {elapsed:.0f} s,"
-                      f" about {left:.0f} s left", file=sys.stderr, flush=True)
+                expected_left -= STAGE_SECONDS.get(name, OTHER_STAGE_SECONDS)
+                cores = int(env["NUM_CORES"])
+                print(f"flow: stage {stage} of {STAGES}, {name}, {time.time() - start:.0f} s,"
+                      f" about {max(expected_left, 0) / cores:.0f} s left after it",
+                      file=sys.stderr, flush=True)
             if time.time() - start > 60 * minutes:
-                process.kill()
+                os.killpg(process.pid, signal.SIGTERM)
                 raise FlowError(f"the flow took over {minutes} minutes")
         code = process.wait()
     if code != 0:
