@@ -53,7 +53,7 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 | lock_time | at most 30 µs | 12.9 | 12.9 | 12.9 | model (block models around the logic) |
 | spur_4g (reported) | | −77.0 dBc | −75.7 dBc | −74.3 dBc | model, the spur bench's loop through the multiplier's measured transfer |
 | rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 10 | | | rtl (no corner) |
-| flow rows | | not built | | | |
+| flow_violations, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, 0.118, 0.095 | | | flow (no corner, worst of its four cell corners with the 5 % derate, `signoff sim` of commit 08a2be3) |
 
 Rows of the project's own:
 
@@ -568,6 +568,89 @@ run of the same decks gave 328.1 s against 253.2 s (+30 %), so these CPU figures
 guide. The en_vco port sits 24 mV below the rail because its load draws current through the 1 kΩ,
 exactly as with the DC sources.
 
+### Logic flow
+
+`flow/run.py` takes `sopquint_logic` from `rtl/` to a routed and filled layout through the kit's
+stock OpenROAD-flow-scripts on sky130hd, with `flow/config.mk` and `flow/constraints.sdc`, and
+prints the bench's figures. It runs `make -f $FLOW_HOME/Makefile` in `build/flow` (the bench
+`flow` uses its own run folder) with NUM_CORES at the machine's core count but at most 2 and
+TMPDIR set to /tmp, because yosys-abc hangs on a long TMPDIR. Synthesis reads the RTL through
+read_slang, flattens it and maps without yosys's own abc pass (`-noabc`), because that pass
+turns adders into slow ripple chains on this platform. The flow repairs setup and hold at two corners with
+0.1 ns of margin each, with the 5 % derate already in the constraints.
+
+When the flow is done, `flow/check.tcl` runs in openroad on `6_final.odb`, once for the layout
+and once for each corner with that corner's Liberty alone loaded. The layout check runs the
+detailed router's DRC on the filled layout and the antenna check, and reads the die, core and
+cell areas. Each timing check reads the project's constraints, sets the ±5 % derate again,
+propagates the clock trees and reads the flow's extracted parasitics (`6_final.spef`).
+`flow/reports.py` reads those logs and reports, and any missing, unfinished or garbled one
+stops the bench with a non-zero exit. `make flow` runs the same script.
+
+| corner | Liberty | use |
+|---|---|---|
+| slow | ss, −40 °C, 1.60 V | repaired and timed |
+| fast | ff, −40 °C, 1.95 V | repaired and timed |
+| slow_hot | ss, 100 °C, 1.60 V | timed |
+| fast_hot | ff, 100 °C, 1.95 V | timed |
+
+The kit has no view at 1.71 V, so the slow corner takes 1.60 V, and at that supply the cells are
+slower cold than hot. Both hot views are timed as well, so that a layout on which the order
+turns is still caught.
+
+The clocks are timed at the fastest they can reach. The oscillator tops out at 904 MHz on
+band 0 at ff (`range_high`, 4.520 GHz, is five times that), and vctrl can pass the tuning
+bench's 1.3 V during acquisition, so we time fb and d200 for a 950 MHz oscillator.
+
+| clock | period (ns) | source |
+|---|---|---|
+| ref_clk | 9.75 | the reference, 100 MHz, and up to 102.5 MHz in the model's lock runs |
+| fb | 8.4 | the oscillator divided by 8 |
+| d200 | 4.2 | the oscillator divided by 4 |
+
+Every clock has 0.1 ns of uncertainty and 0.15 ns of transition at its port. The register port
+has 2.0 ns of input and output delay on ref_clk. The crossings of the Clock domains table are
+constrained as follows.
+
+| path | constraint | reason |
+|---|---|---|
+| lock_wide, pk_hi, vlow, vhigh in | false path | two flops (flag_sync) |
+| rst_n in | false path | asserted without a clock and released through two flops in each domain |
+| ref_clk to d200 | false path | window reaches the d200 domain through two flops |
+| ref_clk to fb | false path | ref_toggle reaches the fb domain through two flops |
+| d200 to ref_clk | at most 9.75 ns, clock latency left out | active returns through two flops, and the count, which has none, is read two reference cycles after its last change |
+| fb to ref_clk | at most 9.75 ns, clock latency left out | ref_lost clears ref_ok_sync without a clock and is read live in the status register |
+| codes, enables, lock and cal_fault out | at most 9.75 ns | the analog blocks sample none of them |
+
+The bench prints `violations` (routing DRC, antenna nets, and slew, capacitance and fanout
+violations at every corner), `setup_slack_ns` and `hold_slack_ns` (the worst of all four
+corners, with the derate) and `area_um2`, the die area. The DRC count is the larger of the check
+on the filled layout and the router's own last report.
+
+One `signoff sim signoff/sopquint.toml flow --corner tt` of commit 08a2be3 gave these
+figures, from the routed layout with the flow's extracted parasitics. The run took 520.6 s
+on 2 cores beside other jobs (load average near 10 on 8 cores) and 810 CPU-s, of which pin
+access in global and detailed routing took about 4 CPU-minutes each time. A direct run on one
+core with the same settings gave the same figures in 853 s. In CI the bench adds about 13.5
+CPU-minutes, and about 9 minutes on its 2 cores, beside the transistor benches.
+
+| figure | value | row |
+|---|---|---|
+| violations | 0 (routing DRC 0, antenna 0, slew, capacitance and fanout 0) | flow_violations, at most 0 |
+| setup_slack_ns | 0.118 (slow, band counter in d200) | setup_slack, at least 0 |
+| hold_slack_ns | 0.095 (fast) | hold_slack, at least 0 |
+| area_um2 | 47790 die (45381 core, 16696 in cells) | reported |
+
+| corner | setup slack (ns) | hold slack (ns) |
+|---|---|---|
+| slow | 0.118 | 0.375 |
+| fast | 2.982 | 0.095 |
+| slow_hot | 0.395 | 0.427 |
+| fast_hot | 2.961 | 0.115 |
+
+The tightest path is the band counter's 10-bit count at d200's 4.2 ns, which leaves little
+room for a faster oscillator at the slow corner.
+
 ## Block benches
 
 Four command benches of the sign-off configuration measure the blocks at tt, ss and ff. They
@@ -896,6 +979,7 @@ findings (`doc/design_review.rst`) say why the benches are built as they are.
 | `make test` | netlists, unit tests and the whole sign-off |
 | `make rtl` | the control logic's testbench in Icarus and Verilator and the reset test |
 | `make rtl-synth` | the control logic through yosys, failing on a latch |
+| `make flow` | the control logic through the kit's stock OpenROAD flow to a routed layout in `build/flow`, with its violations, slack and area |
 | `make cosim-demo` | the control logic in d_cosim beside the transistor loop at tt, with and without a reference |
 | `make budget CORNER=tt` | the model bench at one corner through signoff, then the phase-noise plots of its estimate in `doc/img/` |
 | `make layout` | the ILFM core in Magic with our own extraction, then DRC, LVS and signoff's extraction through `signoff/sopquint_ilfm.toml` and `doc/img/ilfm_layout.png` |
