@@ -1532,35 +1532,37 @@ Logic flow
 ----------
 
 Wide-cycle sum missed the slow corner
-   The lock monitor added up all 16 bits of its lock-window history every reference cycle,
-   and the sum ran through a chain of eight full adders into the sequencer's next state. In
-   the first run of ``flow/run.py`` the clock-tree stage's report gave −0.82 ns of setup slack
-   on ``sequencer.state_code[0]`` at ss, 100 °C and 1.60 V, and repair left it there. The count is now a register that takes
-   the new bit and drops the one leaving the history, so it holds exactly the old sum in every
-   cycle. ``make rtl`` passed every case after the change (``failures = 0``, ``cases = 10``).
+   The lock monitor added up all 16 bits of its lock-window history every reference cycle, and
+   the sum ran through a chain of eight full adders into the sequencer's next state. In the
+   first flow run the clock-tree stage's report gave −0.82 ns of setup slack on
+   ``sequencer.state_code[0]`` at ss, 100 °C and 1.60 V, and repair left it there. The count is
+   now a register that takes the new bit and drops the one leaving the history, so it holds
+   exactly the old sum in every cycle. ``make rtl`` passed every case after the change
+   (``failures = 0``, ``cases = 10``).
 
 Code outputs held to half a reference period
-   The first constraints gave every code and enable 4.5 ns from its clock edge to the port,
-   and ``icp`` took 4.90 ns at ss through the icp table's two levels of mux4 behind band (the
-   same report). The
-   analog blocks sample none of these outputs, so each is now held to one reference period,
-   and ref_lost, which reaches the status register and ref_ok_sync without a clock, likewise.
+   The first constraints gave every code and enable 4.5 ns from its clock edge to the port, and
+   ``icp`` took 4.90 ns at ss through the icp table's two levels of mux4 behind band (the same
+   report). The analog blocks sample none of these outputs, so each is now held to one
+   reference period, and ref_lost, which reaches the status register and ref_ok_sync without a
+   clock, likewise.
 
 Slow corner taken hot
-   The slow corner was first ss at 100 °C and 1.60 V. On the routed layout of the second run,
-   ``flow/check.tcl`` with the kit's view at −40 °C and 1.60 V gave −0.414 ns of setup slack and two slew violations,
-   because at 1.60 V these cells are slower cold. The flow now repairs ss at −40 °C, and the
-   bench also times both hot views and takes the worst of all four.
+   The slow corner was first ss at 100 °C and 1.60 V. On the routed layout of the first whole
+   run, ``flow/check.tcl`` with the kit's view at −40 °C and 1.60 V gave −0.414 ns of setup
+   slack and two slew violations, because at 1.60 V these cells are slower cold. The flow now
+   repairs ss at −40 °C, and the bench also times both hot views and takes the worst of all
+   four.
 
 OpenSTA has no -datapath_only
    ``set_max_delay -datapath_only`` stops the flow at the first reading of the constraints
    (STA-0563). OpenSTA's form is ``-ignore_clock_latency``.
 
 Router stuck on six spacing markers
-   With the core at 40 % and a placement density of 0.6, one run of ``flow/run.py`` on one
-   core came down from 704 markers to six met1 spacing markers in four iterations of the
-   detailed router, and then spent about 10 CPU-minutes on them before it cleared them. Its
-   whole flow took 1428 CPU-s. An earlier run of the same settings routed clean in 6.5 minutes.
-   The core is now at 30 % and 0.5, and a run of the same RTL and constraints with those
-   settings routed clean in 4.9 CPU-minutes after pin access. Pin access itself takes about
-   4 CPU-minutes in global routing and again in detailed routing, at either density.
+   With the core at 40 % and a placement density of 0.6, one run of ``flow/run.py`` on one core
+   came down from 704 markers to six met1 spacing markers in four iterations of the detailed
+   router, and then spent about 10 CPU-minutes on them before it cleared them. Its whole flow
+   took 1428 CPU-s. An earlier run of the same settings routed clean in 6.5 minutes. The core
+   is now at 30 % and 0.5, and a run of the same RTL and constraints with those settings routed
+   clean in 4.9 CPU-minutes after pin access. Pin access itself takes about 4 CPU-minutes in
+   global routing and again in detailed routing, at either density.
