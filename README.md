@@ -576,8 +576,8 @@ prints the bench's figures. It runs `make -f $FLOW_HOME/Makefile` in `build/flow
 `flow` uses its own run folder) with NUM_CORES at the machine's core count but at most 2 and
 TMPDIR set to /tmp, because yosys-abc hangs on a long TMPDIR. Synthesis reads the RTL through
 read_slang, flattens it and maps without yosys's own abc pass (`-noabc`), because that pass
-turns adders into slow ripple chains on this platform. The flow repairs setup and hold at two corners with
-0.1 ns of margin each, with the 5 % derate already in the constraints.
+turns adders into slow ripple chains on this platform. The flow repairs setup and hold at two
+corners with 0.1 ns of margin each, with the 5 % derate already in the constraints.
 
 When the flow is done, `flow/check.tcl` runs in openroad on `6_final.odb`, once for the layout
 and once for each corner with that corner's Liberty alone loaded. The layout check runs the
@@ -629,10 +629,11 @@ on the filled layout and the router's own last report.
 
 One `signoff sim signoff/sopquint.toml flow --corner tt` of commit 08a2be3 gave these
 figures, from the routed layout with the flow's extracted parasitics. The run took 520.6 s
-on 2 cores beside other jobs (load average near 10 on 8 cores) and 810 CPU-s, of which pin
-access in global and detailed routing took about 4 CPU-minutes each time. A direct run on one
-core with the same settings gave the same figures in 853 s. In CI the bench adds about 13.5
-CPU-minutes, and about 9 minutes on its 2 cores, beside the transistor benches.
+on 2 cores beside other jobs (load average near 10 on 8 cores) and 810 CPU-s. Global routing
+took 201 CPU-s and detailed routing 479, and pin access alone took 178 and 203 CPU-s of
+those. A run of the same settings by hand on one core gave the same figures, with 853 s for
+the flow. In CI the bench adds about 13.5 CPU-minutes, and about 9 minutes on its 2 cores,
+beside the transistor benches.
 
 | figure | value | row |
 |---|---|---|
