@@ -1564,5 +1564,5 @@ Router stuck on six spacing markers
    router, and then spent about 10 CPU-minutes on them before it cleared them. Its whole flow
    took 1428 CPU-s. An earlier run of the same settings routed clean in 6.5 minutes. The core
    is now at 30 % and 0.5, and a run of the same RTL and constraints with those settings routed
-   clean in 4.9 CPU-minutes after pin access. Pin access itself takes about 4 CPU-minutes in
+   clean in 4.9 CPU-minutes after pin access. Pin access itself takes 3 to 4 CPU-minutes in
    global routing and again in detailed routing, at either density.

@@ -11,7 +11,7 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
 export SDC_FILE = $(FLOW_DIR)/constraints.sdc
 
-# without -noabc the platform's abc script turns adders into slow ripple chains
+# yosys's own abc pass turns adders into slow ripple chains on sky130hd
 export SYNTH_ARGS = -noabc
 
 # The kit has no 1.71 V view, so the slow corner takes 1.60 V. Cold is slower than hot there.
