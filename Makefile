@@ -21,7 +21,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 .PHONY: all deps netlist headers loop bench check test rtl rtl-synth budget layout layout-gds datasheet pdk-check clean
-.PHONY: cosim-demo
+.PHONY: cosim-demo top-netlist
 
 all: netlist headers
 
@@ -91,6 +91,24 @@ rtl-synth:
 	@mkdir -p build/synth
 	cd build/synth && TMPDIR=/tmp yosys -q -l synth.log -p "read_slang $(addprefix ../../,$(wildcard rtl/*.sv)) --top sopquint_logic; \
 	  synth -top sopquint_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH*; stat"
+
+# the logic in kit cells for the SPICE top, mapped at tt with the kit's tie cells
+HD_LIBS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_LIBERTY = $(HD_LIBS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE = $(HD_LIBS)/spice/sky130_fd_sc_hd.spice
+
+top-netlist: build/top/sopquint_logic.spice
+
+build/top/sopquint_logic.spice: $(wildcard rtl/*.sv) scripts/logic_spice.py | pdk-check
+	@mkdir -p build/top
+	cd build/top && TMPDIR=/tmp yosys -q -l synth.log -p "read_liberty -lib $(HD_LIBERTY); \
+	  read_slang $(addprefix ../../,$(wildcard rtl/*.sv)) --top sopquint_logic; \
+	  synth -flatten -top sopquint_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH*; \
+	  dfflibmap -liberty $(HD_LIBERTY) -dont_use *lpflow*; \
+	  abc -liberty $(HD_LIBERTY) -dont_use *lpflow* -dont_use *probe*; \
+	  setundef -zero; hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  splitnets -ports; opt_clean -purge; stat -liberty $(HD_LIBERTY); write_json sopquint_logic.json"
+	$(PYTHON) scripts/logic_spice.py build/top/sopquint_logic.json $(HD_SPICE) $@
 
 # model bench at the corner, then the phase-noise plots of its estimate
 MODEL_RUN = build/signoff/sopquint.sim.model/spec/model/$(CORNER)
