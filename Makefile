@@ -21,7 +21,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 .PHONY: all deps netlist headers loop bench check test rtl rtl-synth budget layout layout-gds datasheet pdk-check clean
-.PHONY: cosim-demo top-netlist
+.PHONY: cosim-demo top-netlist top-tt
 
 all: netlist headers
 
@@ -83,16 +83,21 @@ test: netlist headers check layout-gds
 
 rtl:
 	$(PYTHON) tb/run_rtl.py
+	$(PYTHON) tb/run_top.py
 
 cosim-demo: deps pdk-check netlist headers
 	$(PYTHON) benches/cosim_demo.py
+
+top-tt: deps pdk-check netlist headers top-netlist
+	$(PYTHON) benches/top_tt.py
 
 rtl-synth:
 	@mkdir -p build/synth
 	cd build/synth && TMPDIR=/tmp yosys -q -l synth.log -p "read_slang $(addprefix ../../,$(wildcard rtl/*.sv)) --top sopquint_logic; \
 	  synth -top sopquint_logic; select -assert-none t:\$$dlatch t:\$$_DLATCH*; stat"
 
-# the logic in kit cells for the SPICE top, mapped at tt with the kit's tie cells
+# the logic in kit cells for the SPICE top, mapped at tt with the kit's tie cells, the cells
+# copied in with devices of one model bin each
 HD_LIBS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_LIBERTY = $(HD_LIBS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE = $(HD_LIBS)/spice/sky130_fd_sc_hd.spice
@@ -108,7 +113,8 @@ build/top/sopquint_logic.spice: $(wildcard rtl/*.sv) scripts/logic_spice.py | pd
 	  abc -liberty $(HD_LIBERTY) -dont_use *lpflow* -dont_use *probe*; \
 	  setundef -zero; hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 	  splitnets -ports; opt_clean -purge; stat -liberty $(HD_LIBERTY); write_json sopquint_logic.json"
-	$(PYTHON) scripts/logic_spice.py build/top/sopquint_logic.json $(HD_SPICE) $@
+	$(PYTHON) scripts/logic_spice.py build/top/sopquint_logic.json $(HD_SPICE) $@ \
+	  --models $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_fet.spice
 
 # model bench at the corner, then the phase-noise plots of its estimate
 MODEL_RUN = build/signoff/sopquint.sim.model/spec/model/$(CORNER)

@@ -8,6 +8,8 @@ import sys
 
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 TIE_OUTPUTS = {"HI", "LO"}
+# devices whose kit subcircuits carry every bin; the special FETs carry two and stay as they are
+REDUCED = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
 
 # The kit's default wire load (Small) of sky130_fd_sc_hd: length in um by fanout, a slope
 # past the table, and its capacitance per um in pF.
@@ -37,6 +39,143 @@ def kit_pins(path):
     if not pins:
         raise NetlistError(f"{path} holds no subcircuit")
     return pins
+
+
+def kit_cells(path):
+    """Text lines of every subcircuit in the kit's cell file."""
+    cells = {}
+    name = None
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            line = line.rstrip("\n")
+            if line.lower().startswith(".subckt"):
+                name = line.split()[1]
+                cells[name] = [line]
+            elif name:
+                cells[name].append(line)
+                if line.lower().startswith(".ends"):
+                    name = None
+    return cells
+
+
+def used_cells(cells, kinds):
+    """The cells named and every kit cell they call, in a fixed order."""
+    wanted = []
+    pending = sorted(kinds)
+    while pending:
+        kind = pending.pop(0)
+        if kind in wanted:
+            continue
+        if kind not in cells:
+            raise NetlistError(f"the kit's cell file has no {kind}")
+        wanted.append(kind)
+        for line in cells[kind][1:]:
+            fields = line.split()
+            called = [field for field in fields[1:] if field in cells]
+            pending += called
+    return sorted(wanted)
+
+
+def device_models(path, devices):
+    """Head lines and model cards of each named device subcircuit in the kit's FET model file."""
+    found = {}
+    name = None
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            line = line.rstrip("\n")
+            fields = line.split()
+            if line.lower().startswith(".subckt") and len(fields) > 1 and fields[1] in devices:
+                name = fields[1]
+                found[name] = {"head": [line], "cards": [], "tail": None}
+            elif name:
+                entry = found[name]
+                if line.lower().startswith(".ends"):
+                    entry["tail"] = line
+                    name = None
+                elif line.lower().startswith(".model"):
+                    entry["cards"].append([line])
+                elif entry["cards"]:
+                    entry["cards"][-1].append(line)
+                else:
+                    entry["head"].append(line)
+    missing = sorted(set(devices) - set(found))
+    if missing:
+        raise NetlistError(f"{path} has no subcircuit {', '.join(missing)}")
+    for device, entry in found.items():
+        if entry["tail"] is None or not entry["cards"]:
+            raise NetlistError(f"{path}: subcircuit {device} is cut short or has no model card")
+    return found
+
+
+def card_range(card):
+    """lmin, lmax, wmin and wmax of a binned model card, in metres."""
+    text = " ".join(line[1:] if line.startswith("+") else line for line in card if not line.startswith("*"))
+    values = {}
+    for key in ("lmin", "lmax", "wmin", "wmax"):
+        match = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", text)
+        if not match:
+            raise NetlistError(f"model card {card[0].split()[1]} has no {key}")
+        values[key] = float(match.group(1))
+    return values
+
+
+def in_bin(card, length, width, slack=1e-6):
+    """True when a device of this length and width (metres) may take the card; a device on a bin
+    edge keeps both cards, so the simulator still makes its own choice."""
+    bounds = card_range(card)
+    return (bounds["lmin"] * (1 - slack) <= length <= bounds["lmax"] * (1 + slack)
+            and bounds["wmin"] * (1 - slack) <= width <= bounds["wmax"] * (1 + slack))
+
+
+def size_of(field):
+    """A cell file's size (420000u) in the kit's scaled unit, um."""
+    match = re.fullmatch(r"([0-9.eE+-]+)u", field)
+    if not match:
+        raise NetlistError(f"unreadable size {field}")
+    return float(match.group(1)) * 1e-6
+
+
+def reduced_device(entry, device, length_um, width_um):
+    """The device subcircuit for one size, with only the model cards of its bin.
+
+    The kit's subcircuit carries every bin, and ngspice copies each card into every
+    instance, which costs gigabytes for the logic's eleven thousand transistors.
+    """
+    cards = [card for card in entry["cards"] if in_bin(card, length_um * 1e-6, width_um * 1e-6)]
+    if not cards:
+        raise NetlistError(f"no model card of {device} holds l={length_um} w={width_um}")
+    name = device_name(device, length_um, width_um)
+    head = [re.sub(rf"^(\.subckt\s+){re.escape(device)}\b", rf"\g<1>{name}", entry["head"][0])]
+    lines = head + entry["head"][1:] + [line for card in cards for line in card]
+    return lines + [f".ends {name}"]
+
+
+def device_name(device, length_um, width_um):
+    return f"{device}__l{round(length_um * 1000)}_w{round(width_um * 1000)}"
+
+
+def cell_section(cells, kinds, models_path, devices):
+    """The used cells, each transistor on a device subcircuit of its own size, and those devices."""
+    entries = device_models(models_path, devices)
+    sizes = set()
+    lines = []
+    for kind in used_cells(cells, kinds):
+        for line in cells[kind]:
+            fields = line.split()
+            if len(fields) >= 8 and fields[5] in devices and line[:1] in "xX":
+                keys = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+                if set(keys) != {"w", "l"}:
+                    raise NetlistError(f"{kind}: device line with parameters {sorted(keys)}")
+                length, width = size_of(keys["l"]), size_of(keys["w"])
+                sizes.add((fields[5], length, width))
+                fields[5] = device_name(fields[5], length, width)
+                line = " ".join(fields)
+            lines.append(line)
+        lines.append("")
+    devices_text = []
+    for device, length, width in sorted(sizes):
+        devices_text += reduced_device(entries[device], device, length, width) + [""]
+    return devices_text + lines
 
 
 def spice_name(name, index=None):
@@ -100,7 +239,7 @@ def wire_cap_ff(fanout):
     return length * CAP_PER_UM_PF * 1e3
 
 
-def convert(design, pins, top):
+def convert(design, pins, top, cells=None):
     module = design.get("modules", {}).get(top)
     if module is None:
         raise NetlistError(f"no module {top} in the yosys netlist")
@@ -152,7 +291,12 @@ def convert(design, pins, top):
     header = [f"* {top}: gate netlist in sky130_fd_sc_hd cells, written by scripts/logic_spice.py",
               "* from the yosys netlist of rtl/ (make top-netlist); do not edit",
               f"* {len(lines)} cells, wire loads from the kit's Small wire-load model",
-              "",
+              ""]
+    if cells is not None:
+        kinds = {cell["type"] for cell in module["cells"].values()}
+        header += ["* the cells used, from the kit's cell file, and their devices with one bin each", ""]
+        header += cell_section(cells["cells"], kinds, cells["models"], cells["devices"])
+    header += [
               f".subckt {top}"] + wrap(order + ["vdd", "vss"])
     return "\n".join(header + lines + ["", "* wire loads"] + caps + [f".ends {top}", ""])
 
@@ -163,11 +307,16 @@ def main(argv=None):
     parser.add_argument("cells", help="the kit's cell SPICE file")
     parser.add_argument("output")
     parser.add_argument("--top", default="sopquint_logic")
+    parser.add_argument("--models", help="the kit's FET model file; with it the used cells are copied "
+                        "in and their transistors get devices of one bin each")
     args = parser.parse_args(argv)
     try:
         with open(args.json) as handle:
             design = json.load(handle)
-        text = convert(design, kit_pins(args.cells), args.top)
+        cells = None
+        if args.models:
+            cells = {"cells": kit_cells(args.cells), "models": args.models, "devices": REDUCED}
+        text = convert(design, kit_pins(args.cells), args.top, cells)
     except (OSError, ValueError, KeyError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
