@@ -1527,3 +1527,26 @@ The drawn core in the main configuration
    0.041 mV at ff, and hrr_core 45.66, 43.01 and 40.67 dB. ``loop_x5`` locked at tt, ss and
    ff with model_agreement 6.84, 8.85 and 11.91 % and power_x5 26.89, 23.68 and 32.09 mW, and
    ``loop_fb`` locked at all three with 1162, 1371 and 963 mVppd.
+
+Top cell
+--------
+
+Gate netlist too large for the kit's device subcircuits
+   The first deck of the SPICE top included the kit's cell file as it is. The kit's
+   nfet_01v8 and pfet_01v8_hvt subcircuits carry all 48 size bins of their model, and ngspice
+   copies every card into every transistor, so the logic alone (1117 cells, about 11,000
+   transistors) grew past 7 GB without reaching its operating point. ``scripts/logic_spice.py``
+   now copies the used cells into the logic's netlist and gives each transistor size a device
+   subcircuit with only the cards of its bin, and the same deck reached its operating point in
+   seconds. Without signoff's start-up file (``ng_nomodcheck``) the parse was slower again.
+
+Lock returns at once on the change to fallback
+   In the model top's testbench (``tb/sopquint_top_tb.sv``, Icarus, typical parameters) the
+   write of mode 1 while locked dropped lock and clk_out for one reference cycle only. In the
+   locked state the sequencer restarts the lock monitor and moves to the lock wait in the same
+   cycle, and the monitor clears its count one cycle later, so the lock wait still reads the
+   old count of clean cycles (104 here) and asserts lock at once. The trim search's move to the
+   lock wait has the same one-cycle gap, so in x5 mode the clean cycles counted during the
+   search already satisfy the lock wait. The fix belongs in the sequencer, which must not read
+   the count on the cycle of a restart. It is not made yet, and the testbench reports the case
+   as one failure.

@@ -894,14 +894,88 @@ findings (`doc/design_review.rst`) say why the benches are built as they are.
 | `make bench BLOCK=tuning CORNER=ss` | `tuning`, `ilfm` or `spur` through signoff at one corner, with signoff's table (and the tuning plot) |
 | `make check` | the unit tests of the measurement code |
 | `make test` | netlists, unit tests and the whole sign-off |
-| `make rtl` | the control logic's testbench in Icarus and Verilator and the reset test |
+| `make rtl` | the control logic's testbench in Icarus and Verilator and the reset test, then the model top's testbench |
 | `make rtl-synth` | the control logic through yosys, failing on a latch |
 | `make cosim-demo` | the control logic in d_cosim beside the transistor loop at tt, with and without a reference |
+| `make top-netlist` | the logic's gate netlist in kit cells for the SPICE top, in `build/top/` |
+| `make top-tt` | the SPICE top on transistors at tt from reset release to the oscillator's start, outside CI |
 | `make budget CORNER=tt` | the model bench at one corner through signoff, then the phase-noise plots of its estimate in `doc/img/` |
 | `make layout` | the ILFM core in Magic with our own extraction, then DRC, LVS and signoff's extraction through `signoff/sopquint_ilfm.toml` and `doc/img/ilfm_layout.png` |
 | `make datasheet` | not built yet, listed in `signoff/pending` |
 
 `PDK_ROOT` must name the folder that holds `sky130A`.
+
+### Top cell
+
+The IP is delivered as one cell, `sopquint`. `spice/sopquint.spice` holds the analog top
+(`sopquint_analog`) and the control logic as a gate netlist in `sky130_fd_sc_hd` cells, and
+`model/sopquint.sv` is the same cell as a SystemVerilog model, with the logic around the block
+models. The coils are inside the analog top, so the cell has no coil or pad pins of its own.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V ±5 % for the analog blocks and the logic alike (SPICE cell only) |
+| ref_clk | in | 100 MHz reference, CMOS levels |
+| rst_n | in | asynchronous reset, active low, released through two reference flops |
+| reg_addr[3:0] | in | register address, sampled on the rising ref_clk edge |
+| reg_wdata[7:0] | in | write data, sampled with reg_we |
+| reg_we | in | write strobe, one rising ref_clk edge a write |
+| reg_rdata[7:0] | out | read data of reg_addr, combinational |
+| lock | out | the loop is locked and clk_out runs |
+| cal_fault | out | no trim code passed the peak detector's floor |
+| clk_out_p, clk_out_n | out | differential clock, 4.0 GHz in x5 mode and 800 MHz in fallback |
+
+In SPICE the buses are split into one port a bit, LSB first (reg_addr0 to reg_addr3). `make
+top-netlist` synthesises `rtl/` with yosys against the tt Liberty file and writes
+`build/top/sopquint_logic.spice` through `scripts/logic_spice.py`. The script copies in the
+kit cells that the netlist uses and adds the kit's own wire-load model to every net. A deck
+includes a model header from `build/hdr/`, that file, the netlists from `make netlist` and the
+files in `spice/`, as `benches/top_tt.py` does. The logic drives the analog codes directly,
+since both halves run from the same 1.8 V supply. The gate netlist has no clock tree, so ref_clk
+and the synchronised reset each drive about 230 flops.
+
+The kit's transistor subcircuits carry every size bin of their model, and ngspice copies all of
+them into every transistor. For the logic's 11,000 transistors that took over 7 GB before the
+operating point, so the script gives each transistor size a device subcircuit that keeps only
+the model cards of its own bin (two where the size sits on a bin edge). The models themselves
+are unchanged. Decks that read this netlist need signoff's ngspice start-up file
+(`ngbehavior=hsa`, `ng_nomodcheck`), which `benches/top_tt.py` writes.
+
+The model needs a parameter file, named with `+params=FILE` (see *Block models and testbench*).
+`make rtl` runs `tb/sopquint_top_tb.sv` on it in Icarus and in Verilator after the logic's own
+bench.
+
+### Power-up and programming
+
+1. Ramp vdd with rst_n low and start ref_clk. Hold rst_n low for at least two reference cycles.
+2. Release rst_n. The register block leaves reset two reference cycles later, and en_bias
+   rises on the cycle after that.
+3. The bias settles for 100 reference cycles (1 µs). The logic then enables the oscillator
+   and runs the band search, the loop acquisition and, in x5 mode, the trim search.
+4. lock rises and clk_out starts together. With the typical planning parameters the model
+   locks 12.6 µs after the release in x5 mode and 11.4 µs in fallback mode.
+
+A write presents reg_addr and reg_wdata with reg_we high over one rising ref_clk edge. A read
+sets reg_addr and takes reg_rdata before the next edge. The mode can be written at any time,
+and a write before lock simply sets the mode in which the logic calibrates.
+
+| step | access | effect |
+|---|---|---|
+| x5 mode (the reset value) | write 0x0 ← 0x04 | mode 0, auto_recal kept |
+| fallback mode | write 0x0 ← 0x05 | mode 1, the ILFM is powered down and clk_out runs at 800 MHz |
+| check the mode | read 0x1, bits 0 and 6 | lock, and the active mode (1 is fallback) |
+| recalibrate in x5 mode | write 0x0 ← 0x0C | recal restarts from the band search |
+| clear the sticky flags | write 0x1 ← 0x2C | clears drift, mode_refused and lock_lost |
+
+For example, a system that runs at the lower speed grade writes 0x05 to address 0x0 right
+after reset and waits for lock. Moving back to x5 later takes a write of 0x04, after which
+clk_out stays gated while the trim search runs and returns at 4.0 GHz once the loop has held
+64 clean cycles. In `tb/sopquint_top_tb.sv` (Icarus, typical parameters) the model locked in x5
+mode 12.57 µs after the release at band 8 with 4000 clk_out edges in 1 µs, ran 800 edges in
+1 µs after the write of 0x05, and was back at 4.0 GHz 16.59 µs after the release following
+the write of 0x04. On the change from x5 to fallback the logic asserted lock again one
+reference cycle after dropping it, without the 64 clean cycles, so the testbench reports one
+failure (failure notes, lock returns at once on the change to fallback).
 
 ## Sign-off
 
