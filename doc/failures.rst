@@ -1537,8 +1537,8 @@ Gate netlist too large for the kit's device subcircuits
    copies every card into every transistor, so the logic alone (1117 cells, about 11,000
    transistors) grew past 7 GB without reaching its operating point. ``scripts/logic_spice.py``
    now copies the used cells into the logic's netlist and gives each transistor size a device
-   subcircuit with only the cards of its bin, and the same deck reached its operating point in
-   seconds. Without signoff's start-up file (``ng_nomodcheck``) the parse was slower again.
+   subcircuit with only the cards of its bin, and the same deck reached its operating point
+   with under 1 GB.
 
 Lock returns at once on the change to fallback
    In the model top's testbench (``tb/sopquint_top_tb.sv``, Icarus, typical parameters) the

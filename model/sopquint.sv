@@ -47,61 +47,14 @@ module sopquint (
     else fail("sopquint: no +params= file for the block models");
   end
 
-  sopquint_logic logic_block (
-    .ref_clk(ref_clk),
-    .rst_n(rst_n),
-    .reg_addr(reg_addr),
-    .reg_wdata(reg_wdata),
-    .reg_we(reg_we),
-    .reg_rdata(reg_rdata),
-    .lock(lock),
-    .cal_fault(cal_fault),
-    .fb(fb),
-    .d200(d200),
-    .lock_wide(lock_wide),
-    .pk_hi(pk_hi),
-    .vlow(vlow),
-    .vhigh(vhigh),
-    .band(band),
-    .trim(trim),
-    .thr(thr),
-    .icp(icp),
-    .en_bias(en_bias),
-    .en_vco(en_vco),
-    .en_ilfm(en_ilfm),
-    .en_out(en_out),
-    .hold(hold),
-    .mode(mode)
-  );
-
   // full injection, no frequency offset, filter from vmid
-  sopquint_model analog (
-    .ref_clk(ref_clk),
-    .band(band),
-    .trim(trim),
-    .thr(thr),
-    .icp(icp),
-    .en_bias(en_bias),
-    .en_vco(en_vco),
-    .en_ilfm(en_ilfm),
-    .en_out(en_out),
-    .hold(hold),
-    .mode(mode),
-    .lock(lock),
-    .fb(fb),
-    .d200(d200),
-    .lock_wide(lock_wide),
-    .pk_hi(pk_hi),
-    .vlow(vlow),
-    .vhigh(vhigh),
-    .injection(1.0),
-    .f_offset_hz(0.0),
-    .start_v(0.0),
-    .vctrl(vctrl),
-    .f_osc_hz(f_osc_hz),
-    .clk_out_hz(clk_out_hz),
-    .wp_rad_s(wp_rad_s)
-  );
+  real injection = 1.0;
+  real f_offset_hz = 0.0;
+  real start_v = 0.0;
+
+  sopquint_logic logic_block (.*);
+
+  sopquint_model analog (.*);
 
   // clk_out as a square wave at the output buffer's frequency, low while gated
   initial clk_out_p = 1'b0;

@@ -23,18 +23,7 @@ module sopquint_top_tb;
   int failures = 0;
   real release_ns;
 
-  sopquint dut (
-    .ref_clk(ref_clk),
-    .rst_n(rst_n),
-    .reg_addr(reg_addr),
-    .reg_wdata(reg_wdata),
-    .reg_we(reg_we),
-    .reg_rdata(reg_rdata),
-    .lock(lock),
-    .cal_fault(cal_fault),
-    .clk_out_p(clk_out_p),
-    .clk_out_n(clk_out_n)
-  );
+  sopquint dut (.*);
 
   always #(PERIOD_NS / 2) ref_clk = !ref_clk;
 
@@ -55,20 +44,14 @@ module sopquint_top_tb;
     end
   endfunction
 
-  task automatic reg_write(input logic [3:0] address, input logic [7:0] data);
+  // One access a reference cycle: address and data set on the falling edge, a write taken on
+  // the next rising edge, read data taken just after the falling edge.
+  task automatic reg_access(input logic [3:0] address, input logic [7:0] data, input bit write,
+                            output logic [7:0] read);
     @(negedge ref_clk);
-    reg_addr = address;
-    reg_wdata = data;
-    reg_we = 1'b1;
-    @(negedge ref_clk);
-    reg_we = 1'b0;
-  endtask
-
-  task automatic reg_read(input logic [3:0] address, output logic [7:0] data);
-    @(negedge ref_clk);
-    reg_addr = address;
-    #0.1;
-    data = reg_rdata;
+    {reg_addr, reg_wdata, reg_we} = {address, data, write};
+    #0.1 read = reg_rdata;
+    @(negedge ref_clk) reg_we = 1'b0;
   endtask
 
   task automatic wait_lock(input string label);
@@ -90,17 +73,17 @@ module sopquint_top_tb;
     $display("%s: clk_out back at %0.2f us after reset release", label, (now_ns() - release_ns) * 1e-3);
   endtask
 
-  // clk_out frequency in MHz over 1 us
-  task automatic out_mhz(output real mhz);
+  // clk_out edges over 1 us, against the mode's range in MHz
+  task automatic check_output(input string label, input real low, input real high);
     int first;
     first = out_edges;
     #1000.0;
-    mhz = real'(out_edges - first);
+    $display("%s: clk_out %0d MHz", label, out_edges - first);
+    check(out_edges - first >= low && out_edges - first <= high, {label, ": clk_out frequency"});
   endtask
 
   initial begin
     logic [7:0] data;
-    real mhz;
 
     // power-up: reset held over a few reference cycles, then released
     repeat (4) @(posedge ref_clk);
@@ -112,30 +95,24 @@ module sopquint_top_tb;
     // x5 from the reset values
     wait_lock("x5");
     check(!cal_fault, "x5: calibration fault");
-    reg_read(STATUS, data);
+    reg_access(STATUS, 8'h00, 1'b0, data);
     check(data[0] && !data[6], "x5: status does not read lock in x5 mode");
-    reg_read(BAND, data);
+    reg_access(BAND, 8'h00, 1'b0, data);
     $display("x5: band %0d", data[3:0]);
-    out_mhz(mhz);
-    $display("x5: clk_out %0.0f MHz", mhz);
-    check(mhz >= 3900.0 && mhz <= 4100.0, "x5: clk_out outside 3.90 to 4.10 GHz");
+    check_output("x5", 3900.0, 4100.0);
 
-    // fallback, auto_recal kept
-    reg_write(CONTROL, 8'h05);
+    // fallback with auto_recal kept, then x5 again
+    reg_access(CONTROL, 8'h05, 1'b1, data);
     gated("fallback");
     wait_lock("fallback");
-    reg_read(STATUS, data);
+    reg_access(STATUS, 8'h00, 1'b0, data);
     check(data[0] && data[6], "fallback: status does not read lock in fallback mode");
-    out_mhz(mhz);
-    $display("fallback: clk_out %0.0f MHz", mhz);
-    check(mhz >= 792.0 && mhz <= 808.0, "fallback: clk_out is not 800 MHz");
+    check_output("fallback", 792.0, 808.0);
 
-    // back to x5
-    reg_write(CONTROL, 8'h04);
+    reg_access(CONTROL, 8'h04, 1'b1, data);
     gated("x5 again");
     wait_lock("x5 again");
-    out_mhz(mhz);
-    check(mhz >= 3900.0 && mhz <= 4100.0, "x5 again: clk_out outside 3.90 to 4.10 GHz");
+    check_output("x5 again", 3900.0, 4100.0);
 
     failures = failures + sopquint_model_pkg::errors;
     $display("failures = %0d", failures);

@@ -972,7 +972,7 @@ after reset and waits for lock. Moving back to x5 later takes a write of 0x04, a
 clk_out stays gated while the trim search runs and returns at 4.0 GHz once the loop has held
 64 clean cycles. In `tb/sopquint_top_tb.sv` (Icarus, typical parameters) the model locked in x5
 mode 12.57 µs after the release at band 8 with 4000 clk_out edges in 1 µs, ran 800 edges in
-1 µs after the write of 0x05, and was back at 4.0 GHz 16.59 µs after the release following
+1 µs after the write of 0x05, and was back at 4.0 GHz 16.60 µs after the release following
 the write of 0x04. On the change from x5 to fallback the logic asserted lock again one
 reference cycle after dropping it, without the 64 clean cycles, so the testbench reports one
 failure (failure notes, lock returns at once on the change to fallback).
