@@ -1534,11 +1534,11 @@ Top cell
 Gate netlist too large for the kit's device subcircuits
    The first deck of the SPICE top included the kit's cell file as it is. The kit's
    nfet_01v8 and pfet_01v8_hvt subcircuits carry all 48 size bins of their model, and ngspice
-   copies every card into every transistor, so the logic alone (1117 cells, about 11,000
+   copies every card into every transistor, so the logic alone (1117 cells, 12,725
    transistors) grew past 7 GB without reaching its operating point. ``scripts/logic_spice.py``
    now copies the used cells into the logic's netlist and gives each transistor size a device
-   subcircuit with only the cards of its bin, and the same deck reached its operating point
-   with under 1 GB.
+   subcircuit with only the cards of its bin, and the whole top then ran in 0.94 GB
+   (``benches/top_tt.py`` at tt).
 
 Lock returns at once on the change to fallback
    In the model top's testbench (``tb/sopquint_top_tb.sv``, Icarus, typical parameters) the

@@ -935,7 +935,7 @@ since both halves run from the same 1.8 V supply. The gate netlist has no clock 
 and the synchronised reset each drive about 230 flops.
 
 The kit's transistor subcircuits carry every size bin of their model, and ngspice copies all of
-them into every transistor. For the logic's 11,000 transistors that took over 7 GB before the
+them into every transistor. For the logic's 12,725 transistors that took over 7 GB before the
 operating point, so the script gives each transistor size a device subcircuit that keeps only
 the model cards of its own bin (two where the size sits on a bin edge). The models themselves
 are unchanged. Decks that read this netlist need signoff's ngspice start-up file
@@ -956,8 +956,9 @@ bench.
    locks 12.6 µs after the release in x5 mode and 11.4 µs in fallback mode.
 
 A write presents reg_addr and reg_wdata with reg_we high over one rising ref_clk edge. A read
-sets reg_addr and takes reg_rdata before the next edge. The mode can be written at any time,
-and a write before lock simply sets the mode in which the logic calibrates.
+sets reg_addr and takes reg_rdata before the next edge. The mode can be written at any time
+from the third reference cycle after the release, because the register block is still in
+reset before that. A write before lock sets the mode in which the logic calibrates.
 
 | step | access | effect |
 |---|---|---|
@@ -967,15 +968,15 @@ and a write before lock simply sets the mode in which the logic calibrates.
 | recalibrate in x5 mode | write 0x0 ← 0x0C | recal restarts from the band search |
 | clear the sticky flags | write 0x1 ← 0x2C | clears drift, mode_refused and lock_lost |
 
-For example, a system that runs at the lower speed grade writes 0x05 to address 0x0 right
-after reset and waits for lock. Moving back to x5 later takes a write of 0x04, after which
-clk_out stays gated while the trim search runs and returns at 4.0 GHz once the loop has held
-64 clean cycles. In `tb/sopquint_top_tb.sv` (Icarus, typical parameters) the model locked in x5
+For example, a system that runs at the lower speed grade writes 0x05 to address 0x0 three
+reference cycles after the release and waits for lock. Moving back to x5 later takes a write
+of 0x04, after which clk_out stays gated while the trim search runs and returns at 4.0 GHz.
+In `tb/sopquint_top_tb.sv` (Icarus and Verilator, typical parameters) the model locked in x5
 mode 12.57 µs after the release at band 8 with 4000 clk_out edges in 1 µs, ran 800 edges in
 1 µs after the write of 0x05, and was back at 4.0 GHz 16.60 µs after the release following
 the write of 0x04. On the change from x5 to fallback the logic asserted lock again one
 reference cycle after dropping it, without the 64 clean cycles, so the testbench reports one
-failure (failure notes, lock returns at once on the change to fallback).
+failure in each simulator (failure notes, lock returns at once on the change to fallback).
 
 ## Sign-off
 
