@@ -1,6 +1,6 @@
 * sopquint top: the analog blocks and the control logic in kit cells
-* The logic's subcircuit comes from make top-netlist (build/top/sopquint_logic.spice), and
-* the deck includes it with the kit's cell file and the analog netlists.
+* The logic's subcircuit comes from make top-netlist (build/top/sopquint_logic.spice), which a
+* deck includes beside the analog netlists and a model header.
 
 .subckt sopquint ref_clk rst_n
 + reg_addr0 reg_addr1 reg_addr2 reg_addr3
@@ -20,7 +20,7 @@ xanalog ref_clk clk_out_p clk_out_n
 + en_bias en_vco en_ilfm en_out hold mode
 + fb d200 lock_wide pk_hi vlow vhigh vdd vss sopquint_analog
 
-* wire loads, logic to the analog blocks
+* wire loads, logic to the analog blocks, 10 fF for about 100 um of route each
 cw_band0 band0 vss 10f
 cw_band1 band1 vss 10f
 cw_band2 band2 vss 10f
