@@ -109,15 +109,24 @@ def run(deck, progress, stop=STOP):
     log = deck.replace(".spice", ".log")
     started = time.time()
     shown = [started]
+    marks = []
 
+    # The oscillator's cycles cost far more than the bias wait, so the time left comes from
+    # the rate over the last few marks and not from the whole run.
     def tick():
         if time.time() - shown[0] < 30 or not os.path.exists(progress):
             return
         values = open(progress).read().split()
         if values:
             done = float(values[-1])
-            spent = time.time() - started
-            left = f"about {spent * (stop - done) / done:.0f} s left" if done > 0 else "time left unknown"
+            if not marks or marks[-1][1] != done:
+                marks.append((time.time(), done))
+            first = marks[max(0, len(marks) - 4)]
+            if len(marks) >= 2 and done > first[1]:
+                rate = (done - first[1]) / (marks[-1][0] - first[0])
+                left = f"about {(stop - done) / rate:.0f} s left at the recent rate"
+            else:
+                left = "time left unknown"
             print(f"  top_tt: {done * 1e9:.0f} of {stop * 1e9:.0f} ns, {left}", flush=True)
         shown[0] = time.time()
 
@@ -188,8 +197,13 @@ def summary(data, vdd):
     d200 = loopmeas.rising_edges(t, data[f"v({TOP}d200)"], level, 0.1 * vdd)
     figures["fb_edges_after_en_vco"] = int((fb > start).sum())
     figures["d200_edges_after_en_vco"] = int((d200 > start).sum())
-    late = fb[fb > end - 100e-9]
-    figures["fb_period_ns"] = float(np.mean(np.diff(late))) * 1e9 if late.size >= 3 else float("nan")
+    # The divider's first edges follow its start state, so only the last two periods count.
+    late = fb[fb > start]
+    figures["fb_period_ns"] = float(np.mean(np.diff(late[-3:]))) * 1e9 if late.size >= 3 else float("nan")
+    crossings = loopmeas.rising_edges(t, tank, 0.0, 0.05)
+    crossings = crossings[crossings > end - 20e-9]
+    figures["osc_mhz_last_20ns"] = ((crossings.size - 1) / (crossings[-1] - crossings[0]) / 1e6
+                                    if crossings.size >= 3 else float("nan"))
     figures["supply_ma_at_end"] = -float(np.mean(data["i(vsup)"][t > end - 20e-9])) * 1e3
     return figures
 

@@ -56,7 +56,8 @@ def test_known_run():
     assert figures["tank_vpp_before_en_vco"] == pytest.approx(0.0, abs=1e-9)
     assert figures["fb_edges_after_en_vco"] == 24
     assert figures["d200_edges_after_en_vco"] == 48
-    assert figures["fb_period_ns"] == pytest.approx(10.0, abs=0.01)
+    assert figures["fb_period_ns"] == pytest.approx(10.0, abs=0.06)
+    assert figures["osc_mhz_last_20ns"] == pytest.approx(800.0, abs=1.0)
     # the supply source's current flows out of its positive node, so it reads negative
     assert figures["supply_ma_at_end"] == pytest.approx(20.0, abs=1e-6)
 
