@@ -1550,3 +1550,22 @@ Lock returns at once on the change to fallback
    search already satisfy the lock wait. The fix belongs in the sequencer, which must not read
    the count on the cycle of a restart. It is not made yet, and the testbench reports the case
    as one failure.
+
+vctrl above the hold level in the bias wait
+   In the transistor run of the top (``benches/top_tt.py`` at tt, schematic, stopped at
+   1100 ns) vctrl sat at 1.27 V from 500 ns until en_vco, while hold was high and the lpf's
+   hold switch ties it to 0.85 V. The oscillator is off in the bias wait, so no fb edge resets
+   the detector, UP stays on from the first reference edge, and the pump's current at code 2
+   flows into vctrl all the time. The hold switch's resistance lets vctrl rise about 0.42 V
+   against it. Once fb ran, vctrl came back to 0.89 V by 1100 ns. The block models take the
+   whole pump current in the hold, and the loop benches hold vctrl with a bench switch, so
+   neither showed it. Whether the offset still moves the first band count, whose window opens
+   20 cycles after en_vco, is not known, because the run stopped before it. The fix is open.
+   The pump could be kept off while hold is high, or the hold switch made stronger.
+
+Transistor run of the top slower than planned
+   The top's run was planned at 1.3 µs with a 25 ps step limit, and a 50 ns trial needed more
+   than 7 minutes to reach 25 ns. With the step left to the error control the bias wait ran at
+   about 30 simulated ns a minute, but once the oscillator ran it fell to 2 to 3 ns a minute
+   beside six other ngspice runs, so the run was stopped at 1100 ns after 3077 CPU-s. The
+   table written every 20 ns keeps what a cut run has shown.

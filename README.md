@@ -978,6 +978,39 @@ the write of 0x04. On the change from x5 to fallback the logic asserted lock aga
 reference cycle after dropping it, without the 64 clean cycles, so the testbench reports one
 failure in each simulator (failure notes, lock returns at once on the change to fallback).
 
+### Transistor run of the top
+
+`make top-tt` (`benches/top_tt.py`) runs the SPICE top at tt with every block and the logic on
+transistors. The reference runs at 100 MHz through 50 Ω from time zero, rst_n rises at 20 ns,
+and the register port stays idle, so the logic calibrates in x5 mode from its reset values.
+The deck uses trap integration at reltol 1e-3 with KLU, and the time step is left to the error
+control. It writes its table every 20 ns and prints progress against the 1200 ns it plans,
+and `--table FILE` reads the figures from a table already written.
+
+The one run so far was stopped at 1100 ns for time. It took 3077 CPU-s and 51 minutes on this
+8-core machine beside up to six other ngspice runs, in 5537 time points and 0.94 GB. The bias
+wait cost about 30 simulated ns a minute, and the running oscillator 2 to 3. These figures
+are from the schematic.
+
+| figure | value |
+|---|---|
+| en_bias | 45.4 ns, on the third reference edge after the release |
+| nbias | 0.776 V at 80 ns, 0.754 V through the bias wait |
+| en_vco | 1047 ns, 100 reference cycles after en_bias |
+| codes during the run | band 8, icp 2 (the table's code for band 8), hold high, en_ilfm, en_out, mode and lock low |
+| tank swing, differential | 7 mVpp from 1055 to 1060 ns, 1.45 Vpp by 1070 ns, 1.62 Vpp from 1080 to 1100 ns |
+| oscillator | 788.1 MHz from 1080 to 1100 ns, with vctrl at 0.89 V |
+| fb and d200 at the logic's inputs | first fb edge at 1066.8 ns, then 10.13 ns periods, 8 d200 edges by 1100 ns |
+| clk_out_p and clk_out_n | idle at vdd, because en_out is low |
+| supply current | 1.84 mA before the release, 2.68 mA in the bias wait, 10.1 mA at 1100 ns |
+| vctrl with hold high | 0.85 V until the pump starts, 1.27 V from 500 ns to en_vco, 0.89 V at 1100 ns |
+
+So the logic's enables and codes reach the analog blocks, the oscillator starts from the
+circuit's own imbalance without a kick, and fb and d200 come back to the logic. The run did not
+reach the first count window, which opens 20 cycles after en_vco. It also showed that the hold
+does not keep vctrl at 0.85 V while the pump drives (failure notes, vctrl above the hold level
+in the bias wait).
+
 ## Sign-off
 
 The project needs `signoff`, which is installed on the machine and judges what the project has
