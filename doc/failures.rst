@@ -1554,10 +1554,10 @@ Lock returns at once on the change to fallback
 vctrl above the hold level in the bias wait
    In the transistor run of the top (``benches/top_tt.py`` at tt, schematic, stopped at
    1100 ns) vctrl sat at 1.27 V from 500 ns until en_vco, while hold was high and the lpf's
-   hold switch ties it to 0.85 V. The oscillator is off in the bias wait, so no fb edge resets
-   the detector, UP stays on from the first reference edge, and the pump's current at code 2
-   flows into vctrl all the time. The hold switch's resistance lets vctrl rise about 0.42 V
-   against it. Once fb ran, vctrl came back to 0.89 V by 1100 ns. The block models take the
+   hold switch ties it to 0.85 V. The oscillator is off in the bias wait, so nothing resets
+   the detector after the first reference edge, and the pump's current at code 2 flows into
+   vctrl all the time (UP itself was not probed). The hold switch's resistance lets vctrl rise
+   about 0.42 V against it. Once fb ran, vctrl came back to 0.89 V by 1100 ns. The block models take the
    whole pump current in the hold, and the loop benches hold vctrl with a bench switch, so
    neither showed it. Whether the offset still moves the first band count, whose window opens
    20 cycles after en_vco, is not known, because the run stopped before it. The fix is open.
