@@ -932,7 +932,7 @@ kit cells that the netlist uses and adds the kit's own wire-load model to every 
 includes a model header from `build/hdr/`, that file, the netlists from `make netlist` and the
 files in `spice/`, as `benches/top_tt.py` does. The logic drives the analog codes directly,
 since both halves run from the same 1.8 V supply. The gate netlist has no clock tree, so ref_clk
-and the synchronised reset each drive about 230 flops.
+and the synchronised reset each drive about 200 cell inputs.
 
 The kit's transistor subcircuits carry every size bin of their model, and ngspice copies all of
 them into every transistor. For the logic's 12,725 transistors that took over 7 GB before the
