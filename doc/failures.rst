@@ -1580,3 +1580,45 @@ Router stuck on six spacing markers
    is now at 30 % and 0.5, and a run of the same RTL and constraints with those settings routed
    clean in 4.9 CPU-minutes after pin access. Pin access itself takes 3 to 4 CPU-minutes in
    global routing and again in detailed routing, at either density.
+
+Top cell
+--------
+
+Gate netlist too large for the kit's device subcircuits
+   The first deck of the SPICE top included the kit's cell file as it is. The kit's
+   nfet_01v8 and pfet_01v8_hvt subcircuits carry all 48 size bins of their model, and ngspice
+   copies every card into every transistor, so the logic alone (1117 cells, 12,725
+   transistors) grew past 7 GB without reaching its operating point. ``scripts/logic_spice.py``
+   now copies the used cells into the logic's netlist and gives each transistor size a device
+   subcircuit with only the cards of its bin, and the whole top then ran in 0.94 GB
+   (``benches/top_tt.py`` at tt).
+
+Lock returns at once on the change to fallback
+   In the model top's testbench (``tb/sopquint_top_tb.sv``, Icarus, typical parameters) the
+   write of mode 1 while locked dropped lock and clk_out for one reference cycle only. In the
+   locked state the sequencer restarts the lock monitor and moves to the lock wait in the same
+   cycle, and the monitor clears its count one cycle later, so the lock wait still reads the
+   old count of clean cycles (104 here) and asserts lock at once. The trim search's move to the
+   lock wait has the same one-cycle gap, so in x5 mode the clean cycles counted during the
+   search already satisfy the lock wait. The fix belongs in the sequencer, which must not read
+   the count on the cycle of a restart. It is not made yet, and the testbench reports the case
+   as one failure.
+
+vctrl above the hold level in the bias wait
+   In the transistor run of the top (``benches/top_tt.py`` at tt, schematic, stopped at
+   1100 ns) vctrl sat at 1.27 V from 500 ns until en_vco, while hold was high and the lpf's
+   hold switch ties it to 0.85 V. The oscillator is off in the bias wait, so nothing resets
+   the detector after the first reference edge, and the pump's current at code 2 flows into
+   vctrl all the time (UP itself was not probed). The hold switch's resistance lets vctrl rise
+   about 0.42 V against it. Once fb ran, vctrl came back to 0.89 V by 1100 ns. The block models take the
+   whole pump current in the hold, and the loop benches hold vctrl with a bench switch, so
+   neither showed it. Whether the offset still moves the first band count, whose window opens
+   20 cycles after en_vco, is not known, because the run stopped before it. The fix is open.
+   The pump could be kept off while hold is high, or the hold switch made stronger.
+
+Transistor run of the top slower than planned
+   The top's run was planned at 1.3 µs with a 25 ps step limit, and a 50 ns trial needed more
+   than 7 minutes to reach 25 ns. With the step left to the error control the bias wait ran at
+   about 30 simulated ns a minute, but once the oscillator ran it fell to 2 to 3 ns a minute
+   beside six other ngspice runs, so the run was stopped at 1100 ns after 3077 CPU-s. The
+   table written every 20 ns keeps what a cut run has shown.
