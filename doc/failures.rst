@@ -1600,9 +1600,10 @@ Lock returns at once on the change to fallback
    cycle, and the monitor clears its count one cycle later, so the lock wait still reads the
    old count of clean cycles (104 here) and asserts lock at once. The trim search's move to the
    lock wait has the same one-cycle gap, so in x5 mode the clean cycles counted during the
-   search already satisfy the lock wait. The fix belongs in the sequencer, which must not read
-   the count on the cycle of a restart. It is not made yet, and the testbench reports the case
-   as one failure.
+   search already satisfy the lock wait. The sequencer now reads the count in the lock wait and
+   in the acquisition run only when no restart is pending. ``make rtl`` then gave no failure in
+   the logic's own bench (10 cases) and in the model top's, where clk_out comes back in
+   fallback mode 1.71 µs after the mode write, in Icarus and Verilator alike.
 
 vctrl above the hold level in the bias wait
    In the transistor run of the top (``benches/top_tt.py`` at tt, schematic, stopped at

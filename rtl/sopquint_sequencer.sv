@@ -228,8 +228,10 @@ module sopquint_sequencer (
             end
           end
 
+          // The monitor clears its count on the edge after a restart, so the count is not read
+          // while the restart is still pending.
           ACQUIRE_RUN: begin
-            if (clean_cycles >= 7'(ACQUIRE_CLEAN)) begin
+            if (!monitor_restart && clean_cycles >= 7'(ACQUIRE_CLEAN)) begin
               timer <= '0;
               monitor_restart <= 1'b1;
               if (mode_valid) mode <= mode_field[0];
@@ -278,7 +280,7 @@ module sopquint_sequencer (
               if (auto_recal) state <= BAND_START;
               timer <= '0;
               monitor_restart <= 1'b1;
-            end else if (clean_cycles >= 7'(LOCK_CLEAN)) begin
+            end else if (!monitor_restart && clean_cycles >= 7'(LOCK_CLEAN)) begin
               lock <= 1'b1;
               out_enable <= 1'b1;
               state <= LOCKED;

@@ -1121,12 +1121,13 @@ reset before that. A write before lock sets the mode in which the logic calibrat
 For example, a system that runs at the lower speed grade writes 0x05 to address 0x0 three
 reference cycles after the release and waits for lock. Moving back to x5 later takes a write
 of 0x04, after which clk_out stays gated while the trim search runs and returns at 4.0 GHz.
-In `tb/sopquint_top_tb.sv` (Icarus and Verilator, typical parameters) the model locked in x5
-mode 12.57 µs after the release at band 8 with 4000 clk_out edges in 1 µs, ran 800 edges in
-1 µs after the write of 0x05, and was back at 4.0 GHz 16.60 µs after the release following
-the write of 0x04. On the change from x5 to fallback the logic asserted lock again one
-reference cycle after dropping it, without the 64 clean cycles, so the testbench reports one
-failure in each simulator (failure notes, lock returns at once on the change to fallback).
+In `tb/sopquint_top_tb.sv` (Icarus and Verilator, typical parameters, `make rtl`) the model
+locked in x5 mode 13.55 µs after the release at band 8 with 4000 clk_out edges in 1 µs, locked
+again in fallback mode at 15.26 µs after the write of 0x05 and ran 800 edges in 1 µs, and was
+back at 4.0 GHz at 18.77 µs following the write of 0x04, with no failure in either simulator.
+Each lock came after 64 fresh clean cycles. Before the sequencer was mended, the change to
+fallback asserted lock one reference cycle after dropping it (failure notes, lock returns at
+once on the change to fallback).
 
 ### Transistor run of the top
 
