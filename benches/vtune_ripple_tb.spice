@@ -1,6 +1,6 @@
 * vco 2f0 content on vtune and vctrl through the real loop filter
 
-.include build/hdr/tt.spice
+* no header here: signoff and make bench supply the corner's models, temperature and supply
 .include build/netlist/vco.spice
 .include build/netlist/oscbuf.spice
 .include build/netlist/lpf.spice
@@ -41,7 +41,7 @@ cloadn clkn 0 230f
 
 .control
 set num_threads=1
-tran 10p 60n 0 10p
+tran 10p 64n 0 10p
 let vtank = v(outp)-v(outn)
 
 meas tran t_first when vtank=0 rise=1 from=50n
@@ -59,7 +59,8 @@ let vtune_pp_mv = (tune_max-tune_min)*1e3
 let vctrl_pp_mv = (ctrl_max-ctrl_min)*1e3
 let vtune_drift_mv = abs(tune_end-tune_start)*1e3
 
-* 2f0 line of vtune over exactly seven oscillator cycles
+* 2f0 line of vtune over exactly seven oscillator cycles; the run goes to 64 ns so that seven
+* cycles from 50 ns fit at the slowest corner
 let line = 2*freq_mhz*1e6
 set line = "$&line"
 set from = "$&t_first"

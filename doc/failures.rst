@@ -1539,8 +1539,16 @@ Stand-in diodes of the old unit
    CI run of commit 5ad4c59 carried the first pair. Every stand-in diode is now the 4 by 2 µm
    unit, and C1 went from 21.75 to 21.85 µm to centre the span again. The benches that take the
    real reference (the loop, ilfm, spur, model, tuning and bias-event benches) were not
-   affected. With the right diode ``vtune_ripple_tb.spice`` also runs at ss, where its
-   measures had failed, and gives 40.8 mVpp of 2f0 at 764 MHz.
+   affected.
+
+Ripple deck held at the typical temperature
+   ``vtune_ripple_tb.spice`` included the tt header for hand runs, and signoff kept that
+   header's temperature and supply over its own, so the ss and ff runs of every CI run so far
+   ran at 27 °C and 1.8 V. At ss the deck also ran out of time, because seven cycles of a
+   764 MHz oscillator from 50 ns did not fit before 60 ns, and that hid the first fault. The
+   deck now carries no header (``scripts/run_block.py`` adds the corner's for ``make bench``)
+   and runs to 64 ns. ``signoff sim`` gives 92.3, 40.8 and 96.7 mVpp of 2f0 at tt, ss and ff,
+   and ``make bench BLOCK=vtune_ripple CORNER=ss`` the same 40.8 mVpp at 764 MHz.
 
 Logic flow
 ----------

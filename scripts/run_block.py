@@ -22,6 +22,21 @@ def start_file(folder):
     return dict(os.environ, SPICE_USERINIT_DIR=os.path.abspath(folder))
 
 
+def with_header(text, header):
+    """The deck with the corner's header in place of its own, or after its title line.
+
+    A deck that signoff runs at several corners carries no header, because signoff keeps the
+    temperature and supply of an included header over its own.
+    """
+    text, count = re.subn(r"(?m)^\.include\s+build/hdr/\w+\.spice", f".include {header}", text)
+    if count > 1:
+        raise ValueError("a deck may include at most one build/hdr/CORNER.spice header")
+    if count == 0:
+        title, _, rest = text.partition("\n")
+        text = f"{title}\n.include {header}\n{rest}"
+    return text
+
+
 def main():
     block, corner = sys.argv[1], sys.argv[2]
     source = f"benches/{block}_tb.spice"
@@ -29,10 +44,10 @@ def main():
     for path in (source, header):
         if not os.path.exists(path):
             sys.exit(f"error: {path} is missing")
-    text = open(source).read()
-    text, count = re.subn(r"(?m)^\.include\s+build/hdr/\w+\.spice", f".include {header}", text)
-    if count != 1:
-        sys.exit(f"error: {source} must include exactly one build/hdr/CORNER.spice header")
+    try:
+        text = with_header(open(source).read(), header)
+    except ValueError as error:
+        sys.exit(f"error: {source}: {error}")
     folder = f"build/bench/{block}/{corner}"
     os.makedirs(folder, exist_ok=True)
     deck = f"{folder}/{block}_tb.spice"

@@ -109,3 +109,18 @@ def test_command_environment_unknown_bench(tmp_path):
     root = project(tmp_path)
     with pytest.raises(ValueError):
         crossings.command_environment("nobench", "ff", str(tmp_path / "run"), root)
+
+
+def test_header_replaces_the_decks_own():
+    deck = "title\n.include build/hdr/tt.spice\nx1 a b c\n"
+    assert run_block.with_header(deck, "build/hdr/ss.spice") == "title\n.include build/hdr/ss.spice\nx1 a b c\n"
+
+
+def test_header_added_after_the_title():
+    deck = "title\n* no header\nx1 a b c\n"
+    assert run_block.with_header(deck, "build/hdr/ff.spice") == "title\n.include build/hdr/ff.spice\n* no header\nx1 a b c\n"
+
+
+def test_two_headers_fail():
+    with pytest.raises(ValueError):
+        run_block.with_header("title\n.include build/hdr/tt.spice\n.include build/hdr/ss.spice\n", "build/hdr/ff.spice")
