@@ -1611,7 +1611,9 @@ Lock returns at once on the change to fallback
    search already satisfy the lock wait. The sequencer now reads the count in the lock wait and
    in the acquisition run only when no restart is pending. ``make rtl`` then gave no failure in
    the logic's own bench (10 cases) and in the model top's, where clk_out comes back in
-   fallback mode 1.71 µs after the mode write, in Icarus and Verilator alike.
+   fallback mode 1.71 µs after the mode write, in Icarus and Verilator alike. The model bench's
+   lock_time rose from 12.9 to 13.9 µs at every corner (CI run of commit 6275d01), because the
+   clean cycles counted during the trim search no longer count towards lock.
 
 vctrl above the hold level in the bias wait
    In the transistor run of the top (``benches/top_tt.py`` at tt, schematic, stopped at

@@ -21,9 +21,9 @@ ref_clk ─► PFD ─► CP ─► LPF ─vctrl─► VCO (800 MHz) ─► oscb
 ## Results
 
 Every figure below comes from one `signoff run signoff/sopquint.toml` of this design, run by
-`.ci/run` on a clean clone of commit 5ad4c59 with an empty HOME (SIGNOFF OPEN, exit 0; the same
-run gave SIGNOFF PASS for the drawn core's configuration; 41.6 minutes and 207.3 CPU-minutes on
-8 cores in all, with three helper tasks beside it), unless a row names another run. The
+`.ci/run` on a clean clone of commit 6275d01 with an empty HOME (SIGNOFF OPEN, exit 0, 33 of 34
+spec items met; the same run gave SIGNOFF PASS for the drawn core's configuration; 33.7 minutes
+and 210.0 CPU-minutes on 8 cores in all), unless a row names another run. The
 multiplier core (cell ilfm) is simulated as drawn, through our extraction, capacitance only, in
 every bench that holds it (loop_x5, loop_fb, ilfm, model, ilfm_trim and bias_events), and every
 other block from its schematic. The ilfm rows, the trim span and the loop rows are therefore
@@ -38,36 +38,36 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 | power_x5 | at most 36 mW at tt | 26.89 | | | loop_x5, transistor run |
 | fallback_swing | at least 400 mVppd | 1162 | 1371 | 963 | loop_fb, transistor run |
 | power_fallback (reported) | | 17.92 mW | 15.03 mW | 22.20 mW | loop_fb, transistor run |
-| model_agreement | at most 20 % | 6.84 | 8.85 | 11.91 | loop_x5, transistor run against the model's own step |
+| model_agreement | at most 20 % | 6.84 | 8.82 | 11.90 | loop_x5, transistor run against the model's own step |
 | range_low | at most 3.90 GHz | 3.621 | 3.434 | 3.822 | tuning |
 | range_high | at least 4.10 GHz | 4.398 | 4.216 | 4.520 | tuning |
 | band_overlap | at least 30 % | 48.3 | 33.4 | 49.8 | tuning |
-| hrr4 | at least 20 dB | 38.8 | 36.4 | 38.1 | ilfm, worst of 8 samples |
-| hrr6 | at least 20 dB | 38.3 | 35.1 | 40.4 | ilfm, worst of 8 samples |
-| out_swing | at least 400 mVppd | 802 | 554 | 773 | ilfm, worst of 8 samples |
-| no_free_run | at most 5 mV | 0.001 | 0.002 | 0.041 | ilfm, worst of 8 samples and 8 codes |
+| hrr4 | at least 20 dB | 38.6 | 36.3 | 38.1 | ilfm, worst of 8 samples |
+| hrr6 | at least 20 dB | 37.9 | 34.7 | 40.8 | ilfm, worst of 8 samples |
+| out_swing | at least 400 mVppd | 764 | 508 | 763 | ilfm, worst of 8 samples |
+| no_free_run | at most 5 mV | 0.001 | 0.001 | 0.023 | ilfm, worst of 8 samples and 8 codes |
 | ref_spur | at most −42 dBc | −86.6 | −87.0 | −86.2 | spur, worst of 8 samples |
 | peaking | at most 1.5 dB | 0.59 | 0.51 | 0.89 | model (linear loop, measured parameters, the icp table's codes) |
 | jitter_x5, estimate | at most 1.5 ps | 0.31 | 0.36 | 0.32 | model |
 | jitter_fallback, estimate | at most 1.5 ps | 0.31 | 0.36 | 0.32 | model |
-| lock_time | at most 30 µs | 12.9 | 12.9 | 12.9 | model (block models around the logic) |
-| spur_4g (reported) | | −74.9 dBc | −76.4 dBc | −72.0 dBc | model, the spur bench's loop through the multiplier's measured transfer |
-| area (reported) | | 0.732 mm² | | | area, drawn core, coils and estimates (Area, below; its own run) |
+| lock_time | at most 30 µs | 13.9 | 13.9 | 13.9 | model (block models around the logic) |
+| spur_4g (reported) | | −77.9 dBc | −75.8 dBc | −70.7 dBc | model, the spur bench's loop through the multiplier's measured transfer |
+| area (reported) | | 0.732 mm² | | | area, drawn core, coils and estimates (Area, below) |
 | rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 10 | | | rtl (no corner) |
-| flow_violations, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, 0.118, 0.095 | | | flow (no corner, worst of its four cell corners with the 5 % derate, `signoff sim` of commit 08a2be3) |
+| flow_violations, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, 0.297, 0.096 | | | flow (no corner, worst of its four cell corners with the 5 % derate) |
 
 Rows of the project's own:
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | icp_r1_tempco (R4, L15) | within ±10 % | +0.62 % | | | iref_tempco |
-| trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.386 and 3.648 GHz | | | ilfm_trim |
-| trim_order (S4) | at least 10 MHz a code | 80 | | | ilfm_trim |
+| trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.394 and 3.654 GHz | | | ilfm_trim |
+| trim_order (S4) | at least 10 MHz a code | 82 | | | ilfm_trim |
 | loop_margin (L1) | at least 60° | 65.9 | 68.0 | 67.0 | model, every band that reaches 780 to 820 MHz |
 | loop_bandwidth (L1) | 1.5 to 2.5 MHz | 1.97 to 2.12 | 1.66 to 1.92 | 1.66 to 1.90 | model, every band that reaches 780 to 820 MHz |
-| clk_hrr (L10) | at least 30 dB | 46.1 | 39.1 | 39.5 | ilfm, worst of 8 samples |
-| vtune_2f0 (L11) | at most 6 mVpp | 93.4 (not met) | not measured | 123.5 (not met) | vtune_ripple |
-| bias_fb_period (T1) | at most 20 ps | 3.16 | 3.91 | 3.54 | bias_events |
+| clk_hrr (L10) | at least 30 dB | 46.8 | 39.2 | 38.9 | ilfm, worst of 8 samples |
+| vtune_2f0 (L11) | at most 6 mVpp | 92.3 (not met) | 40.8 (not met) | 96.7 (not met) | vtune_ripple |
+| bias_fb_period (T1) | at most 20 ps | 3.18 | 4.02 | 3.27 | bias_events |
 | bias_dip (T1) | at most 10 mV | 0.45 | 0.59 | 0.38 | bias_events |
 
 The lock runs in detail, one line a run of each bench in the same CI run. In every one the logic
@@ -76,31 +76,32 @@ cycles later, and held lock to the end with lock_wide quiet.
 
 | corner | mode | locked | icp code | transistor offset (ps) | pre-step spread (ps) | C1 drift (mV) | settling offset (ps) | settling tail (% of step) | pump gain at the step (µA) | model step error (%) | clk_out swing (mVppd) | power (mW) | Kvco (MHz/V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | x5 | 1 | 2 | −33.2 | 3.59 | −0.44 | −27.3 | 1.29 | 508 | 6.84 | 975 | 26.89 | 29.6 |
-| ss | x5 | 1 | 2 | −36.3 | 1.42 | −0.36 | −23.7 | 1.36 | 430 | 8.85 | 762 | 23.68 | 32.5 |
-| ff | x5 | 1 | 3 | −38.1 | 1.51 | −0.82 | −29.1 | 1.06 | 662 | 11.91 | 887 | 32.09 | 23.5 |
-| tt | fallback | 1 | 2 | −32.8 | 3.13 | −0.43 | −27.3 | 1.29 | | | 1162 | 17.92 | 29.6 |
-| ss | fallback | 1 | 2 | −33.9 | 1.22 | −0.31 | −23.8 | 1.35 | | | 1371 | 15.03 | 32.5 |
-| ff | fallback | 1 | 3 | −33.8 | 3.28 | −0.63 | −29.0 | 1.05 | | | 963 | 22.20 | 23.5 |
+| tt | x5 | 1 | 2 | −33.2 | 3.58 | −0.44 | −27.4 | 1.30 | 508 | 6.84 | 976 | 26.89 | 29.6 |
+| ss | x5 | 1 | 2 | −36.5 | 1.80 | −0.37 | −23.8 | 1.36 | 430 | 8.82 | 782 | 23.68 | 32.5 |
+| ff | x5 | 1 | 3 | −38.1 | 1.51 | −0.82 | −29.1 | 1.06 | 662 | 11.90 | 887 | 32.09 | 23.5 |
+| tt | fallback | 1 | 2 | −32.8 | 3.14 | −0.43 | −27.3 | 1.29 | | | 1162 | 17.92 | 29.6 |
+| ss | fallback | 1 | 2 | −34.0 | 1.28 | −0.31 | −23.8 | 1.36 | | | 1371 | 15.03 | 32.5 |
+| ff | fallback | 1 | 3 | −33.9 | 3.28 | −0.64 | −29.0 | 1.05 | | | 963 | 22.20 | 23.5 |
 
-The CPU time of each bench in the same run, on 8 cores shared by up to eight ngspice processes
-and the helper tasks:
+The CPU time of each bench in the same run, on 8 cores shared by up to eight ngspice processes:
 
 | bench | budget | tt | ss | ff |
 |---|---|---|---|---|
-| loop_x5 | 20 CPU-minutes | 16.6 | 16.7 | 18.2 |
-| loop_fb | 10 CPU-minutes | 16.1 (over, `block_bench_cpu`) | 15.2 (over) | 16.3 (over) |
-| ilfm | 60 CPU-s a sample | 122 to 155 (over) | 100 to 119 (over) | 130 to 160 (over) |
-| spur | 30 CPU-s a sample | 29 to 30 | 27 to 31 (over) | 37 to 41 (over) |
-| model | 180 CPU-s | about 168 | about 168 | about 212 (over) |
-| tuning | 150 CPU-s | 114 | 72 | 158 (over) |
-| bias_events | 300 CPU-s | 193 | 181 | 200 |
+| loop_x5 | 20 CPU-minutes | 14.5 | 14.5 | 16.2 |
+| loop_fb | 10 CPU-minutes | 14.1 (over, `block_bench_cpu`) | 13.6 (over) | 15.1 (over) |
+| ilfm | 60 CPU-s a sample | 120 to 155 (over) | 117 to 139 (over) | 138 to 174 (over) |
+| spur | 30 CPU-s a sample | 27 to 37 (over) | 25 to 32 (over) | 27 to 41 (over) |
+| model | 180 CPU-s | about 132 | about 147 | about 174 |
+| tuning | 150 CPU-s | 106 | 60 | 147 |
+| bias_events | 300 CPU-s | 160 | 134 | 171 |
+| flow | | 917 CPU-s, no corner | | |
+| area | | 3 CPU-s of yosys | | |
 
-A loop bench's time goes into the transistor run (421 to 483 CPU-s for about 330 ns), the
-settling run (283 to 355 CPU-s for 300 reference cycles), the held runs (133 to 202 CPU-s) and
-the fits (60 to 86 CPU-s). The ilfm bench's detector run gives each code 100 ns and the
+A loop bench's time goes into the transistor run (377 to 446 CPU-s for about 330 ns), the
+settling run (238 to 308 CPU-s for 300 reference cycles), the held runs (124 to 184 CPU-s) and
+the fits (52 to 70 CPU-s). The ilfm bench's detector run gives each code 100 ns and the
 hold the logic's 30 ns load (failure notes, smaller code kept at seed 6). The model bench's
-figure is the sum of its deck times and the 4 GHz spur part (42 to 44 CPU-s), read from its
+figure is the sum of its deck times and the 4 GHz spur part (34 to 35 CPU-s), read from its
 log, and leaves out the model's own Icarus runs.
 
 ![lock transient at tt in x5 mode](doc/img/lock_tt_x5.png)
@@ -120,15 +121,15 @@ drives the oscillator buffer through 100 Ω, and the core's tank sits on its coi
 detector and the output buffer's ILO input on it. One ngspice run takes every trim code from
 rest for 8.5 ns, and we keep the code of largest fifth harmonic over the last two input cycles.
 
-In the CI run of commit 5ad4c59 the drawn core passed DRC, LVS and its row at every corner
+In the CI run of commit 6275d01 the drawn core passed DRC, LVS and its row at every corner
 (SIGNOFF PASS), with these figures from our extraction, capacitance only, and no mismatch. The
 fourth harmonic is the larger one at every corner.
 
 | corner | trim code kept | fifth at the tank (mV) | hrr_core (dB) | CPU-s |
 |---|---|---|---|---|
-| tt | 3 | 115.4 | 45.66 | 35 |
-| ss | 2 | 78.6 | 43.01 | 34 |
-| ff | 6 | 181.7 | 40.67 | 37 |
+| tt | 3 | 118.2 | 46.58 | 36 |
+| ss | 1 | 80.0 | 44.43 | 38 |
+| ff | 5 | 184.7 | 44.19 | 38 |
 
 On the schematic (commit bad1e53, `signoff run signoff/sopquint_ilfm.toml --only spec -j 1`)
 the bench kept codes 3, 1 and 6 and gave 45.98, 45.01 and 42.47 dB, because the drawn tank sits
@@ -1172,19 +1173,17 @@ signoff judges.
 
 Three `[[fault]]` entries in `signoff/sopquint.toml` each apply a patch to a copy of the design
 and must make a row fail, and `signoff/sopquint_ilfm.toml` adds the layout fault. In the CI run
-of commit bbb1570 all four were caught (268 s for the first three, each aimed at a short bench,
-against 427 s before).
+of commit 6275d01 all four were caught (250 s for the first three, each aimed at a short bench).
 
 | fault | slip | caught by |
 |---|---|---|
 | `c1_decade_small` | the loop filter's C1 drawn with 7 of its 74 plates | `peaking`, 4.5 to 7.3 dB over the corners |
-| `trim_reversed` | the trim bits wired to the bank in reverse order | `trim_order`, −550 MHz a code (now read from the trim deck, −548 MHz) |
+| `trim_reversed` | the trim bits wired to the bank in reverse order | `trim_order`, −526 MHz a code, read from the trim deck |
 | `watchdog_on_reference` | the watchdog counting reference edges instead of fb edges | `rtl_failures`, 210 |
 
 The drawn core has its own fault in `signoff/sopquint_ilfm.toml`. `r1_strapped` draws the ILO
 source line down to R1's lower terminal instead of its upper one, which straps out the
-even-harmonic resistor, and LVS fails on it (`signoff run signoff/sopquint_ilfm.toml` on commit
-a41af81).
+even-harmonic resistor, and LVS fails on it (the same CI run).
 
 `make datasheet` writes `doc/datasheet.md` from the runs that `signoff run` leaves in
 `build/signoff/sopquint` and `build/signoff/sopquint_ilfm` (`report.json`, `spec/table.md` and
@@ -1193,3 +1192,28 @@ logic and registers, and draws the tuning plots of every corner from the same ru
 A missing or garbled input stops it with an error, and the old datasheet stays as it was. To make
 it from a clean clone's CI run, name that run's folder: `make datasheet
 SIGNOFF_RUNS=../clone/build/signoff`.
+
+`signoff run --release` was run once on each configuration, on a clone of commit 258ced4, which
+is this design before the logic flow, the sequencer's restart guard and the ripple deck's
+corners were merged. With `--release` nothing may be open, so the pending rows count as
+failures. The verdict lines were:
+
+```
+sopquint (37.1 minutes, 191 CPU-minutes on 8 cores)
+PASS  lock         2 of 2 items passed, 0 s
+FAIL  spec         30 of 34 items passed, 1990 s
+PASS  faults       3 of 3 items passed, 234 s
+SIGNOFF FAIL sopquint (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+sopquint_ilfm
+PASS  lock         2 of 2 items passed, 0 s
+PASS  pex          1 of 1 items passed, 4 s
+PASS  lvs          1 of 1 items passed, 4 s
+PASS  drc          1 of 1 items passed, 11 s
+PASS  spec         2 of 2 items passed, 32 s
+PASS  faults       1 of 1 items passed, 10 s
+SIGNOFF PASS sopquint_ilfm: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+The four spec items that failed were the three flow rows, whose bench was not in that commit,
+and vtune_2f0, which is not met (`signoff/pending`).
