@@ -18,8 +18,7 @@ import run_block  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ["iref", "pfd", "cp", "lpf", "vwin", "vco", "oscbuf", "div8", "ilfm", "pkdet", "outbuf"]
-HIERARCHY = ["spice/coils.spice", "spice/osc_core.spice", "spice/mult_core.spice",
-             "spice/sopquint_analog.spice", "spice/sopquint.spice"]
+HIERARCHY = blockrun.HIERARCHY + ["spice/sopquint_analog.spice", "spice/sopquint.spice"]
 LOGIC = "build/top/sopquint_logic.spice"
 
 CORNER = "tt"
