@@ -21,7 +21,7 @@ XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 .PHONY: all deps netlist headers loop bench check test rtl rtl-synth budget layout layout-gds datasheet pdk-check clean
-.PHONY: cosim-demo top-netlist top-tt
+.PHONY: cosim-demo top-netlist top-tt calibrate
 
 all: netlist headers
 
@@ -123,6 +123,17 @@ build/top/sopquint_logic.spice: $(wildcard rtl/*.sv) scripts/logic_spice.py | pd
 
 # model bench at the corner, then the phase-noise plots of its estimate
 MODEL_RUN = build/signoff/sopquint.sim.model/spec/model/$(CORNER)
+
+# a whole calibration on transistors with the logic acting, beside the model on the same design's
+# parameters (hours of CPU; the summary in build/calibrate/CORNER_MODE is rewritten as it runs)
+$(MODEL_RUN)/params.txt: $(NETLISTS) build/layout/ilfm.pex.spice
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+build/layout/ilfm.pex.spice: layout/ilfm.tcl layout/ilfm_pex.tcl xschem/ilfm.sch
+	$(MAKE) layout-gds
+
+calibrate: deps pdk-check check-corner check-mode netlist headers build/layout/ilfm.pex.spice $(MODEL_RUN)/params.txt
+	$(PYTHON) benches/calibrate.py --corner $(CORNER) --mode $(MODE) --params $(MODEL_RUN)/params.txt
 
 budget: deps pdk-check check-corner netlist headers
 	signoff sim $(CONFIG) model --corner $(CORNER)

@@ -6,9 +6,13 @@ import subprocess
 
 import numpy as np
 
+import icp_table
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WRAPPER = os.path.join(ROOT, "tb", "sopquint_cosim.sv")
 TOP = "sopquint_cosim"
+RESET_WRAPPER = os.path.join(ROOT, "tb", "sopquint_calibrate.sv")
+RESET_TOP = "sopquint_calibrate"
 
 # Port order of the wrapper, which d_cosim follows: inputs first, then outputs.
 INPUTS = ("ref_clk", "fb", "d200", "lock_wide", "pk_hi", "vlow", "vhigh")
@@ -16,6 +20,13 @@ CODES = ("band0", "band1", "band2", "band3", "trim0", "trim1", "trim2", "thr0", 
          "icp0", "icp1", "icp2", "en_bias", "en_vco", "en_ilfm", "en_out", "hold", "mode")
 STATUS = ("lock", "cal_fault")
 OUTPUTS = CODES + STATUS
+
+# the wrapper from reset: rst_n first, and the sequencer state and band count brought out
+RESET_INPUTS = ("rst_n",) + INPUTS
+MONITORS = tuple(f"state{bit}" for bit in range(4)) + tuple(f"count{bit}" for bit in range(10)) + ("count_valid",)
+RESET_OUTPUTS = OUTPUTS + MONITORS
+RESET_BAND = 8
+MODE_WRITES = {"x5": 0x04, "fallback": 0x05}
 
 MODES = ("x5", "fallback")
 LIMITS = {"band": 15, "trim": 7, "thr": 7, "icp": 7}
@@ -39,13 +50,13 @@ class CosimError(Exception):
     pass
 
 
-def sources():
+def sources(wrapper=WRAPPER):
     rtl = os.path.join(ROOT, "rtl")
     files = sorted(os.path.join(rtl, name) for name in os.listdir(rtl) if name.endswith(".sv"))
     if not files:
         raise CosimError(f"no SystemVerilog in {rtl}")
     # The wrapper goes first, so its timescale also covers the logic.
-    return [WRAPPER] + files
+    return [wrapper] + files
 
 
 def check_codes(mode, codes):
@@ -86,13 +97,20 @@ def build(workdir, name, mode, codes, lock_short=0):
     """Compile the wrapper with the start codes into workdir/NAME.vvp."""
     values = check_codes(mode, codes)
     levels = start_levels(mode, codes, lock_short)
-    inverted = sum(1 << index for index, name in enumerate(OUTPUTS) if levels[name])
-    binary = os.path.join(os.path.abspath(workdir), f"{name}.vvp")
     parameters = [f"-P{TOP}.{key.upper()}={value}" for key, value in values.items()]
     parameters.append(f"-P{TOP}.FALLBACK={1 if mode == 'fallback' else 0}")
-    parameters.append(f"-P{TOP}.INVERTED={inverted}")
+    parameters.append(f"-P{TOP}.INVERTED={inverted(OUTPUTS, levels)}")
     parameters.append(f"-P{TOP}.LOCK_SHORT={lock_short}")
-    command = ["iverilog", "-g2012", "-s", TOP, "-o", binary] + parameters + sources()
+    return compile_wrapper(workdir, name, TOP, parameters, sources())
+
+
+def inverted(outputs, levels):
+    return sum(1 << index for index, name in enumerate(outputs) if levels[name])
+
+
+def compile_wrapper(workdir, name, top, parameters, files):
+    binary = os.path.join(os.path.abspath(workdir), f"{name}.vvp")
+    command = ["iverilog", "-g2012", "-s", top, "-o", binary] + parameters + files
     log = os.path.join(workdir, f"{name}.iverilog.log")
     try:
         with open(log, "w") as handle:
@@ -105,6 +123,39 @@ def build(workdir, name, mode, codes, lock_short=0):
     return binary
 
 
+def reset_levels():
+    """Every output of the wrapper from reset, 0 or 1 by name: band 8 with its icp code from the
+    generated table, hold high, everything else low."""
+    try:
+        code = icp_table.code(RESET_BAND)
+    except icp_table.TableError as error:
+        raise CosimError(str(error)) from error
+    levels = {name: 0 for name in RESET_OUTPUTS}
+    levels.update({f"band{bit}": (RESET_BAND >> bit) & 1 for bit in range(4)})
+    levels.update({f"icp{bit}": (code >> bit) & 1 for bit in range(3)})
+    levels["hold"] = 1
+    return levels
+
+
+def build_reset(workdir, name, mode):
+    """Compile the wrapper that starts from reset and writes the mode, into workdir/NAME.vvp."""
+    if mode not in MODES:
+        raise CosimError(f"unknown mode '{mode}'; allowed: {', '.join(MODES)}")
+    parameters = [f"-P{RESET_TOP}.MODE_WRITE={MODE_WRITES[mode]}",
+                  f"-P{RESET_TOP}.INVERTED={inverted(RESET_OUTPUTS, reset_levels())}"]
+    return compile_wrapper(workdir, name, RESET_TOP, parameters, sources(RESET_WRAPPER))
+
+
+def check_deck_arguments(vdd, icp_bits, nets):
+    if not isinstance(vdd, (int, float)) or not 1.0 <= vdd <= 2.5:
+        raise CosimError(f"vdd = {vdd!r} V is out of range")
+    if icp_bits not in (2, 3):
+        raise CosimError(f"icp_bits = {icp_bits!r}; the logic drives 3")
+    for net in nets:
+        if not isinstance(net, str) or not net or any(c.isspace() for c in net):
+            raise CosimError(f"net {net!r} is not a net name")
+
+
 def deck_lines(corner, vdd, mode, codes, workdir, icp_bits=3, lock_short=0, reference="ref_clk"):
     """Deck lines that put the logic between the analog ports of a deck, started locked, or
     lock_short clean cycles short of lock.
@@ -115,28 +166,45 @@ def deck_lines(corner, vdd, mode, codes, workdir, icp_bits=3, lock_short=0, refe
     Outputs that start high pass an XSPICE inverter (see the wrapper), so the operating point
     already has the start codes.
     """
-    if not isinstance(vdd, (int, float)) or not 1.0 <= vdd <= 2.5:
-        raise CosimError(f"vdd = {vdd!r} V is out of range")
-    if icp_bits not in (2, 3):
-        raise CosimError(f"icp_bits = {icp_bits!r}; the logic drives 3")
-    if not isinstance(reference, str) or not reference or any(c.isspace() for c in reference):
-        raise CosimError(f"reference net {reference!r} is not a net name")
+    check_deck_arguments(vdd, icp_bits, [reference])
     binary = build(workdir, f"logic_{corner}_{mode}", mode, codes, lock_short)
-    levels = start_levels(mode, codes, lock_short)
-    driven = [name for name in OUTPUTS if not (name.startswith("icp") and int(name[3:]) >= icp_bits)]
-    digital_in = " ".join(f"lgi_{name}" for name in INPUTS)
-    digital_out = " ".join(f"lgn_{name}" if levels[name] else f"lgd_{name}" for name in OUTPUTS)
-    threshold = f"{vdd / 2:.4f}"
-    analog_in = " ".join(reference if name == "ref_clk" else name for name in INPUTS)
     start = "started locked" if lock_short == 0 else f"{lock_short} clean cycles short of lock"
+    nets = {"ref_clk": reference}
+    return bridge_lines(f"control logic in d_cosim, {start} ({corner}, {mode})", binary, vdd,
+                        [nets.get(name, name) for name in INPUTS], INPUTS, OUTPUTS,
+                        start_levels(mode, codes, lock_short), icp_bits)
 
-    lines = [f"* control logic in d_cosim, {start} ({corner}, {mode})",
-             f"alg_in [{analog_in}] [{digital_in}] lgc_adc",
+
+def reset_deck_lines(corner, vdd, mode, workdir, icp_bits=3, reset="rst_n", reference="ref_clk"):
+    """Deck lines for the logic from reset: as deck_lines, with rst_n read from the net reset,
+    the mode written three reference cycles after the release, and the sequencer state
+    (state0 to state3), the band count (count0 to count9) and count_valid driven onto nets of
+    those names, each into a small load and nothing else."""
+    check_deck_arguments(vdd, icp_bits, [reset, reference])
+    binary = build_reset(workdir, f"logic_reset_{corner}_{mode}", mode)
+    nets = {"rst_n": reset, "ref_clk": reference}
+    return bridge_lines(f"control logic in d_cosim from reset ({corner}, {mode})", binary, vdd,
+                        [nets.get(name, name) for name in RESET_INPUTS], RESET_INPUTS, RESET_OUTPUTS,
+                        reset_levels(), icp_bits)
+
+
+def bridge_lines(title, binary, vdd, analog_inputs, inputs, outputs, levels, icp_bits):
+    driven = [name for name in outputs
+              if name not in MONITORS and not (name.startswith("icp") and int(name[3:]) >= icp_bits)]
+    monitors = [name for name in outputs if name in MONITORS]
+    digital_in = " ".join(f"lgi_{name}" for name in inputs)
+    digital_out = " ".join(f"lgn_{name}" if levels[name] else f"lgd_{name}" for name in outputs)
+    threshold = f"{vdd / 2:.4f}"
+
+    lines = [f"* {title}",
+             f"alg_in [{' '.join(analog_inputs)}] [{digital_in}] lgc_adc",
              f"alg_logic [{digital_in}] [{digital_out}] lgc_logic"]
-    lines += [f"alg_inv_{name} lgn_{name} lgd_{name} lgc_inv" for name in OUTPUTS if levels[name]]
+    lines += [f"alg_inv_{name} lgn_{name} lgd_{name} lgc_inv" for name in outputs if levels[name]]
     lines += [f"alg_out [{' '.join(f'lgd_{name}' for name in driven)}] "
-              f"[{' '.join(f'lg_{name}' for name in driven)}] lgc_dac",
-              f".model lgc_adc adc_bridge(in_low={threshold} in_high={threshold} "
+              f"[{' '.join(f'lg_{name}' for name in driven)}] lgc_dac"]
+    if monitors:
+        lines += [f"alg_monitor [{' '.join(f'lgd_{name}' for name in monitors)}] [{' '.join(monitors)}] lgc_dac"]
+    lines += [f".model lgc_adc adc_bridge(in_low={threshold} in_high={threshold} "
               f"rise_delay={INPUT_DELAY} fall_delay={INPUT_DELAY})",
               f'.model lgc_logic d_cosim simulation="ivlng" sim_args=["{binary}"] '
               f"delay={CLOCK_TO_OUTPUT}",
@@ -144,7 +212,7 @@ def deck_lines(corner, vdd, mode, codes, workdir, icp_bits=3, lock_short=0, refe
               f".model lgc_dac dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={threshold} "
               f"t_rise={OUTPUT_EDGE} t_fall={OUTPUT_EDGE})"]
     lines += [f"rlg_{name} lg_{name} {name} {SOURCE_RESISTANCE}" for name in driven]
-    lines += [f"clg_{name} {name} 0 {STATUS_LOAD}" for name in STATUS]
+    lines += [f"clg_{name} {name} 0 {STATUS_LOAD}" for name in STATUS + tuple(monitors)]
 
     # Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit, which slows
     # the transistor run and changes its time steps. The bridges and the logic need no tighter

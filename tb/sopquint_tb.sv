@@ -188,8 +188,9 @@ module sopquint_tb;
 
   always @(posedge ref_clk) begin
     if (verbose && dut.state_code != last_state)
-      $display("%0.1f ns: state %0d band %0d trim %0d thr %0d count %0d vctrl %0.3f vvar %0.3f f_osc %0.2f MHz",
-               $realtime, dut.state_code, band, trim, thr, dut.count, vctrl, model.vvar, f_osc_hz * 1e-6);
+      $display("%0.1f ns: state %0d band %0d trim %0d thr %0d count %0d vctrl %0.3f c1 %0.3f vvar %0.3f f_osc %0.2f MHz",
+               $realtime, dut.state_code, band, trim, thr, dut.count, vctrl, model.filter.v[0], model.vvar,
+               f_osc_hz * 1e-6);
     last_state = dut.state_code;
   end
 
@@ -280,6 +281,7 @@ module sopquint_tb;
     @(negedge ref_clk);
     rst_n = 1'b1;
     release_time = now_ns();
+    if (verbose) $display("%0.1f ns: reset released", $realtime);
 
     // the register block leaves reset two reference cycles after rst_n
     repeat (3) @(posedge ref_clk);
