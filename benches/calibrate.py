@@ -37,6 +37,9 @@ RESET_EDGE = 100e-12
 PLANNED = 16e-6
 LOCK_TAIL = 100e-9
 MARK = 20e-9
+
+# The table is written on a 0.5 ns grid, as a run of 16 us holds about a million time points.
+GRID = 0.5e-9
 POLL = 10.0
 HOURS = 24.0
 
@@ -53,8 +56,8 @@ MARKED = (["v(rst_n)", "v(lock)", "v(en_bias)", "v(en_vco)", "v(hold)"]
           + [f"v(band{bit})" for bit in range(4)]
           + [f"v({name})" for name in logic_cosim.MONITORS] + list(ANALOG.values()))
 SAVED = ([f"v({name})" for name in CONTROL_NETS + list(logic_cosim.MONITORS)]
-         + ["v(ref_clk)", "v(fb)", "v(lock_wide)", "v(vlow)", "v(vhigh)", "v(pk_hi)", "v(xtop.vtune)",
-            "i(vsup)"] + list(ANALOG.values()))
+         + ["v(lock_wide)", "v(vlow)", "v(vhigh)", "v(pk_hi)", "v(xtop.vtune)", "i(vsup)"]
+         + list(ANALOG.values()))
 
 
 class CalibrateError(Exception):
@@ -86,9 +89,12 @@ def includes(corner):
 
 def control(folder, stop, max_step, vdd):
     """Marks every MARK that append one line of MARKED to the progress file, and the end of the
-    run LOCK_TAIL after lock. The table is written once, at the end."""
+    run LOCK_TAIL after lock. The table is written once, at the end, on the GRID. linearize fills
+    the grid up to the planned stop even when the run ends early, so the last simulated time
+    goes to end.txt."""
     progress = os.path.join(folder, "progress.txt")
     table = os.path.join(folder, "calibrate.txt")
+    end = os.path.join(folder, "end.txt")
     times = [MARK * k for k in range(1, int(stop / MARK) + 1) if MARK * k < stop - 1e-12]
     count = len(times)
     marks = "\n".join(f"stop when time = {mark:.4e}" for mark in times)
@@ -99,7 +105,7 @@ def control(folder, stop, max_step, vdd):
     return table, progress, f""".control
 set num_threads=1
 {marks}
-tran 10p {stop:.4e} 0 {max_step}
+tran {GRID:.4e} {stop:.4e} 0 {max_step}
 let marked = 0
 let locked = 0
 while marked < {count}
@@ -115,6 +121,9 @@ while marked < {count}
   let marked = marked + 1
   resume
 end
+let now = time[length(time)-1]
+echo $&now > {end}
+linearize {' '.join(SAVED)}
 set wr_singlescale
 set wr_vecnames
 wrdata {table} {' '.join(SAVED)}
@@ -213,7 +222,8 @@ def summary_text(folder, corner, mode, vdd, temp, stop, status, cpu=None):
              f"drawn multiplier core (extracted), every other block schematic",
              f"status: {status}"]
     try:
-        data = loopmeas.read_table(table) if source == "table" else calmeas.read_progress(progress)
+        data = (calmeas.read_run_table(table, os.path.join(folder, "end.txt")) if source == "table"
+                else calmeas.read_progress(progress))
         run = calmeas.calibration(data, vdd, ANALOG)
     except (calmeas.MeasureError, loopmeas.MeasureError) as error:
         return "\n".join(lines + [f"no figures yet: {error}"]) + "\n", None
@@ -314,7 +324,7 @@ def main(argv=None):
             print(write_summary("as found")[0])
             return 0
         os.makedirs(folder, exist_ok=True)
-        for name in ("progress.txt", "cpu.txt", "calibrate.txt", "summary.txt"):
+        for name in ("progress.txt", "cpu.txt", "calibrate.txt", "end.txt", "summary.txt"):
             if os.path.exists(os.path.join(folder, name)):
                 os.remove(os.path.join(folder, name))
         if args.params:

@@ -5,6 +5,8 @@ import re
 
 import numpy as np
 
+import loopmeas
+
 STATES = ("BIAS", "BAND_START", "BAND_SETTLE", "BAND_COUNT", "ACQUIRE", "ACQUIRE_RUN", "TRIM",
           "LOCK_WAIT", "LOCKED", "FAULT")
 BAND_COUNT = STATES.index("BAND_COUNT")
@@ -56,6 +58,28 @@ def read_progress(path):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise MeasureError(f"{path}: time is not increasing")
     return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def read_run_table(table, end):
+    """The run's table up to the last simulated time, which the file end holds."""
+    try:
+        text = open(end).read().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {end}: {error}") from error
+    try:
+        last = float(text[0]) if len(text) == 1 else math.nan
+    except ValueError:
+        last = math.nan
+    if not math.isfinite(last) or last <= 0:
+        raise MeasureError(f"{end}: '{' '.join(text)}' is not a time")
+    try:
+        data = loopmeas.read_table(table)
+    except loopmeas.MeasureError as error:
+        raise MeasureError(str(error)) from error
+    kept = data["time"] <= last * (1 + 1e-9)
+    if np.count_nonzero(kept) < 2 or data["time"][-1] < last * (1 - 1e-9) - 1e-9:
+        raise MeasureError(f"{table} does not reach the end of the run at {last * 1e9:.1f} ns")
+    return {name: vector[kept] for name, vector in data.items()}
 
 
 def bus(data, prefix, width, vdd):
@@ -222,10 +246,16 @@ def model_calibration(text, period):
             windows.append({"band": entry["band"], "count": after["count"], "valid": True,
                             "end": after["time"] - period - release, "vctrl": after["vctrl"], "c1": after["c1"],
                             "vvar": after["vvar"]})
+    # lock rises on the entry to LOCKED, which the log dates to the reference edge, where the
+    # testbench's own figure polls every 10 ns
     acquire = [entry for entry in lines if entry["state"] == STATES.index("ACQUIRE")]
-    return {"release": release, "steps": steps, "windows": windows, "lock": lock,
+    locked = [at for name, at in steps if name == "LOCKED"]
+    if lock is None and locked:
+        raise MeasureError("model: LOCKED without a lock line")
+    return {"release": release, "steps": steps, "windows": windows,
+            "lock": locked[0] if locked else None,
             "band_found": acquire[0]["band"] if acquire else None,
-            "band_at_end": lines[-1]["band"]}
+            "band_at_lock": lines[-1]["band"] if locked else None}
 
 
 def ns(value):
@@ -258,10 +288,11 @@ def table_text(run, model, title):
     """The two runs side by side, one row a figure."""
     rows = [("figure", "transistors", "model")]
     rows.append(("simulated to (ns after release)", ns(run.get("end")), "-"))
-    rows.append(("band after the search", str(run.get("band_found", "-")), str(model.get("band_found", "-")
-                                                                               if model else "-")))
-    rows.append(("band at lock", str(run.get("band_at_lock", "-")), str(model.get("band_at_end", "-")
-                                                                        if model else "-")))
+    def code(figures, key):
+        return "-" if not figures or figures.get(key) is None else str(figures[key])
+
+    rows.append(("band after the search", code(run, "band_found"), code(model, "band_found")))
+    rows.append(("band at lock", code(run, "band_at_lock"), code(model, "band_at_lock")))
     rows.append(("time to lock (ns)", ns(run.get("lock")), ns(model.get("lock") if model else None)))
     model_windows = model["windows"] if model else []
     for index in range(max(len(run["windows"]), len(model_windows))):

@@ -151,7 +151,7 @@ def test_model_log_known_answer():
     assert model["windows"][0]["end"] * 1e12 == pytest.approx(2610000 - 10000 - 35000, abs=1e-3)
     assert model["steps"][0] == ("BAND_START", pytest.approx(1060e-9 - 10e-9 - 35e-9, abs=1e-15))
     assert model["steps"][-1][0] == "LOCKED"
-    assert model["lock"] * 1e12 == pytest.approx(11730000, abs=1e-3)
+    assert model["lock"] * 1e12 == pytest.approx(11770000 - 10000 - 35000, abs=1e-3)
     assert model["band_found"] == 7
 
 
@@ -290,3 +290,34 @@ wrdata {table} {vectors}
     window = figures["windows"][0]
     assert window["band"] == 8 and window["valid"]
     assert 255 <= window["count"] <= 257
+
+
+# table cut at the end of the run
+
+def write_table(path, rows):
+    path.write_text("time v(lock)\n" + "".join(f"{t:.6e} {v:.3f}\n" for t, v in rows))
+
+
+def test_table_cut_at_the_end_of_the_run(tmp_path):
+    table, end = tmp_path / "calibrate.txt", tmp_path / "end.txt"
+    write_table(table, [(k * 0.5e-9, 0.0 if k < 10 else 1.8) for k in range(41)])
+    end.write_text("1.2E-08\n")
+    data = calmeas.read_run_table(table, end)
+    assert data["time"][-1] * 1e12 == pytest.approx(12000, abs=1e-6)
+    assert data["time"].size == 25
+
+
+@pytest.mark.parametrize("text", ["", "soon\n", "1E-08 2E-08\n", "-1E-08\n", "3E-08\n"])
+def test_table_end_garbled_or_past_the_table_fails(tmp_path, text):
+    table, end = tmp_path / "calibrate.txt", tmp_path / "end.txt"
+    write_table(table, [(k * 0.5e-9, 0.0) for k in range(41)])
+    end.write_text(text)
+    with pytest.raises(calmeas.MeasureError):
+        calmeas.read_run_table(table, end)
+
+
+def test_table_without_end_file_fails(tmp_path):
+    table = tmp_path / "calibrate.txt"
+    write_table(table, [(k * 0.5e-9, 0.0) for k in range(41)])
+    with pytest.raises(calmeas.MeasureError, match="end.txt"):
+        calmeas.read_run_table(table, tmp_path / "end.txt")
