@@ -407,7 +407,7 @@ def settling_deck(env, preset, fit):
     body = f"""{includes(env, top=False)}
 vsup vdd 0 {vdd}
 xiref en_bias nbias icp vdd 0 iref
-xpfd ref fb up upb dn dnb lock_wide vdd 0 pfd
+xpfd ref fb up upb dn dnb lock_wide hold vdd 0 pfd
 xcp up upb dn dnb icp icp0 icp1 icp2 vcp vdd 0 cp
 vcp_probe vcp vctrl 0
 xlpf vctrl vtune hold vdd 0 lpf

@@ -441,11 +441,11 @@ vref refs 0 pwl({ref})
 rref refs ref 50
 vfb fbs 0 pwl({fbs})
 rfb fbs fb 50
-xpfd ref fb up upb dn dnb lock_wide vdd 0 pfd
+xpfd ref fb up upb dn dnb lock_wide hold vdd 0 pfd
 cl_wide lock_wide 0 5f
 xcp up upb dn dnb icp {icp_ports} vctrl vdd 0 cp
 vhold vctrl 0 0.85
-{code_sources(env, bits(nominal_code, icp_bits, "icp"))}
+{code_sources(env, {**bits(nominal_code, icp_bits, "icp"), "hold": 0})}
 .ic v(xpfd.yu)=0 v(xpfd.yd)=0"""
     # The lock flag of a pulse near the window follows the step: 200 ps steps flagged
     # 0.6 ns at ff, where 50 and 100 ps steps did not at tt, ss and ff.

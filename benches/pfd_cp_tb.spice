@@ -13,7 +13,10 @@ Rref refs ref 50
 Vfb fbs 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)
 Rfb fbs fb 50
 
-Xpfd ref fb up upb dn dnb lock_wide vdd 0 pfd
+* hold low, as the logic drives it after acquisition
+Vhold holds 0 0
+Rhold holds hold 1k
+Xpfd ref fb up upb dn dnb lock_wide hold vdd 0 pfd
 Clw lock_wide 0 5f
 
 * pump at code 2 (540 uA), reference tracks vdd

@@ -26,7 +26,10 @@ Vfb fbs 0 PWL(0 0
 + 110n 0 110.1n {vdd} 115n {vdd} 115.1n 0)
 Rfb fbs fb 50
 
-Xpfd ref fb up upb dn dnb lock_wide vdd 0 pfd
+* hold low, as the logic drives it after acquisition
+Vhold holds 0 0
+Rhold holds hold 1k
+Xpfd ref fb up upb dn dnb lock_wide hold vdd 0 pfd
 Clw lock_wide 0 5f
 
 Iref icp 0 {30u*vdd/1.8}

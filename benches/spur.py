@@ -279,7 +279,7 @@ vsup vdd 0 {vdd}
 {blockrun.logic_level(env, 'hold', 0)}
 {codes}
 xiref en nbias icp vdd 0 iref
-xpfd ref fb up upb dn dnb lock_wide vdd 0 pfd
+xpfd ref fb up upb dn dnb lock_wide hold vdd 0 pfd
 xcp up upb dn dnb icp {icp_ports} vctrl vdd 0 cp
 xlpf vctrl vtune hold vdd 0 lpf
 cw_vctrl vctrl 0 15f

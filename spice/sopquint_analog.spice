@@ -9,7 +9,7 @@
 xiref en_bias nbias icp vdd vss iref
 
 * phase loop
-xpfd ref_clk fb up upb dn dnb lock_wide vdd vss pfd
+xpfd ref_clk fb up upb dn dnb lock_wide hold vdd vss pfd
 xcp up upb dn dnb icp icp0 icp1 icp2 vctrl vdd vss cp
 xlpf vctrl vtune hold vdd vss lpf
 xwin vctrl en_vco nbias vlow vhigh vdd vss vwin

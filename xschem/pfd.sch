@@ -92,12 +92,12 @@ C {lab_pin.sym} 1020 -200 0 0 {name=l56 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MN7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l57 lab=rst}
 C {lab_pin.sym} 980 -100 0 0 {name=l58 lab=yu}
-C {lab_pin.sym} 1020 -70 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 1020 -70 0 0 {name=l59 lab=norh}
 C {lab_pin.sym} 1020 -100 0 0 {name=l60 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=MN8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 0 {name=l61 lab=rst}
 C {lab_pin.sym} 1180 -100 0 0 {name=l62 lab=yd}
-C {lab_pin.sym} 1220 -70 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 1220 -70 0 0 {name=l63 lab=norh}
 C {lab_pin.sym} 1220 -100 0 0 {name=l64 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -600 0 0 {name=MN11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -630 0 0 {name=l81 lab=yu}
@@ -353,6 +353,7 @@ C {opin.sym} -400 -480 0 0 {name=p4 lab=upb}
 C {opin.sym} -400 -440 0 0 {name=p5 lab=dn}
 C {opin.sym} -400 -400 0 0 {name=p6 lab=dnb}
 C {opin.sym} -400 -360 0 0 {name=p7 lab=lock_wide}
+C {ipin.sym} -400 -340 0 0 {name=p10 lab=hold}
 C {iopin.sym} -400 -320 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=vss}
 T {wire loads} 2600 -120 0 0 0.3 0.3 {}
@@ -393,3 +394,32 @@ C {capa.sym} 3200 200 0 0 {name=CW9 m=1 value=2f footprint=1206 device="wire loa
 C {lab_pin.sym} 3200 170 0 0 {name=lw9a lab=nd}
 C {lab_pin.sym} 3200 230 0 0 {name=lw9b lab=vss}
 T {local, 20 um} 3220 240 0 0 0.15 0.15 {}
+T {hold} 960 -1020 0 0 0.4 0.4 {}
+T {hold keeps both flip-flops in reset, so UP and DN stay low and no pump current reaches vctrl} 960 -990 0 0 0.2 0.2 {}
+T {small inverter, hold is static} 900 -720 0 0 0.2 0.2 {}
+T {6 um so the NOR's 1 um pull-downs still set the reset} 1160 -720 0 0 0.2 0.2 {}
+T {holds rst high, DC only} 1360 -820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -900 0 0 {name=MP35 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -930 0 0 {name=lha0 lab=vdd}
+C {lab_pin.sym} 980 -900 0 0 {name=lha1 lab=hold}
+C {lab_pin.sym} 1020 -870 0 0 {name=lha2 lab=holdb}
+C {lab_pin.sym} 1020 -900 0 0 {name=lha3 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -800 0 0 {name=MN35 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -830 0 0 {name=lhb0 lab=holdb}
+C {lab_pin.sym} 980 -800 0 0 {name=lhb1 lab=hold}
+C {lab_pin.sym} 1020 -770 0 0 {name=lhb2 lab=vss}
+C {lab_pin.sym} 1020 -800 0 0 {name=lhb3 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -800 0 0 {name=MN36 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -830 0 0 {name=lhc0 lab=norh}
+C {lab_pin.sym} 1180 -800 0 0 {name=lhc1 lab=holdb}
+C {lab_pin.sym} 1220 -770 0 0 {name=lhc2 lab=vss}
+C {lab_pin.sym} 1220 -800 0 0 {name=lhc3 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -900 0 0 {name=MP36 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -930 0 0 {name=lhd0 lab=vdd}
+C {lab_pin.sym} 1380 -900 0 0 {name=lhd1 lab=holdb}
+C {lab_pin.sym} 1420 -870 0 0 {name=lhd2 lab=rst}
+C {lab_pin.sym} 1420 -900 0 0 {name=lhd3 lab=vdd}
+C {capa.sym} 4400 0 0 0 {name=CW10 m=1 value=2f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 4400 -30 0 0 {name=lw10a lab=holdb}
+C {lab_pin.sym} 4400 30 0 0 {name=lw10b lab=vss}
+T {hold inverter to the NOR, 20 um} 4420 40 0 0 0.15 0.15 {}
