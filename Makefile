@@ -15,6 +15,7 @@ BLOCK_BENCHES := $(sort $(patsubst benches/%_tb.spice,%,$(wildcard benches/*_tb.
 SIGNOFF_BENCHES := loop_x5 loop_fb iref_tempco ilfm_trim model area
 BLOCK_SIGNOFF := tuning ilfm spur bias_events
 SAMPLES ?=
+CORE := build/layout/ilfm.pex.spice
 
 # xschem needs a writable .xschem folder in HOME
 XSCHEM_HOME := $(if $(HOME),$(HOME),$(CURDIR)/build/home)
@@ -58,14 +59,14 @@ check-mode:
 	@case " $(MODES) " in *" $(MODE) "*) ;; \
 	  *) echo "error: unknown MODE '$(MODE)'; allowed: $(MODES)"; exit 2;; esac
 
-loop: deps pdk-check check-corner check-mode netlist
+loop: deps pdk-check check-corner check-mode netlist $(CORE)
 	@$(PYTHON) scripts/run_loop.py --config $(CONFIG) --corner $(CORNER) --mode $(MODE)
 
 check-block:
 	@case " $(BLOCK_BENCHES) $(SIGNOFF_BENCHES) $(BLOCK_SIGNOFF) " in *" $(BLOCK) "*) ;; \
 	  *) echo "error: unknown BLOCK '$(BLOCK)'; allowed: $(BLOCK_BENCHES) $(SIGNOFF_BENCHES) $(BLOCK_SIGNOFF)"; exit 2;; esac
 
-bench: pdk-check check-corner check-block netlist headers
+bench: pdk-check check-corner check-block netlist headers $(CORE)
 	@if [ -n "$(filter $(BLOCK),$(BLOCK_SIGNOFF))" ]; then \
 	  $(PYTHON) scripts/run_bench.py --config $(CONFIG) --bench $(BLOCK) --corner $(CORNER) \
 	    $(if $(SAMPLES),--samples $(SAMPLES)); \
@@ -124,10 +125,15 @@ build/top/sopquint_logic.spice: $(wildcard rtl/*.sv) scripts/logic_spice.py | pd
 # model bench at the corner, then the phase-noise plots of its estimate
 MODEL_RUN = build/signoff/sopquint.sim.model/spec/model/$(CORNER)
 
-budget: deps pdk-check check-corner netlist headers
+budget: deps pdk-check check-corner netlist headers $(CORE)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	$(PYTHON) model/budget.py --params $(MODEL_RUN)/params.txt --noise $(MODEL_RUN)/noise.txt \
 	  --plot doc/img --tag $(CORNER) --title "model bench at $(CORNER), schematic"
+
+# Every bench of a configuration that lists the drawn core needs its GDS, LVS netlist and
+# extraction first, so the targets that run such benches build it when it is missing or stale.
+$(CORE): layout/ilfm.tcl layout/ilfm_pex.tcl scripts/pex_names.py xschem/ilfm.sch
+	$(MAKE) layout-gds
 
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
