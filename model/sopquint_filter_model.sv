@@ -63,8 +63,8 @@ module sopquint_filter_model (
     diag[3] = cap[3] / dt + 0.5 * gv;
     for (int k = 0; k < 4; k++) rhs[k] = cap[k] / dt * v[k] - 0.5 * gv_prod[k];
 
-    // The hold switch takes the pump current while it ties vctrl and C1 to vmid.
-    if (!hold) rhs[1] = rhs[1] + up_applied * headroom(vdd_v - v[1]) - dn_applied * headroom(v[1]);
+    // Hold keeps the detector in reset, so the pump adds nothing while vctrl and C1 are held.
+    rhs[1] = rhs[1] + up_applied * headroom(vdd_v - v[1]) - dn_applied * headroom(v[1]);
 
     // tridiagonal solve
     for (int k = 1; k < 4; k++) begin

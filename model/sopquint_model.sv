@@ -62,6 +62,7 @@ module sopquint_model (
     .ref_clk(ref_clk),
     .fb(fb),
     .icp(icp),
+    .hold(hold),
     .up(up),
     .dn(dn),
     .lock_wide(lock_wide),

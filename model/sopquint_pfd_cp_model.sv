@@ -5,6 +5,7 @@ module sopquint_pfd_cp_model (
   input  logic       ref_clk,
   input  logic       fb,
   input  logic [2:0] icp,
+  input  logic       hold,
   output logic       up,
   output logic       dn,
   output logic       lock_wide,
@@ -32,7 +33,7 @@ module sopquint_pfd_cp_model (
   // The static offset is applied as a delay on the leading input of the detector.
   always @(posedge ref_clk) begin
     if (pfd_offset_s > 0.0) #(pfd_offset_s * 1e9);
-    if (!up) begin
+    if (!up && !hold) begin
       up = 1'b1;
       up_time = $realtime;
     end
@@ -40,10 +41,16 @@ module sopquint_pfd_cp_model (
 
   always @(posedge fb) begin
     if (pfd_offset_s < 0.0) #(-pfd_offset_s * 1e9);
-    if (!dn) begin
+    if (!dn && !hold) begin
       dn = 1'b1;
       dn_time = $realtime;
     end
+  end
+
+  // hold keeps both flip-flops in reset, as in the transistor detector
+  always @(posedge hold) begin
+    up = 1'b0;
+    dn = 1'b0;
   end
 
   // reset and lock window
