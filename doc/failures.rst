@@ -1127,6 +1127,15 @@ Filter fault judged on the old netlist
    netlist built before the patch and the peaking stayed at 0.76 dB at tt. The fault now
    rebuilds the netlists (``make netlist``) before its run.
 
+README's first command failed in a fresh clone
+   In a fresh clone with an empty HOME, ``make loop CORNER=tt MODE=x5``, ``make bench
+   BLOCK=ilfm CORNER=ff`` and ``make budget CORNER=tt`` stopped within seconds because
+   ``build/netlist/lvs/ilfm.spice`` was missing. signoff needs the drawn core's GDS, LVS
+   netlist and extraction before any bench of a configuration that lists it, and only
+   ``make test`` built them, so CI never took the path a new user takes. The three targets now
+   depend on the core's extraction, which runs ``make layout-gds`` when it is missing or
+   stale, and ``.ci/run`` runs ``make loop CORNER=tt MODE=x5`` before ``make test``.
+
 Spur bench
 ----------
 
