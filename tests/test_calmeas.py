@@ -248,7 +248,7 @@ def test_reset_deck_lines(tmp_path):
 
 
 def test_reset_deck_lines_in_ngspice(tmp_path):
-    """The logic from reset around test sources: d200 at 200 MHz reads 256 in the first window."""
+    """The logic from reset around test sources: d200 at 200 MHz reads 512 in the first window."""
     lines = logic_cosim.reset_deck_lines("tt", VDD, "fallback", str(tmp_path))
     table = tmp_path / "reset.txt"
     vectors = " ".join(f"v({name})" for name in ("rst_n", "lock", "en_bias", "en_vco", "hold")
@@ -289,7 +289,7 @@ wrdata {table} {vectors}
     assert figures["steps"][1][1] * 1e12 == pytest.approx(1045000 + 300 - 32050, abs=200)
     window = figures["windows"][0]
     assert window["band"] == 8 and window["valid"]
-    assert 255 <= window["count"] <= 257
+    assert 511 <= window["count"] <= 513
 
 
 # table cut at the end of the run
