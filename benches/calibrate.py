@@ -91,7 +91,11 @@ def control(folder, stop, max_step, vdd):
     """Marks every MARK that append one line of MARKED to the progress file, and the end of the
     run LOCK_TAIL after lock. The table is written once, at the end, on the GRID. linearize fills
     the grid up to the planned stop even when the run ends early, so the last simulated time
-    goes to end.txt."""
+    goes to end.txt.
+
+    ngspice now and then passes a mark without stopping, so the loop ends on the simulated time
+    and not on the count of marks. A resume after the end would start the analysis again.
+    """
     progress = os.path.join(folder, "progress.txt")
     table = os.path.join(folder, "calibrate.txt")
     end = os.path.join(folder, "end.txt")
@@ -108,7 +112,7 @@ set num_threads=1
 tran {GRID:.4e} {stop:.4e} 0 {max_step}
 let marked = 0
 let locked = 0
-while marked < {count}
+while marked <= {count}
   let now = time[length(time)-1]
 {lets}
   echo progress $&now {values} >> {progress}
@@ -116,6 +120,9 @@ while marked < {count}
     let locked = locked + 1
   end
   if locked > {tail}
+    break
+  end
+  if now > {stop - MARK / 2:.4e}
     break
   end
   let marked = marked + 1
