@@ -12,14 +12,14 @@ T {sets top band near 880 MHz} 820 40 0 0 0.2 0.2 {}
 T {3x varactor Cmax, limits its swing} -60 460 0 0 0.2 0.2 {}
 T {Kvco 21 to 29 MHz/V at tt} 380 460 0 0 0.2 0.2 {}
 T {3.45 kohm with end contacts, pole near 11 MHz} 780 460 0 0 0.2 0.2 {}
-T {gate bias 0.61 vdd, 5 uA} 1180 460 0 0 0.2 0.2 {}
-T {20 pF, with the divider a 65 kHz pole} 1780 460 0 0 0.2 0.2 {}
+T {gate bias 0.61 vdd, 7.7 uA at tt} 1180 460 0 0 0.2 0.2 {}
+T {20 pF, 44 pF with the varactor side, a 65 kHz pole} 1780 460 0 0 0.2 0.2 {}
 T {0.32 pF LSB, about 9 MHz a code} -60 860 0 0 0.2 0.2 {}
 T {29 ohm, Q about 40 at 800 MHz} 380 860 0 0 0.2 0.2 {}
 T {parks off switch at vdd} 580 860 0 0 0.2 0.2 {}
 T {small inverter, drives resistors only} 980 860 0 0 0.2 0.2 {}
 T {bits 1 to 3 scale switch and caps together, so every bit keeps Q near 40} 380 1160 0 0 0.2 0.2 {}
-T {The divider is not switched by en, because its 65 kHz pole needs about 15 us to settle and band search starts 1 us after enable.} 1580 460 0 0 0.2 0.2 {}
+T {The divider is not switched by en, because its 65 kHz pole needs about 15 us to settle and band search starts 1 us after enable. The precharge below settles it before then.} 1580 460 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=outp}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=outn}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=vtune}
@@ -265,3 +265,36 @@ C {capa.sym} 2800 800 0 0 {name=CW15 m=1 value=5f footprint=1206 device="wire lo
 C {lab_pin.sym} 2800 770 0 0 {name=lw15a lab=vbias}
 C {lab_pin.sym} 2800 830 0 0 {name=lw15b lab=vss}
 T {divider to R2 and R3, 50 um} 2820 840 0 0 0.15 0.15 {}
+C {capa.sym} 3100 800 0 0 {name=CW16 m=1 value=3f footprint=1206 device="wire load" lvs_ignore=open}
+C {lab_pin.sym} 3100 770 0 0 {name=lw16a lab=replica}
+C {lab_pin.sym} 3100 830 0 0 {name=lw16b lab=vss}
+T {replica to M21, 30 um} 3120 840 0 0 0.15 0.15 {}
+T {varactor bias precharge, on while en is low} 1580 760 0 0 0.3 0.3 {}
+T {header, 36 ohm at tt} 1580 960 0 0 0.2 0.2 {}
+T {24 copies of R4 and R5, so the ratio holds at every corner, 183 uA at tt while en is low} 1780 960 0 0 0.2 0.2 {}
+T {always on, 59 ohm against the header, 1.6 times as the ratio needs} 1580 1260 0 0 0.2 0.2 {}
+T {670 ohm, about 0.2 mV of charge at en rising} 1780 1260 0 0 0.2 0.2 {}
+T {While en is low the replica drives vbias through M21 and settles it in about 130 ns against 2.5 us for R4 and R5 alone. With en high the replica side of M21 sits at 0 V and its gate 0.7 V above vbias, so it adds no current or noise. The replica and the divider differ by 1.75 mV sigma at tt, mostly from the mismatch of R4 and R5 themselves.} 1580 1320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=M19 L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 870 0 0 {name=l300 lab=vdd}
+C {lab_pin.sym} 1580 900 0 0 {name=l301 lab=en}
+C {lab_pin.sym} 1620 930 0 0 {name=l302 lab=replica_top}
+C {lab_pin.sym} 1620 900 0 0 {name=l303 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1800 900 0 0 {name=R14 W=0.35 L=141 model=res_high_po spiceprefix=X mult=24}
+C {lab_pin.sym} 1800 870 0 0 {name=l304 lab=replica_top}
+C {lab_pin.sym} 1800 930 0 0 {name=l305 lab=replica}
+C {lab_pin.sym} 1780 900 0 0 {name=l306 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=R15 W=0.35 L=223 model=res_high_po spiceprefix=X mult=24}
+C {lab_pin.sym} 2000 870 0 0 {name=l307 lab=replica}
+C {lab_pin.sym} 2000 930 0 0 {name=l308 lab=replica_bottom}
+C {lab_pin.sym} 1980 900 0 0 {name=l309 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=M20 L=0.15 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 0 {name=l310 lab=replica_bottom}
+C {lab_pin.sym} 1580 1200 0 0 {name=l311 lab=vdd}
+C {lab_pin.sym} 1620 1230 0 0 {name=l312 lab=vss}
+C {lab_pin.sym} 1620 1200 0 0 {name=l313 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=M21 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 0 {name=l314 lab=replica}
+C {lab_pin.sym} 1780 1200 0 0 {name=l315 lab=en}
+C {lab_pin.sym} 1820 1230 0 0 {name=l316 lab=vbias}
+C {lab_pin.sym} 1820 1200 0 0 {name=l317 lab=vdd}
