@@ -10,6 +10,8 @@
 .include spice/osc_core.spice
 
 * power-up timing on the 10 ns reference
+* en_bias rises one cycle after the release, where the logic's reset synchroniser gives three,
+* so the precharge gets 20 ns less than on the chip.
 .param ramp=100n edge=100p period=10n
 .param release={ramp+2*period}
 .param bias_on={release+period}

@@ -1633,3 +1633,30 @@ Transistor run of the top slower than planned
    about 30 simulated ns a minute, but once the oscillator ran it fell to 2 to 3 ns a minute
    beside six other ngspice runs, so the run was stopped at 1100 ns after 3077 CPU-s. The
    table written every 20 ns keeps what a cut run has shown.
+
+Power-up
+--------
+
+Varactor bias unsettled at the first band window
+   The varactor gate bias (vbias, 0.61·vdd from R4 and R5) carries C4 and about 10 pF more
+   through C2, C3 and the varactors, so it settles with a time constant of 2.6 µs. Reset may
+   be released 20 ns after a 100 ns supply ramp, and the first band window opens 1.21 µs
+   later. There vbias read 0.758 V against 1.102 V settled at tt, 344, 366 and 313 mV low at
+   tt, ss and ff (``vbias_settle_tb.spice`` on the schematic of commit f57fd11), which makes
+   the first windows count up to about two counts fast.
+
+   While en is low, a replica of 24 copies each of R4 and R5 now drives vbias through a PMOS
+   switch and settles it with a time constant of 130 ns. Its header PMOS is balanced by an always-on NMOS at
+   the foot, 1.6 times its resistance, so the two keep the ratio within +0.2, +0.7 and −0.6 mV
+   at tt, ss and ff. The same deck now reads 3.97, 2.17 and 5.59 mV. Most of that comes after
+   the switch opens, because the tank's start shifts the varactor gates' mean level and pulls
+   vbias down by 3 to 5 mV, which the divider restores with its own 2.6 µs. The replica and
+   the divider differ by 1.75 mV (one sigma, 20 mismatch seeds at tt, from operating points),
+   mostly from the mismatch of R4 and R5 themselves. The replica draws 118 µA at tt while
+   en_vco is low and nothing once it is high. The tuning bench at tt is unchanged (3.6212 and
+   4.3984 GHz).
+
+   A first version switched the foot with en too. With en high the replica then floated up to
+   the header's leakage, and the switch's subthreshold current lifted the settled vbias by
+   0.5 mV at ss (125 °C). With the foot always on, the replica side of the switch sits at 0 V
+   and the change is under 0.01 mV.

@@ -12,8 +12,8 @@ T {sets top band near 880 MHz} 820 40 0 0 0.2 0.2 {}
 T {3x varactor Cmax, limits its swing} -60 460 0 0 0.2 0.2 {}
 T {Kvco 21 to 29 MHz/V at tt} 380 460 0 0 0.2 0.2 {}
 T {3.45 kohm with end contacts, pole near 11 MHz} 780 460 0 0 0.2 0.2 {}
-T {gate bias 0.61 vdd, 7.7 uA at tt} 1180 460 0 0 0.2 0.2 {}
-T {20 pF, 44 pF with the varactor side, a 65 kHz pole} 1780 460 0 0 0.2 0.2 {}
+T {gate bias 0.61 vdd, 5 uA} 1180 460 0 0 0.2 0.2 {}
+T {20 pF, with the divider a 65 kHz pole} 1780 460 0 0 0.2 0.2 {}
 T {0.32 pF LSB, about 9 MHz a code} -60 860 0 0 0.2 0.2 {}
 T {29 ohm, Q about 40 at 800 MHz} 380 860 0 0 0.2 0.2 {}
 T {parks off switch at vdd} 580 860 0 0 0.2 0.2 {}
@@ -270,11 +270,11 @@ C {lab_pin.sym} 3100 770 0 0 {name=lw16a lab=replica}
 C {lab_pin.sym} 3100 830 0 0 {name=lw16b lab=vss}
 T {replica to M21, 30 um} 3120 840 0 0 0.15 0.15 {}
 T {varactor bias precharge, on while en is low} 1580 760 0 0 0.3 0.3 {}
-T {header, 36 ohm at tt} 1580 960 0 0 0.2 0.2 {}
-T {24 copies of R4 and R5, so the ratio holds at every corner, 183 uA at tt while en is low} 1780 960 0 0 0.2 0.2 {}
-T {always on, 59 ohm against the header, 1.6 times as the ratio needs} 1580 1260 0 0 0.2 0.2 {}
-T {670 ohm, about 0.2 mV of charge at en rising} 1780 1260 0 0 0.2 0.2 {}
-T {While en is low the replica drives vbias through M21 and settles it in about 130 ns against 2.5 us for R4 and R5 alone. With en high the replica side of M21 sits at 0 V and its gate 0.7 V above vbias, so it adds no current or noise. The replica and the divider differ by 1.75 mV sigma at tt, mostly from the mismatch of R4 and R5 themselves.} 1580 1320 0 0 0.2 0.2 {}
+T {header, 38 ohm at tt} 1580 960 0 0 0.2 0.2 {}
+T {24 copies of R4 and R5, so the ratio holds at every corner, 118 uA at tt while en is low} 1780 960 0 0 0.2 0.2 {}
+T {always on, 64 ohm, near 1.6 times the header as R5 is to R4} 1580 1260 0 0 0.2 0.2 {}
+T {about 700 ohm, 0.2 mV of charge at en rising} 1780 1260 0 0 0.2 0.2 {}
+T {While en is low the replica drives vbias through M21 and settles it with a time constant of 130 ns against 2.6 us for R4 and R5 alone. With en high the replica side of M21 sits at 0 V and its gate 0.7 V above vbias, so it adds no current or noise. The replica and the divider differ by 1.75 mV sigma at tt, mostly from the mismatch of R4 and R5 themselves.} 1580 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=M19 L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 0 {name=l300 lab=vdd}
 C {lab_pin.sym} 1580 900 0 0 {name=l301 lab=en}
