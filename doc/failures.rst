@@ -1645,18 +1645,22 @@ Varactor bias unsettled at the first band window
    tt, ss and ff (``vbias_settle_tb.spice`` on the schematic of commit f57fd11), which makes
    the first windows count up to about two counts fast.
 
-   While en is low, a replica of 24 copies each of R4 and R5 now drives vbias through a PMOS
-   switch and settles it with a time constant of 130 ns. Its header PMOS is balanced by an always-on NMOS at
-   the foot, 1.6 times its resistance, so the two keep the ratio within +0.2, +0.7 and −0.6 mV
-   at tt, ss and ff. The same deck now reads 3.97, 2.17 and 5.59 mV. Most of that comes after
-   the switch opens, because the tank's start shifts the varactor gates' mean level and pulls
-   vbias down by 3 to 5 mV, which the divider restores with its own 2.6 µs. The replica and
-   the divider differ by 1.75 mV (one sigma, 20 mismatch seeds at tt, from operating points),
+   While en is low, a replica of R4 and R5 at 1/24 of their resistance now drives vbias
+   through a PMOS switch and settles it with a time constant of 130 ns. The replica is
+   res_high_po 2.85 µm wide, with lengths set so that its head resistance keeps the ratio.
+   Its header PMOS is balanced by an always-on NMOS at the foot, near 1.6 times its
+   resistance, and the replica's ratio lies +0.2, +0.9 and −0.7 mV from the divider's at tt,
+   ss and ff. The same deck now reads 3.88, 2.16 and 5.65 mV. Most of that comes after the
+   switch opens, because the tank's start shifts the varactor gates' mean level and pulls
+   vbias down by 1 to 5 mV, which the divider restores with its own 2.6 µs. The replica and
+   the divider differ by 1.85 mV (one sigma, 20 mismatch seeds at tt, from operating points),
    mostly from the mismatch of R4 and R5 themselves. The replica draws 118 µA at tt while
    en_vco is low and nothing once it is high. The tuning bench at tt is unchanged (3.6212 and
    4.3984 GHz).
 
-   A first version switched the foot with en too. With en high the replica then floated up to
-   the header's leakage, and the switch's subthreshold current lifted the settled vbias by
-   0.5 mV at ss (125 °C). With the foot always on, the replica side of the switch sits at 0 V
-   and the change is under 0.01 mV.
+   A first replica of 24 copies each of R4 and R5 tracked the ratio exactly, but it grew the
+   oscillator's area estimate from 34,773 to 47,550 µm², against 36,617 µm² now. It also
+   switched the foot with en. With en high the replica then floated up to the header's
+   leakage, and the switch's subthreshold current lifted the settled vbias by 0.5 mV at ss
+   (125 °C). With the foot always on, the replica side of the switch sits at 0 V and the
+   change is under 0.01 mV.

@@ -271,20 +271,20 @@ C {lab_pin.sym} 3100 830 0 0 {name=lw16b lab=vss}
 T {replica to M21, 30 um} 3120 840 0 0 0.15 0.15 {}
 T {varactor bias precharge, on while en is low} 1580 760 0 0 0.3 0.3 {}
 T {header, 38 ohm at tt} 1580 960 0 0 0.2 0.2 {}
-T {24 copies of R4 and R5, so the ratio holds at every corner, 118 uA at tt while en is low} 1780 960 0 0 0.2 0.2 {}
+T {R4 and R5 at 1/24 of their resistance and 2.9 times their area, lengths set for the heads, 118 uA at tt while en is low} 1780 960 0 0 0.2 0.2 {}
 T {always on, 64 ohm, near 1.6 times the header as R5 is to R4} 1580 1260 0 0 0.2 0.2 {}
 T {about 700 ohm, 0.2 mV of charge at en rising} 1780 1260 0 0 0.2 0.2 {}
-T {While en is low the replica drives vbias through M21 and settles it with a time constant of 130 ns against 2.6 us for R4 and R5 alone. With en high the replica side of M21 sits at 0 V and its gate 0.7 V above vbias, so it adds no current or noise. The replica and the divider differ by 1.75 mV sigma at tt, mostly from the mismatch of R4 and R5 themselves.} 1580 1320 0 0 0.2 0.2 {}
+T {While en is low the replica drives vbias through M21 and settles it with a time constant of 130 ns against 2.6 us for R4 and R5 alone. With en high the replica side of M21 sits at 0 V and its gate 0.7 V above vbias, so it adds no current or noise. The replica and the divider differ by 1.85 mV sigma at tt, mostly from the mismatch of R4 and R5 themselves.} 1580 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=M19 L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 0 {name=l300 lab=vdd}
 C {lab_pin.sym} 1580 900 0 0 {name=l301 lab=en}
 C {lab_pin.sym} 1620 930 0 0 {name=l302 lab=replica_top}
 C {lab_pin.sym} 1620 900 0 0 {name=l303 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 1800 900 0 0 {name=R14 W=0.35 L=141 model=res_high_po spiceprefix=X mult=24}
+C {sky130_fd_pr/res_high_po.sym} 1800 900 0 0 {name=R14 W=2.85 L=50.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 870 0 0 {name=l304 lab=replica_top}
 C {lab_pin.sym} 1800 930 0 0 {name=l305 lab=replica}
 C {lab_pin.sym} 1780 900 0 0 {name=l306 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=R15 W=0.35 L=223 model=res_high_po spiceprefix=X mult=24}
+C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=R15 W=2.85 L=80.26 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 870 0 0 {name=l307 lab=replica}
 C {lab_pin.sym} 2000 930 0 0 {name=l308 lab=replica_bottom}
 C {lab_pin.sym} 1980 900 0 0 {name=l309 lab=vss}
