@@ -64,7 +64,7 @@ set window = "$&window"
 set last_cycles = "$&last_cycles"
 
 * The step is left to the error control. The figure is within 0.2 mV of a run with a 20 ps
-* step limit at tt, ss and ff, and above it, at a fifth of its CPU.
+* step limit at tt, ss and ff, and above it, at under a third of its CPU.
 tran 1n $window
 meas tran vbias_open find v(xosc.xvco.vbias) at=$window
 meas tran tank_max max v(xosc.tankp) from=$last_cycles to=$window
