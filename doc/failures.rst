@@ -1624,8 +1624,25 @@ vctrl above the hold level in the bias wait
    about 0.42 V against it. Once fb ran, vctrl came back to 0.89 V by 1100 ns. The block models take the
    whole pump current in the hold, and the loop benches hold vctrl with a bench switch, so
    neither showed it. Whether the offset still moves the first band count, whose window opens
-   20 cycles after en_vco, is not known, because the run stopped before it. The fix is open.
-   The pump could be kept off while hold is high, or the hold switch made stronger.
+   20 cycles after en_vco, is not known, because the run stopped before it. The detector is
+   now held in reset (next entry).
+
+Hold did not hold through the band search
+   The detector and the pump had no enable, so with hold high the pump still drove vctrl
+   against the hold switch and the vmid divider, a source of about 280 Ω. In the bias wait
+   the first reference edge left UP high while the oscillator was off, and in the band windows
+   the detector compared fb with the reference and pumped through the hold's impedance. We
+   reproduced it in the ``band_count`` bench at tt (schematic) with the detector's hold input
+   tied low. vctrl rose to 1.263 V in the bias wait, 413 mV above vmid, and C1 by 150 mV.
+   Band 6 then read 2.43 counts above the same band with vctrl forced to vmid (vctrl still
+   358 mV high late in its window), and band 8 read 1.01 counts below it (vctrl 187 mV low).
+
+   hold now forces the detector's reset high through an OAI, so UP and DN stay low and the
+   pump steers its current into the dump. In the same bench (``signoff sim``, schematic)
+   vctrl and C1 stay within 4.11, 2.28 and 4.56 mV of vmid at tt, ss and ff, and every band's
+   frequency is within 0.003 count of the forced deck. Over an oscillator cycle vctrl stays
+   within 0.7 mV of vmid, so most of that distance is the varactors' 2f0 line
+   (``vtune_2f0``), not the hold.
 
 Transistor run of the top slower than planned
    The top's run was planned at 1.3 µs with a 25 ps step limit, and a 50 ns trial needed more
