@@ -47,7 +47,7 @@ FORCE_OHMS = 1
 MAX_STEP = "20p"
 OPTIONS = ".option method=trap reltol=1e-3 klu"
 PROGRESS_STEP = 50e-9
-TIMEOUT_MINUTES = 15
+TIMEOUT_MINUTES = 8
 
 PROBES_HELD = ["v(xosc.tankp)", "v(xosc.tankn)", "v(vctrl)", "v(xlpf.nc1)", "v(xlpf.vmid)", "v(up)", "v(dn)"]
 PROBES_FORCED = ["v(xosc.tankp)", "v(xosc.tankn)", "v(vctrl)", "v(xlpf.vmid)"]
