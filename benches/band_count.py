@@ -43,7 +43,8 @@ KICK_AFTER = 2e-9
 KICK_CURRENT = 20e-6
 FORCE_OHMS = 1
 # 20 ps steps (62 an oscillator cycle) lower every frequency by 0.5 MHz against 10 ps, in
-# both decks alike, and moved the count errors by at most 0.0015 (tt).
+# both decks alike, and moved the count errors by at most 0.0015 (tt). They read the peaks of
+# vctrl's 2f0 ripple up to 3 % low (ff 4.56 against 4.68 mV), at half the CPU time.
 MAX_STEP = "20p"
 OPTIONS = ".option method=trap reltol=1e-3 klu"
 PROGRESS_STEP = 50e-9
