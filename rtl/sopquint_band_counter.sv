@@ -1,7 +1,9 @@
 // Frequency counter for band search and the locked count check. The window is timed in reference
-// cycles, synchronised into the d200 domain and counted there on every d200 edge, so a window
-// that opens and closes on an fb edge moves the result by one count at most. The reference side
-// reads the count only after the d200 side has seen the window close (a four-phase handshake).
+// cycles and synchronised into two halves clocked on d200's rising and falling edges, each with
+// its own reset and counter, so the sum of the two counts resolves 400 MHz edges (1.56 MHz at the
+// oscillator a count). A window edge that lands on a d200 edge moves the sum by one count at most.
+// The reference side reads both counts only after each half has seen the window close (a
+// four-phase handshake per half).
 
 module sopquint_band_counter (
   input  logic       clk,
@@ -23,46 +25,76 @@ module sopquint_band_counter (
   phase_t     phase;
   logic [7:0] cycles;
   logic       window;
-  logic       seen;
-  logic       active_ref;
+  logic [1:0] seen;
+  logic [1:0] active_ref;
 
-  logic       d200_rst_n;
-  logic       window_d200;
-  logic       active;
-  logic [9:0] edges;
+  logic       rise_rst_n;
+  logic       rise_window;
+  logic       rise_active;
+  logic [8:0] rise_edges;
 
-  // d200 domain
+  logic [1:0] fall_reset;
+  logic       fall_rst_n;
+  logic [1:0] fall_window;
+  logic       fall_active;
+  logic [8:0] fall_edges;
+
+  // rising edges of d200
 
   sopquint_reset_sync d200_reset (
     .clk(d200),
     .arst_n(d200_arst_n),
-    .rst_n(d200_rst_n)
+    .rst_n(rise_rst_n)
   );
 
   sopquint_sync window_in (
     .clk(d200),
-    .rst_n(d200_rst_n),
+    .rst_n(rise_rst_n),
     .d(window),
-    .q(window_d200)
+    .q(rise_window)
   );
 
-  always_ff @(posedge d200 or negedge d200_rst_n) begin
-    if (!d200_rst_n) begin
-      active <= 1'b0;
-      edges <= '0;
+  always_ff @(posedge d200 or negedge rise_rst_n) begin
+    if (!rise_rst_n) begin
+      rise_active <= 1'b0;
+      rise_edges <= '0;
     end else begin
-      active <= window_d200;
-      if (window_d200 && !active) edges <= 10'd1;
-      else if (window_d200 && edges != 10'h3ff) edges <= edges + 10'd1;
+      rise_active <= rise_window;
+      if (rise_window && !rise_active) rise_edges <= 9'd1;
+      else if (rise_window && rise_edges != 9'h1ff) rise_edges <= rise_edges + 9'd1;
+    end
+  end
+
+  // falling edges of d200
+
+  // This half has its own reset synchroniser, so no path runs between the halves and every d200
+  // path has a whole period.
+  always_ff @(negedge d200 or negedge d200_arst_n) begin
+    if (!d200_arst_n) fall_reset <= 2'b00;
+    else fall_reset <= {fall_reset[0], 1'b1};
+  end
+
+  assign fall_rst_n = fall_reset[1];
+
+  always_ff @(negedge d200 or negedge fall_rst_n) begin
+    if (!fall_rst_n) begin
+      fall_window <= 2'b00;
+      fall_active <= 1'b0;
+      fall_edges <= '0;
+    end else begin
+      fall_window <= {fall_window[0], window};
+      fall_active <= fall_window[1];
+      if (fall_window[1] && !fall_active) fall_edges <= 9'd1;
+      else if (fall_window[1] && fall_edges != 9'h1ff) fall_edges <= fall_edges + 9'd1;
     end
   end
 
   // reference domain
 
-  sopquint_sync active_out (
+  sopquint_sync #(.WIDTH(2)) active_out (
     .clk(clk),
     .rst_n(rst_n),
-    .d(active),
+    .d({fall_active, rise_active}),
     .q(active_ref)
   );
 
@@ -73,7 +105,7 @@ module sopquint_band_counter (
       phase <= IDLE;
       cycles <= '0;
       window <= 1'b0;
-      seen <= 1'b0;
+      seen <= '0;
       done <= 1'b0;
       valid <= 1'b0;
       count <= '0;
@@ -85,11 +117,11 @@ module sopquint_band_counter (
             phase <= OPEN;
             window <= 1'b1;
             cycles <= '0;
-            seen <= 1'b0;
+            seen <= '0;
           end
         end
         OPEN: begin
-          if (active_ref) seen <= 1'b1;
+          seen <= seen | active_ref;
           if (cycles == 8'(WINDOW - 1)) begin
             window <= 1'b0;
             cycles <= '0;
@@ -101,8 +133,8 @@ module sopquint_band_counter (
         default: begin
           // A d200 that never answered reads as an invalid count rather than a stale one.
           cycles <= cycles + 8'd1;
-          if (seen && !active_ref) begin
-            count <= edges;
+          if (seen == 2'b11 && active_ref == 2'b00) begin
+            count <= 10'(rise_edges) + 10'(fall_edges);
             valid <= 1'b1;
             done <= 1'b1;
             phase <= IDLE;

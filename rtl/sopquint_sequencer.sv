@@ -52,8 +52,9 @@ module sopquint_sequencer (
   localparam int LOCK_CLEAN = 64;
   localparam int CLEAN_TIMEOUT = 2047;
   localparam int VWIN_STEPS = 2;
-  localparam logic [9:0] TARGET = 10'd256;
-  localparam logic [9:0] COUNT_LIMIT = 10'd4;
+  // Both d200 edges are counted, so eight times the reference reads 512 and two fb cycles are 8.
+  localparam logic [9:0] TARGET = 10'd512;
+  localparam logic [9:0] COUNT_LIMIT = 10'd8;
   localparam int VWIN_PERSIST = 16;
 
   typedef enum logic [3:0] {

@@ -134,6 +134,7 @@ module sopquint_cosim #(
     force logic_top.watchdog.fb_reset.rst_n = 1'b1;
     force logic_top.counter.d200_reset.meta = 1'b1;
     force logic_top.counter.d200_reset.rst_n = 1'b1;
+    force logic_top.counter.fall_reset = 2'b11;
     rst_n = 1'b1;
 
     #0;
@@ -145,6 +146,7 @@ module sopquint_cosim #(
     release logic_top.watchdog.fb_reset.rst_n;
     release logic_top.counter.d200_reset.meta;
     release logic_top.counter.d200_reset.rst_n;
+    release logic_top.counter.fall_reset;
     release logic_top.regs.mode_field;
     release logic_top.regs.icp_table;
     release logic_top.sequencer.state;

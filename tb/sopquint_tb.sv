@@ -318,7 +318,7 @@ module sopquint_tb;
     check(!cal_fault, "calibration fault");
     hold_lock(2.0);
     reg_read(COUNT_HIGH, data);
-    check(data == 8'd1, "locked count high byte");
+    check(data == 8'd2, "locked count high byte");
     // tripler code: reads back, refused, nothing moves
     reg_write(CONTROL, 8'h06);
     reg_read(CONTROL, data);
@@ -447,7 +447,7 @@ module sopquint_tb;
       if (count > most) most = count;
     end
     $display("edge windows: counts %0d to %0d", fewest, most);
-    check(fewest >= 255 && most <= 257, "locked count outside 256 +/- 1");
+    check(fewest >= 511 && most <= 513, "locked count outside 512 +/- 1");
     hold_lock(1.0);
   endtask
 
