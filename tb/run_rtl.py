@@ -22,6 +22,7 @@ CASES = [
     ("fault_fallback_x5", "typical"),
     ("loss_relock", "typical"),
     ("band_off", "low_gain"),
+    ("half_step", "typical"),
     ("stopped_reference", "typical"),
     ("edge_windows", "edge_aligned"),
     ("end_code", "ff_end_code"),
@@ -77,18 +78,23 @@ def main():
     runs = [("icarus", case) for case in cases] + [("icarus", RESET_CASE)]
     runs += [("verilator", case) for case in cases]
 
-    # rough cost of each step in seconds, for the time left
+    # rough cost of each step in seconds, for the time left; half_step runs 120 band searches
     costs = {"icarus build": 1, "verilator build": 55, "icarus": 5, "verilator": 1}
+    weights = {"half_step": 9}
+
+    def cost(simulator, case):
+        return costs[simulator] * weights.get(case, 1)
+
     total_cost = costs["icarus build"] + costs["verilator build"]
-    total_cost += sum(costs[simulator] for simulator, _ in runs)
+    total_cost += sum(cost(simulator, case) for simulator, (case, _) in runs)
     steps = len(runs) + 2
     done = 0
     done_cost = 0
 
-    def progress(what, kind):
+    def progress(what, spent_cost):
         nonlocal done, done_cost
         done += 1
-        done_cost += costs[kind]
+        done_cost += spent_cost
         spent = time.monotonic() - started
         left = spent / done_cost * (total_cost - done_cost)
         print(f"rtl: {done} of {steps} steps done ({what}), {spent:.0f} s spent, about {left:.0f} s left",
@@ -102,7 +108,7 @@ def main():
             if tool not in commands:
                 build = simulate.build_icarus if tool == "icarus" else simulate.build_verilator
                 commands[tool] = build(workdir)
-                progress(f"{tool} build", f"{tool} build")
+                progress(f"{tool} build", costs[f"{tool} build"])
             figures, errors = simulate.simulate(commands[tool], workdir, case, param_files[param],
                                                 f"{tool}_{case}.log", extra.get(case, ()))
             results.append((tool, case, figures))
@@ -112,7 +118,7 @@ def main():
             # The word error would read to signoff as a failed run, not as a counted failure.
             for line in errors[:10]:
                 print(f"  failed check: {line.split(':', 1)[1].strip()}")
-            progress(f"{tool} {case}", tool)
+            progress(f"{tool} {case}", cost(tool, case))
 
     failures, unknowns, both = tally(results)
     print(f"failures = {failures}")

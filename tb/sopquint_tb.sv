@@ -16,6 +16,9 @@ module sopquint_tb;
   localparam logic [3:0] COUNT_LOW = 4'h5;
   localparam logic [3:0] COUNT_HIGH = 4'h6;
 
+  // sequencer state after the band search
+  localparam logic [3:0] ACQUIRE = 4'd4;
+
   string case_name;
   string params_path;
   string edges_path;
@@ -406,6 +409,65 @@ module sopquint_tb;
     hold_lock(1.0);
   endtask
 
+  // The search runs from reset at 97.5, 100 and 102.5 MHz, with the reference delayed by a
+  // twentieth of its period more each time after the oscillator starts. Every band is moved by
+  // the same offset, so that the target lies 1.5 MHz either side of the half-step between the
+  // two bands around it.
+  task automatic case_half_step();
+    localparam int PHASES = 20;
+    localparam real SIDE_HZ = 1.5e6;
+    real references [3];
+    real target;
+    real middle;
+    real limit;
+    int faster;
+    int expected;
+    int other;
+    int kept;
+    references = '{97.5e6, 100e6, 102.5e6};
+    foreach (references[index]) begin
+      fref = references[index];
+      target = 8.0 * fref;
+      faster = 0;
+      for (int code = 1; code < 15; code++)
+        if (band_f_hz[code] >= target) faster = code;
+      middle = 0.5 * (band_f_hz[faster] + band_f_hz[faster + 1]);
+
+      for (int side = 0; side < 2; side++) begin
+        f_offset_hz = target - middle + (side == 0 ? -SIDE_HZ : SIDE_HZ);
+        expected = faster + side;
+        other = faster + 1 - side;
+        check(nearest_band(target - f_offset_hz) == expected, "half-step case set up wrongly");
+        kept = 0;
+
+        for (int phase = 0; phase < PHASES; phase++) begin
+          rst_n = 1'b0;
+          ref_running = 1'b0;
+          #(100.0);
+          ref_first_ns = 0.0;
+          ref_shift_index = -1;
+          start(1'b0);
+          @(posedge en_vco);
+          ref_shift_index = ref_index;
+          ref_shift_ns = phase * 1e9 / fref / PHASES;
+
+          // Reset follows in the same time step, before the released loop moves vctrl.
+          limit = now_ns() + 20e3;
+          while (dut.state_code != ACQUIRE && now_ns() < limit) @(dut.state_code or negedge ref_clk);
+          check(dut.state_code == ACQUIRE, $sformatf("half step at %0.1f MHz, phase %0d: no end of search",
+                                                     fref * 1e-6, phase));
+          check(band == expected, $sformatf("half step at %0.1f MHz, target %s, phase %0d: band %0d kept, %0d is nearer",
+                                            fref * 1e-6, side == 0 ? "above" : "below", phase, band, expected));
+          if (band == expected) kept = kept + 1;
+        end
+        rst_n = 1'b0;
+        $display("half step at %0.1f MHz, target %s: band %0d (%0.2f MHz) kept in %0d of %0d searches, band %0d at %0.2f MHz",
+                 fref * 1e-6, side == 0 ? "above" : "below", expected, (band_f_hz[expected] + f_offset_hz) * 1e-6,
+                 kept, PHASES, other, (band_f_hz[other] + f_offset_hz) * 1e-6);
+      end
+    end
+  endtask
+
   task automatic case_stopped_reference();
     bit locked;
     real stop_time;
@@ -618,6 +680,7 @@ module sopquint_tb;
       else if (case_name == "fault_fallback_x5") case_fault_fallback_x5();
       else if (case_name == "loss_relock") case_loss_relock();
       else if (case_name == "band_off") case_band_off();
+      else if (case_name == "half_step") case_half_step();
       else if (case_name == "stopped_reference") case_stopped_reference();
       else if (case_name == "edge_windows") case_edge_windows();
       else if (case_name == "end_code") case_end_code();
