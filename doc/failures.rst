@@ -372,6 +372,15 @@ Tuning bench's gain a third low near vmid
    that reach 780 to 820 MHz (band 7 at 28.3 MHz/V) and reads those points from 18 to 26 ns,
    because band 4 at 0.70 V still rose by 0.9 MHz after 19 ns and read 34.3 against
    30.1 MHz/V.
+Band search kept the farther band at 3.125 MHz a count
+   The band counter counted rising edges of d200 in a 128-cycle window, 3.125 MHz at the
+   oscillator a count, so a band 3.1 MHz from the target and its neighbour 6.1 MHz away could
+   both read one count off, and the fifth window then kept the search's own result. With the
+   target 1.5 MHz below the half-step between two bands, the search kept the farther band in 2 of
+   120 searches (rtl case half_step on a copy with the old counter, 102.5 MHz, phases 4 and 14,
+   the same in Icarus and Verilator). The counter now counts both edges of d200 in two halves,
+   1.56 MHz a count, and every search keeps the nearer band.
+
 Block benches
 -------------
 

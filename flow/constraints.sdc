@@ -9,7 +9,8 @@ create_clock -name ref_clk -period 9.75 [get_ports ref_clk]
 
 # The oscillator reaches 904 MHz at the top of band 0 at ff (tuning bench), and vctrl can pass
 # the bench's 1.3 V during acquisition, so we time it at 950 MHz. fb is that divided by 8 and
-# d200 divided by 4.
+# d200 divided by 4. Half of the band counter runs on d200's falling edge with its own reset
+# synchroniser, so no path is launched on one edge of d200 and caught on the other.
 create_clock -name fb -period 8.4 [get_ports fb]
 create_clock -name d200 -period 4.2 [get_ports d200]
 
@@ -44,12 +45,13 @@ set_false_path -from [get_ports rst_n]
 
 # crossings
 
-# window reaches the d200 domain through two flops (counter.window_in).
+# window reaches each half of the counter through two flops (counter.window_in and
+# counter.fall_window).
 set_false_path -from [get_clocks ref_clk] -to [get_clocks d200]
 
-# active returns through two flops, but the count itself crosses without one and is read only
-# after active has fallen, two reference cycles after its last change. We hold the whole group
-# to one reference period.
+# Each half's active flag returns through two flops, but the two counts cross without one and
+# are read, through their adder, only after both flags have fallen, two reference cycles after
+# their last change. We hold the whole group to one reference period.
 set_max_delay 9.75 -ignore_clock_latency -from [get_clocks d200] -to [get_clocks ref_clk]
 
 # ref_toggle reaches the fb domain through two flops (watchdog.toggle_in).
