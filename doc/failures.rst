@@ -1598,6 +1598,14 @@ Router stuck on six spacing markers
    clean in 4.9 CPU-minutes after pin access. Pin access itself takes 3 to 4 CPU-minutes in
    global routing and again in detailed routing, at either density.
 
+Notch at a nor3_1 output after the counter's second half
+   With the band counter's falling-edge half added, the routed layout at placement density 0.5
+   passed the router's own last check, but ``drt::check_drc`` on the same database gave one
+   NS Metal marker on li1 (``flow/run.py``, ``flow_violations`` 1). It sits where the mcon pad
+   of a route overhangs the output pin of a nor3_1 by 0.065 µm, against the pin's upper edge.
+   At a placement density of 0.48 the same RTL and constraints routed with no marker, with
+   0.189 ns of setup slack and 0.096 ns of hold slack.
+
 Top cell
 --------
 

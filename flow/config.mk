@@ -21,7 +21,7 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # At 40 % and 0.6 one run's router spent 17 minutes on six met1 spacing markers.
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY = 0.5
+export PLACE_DENSITY = 0.48
 export CORE_MARGIN = 2
 
 export SETUP_SLACK_MARGIN = 0.1
