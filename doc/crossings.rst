@@ -306,7 +306,7 @@ Loop filter (``lpf_tb.spice``)
    137 nA / 506 µA × 10 ns = 2.7 ps at code 2, so we do not count it as a miss. At slow_cold
    the hold from the top of the range takes 633 ns to come within 5 mV of vmid, and C1 is
    still 27.6 mV off 200 ns after an empty start, when the first band count begins. At
-   25 MHz/V that is 0.69 MHz, under a quarter of one count (3.125 MHz), and it decays within
+   25 MHz/V that is 0.69 MHz, under half of one count (1.56 MHz), and it decays within
    the window. vmid moves from 0.798 to 0.893 V, well inside the window comparator's
    thresholds.
 

@@ -19,7 +19,8 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# At 40 % and 0.6 one run's router spent 17 minutes on six met1 spacing markers.
+# At 40 % and 0.6 one run's router spent 17 minutes on six met1 spacing markers. At 0.5 one li1
+# notch at a cell pin passed the router's own check and failed the final one.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.48
 export CORE_MARGIN = 2
