@@ -428,11 +428,12 @@ reference watchdog (fb). `make rtl-synth` reads it into yosys with `read_slang` 
 it, and fails on any latch.
 
 After reset release the logic enables the bias for 100 reference cycles. It then enables the
-oscillator, holds vctrl at vmid and runs a binary search on band[3:0]. Each step settles for 20
-cycles and counts d200 edges over a 128-cycle window, so an oscillator at exactly eight times the
-reference reads 256 (one count is 3.125 MHz at the oscillator with a 100 MHz reference). Higher
-band codes are slower, so a trial code whose count is above 256 keeps its bit. A fifth window
-measures the neighbour of the result, and the code whose count is nearer 256 is kept.
+oscillator, holds vctrl at vmid with the detector in reset and runs a binary search on
+band[3:0]. Each step settles for 20 cycles and counts both edges of d200 over a 128-cycle
+window, so an oscillator at exactly eight times the reference reads 512 (one count is 1.56 MHz
+at the oscillator with a 100 MHz reference). Higher band codes are slower, so a trial code whose
+count is above 512 keeps its bit. A fifth window measures the neighbour of the result, and the
+code whose count is nearer 512 is kept.
 
 The loop is then released for 200 cycles. If vwin reports vctrl below 0.45 V (vlow) the band
 steps one code slower, and above 1.25 V (vhigh) one code faster, at most twice. A vwin flag
@@ -459,8 +460,7 @@ with the ILFM on, at the start of every trim search.
 While locked, the logic drops lock on any of these:
 
 - lock_wide in 4 of the last 16 reference cycles;
-- a 128-cycle count more than 4 d200 counts (two whole fb cycles) away from 256, or no count at
-  all;
+- a 128-cycle count more than 8 counts (two whole fb cycles) away from 512, or no count at all;
 - the watchdog, after 8 fb cycles with no reference edge.
 
 Loss of lock gates clk_out and sets lock_lost. With auto_recal set the logic restarts from the
@@ -525,18 +525,19 @@ after 64 clean cycles. The sequencer states are 0 bias, 1 band start, 2 band set
 | domain | clock | contents |
 |---|---|---|
 | reference | ref_clk | sequencer, trim search, lock monitor, registers and icp table, count window timing |
-| d200 | d200 | band counter |
+| d200 | d200, both edges | band counter, one half on each edge |
 | fb | fb | reference watchdog |
 
-The band counter sits in the d200 domain so that a window opening or closing on an fb edge moves
-the count by one at most, and no low bit is ever sampled. The watchdog sits in the fb domain
+The band counter sits in the d200 domain, one half on each edge of d200 with its own reset
+synchroniser, so that a window opening or closing on a d200 edge moves the summed count by one
+at most, and no low bit is ever sampled. The watchdog sits in the fb domain
 because every rule in the reference domain stops with the reference.
 
 | crossing | from, to | synchroniser |
 |---|---|---|
-| count window | reference, d200 | two flops |
-| counter active | d200, reference | two flops; the count is read only after active falls |
-| count value | d200, reference | none, the value is static while it is read under that handshake |
+| count window | reference, d200 | two flops in each half |
+| counter active | d200, reference | two flops for each half; the counts are read only after both flags fall |
+| count value | d200, reference | none, both counts are static while they are read under that handshake |
 | ref_toggle | reference, fb | two flops and a change detector |
 | ref_lost | fb, reference | asynchronous set, released by two flops; it also gates lock and en_out directly |
 | lock_wide, pk_hi, vlow, vhigh | analog, reference | two flops |
@@ -572,14 +573,17 @@ around the models, in Icarus and in Verilator, and then a reset test in Icarus. 
 | loss_relock | typical | a 45 MHz oscillator jump drops lock, sets lock_lost, and the band search relocks |
 | band_off | every band at 12 MHz/V | the oscillator runs one band step fast while held, vwin steps back to the right band |
 | stopped_reference | typical | lock and clk_out drop within 12 fb cycles, relock when the reference returns |
-| edge_windows | no offset, mismatch or divider delay | count windows open and close on fb edges, counts stay 255 to 257 |
+| edge_windows | no offset, mismatch or divider delay | count windows open and close on fb edges, counts stay 511 to 513 |
+| half_step | typical, every band moved so that the target lies 1.5 MHz either side of the half-step | at 97.5, 100 and 102.5 MHz and twenty reference phases each, the search keeps the nearer band |
 | end_code | fast corner, large tank, 97.5 MHz | the peak lies at code 7 and code 7 is taken |
 | icp_table | typical | every icp entry after reset matches the generated table (read apart from the logic), the icp output matches it on each band the search tries, and a written entry reaches the output |
 | reset | typical | every output and register known from reset on (Icarus) |
 
 The last `make rtl` here passed every case in both simulators (`failures = 0`, `unknowns = 0`,
-`cases = 10`, block models with the planning parameters), in 98 CPU-seconds on this shared 8-core
-machine. With the `watchdog_on_reference` fault patch applied to a copy, the bench reported 210
+`cases = 11`, block models with the planning parameters), in about 101 CPU-seconds on this
+shared 8-core machine (commit 847960c). In half_step, a copy with the former 3.125 MHz counter
+kept the farther band in 2 of 120 searches in each simulator, both at 102.5 MHz with the target
+below the half-step. With the `watchdog_on_reference` fault patch applied to a copy, the bench reported 210
 failures, all in stopped_reference. In icp_table the search tries bands 8, 4, 6 and 7, which all
 hold code 2, so the written entry and the readback of all sixteen entries carry the other codes.
 A copy whose register block reset every entry to code 2 failed that case 7 times (bands 0, 1 and 11
@@ -683,7 +687,7 @@ constrained as follows.
 | rst_n in | false path | asserted without a clock and released through two flops in each domain |
 | ref_clk to d200 | false path | window reaches the d200 domain through two flops |
 | ref_clk to fb | false path | ref_toggle reaches the fb domain through two flops |
-| d200 to ref_clk | at most 9.75 ns, clock latency left out | active returns through two flops, and the count, which has none, is read two reference cycles after its last change |
+| d200 to ref_clk | at most 9.75 ns, clock latency left out | both halves' active flags return through two flops, and the two counts, which have none, are read through their adder two reference cycles after their last change |
 | fb to ref_clk | at most 9.75 ns, clock latency left out | ref_lost clears ref_ok_sync without a clock and is read live in the status register |
 | codes, enables, lock and cal_fault out | at most 9.75 ns | the analog blocks sample none of them |
 
@@ -692,30 +696,27 @@ violations at every corner), `setup_slack_ns` and `hold_slack_ns` (the worst of 
 corners, with the derate) and `area_um2`, the die area. The DRC count is the larger of the check
 on the filled layout and the router's own last report.
 
-One `signoff sim signoff/sopquint.toml flow --corner tt` of commit 08a2be3 gave these
-figures, from the routed layout with the flow's extracted parasitics. The run took 520.6 s
-on 2 cores beside other jobs (load average near 10 on 8 cores) and 810 CPU-s. Global routing
-took 201 CPU-s and detailed routing 479, and pin access alone took 178 and 203 CPU-s of
-those. A run of the same settings by hand on one core gave the same figures, with 853 s for
-the flow. In CI the bench adds about 13.5 CPU-minutes, and about 9 minutes on its 2 cores,
-beside the transistor benches.
+One `signoff sim signoff/sopquint.toml flow --corner tt` of commit 847960c gave these
+figures, from the routed layout with the flow's extracted parasitics, in 280 s on 2 cores and
+447 CPU-s. The placement density is 0.48, because at 0.5 one li1 notch at a nor3_1 output
+survived routing (failure notes, logic flow).
 
 | figure | value | row |
 |---|---|---|
 | violations | 0 (routing DRC 0, antenna 0, slew, capacitance and fanout 0) | flow_violations, at most 0 |
-| setup_slack_ns | 0.118 (slow, band counter in d200) | setup_slack, at least 0 |
-| hold_slack_ns | 0.095 (fast) | hold_slack, at least 0 |
-| area_um2 | 47790 die (45381 core, 16696 in cells) | reported |
+| setup_slack_ns | 0.189 (slow, band counter in d200) | setup_slack, at least 0 |
+| hold_slack_ns | 0.096 (fast) | hold_slack, at least 0 |
+| area_um2 | 50715 die (48647 core, 17967 in cells) | reported |
 
 | corner | setup slack (ns) | hold slack (ns) |
 |---|---|---|
-| slow | 0.118 | 0.375 |
-| fast | 2.982 | 0.095 |
-| slow_hot | 0.395 | 0.427 |
-| fast_hot | 2.961 | 0.115 |
+| slow | 0.189 | 0.271 |
+| fast | 3.036 | 0.096 |
+| slow_hot | 0.496 | 0.374 |
+| fast_hot | 3.021 | 0.112 |
 
-The tightest path is the band counter's 10-bit count at d200's 4.2 ns, which leaves little
-room for a faster oscillator at the slow corner.
+The tightest path is the rising half's 9-bit count at d200's 4.2 ns, which leaves little room
+for a faster oscillator at the slow corner.
 
 ## Block benches
 
