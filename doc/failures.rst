@@ -372,6 +372,15 @@ Tuning bench's gain a third low near vmid
    that reach 780 to 820 MHz (band 7 at 28.3 MHz/V) and reads those points from 18 to 26 ns,
    because band 4 at 0.70 V still rose by 0.9 MHz after 19 ns and read 34.3 against
    30.1 MHz/V.
+Band search kept the farther band at 3.125 MHz a count
+   The band counter counted rising edges of d200 in a 128-cycle window, 3.125 MHz at the
+   oscillator a count, so a band 3.1 MHz from the target and its neighbour 6.1 MHz away could
+   both read one count off, and the fifth window then kept the search's own result. With the
+   target 1.5 MHz below the half-step between two bands, the search kept the farther band in 2 of
+   120 searches (rtl case half_step on a copy with the old counter, 102.5 MHz, phases 4 and 14,
+   the same in Icarus and Verilator). The counter now counts both edges of d200 in two halves,
+   1.56 MHz a count, and every search keeps the nearer band.
+
 Block benches
 -------------
 
@@ -1598,6 +1607,14 @@ Router stuck on six spacing markers
    clean in 4.9 CPU-minutes after pin access. Pin access itself takes 3 to 4 CPU-minutes in
    global routing and again in detailed routing, at either density.
 
+Notch at a nor3_1 output after the counter's second half
+   With the band counter's falling-edge half added, the routed layout at placement density 0.5
+   passed the router's own last check, but ``drt::check_drc`` on the same database gave one
+   NS Metal marker on li1 (``flow/run.py``, ``flow_violations`` 1). It sits where the mcon pad
+   of a route overhangs the output pin of a nor3_1 by 0.065 µm, against the pin's upper edge.
+   At a placement density of 0.48 the same RTL and constraints routed with no marker, with
+   0.189 ns of setup slack and 0.096 ns of hold slack.
+
 Top cell
 --------
 
@@ -1633,8 +1650,25 @@ vctrl above the hold level in the bias wait
    about 0.42 V against it. Once fb ran, vctrl came back to 0.89 V by 1100 ns. The block models take the
    whole pump current in the hold, and the loop benches hold vctrl with a bench switch, so
    neither showed it. Whether the offset still moves the first band count, whose window opens
-   20 cycles after en_vco, is not known, because the run stopped before it. The fix is open.
-   The pump could be kept off while hold is high, or the hold switch made stronger.
+   20 cycles after en_vco, is not known, because the run stopped before it. The detector is
+   now held in reset (next entry).
+
+Hold did not hold through the band search
+   The detector and the pump had no enable, so with hold high the pump still drove vctrl
+   against the hold switch and the vmid divider, a source of about 280 Ω. In the bias wait
+   the first reference edge left UP high while the oscillator was off, and in the band windows
+   the detector compared fb with the reference and pumped through the hold's impedance. We
+   reproduced it in the ``band_count`` bench at tt (schematic) with the detector's hold input
+   tied low. vctrl rose to 1.263 V in the bias wait, 413 mV above vmid, and C1 by 150 mV.
+   Band 6 then read 2.43 counts above the same band with vctrl forced to vmid (vctrl still
+   358 mV high late in its window), and band 8 read 1.01 counts below it (vctrl 187 mV low).
+
+   hold now forces the detector's reset high through an OAI, so UP and DN stay low and the
+   pump steers its current into the dump. In the same bench (``signoff sim``, schematic)
+   vctrl and C1 stay within 4.11, 2.28 and 4.56 mV of vmid at tt, ss and ff, and every band's
+   frequency is within 0.003 count of the forced deck. Over an oscillator cycle vctrl stays
+   within 0.7 mV of vmid, so most of that distance is the varactors' 2f0 line
+   (``vtune_2f0``), not the hold.
 
 Transistor run of the top slower than planned
    The top's run was planned at 1.3 µs with a 25 ps step limit, and a 50 ns trial needed more
@@ -1642,3 +1676,34 @@ Transistor run of the top slower than planned
    about 30 simulated ns a minute, but once the oscillator ran it fell to 2 to 3 ns a minute
    beside six other ngspice runs, so the run was stopped at 1100 ns after 3077 CPU-s. The
    table written every 20 ns keeps what a cut run has shown.
+
+Power-up
+--------
+
+Varactor bias unsettled at the first band window
+   The varactor gate bias (vbias, 0.61·vdd from R4 and R5) carries C4 and about 10 pF more
+   through C2, C3 and the varactors, so it settles with a time constant of 2.6 µs. Reset may
+   be released 20 ns after a 100 ns supply ramp, and the first band window opens 1.21 µs
+   later. There vbias read 0.758 V against 1.102 V settled at tt, 344, 366 and 313 mV low at
+   tt, ss and ff (``vbias_settle_tb.spice`` on the schematic of commit f57fd11), which makes
+   the first windows count up to about two counts fast.
+
+   While en is low, a replica of R4 and R5 at 1/24 of their resistance now drives vbias
+   through a PMOS switch and settles it with a time constant of 130 ns. The replica is
+   res_high_po 2.85 µm wide, with lengths set so that its head resistance keeps the ratio.
+   Its header PMOS is balanced by an always-on NMOS at the foot, near 1.6 times its
+   resistance, and the replica's ratio lies +0.2, +0.9 and −0.7 mV from the divider's at tt,
+   ss and ff. The same deck now reads 3.88, 2.16 and 5.65 mV. Most of that comes after the
+   switch opens, because the tank's start shifts the varactor gates' mean level and pulls
+   vbias down by 1 to 5 mV, which the divider restores with its own 2.6 µs. The replica and
+   the divider differ by 1.85 mV (one sigma, 20 mismatch seeds at tt, from operating points),
+   mostly from the mismatch of R4 and R5 themselves. The replica draws 118 µA at tt while
+   en_vco is low and nothing once it is high. The tuning bench at tt is unchanged (3.6212 and
+   4.3984 GHz).
+
+   A first replica of 24 copies each of R4 and R5 tracked the ratio exactly, but it grew the
+   oscillator's area estimate from 34,773 to 47,550 µm², against 36,617 µm² now. It also
+   switched the foot with en. With en high the replica then floated up to the header's
+   leakage, and the switch's subthreshold current lifted the settled vbias by 0.5 mV at ss
+   (125 °C). With the foot always on, the replica side of the switch sits at 0 V and the
+   change is under 0.01 mV.
