@@ -1707,3 +1707,21 @@ Varactor bias unsettled at the first band window
    leakage, and the switch's subthreshold current lifted the settled vbias by 0.5 mV at ss
    (125 °C). With the foot always on, the replica side of the switch sits at 0 V and the
    change is under 0.01 mV.
+
+Calibration on transistors
+--------------------------
+
+First band window before the hold repair
+   In the calibration run with the logic from reset (``benches/calibrate.py`` at tt in
+   fallback mode, schematic with the drawn core, 2.6 µs after the release, design of commit
+   f57fd11), vctrl sat at 1.26 V through the bias wait and still read 1.085 V at the end of
+   the first band window with hold high. Band 8 counted 254 there against the model's 252.
+   The same run on the merged hold repair and 1.56 MHz count (commit 260d0db) read vctrl at
+   0.848 V and C1 at 0.850 V at the window's end, and 505 against the model's 504.
+
+Progress marks passed without a stop
+   ngspice passed one of the run's ``stop when time`` marks without stopping (60 ns of a
+   132 ns run in x5 mode, 1 of 131 marks in a 2.6 µs run in fallback mode). The mark loop
+   counted its marks, so its last ``resume`` came after the end of the analysis, and
+   ``linearize`` then found no transient parameters and wrote the table on the raw time
+   points (134,808 rows, 100 MB). The loop now ends on the simulated time.
