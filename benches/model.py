@@ -243,23 +243,50 @@ def filter_elements(gs_low, bs_low, bo_low, gs_high, bs_high, f_low=1e3, f_high=
     return values
 
 
+# vctrl up through vhigh's threshold and down through vlow's, at 2 mV/us near each
+WINDOW_RAMP = ((0, 0.85), (2e-6, 0.85), (10e-6, 1.1), (160e-6, 1.4), (180e-6, 0.6), (330e-6, 0.3))
+
+
 def window_comparator(run, env):
+    """vwin's thresholds where each flag asserts, from a slow ramp of vctrl.
+
+    A DC sweep falls back on gmin stepping inside the hysteresis and can land on either
+    branch, and the release points lie about 10 mV inside the window, so the model takes
+    vhigh's rise on the way up and vlow's rise on the way down.
+    """
     vdd = env["vdd"]
+    ramp = " ".join(f"{time:g} {value:g}" for time, value in WINDOW_RAMP)
     body = f"""vsup vdd 0 {vdd}
 xiref vdd nbias icp vdd 0 iref
 rsink icp vdd 60k
-vin vctrl 0 0.85
+vin vctrl 0 pwl({ramp})
 xwin vctrl vdd nbias vlow vhigh vdd 0 vwin
 cl_low vlow 0 5f
 cl_high vhigh 0 5f"""
-    control = f"""dc vin 0.2 1.5 0.01
-meas dc low when v(vlow)={vdd / 2} fall=1
-meas dc high when v(vhigh)={vdd / 2} rise=1
+    control = f"""tran 20n {WINDOW_RAMP[-1][0]:g} 0 20n
+meas tran t_high when v(vhigh)={vdd / 2} rise=1
+meas tran t_low when v(vlow)={vdd / 2} rise=1
+meas tran high find v(vctrl) at=t_high
+meas tran low find v(vctrl) at=t_low
+report vwin_high high
 report vwin_low low
-report vwin_high high"""
-    low, high = need(run.run("vwin", body, control), ["vwin_low", "vwin_high"], "vwin")
-    if not 0.2 < low < high < 1.5:
-        raise BenchError(f"window comparator thresholds {low:.3f} and {high:.3f} V are out of order")
+report vwin_t_high t_high
+report vwin_t_low t_low"""
+    values = run.run("vwin", body, control)
+    low, high, t_low, t_high = need(values, ["vwin_low", "vwin_high", "vwin_t_low", "vwin_t_high"], "vwin")
+    return window_thresholds(low, high, t_low, t_high)
+
+
+def window_thresholds(low, high, t_low, t_high, ramp=WINDOW_RAMP):
+    """The thresholds, refused unless vhigh rose on the way up and vlow on the way down."""
+    top = max(range(len(ramp)), key=lambda index: ramp[index][1])
+    if not ramp[0][0] < t_high < ramp[top][0] < t_low < ramp[-1][0]:
+        raise BenchError(f"window comparator flags asserted at {t_high * 1e6:.1f} and {t_low * 1e6:.1f} us, "
+                         f"not on the rising and falling ramps")
+    bottom = min(value for _, value in ramp)
+    if not bottom < low < high < ramp[top][1]:
+        raise BenchError(f"window comparator thresholds {low:.3f} and {high:.3f} V are out of order "
+                         f"or outside the ramp")
     return {"vwin_low_v": low, "vwin_high_v": high}
 
 

@@ -134,6 +134,23 @@ def test_lock_window_refuses(flags):
         bench.lock_window([0.6e-9, 0.8e-9, 1.0e-9, 1.2e-9, 1.4e-9], flags)
 
 
+def test_window_thresholds_known_answer():
+    assert bench.window_thresholds(0.454, 1.209, 300e-6, 100e-6) == {"vwin_low_v": 0.454, "vwin_high_v": 1.209}
+
+
+@pytest.mark.parametrize("low, high, t_low, t_high", [
+    (0.454, 1.209, 300e-6, 170e-6),   # vhigh rose on the way down
+    (0.454, 1.209, 100e-6, 120e-6),   # vlow rose on the way up
+    (0.454, 1.209, 100e-6, 300e-6),   # edges swapped
+    (1.209, 0.454, 300e-6, 100e-6),   # thresholds swapped
+    (0.454, 1.45, 300e-6, 100e-6),    # above the ramp's top
+    (0.25, 1.209, 300e-6, 100e-6),    # below its bottom
+])
+def test_window_thresholds_refused(low, high, t_low, t_high):
+    with pytest.raises(bench.BenchError):
+        bench.window_thresholds(low, high, t_low, t_high)
+
+
 def test_band_table_and_choice():
     low = [760e6, 790e6, 820e6]
     high = [770e6, 802e6, 828e6]
