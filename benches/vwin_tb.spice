@@ -91,5 +91,11 @@ echo "vhigh_rising_v = $&vhigh_rising_v"
 echo "vhigh_falling_v = $&vhigh_falling_v"
 echo "low_hyst_mv = $&low_hyst_mv"
 echo "high_hyst_mv = $&high_hyst_mv"
+
+* distance inside the pump's 0.4 to 1.3 V, each where its flag asserts
+let low_inside_mv = (vlow_falling_v - 0.4)*1e3
+let high_inside_mv = (1.3 - vhigh_rising_v)*1e3
+echo "low_inside_mv = $&low_inside_mv"
+echo "high_inside_mv = $&high_inside_mv"
 .endc
 .end
