@@ -78,19 +78,42 @@ Current reference (``iref_tb.spice``)
    ===================  ======  =========  ============  ==========  =========
 
 Window comparator (``vwin_tb.spice``)
-   Both thresholds and their hysteresis hold at every crossing. The lower threshold falls to
-   0.36 V at fast_hot_low, and the off current rises to 253 nA there from leakage at 125 °C.
+   The ladder sets both thresholds as fractions of vdd (0.253 and 0.671), so they sit lowest
+   at 1.71 V and highest at 1.89 V. What counts against the pump's compliance of 0.4 to 1.3 V
+   is the point where each flag asserts, which is vlow on falling vctrl and vhigh on rising
+   vctrl. The hysteresis puts the release points 8 to 12 mV further inside. Every corner and
+   crossing keeps both assert points at least 30 mV inside the compliance, against the 20 mV
+   we design for. The 20 mV covers about three standard deviations of each threshold's spread
+   from device mismatch, 7.7 mV for vlow and 5.3 mV for vhigh (60 samples of the kit's
+   mismatch models at tt on a 2 mV/µs ramp, schematic). The off current rises to 253 nA at
+   fast_hot_low from leakage at 125 °C.
 
-   ====================  =====  =========  ============  ==========  =========
-   figure                tt     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
-   ====================  =====  =========  ============  ==========  =========
-   low, rising (V)       0.455  0.436      0.371         0.479       0.427
-   high, rising (V)      1.250  1.189      1.189         1.313       1.189
-   low hysteresis (mV)   10.3   9.7        13.4          11.0        9.8
-   high hysteresis (mV)  8.3    8.1        7.8           9.1         7.5
-   supply, window (µA)   22.4   19.3       24.8          23.9        21.4
-   off supply (nA)       0.67   0.03       253           0.13        12.4
-   ====================  =====  =========  ============  ==========  =========
+   The window stays wider than one band step. At the smallest band overlap (39.9 % at
+   slow_cold, tuning bench below) a step moves vctrl by about 0.54 V on average, and the
+   narrowest window is 0.72 V (1.71 V supply), so a step towards the centre lands inside it.
+   The ``make rtl`` case band_off, run in Icarus with the window of either supply end (0.430
+   and 1.150 V, 0.476 and 1.270 V), still steps back to the right band.
+
+   The input pairs are larger than before for matching, so vctrl carries 4.3 to 7.1 fF at
+   0.85 V and 7.2 to 22 fF at 0.45 and 1.25 V, against 0.3 pF of C2. The smaller pairs gave
+   2.6 fF at 0.85 V and 4.3 to 5.6 fF at the thresholds at tt.
+
+   The table is a run of commit 274e243 (schematic). The deck's ramp runs at 13 mV/µs. The
+   model bench's vwin deck ramps at 2 mV/µs through each threshold, with nbias from the
+   reference, and reads the same assert points within 1.1 mV at tt, ss and ff.
+
+   =========================  =====  =====  =====  =========  ============  ==========  =========
+   figure                     tt     ss     ff     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
+   =========================  =====  =====  =====  =========  ============  ==========  =========
+   vlow asserts, falling (V)  0.453  0.432  0.476  0.430      0.431         0.475       0.433
+   vhigh asserts, rising (V)  1.210  1.150  1.270  1.150      1.150         1.270       1.150
+   inside 0.4 V (mV)          53.3   31.5   75.6   30.3       31.4          74.8        32.9
+   inside 1.3 V (mV)          90.1   149.8  30.5   149.7      150.1         30.4        149.6
+   low hysteresis (mV)        11.4   10.7   12.0   11.1       10.3          12.2        10.4
+   high hysteresis (mV)       8.4    8.1    8.7    8.1        7.9           9.1         7.7
+   supply, window (µA)        19.5   18.7   20.5   17.2       21.2          19.3        19.8
+   off supply (nA)            0.67   12.5   0.13   0.03       253           0.13        12.5
+   =========================  =====  =====  =====  =========  ============  ==========  =========
 
 Oscillator and buffer (``vco_tb.spice``)
    The oscillator starts within 15 ns at every crossing. The deck runs one band at one DC

@@ -87,6 +87,20 @@ Window comparator drew 22 µA when off
    nbias stays alive when vwin is disabled, and pulling its output low opened a path to vss.
    The output and the first-stage node are now pulled up instead (0.67 nA off at tt).
 
+Window comparator thresholds outside the pump's compliance
+   The ladder took both thresholds as fractions of vdd (0.251 and 0.694), so vhigh asserted at
+   1.313 V at ff_rc_high (1.89 V), above the pump's 1.3 V. At fast_hot_low vlow asserted at
+   0.365 V, below 0.4 V, because the low pair had lost its gain. Its NMOS mirror diode sat at
+   0.65 V there, only 0.09 V below the lvt pair's sources, so the pair ran in triode and the
+   second stage set the trip point about 65 mV below the tap (DC sweep, schematic). The mirror
+   is now nfet_01v8_lvt (W=4, L=2), the second-stage device has half its W/L so that it trips
+   where ol meets dl1, and the taps moved to 0.253 and 0.671 of vdd. The pairs grew to 4 and
+   2 µm² a device, which brings the mismatch spread of the thresholds to 7.7 and 5.3 mV at tt.
+   Both flags now assert at least 30 mV inside 0.4 to 1.3 V at tt, ss, ff and the four
+   crossings (``vwin_tb.spice``, commit 274e243, see the crossing notes). A window set by
+   fractions of vdd can come no nearer 1.3 V than the 1.89 V supply allows, so vhigh now
+   asserts at 1.21 V at tt instead of 1.25 V.
+
 Multiplier
 ----------
 
@@ -1101,6 +1115,15 @@ Multiplier noise filtered out of the budget
    whole below ω_p, and it counts the output once, as the ILO term. The model bench still
    writes ``fpg_sphi``, which the budget no longer reads, and its jitter figures in the
    results table predate the fix.
+
+vwin read at its release point
+   The model took vwin_low_v from a rising DC sweep, which finds the point where vlow releases,
+   about 10 mV above the point where it asserts on falling vctrl. A DC sweep also falls back on
+   gmin stepping inside the hysteresis and can land on either branch. On the redrawn
+   comparator a falling sweep in 2 mV steps read 0.463 V at tt, the release point, where the
+   flag asserts at 0.454 V. The bench now ramps vctrl in a transient, up through vhigh and down
+   through vlow at 2 mV/µs, and takes each threshold where its flag asserts. On the earlier
+   comparator this gives 0.446 and 1.251 V at tt, against 0.455 and 1.245 V from the sweep.
 
 Sign-off runs
 -------------

@@ -49,8 +49,8 @@ PORT_NOTES = {
     "d200": "divider's 200 MHz clock for the band counter",
     "lock_wide": "detector's lock window, high on a wide pulse",
     "pk_hi": "peak detector, high while the tank's peak beats the held one",
-    "vlow": "vctrl below 0.45 V",
-    "vhigh": "vctrl above 1.25 V",
+    "vlow": "vctrl below 0.253 of vdd (0.45 V at 1.8 V)",
+    "vhigh": "vctrl above 0.671 of vdd (1.21 V at 1.8 V)",
     "vdd": "1.8 V supply",
     "vss": "ground",
 }

@@ -8,8 +8,8 @@ T {enable inverter} -60 -560 0 0 0.3 0.3 {}
 T {vhigh comparator} 160 -560 0 0 0.3 0.3 {}
 T {vlow comparator} 960 -560 0 0 0.3 0.3 {}
 T {threshold ladder} 2560 -660 0 0 0.3 0.3 {}
-T {NMOS pair for vhigh, 2 um2 each for a 6 mV offset sigma} 240 250 0 0 0.2 0.2 {}
-T {lvt, body on source, for 0.43 V at 1.71 V. 4 um2 each for an 8 mV offset sigma, and no larger because vctrl's C2 is only 0.3 pF} 1240 -60 0 0 0.2 0.2 {}
+T {NMOS pair for vhigh, 2 um2 each for a 5 mV threshold sigma} 240 250 0 0 0.2 0.2 {}
+T {lvt, body on source, for 0.43 V at 1.71 V. 4 um2 each for an 8 mV threshold sigma, and no larger because vctrl's C2 is only 0.3 pF} 1240 -60 0 0 0.2 0.2 {}
 T {5 uA tails from nbias} 440 560 0 0 0.2 0.2 {}
 T {weak second-stage sink} 640 560 0 0 0.2 0.2 {}
 T {long L, a quarter of the tail} 1640 -460 0 0 0.2 0.2 {}
