@@ -17,7 +17,6 @@ T {Rht and Rhb are bypassed until their comparator trips, which gives about 10 m
 T {about 4 uA at 1.8 V} 2640 -320 0 0 0.2 0.2 {}
 T {lvt mirror keeps the pair in saturation at 0.43 V, hot and fast} 1240 260 0 0 0.2 0.2 {}
 T {half the mirror's W/L, so it trips where ol meets dl1} 1640 260 0 0 0.2 0.2 {}
-T {W=4 for tail headroom at 1.71 V and -40 C} 1040 -480 0 0 0.2 0.2 {}
 T {Taps at 0.671 and 0.253 of vdd. The thresholds follow the supply, so they are set to stay at least 20 mV inside the pump's 0.4 to 1.3 V at 1.71 and 1.89 V.} 2640 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPE L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=vdd}
@@ -44,12 +43,12 @@ C {lab_pin.sym} 820 -430 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 780 -400 0 0 {name=l18 lab=x}
 C {lab_pin.sym} 820 -370 0 0 {name=l19 lab=vhigh}
 C {lab_pin.sym} 820 -400 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MPR L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MPR L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -430 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 980 -400 0 0 {name=l22 lab=pbn}
 C {lab_pin.sym} 1020 -370 0 0 {name=l23 lab=pbn}
 C {lab_pin.sym} 1020 -400 0 0 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MTL L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MTL L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -430 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 1180 -400 0 0 {name=l26 lab=pbn}
 C {lab_pin.sym} 1220 -370 0 0 {name=l27 lab=taill}
@@ -59,7 +58,7 @@ C {lab_pin.sym} 1420 -430 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 1380 -400 0 0 {name=l30 lab=en}
 C {lab_pin.sym} 1420 -370 0 0 {name=l31 lab=pbn}
 C {lab_pin.sym} 1420 -400 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MPL L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MPL L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -430 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 1580 -400 0 0 {name=l34 lab=pbn}
 C {lab_pin.sym} 1620 -370 0 0 {name=l35 lab=y}
