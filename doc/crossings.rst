@@ -91,27 +91,28 @@ Window comparator (``vwin_tb.spice``)
    The window stays wider than one band step. At the smallest band overlap (39.9 % at
    slow_cold, tuning bench below) a step moves vctrl by about 0.54 V on average, and the
    narrowest window is 0.72 V (1.71 V supply), so a step towards the centre lands inside it.
-   The ``make rtl`` case band_off, run in Icarus with the window of either supply end (0.430
-   and 1.150 V, 0.476 and 1.270 V), still steps back to the right band.
+   The ``make rtl`` case band_off (every band at 12 MHz/V), run in Icarus with the narrowest
+   window (0.433 and 1.150 V), the one at 1.89 V (0.476 and 1.270 V) and the widest (0.431 and
+   1.270 V), still steps back to the right band.
 
-   The input pairs are larger than before for matching, so vctrl carries 4.3 to 7.1 fF at
+   The input pairs are larger than before for matching, so vctrl carries 4.3 to 7.6 fF at
    0.85 V and 7.2 to 22 fF at 0.45 and 1.25 V, against 0.3 pF of C2. The smaller pairs gave
    2.6 fF at 0.85 V and 4.3 to 5.6 fF at the thresholds at tt.
 
-   The table is a run of commit 274e243 (schematic). The deck's ramp runs at 13 mV/µs. The
+   The table is a run of commit 6e96f9f (schematic). The deck's ramp runs at 13 mV/µs. The
    model bench's vwin deck ramps at 2 mV/µs through each threshold, with nbias from the
-   reference, and reads the same assert points within 1.1 mV at tt, ss and ff.
+   reference, and reads the same assert points within 1.0 mV at tt, ss and ff.
 
    =========================  =====  =====  =====  =========  ============  ==========  =========
    figure                     tt     ss     ff     slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
    =========================  =====  =====  =====  =========  ============  ==========  =========
-   vlow asserts, falling (V)  0.453  0.432  0.476  0.430      0.431         0.475       0.433
+   vlow asserts, falling (V)  0.454  0.432  0.476  0.431      0.432         0.475       0.433
    vhigh asserts, rising (V)  1.210  1.150  1.270  1.150      1.150         1.270       1.150
-   inside 0.4 V (mV)          53.3   31.5   75.6   30.3       31.4          74.8        32.9
-   inside 1.3 V (mV)          90.1   149.8  30.5   149.7      150.1         30.4        149.6
-   low hysteresis (mV)        11.4   10.7   12.0   11.1       10.3          12.2        10.4
-   high hysteresis (mV)       8.4    8.1    8.7    8.1        7.9           9.1         7.7
-   supply, window (µA)        19.5   18.7   20.5   17.2       21.2          19.3        19.8
+   inside 0.4 V (mV)          53.6   31.8   75.8   30.6       31.9          75.1        33.2
+   inside 1.3 V (mV)          90.1   149.8  30.5   149.7      150.2         30.4        149.5
+   low hysteresis (mV)        11.4   10.6   12.0   11.1       10.2          12.2        10.3
+   high hysteresis (mV)       8.5    8.1    8.7    8.1        7.8           9.2         7.7
+   supply, window (µA)        19.6   18.7   20.7   17.0       21.2          19.5        19.8
    off supply (nA)            0.67   12.5   0.13   0.03       253           0.13        12.5
    =========================  =====  =====  =====  =========  ============  ==========  =========
 

@@ -97,7 +97,7 @@ Window comparator thresholds outside the pump's compliance
    where ol meets dl1, and the taps moved to 0.253 and 0.671 of vdd. The pairs grew to 4 and
    2 µm² a device, which brings the mismatch spread of the thresholds to 7.7 and 5.3 mV at tt.
    Both flags now assert at least 30 mV inside 0.4 to 1.3 V at tt, ss, ff and the four
-   crossings (``vwin_tb.spice``, commit 274e243, see the crossing notes). A window set by
+   crossings (``vwin_tb.spice``, commit 6e96f9f, see the crossing notes). A window set by
    fractions of vdd can come no nearer 1.3 V than the 1.89 V supply allows, so vhigh now
    asserts at 1.21 V at tt instead of 1.25 V.
 
