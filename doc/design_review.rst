@@ -24,14 +24,20 @@ First review
        and be rejected. Lock then needs vctrl near 0.18 V at 12 MHz/V, below the pump's
        compliance.
      - fatal
-     - The search counts at 400 MHz resolution (1.56 MHz a count), measures the neighbour of
-       the result and keeps the nearer, and the vwin comparator (0.45 and 1.25 V) steps the
-       band towards the centre after acquisition, at most twice. The counter runs on d200 in
-       its own domain (second review, case 3).
-     - vwin is built (``xschem/vwin.sch``, ``benches/vwin_tb.spice``). The ``make rtl`` case
-       band_off holds the oscillator one band step fast during the search, and vwin steps back
-       to the right band (block models, Icarus and Verilator). ``model.lock_us`` is not built
-       yet (pending: ``model``).
+     - The counter counts both edges of d200 over the 128-cycle window, in two halves clocked
+       on d200's rising and falling edges, so one count is 1.56 MHz at the oscillator and a
+       locked count reads 512. The search measures the neighbour of the result and keeps the
+       nearer, and the vwin comparator steps the band towards the centre after acquisition, at
+       most twice. Each half runs in its own d200 domain with its own reset synchroniser
+       (second review, case 3). Until commit 340e9bd the counter counted rising edges only,
+       3.125 MHz a count (fifth review, U5).
+     - The ``make rtl`` case band_off holds the oscillator one band step fast during the
+       search, and vwin steps back to the right band. The case half_step puts the target
+       1.5 MHz either side of the half-step between two bands at 97.5, 100 and 102.5 MHz and
+       twenty reference phases, and the search keeps the nearer band in all 120 searches
+       (block models, Icarus and Verilator). With the former 3.125 MHz counter it kept the
+       farther band in 2. ``model.lock_us`` is 13.90 µs at tt, ss and ff (``signoff sim``,
+       schematic, commit 9849927).
    * - R2
      - A locked loop with a 4 to 5 % pump mismatch sits 12 to 15 ps off, and the step
        response's slow tail adds about -8 %, so a ±10 % window about zero reads unlocked.
@@ -482,3 +488,103 @@ not closed yet.
        1c75610 and bbb1570). The loop runs' −62 to −65 dBc were read through a rectangular window at the
        loop bench's settings, where the carrier leaks and the simulator adds lines. The
        sideband study covers clk_out's lines at tt only.
+
+Review of the drawn core, the flow and the top
+----------------------------------------------
+
+The design with the drawn multiplier core, the logic's flow, the datasheet and the SPICE top
+was reviewed along the start-up path from reset release to lock as the transistors would run
+it. The review ran short tt decks of the transistor detector, pump, filter and iref with hold
+high beside an oscillator that follows one band's tt tuning curve, and of the varactor bias
+from a supply ramp, a clean-clone CI with an empty HOME and the README's first command from a
+fresh clone. Figures of the failing cases come from those schematic decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The detector and pump had no enable, so through the bias wait and the band windows the
+       pump drove vctrl against the hold switch and the vmid divider (280 Ω). With the
+       oscillator off, the first reference edge left UP high and vctrl reached 1.27 V in the
+       top run at tt. With the oscillator running, each band count was pulled 49 to 78 % of the
+       way to its target and C1 entered acquisition up to 85 mV off vmid.
+     - serious
+     - hold keeps both flip-flops of the detector in reset (the NOR reset becomes an OAI with
+       hold), so UP and DN stay low and the pump steers to its dump. The reset pulse moved
+       from 274 to 277 ps at tt. The detector model is held in reset the same way.
+     - Rows ``hold_vctrl`` and ``hold_count`` of the bench ``band_count`` (a bias wait with
+       the oscillator off, then the bands one code either side of the lock band with hold
+       high, against decks with vctrl forced to vmid): 4.11, 2.28 and 4.56 mV and 0.0026,
+       0.0003 and 0.0004 count at tt, ss and ff (``signoff sim``, schematic, commit 17f8ddf).
+       Most of the vctrl figure is the 2f0 line, and over an oscillator cycle vctrl stays
+       within 0.7 mV. With the detector's hold input tied low the same bench read 413 mV and
+       2.43 counts at tt. The whole calibration on transistors: ``make calibrate`` (below).
+   * - U2
+     - In a fresh clone, ``make loop CORNER=tt MODE=x5``, ``make bench BLOCK=ilfm CORNER=ff``
+       and ``make budget CORNER=tt`` stopped within seconds with no
+       ``build/netlist/lvs/ilfm.spice``, because only ``make test`` built the drawn core.
+     - serious
+     - The three targets depend on the core's extraction, which runs ``make layout-gds``
+       when it is missing or stale, and ``.ci/run`` runs the README's first command before
+       ``make test``.
+     - In a fresh clone with an empty HOME, ``make budget CORNER=tt`` and ``make bench
+       BLOCK=ilfm CORNER=ff`` ran to their tables (exit 0), and every CI run now starts with
+       ``make loop CORNER=tt MODE=x5``.
+   * - U3
+     - The varactor bias network settles in about 15 µs, while the first band window opens
+       about 1.2 µs after reset release. From a 100 ns supply ramp vbias read 0.825 to
+       1.076 V in the five windows against 1.101 V settled, up to about two counts fast.
+     - serious
+     - A replica of the bias divider at 1/24 of its resistance drives vbias through a pMOS
+       switch while en_vco is low (reset and the bias wait), 130 ns against 2.6 µs. With en
+       high the switch is off and the replica carries no current.
+     - Row ``vbias_settle`` of the deck ``vbias_settle_tb.spice`` (a 100 ns supply ramp, the
+       logic's enable timing, vbias at the first window's opening): 3.88, 2.16 and 5.65 mV at
+       tt, ss and ff against 10 mV, and 344, 366 and 313 mV before the fix (``signoff sim``,
+       schematic, commit 0afa059).
+   * - U4
+     - ``bias_events`` changes the mode with en_ilfm and en_out high, while the sequencer
+       drops them with the mode, so several of the logic's events never ran on transistors.
+     - medium
+     - Open. The event list and order are to be taken from the sequencer.
+     - The next piece of work.
+   * - U5
+     - The counter counted d200 at 3.125 MHz a count, half the resolution that R1 asked for.
+     - medium
+     - Both edges of d200 are counted (R1's row).
+     - The ``make rtl`` case half_step (R1's row).
+   * - U6
+     - The README had grown into a designer's log of 1,228 lines.
+     - minor
+     - Open. A README for users, with the detail in ``doc/``.
+     - The next piece of work.
+   * - U7
+     - The pre-generator's noise is folded into the ILO tank's ``.noise`` level and has no
+       line of its own, and ``jitter_x5`` equals ``jitter_fallback`` by construction.
+     - minor
+     - Open. A pre-generator term with its transfer.
+     - The next piece of work.
+   * - U8
+     - vlow was 0.371 V at fast_hot_low, below the pump's 0.4 V, and vhigh 1.313 V at
+       ff_rc_high, above its 1.3 V, so a pump at its limit went unflagged there.
+     - minor
+     - The low comparator's mirror is lvt, so its pair keeps gain at fast_hot_low, the ladder
+       taps sit at 0.253 and 0.671 of vdd, and the input pairs are larger for matching. The
+       model bench reads each flag where it asserts on a slow ramp.
+     - ``vwin_tb.spice`` at tt, ss, ff and the four crossings (schematic, commit 6e96f9f):
+       each flag asserts at least 30.4 mV inside 0.4 to 1.3 V, against a 20 mV design margin
+       and a mismatch spread of 7.7 and 5.3 mV σ at tt (``doc/crossings.rst``). The rtl case
+       band_off still steps back to the right band with the narrowest and widest windows.
+   * - U9
+     - Drawn-core details: MIM bottom plates, track placement, spine metal and current density
+       not checked against the kit's rules; ``fb_period_change`` accepted one whole period
+       before the first event.
+     - minor
+     - Open.
+     - The next piece of work.

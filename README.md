@@ -240,7 +240,7 @@ cell.
 | pfd | TSPC phase-frequency detector with a slow NOR reset and a pulse-width lock window (lock_wide) |
 | cp, cp_ota | current-steered pump with dummy switches, 360 µA to 1 mA in eight steps of 30 µA fingers, a replica amplifier with 4 pF on the sink gate, and eight dump followers |
 | lpf | third-order passive filter (R1 7.5 kΩ, C1 134 pF, C2 0.3 pF, R3 2 kΩ, C3 0.2 pF) with a hold switch to 0.85 V |
-| vwin | window comparator on vctrl at 0.45 and 1.25 V |
+| vwin | window comparator on vctrl at 0.253 and 0.671 of vdd (0.45 and 1.21 V at 1.8 V), each at least 20 mV inside the pump's 0.4 to 1.3 V at every corner |
 | vco | NMOS cross-coupled LC oscillator, resistor tail, AC-coupled pfet_01v8 varactors, 4-bit MIM bank |
 | oscbuf | CML buffer into the divider, the ILFM and the output buffer's fallback input |
 | div8 | CML ÷2 with poly loads, CML-to-CMOS converter, two static CMOS ÷2 (d200 and fb) |
@@ -435,8 +435,9 @@ at the oscillator with a 100 MHz reference). Higher band codes are slower, so a 
 count is above 512 keeps its bit. A fifth window measures the neighbour of the result, and the
 code whose count is nearer 512 is kept.
 
-The loop is then released for 200 cycles. If vwin reports vctrl below 0.45 V (vlow) the band
-steps one code slower, and above 1.25 V (vhigh) one code faster, at most twice. A vwin flag
+The loop is then released for 200 cycles. If vwin reports vctrl below about 0.45 V (vlow,
+0.253 of vdd) the band steps one code slower, and above about 1.21 V (vhigh, 0.671 of vdd) one
+code faster, at most twice. A vwin flag
 counts only after 16 consecutive reference cycles, so a pump pulse on vctrl is never taken for
 a band or drift error. After 32 clean lock-window cycles, x5 mode runs the trim search. Lock is
 asserted and clk_out ungated after 64 clean cycles. A run of 2048 cycles without enough clean
@@ -878,7 +879,7 @@ Every measurement is a short run of the schematic through `$SIGNOFF_HEADER` and
 | deck | what it measures |
 |---|---|
 | passives | R1, C1, C2, R3 and C3 from the admittance at vctrl at 1 kHz and 100 MHz, with vtune shorted and open, and vmid with hold asserted |
-| vwin | the window comparator's thresholds, from a DC sweep of vctrl |
+| vwin | the window comparator's thresholds where each flag asserts, from a slow ramp of vctrl (2 mV/µs near each) |
 | pump | up and down current of every icp code into vctrl held at vmid, and the pump's current noise with both sources on |
 | pfd | static offset (zero net charge between fb 40 ps early and 40 ps late), reset pulse width, and the lock window from pulses of 0.6 to 2.2 ns in consecutive cycles |
 | loads, bands | the oscillator with oscbuf, the divider and multiplier inputs as their measured capacitance, every band at vmid ± 0.15 V from its own operating point, each run after a `reset` |
