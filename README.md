@@ -1103,8 +1103,11 @@ bench.
 1. Ramp vdd with rst_n low and start ref_clk. Hold rst_n low for at least two reference cycles.
 2. Release rst_n. The register block leaves reset two reference cycles later, and en_bias
    rises on the cycle after that.
-3. The bias settles for 100 reference cycles (1 µs). The logic then enables the oscillator
-   and runs the band search, the loop acquisition and, in x5 mode, the trim search.
+3. The bias settles for 100 reference cycles (1 µs). While en_vco is low, a replica divider in
+   the oscillator precharges the varactor bias, so it is within 10 mV of its settled value when
+   the first band window opens, even when rst_n is released two cycles after a 100 ns supply
+   ramp. The logic then enables the oscillator and runs the band search, the loop acquisition
+   and, in x5 mode, the trim search.
 4. lock rises and clk_out starts together. With the typical planning parameters the model
    locks 12.6 µs after the release in x5 mode and 11.4 µs in fallback mode.
 
@@ -1162,8 +1165,9 @@ are from the schematic.
 So the logic's enables and codes reach the analog blocks, the oscillator starts from the
 circuit's own imbalance without a kick, and fb and d200 come back to the logic. The run did not
 reach the first count window, which opens 20 cycles after en_vco. It also showed that the hold
-does not keep vctrl at 0.85 V while the pump drives (failure notes, vctrl above the hold level
-in the bias wait).
+did not keep vctrl at 0.85 V while the pump drove (failure notes, vctrl above the hold level
+in the bias wait). hold now keeps the detector in reset, and the calibration run below holds
+vctrl at vmid through the bias wait.
 
 ## Sign-off
 
