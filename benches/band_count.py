@@ -92,9 +92,7 @@ def reference_edges(stop):
 def control(name, stop, probes):
     # ngspice logs the first stop as "Too many iterations without convergence" in these decks,
     # yet pauses at the stop time, and the same deck without stops runs clean.
-    marks = [PROGRESS_STEP * k for k in range(1, int(stop / PROGRESS_STEP) + 1) if PROGRESS_STEP * k < stop]
-    stops = "\n".join(f"stop when time = {mark:.4e}" for mark in marks)
-    resumes = "\n".join(f"echo {mark:.4e} > {name}_mark{index:02d}.prog\nresume" for index, mark in enumerate(marks))
+    stops, resumes, count = blockrun.progress_marks(name, stop, PROGRESS_STEP)
     return f"""{OPTIONS}
 .control
 set num_threads=1
@@ -104,7 +102,7 @@ tran 2p {stop:.4e} 0 {MAX_STEP}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt {' '.join(probes)}
-.endc""", len(marks)
+.endc""", count
 
 
 def deck(env, windows, forced):

@@ -90,10 +90,7 @@ def deck(env, preset, steps, stop):
              "en_bias": 1, "en_vco": 1, "en_ilfm": 0, "en_out": 0, "mode": 0}
     table = "bias_events.txt"
     probes = ["v(fb)", "i(vsup)"] + list(BIAS_NODES.values()) + list(SWITCHED_LINES.values())
-    marks = [PROGRESS_STEP * k for k in range(1, int(stop / PROGRESS_STEP) + 1) if PROGRESS_STEP * k < stop]
-    stops = "\n".join(f"stop when time = {mark:.4e}" for mark in marks)
-    resumes = "\n".join(f"echo {mark:.4e} > bias_events_mark{index:02d}.prog\nresume"
-                        for index, mark in enumerate(marks))
+    stops, resumes, count = blockrun.progress_marks("bias_events", stop, PROGRESS_STEP)
     body = f"""{blockrun.includes(env)}
 vsup vdd 0 {vdd}
 xiref en_bias nbias icp vdd 0 iref
@@ -115,7 +112,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata {table} {' '.join(probes)}
 .endc"""
-    return blockrun.write_deck(env, "bias_events", body, "bias event bench"), len(marks)
+    return blockrun.write_deck(env, "bias_events", body, "bias event bench"), count
 
 
 def fb_period_change(edges, first_event, quiet_from):

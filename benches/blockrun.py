@@ -110,6 +110,15 @@ def write_deck(env, name, body, title):
     return path
 
 
+def progress_marks(name, stop, step):
+    """ngspice stop and resume lines that leave NAME_markNN.prog in the run folder every step
+    of simulated time before stop, and the count of marks, for run_ngspice's progress."""
+    marks = [step * k for k in range(1, int(stop / step) + 1) if step * k < stop]
+    stops = "\n".join(f"stop when time = {mark:.4e}" for mark in marks)
+    resumes = "\n".join(f"echo {mark:.4e} > {name}_mark{index:02d}.prog\nresume" for index, mark in enumerate(marks))
+    return stops, resumes, len(marks)
+
+
 def check_log(deck_path, log_path, returncode):
     text = open(log_path, errors="replace").read()
     fatal = FATAL.search(text)
