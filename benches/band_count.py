@@ -13,6 +13,7 @@ import blockrun  # noqa: E402
 import icp_table  # noqa: E402
 import loopmeas  # noqa: E402
 from bias_events import cycle_mean, logic_waves  # noqa: E402
+from crossings import CROSSINGS, corner_of  # noqa: E402
 from loop import PRESETS, reference_pwl  # noqa: E402
 
 FREF = 100e6
@@ -56,6 +57,24 @@ PROBES_FORCED = ["v(xosc.tankp)", "v(xosc.tankn)", "v(vctrl)", "v(xlpf.vmid)"]
 
 class MeasureError(Exception):
     pass
+
+
+def preset_corner(corner):
+    """The main corner whose preset lock band a run takes.
+
+    A crossing takes the main corner with its cap corner, not its process, because the band
+    table follows the caps. ff_rc_high spans 3.440 to 4.227 GHz like slow_cold, and ss_rc_low
+    3.824 to 4.547 GHz like fast_hot_low (tuning bench at the crossings).
+    """
+    if corner in PRESETS:
+        return corner
+    if corner not in CROSSINGS:
+        raise blockrun.BenchError(f"no preset band for corner {corner}")
+    cap = CROSSINGS[corner]["cap"]
+    same = [name for name in PRESETS if corner_of(name).get("cap") == cap]
+    if len(same) != 1:
+        raise blockrun.BenchError(f"{len(same)} main corners have {cap} caps, not one")
+    return same[0]
 
 
 def window_bands(lock_band):
@@ -236,9 +255,7 @@ def main():
     started = time.time()
     try:
         env = blockrun.environment()
-        source = env["corner"] if env["corner"] in PRESETS else os.environ.get("SIGNOFF_PROCESS", "")
-        if source not in PRESETS:
-            raise blockrun.BenchError(f"no preset band for corner {env['corner']} or its process")
+        source = preset_corner(env["corner"])
         lock_band = PRESETS[source]["band"]
         windows = schedule(window_bands(lock_band))
         decks = []
@@ -249,7 +266,7 @@ def main():
                     os.remove(os.path.join(env["dir"], old))
             path, marks = deck(env, windows, forced)
             decks.append((name, path, marks))
-        print(f"band count at {env['corner']}: lock band {lock_band}, windows "
+        print(f"band count at {env['corner']}: {source} preset, lock band {lock_band}, windows "
               + ", ".join(f"{name} band {band} (icp {icp_table.code(band)}) from {at * 1e9:.0f} ns"
                           for name, band, at in windows), flush=True)
         cpu = run_decks(decks)

@@ -3,7 +3,9 @@
 
 import argparse
 import os
+import glob
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -22,13 +24,16 @@ CROSSINGS = {
 }
 
 BLOCKS = ["iref", "vwin", "vco", "div8", "outbuf", "clk_hrr", "ilo_gain",
-          "pfd_cp", "cp_match", "pfd_lock", "lpf", "pkdet"]
+          "pfd_cp", "cp_match", "pfd_lock", "lpf", "pkdet", "vbias_settle"]
 
 # command benches of the sign-off configurations
-COMMANDS = ["tuning", "bias_events", "ilfm_core"]
+COMMANDS = ["tuning", "bias_events", "ilfm_core", "band_count"]
 CONFIGS = ["sopquint.toml", "sopquint_ilfm.toml"]
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+PROGRESS_SECONDS = 60
+CHARGE = re.compile(r"^pfd_cp_charge_(up|dn)(\d+)ps_fc$")
+WIDE = re.compile(r"^pfd_lock_wide_(up|dn)(\d+)ps$")
 
 
 def write_headers(names):
@@ -55,6 +60,63 @@ def figures_of(stdout, log_text, returncode):
             figures[match.group(1)] = float(match.group(2))
     broken = re.search(r"(?im)^(\s*error\b.*|.*\berror:.*|.*measure.*failed.*|.*timestep too small.*)$", log_text or "")
     return figures, returncode != 0 or not figures or log_text is None or bool(broken)
+
+
+def detector_figures(figures):
+    """Gain figures of the pfd_cp sweep, from the charge and lock_wide it printed at each shift.
+
+    A positive skew is fb late (the UP side). The slopes are the charge at +a less the charge at
+    -a over 2a, in fC/ps. The skew of zero charge is interpolated between the sweep points next
+    to zero skew, and lock_wide counts from the shift where it reads high to the sweep's end.
+    """
+    charge = {}
+    wide = {"up": {}, "dn": {}}
+    for name, value in figures.items():
+        match = CHARGE.match(name)
+        if match:
+            skew = int(match.group(2)) * (1 if match.group(1) == "up" else -1)
+            charge.setdefault(skew, []).append(value)
+        match = WIDE.match(name)
+        if match:
+            wide[match.group(1)][int(match.group(2))] = value
+    if 0 not in charge:
+        return {}
+    curve = sorted((skew, sum(values) / len(values)) for skew, values in charge.items())
+    result = {"pfd_charge_zero_fc": dict(curve)[0]}
+    for span in (20, 300, 500):
+        if span in charge and -span in charge:
+            result[f"pfd_slope_{span}_fc_per_ps"] = (dict(curve)[span] - dict(curve)[-span]) / (2 * span)
+    zeros = []
+    for (s0, q0), (s1, q1) in zip(curve, curve[1:]):
+        if q0 == 0:
+            zeros.append(s0)
+        elif q0 * q1 < 0:
+            zeros.append(s0 + (s1 - s0) * q0 / (q0 - q1))
+    if curve[-1][1] == 0:
+        zeros.append(curve[-1][0])
+    if zeros:
+        result["pfd_zero_skew_ps"] = min(zeros, key=abs)
+    for side, levels in wide.items():
+        shifts = sorted(levels)
+        high = [shift for index, shift in enumerate(shifts) if all(levels[s] >= 0.5 for s in shifts[index:])]
+        if high and high[0] != shifts[0]:
+            result[f"pfd_lock_wide_from_{side}_ps"] = high[0]
+    return result
+
+
+def watch(process, label, progress):
+    """Waits for a run and reports every PROGRESS_SECONDS how long it has taken."""
+    started = time.time()
+    while True:
+        try:
+            return process.wait(timeout=PROGRESS_SECONDS)
+        except subprocess.TimeoutExpired:
+            print(f"  {label}: {time.time() - started:.0f} s, {progress()}", flush=True)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def corner_of(name, root=ROOT):
@@ -113,15 +175,35 @@ def run(block, corner, out):
             command, env = command_environment(block, corner, folder)
         except ValueError as error:
             return figures_of("", f"error: {error}", 1)
-        result = subprocess.run(command, shell=True, cwd=ROOT, capture_output=True, text=True, env=env)
+        out_path, err_path = os.path.join(folder, "command.out"), os.path.join(folder, "command.err")
+        with open(out_path, "w") as out_file, open(err_path, "w") as err_file:
+            process = subprocess.Popen(command, shell=True, cwd=ROOT, stdout=out_file, stderr=err_file,
+                                       text=True, env=env)
+            code = watch(process, f"{block} at {corner}",
+                         lambda: f"{len(glob.glob(os.path.join(folder, '*.prog')))} progress marks")
+        stdout, stderr = open(out_path).read(), open(err_path).read()
         with open(os.path.join(folder, "command.log"), "w") as handle:
-            handle.write(result.stdout + result.stderr)
-        return figures_of(result.stdout, result.stderr, result.returncode)
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "run_block.py"), block, corner],
-                            cwd=ROOT, capture_output=True, text=True)
+            handle.write(stdout + stderr)
+        return figures_of(stdout, stderr, code)
     log = os.path.join(ROOT, "build", "bench", block, corner, "ngspice.log")
+
+    def printed():
+        text = open(log, errors="replace").read() if os.path.exists(log) else ""
+        return f"{sum(1 for line in text.splitlines() if FIGURE.match(line))} figures in the log"
+
+    folder = os.path.abspath(os.path.join(out, block, corner))
+    os.makedirs(folder, exist_ok=True)
+    out_path = os.path.join(folder, "run_block.out")
+    with open(out_path, "w") as out_file:
+        process = subprocess.Popen([sys.executable, os.path.join(ROOT, "scripts", "run_block.py"), block, corner],
+                                   cwd=ROOT, stdout=out_file, stderr=subprocess.STDOUT, text=True)
+        code = watch(process, f"{block} at {corner}", printed)
+    stdout = open(out_path).read()
     text = open(log, errors="replace").read() if os.path.exists(log) else None
-    return figures_of(result.stdout, text, result.returncode)
+    figures, failed = figures_of(stdout, text, code)
+    if block == "pfd_cp":
+        figures.update(detector_figures(figures))
+    return figures, failed
 
 
 def main():
@@ -149,11 +231,13 @@ def main():
             handle.write("|---" * (len(args.corners) + 1) + "|\n")
             results = {}
             for corner in args.corners:
+                cpu = cpu_seconds()
                 results[corner] = run(block, corner, args.out)
                 done += 1
                 spent = time.time() - started
-                print(f"[{done}/{total}] {block} at {corner}{' FAILED' if results[corner][1] else ''}, "
-                      f"{spent:.0f} s so far, about {spent / done * (total - done):.0f} s left", flush=True)
+                print(f"[{done}/{total}] {block} at {corner}{' FAILED' if results[corner][1] else ''} "
+                      f"in {cpu_seconds() - cpu:.0f} CPU-s, {spent:.0f} s so far, "
+                      f"about {spent / done * (total - done):.0f} s left", flush=True)
             names = []
             for figures, _ in results.values():
                 names += [name for name in figures if name not in names]

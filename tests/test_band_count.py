@@ -149,3 +149,16 @@ def test_window_bands_take_the_neighbours_of_the_lock_band():
     assert band_count.window_bands(7) == [("fast", 6), ("slow", 8)]
     with pytest.raises(band_count.blockrun.BenchError):
         band_count.window_bands(15)
+
+
+@pytest.mark.parametrize("corner, main", [
+    ("tt", "tt"), ("ss", "ss"), ("ff", "ff"),
+    ("slow_cold", "ss"), ("fast_hot_low", "ff"), ("ff_rc_high", "ss"), ("ss_rc_low", "ff"),
+])
+def test_preset_corner_follows_the_caps(corner, main):
+    assert band_count.preset_corner(corner) == main
+
+
+def test_preset_corner_refuses_an_unknown_corner():
+    with pytest.raises(band_count.blockrun.BenchError):
+        band_count.preset_corner("sf")

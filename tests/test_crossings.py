@@ -124,3 +124,48 @@ def test_header_added_after_the_title():
 def test_two_headers_fail():
     with pytest.raises(ValueError):
         run_block.with_header("title\n.include build/hdr/tt.spice\n.include build/hdr/ss.spice\n", "build/hdr/ff.spice")
+
+
+def sweep(offset_fc=10.0, gain_fc_per_ps=0.5, wide_from=1000):
+    """Charge and lock_wide of a pfd_cp sweep with a straight charge line."""
+    figures = {}
+    for side, sign in (("up", 1), ("dn", -1)):
+        for shift in (0, 10, 20, 50, 100, 200, 300, 500, 600, 800, 1000, 1200, 1400, 1600):
+            figures[f"pfd_cp_charge_{side}{shift}ps_fc"] = offset_fc + gain_fc_per_ps * sign * shift
+            figures[f"pfd_lock_wide_{side}{shift}ps"] = 1.0 if shift >= wide_from else 0.0
+    return figures
+
+
+def test_detector_figures_known_answer():
+    result = crossings.detector_figures(sweep())
+    assert result["pfd_charge_zero_fc"] == pytest.approx(10, abs=0)
+    for span in (20, 300, 500):
+        assert result[f"pfd_slope_{span}_fc_per_ps"] == pytest.approx(0.5, abs=1e-12)
+    assert result["pfd_zero_skew_ps"] == pytest.approx(-20, abs=1e-9)
+    assert result["pfd_lock_wide_from_up_ps"] == 1000
+    assert result["pfd_lock_wide_from_dn_ps"] == 1000
+
+
+def test_detector_zero_between_sweep_points():
+    result = crossings.detector_figures(sweep(offset_fc=-7.0))
+    assert result["pfd_zero_skew_ps"] == pytest.approx(14, abs=1e-9)
+
+
+def test_detector_lock_wide_must_stay_high():
+    figures = sweep(wide_from=800)
+    figures["pfd_lock_wide_up1200ps"] = 0.0
+    result = crossings.detector_figures(figures)
+    assert result["pfd_lock_wide_from_up_ps"] == 1400
+    assert result["pfd_lock_wide_from_dn_ps"] == 800
+
+
+def test_detector_lock_wide_never_or_always_high():
+    result = crossings.detector_figures(sweep(wide_from=5000))
+    assert "pfd_lock_wide_from_up_ps" not in result
+    result = crossings.detector_figures(sweep(wide_from=0))
+    assert "pfd_lock_wide_from_dn_ps" not in result
+
+
+def test_detector_figures_need_zero_skew():
+    figures = {name: value for name, value in sweep().items() if "up0ps" not in name and "dn0ps" not in name}
+    assert crossings.detector_figures(figures) == {}
