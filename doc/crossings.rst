@@ -251,37 +251,60 @@ Detector and pump (``pfd_cp_tb.spice``)
    code 2, whose reference is the deck's 30 µA·vdd/1.8 V source, and loads the pump with the
    filter and 1.2 pF for the varactors. It shifts fb against ref by 0 to 1600 ps each way and
    integrates the pump's charge over one cycle. The detector was repaired after the first
-   crossings ran (failure notes, detector gain near zero skew), so the first table is the
-   repaired detector at tt and every crossing, and the second is the first detector, kept for
+   crossings ran (failure notes, detector gain near zero skew). The cell now also has its hold
+   input, which keeps both flip-flops in reset (the NOR reset became an OAI with hold, design
+   review U1). The deck ties hold low through 1 kΩ, as the logic drives it after acquisition.
+   The first table is the cell with its hold input at tt and every crossing, the second the
+   repaired detector before the hold input, and the third the first detector, kept for
    comparison.
 
-   At ss_rc_low the charge has the right sign on both sides, there is no dead zone, and the
-   slope within ±20 ps is 1.02 times the pump's DC current at that crossing (505 µA at code 2,
-   ``cp_match_tb.spice``), against 0.99 times at tt. The reset pulse and the UPB lag equal
-   those of the ss corner, because the detector holds no resistor or capacitor of the kit in
-   its reset path. The lock window follows its resistor, so with low resistors it flags from
-   1000 ps as at tt, where the ss corner flags from 1600 ps.
+   Against the repaired detector before the hold input, the reset pulses are 1.8 to 3.9 ps
+   longer, most at slow_cold, the charge at zero skew is at most 0.2 fC higher, and the slope
+   within ±20 ps moves by at most 0.001 fC/ps. The lock window flags from the same shift
+   everywhere. At every crossing the charge has the right sign on both sides and there is no
+   dead zone. The slope at fast_hot_low is the lowest, 0.88 of tt's, where the supply is low
+   and the pump's devices hot. At ss_rc_low the slope within ±20 ps is 1.02 times the pump's DC
+   current at that crossing (505 µA at code 2, ``cp_match_tb.spice``), against 0.99 times at
+   tt. The lock window follows its resistor, so with low resistors it flags from 1000 ps as at
+   tt.
 
-   ============================  ======  =========  =========  ============  ==========
-   figure                        tt      ss_rc_low  slow_cold  fast_hot_low  ff_rc_high
-   ============================  ======  =========  =========  ============  ==========
-   reset pulse, UP (ps)          274.1   332.4      376.2      252.8         212.3
-   reset pulse, DN (ps)          278.0   342.8      370.0      267.0         220.4
-   UPB lag behind UP (ps)        −0.5    −5.9       3.6        −5.3          −1.7
-   charge at zero skew (fC)      +11.7   +11.3      +7.5       +12.1         +12.5
-   slope within ±20 ps (fC/ps)   0.528   0.514      0.542      0.465         0.501
-   slope within ±500 ps (fC/ps)  0.523   0.509      0.511      0.484         0.527
-   skew of zero charge (ps)      −22     −22        −14        −26           −25
-   lock_wide from, UP (ps)       1000    1000       1400       800           1200
-   lock_wide from, DN (ps)       1000    1000       1400       800           1200
-   pfd supply (µA)               89      87         82         94            92
-   cp supply (µA)                866     823        791        835           909
-   ============================  ======  =========  =========  ============  ==========
+   Every column of the first table is a ``benches/crossings.py`` run on the schematic of
+   commit 8a07365, two runs at a time, 188 to 265 CPU-s a run.
 
-   The slow_cold, fast_hot_low and ff_rc_high columns are from ``benches/crossings.py`` runs of
-   commit 3fd8c49 (one process a crossing). At every crossing the charge has the right sign on
-   both sides and there is no dead zone. The slope at fast_hot_low is the lowest, 0.88 of tt's,
-   where the supply is low and the pump's devices hot.
+   ============================  ======  =========  ============  ==========  =========
+   figure                        tt      slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
+   ============================  ======  =========  ============  ==========  =========
+   reset pulse, UP (ps)          276.7   380.1      254.9         214.2       335.5
+   reset pulse, DN (ps)          280.4   373.7      269.0         222.2       345.8
+   UPB lag behind UP (ps)        −0.5    3.6        −5.3          −1.7        −5.9
+   charge at zero skew (fC)      +11.8   +7.7       +12.2         +12.5       +11.4
+   slope within ±20 ps (fC/ps)   0.527   0.542      0.464         0.501       0.513
+   slope within ±500 ps (fC/ps)  0.523   0.512      0.485         0.527       0.509
+   skew of zero charge (ps)      −23     −14        −26           −25         −22
+   lock_wide from, UP (ps)       1000    1400       800           1200        1000
+   lock_wide from, DN (ps)       1000    1400       800           1200        1000
+   pfd supply (µA)               89      82         94            92          87
+   cp supply (µA)                866     790        835           909         823
+   ============================  ======  =========  ============  ==========  =========
+
+   The repaired detector before the hold input, with the slow_cold, fast_hot_low and
+   ff_rc_high columns from ``benches/crossings.py`` runs of commit 3fd8c49:
+
+   ============================  ======  =========  ============  ==========  =========
+   figure                        tt      slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
+   ============================  ======  =========  ============  ==========  =========
+   reset pulse, UP (ps)          274.1   376.2      252.8         212.3       332.4
+   reset pulse, DN (ps)          278.0   370.0      267.0         220.4       342.8
+   UPB lag behind UP (ps)        −0.5    3.6        −5.3          −1.7        −5.9
+   charge at zero skew (fC)      +11.7   +7.5       +12.1         +12.5       +11.3
+   slope within ±20 ps (fC/ps)   0.528   0.542      0.465         0.501       0.514
+   slope within ±500 ps (fC/ps)  0.523   0.511      0.484         0.527       0.509
+   skew of zero charge (ps)      −22     −14        −26           −25         −22
+   lock_wide from, UP (ps)       1000    1400       800           1200        1000
+   lock_wide from, DN (ps)       1000    1400       800           1200        1000
+   pfd supply (µA)               89      82         94            92          87
+   cp supply (µA)                866     791        835           909         823
+   ============================  ======  =========  ============  ==========  =========
 
    The first detector:
 
@@ -302,18 +325,21 @@ Detector and pump (``pfd_cp_tb.spice``)
    ============================  =====  =========  ============  ==========
 
    The slope is the charge at +20 ps less the charge at −20 ps over 40 ps (and the same for
-   ±300 and ±500 ps). The skew of zero charge is interpolated between sweep points, and a
-   negative skew is fb early. lock_wide reads high from the named shift of the sweep on, and
-   reads low at the shift before it. The reset pulse of the first detector reached 470 ps at
-   slow_cold against the plan's 150 to 300 ps, which cost only 0.16 ns of the 10 ns phase
-   range, and its window moved from about 1 ns at tt to 0.6 to 1.4 ns over the crossings.
+   ±300 and ±500 ps). ``benches/crossings.py`` now derives the slopes, the skew of zero charge
+   and the lock_wide shifts from the charges and flags that the deck prints. The skew of zero
+   charge is interpolated between sweep points, and a negative skew is fb early. lock_wide
+   reads high from the named shift of the sweep on, and reads low at the shift before it. The
+   reset pulse of the first detector reached 470 ps at slow_cold against the plan's 150 to 300
+   ps, which cost only 0.16 ns of the 10 ns phase range, and its window moved from about 1 ns
+   at tt to 0.6 to 1.4 ns over the crossings.
 
 Lock window (``pfd_lock_tb.spice``)
    The deck runs three cycles each of fb late by 0.5 ns and 2 ns, then early by the same, and
    reads lock_wide late in every cycle. The pattern is right at every crossing, so the window
    flags the 2 ns pulses and passes the 0.5 ns ones in both directions. Every column is the
-   repaired detector. The first detector gave the same patterns, with 2.26, 2.46, 2.29, 2.26,
-   2.33 and 2.38 ns at tt, slow_cold, fast_hot_low, ff_rc_high, tt and ss_rc_low.
+   repaired detector before its hold input. The first detector gave the same patterns, with
+   2.26, 2.46, 2.29, 2.26, 2.33 and 2.38 ns at tt, slow_cold, fast_hot_low, ff_rc_high, tt and
+   ss_rc_low.
 
    ======================  ============  ============  ============  ============  ============
    figure                  tt            slow_cold     fast_hot_low  ff_rc_high    ss_rc_low
@@ -394,6 +420,35 @@ Peak detector (``pkdet_tb.spice``)
    240 ns while the swing ramps. The cell as it stood before the repair stopped at slow_cold
    (failure notes, Peak detector stuck at slow_cold).
 
+Varactor bias precharge (``vbias_settle_tb.spice``)
+   The deck ramps the supply in 100 ns, follows the logic's enable timing, and reads vbias
+   where the first band window opens against its settled value. fast_hot_low, ff_rc_high and
+   ss_rc_low hold the row's 10 mV. slow_cold misses it by far. vbias opens the window at
+   0.837 V against 1.047 V settled, 209 mV low, which is most of the 344 mV that tt gave
+   before the precharge was added (failure notes, varactor bias unsettled at the first band
+   window).
+
+   A copy of the deck with the precharge switch probed shows why. The replica sits at 1.02 V
+   from the end of the supply ramp, but vbias climbs only to 0.826 V by the time en_vco rises
+   at 1.13 µs. At 500 ns the switch, a pMOS with its body at vdd, sees 1.022 V between gate and
+   source against a threshold of 1.060 V, so it carries 6.0 µA below threshold. The same probe
+   at ss, which is hot, reads a threshold of 0.789 V at 0.989 V, and that run gives 2.16 mV
+   again. After the switch opens, vbias moves only with the divider's own time constant. The
+   circuit was not changed for this run, and the miss stands.
+
+   The runs are of the schematic of commit 8a07365, 9 to 14 CPU-s each. The tt, ss and ff
+   column is ``signoff sim`` of commit 0afa059 (design review, U3). A dash marks a figure
+   that the review does not give.
+
+   ==========================  =====  =====  =====  ==========  ============  ==========  =========
+   figure                      tt     ss     ff     slow_cold   fast_hot_low  ff_rc_high  ss_rc_low
+   ==========================  =====  =====  =====  ==========  ============  ==========  =========
+   vbias settled (V)           -      -      -      1.047       1.047         1.157       1.047
+   vbias at the window (V)     -      -      -      0.837       1.044         1.151       1.044
+   ``vbias_err_mv``            3.88   2.16   5.65   209.3 miss  2.27          5.35        2.76
+   tank swing at window (V)    -      -      -      0.58        0.97          0.71        0.95
+   ==========================  =====  =====  =====  ==========  ============  ==========  =========
+
 Bias events (``benches/bias_events.py``)
    The bias event bench runs through the logic's enables, trim codes and mode changes as a
    command bench like the tuning bench, with the preset of the crossing's process (ss: band 3,
@@ -411,6 +466,39 @@ Bias events (``benches/bias_events.py``)
    ``fb_period_change_ps``     4.39   3.78       2.22          3.72        2.97
    ``bias_dip_mv``             0.59   0.53       0.36          0.63        1.22
    ==========================  =====  =========  ============  ==========  =========
+
+Band count (``benches/band_count.py``)
+   The band count bench holds vctrl through a bias wait with the oscillator off and through two
+   band windows one code either side of the lock band, and compares each window's frequency
+   with a deck in which vctrl is forced to vmid. It takes the lock band, and through the
+   logic's icp table the pump code, from the preset of a main corner. At a crossing that is the
+   main corner with the same caps, because the band table follows the cap corner (tuning
+   table above). slow_cold and ff_rc_high take the ss preset (band 3), and fast_hot_low and
+   ss_rc_low the ff preset (band 11). The preset of the crossing's process, which the bias
+   event bench takes, would have given ff_rc_high band 11 and ss_rc_low band 3, eight bands from
+   the ones used here. With the cap corner's preset the two windows lie either side of 800 MHz
+   at every crossing.
+
+   Every crossing holds ``hold_vctrl`` (5 mV) and ``hold_count`` (0.25 count). ss_rc_low comes
+   closest, 0.11 mV under the limit. vctrl moves furthest where the caps are low, as at ff, and
+   over an oscillator cycle it stays within 0.27 mV of vmid, so nearly all of the figure is the
+   varactors' 2f0 line. C1 stays within 0.11 mV of vmid. The runs are of the schematic of
+   commit 8a07365, one crossing after another with the held and forced decks side by side, 150
+   to 173 CPU-s a crossing. The tt, ss and ff columns are ``signoff sim`` of commit 17f8ddf
+   (design review, U1), and a dash marks a figure that the review does not give.
+
+   ===============================  ======  ======  ======  =========  ============  ==========  =========
+   figure                           tt      ss      ff      slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
+   ===============================  ======  ======  ======  =========  ============  ==========  =========
+   preset, lock band                tt, 7   ss, 3   ff, 11  ss, 3      ff, 11        ss, 3       ff, 11
+   vmid (mV)                        -       -       -       798.0      816.4         892.7       807.1
+   ``hold_vctrl_mv``                4.11    2.28    4.56    2.00       4.41          2.42        4.89
+   vctrl, oscillator cycle (mV)     -       -       -       0.27       0.11          0.12        0.15
+   C1 from vmid (mV)                -       -       -       0.08       0.07          0.11        0.09
+   fast band, forced (MHz)          -       -       -       807.51     812.34        809.82      813.61
+   slow band, forced (MHz)          -       -       -       785.36     796.59        787.77      797.52
+   ``hold_count``                   0.0026  0.0003  0.0004  0.0006     0.0006        0.0004      0.0004
+   ===============================  ======  ======  ======  =========  ============  ==========  =========
 
 Multiplier core, extracted (``benches/ilfm_core.py``)
    The core's own bench of ``signoff/sopquint_ilfm.toml`` is the shortest that holds the ILFM,
@@ -431,10 +519,18 @@ Multiplier core, extracted (``benches/ilfm_core.py``)
 What was not run
 ----------------
 
-The tables above other than the reference and the extracted core were run before the
-reference's units became 4 by 2 µm, on the schematic core.
+The tables above other than the reference, the extracted core, the detector and pump, the
+varactor bias and the band count were run before the reference's units became 4 by 2 µm, on
+the schematic core.
 
-``pfd_cp_tb.spice`` takes 8 to 15 minutes a run on a shared machine. Every block testbench
-and the tuning bench have run at all four crossings, the detector and pump in
-their repaired form, and so has the bias-event bench. No block stopped working
-and no figure that a row holds was missed, so no crossing has become a row of its own.
+Every block testbench, the tuning bench, the bias-event bench and the band count bench have
+run at all four crossings. The detector and pump ran with the cell's hold input, in 188 to
+265 CPU-s a run. The oscillator deck,
+the tuning bench and the bias-event bench ran at the crossings before the varactor bias
+precharge was added, and the lock window deck before the detector's hold input, and none of
+them was run again. The detector and pump with the hold input did not run at ss and ff, and
+the band count and varactor bias figures at tt, ss and ff are those of the design review.
+
+The varactor bias precharge misses its row's 10 mV at slow_cold by far (209.3 mV, above). No
+other block stopped working and no other figure that a row holds was missed. The crossings
+are not corners of the specification, so the miss has no row of its own.
