@@ -422,31 +422,29 @@ Peak detector (``pkdet_tb.spice``)
 
 Varactor bias precharge (``vbias_settle_tb.spice``)
    The deck ramps the supply in 100 ns, follows the logic's enable timing, and reads vbias
-   where the first band window opens against its settled value. fast_hot_low, ff_rc_high and
-   ss_rc_low hold the row's 10 mV. slow_cold misses it by far. vbias opens the window at
-   0.837 V against 1.047 V settled, 209 mV low, which is most of the 344 mV that tt gave
-   before the precharge was added (failure notes, varactor bias unsettled at the first band
-   window).
+   where the first band window opens against its settled value. The first runs, on the
+   schematic of commit 8a07365, held the row's 10 mV at fast_hot_low, ff_rc_high and
+   ss_rc_low and missed it by far at slow_cold. There vbias opened the window at 0.837 V
+   against 1.047 V settled, 209 mV low.
 
-   A copy of the deck with the precharge switch probed shows why. The replica sits at 1.02 V
-   from the end of the supply ramp, but vbias climbs only to 0.826 V by the time en_vco rises
-   at 1.13 µs. At 500 ns the switch, a pMOS with its body at vdd, sees 1.022 V between gate and
-   source against a threshold of 1.060 V, so it carries 6.0 µA below threshold. The same probe
-   at ss, which is hot, reads a threshold of 0.789 V at 0.989 V, and that run gives 2.16 mV
-   again. After the switch opens, vbias moves only with the divider's own time constant. The
-   circuit was not changed for this run, and the miss stands.
+   A copy of the deck with the precharge switch probed showed why. The replica sits at 1.02 V
+   from the end of the supply ramp, but vbias climbed only to 0.826 V by the time en_vco rose
+   at 1.13 µs. At 500 ns the switch, a standard pMOS with its body at vdd, saw 1.022 V between
+   gate and source against a threshold of 1.060 V, so it carried 6.0 µA below threshold. The
+   switch is now an lvt pMOS (W=20, L=0.35), and every crossing holds the row. With en high it
+   moves the settled vbias by less than 0.01 mV at ss (operating points with and without it).
 
-   The runs are of the schematic of commit 8a07365, 9 to 14 CPU-s each. The tt, ss and ff
-   column is ``signoff sim`` of commit 0afa059 (design review, U3). A dash marks a figure
-   that the review does not give.
+   The second runs are of the schematic with the lvt switch, 9 to 14 CPU-s each, through
+   ``benches/crossings.py`` at the crossings and ``signoff sim`` at tt, ss and ff. The row
+   ``miss`` is the standard switch.
 
    ==========================  =====  =====  =====  ==========  ============  ==========  =========
    figure                      tt     ss     ff     slow_cold   fast_hot_low  ff_rc_high  ss_rc_low
    ==========================  =====  =====  =====  ==========  ============  ==========  =========
-   vbias settled (V)           -      -      -      1.047       1.047         1.157       1.047
-   vbias at the window (V)     -      -      -      0.837       1.044         1.151       1.044
-   ``vbias_err_mv``            3.88   2.16   5.65   209.3 miss  2.27          5.35        2.76
-   tank swing at window (V)    -      -      -      0.58        0.97          0.71        0.95
+   vbias settled (V)           1.102  1.047  1.157  1.047       1.047         1.157       1.047
+   vbias at the window (V)     1.099  1.046  1.152  1.044       1.045         1.154       1.044
+   ``vbias_err_mv``            3.09   1.04   4.92   2.67        1.62          2.52        2.32
+   standard switch (mV)        3.88   2.16   5.65   209.3 miss  2.27          5.35        2.76
    ==========================  =====  =====  =====  ==========  ============  ==========  =========
 
 Bias events (``benches/bias_events.py``)
@@ -529,8 +527,9 @@ run at all four crossings. The detector and pump ran with the cell's hold input,
 the tuning bench and the bias-event bench ran at the crossings before the varactor bias
 precharge was added, and the lock window deck before the detector's hold input, and none of
 them was run again. The detector and pump with the hold input did not run at ss and ff, and
-the band count and varactor bias figures at tt, ss and ff are those of the design review.
+the band count figures at tt, ss and ff are those of the design review.
 
-The varactor bias precharge misses its row's 10 mV at slow_cold by far (209.3 mV, above). No
-other block stopped working and no other figure that a row holds was missed. The crossings
-are not corners of the specification, so the miss has no row of its own.
+The varactor bias precharge missed its row's 10 mV at slow_cold by far (209.3 mV, above)
+until its switch became an lvt pMOS. No other block stopped working and no other figure that a
+row holds was missed. The crossings are not corners of the sign-off configuration, so the
+slow_cold case is listed here and not as a row of its own.

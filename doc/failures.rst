@@ -1731,6 +1731,11 @@ Varactor bias unsettled at the first band window
    (125 °C). With the foot always on, the replica side of the switch sits at 0 V and the
    change is under 0.01 mV.
 
+   At slow_cold (ss, 1.71 V, −40 °C) the same deck read 209.3 mV. The switch was a standard
+   pMOS with its body at vdd, and passing the replica's 1.02 V it sat below its 1.060 V
+   threshold and carried 6 µA. The switch is now an lvt pMOS of W=20 and L=0.35, which gives
+   2.67 mV there and 3.09, 1.04 and 4.92 mV at tt, ss and ff (``doc/crossings.rst``).
+
 Calibration on transistors
 --------------------------
 
