@@ -524,7 +524,11 @@ fresh clone. Figures of the failing cases come from those schematic decks.
        0.0003 and 0.0004 count at tt, ss and ff (``signoff sim``, schematic, commit 17f8ddf).
        Most of the vctrl figure is the 2f0 line, and over an oscillator cycle vctrl stays
        within 0.7 mV. With the detector's hold input tied low the same bench read 413 mV and
-       2.43 counts at tt. The whole calibration on transistors: ``make calibrate`` (below).
+       2.43 counts at tt. ``make calibrate CORNER=tt MODE=fallback``, a whole calibration on
+       transistors with the logic acting (commit 1b11aea, schematic with the drawn core), read
+       the same five bands as the model with counts within one of its own, held vctrl within
+       4 mV and C1 within 0.6 mV of vmid, and locked at 11.723 µs against the model's
+       11.725 µs (README, Calibration on transistors).
    * - U2
      - In a fresh clone, ``make loop CORNER=tt MODE=x5``, ``make bench BLOCK=ilfm CORNER=ff``
        and ``make budget CORNER=tt`` stopped within seconds with no

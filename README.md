@@ -1052,6 +1052,7 @@ findings (`doc/design_review.rst`) say why the benches are built as they are.
 | `make cosim-demo` | the control logic in d_cosim beside the transistor loop at tt, with and without a reference |
 | `make top-netlist` | the logic's gate netlist in kit cells for the SPICE top, in `build/top/` |
 | `make top-tt` | the SPICE top on transistors at tt from reset release to the oscillator's start, outside CI |
+| `make calibrate CORNER=tt MODE=fallback` | a whole calibration on transistors with the logic acting, from reset release to lock, outside CI (about an hour of CPU) |
 | `make budget CORNER=tt` | the model bench at one corner through signoff, then the phase-noise plots of its estimate in `doc/img/` |
 | `make layout` | the ILFM core in Magic with our own extraction, then DRC, LVS and signoff's extraction through `signoff/sopquint_ilfm.toml` and `doc/img/ilfm_layout.png` |
 | `make datasheet` | `doc/datasheet.md` and its tuning plots from the last sign-off run in `build/signoff`, or in the folder that `SIGNOFF_RUNS` names |
@@ -1168,6 +1169,44 @@ reach the first count window, which opens 20 cycles after en_vco. It also showed
 did not keep vctrl at 0.85 V while the pump drove (failure notes, vctrl above the hold level
 in the bias wait). hold now keeps the detector in reset, and the calibration run below holds
 vctrl at vmid through the bias wait.
+
+### Calibration on transistors
+
+`make calibrate CORNER=tt MODE=fallback` (`benches/calibrate.py`) runs a whole calibration on
+transistors, from the release of rst_n to lock. Every analog block is on its schematic, and the
+multiplier core is the drawn one through our extraction, powered down in fallback mode. The
+logic runs from reset in d_cosim through `tb/sopquint_calibrate.sv`, which takes rst_n from the
+deck, writes 0x05 to address 0x0 three reference cycles after the release, and brings out the
+sequencer state and the band count on nets that drive nothing analog. The supply is up from the
+operating point, the reference runs at 100 MHz through 50 Ω with 100 ps edges, and rst_n rises
+at 32 ns. The deck uses trap integration at reltol 1e-3 with KLU and steps of at most 20 ps. The
+run prints its progress against the planned 16 µs with the time left, keeps
+`build/calibrate/tt_fallback/summary.txt` up to date while it runs, and ends 100 ns after lock.
+Beside it, the summary gives the model's testbench run on the model bench's tt parameters of
+the same design.
+
+The one run so far is of commit 1b11aea (schematic, drawn core extracted), before the
+varactor bias precharge switch became lvt, which is off once en_vco is high. It took 3444
+CPU-s, at 7.3 simulated ns a CPU-second with the oscillator off and 3.3 with it on. Times are
+from the release of rst_n.
+
+| figure | transistors | model |
+|---|---|---|
+| band windows, band and count | 8: 505, 4: 529, 6: 517, 7: 511, 7: 511 | 8: 504, 4: 529, 6: 517, 7: 511, 7: 511 |
+| band found, band at lock | 7, 7 | 7, 7 |
+| first window opens, acquisition, lock wait | 1223, 8723, 11063 ns | 1225, 8725, 11065 ns |
+| lock | 11.723 µs | 11.725 µs |
+| vctrl in the bias wait | 0.848 to 0.852 V | 0.850 V |
+| vctrl from 100 ns into each window | 0.846 to 0.853 V | 0.850 V |
+| C1 in the bias wait and the windows | 0.8499 to 0.8504 V | 0.850 V |
+| vbias through the windows | 1.100 to 1.102 V | |
+| C1 during acquisition, at the end | 0.586 V at least, 0.893 V | |
+| supply current | 2.70 mA in the bias wait, 9.90 mA locked | |
+
+Most of vctrl's spread in the windows is the varactors' 2f0 line (vtune_2f0), sampled on a
+0.5 ns grid. The model reads a window's values one reference cycle after it closes, so its
+fifth window's vctrl (0.131 V) falls after the hold's release and is left out above. x5 mode
+(`MODE=x5`, 5 ps steps) was not run, and neither were ss and ff.
 
 ## Sign-off
 
