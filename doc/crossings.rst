@@ -422,30 +422,31 @@ Peak detector (``pkdet_tb.spice``)
 
 Varactor bias precharge (``vbias_settle_tb.spice``)
    The deck ramps the supply in 100 ns, follows the logic's enable timing, and reads vbias
-   where the first band window opens against its settled value. The first runs, on the
-   schematic of commit 8a07365, held the row's 10 mV at fast_hot_low, ff_rc_high and
-   ss_rc_low and missed it by far at slow_cold. There vbias opened the window at 0.837 V
-   against 1.047 V settled, 209 mV low.
+   where the first band window opens against its settled value. fast_hot_low, ff_rc_high and
+   ss_rc_low hold the row's 10 mV. slow_cold misses it by far. vbias opens the window at
+   0.837 V against 1.047 V settled, 209 mV low.
 
-   A copy of the deck with the precharge switch probed showed why. The replica sits at 1.02 V
-   from the end of the supply ramp, but vbias climbed only to 0.826 V by the time en_vco rose
-   at 1.13 µs. At 500 ns the switch, a standard pMOS with its body at vdd, saw 1.022 V between
-   gate and source against a threshold of 1.060 V, so it carried 6.0 µA below threshold. The
-   switch is now an lvt pMOS (W=20, L=0.35), and every crossing holds the row. With en high it
-   moves the settled vbias by less than 0.01 mV at ss (operating points with and without it).
-
-   The second runs are of the schematic with the lvt switch, 9 to 14 CPU-s each, through
-   ``benches/crossings.py`` at the crossings and ``signoff sim`` at tt, ss and ff. The row
-   ``miss`` is the standard switch.
+   A copy of the deck with the precharge switch probed shows why. The replica sits at 1.02 V
+   from the end of the supply ramp, but vbias climbs only to 0.826 V by the time en_vco rises
+   at 1.13 µs. At 500 ns the switch, a pMOS with its body at vdd, sees 1.022 V between gate and
+   source against a threshold of 1.060 V, so it carries 6.0 µA below threshold. Two repairs
+   were tried and dropped (failure notes, varactor bias unsettled at the first band window), so
+   the miss stands and is listed in ``signoff/pending``.
 
    ==========================  =====  =====  =====  ==========  ============  ==========  =========
    figure                      tt     ss     ff     slow_cold   fast_hot_low  ff_rc_high  ss_rc_low
    ==========================  =====  =====  =====  ==========  ============  ==========  =========
-   vbias settled (V)           1.102  1.047  1.157  1.047       1.047         1.157       1.047
-   vbias at the window (V)     1.099  1.046  1.152  1.044       1.045         1.154       1.044
-   ``vbias_err_mv``            3.09   1.04   4.92   2.67        1.62          2.52        2.32
-   standard switch (mV)        3.88   2.16   5.65   209.3 miss  2.27          5.35        2.76
+   vbias settled (V)           -      -      -      1.047       1.047         1.157       1.047
+   vbias at the window (V)     -      -      -      0.837       1.044         1.151       1.044
+   ``vbias_err_mv``            3.88   2.16   5.65   209.3 miss  2.27          5.35        2.76
+   lvt switch (mV)             3.09   1.04   4.92   2.67        1.62          2.52        2.32
+   rail switches (mV)          3.87   4.96   6.04   2.43        68.49 miss    3.00        6.13
    ==========================  =====  =====  =====  ==========  ============  ==========  =========
+
+   The runs are of the schematic, 9 to 14 CPU-s each, through ``benches/crossings.py`` at the
+   crossings and ``signoff sim`` at tt, ss and ff. The first row is the cell as it stands
+   (commit 8a07365 at the crossings, 0afa059 at tt, ss and ff). The last two rows are the
+   dropped repairs. A dash marks a figure that was not printed.
 
 Bias events (``benches/bias_events.py``)
    The bias event bench runs through the logic's enables, trim codes and mode changes as a
@@ -529,7 +530,7 @@ precharge was added, and the lock window deck before the detector's hold input, 
 them was run again. The detector and pump with the hold input did not run at ss and ff, and
 the band count figures at tt, ss and ff are those of the design review.
 
-The varactor bias precharge missed its row's 10 mV at slow_cold by far (209.3 mV, above)
-until its switch became an lvt pMOS. No other block stopped working and no other figure that a
-row holds was missed. The crossings are not corners of the sign-off configuration, so the
-slow_cold case is listed here and not as a row of its own.
+The varactor bias precharge misses its row's 10 mV at slow_cold by far (209.3 mV, above), and
+the case is listed in ``signoff/pending``. No other block stopped working and no other figure
+that a row holds was missed. The crossings are not corners of the sign-off configuration, so
+the case has no row of its own.

@@ -545,14 +545,15 @@ fresh clone. Figures of the failing cases come from those schematic decks.
        about 1.2 µs after reset release. From a 100 ns supply ramp vbias read 0.825 to
        1.076 V in the five windows against 1.101 V settled, up to about two counts fast.
      - serious
-     - A replica of the bias divider at 1/24 of its resistance drives vbias through an lvt
-       pMOS switch while en_vco is low (reset and the bias wait), 130 ns against 2.6 µs. With
-       en high the switch is off and the replica carries no current.
+     - A replica of the bias divider at 1/24 of its resistance drives vbias through a pMOS
+       switch while en_vco is low (reset and the bias wait), 130 ns against 2.6 µs. With en
+       high the switch is off and the replica carries no current.
      - Row ``vbias_settle`` of the deck ``vbias_settle_tb.spice`` (a 100 ns supply ramp, the
-       logic's enable timing, vbias at the first window's opening): 3.09, 1.04 and 4.92 mV at
+       logic's enable timing, vbias at the first window's opening): 3.88, 2.16 and 5.65 mV at
        tt, ss and ff against 10 mV, and 344, 366 and 313 mV before the fix (``signoff sim``,
-       schematic). A standard pMOS switch missed 10 mV at slow_cold (209.3 mV), and the lvt
-       switch gives 1.62 to 2.67 mV at the four crossings (``doc/crossings.rst``).
+       schematic, commit 0afa059). At slow_cold the switch sits below threshold and the deck
+       reads 209.3 mV. Two repairs were dropped, and the case is listed in
+       ``signoff/pending`` (``doc/crossings.rst``).
    * - U4
      - ``bias_events`` changes the mode with en_ilfm and en_out high, while the sequencer
        drops them with the mode, so several of the logic's events never ran on transistors.

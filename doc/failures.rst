@@ -1731,10 +1731,25 @@ Varactor bias unsettled at the first band window
    (125 °C). With the foot always on, the replica side of the switch sits at 0 V and the
    change is under 0.01 mV.
 
-   At slow_cold (ss, 1.71 V, −40 °C) the same deck read 209.3 mV. The switch was a standard
-   pMOS with its body at vdd, and passing the replica's 1.02 V it sat below its 1.060 V
-   threshold and carried 6 µA. The switch is now an lvt pMOS of W=20 and L=0.35, which gives
-   2.67 mV there and 3.09, 1.04 and 4.92 mV at tt, ss and ff (``doc/crossings.rst``).
+   At slow_cold (ss, 1.71 V, −40 °C) the same deck reads 209.3 mV. The switch is a standard
+   pMOS with its body at vdd, and passing the replica's 1.02 V it sits below its 1.060 V
+   threshold and carries 6 µA. Two repairs were tried.
+
+   An lvt pMOS of W=20 and L=0.35 gave 2.67 mV there and 3.09, 1.04 and 4.92 mV at tt, ss and
+   ff. But in the CI run of commit d29303d the spur bench's oscillator session at ff, mismatch
+   sample 1, hung in ngspice's transient operating point at band 11 and vtune 1.0 V after
+   source stepping failed, and timed out after 10 minutes. The same command sequence in batch
+   with signoff's start-up file hung the same way with the lvt switch at W=20 nf=1, at L=0.5
+   and at W=10, and ran in 6 s with the standard switch and with the cell before the
+   precharge. The lvt switch was dropped.
+
+   Putting R14 and R15 in parallel with R4 and R5 through a header at vdd and a switched foot
+   at ground gives both switches full gate drive. It read 2.43 mV at slow_cold and 3.87, 4.96
+   and 6.04 mV at tt, ss and ff, but 68.5 mV at fast_hot_low, because with en high the off
+   header's leakage at 125 °C lifts the settled vbias by 80 mV (operating point). Switches at
+   L=0.5 removed the leakage but need two to three times the gate area for the same
+   resistance balance, and so more charge on vbias at en's edge. It was not finished. The
+   standard switch stays, and the slow_cold miss is listed in ``signoff/pending``.
 
 Calibration on transistors
 --------------------------

@@ -273,7 +273,7 @@ T {varactor bias precharge, on while en is low} 1580 760 0 0 0.3 0.3 {}
 T {header, 38 ohm at tt} 1580 960 0 0 0.2 0.2 {}
 T {R4 and R5 at 1/24 of their resistance and 2.9 times their area, lengths set for the heads, 118 uA at tt while en is low} 1780 960 0 0 0.2 0.2 {}
 T {always on, 64 ohm, near 1.6 times the header as R5 is to R4} 1580 1260 0 0 0.2 0.2 {}
-T {lvt, because a standard pMOS with its body at vdd passes 1.02 V below threshold at slow and cold} 1780 1260 0 0 0.2 0.2 {}
+T {about 700 ohm, 0.2 mV of charge at en rising} 1780 1260 0 0 0.2 0.2 {}
 T {While en is low the replica drives vbias through M21 and settles it with a time constant of 130 ns against 2.6 us for R4 and R5 alone. With en high the replica side of M21 sits at 0 V and its gate 0.7 V above vbias, so it adds no current or noise. The replica and the divider differ by 1.85 mV sigma at tt, mostly from the mismatch of R4 and R5 themselves.} 1580 1320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=M19 L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 0 {name=l300 lab=vdd}
@@ -293,7 +293,7 @@ C {lab_pin.sym} 1620 1170 0 0 {name=l310 lab=replica_bottom}
 C {lab_pin.sym} 1580 1200 0 0 {name=l311 lab=vdd}
 C {lab_pin.sym} 1620 1230 0 0 {name=l312 lab=vss}
 C {lab_pin.sym} 1620 1200 0 0 {name=l313 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1200 0 0 {name=M21 L=0.35 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=M21 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 0 {name=l314 lab=replica}
 C {lab_pin.sym} 1780 1200 0 0 {name=l315 lab=en}
 C {lab_pin.sym} 1820 1230 0 0 {name=l316 lab=vbias}
