@@ -1105,9 +1105,11 @@ bench.
 2. Release rst_n. The register block leaves reset two reference cycles later, and en_bias
    rises on the cycle after that.
 3. The bias settles for 100 reference cycles (1 µs). While en_vco is low, a replica divider in
-   the oscillator precharges the varactor bias, so it is within 10 mV of its settled value when
-   the first band window opens, even when rst_n is released two cycles after a 100 ns supply
-   ramp. The logic then enables the oscillator and runs the band search, the loop acquisition
+   the oscillator precharges the varactor bias, so at tt, ss and ff it is within 10 mV of its
+   settled value when the first band window opens, even when rst_n is released two cycles after
+   a 100 ns supply ramp. At ss, 1.71 V and −40 °C it is still 209 mV low there
+   (`signoff/pending`), so a part that starts cold should hold rst_n low for 15 µs after the
+   supply ramp. The logic then enables the oscillator and runs the band search, the loop acquisition
    and, in x5 mode, the trim search.
 4. lock rises and clk_out starts together. With the typical planning parameters the model
    locks 12.6 µs after the release in x5 mode and 11.4 µs in fallback mode.
@@ -1185,8 +1187,7 @@ run prints its progress against the planned 16 µs with the time left, keeps
 Beside it, the summary gives the model's testbench run on the model bench's tt parameters of
 the same design.
 
-The one run so far is of commit 1b11aea (schematic, drawn core extracted), before the
-varactor bias precharge switch became lvt, which is off once en_vco is high. It took 3444
+The one run so far is of commit 1b11aea (schematic, drawn core extracted). It took 3444
 CPU-s, at 7.3 simulated ns a CPU-second with the oscillator off and 3.3 with it on. Times are
 from the release of rst_n.
 
