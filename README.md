@@ -1108,8 +1108,8 @@ bench.
    the oscillator precharges the varactor bias, so at tt, ss and ff it is within 10 mV of its
    settled value when the first band window opens, even when rst_n is released two cycles after
    a 100 ns supply ramp. At ss, 1.71 V and −40 °C it is still 209 mV low there
-   (`signoff/pending`), so a part that starts cold should hold rst_n low for 15 µs after the
-   supply ramp. The logic then enables the oscillator and runs the band search, the loop acquisition
+   (`signoff/pending`), so where the part can start below 0 °C, rst_n should be held low for
+   15 µs after the supply ramp. The logic then enables the oscillator and runs the band search, the loop acquisition
    and, in x5 mode, the trim search.
 4. lock rises and clk_out starts together. With the typical planning parameters the model
    locks 12.6 µs after the release in x5 mode and 11.4 µs in fallback mode.
