@@ -183,12 +183,14 @@ def series_load(path):
     return max(impedance.real, 1.0), -1 / (2 * math.pi * FREF * impedance.imag)
 
 
-def oscillator(env, nodesets):
+def oscillator(env):
     """Band for 800 MHz, its gain there and the vtune load, all at the corner."""
     # At ff both gmin methods fail on the kicked operating points of some samples before source
     # stepping finds them, so the session goes to source stepping at once. It finds the same
-    # solution (gain within 5 ppm) in about 400 iterations in place of 3000.
-    body = "\n".join([osc_circuit(env), nodesets, ".option method=trap reltol=1e-3 gminsteps=0", ".control",
+    # solution (gain within 5 ppm) in about 400 iterations in place of 3000. The session takes no
+    # nodesets, because from band 0's operating point source stepping failed on band 15 at ff in
+    # some mismatch samples and the transient operating point that followed never ended.
+    body = "\n".join([osc_circuit(env), ".option method=trap reltol=1e-3 gminsteps=0", ".control",
                       "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ".endc"])
     session = Session(env, "osc", body, 10)
     try:
@@ -334,8 +336,7 @@ def rest_drift(errors, c1):
 
 def loop_spur(env):
     """The oscillator at the corner, then the loop at rest: the spur and the figures around it."""
-    nodesets = blockrun.nodesets(env, "osc", osc_circuit(env))
-    osc = oscillator(env, nodesets)
+    osc = oscillator(env)
     code = icp_table.code(osc["band"])
     bits = icp_bits(env, code)
     blockrun.run_ngspice(loop_deck(env, osc, bits, code), 10)

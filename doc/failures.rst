@@ -1196,6 +1196,16 @@ Oscillator operating points at ff
    same solution (gain within 5 ppm) in about 400 iterations and halves the iterations of
    the gain runs in that sample. The loop deck keeps gmin stepping, which is faster there.
 
+Oscillator session hung at ff after the varactor bias precharge
+   In the CI runs of commits d29303d and 9bf18d3 the spur bench's oscillator session at ff
+   timed out after 10 minutes in one mismatch sample (1, then 6). With the precharge in the
+   oscillator, source stepping failed on the band 15 and band 11 operating points, and the
+   transient operating point that followed never ended. The session took its nodesets from
+   band 0's operating point, and without them every point converged (sample 6 in batch with
+   signoff's start-up file, then all eight samples at ff and at tt and ss through
+   ``signoff sim``, 108 CPU-s for the eight at ff). The session now runs without nodesets,
+   and the gain moved by at most 0.05 % in the samples compared.
+
 Gain runs start from different states (open)
    The first transient of an ngspice session starts with the coil carrying the current that
    the 0.4 V kick forces through its series loss, about 130 mA, so the tank starts at 3.3 V
