@@ -457,8 +457,10 @@ not closed yet.
        side only when the load leaves cores free.
      - Partly. CI's printed time: 37.2 minutes and 215.8 CPU-minutes for commit bbb1570
        (38.7 and 207.4 for commit 1c75610), against 86.4 minutes and 476.4 CPU-minutes before.
-       The faults are aimed at short benches (268 s against 427 s). Still over 30 and 180
-       (``ci_time`` and ``block_bench_cpu`` in ``signoff/pending``).
+       The faults are aimed at short benches (268 s against 427 s). The clean-clone CI run of
+       commit d83d616, with the README's first command ahead of the tests, took 20.5 minutes
+       and 102.8 CPU-minutes on 8 cores. The ilfm bench still spends up to 62 CPU-s a sample
+       at ff against its 60 (``block_bench_cpu`` in ``signoff/pending``).
    * - T9
      - Stale figures. The phase-noise plots predate the re-solved filter and pump, the
        README's model table comes from another run than it names, four dump followers are

@@ -21,9 +21,10 @@ ref_clk ─► PFD ─► CP ─► LPF ─vctrl─► VCO (800 MHz) ─► oscb
 ## Results
 
 Every figure below comes from one `signoff run signoff/sopquint.toml` of this design, run by
-`.ci/run` on a clean clone of commit 6275d01 with an empty HOME (SIGNOFF OPEN, exit 0, 33 of 34
-spec items met; the same run gave SIGNOFF PASS for the drawn core's configuration; 33.7 minutes
-and 210.0 CPU-minutes on 8 cores in all), unless a row names another run. The
+`.ci/run` on a clean clone of commit d83d616 with an empty HOME (SIGNOFF OPEN, exit 0, 36 of 37
+spec items met; the same run gave SIGNOFF PASS for the drawn core's configuration; 20.5 minutes
+and 102.8 CPU-minutes on 8 cores in all, the README's first command included), unless a row
+names another run. The
 multiplier core (cell ilfm) is simulated as drawn, through our extraction, capacitance only, in
 every bench that holds it (loop_x5, loop_fb, ilfm, model, ilfm_trim and bias_events), and every
 other block from its schematic. The ilfm rows, the trim span and the loop rows are therefore
@@ -38,23 +39,23 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 | power_x5 | at most 36 mW at tt | 26.89 | | | loop_x5, transistor run |
 | fallback_swing | at least 400 mVppd | 1162 | 1371 | 963 | loop_fb, transistor run |
 | power_fallback (reported) | | 17.92 mW | 15.03 mW | 22.20 mW | loop_fb, transistor run |
-| model_agreement | at most 20 % | 6.84 | 8.82 | 11.90 | loop_x5, transistor run against the model's own step |
+| model_agreement | at most 20 % | 6.71 | 8.79 | 11.73 | loop_x5, transistor run against the model's own step |
 | range_low | at most 3.90 GHz | 3.621 | 3.434 | 3.822 | tuning |
 | range_high | at least 4.10 GHz | 4.398 | 4.216 | 4.520 | tuning |
-| band_overlap | at least 30 % | 48.3 | 33.4 | 49.8 | tuning |
+| band_overlap | at least 30 % | 48.3 | 33.4 | 49.7 | tuning |
 | hrr4 | at least 20 dB | 38.6 | 36.3 | 38.1 | ilfm, worst of 8 samples |
 | hrr6 | at least 20 dB | 37.9 | 34.7 | 40.8 | ilfm, worst of 8 samples |
 | out_swing | at least 400 mVppd | 764 | 508 | 763 | ilfm, worst of 8 samples |
 | no_free_run | at most 5 mV | 0.001 | 0.001 | 0.023 | ilfm, worst of 8 samples and 8 codes |
-| ref_spur | at most −42 dBc | −86.6 | −87.0 | −86.2 | spur, worst of 8 samples |
-| peaking | at most 1.5 dB | 0.59 | 0.51 | 0.89 | model (linear loop, measured parameters, the icp table's codes) |
+| ref_spur | at most −42 dBc | −86.8 | −85.7 | −86.4 | spur, worst of 8 samples |
+| peaking | at most 1.5 dB | 0.61 | 0.52 | 0.89 | model (linear loop, measured parameters, the icp table's codes) |
 | jitter_x5, estimate | at most 1.5 ps | 0.31 | 0.36 | 0.32 | model |
 | jitter_fallback, estimate | at most 1.5 ps | 0.31 | 0.36 | 0.32 | model |
 | lock_time | at most 30 µs | 13.9 | 13.9 | 13.9 | model (block models around the logic) |
-| spur_4g (reported) | | −77.9 dBc | −75.8 dBc | −70.7 dBc | model, the spur bench's loop through the multiplier's measured transfer |
-| area (reported) | | 0.732 mm² | | | area, drawn core, coils and estimates (Area, below) |
-| rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 10 | | | rtl (no corner) |
-| flow_violations, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, 0.297, 0.096 | | | flow (no corner, worst of its four cell corners with the 5 % derate) |
+| spur_4g (reported) | | −77.8 dBc | −75.9 dBc | −70.7 dBc | model, the spur bench's loop through the multiplier's measured transfer |
+| area (reported) | | 0.736 mm² | | | area, drawn core, coils and estimates (Area, below) |
+| rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 11 | | | rtl (no corner) |
+| flow_violations, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, 0.189, 0.096 | | | flow (no corner, worst of its four cell corners with the 5 % derate) |
 
 Rows of the project's own:
 
@@ -63,12 +64,15 @@ Rows of the project's own:
 | icp_r1_tempco (R4, L15) | within ±10 % | +0.62 % | | | iref_tempco |
 | trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.394 and 3.654 GHz | | | ilfm_trim |
 | trim_order (S4) | at least 10 MHz a code | 82 | | | ilfm_trim |
-| loop_margin (L1) | at least 60° | 65.9 | 68.0 | 67.0 | model, every band that reaches 780 to 820 MHz |
-| loop_bandwidth (L1) | 1.5 to 2.5 MHz | 1.97 to 2.12 | 1.66 to 1.92 | 1.66 to 1.90 | model, every band that reaches 780 to 820 MHz |
+| loop_margin (L1) | at least 60° | 64.3 | 66.9 | 64.5 | model, every band that reaches 780 to 820 MHz |
+| loop_bandwidth (L1) | 1.5 to 2.5 MHz | 2.13 | 1.66 | 1.70 | model, the band furthest from 2 MHz of those that reach 780 to 820 MHz |
 | clk_hrr (L10) | at least 30 dB | 46.8 | 39.2 | 38.9 | ilfm, worst of 8 samples |
 | vtune_2f0 (L11) | at most 6 mVpp | 92.3 (not met) | 40.8 (not met) | 96.7 (not met) | vtune_ripple |
-| bias_fb_period (T1) | at most 20 ps | 3.18 | 4.02 | 3.27 | bias_events |
+| bias_fb_period (T1) | at most 20 ps | 2.96 | 4.02 | 2.51 | bias_events |
 | bias_dip (T1) | at most 10 mV | 0.45 | 0.59 | 0.38 | bias_events |
+| hold_vctrl (U1) | at most 5 mV | 4.11 | 2.28 | 4.56 | band_count |
+| hold_count (U1) | at most 0.25 count | 0.0025 | 0.0004 | 0.0005 | band_count |
+| vbias_settle (U3) | at most 10 mV | 3.88 | 2.16 | 5.65 | vbias_settle |
 
 The lock runs in detail, one line a run of each bench in the same CI run. In every one the logic
 woke at the release two clean cycles short of lock, asserted lock and turned clk_out on 2.0
@@ -76,32 +80,35 @@ cycles later, and held lock to the end with lock_wide quiet.
 
 | corner | mode | locked | icp code | transistor offset (ps) | pre-step spread (ps) | C1 drift (mV) | settling offset (ps) | settling tail (% of step) | pump gain at the step (µA) | model step error (%) | clk_out swing (mVppd) | power (mW) | Kvco (MHz/V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | x5 | 1 | 2 | −33.2 | 3.58 | −0.44 | −27.4 | 1.30 | 508 | 6.84 | 976 | 26.89 | 29.6 |
-| ss | x5 | 1 | 2 | −36.5 | 1.80 | −0.37 | −23.8 | 1.36 | 430 | 8.82 | 782 | 23.68 | 32.5 |
-| ff | x5 | 1 | 3 | −38.1 | 1.51 | −0.82 | −29.1 | 1.06 | 662 | 11.90 | 887 | 32.09 | 23.5 |
-| tt | fallback | 1 | 2 | −32.8 | 3.14 | −0.43 | −27.3 | 1.29 | | | 1162 | 17.92 | 29.6 |
-| ss | fallback | 1 | 2 | −34.0 | 1.28 | −0.31 | −23.8 | 1.36 | | | 1371 | 15.03 | 32.5 |
-| ff | fallback | 1 | 3 | −33.9 | 3.28 | −0.64 | −29.0 | 1.05 | | | 963 | 22.20 | 23.5 |
+| tt | x5 | 1 | 2 | −32.6 | 2.96 | −0.42 | −27.6 | 1.30 | 508 | 6.71 | 976 | 26.89 | 29.6 |
+| ss | x5 | 1 | 2 | −36.6 | 1.47 | −0.37 | −24.2 | 1.40 | 430 | 8.79 | 782 | 23.68 | 32.5 |
+| ff | x5 | 1 | 3 | −38.1 | 1.61 | −0.82 | −29.2 | 1.05 | 662 | 11.73 | 887 | 32.09 | 23.5 |
+| tt | fallback | 1 | 2 | −32.9 | 3.20 | −0.43 | −27.6 | 1.31 | | | 1162 | 17.92 | 29.6 |
+| ss | fallback | 1 | 2 | −34.1 | 1.88 | −0.31 | −24.2 | 1.39 | | | 1371 | 15.03 | 32.5 |
+| ff | fallback | 1 | 3 | −33.8 | 3.35 | −0.63 | −29.2 | 1.05 | | | 963 | 22.20 | 23.5 |
 
 The CPU time of each bench in the same run, on 8 cores shared by up to eight ngspice processes:
 
 | bench | budget | tt | ss | ff |
 |---|---|---|---|---|
-| loop_x5 | 20 CPU-minutes | 14.5 | 14.5 | 16.2 |
-| loop_fb | 10 CPU-minutes | 14.1 (over, `block_bench_cpu`) | 13.6 (over) | 15.1 (over) |
-| ilfm | 60 CPU-s a sample | 120 to 155 (over) | 117 to 139 (over) | 138 to 174 (over) |
-| spur | 30 CPU-s a sample | 27 to 37 (over) | 25 to 32 (over) | 27 to 41 (over) |
-| model | 180 CPU-s | about 132 | about 147 | about 174 |
-| tuning | 150 CPU-s | 106 | 60 | 147 |
-| bias_events | 300 CPU-s | 160 | 134 | 171 |
-| flow | | 917 CPU-s, no corner | | |
+| loop_x5 | 20 CPU-minutes | 5.5 | 5.3 | 6.4 |
+| loop_fb | 10 CPU-minutes | 5.5 | 5.6 | 5.7 |
+| ilfm | 60 CPU-s a sample | 51 to 60 | 49 to 51 | 58 to 62 (over, `block_bench_cpu`) |
+| spur | 30 CPU-s a sample | 10 to 11 | 10 to 11 | 12 to 14 |
+| model | 180 CPU-s | about 75 | about 72 | about 93 |
+| tuning | 150 CPU-s | 46 | 27 | 50 |
+| bias_events | 300 CPU-s | 60 | 58 | 72 |
+| band_count | 240 CPU-s | 154 | 160 | 164 |
+| flow | | 442 CPU-s, no corner | | |
 | area | | 3 CPU-s of yosys | | |
 
-A loop bench's time goes into the transistor run (377 to 446 CPU-s for about 330 ns), the
-settling run (238 to 308 CPU-s for 300 reference cycles), the held runs (124 to 184 CPU-s) and
-the fits (52 to 70 CPU-s). The ilfm bench's detector run gives each code 100 ns and the
-hold the logic's 30 ns load (failure notes, smaller code kept at seed 6). The model bench's
-figure is the sum of its deck times and the 4 GHz spur part (34 to 35 CPU-s), read from its
+The README's first command, `make loop CORNER=tt MODE=x5`, took 255 s and 306 CPU-s of the run
+before `make test`. A loop bench's time goes into the transistor run (141 to 166 CPU-s for
+about 330 ns), the settling run (97 to 129 CPU-s for 300 reference cycles), the held runs (45
+to 72 CPU-s) and the fits (22 to 28 CPU-s). The same benches took two to three times as many
+CPU-seconds in the earlier CI runs that the failure notes quote, on the machine of those runs.
+The ilfm bench's detector run gives each code 100 ns and the hold the logic's 30 ns load (failure notes, smaller code kept at seed 6). The model bench's
+figure is the sum of its deck times and the 4 GHz spur part (16 to 19 CPU-s), read from its
 log, and leaves out the model's own Icarus runs.
 
 ![lock transient at tt in x5 mode](doc/img/lock_tt_x5.png)
@@ -121,15 +128,15 @@ drives the oscillator buffer through 100 Ω, and the core's tank sits on its coi
 detector and the output buffer's ILO input on it. One ngspice run takes every trim code from
 rest for 8.5 ns, and we keep the code of largest fifth harmonic over the last two input cycles.
 
-In the CI run of commit 6275d01 the drawn core passed DRC, LVS and its row at every corner
+In the CI run of commit d83d616 the drawn core passed DRC, LVS and its row at every corner
 (SIGNOFF PASS), with these figures from our extraction, capacitance only, and no mismatch. The
 fourth harmonic is the larger one at every corner.
 
 | corner | trim code kept | fifth at the tank (mV) | hrr_core (dB) | CPU-s |
 |---|---|---|---|---|
-| tt | 3 | 118.2 | 46.58 | 36 |
-| ss | 1 | 80.0 | 44.43 | 38 |
-| ff | 5 | 184.7 | 44.19 | 38 |
+| tt | 3 | 118.2 | 46.58 | 21 |
+| ss | 1 | 80.0 | 44.43 | 21 |
+| ff | 5 | 184.7 | 44.19 | 19 |
 
 On the schematic (commit bad1e53, `signoff run signoff/sopquint_ilfm.toml --only spec -j 1`)
 the bench kept codes 3, 1 and 6 and gave 45.98, 45.01 and 42.47 dB, because the drawn tank sits
@@ -1027,12 +1034,12 @@ make loop CORNER=tt MODE=x5
 bash .ci/run
 ```
 
-`bash .ci/run` installs what it needs and runs `make test`, which builds every netlist from
-source, runs the unit tests and then `signoff run` on every configuration in `signoff/`, and
-prints the CPU time of the whole run. `make loop CORNER=tt MODE=x5` took 13.9 minutes and 16.8
-CPU-minutes on this 8-core machine beside three crossing runs (load 4 to 5), about 5 of them in
-the 333 ns transistor run, with the same figures as the CI run. It prints each run's progress
-against its total and the time left in the whole bench, the bench's figures (among them the
+`bash .ci/run` installs what it needs, runs `make loop CORNER=tt MODE=x5` as a new user would,
+and then `make test`, which builds every netlist from source, runs the unit tests and then
+`signoff run` on every configuration in `signoff/`, and prints the CPU time of the whole run.
+In the CI run of commit d83d616, `make loop CORNER=tt MODE=x5` ran first in the clean clone,
+netlists and the drawn core's build included, in 4.3 minutes and 5.1 CPU-minutes, with the same lock figures as signoff's own loop_x5
+run at tt (model agreement 6.72 against 6.71 %). It prints each run's progress against its total and the time left in the whole bench, the bench's figures (among them the
 cycle at which the logic asserted lock and turned clk_out on), signoff's table for the rows, and
 draws the lock plot. The failure notes (`doc/failures.rst`) and the review
 findings (`doc/design_review.rst`) say why the benches are built as they are.
@@ -1219,7 +1226,7 @@ signoff judges.
 
 Three `[[fault]]` entries in `signoff/sopquint.toml` each apply a patch to a copy of the design
 and must make a row fail, and `signoff/sopquint_ilfm.toml` adds the layout fault. In the CI run
-of commit 6275d01 all four were caught (250 s for the first three, each aimed at a short bench).
+of commit d83d616 all four were caught (148 s for the first three, each aimed at a short bench).
 
 | fault | slip | caught by |
 |---|---|---|
