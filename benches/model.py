@@ -17,6 +17,7 @@ sys.path.append(os.path.join(ROOT, "benches"))
 import blockrun  # noqa: E402
 import budget  # noqa: E402
 import icp_table  # noqa: E402
+import lockpoints  # noqa: E402
 import loopmeas  # noqa: E402
 import spur4g  # noqa: E402
 
@@ -33,6 +34,10 @@ KICK_WIDTH = 4e-12
 KICK_SHARE = 0.015
 ISF_POINTS = 8
 REFERENCES = (97.5e6, 100e6, 102.5e6)
+# references for the lock points, 0.2 MHz apart at the oscillator
+LOCK_REFERENCES = np.linspace(97.5e6, 102.5e6, 201)
+# vtune points of the tuning curves, across the pump's range
+CURVE_VOLTS = tuple(round(0.4 + 0.1 * index, 2) for index in range(10))
 LOCK_RANGE = (780e6, 820e6)
 TRIM_TARGET = 4.0e9
 
@@ -643,6 +648,29 @@ def check_settled(drifts, usable, limit=BAND_DRIFT):
     return worst
 
 
+def tuning_curves(run, env, load, bands, name):
+    """Frequency of each band at every CURVE_VOLTS point, each point from its own start, as in
+    bands(). The lock points read the gain off these curves."""
+    source = f"vtune vtsrc 0 {CURVE_VOLTS[0]:.4f}\nrtune vtsrc vtune 2k"
+    body = light_oscillator(env, load, source, band_codes(0))
+    control = []
+    for band in bands:
+        for index, value in enumerate(CURVE_VOLTS):
+            control.append("reset")
+            control += [f"alter vlg_band{bit} dc={level(env, (band >> bit) & 1):.4f}" for bit in range(4)]
+            control += [f"alter vtune dc={value:.4f}", f"tran 2p {BAND_WINDOW[1]:.4e} 0 25p",
+                        f"wrdata {name}_{band}_{index}.txt v(tankp) v(tankn)", "destroy all"]
+    run.run(name, body, "\n".join(control), reltol=1e-3)
+    curves = {}
+    for band in bands:
+        freqs = []
+        for index in range(len(CURVE_VOLTS)):
+            data = loopmeas.read_table(run.path(f"{name}_{band}_{index}.txt"))
+            freqs.append(settled_frequency(data["time"], data["v(tankp)"] - data["v(tankn)"], *BAND_WINDOW)[0])
+        curves[band] = lockpoints.Curve(CURVE_VOLTS, freqs)
+    return curves
+
+
 def band_table(low, high, v_low, v_high, vmid):
     """Frequency at vmid and gain of each band from two vtune points."""
     table = []
@@ -1141,6 +1169,44 @@ def loop_cases(params, table, usable, codes):
     return cases
 
 
+def lock_point_cases(params, curves, table, vmid, window, codes, references=LOCK_REFERENCES):
+    """Loop figures at every lock point that calibration can leave, with the gain of the
+    curve at that vtune and the icp code of the band the loop ends on."""
+    vmid_freqs = [curves[band].at(vmid)[0] if band in curves else f for band, (f, _) in enumerate(table)]
+    points = lockpoints.lock_points(curves, vmid_freqs, references, window["vwin_low_v"], window["vwin_high_v"])
+    net = loop.network(params)
+    currents = loop.series(params, "icp_a")
+    figures = {}
+    cases = []
+    for point in points:
+        band, vtune = point["band"], point["vtune"]
+        key = (band, round(vtune, 4), point["fref"])
+        if key not in figures:
+            gain = curves[band].at(vtune)[1]
+            if not gain > 0:
+                raise BenchError(f"band {band} has no tuning gain at its lock point {vtune:.3f} V")
+            icp = currents[codes[band]]
+            figures[key] = loop.loop_figures(net, icp, gain, 0.5 / point["fref"])
+            figures[key].update({"kvco": gain, "icp": icp, "code": codes[band]})
+        cases.append(dict(point, **figures[key]))
+    return cases
+
+
+def lock_point_summary(cases):
+    """One line a band the loop can end on: its lock points' vtune and gain spans and worst figures."""
+    lines = []
+    for band in sorted({case["band"] for case in cases}):
+        own = [case for case in cases if case["band"] == band]
+        vtunes = [case["vtune"] for case in own]
+        gains = [case["kvco"] / 1e6 for case in own]
+        lines.append(f"  band {band:2d}: vtune {min(vtunes):.3f} to {max(vtunes):.3f} V, "
+                     f"{min(gains):.1f} to {max(gains):.1f} MHz/V, icp code {own[0]['code']}, "
+                     f"at most {max(case['peaking_db'] for case in own):.2f} dB, "
+                     f"{min(case['fc_hz'] for case in own) / 1e6:.2f} to {max(case['fc_hz'] for case in own) / 1e6:.2f} MHz, "
+                     f"at least {min(case['pm_deg'] for case in own):.1f} deg")
+    return lines
+
+
 def spur(params, icp, mismatch, reset, kvco, corner_hz):
     """Reference spur at 800 MHz and 4 GHz from the pump's mismatch in lock.
 
@@ -1249,17 +1315,21 @@ def main():
         print(f"bands: largest drift in a usable band's read {drifts[slowest] / 1e6:.3f} MHz (band {slowest})",
               file=sys.stderr)
 
-        network, bias, osc, spur_out = blockrun.together(
+        halves = (usable[::2], usable[1::2])
+        network, bias, osc, spur_out, *curve_sets = blockrun.together(
             lambda: step_run(run, env, load, band, vmid),
             lambda: bias_run(run, env, load, band, vmid),
             lambda: divider_run(run, env, band, vmid),
-            lambda: spur4g.output_spur(env, ilo["code"])["spur4g_dbc"])
+            lambda: spur4g.output_spur(env, ilo["code"])["spur4g_dbc"],
+            *[lambda bands=bands, index=index: tuning_curves(run, env, load, bands, f"curves{index}")
+              for index, bands in enumerate(halves) if bands])
+        curves = {band: curve for found in curve_sets for band, curve in found.items()}
         varactors = dict(bias, cvtune_f=varactor_load(network["cvtune_f"], bias))
         shares = step_shares(varactors)
         print(f"varactor network: {shares[0] * 100:.1f} % of a vtune step at once, {shares[1] * 100:.1f} % "
               f"at 57 ns, {shares[2] * 100:.1f} % at 5 us (the 40 ns step fit: {network['fast_share'] * 100:.1f} % "
               f"at once of what it reaches); bias sweep fitted to {bias['fit_error'] * 100:.2f} %", file=sys.stderr)
-        progress(8, steps, "vtune and supply steps, divider, 4 GHz spur", started)
+        progress(8, steps, "vtune and supply steps, divider, 4 GHz spur, tuning curves", started)
 
         # the differential tank is 6 nH (spice/coils.spice); each node carries twice
         # the differential capacitance
@@ -1277,7 +1347,8 @@ def main():
             lambda: detector_thresholds(run, env, ilfm["pk_amp_v"]))
         vco = oscillator_noise(phases, shifts, points, density)
         progress(12, steps, "oscillator noise, detector thresholds", started)
-    except (BenchError, loop.ModelError, loopmeas.MeasureError, spur4g.TransferError) as error:
+    except (BenchError, loop.ModelError, loopmeas.MeasureError, spur4g.TransferError,
+            lockpoints.LockPointError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -1336,8 +1407,10 @@ def main():
                                      "the reference and supply lines are stated assumptions"])
 
     try:
-        cases = loop_cases(params, table, usable, icp_table.reset_codes())
-        worst = loop.worst(cases)
+        codes = icp_table.reset_codes()
+        cases = loop_cases(params, table, usable, codes)
+        locked = lock_point_cases(params, curves, table, vmid, window, codes)
+        worst = loop.worst(locked)
         results = []
         for case in cases:
             result = budget.budget(params, noise, case["icp"], case["kvco"], ilo["trims"][ilo["code"]])
@@ -1347,7 +1420,8 @@ def main():
         preset = next(case for case in cases if case["band"] == band) if band in usable else cases[0]
         spur_osc, _ = spur(params, preset["icp"], params["cp_mismatch"], params["pfd_reset_s"],
                            preset["kvco"], worst_x5["corner_hz"])
-    except (loop.ModelError, budget.BudgetError, icp_table.TableError, spur4g.TransferError) as error:
+    except (loop.ModelError, budget.BudgetError, icp_table.TableError, spur4g.TransferError,
+            lockpoints.LockPointError, BenchError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -1355,9 +1429,20 @@ def main():
     print(f"corner {env['corner']}: usable bands {usable}, icp codes from the logic's reset table, preset band {band}, "
           f"trim code {ilo['code']}, "
           f"ILO loop gain {ilo['gain']:.2f}", file=sys.stderr)
+    print("  at vmid, with each band's gain over vmid +-0.15 V:", file=sys.stderr)
     for case in cases:
         print(f"  band {case['band']:2d}: Kvco {case['kvco'] / 1e6:5.1f} MHz/V, icp code {case['code']}, "
               f"{case['peaking_db']:.2f} dB, {case['fc_hz'] / 1e6:.2f} MHz, {case['pm_deg']:.1f} deg", file=sys.stderr)
+    print(f"  at the lock points that calibration can leave, {len(LOCK_REFERENCES)} references from "
+          f"{LOCK_REFERENCES[0] / 1e6:.1f} to {LOCK_REFERENCES[-1] / 1e6:.1f} MHz, vwin "
+          f"{window['vwin_low_v']:.3f} to {window['vwin_high_v']:.3f} V:", file=sys.stderr)
+    for line in lock_point_summary(locked):
+        print(line, file=sys.stderr)
+    for key, label in (("peaking", "largest peaking"), ("margin", "smallest margin"), ("fc_low", "lowest bandwidth")):
+        case = worst[key]
+        print(f"  {label}: {case['fref'] / 1e6:.3f} MHz reference, band {case['kept']} kept, band {case['band']} "
+              f"at {case['vtune']:.3f} V, {case['kvco'] / 1e6:.1f} MHz/V, {case['peaking_db']:.2f} dB, "
+              f"{case['fc_hz'] / 1e6:.2f} MHz, {case['pm_deg']:.1f} deg", file=sys.stderr)
     for name, value in worst_x5["x5_by_source"].items():
         print(f"  jitter estimate, {name}: {value * 1e12:.3f} ps at 4 GHz", file=sys.stderr)
     print(f"  cpu by deck: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in run.cpu.items()),

@@ -478,3 +478,23 @@ def test_loop_cases_take_the_table_code():
     codes[6] = 8
     with pytest.raises(bench.loop.ModelError):
         bench.loop_cases(params, table, [5, 6], codes)
+
+
+def test_lock_point_cases_take_the_gain_where_the_loop_locks():
+    params = dict(spur_params(), cvtune_f=1.8e-12, **BIAS)
+    params.update({f"icp_a_{code}": (360 + 90 * code) * 1e-6 for code in range(8)})
+    volts = bench.CURVE_VOLTS
+    # every band 8 MHz apart at 0.85 V and flatter below it: 10 MHz/V under 0.85 V, 25 above
+    curves = {band: bench.lockpoints.Curve(volts, [804e6 - 8e6 * (band - 7)
+                                                   + (25e6 if v > 0.85 else 10e6) * (v - 0.85) for v in volts])
+              for band in range(16)}
+    table = [(curves[band].at(0.85)[0], 28.7e6) for band in range(16)]
+    window = {"vwin_low_v": 0.45, "vwin_high_v": 1.2}
+    codes = [2] * 16
+    # 802 MHz: band 7 is 2 MHz fast at vmid and locks at 0.65 V
+    cases = bench.lock_point_cases(params, curves, table, 0.85, window, codes, references=[100.25e6])
+    assert [case["band"] for case in cases] == [7]
+    assert cases[0]["vtune"] == pytest.approx(0.65, abs=0.01)
+    assert cases[0]["kvco"] == pytest.approx(10e6, rel=0.05)
+    at_vmid = bench.loop.loop_figures(bench.loop.network(params), params["icp_a_2"], 28.7e6, 0.5 / 100.25e6)
+    assert cases[0]["peaking_db"] > at_vmid["peaking_db"] + 0.5
