@@ -24,6 +24,22 @@ class BenchError(Exception):
 spent = {"cpu": 0.0}
 
 
+def read_netlist(path, depth=0):
+    """A netlist's text with each .include line replaced by the file it names, as ngspice reads it."""
+    try:
+        text = open(path, errors="replace").read()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    if depth > 4:
+        raise BenchError(f"{path}: includes nest too deep")
+
+    def included(match):
+        name = match.group(1).strip("\"'")
+        return read_netlist(name if os.path.isabs(name) else os.path.join(os.path.dirname(path), name), depth + 1)
+
+    return re.sub(r"(?im)^\.include\s+(\S+)\s*$", included, text)
+
+
 def side_by_side(count):
     """True when count more processes fit on the cores that the machine's load leaves free.
 

@@ -21,13 +21,14 @@ CROSSINGS = {
     "fast_hot_low": {"process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
     "ff_rc_high": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
     "ss_rc_low": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+    "fast_hot": {"process": "ff", "vdd": 1.89, "temp": 125, "res": "low", "cap": "low"},
 }
 
 BLOCKS = ["iref", "vwin", "vco", "div8", "outbuf", "clk_hrr", "ilo_gain",
           "pfd_cp", "cp_match", "pfd_lock", "lpf", "pkdet", "vbias_settle"]
 
 # command benches of the sign-off configurations
-COMMANDS = ["tuning", "bias_events", "ilfm_core", "band_count"]
+COMMANDS = ["tuning", "bias_events", "ilfm_core", "band_count", "model"]
 CONFIGS = ["sopquint.toml", "sopquint_ilfm.toml"]
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")

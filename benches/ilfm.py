@@ -146,8 +146,7 @@ def ilo_pair(netlist_path, cell="ilfm"):
 
     The pair is found by its nets, so an extracted core with renumbered devices reads too.
     """
-    with open(netlist_path, errors="replace") as handle:
-        text = handle.read().replace("\n+", " ")
+    text = blockrun.read_netlist(netlist_path).replace("\n+", " ")
     body = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", text)
     if not body:
         raise blockrun.BenchError(f"{netlist_path} has no .subckt {cell}")

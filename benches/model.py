@@ -41,8 +41,9 @@ CURVE_VOLTS = tuple(round(0.4 + 0.1 * index, 2) for index in range(10))
 LOCK_RANGE = (780e6, 820e6)
 TRIM_TARGET = 4.0e9
 
-# band reads after the start-up, and the largest move between their halves on a usable band
-BAND_WINDOW = (18e-9, 25e-9)
+# band reads after the start-up, and the largest move between their halves on a usable band;
+# 8 ns hold five rising crossings of the slowest band at ss and -40 C
+BAND_WINDOW = (18e-9, 26e-9)
 BAND_DRIFT = 0.4e6
 
 # Stated assumptions of the estimate, not measurements: a 100 MHz crystal
@@ -78,9 +79,9 @@ def environment():
 
 def netlist_text(netlist):
     try:
-        return open(netlist).read()
-    except OSError as error:
-        raise BenchError(f"cannot read {netlist}: {error}") from error
+        return blockrun.read_netlist(netlist)
+    except blockrun.BenchError as error:
+        raise BenchError(str(error)) from error
 
 
 def subckt_ports(netlist, name):
@@ -1268,6 +1269,15 @@ def lock_times(params_path, workdir, runner_path):
     return worst
 
 
+def outcome(call, failure):
+    """The call's value and None, or None and the error, so that a failed reported figure still
+    lets the bench print the others before it fails."""
+    try:
+        return call(), None
+    except failure as error:
+        return None, error
+
+
 def progress(step, total, name, started):
     spent = time.time() - started
     left = spent / step * (total - step)
@@ -1320,7 +1330,7 @@ def main():
             lambda: step_run(run, env, load, band, vmid),
             lambda: bias_run(run, env, load, band, vmid),
             lambda: divider_run(run, env, band, vmid),
-            lambda: spur4g.output_spur(env, ilo["code"])["spur4g_dbc"],
+            lambda: outcome(lambda: spur4g.output_spur(env, ilo["code"])["spur4g_dbc"], spur4g.TransferError),
             *[lambda bands=bands, index=index: tuning_curves(run, env, load, bands, f"curves{index}")
               for index, bands in enumerate(halves) if bands])
         curves = {band: curve for found in curve_sets for band, curve in found.items()}
@@ -1471,7 +1481,9 @@ def main():
     print(f"jitter_x5_ps = {worst_x5['jitter_x5'] * 1e12:.4f}")
     print(f"jitter_fb_ps = {worst_fb['jitter_fb'] * 1e12:.4f}")
     print(f"spur800_dbc = {spur_osc:.2f}")
-    print(f"spur4g_dbc = {spur_out:.2f}")
+    spur_value, spur_error = spur_out
+    if spur_error is None:
+        print(f"spur4g_dbc = {spur_value:.2f}")
     print(f"kvco_mhz_per_v = {preset['kvco'] / 1e6:.3f}")
     print(f"ilo_loop_gain = {ilo['gain']:.4f}")
     print(f"ilo_loop_gain_max = {ilo['gain_max']:.4f}")
@@ -1479,6 +1491,9 @@ def main():
         print(f"lock_x5_us = {lock['x5']:.3f}")
         print(f"lock_fb_us = {lock['fallback']:.3f}")
         print(f"lock_us = {max(lock.values()):.3f}")
+    if spur_error is not None:
+        print(f"model bench failed: {spur_error}", file=sys.stderr)
+        return 1
     return 0
 
 

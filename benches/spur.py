@@ -60,7 +60,7 @@ CHARGE_TOLERANCE = 1e-15
 
 
 def icp_bits(env, code):
-    text = open(env["netlist"], errors="replace").read()
+    text = blockrun.read_netlist(env["netlist"])
     ports = re.search(r"(?im)^\.subckt\s+cp\s+(.*)$", text)
     if not ports:
         raise blockrun.BenchError(f"{env['netlist']} has no .subckt cp")

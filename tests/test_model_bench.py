@@ -498,3 +498,13 @@ def test_lock_point_cases_take_the_gain_where_the_loop_locks():
     assert cases[0]["kvco"] == pytest.approx(10e6, rel=0.05)
     at_vmid = bench.loop.loop_figures(bench.loop.network(params), params["icp_a_2"], 28.7e6, 0.5 / 100.25e6)
     assert cases[0]["peaking_db"] > at_vmid["peaking_db"] + 0.5
+
+
+def test_subckt_ports_follow_includes(tmp_path):
+    top = tmp_path / "cells.spice"
+    top.write_text(f"* cells\n.include {os.path.join(CASES, 'cp_ports.spice')}\n")
+    ports = bench.subckt_ports(str(top), "cp")
+    assert [port for port in ports if port.startswith("icp") and port != "icp"] == ["icp0", "icp1", "icp2"]
+    (tmp_path / "broken.spice").write_text(".include missing.spice\n")
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.subckt_ports(str(tmp_path / "broken.spice"), "cp")
