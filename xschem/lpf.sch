@@ -13,7 +13,7 @@ T {C1 134 pF, 74 plates, 0.067 mm2} 40 520 0 0 0.2 0.2 {}
 T {C2 0.3 pF} 220 30 0 0 0.2 0.2 {}
 T {R3 2 kohm} 420 30 0 0 0.2 0.2 {}
 T {C3 0.2 pF, varactors add 1 pF} 620 30 0 0 0.2 0.2 {}
-T {vctrl switch, light load} 1040 -60 0 0 0.2 0.2 {}
+T {vctrl switch, 70 ohm with MT2 so the 2f0 line stays small in hold} 1040 -60 0 0 0.2 0.2 {}
 T {Precharge C1 through its own switch, so vctrl holds vmid within 200 ns instead of following R1 C1.} 1040 -400 0 0 0.2 0.2 {}
 T {420 ohm in hold, L 0.35 to leak little with hold low} 1440 -440 0 0 0.2 0.2 {}
 T {C1 precharge switch, sized for 134 pF} 1240 -60 0 0 0.2 0.2 {}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 820 -130 0 0 {name=l26 lab=holdb}
 C {lab_pin.sym} 780 -100 0 0 {name=l27 lab=hold}
 C {lab_pin.sym} 820 -70 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 820 -100 0 0 {name=l29 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MT1 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MT1 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l30 lab=vctrl}
 C {lab_pin.sym} 980 -100 0 0 {name=l31 lab=hold}
 C {lab_pin.sym} 1020 -70 0 0 {name=l32 lab=vmid}
