@@ -4,7 +4,7 @@ Crossings
 The specification's corners pair slow transistors with the hot end, high resistors and high
 capacitors, and fast transistors with the cold end and low passives. The supply and
 temperature ranges also allow the other pairings, so we ran each block's shortest testbench
-once at four crossings. They are not CI corners, and nothing here gates a release.
+once at four crossings, and the model bench and the filter also at fast_hot. They are not CI corners, and nothing here gates a release.
 
 .. list-table::
    :header-rows: 1
@@ -32,6 +32,11 @@ once at four crossings. They are not CI corners, and nothing here gates a releas
    * - ss_rc_low
      - ss
      - 1.71
+     - 125
+     - low
+   * - fast_hot
+     - ff
+     - 1.89
      - 125
      - low
 
@@ -350,33 +355,33 @@ Lock window (``pfd_lock_tb.spice``)
 
 Loop filter (``lpf_tb.spice``)
    The elements follow the passive corner (C1 +12 and −12 %, R1 +10 to +12 % and −9 to −10 %
-   against tt). Two figures stand out. At fast_hot_low the filter drives 137 nA into vctrl at
-   0.4 V and 99 nA at 1.3 V with hold low, against 17 pA at tt (a negative leak in the table
-   is current out of the filter). The loop cancels it with a static offset of
-   137 nA / 506 µA × 10 ns = 2.7 ps at code 2, so we do not count it as a miss. At slow_cold
-   the hold from the top of the range takes 633 ns to come within 5 mV of vmid, and C1 is
-   still 27.6 mV off 200 ns after an empty start, when the first band count begins. At
-   25 MHz/V that is 0.69 MHz, under half of one count (1.56 MHz), and it decays within
-   the window. vmid moves from 0.798 to 0.893 V, well inside the window comparator's
-   thresholds.
+   against tt). vmid follows the varactors' steepest vtune, from 0.620 V at fast_hot_low to
+   1.015 V at slow_cold. At fast_hot_low the filter drives 0.81 nA into vctrl at 0.4 V and
+   5.3 nA at 1.3 V with hold low, against a few picoamperes at tt (a negative leak in the
+   table is current out of the filter), which the loop cancels with a static offset well
+   under 1 ps. At slow_cold C1 is still 52 mV off 200 ns after an empty start, when the
+   first band count begins, and within 5 mV at 271 ns. At 30 MHz/V the first 70 ns of the
+   1.28 µs window move its count by about 0.03 of a count, taking that decay as linear. The
+   table is from one run of
+   ``crossings.py --blocks lpf`` on the design of commit 65849af (schematic).
 
-   =======================  ======  =========  ============  ==========  =========
-   figure                   tt      slow_cold  fast_hot_low  ff_rc_high  ss_rc_low
-   =======================  ======  =========  ============  ==========  =========
-   C1 (pF)                  133.9   150.3      118.5         150.3       118.5
-   C2 (pF)                  0.320   0.361      0.281         0.358       0.283
-   C3 (pF)                  0.201   0.228      0.176         0.228       0.175
-   R1 (kΩ)                  7.51    8.25       6.83          8.38        6.73
-   R3 (kΩ)                  2.01    2.21       1.82          2.24        1.79
-   leak at 0.4 V (nA)       −0.017  −0.002     −137          −0.003      −4.6
-   leak at 1.3 V (nA)       −0.007  0.002      −98.8         0.001       −3.7
-   supply, hold off (nA)    0.05    0.02       124           0.02        9.9
-   vmid (V)                 0.850   0.798      0.816         0.893       0.807
-   hold supply (µA)         1606    1382       1648          1582        1614
-   settling, empty (ns)     226     301        187           253         202
-   settling, full (ns)      238     633        178           248         210
-   C1 error at 200 ns (mV)  −10.7   −27.6      −4.4          −15.8       −7.2
-   =======================  ======  =========  ============  ==========  =========
+   =======================  ======  =========  ============  ==========  =========  ========
+   figure                   tt      slow_cold  fast_hot_low  ff_rc_high  ss_rc_low  fast_hot
+   =======================  ======  =========  ============  ==========  =========  ========
+   C1 (pF)                  133.9   150.3      118.5         150.3       118.5      118.5
+   C2 (pF)                  0.326   0.368      0.287         0.364       0.290      0.286
+   C3 (pF)                  0.201   0.228      0.175         0.228       0.175      0.175
+   R1 (kΩ)                  7.51    8.25       6.84          8.38        6.73       6.84
+   R3 (kΩ)                  2.01    2.21       1.82          2.24        1.79       1.82
+   leak at 0.4 V (nA)       −0.001  −0.002     0.806         −0.002      0.941      0.806
+   leak at 1.3 V (nA)       0.004   0.002      5.27          0.001       1.60       1.38
+   supply, hold off (nA)    0.03    0.02       2.1           0.03        1.6        2.2
+   vmid (V)                 0.869   1.015      0.620         0.970       0.695      0.662
+   hold supply (µA)         1245    837        1376          1345        1206       1747
+   settling, empty (ns)     141     271        100           143         122        86
+   settling, full (ns)      99      120        84            90          101        71
+   C1 error at 200 ns (mV)  −0.7    −52.0      −0.03         −0.6        −0.2       −0.005
+   =======================  ======  =========  ============  ==========  =========  ========
 
 Peak detector (``pkdet_tb.spice``)
    The deck drives four detectors with nbias from the real reference and a 4 GHz tank through
@@ -515,6 +520,27 @@ Multiplier core, extracted (``benches/ilfm_core.py``)
    ``hrr_db``            45.66  43.01  40.67  42.77      44.55         43.67       44.65
    ====================  =====  =====  =====  =========  ============  ==========  =========
 
+Loop at the lock points (``benches/model.py``)
+   The model bench's loop figures are those of every lock point that calibration can leave
+   (README, Model bench). The 4 GHz spur part fails at slow_cold, because the spur bench's
+   band choice lands on band 4, which needs 1.424 V for 800 MHz there, so the bench prints
+   its other figures and exits 1. The runs are ``crossings.py --blocks model`` of commit
+   39d39a3 (before) and of the filter of commit 1b3ad79 (after), schematic. The tt, ss and ff
+   columns are ``signoff sim`` of the same designs.
+
+   =========================  =====  =====  =====  =========  ========
+   figure                     tt     ss     ff     slow_cold  fast_hot
+   =========================  =====  =====  =====  =========  ========
+   vmid (V), before           0.850  0.817  0.878  0.798      0.906
+   peaking (dB), before       0.75   1.44   1.61   1.86       3.00
+   margin (°), before         64.0   63.7   63.6   59.4       54.1
+   vmid (V), after            0.869  0.706  0.959  1.015      0.662
+   peaking (dB), after        0.70   0.67   0.99   0.58       0.92
+   margin (°), after          64.3   61.9   64.5   62.7       63.4
+   bandwidth (MHz), after     1.60   1.22   1.43   1.66       1.45
+   to (MHz), after            2.19   2.33   2.13   2.51       2.12
+   =========================  =====  =====  =====  =========  ========
+
 What was not run
 ----------------
 
@@ -528,7 +554,8 @@ run at all four crossings. The detector and pump ran with the cell's hold input,
 the tuning bench and the bias-event bench ran at the crossings before the varactor bias
 precharge was added, and the lock window deck before the detector's hold input, and none of
 them was run again. The detector and pump with the hold input did not run at ss and ff, and
-the band count figures at tt, ss and ff are those of the design review.
+the band count figures at tt, ss and ff are those of the design review. The band count bench
+has not run at the crossings with the filter whose vmid follows the varactors.
 
 The varactor bias precharge misses its row's 10 mV at slow_cold by far (209.3 mV, above), and
 the case is listed in ``signoff/pending``. No other block stopped working and no other figure

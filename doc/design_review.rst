@@ -596,3 +596,8 @@ fresh clone. Figures of the failing cases come from those schematic decks.
      - minor
      - Open.
      - The next piece of work.
+   * - U10
+     - Calibration can lock far from vmid, on the curve's flat part: 1.61 dB at ff.
+     - serious
+     - vmid follows the varactors' steepest vtune.
+     - Model bench at every lock point: 0.99 dB at ff (commit 1b3ad79).

@@ -1018,6 +1018,30 @@ KLU did not pay
 Model bench
 -----------
 
+Loop gain judged at vmid and not where the loop locks
+   The band search counts each band with vctrl held at vmid, so the loop locks up to about
+   half a band step and one count away from it. The bench took each band's gain over
+   vmid ± 0.15 V and gave at most 0.89 dB of peaking. The varactors' curve is steepest at
+   about 0.61·vdd − 0.23 V − 1.75 mV/K, and flat a few hundred millivolts either side, while
+   vmid was 0.465 of vdd. At the lock points that the search and vwin's steps can leave
+   (``lockpoints.py``), ff locked band 12 at 0.599 V on 7.7 MHz/V with 1.61 dB, and fast_hot
+   (ff, 1.89 V, 125 °C) locked band 13 at 1.269 V on 2.6 MHz/V with 3.00 dB and 54.1°
+   (schematic, commit 39d39a3). The bench now judges the lock points, and the filter's vmid
+   generator follows the steepest point with a pfet diode under RT, within 46 mV from 1.71 to
+   1.89 V and −40 to 125 °C. A pnp junction under the same resistors was tried first and
+   left 58 mV, because a passive network with one junction follows at most 0.19 of the
+   supply. With the standard hold switches the cold precharge took 891 ns at ss and 1.71 V,
+   so they are lvt now. The loop then gave 0.70, 0.67 and 0.99 dB at tt, ss and ff, 0.58 dB
+   at slow_cold and 0.92 dB at fast_hot (commit 1b3ad79). The bandwidth still reads 1.22 MHz
+   at ss where the gain is 17 MHz/V, and that row is listed.
+
+2f0 line on vctrl in hold at the new vmid
+   With vmid at the steepest vtune, band_count read hold_vctrl 5.58 mV at ff against its
+   5 mV (4.56 mV before), nearly all of it the 2f0 line, because the varactors push more 2f0
+   current there and the lvt pMOS switch at L=0.35 conducts less than the standard one did.
+   The switch's nMOS is now 20 µm wide, and the bench reads 3.51, 1.87 and 4.62 mV at tt, ss
+   and ff (``signoff sim``, schematic, commit 65849af).
+
 Varactor bias doublet left out of the step fit
    The step run fitted one pole to the first 40 ns after a vtune step, and at tt gave 0.49 kΩ
    and 13.3 pF behind 1.47 pF of varactor. The drawn network has a second stage behind the

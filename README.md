@@ -246,7 +246,7 @@ cell.
 | iref | constant-gm reference (10 µA units of 4 by 2 µm on nbias) and the pump reference, a fraction of vdd across a resistor drawn like R1. nbias feeds 10 µA copies, one a block, and each block mirrors its tails from its own local line, so an enable, mode change or trim step moves only its own block's line |
 | pfd | TSPC phase-frequency detector with a slow NOR reset and a pulse-width lock window (lock_wide) |
 | cp, cp_ota | current-steered pump with dummy switches, 360 µA to 1 mA in eight steps of 30 µA fingers, a replica amplifier with 4 pF on the sink gate, and eight dump followers |
-| lpf | third-order passive filter (R1 7.5 kΩ, C1 134 pF, C2 0.3 pF, R3 2 kΩ, C3 0.2 pF) with a hold switch to 0.85 V |
+| lpf | third-order passive filter (R1 7.5 kΩ, C1 134 pF, C2 0.3 pF, R3 2 kΩ, C3 0.2 pF) with a hold switch to vmid, which follows the vtune where the varactors are steepest (0.87, 0.71 and 0.96 V at tt, ss and ff, model bench, schematic) |
 | vwin | window comparator on vctrl at 0.253 and 0.671 of vdd (0.45 and 1.21 V at 1.8 V), each at least 20 mV inside the pump's 0.4 to 1.3 V at every corner |
 | vco | NMOS cross-coupled LC oscillator, resistor tail, AC-coupled pfet_01v8 varactors, 4-bit MIM bank |
 | oscbuf | CML buffer into the divider, the ILFM and the output buffer's fallback input |
@@ -890,6 +890,7 @@ Every measurement is a short run of the schematic through `$SIGNOFF_HEADER` and
 | pump | up and down current of every icp code into vctrl held at vmid, and the pump's current noise with both sources on |
 | pfd | static offset (zero net charge between fb 40 ps early and 40 ps late), reset pulse width, and the lock window from pulses of 0.6 to 2.2 ns in consecutive cycles |
 | loads, bands | the oscillator with oscbuf, the divider and multiplier inputs as their measured capacitance, every band at vmid ± 0.15 V from its own operating point, each run after a `reset` |
+| curves | each band that reaches 780 to 820 MHz at vtune 0.4 to 1.3 V in 0.1 V steps, each point from its own operating point |
 | step | a 25 mV vtune step (the charge the varactors take at once, and a one-stage fit of the first 40 ns as a check) and a 30 mV supply step 50 ns later (pushing, against the frequency just before it) |
 | bias | AC sweep of vtune from 1 kHz to 100 MHz with the oscillator off: the gate node's capacitance and bias resistance, and the vbias divider and its decoupling |
 | divider | osc_core with the idle multiplier and outbuf: divider delay and the edge rates of oscbuf, fb and the fallback output |
@@ -911,10 +912,18 @@ that costs about 1° of margin and 7 % of bandwidth against a one-stage fit to t
 file may carry `rbias_ohm` and `cbias_f` for the linear loop, and the block models do not load
 them.
 
-The bench judges every band that can hold 780 to 820 MHz inside vtune 0.4 to 1.3 V, each with
-the icp code that the logic's reset table gives it (`benches/icp_table.py` reads the generated
-table, see Registers). It prints the largest peaking, the smallest phase margin, and the
-unity-gain frequency furthest from 2 MHz (`fc_mhz`, with `fc_min_mhz` and `fc_max_mhz`).
+The loop figures are taken where calibration leaves the loop. The band search counts every
+band with vctrl held at vmid, so the loop locks up to about half a band step and one count
+away from vmid, and the gain there is the slope of the tuning curve at that vtune.
+`benches/lockpoints.py` follows the sequencer for 201 references from 97.5 to 102.5 MHz: every
+count reads the floor or the ceiling of 64·f/fref, a tie keeps the faster band, and vwin steps
+the band at most twice. Each lock point is judged with the curve's slope there (a cubic
+through the four nearest points) and the icp code that the logic's reset table gives the band
+(`benches/icp_table.py` reads the generated table, see Registers). The bench prints a line a
+band with the span of its lock points, the largest peaking, the smallest phase margin, and
+the unity-gain frequency furthest from 2 MHz (`fc_mhz`, with `fc_min_mhz` and `fc_max_mhz`).
+The same figures at vmid ± 0.15 V are printed for each band as well, and the jitter budget
+still takes the gain there.
 
 `model/budget.py` adds up the phase noise by source with the transfers of *Methods for the noise,
 jitter and spur estimates* (section The loop's transfer),
