@@ -1177,19 +1177,15 @@ def lock_point_cases(params, curves, table, vmid, window, codes, references=LOCK
     points = lockpoints.lock_points(curves, vmid_freqs, references, window["vwin_low_v"], window["vwin_high_v"])
     net = loop.network(params)
     currents = loop.series(params, "icp_a")
-    figures = {}
     cases = []
     for point in points:
         band, vtune = point["band"], point["vtune"]
-        key = (band, round(vtune, 4), point["fref"])
-        if key not in figures:
-            gain = curves[band].at(vtune)[1]
-            if not gain > 0:
-                raise BenchError(f"band {band} has no tuning gain at its lock point {vtune:.3f} V")
-            icp = currents[codes[band]]
-            figures[key] = loop.loop_figures(net, icp, gain, 0.5 / point["fref"])
-            figures[key].update({"kvco": gain, "icp": icp, "code": codes[band]})
-        cases.append(dict(point, **figures[key]))
+        gain = curves[band].at(vtune)[1]
+        if not gain > 0:
+            raise BenchError(f"band {band} has no tuning gain at its lock point {vtune:.3f} V")
+        icp = currents[codes[band]]
+        case = loop.loop_figures(net, icp, gain, 0.5 / point["fref"])
+        cases.append(dict(point, **case, kvco=gain, icp=icp, code=codes[band]))
     return cases
 
 

@@ -508,3 +508,17 @@ def test_subckt_ports_follow_includes(tmp_path):
     (tmp_path / "broken.spice").write_text(".include missing.spice\n")
     with pytest.raises(bench.BenchError, match="cannot read"):
         bench.subckt_ports(str(tmp_path / "broken.spice"), "cp")
+
+
+def test_lock_point_without_gain_fails():
+    params = dict(spur_params(), cvtune_f=1.8e-12, **BIAS)
+    params.update({f"icp_a_{code}": (360 + 90 * code) * 1e-6 for code in range(8)})
+    volts = bench.CURVE_VOLTS
+    # flat from 0.8 V down, and band 7's flat part at exactly the target of 804 MHz
+    curves = {band: bench.lockpoints.Curve(volts, [804e6 - 8e6 * (band - 7) + 25e6 * max(v - 0.8, 0.0)
+                                                   for v in volts]) for band in range(16)}
+    table = [(curves[band].at(0.85)[0], 25e6) for band in range(16)]
+    window = {"vwin_low_v": 0.3, "vwin_high_v": 1.3}
+    # the cubic's slope on the flat part is zero or a rounding above it, and either must fail
+    with pytest.raises((bench.BenchError, bench.loop.ModelError)):
+        bench.lock_point_cases(params, curves, table, 0.85, window, [2] * 16, references=[100.5e6])
