@@ -436,7 +436,10 @@ Varactor bias precharge (``vbias_settle_tb.spice``)
    at 1.13 µs. At 500 ns the switch, a pMOS with its body at vdd, sees 1.022 V between gate and
    source against a threshold of 1.060 V, so it carries 6.0 µA below threshold. Two repairs
    were tried and dropped (failure notes, varactor bias unsettled at the first band window), so
-   the miss stands and is listed in ``signoff/pending``.
+   the miss stands and is listed in ``signoff/pending``. The table is of the filter before its
+   vmid followed the varactors. With that filter (commit 65849af) the deck reads 203.0 mV at
+   slow_cold, and 3.84, 2.58 and 6.78 mV at tt, ss and ff (CI run of commit 6797403). The
+   other crossings were not run again.
 
    ==========================  =====  =====  =====  ==========  ============  ==========  =========
    figure                      tt     ss     ff     slow_cold   fast_hot_low  ff_rc_high  ss_rc_low
@@ -557,7 +560,7 @@ them was run again. The detector and pump with the hold input did not run at ss 
 the band count figures at tt, ss and ff are those of the design review. The band count bench
 has not run at the crossings with the filter whose vmid follows the varactors.
 
-The varactor bias precharge misses its row's 10 mV at slow_cold by far (209.3 mV, above), and
+The varactor bias precharge misses its row's 10 mV at slow_cold by far (203.0 mV, above), and
 the case is listed in ``signoff/pending``. No other block stopped working and no other figure
 that a row holds was missed. The crossings are not corners of the sign-off configuration, so
 the case has no row of its own.

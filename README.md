@@ -21,9 +21,9 @@ ref_clk ─► PFD ─► CP ─► LPF ─vctrl─► VCO (800 MHz) ─► oscb
 ## Results
 
 Every figure below comes from one `signoff run signoff/sopquint.toml` of this design, run by
-`.ci/run` on a clean clone of commit d83d616 with an empty HOME (SIGNOFF OPEN, exit 0, 36 of 37
-spec items met; the same run gave SIGNOFF PASS for the drawn core's configuration; 20.5 minutes
-and 102.8 CPU-minutes on 8 cores in all, the README's first command included), unless a row
+`.ci/run` on a clean clone of commit 6797403 with an empty HOME (SIGNOFF OPEN, exit 0, 35 of 37
+spec items met; the same run gave SIGNOFF PASS for the drawn core's configuration; 19.5 minutes
+and 96.6 CPU-minutes on 8 cores in all, the README's first command included), unless a row
 names another run. The
 multiplier core (cell ilfm) is simulated as drawn, through our extraction, capacitance only, in
 every bench that holds it (loop_x5, loop_fb, ilfm, model, ilfm_trim and bias_events), and every
@@ -39,7 +39,7 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 | power_x5 | at most 36 mW at tt | 26.89 | | | loop_x5, transistor run |
 | fallback_swing | at least 400 mVppd | 1162 | 1371 | 963 | loop_fb, transistor run |
 | power_fallback (reported) | | 17.92 mW | 15.03 mW | 22.20 mW | loop_fb, transistor run |
-| model_agreement | at most 20 % | 6.71 | 8.79 | 11.73 | loop_x5, transistor run against the model's own step |
+| model_agreement | at most 20 % | 6.71 | 8.78 | 11.76 | loop_x5, transistor run against the model's own step |
 | range_low | at most 3.90 GHz | 3.621 | 3.434 | 3.822 | tuning |
 | range_high | at least 4.10 GHz | 4.398 | 4.216 | 4.520 | tuning |
 | band_overlap | at least 30 % | 48.3 | 33.4 | 49.7 | tuning |
@@ -47,13 +47,13 @@ verdict until they are done. Random jitter and spur figures of the model bench a
 | hrr6 | at least 20 dB | 37.9 | 34.7 | 40.8 | ilfm, worst of 8 samples |
 | out_swing | at least 400 mVppd | 764 | 508 | 763 | ilfm, worst of 8 samples |
 | no_free_run | at most 5 mV | 0.001 | 0.001 | 0.023 | ilfm, worst of 8 samples and 8 codes |
-| ref_spur | at most −42 dBc | −86.8 | −85.7 | −86.4 | spur, worst of 8 samples |
-| peaking | at most 1.5 dB | 0.61 | 0.52 | 0.89 | model (linear loop, measured parameters, the icp table's codes) |
-| jitter_x5, estimate | at most 1.5 ps | 0.31 | 0.36 | 0.32 | model |
-| jitter_fallback, estimate | at most 1.5 ps | 0.31 | 0.36 | 0.32 | model |
+| ref_spur | at most −42 dBc | −86.9 | −85.9 | −86.4 | spur, worst of 8 samples |
+| peaking | at most 1.5 dB | 0.70 | 0.67 | 0.99 | model (linear loop at every lock point that calibration can leave) |
+| jitter_x5, estimate | at most 1.5 ps | 0.31 | 0.38 | 0.34 | model |
+| jitter_fallback, estimate | at most 1.5 ps | 0.31 | 0.38 | 0.34 | model |
 | lock_time | at most 30 µs | 13.9 | 13.9 | 13.9 | model (block models around the logic) |
-| spur_4g (reported) | | −77.8 dBc | −75.9 dBc | −70.7 dBc | model, the spur bench's loop through the multiplier's measured transfer |
-| area (reported) | | 0.736 mm² | | | area, drawn core, coils and estimates (Area, below) |
+| spur_4g (reported) | | −77.9 dBc | −75.8 dBc | −70.7 dBc | model, the spur bench's loop through the multiplier's measured transfer |
+| area (reported) | | 0.742 mm² | | | area, drawn core, coils and estimates (Area, below) |
 | rtl_failures, rtl_unknowns, rtl_cases | 0, 0, at least 6 | 0, 0, 11 | | | rtl (no corner) |
 | flow_violations, setup_slack, hold_slack | 0, at least 0 ns, at least 0 ns | 0, 0.189, 0.096 | | | flow (no corner, worst of its four cell corners with the 5 % derate) |
 
@@ -64,15 +64,15 @@ Rows of the project's own:
 | icp_r1_tempco (R4, L15) | within ±10 % | +0.62 % | | | iref_tempco |
 | trim_span_high, trim_span_low (R6) | 4.35 and 3.68 GHz | 4.394 and 3.654 GHz | | | ilfm_trim |
 | trim_order (S4) | at least 10 MHz a code | 82 | | | ilfm_trim |
-| loop_margin (L1) | at least 60° | 64.3 | 66.9 | 64.5 | model, every band that reaches 780 to 820 MHz |
-| loop_bandwidth (L1) | 1.5 to 2.5 MHz | 2.13 | 1.66 | 1.70 | model, the band furthest from 2 MHz of those that reach 780 to 820 MHz |
+| loop_margin (L1) | at least 60° | 64.3 | 61.9 | 64.4 | model, every lock point that calibration can leave |
+| loop_bandwidth (L1) | 1.5 to 2.5 MHz | 1.60 | 1.22 (not met) | 1.43 (not met) | model, the lock point furthest from 2 MHz |
 | clk_hrr (L10) | at least 30 dB | 46.8 | 39.2 | 38.9 | ilfm, worst of 8 samples |
-| vtune_2f0 (L11) | at most 6 mVpp | 92.3 (not met) | 40.8 (not met) | 96.7 (not met) | vtune_ripple |
+| vtune_2f0 (L11) | at most 6 mVpp | 92.3 (not met) | 43.1 (not met) | 96.7 (not met) | vtune_ripple |
 | bias_fb_period (T1) | at most 20 ps | 2.96 | 4.02 | 2.51 | bias_events |
 | bias_dip (T1) | at most 10 mV | 0.45 | 0.59 | 0.38 | bias_events |
-| hold_vctrl (U1) | at most 5 mV | 4.11 | 2.28 | 4.56 | band_count |
-| hold_count (U1) | at most 0.25 count | 0.0025 | 0.0004 | 0.0005 | band_count |
-| vbias_settle (U3) | at most 10 mV | 3.88 | 2.16 | 5.65 | vbias_settle |
+| hold_vctrl (U1) | at most 5 mV | 3.51 | 1.87 | 4.62 | band_count |
+| hold_count (U1) | at most 0.25 count | 0.0013 | 0.0002 | 0.0007 | band_count |
+| vbias_settle (U3) | at most 10 mV | 3.84 | 2.58 | 6.78 | vbias_settle |
 
 The lock runs in detail, one line a run of each bench in the same CI run. In every one the logic
 woke at the release two clean cycles short of lock, asserted lock and turned clk_out on 2.0
@@ -80,35 +80,35 @@ cycles later, and held lock to the end with lock_wide quiet.
 
 | corner | mode | locked | icp code | transistor offset (ps) | pre-step spread (ps) | C1 drift (mV) | settling offset (ps) | settling tail (% of step) | pump gain at the step (µA) | model step error (%) | clk_out swing (mVppd) | power (mW) | Kvco (MHz/V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | x5 | 1 | 2 | −32.6 | 2.96 | −0.42 | −27.6 | 1.30 | 508 | 6.71 | 976 | 26.89 | 29.6 |
-| ss | x5 | 1 | 2 | −36.6 | 1.47 | −0.37 | −24.2 | 1.40 | 430 | 8.79 | 782 | 23.68 | 32.5 |
-| ff | x5 | 1 | 3 | −38.1 | 1.61 | −0.82 | −29.2 | 1.05 | 662 | 11.73 | 887 | 32.09 | 23.5 |
-| tt | fallback | 1 | 2 | −32.9 | 3.20 | −0.43 | −27.6 | 1.31 | | | 1162 | 17.92 | 29.6 |
-| ss | fallback | 1 | 2 | −34.1 | 1.88 | −0.31 | −24.2 | 1.39 | | | 1371 | 15.03 | 32.5 |
-| ff | fallback | 1 | 3 | −33.8 | 3.35 | −0.63 | −29.2 | 1.05 | | | 963 | 22.20 | 23.5 |
+| tt | x5 | 1 | 2 | −32.5 | 2.95 | −0.42 | −27.5 | 1.29 | 509 | 6.71 | 976 | 26.89 | 29.6 |
+| ss | x5 | 1 | 2 | −36.4 | 1.41 | −0.37 | −24.0 | 1.39 | 431 | 8.78 | 782 | 23.68 | 32.5 |
+| ff | x5 | 1 | 3 | −38.0 | 1.62 | −0.82 | −29.1 | 1.05 | 664 | 11.76 | 887 | 32.09 | 23.5 |
+| tt | fallback | 1 | 2 | −32.8 | 3.19 | −0.43 | −27.5 | 1.29 | | | 1162 | 17.92 | 29.6 |
+| ss | fallback | 1 | 2 | −34.0 | 1.92 | −0.31 | −24.1 | 1.41 | | | 1371 | 15.03 | 32.5 |
+| ff | fallback | 1 | 3 | −33.7 | 3.32 | −0.63 | −29.1 | 1.04 | | | 963 | 22.20 | 23.5 |
 
 The CPU time of each bench in the same run, on 8 cores shared by up to eight ngspice processes:
 
 | bench | budget | tt | ss | ff |
 |---|---|---|---|---|
-| loop_x5 | 20 CPU-minutes | 5.5 | 5.3 | 6.4 |
-| loop_fb | 10 CPU-minutes | 5.5 | 5.6 | 5.7 |
-| ilfm | 60 CPU-s a sample | 51 to 60 | 49 to 51 | 58 to 62 (over, `block_bench_cpu`) |
-| spur | 30 CPU-s a sample | 10 to 11 | 10 to 11 | 12 to 14 |
-| model | 180 CPU-s | about 75 | about 72 | about 93 |
-| tuning | 150 CPU-s | 46 | 27 | 50 |
-| bias_events | 300 CPU-s | 60 | 58 | 72 |
-| band_count | 240 CPU-s | 154 | 160 | 164 |
-| flow | | 442 CPU-s, no corner | | |
-| area | | 3 CPU-s of yosys | | |
+| loop_x5 | 20 CPU-minutes | 5.0 | 4.7 | 5.5 |
+| loop_fb | 10 CPU-minutes | 4.8 | 4.8 | 5.3 |
+| ilfm | 60 CPU-s a sample | 50 to 56 | 50 to 52 | 57 to 60 (`block_bench_cpu`) |
+| spur | 30 CPU-s a sample | 10 to 11 | 10 | 12 to 13 |
+| model | 180 CPU-s | about 95 | about 89 | about 120 |
+| tuning | 150 CPU-s | 40 | 26 | 45 |
+| bias_events | 300 CPU-s | 62 | 53 | 64 |
+| band_count | 240 CPU-s | 141 | 134 | 145 |
+| flow | | 419 CPU-s, no corner | | |
+| area | | 1.4 CPU-s of yosys | | |
 
-The README's first command, `make loop CORNER=tt MODE=x5`, took 255 s and 306 CPU-s of the run
-before `make test`. A loop bench's time goes into the transistor run (141 to 166 CPU-s for
-about 330 ns), the settling run (97 to 129 CPU-s for 300 reference cycles), the held runs (45
-to 72 CPU-s) and the fits (22 to 28 CPU-s). The same benches took two to three times as many
+The README's first command, `make loop CORNER=tt MODE=x5`, took 250 s and 301 CPU-s of the run
+before `make test`. A loop bench's time goes into the transistor run (122 to 140 CPU-s for
+about 330 ns), the settling run (89 to 129 CPU-s for 300 reference cycles), the held runs (35
+to 56 CPU-s) and the fits (20 to 24 CPU-s), the sums in the table above. The same benches took two to three times as many
 CPU-seconds in the earlier CI runs that the failure notes quote, on the machine of those runs.
 The ilfm bench's detector run gives each code 100 ns and the hold the logic's 30 ns load (failure notes, smaller code kept at seed 6). The model bench's
-figure is the sum of its deck times and the 4 GHz spur part (16 to 19 CPU-s), read from its
+figure is the sum of its deck times and the 4 GHz spur part (13 to 16 CPU-s), read from its
 log, and leaves out the model's own Icarus runs.
 
 ![lock transient at tt in x5 mode](doc/img/lock_tt_x5.png)
@@ -944,30 +944,32 @@ measurements:
 
 ### Results
 
-Figures of the bench `model` in the CI run of the results table (commit bbb1570, which gave the
-same figures as the run of commit 1c75610), on the schematic. The loop figures are from the linear model with the measured parameters and the icp
-table's code on every band that reaches 780 to 820 MHz, and the jitter and spur figures are
-estimates. The jitter estimates are about half those of earlier runs (0.48 to 0.68 ps). Two
-changes came between, and no run was made to separate them: the budget no longer counts the
-multiplier's `.noise` output twice (failure notes, multiplier noise filtered out of the budget),
-and the detector and pump were repaired. The pump term (0.25 ps at tt) is the largest.
+Figures of the bench `model` in the CI run of the results table (commit 6797403), on the
+schematic. The loop figures are from the linear model with the measured parameters at every
+lock point that calibration can leave, with the icp table's code of the band the loop ends on,
+and the jitter and spur figures are estimates. The jitter budget takes each band's gain over
+vmid ± 0.15 V. The pump term (0.25 ps at tt) is the largest.
 
 | figure | row | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| `peaking_db` | peaking | at most 1.5 dB | 0.59 dB | 0.51 dB | 0.89 dB |
-| `pm_deg` | loop_margin (own) | at least 60° | 65.9° | 68.0° | 67.0° |
-| `fc_mhz` | loop_bandwidth (own) | 1.5 to 2.5 MHz | 2.12 MHz | 1.66 MHz | 1.66 MHz |
-| `jitter_x5_ps` | jitter_x5, estimate | at most 1.5 ps | 0.31 ps | 0.36 ps | 0.32 ps |
-| `jitter_fb_ps` | jitter_fallback, estimate | at most 1.5 ps | 0.31 ps | 0.36 ps | 0.32 ps |
-| `lock_us` | lock_time | at most 30 µs | 12.9 µs | 12.9 µs | 12.9 µs |
-| `lock_fb_us` | fallback lock time (reported) | | 11.7 µs | 11.7 µs | 11.7 µs |
-| `spur4g_dbc` | spur_4g (reported) |  | −77.0 dBc | −75.7 dBc | −74.3 dBc |
-| `kvco_mhz_per_v` | Kvco at the preset band |  | 28.7 MHz/V | 26.3 MHz/V | 21.8 MHz/V |
-| `ilo_loop_gain_max` | largest ILO loop gain over the trim codes |  | 0.56 | 0.45 | 0.72 |
+| `peaking_db` | peaking | at most 1.5 dB | 0.70 dB | 0.67 dB | 0.99 dB |
+| `pm_deg` | loop_margin (own) | at least 60° | 64.3° | 61.9° | 64.4° |
+| `fc_mhz` | loop_bandwidth (own) | 1.5 to 2.5 MHz | 1.60 MHz | 1.22 MHz (not met) | 1.43 MHz (not met) |
+| `fc_min_mhz` to `fc_max_mhz` | the span of the lock points | | 1.60 to 2.19 MHz | 1.22 to 2.33 MHz | 1.43 to 2.13 MHz |
+| `jitter_x5_ps` | jitter_x5, estimate | at most 1.5 ps | 0.31 ps | 0.38 ps | 0.34 ps |
+| `jitter_fb_ps` | jitter_fallback, estimate | at most 1.5 ps | 0.31 ps | 0.38 ps | 0.34 ps |
+| `lock_us` | lock_time | at most 30 µs | 13.9 µs | 13.9 µs | 13.9 µs |
+| `lock_fb_us` | fallback lock time (reported) | | 12.0 µs | 12.0 µs | 12.0 µs |
+| `spur4g_dbc` | spur_4g (reported) |  | −77.9 dBc | −75.8 dBc | −70.7 dBc |
+| `kvco_mhz_per_v` | Kvco at the preset band, over vmid ± 0.15 V |  | 28.8 MHz/V | 31.0 MHz/V | 23.2 MHz/V |
+| `ilo_loop_gain_max` | largest ILO loop gain over the trim codes |  | 0.57 | 0.45 | 0.77 |
 
+The lock points' gain spans 22 to 30 MHz/V at tt, 17 to 35 at ss and 16 to 25 at ff. The
+bandwidth misses 1.5 MHz at the slow end of a band's lock points at ss and ff, because the icp
+code is set per band from its gain near vmid at tt (`loop_bandwidth` in `signoff/pending`).
 The margin holds 60° at every corner with the re-solved filter and pump (R1 7.5 kΩ, C1 134 pF
 and a pump of 30 µA fingers, 355 µA to 970 µA on icp[2:0] at tt). The first filter (R1 18 kΩ,
-C1 56 pF, 150 to 375 µA) gave 55.1°, 56.5° and 54.4° with the same settled band gains, as the
+C1 56 pF, 150 to 375 µA) gave 55.1°, 56.5° and 54.4° with the band gains at vmid, as the
 design review expected (finding L1). The bench takes Icp from the pump's DC currents. The
 detector and pump deliver 0.99 times that a picosecond near zero skew at tt and ss and 0.90 at
 ff (`pfd_cp_tb.spice` at code 2, after the detector repair in the failure notes), so at ff the
@@ -985,15 +987,16 @@ The bench reads each band's gain at two vtune points that are held from the oper
 gave 25.2, 27.6 and 13.4 MHz/V at tt, ss and ff, because the frequency had not settled.
 
 With the ILO tail that steps with the trim code (finding L2), the
-largest ILO loop gain the bench reads is 0.72 at ff.
+largest ILO loop gain the bench reads is 0.77 at ff.
 
 The bench's CPU time depends on the load of the shared machine. At a load of about 7 it took
 124 to 147 CPU-s at tt, 140 to 143 at ss and 133 to 145 at ff in two runs each (`model` in
 `signoff sim`, schematic, with the table above), against 214, 208 and 244 at a load of 8 to 9
 before the cuts below. The same tt run took
 103 CPU-s at a load of 5 earlier, so these figures are a rough guide. About 30 CPU-s go into the
-32 band runs of 25 ns with a reset before each, now at reltol 1e-3, which moved the preset band's
-gain by 0.04 %. The impulse-sensitivity run takes 16 to 19 CPU-s with 12 kicks at 8 ps steps
+32 band runs of 26 ns with a reset before each, now at reltol 1e-3, which moved the preset band's
+gain by 0.04 %. The tuning curves take 26 to 39 CPU-s more in two decks side by side (CI run of
+commit 6797403). The impulse-sensitivity run takes 16 to 19 CPU-s with 12 kicks at 8 ps steps
 (156 a cycle) in place of 20 kicks at 6 ps, which moved the oscillator's noise at 1 MHz by 1 % at
 tt. The detector run takes 16 to 20, the divider run 15 to 19, the multiplier transient 7 to 13
 at 5 ps steps, and the model's six lock runs about 18. The multiplier's AC sweeps take 351
@@ -1123,7 +1126,7 @@ bench.
 3. The bias settles for 100 reference cycles (1 µs). While en_vco is low, a replica divider in
    the oscillator precharges the varactor bias, so at tt, ss and ff it is within 10 mV of its
    settled value when the first band window opens, even when rst_n is released two cycles after
-   a 100 ns supply ramp. At ss, 1.71 V and −40 °C it is still 209 mV low there
+   a 100 ns supply ramp. At ss, 1.71 V and −40 °C it is still 203 mV low there
    (`signoff/pending`), so where the part can start below 0 °C, rst_n should be held low for
    15 µs after the supply ramp. The logic then enables the oscillator and runs the band search, the loop acquisition
    and, in x5 mode, the trim search.
