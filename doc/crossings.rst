@@ -528,8 +528,9 @@ Loop at the lock points (``benches/model.py``)
    (README, Model bench). The 4 GHz spur part fails at slow_cold, because the spur bench's
    band choice lands on band 4, which needs 1.424 V for 800 MHz there, so the bench prints
    its other figures and exits 1. The runs are ``crossings.py --blocks model`` of commit
-   39d39a3 (before) and of the filter of commit 1b3ad79 (after), schematic. The tt, ss and ff
-   columns are ``signoff sim`` of the same designs.
+   39d39a3 (before) and of the filter of commit 1b3ad79 (after, the same to the printed digit
+   on the filter of commit 65849af), schematic. The tt, ss and ff columns are ``signoff sim``
+   of the same designs.
 
    =========================  =====  =====  =====  =========  ========
    figure                     tt     ss     ff     slow_cold  fast_hot
