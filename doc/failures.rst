@@ -1033,7 +1033,10 @@ Loop gain judged at vmid and not where the loop locks
    supply. With the standard hold switches the cold precharge took 891 ns at ss and 1.71 V,
    so they are lvt now. The loop then gave 0.70, 0.67 and 0.99 dB at tt, ss and ff, 0.58 dB
    at slow_cold and 0.92 dB at fast_hot (commit 1b3ad79). The bandwidth still reads 1.22 MHz
-   at ss where the gain is 17 MHz/V, and that row is listed.
+   at ss where the gain is 17 MHz/V, and that row is listed. A whole calibration on
+   transistors with the new filter (``make calibrate CORNER=tt MODE=fallback``, design of
+   commit 6797403) held vctrl within 13 mV and C1 within 0.4 mV of the new vmid, read the
+   model's bands with counts within one, and locked at 11.723 µs against its 11.725 µs.
 
 2f0 line on vctrl in hold at the new vmid
    With vmid at the steepest vtune, band_count read hold_vctrl 5.58 mV at ff against its

@@ -1206,26 +1206,27 @@ run prints its progress against the planned 16 µs with the time left, keeps
 Beside it, the summary gives the model's testbench run on the model bench's tt parameters of
 the same design.
 
-The one run so far is of commit 1b11aea (schematic, drawn core extracted). It took 3444
-CPU-s, at 7.3 simulated ns a CPU-second with the oscillator off and 3.3 with it on. Times are
-from the release of rst_n.
+The last run is of the design of commit 6797403 (schematic, drawn core extracted), with the
+filter's vmid at the varactors' steepest vtune. It took 2722 CPU-s, at 8.6 simulated ns a
+CPU-second with the oscillator off and 4.2 with it on. Times are from the release of rst_n.
 
 | figure | transistors | model |
 |---|---|---|
-| band windows, band and count | 8: 505, 4: 529, 6: 517, 7: 511, 7: 511 | 8: 504, 4: 529, 6: 517, 7: 511, 7: 511 |
+| band windows, band and count | 8: 505, 4: 530, 6: 517, 7: 512, 7: 511 | 8: 505, 4: 530, 6: 517, 7: 511, 7: 511 |
 | band found, band at lock | 7, 7 | 7, 7 |
 | first window opens, acquisition, lock wait | 1223, 8723, 11063 ns | 1225, 8725, 11065 ns |
 | lock | 11.723 µs | 11.725 µs |
-| vctrl in the bias wait | 0.848 to 0.852 V | 0.850 V |
-| vctrl from 100 ns into each window | 0.846 to 0.853 V | 0.850 V |
-| C1 in the bias wait and the windows | 0.8499 to 0.8504 V | 0.850 V |
-| vbias through the windows | 1.100 to 1.102 V | |
-| C1 during acquisition, at the end | 0.586 V at least, 0.893 V | |
-| supply current | 2.70 mA in the bias wait, 9.90 mA locked | |
+| vctrl in the bias wait | 0.868 to 0.870 V | 0.869 V |
+| vctrl from 100 ns into each window | 0.856 to 0.872 V | 0.869 V |
+| C1 in the bias wait and the windows | 0.8687 to 0.8691 V | 0.869 V |
+| vbias through the windows | 1.098 to 1.102 V | |
+| C1 during acquisition, at the end | 0.781 V at least, 0.904 V | |
+| supply current | 2.36 mA in the bias wait, 9.56 mA locked | |
 
 Most of vctrl's spread in the windows is the varactors' 2f0 line (vtune_2f0), sampled on a
 0.5 ns grid. The model reads a window's values one reference cycle after it closes, so its
-fifth window's vctrl (0.131 V) falls after the hold's release and is left out above. x5 mode
+fifth window's vctrl (0.177 V) falls after the hold's release and is left out above. The
+supply currents are time averages, from 0.5 to 1 µs and over the 124 ns after lock. x5 mode
 (`MODE=x5`, 5 ps steps) was not run, and neither were ss and ff.
 
 ## Sign-off
