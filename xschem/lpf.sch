@@ -13,7 +13,7 @@ T {C1 134 pF, 74 plates, 0.067 mm2} 40 520 0 0 0.2 0.2 {}
 T {C2 0.3 pF} 220 30 0 0 0.2 0.2 {}
 T {R3 2 kohm} 420 30 0 0 0.2 0.2 {}
 T {C3 0.2 pF, varactors add 1 pF} 620 30 0 0 0.2 0.2 {}
-T {vctrl switch, 70 ohm with MT2 so the 2f0 line stays small in hold} 1040 -60 0 0 0.2 0.2 {}
+T {vctrl switch, 20 um so the 2f0 line stays under 5 mV in hold} 1040 -60 0 0 0.2 0.2 {}
 T {Precharge C1 through its own switch, so vctrl holds vmid within 200 ns instead of following R1 C1.} 1040 -400 0 0 0.2 0.2 {}
 T {420 ohm in hold, L 0.35 to leak little with hold low} 1440 -440 0 0 0.2 0.2 {}
 T {C1 precharge switch, sized for 134 pF} 1240 -60 0 0 0.2 0.2 {}
